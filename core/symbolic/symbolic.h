@@ -1,0 +1,102 @@
+// The symbolic layout format (grammar: docs/symbolic-format.md).
+//
+// A cell is written as statements on a grid of routing tracks: devices,
+// taps, wells and pins sit at (column, row) positions; nets are declared and
+// every terminal names one. No coordinates in micrometres appear except
+// device sizes (W, L), so a source never needs to know a rule value.
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace apstep::symbolic {
+
+struct SourcePos {
+  std::string file;
+  int line = 0, column = 0;
+  std::string str() const;  // "file:line:col"
+};
+
+// A parse or meaning error, located in the source.
+struct ParseError : std::runtime_error {
+  SourcePos pos;
+  ParseError(const SourcePos& p, const std::string& what);
+};
+
+enum class MosType { LvNmos, LvPmos, HvNmos, HvPmos };
+std::string to_string(MosType t);  // "sg13_lv_nmos" ...
+bool is_pmos(MosType t);
+bool is_thick_oxide(MosType t);
+
+enum class NetKind { Signal, Power, Ground };
+
+struct NetDecl {
+  std::string name;
+  NetKind kind = NetKind::Signal;
+  SourcePos pos;
+};
+
+struct DeviceDecl {
+  std::string name;
+  MosType type = MosType::LvNmos;
+  int col = 0, row = 0;     // first source/drain column, bottom contact row
+  double w_um = 0;          // width of ONE finger
+  double l_um = 0;
+  int fingers = 1;
+  bool source_first = true; // column 0 is the source (s d s d ...), else drain
+  std::string drain, gate, source, bulk;
+  SourcePos pos;
+};
+
+enum class TapKind { Ptap, Ntap };
+
+struct TapDecl {
+  std::string name;
+  TapKind kind = TapKind::Ptap;
+  int col = 0, row = 0;
+  int contacts = 2;  // contacts along the row, one per column
+  std::string net;
+  SourcePos pos;
+};
+
+struct WellDecl {
+  std::string name;
+  std::string net;                 // the NWell's own net (its ntap's net)
+  std::vector<std::string> cover;  // devices and taps inside it
+  SourcePos pos;
+};
+
+struct PinDecl {
+  std::string net;    // pin name = net name
+  std::string track;  // a track of the slice template ("in", "out")
+  SourcePos pos;
+};
+
+struct SymbolicCell {
+  std::string name;
+  std::string template_name;
+  SourcePos template_pos;
+  std::vector<NetDecl> nets;
+  std::vector<DeviceDecl> devices;
+  std::vector<TapDecl> taps;
+  std::vector<WellDecl> wells;
+  std::vector<PinDecl> pins;
+
+  const NetDecl* find_net(const std::string& n) const;
+};
+
+// Parses text (file is used in messages only). Throws ParseError at the first
+// fault with file, line, column, what was expected and what was found.
+SymbolicCell parse(const std::string& text, const std::string& file);
+SymbolicCell parse_file(const std::string& path);
+
+// A tokenised statement, shared with the slice template reader.
+struct Token {
+  std::string text;
+  SourcePos pos;
+};
+std::vector<std::vector<Token>> tokenize(const std::string& text, const std::string& file);
+
+}  // namespace apstep::symbolic

@@ -1,0 +1,30 @@
+"""PNG of a layout cell with the kit's layer colours (klayout -zz -r snapshot.py).
+
+Variables (klayout -rd NAME=VALUE): gds, cell (optional: the top cell), png,
+width (pixels, default 1600), box (optional "x0,y0,x1,y1" in um to zoom on).
+"""
+import os
+import pya
+
+gds = gds  # noqa: F821 (set by -rd)
+png = png  # noqa: F821
+cell_name = globals().get("cell", "")
+width = int(globals().get("width", "1600"))
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(kit)
+view.max_hier()
+cv = view.active_cellview()
+if cell_name:
+    cv.cell = cv.layout().cell(cell_name)
+box = globals().get("box", "")
+if box:
+    x0, y0, x1, y1 = (float(v) for v in box.split(","))
+    view.zoom_box(pya.DBox(x0, y0, x1, y1))
+else:
+    view.zoom_fit()
+bbox = view.box()
+height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-6)))
+view.save_image(png, width, height)

@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+"""ls_bench.py - reusable ngspice bench for an SG13G2 up level shifter (1.2 V -> 3.3 V).
+
+Python 3 standard library only.  Given a SPICE netlist, a subckt name and the pin
+roles, it writes a deck under build/ (with the kit's .spiceinit copied beside it),
+runs `ngspice -b`, and prints / returns the measurements.
+
+Pin order is taken from the netlist's own `.subckt` line (Magic and other extractors
+reorder ports); you only say which port plays which role (--pins ROLE=NAME,...).
+Roles: A (1.2 V input), X (3.3 V output, non-inverting unless --inverting),
+VDD (core supply), IOVDD (I/O supply), VSS (ground).  Ports that are not mapped and
+look like a substrate (sub!, SUB, VSUBS, ...) are tied to VSS; any other unmapped
+port is an error unless given with --tie NAME=ROLE.
+
+Models: the deck always loads
+    .lib <kit>/libs.tech/ngspice/models/cornerMOSlv.lib mos_<corner>
+    .lib <kit>/libs.tech/ngspice/models/cornerMOShv.lib mos_<corner>
+    .lib <kit>/libs.tech/ngspice/models/cornerRES.lib  res_typ   (ptap1 of extracted netlists)
+so schematic netlists, Magic/kpex extracted netlists with parasitic C and the kit's
+ptap1 substrate tie all simulate.  Devices must be instantiated as subckts
+(X... sg13_lv_nmos ...), as xschem, Magic ext2spice and kpex write them.  A CDL with
+M-lines does not simulate (the kit models are subckts).
+
+Conditions (defaults):
+    corners  tt: 27 C, VDD 1.20 V, IOVDD 3.30 V
+             ss: 125 C, VDD 1.08 V, IOVDD 3.00 V
+             ff: -40 C, VDD 1.32 V, IOVDD 3.60 V
+    load     10 fF from X to ground
+    input    ideal voltage source, 0..VDD, 50 % duty square wave, period 20 ns,
+             edges 50 ps 10-90 % (linear ramp, i.e. 62.5 ps 0-100 %)
+
+Measurements (all from one transient of two input periods after a 5 ns settle, the
+second period is measured; plus DC sweeps):
+    tpd_rise / tpd_fall   A 50 % of VDD -> X 50 % of IOVDD (X rising / X falling)
+    tr_out / tf_out       X 10-90 % rise / 90-10 % fall time
+    duty_out              X high time / period (input duty is exactly 50 %)
+    E_rise_* / E_fall_*   energy drawn from VDD, IOVDD and total, integrated over the
+                          half period that starts at the input edge causing the output
+                          edge (includes the 10 fF load: C*IOVDD^2 per rising X, and
+                          the static leakage over the half period, negligible)
+    I_static_*            DC operating point supply currents with A=0 and A=VDD
+                          (positive = drawn from the supply)
+    vx_dc_*               DC output level in both input states (sweep up and down)
+    rails_ok              X reaches within --rail-tol (5 %) of 0 and IOVDD in both the
+                          DC states and the settled transient
+    functional            rails_ok and both delays measured and tpd < period/4
+
+Usage:
+    ls_bench.py NETLIST --subckt apstep_ls_cc6t --corner tt [--json]
+    ls_bench.py NETLIST --subckt sg13g2_LevelUp --pins A=i,X=o,VDD=vdd,IOVDD=iovdd,VSS=vss
+As a module: run_bench(netlist, subckt, corner='tt', ...) -> dict
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+DEFAULT_BUILD = os.path.join(REPO, 'build', 'spice')
+
+CORNERS = {
+    'tt': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
+    'ss': {'temp': 125.0, 'vdd': 1.08, 'iovdd': 3.00},
+    'ff': {'temp': -40.0, 'vdd': 1.32, 'iovdd': 3.60},
+    # extra, for contention margin (slow NMOS / fast PMOS and the reverse); nominal
+    # conditions here, override with --vdd/--iovdd/--temp for a stress point
+    'sf': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
+    'fs': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
+}
+ROLES = ('A', 'X', 'VDD', 'IOVDD', 'VSS')
+SUB_RE = re.compile(r'^(sub!?|vsub|vsubs|substrate|ptap|bulk|gnd!?|sub)$', re.I)
+
+
+def kit_dir():
+    root = os.environ.get('PDK_ROOT', '/opt/pdk')
+    return os.path.join(root, 'ihp-sg13g2')
+
+
+def read_logical_lines(path):
+    """SPICE lines with '+' continuations joined, comments dropped."""
+    out = []
+    with open(path) as f:
+        for raw in f:
+            line = raw.rstrip('\n')
+            s = line.strip()
+            if not s or s.startswith('*'):
+                continue
+            if s.startswith('+') and out:
+                out[-1] += ' ' + s[1:].strip()
+            else:
+                out.append(s)
+    return out
+
+
+def subckt_ports(path, subckt):
+    for line in read_logical_lines(path):
+        tok = line.split()
+        if tok[0].lower() == '.subckt' and len(tok) > 1 and tok[1].lower() == subckt.lower():
+            ports = []
+            for t in tok[2:]:
+                if '=' in t or t.lower().startswith('params:'):
+                    break
+                ports.append(t)
+            return tok[1], ports
+    raise SystemExit('ls_bench: no .subckt %s in %s' % (subckt, path))
+
+
+def map_ports(ports, pins, ties):
+    """Return the list of bench nodes, one per port in .subckt order."""
+    name2role = {}
+    for role, name in pins.items():
+        name2role[name.lower()] = role
+    for name, role in ties.items():
+        name2role[name.lower()] = role
+    nodes = []
+    seen = set()
+    for p in ports:
+        role = name2role.get(p.lower())
+        if role is None:
+            if SUB_RE.match(p):
+                role = 'VSS'
+            else:
+                raise SystemExit('ls_bench: port %s of the subckt has no role; use --pins or --tie' % p)
+        if role in ROLES:
+            seen.add(role)
+            nodes.append({'A': 'a', 'X': 'x', 'VDD': 'vdd', 'IOVDD': 'iovdd', 'VSS': 'vss'}[role])
+        else:
+            nodes.append(role)  # a literal node name given with --tie
+    missing = [r for r in ROLES if r not in seen]
+    if missing:
+        raise SystemExit('ls_bench: roles %s not found among ports %s' % (missing, ports))
+    return nodes
+
+
+def copy_netlist(src, dst):
+    """Copy the netlist, dropping a trailing .end and control blocks."""
+    keep = []
+    in_ctrl = False
+    with open(src) as f:
+        for raw in f:
+            s = raw.strip().lower()
+            if s.startswith('.control'):
+                in_ctrl = True
+                continue
+            if s.startswith('.endc'):
+                in_ctrl = False
+                continue
+            if in_ctrl or s == '.end' or s.startswith('.end '):
+                continue
+            keep.append(raw if raw.endswith('\n') else raw + '\n')
+    with open(dst, 'w') as f:
+        f.writelines(keep)
+
+
+MEAS_NAMES = ['tpdr', 'tpdf', 'trx', 'tfx', 'tx_r', 'tx_f', 'qdd_r', 'qio_r', 'qdd_f', 'qio_f',
+              'xhi_min', 'xhi_max', 'xlo_min', 'xlo_max']
+
+
+def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period,
+               extra_lines=()):
+    k = kit_dir()
+    mdl = os.path.join(k, 'libs.tech', 'ngspice', 'models')
+    vdd, vio, temp = cond['vdd'], cond['iovdd'], cond['temp']
+    t0 = 5e-9                       # first rising input edge starts here
+    ramp = edge1090 / 0.8           # 0-100 % ramp for the given 10-90 % time
+    pw = period / 2 - ramp          # 50 % duty at the 50 % points
+    tstop = t0 + 2 * period
+    # second period: rising input edge at t0+period, falling at t0+1.5 period
+    tr2 = t0 + period
+    tf2 = t0 + 1.5 * period
+    tstep = min(edge1090 / 5, 10e-12)
+    L = []
+    L.append('* ls_bench deck: %s corner %s' % (subckt, corner))
+    L.append('.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner))
+    L.append('.lib %s/cornerMOShv.lib mos_%s' % (mdl, corner))
+    L.append('.lib %s/cornerRES.lib res_typ' % mdl)
+    L.append('.include %s' % os.path.basename(netlist_copy))
+    L.extend(extra_lines)
+    L.append('.temp %g' % temp)
+    L.append('.options savecurrents=0 reltol=1e-4 abstol=1e-14 chgtol=1e-17')
+    L.append('VVDD vdd 0 %g' % vdd)
+    L.append('VIOVDD iovdd 0 %g' % vio)
+    L.append('VVSS vss 0 0')
+    L.append('VA a 0 DC 0 PULSE(0 %g %g %g %g %g %g)' % (vdd, t0, ramp, ramp, pw, period))
+    L.append('CL x 0 %g' % load)
+    L.append('XDUT %s %s' % (' '.join(nodes), subckt))
+    L.append('.control')
+    L.append('set noaskquit')
+    # DC: both input states, sweeping up then down (bistable core: both directions)
+    L.append('dc VA 0 %g %g' % (vdd, vdd))
+    L.append('let idd = -i(VVDD)')
+    L.append('let iio = -i(VIOVDD)')
+    L.append('let vxx = v(x)')
+    for n, v, i in (('idd_lo', 'idd', 0), ('idd_hi', 'idd', 1), ('iio_lo', 'iio', 0),
+                    ('iio_hi', 'iio', 1), ('vx_up_lo', 'vxx', 0), ('vx_up_hi', 'vxx', 1)):
+        L.append('let %s = %s[%d]' % (n, v, i))
+        L.append('echo RESULT %s $&%s' % (n, n))
+    L.append('dc VA %g 0 %g' % (vdd, -vdd))
+    L.append('let vyy = v(x)')
+    L.append('let vx_dn_hi = vyy[0]')
+    L.append('let vx_dn_lo = vyy[1]')
+    L.append('echo RESULT vx_dn_hi $&vx_dn_hi')
+    L.append('echo RESULT vx_dn_lo $&vx_dn_lo')
+    L.append('tran %g %g 0 %g' % (tstep, tstop, tstep * 2))
+    L.append('let iddt = -i(VVDD)')
+    L.append('let iiot = -i(VIOVDD)')
+    va, vx = vdd / 2, vio / 2
+    L.append('meas tran tpdr trig v(a) val=%g rise=2 targ v(x) val=%g rise=2' % (va, vx))
+    L.append('meas tran tpdf trig v(a) val=%g fall=2 targ v(x) val=%g fall=2' % (va, vx))
+    L.append('meas tran trx trig v(x) val=%g rise=2 targ v(x) val=%g rise=2' % (0.1 * vio, 0.9 * vio))
+    L.append('meas tran tfx trig v(x) val=%g fall=2 targ v(x) val=%g fall=2' % (0.9 * vio, 0.1 * vio))
+    L.append('meas tran tx_r when v(x)=%g rise=2' % vx)
+    L.append('meas tran tx_f when v(x)=%g fall=2' % vx)
+    # charge over the half period after each input edge of the 2nd period
+    L.append('meas tran qdd_r integ iddt from=%g to=%g' % (tr2, tf2))
+    L.append('meas tran qio_r integ iiot from=%g to=%g' % (tr2, tf2))
+    L.append('meas tran qdd_f integ iddt from=%g to=%g' % (tf2, tstop))
+    L.append('meas tran qio_f integ iiot from=%g to=%g' % (tf2, tstop))
+    # settled levels: last 20 % of each half period
+    h = period / 2
+    L.append('meas tran xhi_min min v(x) from=%g to=%g' % (tf2 - 0.2 * h, tf2))
+    L.append('meas tran xhi_max max v(x) from=%g to=%g' % (tf2 - 0.2 * h, tf2))
+    L.append('meas tran xlo_min min v(x) from=%g to=%g' % (tstop - 0.2 * h, tstop))
+    L.append('meas tran xlo_max max v(x) from=%g to=%g' % (tstop - 0.2 * h, tstop))
+    for n in MEAS_NAMES:
+        L.append('echo RESULT %s $&%s' % (n, n))
+    L.append('quit')
+    L.append('.endc')
+    L.append('.end')
+    return '\n'.join(L) + '\n', {'t0': t0, 'tr2': tr2, 'tf2': tf2, 'tstop': tstop}
+
+
+def parse_results(log):
+    res = {}
+    for line in log.splitlines():
+        m = re.match(r'^RESULT\s+(\S+)\s+(\S+)', line.strip())
+        if m:
+            try:
+                res[m.group(1)] = float(m.group(2))
+            except ValueError:
+                res[m.group(1)] = None
+        elif line.strip().startswith('RESULT'):
+            res[line.split()[1]] = None
+    return res
+
+
+def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
+              edge1090=50e-12, period=20e-9, build_dir=None, rail_tol=0.05,
+              inverting=False, tag=None, vdd=None, iovdd=None, temp=None,
+              extra_lines=(), timeout=600):
+    if corner not in CORNERS:
+        raise SystemExit('ls_bench: corner must be one of %s' % list(CORNERS))
+    cond = dict(CORNERS[corner])
+    if vdd is not None:
+        cond['vdd'] = vdd
+    if iovdd is not None:
+        cond['iovdd'] = iovdd
+    if temp is not None:
+        cond['temp'] = temp
+    pins = dict(pins or {r: r for r in ROLES})
+    for r in ROLES:
+        pins.setdefault(r, r)
+    ties = ties or {}
+    name, ports = subckt_ports(netlist, subckt)
+    nodes = map_ports(ports, pins, ties)
+
+    build_dir = build_dir or DEFAULT_BUILD
+    run = os.path.join(build_dir, tag or ('%s_%s' % (name, corner)))
+    os.makedirs(run, exist_ok=True)
+    k = kit_dir()
+    shutil.copy(os.path.join(k, 'libs.tech', 'ngspice', '.spiceinit'), os.path.join(run, '.spiceinit'))
+    ncopy = os.path.join(run, 'dut.spice')
+    copy_netlist(netlist, ncopy)
+    deck, times = build_deck(ncopy, name, nodes, cond, corner, load, edge1090, period, extra_lines)
+    deck_path = os.path.join(run, 'bench.sp')
+    with open(deck_path, 'w') as f:
+        f.write(deck)
+    env = dict(os.environ)
+    env.setdefault('PDK_ROOT', os.path.dirname(k))
+    env['PDK'] = 'ihp-sg13g2'
+    p = subprocess.run(['ngspice', '-b', 'bench.sp'], cwd=run, env=env, capture_output=True,
+                       text=True, timeout=timeout)
+    log = p.stdout + '\n' + p.stderr
+    with open(os.path.join(run, 'ngspice.log'), 'w') as f:
+        f.write(log)
+    r = parse_results(log)
+    vd, vi = cond['vdd'], cond['iovdd']
+
+    def g(k):
+        return r.get(k)
+
+    out = {
+        'subckt': name, 'ports': ports, 'corner': corner, 'temp_C': cond['temp'],
+        'VDD': vd, 'IOVDD': vi, 'load_F': load, 'input_edge_10_90_s': edge1090,
+        'period_s': period, 'inverting': inverting, 'deck': deck_path,
+        'ngspice_rc': p.returncode,
+    }
+    tpdr, tpdf = g('tpdr'), g('tpdf')
+    if inverting:  # output edges are opposite to the input edges
+        out['note'] = 'inverting: tpd_rise/fall named by the output edge'
+    out['tpd_rise_s'] = tpdr
+    out['tpd_fall_s'] = tpdf
+    out['tr_out_s'] = g('trx')
+    out['tf_out_s'] = g('tfx')
+    duty = None
+    if g('tx_r') is not None and g('tx_f') is not None:
+        duty = (g('tx_f') - g('tx_r')) / period
+    out['duty_out'] = duty
+
+    def en(q, v):
+        return None if q is None else q * v
+
+    out['E_rise_VDD_J'] = en(g('qdd_r'), vd)
+    out['E_rise_IOVDD_J'] = en(g('qio_r'), vi)
+    out['E_fall_VDD_J'] = en(g('qdd_f'), vd)
+    out['E_fall_IOVDD_J'] = en(g('qio_f'), vi)
+    for e in ('rise', 'fall'):
+        a, b = out['E_%s_VDD_J' % e], out['E_%s_IOVDD_J' % e]
+        out['E_%s_total_J' % e] = None if a is None or b is None else a + b
+    out['I_static_VDD_A_lo'] = g('idd_lo')
+    out['I_static_VDD_A_hi'] = g('idd_hi')
+    out['I_static_IOVDD_A_lo'] = g('iio_lo')
+    out['I_static_IOVDD_A_hi'] = g('iio_hi')
+    out['vx_dc'] = {'up_A0': g('vx_up_lo'), 'up_A1': g('vx_up_hi'),
+                    'down_A1': g('vx_dn_hi'), 'down_A0': g('vx_dn_lo')}
+    out['vx_tran'] = {'high_min': g('xhi_min'), 'high_max': g('xhi_max'),
+                      'low_min': g('xlo_min'), 'low_max': g('xlo_max')}
+    tol = rail_tol * vi
+    hi_keys = ['up_A1', 'down_A1']
+    lo_keys = ['up_A0', 'down_A0']
+    tr_hi, tr_lo = ['high_min'], ['low_max']
+    if inverting:
+        hi_keys, lo_keys = lo_keys, hi_keys
+    ok = True
+    for kk in hi_keys:
+        v = out['vx_dc'][kk]
+        ok = ok and v is not None and v >= vi - tol
+    for kk in lo_keys:
+        v = out['vx_dc'][kk]
+        ok = ok and v is not None and v <= tol
+    if not inverting:
+        v1, v0 = g('xhi_min'), g('xlo_max')
+    else:
+        v1, v0 = g('xlo_min'), g('xhi_max')
+    ok = ok and v1 is not None and v0 is not None and v1 >= vi - tol and v0 <= tol
+    out['rail_tol'] = rail_tol
+    out['rails_ok'] = bool(ok)
+    out['functional'] = bool(ok and tpdr is not None and tpdf is not None
+                             and tpdr > 0 and tpdf > 0
+                             and max(tpdr, tpdf) < period / 4)
+    return out
+
+
+def parse_map(s):
+    d = {}
+    if not s:
+        return d
+    for item in s.split(','):
+        if not item.strip():
+            continue
+        k, v = item.split('=', 1)
+        d[k.strip()] = v.strip()
+    return d
+
+
+def si(v, unit):
+    if v is None:
+        return 'n/a'
+    if v == 0:
+        return '0 ' + unit
+    pref = [(1e-15, 'f'), (1e-12, 'p'), (1e-9, 'n'), (1e-6, 'u'), (1e-3, 'm'), (1, '')]
+    a = abs(v)
+    for scale, p in reversed(pref):
+        if a >= scale:
+            return '%.4g %s%s' % (v / scale, p, unit)
+    return '%.4g a%s' % (v / 1e-18, unit)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
+    ap.add_argument('netlist')
+    ap.add_argument('--subckt', required=True)
+    ap.add_argument('--corner', default='tt', choices=sorted(CORNERS))
+    ap.add_argument('--pins', default='', help='ROLE=PORT,... roles A,X,VDD,IOVDD,VSS (default: same names)')
+    ap.add_argument('--tie', default='', help='PORT=ROLE,... for extra ports (role or a literal node, e.g. 0)')
+    ap.add_argument('--load', type=float, default=10e-15, help='load C in F (10e-15)')
+    ap.add_argument('--edge', type=float, default=50e-12, help='input 10-90%% edge in s (50e-12)')
+    ap.add_argument('--period', type=float, default=20e-9, help='input period in s (20e-9)')
+    ap.add_argument('--vdd', type=float)
+    ap.add_argument('--iovdd', type=float)
+    ap.add_argument('--temp', type=float)
+    ap.add_argument('--rail-tol', type=float, default=0.05)
+    ap.add_argument('--inverting', action='store_true')
+    ap.add_argument('--build-dir', default=None, help='default build/spice under the repo')
+    ap.add_argument('--tag', default=None, help='run sub-folder name (default SUBCKT_CORNER)')
+    ap.add_argument('--json', action='store_true')
+    a = ap.parse_args(argv)
+    pins = parse_map(a.pins)
+    bad = [r for r in pins if r not in ROLES]
+    if bad:
+        ap.error('unknown roles %s' % bad)
+    ties = parse_map(a.tie)
+    res = run_bench(a.netlist, a.subckt, a.corner, pins, ties, a.load, a.edge, a.period,
+                    a.build_dir, a.rail_tol, a.inverting, a.tag, a.vdd, a.iovdd, a.temp)
+    if a.json:
+        json.dump(res, sys.stdout, indent=2)
+        sys.stdout.write('\n')
+    else:
+        print('%s  corner %s  %g C  VDD %g V  IOVDD %g V  load %s  edge %s (10-90)' % (
+            res['subckt'], res['corner'], res['temp_C'], res['VDD'], res['IOVDD'],
+            si(res['load_F'], 'F'), si(res['input_edge_10_90_s'], 's')))
+        print('  tpd rise %s   tpd fall %s   tr %s   tf %s   duty %s' % (
+            si(res['tpd_rise_s'], 's'), si(res['tpd_fall_s'], 's'), si(res['tr_out_s'], 's'),
+            si(res['tf_out_s'], 's'),
+            'n/a' if res['duty_out'] is None else '%.2f %%' % (100 * res['duty_out'])))
+        for e in ('rise', 'fall'):
+            print('  E %s: VDD %s  IOVDD %s  total %s' % (
+                e, si(res['E_%s_VDD_J' % e], 'J'), si(res['E_%s_IOVDD_J' % e], 'J'),
+                si(res['E_%s_total_J' % e], 'J')))
+        print('  I static A=0: VDD %s IOVDD %s;  A=1: VDD %s IOVDD %s' % (
+            si(res['I_static_VDD_A_lo'], 'A'), si(res['I_static_IOVDD_A_lo'], 'A'),
+            si(res['I_static_VDD_A_hi'], 'A'), si(res['I_static_IOVDD_A_hi'], 'A')))
+        print('  X dc %s  tran %s' % (json.dumps(res['vx_dc']), json.dumps(res['vx_tran'])))
+        print('  rails_ok %s  functional %s' % (res['rails_ok'], res['functional']))
+    return 0 if res['functional'] else 1
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,23 @@
+# --- GDS writer round trip (gds_writer.cpp vs KLayout's reader) -------------
+# gds_roundtrip_writer writes a small hierarchical layout plus a JSON list of
+# what it should contain; gds_roundtrip.py reads the GDS with klayout.db and
+# compares. The .mutated case shifts one expected rect by 5 nm and passes only
+# if the comparator reports that mismatch (a crash still fails it).
+add_executable(gds_roundtrip_writer ${CMAKE_SOURCE_DIR}/tests/unit/gds_roundtrip_writer.cpp)
+target_link_libraries(gds_roundtrip_writer apstep_core)
+target_include_directories(gds_roundtrip_writer PRIVATE ${CMAKE_SOURCE_DIR}/tests/unit)
+set(GDS_RT_DIR ${CMAKE_BINARY_DIR}/integration/gds_roundtrip)
+file(MAKE_DIRECTORY ${GDS_RT_DIR})
+add_test(NAME integration.gds_roundtrip.write
+  COMMAND gds_roundtrip_writer ${GDS_RT_DIR}/roundtrip.gds ${GDS_RT_DIR}/expected.json)
+set_tests_properties(integration.gds_roundtrip.write PROPERTIES
+  FIXTURES_SETUP gds_roundtrip_files)
+add_test(NAME integration.gds_roundtrip.compare
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/gds_roundtrip.py
+          ${GDS_RT_DIR}/roundtrip.gds ${GDS_RT_DIR}/expected.json)
+add_test(NAME integration.gds_roundtrip.mutated
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/gds_roundtrip.py
+          ${GDS_RT_DIR}/roundtrip.gds ${GDS_RT_DIR}/expected.json --mutate --expect-mismatch)
+set_tests_properties(integration.gds_roundtrip.compare integration.gds_roundtrip.mutated
+  PROPERTIES FIXTURES_REQUIRED gds_roundtrip_files)
+# --- end GDS writer round trip ----------------------------------------------
