@@ -148,7 +148,12 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
   };
   for (const auto& d : src.devices) {
     device_decl[d.name] = &d;
-    DeviceGeometry g = devices::draw_mos(d, rules, frame, &next_terminal);
+    DeviceGeometry g;
+    try {
+      g = devices::draw_mos(d, rules, frame, &next_terminal);
+    } catch (const devices::DeviceError& e) {
+      throw BuildError(e.what());
+    }
     // The thick-oxide edge: thick devices wholly above it with TGO_a / TGO_c,
     // thin ones below it with TGO_b / TGO_d.
     if (g.thick_oxide) {
@@ -168,7 +173,12 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     tap_decl[t.name] = &t;
     Coord y = t.row * p;
     bool thick = y >= tgo_edge;
-    DeviceGeometry g = devices::draw_tap(t, rules, frame, thick, &next_terminal);
+    DeviceGeometry g;
+    try {
+      g = devices::draw_tap(t, rules, frame, thick, &next_terminal);
+    } catch (const devices::DeviceError& e) {
+      throw BuildError(e.what());
+    }
     if (thick ? g.activ.y0 < tgo_edge + rules.dbu("TGO_a") : g.activ.y1 > tgo_edge - rules.dbu("TGO_b"))
       throw BuildError(t.pos.str() + ": tap " + t.name + " straddles the thick-oxide edge (TGO_a / TGO_b)");
     take_geometry(std::move(g), t.pos);

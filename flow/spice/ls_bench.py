@@ -82,12 +82,15 @@ def kit_dir():
 
 
 def read_logical_lines(path):
-    """SPICE lines with '+' continuations joined, comments dropped."""
+    """SPICE lines with '+' continuations joined, comments dropped.
+
+    xschem writes a top-level schematic as `**.subckt NAME ...` / `**.ends` (commented);
+    those two are taken as real (copy_netlist uncomments them too)."""
     out = []
     with open(path) as f:
         for raw in f:
             line = raw.rstrip('\n')
-            s = line.strip()
+            s = uncomment_xschem(line.strip())
             if not s or s.startswith('*'):
                 continue
             if s.startswith('+') and out:
@@ -95,6 +98,13 @@ def read_logical_lines(path):
             else:
                 out.append(s)
     return out
+
+
+def uncomment_xschem(s):
+    low = s.lower()
+    if low.startswith('**.subckt ') or low.startswith('**.ends'):
+        return s[2:]
+    return s
 
 
 def subckt_ports(path, subckt):
@@ -143,6 +153,7 @@ def copy_netlist(src, dst):
     in_ctrl = False
     with open(src) as f:
         for raw in f:
+            raw = uncomment_xschem(raw.strip()) + '\n'
             s = raw.strip().lower()
             if s.startswith('.control'):
                 in_ctrl = True

@@ -1,0 +1,396 @@
+#!/usr/bin/python3
+"""Run the IHP SG13G2 kit's KLayout LVS on one cell and explain the result.
+
+    lvs.py --gds F --cell C --netlist N --run-dir D [--json OUT]
+           [--run-mode flat|deep] [--allow-multiple-tops]
+
+Runs, in place, with $PYTHON_EXE (default /opt/eda/bin/python):
+
+    run_lvs.py --layout=F --netlist=N --topcell=C --run_dir=D --run_mode=flat
+
+The kit writes into D: <stem>.lvsdb (stem = the GDS file name without .gds, NOT the
+cell name), <stem>.log (KLayout's log, with "Congratulations! Netlists match." or
+"ERROR : Netlists don't match"), <stem>_extracted.cir and lvs_run_<timestamp>.log.
+Its exit status is 0 whether or not the netlists match (1 only when it could not run,
+e.g. a netlist it cannot read), so the verdict is taken from the cross reference in
+<stem>.lvsdb (klayout.db.LayoutVsSchematic) and checked against the log line. The kit
+runs the comparison in strict port mode (compare && flag_missing_ports): a missing or
+misnamed top-level pin label fails the run even where the cross reference matches.
+
+Exit 0 match, 1 mismatch, 2 usage/input/tool error.
+Importable: run_lvs(gds, cell, netlist, run_dir, run_mode="flat") -> dict.
+"""
+import argparse
+import json
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kitglue import GlueError, check_gds, kit_lvs_script, kit_python, run_logged, tail  # noqa: E402
+
+TERM_WORDS = {"G": "gate", "S": "source", "D": "drain", "B": "bulk", "TIE": "tie",
+              "WELL": "well", "A": "anode", "C": "cathode", "P": "plus", "N": "minus"}
+
+
+def check_netlist(netlist, cell):
+    if not os.path.isfile(netlist):
+        raise GlueError("netlist file not found: %s" % netlist)
+    if os.path.getsize(netlist) == 0:
+        raise GlueError("netlist file is empty: %s" % netlist)
+    with open(netlist, errors="replace") as f:
+        lines = f.read().splitlines()
+    subckts = []
+    warnings = []
+    inside = False
+    for ln in lines:
+        tok = ln.split()
+        if not tok:
+            continue
+        head = tok[0].lower()
+        if head == ".subckt" and len(tok) > 1:
+            subckts.append(tok[1])
+            inside = tok[1].lower() == cell.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and re.search(r"\b[pn]tap1\b", ln, re.I):
+            warnings.append(
+                "schematic line %r instantiates a tap as a subcircuit: the kit's reader drops it "
+                "silently; write it as a resistor element with the layout's area and perimeter, "
+                "e.g. 'R0 vss sub! ptap1 A=0.9135p P=6.69u' (values must match the layout exactly)"
+                % ln.strip())
+    if not any(s.lower() == cell.lower() for s in subckts):
+        raise GlueError("netlist %s has no .SUBCKT %s; subcircuits found: %s"
+                        % (netlist, cell, ", ".join(subckts) or "none"))
+    return subckts, warnings
+
+
+# ---------------------------------------------------------------- analysis
+def _prefix(dc):
+    t = type(dc).__name__
+    for key, p in (("MOS", "M"), ("Resistor", "R"), ("Capacitor", "C"), ("Diode", "D"),
+                   ("BJT", "Q"), ("Inductor", "L")):
+        if key in t:
+            return p
+    return ""
+
+
+def analyse(lvsdb_path, cell):
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    lvs.read(lvsdb_path)
+    xref = lvs.xref()
+    lay_nl = lvs.netlist()
+    sch_nl = lvs.reference
+    ok_status = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning,
+                 db.NetlistCrossReference.Skipped)
+
+    def sname(dev):
+        return _prefix(dev.device_class()) + dev.expanded_name()
+
+    def lname(dev):
+        s = "layout device %s" % dev.expanded_name()
+        try:
+            t = dev.trans
+            s += " at (%.3f, %.3f) um" % (t.disp.x, t.disp.y)
+        except Exception:
+            pass
+        return s
+
+    def lnet(n):
+        if n is None:
+            return "(unconnected)"
+        o = xref.other_net_for(n)
+        nm = n.expanded_name()
+        if o is None:
+            return "%s (no schematic counterpart)" % nm
+        if o.expanded_name().lower() == nm.lower():
+            return nm
+        return "%s (= schematic %s)" % (nm, o.expanded_name())
+
+    def snet(n):
+        return "(unconnected)" if n is None else n.expanded_name()
+
+    def conns(net, schematic):
+        out = []
+        for tr in net.each_terminal():
+            d = tr.device()
+            t = tr.terminal_def().name
+            out.append("%s of %s" % (TERM_WORDS.get(t, t), sname(d) if schematic else d.expanded_name()))
+        for pr in net.each_pin():
+            out.append("pin %s" % pr.pin().name())
+        for sp in net.each_subcircuit_pin():
+            out.append("pin %s of %s" % (sp.pin().name(), sp.subcircuit().expanded_name()))
+        return ", ".join(out[:8]) + (" ..." if len(out) > 8 else "") if out else "nothing"
+
+    res = {"circuits": [], "unmatched_nets": [], "unmatched_devices": [], "device_mismatches": [],
+           "unmatched_pins": [], "device_counts": {}, "hints": []}
+    all_ok = True
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        st = cp.status()
+        res["circuits"].append({"layout": a.name if a else None, "schematic": b.name if b else None,
+                                "status": str(st)})
+        if st not in ok_status:
+            all_ok = False
+        if a is None or b is None:
+            res["unmatched_devices"].append("circuit %s in %s has no counterpart in the %s"
+                                            % ((a or b).name, "layout" if a else "schematic",
+                                               "schematic" if a else "layout"))
+            continue
+        # device counts by class
+        counts = {}
+        for d in a.each_device():
+            counts.setdefault(d.device_class().name, [0, 0])[0] += 1
+        for d in b.each_device():
+            counts.setdefault(d.device_class().name, [0, 0])[1] += 1
+        for k, (nl, ns) in sorted(counts.items()):
+            res["device_counts"][k] = {"layout": nl, "schematic": ns}
+        # nets
+        for np_ in xref.each_net_pair(cp):
+            na, nb = np_.first(), np_.second()
+            if np_.status() in ok_status:
+                continue
+            if na is None:
+                res["unmatched_nets"].append("net %s in schematic has no layout counterpart (schematic: %s)"
+                                             % (nb.expanded_name(), conns(nb, True)))
+            elif nb is None:
+                res["unmatched_nets"].append("layout net %s has no schematic counterpart (layout: %s)"
+                                             % (na.expanded_name(), conns(na, False)))
+            else:
+                res["unmatched_nets"].append("net %s (schematic) / %s (layout) are paired but connect "
+                                             "differently: schematic %s; layout %s"
+                                             % (nb.expanded_name(), na.expanded_name(),
+                                                conns(nb, True), conns(na, False)))
+        # pins
+        for pp in xref.each_pin_pair(cp):
+            pa, pb = pp.first(), pp.second()
+            if pa is not None and pb is not None and pp.status() in ok_status \
+                    and pa.name().lower() == pb.name().lower():
+                continue
+            if pa is None and pb is not None:
+                res["unmatched_pins"].append("pin %s in schematic has no layout pin (missing or "
+                                             "misplaced label?)" % pb.name())
+            elif pb is None and pa is not None:
+                res["unmatched_pins"].append("layout pin %s has no schematic pin" % pa.name())
+            elif pa is not None and pb is not None:
+                res["unmatched_pins"].append("schematic pin %s paired with layout pin %s (%s)"
+                                             % (pb.name(), pa.name(), pp.status()))
+        # schematic pins whose net is matched to a layout net without a pin of that name
+        for pin in b.each_pin():
+            nb = b.net_for_pin(pin.id())
+            na = xref.other_net_for(nb) if nb is not None else None
+            if na is None:
+                continue
+            names = [pr.pin().name().lower() for pr in na.each_pin()]
+            if pin.name().lower() not in names and na.name.lower() != pin.name().lower():
+                msg = ("pin %s: schematic net %s corresponds to layout net %s, which carries no "
+                       "label %s" % (pin.name(), nb.expanded_name(), na.expanded_name(), pin.name()))
+                if msg not in res["unmatched_pins"]:
+                    res["unmatched_pins"].append(msg)
+        # devices
+        lone_lay, lone_sch = [], []
+        for dp in xref.each_device_pair(cp):
+            da, dbb = dp.first(), dp.second()
+            if dp.status() in ok_status:
+                continue
+            if da is None:
+                lone_sch.append(dbb)
+                terms = ", ".join("%s=%s" % (TERM_WORDS.get(t.name, t.name), snet(dbb.net_for_terminal(t.id())))
+                                  for t in dbb.device_class().terminal_definitions())
+                res["unmatched_devices"].append("device %s (%s) in schematic has no layout counterpart (%s)"
+                                                % (sname(dbb), dbb.device_class().name, terms))
+                continue
+            if dbb is None:
+                lone_lay.append(da)
+                terms = ", ".join("%s=%s" % (TERM_WORDS.get(t.name, t.name), lnet(da.net_for_terminal(t.id())))
+                                  for t in da.device_class().terminal_definitions())
+                res["unmatched_devices"].append("%s (%s) has no schematic counterpart (%s)"
+                                                % (lname(da), da.device_class().name, terms))
+                continue
+            res["device_mismatches"].extend(_device_diff(xref, da, dbb, sname, lname, lnet, snet))
+        # hints: same kind of device, different class (thick vs thin oxide)
+        for da in lone_lay:
+            ca = da.device_class().name
+            for dbb in lone_sch:
+                cb = dbb.device_class().name
+                if ca != cb and ca.replace("_lv_", "_hv_") == cb:
+                    res["hints"].append("%s is %s where schematic %s is %s: is ThickGateOx missing "
+                                        "or short over its gate?" % (lname(da), ca, sname(dbb), cb))
+                elif ca != cb and ca.replace("_hv_", "_lv_") == cb:
+                    res["hints"].append("%s is %s where schematic %s is %s: ThickGateOx covers a "
+                                        "thin-oxide gate?" % (lname(da), ca, sname(dbb), cb))
+    for k, v in res["device_counts"].items():
+        if v["layout"] != v["schematic"]:
+            res["hints"].append("device count %s: layout %d, schematic %d" % (k, v["layout"], v["schematic"]))
+    res["xref_match"] = all_ok and bool(res["circuits"])
+    return res
+
+
+def _device_diff(xref, da, dbb, sname, lname, lnet, snet):
+    out = []
+    dc = dbb.device_class()
+    who = "device %s (%s; %s)" % (sname(dbb), dc.name, lname(da))
+    if da.device_class().name != dc.name:
+        out.append("%s: class differs, layout %s, schematic %s" % (who, da.device_class().name, dc.name))
+    tdefs = {t.name: t.id() for t in dc.terminal_definitions()}
+    ltdefs = {t.name: t.id() for t in da.device_class().terminal_definitions()}
+
+    def s_of(t):
+        return dbb.net_for_terminal(tdefs[t]) if t in tdefs else None
+
+    def l_of(t):
+        return da.net_for_terminal(ltdefs[t]) if t in ltdefs else None
+    handled = set()
+    if "S" in tdefs and "D" in tdefs:   # source and drain are interchangeable
+        handled = {"S", "D"}
+        sset = sorted(snet(s_of(t)) for t in ("S", "D"))
+        lnets = [l_of(t) for t in ("S", "D")]
+        mapped = sorted((xref.other_net_for(n).expanded_name() if n is not None and xref.other_net_for(n)
+                         else "?") for n in lnets)
+        if [m.lower() for m in mapped] != [s.lower() for s in sset]:
+            out.append("%s source/drain: schematic nets %s, layout nets %s"
+                       % (who, " and ".join(sset), " and ".join(lnet(n) for n in lnets)))
+    for t in tdefs:
+        if t in handled:
+            continue
+        sn, ln = s_of(t), l_of(t)
+        on = xref.other_net_for(ln) if ln is not None else None
+        if (sn is None) != (on is None) or (sn is not None and on is not None
+                                              and sn.expanded_name().lower() != on.expanded_name().lower()):
+            out.append("%s %s: schematic net %s, layout net %s"
+                       % (who, TERM_WORDS.get(t, t), snet(sn), lnet(ln)))
+    for p in dc.parameter_definitions():
+        if not p.is_primary:
+            continue
+        if not da.device_class().has_parameter(p.name):
+            continue
+        vs = dbb.parameter(p.id())
+        vl = da.parameter(da.device_class().parameter_id(p.name))
+        if abs(vs - vl) > 1e-9 + 1e-4 * max(abs(vs), abs(vl)):
+            out.append("%s parameter %s: schematic %.6g, layout %.6g" % (who, p.name, vs, vl))
+    if not out:
+        out.append("%s: paired but marked mismatching (see the neighbouring net/device entries)" % who)
+    return out
+
+
+def kit_verdict(log_path):
+    try:
+        with open(log_path, errors="replace") as f:
+            txt = f.read()
+    except OSError:
+        return None
+    if "Congratulations! Netlists match" in txt:
+        return "match"
+    if "Netlists don't match" in txt:
+        return "mismatch"
+    return None
+
+
+def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=False, timeout=3600):
+    gds = os.path.abspath(gds)
+    netlist = os.path.abspath(netlist)
+    run_dir = os.path.abspath(run_dir)
+    if run_mode not in ("flat", "deep"):
+        raise GlueError("--run-mode must be flat or deep, not %r" % run_mode)
+    info = check_gds(gds, cell, allow_multiple_tops)
+    subckts, warnings = check_netlist(netlist, cell)
+    script = kit_lvs_script()
+    if not os.path.isfile(script):
+        raise GlueError("kit LVS script not found: %s" % script)
+    os.makedirs(run_dir, exist_ok=True)
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    lvsdb = os.path.join(run_dir, stem + ".lvsdb")
+    klog = os.path.join(run_dir, stem + ".log")
+    for stale in (lvsdb, klog, os.path.join(run_dir, stem + "_extracted.cir")):
+        if os.path.exists(stale):
+            os.remove(stale)
+    cmd = [kit_python(), script, "--layout=" + gds, "--netlist=" + netlist, "--topcell=" + cell,
+           "--run_dir=" + run_dir, "--run_mode=" + run_mode]
+    log = os.path.join(run_dir, "kit_lvs.log")
+    rc, secs = run_logged(cmd, log, timeout)
+    if not os.path.isfile(lvsdb):
+        errs = []
+        for p in (klog, log):
+            if os.path.isfile(p):
+                with open(p, errors="replace") as f:
+                    errs += [ln.strip() for ln in f if "ERROR" in ln]
+        raise GlueError("kit LVS wrote no %s (exit %d).\n  command: %s\n  errors:\n    %s\n--- tail of %s ---\n%s"
+                        % (lvsdb, rc, " ".join(cmd), "\n    ".join(errs[-8:]) or "(none logged)", log, tail(log)))
+    verdict = kit_verdict(klog)
+    try:
+        a = analyse(lvsdb, cell)
+    except Exception as e:
+        raise GlueError("cannot read %s with klayout.db: %s" % (lvsdb, e))
+    match = a["xref_match"] and verdict == "match"
+    problems = []
+    if verdict is None:
+        raise GlueError("kit LVS log %s has no verdict line; tail:\n%s" % (klog, tail(klog)))
+    if a["xref_match"] and verdict == "mismatch":
+        problems.append("the kit fails the run although devices and nets correspond: strict port "
+                        "check (top-level pins missing or mislabeled)")
+        if not a["unmatched_pins"]:
+            a["unmatched_pins"].append("(the cross reference names no pin; check the labels of the "
+                                       "schematic pins on the layout's pin/text layers)")
+    if not a["xref_match"] and verdict == "match":
+        problems.append("cross reference reports a mismatch although the kit log says match")
+        match = False
+    res = {"tool": "lvs", "gds": gds, "cell": cell, "netlist": netlist, "run_dir": run_dir,
+           "run_mode": run_mode, "match": match, "kit_verdict": verdict, "kit_rc": rc,
+           "kit_command": cmd, "kit_log": klog, "lvsdb": lvsdb, "seconds": round(secs, 2),
+           "warnings": warnings, "problems": problems, "top_cells": info["top_cells"]}
+    res.update(a)
+    return res
+
+
+def format_report(r):
+    out = ["LVS %s (%s vs %s): %s" % (r["cell"], os.path.basename(r["gds"]), os.path.basename(r["netlist"]),
+                                      "MATCH" if r["match"] else "MISMATCH")]
+    for w in r["warnings"]:
+        out.append("  warning: " + w)
+    if not r["match"]:
+        for p in r["problems"]:
+            out.append("  " + p)
+        out.append("  devices by type (layout / schematic):")
+        for k, v in r["device_counts"].items():
+            out.append("    %-16s %3d / %-3d%s" % (k, v["layout"], v["schematic"],
+                                                   "" if v["layout"] == v["schematic"] else "   <-- differs"))
+        for title, key in (("devices", "unmatched_devices"), ("device connections/parameters", "device_mismatches"),
+                           ("nets", "unmatched_nets"), ("pins", "unmatched_pins"), ("hints", "hints")):
+            if r[key]:
+                out.append("  %s:" % title)
+                out += ["    - " + s for s in r[key]]
+    out.append("  (lvsdb: %s; kit %.1f s, run_mode %s)" % (r["lvsdb"], r["seconds"], r["run_mode"]))
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--json")
+    ap.add_argument("--run-mode", default="flat", choices=("flat", "deep"))
+    ap.add_argument("--allow-multiple-tops", action="store_true")
+    try:
+        a = ap.parse_args(argv)
+    except SystemExit as e:
+        return 2 if e.code else 0
+    try:
+        r = run_lvs(a.gds, a.cell, a.netlist, a.run_dir, a.run_mode, a.allow_multiple_tops)
+    except GlueError as e:
+        print("lvs.py: error: %s" % e, file=sys.stderr)
+        if a.json:
+            with open(a.json, "w") as f:
+                json.dump({"tool": "lvs", "error": str(e)}, f, indent=1)
+        return 2
+    print(format_report(r))
+    if a.json:
+        with open(a.json, "w") as f:
+            json.dump(r, f, indent=1)
+    return 0 if r["match"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
