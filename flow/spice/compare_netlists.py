@@ -2,7 +2,7 @@
 """compare_netlists.py - compare two SPICE/CDL netlists of one cell (stdlib only).
 
     compare_netlists.py REF GOT [--subckt NAME] [--by-position] [--no-combine]
-                        [--check-ng] [--rtol 1e-6] [--json]
+                        [--check-ng] [--rtol 1e-6] [--alias NET=NET ...] [--json]
 
 Reads M lines (CDL: `M d g s b model w= l= [ng=] [m=]`) and X lines (SPICE with the
 kit's subckt models: `X d g s b model w= l= ...`) of MOS devices, also of xschem's
@@ -17,7 +17,8 @@ Nets: ports are matched by name (case-insensitive), or by position in the .subck
 line with --by-position (names of GOT's ports are then replaced by REF's).  Internal
 nets are matched by name; if that fails and the cell has at most 7 internal nets,
 every renaming of the unmatched internal nets is tried (so the comparison holds up to
-internal net renaming for small cells).  Other elements (C, R, ptap1 ...) are listed
+internal net renaming for small cells).  --alias sub=VSS merges a net of GOT into
+another before comparing (an extracted substrate node, say).  Other elements (C, R, ptap1 ...) are listed
 but not compared.
 
 Exit status 0 when the netlists are equal, 1 when not, 2 on a read error.
@@ -153,10 +154,13 @@ def fmt_sig(t):
 
 
 def compare(ref_path, got_path, subckt=None, by_position=False, do_combine=True,
-            check_ng=False, rtol=1e-6):
+            check_ng=False, rtol=1e-6, alias=None):
     rc, gc = read_cell(ref_path, subckt), read_cell(got_path, subckt)
     rd, ro = devices(rc)
     gd, go = devices(gc)
+    for d in gd:                      # --alias: merge GOT's nets (e.g. sub -> VSS)
+        for k in 'dgsb':
+            d[k] = (alias or {}).get(d[k], d[k])
     if do_combine:
         rd, gd = combine(rd, rtol), combine(gd, rtol)
     report = {'ref': ref_path, 'got': got_path, 'subckt_ref': rc['name'], 'subckt_got': gc['name'],
@@ -225,10 +229,13 @@ def main(argv=None):
     ap.add_argument('--no-combine', action='store_true')
     ap.add_argument('--check-ng', action='store_true')
     ap.add_argument('--rtol', type=float, default=1e-6)
+    ap.add_argument('--alias', action='append', default=[], metavar='NET=NET',
+                    help="treat GOT's net NET as another, e.g. --alias sub=VSS (repeatable)")
     ap.add_argument('--json', action='store_true')
     a = ap.parse_args(argv)
+    alias = dict(x.split('=', 1) for x in a.alias)
     try:
-        r = compare(a.ref, a.got, a.subckt, a.by_position, not a.no_combine, a.check_ng, a.rtol)
+        r = compare(a.ref, a.got, a.subckt, a.by_position, not a.no_combine, a.check_ng, a.rtol, alias)
     except (OSError, SystemExit) as e:
         print('compare_netlists: %s' % e, file=sys.stderr)
         return 2

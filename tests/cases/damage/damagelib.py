@@ -190,3 +190,43 @@ def main_wrapper(fn):
         fn()
     except DamageError as e:
         fail(str(e))
+
+
+def gate_heads(ly, top):
+    """Merged GatPoly polygons (under top, flattened) that carry at least one Cont,
+    as (polygon, Region of the Cont shapes on it), sorted bottom-to-top, left-to-right."""
+    import klayout.db as db
+    poly = region(ly, top, LAYERS["GatPoly"])
+    cont = region(ly, top, LAYERS["Cont"], merged=False)
+    heads = []
+    for p in poly.each():
+        cs = cont.interacting(db.Region(p))
+        if cs.count():
+            heads.append((p, cs))
+    heads.sort(key=lambda h: (h[0].bbox().bottom, h[0].bbox().left, h[0].bbox().top, h[0].bbox().right))
+    return heads
+
+
+class MetalNets:
+    """Connectivity of the metal stack (Metal1 .. TopMetal2 with their vias) under top,
+    to ask which net a point on Metal1 belongs to."""
+
+    def __init__(self, ly, top):
+        import klayout.db as db
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+        self.regs = []
+        for name in METAL_STACK:
+            li = layer_index(ly, LAYERS[name])
+            r = self.l2n.make_layer(li, name) if li is not None else self.l2n.make_layer(name)
+            self.regs.append(r)
+        for k, r in enumerate(self.regs):
+            self.l2n.connect(r)
+            if k:
+                self.l2n.connect(self.regs[k - 1], r)
+        self.l2n.extract_netlist()
+        self.dbu = ly.dbu
+
+    def net_at(self, x_um, y_um):
+        import klayout.db as db
+        n = self.l2n.probe_net(self.regs[0], db.DPoint(x_um, y_um))
+        return None if n is None else n.cluster_id

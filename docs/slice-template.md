@@ -1,0 +1,25 @@
+# The slice template
+
+Every apstep cell is built into a slice: a frame as wide as the sg13g2_io pad
+pitch, so that a row of level shifters sits under a row of pads and the
+slices abut side by side. All numbers of the frame are in one file,
+`templates/slice80.tmpl`; `apstep-build --template-report` prints them and
+`make template-report` shows them.
+
+| number | value | why |
+|---|---|---|
+| width | 80.0 um | the sg13g2_io pad pitch; `apstep-build` reads the SIZE of `sg13g2_IOPadIn` from the kit LEF and refuses a template of another width |
+| height | 18.0 um | room for the 1.2 V domain (rows 1-17) and the 3.3 V domain above the thick-oxide edge (rows 19-35) |
+| routing pitch | 0.5 um | via landing 0.29 um (V1_a + 2 V1_c1) plus the largest spacing Mn_b 0.21 um: any two nets on the grid keep their rule spacing |
+| keep-out | 2.0 um | only rails reach the side edges |
+| VSS rail | Metal1, y 0.5-1.5 um centre lines (drawn 0.355-1.645) | full width; substrate tie under it |
+| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um (drawn 7.855-9.145) | full width; the 1.2 V NWell tie under it |
+| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um (drawn 15.855-17.145) | on a higher metal than the 1.2 V rails |
+| thick-oxide edge | y = 9.5 um | ThickGateOx covers the full width above it; thick devices keep TGO_c above it, thin ones TGO_d below |
+| input track `in` | Metal2, x = 32.0 um, from the bottom edge, 2.5 um | the 1.2 V input enters from the core side on its own track |
+| output track `out` | Metal2, x = 48.0 um, from the top edge, 2.5 um | the 3.3 V output leaves towards the pad |
+
+Rails are drawn from x = 0 to x = 80 um exactly, so in a row of slices each
+rail continues across every shared edge (checked by DRC on a 4-slice array).
+The rows next to a rail are kept free on the rail's layer because a rail is
+wide metal (M1_e / Mn_e ask more spacing than the grid gives).

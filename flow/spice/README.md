@@ -1,0 +1,27 @@
+# flow/spice
+
+* `ls_bench.py` runs the ngspice bench for a level-shifter subckt, either a schematic
+  netlist or an extracted one (Magic/kpex, with parasitic C and the kit's ptap1). It
+  writes `build/spice/<SUBCKT>_<corner>/bench.sp`, copies the kit's `.spiceinit` beside
+  it, runs `ngspice -b`, and prints the results (or JSON with `--json`). It exits 0 only
+  when the cell works. Run `ls_bench.py -h` for the options; the docstring lists the
+  conditions and measurements.
+  The deck loads:
+  ```
+  .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_<tt|ss|ff>
+  .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_<tt|ss|ff>
+  .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib  res_typ   (ptap1)
+  ```
+  Corners: tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V, ff -40 C 1.32/3.6 V. sf and fs are
+  also accepted (at tt conditions; override them with --vdd/--iovdd/--temp).
+  Defaults: 10 fF load, 50 ps 10-90 % input edges, 20 ns period. The pin order comes
+  from the netlist's `.subckt` line; roles are given with `--pins A=..,X=..,VDD=..,IOVDD=..,VSS=..`.
+  A port that looks like a substrate (sub!, VSUBS, ...) is tied to VSS.
+  Example with the kit's cell:
+  `ls_bench.py $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi --subckt sg13g2_LevelUp --pins A=i,X=o,VDD=vdd,IOVDD=iovdd,VSS=vss`
+  gives 544/634 ps at tt.
+* `compare_netlists.py REF GOT` compares the MOS devices of two SPICE/CDL netlists
+  (model, nets, W*m, L). It merges parallel fingers the way the kit's LVS does, matches
+  ports by name (or with `--by-position`) and internal nets by name, and, for small
+  cells, tries every renaming of the internal nets. `--alias sub=VSS` merges a net
+  before the comparison. Exit status 0 means the netlists are equal.
