@@ -1,0 +1,65 @@
+# apstep: build every lab's reference slice from source, check it with the
+# kit's DRC and LVS, and print a table.   make          -> the main job
+#                                          make test     -> the test suite
+# Everything built goes to build/ (never committed).
+SHELL   := /bin/bash
+BUILD   ?= build
+PY      ?= /usr/bin/python3
+JOBS    ?= $(shell nproc)
+ARRAY_N ?= 4
+
+LAB_SOURCES := $(sort $(wildcard labs/*/*.symlay))
+CELLS       := $(basename $(notdir $(LAB_SOURCES)))
+BUILDER     := $(BUILD)/cmake/apstep-build
+CORE_FILES  := $(shell find core -name '*.cpp' -o -name '*.h') CMakeLists.txt
+vpath %.symlay $(sort $(dir $(LAB_SOURCES)))
+vpath %.cdl    $(sort $(dir $(LAB_SOURCES)))
+
+GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
+DRC     := $(CELLS:%=$(BUILD)/reports/%.drc.json) $(CELLS:%=$(BUILD)/reports/%_x$(ARRAY_N).drc.json)
+LVS     := $(CELLS:%=$(BUILD)/reports/%.lvs.json)
+
+.PHONY: all tools gds drc lvs summary test template-report deps clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: summary
+
+deps:
+	@bash .ci/deps
+
+tools: $(BUILDER)
+$(BUILDER): $(CORE_FILES)
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j$(JOBS)
+
+gds: $(GDS)
+$(BUILD)/gds/%.gds: %.symlay templates/slice80.tmpl $(BUILDER)
+	$(BUILDER) $< --templates templates --gds $@ --array $(ARRAY_N) --array-gds $(BUILD)/gds/$*_x$(ARRAY_N).gds
+
+$(BUILD)/gds/%_x$(ARRAY_N).gds: $(BUILD)/gds/%.gds ;
+
+# The kit's DRC and LVS exit codes are not the verdict: the scripts read the
+# report database and cross reference, and write JSON the summary reads. A
+# failing check still writes its JSON, so the table shows every result.
+drc: $(DRC)
+$(BUILD)/reports/%.drc.json: $(BUILD)/gds/%.gds
+	@mkdir -p $(@D)
+	-$(PY) flow/klayout/drc.py --gds $< --cell $* --run-dir $(BUILD)/drc/$* --json $@ > $(BUILD)/reports/$*.drc.txt 2>&1
+
+lvs: $(LVS)
+$(BUILD)/reports/%.lvs.json: $(BUILD)/gds/%.gds %.cdl
+	@mkdir -p $(@D)
+	-$(PY) flow/klayout/lvs.py --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
+
+summary: $(DRC) $(LVS)
+	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N)
+
+template-report: $(BUILDER)
+	$(BUILDER) $(firstword $(LAB_SOURCES)) --templates templates --gds $(BUILD)/gds/template-report.gds --template-report
+
+test: $(BUILDER)
+	cd $(BUILD)/cmake && ctest -j$(JOBS) --output-on-failure
+
+clean:
+	rm -rf $(BUILD)

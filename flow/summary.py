@@ -1,0 +1,68 @@
+#!/usr/bin/python3
+"""Print the table of what `make` measured: DRC of each cell and of its
+abutment array, LVS of each cell against its hand-written netlist.
+
+Exit 0 when every check passed, 1 otherwise. A missing or unreadable report
+is a failure (the tool that should have written it crashed), never a pass.
+"""
+import argparse
+import json
+import os
+import sys
+
+
+def load(path):
+    try:
+        with open(path) as f:
+            return json.load(f), None
+    except FileNotFoundError:
+        return None, "no report (tool failed: see %s)" % path.replace(".json", ".txt")
+    except (OSError, ValueError) as e:
+        return None, "unreadable report %s: %s" % (path, e)
+
+
+def drc_cell(rep, err):
+    if err:
+        return False, err
+    if rep.get("clean"):
+        return True, "0"
+    rules = ", ".join("%s x%d" % (k, v["count"]) for k, v in list(rep["rules"].items())[:4])
+    return False, "%d (%s)" % (rep["total"], rules)
+
+
+def lvs_cell(rep, err):
+    if err:
+        return False, err
+    if rep.get("match"):
+        return True, "match"
+    return False, "MISMATCH: " + "; ".join(str(p) for p in rep.get("problems", [])[:2])
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--reports", required=True)
+    ap.add_argument("--cell", action="append", default=[])
+    ap.add_argument("--array", type=int, default=4)
+    a = ap.parse_args()
+    rows, ok_all = [], True
+    for cell in a.cell:
+        d_ok, d = drc_cell(*load(os.path.join(a.reports, cell + ".drc.json")))
+        ad_ok, ad = drc_cell(*load(os.path.join(a.reports, "%s_x%d.drc.json" % (cell, a.array))))
+        l_ok, l = lvs_cell(*load(os.path.join(a.reports, cell + ".lvs.json")))
+        ok = d_ok and ad_ok and l_ok
+        ok_all &= ok
+        rows.append((cell, d, ad, l, "pass" if ok else "FAIL"))
+    head = ("cell", "DRC", "DRC x%d array" % a.array, "LVS", "result")
+    widths = [max(len(str(r[i])) for r in rows + [head]) for i in range(5)]
+    line = "  ".join("%-*s" % (w, h) for w, h in zip(widths, head))
+    print(line)
+    print("-" * len(line))
+    for r in rows:
+        print("  ".join("%-*s" % (w, v) for w, v in zip(widths, r)))
+    passed = sum(1 for r in rows if r[4] == "pass")
+    print("%d cell(s) passed, %d failed" % (passed, len(rows) - passed))
+    return 0 if ok_all and rows else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
