@@ -113,13 +113,18 @@ def analyse(lvsdb_path, cell):
 
     def conns(net, schematic):
         out = []
-        for tr in net.each_terminal():
+        for tr in list(net.each_terminal()):
             d = tr.device()
             t = tr.terminal_def().name
-            out.append("%s of %s" % (TERM_WORDS.get(t, t), sname(d) if schematic else d.expanded_name()))
-        for pr in net.each_pin():
+            if schematic:
+                who = sname(d)
+            else:
+                o = xref.other_device_for(d)
+                who = d.expanded_name() + ("(=%s)" % sname(o) if o is not None else "")
+            out.append("%s of %s" % (TERM_WORDS.get(t, t), who))
+        for pr in list(net.each_pin()):
             out.append("pin %s" % pr.pin().name())
-        for sp in net.each_subcircuit_pin():
+        for sp in list(net.each_subcircuit_pin()):
             out.append("pin %s of %s" % (sp.pin().name(), sp.subcircuit().expanded_name()))
         return ", ".join(out[:8]) + (" ..." if len(out) > 8 else "") if out else "nothing"
 
@@ -138,12 +143,16 @@ def analyse(lvsdb_path, cell):
                                             % ((a or b).name, "layout" if a else "schematic",
                                                "schematic" if a else "layout"))
             continue
+        # const circuits from the cross reference yield detached device copies from
+        # each_device() (klayout 0.30): use the netlists' own circuits
+        a = lay_nl.circuit_by_name(a.name) or a
+        b = sch_nl.circuit_by_name(b.name) or b
         # device counts by class
         counts = {}
-        for d in a.each_device():
-            counts.setdefault(d.device_class().name, [0, 0])[0] += 1
-        for d in b.each_device():
-            counts.setdefault(d.device_class().name, [0, 0])[1] += 1
+        for d in list(a.each_device()):
+            counts.setdefault(d.device_class().name.lower(), [0, 0])[0] += 1
+        for d in list(b.each_device()):
+            counts.setdefault(d.device_class().name.lower(), [0, 0])[1] += 1
         for k, (nl, ns) in sorted(counts.items()):
             res["device_counts"][k] = {"layout": nl, "schematic": ns}
         # nets
@@ -177,12 +186,12 @@ def analyse(lvsdb_path, cell):
                 res["unmatched_pins"].append("schematic pin %s paired with layout pin %s (%s)"
                                              % (pb.name(), pa.name(), pp.status()))
         # schematic pins whose net is matched to a layout net without a pin of that name
-        for pin in b.each_pin():
+        for pin in list(b.each_pin()):
             nb = b.net_for_pin(pin.id())
             na = xref.other_net_for(nb) if nb is not None else None
             if na is None:
                 continue
-            names = [pr.pin().name().lower() for pr in na.each_pin()]
+            names = [pr.pin().name().lower() for pr in list(na.each_pin())]
             if pin.name().lower() not in names and na.name.lower() != pin.name().lower():
                 msg = ("pin %s: schematic net %s corresponds to layout net %s, which carries no "
                        "label %s" % (pin.name(), nb.expanded_name(), na.expanded_name(), pin.name()))
@@ -192,6 +201,12 @@ def analyse(lvsdb_path, cell):
         lone_lay, lone_sch = [], []
         for dp in xref.each_device_pair(cp):
             da, dbb = dp.first(), dp.second()
+            if dp.status() == db.NetlistCrossReference.MatchWithWarning and da is not None \
+                    and dbb is not None:
+                # klayout pairs e.g. an sg13_lv_pmos with an sg13_hv_pmos "with warning"
+                res["device_mismatches"].extend(_device_diff(xref, da, dbb, sname, lname, lnet, snet,
+                                                             quiet=True))
+                continue
             if dp.status() in ok_status:
                 continue
             if da is None:
@@ -209,11 +224,29 @@ def analyse(lvsdb_path, cell):
                                                 % (lname(da), da.device_class().name, terms))
                 continue
             res["device_mismatches"].extend(_device_diff(xref, da, dbb, sname, lname, lnet, snet))
+        # devices that appear in no pair at all (e.g. of a class the other side lacks)
+        lay_ids = set(d.id() for d in lone_lay)
+        sch_ids = set(d.id() for d in lone_sch)
+        for d in list(a.each_device()):
+            if xref.other_device_for(d) is None and d.id() not in lay_ids:
+                lone_lay.append(d)
+                terms = ", ".join("%s=%s" % (TERM_WORDS.get(t.name, t.name), lnet(d.net_for_terminal(t.id())))
+                                  for t in d.device_class().terminal_definitions())
+                res["unmatched_devices"].append("%s (%s) has no schematic counterpart (%s)"
+                                                % (lname(d), d.device_class().name, terms))
+        for d in list(b.each_device()):
+            if xref.other_device_for(d) is None and d.id() not in sch_ids:
+                lone_sch.append(d)
+                terms = ", ".join("%s=%s" % (TERM_WORDS.get(t.name, t.name), snet(d.net_for_terminal(t.id())))
+                                  for t in d.device_class().terminal_definitions())
+                res["unmatched_devices"].append("device %s (%s) in schematic has no layout counterpart (%s)"
+                                                % (sname(d), d.device_class().name, terms))
         # hints: same kind of device, different class (thick vs thin oxide)
         for da in lone_lay:
             ca = da.device_class().name
             for dbb in lone_sch:
                 cb = dbb.device_class().name
+                ca, cb = ca.lower(), cb.lower()
                 if ca != cb and ca.replace("_lv_", "_hv_") == cb:
                     res["hints"].append("%s is %s where schematic %s is %s: is ThickGateOx missing "
                                         "or short over its gate?" % (lname(da), ca, sname(dbb), cb))
@@ -227,12 +260,19 @@ def analyse(lvsdb_path, cell):
     return res
 
 
-def _device_diff(xref, da, dbb, sname, lname, lnet, snet):
+def _device_diff(xref, da, dbb, sname, lname, lnet, snet, quiet=False):
     out = []
     dc = dbb.device_class()
     who = "device %s (%s; %s)" % (sname(dbb), dc.name, lname(da))
     if da.device_class().name != dc.name:
-        out.append("%s: class differs, layout %s, schematic %s" % (who, da.device_class().name, dc.name))
+        ca, cb = da.device_class().name.lower(), dc.name.lower()
+        why = ""
+        if ca.replace("_lv_", "_hv_") == cb:
+            why = " (thin-oxide in layout: is ThickGateOx missing or short over its gate?)"
+        elif ca.replace("_hv_", "_lv_") == cb:
+            why = " (thick-oxide in layout: ThickGateOx over a thin-oxide gate?)"
+        out.append("%s: device type differs, layout %s, schematic %s%s"
+                   % (who, da.device_class().name, dc.name, why))
     tdefs = {t.name: t.id() for t in dc.terminal_definitions()}
     ltdefs = {t.name: t.id() for t in da.device_class().terminal_definitions()}
 
@@ -269,7 +309,7 @@ def _device_diff(xref, da, dbb, sname, lname, lnet, snet):
         vl = da.parameter(da.device_class().parameter_id(p.name))
         if abs(vs - vl) > 1e-9 + 1e-4 * max(abs(vs), abs(vl)):
             out.append("%s parameter %s: schematic %.6g, layout %.6g" % (who, p.name, vs, vl))
-    if not out:
+    if not out and not quiet:
         out.append("%s: paired but marked mismatching (see the neighbouring net/device entries)" % who)
     return out
 

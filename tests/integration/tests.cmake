@@ -21,3 +21,15 @@ add_test(NAME integration.gds_roundtrip.mutated
 set_tests_properties(integration.gds_roundtrip.compare integration.gds_roundtrip.mutated
   PROPERTIES FIXTURES_REQUIRED gds_roundtrip_files)
 # --- end GDS writer round trip ----------------------------------------------
+
+# --- Lab reference slices: build from source, kit DRC (cell and 4-slice array), kit LVS
+file(GLOB LAB_SOURCES CONFIGURE_DEPENDS ${CMAKE_SOURCE_DIR}/labs/*/*.symlay)
+foreach(src ${LAB_SOURCES})
+  get_filename_component(cell ${src} NAME_WE)
+  add_test(NAME integration.lab.${cell}
+    COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/check_cell.py
+            --source ${src} --builder $<TARGET_FILE:apstep-build>
+            --out ${CMAKE_BINARY_DIR}/integration/lab/${cell})
+  set_tests_properties(integration.lab.${cell} PROPERTIES TIMEOUT 900)
+endforeach()
+# --- end lab reference slices

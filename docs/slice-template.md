@@ -18,6 +18,7 @@ slices abut side by side. All numbers of the frame are in one file,
 | thick-oxide edge | y = 9.5 um | ThickGateOx covers the full width above it; thick devices keep TGO_c above it, thin ones TGO_d below |
 | input track `in` | Metal2, x = 32.0 um, from the bottom edge, 2.5 um | the 1.2 V input enters from the core side on its own track |
 | output track `out` | Metal2, x = 48.0 um, from the top edge, 2.5 um | the 3.3 V output leaves towards the pad |
+| control track `iso` | Metal2, x = 52.0 um, from the top edge, 2.5 um | a 3.3 V control input (the isolation input of lab 5) |
 
 Rails are drawn from x = 0 to x = 80 um exactly, so in a row of slices each
 rail continues across every shared edge (checked by DRC on a 4-slice array).
