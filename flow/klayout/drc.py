@@ -16,7 +16,7 @@ What the kit writes into D (kit 0.3.0, measured): one report per deck,
 drc_run_<timestamp>.log. The two decks use disjoint rule names, so the merged file
 holds each violation once. We count the _full file when it exists; if the kit left
 only per-deck reports (it does not merge when only one deck produced a report) we
-count those, never both. Stale *.lyrdb files in D are deleted before the run.
+count those, never both. Stale *.lyrdb files and this layout's deck logs in D are deleted before the run.
 
 The kit's exit status (0 clean, 1 violations) is only cross-checked against the count.
 
@@ -35,6 +35,7 @@ import sys
 import time
 import xml.etree.ElementTree as ET
 
+sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kitglue import GlueError, check_gds, kit_drc_script, kit_python, run_logged, tail  # noqa: E402
 
@@ -113,15 +114,15 @@ def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=3600):
     if not os.path.isfile(script):
         raise GlueError("kit DRC script not found: %s (PDK_ROOT=%s)" % (script, os.environ.get("PDK_ROOT", "")))
     os.makedirs(run_dir, exist_ok=True)
-    for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    prefix = os.path.join(run_dir, "%s_%s_" % (stem, cell))
+    for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")) + glob.glob(prefix + "*.log"):
         os.remove(stale)
     cmd = [kit_python(), script, "--path=" + gds, "--topcell=" + cell,
            "--run_dir=" + run_dir, "--no_density"]
     log = os.path.join(run_dir, "kit_drc.log")
     t0 = time.time()
     rc, secs = run_logged(cmd, log, timeout)
-    stem = os.path.splitext(os.path.basename(gds))[0]
-    prefix = os.path.join(run_dir, "%s_%s_" % (stem, cell))
     full = prefix + "full.lyrdb"
     if os.path.isfile(full):
         used = [full]

@@ -15,7 +15,7 @@ class GlueError(Exception):
 
 
 def pdk_root():
-    return os.environ.get("PDK_ROOT") or "/opt/pdk"
+    return os.path.abspath(os.environ.get("PDK_ROOT") or "/opt/pdk")
 
 
 def kit_dir():

@@ -26,6 +26,7 @@ import os
 import re
 import sys
 
+sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kitglue import GlueError, check_gds, kit_lvs_script, kit_python, run_logged, tail  # noqa: E402
 
@@ -167,6 +168,8 @@ def analyse(lvsdb_path, cell):
                 res["unmatched_nets"].append("layout net %s has no schematic counterpart (layout: %s)"
                                              % (na.expanded_name(), conns(na, False)))
             else:
+                if _same_connections(xref, na, nb, sname):
+                    continue   # only a consequence of a device entry below/above
                 res["unmatched_nets"].append("net %s (schematic) / %s (layout) are paired but connect "
                                              "differently: schematic %s; layout %s"
                                              % (nb.expanded_name(), na.expanded_name(),
@@ -260,6 +263,24 @@ def analyse(lvsdb_path, cell):
     return res
 
 
+def _same_connections(xref, na, nb, sname):
+    """True when the layout net's terminals, mapped to schematic devices, are those of
+    the schematic net (source and drain taken as one kind)."""
+    def norm(t):
+        return "SD" if t in ("S", "D") else t
+    sa, sb = [], []
+    for tr in list(na.each_terminal()):
+        o = xref.other_device_for(tr.device())
+        if o is None:
+            return False
+        sa.append((sname(o), norm(tr.terminal_def().name)))
+    for tr in list(nb.each_terminal()):
+        sb.append((sname(tr.device()), norm(tr.terminal_def().name)))
+    pa = sorted(p.pin().name().lower() for p in list(na.each_pin()))
+    pb = sorted(p.pin().name().lower() for p in list(nb.each_pin()))
+    return sorted(sa) == sorted(sb) and pa == pb
+
+
 def _device_diff(xref, da, dbb, sname, lname, lnet, snet, quiet=False):
     out = []
     dc = dbb.device_class()
@@ -327,6 +348,34 @@ def kit_verdict(log_path):
     return None
 
 
+def internal_error(*logs):
+    """The kit LVS stopped inside KLayout (an assertion), not on the design."""
+    for path in logs:
+        try:
+            with open(path, errors="replace") as f:
+                if "Internal error" in f.read():
+                    return True
+        except OSError:
+            pass
+    return False
+
+
+def netgen_fallback(gds, cell, netlist, run_dir, run_mode, rc, klog, info):
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "netgen"))
+    from lvs_netgen import NetgenError, run_netgen_lvs
+    try:
+        r = run_netgen_lvs(gds, cell, netlist, os.path.join(run_dir, "netgen"))
+    except NetgenError as e:
+        raise GlueError("kit KLayout LVS crashed (internal error, see %s) and the Magic+netgen route failed "
+                        "too: %s" % (klog, e))
+    note = ("KLayout LVS stopped with an internal error in its netlist compare (see %s); "
+            "the verdict is from Magic extraction + netgen with the kit's set-up" % klog)
+    return {"tool": "lvs", "engine": "magic+netgen", "gds": gds, "cell": cell, "netlist": netlist,
+            "run_dir": run_dir, "run_mode": run_mode, "match": r["match"], "kit_verdict": None, "kit_rc": rc,
+            "kit_log": klog, "netgen_report": r["report"], "warnings": [note],
+            "problems": ([] if r["match"] else [note] + r["problems"]), "top_cells": info["top_cells"]}
+
+
 def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=False, timeout=3600):
     gds = os.path.abspath(gds)
     netlist = os.path.abspath(netlist)
@@ -358,6 +407,11 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=Fa
         raise GlueError("kit LVS wrote no %s (exit %d).\n  command: %s\n  errors:\n    %s\n--- tail of %s ---\n%s"
                         % (lvsdb, rc, " ".join(cmd), "\n    ".join(errs[-8:]) or "(none logged)", log, tail(log)))
     verdict = kit_verdict(klog)
+    if verdict is None and internal_error(klog, log):
+        # KLayout 0.30 stops with an internal error in its netlist compare on
+        # some mismatching topologies (a cross-coupled pair with its gates
+        # swapped). That is no verdict: ask the kit's other LVS route.
+        return netgen_fallback(gds, cell, netlist, run_dir, run_mode, rc, klog, info)
     try:
         a = analyse(lvsdb, cell)
     except Exception as e:
@@ -375,7 +429,7 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=Fa
     if not a["xref_match"] and verdict == "match":
         problems.append("cross reference reports a mismatch although the kit log says match")
         match = False
-    res = {"tool": "lvs", "gds": gds, "cell": cell, "netlist": netlist, "run_dir": run_dir,
+    res = {"tool": "lvs", "engine": "klayout", "gds": gds, "cell": cell, "netlist": netlist, "run_dir": run_dir,
            "run_mode": run_mode, "match": match, "kit_verdict": verdict, "kit_rc": rc,
            "kit_command": cmd, "kit_log": klog, "lvsdb": lvsdb, "seconds": round(secs, 2),
            "warnings": warnings, "problems": problems, "top_cells": info["top_cells"]}

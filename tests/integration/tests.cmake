@@ -33,3 +33,17 @@ foreach(src ${LAB_SOURCES})
   set_tests_properties(integration.lab.${cell} PROPERTIES TIMEOUT 900)
 endforeach()
 # --- end lab reference slices
+
+# --- Damaged copies of the lab 1 reference fail the kit's DRC or LVS
+add_test(NAME integration.damage.lab1
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_damage_lab1.py
+          --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/damage_lab1)
+set_tests_properties(integration.damage.lab1 PROPERTIES TIMEOUT 1200)
+
+# --- Kit DRC/LVS drivers on the kit's own LevelUp (exit codes, parsing, damage scripts)
+add_test(NAME integration.check_glue
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_check_glue.py)
+set_tests_properties(integration.check_glue PROPERTIES TIMEOUT 1200)
+
+# --- The auto-grader (its own file, when present)
+include(${CMAKE_SOURCE_DIR}/tests/integration/grader.cmake OPTIONAL)

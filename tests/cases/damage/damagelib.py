@@ -156,7 +156,11 @@ def dbox(ly, box):
 def write(ly, path):
     d = os.path.dirname(os.path.abspath(path))
     os.makedirs(d, exist_ok=True)
-    ly.write(path)
+    import klayout.db as db
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False   # byte-identical output for identical input
+    ly.write(path, opt)
 
 
 def report(obj):

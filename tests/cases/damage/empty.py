@@ -11,6 +11,7 @@ Expected: drc.py / lvs.py exit 2 ("holds no cells" / "empty (0 bytes)" / "cell i
 import os
 import sys
 
+sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import damagelib as dl  # noqa: E402
 
@@ -29,7 +30,7 @@ def main():
         ly.dbu = src.dbu
         if a.mode == "emptycell":
             ly.create_cell(a.cell)
-        ly.write(a.out)
+        dl.write(ly, a.out)
     dl.report({"damage": "empty", "cell": a.cell, "mode": a.mode, "bytes": os.path.getsize(a.out), "out": a.out})
 
 

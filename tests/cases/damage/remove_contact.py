@@ -15,6 +15,7 @@ stays clean. --list prints the candidates and writes nothing.
 import os
 import sys
 
+sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import damagelib as dl  # noqa: E402
 

@@ -10,6 +10,7 @@ Expected: drc.py / lvs.py exit 2, "GDS file is unreadable".
 import os
 import sys
 
+sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import damagelib as dl  # noqa: E402
 

@@ -11,6 +11,7 @@ lvs.py refuse the file (exit 2: more than one top cell) unless --allow-multiple-
 import os
 import sys
 
+sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import damagelib as dl  # noqa: E402
 
