@@ -63,3 +63,6 @@ test: $(BUILDER)
 
 clean:
 	rm -rf $(BUILD)
+
+# Further targets live in mk/*.mk (views, grader benchmarks, reports).
+-include $(sort $(wildcard mk/*.mk))

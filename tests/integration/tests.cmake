@@ -47,3 +47,6 @@ set_tests_properties(integration.check_glue PROPERTIES TIMEOUT 1200)
 
 # --- The auto-grader (its own file, when present)
 include(${CMAKE_SOURCE_DIR}/tests/integration/grader.cmake OPTIONAL)
+
+# --- Library views (their own file, when present)
+include(${CMAKE_SOURCE_DIR}/tests/integration/views.cmake OPTIONAL)
