@@ -18,6 +18,7 @@ vpath %.cdl    $(sort $(dir $(LAB_SOURCES)))
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 DRC     := $(CELLS:%=$(BUILD)/reports/%.drc.json) $(CELLS:%=$(BUILD)/reports/%_x$(ARRAY_N).drc.json)
 LVS     := $(CELLS:%=$(BUILD)/reports/%.lvs.json)
+ROW_DRC := $(BUILD)/reports/apstep_row.drc.json
 
 .PHONY: all tools gds drc lvs summary test template-report deps clean
 .DELETE_ON_ERROR:
@@ -39,10 +40,14 @@ $(BUILD)/gds/%.gds: %.symlay templates/slice80.tmpl $(BUILDER)
 
 $(BUILD)/gds/%_x$(ARRAY_N).gds: $(BUILD)/gds/%.gds ;
 
+# Every lab's slice side by side: different slices must abut too.
+$(BUILD)/gds/apstep_row.gds: $(LAB_SOURCES) templates/slice80.tmpl $(BUILDER)
+	$(BUILDER) $(LAB_SOURCES) --templates templates --gds $(BUILD)/gds/apstep_lib.gds --row-gds $@ --row-name apstep_row
+
 # The kit's DRC and LVS exit codes are not the verdict: the scripts read the
 # report database and cross reference, and write JSON the summary reads. A
 # failing check still writes its JSON, so the table shows every result.
-drc: $(DRC)
+drc: $(DRC) $(ROW_DRC)
 $(BUILD)/reports/%.drc.json: $(BUILD)/gds/%.gds
 	@mkdir -p $(@D)
 	-$(PY) flow/klayout/drc.py --gds $< --cell $* --run-dir $(BUILD)/drc/$* --json $@ > $(BUILD)/reports/$*.drc.txt 2>&1
@@ -52,8 +57,8 @@ $(BUILD)/reports/%.lvs.json: $(BUILD)/gds/%.gds %.cdl
 	@mkdir -p $(@D)
 	-$(PY) flow/klayout/lvs.py --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
 
-summary: $(DRC) $(LVS)
-	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N)
+summary: $(DRC) $(LVS) $(ROW_DRC)
+	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N) --row apstep_row
 
 template-report: $(BUILDER)
 	$(BUILDER) $(firstword $(LAB_SOURCES)) --templates templates --gds $(BUILD)/gds/template-report.gds --template-report

@@ -43,6 +43,7 @@ def main():
     ap.add_argument("--reports", required=True)
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--array", type=int, default=4)
+    ap.add_argument("--row", help="the cell holding every lab slice side by side")
     a = ap.parse_args()
     rows, ok_all = [], True
     for cell in a.cell:
@@ -59,6 +60,11 @@ def main():
     print("-" * len(line))
     for r in rows:
         print("  ".join("%-*s" % (w, v) for w, v in zip(widths, r)))
+    if a.row:
+        r_ok, r = drc_cell(*load(os.path.join(a.reports, a.row + ".drc.json")))
+        ok_all &= r_ok
+        print("\nDRC of %s (every lab slice abutted side by side): %s" % (a.row, r))
+        rows.append((a.row, r, "", "", "pass" if r_ok else "FAIL"))
     passed = sum(1 for r in rows if r[4] == "pass")
     print("%d cell(s) passed, %d failed" % (passed, len(rows) - passed))
     return 0 if ok_all and rows else 1

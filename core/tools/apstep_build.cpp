@@ -1,15 +1,22 @@
-// apstep-build: symbolic source -> routed SG13G2 slice -> GDS.
+// apstep-build: symbolic sources -> routed SG13G2 slices -> GDS.
 //
-//   apstep-build SOURCE.symlay --templates DIR --gds OUT.gds
-//                [--array N --array-gds OUT.gds] [--template-report]
+//   apstep-build SOURCE.symlay [SOURCE.symlay ...] --templates DIR --gds OUT.gds
+//                [--array N --array-gds OUT.gds] [--row-gds OUT.gds --row-name NAME]
+//                [--template-report]
 //
-// Exit status: 0 built, 1 the source cannot be built (parse, rule, routing
+// --gds writes every built cell into one library (one cell when one source).
+// --array adds, per cell, CELL_xN: N copies abutted at the template width.
+// --row-gds adds one top cell holding every built cell side by side, in the
+// order given: different slices must abut as well as copies of one slice.
+//
+// Exit status: 0 built, 1 a source cannot be built (parse, rule, routing
 // fault; the message names the file, line and rule), 2 usage or kit error.
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
 #include <string>
+#include <vector>
 
 #include "gds/gds_writer.h"
 #include "slice/cell_builder.h"
@@ -21,13 +28,20 @@ using namespace apstep;
 
 static int usage(const std::string& why) {
   std::cerr << "apstep-build: " << why << "\n"
-            << "usage: apstep-build SOURCE.symlay --templates DIR --gds OUT.gds [--array N --array-gds OUT.gds]"
-               " [--template-report]\n";
+            << "usage: apstep-build SOURCE.symlay [...] --templates DIR --gds OUT.gds [--array N --array-gds OUT.gds]"
+               " [--row-gds OUT.gds [--row-name NAME]] [--template-report]\n";
   return 2;
 }
 
+static void make_parent(const std::string& path) {
+  auto dir = std::filesystem::path(path).parent_path();
+  std::error_code ec;
+  if (!path.empty() && !dir.empty()) std::filesystem::create_directories(dir, ec);
+}
+
 int main(int argc, char** argv) {
-  std::string source, template_dir, gds_out, array_out;
+  std::vector<std::string> sources;
+  std::string template_dir, gds_out, array_out, row_out, row_name = "apstep_row";
   int array_count = 0;
   bool template_report = false;
   for (int i = 1; i < argc; ++i) {
@@ -41,79 +55,102 @@ int main(int argc, char** argv) {
       else if (a == "--gds") gds_out = value("--gds");
       else if (a == "--array-gds") array_out = value("--array-gds");
       else if (a == "--array") array_count = std::stoi(value("--array"));
+      else if (a == "--row-gds") row_out = value("--row-gds");
+      else if (a == "--row-name") row_name = value("--row-name");
       else if (a == "--template-report") template_report = true;
       else if (!a.empty() && a[0] == '-') return usage("unknown option " + a);
-      else if (source.empty()) source = a;
-      else return usage("more than one source given");
+      else sources.push_back(a);
     } catch (const std::exception& e) {
       return usage(e.what());
     }
   }
-  if (source.empty() || template_dir.empty() || gds_out.empty()) return usage("SOURCE, --templates and --gds are required");
+  if (sources.empty() || template_dir.empty() || gds_out.empty()) return usage("SOURCE, --templates and --gds are required");
   if (array_count > 0 && array_out.empty()) return usage("--array needs --array-gds");
+  if (array_count < 0 || array_count > 1000) return usage("--array must be between 1 and 1000");
 
   tech::RuleSet rules;
   tech::LayerMap layers;
+  double pad_pitch = 0;
   try {
     rules = tech::RuleSet::load(tech::default_rules_path());
     layers = tech::LayerMap::load(tech::default_layer_path());
-  } catch (const tech::TechError& e) {
+    pad_pitch = slice::io_pad_pitch_um(tech::default_io_lef_path());
+  } catch (const std::exception& e) {
     std::cerr << "apstep-build: kit: " << e.what() << "\n";
     return 2;
   }
 
-  symbolic::SymbolicCell cell;
-  try {
-    cell = symbolic::parse_file(source);
-  } catch (const symbolic::ParseError& e) {
-    std::cerr << "apstep-build: " << e.what() << "\n";
-    return 1;
-  }
-
+  Layout layout;
+  std::vector<std::string> built;
   slice::SliceTemplate tmpl;
-  try {
-    tmpl = slice::load_template(template_dir + "/" + cell.template_name + ".tmpl");
-    // The slice must sit on the pad ring: its width is the kit's pad pitch.
-    double pitch = slice::io_pad_pitch_um(tech::default_io_lef_path());
-    if (std::fabs(pitch - tmpl.width_um) > 1e-9) {
-      std::cerr << "apstep-build: " << tmpl.file << ": width " << tmpl.width_um << " um differs from the sg13g2_io pad pitch "
-                << pitch << " um (" << tech::default_io_lef_path() << ")\n";
+  for (const std::string& source : sources) {
+    symbolic::SymbolicCell cell;
+    try {
+      cell = symbolic::parse_file(source);
+    } catch (const symbolic::ParseError& e) {
+      std::cerr << "apstep-build: " << e.what() << "\n";
       return 1;
     }
-  } catch (const slice::TemplateError& e) {
-    std::cerr << "apstep-build: " << e.what() << "\n";
-    return 1;
+    try {
+      slice::SliceTemplate t = slice::load_template(template_dir + "/" + cell.template_name + ".tmpl");
+      // The slice must sit on the pad ring: its width is the kit's pad pitch.
+      if (std::fabs(pad_pitch - t.width_um) > 1e-9) {
+        std::cerr << "apstep-build: " << t.file << ": width " << t.width_um
+                  << " um differs from the sg13g2_io pad pitch " << pad_pitch << " um ("
+                  << tech::default_io_lef_path() << ")\n";
+        return 1;
+      }
+      if (!built.empty() && t.name != tmpl.name) {
+        std::cerr << "apstep-build: " << source << ": template " << t.name << " differs from " << tmpl.name
+                  << " of the cells before it; one library holds one template\n";
+        return 1;
+      }
+      tmpl = t;
+    } catch (const slice::TemplateError& e) {
+      std::cerr << "apstep-build: " << e.what() << "\n";
+      return 1;
+    }
+    if (template_report && built.empty()) std::cout << tmpl.report();
+    try {
+      auto rep = slice::build_slice(cell, tmpl, rules, layers, layout);
+      std::cout << "built " << cell.name << ": " << rep.devices << " devices, " << rep.taps << " taps, "
+                << rep.wells << " wells, " << rep.nets_routed << " nets routed (" << rep.route_nodes
+                << " nodes, " << rep.vias << " vias)\n";
+      built.push_back(cell.name);
+    } catch (const std::exception& e) {
+      std::cerr << "apstep-build: " << source << ": " << e.what() << "\n";
+      return 1;
+    }
   }
-  if (template_report) std::cout << tmpl.report();
 
-  for (const std::string& out : {gds_out, array_out}) {
-    auto dir = std::filesystem::path(out).parent_path();
-    std::error_code ec;
-    if (!out.empty() && !dir.empty()) std::filesystem::create_directories(dir, ec);
-  }
-
-  Layout layout;
-  layout.library_name = cell.name;
   try {
-    auto rep = slice::build_slice(cell, tmpl, rules, layers, layout);
-    std::cout << "built " << cell.name << ": " << rep.devices << " devices, " << rep.taps << " taps, " << rep.wells
-              << " wells, " << rep.nets_routed << " nets routed (" << rep.route_nodes << " nodes, " << rep.vias
-              << " vias)\n";
+    layout.library_name = built.size() == 1 ? built[0] : "apstep";
+    make_parent(gds_out);
     gds::write_file(layout, gds_out);
     std::cout << "wrote " << gds_out << "\n";
     if (array_count > 0) {
-      std::string name = cell.name + "_x" + std::to_string(array_count);
-      slice::build_abutment_array(layout, cell.name, tmpl, array_count, name);
+      for (const std::string& name : built)
+        slice::build_abutment_array(layout, name, tmpl, array_count, name + "_x" + std::to_string(array_count));
+      make_parent(array_out);
       gds::write_file(layout, array_out);
-      std::cout << "wrote " << array_out << " (" << name << ": " << array_count << " slices abutted at "
+      std::cout << "wrote " << array_out << " (" << array_count << " slices of each cell abutted at "
                 << tmpl.width_um << " um)\n";
     }
-  } catch (const slice::BuildError& e) {
-    std::cerr << "apstep-build: " << source << ": " << e.what() << "\n";
-    return 1;
+    if (!row_out.empty()) {
+      Cell& row = layout.add_cell(row_name);
+      for (size_t i = 0; i < built.size(); ++i) {
+        CellRef ref;
+        ref.cell = built[i];
+        ref.origin = {Coord(i) * tmpl.width(), 0};
+        row.refs.push_back(ref);
+      }
+      make_parent(row_out);
+      gds::write_file(layout, row_out);
+      std::cout << "wrote " << row_out << " (" << row_name << ": " << built.size() << " different slices abutted)\n";
+    }
   } catch (const std::exception& e) {
-    std::cerr << "apstep-build: " << source << ": " << e.what() << "\n";
-    return 1;
+    std::cerr << "apstep-build: " << e.what() << "\n";
+    return 2;
   }
   return 0;
 }
