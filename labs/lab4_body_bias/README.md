@@ -1,0 +1,263 @@
+# Lab 4 - the body-biased level shifter (LSBB)
+
+> Handout. Pre-layout numbers are schematic-level (no wiring parasitics).
+> The post-layout numbers come from the reference layout extracted with Magic.
+> Post-layout numbers for **your** layout are filled in by the grader.
+
+## What you learn
+
+* How a body bias changes a threshold voltage, and how to make it track a supply.
+  Here the bias comes from a chain of diode-connected NMOS fed from VDD.
+* That a separate NWell is a separate net. The input PMOS gets its own NWell, and
+  both the layout and the schematic must say which net that well is on.
+* Why the ratio of the body bias to the supply voltage, copied from a low-voltage
+  paper, can be wrong at 1.2 V: the source-to-well junction becomes forward biased.
+* How a current mirror that switches on only during one output edge cuts the
+  contention between pull-up and pull-down. What a circuit has to add so that its
+  state stays defined when nothing is switching (a keeper, and no floating node).
+
+## Where the circuit comes from
+
+The reference paper is `/work/shared/reference/000_df56d3228984cacb.txt`, in Persian:
+"LSBB: a voltage level shifter based on body biasing" (180 nm, VDDL 0.4 V,
+VDDH 1.8 V). Read these parts in the original:
+
+* section 3 and Fig. 2: the three blocks, which are the body-bias divider with the
+  input inverter, the current mirror, and the pull-up / pull-down stage;
+* section 3-1 and Table 1: the sizes;
+* section 3-3: the mirror and its two enable NMOS. One enable has its gate on the
+  output (feedback), the other on the inverted input;
+* section 3-4, eq. (2)-(4): the divider of three diode-connected NMOS,
+  V_B = V_DDL - 2 V_GS, and why a lower body voltage lowers |V_T| of the PMOS;
+* sections 3-5 and 3-6: the two output transitions.
+
+Fig. 2 itself is not in the text file (the image is missing), and some transistor
+names in the text came out garbled when it was copied. The circuit below is
+rebuilt from the text. Where it departs from the paper, the reason is given.
+
+## Circuit
+
+Pins, in this order: `A X VDD IOVDD VSS`. `X` follows `A` (non-inverting).
+
+```
+ 1.2 V domain (thin oxide)            3.3 V domain (thick oxide, sg13_hv_*)
+
+ VDD                                  IOVDD ---+---------+--------+---------------+
+  |                                            |         |        |               |
+ [MB1] g=d=VDD                              [MP1]g=d=G [MP2]g=G [MPK]g=X        [MPU]g=P
+  +---- NB ---------+                          |         |        |               |
+ [MB2] g=d=NB       |  (NWell of MPI)          G         +--- P --+--[MNP]g=A     +--- X
+  +---- NBL         |                          |              |        |          |
+ [MB3] g=d=NBL      |                        [MNF]g=X       [MPB] g=d=M           |
+  |                 |                          E              M --[MNM]g=A      [MND]g=N
+ VSS      VDD -[MPI b=NB]- AB                [MNE]g=AB      [MPC] g=d=N           |
+          A ---+         |                     |              N --[MNA]g=A        VSS
+              [MNI]------+                    VSS
+               VSS
+```
+
+| block | devices | what it does |
+|---|---|---|
+| body-bias divider | MB1, MB2, MB3 (`sg13_lv_nmos`, diode-connected) | NB = VDD - V_GS(MB1), about 0.76 V at tt. It is the NWell of MPI, so the PMOS's threshold tracks VDD |
+| input inverter | MPI (`sg13_lv_pmos`, **bulk NB, its own NWell**), MNI | makes AB in the 1.2 V domain |
+| current mirror | MP1 (diode), MP2 x4; enables MNF (gate X) and MNE (gate AB) | carries current only while X = 1 and A = 0, i.e. only during a falling X edge (section 3-3). It lifts P (pull-up off) and, through the diodes, N (pull-down on) |
+| level drop P to N | MPB, MPC (diode-connected `sg13_hv_pmos`) | N = P - 2 diode drops. The pull-down gate gets less than IOVDD, which means less contention (section 3-2) |
+| P / N / M discharge | MNP, MNA, MNM (gate A) | A = 1: P to 0 V (pull-up fully on), N to 0 V (pull-down off first, so the rising X sees no contention), M to 0 V |
+| keeper | MPK (gate X) | holds P at IOVDD while X = 0, after the mirror has switched itself off |
+| output stage | MPU (pull-up, gate P), MND (pull-down, gate N) | one PMOS and one NMOS, as in the paper (no output inverter) |
+
+**Oxides.** Only the divider and the input inverter are thin-oxide (`sg13_lv_*`,
+VDD domain, below the thick-oxide edge). Every device with a terminal on IOVDD, or on
+a node that swings to IOVDD, is thick-oxide (`sg13_hv_*`). That covers the mirror, its
+enables, the diodes, the keeper, the P/N/M pull-downs and the output stage. MNE, MNP,
+MNA and MNM get only 1.2 V on their gates, but their drains see up to 3.3 V.
+
+### Where this departs from the paper, and why
+
+1. **The body bias is tapped after one diode, not after two.** Eq. (3) gives
+   V_B = VDD - 2 V_GS, about VDD/3. At VDDL = 0.4 V that forward biases MPI's
+   source-to-well junction by about 0.27 V, which is harmless. At 1.2 V it would
+   be about 0.8 V. Same netlist, only MPI's bulk moved to NBL
+   (`sizing_sweep.py --bulk NBL`):
+
+   | static I(VDD) | tt | ss | ff | fs 125 C |
+   |---|---|---|---|---|
+   | bulk on NB (reference, about 0.44 V forward) | 44 nA | 27 nA | 208 nA | 281 nA |
+   | bulk on NBL (paper, about 0.8 V forward) | 357 nA | 764 nA | 1.03 uA | 2.1 uA |
+
+   Most of the extra current is the forward-biased junction. On silicon it would also
+   inject into the substrate through the parasitic vertical PNP, which the models do
+   not include. The reference keeps the paper's three-diode chain and taps
+   NB = VDD - V_GS. That node still tracks VDD: NB = 0.76 / 0.69 / 0.84 V at
+   tt / ss / ff.
+2. **MNP, a direct pull-down of P.** In the paper the pull-up gate is discharged
+   only through the two diode-connected PMOS. With thick-oxide PMOS thresholds that
+   leaves P near 2 V. The first version of this cell, with only the diode path and
+   the keeper, failed in every corner: P stayed at 3.1 V and X never rose.
+3. **MPK, a keeper.** Once X has fallen, the paper's mirror turns itself off
+   (feedback through MNF). P and N are then held only by charge. An I/O cell must
+   hold its state indefinitely, and the bench's DC operating point must exist, so a
+   minimum-size keeper holds P at IOVDD while X = 0.
+4. **MNM.** While A = 1, node M sits between two off diodes and is held only by
+   leakage. The extracted netlist failed the bench's DC operating point: ngspice did
+   not converge and landed on X = 0 V at A = 1. A 0.5 um pull-down on M removes the
+   floating node.
+
+The paper has 14 transistors; this cell has 17.
+
+## Sizes
+
+| device | model | W total | fingers x Wf | L | role |
+|---|---|---|---|---|---|
+| MB1, MB2, MB3 | sg13_lv_nmos | 0.3 um | 1 x 0.3 | 0.13 um | divider |
+| MPI | sg13_lv_pmos | 1.0 um | 1 x 1.0 | 0.13 um | input inverter, bulk NB |
+| MNI | sg13_lv_nmos | 1.0 um | 1 x 1.0 | 0.13 um | input inverter |
+| MP1 | sg13_hv_pmos | 1.0 um | 1 x 1.0 | 0.40 um | mirror input |
+| MP2 | sg13_hv_pmos | 4.0 um | 4 x 1.0 | 0.40 um | mirror output (x4) |
+| MNF, MNE | sg13_hv_nmos | 4.0 um | 2 x 2.0 | 0.45 um | mirror enables |
+| MPK | sg13_hv_pmos | 0.3 um | 1 x 0.3 | 0.40 um | keeper |
+| MNP | sg13_hv_nmos | 4.0 um | 2 x 2.0 | 0.45 um | P pull-down |
+| MPB, MPC | sg13_hv_pmos | 4.0 um | 4 x 1.0 | 0.40 um | diode drop P to M to N |
+| MNA | sg13_hv_nmos | 2.0 um | 1 x 2.0 | 0.45 um | N pull-down |
+| MNM | sg13_hv_nmos | 0.5 um | 1 x 0.5 | 0.45 um | M pull-down |
+| MPU | sg13_hv_pmos | 2.0 um | 2 x 1.0 | 0.40 um | output pull-up |
+| MND | sg13_hv_nmos | 2.0 um | 1 x 2.0 | 0.45 um | output pull-down |
+
+Why (sweep: `sizing_sweep.py`; the numbers are tpd rise / fall, schematic):
+
+* **Divider**: minimum W (0.3 um) and L = 0.13 um. In this kit a longer L gives a
+  thin NMOS diode more current, not less (tt: 44 nA at L = 0.13 um, 0.8 uA at
+  0.62 um). The divider current is then the cell's whole static VDD current.
+* **Keeper MPK against MNP**: this is the contention of lab 1 again. The keeper is
+  on (gate X = 0) when A rises, and MNP has only 1.2 V of gate drive. MNP 2 um gives
+  314 / 717 ps at tt, but 740 ps rise at ss and 633 ps at the sf stress point. MNP
+  4 um gives 193 / 725 and 383 ps at ss. A 0.5 um keeper costs another 25 to 110 ps
+  of rise. The keeper stays at the minimum width.
+* **Diodes MPB/MPC** set the falling edge: the mirror current charges N only
+  through them. W = 1 / 2 / 4 / 8 um gives a fall of 1043 / 833 / 725 / 692 ps (tt).
+  Gains stop above 4 um, while the area and the load on P keep growing.
+* **Mirror MP2 and enables**: MP2 4 um with enables of 2 um gives 771 ps and
+  390 fJ per falling X. With enables of 4 um it gives 725 ps and 581 fJ. The
+  reference takes the speed; a student who optimises PDP should take 2 um.
+* **Output MPU/MND at 2 um**: both are switched without contention (N falls before
+  P, and P rises before N). Wider only adds gate load to P and N: 4/4 um gives
+  203 / 780 ps.
+* **Input inverter at 1.0/1.0 um**: it drives only MNE's gate. MPI at 2 um gains
+  about 25 ps at tt.
+* PMOS are drawn as 1.0 um fingers and NMOS as 2.0 um fingers. This keeps every
+  3.3 V device between row 21 and the IOVDD ntap at row 33.
+
+**What the body bias buys here.** Same netlist, MPI bulk on VDD against NB:
+tpd fall 733 against 725 ps (tt), 1344 against 1331 ps (ss), 1123 against 1102 ps
+(tt, VDD = 0.9 V). The rise does not change. At 1.2 V the input inverter is not
+the critical path; the mirror and the diode chain are. The effect the paper
+reports is a low-VDDL effect (0.4 V, input devices in weak inversion). Measuring
+that honestly is part of the lab.
+
+## Results, schematic level (pre-layout)
+
+Bench: `flow/spice/ls_bench.py` (ngspice, kit PSP models), 10 fF load, 50 ps input
+edges, 20 ns period. Delays are measured from A at 50 % of VDD to X at 50 % of IOVDD.
+E is the total over both supplies for the half period after the edge.
+
+| corner | conditions | tpd rise | tpd fall | tr / tf (X) | duty X | E rise X | E fall X | I static VDD (A=0 / A=1) | I static IOVDD (A=0 / A=1) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 27 C, 1.20 / 3.30 V | 193 ps | 725 ps | 133 / 434 ps | 52.7 % | 417 fJ | 581 fJ | 43.6 / 44.3 nA | 2.0 / 5.0 pA |
+| ss | 125 C, 1.08 / 3.00 V | 383 ps | 1331 ps | 243 / 721 ps | 54.7 % | 357 fJ | 432 fJ | 25.8 / 27.2 nA | 130 / 374 pA |
+| ff | -40 C, 1.32 / 3.60 V | 118 ps | 412 ps | 85 / 262 ps | 51.5 % | 495 fJ | 691 fJ | 207 / 208 nA | 3.6 / 6.7 pA |
+
+It also works at the stress points: sf 1.08/3.6 V at -40 C 264 / 612 ps, at 125 C
+404 / 781 ps; fs 1.08/3.0 V at 125 C 275 / 1025 ps. X reaches both rails (within
+5 %) in every corner, in DC and in transient.
+
+Compared with lab 1 (297 / 157 ps at tt), the rise is faster, because the pull-up
+does not fight a latch. The fall is much slower, because the mirror has to charge
+N through two diodes. The static VDD current is nA (the divider) instead of pA.
+This is the price of the body bias.
+
+## Results, post-layout (reference layout, Magic extraction)
+
+Reference layout `apstep_ls_bodybias.symlay`, built by `apstep-build` and extracted
+with Magic (`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`: all parasitic
+capacitance, no resistance). Same bench.
+
+| corner | tpd rise | tpd fall | tr / tf (X) | duty X | E rise X | E fall X | I static VDD | I static IOVDD |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 334 ps | 1086 ps | 218 / 579 ps | 53.8 % | 667 fJ | 927 fJ | 43.6 / 44.3 nA | 2.0 / 5.0 pA |
+| ss | 693 ps | 2017 ps | 429 / 1008 ps | 56.6 % | 570 fJ | 698 fJ | 26.1 / 27.4 nA | 131 / 375 pA |
+| ff | 192 ps | 607 ps | 132 / 332 ps | 52.1 % | 785 fJ | 1087 fJ | 207 / 208 nA | 3.6 / 6.8 pA |
+
+The cell spreads 17 devices over 28 um, so the wiring capacitance is large. Magic's
+coupling capacitance is also 30 to 45 % above kpex 2.5D
+(`/work/shared/notes/kit-tools.md`). Your own layout's post-layout numbers are filled
+in by the grader.
+
+## The template numbers you must respect
+
+`templates/slice80.tmpl`, `apstep-build --template-report`:
+
+| number | value |
+|---|---|
+| slice | 80.0 x 18.0 um, routing grid 0.5 um (160 columns x 36 rows), 2.0 um side keep-out (columns 4 .. 156 usable) |
+| rails | VSS Metal1 rows 1-3, VDD Metal1 rows 16-18, IOVDD Metal3 rows 32-34; the Metal1 rows next to a Metal1 rail (0, 4, 15, 19) stay free |
+| thick-oxide edge | y = 9.5 um (row 19): thin devices below by TGO_d 0.34 um, thick devices above by TGO_c 0.34 um |
+| pins | A on track `in` (Metal2, column 64, from the bottom edge); X on track `out` (Metal2, column 96, from the top edge) |
+| NWell | HV PMOS enclosure NW_c1 0.62 um, LV PMOS NW_c 0.31 um, ntap NW_e 0.24 / NW_e1 0.62 um; NWells of **different nets** at least NW_b1 = 1.8 um apart; thick-oxide N+ Activ at least NW_d1 0.62 um from an NWell |
+| fingers | finger pitch 2 columns (1.0 um); L <= 0.62 um fits the pitch; W per finger a multiple of 5 nm, at least 0.30 um |
+
+Specific to this lab: the NB well needs its **own ntap on net NB**, placed
+**away from every rail**. An ntap under the VDD rail would tie the well to VDD,
+and the builder refuses a node that carries two nets. Write it as
+
+```
+tap    TNB ntap at COL ROW contacts=3 net=NB
+well   NWB nwell net=NB cover MPI TNB
+device MPI sg13_lv_pmos ... b=NB
+```
+
+The router then joins TNB to the divider node, the source of MB1 and the drain and
+gate of MB2. In the reference the NB well (32.5-37.4 x 4.4-6.1 um) is more than 7 um
+from the IOVDD well.
+
+## How to submit
+
+```
+apstep grade lab4 your_cell.gds
+```
+
+(`apstep grade` is being built by a colleague; its options may still change.) The
+top cell must be `apstep_ls_bodybias`, one slice of the `slice80` template.
+
+## What the grader checks
+
+1. **DRC**: the kit's `run_drc.py` with the extra rules (TGO, Gat.a3/a4, NW.c1), on
+   your cell and on a row of 4 abutted copies: 0 violations.
+2. **LVS**: the kit's `run_lvs.py` against `apstep_ls_bodybias.cdl`: match.
+3. **Simulation** of your extracted layout with `ls_bench.py` at tt and ss: X
+   switches, reaches both rails within 5 %, tpd < period / 4, and the static
+   currents are reported.
+4. **The extra check of lab 4**: the input PMOS's NWell is its own net and reaches
+   the divider. In the extracted netlist, MPI's bulk must be a net that is neither VDD
+   nor IOVDD, and that net must be the source of MB1 (and the drain and gate of MB2).
+   LVS checks this too, because the CDL gives `MPI ... NB` and not `VDD`. The
+   reference layout matches. The same layout against a CDL with MPI's bulk on VDD
+   fails: "net VDD ... connect differently: schematic ... bulk of MPI".
+
+## Files
+
+* `apstep_ls_bodybias.symlay` - the reference layout source (built by `apstep-build`).
+* `apstep_ls_bodybias.cdl` - hand-written LVS netlist (lab 1 conventions: one M line
+  per device, w = total width, ng = fingers, NMOS bulk VSS, PMOS bulk = its NWell net).
+* `apstep_ls_bodybias.spice` - the same circuit for ngspice (X lines).
+* `apstep_ls_bodybias.sch` / `.sym` - xschem schematic (kit symbols) and symbol.
+  `xschem -n -s -q -x` netlists it equal to the CDL (`flow/spice/compare_netlists.py`).
+* `sizing_sweep.py` - the sweeps behind the size table (`--bulk NB|NBL|VDD`).
+
+Reproduce:
+
+```
+python3 flow/spice/ls_bench.py labs/lab4_body_bias/apstep_ls_bodybias.spice \
+        --subckt apstep_ls_bodybias --corner tt        # or ss, ff
+build/cmake/apstep-build labs/lab4_body_bias/apstep_ls_bodybias.symlay --templates templates \
+        --gds build/gds/apstep_ls_bodybias.gds --array 4 --array-gds build/gds/apstep_ls_bodybias_x4.gds
+```

@@ -1,0 +1,225 @@
+# Lab 5 - the isolation-clamped level shifter
+
+> Handout. Pre-layout numbers are schematic-level (no wiring parasitics).
+> The post-layout numbers come from the reference layout extracted with Magic.
+> Post-layout numbers for **your** layout are filled in by the grader.
+
+## What you learn
+
+* What happens to an up-shifter when its low supply is off, floating or ramping. The
+  pull-downs get undefined gate voltages, so the output is undefined and a crowbar
+  path can draw current from the 3.3 V supply.
+* How an isolation input in the *always-on* domain (ISO, 3.3 V) fixes this:
+  * a **clamp** forces the output to a stated level (here X = 0 V);
+  * a **cut-off** device removes every path from IOVDD, so nothing fights the clamp
+    and no crowbar current flows, whatever A and VDD do.
+* How to state a DC test for a power-down condition and check it in every corner.
+
+## Circuit
+
+Pins, in this order: `A X ISO VDD IOVDD VSS`. `X` follows `A` (non-inverting) while
+ISO = 0. While ISO = 1 (= IOVDD), **X = 0 V**.
+
+The cell is the lab 1 cross-coupled shifter plus two thick-oxide devices:
+
+```
+                      IOVDD
+                        |
+           ISO ---|  [MPH] header (cut-off), 4 x 1.0 um
+                        |
+                        VH ---------+--------------+
+                        |           |              |
+          VDD       X --|[MP1]  [MP2]|-- XB        |
+           |            |              |
+  A --+-[MP0]           XB             X ----------+---> X
+      |    +-- AB       |              |           |
+      +-[MN0]     A --|[MN1]  [MN2]|-- AB     ISO --|[MNC] clamp, 0.5 um
+           |            |              |           |
+          VSS          VSS            VSS         VSS
+```
+
+* **MN0/MP0, MN1/MN2, MP1/MP2**: exactly lab 1 (same sizes, same roles).
+* **MPH** (`sg13_hv_pmos`, gate ISO): the latch's PMOS take their supply from VH,
+  not from IOVDD. ISO = 0 turns MPH fully on (|Vgs| = IOVDD), and the cell works as
+  lab 1. ISO = 1 turns it off, so **no path from IOVDD reaches X or XB**, whatever
+  A, AB and VDD are.
+* **MNC** (`sg13_hv_nmos`, gate ISO): ISO = 1 pulls X to VSS. MP2 is cut off by MPH,
+  so the clamp has nothing to fight and can be small.
+* Only 3.3 V signals drive ISO's devices, so no level shifting of ISO is needed: a
+  3.3 V PMOS gated by a 3.3 V signal, and a 3.3 V NMOS.
+
+Why a header and not another topology: a clamp on X alone (NMOS from X to VSS)
+fights MP2 whenever XB is low, i.e. whenever the dead core leaves A high. That is
+static current and a level that depends on a ratio. A footer on the pull-downs
+cannot stop MP1/MP2. A single header cuts both PMOS legs in one device, and gives
+zero contention and zero crowbar current.
+
+**Oxides.** Thin oxide only for the core inverter MN0/MP0 (VDD domain). Every device
+with a node at 3.3 V is thick-oxide: MN1, MN2, MP1, MP2, MPH, MNC.
+
+## Sizes
+
+| device | model | W total | fingers x Wf | L | role |
+|---|---|---|---|---|---|
+| MN0 | sg13_lv_nmos | 1.0 um | 1 x 1.0 | 0.13 um | input inverter |
+| MP0 | sg13_lv_pmos | 2.0 um | 1 x 2.0 | 0.13 um | input inverter |
+| MN1, MN2 | sg13_hv_nmos | 6.0 um | 2 x 3.0 | 0.45 um | pull-downs |
+| MP1, MP2 | sg13_hv_pmos | 0.5 um | 1 x 0.5 | 0.40 um | cross-coupled pair (bulk IOVDD, source VH) |
+| MPH | sg13_hv_pmos | 4.0 um | 4 x 1.0 | 0.40 um | header / cut-off (gate ISO) |
+| MNC | sg13_hv_nmos | 0.5 um | 1 x 0.5 | 0.45 um | output clamp (gate ISO) |
+
+Why:
+
+* The latch keeps lab 1's sizes (W_N / W_P = 12, see lab 1's README). Only the two
+  new devices were swept.
+* **MPH** is in series with the deliberately weak 0.5 um PMOS, so it slows the rising
+  edge. At tt / ss (MNC 0.5 um), header widths of 2 / 4 / 6 um give a rise of
+  384 / 344 / 330 ps and 648 / 582 / 561 ps. Lab 1 without a header gives 297 and
+  508 ps. 4 um takes most of the gain; 6 um costs one more finger for 14 ps. It is
+  drawn as 4 x 1.0 um, so it fits in the PMOS row under the IOVDD rail, with its
+  gate bar directly below the `iso` track.
+* **MNC** only has to discharge X and hold it against leakage, since MPH has removed
+  the pull-up. A wider clamp only adds drain capacitance on X: 1.0 um costs 5 to
+  10 ps of rise against 0.5 um.
+
+## Results, schematic level (pre-layout), normal operation (ISO = 0)
+
+Bench: `flow/spice/ls_bench.py` with `--tie ISO=VSS`, 10 fF load, 50 ps input edges,
+20 ns period. Delays are measured from A at 50 % of VDD to X at 50 % of IOVDD.
+
+| corner | conditions | tpd rise | tpd fall | tr / tf (X) | duty X | E rise X | E fall X | I static VDD (A=0 / A=1) | I static IOVDD (A=0 / A=1) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 27 C, 1.20 / 3.30 V | 344 ps | 155 ps | 450 / 186 ps | 49.1 % | 245 fJ | 147 fJ | 60 / 80 pA | 1.0 / 1.1 pA |
+| ss | 125 C, 1.08 / 3.00 V | 582 ps | 319 ps | 733 / 457 ps | 48.7 % | 210 fJ | 136 fJ | 187 / 765 pA | 63 / 68 pA |
+| ff | -40 C, 1.32 / 3.60 V | 230 ps | 90 ps | 301 / 91 ps | 49.3 % | 288 fJ | 163 fJ | 104 / 32 pA | 0.9 / 0.9 pA |
+
+It also works at the stress points: sf 1.08/3.6 V at -40 C 319 / 269 ps, at 125 C
+460 / 374 ps; fs 1.08/3.0 V at 125 C 491 / 215 ps. Lab 1, for comparison:
+297 / 157 ps (tt), 508 / 329 ps (ss). The isolation costs about 45 to 75 ps of
+rise and nothing on the fall.
+
+## The lab 5 DC isolation test
+
+`iso_dc_test.py` writes and runs ngspice DC decks. It uses the corner conditions,
+kit models, `.spiceinit` and port mapping of `flow/spice/ls_bench.py`, imported from
+that module. The cases:
+
+| case | ISO | VDD | A | checked |
+|---|---|---|---|---|
+| `iso_vdd0` | IOVDD | 0 V (driven) | 0 V | V(X), I(IOVDD) |
+| `iso_vdd0_a` | IOVDD | 0 V | swept 0 .. VDDnom (a dead core's output is undefined) | max V(X), max I(IOVDD) |
+| `iso_float` | IOVDD | floating: 1 GOhm to VSS, no source | swept 0 .. VDDnom | max V(X), max I(IOVDD), the floating VDD level |
+| `iso_ramp` | IOVDD | swept 0 .. VDDnom | VDD / 2 (core half way up) | max V(X), max I(IOVDD) |
+| `run_a0`, `run_a1` | 0 | VDDnom | 0 / VDDnom | X at 0 / at IOVDD |
+
+**Pass, in every corner:** with ISO = 1, V(X) <= 5 % of IOVDD (the bench's rail
+tolerance) and I(IOVDD) <= 1 nA, which is leakage only. With ISO = 0, X within 5 %
+of the rail it should reach. The transient with ISO = 0 is the `ls_bench.py` run
+above.
+
+Results for the schematic (the worst value over each sweep; "max I" is I(IOVDD)):
+
+| corner | iso_vdd0: X / I | iso_vdd0_a: max X / max I | iso_float: max X / max I (VDD node) | iso_ramp: max X / max I | run A=0 / A=1 |
+|---|---|---|---|---|---|
+| tt | 5.6 pV / 0.30 pA | 0.54 nV / 0.36 pA | 0.54 nV / 0.36 pA (<= 1.8 mV) | 0.54 nV / 0.36 pA | 0 V / 3.30 V |
+| ss | 16 nV / 47 pA | 0.18 uV / 77 pA | 0.18 uV / 77 pA (<= 0.6 mV) | 0.18 uV / 77 pA | 0 V / 3.00 V |
+| ff | 32 pV / 0.03 pA | 0.65 nV / 0.61 pA | 0.65 nV / 0.61 pA (<= 4.3 mV) | 0.64 nV / 0.61 pA | 0 V / 3.60 V |
+| sf (27 C, 1.2/3.3 V) | 1.4 nV / 0.75 pA | 1.5 nV / 0.97 pA | 1.5 nV / 0.97 pA | 1.5 nV / 0.97 pA | 0 V / 3.30 V |
+| fs (27 C, 1.2/3.3 V) | 0.2 nV / 0.15 pA | 0.22 nV / 0.15 pA | 0.22 nV / 0.15 pA | 0.22 nV / 0.15 pA | 0 V / 3.30 V |
+
+All cases pass. During `iso_ramp`, VDD itself draws up to 21 uA (tt), 10 uA (ss) and
+49 uA (ff). That current comes from the core-domain inverter MN0/MP0 with its input
+at VDD / 2. It is a VDD current, not an IOVDD one, and ISO cannot stop it. The
+floating-VDD case behaves like VDD = 0 V here: the only load on the floating node is
+MP0's source. A rises only to gate terminals, so the node stays within a few mV of 0 V.
+
+**Without isolation** (`--reference` runs the same ISO cases on lab 1's
+`apstep_ls_cc6t`):
+
+| corner | VDD = 0, A = 0 | VDD = 0, A swept | VDD ramping, A = VDD/2 |
+|---|---|---|---|
+| tt | X = 3.18 V (latch left floating, undefined) | X 2.26 .. 3.30 V, I(IOVDD) up to 2.2 uA | X 0 .. 3.18 V, I(IOVDD) up to 50 uA |
+| ss | X = 2.88 V | up to 1.7 uA | up to 29 uA |
+| ff | X = 3.47 V | up to 1.4 uA | up to 64 uA |
+
+So the clamp makes X defined (0 V instead of "whatever the latch held"), and the
+header brings the IOVDD current from uA down to leakage: about 4 to 8 orders of
+magnitude.
+
+## Results, post-layout (reference layout, Magic extraction)
+
+Reference layout `apstep_ls_iso.symlay`, built by `apstep-build` and extracted with
+Magic (`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`: parasitic C, no R).
+
+| corner | tpd rise | tpd fall | tr / tf (X) | duty X | E rise X | E fall X | I static VDD | I static IOVDD |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 476 ps | 208 ps | 619 / 258 ps | 48.7 % | 328 fJ | 249 fJ | 60 / 80 pA | 1.0 / 1.1 pA |
+| ss | 829 ps | 438 ps | 1011 / 650 ps | 48.0 % | 284 fJ | 230 fJ | 187 / 765 pA | 63 / 68 pA |
+| ff | 312 ps | 118 ps | 413 / 124 ps | 49.0 % | 381 fJ | 276 fJ | 104 / 32 pA | 0.9 / 0.9 pA |
+
+The DC isolation test on the extracted netlist passes in tt, ss and ff. Worst values
+with ISO = 1: X <= 0.66 nV and I(IOVDD) <= 0.44 pA at tt; 0.19 uV and 83 pA at ss;
+0.66 nV and 0.62 pA at ff. Magic's coupling capacitance is 30 to 45 % above kpex
+(`/work/shared/notes/kit-tools.md`), so these delays are pessimistic. Your own
+layout's post-layout numbers are filled in by the grader.
+
+## The template numbers you must respect
+
+`templates/slice80.tmpl`, `apstep-build --template-report`:
+
+| number | value |
+|---|---|
+| slice | 80.0 x 18.0 um, routing grid 0.5 um (160 columns x 36 rows), 2.0 um side keep-out (columns 4 .. 156 usable) |
+| rails | VSS Metal1 rows 1-3, VDD Metal1 rows 16-18, IOVDD Metal3 rows 32-34; the Metal1 rows next to a Metal1 rail (0, 4, 15, 19) stay free |
+| thick-oxide edge | y = 9.5 um (row 19): thin devices below by TGO_d 0.34 um, thick devices above by TGO_c 0.34 um |
+| pins | A on track `in` (Metal2, column 64, from the bottom edge); X on track `out` (Metal2, column 96, from the top edge); **ISO on track `iso` (Metal2, column 104, x = 52 um, from the top edge, 2.5 um long)**: `pin ISO track=iso` |
+| NWell | HV PMOS enclosure NW_c1 0.62 um, LV PMOS NW_c 0.31 um, ntap NW_e 0.24 / NW_e1 0.62 um; NWells of different nets at least NW_b1 = 1.8 um apart; **thick-oxide N+ Activ at least NW_d1 = 0.62 um from an NWell** |
+| fingers | finger pitch 2 columns (1.0 um); W per finger a multiple of 5 nm, at least 0.30 um |
+
+A trap met while building the reference: a `well` is one rectangle around every
+device it covers. A PMOS placed one row lower than its neighbours pulls the whole
+IOVDD well down over the 3 um NMOS fingers, and DRC reports NW.d1. Keep every PMOS of
+one well on the same rows (the reference puts them all at row 30). MP1/MP2 have
+their **source on VH but their bulk on IOVDD**: `b=IOVDD`, and the same in the CDL.
+
+## How to submit
+
+```
+apstep grade lab5 your_cell.gds
+```
+
+(`apstep grade` is being built by a colleague; its options may still change.) The
+top cell must be `apstep_ls_iso`, one slice of the `slice80` template, with a pin
+labelled ISO on the `iso` track.
+
+## What the grader checks
+
+1. **DRC**: the kit's `run_drc.py` with the extra rules, on your cell and on a row of
+   4 abutted copies: 0 violations.
+2. **LVS**: the kit's `run_lvs.py` against `apstep_ls_iso.cdl`: match.
+3. **Simulation** of your extracted layout with `ls_bench.py --tie ISO=VSS` at tt and
+   ss: X switches, reaches both rails within 5 %, tpd < period / 4.
+4. **The extra check of lab 5**: `iso_dc_test.py` on your extracted netlist, at tt and
+   ss (and ff). With ISO asserted and VDD = 0 V, floating or ramping, and A anywhere
+   in 0 .. VDD: **X <= 5 % of IOVDD and I(IOVDD) <= 1 nA**. With ISO deasserted, X
+   at the right rail for A = 0 and A = 1.
+
+## Files
+
+* `apstep_ls_iso.symlay` - the reference layout source (built by `apstep-build`).
+* `apstep_ls_iso.cdl` - hand-written LVS netlist (lab 1 conventions).
+* `apstep_ls_iso.spice` - the same circuit for ngspice (X lines).
+* `apstep_ls_iso.sch` / `.sym` - xschem schematic (kit symbols) and symbol (pin order
+  A X ISO VDD IOVDD VSS). `xschem -n -s -q -x` netlists it equal to the CDL
+  (`flow/spice/compare_netlists.py`).
+* `iso_dc_test.py` - the DC isolation test (imports `flow/spice/ls_bench.py`).
+
+Reproduce:
+
+```
+python3 flow/spice/ls_bench.py labs/lab5_isolation_clamp/apstep_ls_iso.spice \
+        --subckt apstep_ls_iso --corner tt --tie ISO=VSS
+python3 labs/lab5_isolation_clamp/iso_dc_test.py                  # schematic, tt ss ff
+python3 labs/lab5_isolation_clamp/iso_dc_test.py --reference      # plus lab 1 without isolation
+python3 labs/lab5_isolation_clamp/iso_dc_test.py EXTRACTED.spice  # e.g. Magic's netlist
+```
