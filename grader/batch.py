@@ -1,0 +1,140 @@
+"""A folder of submissions, graded in parallel, one CSV row per student.
+
+Each submission is graded by its own child process (`apstep grade LAB FILE --out ...`),
+so a crash, a hang (per-submission timeout) or a broken file touches only that row.
+The reference and the kit's cell are measured once before the children start (they
+then find them in the cache). The CSV is written atomically; an existing one is kept
+as NAME.~N~. Rows are in file-name order whatever order the children finish in."""
+import concurrent.futures as cf
+import csv
+import io
+import json
+import os
+import signal
+import subprocess
+import sys
+import time
+
+from . import kitcell, paths, reference
+from .fsutil import atomic_write_text, safe_name
+
+COLUMNS = ("student", "file", "sha256", "status", "exit_code", "stopped_at", "points", "max_points",
+           "percent", "drc", "lvs", "extraction", "simulation", "thick_oxide_check",
+           "tt_tpd_rise_ps", "tt_tpd_fall_ps", "ss_tpd_rise_ps", "ss_tpd_fall_ps", "reason", "report", "seconds")
+
+
+def find_submissions(folder):
+    subs = sorted(f for f in os.listdir(folder)
+                  if f.lower().endswith(".gds") and os.path.isfile(os.path.join(folder, f)))
+    named, seen = [], {}
+    for f in subs:
+        s = safe_name(os.path.splitext(f)[0])
+        if s in seen:        # two files that make the same folder name: keep both apart
+            seen[s] += 1
+            s = "%s-%d" % (s, seen[s])
+        else:
+            seen[s] = 1
+        named.append((s, os.path.join(folder, f)))
+    return named
+
+
+def _row(student, path, g, secs, err=None):
+    row = {k: "" for k in COLUMNS}
+    row.update(student=student, file=path, seconds="%.1f" % secs)
+    if g is None:
+        row.update(status="error", exit_code=2, reason=err or "the grader wrote no grade")
+        return row
+    st = {s["name"]: s["status"] for s in g.get("stages", [])}
+    row.update(sha256=(g["submission"].get("sha256") or ""), status=g["status"], exit_code=g["exit_code"],
+               stopped_at=g.get("stopped_at") or "", reason=(g.get("reason") or "").replace("\n", " "),
+               report=os.path.join(g["out_dir"], "report.md"),
+               drc=st.get("drc", ""), lvs=st.get("lvs", ""), extraction=st.get("extraction", ""),
+               simulation=st.get("simulation", ""))
+    if g.get("grade"):
+        row.update(points=g["grade"]["points"], max_points=g["grade"]["max_points"], percent=g["grade"]["percent"])
+    ox = (g.get("checks") or {}).get("thick_oxide_on_3v3_side")
+    if ox:
+        row["thick_oxide_check"] = "pass" if ox["passed"] else "fail"
+    for c in ("tt", "ss"):
+        m = (g.get("metrics") or {}).get(c) or {}
+        for e in ("rise", "fall"):
+            v = m.get("tpd_%s_s" % e)
+            row["%s_tpd_%s_ps" % (c, e)] = "" if v is None else "%.1f" % (v * 1e12)
+    return row
+
+
+def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit):
+    cmd = [sys.executable, os.path.join(paths.REPO, "apstep"), "grade", lab_arg, path, "--out", out_dir,
+           "--student", student, "--quiet"]
+    if cell:
+        cmd += ["--cell", cell]
+    if not with_kit:
+        cmd.append("--no-kit")
+    t0 = time.monotonic()
+    gfile = os.path.join(out_dir, "grade.json")
+    tail, rc = "", None
+    before = os.path.getmtime(gfile) if os.path.exists(gfile) else None
+    # Own process group: on a timeout the whole tree (kit DRC, Magic, ngspice) is stopped.
+    p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                         stdin=subprocess.DEVNULL, start_new_session=True)
+    try:
+        _, stderr = p.communicate(timeout=timeout)
+        tail, rc = " | ".join(stderr.strip().splitlines()[-4:]), p.returncode
+        err = None if rc in (0, 1, 2) else "grader crashed (exit %d): %s" % (rc, tail)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(p.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        p.communicate()
+        err = "grading took longer than %d s and was stopped" % timeout
+    secs = time.monotonic() - t0
+    g = None
+    if os.path.exists(gfile) and os.path.getmtime(gfile) != before:
+        try:
+            with open(gfile) as f:
+                g = json.load(f)
+        except (OSError, ValueError) as e:
+            err = "unreadable grade file %s: %s" % (gfile, e)
+    if g is None and err is None:
+        err = "the grader wrote no grade (exit %s): %s" % (rc, tail)
+    if err and g is not None and g.get("status") != "error":
+        g = None
+    return _row(student, path, g, secs, err)
+
+
+def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800, with_kit=True):
+    folder = os.path.abspath(folder)
+    subs = find_submissions(folder)
+    out_root = os.path.abspath(out_root or os.path.join(paths.GRADER_BUILD, lab.name, safe_name(os.path.basename(folder))))
+    csv_path = os.path.abspath(csv_path or os.path.join(out_root, "grades.csv"))
+    print("apstep grade: %d submission(s) in %s, %d at a time; reports under %s"
+          % (len(subs), folder, jobs, paths.rel(out_root)), file=sys.stderr)
+    t0 = time.monotonic()
+    reference.ensure(lab, progress=True)            # once, before the children (they hit the cache)
+    if with_kit:
+        kitcell.ensure(lab, progress=True)
+    prep = time.monotonic() - t0
+    rows = {}
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {ex.submit(_grade_child, lab_arg, s, p, os.path.join(out_root, s), cell, timeout, with_kit): s
+                for s, p in subs}
+        for fut in cf.as_completed(futs):
+            s = futs[fut]
+            try:
+                rows[s] = fut.result()
+            except Exception as e:   # never lose a row: the failure is the row
+                rows[s] = _row(s, dict(subs)[s], None, 0.0, "batch runner error: %s" % e)
+            r = rows[s]
+            print("  %-24s %-5s %6s  %s" % (s, r["status"], r["points"], r["reason"][:90]), file=sys.stderr)
+    buf = io.StringIO()
+    w = csv.DictWriter(buf, fieldnames=COLUMNS)
+    w.writeheader()
+    for s, _ in subs:
+        w.writerow(rows[s])
+    atomic_write_text(csv_path, buf.getvalue())
+    total = time.monotonic() - t0
+    print("apstep grade: %d graded in %.1f s (reference/kit %.1f s); grades in %s"
+          % (len(subs), total, prep, csv_path), file=sys.stderr)
+    codes = [int(rows[s]["exit_code"]) for s, _ in subs]
+    return (max(codes) if codes else 0), csv_path

@@ -1,0 +1,121 @@
+"""`apstep grade`: the command line.
+
+  apstep grade LAB FILE.gds [--cell NAME] [--out DIR] [--json PATH]
+  apstep grade LAB DIR/ [-j N] [--csv grades.csv] [--out DIR]
+  apstep grade --kit [LAB ...]
+
+Exit status: 0 every stage passed (batch: every submission), 1 a submission failed a
+stage, 2 usage or input error (unreadable file, no such lab, no or ambiguous top cell),
+or a tool that crashed or timed out. A batch exits with the worst of its submissions.
+
+grade.json (schema apstep-grade/1):
+  lab, graded_at, grader_version, status (pass|fail|error), exit_code, stopped_at, reason,
+  submission {student, path, copy, sha256, bytes, cell, expected_cell},
+  stages [{name: input|drc|lvs|extraction|simulation, status: pass|fail|error|skipped,
+           summary, messages [for the student], seconds, details {...}}],
+  metrics {corner: {tpd_rise_s, tpd_fall_s, tr_out_s, tf_out_s, duty_out, E_*_J, I_static_*_A_lo|hi,
+                    rails_ok, functional, vx_dc, vx_tran}},
+  conditions {corner: {temp_C, VDD, IOVDD, load_F, input_edge_10_90_s, period_s, deck}},
+  checks {thick_oxide_on_3v3_side: {passed, limit_V, devices [...], violations [...]}},
+  reference {cell, gds, sha256, metrics, cache_dir, cache}, kit_cell {cell, pins, metrics, ...},
+  comparison [{corner, metric, words, unit, student, reference, kit, ratio_to_reference}],
+  grade {points, max_points, percent, full_marks, breakdown [{item, points, max, why}]},
+  pictures {layout, waveform}, timing_s {stage: seconds, total}
+  (error, error_kind when status is error)
+"""
+import argparse
+import os
+import sys
+
+from . import lab as labmod
+from .errors import GraderError
+
+
+def _parser():
+    ap = argparse.ArgumentParser(prog="apstep grade", description="Grade level-shifter layouts (GDS) of a lab.",
+                                 formatter_class=argparse.RawDescriptionHelpFormatter,
+                                 epilog="Exit 0 all stages passed, 1 a stage failed, 2 usage/input/tool error.")
+    ap.add_argument("lab", nargs="?", help="the lab's folder name under labs/ (or a folder with a grading.json)")
+    ap.add_argument("path", nargs="?", help="a .gds file, or a folder of .gds files (batch)")
+    ap.add_argument("--cell", help="the top cell to grade (default: the lab's cell name)")
+    ap.add_argument("--out", help="output folder (default build/grader/LAB/STUDENT, or for a batch "
+                                  "build/grader/LAB/FOLDER with one sub-folder per student)")
+    ap.add_argument("--json", help="also write the grade JSON here (single file only)")
+    ap.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                    help="batch: submissions graded at once (default: the cores this process may use; each "
+                         "submission runs one tool at a time)")
+    ap.add_argument("--csv", help="batch: the grades table (default OUT/grades.csv)")
+    ap.add_argument("--kit", action="store_true", help="measure the kit's own cell (sg13g2_LevelUp) on the "
+                                                       "lab's bench: LAB optional (default every lab that names one)")
+    ap.add_argument("--no-kit", action="store_true", help="leave the kit cell's column out of the report")
+    ap.add_argument("--student", help=argparse.SUPPRESS)
+    ap.add_argument("--timeout", type=int, default=1800, help="batch: seconds per submission (default 1800)")
+    ap.add_argument("--quiet", action="store_true", help="no progress lines")
+    return ap
+
+
+def main(argv):
+    ap = _parser()
+    try:
+        a = ap.parse_args(argv)
+    except SystemExit as e:
+        return 0 if not e.code else 2
+    try:
+        if a.kit:
+            return _kit(a)
+        if not a.lab or not a.path:
+            ap.print_usage(sys.stderr)
+            print("apstep grade: error: need LAB and a .gds file or folder (or --kit)", file=sys.stderr)
+            return 2
+        lab = labmod.load(a.lab)
+        if os.path.isdir(a.path):
+            if a.json:
+                print("apstep grade: error: --json is for one file; a batch writes --csv", file=sys.stderr)
+                return 2
+            from . import batch
+            code, _ = batch.run(lab, a.lab, a.path, a.jobs, a.csv, a.out, a.cell, a.timeout, not a.no_kit)
+            return code
+        from . import submission
+        code, _ = submission.grade(lab, a.path, a.cell, a.out, a.json, progress=not a.quiet,
+                                   with_kit=not a.no_kit, student=a.student)
+        return code
+    except GraderError as e:
+        print("apstep grade: error: %s" % e, file=sys.stderr)
+        return 2
+
+
+def _kit(a):
+    from . import kitcell, paths, reference, scoring
+    from .fsutil import atomic_write_json
+    names = [a.lab] if a.lab else labmod.all_labs()
+    worst = 0
+    for n in names:
+        lab = labmod.load(n)
+        if not lab.kit_cell:
+            print("apstep grade --kit: %s names no kit cell" % n, file=sys.stderr)
+            worst = max(worst, 2)
+            continue
+        k = kitcell.ensure(lab, progress=not a.quiet)
+        if k.get("error"):
+            print("apstep grade --kit: %s: %s" % (n, k["error"]), file=sys.stderr)
+            worst = max(worst, 2)
+            continue
+        ref = reference.ensure(lab, progress=not a.quiet)
+        rows = scoring.compare(ref["metrics"], ref["metrics"], k["metrics"], lab.bench["corners"])
+        out = os.path.abspath(a.out or os.path.join(paths.GRADER_BUILD, "kit", lab.name))
+        atomic_write_json(os.path.join(out, "kit.json"), {"lab": lab.name, "kit_cell": k, "reference": {
+            "cell": ref["cell"], "metrics": ref["metrics"]}, "comparison": rows})
+        print("%s: kit cell %s %s (cache %s); reference %s" % (n, k["cell"], k["status"].upper(), k["cache"],
+                                                                ref["cell"]))
+        for st in k["stages"]:
+            print("  %-10s %-5s %6.1f s  %s" % (st["name"], st["status"], st["seconds"], st["summary"]))
+        print("  %-4s %-40s %12s %12s" % ("", "metric", ref["cell"][:12], k["cell"][:12]))
+        for r in rows:
+            if r["scale"] is None or r["words"].startswith("  "):
+                continue
+            f = lambda v: "n/a" if v is None else "%.4g %s" % (v * r["scale"], r["unit"])  # noqa: E731
+            print("  %-4s %-40s %12s %12s" % (r["corner"], r["words"], f(r["reference"]), f(r["kit"])))
+        print("  written: %s" % paths.rel(os.path.join(out, "kit.json")))
+        if k["status"] != "pass":
+            worst = max(worst, 1)
+    return worst

@@ -1,0 +1,176 @@
+"""A lab's grading data: labs/<LAB>/grading.json.
+
+Everything that differs between labs is data here, not code: the expected cell name,
+the hand-written LVS netlist, the pin names and roles, the bench conditions, the
+thin-oxide check, the kit cell to compare with (and how its pins map), the reference
+source, and the grading policy (stage points, metric weights, ratio -> score).
+
+LAB on the command line is the folder name under labs/. A path to a folder holding a
+grading.json is accepted too (the tests use this for a variant lab with another
+schematic, built under build/).
+"""
+import json
+import os
+
+from . import paths
+from .errors import ConfigError, InputError
+
+ROLES = ("A", "X", "VDD", "IOVDD", "VSS")
+POLICY_KINDS = ("lower", "closer")
+
+
+class Lab:
+    def __init__(self, name, folder, data, path):
+        self.name = name
+        self.folder = folder
+        self.data = data
+        self.path = path
+
+    # -- the fields, with the checks that make a bad grading.json fail early and clearly
+    @property
+    def cell(self):
+        return self.data["cell"]
+
+    @property
+    def cdl(self):
+        return self._file(self.data["schematic_cdl"])
+
+    @property
+    def pins(self):
+        return dict(self.data["pins"])
+
+    @property
+    def ties(self):
+        return dict(self.data.get("ties", {}))
+
+    @property
+    def inverting(self):
+        return bool(self.data.get("inverting", False))
+
+    @property
+    def bench(self):
+        return self.data["bench"]
+
+    @property
+    def oxide(self):
+        return self.data["thin_oxide_check"]
+
+    @property
+    def policy(self):
+        return self.data["policy"]
+
+    @property
+    def timeouts(self):
+        t = {"drc": 900, "lvs": 600, "extraction": 120, "simulation": 600, "snapshot": 120}
+        t.update(self.data.get("timeouts_s", {}))
+        return t
+
+    @property
+    def reference(self):
+        return self.data["reference"]
+
+    def reference_source(self):
+        return self._file(self.reference["source"])
+
+    def reference_cdl(self):
+        """The schematic the reference is checked against: the lab's, unless the
+        reference section names another (a variant lab whose schematic differs)."""
+        return self._file(self.reference.get("schematic_cdl", self.data["schematic_cdl"]))
+
+    def reference_gds(self):
+        return os.path.join(paths.REPO, self.reference["gds"])
+
+    @property
+    def kit_cell(self):
+        return self.data.get("kit_cell")
+
+    def _file(self, rel):
+        p = rel if os.path.isabs(rel) else os.path.normpath(os.path.join(self.folder, rel))
+        return p
+
+    def bench_fingerprint(self):
+        """What, besides the GDS and the code, decides the measured numbers."""
+        keys = ("pins", "ties", "inverting", "bench", "thin_oxide_check", "extraction")
+        return {k: self.data.get(k) for k in keys}
+
+
+def _require(d, key, typ, where):
+    if key not in d:
+        raise ConfigError("%s: missing key %r" % (where, key))
+    if not isinstance(d[key], typ):
+        raise ConfigError("%s: %r must be %s" % (where, key, typ.__name__ if isinstance(typ, type)
+                                                 else " or ".join(t.__name__ for t in typ)))
+    return d[key]
+
+
+def validate(data, where, folder):
+    for key, typ in (("cell", str), ("schematic_cdl", str), ("pins", dict), ("bench", dict),
+                     ("thin_oxide_check", dict), ("policy", dict), ("reference", dict)):
+        _require(data, key, typ, where)
+    for r in ROLES:
+        if r not in data["pins"]:
+            raise ConfigError("%s: pins has no role %s (roles: %s)" % (where, r, ", ".join(ROLES)))
+    b = data["bench"]
+    for key in ("corners", "load_F", "input_edge_10_90_s", "period_s", "rail_tol", "waveform_corner"):
+        _require(b, key, (list, str, int, float), where + " bench")
+    if b["waveform_corner"] not in b["corners"]:
+        raise ConfigError("%s: bench.waveform_corner %r is not one of bench.corners"
+                          % (where, b["waveform_corner"]))
+    ox = data["thin_oxide_check"]
+    for key in ("thin_models", "rated_V", "margin"):
+        _require(ox, key, (list, int, float), where + " thin_oxide_check")
+    pol = data["policy"]
+    _require(pol, "stage_points", dict, where + " policy")
+    _require(pol, "metrics", list, where + " policy")
+    for i, m in enumerate(pol["metrics"]):
+        w = "%s policy.metrics[%d]" % (where, i)
+        for key in ("metric", "corner", "weight", "better"):
+            _require(m, key, (str, int, float), w)
+        if m["corner"] not in b["corners"]:
+            raise ConfigError("%s: corner %r is not simulated (bench.corners)" % (w, m["corner"]))
+        if m["better"] not in POLICY_KINDS:
+            raise ConfigError("%s: better must be one of %s" % (w, POLICY_KINDS))
+        if m["better"] == "lower":
+            for key in ("full_at_ratio", "zero_at_ratio"):
+                _require(m, key, (int, float), w)
+            if not m["zero_at_ratio"] > m["full_at_ratio"] >= 1.0:
+                raise ConfigError("%s: need zero_at_ratio > full_at_ratio >= 1" % w)
+        else:
+            for key in ("target", "full_within", "zero_at"):
+                _require(m, key, (int, float), w)
+    cdl = data["schematic_cdl"]
+    cdl = cdl if os.path.isabs(cdl) else os.path.join(folder, cdl)
+    if not os.path.isfile(cdl):
+        raise ConfigError("%s: schematic_cdl %s does not exist" % (where, cdl))
+
+
+def load(lab_arg):
+    if not lab_arg:
+        raise InputError("no lab given")
+    cand = os.path.join(paths.LABS, lab_arg)
+    if os.sep in lab_arg or lab_arg.startswith("."):
+        cand = os.path.abspath(lab_arg)
+    folder = cand.rstrip(os.sep)
+    path = os.path.join(folder, "grading.json")
+    if not os.path.isdir(folder):
+        have = sorted(d for d in os.listdir(paths.LABS)
+                      if os.path.isfile(os.path.join(paths.LABS, d, "grading.json")))
+        raise InputError("no such lab %r (looked for %s); labs with a grading.json: %s"
+                         % (lab_arg, folder, ", ".join(have) or "none"))
+    if not os.path.isfile(path):
+        raise InputError("lab %r has no grading.json (%s)" % (lab_arg, path))
+    try:
+        with open(path) as f:
+            data = json.load(f)
+    except (OSError, ValueError) as e:
+        raise ConfigError("cannot read %s: %s" % (path, e))
+    validate(data, path, folder)
+    return Lab(data.get("lab", os.path.basename(folder)), folder, data, path)
+
+
+def all_labs():
+    out = []
+    for d in sorted(os.listdir(paths.LABS)):
+        if os.path.isfile(os.path.join(paths.LABS, d, "grading.json")):
+            out.append(d)
+    return out

@@ -1,0 +1,44 @@
+"""Where things are. Everything the grader writes goes under build/ (or --out)."""
+import os
+import sys
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(REPO, "build")
+LABS = os.path.join(REPO, "labs")
+GRADER_BUILD = os.path.join(BUILD, "grader")
+CACHE = os.path.join(GRADER_BUILD, "cache")
+FLOW_KLAYOUT = os.path.join(REPO, "flow", "klayout")
+FLOW_SPICE = os.path.join(REPO, "flow", "spice")
+BUILDER = os.path.join(BUILD, "cmake", "apstep-build")
+TEMPLATES = os.path.join(REPO, "templates")
+
+# The colleagues' helpers (drc.py, lvs.py, kitglue.py, ls_bench.py, compare_netlists.py)
+# are imported in place, never copied.
+for _p in (FLOW_KLAYOUT, FLOW_SPICE):
+    if _p not in sys.path:
+        sys.path.insert(0, _p)
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT") or "/opt/pdk"
+
+
+def kit_dir():
+    return os.path.join(pdk_root(), "ihp-sg13g2")
+
+
+def magicrc():
+    return os.path.join(kit_dir(), "libs.tech", "magic", "ihp-sg13g2.magicrc")
+
+
+def kit_io_gds():
+    return os.path.join(kit_dir(), "libs.ref", "sg13g2_io", "gds", "sg13g2_io.gds")
+
+
+def rel(path):
+    """Path relative to the repository when inside it (shorter reports)."""
+    try:
+        r = os.path.relpath(path, REPO)
+    except ValueError:
+        return path
+    return path if r.startswith("..") else r

@@ -1,0 +1,208 @@
+"""The report: grade.json (everything) and report.md (for the student), with a picture
+of the layout (KLayout, flow/klayout/snapshot.py) and a waveform plot of the output
+against the reference's (matplotlib from Debian's python3-matplotlib; without it the
+report says so and carries no plot)."""
+import os
+import subprocess
+
+from . import paths
+
+
+def snapshot(gds, cell, png, timeout=120):
+    """PNG of the layout; returns None, or why there is no picture."""
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    tmp = png + ".tmp.png"
+    cmd = ["klayout", "-zz", "-r", os.path.join(paths.REPO, "grader", "layout_picture.py"),
+           "-rd", "gds=" + gds, "-rd", "png=" + tmp, "-rd", "cell=" + cell, "-rd", "width=1400"]
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", paths.pdk_root())
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired:
+        return "KLayout snapshot timed out after %d s" % timeout
+    except OSError as e:
+        return "cannot run klayout: %s" % e
+    if p.returncode != 0 or not os.path.isfile(tmp):
+        return "KLayout snapshot failed (exit %d): %s" % (p.returncode, (p.stderr or p.stdout).strip()[-300:])
+    os.replace(tmp, png)
+    return None
+
+
+def _read_csv(path):
+    t, a, x = [], [], []
+    with open(path) as f:
+        next(f)
+        for ln in f:
+            p = ln.split(",")
+            t.append(float(p[0]))
+            a.append(float(p[1]))
+            x.append(float(p[2]))
+    return t, a, x
+
+
+def plot_waves(png, curves, title):
+    """curves: list of (label, csv path, style). Returns None or why there is no plot."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        return "no plot: matplotlib is not installed (Debian package python3-matplotlib)"
+    curves = [c for c in curves if c[1] and os.path.isfile(c[1])]
+    if not curves:
+        return "no plot: no waveform was simulated"
+    fig, (ax0, ax1) = plt.subplots(2, 1, figsize=(9, 5.5), sharex=True,
+                                   gridspec_kw={"height_ratios": [1, 3]})
+    first = True
+    for label, path, style in curves:
+        t, a, x = _read_csv(path)
+        tn = [v * 1e9 for v in t]
+        if first:
+            ax0.plot(tn, a, color="black", lw=1.0)
+            first = False
+        ax1.plot(tn, x, style, lw=1.3, label=label)
+    ax0.set_ylabel("A (V)")
+    ax1.set_ylabel("X (V)")
+    ax1.set_xlabel("time (ns)")
+    ax1.legend(loc="center right")
+    ax0.set_title(title)
+    for ax in (ax0, ax1):
+        ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    tmp = png + ".tmp.png"
+    fig.savefig(tmp, dpi=110)
+    plt.close(fig)
+    os.replace(tmp, png)
+    return None
+
+
+def _fmt(v, scale, unit):
+    if v is None:
+        return "n/a"
+    if isinstance(v, bool):
+        return "yes" if v else "NO"
+    if scale is None:
+        return str(v)
+    return "%.4g %s" % (v * scale, unit)
+
+
+def markdown(g):
+    """g: the grade dict (as in grade.json)."""
+    L = []
+    sub = g["submission"]
+    L.append("# %s: grade for %s" % (g["lab"], sub.get("student", "?")))
+    L.append("")
+    L.append("- file: `%s` (%s bytes, sha256 %s)" % (sub.get("path"), sub.get("bytes", "?"),
+                                                     (sub.get("sha256") or "?")[:16]))
+    L.append("- cell: `%s`" % sub.get("cell"))
+    L.append("- graded: %s by apstep grader %s" % (g["graded_at"], g["grader_version"]))
+    if g["status"] == "error":
+        L.append("")
+        L.append("## Not graded: %s" % g.get("error_kind", "error"))
+        L.append("")
+        L.append("```")
+        L.append(g.get("error", ""))
+        L.append("```")
+        L.append("")
+        L.append("Exit status 2: the file could not be graded as it is. Fix the fault above and submit again.")
+        return "\n".join(L) + "\n"
+    gr = g["grade"]
+    L.append("- **grade: %.2f / %.0f (%.1f %%)**%s" % (gr["points"], gr["max_points"], gr["percent"],
+                                                       " - full marks" if gr["full_marks"] else ""))
+    if g["stopped_at"]:
+        L.append("- stopped at stage **%s**: %s" % (g["stopped_at"], g["reason"]))
+    L.append("")
+    L.append("## Stages")
+    L.append("")
+    L.append("| stage | result | time | summary |")
+    L.append("|---|---|---:|---|")
+    for s in g["stages"]:
+        L.append("| %s | %s | %.1f s | %s |" % (s["name"], s["status"].upper() if s["status"] == "fail"
+                                                else s["status"], s["seconds"], s["summary"].replace("|", "/")))
+    for s in g["stages"]:
+        if s["messages"]:
+            L.append("")
+            L.append("### %s: what to fix" % s["name"])
+            L.append("")
+            for m in s["messages"]:
+                L.append("- " + m)
+    ext = next((s for s in g["stages"] if s["name"] == "extraction"), None)
+    if ext and ext["status"] == "pass":
+        L.append("")
+        L.append("Extraction: %s, Magic %s; parasitic capacitors: %s (%.2f fF in all)."
+                 % (ext["details"]["tool"], ext["details"]["magic_version"],
+                    ext["details"]["parasitic_capacitors"], ext["details"]["parasitic_C_total_fF"]))
+    ox = (g.get("checks") or {}).get("thick_oxide_on_3v3_side")
+    if ox:
+        L.append("")
+        L.append("## Check thick_oxide_on_3v3_side: %s" % ("passed" if ox["passed"] else "FAILED"))
+        L.append("")
+        L.append("Every transistor of the extracted netlist, with the largest |Vgs|, |Vgd|, |Vds| it sees "
+                 "during the %s transient; thin-oxide (sg13_lv_*) devices may see at most %.2f V "
+                 "(%.1f V x %.2f)." % (ox["corner"], ox["limit_V"], ox["rated_V"], ox["margin"]))
+        L.append("")
+        L.append("| device | model | W | L | max Vgs | max Vgd | max Vds | verdict |")
+        L.append("|---|---|---|---|---:|---:|---:|---|")
+        for r in ox["devices"]:
+            bad = r["thin_oxide"] and r["worst_V"] > ox["limit_V"]
+            L.append("| %s | %s | %s | %s | %.2f V | %.2f V | %.2f V | %s |"
+                     % (r["device"], r["model"], r["W"], r["L"], r["max_abs_V"]["Vgs"], r["max_abs_V"]["Vgd"],
+                        r["max_abs_V"]["Vds"], "THIN OXIDE OVER-STRESSED" if bad else "ok"))
+    rows = g.get("comparison") or []
+    if rows:
+        kit = g.get("kit_cell") or {}
+        kname = kit.get("cell", "kit cell")
+        L.append("")
+        L.append("## Measurements")
+        L.append("")
+        conds = g.get("conditions") or (g.get("reference") or {}).get("conditions") or {}
+        for c, cd in conds.items():
+            L.append("- %s: %g C, VDD %.2f V, IOVDD %.2f V, load %.3g fF, input edge %.3g ps (10-90 %%), "
+                     "period %.3g ns" % (c, cd["temp_C"], cd["VDD"], cd["IOVDD"], cd["load_F"] * 1e15,
+                                         cd["input_edge_10_90_s"] * 1e12, cd["period_s"] * 1e9))
+        L.append("")
+        if not g.get("metrics"):
+            L.append("Your cell was not simulated (the run stopped at stage %s); the reference's and the "
+                     "kit cell's numbers are shown for orientation." % g.get("stopped_at"))
+            L.append("")
+        L.append("| corner | metric | yours | reference | ratio | %s |" % kname)
+        L.append("|---|---|---:|---:|---:|---:|")
+        for r in rows:
+            ratio = "" if r["ratio_to_reference"] is None else "%.3f" % r["ratio_to_reference"]
+            L.append("| %s | %s | %s | %s | %s | %s |" % (r["corner"], r["words"], _fmt(r["student"], r["scale"], r["unit"]),
+                                                      _fmt(r["reference"], r["scale"], r["unit"]), ratio,
+                                                      _fmt(r["kit"], r["scale"], r["unit"])))
+        if kit.get("error"):
+            L.append("")
+            L.append("(kit cell: %s)" % kit["error"])
+    L.append("")
+    L.append("## Points")
+    L.append("")
+    L.append("| item | points | of | why |")
+    L.append("|---|---:|---:|---|")
+    for b in g["grade"]["breakdown"]:
+        L.append("| %s | %.2f | %g | %s |" % (b["item"], b["points"], b["max"], str(b["why"]).replace("|", "/")))
+    L.append("")
+    L.append("## Pictures")
+    L.append("")
+    pics = g.get("pictures") or {}
+    if pics.get("layout"):
+        L.append("Your layout:")
+        L.append("")
+        L.append("![layout](%s)" % os.path.basename(pics["layout"]))
+    else:
+        L.append("(no layout picture: %s)" % pics.get("layout_error"))
+    L.append("")
+    if pics.get("waveform"):
+        L.append("Output X against the reference's (and the kit's), %s corner:" % pics.get("waveform_corner", ""))
+        L.append("")
+        L.append("![waveform](%s)" % os.path.basename(pics["waveform"]))
+    else:
+        L.append("(no waveform plot: %s)" % pics.get("waveform_error"))
+    L.append("")
+    L.append("## Time per stage")
+    L.append("")
+    for k, v in (g.get("timing_s") or {}).items():
+        L.append("- %s: %.1f s" % (k, v))
+    return "\n".join(L) + "\n"
+
