@@ -5,6 +5,7 @@ Runs on /usr/bin/python3 (klayout.db) with the standard library otherwise.
 The kit's own scripts run in place with $PYTHON_EXE (default /opt/eda/bin/python).
 """
 import os
+import signal
 import subprocess
 import sys
 import time
@@ -112,13 +113,21 @@ def run_logged(cmd, log_path, timeout):
     with open(log_path, "w") as log:
         log.write("# " + " ".join(cmd) + "\n")
         log.flush()
+        # Its own process group, so a timeout ends the kit script and the
+        # KLayout processes it started, not only the Python in front.
         try:
-            p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
-                               stdin=subprocess.DEVNULL)
-            rc = p.returncode
-        except subprocess.TimeoutExpired:
-            raise GlueError("kit script timed out after %d s: %s\n--- tail of %s ---\n%s"
-                            % (timeout, " ".join(cmd), log_path, tail(log_path)))
+            p = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                 start_new_session=True)
         except OSError as e:
             raise GlueError("cannot start %s: %s" % (cmd[0], e))
+        try:
+            rc = p.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            try:
+                os.killpg(p.pid, signal.SIGKILL)
+            except OSError:
+                pass
+            p.wait()
+            raise GlueError("kit script timed out after %d s: %s\n--- tail of %s ---\n%s"
+                            % (timeout, " ".join(cmd), log_path, tail(log_path)))
     return rc, time.monotonic() - t0

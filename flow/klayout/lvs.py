@@ -445,16 +445,20 @@ def format_report(r):
     if not r["match"]:
         for p in r["problems"]:
             out.append("  " + p)
-        out.append("  devices by type (layout / schematic):")
-        for k, v in r["device_counts"].items():
+        if r.get("device_counts"):
+            out.append("  devices by type (layout / schematic):")
+        for k, v in r.get("device_counts", {}).items():
             out.append("    %-16s %3d / %-3d%s" % (k, v["layout"], v["schematic"],
                                                    "" if v["layout"] == v["schematic"] else "   <-- differs"))
         for title, key in (("devices", "unmatched_devices"), ("device connections/parameters", "device_mismatches"),
                            ("nets", "unmatched_nets"), ("pins", "unmatched_pins"), ("hints", "hints")):
-            if r[key]:
+            if r.get(key):
                 out.append("  %s:" % title)
                 out += ["    - " + s for s in r[key]]
-    out.append("  (lvsdb: %s; kit %.1f s, run_mode %s)" % (r["lvsdb"], r["seconds"], r["run_mode"]))
+    if r.get("engine") == "magic+netgen":
+        out.append("  (verdict from Magic + netgen: %s)" % r.get("netgen_report"))
+    else:
+        out.append("  (lvsdb: %s; kit %.1f s, run_mode %s)" % (r["lvsdb"], r["seconds"], r["run_mode"]))
     return "\n".join(out)
 
 

@@ -22,9 +22,12 @@ if cell_name:
 box = globals().get("box", "")
 if box:
     x0, y0, x1, y1 = (float(v) for v in box.split(","))
-    view.zoom_box(pya.DBox(x0, y0, x1, y1))
+    target = pya.DBox(x0, y0, x1, y1)
 else:
-    view.zoom_fit()
-bbox = view.box()
-height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-6)))
+    target = cv.cell.dbbox()
+# Size the picture to the cell's aspect (a slice is 80 x 18 um): without a
+# window the view is square, so set its size before zooming.
+height = max(100, int(width * target.height() / max(target.width(), 1e-6)))
+view.resize(width, height)
+view.zoom_box(target.enlarged(pya.DVector(target.width() * 0.01, target.height() * 0.01)))
 view.save_image(png, width, height)
