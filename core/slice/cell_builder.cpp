@@ -8,6 +8,7 @@
 
 #include "devices/devices.h"
 #include "router/maze_router.h"
+#include "slice/connectivity_check.h"
 
 namespace apstep::slice {
 
@@ -117,6 +118,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
   FixedOwnership fixed(tmpl);
   std::set<std::string> terminal_nets;
   std::map<int, std::string> terminal_net;
+  std::map<int, std::string> terminal_what;  // for self-check messages
   int next_terminal = 0;
   auto new_terminal = [&](const std::string& net) {
     int t = next_terminal++;
@@ -137,6 +139,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     for (const auto& n : g.metal1) {
       while (int(fixed.groups.parent.size()) <= n.terminal) fixed.groups.add();
       terminal_net[n.terminal] = n.net;
+      terminal_what.emplace(n.terminal, g.name + " terminal on " + n.net);
       if (n.ix < 0 || n.iy < 0 || n.ix >= rg.nx || n.iy >= rg.ny)
         throw BuildError(pos.str() + ": " + g.name + " reaches outside the slice");
       fixed.own(0, n.ix, n.iy, n.net, n.terminal, pos.str() + ": " + g.name);
@@ -322,6 +325,27 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     throw BuildError(s.str());
   }
   router.draw(routed, cell);
+
+  // Self-check of the drawn metal: every net one piece, no piece two nets.
+  std::vector<ConnectivityLayer> stack;
+  for (size_t i = 0; i < rg.layers.size(); ++i) {
+    stack.push_back({rg.layers[i].name, rg.layers[i].drawing, false});
+    if (i < rg.vias.size()) stack.push_back({rg.vias[i].name, rg.vias[i].drawing, true});
+  }
+  std::vector<NetProbe> probes;
+  std::set<int> probed;
+  for (const auto& [key, owner] : fixed.owner) {
+    if (!probed.insert(owner.second).second) continue;
+    auto what = terminal_what.count(owner.second) ? terminal_what[owner.second]
+                                                  : (owner.first + " rail or pin track");
+    probes.push_back({owner.first, 2 * std::get<0>(key),
+                      rg.position(std::get<1>(key), std::get<2>(key)), what});
+  }
+  if (auto faults = check_connectivity(cell, stack, probes); !faults.empty()) {
+    std::string all;
+    for (auto& f : faults) all += "\n  " + f;
+    throw BuildError("cell " + src.name + ": the drawn metal disagrees with the nets:" + all);
+  }
   report.nets_routed = int(routed.nets.size());
   for (const auto& n : routed.nets) {
     report.route_nodes += int(n.nodes.size());

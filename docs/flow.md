@@ -8,6 +8,7 @@ templates/slice80.tmpl   --read---> SliceTemplate           core/slice
 kit rule file + layer map --load--> RuleSet, LayerMap       core/tech
 devices, taps, wells      --draw--> polygons                core/devices
 rails, tracks, nets      --route--> polygons                core/router (Lee / maze)
+drawn metal            --check--> one piece per net?       core/slice/connectivity_check (Boost.Polygon + Boost.Graph)
 Layout                   --write--> build/gds/<cell>.gds    core/gds (own GDSII writer)
 GDS --> kit DRC (run_drc.py --no_density, extra rules on)  flow/klayout/drc.py
 GDS + hand-written CDL --> kit LVS (run_lvs.py)            flow/klayout/lvs.py
@@ -25,6 +26,10 @@ reports --> the table printed by `make`                    flow/summary.py
   landings are fixed by lengthening the landing; a net that cannot be joined is
   reported by name with the region it was enclosed in, and nothing is drawn
   for it.
+- Before writing, the builder extracts the connectivity of its own drawn metal
+  and vias (each layer merged into islands with Boost.Polygon, islands joined
+  through vias in a Boost.Graph) and refuses a cell in which a net is in two
+  pieces (open) or a piece holds two nets (short), naming the nets.
 - The kit's DRC exit code and LVS exit code are not trusted: the DRC result is
   counted from its report database, the LVS result read from its cross
   reference (see `../shared/notes/kit-tools.md`).
