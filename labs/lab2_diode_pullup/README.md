@@ -1,0 +1,279 @@
+# Lab 2 - Making the pull-up weaker with diode-connected devices
+
+> Handout. The circuit and the sizes are final. The **schematic-level** table was
+> made with the project bench (`flow/spice/ls_bench.py`). The **post-layout** table
+> comes from the reference layout, extracted with Magic. The report generator will
+> later replace or extend the post-layout numbers (see the end of the file).
+
+## What you learn
+
+Lab 1 showed the main problem of the cross-coupled up-shifter: **contention**. The
+pull-down gets only 1.2 V on its gate, while the PMOS it fights gets the full
+3.3 V. In lab 1 the only fix was to make the pull-down about 12 times wider
+than the PMOS. In this lab you weaken the pull-up **by the circuit, not by the
+sizes**. You put a diode-connected PMOS in series with each cross-coupled PMOS.
+That device limits the current the pull-up can give, so the low-voltage pull-down
+wins easily. The price is that the latch nodes rise slowly and stop one diode
+drop below IOVDD. So an output stage has to bring the swing back to the full
+rail. After this lab you can:
+
+* explain why a diode-connected device limits current, and why it costs
+  headroom (about one |Vtp| while current flows);
+* see the trade-off in numbers: the rising edge gets faster and more robust,
+  the falling edge gets slower (it is now charged through the diode);
+* restore a swing that stops short of the rail with a full-swing inverter, and
+  check that it leaves no static current;
+* build a cell with more devices from a symbolic source, and keep two NWell
+  nets apart (NW_b1).
+
+## Source in the reference paper
+
+The paper is `/work/shared/reference/000_df56d3228984cacb.txt` (Persian; LSBB,
+a level shifter with body biasing). Its figures are not in the text file. The
+circuit below follows what the text says:
+
+* Introduction (line 9 of the file) and the review section (line 43): ref. [8]
+  puts a *diode-connected arrangement between the pull-up and pull-down parts*
+  to reduce contention.
+* Review section, ref. [11] (line 82): *diode-connected transistors in the
+  pull-up part, which reduce the strength of the pull-up circuit*. It adds no
+  output feedback.
+* LSBB design section (line 92): the diode-connected devices make a voltage
+  difference that reduces contention. At most three can go in series, because
+  each one costs a V_GS. LSBB uses two of them (M_Pb, M_Pc).
+* Review section, ref. [14] (line 66): an **output inverter** is added, because
+  the weakened stage alone cannot drive the next stage. We do the same to
+  restore the rail.
+
+The paper works with VDDL = 0.4 V and VDDH = 1.8 V at 180 nm. The reference uses
+**one** diode in each branch. With two, the rising latch node would stay about
+2 |Vtp| below IOVDD while current flows. The falling edge, which is already the
+slow one (see below), would get slower still.
+
+## Circuit
+
+```
+             IOVDD ------+-------------------+----------------+
+                         |                   |                |
+                 S1 +--[MD1]            [MD2]--+ S2          [MP3]
+           (diode)  |    |                   |  | (diode)     |
+                    +----+ S1            S2 +---+             +----> X
+                         |                   |                |
+                 Y --|[MP1]              [MP2]|-- YB   YB ----+
+                         |                   |                |
+                         YB                  Y               [MN3]
+                         |                   |                |
+                 A --|[MN1]              [MN2]|-- AB         VSS
+                         |                   |
+                        VSS                 VSS
+   VDD domain:  A --[MP0/MN0 inverter]-- AB
+```
+
+Pins, in this order: `A X VDD IOVDD VSS` (the same as lab 1). `X` follows `A`
+(the cell is **non-inverting**): A = 1 pulls YB to 0, and the output inverter
+sets X = NOT YB = 1.
+
+| Device   | Model          | W total | fingers x Wf | L       | Role |
+|----------|----------------|---------|--------------|---------|------|
+| MN0      | sg13_lv_nmos   | 1.0 um  | 1 x 1.0 um   | 0.13 um | input inverter |
+| MP0      | sg13_lv_pmos   | 2.0 um  | 1 x 2.0 um   | 0.13 um | input inverter |
+| MN1, MN2 | sg13_hv_nmos   | 6.0 um  | 2 x 3.0 um   | 0.45 um | pull-downs (gates at 1.2 V) |
+| MD1, MD2 | sg13_hv_pmos   | 6.0 um  | 2 x 3.0 um   | 0.40 um | diode-connected loads (gate = drain = S1 / S2) |
+| MP1, MP2 | sg13_hv_pmos   | 1.0 um  | 1 x 1.0 um   | 0.40 um | cross-coupled pair, sources on S1 / S2 |
+| MN3      | sg13_hv_nmos   | 1.0 um  | 1 x 1.0 um   | 0.45 um | output inverter |
+| MP3      | sg13_hv_pmos   | 1.0 um  | 1 x 1.0 um   | 0.40 um | output inverter |
+
+All thick-oxide PMOS sit in **one** NWell tied to IOVDD. So the bulks of MP1 and
+MP2 are IOVDD, not their sources S1/S2. This adds some body effect, and the
+schematic, the CDL and the layout must all agree on it.
+
+**How it works.** When A rises, MN1 pulls YB down. MP1 is still fully on,
+because its gate Y is at 0 V. But its current has to pass through MD1, and a
+diode-connected device only conducts as much as its own |Vgs| = IOVDD - V(S1)
+allows. So S1 drops and the pull-up current collapses, and MN1 wins with a wide
+margin. Once YB is low, MP2 turns on and Y charges up through MD2. Y only gets
+to about IOVDD - |Vtp| while current flows, and then creeps up slowly as the
+current falls towards leakage. YB swings fully to 0 V, so the output inverter
+gets a clean 0, and X rises fully to IOVDD at once. On the falling edge it is
+the other way round: YB is charged through MD1 + MP1, and X falls when YB
+crosses the inverter threshold. **This is the slow edge of this cell.**
+
+In steady state the only current through each diode is the leakage of the
+pull-down that is off. A diode-connected device carrying only leakage has |Vgs|
+well below Vt, so the high latch node ends up close to IOVDD. The output PMOS
+MP3 then sees almost no gate drive and leaks no more than the diodes do. The
+static IOVDD current stays in the pA range (table below).
+
+## Why these sizes
+
+Sweep: `sizing_sweep.py` (pull-down W_N 1 to 6 um, latch PMOS W_P 0.5 to 3 um,
+diode W_D 1 to 8 um, output inverter 1 to 4 um / 1 to 2 um). The corners were
+tt, ss, ff and a contention stress point `sfx`: sf models, VDD 1.08 V,
+IOVDD 3.6 V, -40 C.
+
+* **The diode does the weakening, so W_N can be small.** With the *same* 1.0 um
+  latch PMOS, lab 1's 6T cell does not switch at all, even at tt, with
+  W_N = 1, 1.5 or 2 um. This cell switches with W_N = 2 um at tt, ss and sfx
+  (422/600 ps at tt, 1214/1438 ps at ss), and with W_N = 1.5 um at tt and ss.
+  The reference keeps **W_N = 6 um (2 x 3.0 um), the same as lab 1**, so that you
+  can compare the two cells directly. W_N = 4 um gives 223/500 ps at tt: 38 ps
+  slower on the rising edge, where contention happens, and 22 ps faster on the
+  falling edge. At sfx the rising edge is 357 ps
+  against 234 ps.
+* **W_D (diode) sets the falling edge.** YB (and Y) are charged through the
+  diode. A wider diode gives more current at the same headroom. Going from
+  W_D = 4 to 6 to 8 um takes tpd fall at tt from 566 to 522 to 493 ps, and
+  costs only 2 to 3 ps on the rising edge. The reference uses 6 um
+  (2 x 3.0 um): most of the gain, at a height that fits the slice.
+* **W_P (latch PMOS) = 1.0 um.** Going to 1.5 um makes the rising edge slower,
+  because there is more contention and more load on Y/YB. It gains little on
+  the falling edge (522 to 502 ps), and it gets worse at sfx (285/523 against
+  234/485 ps). 0.5 um saves energy and speeds up the rising edge (171 ps), but
+  the slow falling edge gets slower still (612 ps at tt, 1019 against 877 ps
+  at ss).
+* **Output inverter 1.0 / 1.0 um.** A wider MN3 lowers the inverter's switching
+  threshold, so X falls a little earlier. But YB then has more load, and the
+  rising edge gets slower (2/1 um: 211/508 ps against 185/522 ps at tt). A
+  wider MP3 (2 um) speeds up the rising edge by about 30 ps, but the falling
+  edge gets slower by about 100 ps (154/618 ps at tt).
+* All lengths are the generator's minimum for each device type (hv NMOS 0.45,
+  hv PMOS 0.40, lv 0.13). Every width is at most 4.0 um per finger and a
+  multiple of the 5 nm grid.
+
+Robustness (schematic, `ls_bench.py --vdd ...`, steps of 0.05 V): lowest VDD that
+still works is 0.85 V at tt (lab 1: 0.85 V), **0.85 V at ss** (lab 1: 0.90 V) and
+0.90 V at sf with IOVDD = 3.6 V (lab 1: 0.95 V). At sfx it works with
+234/485 ps (lab 1: 297/286 ps).
+
+## Schematic-level results (pre-layout)
+
+Bench: `flow/spice/ls_bench.py` (ngspice, kit PSP models). Conditions: 10 fF load
+on X, ideal input with 50 ps 10-90 % edges, 20 ns period, 50 % duty. Delays are
+from A at 50 % VDD to X at 50 % IOVDD. Energies are the total from both supplies
+over the half period after the input edge. They include C·IOVDD² = 109 fJ for
+each rising X at tt.
+
+| Corner | Conditions | tpd rise | tpd fall | tr / tf (X) | duty X | E rising X | E falling X | I static VDD (A=0 / A=1) | I static IOVDD (A=0 / A=1) |
+|--------|------------|---------:|---------:|------------:|-------:|-----------:|------------:|------------------:|------------------:|
+| tt | 27 C, 1.20 / 3.30 V  | 185 ps | 522 ps | 175 / 195 ps | 51.7 % | 242 fJ | 213 fJ | 60 / 80 pA  | 2 / 1 pA |
+| ss | 125 C, 1.08 / 3.00 V | 343 ps | 877 ps | 296 / 300 ps | 52.7 % | 209 fJ | 175 fJ | 187 / 765 pA | 104 / 82 pA |
+| ff | -40 C, 1.32 / 3.60 V | 120 ps | 329 ps | 115 / 136 ps | 51.0 % | 285 fJ | 262 fJ | 104 / 32 pA | 3 / 2 pA |
+
+X reaches both rails, within 5 %, in every corner, in both the DC and the
+transient checks. Compare with lab 1 at tt (297 / 157 ps): the rising edge,
+where contention happens, is faster; the falling edge, charged through a
+diode, is slower.
+
+## Post-layout results (extracted, Magic)
+
+Reference layout built by `apstep-build`, extracted with Magic 8.3
+(`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`: devices with their
+diffusion areas and all parasitic capacitances, no resistances). It was run on
+the same bench. Magic's coupling capacitances are known to come out 30 to 45 %
+above klayout-pex (see `/work/shared/notes/kit-tools.md`), so these numbers are
+pessimistic.
+
+| Corner | tpd rise | tpd fall | tr / tf (X) | duty X | E rising X | E falling X | I static IOVDD (A=0 / A=1) |
+|--------|---------:|---------:|------------:|-------:|-----------:|------------:|------------------:|
+| tt | 248 ps | 803 ps  | 227 / 288 ps | 52.8 % | 329 fJ | 366 fJ | 2 / 1 pA |
+| ss | 478 ps | 1373 ps | 397 / 444 ps | 54.5 % | 288 fJ | 303 fJ | 104 / 82 pA |
+| ff | 156 ps | 496 ps  | 148 / 199 ps | 51.7 % | 382 fJ | 445 fJ | 3 / 2 pA |
+
+X reaches both rails (5 %) in all three corners after extraction. The falling
+edge is the one most sensitive to wiring: YB is charged through the diode,
+and its wiring (about 5 fF in Magic's extraction) adds directly to the load.
+*These numbers will be regenerated, and perhaps joined by klayout-pex numbers,
+by the report generator. Do not copy them into your own report by hand.*
+
+## The template numbers you must respect (`docs/slice-template.md`)
+
+| number | value |
+|---|---|
+| slice width x height | 80.0 x 18.0 um (the sg13g2_io pad pitch) |
+| routing grid | 0.5 um on Metal1 (horizontal), Metal2 (vertical), Metal3 (horizontal) |
+| keep-out | 2.0 um at each side edge: only the rails reach the edges |
+| VSS rail | Metal1, y 0.5-1.5 um (centre lines), full width |
+| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um |
+| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um |
+| thick-oxide edge | y = 9.5 um: thick-oxide (sg13_hv_*) devices above it, keeping TGO_c = 0.34 um; thin ones below it |
+| input track `in` | Metal2, x = 32.0 um, from the bottom edge, 2.5 um long |
+| output track `out` | Metal2, x = 48.0 um, from the top edge, 2.5 um long |
+
+Kit rules this lab runs into: NWell of thick-oxide PMOS enclosure NW_c1 = 0.62 um,
+pSD_i1 = 0.40 um. NWells of different nets (here the 1.2 V well of MP0 and the
+IOVDD well) need NW_b1 = 1.8 um between them. The reference places the IOVDD
+well to the right of the thick NMOS, well away from the VDD well.
+The rails must continue across abutted slices: DRC is also run on 4 slices side
+by side.
+
+## Files
+
+* `apstep_ls_diode.symlay` - symbolic source of the reference layout (built by
+  `apstep-build`; the HV NMOS sit on row 21, and the IOVDD well holds the five
+  PMOS from column 84).
+* `apstep_ls_diode.cdl` - hand-written LVS reference (lab 1 conventions: one M
+  line per device, w = total width, ng = fingers, NMOS bulks on VSS).
+* `apstep_ls_diode.spice` - the same circuit for ngspice (X lines).
+* `apstep_ls_diode.sch` / `.sym` - xschem schematic with the kit symbols
+  (`sg13g2_pr/sg13_{lv,hv}_{n,p}mos.sym`), nets joined by labels, and the symbol.
+  Netlist it in batch and compare it with the CDL:
+  ```
+  xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+         -o build/lab23/xs labs/lab2_diode_pullup/apstep_ls_diode.sch
+  python3 flow/spice/compare_netlists.py labs/lab2_diode_pullup/apstep_ls_diode.cdl \
+         build/lab23/xs/apstep_ls_diode.spice            # -> EQUAL
+  ```
+* `grading.json` - the grader's data for this lab (cell, CDL, pins, bench, points).
+* `sizing_sweep.py` - the sweep behind the sizes (writes under `build/lab23/lab2_sizing/`).
+
+Reproduce the reference:
+
+```
+cmake -S . -B build/lab23/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/lab23/cmake -j4
+build/lab23/cmake/apstep-build labs/lab2_diode_pullup/apstep_ls_diode.symlay --templates templates \
+    --gds build/lab23/gds/apstep_ls_diode.gds --array 4 --array-gds build/lab23/gds/apstep_ls_diode_x4.gds
+/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_diode.gds --cell apstep_ls_diode \
+    --run-dir build/lab23/drc/apstep_ls_diode                                   # clean (0)
+/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_diode_x4.gds --cell apstep_ls_diode_x4 \
+    --run-dir build/lab23/drc/apstep_ls_diode_x4                                # clean (0)
+/usr/bin/python3 flow/klayout/lvs.py --gds build/lab23/gds/apstep_ls_diode.gds --cell apstep_ls_diode \
+    --netlist labs/lab2_diode_pullup/apstep_ls_diode.cdl --run-dir build/lab23/lvs/apstep_ls_diode   # MATCH
+python3 flow/spice/ls_bench.py labs/lab2_diode_pullup/apstep_ls_diode.spice --subckt apstep_ls_diode --corner tt
+```
+
+## Your task and how to submit
+
+1. Draw your own `apstep_ls_diode` (same cell name, same pins `A X VDD IOVDD VSS`,
+   X non-inverting) as a symbolic source, and build it with `apstep-build` into
+   the slice80 template. The placement and the routing are yours. The devices,
+   their sizes and their connections are those of the CDL, because LVS compares
+   W and L too. Keep the pins on their template tracks.
+2. Submit the GDS:
+   ```
+   apstep grade lab2_diode_pullup apstep_ls_diode.gds
+   ```
+   (`apstep grade LAB FILE.gds`, see `grader/README.md`. LAB is this folder's
+   name; the lab's data is in `grading.json` here.)
+
+What the grader checks, stage by stage. A failed stage stops the later ones.
+This is worth 50 points:
+
+* **Input**: a readable GDS whose only top cell is `apstep_ls_diode`.
+* **DRC** (10 points): the kit's KLayout deck with the extra rules (thick oxide
+  TGO.*, Gat.a3/a4, NW.c1), counted from the report database. The target is 0.
+  (The reference is also clean on 4 abutted slices and in a row with the other
+  labs' slices; do the same check on your side.)
+* **LVS** (20 points): the kit's KLayout LVS against this lab's hand-written CDL
+  (`apstep_ls_diode.cdl`: devices, models, W, L, nets).
+* **Extraction** (5 points): Magic, `ext2spice lvs` + `ext2spice cthresh 0`, so
+  all parasitic capacitances are included.
+* **Simulation** (15 points): `ls_bench.py` on the extracted netlist at tt and
+  ss. X must switch and reach both rails within 5 %. The check
+  `thick_oxide_on_3v3_side` fails any `sg13_lv_*` device that sees more than
+  1.2 V x 1.1.
+
+The other 50 points are for performance. Your extracted cell is compared with
+the reference's extracted cell, on the same bench: tpd rise and fall at tt and
+ss, energy per rising and falling edge at tt, static currents at tt (leakage
+below 1 nA counts as 1 nA), and duty cycle at tt and ss. The kit's
+`sg13g2_LevelUp` is shown alongside for comparison.

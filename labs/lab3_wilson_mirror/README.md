@@ -1,0 +1,304 @@
+# Lab 3 - Wilson current-mirror shifter with output-feedback gating
+
+> Handout. The circuit and the sizes are final. The **schematic-level** table was
+> made with the project bench (`flow/spice/ls_bench.py`). The **post-layout** table
+> comes from the reference layout, extracted with Magic. The report generator will
+> later replace or extend the post-layout numbers (see the end of the file).
+
+## What you learn
+
+Labs 1 and 2 fight contention: the 1.2 V pull-down has to overpower a PMOS
+latch. This lab removes the fight from the rising edge altogether. A thick-oxide
+**current mirror** turns the pull-down current of a 1.2 V-driven NMOS into a
+pull-up current for the output, so nothing resists the output while it rises.
+A mirror normally draws current all the time. Here a device **gated by the
+output** cuts the mirror's current once the output has switched, so no static
+current flows in either state. After this lab you can:
+
+* explain a Wilson current mirror (diode, mirror device and output device with
+  its feedback) and why the output current flows through the diode;
+* design **output-feedback gating**: the series device that enables a current
+  path only until the output has done its job;
+* see why a dynamic node left floating after the cut (here the mirror's input
+  node) needs a reset, and why a node that nothing drives any more (here X) needs
+  a **weak keeper**;
+* size a keeper against a 1.2 V-driven pull-down in the worst corner;
+* measure the cost: the rising edge is slower than in lab 1 (diode-limited), and
+  each rising edge takes more energy (the mirror current); the falling edge is
+  fast and cheap.
+
+## Source in the reference paper
+
+The paper is `/work/shared/reference/000_df56d3228984cacb.txt` (Persian; LSBB).
+Its figures are not in the text file. The circuit below follows what the text
+says:
+
+* Introduction (line 9 of the file): ref. [9] uses a current mirror. Ref. [10]
+  (Lutkemeier and Rueckert, *a subthreshold to above-threshold level shifter
+  comprising a Wilson current mirror*) puts *a P-type transistor in the path of
+  the current mirror to prevent power dissipation*. Ref. [13] (Luo et al.) is
+  based on the *Wilson current mirror*.
+* Review section (line 64): the Wilson-mirror design of [13] with its
+  modifications. Line 66: ref. [14] adds an output inverter for drive, and puts
+  an extra device in the path of the mirror current to cut leakage and power.
+* LSBB design, section "current mirror circuit" (line 112): the mirror is two
+  PMOS (M_P1 diode, M_P2). Two NMOS, M_N1 and M_N2, sit **in the path of the
+  mirror current** and enable it. *By connecting the output node to the gate of
+  M_N1, this transistor is used as feedback*: it matches the mirror's activity
+  to the output state. The inverse of the input on M_N2 enables the mirror for
+  one input state. *Whenever the circuit does not need the current, switching
+  off these transistors cuts the current path and reduces the power.*
+
+The reference cell is the Wilson version of this idea. The mirror's input leg
+is enabled by the input (MN1) **and** by the output through feedback (MN3, in
+series). The output device of the Wilson mirror drives X directly. Two devices
+are our own additions, each found necessary by simulation (see "Why these
+sizes"): the reset MPR of the mirror input node, and the weak keeper MP5. They
+are in the spirit of the paper's "cut the path when not needed".
+
+## Circuit
+
+```
+   IOVDD --+---------------+---------------+-----------+-----------+
+           |               |               |           |           |
+         [MPA] diode     [MPB]           [MPR]       [MP5]       [MP4]
+     g=NA  |  d=NA   g=NA  |         g=XB  |     g=XB  | keeper  g=X |
+           +--- NA         +------ NI -----+           |           +--- XB
+           |               |                           |           |
+         [MPC] g=NI      [MN3] g=XB  (output feedback) |         [MN4] g=X
+           |               |                           |           |
+   X ------+---------------|---------------------------+          VSS
+   |                       N1
+ [MN2] g=AB                |
+   |                     [MN1] g=A
+  VSS                      |
+                          VSS
+   VDD domain:  A --[MP0/MN0 inverter]-- AB
+```
+
+In words: MPA is diode-connected (gate = drain = NA, source IOVDD). MPB
+(gate NA) sources the Wilson feedback current into the input node NI. MPC
+(gate NI, **source NA**) is the Wilson output device: its drain is X. The input
+leg NI -> MN3 (gate XB) -> N1 -> MN1 (gate A) -> VSS pulls NI down. MN2 (gate AB)
+pulls X down. MP4/MN4 make XB = NOT X. MPR (gate XB) resets NI to IOVDD once X is
+high, and MP5 (gate XB) keeps X high.
+
+Pins, in this order: `A X VDD IOVDD VSS` (the same as lab 1). `X` follows `A`
+(the cell is **non-inverting**).
+
+| Device   | Model          | W total | fingers x Wf | L       | Role |
+|----------|----------------|---------|--------------|---------|------|
+| MN0      | sg13_lv_nmos   | 1.0 um  | 1 x 1.0 um   | 0.13 um | input inverter |
+| MP0      | sg13_lv_pmos   | 2.0 um  | 1 x 2.0 um   | 0.13 um | input inverter |
+| MN1      | sg13_hv_nmos   | 4.0 um  | 2 x 2.0 um   | 0.45 um | input leg, gate A (1.2 V) |
+| MN3      | sg13_hv_nmos   | 4.0 um  | 2 x 2.0 um   | 0.45 um | **output-feedback gate** in the input leg, gate XB |
+| MPA      | sg13_hv_pmos   | 6.0 um  | 2 x 3.0 um   | 0.40 um | Wilson diode (NA) |
+| MPB      | sg13_hv_pmos   | 0.5 um  | 1 x 0.5 um   | 0.40 um | Wilson feedback device (NA -> NI) |
+| MPC      | sg13_hv_pmos   | 6.0 um  | 2 x 3.0 um   | 0.40 um | Wilson output device, NA -> X |
+| MPR      | sg13_hv_pmos   | 0.5 um  | 1 x 0.5 um   | 0.40 um | reset of NI once X is high |
+| MN2      | sg13_hv_nmos   | 6.0 um  | 2 x 3.0 um   | 0.45 um | output pull-down, gate AB (1.2 V) |
+| MN4      | sg13_hv_nmos   | 0.5 um  | 1 x 0.5 um   | 0.45 um | output sense inverter (XB) |
+| MP4      | sg13_hv_pmos   | 0.5 um  | 1 x 0.5 um   | 0.40 um | output sense inverter (XB) |
+| MP5      | sg13_hv_pmos   | 0.5 um  | 1 x 0.5 um   | **0.60 um** | weak keeper of X |
+
+All thick-oxide PMOS sit in **one** NWell tied to IOVDD. The bulk of MPC is
+IOVDD, not its source NA. The schematic, the CDL and the layout all say so.
+
+**How it works.**
+
+* *A rises (X 0 -> 1).* AB falls and MN2 turns off. MN1 turns on, and MN3 is
+  already on (XB = IOVDD while X is low), so NI is pulled down. MPC turns on,
+  and current flows IOVDD -> MPA (diode) -> NA -> MPC -> X. This current charges
+  X, and **nothing fights it**. As NA drops, MPB turns on and feeds NI: that is
+  the Wilson feedback, which sets the input-leg current. When X passes the
+  threshold of MP4/MN4, XB falls. MN3 then **cuts the input leg**, MPR pulls NI
+  back to IOVDD so MPC turns off, and MP5 holds X at IOVDD. No current is left
+  flowing: MN3 is off, and MPC is off.
+* *A falls (X 1 -> 0).* AB rises and MN2 pulls X down. The only thing resisting
+  it is the keeper MP5 (0.5/0.6 um). MPC is already off, because NI was reset.
+  When X falls below the inverter threshold, XB rises, MP5 and MPR turn off and
+  MN3 turns on again. But MN1 is off, so still no current flows. X is held at
+  0 V by MN2.
+
+The rising edge is **diode-limited**: the current that charges X passes through
+the diode MPA, whose |Vgs| shrinks as X rises. That makes the edge slow
+(tr about 560 ps at tt). This is the classic price of mirror shifters, against
+their immunity to contention.
+
+## Why these sizes
+
+Sweep: `sizing_sweep.py` (MN1/MN3 2 to 4 um, MPB 0.5 to 2 um, MPA/MPC 2 to 8 um,
+MN2 2 to 6 um, keeper 0.5 um x L 0.4 / 0.6 um, sense inverter 0.5 to 1 um, MPR
+0.5 to 1 um). The corners were tt, ss, ff and a stress point `sfx`: sf models,
+VDD 1.08 V, IOVDD 3.6 V, -40 C.
+
+* **Keeper MP5: 0.5 um x 0.60 um, nearly the weakest single device the generator
+  can draw.** The longest gate that fits the 1.0 um finger pitch is 0.62 um
+  (Cnt_a + 2 Cnt_f + L <= 2 x 0.5 um), and L must be a multiple of 10 nm. MN2 is
+  driven from only 1.08 V at ss and sfx, and it must beat the keeper. With
+  MN2 = 4 um, a 0.40 um keeper doubles the falling delay at sfx (796 against
+  394 ps). In early sweeps without the reset MPR, it made the cell fail
+  outright. With the final MN2 = 6 um, tpd fall is 172 / 361 / 297 ps at
+  tt / ss / sfx with L = 0.40 um, against 163 / 329 / 249 ps with 0.60 um. The
+  long keeper costs nothing on the rising edge (390 ps either way).
+* **MN2 = 6 um (2 x 3.0 um)** pulls X down against the keeper. Going from 4 um
+  to 6 um: tpd fall 204 -> 163 ps at tt, 457 -> 329 ps at ss, 394 -> 249 ps at sfx.
+* **MPR (reset of NI) is needed.** Without it, NI is left low after the input
+  leg is cut. MPC stays on, and when A falls, MN2 has to fight MPA + MPC as
+  well as the keeper, until MPB slowly lifts NI. With the final sizes and no
+  MPR: tpd fall 262 ps at tt, **926 ps at ss, 1495 ps at sfx**, and **952 fJ**
+  per falling edge at tt (the crowbar current through MPA + MPC + MN2), against
+  163 / 329 / 249 ps and 162 fJ with MPR. 0.5 um is enough. 1 um only slows
+  the rising edge (+10 ps), because it loads XB.
+* **MPA = MPC = 6 um (2 x 3.0 um)** set the diode-limited rising edge. From 4 to
+  6 to 8 um: tpd rise 453 -> 390 -> 367 ps at tt, energy per rising edge 391 ->
+  404 -> 422 fJ. 8 um gains little and costs area and energy.
+* **MN1 = MN3 = 4 um**: 3 um costs 43 ps on the rising edge. The input leg
+  only has to pull NI below NA - |Vtp| quickly.
+* **MPB = 0.5 um**: the Wilson feedback device. A wider MPB (2 um) lets more
+  current flow in the input leg during the edge. It costs energy (447 against
+  404 fJ per rising edge) and delay (+9 ps), and gains nothing.
+* **Sense inverter MN4/MP4 = 0.5/0.5 um**, the smallest. It only drives the
+  gates of MN3, MPR and MP5, and any width it has is load on X: 1.0/0.5,
+  0.5/1.0 and 1.0/1.0 um give 409/170, 411/167 and 425/174 ps at tt, against
+  390/163 ps.
+* Lengths: generator minimum (hv NMOS 0.45, hv PMOS 0.40, lv 0.13 um), except
+  the keeper.
+
+Robustness (schematic, steps of 0.05 V): the lowest VDD that still works is
+0.85 V at tt (IOVDD 3.3 V), 0.85 V at ss (3.0 V) and 0.95 V at sf (3.6 V). Lab 1
+manages 0.85 / 0.90 / 0.95 V. At sfx it works with 413/249 ps.
+
+## Schematic-level results (pre-layout)
+
+Bench: `flow/spice/ls_bench.py` (ngspice, kit PSP models). Conditions: 10 fF load
+on X, ideal input with 50 ps 10-90 % edges, 20 ns period, 50 % duty. Delays are
+from A at 50 % VDD to X at 50 % IOVDD. Energies are the total from both supplies
+over the half period after the input edge. They include C·IOVDD² = 109 fJ for
+each rising X at tt.
+
+| Corner | Conditions | tpd rise | tpd fall | tr / tf (X) | duty X | E rising X | E falling X | I static VDD (A=0 / A=1) | I static IOVDD (A=0 / A=1) |
+|--------|------------|---------:|---------:|------------:|-------:|-----------:|------------:|------------------:|------------------:|
+| tt | 27 C, 1.20 / 3.30 V  | 390 ps | 163 ps | 557 / 189 ps | 48.9 % | 404 fJ | 162 fJ | 60 / 80 pA  | 4 / 2 pA |
+| ss | 125 C, 1.08 / 3.00 V | 705 ps | 329 ps | 901 / 446 ps | 48.1 % | 322 fJ | 145 fJ | 187 / 765 pA | 247 / 96 pA |
+| ff | -40 C, 1.32 / 3.60 V | 237 ps | 96 ps  | 366 / 96 ps  | 49.3 % | 501 fJ | 191 fJ | 104 / 32 pA | 8 / 1 pA |
+
+X reaches both rails, within 5 %, in every corner, in both the DC and the
+transient checks. The static IOVDD current is leakage only (pA, rising to
+hundreds of pA at 125 C), in both input states: the output-feedback gating
+works. Compare with lab 1 at tt (297 / 157 ps, 245 / 150 fJ): the mirror shifter
+has no contention, but its rising edge is diode-limited, and each rising edge
+costs the mirror current on top of charging the load.
+
+## Post-layout results (extracted, Magic)
+
+Reference layout built by `apstep-build`, extracted with Magic 8.3
+(`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`: devices with their
+diffusion areas and all parasitic capacitances, no resistances). It was run on
+the same bench. Magic's coupling capacitances come out 30 to 45 % above
+klayout-pex (`/work/shared/notes/kit-tools.md`), so these numbers are
+pessimistic.
+
+| Corner | tpd rise | tpd fall | tr / tf (X) | duty X | E rising X | E falling X | I static IOVDD (A=0 / A=1) |
+|--------|---------:|---------:|------------:|-------:|-----------:|------------:|------------------:|
+| tt | 558 ps  | 222 ps | 851 / 266 ps  | 48.3 % | 566 fJ | 312 fJ | 4 / 2 pA |
+| ss | 1030 ps | 459 ps | 1384 / 643 ps | 47.1 % | 455 fJ | 275 fJ | 250 / 96 pA |
+| ff | 332 ps  | 127 ps | 558 / 133 ps  | 49.0 % | 698 fJ | 366 fJ | 8 / 1 pA |
+
+X reaches both rails (5 %) in all three corners after extraction. The rising
+edge is the most sensitive to wiring: X, XB, NI and NA each carry 5 to 7 fF of
+extracted wiring, and X is charged through the diode.
+*These numbers will be regenerated, and perhaps joined by klayout-pex numbers,
+by the report generator. Do not copy them into your own report by hand.*
+
+## The template numbers you must respect (`docs/slice-template.md`)
+
+| number | value |
+|---|---|
+| slice width x height | 80.0 x 18.0 um (the sg13g2_io pad pitch) |
+| routing grid | 0.5 um on Metal1 (horizontal), Metal2 (vertical), Metal3 (horizontal) |
+| keep-out | 2.0 um at each side edge: only the rails reach the edges |
+| VSS rail | Metal1, y 0.5-1.5 um (centre lines), full width |
+| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um |
+| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um |
+| thick-oxide edge | y = 9.5 um: thick-oxide (sg13_hv_*) devices above it, keeping TGO_c = 0.34 um; thin ones below it |
+| input track `in` | Metal2, x = 32.0 um, from the bottom edge, 2.5 um long |
+| output track `out` | Metal2, x = 48.0 um, from the top edge, 2.5 um long |
+
+Kit rules this lab runs into: NWell of thick-oxide PMOS enclosure NW_c1 = 0.62 um,
+pSD_i1 = 0.40 um. NWells of different nets need NW_b1 = 1.8 um between them.
+The keeper's L = 0.60 um is close to the longest gate the generator's 1.0 um
+finger pitch can hold. The rails must continue across abutted slices: DRC is
+also run on 4 slices side by side.
+
+## Files
+
+* `apstep_ls_wilson.symlay` - symbolic source of the reference layout (HV NMOS
+  on row 21; the IOVDD well holds the six PMOS from column 86; MPC's drains sit
+  on the out column 96).
+* `apstep_ls_wilson.cdl` - hand-written LVS reference (lab 1 conventions: one M
+  line per device, w = total width, ng = fingers, NMOS bulks on VSS).
+* `apstep_ls_wilson.spice` - the same circuit for ngspice (X lines).
+* `apstep_ls_wilson.sch` / `.sym` - xschem schematic with the kit symbols
+  (`sg13g2_pr/sg13_{lv,hv}_{n,p}mos.sym`), nets joined by labels, and the symbol.
+  Netlist it in batch and compare it with the CDL:
+  ```
+  xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+         -o build/lab23/xs labs/lab3_wilson_mirror/apstep_ls_wilson.sch
+  python3 flow/spice/compare_netlists.py labs/lab3_wilson_mirror/apstep_ls_wilson.cdl \
+         build/lab23/xs/apstep_ls_wilson.spice            # -> EQUAL
+  ```
+* `grading.json` - the grader's data for this lab (cell, CDL, pins, bench, points).
+* `sizing_sweep.py` - the sweep behind the sizes (writes under `build/lab23/lab3_sizing/`).
+
+Reproduce the reference:
+
+```
+cmake -S . -B build/lab23/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/lab23/cmake -j4
+build/lab23/cmake/apstep-build labs/lab3_wilson_mirror/apstep_ls_wilson.symlay --templates templates \
+    --gds build/lab23/gds/apstep_ls_wilson.gds --array 4 --array-gds build/lab23/gds/apstep_ls_wilson_x4.gds
+/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_wilson.gds --cell apstep_ls_wilson \
+    --run-dir build/lab23/drc/apstep_ls_wilson                                  # clean (0)
+/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_wilson_x4.gds --cell apstep_ls_wilson_x4 \
+    --run-dir build/lab23/drc/apstep_ls_wilson_x4                               # clean (0)
+/usr/bin/python3 flow/klayout/lvs.py --gds build/lab23/gds/apstep_ls_wilson.gds --cell apstep_ls_wilson \
+    --netlist labs/lab3_wilson_mirror/apstep_ls_wilson.cdl --run-dir build/lab23/lvs/apstep_ls_wilson  # MATCH
+python3 flow/spice/ls_bench.py labs/lab3_wilson_mirror/apstep_ls_wilson.spice --subckt apstep_ls_wilson --corner tt
+```
+
+## Your task and how to submit
+
+1. Draw your own `apstep_ls_wilson` (same cell name, same pins `A X VDD IOVDD VSS`,
+   X non-inverting) as a symbolic source, and build it with `apstep-build` into
+   the slice80 template. The placement and the routing are yours. The devices,
+   their sizes and their connections are those of the CDL, because LVS compares
+   W and L too. Keep the pins on their template tracks.
+2. Submit the GDS:
+   ```
+   apstep grade lab3_wilson_mirror apstep_ls_wilson.gds
+   ```
+   (`apstep grade LAB FILE.gds`, see `grader/README.md`. LAB is this folder's
+   name; the lab's data is in `grading.json` here.)
+
+What the grader checks, stage by stage. A failed stage stops the later ones.
+This is worth 50 points:
+
+* **Input**: a readable GDS whose only top cell is `apstep_ls_wilson`.
+* **DRC** (10 points): the kit's KLayout deck with the extra rules (thick oxide
+  TGO.*, Gat.a3/a4, NW.c1), counted from the report database. The target is 0.
+  (The reference is also clean on 4 abutted slices and in a row with the other
+  labs' slices; do the same check on your side.)
+* **LVS** (20 points): the kit's KLayout LVS against this lab's hand-written CDL
+  (`apstep_ls_wilson.cdl`: devices, models, W, L, nets).
+* **Extraction** (5 points): Magic, `ext2spice lvs` + `ext2spice cthresh 0`, so
+  all parasitic capacitances are included.
+* **Simulation** (15 points): `ls_bench.py` on the extracted netlist at tt and
+  ss. X must switch and reach both rails within 5 %. The check
+  `thick_oxide_on_3v3_side` fails any `sg13_lv_*` device that sees more than
+  1.2 V x 1.1.
+
+The other 50 points are for performance. Your extracted cell is compared with
+the reference's extracted cell, on the same bench: tpd rise and fall at tt and
+ss, energy per rising and falling edge at tt, static currents at tt (leakage
+below 1 nA counts as 1 nA), and duty cycle at tt and ss. The kit's
+`sg13g2_LevelUp` is shown alongside for comparison.
