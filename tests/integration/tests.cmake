@@ -50,3 +50,6 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/grader.cmake OPTIONAL)
 
 # --- Library views (their own file, when present)
 include(${CMAKE_SOURCE_DIR}/tests/integration/views.cmake OPTIONAL)
+
+# --- Graders of labs 2-5 (their own file, when present)
+include(${CMAKE_SOURCE_DIR}/tests/integration/grader_labs.cmake OPTIONAL)
