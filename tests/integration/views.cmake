@@ -1,0 +1,42 @@
+# --- Library views (issue 5): LEF, Liberty, Verilog models ---------------------
+# Included by tests/integration/tests.cmake. Each test prints PASS/FAIL lines and
+# 'N passed, N failed'; all run on /usr/bin/python3 (klayout.db) and call the
+# kit's tools (Magic, ngspice, openroad, sta, iverilog) from PATH.
+# CI cost, measured on 2 cores with ctest -j2: 85 s for all of them; lib 72 s (it
+# re-characterizes every cell and corner), the others 1-5 s each.
+set(VIEWS_OUT ${CMAKE_BINARY_DIR}/integration/views)
+
+# committed LEF == regenerated; pins on the layout's pin shapes; OpenROAD reads it
+add_test(NAME integration.views.lef
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_lef.py
+          --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/lef)
+set_tests_properties(integration.views.lef PROPERTIES TIMEOUT 300)
+
+# ngspice on the extracted layout == the Verilog model, every input vector, tt and ss
+file(GLOB VIEWS_LAB_SOURCES CONFIGURE_DEPENDS ${CMAKE_SOURCE_DIR}/labs/*/*.symlay)
+foreach(src ${VIEWS_LAB_SOURCES})
+  get_filename_component(cell ${src} NAME_WE)
+  add_test(NAME integration.views.logic.${cell}
+    COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_logic.py
+            --tool $<TARGET_FILE:apstep-views> --cell ${cell} --out ${VIEWS_OUT}/logic)
+  set_tests_properties(integration.views.logic.${cell} PROPERTIES TIMEOUT 600)
+endforeach()
+
+# committed Liberty == re-characterized; OpenSTA reads it; one arc re-simulated within 10 %
+add_test(NAME integration.views.lib
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_lib.py
+          --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/lib -j 2)
+set_tests_properties(integration.views.lib PROPERTIES TIMEOUT 1800 PROCESSORS 2)
+
+# no apstep cell equals a kit cell (XOR of Activ, GatPoly, Metal1), with controls
+add_test(NAME integration.views.xor_kit
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_xor.py
+          --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/xor)
+set_tests_properties(integration.views.xor_kit PROPERTIES TIMEOUT 300)
+
+# damaged copies (LEF pin moved, Liberty delay halved, Verilog inverted) are caught
+add_test(NAME integration.views.damage
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_damage.py
+          --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/damage)
+set_tests_properties(integration.views.damage PROPERTIES TIMEOUT 600)
+# --- end library views ------------------------------------------------------------
