@@ -63,8 +63,12 @@ summary: $(DRC) $(LVS) $(ROW_DRC)
 template-report: $(BUILDER)
 	$(BUILDER) $(firstword $(LAB_SOURCES)) --templates templates --gds $(BUILD)/gds/template-report.gds --template-report
 
+# The whole suite, then a summary per cell and per check with times.
 test: $(BUILDER)
-	cd $(BUILD)/cmake && ctest -j$(JOBS) --output-on-failure
+	@start=$$(date +%s); rc=0; \
+	(cd $(BUILD)/cmake && ctest -j$(JOBS) --output-on-failure --output-junit $(abspath $(BUILD))/ctest.xml) || rc=$$?; \
+	$(PY) flow/ci_summary.py $(BUILD)/ctest.xml --wall $$(( $$(date +%s) - start )) || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf $(BUILD)
