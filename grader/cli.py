@@ -16,7 +16,10 @@ grade.json (schema apstep-grade/1):
   metrics {corner: {tpd_rise_s, tpd_fall_s, tr_out_s, tf_out_s, duty_out, E_*_J, I_static_*_A_lo|hi,
                     rails_ok, functional, vx_dc, vx_tran}},
   conditions {corner: {temp_C, VDD, IOVDD, load_F, input_edge_10_90_s, period_s, deck}},
-  checks {thick_oxide_on_3v3_side: {passed, limit_V, devices [...], violations [...]}},
+  checks {thick_oxide_on_3v3_side: {passed, limit_V, devices [...], violations [...]},
+          and the lab's extra checks by name, e.g. body_bias_nwell (lab 4) {passed, devices
+          [{device, bulk, reaches}], violations}, isolation_dc (lab 5) {passed, cases
+          [{corner, case, x_max_V, iovdd_max_A, passed}], violations}},
   reference {cell, gds, sha256, metrics, cache_dir, cache}, kit_cell {cell, pins, metrics, ...},
   comparison [{corner, metric, words, unit, student, reference, kit, ratio_to_reference}],
   grade {points, max_points, percent, full_marks, breakdown [{item, points, max, why}]},

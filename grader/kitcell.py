@@ -24,7 +24,7 @@ def ensure(lab, progress=None, stop_on_fail=False):
     io = paths.kit_io_gds()
     if not os.path.isfile(io):
         return {"error": "kit GDS not found: %s" % io}
-    key = cache_key(io, lab, extra=kc)
+    key = cache_key(io, lab, extra=kc, fingerprint=lab.kit_fingerprint())
     cdir = os.path.join(paths.CACHE, "kit-%s-%s" % (kc["cell"], key[:16]))
     path = os.path.join(cdir, "result.json")
     with locked("kit-" + kc["cell"]):

@@ -81,6 +81,16 @@ class Lab:
         return os.path.join(paths.REPO, self.reference["gds"])
 
     @property
+    def extra_checks(self):
+        """The lab's own checks (grader/checks.py), run in the simulation stage."""
+        return list(self.data.get("extra_checks", []))
+
+    def subject(self):
+        """What the stages need to know about the lab's cell (not the kit's)."""
+        return {"pins": self.pins, "ties": self.ties, "inverting": self.inverting,
+                "checks": self.extra_checks, "lab_folder": self.folder}
+
+    @property
     def kit_cell(self):
         return self.data.get("kit_cell")
 
@@ -90,7 +100,18 @@ class Lab:
 
     def bench_fingerprint(self):
         """What, besides the GDS and the code, decides the measured numbers."""
-        keys = ("pins", "ties", "inverting", "bench", "thin_oxide_check", "extraction")
+        keys = ("pins", "ties", "inverting", "bench", "thin_oxide_check", "extraction", "extra_checks")
+        fp = {k: self.data.get(k) for k in keys}
+        from .fsutil import sha256_file
+        for c in self.extra_checks:        # a check's own script (e.g. lab 5's iso_dc_test.py)
+            if c.get("script"):
+                p = self._file(c["script"])
+                fp["script " + c["script"]] = sha256_file(p) if os.path.isfile(p) else None
+        return fp
+
+    def kit_fingerprint(self):
+        """What decides the kit cell's numbers: the bench, not the lab's pins or checks."""
+        keys = ("bench", "thin_oxide_check", "extraction")
         return {k: self.data.get(k) for k in keys}
 
 
@@ -138,6 +159,12 @@ def validate(data, where, folder):
         else:
             for key in ("target", "full_within", "zero_at"):
                 _require(m, key, (int, float), w)
+    if "extra_checks" in data:
+        from . import checks
+        checks.validate(data["extra_checks"], where)
+    for i, m in enumerate(pol["metrics"]):
+        if m["better"] == "closer" and not isinstance(m.get("relative_to_reference", False), bool):
+            raise ConfigError("%s policy.metrics[%d]: relative_to_reference must be true or false" % (where, i))
     cdl = data["schematic_cdl"]
     cdl = cdl if os.path.isabs(cdl) else os.path.join(folder, cdl)
     if not os.path.isfile(cdl):

@@ -12,6 +12,12 @@ FLOW_SPICE = os.path.join(REPO, "flow", "spice")
 BUILDER = os.path.join(BUILD, "cmake", "apstep-build")
 TEMPLATES = os.path.join(REPO, "templates")
 
+# ngspice (OpenMP build) spins its idle threads: several ngspice at once on fewer cores
+# than it starts threads for (a 2-core CI runner grading in parallel) ran 50 to 100 times
+# slower (a 1 s bench took 2 minutes). Passive waiting keeps it at 1 s; every tool the
+# grader starts inherits this. The numbers it measures do not change.
+os.environ.setdefault("OMP_WAIT_POLICY", "passive")
+
 # The colleagues' helpers (drc.py, lvs.py, kitglue.py, ls_bench.py, compare_netlists.py)
 # are imported in place, never copied.
 for _p in (FLOW_KLAYOUT, FLOW_SPICE):

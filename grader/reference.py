@@ -17,7 +17,7 @@ from .fsutil import atomic_write_json, sha256_file
 
 ARRAY_N = 4        # as the Makefile builds it (build/gds/<cell>_x4.gds beside the cell)
 MEASURING_CODE = ("grader/stages/extraction.py", "grader/stages/simulation.py", "grader/thick_oxide.py",
-                  "grader/pipeline.py", "flow/spice/ls_bench.py")
+                  "grader/pipeline.py", "flow/spice/ls_bench.py", "grader/checks.py")
 
 
 @contextmanager
@@ -40,10 +40,10 @@ def code_fingerprint():
     return h.hexdigest()
 
 
-def cache_key(gds, lab, cdl=None, extra=None):
+def cache_key(gds, lab, cdl=None, extra=None, fingerprint=None):
     h = hashlib.sha256()
     h.update(sha256_file(gds).encode())
-    h.update(json.dumps(lab.bench_fingerprint(), sort_keys=True).encode())
+    h.update(json.dumps(lab.bench_fingerprint() if fingerprint is None else fingerprint, sort_keys=True).encode())
     if cdl:
         h.update(sha256_file(cdl).encode())
     h.update(code_fingerprint().encode())
@@ -120,7 +120,7 @@ def ensure(lab, progress=None):
             data["cache"] = "hit"
             return data
         pipeline.say(progress, "apstep grade: measuring the reference %s (cache %s)" % (lab.cell, paths.rel(cdir)))
-        subject = {"pins": lab.pins, "ties": lab.ties, "inverting": lab.inverting}
+        subject = lab.subject()
         try:
             res = pipeline.run_stages(gds, lab.cell, lab.cell, cdl, subject, lab, os.path.join(cdir, "work"),
                                       progress, label="reference")

@@ -148,6 +148,31 @@ def markdown(g):
             L.append("| %s | %s | %s | %s | %.2f V | %.2f V | %.2f V | %s |"
                      % (r["device"], r["model"], r["W"], r["L"], r["max_abs_V"]["Vgs"], r["max_abs_V"]["Vgd"],
                         r["max_abs_V"]["Vds"], "THIN OXIDE OVER-STRESSED" if bad else "ok"))
+    for name, c in (g.get("checks") or {}).items():
+        if name == "thick_oxide_on_3v3_side" or not isinstance(c, dict):
+            continue
+        L.append("")
+        L.append("## Check %s: %s" % (name, "passed" if c.get("passed") else "FAILED"))
+        L.append("")
+        if c.get("what"):
+            L.append("The lab's own check: %s." % c["what"])
+            L.append("")
+        if c.get("kind") == "bulk_net":
+            for d in c.get("devices", []):
+                reach = "; ".join("%s: %s" % (r["to"], ", ".join(r["devices"]) or "none") for r in d["reaches"])
+                L.append("- %s (%s, gate %s): bulk on net %s%s" % (d["device"], d["model"], d["gate"], d["bulk"],
+                                                                  "; reaches " + reach if reach else ""))
+        elif c.get("kind") == "iso_dc":
+            L.append("| corner | case | ISO | max X | min X | max I(IOVDD) | verdict |")
+            L.append("|---|---|---|---:|---:|---:|---|")
+            for r in c.get("cases", []):
+                f = lambda v, u: "n/a" if v is None else "%.3g %s" % (v, u)  # noqa: E731
+                L.append("| %s | %s | %s | %s | %s | %s | %s |" % (r["corner"], r["case"], "1" if r["iso"] else "0",
+                                                                 f(r["x_max_V"], "V"), f(r["x_min_V"], "V"),
+                                                                 f(r["iovdd_max_A"], "A"),
+                                                                 "ok" if r["passed"] else "FAIL"))
+        for v in c.get("violations", []):
+            L.append("- FAIL: " + v)
     rows = g.get("comparison") or []
     if rows:
         kit = g.get("kit_cell") or {}

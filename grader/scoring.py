@@ -6,7 +6,10 @@
                      to full_at_ratio, none from zero_at_ratio, linear between
                      (floor, optional, keeps pA leakage noise from deciding a grade)
     better "closer": error = |student - target|; full points up to full_within, none
-                     from zero_at, linear between (duty cycle: target 0.5)
+                     from zero_at, linear between (duty cycle: target 0.5); with
+                     "relative_to_reference": true the error counted is how much further
+                     from the target than the reference the student is (labs whose
+                     reference is itself off 50 % by design)
 Metric points are only given when the simulation stage passed (a cell that does not
 work, or has a thin-oxide device on the 3.3 V side, earns none for its speed)."""
 
@@ -62,6 +65,14 @@ def score_metric(rule, s, r):
                                                          ", values below %.3g counted as %.3g" % (floor, floor)
                                                          if floor else "")
     err = abs(s - rule["target"])
+    if rule.get("relative_to_reference"):
+        if r is None:
+            return 0.0, None, "reference not measured"
+        ref_err = abs(r - rule["target"])
+        x = max(0.0, err - ref_err)
+        return _lin(x, rule["full_within"], rule["zero_at"]), x, \
+            "off target %.4g by %.4g, the reference by %.4g: %.4g further off (full <= %.3g, none >= %.3g)" % (
+                rule["target"], err, ref_err, x, rule["full_within"], rule["zero_at"])
     return _lin(err, rule["full_within"], rule["zero_at"]), err, \
         "off target %.4g by %.4g (full <= %.3g, none >= %.3g)" % (rule["target"], err, rule["full_within"],
                                                                  rule["zero_at"])

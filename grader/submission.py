@@ -78,7 +78,7 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
         cdl = lab.cdl
         if cell != lab.cell:
             cdl = _renamed_cdl(lab.cdl, lab.cell, cell, os.path.join(work, os.path.basename(lab.cdl)))
-        subject = {"pins": lab.pins, "ties": lab.ties, "inverting": lab.inverting}
+        subject = lab.subject()
 
         def picture():
             png = os.path.join(out_dir, "layout.png")

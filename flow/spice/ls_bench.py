@@ -294,6 +294,9 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     env = dict(os.environ)
     env.setdefault('PDK_ROOT', os.path.dirname(k))
     env['PDK'] = 'ihp-sg13g2'
+    # ngspice's OpenMP threads spin while idle: several benches at once on few cores
+    # slowed down 50-100 x without this (results are the same either way)
+    env.setdefault('OMP_WAIT_POLICY', 'passive')
     p = subprocess.run(['ngspice', '-b', 'bench.sp'], cwd=run, env=env, capture_output=True,
                        text=True, timeout=timeout)
     log = p.stdout + '\n' + p.stderr

@@ -8,13 +8,17 @@ supply currents in both input states, and whether the output reaches the rails.
 
 One more transient at the waveform corner, with the very same deck (ls_bench's
 build_deck, only its control block replaced), writes every node voltage to a file: it
-draws the waveform plot and feeds the named check thick_oxide_on_3v3_side."""
+draws the waveform plot and feeds the named check thick_oxide_on_3v3_side.
+
+Then the lab's own extra checks, if grading.json names any (grader/checks.py: lab 4's
+body-bias NWell net, lab 5's DC isolation test); each is a named check like the
+thick-oxide one and fails this stage when it fails."""
 import os
 import shutil
 import subprocess
 
 from .. import paths
-from .. import thick_oxide
+from .. import checks, thick_oxide
 from ..errors import ToolError
 from . import StageResult
 
@@ -183,6 +187,7 @@ def run(netlist, cell, subject, bench, oxide, run_dir, timeout):
                 for w in _why_not_functional(m):
                     problems.append("%s corner: %s" % (corner, w))
         csv, check, wcond = run_waves(netlist, cell, subject, bench, oxide, run_dir, timeout)
+        extra = checks.run_all(subject.get("checks") or [], netlist, cell, subject, run_dir, timeout)
     except _PortProblem as e:
         res.details = {"metrics": metrics}
         return res.done("fail", "the extracted netlist's pins do not fit the bench",
@@ -190,12 +195,15 @@ def run(netlist, cell, subject, bench, oxide, run_dir, timeout):
                          % ", ".join("%s=%s" % kv for kv in subject["pins"].items())])
     res.details = {"bench": "flow/spice/ls_bench.py (ngspice, kit PSP models)", "metrics": metrics,
                    "conditions": conditions, "waves_csv": paths.rel(csv), "waves_conditions": wcond,
-                   "checks": {"thick_oxide_on_3v3_side": check}}
+                   "checks": dict({"thick_oxide_on_3v3_side": check}, **extra)}
+    for name, c in reversed(list(extra.items())):
+        if not c["passed"]:
+            problems = ["check %s: %s" % (name, v) for v in c["violations"]] + problems
     if not check["passed"]:
         problems = ["check thick_oxide_on_3v3_side: " + v for v in check["violations"]] + problems
     if problems:
         return res.done("fail", problems[0] if len(problems[0]) < 160 else problems[0][:157] + "...", problems)
     t = metrics[bench["corners"][0]]
-    return res.done("pass", "works at %s; %s: tpd rise %s, fall %s; thick-oxide check passed"
+    return res.done("pass", "works at %s; %s: tpd rise %s, fall %s; thick-oxide check passed%s"
                     % (", ".join(bench["corners"]), bench["corners"][0], _ps(t["tpd_rise_s"]),
-                       _ps(t["tpd_fall_s"])))
+                       _ps(t["tpd_fall_s"]), "".join("; check %s passed" % n for n in extra)))

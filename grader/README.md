@@ -24,6 +24,15 @@ timed out. A batch exits with the worst of its submissions. LAB is a folder name
 | extraction | Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic C), on a flattened copy | `stages/extraction.py` |
 | simulation | `flow/spice/ls_bench.py` at every corner of `bench.corners` (tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V), plus one transient saving every node for the plot and the named check `thick_oxide_on_3v3_side` | `stages/simulation.py`, `thick_oxide.py` |
 
+The lab's own **extra checks** (`grading.json` `extra_checks`, code in `checks.py`) run in the
+simulation stage after the bench, for the student's cell and the reference (not the kit's), and
+fail that stage like the thick-oxide check:
+
+| lab | check | kind | what |
+|---|---|---|---|
+| 4 | `body_bias_nwell` | `bulk_net` | from the extracted netlist alone: the input PMOS (sg13_lv_pmos, gate A) has its bulk on a net that is not VDD/IOVDD/VSS, and that net is a diffusion of the divider's top diode (sg13_lv_nmos, gate and other diffusion on VDD) |
+| 5 | `isolation_dc` | `iso_dc` | the lab's stated DC test, decks by `labs/lab5_isolation_clamp/iso_dc_test.py` (`run_case`) on the extracted netlist, at tt and ss: ISO = IOVDD with VDD 0 V, floating or ramping and A anywhere: X <= 5 % of IOVDD and I(IOVDD) <= 1 nA; ISO = 0: X at the right rail. 12 DC runs, about 1 s |
+
 `thick_oxide_on_3v3_side` does not rely on LVS: from the extracted netlist and the
 transient it takes, per transistor, the largest |Vgs|, |Vgd|, |Vds|; any `sg13_lv_*`
 device above `rated_V * margin` (1.2 V x 1.1) fails the simulation stage.
@@ -53,11 +62,31 @@ ports -> role or node), `inverting`, `reference` {source, gds, optional schemati
 `policy` {stage_points, metrics: [{metric, corner, weight, better: lower (full_at_ratio,
 zero_at_ratio, floor) | closer (target, full_within, zero_at)}]}.
 
-A new lab (e.g. lab 4, body bias) is a new `grading.json`: extra body pins go in `ties`;
-lab-specific damage recipes go in `tests/cases/grader/`.
+`extra_checks` [{name, kind: bulk_net | iso_dc, ...}] (see `checks.py`). A `closer` metric with
+`"relative_to_reference": true` counts only how much further from the target than the
+reference the cell is (labs 2-5: their references are 46-57 % duty by design).
+
+A new lab is a new `grading.json`: extra pins go in `ties` (lab 5: `ISO` held at VSS on the
+transient bench), lab-specific checks in `extra_checks`; lab-specific damage recipes go in
+`tests/cases/grader/` (`cut_well_tie.py`: a separate NWell's tie lifted off its wire;
+`remove_device.py`: one transistor removed).
+
+The kit cell's cache key holds only the bench (not a lab's pins or checks), so all labs share
+one measurement of it. The grader sets `OMP_WAIT_POLICY=passive` for the tools it starts:
+ngspice's OpenMP threads otherwise spin, and several ngspice at once on 2 cores ran 50-100x
+slower.
+
+## Measured results of all labs: `make reports`
+
+`grader/labs_report.py` (target in `mk/reports.mk`) measures every lab's reference (cached, as
+above) and the kit's cell, and writes `reports/labs.md` (committed), each lab README's section
+"Measured results (generated)" (between its markers, nothing else) and `build/reports/labs.json`.
 
 ## Tests and benchmark
 
 `tests/integration/test_grader.py` (ctest `integration.grader`, registered by
-`tests/integration/grader.cmake`); `bench/grade_bench.sh` writes
+`tests/integration/grader.cmake`): lab 1 and the damage cases;
+`tests/integration/test_grader_labs.py` (ctest `integration.grader_labs`,
+`tests/integration/grader_labs.cmake`): every lab's reference gets full marks, lab 4 / lab 5
+damage, the extra checks by themselves, `make reports`; `bench/grade_bench.sh` writes
 `build/bench/grader/report.md` (one submission and a batch of 20).
