@@ -50,6 +50,8 @@ RECIPES = {
     "empty_zero_bytes": (os.path.join(DAMAGE, "empty.py"), ["--mode", "zero"], 2, "input"),
     "empty_no_cells": (os.path.join(DAMAGE, "empty.py"), ["--mode", "nocells"], 2, "input"),
     "cross_gates_swapped": ("swap", [], 1, "lvs"),
+    "rail_short_at_edge": (os.path.join(GRADER_CASES, "break_abutment.py"),
+                           ["--rail", "VDD", "--edge", "right", "--gap", "0.1"], 1, "drc"),
 }
 STATE = {}
 
@@ -162,6 +164,16 @@ class Reference(unittest.TestCase):
         self.assertEqual(g["grade"]["points"], g["grade"]["max_points"])
         self.assertEqual(g["grade"]["max_points"], 100)
 
+    def test_reference_abuts(self):
+        d = stage(grade_of("reference_copy"), "drc")
+        ab = d["details"]["abutment"]
+        self.assertTrue(ab["passed"], ab["faults"])
+        self.assertEqual(ab["cell_width_um"], 80.0)
+        self.assertEqual(ab["shared_edges_x_um"], [80.0, 160.0, 240.0])
+        self.assertEqual([r["rail"] for r in ab["rails"]], ["VSS", "VDD", "IOVDD"])
+        self.assertEqual((ab["array_total"], ab["array_only"]), (0, []))
+        self.assertIn("abuts", d["summary"])
+
     def test_metrics_compared_with_reference_and_kit(self):
         g = grade_of("reference_copy")
         for corner in ("tt", "ss"):
@@ -204,6 +216,49 @@ class Damaged(unittest.TestCase):
         self.assertEqual(len(rules["M1.b"]["first_at_um"]), 2)
         self.assertIn("M1.b", text_of(g))
         self.assertEqual(g["grade"]["points"], 0)
+
+    def test_rail_short_at_edge_fails_abutment_only(self):
+        """VDD stops 0.1 um before the right edge: the cell alone is DRC clean, the row of
+        copies is not (M1.b across the shared edge), and the rail check names the rail."""
+        g = grade_of("rail_short_at_edge")
+        d = stage(g, "drc")
+        self.assertEqual(d["status"], "fail", text_of(g))
+        self.assertEqual(d["details"]["total"], 0, "single-cell DRC stays clean")
+        ab = d["details"]["abutment"]
+        self.assertFalse(ab["passed"])
+        self.assertEqual((ab["width_um"], ab["count"]), (80.0, 4))
+        vdd = next(r for r in ab["rails"] if r["rail"] == "VDD")
+        self.assertEqual((vdd["left"], vdd["right"], vdd["right_gap_um"]), (True, False, 0.1))
+        self.assertTrue(all(r["left"] and r["right"] for r in ab["rails"] if r["rail"] != "VDD"))
+        only = {x["rule"]: x for x in ab["array_only"]}
+        self.assertIn("M1.b", only, ab["array_only"])
+        self.assertEqual(only["M1.b"]["count"], ab["count"] - 1, "one per shared edge")
+        self.assertEqual(only["M1.b"]["nearest_edge_x_um"], 80.0)
+        self.assertAlmostEqual(only["M1.b"]["from_edge_um"], -0.05)
+        msgs = " ".join(d["messages"])
+        self.assertIn("rail VDD on Metal1 does not continue across the right edge", msgs)
+        self.assertIn("ends 0.100 um before the edge", msgs)
+        self.assertRegex(msgs, r"abutment: rule M1\.b.*shared edge x = 80\.000 um")
+        self.assertIn("does not abut", d["summary"])
+        self.assertEqual(g["grade"]["points"], 0)
+
+    def test_wrong_width_cannot_abut(self):
+        """Width and rails are checked before any DRC (klayout.db only, milliseconds)."""
+        import klayout.db as db
+        from grader import lab as labmod
+        from grader.stages import abutment
+        ly = db.Layout()
+        ly.read(os.path.join(CASES, "reference_copy.gds"))
+        ly.cell(CELL).shapes(ly.layer(10, 0)).insert(db.Box(80000, 5000, 80500, 6000))   # Metal2 past the edge
+        wide = os.path.join(WORK, "abut_wide", "wide.gds")
+        os.makedirs(os.path.dirname(wide), exist_ok=True)
+        ly.write(wide)
+        p = abutment.prepare(wide, CELL, os.path.dirname(wide), labmod.load(LAB).abutment)
+        self.assertFalse(p["width_ok"])
+        self.assertIsNone(p["array_gds"], "no array of a cell that cannot sit on the pitch")
+        self.assertEqual(len(p["faults"]), 1, p["faults"])
+        self.assertIn("80.500 um wide", p["faults"][0])
+        self.assertIn("overlap by 0.500 um", p["faults"][0])
 
     def test_thick_oxide_removed_fails_drc_tgo(self):
         g = grade_of("thick_oxide_removed_one_device")
@@ -313,6 +368,25 @@ class Policy(unittest.TestCase):
         self.assertEqual(scoring.score_metric(floor, 5e-10, 1e-11)[0], 1.0)
         duty = {"better": "closer", "target": 0.5, "full_within": 0.02, "zero_at": 0.1}
         self.assertAlmostEqual(scoring.score_metric(duty, 0.44, None)[0], 0.5)
+
+    def test_abutment_is_data(self):
+        from grader import lab as labmod
+        from grader.errors import ConfigError
+        self.assertEqual(labmod.load(LAB).abutment, {"template": "slice80", "count": 4})
+        d = os.path.join(WORK, "badabut")
+        shutil.copytree(labmod.load(LAB).folder, d)
+        p = os.path.join(d, "grading.json")
+        with open(p) as f:
+            data = json.load(f)
+        data["abutment"] = {"count": 1}
+        with open(p, "w") as f:
+            json.dump(data, f)
+        with self.assertRaises(ConfigError):
+            labmod.load(d)
+        data.pop("abutment")
+        with open(p, "w") as f:
+            json.dump(data, f)
+        self.assertEqual(labmod.load(d).abutment["count"], 4, "default")
 
     def test_policy_is_data(self):
         from grader import lab as labmod

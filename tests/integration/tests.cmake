@@ -32,6 +32,10 @@ foreach(src ${LAB_SOURCES})
             --out ${CMAKE_BINARY_DIR}/integration/lab/${cell})
   set_tests_properties(integration.lab.${cell} PROPERTIES TIMEOUT 900)
 endforeach()
+add_test(NAME integration.lab_row
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/check_row.py
+          --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/lab_row)
+set_tests_properties(integration.lab_row PROPERTIES TIMEOUT 900)
 # --- end lab reference slices
 
 # --- Damaged copies of the lab 1 reference fail the kit's DRC or LVS
