@@ -13,6 +13,9 @@ grade.json (schema apstep-grade/1):
   submission {student, path, copy, sha256, bytes, cell, expected_cell},
   stages [{name: input|drc|lvs|extraction|simulation, status: pass|fail|error|skipped,
            summary, messages [for the student], seconds, details {...}}],
+  (the drc stage's details.abutment {width_um, count, cell_bbox_um, width_ok, rails [{rail,
+   layer, y_um, left, right}], array_gds, array_only [{rule, count, first_at_um,
+   nearest_edge_x_um, from_edge_um}], faults, passed}: the slice in a row of count copies)
   metrics {corner: {tpd_rise_s, tpd_fall_s, tr_out_s, tf_out_s, duty_out, E_*_J, I_static_*_A_lo|hi,
                     rails_ok, functional, vx_dc, vx_tran}},
   conditions {corner: {temp_C, VDD, IOVDD, load_F, input_edge_10_90_s, period_s, deck}},

@@ -17,6 +17,8 @@ from .errors import ConfigError, InputError
 
 ROLES = ("A", "X", "VDD", "IOVDD", "VSS")
 POLICY_KINDS = ("lower", "closer")
+DEFAULT_TEMPLATE = "slice80"
+ABUT_COUNT = 4
 
 
 class Lab:
@@ -85,10 +87,20 @@ class Lab:
         """The lab's own checks (grader/checks.py), run in the simulation stage."""
         return list(self.data.get("extra_checks", []))
 
+    @property
+    def abutment(self):
+        """The DRC stage's abutment check: `abutment` {template (default slice80), count
+        (copies side by side, default 4)}; `"abutment": false` turns it off."""
+        cfg = self.data.get("abutment", {})
+        if cfg is False:
+            return None
+        return {"template": cfg.get("template", DEFAULT_TEMPLATE), "count": int(cfg.get("count", ABUT_COUNT))}
+
     def subject(self):
-        """What the stages need to know about the lab's cell (not the kit's)."""
+        """What the stages need to know about the lab's cell (not the kit's: the kit's cell
+        is not a slice, so it gets no abutment check)."""
         return {"pins": self.pins, "ties": self.ties, "inverting": self.inverting,
-                "checks": self.extra_checks, "lab_folder": self.folder}
+                "checks": self.extra_checks, "lab_folder": self.folder, "abutment": self.abutment}
 
     @property
     def kit_cell(self):
@@ -165,6 +177,17 @@ def validate(data, where, folder):
     for i, m in enumerate(pol["metrics"]):
         if m["better"] == "closer" and not isinstance(m.get("relative_to_reference", False), bool):
             raise ConfigError("%s policy.metrics[%d]: relative_to_reference must be true or false" % (where, i))
+    ab = data.get("abutment", {})
+    if ab is not False:
+        if not isinstance(ab, dict):
+            raise ConfigError("%s: abutment must be an object {template, count} or false" % where)
+        n = ab.get("count", ABUT_COUNT)
+        if not isinstance(n, int) or isinstance(n, bool) or not 2 <= n <= 16:
+            raise ConfigError("%s: abutment.count must be a whole number from 2 to 16 (copies side by side)" % where)
+        from . import slice_template
+        t = slice_template.read(ab.get("template", DEFAULT_TEMPLATE))
+        if not t["rails"]:
+            raise ConfigError("%s: slice template %s names no rails" % (where, t["path"]))
     cdl = data["schematic_cdl"]
     cdl = cdl if os.path.isabs(cdl) else os.path.join(folder, cdl)
     if not os.path.isfile(cdl):

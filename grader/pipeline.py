@@ -46,7 +46,8 @@ def run_stages(gds, cell, expected_cell, cdl, subject, lab, work, progress=None,
         return _finish(out, "input")
     if on_input_ok:
         on_input_ok()
-    r = guarded("drc", lambda: drc.run(gds, cell, os.path.join(work, "drc"), t["drc"]))
+    r = guarded("drc", lambda: drc.run(gds, cell, os.path.join(work, "drc"), t["drc"],
+                                            abutment=(subject or {}).get("abutment")))
     if not record(r) or r.status == "error":
         return _finish(out, "drc")
     r = guarded("lvs", lambda: lvs.run(gds, cell, cdl, os.path.join(work, "lvs"), t["lvs"]))

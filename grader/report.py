@@ -126,6 +126,21 @@ def markdown(g):
             L.append("")
             for m in s["messages"]:
                 L.append("- " + m)
+    drc = next((s for s in g["stages"] if s["name"] == "drc"), None)
+    ab = (drc or {}).get("details", {}).get("abutment") if drc and drc["status"] in ("pass", "fail") else None
+    if ab:
+        L.append("")
+        rails = ", ".join("%s (%s)" % (r["rail"], "both edges" if r["left"] and r["right"] else
+                                        "not " + " and ".join(s for s in ("left", "right") if not r[s]))
+                          for r in ab["rails"])
+        if ab["passed"]:
+            L.append("Abutment (DRC stage): %d copies side by side at %g um pitch (%s width) are DRC clean; "
+                     "rails reach both edges: %s." % (ab["count"], ab["width_um"], ab.get("template_name") or "template",
+                                                      rails))
+        else:
+            L.append("Abutment (DRC stage): FAILED (%d copies at %g um pitch, %s width); the faults are listed "
+                     "under drc above.%s" % (ab["count"], ab["width_um"], ab.get("template_name") or "template",
+                                             (" Rails: %s." % rails) if rails else ""))
     ext = next((s for s in g["stages"] if s["name"] == "extraction"), None)
     if ext and ext["status"] == "pass":
         L.append("")

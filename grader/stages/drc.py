@@ -1,30 +1,68 @@
 """Stage 1, DRC: the kit's run_drc.py --no_density with its extra rules (thick-oxide
 rules TGO.*, Gat.a3/a4, NW.c1 live only there), through flow/klayout/drc.py, which
-counts violations from the report database, not from the kit's exit status."""
+counts violations from the report database, not from the kit's exit status.
+
+For a lab's slice (not the kit's cell) the stage also checks that the cell abuts
+(stages/abutment.py): its width is the template's (the pad pitch), its rails reach both
+side edges, and `count` copies side by side (x = 0, W, 2W, ...) are as clean as the cell
+alone. The array's kit DRC runs at the same time as the cell's (two kit processes, each
+single-threaded), so the stage takes about as long as one run. The stage fails when
+either the cell or the abutment fails."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
 from .. import paths  # noqa: F401
 from ..errors import ToolError
-from . import StageResult
+from . import StageResult, abutment as abut
 
 MAX_RULES_LISTED = 12
+DECK = "kit run_drc.py --no_density (main deck + sg13g2_maximal extra rules)"
 
 
-def run(gds, cell, run_dir, timeout):
+def _drc(gds, cell, run_dir, timeout):
     from kitglue import GlueError
     from drc import run_drc
-    res = StageResult("drc")
     try:
-        r = run_drc(gds, cell, run_dir, timeout=timeout)
+        return run_drc(gds, cell, run_dir, timeout=timeout)
     except GlueError as e:
         raise ToolError("DRC of %s (cell %s) could not run: %s" % (gds, cell, e))
+
+
+def run(gds, cell, run_dir, timeout, abutment=None):
+    res = StageResult("drc")
+    prep = None
+    if abutment:
+        prep = abut.prepare(gds, cell, os.path.join(run_dir, "abutment"), abutment)
+    if prep and prep["array_gds"]:
+        # one core: one after the other (same work, no thrashing); else both at once
+        workers = 2 if len(os.sched_getaffinity(0)) > 1 else 1
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            fs = ex.submit(_drc, gds, cell, run_dir, timeout)
+            fa = ex.submit(_drc, prep["array_gds"], prep["array_cell"], os.path.join(run_dir, "abutment", "drc"),
+                           timeout)
+            r, ra = fs.result(), fa.result()
+        abut.compare(prep, r, ra)
+        prep["kit_seconds"] = ra["seconds"]
+        prep["report_db"] = [paths.rel(p) for p in ra["lyrdb"]]
+        prep["array_gds"] = paths.rel(prep["array_gds"])
+    else:
+        r = _drc(gds, cell, run_dir, timeout)
     rules = []
     for name, v in r["rules"].items():
         rules.append({"rule": name, "count": v["count"], "first_at_um": v["first_um"],
                       "description": v.get("description", ""), "cell": v.get("cell", cell)})
-    res.details = {"deck": "kit run_drc.py --no_density (main deck + sg13g2_maximal extra rules)",
-                   "total": r["total"], "rules": rules, "report_db": [paths.rel(p) for p in r["lyrdb"]],
-                   "kit_seconds": r["seconds"]}
-    if r["clean"]:
-        return res.done("pass", "DRC clean (kit deck with extra rules, no density)")
+    res.details = {"deck": DECK, "total": r["total"], "rules": rules,
+                   "report_db": [paths.rel(p) for p in r["lyrdb"]], "kit_seconds": r["seconds"]}
+    abut_words = ""
+    if prep is not None:
+        prep["passed"] = not prep["faults"]
+        res.details["abutment"] = prep
+        abut_words = ("abuts: %d copies at %g um pitch are clean, rails reach both edges"
+                      % (prep["count"], prep["width_um"]) if prep["passed"] else
+                      "does not abut: %d abutment fault(s) (%s)" % (len(prep["faults"]), _kinds(prep)))
+    if r["clean"] and (prep is None or prep["passed"]):
+        return res.done("pass", "DRC clean (kit deck with extra rules, no density)" +
+                        ("; " + abut_words if abut_words else ""))
     msgs = []
     for v in rules[:MAX_RULES_LISTED]:
         where = ("at (%.3f, %.3f) um" % tuple(v["first_at_um"])) if v["first_at_um"] else "(no location)"
@@ -33,6 +71,30 @@ def run(gds, cell, run_dir, timeout):
     if len(rules) > MAX_RULES_LISTED:
         msgs.append("... and %d more rule(s); see %s" % (len(rules) - MAX_RULES_LISTED,
                                                          ", ".join(res.details["report_db"])))
-    msgs.append("Open the report database in KLayout (Tools > Marker Browser) to see every marker.")
-    return res.done("fail", "%d DRC violation(s) of %d rule(s): %s"
-                    % (r["total"], len(rules), ", ".join(v["rule"] for v in rules[:6])), msgs)
+    if prep is not None and not prep["passed"]:
+        msgs.extend(prep["faults"])
+        msgs.append("Your slice must abut: it is %g um wide (the pad pitch) and its rails run from edge to edge, "
+                    "so slices side by side join their supplies (docs/slice-template.md)." % prep["width_um"])
+    dbs = res.details["report_db"] + ((prep or {}).get("report_db") or [])
+    msgs.append("Open the report database%s in KLayout (Tools > Marker Browser) to see every marker: %s."
+                % ("s" if len(dbs) > 1 else "", ", ".join(dbs)))
+    if r["clean"]:
+        summary = "DRC clean alone, but the cell " + abut_words
+    else:
+        summary = "%d DRC violation(s) of %d rule(s): %s" % (r["total"], len(rules),
+                                                               ", ".join(v["rule"] for v in rules[:6]))
+        if abut_words and not prep["passed"]:
+            summary += "; the cell " + abut_words
+    return res.done("fail", summary, msgs)
+
+
+def _kinds(prep):
+    k = []
+    if prep["width_ok"] is False:
+        k.append("width %.3f um, not %g" % (prep["cell_width_um"], prep["width_um"]))
+    bad = ["%s %s" % (r["rail"], s) for r in prep["rails"] for s in ("left", "right") if not r[s]]
+    if bad:
+        k.append("rail(s) not reaching the edge: " + ", ".join(bad))
+    if prep["array_only"]:
+        k.append("array-only DRC: " + ", ".join("%s x%d" % (g["rule"], g["count"]) for g in prep["array_only"]))
+    return "; ".join(k)

@@ -10,7 +10,9 @@ parallel batch (`apstep grade LAB DIR -j N`, N = usable cores), which is itself 
 test; the thin-oxide variant (its own schematic, hence its own lab folder) is graded at
 the same time.
 Each case must stop at the right stage with the right words, and none may crash the
-grader. Runtime: about 2 minutes on 8 cores with warm caches, 4 to 6 on 2 cores cold.
+grader. `rail_short_at_edge` (tests/cases/grader/break_abutment.py: VDD stops 0.1 um
+before the right edge) is DRC clean alone and must fail the DRC stage's abutment check
+(a row of 4 copies shows M1.b at each shared edge). Runtime: about 2 minutes on 8 cores with warm caches, 4 to 6 on 2 cores cold.
 """
 import csv
 import hashlib
@@ -264,6 +266,8 @@ class Damaged(unittest.TestCase):
         g = grade_of("thick_oxide_removed_one_device")
         rules = [r["rule"] for r in stage(g, "drc")["details"]["rules"]]
         self.assertTrue(any(r.startswith("TGO") for r in rules), rules)
+        # TGO.d reports the merged ThickGateOx, which in the row spans every copy: still the cell's own
+        self.assertTrue(stage(g, "drc")["details"]["abutment"]["passed"], text_of(g))
 
     def test_missing_label_is_named(self):
         g = grade_of("label_x_missing")

@@ -1,0 +1,227 @@
+"""The DRC stage's abutment check: can the student's slice sit in a row of slices at the
+pad pitch, rails continuing across every shared edge?
+
+Three parts, all data from the slice template (templates/slice80.tmpl, grading.json
+`abutment` {template, count}):
+  1. width: the cell's bounding box must be exactly the template width W (the pad pitch);
+     a cell of another width cannot sit on the pitch (copies would overlap or leave gaps),
+     and the array is then not built;
+  2. rails: every template rail (`rail NAME LAYER rows R1 R2`) must cover its band
+     (y = R1*grid .. R2*grid) at the left and at the right edge of the bounding box, so it
+     continues into the neighbour;
+  3. array DRC: `count` copies of the cell placed at x = 0, W, 2W, ... (built here with
+     klayout.db into the work dir) are checked by the same kit DRC as the cell alone
+     (the stage runs both at once); violations of the array that are not copies of the
+     single cell's violations are abutment faults, located against the nearest shared edge.
+     When the cell alone is clean every violation of the row is an abutment fault; when it
+     is not, a row violation of the same rule whose box equals, lies inside or holds one of
+     the cell's own (moved to a copy) counts as the cell's own.
+"""
+import math
+import os
+import re
+import xml.etree.ElementTree as ET
+
+from .. import slice_template
+from ..errors import ToolError
+
+_NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+_PAIR = re.compile(r"(%s),(%s)" % (_NUM, _NUM))
+EDGE_PROBE_UM = 0.005         # the kit grid: the strip at each edge a rail must cover
+MAX_RULES_LISTED = 8
+
+
+def _um(v):
+    return round(v, 4)
+
+
+def prepare(gds, cell, work, cfg):
+    """Width and rail checks on the cell; builds the array GDS when the width is right.
+    Returns a dict (JSON-ready) with 'faults' (messages) and 'array_gds'/'array_cell'
+    (None when the array cannot be built)."""
+    import klayout.db as db
+    t = slice_template.read(cfg["template"])
+    n = int(cfg["count"])
+    W = t["width"]
+    ly = db.Layout()
+    try:
+        ly.read(gds)
+    except Exception as e:  # the input stage read it already: a crash here is the tool's
+        raise ToolError("abutment check: klayout.db cannot read %s: %s" % (gds, e))
+    top = ly.cell(cell)
+    dbu = ly.dbu
+    bb = top.bbox()
+    dbb = bb.to_dtype(dbu)
+    out = {"template": slice_template.path_of(cfg["template"]), "template_name": t["name"],
+           "width_um": W, "count": n, "cell_bbox_um": [_um(dbb.left), _um(dbb.bottom), _um(dbb.right), _um(dbb.top)],
+           "cell_width_um": _um(dbb.width()), "width_ok": None, "rails": [], "faults": [],
+           "array_gds": None, "array_cell": None, "array_only": [], "passed": None}
+    tmpl = os.path.relpath(out["template"], os.path.dirname(os.path.dirname(os.path.dirname(
+        os.path.abspath(__file__)))))
+    Wd = int(round(W / dbu))
+    out["width_ok"] = bb.width() == Wd
+    if not out["width_ok"]:
+        diff = dbb.width() - W
+        out["faults"].append(
+            "width: your cell's bounding box is %.3f um wide (x %.3f to %.3f um), the slice must be exactly "
+            "%.3f um (%s: width, the pad pitch); side by side at that pitch its copies would %s by %.3f um, "
+            "so it cannot abut (the row of %d copies was not checked)"
+            % (dbb.width(), dbb.left, dbb.right, W, tmpl, "overlap" if diff > 0 else "leave gaps", abs(diff), n))
+    probe = max(1, int(round(EDGE_PROBE_UM / dbu)))
+    for r in (t["rails"] if out["width_ok"] else []):   # edges of a wrong-width box say nothing more
+        li = ly.find_layer(*r["gds_layer"])
+        reg = db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+        y1, y2 = int(round(r["y_um"][0] / dbu)), int(round(r["y_um"][1] / dbu))
+        row = reg & db.Region(db.Box(bb.left, y1, bb.right, y2))
+        rec = {"rail": r["rail"], "layer": r["layer"], "y_um": r["y_um"]}
+        for side, x0, x1 in (("left", bb.left, bb.left + probe), ("right", bb.right - probe, bb.right)):
+            strip = db.Region(db.Box(x0, y1, x1, y2))
+            missing = strip - reg
+            ok = missing.is_empty()
+            rec[side] = ok
+            if ok:
+                continue
+            what = "rail %s on %s does not continue across the %s edge (its band y %.3f-%.3f um, %s)" % (
+                r["rail"], r["layer"], side, r["y_um"][0], r["y_um"][1], tmpl)
+            if row.is_empty():
+                why = "there is no %s in that band at all" % r["layer"]
+            elif (strip & reg).is_empty():
+                if side == "right":
+                    end = max(p.bbox().right for p in row.each())
+                    why = "it ends %.3f um before the edge (x = %.3f um, edge x = %.3f um)" % (
+                        (bb.right - end) * dbu, end * dbu, dbb.right)
+                else:
+                    end = min(p.bbox().left for p in row.each())
+                    why = "it starts %.3f um after the edge (x = %.3f um, edge x = %.3f um)" % (
+                        (end - bb.left) * dbu, end * dbu, dbb.left)
+                rec[side + "_gap_um"] = _um(abs(end - (bb.right if side == "right" else bb.left)) * dbu)
+            else:
+                mb = missing.bbox().to_dtype(dbu)
+                why = "at the edge it leaves y %.3f-%.3f um uncovered" % (mb.bottom, mb.top)
+            out["faults"].append("%s: %s; in a row of slices the %s supply is open there" % (what, why, r["rail"]))
+        out["rails"].append(rec)
+    if out["width_ok"]:
+        name = "%s_abut%d" % (cell, n)
+        k = 1
+        while ly.has_cell(name):
+            k += 1
+            name = "%s_abut%d_%d" % (cell, n, k)
+        arr = ly.create_cell(name)
+        for i in range(n):
+            arr.insert(db.CellInstArray(top.cell_index(), db.Trans(i * Wd, 0)))
+        os.makedirs(work, exist_ok=True)
+        path = os.path.join(work, "%s.gds" % name)
+        opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
+        opt.gds2_write_timestamps = False
+        ly.write(path, opt)
+        out["array_gds"], out["array_cell"] = path, name
+        out["shared_edges_x_um"] = [_um(dbb.left + k * W) for k in range(1, n)]
+    return out
+
+
+def _items(lyrdb_paths):
+    """Every item of the kit's report(s): (rule, bbox um (x1, y1, x2, y2) or None), and the rule descriptions."""
+    items, descr = [], {}
+    for p in lyrdb_paths:
+        try:
+            root = ET.parse(p).getroot()
+        except ET.ParseError as e:
+            raise ToolError("cannot parse DRC report %s: %s" % (p, e))
+
+        def walk(node, prefix):
+            for c in node.findall("category"):
+                full = prefix + (c.findtext("name") or "").strip()
+                descr[full] = (c.findtext("description") or "").strip()
+                sub = c.find("categories")
+                if sub is not None:
+                    walk(sub, full + ".")
+        if root.find("categories") is not None:
+            walk(root.find("categories"), "")
+        its = root.find("items")
+        for it in (its.findall("item") if its is not None else []):
+            rule = (it.findtext("category") or "").strip().replace("'", "")
+            vals = it.find("values")
+            v = vals.find("value") if vals is not None else None
+            pts = [(float(a), float(b)) for a, b in _PAIR.findall(v.text or "")] if v is not None else []
+            box = None
+            if pts:
+                xs, ys = [q[0] for q in pts], [q[1] for q in pts]
+                box = (min(xs), min(ys), max(xs), max(ys))
+            items.append((rule, box))
+    return items, descr
+
+
+def _inside(a, b, tol=0.0015):
+    """Box a within box b (um)."""
+    return a[0] >= b[0] - tol and a[1] >= b[1] - tol and a[2] <= b[2] + tol and a[3] <= b[3] + tol
+
+
+def _copy_of_single(rule, box, singles, W, n):
+    """Is this array item one of the cell's own violations, seen in some copy? The same
+    rule, and its box equal to, inside, or around one of the cell's boxes moved to a
+    copy: the kit reports merged-layer rules (TGO.d, ...) as the whole merged polygon,
+    which in the row spans several copies."""
+    for r, b in singles:
+        if r != rule or b is None:
+            continue
+        for i in range(n):
+            m = (b[0] + i * W, b[1], b[2] + i * W, b[3])
+            if _inside(box, m) or _inside(m, box):
+                return True
+    return False
+
+
+def compare(prep, single, array):
+    """The array's violations that are not copies of the single cell's: abutment faults,
+    grouped by rule, each located against the nearest shared edge. Fills prep."""
+    s_items, _ = _items(single["lyrdb"])
+    a_items, descr = _items(array["lyrdb"])
+    W, n = prep["width_um"], prep["count"]
+    left = prep["cell_bbox_um"][0]
+    known_rules_noloc = set(r for r, b in s_items if b is None)
+    groups = {}
+    for rule, box in a_items:
+        if box is None:
+            if rule in known_rules_noloc:
+                continue
+        elif _copy_of_single(rule, box, s_items, W, n):
+            continue
+        g = groups.setdefault(rule, {"rule": rule, "description": descr.get(rule, ""), "count": 0,
+                                     "first_at_um": None, "nearest_edge_x_um": None, "from_edge_um": None,
+                                     "copy": None, "in_cell_at_um": None})
+        g["count"] += 1
+        if g["first_at_um"] is None and box is not None:
+            x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+            k = min(range(1, n), key=lambda j: abs(x - (left + j * W)))
+            ex = left + k * W
+            i = min(n - 1, max(0, int(math.floor((x - left) / W))))
+            g.update(first_at_um=[_um(x), _um(y)], nearest_edge_x_um=_um(ex), from_edge_um=_um(x - ex),
+                     copy=i + 1, in_cell_at_um=[_um(x - i * W), _um(y)])
+    prep["array_only"] = sorted(groups.values(), key=lambda g: g["rule"])
+    prep["array_total"] = array["total"]
+    for g in prep["array_only"][:MAX_RULES_LISTED]:
+        what = (" - %s" % g["description"]) if g["description"] else ""
+        if g["first_at_um"] is None:
+            where = "(no location)"
+        else:
+            d = g["from_edge_um"]
+            side = ("at the shared edge" if abs(d) < 0.0005 else
+                    "%.3f um %s of the shared edge x = %.3f um" % (abs(d), "left" if d < 0 else "right",
+                                                                   g["nearest_edge_x_um"]))
+            if abs(d) < 0.0005:
+                side += " x = %.3f um" % g["nearest_edge_x_um"]
+            near = abs(d) <= max(2.0, 0.05 * W)
+            which = ("away from the shared edges" if not near else
+                     "your cell's right edge against the next copy's left edge" if d < 0 else
+                     "your cell's left edge against the previous copy's right edge" if d > 0 else
+                     "where your cell's right edge meets the next copy's left edge")
+            where = ("the first at (%.3f, %.3f) um in the row, %s (%s; in your cell (%.3f, %.3f) um, copy %d)"
+                     % (g["first_at_um"][0], g["first_at_um"][1], side, which,
+                        g["in_cell_at_um"][0], g["in_cell_at_um"][1], g["copy"]))
+        prep["faults"].append("abutment: rule %s%s: %d violation(s) in the row of %d copies that your cell alone "
+                              "does not have, %s" % (g["rule"], what, g["count"], n, where))
+    if len(prep["array_only"]) > MAX_RULES_LISTED:
+        prep["faults"].append("abutment: ... and %d more rule(s); see %s"
+                              % (len(prep["array_only"]) - MAX_RULES_LISTED, ", ".join(array["lyrdb"])))
+    return prep

@@ -19,10 +19,27 @@ timed out. A batch exits with the worst of its submissions. LAB is a folder name
 | stage | what | module |
 |---|---|---|
 | input | GDSII header, readable, cell present and the only top cell, not empty | `stages/inputs.py` |
-| drc | kit `run_drc.py --no_density` with its extra rules (via `flow/klayout/drc.py`): each rule, count, first location in um | `stages/drc.py` |
+| drc | kit `run_drc.py --no_density` with its extra rules (via `flow/klayout/drc.py`): each rule, count, first location in um; and the abutment check (below) | `stages/drc.py`, `stages/abutment.py` |
 | lvs | kit KLayout LVS against the lab's hand-written CDL (via `flow/klayout/lvs.py`), differences worded for a student; where KLayout's comparer crashes, the devices are compared from the kit's extracted netlist | `stages/lvs.py`, `stages/lvs_fallback.py` |
 | extraction | Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic C), on a flattened copy | `stages/extraction.py` |
 | simulation | `flow/spice/ls_bench.py` at every corner of `bench.corners` (tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V), plus one transient saving every node for the plot and the named check `thick_oxide_on_3v3_side` | `stages/simulation.py`, `thick_oxide.py` |
+
+**Abutment** (DRC stage, lab cells only, not the kit's): slices sit side by side at the pad
+pitch, so the stage also checks, from the slice template (`templates/slice80.tmpl`, read by
+`slice_template.py`): the cell's bounding box is exactly the template width W (80 um; another
+width fails with its size and the overlap or gap, and no array is built); every template rail
+(`rail NAME LAYER rows R1 R2`: VSS, VDD on Metal1, IOVDD on Metal3) covers its band at both side
+edges ("rail VDD on Metal1 does not continue across the right edge ... ends 0.100 um before
+the edge"); and `count` copies (default 4) placed at x = 0, W, 2W, ... (a GDS built with
+klayout.db in `work/drc/abutment/`) pass the same kit DRC. The array's DRC runs at the same
+time as the cell's (two kit processes; one after the other when only one core is usable), so
+the stage takes about 1 s longer than one run. Array violations that are not copies of the
+cell's own are abutment faults, per rule with the first location, the nearest shared edge and
+the distance from it. The stage fails when the cell or the abutment fails; `grade.json` has it
+under the drc stage's `details.abutment` {width_um, count, cell_bbox_um, width_ok, rails
+[{rail, layer, y_um, left, right}], array_gds, array_only [{rule, count, first_at_um,
+nearest_edge_x_um, from_edge_um, in_cell_at_um}], faults, passed}, the report a line under the
+stage table.
 
 The lab's own **extra checks** (`grading.json` `extra_checks`, code in `checks.py`) run in the
 simulation stage after the bench, for the student's cell and the reference (not the kit's), and
@@ -62,6 +79,7 @@ ports -> role or node), `inverting`, `reference` {source, gds, optional schemati
 `policy` {stage_points, metrics: [{metric, corner, weight, better: lower (full_at_ratio,
 zero_at_ratio, floor) | closer (target, full_within, zero_at)}]}.
 
+`abutment` {template (default `slice80`), count (default 4, 2-16)}, or `false` for none.
 `extra_checks` [{name, kind: bulk_net | iso_dc, ...}] (see `checks.py`). A `closer` metric with
 `"relative_to_reference": true` counts only how much further from the target than the
 reference the cell is (labs 2-5: their references are 46-57 % duty by design).
@@ -69,7 +87,8 @@ reference the cell is (labs 2-5: their references are 46-57 % duty by design).
 A new lab is a new `grading.json`: extra pins go in `ties` (lab 5: `ISO` held at VSS on the
 transient bench), lab-specific checks in `extra_checks`; lab-specific damage recipes go in
 `tests/cases/grader/` (`cut_well_tie.py`: a separate NWell's tie lifted off its wire;
-`remove_device.py`: one transistor removed).
+`remove_device.py`: one transistor removed; `break_abutment.py`: one template rail cut back
+from a side edge, clean alone, an abutment fault in a row).
 
 The kit cell's cache key holds only the bench (not a lab's pins or checks), so all labs share
 one measurement of it. The grader sets `OMP_WAIT_POLICY=passive` for the tools it starts:

@@ -285,23 +285,34 @@ This is worth 50 points:
 
 * **Input**: a readable GDS whose only top cell is `apstep_ls_wilson`.
 * **DRC** (10 points): the kit's KLayout deck with the extra rules (thick oxide
-  TGO.*, Gat.a3/a4, NW.c1), counted from the report database. The target is 0.
-  (The reference is also clean on 4 abutted slices and in a row with the other
-  labs' slices; do the same check on your side.)
+  TGO.*, Gat.a3/a4, NW.c1), no density rules, counted from the report database.
+  The target is 0. The same stage checks that your slice **abuts**: its bounding
+  box must be exactly 80.0 um wide (the template width, the pad pitch), the
+  template's rails (VSS and VDD on Metal1, IOVDD on Metal3) must reach both side
+  edges, and a row of 4 copies of your cell at x = 0, 80, 160, 240 um must be as
+  clean as the cell alone. A violation that only the row has (e.g. a rail that
+  stops 0.1 um short of the edge: M1.b against the neighbour's rail) is reported
+  as an abutment fault with its place next to the shared edge, and fails the
+  stage. Only copies of your own cell are checked, not a row with other labs'
+  slices.
 * **LVS** (20 points): the kit's KLayout LVS against this lab's hand-written CDL
   (`apstep_ls_wilson.cdl`: devices, models, W, L, nets).
 * **Extraction** (5 points): Magic, `ext2spice lvs` + `ext2spice cthresh 0`, so
   all parasitic capacitances are included.
-* **Simulation** (15 points): `ls_bench.py` on the extracted netlist at tt and
-  ss. X must switch and reach both rails within 5 %. The check
-  `thick_oxide_on_3v3_side` fails any `sg13_lv_*` device that sees more than
-  1.2 V x 1.1.
+* **Simulation** (15 points): `ls_bench.py` on the extracted netlist at tt
+  (27 C, 1.2 / 3.3 V) and ss (125 C, 1.08 / 3.0 V); no other corner is simulated.
+  X must switch, with both delays below a quarter period (5 ns), and reach both
+  rails within 5 % in the DC sweeps and in the settled transient. The check
+  `thick_oxide_on_3v3_side` (one more transient at tt) fails any `sg13_lv_*`
+  device that sees more than 1.2 V x 1.1 between its terminals.
 
-The other 50 points are for performance. Your extracted cell is compared with
-the reference's extracted cell, on the same bench: tpd rise and fall at tt and
-ss, energy per rising and falling edge at tt, static currents at tt (leakage
-below 1 nA counts as 1 nA), and duty cycle at tt and ss. The kit's
-`sg13g2_LevelUp` is shown alongside for comparison.
+The other 50 points are for performance, and only when the simulation stage
+passed. Your extracted cell is compared with the reference's extracted cell, on
+the same bench: tpd rise and fall at tt and ss, energy per rising and falling
+edge at tt, static currents at tt (leakage below 1 nA counts as 1 nA), and duty
+cycle at tt and ss. The duty cycle counts only how much further from 50 % than
+the reference your cell is (the reference is itself off 50 % by design). The
+kit's `sg13g2_LevelUp` is shown alongside for comparison, not graded against.
 
 ## Measured results (generated)
 

@@ -222,26 +222,52 @@ from the IOVDD well.
 ## How to submit
 
 ```
-apstep grade lab4 your_cell.gds
+apstep grade lab4_body_bias apstep_ls_bodybias.gds
 ```
 
-(`apstep grade` is being built by a colleague; its options may still change.) The
-top cell must be `apstep_ls_bodybias`, one slice of the `slice80` template.
+(`apstep grade LAB FILE.gds`, see `grader/README.md`; LAB is this folder's name, the
+lab's data is in `grading.json` here.) The top cell must be `apstep_ls_bodybias`, one
+slice of the `slice80` template.
 
 ## What the grader checks
 
-1. **DRC**: the kit's `run_drc.py` with the extra rules (TGO, Gat.a3/a4, NW.c1), on
-   your cell and on a row of 4 abutted copies: 0 violations.
-2. **LVS**: the kit's `run_lvs.py` against `apstep_ls_bodybias.cdl`: match.
-3. **Simulation** of your extracted layout with `ls_bench.py` at tt and ss: X
-   switches, reaches both rails within 5 %, tpd < period / 4, and the static
-   currents are reported.
-4. **The extra check of lab 4**: the input PMOS's NWell is its own net and reaches
-   the divider. In the extracted netlist, MPI's bulk must be a net that is neither VDD
-   nor IOVDD, and that net must be the source of MB1 (and the drain and gate of MB2).
-   LVS checks this too, because the CDL gives `MPI ... NB` and not `VDD`. The
-   reference layout matches. The same layout against a CDL with MPI's bulk on VDD
-   fails: "net VDD ... connect differently: schematic ... bulk of MPI".
+What the grader checks, stage by stage. A failed stage stops the later ones.
+The stages are worth 50 points (DRC 10, LVS 20, extraction 5, simulation 15):
+
+1. **Input**: a readable GDS whose only top cell is `apstep_ls_bodybias`.
+2. **DRC**: the kit's `run_drc.py` with the extra rules (TGO, Gat.a3/a4, NW.c1), no
+   density rules, on your cell: 0 violations. The same stage checks that the slice
+   **abuts**: its bounding box is exactly 80.0 um wide (the template width, the pad
+   pitch), the template's rails (VSS and VDD on Metal1, IOVDD on Metal3) reach both
+   side edges, and a row of 4 copies of your cell at x = 0, 80, 160, 240 um, checked
+   by the same kit DRC, has no violation that the cell alone does not have. A
+   violation only the row has (e.g. a rail stopping 0.1 um short of the edge: M1.b
+   against the neighbour's rail) is an abutment fault, reported with its place next
+   to the shared edge, and fails the stage. Only copies of your own cell are
+   checked, not a row with other labs' slices.
+3. **LVS**: the kit's `run_lvs.py` against `apstep_ls_bodybias.cdl`: match.
+4. **Extraction**: Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic C).
+5. **Simulation** of your extracted layout with `ls_bench.py` at tt
+   (27 C, 1.2 / 3.3 V) and ss (125 C, 1.08 / 3.0 V) only: X switches with both delays
+   below period / 4 (5 ns) and reaches both rails within 5 % (DC sweeps and settled
+   transient); the static currents are measured and scored. The check
+   `thick_oxide_on_3v3_side` (one more transient at tt) fails any `sg13_lv_*` device
+   that sees more than 1.2 V x 1.1 between its terminals.
+6. **The extra check of lab 4** (`body_bias_nwell`, part of the simulation stage: it
+   fails that stage): from the extracted netlist alone, the input PMOS
+   (`sg13_lv_pmos` with gate A, i.e. MPI) must have its bulk on a net that is none of
+   VDD, IOVDD and VSS, and that net must reach the divider: some `sg13_lv_nmos` with
+   its gate and one diffusion on VDD (the top diode MB1) has its other diffusion on
+   it. MB2 is not looked at by this check (LVS compares it). LVS checks the well too,
+   because the CDL gives `MPI ... NB` and not `VDD`. The reference layout matches.
+   The same layout against a CDL with MPI's bulk on VDD fails: "net VDD ... connect
+   differently: schematic ... bulk of MPI".
+
+The other 50 points are for performance, only when the simulation stage passed
+(extra check included): your extracted cell against the reference's on the same
+bench (tpd rise and fall at tt and ss, energy per edge at tt, static currents at tt
+with leakage below 1 nA counted as 1 nA, duty cycle at tt and ss counted relative to
+the reference's). The kit's `sg13g2_LevelUp` is shown alongside, not graded against.
 
 ## Files
 

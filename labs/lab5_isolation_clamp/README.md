@@ -185,24 +185,50 @@ their **source on VH but their bulk on IOVDD**: `b=IOVDD`, and the same in the C
 ## How to submit
 
 ```
-apstep grade lab5 your_cell.gds
+apstep grade lab5_isolation_clamp apstep_ls_iso.gds
 ```
 
-(`apstep grade` is being built by a colleague; its options may still change.) The
-top cell must be `apstep_ls_iso`, one slice of the `slice80` template, with a pin
-labelled ISO on the `iso` track.
+(`apstep grade LAB FILE.gds`, see `grader/README.md`; LAB is this folder's name, the
+lab's data is in `grading.json` here.) The top cell must be `apstep_ls_iso`, one
+slice of the `slice80` template, with a pin labelled ISO on the `iso` track (LVS
+needs the ISO pin; no stage checks which track a pin is on).
 
 ## What the grader checks
 
-1. **DRC**: the kit's `run_drc.py` with the extra rules, on your cell and on a row of
-   4 abutted copies: 0 violations.
-2. **LVS**: the kit's `run_lvs.py` against `apstep_ls_iso.cdl`: match.
-3. **Simulation** of your extracted layout with `ls_bench.py --tie ISO=VSS` at tt and
-   ss: X switches, reaches both rails within 5 %, tpd < period / 4.
-4. **The extra check of lab 5**: `iso_dc_test.py` on your extracted netlist, at tt and
-   ss (and ff). With ISO asserted and VDD = 0 V, floating or ramping, and A anywhere
-   in 0 .. VDD: **X <= 5 % of IOVDD and I(IOVDD) <= 1 nA**. With ISO deasserted, X
-   at the right rail for A = 0 and A = 1.
+What the grader checks, stage by stage. A failed stage stops the later ones.
+The stages are worth 50 points (DRC 10, LVS 20, extraction 5, simulation 15):
+
+1. **Input**: a readable GDS whose only top cell is `apstep_ls_iso`.
+2. **DRC**: the kit's `run_drc.py` with the extra rules (TGO, Gat.a3/a4, NW.c1), no
+   density rules, on your cell: 0 violations. The same stage checks that the slice
+   **abuts**: its bounding box is exactly 80.0 um wide (the template width, the pad
+   pitch), the template's rails (VSS and VDD on Metal1, IOVDD on Metal3) reach both
+   side edges, and a row of 4 copies of your cell at x = 0, 80, 160, 240 um, checked
+   by the same kit DRC, has no violation that the cell alone does not have. A
+   violation only the row has (e.g. a rail stopping 0.1 um short of the edge: M1.b
+   against the neighbour's rail) is an abutment fault, reported with its place next
+   to the shared edge, and fails the stage. Only copies of your own cell are
+   checked, not a row with other labs' slices.
+3. **LVS**: the kit's `run_lvs.py` against `apstep_ls_iso.cdl`: match.
+4. **Extraction**: Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic C).
+5. **Simulation** of your extracted layout with `ls_bench.py --tie ISO=VSS` at tt
+   (27 C, 1.2 / 3.3 V) and ss (125 C, 1.08 / 3.0 V) only: X switches with both delays
+   below period / 4 (5 ns) and reaches both rails within 5 % (DC sweeps and settled
+   transient); the static currents are measured and scored. The check
+   `thick_oxide_on_3v3_side` (one more transient at tt) fails any `sg13_lv_*` device
+   that sees more than 1.2 V x 1.1 between its terminals.
+6. **The extra check of lab 5** (`isolation_dc`, part of the simulation stage: it
+   fails that stage): `iso_dc_test.py` (its `run_case`) on your extracted netlist, at
+   tt and ss only (12 DC runs; ff is not run by the grader). With ISO = IOVDD and VDD
+   at 0 V (A = 0, and A swept 0 .. VDD), floating (A swept) or ramping 0 .. VDD (A =
+   VDD / 2): **X <= 5 % of IOVDD and I(IOVDD) <= 1 nA**. With ISO = 0, X at the right
+   rail (within 5 %) for A = 0 and A = 1.
+
+The other 50 points are for performance, only when the simulation stage passed
+(extra check included): your extracted cell against the reference's on the same
+bench (tpd rise and fall at tt and ss, energy per edge at tt, static currents at tt
+with leakage below 1 nA counted as 1 nA, duty cycle at tt and ss counted relative to
+the reference's). The kit's `sg13g2_LevelUp` is shown alongside, not graded against.
 
 ## Files
 
