@@ -1,14 +1,26 @@
-# Lab 1 - the cross-coupled level shifter (DRAFT)
+# Lab 1 - The cross-coupled level shifter
 
-> Draft handout section. All numbers below are **schematic-level, pre-layout**
-> (no wiring parasitics). Post-layout numbers come later from the extracted
-> layout with the same bench.
+> Handout. The circuit and the sizes are final. The **schematic-level** table
+> was made with the project bench (`flow/spice/ls_bench.py`) and has no wiring
+> parasitics. The **post-layout** numbers of the reference, which the grader
+> compares your cell with, are in the generated section at the end.
 
-## Circuit and sizes
+## What you learn
 
 `apstep_ls_cc6t` moves a logic signal from the 1.2 V core domain (VDD) to the
-3.3 V I/O domain (IOVDD). It is the conventional six-transistor
-cross-coupled up-shifter:
+3.3 V I/O domain (IOVDD). It is the conventional six-transistor cross-coupled
+up-shifter, the starting point of every later lab. After this lab you can:
+
+* explain how a cross-coupled PMOS pair turns a 1.2 V input swing into a full
+  3.3 V swing with no static current;
+* explain **contention**: why the 1.2 V-driven pull-downs have to overpower the
+  PMOS, and size the cell so that they do in every corner;
+* tell which devices need thick oxide (`sg13_hv_*`) and which may be thin
+  (`sg13_lv_*`), and why the grader checks this from voltages, not from names;
+* lay out a cell in the `slice80` template so that it passes the kit's DRC and
+  LVS, abuts its neighbours, and is graded against the reference.
+
+## The circuit
 
 ```
         VDD                      IOVDD ----+--------------+
@@ -22,25 +34,40 @@ cross-coupled up-shifter:
                                           VSS            VSS
 ```
 
-Pins, in this order: `A X VDD IOVDD VSS`. `X` follows `A` (non-inverting).
+Pins, in this order: `A X VDD IOVDD VSS`. `X` follows `A` (non-inverting):
+A = 1 turns MN2 off (AB = 0) and MN1 on, XB falls, MP2 turns on and pulls X to
+IOVDD.
 
-* **MN0/MP0** (thin oxide, `sg13_lv_*`, VDD domain) make `AB`, the inverse
-  of `A`, so the two pull-downs get complementary 1.2 V gate signals.
-* **MN1/MN2** (thick oxide, `sg13_hv_nmos`) pull `XB` or `X` to ground. Their
-  gates only ever see 1.2 V, but their drains see 3.3 V, so they must be
-  thick-oxide devices.
-* **MP1/MP2** (thick oxide, `sg13_hv_pmos`) are the cross-coupled loads: the
-  side that is pulled low turns on the PMOS of the other side, which then
-  pulls that side up to IOVDD and turns its own PMOS off. No static
-  current flows once it has switched.
+* **MN0/MP0** (thin oxide, `sg13_lv_*`, VDD domain): the input inverter. It
+  makes `AB`, the inverse of `A`, so the two pull-downs get complementary
+  1.2 V gate signals.
+* **MN1/MN2** (thick oxide, `sg13_hv_nmos`): the pull-downs. They pull `XB` or
+  `X` to ground.
+* **MP1/MP2** (thick oxide, `sg13_hv_pmos`): the cross-coupled loads. The side
+  that is pulled low turns on the PMOS of the other side, which pulls that side
+  up to IOVDD and turns its own PMOS off. Once the cell has switched, one
+  branch has its NMOS off and the other its PMOS off, so no static current
+  flows.
 
-The main design problem is **contention**. When `A` rises, MN1 has to pull
-`XB` down while MP1 is still fully on (its gate `X` is at 0 V, so
-|Vgs| = 3.3 V). MN1 only gets Vgs = 1.2 V (1.08 V in the slow corner),
-which is close to the thick-oxide threshold voltage. So the NMOS must be
-much wider than the PMOS, or the latch never flips. But the same weak PMOS
-is also what charges the output load, so making it too weak makes the
-rising edge slow.
+**Why the pull-downs must win.** When `A` rises, MN1 has to pull `XB` down
+while MP1 is still fully on (its gate `X` is at 0 V, so |Vgs| = 3.3 V). MN1
+only gets Vgs = 1.2 V (1.08 V in the slow corner), which is close to the
+thick-oxide threshold voltage. Until XB falls below the switching point of the
+other side, nothing helps MN1: MP2 does not turn on and MP1 does not turn off.
+So the NMOS must be much stronger than the PMOS, or the latch never flips. But
+the same weak PMOS is also what charges the output load, so making it too weak
+makes the rising edge slow. This trade-off sets the sizes below.
+
+**Why thick oxide on the 3.3 V side.** A thin-oxide (`sg13_lv_*`) device is
+rated for 1.2 V between its terminals. MP1/MP2 have their source and bulk on
+IOVDD and their gate and drain on X/XB, which swing 0 to 3.3 V. MN1/MN2 have
+gates that only ever see 1.2 V, but their drains see 3.3 V, so |Vgd| and |Vds|
+reach 3.3 V. All four must be `sg13_hv_*` devices. Only MN0/MP0, whose four
+terminals all stay between VSS and VDD, may be thin oxide. In the layout this
+means: the 3.3 V devices stand above the thick-oxide edge of the template
+(under ThickGateOx), the thin ones below it.
+
+## Sizes
 
 | Device   | Model          | W total | fingers x Wf | L       | Role              |
 |----------|----------------|---------|--------------|---------|-------------------|
@@ -51,28 +78,28 @@ rising edge slow.
 
 Why these sizes (sweep: `sizing_sweep.py`, W_N 1 to 8 um, W_P 0.3 to 2 um):
 
-* All lengths are the minimum the layout generator allows for each device
-  type (hv NMOS 0.45, hv PMOS 0.40, lv 0.13). The pull-downs need all the
-  drive they can get. The PMOS are made weak by keeping them narrow, not
-  by making them longer: a longer PMOS adds gate load on X/XB and gains
-  nothing.
-* W_N / W_P = 12. With W_N = 1 um the cell fails even at tt once
+* **Minimum lengths everywhere.** All lengths are the minimum the layout
+  generator allows for each device type (hv NMOS 0.45, hv PMOS 0.40,
+  lv 0.13 um). The pull-downs need all the drive they can get. The PMOS are
+  made weak by keeping them narrow, not by making them longer: a longer PMOS
+  adds gate load on X/XB and gains nothing.
+* **W_N / W_P = 12.** With W_N = 1 um the cell fails even at tt once
   W_P >= 0.5 um. With W_N = 4 um it fails at ss once W_P = 1.2 um. At
   6 / 0.5 the latch still flips in a stress point beyond the required
   corners: sf models, VDD = 1.08 V, IOVDD = 3.6 V, at -40 C and at 125 C.
   It also keeps working down to about VDD = 0.9 V at nominal IOVDD in tt,
   ss, sf and fs (1.0 V for sf with IOVDD = 3.6 V).
-* The rising edge of X is set by the 0.5 um PMOS charging 10 fF; the falling
-  edge by MN2 against that PMOS. W_P = 0.5 balances the two: 0.3 um makes
-  the rise slower (tt 411 ps), and 0.7 to 0.8 um loses contention margin
-  (the ss delays roughly double at W_N = 4 um). A wider W_N (8 um) helps only
-  a little and costs area.
-* 6 um is drawn as 2 fingers of 3.0 um, which fits the generator limit of
-  Wf <= 4.0 um and gives a compact, symmetric pull-down. The input inverter
-  (1.0/2.0 um) drives only the gate of MN2. Doubling it gains only about 20 ps
-  of tpd fall at tt.
+* **W_P = 0.5 um balances the two edges.** The rising edge of X is set by the
+  0.5 um PMOS charging 10 fF; the falling edge by MN2 against that PMOS.
+  0.3 um makes the rise slower (tt 411 ps), and 0.7 to 0.8 um loses contention
+  margin (the ss delays roughly double at W_N = 4 um). A wider W_N (8 um)
+  helps only a little and costs area.
+* **6 um as 2 x 3.0 um.** This fits the generator limit of Wf <= 4.0 um and
+  gives a compact, symmetric pull-down.
+* **The input inverter** (1.0/2.0 um) drives only the gate of MN2. Doubling it
+  gains only about 20 ps of tpd fall at tt.
 
-### Schematic-level results (pre-layout)
+## Schematic-level results (pre-layout)
 
 Bench: `flow/spice/ls_bench.py` (ngspice 45, kit PSP models).
 Conditions: 10 fF load on X, ideal input source with a 50 ps 10-90 % edge,
@@ -103,15 +130,107 @@ python3 flow/spice/ls_bench.py labs/lab1_cross_coupled/apstep_ls_cc6t.spice \
         --subckt apstep_ls_cc6t --corner tt      # or ss, ff; --json for JSON
 ```
 
-### Files
+## The template numbers you must respect
 
+`templates/slice80.tmpl` (see `docs/slice-template.md`); `apstep-build
+SOURCE.symlay --templates templates --gds OUT.gds --template-report` prints
+them.
+
+| number | value |
+|---|---|
+| slice | 80.0 x 18.0 um (the sg13g2_io pad pitch), routing grid 0.5 um (160 columns x 36 rows) |
+| routing layers | Metal1 horizontal, Metal2 vertical, Metal3 horizontal |
+| keep-out | 2.0 um at each side edge: only the rails reach the edges |
+| VSS rail | Metal1, y 0.5-1.5 um centre lines (rows 1-3), full width |
+| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um (rows 16-18), full width |
+| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um (rows 32-34), full width |
+| thick-oxide edge | y = 9.5 um: ThickGateOx covers the full width above it. Thick-oxide (`sg13_hv_*`) devices above it (TGO_c 0.34 um), thin ones below it |
+| input track `in` | Metal2, x = 32.0 um (column 64), from the bottom edge, 2.5 um long: pin A |
+| output track `out` | Metal2, x = 48.0 um (column 96), from the top edge, 2.5 um long: pin X |
+
+Kit rules this lab runs into: the NWell of a thick-oxide PMOS needs an enclosure
+of NW_c1 = 0.62 um; the 1.2 V NWell (MP0, tied to VDD) and the IOVDD NWell
+(MP1/MP2) are different nets and must be NW_b1 = 1.8 um apart. The rails are
+drawn from x = 0 to x = 80 um exactly so that they continue across every shared
+edge of a row of slices.
+
+## Your task and how to submit
+
+1. Draw your own `apstep_ls_cc6t`: same cell name, same devices, sizes and
+   connections as `apstep_ls_cc6t.cdl` (LVS compares models, W and L too), in
+   one `slice80` slice. `apstep_ls_cc6t.symlay` is the reference's source; you
+   may start from it and build with `apstep-build`, or draw the GDS another way.
+2. Label the pins `A X VDD IOVDD VSS`: a text label with exactly the pin's name
+   on the text layer of the metal it sits on (`<metal>/25`, e.g. Metal2.text
+   10/25), over the wire of that net. `apstep-build` also draws the pin shape
+   (`<metal>/2`). The reference puts VSS and VDD on Metal1 (8/25), IOVDD on
+   Metal3 (30/25), A and X on Metal2 (10/25) on their tracks.
+3. Submit the GDS:
+   ```
+   ./apstep grade lab1_cross_coupled apstep_ls_cc6t.gds
+   ```
+   (`apstep grade LAB FILE.gds`, see `grader/README.md`. LAB is this folder's
+   name; the lab's data is in `grading.json` here. `--cell NAME` grades a top
+   cell of another name.)
+
+## What the grader checks
+
+Stage by stage; a failed stage stops the later ones. The stages are worth
+50 points (DRC 10, LVS 20, extraction 5, simulation 15):
+
+1. **Input**: a readable GDSII file whose only top cell is `apstep_ls_cc6t`
+   and is not empty. A failure here is an input error (exit status 2).
+2. **DRC** (10 points): the kit's `run_drc.py` with its extra rules (TGO.*,
+   Gat.a3/a4, NW.c1 ...), no density rules, on your cell: 0 violations. The
+   same stage checks that the slice **abuts**: its bounding box is exactly
+   80.0 um wide (the template width), the template's rails (VSS and VDD on
+   Metal1, IOVDD on Metal3) reach both side edges, and a row of 4 copies of
+   your cell at x = 0, 80, 160, 240 um, checked by the same kit DRC, has no
+   violation that the cell alone does not have. A violation only the row has
+   (e.g. a rail stopping 0.1 um short of the edge: M1.b against the
+   neighbour's rail) is an abutment fault, reported with its place next to the
+   shared edge, and fails the stage. Only copies of your own cell are checked.
+3. **LVS** (20 points): the kit's KLayout LVS against `apstep_ls_cc6t.cdl`
+   (devices, models, W, L, nets, and the pin labels): match.
+4. **Extraction** (5 points): Magic, `ext2spice lvs` + `ext2spice cthresh 0`
+   (all parasitic C, no R), on a flattened copy.
+5. **Simulation** (15 points): `ls_bench.py` on the extracted netlist at tt
+   (27 C, 1.2 / 3.3 V) and ss (125 C, 1.08 / 3.0 V) only. X must switch on
+   every input edge, with both delays below a quarter period (5 ns), and reach
+   both rails within 5 % of IOVDD in the DC sweeps and in the settled
+   transient. Then the check `thick_oxide_on_3v3_side`: one more transient at
+   tt that saves every node; from the extracted netlist (not from LVS) it takes,
+   for each transistor, the largest |Vgs|, |Vgd| and |Vds|, and fails the stage
+   if any `sg13_lv_*` device exceeds 1.2 V x 1.1 = 1.32 V.
+
+The other 50 points are for performance, only when the simulation stage
+passed. Your extracted cell is compared with the reference's extracted cell on
+the same bench (the numbers in the generated section below):
+
+| metric | corner | points | full points | no points |
+|---|---|---:|---|---|
+| tpd rise, tpd fall | tt | 7 + 7 | ratio yours / reference <= 1.10 | >= 2.0 |
+| tpd rise, tpd fall | ss | 6 + 6 | <= 1.10 | >= 2.0 |
+| energy per rising X, per falling X (both supplies) | tt | 5 + 5 | <= 1.10 | >= 1.6 |
+| static current VDD and IOVDD, A = 0 and A = 1 | tt | 4 x 2 | <= 1.5 (values below 1 nA count as 1 nA) | >= 10 |
+| duty cycle of X | tt, ss | 3 + 3 | within 0.02 of 50 % | 0.10 or more off |
+
+Points are linear between "full" and "none". The kit's `sg13g2_LevelUp` is
+measured on the same bench and shown alongside, not graded against.
+
+## Files
+
+* `apstep_ls_cc6t.symlay` - symbolic source of the reference layout (built by
+  `apstep-build`).
 * `apstep_ls_cc6t.sch` / `.sym` - xschem schematic (kit symbols) and symbol.
 * `apstep_ls_cc6t.cdl` - hand-written LVS reference for the kit's KLayout LVS.
 * `apstep_ls_cc6t.spice` - the same circuit for ngspice (kit devices are
   subckts, so X lines).
+* `grading.json` - the grader's data for this lab (cell, CDL, pins, bench,
+  points).
 * `sizing_sweep.py` - the sizing sweep behind the table.
 
-### Note for layout: multi-finger devices and LVS
+## Note for layout: multi-finger devices and LVS
 
 The kit's LVS (`libs.tech/klayout/tech/lvs`) reads an M line's `W` times `m`
 and `L`; it does not compare `ng`. By default it runs `netlist.simplify`,
