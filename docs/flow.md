@@ -32,5 +32,11 @@ reports --> the table printed by `make`                    flow/summary.py
   pieces (open) or a piece holds two nets (short), naming the nets.
 - The kit's DRC exit code and LVS exit code are not trusted: the DRC result is
   counted from its report database, the LVS result read from its cross
-  reference (see `../shared/notes/kit-tools.md`).
+  reference (see `../shared/notes/kit-tools.md`). Where KLayout's netlist
+  compare stops with an internal error (it does on a cross-coupled pair with
+  swapped gates), the verdict comes from Magic extraction and netgen with the
+  kit's set-up, and the report says so.
+- After the checks, `./apstep grade` (grader/) extracts with Magic and
+  simulates with ngspice; `make views` writes LEF (C++ core) and Liberty
+  (ngspice characterization) into `views/`.
 - Everything built lands in `build/`; nothing there is committed.

@@ -21,6 +21,8 @@ slices abut side by side. All numbers of the frame are in one file,
 | control track `iso` | Metal2, x = 52.0 um, from the top edge, 2.5 um | a 3.3 V control input (the isolation input of lab 5) |
 
 Rails are drawn from x = 0 to x = 80 um exactly, so in a row of slices each
-rail continues across every shared edge (checked by DRC on a 4-slice array).
+rail continues across every shared edge (checked by the kit DRC on a 4-slice
+array of each lab cell, on a row of all five lab slices, and by the grader on
+4 copies of every student's cell).
 The rows next to a rail are kept free on the rail's layer because a rail is
 wide metal (M1_e / Mn_e ask more spacing than the grid gives).
