@@ -12,7 +12,7 @@ def snapshot(gds, cell, png, timeout=120):
     """PNG of the layout; returns None, or why there is no picture."""
     os.makedirs(os.path.dirname(png), exist_ok=True)
     tmp = png + ".tmp.png"
-    cmd = ["klayout", "-zz", "-r", os.path.join(paths.REPO, "grader", "layout_picture.py"),
+    cmd = ["klayout", "-zz", "-r", os.path.join(paths.REPO, "flow", "klayout", "snapshot.py"),
            "-rd", "gds=" + gds, "-rd", "png=" + tmp, "-rd", "cell=" + cell, "-rd", "width=1400"]
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", paths.pdk_root())

@@ -138,7 +138,6 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
   // Metal1 over the gates between the strips stays free of routes: keep it out.
   for (int k = 1; k < cols; k += 2)
     for (int r = 0; r < rows; ++r) g.blocked_metal1.push_back({d.col + k, d.row + r});
-  (void)cols;
 
   if (pmos) {
     // pSD around the PFET: gate enclosure pSD_i (thin) / pSD_i1 (thick) and
@@ -150,8 +149,7 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
 }
 
 DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const GridFrame& f,
-                        bool inside_thick_oxide, int* next_terminal) {
-  (void)inside_thick_oxide;
+                        int* next_terminal) {
   const Coord p = f.pitch;
   const Coord cont = rules.dbu("Cnt_a");
   const Coord act_encl = rules.dbu("Cnt_c");

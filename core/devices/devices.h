@@ -63,7 +63,7 @@ DeviceGeometry draw_mos(const symbolic::DeviceDecl& d, const tech::RuleSet& rule
                         const GridFrame& frame, int* next_terminal);
 
 DeviceGeometry draw_tap(const symbolic::TapDecl& t, const tech::RuleSet& rules,
-                        const GridFrame& frame, bool inside_thick_oxide, int* next_terminal);
+                        const GridFrame& frame, int* next_terminal);
 
 // Width of the Metal1 strip over a row or column of contacts: the route wire
 // width, which covers Cont with the M1_c1 end-cap enclosure on all sides.

@@ -116,7 +116,6 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
   auto draw = [&](const std::string& layer, const Rect& r) { cell.add(layers[layer], r); };
 
   FixedOwnership fixed(tmpl);
-  std::set<std::string> terminal_nets;
   std::map<int, std::string> terminal_net;
   std::map<int, std::string> terminal_what;  // for self-check messages
   int next_terminal = 0;
@@ -178,7 +177,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     bool thick = y >= tgo_edge;
     DeviceGeometry g;
     try {
-      g = devices::draw_tap(t, rules, frame, thick, &next_terminal);
+      g = devices::draw_tap(t, rules, frame, &next_terminal);
     } catch (const devices::DeviceError& e) {
       throw BuildError(e.what());
     }
@@ -351,7 +350,6 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     report.route_nodes += int(n.nodes.size());
     report.vias += int(n.vias.size());
   }
-  (void)terminal_nets;
 
   if (auto off = layout.check_grid(grid); !off.empty()) throw BuildError(off.front());
   return report;
