@@ -43,7 +43,7 @@ g = json.load(open(os.path.join(b, "single", "grade.json")))
 rows = list(csv.DictReader(open(os.path.join(b, "grades20.csv"))))
 per = {}
 for r in rows:
-    gj = json.load(open(os.path.join(b, "out20", r["student"], "grade.json")))
+    gj = json.load(open(os.path.join(os.path.dirname(r["report"]), "grade.json")))  # the student's folder
     for k, v in gj["timing_s"].items():
         per.setdefault(k.split(" (")[0], []).append(v)
 L = ["# Grader benchmark", "",

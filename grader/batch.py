@@ -4,7 +4,16 @@ Each submission is graded by its own child process (`apstep grade LAB FILE --out
 so a crash, a hang (per-submission timeout) or a broken file touches only that row.
 The reference and the kit's cell are measured once before the children start (they
 then find them in the cache). The CSV is written atomically; an existing one is kept
-as NAME.~N~. Rows are in file-name order whatever order the children finish in."""
+as NAME.~N~. Rows are in file-name order whatever order the children finish in.
+
+A student is the whole file name (`Müller.gds`, `a b.gds`: Unicode and extension kept),
+never a cleaned stem that two files could share; the output folder is
+fsutil.student_folder(name), one per name and the same on every run. A folder that
+holds another student's earlier grade (a batch written by an older grader into the same
+--out) is moved aside to FOLDER.~N~ first, so grades of two students never sit together.
+A row that did not pass still carries numbers: points 0 (or what the stages earned),
+max_points, percent, and stopped_at the stage that failed (`input` for a file that
+could not be read; `timeout` / `crash` when the grader itself did not finish)."""
 import concurrent.futures as cf
 import csv
 import io
@@ -15,8 +24,9 @@ import subprocess
 import sys
 import time
 
-from . import kitcell, paths, reference
-from .fsutil import atomic_write_text, safe_name
+from . import kitcell, paths, reference, scoring
+from .errors import GraderError
+from .fsutil import atomic_write_text, keep_previous, safe_name, student_folder, student_of
 
 COLUMNS = ("student", "file", "sha256", "status", "exit_code", "stopped_at", "points", "max_points",
            "percent", "drc", "lvs", "extraction", "simulation", "thick_oxide_check",
@@ -24,25 +34,28 @@ COLUMNS = ("student", "file", "sha256", "status", "exit_code", "stopped_at", "po
 
 
 def find_submissions(folder):
+    """[(student, path, folder name)] in file-name order; student = the whole file name."""
     subs = sorted(f for f in os.listdir(folder)
                   if f.lower().endswith(".gds") and os.path.isfile(os.path.join(folder, f)))
-    named, seen = [], {}
-    for f in subs:
-        s = safe_name(os.path.splitext(f)[0])
-        if s in seen:        # two files that make the same folder name: keep both apart
-            seen[s] += 1
-            s = "%s-%d" % (s, seen[s])
-        else:
-            seen[s] = 1
-        named.append((s, os.path.join(folder, f)))
+    named = [(student_of(f), os.path.join(folder, f), student_folder(student_of(f))) for f in subs]
+    dirs = [d for _, _, d in named]
+    if len(set(dirs)) != len(dirs):       # only on a sha256 prefix collision: refuse, never merge
+        raise GraderError("two submissions map to one output folder: %s" % sorted(
+            d for d in dirs if dirs.count(d) > 1))
     return named
 
 
-def _row(student, path, g, secs, err=None):
+def _max_points(lab):
+    return scoring.grade(lab.policy, {}, None, None)["max_points"]
+
+
+def _row(student, path, g, secs, err=None, max_points=None, stopped="crash"):
     row = {k: "" for k in COLUMNS}
     row.update(student=student, file=path, seconds="%.1f" % secs)
+    none = {"points": 0, "max_points": "" if max_points is None else max_points, "percent": 0.0}
     if g is None:
-        row.update(status="error", exit_code=2, reason=err or "the grader wrote no grade")
+        row.update(status="error", exit_code=2, reason=err or "the grader wrote no grade", stopped_at=stopped,
+                   **none)
         return row
     st = {s["name"]: s["status"] for s in g.get("stages", [])}
     row.update(sha256=(g["submission"].get("sha256") or ""), status=g["status"], exit_code=g["exit_code"],
@@ -52,6 +65,10 @@ def _row(student, path, g, secs, err=None):
                simulation=st.get("simulation", ""))
     if g.get("grade"):
         row.update(points=g["grade"]["points"], max_points=g["grade"]["max_points"], percent=g["grade"]["percent"])
+    else:                 # not graded (bad input, tool error): no points, and the stage it stopped at
+        row.update(**none)
+        if not row["stopped_at"]:
+            row["stopped_at"] = next((s["name"] for s in g.get("stages", []) if s["status"] == "error"), stopped)
     ox = (g.get("checks") or {}).get("thick_oxide_on_3v3_side")
     if ox:
         row["thick_oxide_check"] = "pass" if ox["passed"] else "fail"
@@ -63,7 +80,18 @@ def _row(student, path, g, secs, err=None):
     return row
 
 
-def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit):
+def _owner(out_dir):
+    """The student whose grade.json is in out_dir (None: none there or unreadable)."""
+    try:
+        with open(os.path.join(out_dir, "grade.json")) as f:
+            return (json.load(f).get("submission") or {}).get("student")
+    except (OSError, ValueError, AttributeError):
+        return None
+
+
+def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit, max_points=None):
+    if os.path.isdir(out_dir) and _owner(out_dir) not in (None, student):
+        keep_previous(out_dir)       # another student's earlier grades: out of the way, kept whole
     cmd = [sys.executable, os.path.join(paths.REPO, "apstep"), "grade", lab_arg, path, "--out", out_dir,
            "--student", student, "--quiet"]
     if cell:
@@ -88,6 +116,7 @@ def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit):
             pass
         p.communicate()
         err = "grading took longer than %d s and was stopped" % timeout
+        rc = "timeout"
     secs = time.monotonic() - t0
     g = None
     if os.path.exists(gfile) and os.path.getmtime(gfile) != before:
@@ -100,7 +129,7 @@ def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit):
         err = "the grader wrote no grade (exit %s): %s" % (rc, tail)
     if err and g is not None and g.get("status") != "error":
         g = None
-    return _row(student, path, g, secs, err)
+    return _row(student, path, g, secs, err, max_points, "timeout" if rc == "timeout" else "crash")
 
 
 def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800, with_kit=True):
@@ -116,25 +145,28 @@ def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800,
         kitcell.ensure(lab, progress=True)
     prep = time.monotonic() - t0
     rows = {}
+    maxp = _max_points(lab)
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(_grade_child, lab_arg, s, p, os.path.join(out_root, s), cell, timeout, with_kit): s
-                for s, p in subs}
+        futs = {ex.submit(_grade_child, lab_arg, s, p, os.path.join(out_root, d), cell, timeout, with_kit, maxp): s
+                for s, p, d in subs}
         for fut in cf.as_completed(futs):
             s = futs[fut]
             try:
                 rows[s] = fut.result()
             except Exception as e:   # never lose a row: the failure is the row
-                rows[s] = _row(s, dict(subs)[s], None, 0.0, "batch runner error: %s" % e)
+                rows[s] = _row(s, next(p for n, p, _ in subs if n == s), None, 0.0, "batch runner error: %s" % e,
+                               maxp)
             r = rows[s]
-            print("  %-24s %-5s %6s  %s" % (s, r["status"], r["points"], r["reason"][:90]), file=sys.stderr)
+            print("  %-24s %-5s %6s  %s %s" % (s, r["status"], r["points"], r["stopped_at"], r["reason"][:80]),
+                  file=sys.stderr)
     buf = io.StringIO()
     w = csv.DictWriter(buf, fieldnames=COLUMNS)
     w.writeheader()
-    for s, _ in subs:
+    for s, _, _ in subs:
         w.writerow(rows[s])
     atomic_write_text(csv_path, buf.getvalue())
     total = time.monotonic() - t0
     print("apstep grade: %d graded in %.1f s (reference/kit %.1f s); grades in %s"
           % (len(subs), total, prep, csv_path), file=sys.stderr)
-    codes = [int(rows[s]["exit_code"]) for s, _ in subs]
+    codes = [int(rows[s]["exit_code"]) for s, _, _ in subs]
     return (max(codes) if codes else 0), csv_path

@@ -2,10 +2,61 @@
 of the layout (KLayout, flow/klayout/snapshot.py) and a waveform plot of the output
 against the reference's (matplotlib from Debian's python3-matplotlib; without it the
 report says so and carries no plot)."""
+import json
 import os
 import subprocess
 
 from . import paths
+from .fsutil import atomic_write_json, atomic_write_text
+
+PICTURES = ("layout.png", "waveform.png")
+
+
+def keep_previous_set(out_dir):
+    """Before a new grading into out_dir: the earlier grade.json, report.md and their
+    pictures become grade.json.~N~, report.md.~N~, layout.~N~.png, waveform.~N~.png (one
+    N for the set, the first free one), the kept report and grade pointing at the kept
+    pictures. Returns N, or None when there was nothing to keep."""
+    def kept(name, n):
+        stem, ext = os.path.splitext(name)
+        return "%s.~%d~%s" % (stem, n, ext) if ext == ".png" else "%s.~%d~" % (name, n)
+    names = ("grade.json", "report.md") + PICTURES
+    if not os.path.isdir(out_dir) or not any(os.path.lexists(os.path.join(out_dir, f)) for f in names):
+        return None
+    n = 1
+    while any(os.path.lexists(os.path.join(out_dir, kept(f, n))) for f in names):
+        n += 1
+    moved = {}
+    for pic in PICTURES:
+        src = os.path.join(out_dir, pic)
+        if os.path.lexists(src):
+            os.rename(src, os.path.join(out_dir, kept(pic, n)))
+            moved[pic] = kept(pic, n)
+    rep = os.path.join(out_dir, "report.md")
+    if os.path.lexists(rep):
+        try:
+            with open(rep, encoding="utf-8", errors="surrogateescape") as f:
+                text = f.read()
+            for pic, new in moved.items():
+                text = text.replace("](%s)" % pic, "](%s)" % new)
+            atomic_write_text(os.path.join(out_dir, kept("report.md", n)), text, keep=False)
+            os.remove(rep)
+        except (OSError, UnicodeError):
+            os.rename(rep, os.path.join(out_dir, kept("report.md", n)))
+    gj = os.path.join(out_dir, "grade.json")
+    if os.path.lexists(gj):
+        try:
+            with open(gj) as f:
+                g = json.load(f)
+            pics = g.get("pictures") or {}
+            for key in ("layout", "waveform"):
+                if pics.get(key) and os.path.basename(pics[key]) in moved:
+                    pics[key] = os.path.join(os.path.dirname(pics[key]), moved[os.path.basename(pics[key])])
+            atomic_write_json(os.path.join(out_dir, kept("grade.json", n)), g, keep=False)
+            os.remove(gj)
+        except (OSError, ValueError, AttributeError):
+            os.rename(gj, os.path.join(out_dir, kept("grade.json", n)))
+    return n
 
 
 def snapshot(gds, cell, png, timeout=120):

@@ -6,7 +6,10 @@ Output folder (default build/grader/<lab>/<student>/):
   grade.json      everything (shape: see docs in grader/cli.py)
   report.md       for the student, with layout.png and waveform.png beside it
   work/           tool run folders (scratch, emptied at the start of each run)
-A previous grade.json / report.md / submitted.gds is renamed NAME.~N~, never overwritten."""
+A previous grade.json / report.md / submitted.gds is renamed NAME.~N~, never overwritten;
+the previous layout.png / waveform.png go with their report as layout.~N~.png /
+waveform.~N~.png (report.md.~N~ and grade.json.~N~ point at those), so a kept report
+never shows the new run's picture."""
 import datetime
 import json
 import os
@@ -16,11 +19,11 @@ import time
 
 from . import VERSION, kitcell, paths, pipeline, reference, report, scoring
 from .errors import ConfigError, GraderError, InputError, ToolError
-from .fsutil import atomic_copy, atomic_write_json, atomic_write_text, fresh_dir, safe_name, sha256_file
+from .fsutil import atomic_copy, atomic_write_json, atomic_write_text, fresh_dir, sha256_file, student_folder, student_of
 
 
 def default_out(lab, student):
-    return os.path.join(paths.GRADER_BUILD, lab.name, student)
+    return os.path.join(paths.GRADER_BUILD, lab.name, student_folder(student))
 
 
 def _renamed_cdl(cdl, old, new, dst):
@@ -48,8 +51,9 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
     """Returns (exit status, grade dict)."""
     t_start = time.monotonic()
     gds_path = os.path.abspath(gds_path)
-    student = student or safe_name(os.path.splitext(os.path.basename(gds_path))[0])
+    student = student or student_of(gds_path)          # the whole file name, as it is
     out_dir = os.path.abspath(out_dir or default_out(lab, student))
+    report.keep_previous_set(out_dir)     # the last grade, report and its pictures, kept together
     cell = cell or lab.cell
     g = {"schema": "apstep-grade/1", "grader_version": VERSION, "lab": lab.name,
          "graded_at": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),

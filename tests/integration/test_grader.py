@@ -110,7 +110,8 @@ def setUpModule():
 
 
 def grade_of(name):
-    with open(os.path.join(BATCH, name, "grade.json")) as f:
+    # a batch's student is the whole file name, and so is its folder (grader/batch.py)
+    with open(os.path.join(BATCH, name + ".gds", "grade.json")) as f:
         return json.load(f)
 
 
@@ -129,9 +130,9 @@ class Batch(unittest.TestCase):
         self.assertEqual(rc, 2, "worst submission is an input error -> 2\n" + err[-2000:])
         with open(CSV) as f:
             rows = list(csv.DictReader(f))
-        self.assertEqual([r["student"] for r in rows], sorted(RECIPES))
+        self.assertEqual([r["student"] for r in rows], sorted(n + ".gds" for n in RECIPES))
         for r in rows:
-            self.assertEqual(int(r["exit_code"]), RECIPES[r["student"]][2], r)
+            self.assertEqual(int(r["exit_code"]), RECIPES[r["student"][:-len(".gds")]][2], r)
         self.assertNotIn("Traceback", err)
 
     def test_submissions_untouched(self):
@@ -149,7 +150,7 @@ class Batch(unittest.TestCase):
                 if where:
                     after = names[names.index(where) + 1:]
                     self.assertTrue(all(stage(g, n)["status"] == "skipped" for n in after), text_of(g))
-                    self.assertTrue(os.path.isfile(os.path.join(BATCH, name, "report.md")))
+                    self.assertTrue(os.path.isfile(os.path.join(BATCH, name + ".gds", "report.md")))
 
     def test_every_stage_timed(self):
         g = grade_of("reference_copy")
@@ -195,7 +196,7 @@ class Reference(unittest.TestCase):
         self.assertEqual(g["conditions"]["ss"]["VDD"], 1.08)
 
     def test_report_has_pictures_and_extractor(self):
-        d = os.path.join(BATCH, "reference_copy")
+        d = os.path.join(BATCH, "reference_copy.gds")
         with open(os.path.join(d, "report.md")) as f:
             md = f.read()
         self.assertIn("![layout](layout.png)", md)

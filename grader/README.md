@@ -66,9 +66,24 @@ and cached the same way (`kit-<cell>-<key>/`); its pins are mapped in `grading.j
 ## Outputs (default `build/grader/LAB/STUDENT/`)
 
 `submitted.gds` (the graded bytes), `grade.json`, `report.md`, `layout.png`,
-`waveform.png`, `work/` (tool runs). Files are written atomically; an existing grade,
-report, copy or CSV is renamed `NAME.~N~`, never overwritten. The student's own file is
-never written to. The JSON shape is in the docstring of `cli.py`.
+`waveform.png`, `work/` (tool runs). Files are written atomically, with the mode an
+ordinary write gives (0644 under umask 022, 0640 under 027: the course's group can read
+them). An existing grade, report, copy or CSV is renamed `NAME.~N~`, never overwritten; the
+pictures go with their report (`layout.~N~.png`, `waveform.~N~.png`, which `report.md.~N~`
+and `grade.json.~N~` point at), so a kept report never shows a later run's picture. The
+student's own file is never written to. The JSON shape is in the docstring of `cli.py`.
+
+**Who is who in a batch.** A student is the submission's whole file name, Unicode and
+extension kept (`Müller.gds`; `a b.gds`, `a_b.gds` and `a_b.GDS` are three students), in
+the CSV's `student` column, `grade.json`'s `submission.student` and the report's title.
+The folder is the name itself when it is made only of letters, digits (any script), `.`,
+`-` and `_`; any other name gets a cleaned name plus `~` and 10 hex digits of its sha256
+(`a b.gds~…`), so no two files share a folder and every re-run gives a student the same
+folder whatever other files come or go. A folder that holds another student's
+`grade.json` (an older batch in the same `--out`) is moved aside whole to `FOLDER.~N~`
+first. CSV rows that did not pass carry `points` 0 (or what the stages earned),
+`max_points`, `percent` and `stopped_at` (the stage that failed: `input` for a file that
+could not be read; `timeout` or `crash` when the grader did not finish).
 
 ## grading.json (data, not code)
 
@@ -105,6 +120,9 @@ above) and the kit's cell, and writes `reports/labs.md` (committed), each lab RE
 
 `tests/integration/test_grader.py` (ctest `integration.grader`, registered by
 `tests/integration/grader.cmake`): lab 1 and the damage cases;
+`tests/integration/test_grader_batch.py` (ctest `integration.grader_batch`, same file, about
+1 s): batch identity, folders, re-runs, failed rows, file modes, report backups, on inputs
+that fail at the input stage;
 `tests/integration/test_grader_labs.py` (ctest `integration.grader_labs`,
 `tests/integration/grader_labs.cmake`): every lab's reference gets full marks, lab 4 / lab 5
 damage, the extra checks by themselves, `make reports`; `bench/grade_bench.sh` writes
