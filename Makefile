@@ -20,6 +20,13 @@ DRC     := $(CELLS:%=$(BUILD)/reports/%.drc.json) $(CELLS:%=$(BUILD)/reports/%_x
 LVS     := $(CELLS:%=$(BUILD)/reports/%.lvs.json)
 ROW_DRC := $(BUILD)/reports/apstep_row.drc.json
 
+# Debian packages (cmake, boost, python3-matplotlib, ...): .ci/deps installs what is
+# missing and says on the console what it could not (once: the stamp is made again only
+# when the script or the list changes). Everything else waits for it.
+DEPS_SCRIPT ?= .ci/deps
+DEPS_LIST   ?= .ci/packages.txt
+DEPS_STAMP  := $(BUILD)/deps.stamp
+
 .PHONY: all tools gds drc lvs summary test template-report deps clean
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -27,10 +34,16 @@ ROW_DRC := $(BUILD)/reports/apstep_row.drc.json
 all: summary
 
 deps:
-	@bash .ci/deps
+	@rm -f $(DEPS_STAMP)
+	@$(MAKE) --no-print-directory $(DEPS_STAMP)
+
+$(DEPS_STAMP): $(DEPS_SCRIPT) $(DEPS_LIST)
+	@mkdir -p $(@D)
+	@bash $(DEPS_SCRIPT) --packages $(DEPS_LIST)
+	@date -u +%FT%TZ > $@
 
 tools: $(BUILDER)
-$(BUILDER): $(CORE_FILES)
+$(BUILDER): $(CORE_FILES) | $(DEPS_STAMP)
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/cmake -j$(JOBS)
 
@@ -57,14 +70,14 @@ $(BUILD)/reports/%.lvs.json: $(BUILD)/gds/%.gds %.cdl
 	@mkdir -p $(@D)
 	-$(PY) flow/klayout/lvs.py --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
 
-summary: $(DRC) $(LVS) $(ROW_DRC)
+summary: $(DRC) $(LVS) $(ROW_DRC) | $(DEPS_STAMP)
 	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N) --row apstep_row
 
 template-report: $(BUILDER)
 	$(BUILDER) $(firstword $(LAB_SOURCES)) --templates templates --gds $(BUILD)/gds/template-report.gds --template-report
 
 # The whole suite, then a summary per cell and per check with times.
-test: $(BUILDER)
+test: $(BUILDER) | $(DEPS_STAMP)
 	@start=$$(date +%s); rc=0; \
 	(cd $(BUILD)/cmake && ctest -j$(JOBS) --output-on-failure --output-junit $(abspath $(BUILD))/ctest.xml) || rc=$$?; \
 	$(PY) flow/ci_summary.py $(BUILD)/ctest.xml --wall $$(( $$(date +%s) - start )) || rc=1; \

@@ -57,3 +57,6 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/views.cmake OPTIONAL)
 
 # --- Graders of labs 2-5 (their own file, when present)
 include(${CMAKE_SOURCE_DIR}/tests/integration/grader_labs.cmake OPTIONAL)
+
+# --- The README's two commands and their dependency step (its own file, when present)
+include(${CMAKE_SOURCE_DIR}/tests/integration/make.cmake OPTIONAL)

@@ -25,9 +25,13 @@ make test     # the test suite (ctest: unit tests, GDS round trip, lab cells, da
 ```
 
 Both need the machine image's EDA tools (KLayout, Magic, ngspice, xschem) and
-the IHP kit in `$PDK_ROOT/ihp-sg13g2`; `make deps` (run by CI) installs the
-Debian packages apstep needs besides them and says what is missing.
-`.ci/run` runs `make test`.
+the IHP kit in `$PDK_ROOT/ihp-sg13g2`. Both first run the dependency step
+(`.ci/deps`): it installs the Debian packages apstep needs besides them (cmake,
+g++, Boost and those in `.ci/packages.txt`, such as python3-matplotlib for the
+grader's waveform plot; as root, or with `sudo -n`), stops when a required piece
+is missing, and says a missing optional one on the console. It runs once
+(`build/deps.stamp`), again only when `.ci/deps` or the list changes; `make deps`
+runs it on demand. `.ci/run` (CI) runs `.ci/deps` and `make test`.
 
 The main job prints, for each lab's reference slice:
 
