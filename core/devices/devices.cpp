@@ -39,7 +39,8 @@ Coord contact_strip_width(const tech::RuleSet& rules, Coord wire_width) {
 DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const GridFrame& f,
                         int* next_terminal) {
   const Coord grid = rules.grid();
-  const Coord p = f.pitch;
+  const Coord p = f.pitch;      // along x: columns
+  const Coord py = f.py();      // along y: rows
   const Coord cont = rules.dbu("Cnt_a");
   const Coord act_encl = rules.dbu("Cnt_c");
   const Coord w = um(d.w_um), l = um(d.l_um);
@@ -73,9 +74,9 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
   auto& sh = g.shapes;
 
   // Contact rows: as many grid rows as the width holds.
-  const int rows = int((w - cont - 2 * act_encl) / p) + 1;
-  const Coord y_first = f.origin.y + d.row * p;
-  const Coord y_last = y_first + (rows - 1) * p;
+  const int rows = int((w - cont - 2 * act_encl) / py) + 1;
+  const Coord y_first = f.origin.y + d.row * py;
+  const Coord y_last = y_first + (rows - 1) * py;
   const Coord y_mid2 = y_first + y_last;  // twice the centre, stays integral
   Coord act_y0 = snap_down((y_mid2 - w) / 2, grid);
   Coord act_y1 = act_y0 + w;
@@ -94,8 +95,8 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
   const Coord head = std::max(cont + 2 * rules.dbu("Cnt_d"), l);
   const Coord head_min_y =
       std::max(act_y1 + rules.dbu("Cnt_e") + cont / 2, act_y1 + rules.dbu("Gat_d") + head / 2);
-  const int head_row = int((head_min_y - f.origin.y + p - 1) / p);
-  const Coord y_head = f.origin.y + head_row * p;
+  const int head_row = int((head_min_y - f.origin.y + py - 1) / py);
+  const Coord y_head = f.origin.y + head_row * py;
 
   const Coord endcap = rules.dbu("Gat_c");
   for (int k = 0; k < d.fingers; ++k) {
@@ -117,18 +118,18 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
     const std::string& net = is_source ? d.source : d.drain;
     int term = (*next_terminal)++;
     for (int r = 0; r < rows; ++r) {
-      sh["Cont"].push_back(square({x, y_first + r * p}, cont));
+      sh["Cont"].push_back(square({x, y_first + r * py}, cont));
       g.metal1.push_back({d.col + k, d.row + r, net, term});
     }
     // A strip over too few contacts is below the Metal1 minimum area (M1_d):
     // lengthen it downwards, away from the gate head row, one node at a time.
     int below = 0;
-    while (to_um(strip) * to_um(y_last - y_first + below * p + strip) <
+    while (to_um(strip) * to_um(y_last - y_first + below * py + strip) <
            rules.um_value("M1_d")) {
       ++below;
       g.metal1.push_back({d.col + k, d.row - below, net, term});
     }
-    sh["Metal1"].push_back(Rect(x - strip / 2, y_first - below * p - strip / 2, x + strip - strip / 2,
+    sh["Metal1"].push_back(Rect(x - strip / 2, y_first - below * py - strip / 2, x + strip - strip / 2,
                                 y_last + strip - strip / 2));
   }
   // Gate bar over every column of the device so it meets M1_d on its own.
@@ -150,7 +151,8 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
 
 DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const GridFrame& f,
                         int* next_terminal) {
-  const Coord p = f.pitch;
+  const Coord p = f.pitch;      // along x: columns
+  const Coord py = f.py();      // along y: rows
   const Coord cont = rules.dbu("Cnt_a");
   const Coord act_encl = rules.dbu("Cnt_c");
   DeviceGeometry g;
@@ -159,7 +161,7 @@ DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const Grid
   g.tap_kind = t.kind;
   const Coord x0 = f.origin.x + t.col * p;
   const Coord x1 = x0 + (t.contacts - 1) * p;
-  const Coord y = f.origin.y + t.row * p;
+  const Coord y = f.origin.y + t.row * py;
   g.activ = Rect(x0 - cont / 2 - act_encl, y - cont / 2 - act_encl, x1 + cont / 2 + act_encl, y + cont / 2 + act_encl);
   // Act_d: the tap's Activ must reach the minimum area; say how many contacts it needs.
   double area = to_um(g.activ.width()) * to_um(g.activ.height());

@@ -47,8 +47,10 @@ struct DeviceGeometry {
 
 struct GridFrame {
   Point origin;       // node (0,0)
-  Coord pitch = 0;
+  Coord pitch = 0;    // along x (finger pitch = 2 x pitch)
+  Coord pitch_y = 0;  // along y (contact rows); 0 = pitch
   Coord wire_width = 0;  // Metal1 route wire width
+  Coord py() const { return pitch_y > 0 ? pitch_y : pitch; }
 };
 
 class DeviceError : public std::runtime_error {

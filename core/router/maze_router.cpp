@@ -65,7 +65,7 @@ std::string format_um2(double a) {
 
 std::vector<std::string> RoutingGrid::validate() const {
   std::vector<std::string> problems;
-  if (pitch <= 0) problems.push_back("pitch " + std::to_string(pitch) + " dbu is not positive");
+  if (pitch <= 0 || pitch_y < 0) problems.push_back("pitch " + std::to_string(pitch) + " dbu is not positive");
   if (nx <= 0 || ny <= 0)
     problems.push_back("grid size " + std::to_string(nx) + " x " + std::to_string(ny) +
                        " is empty");
@@ -76,18 +76,24 @@ std::vector<std::string> RoutingGrid::validate() const {
                        std::to_string(vias.size()));
 
   for (const RouteLayer& l : layers) {
-    if (l.wire_width <= 0) {
+    if (l.wire_width <= 0 || l.pad_y() <= 0) {
       problems.push_back(l.name + ": wire width " + std::to_string(l.wire_width) +
                          " dbu is not positive");
       continue;
     }
     // Two pads of different nets on neighbouring grid points are pitch -
-    // wire_width apart; this is the closest two nets can ever come.
-    Coord gap = pitch - l.wire_width;
-    if (gap < l.min_space)
-      problems.push_back(l.name + ": pitch " + format_um(pitch) + " um - wire width " +
-                         format_um(l.wire_width) + " um = " + format_um(gap) +
-                         " um < min space " + format_um(l.min_space) + " um");
+    // pad size apart, along x and along y; the closest two nets can come.
+    const bool same = px() == py() && l.pad_x() == l.pad_y();
+    for (int axis = 0; axis < (same ? 1 : 2); ++axis) {
+      Coord p = axis == 0 ? px() : py();
+      Coord w = axis == 0 ? l.pad_x() : l.pad_y();
+      Coord gap = p - w;
+      if (gap < l.min_space)
+        problems.push_back(l.name + ": pitch " + format_um(p) + " um - wire width " +
+                           format_um(w) + " um = " + format_um(gap) +
+                           " um < min space " + format_um(l.min_space) + " um" +
+                           (px() == py() ? "" : axis == 0 ? " (along x)" : " (along y)"));
+    }
   }
 
   for (size_t i = 0; i < vias.size(); ++i) {
@@ -99,18 +105,25 @@ std::vector<std::string> RoutingGrid::validate() const {
     // The via must sit inside the pads of both layers it joins.
     for (size_t li : {i, i + 1}) {
       if (li >= layers.size()) continue;
-      if (v.size > layers[li].wire_width)
+      if (v.size > std::min(layers[li].pad_x(), layers[li].pad_y()))
         problems.push_back(v.name + ": via size " + format_um(v.size) + " um > " +
                            layers[li].name + " wire width " +
-                           format_um(layers[li].wire_width) + " um");
+                           format_um(std::min(layers[li].pad_x(), layers[li].pad_y())) + " um");
     }
-    Coord gap = pitch - v.size;
+    Coord gap = std::min(px(), py()) - v.size;
     if (gap < v.min_space)
-      problems.push_back(v.name + ": pitch " + format_um(pitch) + " um - via size " +
+      problems.push_back(v.name + ": pitch " + format_um(std::min(px(), py())) + " um - via size " +
                          format_um(v.size) + " um = " + format_um(gap) +
                          " um < via space " + format_um(v.min_space) + " um");
   }
   return problems;
+}
+
+Rect RoutingGrid::pad(int layer, int ix, int iy) const {
+  const RouteLayer& l = layers[layer];
+  Point c = position(ix, iy);
+  Coord w = l.pad_x(), h = l.pad_y();
+  return Rect(c.x - w / 2, c.y - h / 2, c.x - w / 2 + w, c.y - h / 2 + h);
 }
 
 // ---------------------------------------------------------------------------
@@ -256,9 +269,7 @@ struct MazeRouter::Impl {
     Rect box;
     for (size_t idx : nodes) {
       GridNode n = node_at(idx);
-      Point p = grid.position(n.ix, n.iy);
-      Coord half = grid.layers[n.layer].wire_width / 2;
-      box = box.united(Rect(p.x - half, p.y - half, p.x + half, p.y + half));
+      box = box.united(grid.pad(n.layer, n.ix, n.iy));
     }
     return box;
   }
@@ -569,10 +580,13 @@ struct MazeRouter::Impl {
 
   // --- minimum area ----------------------------------------------------------
 
-  // Area in dbu^2 of a wire tree of `count` pads joined by count-1 wires.
+  // Area in dbu^2 of a wire tree of `count` pads joined by count-1 wires: the
+  // smaller of a straight run along x and along y, so never overestimated.
   double island_area_dbu2(const RouteLayer& l, size_t count) const {
-    return static_cast<double>(l.wire_width) *
-           static_cast<double>(l.wire_width + static_cast<Coord>(count - 1) * grid.pitch);
+    const double n = static_cast<double>(count - 1);
+    double along_x = double(l.pad_y()) * (double(l.pad_x()) + n * double(grid.px()));
+    double along_y = double(l.pad_x()) * (double(l.pad_y()) + n * double(grid.py()));
+    return std::min(along_x, along_y);
   }
 
   // Islands of net k on one layer: its tree nodes there, joined by its wires
@@ -714,19 +728,13 @@ void MazeRouter::draw(const RouteResult& result, Cell& cell) const {
       if (!in_range(n)) continue;
       // Fixed geometry is drawn by its owner; a pad here could stick out of it.
       if (id >= 0 && owner_[index(n)] == id) continue;
-      const RouteLayer& l = grid_.layers[n.layer];
-      cell.add(l.drawing, square(grid_.position(n.ix, n.iy), l.wire_width));
+      cell.add(grid_.layers[n.layer].drawing, grid_.pad(n.layer, n.ix, n.iy));
     }
     for (const auto& [a, b] : net.wires) {
       if (!in_range(a) || !in_range(b)) continue;
-      const RouteLayer& l = grid_.layers[a.layer];
-      Point pa = grid_.position(a.ix, a.iy), pb = grid_.position(b.ix, b.iy);
-      Coord half = l.wire_width / 2;
-      // Same extent as the pads at both ends (see `square`), so a wire never
-      // sticks out of its end pads even for an odd width.
-      Rect r(std::min(pa.x, pb.x) - half, std::min(pa.y, pb.y) - half,
-             std::max(pa.x, pb.x) - half + l.wire_width, std::max(pa.y, pb.y) - half + l.wire_width);
-      cell.add(l.drawing, r);
+      // The bounding box of the two end pads: a wire never sticks out of them.
+      Rect r = grid_.pad(a.layer, a.ix, a.iy).united(grid_.pad(b.layer, b.ix, b.iy));
+      cell.add(grid_.layers[a.layer].drawing, r);
     }
     for (const GridNode& v : net.vias) {
       if (!in_range(v) || v.layer >= static_cast<int>(grid_.vias.size())) continue;

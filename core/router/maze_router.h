@@ -23,10 +23,14 @@ namespace apstep {
 struct RouteLayer {
   std::string name;        // kit name, "Metal1"
   LayerKey drawing;        // from the kit's layer map
-  Coord wire_width = 0;    // drawn width of wires and via pads on this layer
+  Coord wire_width = 0;    // drawn pad size along x (and wire width of vertical wires)
   Coord min_space = 0;     // rule value (M1_b / Mn_b)
   double min_area_um2 = 0; // rule value (M1_d / Mn_d)
   bool horizontal = true;  // preferred direction (wrong way costs more)
+  Coord wire_height = 0;   // pad size along y (width of horizontal wires); 0 = wire_width
+
+  Coord pad_x() const { return wire_width; }
+  Coord pad_y() const { return wire_height > 0 ? wire_height : wire_width; }
 };
 
 struct RouteVia {
@@ -36,9 +40,13 @@ struct RouteVia {
   Coord min_space = 0;  // V1_b / Vn_b
 };
 
+// The pitch may differ along x and y (a standard-cell row: the site width
+// across, a divisor of the row height up), and a layer's pads may be
+// rectangles (a via's end-cap enclosure along the preferred direction only).
 struct RoutingGrid {
   Point origin;          // position of node (0,0)
-  Coord pitch = 0;
+  Coord pitch = 0;       // along x
+  Coord pitch_y = 0;     // along y; 0 = pitch
   int nx = 0, ny = 0;
   std::vector<RouteLayer> layers;  // bottom to top
   std::vector<RouteVia> vias;      // vias[i] joins layers[i] and layers[i+1]
@@ -46,9 +54,13 @@ struct RoutingGrid {
   // Empty when the pitch keeps every spacing rule (wire to wire, via to via,
   // via within its pads); otherwise the reasons, naming the rule values.
   std::vector<std::string> validate() const;
+  Coord px() const { return pitch; }
+  Coord py() const { return pitch_y > 0 ? pitch_y : pitch; }
   Point position(int ix, int iy) const {
-    return Point{origin.x + ix * pitch, origin.y + iy * pitch};
+    return Point{origin.x + ix * px(), origin.y + iy * py()};
   }
+  // The pad a node of `layer` draws (wires are the bounding box of two pads).
+  Rect pad(int layer, int ix, int iy) const;
 };
 
 struct GridNode {

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <cmath>
 #include <numeric>
 #include <set>
 #include <sstream>
@@ -25,8 +26,8 @@ std::string um_text(Coord c) {
 
 std::string node_text(const SliceTemplate& t, int layer, int ix, int iy) {
   std::ostringstream s;
-  s << t.route_layers[layer].layer << " node (" << ix << "," << iy << ") at (" << ix * t.grid_um << ", "
-    << iy * t.grid_um << ") um";
+  s << t.route_layers[layer].layer << " node (" << ix << "," << iy << ") at (" << to_um(t.x_of(ix)) << ", "
+    << to_um(t.y_of(iy)) << ") um";
   return s.str();
 }
 
@@ -65,26 +66,52 @@ struct FixedOwnership {
   }
 };
 
+// Euclidean distance between two rectangles (0 when they touch or overlap).
+double distance_um(const Rect& a, const Rect& b) {
+  double dx = std::max<double>({0.0, double(a.x0 - b.x1), double(b.x0 - a.x1)});
+  double dy = std::max<double>({0.0, double(a.y0 - b.y1), double(b.y0 - a.y1)});
+  return std::sqrt(dx * dx + dy * dy) / 1000.0;
+}
+
 }  // namespace
 
-BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, const tech::RuleSet& rules,
+SliceTemplate frame_for(const SymbolicCell& src, const SliceTemplate& frame) {
+  if (!frame.is_row()) {
+    if (src.size.sites)
+      throw BuildError(src.size.pos.str() + ": 'size' is for row frames; template " + frame.name + " is a fixed slice");
+    return frame;
+  }
+  if (!src.size.sites)
+    throw BuildError(src.template_pos.str() + ": a cell in row frame " + frame.name +
+                     " needs 'size sites=N rows=M bottom=NET'");
+  try {
+    return frame.sized_for(src.size.sites, src.size.rows, src.size.bottom);
+  } catch (const TemplateError& e) {
+    throw BuildError(src.size.pos.str() + ": " + e.what());
+  }
+}
+
+BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, const tech::RuleSet& rules,
                         const tech::LayerMap& layers, Layout& layout) {
   BuildReport report;
   if (layout.find(src.name)) throw BuildError("cell " + src.name + " is built twice");
-  if (src.template_name != tmpl.name)
-    throw BuildError(src.template_pos.str() + ": source wants template " + src.template_name + ", given " + tmpl.name);
+  if (src.template_name != frame.name)
+    throw BuildError(src.template_pos.str() + ": source wants template " + src.template_name + ", given " + frame.name);
+  const SliceTemplate tmpl = frame_for(src, frame);
 
   const Coord p = tmpl.pitch();
+  const Coord py = tmpl.pitch_y();
   const Coord W = tmpl.width(), H = tmpl.height();
   const Coord grid = rules.grid();
-  if (p % grid || W % grid || H % grid) throw BuildError(tmpl.file + ": template numbers are off the kit grid");
+  if (p % grid || py % grid || W % grid || H % grid || tmpl.offset_x() % grid || tmpl.offset_y() % grid) throw BuildError(tmpl.file + ": template numbers are off the kit grid");
 
   // ---- routing grid from the kit's rule values --------------------------------
   RoutingGrid rg;
-  rg.origin = {0, 0};
+  rg.origin = {tmpl.offset_x(), tmpl.offset_y()};
   rg.pitch = p;
-  rg.nx = tmpl.cols() + 1;
-  rg.ny = tmpl.rows() + 1;
+  rg.pitch_y = py == p ? 0 : py;
+  rg.nx = tmpl.nodes_x();
+  rg.ny = tmpl.nodes_y();
   Coord wire = 0;
   for (size_t i = 0; i < tmpl.route_layers.size(); ++i) {
     bool m1 = i == 0;
@@ -99,8 +126,20 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     const std::string& name = tmpl.route_layers[i].layer;
     if (name != "Metal" + std::to_string(i + 1))
       throw BuildError(tmpl.file + ": route layers must be Metal1, Metal2, ... in order (found " + name + ")");
-    rg.layers.push_back({name, layers[name], wire, rules.dbu(m1 ? "M1_b" : "Mn_b"),
-                         rules.um_value(m1 ? "M1_d" : "Mn_d"), tmpl.route_layers[i].horizontal});
+    RouteLayer rl{name, layers[name], wire, rules.dbu(m1 ? "M1_b" : "Mn_b"),
+                  rules.um_value(m1 ? "M1_d" : "Mn_d"), tmpl.route_layers[i].horizontal};
+    if (tmpl.oriented_pads) {
+      // The via's end-cap enclosure (V1_c1 / Vn_c1) along the preferred
+      // direction only; across it the side enclosure of the metal below
+      // (V1_c / Vn_c) and above (Mn_c), and never below the minimum width.
+      Coord via = rules.dbu(m1 ? "V1_a" : "Vn_a");
+      Coord along = via + 2 * rules.dbu(m1 ? "V1_c1" : "Vn_c1");
+      Coord side = std::max(rules.dbu(m1 ? "V1_c" : "Vn_c"), m1 ? Coord(0) : rules.dbu("Mn_c"));
+      Coord across = std::max(via + 2 * side, rules.dbu(m1 ? "M1_a" : "Mn_a"));
+      rl.wire_width = rl.horizontal ? along : across;
+      rl.wire_height = rl.horizontal ? across : along;
+    }
+    rg.layers.push_back(rl);
     if (i + 1 < tmpl.route_layers.size()) {
       std::string via = "Via" + std::to_string(i + 1);
       rg.vias.push_back({via, layers[via], rules.dbu(i == 0 ? "V1_a" : "Vn_a"), rules.dbu(i == 0 ? "V1_b" : "Vn_b")});
@@ -127,8 +166,17 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
   };
 
   // ---- devices and taps ------------------------------------------------------
-  devices::GridFrame frame{{0, 0}, p, wire};
-  const Coord tgo_edge = tmpl.thick_oxide_edge();
+  devices::GridFrame dframe{{tmpl.offset_x(), tmpl.offset_y()}, p, py == p ? 0 : py, wire};
+  // Slices: ThickGateOx above one edge, full width. Rows: boxes the source
+  // places ('thick_oxide cover ...'); thin devices keep TGO_b / TGO_d from them.
+  const bool tgo_regions = tmpl.is_row();
+  const Coord tgo_edge = tgo_regions ? 0 : tmpl.thick_oxide_edge();
+  std::map<std::string, int> thick_region_of;
+  for (size_t k = 0; k < src.thick_oxide.size(); ++k)
+    for (const auto& n : src.thick_oxide[k].cover) thick_region_of[n] = int(k);
+  if (!tgo_regions && !src.thick_oxide.empty())
+    throw BuildError(src.thick_oxide[0].pos.str() + ": template " + tmpl.name +
+                     " places ThickGateOx itself (thick_oxide_edge); 'thick_oxide' is for row frames");
   std::map<std::string, DeviceGeometry> geometry;
   std::map<std::string, const symbolic::DeviceDecl*> device_decl;
   std::map<std::string, const symbolic::TapDecl*> tap_decl;
@@ -152,13 +200,21 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     device_decl[d.name] = &d;
     DeviceGeometry g;
     try {
-      g = devices::draw_mos(d, rules, frame, &next_terminal);
+      g = devices::draw_mos(d, rules, dframe, &next_terminal);
     } catch (const devices::DeviceError& e) {
       throw BuildError(e.what());
     }
     // The thick-oxide edge: thick devices wholly above it with TGO_a / TGO_c,
     // thin ones below it with TGO_b / TGO_d.
-    if (g.thick_oxide) {
+    if (tgo_regions) {
+      bool covered = thick_region_of.count(d.name) != 0;
+      if (g.thick_oxide && !covered)
+        throw BuildError(d.pos.str() + ": " + d.name + " (" + symbolic::to_string(d.type) +
+                         ") is thick-oxide: list it in a 'thick_oxide cover ...' statement");
+      if (!g.thick_oxide && covered)
+        throw BuildError(d.pos.str() + ": " + d.name + " (" + symbolic::to_string(d.type) +
+                         ") is thin-oxide and may not sit under ThickGateOx");
+    } else if (g.thick_oxide) {
       if (g.activ.y0 < tgo_edge + rules.dbu("TGO_a") || g.gate_over_activ.y0 < tgo_edge + rules.dbu("TGO_c"))
         throw BuildError(d.pos.str() + ": " + d.name + " (" + symbolic::to_string(d.type) +
                          ") must sit above the thick-oxide edge y = " + um_text(tgo_edge) + " by TGO_c = " +
@@ -173,22 +229,83 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
   }
   for (const auto& t : src.taps) {
     tap_decl[t.name] = &t;
-    Coord y = t.row * p;
-    bool thick = y >= tgo_edge;
+    Coord y = tmpl.y_of(t.row);
+    bool thick = tgo_regions ? thick_region_of.count(t.name) != 0 : y >= tgo_edge;
     DeviceGeometry g;
     try {
-      g = devices::draw_tap(t, rules, frame, &next_terminal);
+      g = devices::draw_tap(t, rules, dframe, &next_terminal);
     } catch (const devices::DeviceError& e) {
       throw BuildError(e.what());
     }
-    if (thick ? g.activ.y0 < tgo_edge + rules.dbu("TGO_a") : g.activ.y1 > tgo_edge - rules.dbu("TGO_b"))
+    if (!tgo_regions && (thick ? g.activ.y0 < tgo_edge + rules.dbu("TGO_a") : g.activ.y1 >  tgo_edge - rules.dbu("TGO_b")))
       throw BuildError(t.pos.str() + ": tap " + t.name + " straddles the thick-oxide edge (TGO_a / TGO_b)");
+    g.thick_oxide = thick;
     take_geometry(std::move(g), t.pos);
     ++report.taps;
   }
 
   // ---- wells -----------------------------------------------------------------
   std::map<std::string, std::string> well_of;  // device/tap -> well name
+  std::vector<std::pair<std::string, Rect>> well_boxes;
+  // In a row, an NWell on a rail's net (VDD) joins the band that every kit
+  // cell draws along that rail: full width plus the overhang, past the rail
+  // by the same reach, so it merges with the neighbours' wells.
+  const Coord ov = um(tmpl.nwell_overhang_um), beyond = um(tmpl.nwell_beyond_um);
+  auto nearest_rail = [&](const std::string& net, const Rect& box) -> const RowRail* {
+    const RowRail* best = nullptr;
+    Coord best_d = 0;
+    for (const RowRail& r : tmpl.row_rails) {
+      if (r.net != net) continue;
+      Coord y = um(r.y_um), d = std::min(std::abs(box.y0 - y), std::abs(box.y1 - y));
+      if (box.y0 <= y && y <= box.y1) d = 0;
+      if (!best || d < best_d) best = &r, best_d = d;
+    }
+    return best;
+  };
+  // The well as drawn: the band, and the devices' box stretched to meet it
+  // (only as wide as the devices, so a well on another net can sit beside).
+  auto row_well = [&](const symbolic::WellDecl& w, Rect box) {
+    std::vector<Rect> out;
+    if (const RowRail* r = nearest_rail(w.net, box)) {
+      Coord y = um(r->y_um);
+      Rect band(-ov, y - beyond, W + ov, y + beyond);
+      out.push_back(band);
+      box = box.united(Rect(box.x0, std::min(box.y1, band.y1), box.x1, std::max(box.y0, band.y0)));
+    }
+    out.push_back(box);
+    return out;
+  };
+  // What a neighbour may draw of its VDD NWell inside or next to this cell:
+  // the band along each rail of a well net (above and below) and the side
+  // overhang down to the band's depth; a well on another net keeps NW_b1.
+  auto check_row_wells = [&](const std::vector<std::pair<std::string, Rect>>& mine) {
+    const Coord depth = um(tmpl.nwell_depth_um);
+    std::set<std::string> band_nets;
+    for (const auto& [net, box] : mine)
+      if (nearest_rail(net, box)) band_nets.insert(net);
+    if (band_nets.empty()) band_nets.insert(tmpl.row_rail_nets.back());  // the row's power rail
+    std::vector<std::pair<std::string, Rect>> foreign;
+    const Coord far = 1000 * W;
+    for (const RowRail& r : tmpl.row_rails) {
+      if (!band_nets.count(r.net)) continue;
+      Coord y = um(r.y_um);
+      foreign.push_back({r.net + " NWell of the cells above/below", Rect(-far, y - beyond, far + W, y + beyond)});
+      foreign.push_back({r.net + " NWell of the left neighbour", Rect(-far, y - depth, ov, y + depth)});
+      foreign.push_back({r.net + " NWell of the right neighbour", Rect(W - ov, y - depth, far + W, y + depth)});
+    }
+    for (const auto& [net, box] : mine) {
+      if (band_nets.count(net)) continue;
+      const double need = rules.um_value("NW_b1");
+      for (const auto& [what, other] : foreign)
+        if (distance_um(box, other) < need - 1e-9)
+          throw BuildError("cell " + src.name + ": the " + net + " NWell is " + std::to_string(distance_um(box, other)) +
+                           " um from the " + what + ", below NW_b1 = " + std::to_string(need) + " um");
+      for (const auto& [onet, obox] : mine)
+        if (onet != net && distance_um(box, obox) < need - 1e-9)
+          throw BuildError("cell " + src.name + ": the " + net + " NWell is " + std::to_string(distance_um(box, obox)) +
+                           " um from the " + onet + " NWell, below NW_b1 = " + std::to_string(need) + " um");
+    }
+  };
   for (const auto& w : src.wells) {
     Rect box;
     for (const std::string& name : w.cover) {
@@ -203,8 +320,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
         if (tap_decl[name]->net != w.net)
           throw BuildError(w.pos.str() + ": ntap " + name + " is on net " + tap_decl[name]->net + " but well " + w.name +
                            " is net " + w.net);
-        bool thick = g.activ.y0 >= tgo_edge;
-        encl = rules.dbu(thick ? "NW_e1" : "NW_e");
+        encl = rules.dbu(g.thick_oxide ? "NW_e1" : "NW_e");
       } else {
         if (!g.pmos) throw BuildError(w.pos.str() + ": well " + w.name + " covers " + name + ", an NMOS");
         if (device_decl[name]->bulk != w.net)
@@ -222,9 +338,13 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     if (box.height() < min_w) box = box.grown(0, (min_w - box.height() + 1) / 2);
     box = Rect(tech::snap_down(box.x0, grid), tech::snap_down(box.y0, grid), tech::snap_up(box.x1, grid),
                tech::snap_up(box.y1, grid));
-    draw("NWell", box);
+    for (const Rect& r : tmpl.is_row() ? row_well(w, box) : std::vector<Rect>{box}) {
+      draw("NWell", r);
+      well_boxes.push_back({w.net, r});
+    }
     ++report.wells;
   }
+  if (tmpl.is_row()) check_row_wells(well_boxes);
   for (const auto& [name, g] : geometry) {
     bool in_well = well_of.count(name) != 0;
     if (g.is_tap && g.tap_kind == symbolic::TapKind::Ntap && !in_well)
@@ -243,8 +363,69 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
                        (substrate_nets.empty() ? std::string("nothing (add a ptap)") : *substrate_nets.begin()));
 
   // ---- the template: thick oxide, rails, pin tracks -------------------------
-  draw("ThickGateOx", Rect(0, tgo_edge, W, H));
+  if (!tgo_regions) {
+    draw("ThickGateOx", Rect(0, tgo_edge, W, H));
+  } else {
+    // One box per 'thick_oxide' statement: its devices' Activ grown by TGO_a
+    // and gates by TGO_c, at least TGO_f wide; it stays TGO_d inside the
+    // cell (a neighbour may have a thin gate at its edge) and keeps TGO_b /
+    // TGO_d from this cell's thin devices.
+    std::vector<Rect> boxes;
+    for (const auto& decl : src.thick_oxide) {
+      Rect box;
+      for (const std::string& n : decl.cover) {
+        const DeviceGeometry& g = geometry.at(n);
+        if (!g.thick_oxide)
+          throw BuildError(decl.pos.str() + ": " + n + " is thin-oxide and may not sit under ThickGateOx");
+        box = box.united(g.activ.grown(rules.dbu("TGO_a")));
+        if (!g.gate_over_activ.empty()) box = box.united(g.gate_over_activ.grown(rules.dbu("TGO_c")));
+      }
+      const Coord min_w = rules.dbu("TGO_f");
+      if (box.width() < min_w) box = box.grown((min_w - box.width() + 1) / 2, 0);
+      if (box.height() < min_w) box = box.grown(0, (min_w - box.height() + 1) / 2);
+      box = Rect(tech::snap_down(box.x0, grid), tech::snap_down(box.y0, grid), tech::snap_up(box.x1, grid),
+                 tech::snap_up(box.y1, grid));
+      const Coord margin = rules.dbu("TGO_d");
+      if (box.x0 < margin || box.y0 < margin || box.x1 > W - margin || box.y1 > H - margin)
+        throw BuildError(decl.pos.str() + ": the ThickGateOx box (" + um_text(box.x0) + ", " + um_text(box.y0) +
+                         ") .. (" + um_text(box.x1) + ", " + um_text(box.y1) + ") comes closer than TGO_d = " +
+                         um_text(margin) + " to the cell edge");
+      for (const auto& [name, g] : geometry) {
+        if (g.thick_oxide) continue;
+        bool near = g.activ.grown(rules.dbu("TGO_b")).overlaps(box) ||
+                    (!g.gate_over_activ.empty() && g.gate_over_activ.grown(rules.dbu("TGO_d")).overlaps(box));
+        if (near)
+          throw BuildError(decl.pos.str() + ": thin-oxide " + name + " is within TGO_b / TGO_d of the ThickGateOx box");
+      }
+      for (const Rect& other : boxes)
+        if (distance_um(box, other) < rules.um_value("TGO_e") - 1e-9 && !box.overlaps(other))
+          throw BuildError(decl.pos.str() + ": two ThickGateOx boxes closer than TGO_e");
+      boxes.push_back(box);
+      draw("ThickGateOx", box);
+    }
+  }
   const Coord keep = um(tmpl.keepout_um);
+  for (const RowRail& r : tmpl.row_rails) {
+    // The kit's rail: centred on the row boundary, full width, a pin.
+    int li = tmpl.layer_index(r.layer);
+    int term = new_terminal(r.net);
+    Coord y = um(r.y_um), half = um(r.width_um) / 2;
+    Rect rail(0, y - half, W, y + half);
+    draw(r.layer, rail);
+    draw(r.layer + ".pin", rail);
+    cell.add_label(layers[r.layer + ".text"], {W / 2, y}, r.net);
+    // Nodes whose pad touches the rail are the rail's; nodes whose pad comes
+    // within the wide-metal space (M1_e / Mn_e) of it stay empty.
+    const Coord wide_space = rules.dbu(li == 0 ? "M1_e" : "Mn_e");
+    for (int iy = 0; iy < rg.ny; ++iy)
+      for (int ix = 0; ix < rg.nx; ++ix) {
+        Rect pad = rg.pad(li, ix, iy);
+        if (pad.overlaps(rail) || pad.y1 == rail.y0 || pad.y0 == rail.y1)
+          fixed.own(li, ix, iy, r.net, term, tmpl.file + ": rail " + r.net);
+        else if (pad.grown(wide_space).overlaps(rail))
+          fixed.blocked.insert({li, ix, iy});
+      }
+  }
   for (const Rail& r : tmpl.rails) {
     int li = tmpl.layer_index(r.layer);
     int term = new_terminal(r.net);
@@ -265,6 +446,29 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     }
   }
   for (const auto& pin : src.pins) {
+    if (pin.track.empty()) {
+      // A pin inside the cell: a vertical run of nodes on its layer.
+      int li = tmpl.layer_index(pin.layer);
+      if (li < 0) throw BuildError(pin.pos.str() + ": pin " + pin.net + " is on " + pin.layer + ", no routing layer of " + tmpl.name);
+      if (pin.col < 0 || pin.col >= rg.nx || pin.row < 0 || pin.row + pin.span > rg.ny)
+        throw BuildError(pin.pos.str() + ": pin " + pin.net + " lies outside the cell's routing grid");
+      int term = new_terminal(pin.net);
+      Rect shape;
+      for (int iy = pin.row; iy < pin.row + pin.span; ++iy) {
+        fixed.own(li, pin.col, iy, pin.net, term, pin.pos.str() + ": pin " + pin.net);
+        shape = shape.united(rg.pad(li, pin.col, iy));
+      }
+      // A pin on Metal1 is as wide as a contact strip, so a via lands anywhere on it.
+      if (li == 0) {
+        Coord strip = devices::contact_strip_width(rules, wire);
+        Coord xc = tmpl.x_of(pin.col);
+        shape = shape.united(Rect(xc - strip / 2, shape.y0, xc + strip - strip / 2, shape.y1));
+      }
+      draw(pin.layer, shape);
+      draw(pin.layer + ".pin", shape);
+      cell.add_label(layers[pin.layer + ".text"], {tmpl.x_of(pin.col), (shape.y0 + shape.y1) / 2}, pin.net);
+      continue;
+    }
     const Track* t = tmpl.find_track(pin.track);
     if (!t) throw BuildError(pin.pos.str() + ": template " + tmpl.name + " has no track '" + pin.track + "'");
     int li = tmpl.layer_index(t->layer);
@@ -279,17 +483,23 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& tmpl, cons
     draw(t->layer + ".pin", shape);
     cell.add_label(layers[t->layer + ".text"], {x, t->from_bottom ? p : H - p}, pin.net);
   }
+  auto has_rail = [&](const std::string& net) {
+    if (tmpl.find_rail_for_net(net)) return true;
+    for (const RowRail& r : tmpl.row_rails)
+      if (r.net == net) return true;
+    return false;
+  };
   for (const symbolic::NetDecl& n : src.nets)
-    if (n.kind != symbolic::NetKind::Signal && !tmpl.find_rail_for_net(n.name))
+    if (n.kind != symbolic::NetKind::Signal && !has_rail(n.name) && !tmpl.is_row())
       throw BuildError(n.pos.str() + ": supply net " + n.name + " has no rail in template " + tmpl.name);
 
   // ---- route -------------------------------------------------------------------
   MazeRouter router(rg);
-  int keep_cols = int((keep + p - 1) / p);
+
   for (int li = 0; li < int(rg.layers.size()); ++li)
     for (int ix = 0; ix < rg.nx; ++ix)
       for (int iy = 0; iy < rg.ny; ++iy) {
-        bool edge = ix < keep_cols || ix > rg.nx - 1 - keep_cols || iy == 0 || iy == rg.ny - 1;
+        bool edge = tmpl.x_of(ix) < keep || tmpl.x_of(ix) > W - keep || iy == 0 || iy == rg.ny - 1;
         if (edge && !fixed.owner.count({li, ix, iy})) router.block({li, ix, iy});
       }
   for (const auto& b : fixed.blocked) {

@@ -32,6 +32,10 @@ struct BuildReport {
 BuildReport build_slice(const symbolic::SymbolicCell& source, const SliceTemplate& tmpl,
                         const tech::RuleSet& rules, const tech::LayerMap& layers, Layout& layout);
 
+// The frame a source is built in: the slice as it is, or the row frame at the
+// size the source's 'size' statement asks. Throws BuildError.
+SliceTemplate frame_for(const symbolic::SymbolicCell& source, const SliceTemplate& frame);
+
 // Adds `name`, a row of `count` instances of `cell` abutted at the template
 // width (the rails must continue across every shared edge).
 void build_abutment_array(Layout& layout, const std::string& cell, const SliceTemplate& tmpl,

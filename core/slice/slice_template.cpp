@@ -87,6 +87,48 @@ SliceTemplate load_template(const std::string& path) {
       else if (kw == "grid") t.grid_um = v;
       else if (kw == "keepout") t.keepout_um = v;
       else t.thick_oxide_edge_um = v;
+    } else if (kw == "kind") {
+      expect_count(s, 2, "kind slice|row");
+      if (s[1].text == "slice") t.kind = FrameKind::Slice;
+      else if (s[1].text == "row") t.kind = FrameKind::Row;
+      else fail(s[1], "expected slice or row, found '" + s[1].text + "'");
+    } else if (kw == "site") {
+      expect_count(s, 4, "site NAME WIDTH HEIGHT");
+      t.site_name = s[1].text;
+      t.site_width_um = number(s[2], "the site width");
+      t.site_height_um = number(s[3], "the site height");
+    } else if (kw == "pitch") {
+      expect_count(s, 3, "pitch X Y");
+      t.grid_um = number(s[1], "the x pitch");
+      t.grid_y_um = number(s[2], "the y pitch");
+    } else if (kw == "offset") {
+      expect_count(s, 3, "offset X Y");
+      t.offset_x_um = number(s[1], "the x offset");
+      t.offset_y_um = number(s[2], "the y offset");
+    } else if (kw == "pads") {
+      expect_count(s, 2, "pads square|oriented");
+      if (s[1].text != "square" && s[1].text != "oriented")
+        fail(s[1], "expected square or oriented, found '" + s[1].text + "'");
+      t.oriented_pads = s[1].text == "oriented";
+    } else if (kw == "max_rows") {
+      expect_count(s, 2, "max_rows N");
+      t.max_rows = integer(s[1], "a row count");
+    } else if (kw == "row_rails") {
+      if (s.size() < 6) expect_count(s, 6, "row_rails LAYER width W nets NET NET");
+      expect_word(s[2], "width");
+      expect_word(s[4], "nets");
+      t.row_rail_layer = s[1].text;
+      t.row_rail_width_um = number(s[3], "the rail width");
+      for (size_t i = 5; i < s.size(); ++i) t.row_rail_nets.push_back(s[i].text);
+      if (t.row_rail_nets.size() != 2) fail(s[5], "a row alternates two rail nets (ground and power)");
+    } else if (kw == "nwell_band") {
+      expect_count(s, 7, "nwell_band beyond B overhang O depth D");
+      expect_word(s[1], "beyond");
+      expect_word(s[3], "overhang");
+      expect_word(s[5], "depth");
+      t.nwell_depth_um = number(s[6], "the NWell depth into the row");
+      t.nwell_beyond_um = number(s[2], "the NWell reach past its rail");
+      t.nwell_overhang_um = number(s[4], "the NWell overhang past the side edges");
     } else if (kw == "route_layer") {
       expect_count(s, 3, "route_layer LAYER horizontal|vertical");
       if (s[2].text != "horizontal" && s[2].text != "vertical")
@@ -114,12 +156,23 @@ SliceTemplate load_template(const std::string& path) {
   auto need = [&](double v, const char* what) {
     if (!(v > 0)) throw TemplateError(path + ": missing or zero '" + what + "'");
   };
-  need(t.width_um, "width");
-  need(t.height_um, "height");
-  need(t.grid_um, "grid");
-  need(t.thick_oxide_edge_um, "thick_oxide_edge");
+  need(t.grid_um, t.is_row() ? "pitch" : "grid");
   if (t.name.empty()) throw TemplateError(path + ": missing 'template NAME'");
   if (t.route_layers.empty()) throw TemplateError(path + ": no route_layer");
+  if (t.is_row()) {
+    need(t.site_width_um, "site");
+    need(t.site_height_um, "site");
+    need(t.row_rail_width_um, "row_rails");
+    if (t.layer_index(t.row_rail_layer) < 0)
+      throw TemplateError(path + ": row rails are on " + t.row_rail_layer + ", which is no route_layer");
+    if (t.max_rows < 1) throw TemplateError(path + ": max_rows must be at least 1");
+    if (um(t.site_width_um) % t.pitch())
+      throw TemplateError(path + ": the x pitch must divide the site width (pins on the placement grid)");
+    return t;
+  }
+  need(t.width_um, "width");
+  need(t.height_um, "height");
+  need(t.thick_oxide_edge_um, "thick_oxide_edge");
   if (t.width() % t.pitch() || t.height() % t.pitch())
     throw TemplateError(path + ": width and height must be whole multiples of the grid");
   for (const Rail& r : t.rails) {
@@ -135,10 +188,49 @@ SliceTemplate load_template(const std::string& path) {
   return t;
 }
 
+SliceTemplate SliceTemplate::sized_for(int n_sites, int n_rows, const std::string& bottom) const {
+  if (!is_row()) throw TemplateError(file + ": template " + name + " is a slice; its size is fixed");
+  if (n_sites < 1) throw TemplateError("a cell must be at least one site wide");
+  if (n_rows < 1 || n_rows > max_rows)
+    throw TemplateError(file + ": a cell is 1 to " + std::to_string(max_rows) + " rows high, asked " +
+                        std::to_string(n_rows));
+  int first = -1;
+  for (size_t i = 0; i < row_rail_nets.size(); ++i)
+    if (row_rail_nets[i] == bottom) first = int(i);
+  if (first < 0)
+    throw TemplateError(file + ": the bottom rail must be one of the row's rail nets (" + row_rail_nets[0] + ", " +
+                        row_rail_nets[1] + "), asked " + bottom);
+  SliceTemplate t = *this;
+  t.sites = n_sites;
+  t.row_count = n_rows;
+  t.bottom_net = bottom;
+  t.width_um = n_sites * site_width_um;
+  t.height_um = n_rows * site_height_um;
+  t.row_rails.clear();
+  for (int k = 0; k <= n_rows; ++k)
+    t.row_rails.push_back({row_rail_nets[(first + k) % 2], row_rail_layer, k * site_height_um, row_rail_width_um});
+  return t;
+}
+
 std::string SliceTemplate::report() const {
   std::ostringstream o;
   o << std::fixed << std::setprecision(3);
   double g = grid_um;
+  if (is_row()) {
+    o << "row frame " << name << " (" << file << ")\n";
+    o << "  site               " << site_name << " " << site_width_um << " x " << site_height_um << " um\n";
+    if (sites > 0)
+      o << "  cell               " << sites << " sites x " << row_count << " rows = " << width_um << " x "
+        << height_um << " um, bottom rail " << bottom_net << "\n";
+    o << "  routing pitch      x " << grid_um << " um from " << offset_x_um << ", y " << pitch_y() / 1000.0
+      << " um from " << offset_y_um << " (" << (oriented_pads ? "oriented" : "square") << " via pads)\n";
+    o << "  rails              " << row_rail_layer << " " << row_rail_width_um << " um wide on every row boundary, "
+      << row_rail_nets[0] << " / " << row_rail_nets[1] << " alternating\n";
+    for (const RowRail& r : row_rails) o << "  rail " << r.net << " at y = " << r.y_um << " um\n";
+    o << "  VDD NWell          " << nwell_beyond_um << " um past its rail, " << nwell_overhang_um
+      << " um past the side edges\n";
+    return o.str();
+  }
   o << "slice template " << name << " (" << file << ")\n";
   o << "  width              " << width_um << " um  (sg13g2_io pad pitch)\n";
   o << "  height             " << height_um << " um\n";

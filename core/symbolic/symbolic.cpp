@@ -281,19 +281,47 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       }
       if (w.cover.empty()) throw ParseError(end_of(toks.back()), "expected the devices and taps the well covers");
       cell.wells.push_back(w);
+    } else if (kw.text == "size") {
+      if (cell.size.sites) throw ParseError(kw.pos, "a second 'size' statement");
+      auto kv = st.pairs({"sites", "rows", "bottom"});
+      cell.size.pos = kw.pos;
+      cell.size.sites = Statement::to_int(require(kv, "sites", kw), "sites");
+      cell.size.rows = Statement::to_int(require(kv, "rows", kw), "rows");
+      cell.size.bottom = net_value(require(kv, "bottom", kw), "bottom");
+      if (cell.size.sites < 1 || cell.size.sites > 1000) throw ParseError(kv.at("sites").pos, "sites must be 1 to 1000");
+      if (cell.size.rows < 1) throw ParseError(kv.at("rows").pos, "rows must be at least 1");
+      use_net(cell.size.bottom, kv.at("bottom").pos);
+    } else if (kw.text == "thick_oxide") {
+      ThickOxideDecl t;
+      t.pos = kw.pos;
+      st.literal("cover");
+      for (const Token& c : st.rest()) {
+        if (!is_identifier(c.text)) throw ParseError(c.pos, "expected a device or tap name, found '" + c.text + "'");
+        t.cover.push_back(c.text);
+      }
+      if (t.cover.empty()) throw ParseError(end_of(toks.back()), "expected the devices and taps under the thick oxide");
+      cell.thick_oxide.push_back(t);
     } else if (kw.text == "pin") {
       PinDecl p;
       p.pos = kw.pos;
       p.net = st.identifier("a pin (net) name");
-      auto kv = st.pairs({"track"});
-      p.track = net_value(require(kv, "track", kw), "track");
+      auto kv = st.pairs({"track", "layer", "col", "row", "span"});
+      if (kv.count("track")) {
+        p.track = net_value(kv.at("track"), "track");
+      } else {
+        p.layer = net_value(require(kv, "layer", kw), "layer");
+        p.col = Statement::to_int(require(kv, "col", kw), "col");
+        p.row = Statement::to_int(require(kv, "row", kw), "row");
+        if (kv.count("span")) p.span = Statement::to_int(kv.at("span"), "span");
+        if (p.span < 1 || p.span > 100) throw ParseError(kv.at("span").pos, "span must be 1 to 100");
+      }
       for (const PinDecl& q : cell.pins)
         if (q.net == p.net) throw ParseError(kw.pos, "pin '" + p.net + "' given twice");
       use_net(p.net, kw.pos);
       cell.pins.push_back(p);
     } else {
       throw ParseError(kw.pos, "unknown statement '" + kw.text +
-                                   "' (expected cell, template, net, device, tap, well or pin)");
+                                   "' (expected cell, template, size, net, device, tap, well, thick_oxide or pin)");
     }
   }
 
@@ -301,6 +329,13 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
   if (cell.template_name.empty()) throw ParseError({file, 1, 1}, "no 'template NAME' statement");
   for (const auto& [net, pos] : first_use)
     if (!cell.find_net(net)) throw ParseError(pos, "net '" + net + "' is not declared (add 'net " + net + "')");
+  for (const ThickOxideDecl& t : cell.thick_oxide)
+    for (const std::string& c : t.cover) {
+      bool found = false;
+      for (const auto& d : cell.devices) found |= d.name == c;
+      for (const auto& tp : cell.taps) found |= tp.name == c;
+      if (!found) throw ParseError(t.pos, "thick_oxide covers '" + c + "', which is no device or tap");
+    }
   for (const WellDecl& w : cell.wells)
     for (const std::string& c : w.cover) {
       bool found = false;

@@ -70,7 +70,22 @@ struct WellDecl {
 
 struct PinDecl {
   std::string net;    // pin name = net name
-  std::string track;  // a track of the slice template ("in", "out")
+  std::string track;  // a track of the slice template ("in", "out"), or
+  // a pin inside the cell (row frames): a vertical run of `span` routing
+  // nodes on `layer` from (col, row) up.
+  std::string layer;
+  int col = -1, row = -1, span = 1;
+  SourcePos pos;
+};
+
+// Row frames: the cell's size, and its optional thick-oxide region.
+struct SizeDecl {
+  int sites = 0, rows = 0;
+  std::string bottom;  // net of the rail at y = 0
+  SourcePos pos;
+};
+struct ThickOxideDecl {
+  std::vector<std::string> cover;  // devices and taps under one ThickGateOx box
   SourcePos pos;
 };
 
@@ -83,6 +98,8 @@ struct SymbolicCell {
   std::vector<TapDecl> taps;
   std::vector<WellDecl> wells;
   std::vector<PinDecl> pins;
+  SizeDecl size;                       // sites == 0: no 'size' statement
+  std::vector<ThickOxideDecl> thick_oxide;
 
   const NetDecl* find_net(const std::string& n) const;
 };

@@ -94,7 +94,7 @@ int main(int argc, char** argv) {
     try {
       slice::SliceTemplate t = slice::load_template(template_dir + "/" + cell.template_name + ".tmpl");
       // The slice must sit on the pad ring: its width is the kit's pad pitch.
-      if (std::fabs(pad_pitch - t.width_um) > 1e-9) {
+      if (!t.is_row() && std::fabs(pad_pitch - t.width_um) > 1e-9) {
         std::cerr << "apstep-build: " << t.file << ": width " << t.width_um
                   << " um differs from the sg13g2_io pad pitch " << pad_pitch << " um ("
                   << tech::default_io_lef_path() << ")\n";
@@ -110,7 +110,7 @@ int main(int argc, char** argv) {
       std::cerr << "apstep-build: " << e.what() << "\n";
       return 1;
     }
-    if (template_report && built.empty()) std::cout << tmpl.report();
+    if (template_report && built.empty()) std::cout << slice::frame_for(cell, tmpl).report();
     try {
       auto rep = slice::build_slice(cell, tmpl, rules, layers, layout);
       std::cout << "built " << cell.name << ": " << rep.devices << " devices, " << rep.taps << " taps, "
