@@ -1,5 +1,7 @@
 #include "devices/devices.h"
 
+#include <cmath>
+
 #include <algorithm>
 #include <cmath>
 #include <sstream>
@@ -93,15 +95,26 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
   // Gate head row: contact on GatPoly must keep Cnt_e from the Activ, and the
   // head must keep Gat_d from it.
   const Coord head = std::max(cont + 2 * rules.dbu("Cnt_d"), l);
-  const Coord head_min_y =
-      std::max(act_y1 + rules.dbu("Cnt_e") + cont / 2, act_y1 + rules.dbu("Gat_d") + head / 2);
-  const int head_row = int((head_min_y - f.origin.y + py - 1) / py);
+  // Above the Activ by default; below it (head=below) for a device whose row
+  // above is taken, such as a PMOS under the VDD rail.
+  const Coord head_gap = std::max(rules.dbu("Cnt_e") + cont / 2, rules.dbu("Gat_d") + head / 2);
+  int head_row;
+  if (!d.head_below) {
+    head_row = int((act_y1 + head_gap - f.origin.y + py - 1) / py);
+  } else {
+    Coord max_y = act_y0 - head_gap - f.origin.y;
+    if (max_y < 0) fail(d.pos, d.name, "no routing row below the Activ for the gate head");
+    head_row = int(max_y / py);
+  }
   const Coord y_head = f.origin.y + head_row * py;
 
   const Coord endcap = rules.dbu("Gat_c");
   for (int k = 0; k < d.fingers; ++k) {
     Coord xg = x_first + (2 * k + 1) * p;
-    sh["GatPoly"].push_back(Rect(xg - l / 2, act_y0 - endcap, xg + l / 2, y_head));
+    if (!d.head_below)
+      sh["GatPoly"].push_back(Rect(xg - l / 2, act_y0 - endcap, xg + l / 2, y_head));
+    else
+      sh["GatPoly"].push_back(Rect(xg - l / 2, y_head, xg + l / 2, act_y1 + endcap));
     sh["GatPoly"].push_back(square({xg, y_head}, head));
     sh["Cont"].push_back(square({xg, y_head}, cont));
   }
@@ -121,16 +134,25 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
       sh["Cont"].push_back(square({x, y_first + r * py}, cont));
       g.metal1.push_back({d.col + k, d.row + r, net, term});
     }
-    // A strip over too few contacts is below the Metal1 minimum area (M1_d):
-    // lengthen it downwards, away from the gate head row, one node at a time.
-    int below = 0;
-    while (to_um(strip) * to_um(y_last - y_first + below * py + strip) <
-           rules.um_value("M1_d")) {
-      ++below;
-      g.metal1.push_back({d.col + k, d.row - below, net, term});
+    // A strip over too few contacts is below the Metal1 minimum area (M1_d).
+    // Where the frame leaves room (f.stretch_strips), stretch it in place to
+    // the area; otherwise lengthen it by whole nodes away from the gate head.
+    Coord lo = y_first - strip / 2, hi = y_last + strip - strip / 2;
+    const double min_area = rules.um_value("M1_d");
+    if (f.stretch_strips && to_um(strip) * to_um(hi - lo) < min_area) {
+      Coord need = snap_up(Coord(std::ceil(min_area / to_um(strip) * 1000.0)), 2 * grid);
+      Coord extra = (need - (hi - lo)) / 2;
+      lo -= extra;
+      hi += extra;
     }
-    sh["Metal1"].push_back(Rect(x - strip / 2, y_first - below * py - strip / 2, x + strip - strip / 2,
-                                y_last + strip - strip / 2));
+    int beyond = 0;
+    while (to_um(strip) * to_um(hi - lo + beyond * py) < min_area) {
+      ++beyond;
+      g.metal1.push_back({d.col + k, d.head_below ? d.row + rows - 1 + beyond : d.row - beyond, net, term});
+    }
+    if (d.head_below) hi += beyond * py;
+    else lo -= beyond * py;
+    sh["Metal1"].push_back(Rect(x - strip / 2, lo, x + strip - strip / 2, hi));
   }
   // Gate bar over every column of the device so it meets M1_d on its own.
   int gate_term = (*next_terminal)++;

@@ -50,6 +50,7 @@ struct GridFrame {
   Coord pitch = 0;    // along x (finger pitch = 2 x pitch)
   Coord pitch_y = 0;  // along y (contact rows); 0 = pitch
   Coord wire_width = 0;  // Metal1 route wire width
+  bool stretch_strips = false;  // a short contact strip grows in place to M1_d
   Coord py() const { return pitch_y > 0 ? pitch_y : pitch; }
 };
 

@@ -157,6 +157,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
   FixedOwnership fixed(tmpl);
   std::map<int, std::string> terminal_net;
   std::map<int, std::string> terminal_what;  // for self-check messages
+  std::map<int, Point> terminal_probe;        // where a terminal's metal is, when not at its nodes
   int next_terminal = 0;
   auto new_terminal = [&](const std::string& net) {
     int t = next_terminal++;
@@ -166,7 +167,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
   };
 
   // ---- devices and taps ------------------------------------------------------
-  devices::GridFrame dframe{{tmpl.offset_x(), tmpl.offset_y()}, p, py == p ? 0 : py, wire};
+  devices::GridFrame dframe{{tmpl.offset_x(), tmpl.offset_y()}, p, py == p ? 0 : py, wire, tmpl.oriented_pads};
   // Slices: ThickGateOx above one edge, full width. Rows: boxes the source
   // places ('thick_oxide cover ...'); thin devices keep TGO_b / TGO_d from them.
   const bool tgo_regions = tmpl.is_row();
@@ -404,7 +405,11 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
       draw("ThickGateOx", box);
     }
   }
+  // A row cell carries its outline as the kit's cells do (prBoundary.boundary):
+  // the placer's and the abutment checks' idea of where the cell ends.
+  if (tmpl.is_row()) draw("prBoundary.boundary", Rect(0, 0, W, H));
   const Coord keep = um(tmpl.keepout_um);
+  std::set<std::tuple<int, int, int>> row_rail_nodes;  // nodes whose pad reaches past the rail
   for (const RowRail& r : tmpl.row_rails) {
     // The kit's rail: centred on the row boundary, full width, a pin.
     int li = tmpl.layer_index(r.layer);
@@ -414,14 +419,18 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     draw(r.layer, rail);
     draw(r.layer + ".pin", rail);
     cell.add_label(layers[r.layer + ".text"], {W / 2, y}, r.net);
+    terminal_probe[term] = {W / 2, y};
+    terminal_what[term] = r.net + " rail at y = " + um_text(y);
     // Nodes whose pad touches the rail are the rail's; nodes whose pad comes
     // within the wide-metal space (M1_e / Mn_e) of it stay empty.
     const Coord wide_space = rules.dbu(li == 0 ? "M1_e" : "Mn_e");
     for (int iy = 0; iy < rg.ny; ++iy)
       for (int ix = 0; ix < rg.nx; ++ix) {
         Rect pad = rg.pad(li, ix, iy);
-        if (pad.overlaps(rail) || pad.y1 == rail.y0 || pad.y0 == rail.y1)
+        if (pad.overlaps(rail) || pad.y1 == rail.y0 || pad.y0 == rail.y1) {
           fixed.own(li, ix, iy, r.net, term, tmpl.file + ": rail " + r.net);
+          row_rail_nodes.insert({li, ix, iy});
+        }
         else if (pad.grown(wide_space).overlaps(rail))
           fixed.blocked.insert({li, ix, iy});
       }
@@ -534,6 +543,15 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     throw BuildError(s.str());
   }
   router.draw(routed, cell);
+  // A route that lands on a row rail's node gets that node's pad drawn: the
+  // node lies beside the rail's centre line, and a via there needs its pad.
+  for (const auto& n : routed.nets) {
+    std::set<std::tuple<int, int, int>> used;
+    for (const auto& [a, b] : n.wires) used.insert({a.layer, a.ix, a.iy}), used.insert({b.layer, b.ix, b.iy});
+    for (const GridNode& v : n.vias) used.insert({v.layer, v.ix, v.iy}), used.insert({v.layer + 1, v.ix, v.iy});
+    for (const auto& u : used)
+      if (row_rail_nodes.count(u)) cell.add(rg.layers[std::get<0>(u)].drawing, rg.pad(std::get<0>(u), std::get<1>(u), std::get<2>(u)));
+  }
 
   // Self-check of the drawn metal: every net one piece, no piece two nets.
   std::vector<ConnectivityLayer> stack;
@@ -547,8 +565,9 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     if (!probed.insert(owner.second).second) continue;
     auto what = terminal_what.count(owner.second) ? terminal_what[owner.second]
                                                   : (owner.first + " rail or pin track");
-    probes.push_back({owner.first, 2 * std::get<0>(key),
-                      rg.position(std::get<1>(key), std::get<2>(key)), what});
+    Point at = terminal_probe.count(owner.second) ? terminal_probe[owner.second]
+                                                  : rg.position(std::get<1>(key), std::get<2>(key));
+    probes.push_back({owner.first, 2 * std::get<0>(key), at, what});
   }
   if (auto faults = check_connectivity(cell, stack, probes); !faults.empty()) {
     std::string all;

@@ -223,7 +223,13 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       st.literal("at");
       d.col = st.integer("a column");
       d.row = st.integer("a row");
-      auto kv = st.pairs({"w", "l", "nf", "d", "g", "s", "b", "order"});
+      auto kv = st.pairs({"w", "l", "nf", "d", "g", "s", "b", "order", "head"});
+      if (kv.count("head")) {
+        const Token& h = kv.at("head");
+        if (h.text != "above" && h.text != "below")
+          throw ParseError(h.pos, "expected head=above or head=below, found '" + h.text + "'");
+        d.head_below = h.text == "below";
+      }
       d.w_um = Statement::to_um(require(kv, "w", kw), "w");
       d.l_um = Statement::to_um(require(kv, "l", kw), "l");
       if (kv.count("nf")) {

@@ -46,6 +46,7 @@ struct DeviceDecl {
   double l_um = 0;
   int fingers = 1;
   bool source_first = true; // column 0 is the source (s d s d ...), else drain
+  bool head_below = false;  // gate contacts on the row below the Activ (head=below)
   std::string drain, gate, source, bulk;
   SourcePos pos;
 };
