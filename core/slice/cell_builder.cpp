@@ -267,9 +267,11 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
   // (only as wide as the devices, so a well on another net can sit beside).
   auto row_well = [&](const symbolic::WellDecl& w, Rect box) {
     std::vector<Rect> out;
-    if (const RowRail* r = nearest_rail(w.net, box)) {
+    const RowRail* r = w.band == "none" ? nullptr : nearest_rail(w.net, box);
+    if (r) {
       Coord y = um(r->y_um);
-      Rect band(-ov, y - beyond, W + ov, y + beyond);
+      Coord x0 = w.band == "right" ? box.x0 : -ov, x1 = w.band == "left" ? box.x1 : W + ov;
+      Rect band(x0, y - beyond, x1, y + beyond);
       out.push_back(band);
       box = box.united(Rect(box.x0, std::min(box.y1, band.y1), box.x1, std::max(box.y0, band.y0)));
     }
@@ -284,13 +286,14 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     std::set<std::string> band_nets;
     for (const auto& [net, box] : mine)
       if (nearest_rail(net, box)) band_nets.insert(net);
-    if (band_nets.empty()) band_nets.insert(tmpl.row_rail_nets.back());  // the row's power rail
+    band_nets.insert(tmpl.row_rail_nets.back());  // the row's power rail: every kit cell has its well
     std::vector<std::pair<std::string, Rect>> foreign;
     const Coord far = 1000 * W;
     for (const RowRail& r : tmpl.row_rails) {
       if (!band_nets.count(r.net)) continue;
       Coord y = um(r.y_um);
-      foreign.push_back({r.net + " NWell of the cells above/below", Rect(-far, y - beyond, far + W, y + beyond)});
+      if (y == 0 || y == H)  // an inner rail of a multi-row cell has no cells above/below it
+        foreign.push_back({r.net + " NWell of the cells above/below", Rect(-far, y - beyond, far + W, y + beyond)});
       foreign.push_back({r.net + " NWell of the left neighbour", Rect(-far, y - depth, ov, y + depth)});
       foreign.push_back({r.net + " NWell of the right neighbour", Rect(W - ov, y - depth, far + W, y + depth)});
     }

@@ -282,6 +282,12 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       use_net(w.net, nt.pos);
       st.literal("cover");
       for (const Token& t : st.rest()) {
+        if (t.text.rfind("band=", 0) == 0) {
+          w.band = t.text.substr(5);
+          if (w.band != "full" && w.band != "left" && w.band != "right" && w.band != "none")
+            throw ParseError(t.pos, "expected band=full, left, right or none, found '" + t.text + "'");
+          continue;
+        }
         if (!is_identifier(t.text)) throw ParseError(t.pos, "expected a device or tap name, found '" + t.text + "'");
         w.cover.push_back(t.text);
       }

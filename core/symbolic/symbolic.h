@@ -66,6 +66,10 @@ struct WellDecl {
   std::string name;
   std::string net;                 // the NWell's own net (its ntap's net)
   std::vector<std::string> cover;  // devices and taps inside it
+  // Row frames: how far the well's band along its rail runs (band=full, the
+  // default, as kit cells draw it; left / right: from that side edge to the
+  // devices; none). A shorter band leaves room for a well on another net.
+  std::string band = "full";
   SourcePos pos;
 };
 
