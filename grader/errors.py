@@ -1,5 +1,10 @@
 """Errors that end a grading run with exit status 2 (not the student's fault of design,
-but something the grader cannot work with)."""
+but something the grader cannot work with), and the stable message codes.
+
+Message codes: every message the grader words for a student about a fault it recognises
+starts with a code in brackets, e.g. "[APS-LVS-010] ...", as OpenROAD's tools do. A code
+never changes meaning once given (tests and course material may search for it); a new
+kind of message gets a new code. CODES lists them with one line each."""
 
 
 class GraderError(Exception):
@@ -16,3 +21,35 @@ class ToolError(GraderError):
 
 class ConfigError(GraderError):
     """The lab's grading.json is missing, malformed or points at files that are not there."""
+
+
+CODES = {
+    # input stage (stages/inputs.py)
+    "APS-INP-001": "the file is an OASIS file, not GDSII",
+    "APS-INP-002": "the file is gzip-compressed",
+    "APS-INP-003": "the file is not a GDSII stream (other first bytes)",
+    "APS-INP-010": "the file's top cell is the cell of another lab",
+    "APS-INP-011": "the file's top cell has another name than the lab's cell",
+    "APS-INP-020": "the file's database unit is not the kit's 0.001 um",
+    # abutment check of the DRC stage (stages/abutment.py)
+    "APS-ABT-001": "the cell's bounding box is not the slice width",
+    "APS-ABT-002": "likely cause: the layout is scaled (database unit or a scale on writing)",
+    "APS-ABT-003": "likely cause: a stray shape far outside the slice",
+    "APS-ABT-004": "the slice does not start at x = 0 (its origin is shifted)",
+    "APS-ABT-005": "a supply rail does not continue across a side edge",
+    "APS-ABT-006": "a kit DRC violation that only the row of abutted copies has",
+    # LVS stage (stages/lvs.py)
+    "APS-LVS-001": "two supplies are shorted (one layout net carries both labels)",
+    "APS-LVS-002": "two pins that are not both supplies are shorted",
+    "APS-LVS-010": "a pin label sits on the net the schematic calls by another name",
+    "APS-LVS-012": "a schematic pin has no layout label on its net",
+    "APS-LVS-013": "a layout label names no schematic pin",
+    "APS-LVS-014": "a label is there but its net could not be paired with the schematic's net of that name",
+}
+
+
+def coded(code, text):
+    """'[CODE] text' for a code listed in CODES."""
+    if code not in CODES:
+        raise KeyError("message code %s is not listed in grader/errors.py CODES" % code)
+    return "[%s] %s" % (code, text)
