@@ -71,9 +71,16 @@ def main(argv):
             return _kit(a)
         if not a.lab or not a.path:
             ap.print_usage(sys.stderr)
-            print("apstep grade: error: need LAB and a .gds file or folder (or --kit)", file=sys.stderr)
+            print("apstep grade: error: need LAB and a .gds file or folder (or --kit)%s"
+                  % _which_lab_hint(a.lab), file=sys.stderr)
             return 2
-        lab = labmod.load(a.lab)
+        try:
+            lab = labmod.load(a.lab)
+        except GraderError as e:
+            hint = _which_lab_hint(a.lab, a.path)
+            if hint:
+                raise GraderError(str(e) + hint)
+            raise
         if os.path.isdir(a.path):
             if a.json:
                 print("apstep grade: error: --json is for one file; a batch writes --csv", file=sys.stderr)
@@ -88,6 +95,27 @@ def main(argv):
     except GraderError as e:
         print("apstep grade: error: %s" % e, file=sys.stderr)
         return 2
+
+
+def _which_lab_hint(maybe_file, maybe_lab=None):
+    """When LAB is missing or is really a layout file: say which lab the file's top cell
+    belongs to (the cells are those of labs/*/grading.json). '' when nothing to say."""
+    if not maybe_file or not os.path.isfile(maybe_file):
+        return ""
+    try:
+        import klayout.db as db
+        from .stages.inputs import lab_of_cell
+        ly = db.Layout()
+        ly.read(maybe_file)
+        tops = [c.name for c in ly.top_cells()]
+    except Exception:  # noqa: BLE001  only a hint
+        return ""
+    owners = [lab for t in tops for lab in lab_of_cell(t)]
+    if len(tops) == 1 and owners:
+        return ("\n  %s holds %s, the cell of %s: run `apstep grade %s %s`%s"
+                % (maybe_file, tops[0], owners[0], owners[0], maybe_file,
+                   " (LAB comes first, then the file)" if maybe_lab else ""))
+    return ""
 
 
 def _kit(a):
