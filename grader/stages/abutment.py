@@ -23,11 +23,13 @@ import re
 import xml.etree.ElementTree as ET
 
 from .. import slice_template
-from ..errors import ToolError
+from ..errors import ToolError, coded
 
 _NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 _PAIR = re.compile(r"(%s),(%s)" % (_NUM, _NUM))
 EDGE_PROBE_UM = 0.005         # the kit grid: the strip at each edge a rail must cover
+KIT_DBU_UM = 0.001
+STRAY_UM = 1.0                # a shape this far outside the slice frame is named as a likely cause
 MAX_RULES_LISTED = 8
 
 
@@ -62,11 +64,24 @@ def prepare(gds, cell, work, cfg):
     out["width_ok"] = bb.width() == Wd
     if not out["width_ok"]:
         diff = dbb.width() - W
-        out["faults"].append(
+        out["faults"].append(coded("APS-ABT-001",
             "width: your cell's bounding box is %.3f um wide (x %.3f to %.3f um), the slice must be exactly "
             "%.3f um (%s: width, the pad pitch); side by side at that pitch its copies would %s by %.3f um, "
             "so it cannot abut (the row of %d copies was not checked)"
-            % (dbb.width(), dbb.left, dbb.right, W, tmpl, "overlap" if diff > 0 else "leave gaps", abs(diff), n))
+            % (dbb.width(), dbb.left, dbb.right, W, tmpl, "overlap" if diff > 0 else "leave gaps", abs(diff), n)))
+        out["faults"].extend(_likely_causes(ly, top, t, out))
+    elif bb.left != 0:
+        d = dbb.left
+        out["origin_ok"] = False
+        out["faults"].append(coded("APS-ABT-004",
+            "origin: your slice's bounding box starts at x = %.3f um, not at x = 0 (%s: the slice's origin is its "
+            "lower left corner). Slices are placed at x = 0, %g, %g, ... um, so beside another lab's slice or the "
+            "pad frame yours %s by %.3f um, and its pins and rails are %.3f um %s of where the LEF "
+            "(views/lef/) says. Move every shape by %.3f um in x."
+            % (d, tmpl, W, 2 * W, "overlaps its right neighbour" if d > 0 else
+               "overlaps its left neighbour", abs(d), abs(d), "right" if d > 0 else "left", -d)))
+    else:
+        out["origin_ok"] = True
     probe = max(1, int(round(EDGE_PROBE_UM / dbu)))
     for r in (t["rails"] if out["width_ok"] else []):   # edges of a wrong-width box say nothing more
         li = ly.find_layer(*r["gds_layer"])
@@ -98,7 +113,8 @@ def prepare(gds, cell, work, cfg):
             else:
                 mb = missing.bbox().to_dtype(dbu)
                 why = "at the edge it leaves y %.3f-%.3f um uncovered" % (mb.bottom, mb.top)
-            out["faults"].append("%s: %s; in a row of slices the %s supply is open there" % (what, why, r["rail"]))
+            out["faults"].append(coded("APS-ABT-005", "%s: %s; in a row of slices the %s supply is open there"
+                                       % (what, why, r["rail"])))
         out["rails"].append(rec)
     if out["width_ok"]:
         name = "%s_abut%d" % (cell, n)
@@ -118,6 +134,65 @@ def prepare(gds, cell, work, cfg):
         out["array_gds"], out["array_cell"] = path, name
         out["shared_edges_x_um"] = [_um(dbb.left + k * W) for k in range(1, n)]
     return out
+
+
+def _likely_causes(ly, top, t, out):
+    """For a cell of the wrong width: a scaled layout (another database unit, or a scale
+    on writing) or a stray shape far outside the slice frame. Returns coded messages."""
+    import klayout.db as db
+    dbu = ly.dbu
+    W, H = t["width"], t["height"]
+    dbb = top.dbbox()
+    msgs = []
+    fw, fh = dbb.width() / W, dbb.height() / H
+    out["scale_w"], out["scale_h"] = round(fw, 4), round(fh, 4)
+    if abs(fw - fh) <= 0.02 * max(fw, fh) and abs(fw - 1) > 0.02:
+        why = ("the file's database unit is %g um where the kit's is %g um, so every coordinate came out %g times "
+               "too %s: write the GDS with database unit 0.001 um and scale factor 1 (see the 'database unit' and "
+               "'scaling factor' fields of your tool's GDS export)" % (dbu, KIT_DBU_UM, dbu / KIT_DBU_UM if
+                                                                  dbu > KIT_DBU_UM else KIT_DBU_UM / dbu,
+                                                                  "large" if dbu > KIT_DBU_UM else "small")
+               if abs(dbu - KIT_DBU_UM) > 1e-12 else
+               "the database unit is the kit's, so the shapes themselves were scaled (a magnification when "
+               "copying or writing, or a drawing in the wrong unit)")
+        out["likely_cause"] = "scaled"
+        msgs.append(coded("APS-ABT-002", "likely cause: the whole layout is scaled by %.3g (%.3f x %.3f um where a "
+                          "slice is %g x %g um): %s" % (fw, dbb.width(), dbb.height(), W, H, why)))
+        return msgs
+    frame = db.DBox(0, 0, W, H)
+    far = db.DBox(-STRAY_UM, -STRAY_UM, W + STRAY_UM, H + STRAY_UM)
+    strays = []
+    for li in ly.layer_indexes():
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if not sh.is_text():
+                b = sh.dbbox().transformed(it.dtrans())
+                if not far.contains(b.p1) or not far.contains(b.p2):
+                    strays.append((ly.get_info(li), b))
+            it.next()
+    if strays:
+        inner = db.DBox()
+        for li in ly.layer_indexes():
+            it = top.begin_shapes_rec(li)
+            while not it.at_end():
+                sh = it.shape()
+                b = sh.dbbox().transformed(it.dtrans())
+                if not sh.is_text() and far.contains(b.p1) and far.contains(b.p2):
+                    inner += b
+                it.next()
+        out["likely_cause"] = "stray shape"
+        out["stray_shapes"] = [{"layer": "%d/%d" % (i.layer, i.datatype),
+                                "box_um": [_um(b.left), _um(b.bottom), _um(b.right), _um(b.top)]}
+                               for i, b in strays[:10]]
+        for info, b in strays[:3]:
+            dist = max(frame.left - b.right, b.left - frame.right, frame.bottom - b.top, b.bottom - frame.top, 0)
+            msgs.append(coded("APS-ABT-003", "likely cause: a stray shape on layer %d/%d at (%.3f, %.3f)-(%.3f, %.3f) "
+                              "um, %.3f um outside the slice frame (0, 0)-(%g, %g) um; without the %d shape(s) out "
+                              "there your cell is %.3f x %.3f um. Delete it (or move it into the slice)."
+                              % (info.layer, info.datatype, b.left, b.bottom, b.right, b.top, dist, W, H,
+                                 len(strays), inner.width(), inner.height())))
+    return msgs
 
 
 def _items(lyrdb_paths):
@@ -219,8 +294,8 @@ def compare(prep, single, array):
             where = ("the first at (%.3f, %.3f) um in the row, %s (%s; in your cell (%.3f, %.3f) um, copy %d)"
                      % (g["first_at_um"][0], g["first_at_um"][1], side, which,
                         g["in_cell_at_um"][0], g["in_cell_at_um"][1], g["copy"]))
-        prep["faults"].append("abutment: rule %s%s: %d violation(s) in the row of %d copies that your cell alone "
-                              "does not have, %s" % (g["rule"], what, g["count"], n, where))
+        prep["faults"].append(coded("APS-ABT-006", "abutment: rule %s%s: %d violation(s) in the row of %d copies "
+                                    "that your cell alone does not have, %s" % (g["rule"], what, g["count"], n, where)))
     if len(prep["array_only"]) > MAX_RULES_LISTED:
         prep["faults"].append("abutment: ... and %d more rule(s); see %s"
                               % (len(prep["array_only"]) - MAX_RULES_LISTED, ", ".join(array["lyrdb"])))

@@ -92,6 +92,8 @@ def _kinds(prep):
     k = []
     if prep["width_ok"] is False:
         k.append("width %.3f um, not %g" % (prep["cell_width_um"], prep["width_um"]))
+    if prep.get("origin_ok") is False:
+        k.append("origin at x = %.3f um, not 0" % prep["cell_bbox_um"][0])
     bad = ["%s %s" % (r["rail"], s) for r in prep["rails"] for s in ("left", "right") if not r[s]]
     if bad:
         k.append("rail(s) not reaching the edge: " + ", ".join(bad))
