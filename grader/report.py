@@ -4,6 +4,7 @@ against the reference's (matplotlib from Debian's python3-matplotlib; without it
 report says so and carries no plot)."""
 import json
 import os
+import re
 import subprocess
 
 from . import paths
@@ -137,6 +138,80 @@ def _fmt(v, scale, unit):
     return "%.4g %s" % (v * scale, unit)
 
 
+NEGATIVE_NOTE = ("(1) A negative energy from VDD means that over that edge VDD got back more charge than it "
+                 "gave: charge returned to VDD through the input inverter. A ratio of two negative values, or of "
+                 "values on either side of zero, says nothing about which cell is better, so none is shown: "
+                 "compare the values themselves and the totals.")
+SIGN_NOTE = ("(2) No ratio where a value is zero or negative, or the two lie on either side of zero: such a ratio "
+             "says nothing about which cell is better; compare the values themselves.")
+
+
+def _scored(g, corner, metric):
+    """The breakdown entry that scored this metric at this corner, or None."""
+    for b in (g.get("grade") or {}).get("breakdown", []):
+        if b.get("item") == "%s %s" % (corner, metric):
+            return b
+    return None
+
+
+def _duty_cell(v):
+    if v is None or isinstance(v, bool):
+        return _fmt(v, 100.0, "%")
+    d = (v - 0.5) * 100.0
+    return "%.2f %% (%.2f %s 50 %%)" % (v * 100.0, abs(d), "above" if d > 0 else "below" if d < 0 else "at")
+
+
+def _compared(g, r):
+    """The 'yours vs reference' cell of one row, and the note it needs (or None)."""
+    s, ref = r["student"], r["reference"]
+    if s is None or ref is None or isinstance(s, bool) or isinstance(ref, bool) or r["scale"] is None:
+        return "", None
+    if r["metric"] == "duty_out":
+        ds, dr = abs(s - 0.5) * 100.0, abs(ref - 0.5) * 100.0
+        return "%.2f vs %.2f points from 50 %% (%+.2f)" % (ds, dr, ds - dr), None
+    if r["metric"].startswith("I_static"):
+        b = _scored(g, r["corner"], r["metric"])
+        if b is not None and b.get("looked_at") is not None:
+            m = re.search(r"values below (\S+) counted as", str(b.get("why", "")))
+            fl = float(m.group(1)) if m else None
+            fw = ("%g nA" % (fl * 1e9) if fl >= 1e-9 else "%g pA" % (fl * 1e12)) if fl else ""
+            floor = " (below %s counted as %s)" % (fw, fw) if fw else ""
+            return "%.3f as scored%s" % (b["looked_at"], floor), None
+        if s > 0 and ref > 0:
+            return "%.3f (not scored)" % (s / ref), None
+        return "n/a (not scored)", None
+    if s > 0 and ref > 0:
+        return "%.3f" % (s / ref), None
+    if s == 0 and ref == 0:
+        return "equal (0)", None
+    why = "both negative" if s < 0 and ref < 0 else "opposite signs" if s * ref < 0 else "one is zero"
+    if (s < 0 or ref < 0) and r["metric"].startswith("E_") and r["metric"].endswith("_VDD_J"):
+        return "no ratio: %s (1)" % why, NEGATIVE_NOTE
+    return "no ratio: %s (2)" % why, SIGN_NOTE
+
+
+def measurement_table(g, kname):
+    """The Markdown lines of the measurement table: values, and a comparison only where it
+    means something (two positive values; the duty cycle as distance from 50 %; the static
+    currents as they are scored)."""
+    L = ["| corner | metric | yours | reference | yours vs reference | %s |" % kname,
+         "|---|---|---:|---:|---:|---:|"]
+    notes = []
+    for r in g.get("comparison") or []:
+        if r["metric"] == "duty_out":
+            cells = [_duty_cell(r[k]) for k in ("student", "reference", "kit")]
+        else:
+            cells = [_fmt(r[k], r["scale"], r["unit"]) for k in ("student", "reference", "kit")]
+        comp, note = _compared(g, r)
+        if note and note not in notes:
+            notes.append(note)
+        L.append("| %s | %s | %s | %s | %s | %s |" % (r["corner"], r["words"], cells[0], cells[1], comp, cells[2]))
+    for n in notes:
+        L.append("")
+        L.append(n)
+    return L
+
+
 def markdown(g):
     """g: the grade dict (as in grade.json)."""
     L = []
@@ -256,13 +331,7 @@ def markdown(g):
             L.append("Your cell was not simulated (the run stopped at stage %s); the reference's and the "
                      "kit cell's numbers are shown for orientation." % g.get("stopped_at"))
             L.append("")
-        L.append("| corner | metric | yours | reference | ratio | %s |" % kname)
-        L.append("|---|---|---:|---:|---:|---:|")
-        for r in rows:
-            ratio = "" if r["ratio_to_reference"] is None else "%.3f" % r["ratio_to_reference"]
-            L.append("| %s | %s | %s | %s | %s | %s |" % (r["corner"], r["words"], _fmt(r["student"], r["scale"], r["unit"]),
-                                                      _fmt(r["reference"], r["scale"], r["unit"]), ratio,
-                                                      _fmt(r["kit"], r["scale"], r["unit"])))
+        L.extend(measurement_table(g, kname))
         if kit.get("error"):
             L.append("")
             L.append("(kit cell: %s)" % kit["error"])
