@@ -60,3 +60,6 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/grader_labs.cmake OPTIONAL)
 
 # --- The README's two commands and their dependency step (its own file, when present)
 include(${CMAKE_SOURCE_DIR}/tests/integration/make.cmake OPTIONAL)
+
+# --- Feedback a student can act on (its own file, when present)
+include(${CMAKE_SOURCE_DIR}/tests/integration/grader_feedback.cmake OPTIONAL)
