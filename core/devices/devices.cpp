@@ -172,7 +172,7 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
 }
 
 DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const GridFrame& f,
-                        int* next_terminal) {
+                        int* next_terminal, const Coord* y_centre) {
   const Coord p = f.pitch;      // along x: columns
   const Coord py = f.py();      // along y: rows
   const Coord cont = rules.dbu("Cnt_a");
@@ -183,7 +183,7 @@ DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const Grid
   g.tap_kind = t.kind;
   const Coord x0 = f.origin.x + t.col * p;
   const Coord x1 = x0 + (t.contacts - 1) * p;
-  const Coord y = f.origin.y + t.row * py;
+  const Coord y = y_centre ? *y_centre : f.origin.y + t.row * py;
   g.activ = Rect(x0 - cont / 2 - act_encl, y - cont / 2 - act_encl, x1 + cont / 2 + act_encl, y + cont / 2 + act_encl);
   // Act_d: the tap's Activ must reach the minimum area; say how many contacts it needs.
   double area = to_um(g.activ.width()) * to_um(g.activ.height());

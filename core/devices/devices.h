@@ -65,8 +65,11 @@ class DeviceError : public std::runtime_error {
 DeviceGeometry draw_mos(const symbolic::DeviceDecl& d, const tech::RuleSet& rules,
                         const GridFrame& frame, int* next_terminal);
 
+// y_centre: where the contacts' centre line lies when it is not the tap's
+// grid row (a row-frame tap sits on its rail's centre line, as the kit's
+// cells draw theirs, so the contacts of the rows above and below line up).
 DeviceGeometry draw_tap(const symbolic::TapDecl& t, const tech::RuleSet& rules,
-                        const GridFrame& frame, int* next_terminal);
+                        const GridFrame& frame, int* next_terminal, const Coord* y_centre = nullptr);
 
 // Width of the Metal1 strip over a row or column of contacts: the route wire
 // width, which covers Cont with the M1_c1 end-cap enclosure on all sides.

@@ -193,7 +193,11 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
       fixed.own(0, n.ix, n.iy, n.net, n.terminal, pos.str() + ": " + g.name);
     }
     for (const auto& b : g.blocked_metal1) fixed.blocked.insert({0, b.first, b.second});
-    if (g.activ.x0 < um(tmpl.keepout_um) || g.activ.x1 > W - um(tmpl.keepout_um) || g.activ.y0 < 0 || g.activ.y1 > H)
+    // A row's taps sit on the rails' centre lines, half outside the outline,
+    // exactly as the kit's cells draw them.
+    const Coord y_reach = tmpl.is_row() && g.is_tap ? um(tmpl.row_rail_width_um) / 2 : 0;
+    if (g.activ.x0 < um(tmpl.keepout_um) || g.activ.x1 > W - um(tmpl.keepout_um) || g.activ.y0 < -y_reach ||
+        g.activ.y1 > H + y_reach)
       throw BuildError(pos.str() + ": " + g.name + " lies in the slice's edge keep-out or outside it");
     geometry.emplace(g.name, std::move(g));
   };
@@ -234,7 +238,17 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     bool thick = tgo_regions ? thick_region_of.count(t.name) != 0 : y >= tgo_edge;
     DeviceGeometry g;
     try {
-      g = devices::draw_tap(t, rules, dframe, &next_terminal);
+      // In a row, a tap on a rail's node sits on the rail's centre line.
+      const Coord* on_rail = nullptr;
+      Coord rail_y = 0;
+      for (const RowRail& r : tmpl.row_rails) {
+        Coord ry = um(r.y_um), half = um(r.width_um) / 2;
+        Rect pad = rg.pad(0, t.col, t.row);
+        if (r.net == t.net && pad.y0 <= ry + half && pad.y1 >= ry - half) rail_y = ry, on_rail = &rail_y;
+      }
+      g = devices::draw_tap(t, rules, dframe, &next_terminal, on_rail);
+      if (on_rail)  // its metal is on the rail's centre line, not at its node
+        for (const auto& n : g.metal1) terminal_probe[n.terminal] = {tmpl.x_of(n.ix), rail_y};
     } catch (const devices::DeviceError& e) {
       throw BuildError(e.what());
     }
@@ -274,6 +288,10 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
       Rect band(x0, y - beyond, x1, y + beyond);
       out.push_back(band);
       box = box.united(Rect(box.x0, std::min(box.y1, band.y1), box.x1, std::max(box.y0, band.y0)));
+      // A band from one side reaches past that edge with the devices' box as
+      // well, so it overlaps the neighbour's well instead of leaving a sliver.
+      if (w.band == "left") box = box.united(Rect(-ov, box.y0, box.x0, box.y1));
+      if (w.band == "right") box = box.united(Rect(box.x1, box.y0, W + ov, box.y1));
     }
     out.push_back(box);
     return out;
