@@ -63,3 +63,20 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/make.cmake OPTIONAL)
 
 # --- Feedback a student can act on (its own file, when present)
 include(${CMAKE_SOURCE_DIR}/tests/integration/grader_feedback.cmake OPTIONAL)
+
+# --- Library row cells: build, kit DRC alone and among kit cells, kit LVS; a
+# cell drawn off its outline must fail the abutment DRC.
+file(GLOB ROW_CELL_SOURCES CONFIGURE_DEPENDS ${CMAKE_SOURCE_DIR}/cells/*/*.symlay)
+foreach(src ${ROW_CELL_SOURCES})
+  get_filename_component(cell ${src} NAME_WE)
+  add_test(NAME integration.rowcell.${cell}
+    COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/check_row_cell.py
+            --source ${src} --builder $<TARGET_FILE:apstep-build>
+            --out ${CMAKE_BINARY_DIR}/integration/rowcell/${cell})
+  set_tests_properties(integration.rowcell.${cell} PROPERTIES TIMEOUT 900)
+endforeach()
+add_test(NAME integration.rowcell.damage_shift
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/check_row_cell.py
+          --source ${CMAKE_SOURCE_DIR}/cells/apstep_lsdn_1/apstep_lsdn_1.symlay --damage-shift
+          --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/rowcell/damage_shift)
+set_tests_properties(integration.rowcell.damage_shift PROPERTIES TIMEOUT 900)
