@@ -154,6 +154,8 @@ def build(gds, cell_name, out, top_name=None, neighbours=KIT_NEIGHBOURS, kit_gds
             for n in reversed(neighbours):
                 xr = place(kit_cells[n], xr, r)
         x_start += span + 2 * SITE_H  # a gap between the arrangements
+    for c in [c for c in layout.top_cells() if c.cell_index() != top.cell_index()]:
+        c.delete()  # a kit cell this arrangement did not need
     layout.write(out)
     return {"top": top.name, "rows": rows, "bottom": bottom, "width_um": width, "gds": out}
 
