@@ -45,6 +45,10 @@ second period is measured; plus DC sweeps):
                           DC states and the settled transient
     functional            rails_ok and both delays measured and tpd < period/4
 
+Down shifters (--down, shift='down'): A swings 0..IOVDD and X 0..VDD; the 50 % points,
+the 10-90 % levels and the rail check use those swings. The IOVDD source stays in the
+deck (its port may be absent from the cell); energies are still per supply source.
+
 Usage:
     ls_bench.py NETLIST --subckt apstep_ls_cc6t --corner tt [--json]
     ls_bench.py NETLIST --subckt sg13g2_LevelUp --pins A=i,X=o,VDD=vdd,IOVDD=iovdd,VSS=vss
@@ -73,6 +77,7 @@ CORNERS = {
     'fs': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
 }
 ROLES = ('A', 'X', 'VDD', 'IOVDD', 'VSS')
+SHIFTS = ('up', 'down')
 SUB_RE = re.compile(r'^(sub!?|vsub|vsubs|substrate|ptap|bulk|gnd!?|sub)$', re.I)
 
 
@@ -120,8 +125,10 @@ def subckt_ports(path, subckt):
     raise SystemExit('ls_bench: no .subckt %s in %s' % (subckt, path))
 
 
-def map_ports(ports, pins, ties):
-    """Return the list of bench nodes, one per port in .subckt order."""
+def map_ports(ports, pins, ties, optional=()):
+    """Return the list of bench nodes, one per port in .subckt order. Roles in
+    `optional` may be absent (a down shifter has no IOVDD port: the bench still has
+    an IOVDD source, the input's domain)."""
     name2role = {}
     for role, name in pins.items():
         name2role[name.lower()] = role
@@ -141,7 +148,7 @@ def map_ports(ports, pins, ties):
             nodes.append({'A': 'a', 'X': 'x', 'VDD': 'vdd', 'IOVDD': 'iovdd', 'VSS': 'vss'}[role])
         else:
             nodes.append(role)  # a literal node name given with --tie
-    missing = [r for r in ROLES if r not in seen]
+    missing = [r for r in ROLES if r not in seen and r not in optional]
     if missing:
         raise SystemExit('ls_bench: roles %s not found among ports %s' % (missing, ports))
     return nodes
@@ -172,11 +179,22 @@ MEAS_NAMES = ['tpdr', 'tpdf', 'trx', 'tfx', 'tx_r', 'tx_f', 'qdd_r', 'qio_r', 'q
               'xhi_min', 'xhi_max', 'xlo_min', 'xlo_max']
 
 
+def swings(cond, shift='up'):
+    """(input swing, output swing) in V: an up shifter takes A in the VDD domain and
+    drives X in the IOVDD domain; a down shifter (shift='down') the reverse."""
+    if shift not in SHIFTS:
+        raise SystemExit('ls_bench: shift must be one of %s' % (SHIFTS,))
+    if shift == 'down':
+        return cond['iovdd'], cond['vdd']
+    return cond['vdd'], cond['iovdd']
+
+
 def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period,
-               extra_lines=()):
+               extra_lines=(), shift='up'):
     k = kit_dir()
     mdl = os.path.join(k, 'libs.tech', 'ngspice', 'models')
-    vdd, vio, temp = cond['vdd'], cond['iovdd'], cond['temp']
+    temp = cond['temp']
+    vin, vout = swings(cond, shift)
     t0 = 5e-9                       # first rising input edge starts here
     ramp = edge1090 / 0.8           # 0-100 % ramp for the given 10-90 % time
     pw = period / 2 - ramp          # 50 % duty at the 50 % points
@@ -194,16 +212,16 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.extend(extra_lines)
     L.append('.temp %g' % temp)
     L.append('.options savecurrents=0 reltol=1e-4 abstol=1e-14 chgtol=1e-17')
-    L.append('VVDD vdd 0 %g' % vdd)
-    L.append('VIOVDD iovdd 0 %g' % vio)
+    L.append('VVDD vdd 0 %g' % cond['vdd'])
+    L.append('VIOVDD iovdd 0 %g' % cond['iovdd'])
     L.append('VVSS vss 0 0')
-    L.append('VA a 0 DC 0 PULSE(0 %g %g %g %g %g %g)' % (vdd, t0, ramp, ramp, pw, period))
+    L.append('VA a 0 DC 0 PULSE(0 %g %g %g %g %g %g)' % (vin, t0, ramp, ramp, pw, period))
     L.append('CL x 0 %g' % load)
     L.append('XDUT %s %s' % (' '.join(nodes), subckt))
     L.append('.control')
     L.append('set noaskquit')
     # DC: both input states, sweeping up then down (bistable core: both directions)
-    L.append('dc VA 0 %g %g' % (vdd, vdd))
+    L.append('dc VA 0 %g %g' % (vin, vin))
     L.append('let idd = -i(VVDD)')
     L.append('let iio = -i(VIOVDD)')
     L.append('let vxx = v(x)')
@@ -211,7 +229,7 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
                     ('iio_hi', 'iio', 1), ('vx_up_lo', 'vxx', 0), ('vx_up_hi', 'vxx', 1)):
         L.append('let %s = %s[%d]' % (n, v, i))
         L.append('echo RESULT %s $&%s' % (n, n))
-    L.append('dc VA %g 0 %g' % (vdd, -vdd))
+    L.append('dc VA %g 0 %g' % (vin, -vin))
     L.append('let vyy = v(x)')
     L.append('let vx_dn_hi = vyy[0]')
     L.append('let vx_dn_lo = vyy[1]')
@@ -220,11 +238,11 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.append('tran %g %g 0 %g' % (tstep, tstop, tstep * 2))
     L.append('let iddt = -i(VVDD)')
     L.append('let iiot = -i(VIOVDD)')
-    va, vx = vdd / 2, vio / 2
+    va, vx = vin / 2, vout / 2
     L.append('meas tran tpdr trig v(a) val=%g rise=2 targ v(x) val=%g rise=2' % (va, vx))
     L.append('meas tran tpdf trig v(a) val=%g fall=2 targ v(x) val=%g fall=2' % (va, vx))
-    L.append('meas tran trx trig v(x) val=%g rise=2 targ v(x) val=%g rise=2' % (0.1 * vio, 0.9 * vio))
-    L.append('meas tran tfx trig v(x) val=%g fall=2 targ v(x) val=%g fall=2' % (0.9 * vio, 0.1 * vio))
+    L.append('meas tran trx trig v(x) val=%g rise=2 targ v(x) val=%g rise=2' % (0.1 * vout, 0.9 * vout))
+    L.append('meas tran tfx trig v(x) val=%g fall=2 targ v(x) val=%g fall=2' % (0.9 * vout, 0.1 * vout))
     L.append('meas tran tx_r when v(x)=%g rise=2' % vx)
     L.append('meas tran tx_f when v(x)=%g fall=2' % vx)
     # charge over the half period after each input edge of the 2nd period
@@ -263,7 +281,7 @@ def parse_results(log):
 def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
               edge1090=50e-12, period=20e-9, build_dir=None, rail_tol=0.05,
               inverting=False, tag=None, vdd=None, iovdd=None, temp=None,
-              extra_lines=(), timeout=600):
+              extra_lines=(), timeout=600, shift='up'):
     if corner not in CORNERS:
         raise SystemExit('ls_bench: corner must be one of %s' % list(CORNERS))
     cond = dict(CORNERS[corner])
@@ -278,7 +296,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
         pins.setdefault(r, r)
     ties = ties or {}
     name, ports = subckt_ports(netlist, subckt)
-    nodes = map_ports(ports, pins, ties)
+    nodes = map_ports(ports, pins, ties, optional=('IOVDD',) if shift == 'down' else ())
 
     build_dir = build_dir or DEFAULT_BUILD
     run = os.path.join(build_dir, tag or ('%s_%s' % (name, corner)))
@@ -287,7 +305,8 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     shutil.copy(os.path.join(k, 'libs.tech', 'ngspice', '.spiceinit'), os.path.join(run, '.spiceinit'))
     ncopy = os.path.join(run, 'dut.spice')
     copy_netlist(netlist, ncopy)
-    deck, times = build_deck(ncopy, name, nodes, cond, corner, load, edge1090, period, extra_lines)
+    deck, times = build_deck(ncopy, name, nodes, cond, corner, load, edge1090, period, extra_lines,
+                             shift)
     deck_path = os.path.join(run, 'bench.sp')
     with open(deck_path, 'w') as f:
         f.write(deck)
@@ -304,6 +323,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
         f.write(log)
     r = parse_results(log)
     vd, vi = cond['vdd'], cond['iovdd']
+    vout = swings(cond, shift)[1]
 
     def g(k):
         return r.get(k)
@@ -314,6 +334,8 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
         'period_s': period, 'inverting': inverting, 'deck': deck_path,
         'ngspice_rc': p.returncode,
     }
+    if shift == 'down':
+        out['shift'] = 'down'   # A 0..IOVDD, X 0..VDD (rails and 50 % points of VDD)
     tpdr, tpdf = g('tpdr'), g('tpdf')
     if inverting:  # output edges are opposite to the input edges
         out['note'] = 'inverting: tpd_rise/fall named by the output edge'
@@ -344,7 +366,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
                     'down_A1': g('vx_dn_hi'), 'down_A0': g('vx_dn_lo')}
     out['vx_tran'] = {'high_min': g('xhi_min'), 'high_max': g('xhi_max'),
                       'low_min': g('xlo_min'), 'low_max': g('xlo_max')}
-    tol = rail_tol * vi
+    tol = rail_tol * vout
     hi_keys = ['up_A1', 'down_A1']
     lo_keys = ['up_A0', 'down_A0']
     tr_hi, tr_lo = ['high_min'], ['low_max']
@@ -353,7 +375,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     ok = True
     for kk in hi_keys:
         v = out['vx_dc'][kk]
-        ok = ok and v is not None and v >= vi - tol
+        ok = ok and v is not None and v >= vout - tol
     for kk in lo_keys:
         v = out['vx_dc'][kk]
         ok = ok and v is not None and v <= tol
@@ -361,7 +383,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
         v1, v0 = g('xhi_min'), g('xlo_max')
     else:
         v1, v0 = g('xlo_min'), g('xhi_max')
-    ok = ok and v1 is not None and v0 is not None and v1 >= vi - tol and v0 <= tol
+    ok = ok and v1 is not None and v0 is not None and v1 >= vout - tol and v0 <= tol
     out['rail_tol'] = rail_tol
     out['rails_ok'] = bool(ok)
     out['functional'] = bool(ok and tpdr is not None and tpdf is not None
@@ -410,6 +432,8 @@ def main(argv=None):
     ap.add_argument('--temp', type=float)
     ap.add_argument('--rail-tol', type=float, default=0.05)
     ap.add_argument('--inverting', action='store_true')
+    ap.add_argument('--down', action='store_true',
+                    help='down shifter: A swings 0..IOVDD, X 0..VDD (IOVDD port optional)')
     ap.add_argument('--build-dir', default=None, help='default build/spice under the repo')
     ap.add_argument('--tag', default=None, help='run sub-folder name (default SUBCKT_CORNER)')
     ap.add_argument('--json', action='store_true')
@@ -420,7 +444,8 @@ def main(argv=None):
         ap.error('unknown roles %s' % bad)
     ties = parse_map(a.tie)
     res = run_bench(a.netlist, a.subckt, a.corner, pins, ties, a.load, a.edge, a.period,
-                    a.build_dir, a.rail_tol, a.inverting, a.tag, a.vdd, a.iovdd, a.temp)
+                    a.build_dir, a.rail_tol, a.inverting, a.tag, a.vdd, a.iovdd, a.temp,
+                    shift='down' if a.down else 'up')
     if a.json:
         json.dump(res, sys.stdout, indent=2)
         sys.stdout.write('\n')
