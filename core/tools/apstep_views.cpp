@@ -1,4 +1,7 @@
-// apstep-views: symbolic source -> built slice (in memory) -> LEF abstract.
+// apstep-views: symbolic source -> built cell (in memory) -> LEF abstract.
+// Slice (lab) cells and standard-cell row cells (templates/row.tmpl) alike; the
+// slice width is checked against the sg13g2_io pad pitch, a row cell's size is
+// its source's 'size' on the row frame.
 //
 //   apstep-views SOURCE.symlay --templates DIR --lef OUT.lef
 //                [--pins-json OUT.json] [--gds OUT.gds]
@@ -81,8 +84,8 @@ int main(int argc, char** argv) {
   try {
     symbolic::SymbolicCell cell = symbolic::parse_file(source);
     slice::SliceTemplate tmpl = slice::load_template(template_dir + "/" + cell.template_name + ".tmpl");
-    double pitch = slice::io_pad_pitch_um(tech::default_io_lef_path());
-    if (std::fabs(pitch - tmpl.width_um) > 1e-9) {
+    double pitch = tmpl.is_row() ? 0 : slice::io_pad_pitch_um(tech::default_io_lef_path());
+    if (!tmpl.is_row() && std::fabs(pitch - tmpl.width_um) > 1e-9) {
       std::cerr << "apstep-views: " << tmpl.file << ": width " << tmpl.width_um << " um differs from the sg13g2_io pad pitch "
                 << pitch << " um\n";
       return 1;
@@ -92,7 +95,8 @@ int main(int argc, char** argv) {
     slice::build_slice(cell, tmpl, rules, layers, layout);
     const Cell* built = layout.find(cell.name);
     if (!built) throw std::runtime_error("the builder made no cell " + cell.name);
-    views::LefMacro macro = views::abstract_of(*built, cell, tmpl, layers);
+    // A row frame is sized per cell (sites x rows, its rails): the abstract reads that frame.
+    views::LefMacro macro = views::abstract_of(*built, cell, slice::frame_for(cell, tmpl), layers);
 
     std::ostringstream lef;
     views::write_lef(macro, lef);

@@ -110,6 +110,11 @@ LefMacro abstract_of(const Cell& cell, const symbolic::SymbolicCell& source, con
   m.name = cell.name;
   m.width = tmpl.width();
   m.height = tmpl.height();
+  if (tmpl.is_row()) {
+    if (tmpl.sites <= 0) throw ViewError("cell " + cell.name + ": row frame " + tmpl.name + " is not sized for it");
+    m.macro_class = "CORE";
+    m.site = tmpl.site_name;
+  }
 
   // Pin shapes and their labels, per routing layer of the template.
   std::map<std::string, std::vector<LefShape>> shapes_of;  // pin name -> shapes
@@ -152,7 +157,7 @@ LefMacro abstract_of(const Cell& cell, const symbolic::SymbolicCell& source, con
     auto it = shapes_of.find(net);
     if (it == shapes_of.end())
       throw ViewError("cell " + cell.name + ": pin " + net + " has no pin shape in the layout");
-    LefPin p{net, dir, use, track, it->second};
+    LefPin p{net, dir, use, track, "", it->second};
     std::sort(p.shapes.begin(), p.shapes.end(), [](const LefShape& a, const LefShape& b) {
       return std::tie(a.layer, a.rect.y0, a.rect.x0, a.rect.y1, a.rect.x1) <
              std::tie(b.layer, b.rect.y0, b.rect.x0, b.rect.y1, b.rect.x1);
@@ -160,10 +165,37 @@ LefMacro abstract_of(const Cell& cell, const symbolic::SymbolicCell& source, con
     m.pins.push_back(p);
     shapes_of.erase(it);
   };
-  for (const auto& pin : source.pins) take(pin.net, pin.track == "out" ? "OUTPUT" : "INPUT", "SIGNAL", pin.track);
+  // A row-cell pin has no track: it drives (OUTPUT) when a device's drain or
+  // source is on it, else it only reaches gates (INPUT).
+  auto row_direction = [&](const std::string& net) {
+    for (const auto& d : source.devices)
+      if (d.drain == net || d.source == net) return std::string("OUTPUT");
+    return std::string("INPUT");
+  };
+  for (const auto& pin : source.pins) {
+    const symbolic::NetDecl* nd = source.find_net(pin.net);
+    if (nd && nd->kind != symbolic::NetKind::Signal) continue;  // a supply's own pin: taken below
+    std::string dir = pin.track.empty() && tmpl.is_row() ? row_direction(pin.net)
+                                                          : (pin.track == "out" ? "OUTPUT" : "INPUT");
+    take(pin.net, dir, "SIGNAL", pin.track);
+  }
   for (const auto& n : source.nets) {
     if (n.kind == symbolic::NetKind::Signal) continue;
     take(n.name, "INOUT", n.kind == symbolic::NetKind::Power ? "POWER" : "GROUND", "");
+  }
+  // Row rails: SHAPE ABUTMENT on the supply pins that draw one.
+  if (tmpl.is_row()) {
+    for (LefPin& p : m.pins) {
+      if (p.use == "SIGNAL") continue;
+      for (const slice::RowRail& r : tmpl.row_rails) {
+        Coord half = um(r.width_um) / 2, y = um(r.y_um);
+        Rect rail(0, y - half, m.width, y + half);
+        for (const LefShape& s : p.shapes)
+          if (r.net == p.name && s.layer == r.layer && s.rect.x0 == rail.x0 && s.rect.x1 == rail.x1 &&
+              s.rect.y0 == rail.y0 && s.rect.y1 == rail.y1)
+            p.shape = "ABUTMENT";
+      }
+    }
   }
   if (!shapes_of.empty())
     throw ViewError("cell " + cell.name + ": pin shape labelled " + shapes_of.begin()->first +
@@ -198,11 +230,13 @@ void write_lef(const LefMacro& m, std::ostream& o) {
     << "  ORIGIN 0 0 ;\n"
     << "  SIZE " << um_string(m.width) << " BY " << um_string(m.height) << " ;\n"
     << "  SYMMETRY " << m.symmetry << " ;\n";
+  if (!m.site.empty()) o << "  SITE " << m.site << " ;\n";
   for (const LefPin& p : m.pins) {
     o << "  PIN " << p.name << "\n"
       << "    DIRECTION " << p.direction << " ;\n"
-      << "    USE " << p.use << " ;\n"
-      << "    PORT\n";
+      << "    USE " << p.use << " ;\n";
+    if (!p.shape.empty()) o << "    SHAPE " << p.shape << " ;\n";
+    o << "    PORT\n";
     std::string layer;
     for (const LefShape& s : p.shapes) {
       if (s.layer != layer) o << "      LAYER " << s.layer << " ;\n";
@@ -230,6 +264,8 @@ void write_pins_json(const LefMacro& m, std::ostream& o) {
   o << "{\n  \"cell\": \"" << json_escape(m.name) << "\",\n"
     << "  \"width_um\": " << um_string(m.width) << ",\n"
     << "  \"height_um\": " << um_string(m.height) << ",\n"
+    << "  \"class\": \"" << m.macro_class << "\",\n"
+    << "  \"site\": \"" << json_escape(m.site) << "\",\n"
     << "  \"pins\": [\n";
   for (size_t i = 0; i < m.pins.size(); ++i) {
     const LefPin& p = m.pins[i];

@@ -8,7 +8,13 @@
 //     purpose ("Metal2.text", datatype 25) inside it; the label names the pin.
 //   - DIRECTION / USE come from the symbolic source: supply nets are INOUT
 //     POWER / GROUND; a signal pin on the template track "out" is an OUTPUT,
-//     on any other track an INPUT.
+//     on any other track an INPUT. A pin inside a row cell (no track) is an
+//     OUTPUT when it is the drain or source of a device, an INPUT when it only
+//     reaches gates.
+//   - Row frames (FrameKind::Row, sized by frame_for): CLASS CORE, SITE of the
+//     frame, SIZE = sites x rows (the outline); a supply pin that draws a row
+//     rail gets SHAPE ABUTMENT. The rails are written as drawn, centred on the
+//     row edges (half of a rail lies outside the outline, as in kit cells).
 //   - OBS per routing layer: the union of everything drawn on the layer minus
 //     the pin shapes, cut into rectangles (horizontal slabs merged upwards),
 //     so the abstract blocks exactly the metal that is not a pin.
@@ -41,7 +47,8 @@ struct LefPin {
   std::string name;
   std::string direction;  // INPUT, OUTPUT, INOUT
   std::string use;        // SIGNAL, POWER, GROUND
-  std::string track;      // template track of a signal pin ("" for supplies)
+  std::string track;      // template track of a signal pin ("" for supplies and row-cell pins)
+  std::string shape;      // "ABUTMENT" for a row-cell rail pin, else ""
   std::vector<LefShape> shapes;
 };
 
@@ -49,12 +56,14 @@ struct LefMacro {
   std::string name;
   std::string macro_class = "BLOCK";
   std::string symmetry = "X Y";
+  std::string site;               // row cells: the frame's site ("CoreSite"); "" for a slice
   Coord width = 0, height = 0;
   std::vector<LefPin> pins;      // signal pins in source order, then supplies in source order
   std::vector<LefShape> obs;     // sorted by layer, then y, then x
 };
 
-// Reads the abstract off `cell` (built from `source` on `tmpl`). Throws
+// Reads the abstract off `cell` (built from `source` on `tmpl`, the frame the
+// cell was built in: for a row frame, the one slice::frame_for() sized). Throws
 // ViewError when a pin shape has no label, a label no pin shape, a declared
 // pin or supply has no shape, or two labels disagree on one shape.
 LefMacro abstract_of(const Cell& cell, const symbolic::SymbolicCell& source, const slice::SliceTemplate& tmpl,
@@ -73,7 +82,7 @@ std::string um_string(Coord nm);
 std::vector<Rect> merge_rects(const std::vector<Rect>& rects, const std::vector<Rect>& holes = {});
 
 // A machine-readable summary of the pins for the characterization glue (JSON:
-// cell, size, and per pin name, direction, use, track, shapes).
+// cell, size, class, site, and per pin name, direction, use, track, shapes).
 void write_pins_json(const LefMacro& macro, std::ostream& out);
 
 }  // namespace apstep::views
