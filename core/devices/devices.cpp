@@ -40,6 +40,31 @@ Coord contact_strip_width(const tech::RuleSet& rules, Coord wire_width) {
 
 DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const GridFrame& f,
                         int* next_terminal) {
+  // A device is a strip of its fingers: diffusion nets alternate source and
+  // drain, one gate net, the gates joined by one bar.
+  DiffusionStrip st;
+  st.name = d.name;
+  st.pos = d.pos;
+  st.type = d.type;
+  st.col = d.col;
+  st.row = d.row;
+  st.w_um = d.w_um;
+  st.l_um = d.l_um;
+  st.head_below = d.head_below;
+  st.joined_gates = true;
+  for (int k = 0; k <= d.fingers; ++k) {
+    bool is_source = (k % 2 == 0) == d.source_first;
+    st.sd.push_back(is_source ? d.source : d.drain);
+    if (k < d.fingers) st.gates.push_back(d.gate);
+  }
+  return draw_strip(st, rules, f, next_terminal);
+}
+
+DeviceGeometry draw_strip(const DiffusionStrip& d, const tech::RuleSet& rules, const GridFrame& f,
+                          int* next_terminal) {
+  const int fingers = int(d.gates.size());
+  if (fingers < 1 || d.sd.size() != d.gates.size() + 1)
+    fail(d.pos, d.name, "a diffusion strip needs n gates and n + 1 source/drain nets");
   const Coord grid = rules.grid();
   const Coord p = f.pitch;      // along x: columns
   const Coord py = f.py();      // along y: rows
@@ -86,9 +111,9 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
     act_y0 += grid;
     act_y1 += grid;
   }
-  const int cols = 2 * d.fingers + 1;  // S/D columns on even, gates on odd
+  const int cols = 2 * fingers + 1;  // S/D columns on even, gates on odd
   const Coord x_first = f.origin.x + d.col * p;
-  const Coord x_last = x_first + 2 * d.fingers * p;
+  const Coord x_last = x_first + 2 * fingers * p;
   g.activ = Rect(x_first - cont / 2 - act_encl, act_y0, x_last + cont / 2 + act_encl, act_y1);
   sh["Activ"].push_back(g.activ);
 
@@ -109,7 +134,7 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
   const Coord y_head = f.origin.y + head_row * py;
 
   const Coord endcap = rules.dbu("Gat_c");
-  for (int k = 0; k < d.fingers; ++k) {
+  for (int k = 0; k < fingers; ++k) {
     Coord xg = x_first + (2 * k + 1) * p;
     if (!d.head_below)
       sh["GatPoly"].push_back(Rect(xg - l / 2, act_y0 - endcap, xg + l / 2, y_head));
@@ -118,17 +143,16 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
     sh["GatPoly"].push_back(square({xg, y_head}, head));
     sh["Cont"].push_back(square({xg, y_head}, cont));
   }
-  if (d.fingers > 1)  // poly bar joining the heads
+  if (fingers > 1 && d.joined_gates)  // poly bar joining the heads
     sh["GatPoly"].push_back(Rect(x_first + p - head / 2, y_head - head / 2,
                                  x_last - p + head / 2, y_head + head / 2));
   g.gate_over_activ = Rect(x_first + p - l / 2, act_y0, x_last - p + l / 2, act_y1);
 
   // Source/drain columns: contacts on each row, a Metal1 strip over them.
   const Coord strip = contact_strip_width(rules, f.wire_width);
-  for (int k = 0; k <= 2 * d.fingers; k += 2) {
+  for (int k = 0; k <= 2 * fingers; k += 2) {
     Coord x = x_first + k * p;
-    bool is_source = ((k / 2) % 2 == 0) == d.source_first;
-    const std::string& net = is_source ? d.source : d.drain;
+    const std::string& net = d.sd[k / 2];
     int term = (*next_terminal)++;
     for (int r = 0; r < rows; ++r) {
       sh["Cont"].push_back(square({x, y_first + r * py}, cont));
@@ -154,10 +178,24 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
     else lo -= beyond * py;
     sh["Metal1"].push_back(Rect(x - strip / 2, lo, x + strip - strip / 2, hi));
   }
-  // Gate bar over every column of the device so it meets M1_d on its own.
-  int gate_term = (*next_terminal)++;
-  for (int k = 0; k < cols; ++k) g.metal1.push_back({d.col + k, head_row, d.gate, gate_term});
-  sh["Metal1"].push_back(Rect(x_first - strip / 2, y_head - strip / 2, x_last + strip - strip / 2, y_head + strip - strip / 2));
+  if (d.joined_gates) {
+    // Gate bar over every column of the device so it meets M1_d on its own.
+    int gate_term = (*next_terminal)++;
+    for (int k = 0; k < cols; ++k) g.metal1.push_back({d.col + k, head_row, d.gates[0], gate_term});
+    sh["Metal1"].push_back(Rect(x_first - strip / 2, y_head - strip / 2, x_last + strip - strip / 2, y_head + strip - strip / 2));
+  } else {
+    // Gates of different nets: a pad on each gate's own column, as wide as a
+    // contact strip and stretched along y to M1_d.
+    const double min_area = rules.um_value("M1_d");
+    Coord h = strip;
+    if (to_um(strip) * to_um(h) < min_area) h = snap_up(Coord(std::ceil(min_area / to_um(strip) * 1000.0)), 2 * grid);
+    for (int k = 0; k < fingers; ++k) {
+      int c = 2 * k + 1;
+      Coord xg = x_first + c * p;
+      g.metal1.push_back({d.col + c, head_row, d.gates[k], (*next_terminal)++});
+      sh["Metal1"].push_back(Rect(xg - strip / 2, y_head - h / 2, xg + strip - strip / 2, y_head + h - h / 2));
+    }
+  }
   // Metal1 over the gates between the strips stays free of routes: keep it out.
   for (int k = 1; k < cols; k += 2)
     for (int r = 0; r < rows; ++r) g.blocked_metal1.push_back({d.col + k, d.row + r});

@@ -59,6 +59,24 @@ class DeviceError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// A run of gates on one Activ: sd[k] and sd[k+1] are the diffusions either
+// side of gates[k]. A multi-finger device is a strip whose gates are one net
+// joined by one bar; a chain of devices sharing diffusion (ordered by an Euler
+// path, devices/euler_order.h) is a strip of separately contacted gates.
+struct DiffusionStrip {
+  std::string name;
+  symbolic::SourcePos pos;
+  symbolic::MosType type = symbolic::MosType::LvNmos;
+  int col = 0, row = 0;
+  double w_um = 0, l_um = 0;
+  bool head_below = false;
+  std::vector<std::string> sd;     // n + 1 diffusion nets, left to right
+  std::vector<std::string> gates;  // n gate nets
+  bool joined_gates = true;
+};
+DeviceGeometry draw_strip(const DiffusionStrip& s, const tech::RuleSet& rules, const GridFrame& frame,
+                          int* next_terminal);
+
 // Draws a MOS device. Throws DeviceError (prefixed with the source position)
 // when a size cannot be drawn on this grid (L too long for the finger pitch,
 // W narrower than one contact, L below the kit's minimum for the oxide ...).

@@ -3,11 +3,13 @@
 #include <algorithm>
 #include <map>
 #include <cmath>
+#include <deque>
 #include <numeric>
 #include <set>
 #include <sstream>
 
 #include "devices/devices.h"
+#include "devices/euler_order.h"
 #include "router/maze_router.h"
 #include "slice/connectivity_check.h"
 
@@ -172,9 +174,18 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
   // places ('thick_oxide cover ...'); thin devices keep TGO_b / TGO_d from them.
   const bool tgo_regions = tmpl.is_row();
   const Coord tgo_edge = tgo_regions ? 0 : tmpl.thick_oxide_edge();
+  // Devices drawn in a chain are one unit, named after the chain; a well or a
+  // thick-oxide box may name the chain or any of its devices.
+  std::map<std::string, std::string> unit_of;
+  for (const auto& d : src.devices)
+    if (!d.chain.empty()) unit_of[d.name] = d.chain;
+  auto unit = [&](const std::string& n) {
+    auto it = unit_of.find(n);
+    return it == unit_of.end() ? n : it->second;
+  };
   std::map<std::string, int> thick_region_of;
   for (size_t k = 0; k < src.thick_oxide.size(); ++k)
-    for (const auto& n : src.thick_oxide[k].cover) thick_region_of[n] = int(k);
+    for (const auto& n : src.thick_oxide[k].cover) thick_region_of[unit(n)] = int(k);
   if (!tgo_regions && !src.thick_oxide.empty())
     throw BuildError(src.thick_oxide[0].pos.str() + ": template " + tmpl.name +
                      " places ThickGateOx itself (thick_oxide_edge); 'thick_oxide' is for row frames");
@@ -201,11 +212,68 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
       throw BuildError(pos.str() + ": " + g.name + " lies in the slice's edge keep-out or outside it");
     geometry.emplace(g.name, std::move(g));
   };
-  for (const auto& d : src.devices) {
+  // The units: every device outside a chain, and one per chain (its gates
+  // ordered along shared diffusion by an Euler path, devices/euler_order.h).
+  std::deque<symbolic::DeviceDecl> chain_units;
+  std::vector<const symbolic::DeviceDecl*> units;
+  for (const auto& d : src.devices)
+    if (d.chain.empty()) units.push_back(&d);
+  for (const auto& c : src.chains) {
+    symbolic::DeviceDecl u;
+    u.name = c.name;
+    u.type = c.type;
+    u.col = c.col;
+    u.row = c.row;
+    u.w_um = c.w_um;
+    u.l_um = c.l_um;
+    u.bulk = c.bulk;
+    u.head_below = c.head_below;
+    u.chain = c.name;
+    u.pos = c.pos;
+    chain_units.push_back(u);
+    units.push_back(&chain_units.back());
+  }
+  auto draw_chain = [&](const symbolic::DeviceDecl& c) {
+    std::vector<devices::ChainGate> gates;
+    for (const auto& d : src.devices)
+      if (d.chain == c.name)
+        for (int f = 0; f < d.fingers; ++f) gates.push_back({d.name, d.gate, d.drain, d.source});
+    DeviceGeometry merged;
+    int col = c.col;
+    for (const auto& trail : devices::euler_trails(gates)) {
+      devices::DiffusionStrip st;
+      st.name = c.name;
+      st.pos = c.pos;
+      st.type = c.type;
+      st.col = col;
+      st.row = c.row;
+      st.w_um = c.w_um;
+      st.l_um = c.l_um;
+      st.head_below = c.head_below;
+      st.joined_gates = false;
+      st.sd.push_back(trail.front().left);
+      for (const auto& pg : trail) st.gates.push_back(pg.gate), st.sd.push_back(pg.right);
+      DeviceGeometry g = devices::draw_strip(st, rules, dframe, &next_terminal);
+      // The next strip starts two columns on: one empty S/D place keeps Act_b.
+      col += 2 * int(trail.size()) + 2;
+      if (merged.name.empty()) {
+        merged = std::move(g);
+        continue;
+      }
+      for (auto& [layer, rects] : g.shapes) merged.shapes[layer].insert(merged.shapes[layer].end(), rects.begin(), rects.end());
+      merged.metal1.insert(merged.metal1.end(), g.metal1.begin(), g.metal1.end());
+      merged.blocked_metal1.insert(merged.blocked_metal1.end(), g.blocked_metal1.begin(), g.blocked_metal1.end());
+      merged.activ = merged.activ.united(g.activ);
+      merged.gate_over_activ = merged.gate_over_activ.united(g.gate_over_activ);
+    }
+    return merged;
+  };
+  for (const symbolic::DeviceDecl* dp : units) {
+    const symbolic::DeviceDecl& d = *dp;
     device_decl[d.name] = &d;
     DeviceGeometry g;
     try {
-      g = devices::draw_mos(d, rules, dframe, &next_terminal);
+      g = d.chain.empty() ? devices::draw_mos(d, rules, dframe, &next_terminal) : draw_chain(d);
     } catch (const devices::DeviceError& e) {
       throw BuildError(e.what());
     }
@@ -330,7 +398,10 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
   };
   for (const auto& w : src.wells) {
     Rect box;
-    for (const std::string& name : w.cover) {
+    std::set<std::string> seen;
+    for (const std::string& member : w.cover) {
+      const std::string name = unit(member);
+      if (!seen.insert(name).second) continue;  // two devices of one chain
       if (well_of.count(name))
         throw BuildError(w.pos.str() + ": " + name + " is already in well " + well_of[name]);
       well_of[name] = w.name;
@@ -353,7 +424,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
       box = box.united(g.activ.grown(encl));
     }
     bool has_tap = false;
-    for (const std::string& name : w.cover) has_tap |= geometry.at(name).is_tap;
+    for (const std::string& name : w.cover) has_tap |= geometry.at(unit(name)).is_tap;
     if (!has_tap) throw BuildError(w.pos.str() + ": well " + w.name + " has no ntap: its net " + w.net + " would float");
     Coord min_w = rules.dbu("NW_a");
     if (box.width() < min_w) box = box.grown((min_w - box.width() + 1) / 2, 0);
@@ -396,7 +467,7 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     for (const auto& decl : src.thick_oxide) {
       Rect box;
       for (const std::string& n : decl.cover) {
-        const DeviceGeometry& g = geometry.at(n);
+        const DeviceGeometry& g = geometry.at(unit(n));
         if (!g.thick_oxide)
           throw BuildError(decl.pos.str() + ": " + n + " is thin-oxide and may not sit under ThickGateOx");
         box = box.united(g.activ.grown(rules.dbu("TGO_a")));

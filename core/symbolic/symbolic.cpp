@@ -220,9 +220,42 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       d.name = st.identifier("a device name");
       new_object(d.name, kw);
       d.type = mos_type(st.take("a device type"));
-      st.literal("at");
-      d.col = st.integer("a column");
-      d.row = st.integer("a row");
+      const Token& where = st.take("'at COL ROW' or 'in CHAIN'");
+      const ChainDecl* chain = nullptr;
+      if (where.text == "in") {
+        std::string cname = st.identifier("a chain name");
+        for (const auto& c : cell.chains)
+          if (c.name == cname) chain = &c;
+        if (!chain) throw ParseError(where.pos, "no chain '" + cname + "' declared before this device");
+        if (chain->type != d.type)
+          throw ParseError(where.pos, d.name + " is " + to_string(d.type) + " but chain " + cname + " is " +
+                                          to_string(chain->type));
+        d.chain = cname;
+        d.col = chain->col;
+        d.row = chain->row;
+        d.w_um = chain->w_um;
+        d.l_um = chain->l_um;
+        d.bulk = chain->bulk;
+        d.head_below = chain->head_below;
+      } else if (where.text == "at") {
+        d.col = st.integer("a column");
+        d.row = st.integer("a row");
+      } else {
+        throw ParseError(where.pos, "expected 'at' or 'in', found '" + where.text + "'");
+      }
+      if (chain) {
+        auto kv = st.pairs({"nf", "d", "g", "s"});
+        if (kv.count("nf")) {
+          d.fingers = Statement::to_int(kv.at("nf"), "nf");
+          if (d.fingers < 1 || d.fingers > 64) throw ParseError(kv.at("nf").pos, "nf must be between 1 and 64");
+        }
+        d.drain = net_value(require(kv, "d", kw), "d");
+        d.gate = net_value(require(kv, "g", kw), "g");
+        d.source = net_value(require(kv, "s", kw), "s");
+        for (const char* k : {"d", "g", "s"}) use_net(kv.at(k).text, kv.at(k).pos);
+        cell.devices.push_back(d);
+        continue;
+      }
       auto kv = st.pairs({"w", "l", "nf", "d", "g", "s", "b", "order", "head"});
       if (kv.count("head")) {
         const Token& h = kv.at("head");
@@ -249,6 +282,27 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       d.bulk = net_value(require(kv, "b", kw), "b");
       for (const char* k : {"d", "g", "s", "b"}) use_net(kv.at(k).text, kv.at(k).pos);
       cell.devices.push_back(d);
+    } else if (kw.text == "chain") {
+      ChainDecl c;
+      c.pos = kw.pos;
+      c.name = st.identifier("a chain name");
+      new_object(c.name, kw);
+      c.type = mos_type(st.take("a device type"));
+      st.literal("at");
+      c.col = st.integer("a column");
+      c.row = st.integer("a row");
+      auto kv = st.pairs({"w", "l", "b", "head"});
+      c.w_um = Statement::to_um(require(kv, "w", kw), "w");
+      c.l_um = Statement::to_um(require(kv, "l", kw), "l");
+      c.bulk = net_value(require(kv, "b", kw), "b");
+      use_net(c.bulk, kv.at("b").pos);
+      if (kv.count("head")) {
+        const Token& h = kv.at("head");
+        if (h.text != "above" && h.text != "below")
+          throw ParseError(h.pos, "expected head=above or head=below, found '" + h.text + "'");
+        c.head_below = h.text == "below";
+      }
+      cell.chains.push_back(c);
     } else if (kw.text == "tap") {
       TapDecl t;
       t.pos = kw.pos;
@@ -333,18 +387,24 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       cell.pins.push_back(p);
     } else {
       throw ParseError(kw.pos, "unknown statement '" + kw.text +
-                                   "' (expected cell, template, size, net, device, tap, well, thick_oxide or pin)");
+                                   "' (expected cell, template, size, net, chain, device, tap, well, thick_oxide or pin)");
     }
   }
 
   // Meaning checks that need the whole file.
   if (cell.template_name.empty()) throw ParseError({file, 1, 1}, "no 'template NAME' statement");
+  for (const auto& c : cell.chains) {
+    bool used = false;
+    for (const auto& d : cell.devices) used |= d.chain == c.name;
+    if (!used) throw ParseError(c.pos, "chain " + c.name + " has no device ('device NAME TYPE in " + c.name + " ...')");
+  }
   for (const auto& [net, pos] : first_use)
     if (!cell.find_net(net)) throw ParseError(pos, "net '" + net + "' is not declared (add 'net " + net + "')");
   for (const ThickOxideDecl& t : cell.thick_oxide)
     for (const std::string& c : t.cover) {
       bool found = false;
       for (const auto& d : cell.devices) found |= d.name == c;
+      for (const auto& ch : cell.chains) found |= ch.name == c;
       for (const auto& tp : cell.taps) found |= tp.name == c;
       if (!found) throw ParseError(t.pos, "thick_oxide covers '" + c + "', which is no device or tap");
     }
@@ -352,6 +412,7 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
     for (const std::string& c : w.cover) {
       bool found = false;
       for (const auto& d : cell.devices) found |= d.name == c;
+      for (const auto& ch : cell.chains) found |= ch.name == c;
       for (const auto& t : cell.taps) found |= t.name == c;
       if (!found) throw ParseError(w.pos, "well " + w.name + " covers '" + c + "', which is no device or tap");
     }

@@ -47,6 +47,7 @@ struct DeviceDecl {
   int fingers = 1;
   bool source_first = true; // column 0 is the source (s d s d ...), else drain
   bool head_below = false;  // gate contacts on the row below the Activ (head=below)
+  std::string chain;        // 'in CHAIN': drawn in that chain's shared strip
   std::string drain, gate, source, bulk;
   SourcePos pos;
 };
@@ -83,6 +84,18 @@ struct PinDecl {
   SourcePos pos;
 };
 
+// Devices of one type, W, L and bulk that share diffusion: the generator
+// orders them along one Activ by an Euler path (devices/euler_order.h).
+struct ChainDecl {
+  std::string name;
+  MosType type = MosType::LvNmos;
+  int col = 0, row = 0;
+  double w_um = 0, l_um = 0;
+  std::string bulk;
+  bool head_below = false;
+  SourcePos pos;
+};
+
 // Row frames: the cell's size, and its optional thick-oxide region.
 struct SizeDecl {
   int sites = 0, rows = 0;
@@ -100,6 +113,7 @@ struct SymbolicCell {
   SourcePos template_pos;
   std::vector<NetDecl> nets;
   std::vector<DeviceDecl> devices;
+  std::vector<ChainDecl> chains;
   std::vector<TapDecl> taps;
   std::vector<WellDecl> wells;
   std::vector<PinDecl> pins;

@@ -270,7 +270,8 @@ void write_pins_json(const LefMacro& m, std::ostream& o) {
   for (size_t i = 0; i < m.pins.size(); ++i) {
     const LefPin& p = m.pins[i];
     o << "    {\"name\": \"" << json_escape(p.name) << "\", \"direction\": \"" << p.direction << "\", \"use\": \""
-      << p.use << "\", \"track\": \"" << json_escape(p.track) << "\", \"shapes\": [";
+      << p.use << "\", \"track\": \"" << json_escape(p.track) << "\", \"shape\": \"" << p.shape
+      << "\", \"shapes\": [";
     for (size_t j = 0; j < p.shapes.size(); ++j) {
       const auto& s = p.shapes[j];
       o << (j ? ", " : "") << "[\"" << s.layer << "\", " << um_string(s.rect.x0) << ", " << um_string(s.rect.y0)

@@ -1,0 +1,37 @@
+// apstep_lsupen_1 - behavioural model of the apstep row-cell up level shifter with an
+// isolation input (1.2 V core -> 3.3 V I/O, IHP SG13G2, two CoreSite rows). X = A while
+// ISO = 0; ISO = 1 (a 3.3 V control) forces X = 0 whatever A and the core supply do.
+//
+// Plain variant (default): logic only, ports A ISO X.
+// Power-aware variant (compile with +define+APSTEP_POWER_PINS, or -DAPSTEP_POWER_PINS):
+// ports A ISO X VDD IOVDD VSS, the order of the cell's CDL. With the output domain up
+// (IOVDD = 1, VSS = 0): ISO = 1 gives X = 0 even with VDD off or A unknown (the point
+// of the isolation input); ISO = 0 needs VDD = 1 for X = A. Otherwise X. An input that
+// is X or Z gives X where it matters.
+// (* apstep_signal_level *): the supply each signal swings to (A: VDD; ISO, X: IOVDD).
+// Checked against ngspice on the extracted layout at tt, ss and ff by
+// tests/integration/test_views_logic.py.
+`timescale 1ns / 1ps
+`celldefine
+module apstep_lsupen_1 (
+    (* apstep_signal_level = "VDD" *)   input  wire A,
+    (* apstep_signal_level = "IOVDD" *) input  wire ISO,
+    (* apstep_signal_level = "IOVDD" *) output wire X
+`ifdef APSTEP_POWER_PINS
+    ,
+    input  wire VDD,
+    input  wire IOVDD,
+    input  wire VSS
+`endif
+);
+  wire a_level = (A === 1'b1) ? 1'b1 : (A === 1'b0) ? 1'b0 : 1'bx;
+  wire shifted = (ISO === 1'b1) ? 1'b0 : (ISO === 1'b0) ? a_level : (a_level === 1'b0) ? 1'b0 : 1'bx;
+`ifdef APSTEP_POWER_PINS
+  wire out_on = (IOVDD === 1'b1) && (VSS === 1'b0);
+  wire in_on  = (VDD === 1'b1);
+  assign X = !out_on ? 1'bx : (ISO === 1'b1) ? 1'b0 : in_on ? shifted : 1'bx;
+`else
+  assign X = shifted;
+`endif
+endmodule
+`endcelldefine
