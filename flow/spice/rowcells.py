@@ -1,0 +1,184 @@
+"""rowcells.py - the library's row cells (cells/<cell>/) as the SPICE benches see them.
+
+Shared by cells_report.py (make cells-report), power_seq.py (the power-sequencing bench)
+and the tests under tests/integration/. Nothing here lists cells: they are the folders
+cells/*/ that hold <cell>.symlay and <cell>.cdl. What a bench needs about a cell is read
+from its hand-written CDL:
+
+  ports and directions   the .SUBCKT line and `*.PININFO A:I X:O ...`
+  direction of shift     up (A 1.2 V -> X 3.3 V) when the cell has an IOVDD port, down
+                         (A 3.3 V -> X 1.2 V, no IOVDD port) when it has none
+  isolation input        an input other than A (ISO, EN ...); its stated level comes from
+                         the CDL's header, a line of the form `PIN = v: X = w` with v and w
+                         0 or 1 (e.g. `ISO = 1: X = 0 ...`). An isolation input without such
+                         a statement is an error: the bench will not guess what it means.
+
+The kit's sg13g2_LevelUp is measured by the grader's own code (grader/kitcell.py on the
+bench of grader.labs_report.KIT_LAB), so its numbers are those of reports/labs.md.
+"""
+import glob
+import os
+import re
+import subprocess
+import sys
+
+sys.dont_write_bytecode = True
+HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(REPO, 'flow', 'magic'))
+os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
+
+import ls_bench  # noqa: E402
+import extract as magic_extract  # noqa: E402
+
+CELLS_DIR = os.path.join(REPO, 'cells')
+BUILD = os.path.join(REPO, 'build')
+BUILDER = os.path.join(BUILD, 'cmake', 'apstep-build')
+TEMPLATES = os.path.join(REPO, 'templates')
+STATEMENT_RE = re.compile(r'\b([A-Za-z_]\w*)\s*=\s*([01])\s*:\s*X\s*=\s*([01])\b')
+
+
+class CellError(Exception):
+    pass
+
+
+def cells():
+    """{cell: folder} of every row cell, sorted by name."""
+    out = {}
+    for d in sorted(glob.glob(os.path.join(CELLS_DIR, '*', ''))):
+        name = os.path.basename(os.path.dirname(d))
+        if os.path.isfile(os.path.join(d, name + '.symlay')) and os.path.isfile(os.path.join(d, name + '.cdl')):
+            out[name] = os.path.dirname(d)
+    return out
+
+
+def info(cell):
+    """What the benches need to know about a cell, from its CDL (see the module doc)."""
+    folder = cells().get(cell)
+    if not folder:
+        raise CellError('no row cell %s under %s' % (cell, CELLS_DIR))
+    cdl = os.path.join(folder, cell + '.cdl')
+    text = open(cdl).read()
+    _, ports = ls_bench.subckt_ports(cdl, cell)
+    dirs = {}
+    for m in re.finditer(r'^\*\.PININFO\s+(.*)$', text, re.M | re.I):
+        for tok in m.group(1).split():
+            if ':' in tok:
+                n, d = tok.rsplit(':', 1)
+                dirs[n] = d.upper()
+    missing = [p for p in ('A', 'X', 'VDD', 'VSS') if p not in ports]
+    if missing:
+        raise CellError('%s: ports %s missing from .SUBCKT %s' % (cdl, missing, ' '.join(ports)))
+    shift = 'up' if 'IOVDD' in ports else 'down'
+    extra_in = [p for p in ports if dirs.get(p) == 'I' and p != 'A']
+    iso = None
+    if len(extra_in) > 1:
+        raise CellError('%s: more than one control input %s; the bench knows one isolation input' % (cdl, extra_in))
+    if extra_in:
+        pin = extra_in[0]
+        header = '\n'.join(l for l in text.splitlines() if l.startswith('*') and not l.startswith('*.'))
+        st = [m for m in STATEMENT_RE.finditer(header) if m.group(1) == pin]
+        if len(st) != 1:
+            raise CellError('%s: control input %s has %s statement "%s = v: X = w" in the header'
+                            % (cdl, pin, 'no' if not st else 'more than one', pin))
+        asserted, x_level = int(st[0].group(2)), int(st[0].group(3))
+        iso = {'pin': pin, 'asserted': asserted, 'x_level': x_level,
+               'statement': st[0].group(0), 'domain': 'IOVDD'}
+    return {'cell': cell, 'folder': folder, 'cdl': cdl, 'symlay': os.path.join(folder, cell + '.symlay'),
+            'ports': ports, 'dirs': dirs, 'shift': shift, 'iso': iso}
+
+
+def ties_for(ci, isolate):
+    """Bench ties of the control input: asserted (isolate=True) or released."""
+    if not ci['iso']:
+        return {}
+    level = ci['iso']['asserted'] if isolate else 1 - ci['iso']['asserted']
+    return {ci['iso']['pin']: ci['iso']['domain'] if level else 'VSS'}
+
+
+def build_gds(cell, out_dir, builder=None):
+    ci = info(cell)
+    os.makedirs(out_dir, exist_ok=True)
+    gds = os.path.join(out_dir, cell + '.gds')
+    b = builder or BUILDER
+    if not os.path.isfile(b):
+        raise CellError('%s not found: run `make tools` first' % b)
+    p = subprocess.run([b, ci['symlay'], '--templates', TEMPLATES, '--gds', gds], capture_output=True, text=True)
+    if p.returncode != 0 or not os.path.isfile(gds):
+        raise CellError('apstep-build failed on %s:\n%s' % (ci['symlay'], (p.stdout + p.stderr)[-2000:]))
+    return gds
+
+
+def extract(cell, gds, out_dir):
+    """Magic extraction with every parasitic C (flow/magic/extract.py --parasitics)."""
+    try:
+        return magic_extract.extract(gds, cell, out_dir, parasitics=True)
+    except magic_extract.ExtractError as e:
+        raise CellError(str(e))
+
+
+def site():
+    """(name, w, h) of the row template's site (templates/row.tmpl)."""
+    with open(os.path.join(TEMPLATES, 'row.tmpl')) as f:
+        for line in f:
+            t = line.split('#')[0].split()
+            if len(t) == 4 and t[0] == 'site':
+                return t[1], float(t[2]), float(t[3])
+    raise CellError('templates/row.tmpl has no site line')
+
+
+def outline(gds, cell):
+    """The cell outline (prBoundary 189/4) in sites and rows and its area."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    li = ly.find_layer(189, 4)
+    box = db.Box()
+    if li is not None:
+        for it in top.begin_shapes_rec(li).each():
+            box += it.shape().bbox().transformed(it.trans())
+    if box.empty():
+        raise CellError('%s: no prBoundary (189/4) in cell %s' % (gds, cell))
+    b = box.to_dtype(ly.dbu)
+    name, sw, sh = site()
+    sites, rows = b.width() / sw, b.height() / sh
+    if abs(sites - round(sites)) > 1e-6 or abs(rows - round(rows)) > 1e-6:
+        raise CellError('%s: outline %.3f x %.3f um is not whole %s sites and rows' % (cell, b.width(), b.height(), name))
+    sites, rows = int(round(sites)), int(round(rows))
+    return {'sites': sites, 'rows': rows, 'w_um': round(b.width(), 3), 'h_um': round(b.height(), 3),
+            'area_um2': round(sites * sw * rows * sh, 4), 'site': [name, sw, sh]}
+
+
+def prepare(cell, out_root, builder=None):
+    """Build, extract, outline: dict(info..., gds, netlist, outline)."""
+    ci = info(cell)
+    d = os.path.join(out_root, cell)
+    ci['gds'] = build_gds(cell, d, builder)
+    ci['netlist'] = extract(cell, ci['gds'], os.path.join(d, 'ext'))
+    ci['outline'] = outline(ci['gds'], cell)
+    return ci
+
+
+def kit_bench():
+    """The lab bench the kit's LevelUp is measured on (reports/labs.md) and its lab."""
+    sys.path.insert(0, REPO)
+    from grader import labs_report, lab as labmod
+    lab = labmod.load(labs_report.KIT_LAB)
+    return lab, lab.bench
+
+
+def kit_measure():
+    """The kit's LevelUp by the grader (cached): its result dict plus the extracted netlist."""
+    sys.path.insert(0, REPO)
+    from grader import kitcell
+    lab, bench = kit_bench()
+    k = kitcell.ensure(lab, progress=False)
+    if k.get('error') or not k.get('metrics'):
+        raise CellError("the kit's cell was not measured: %s" % (k.get('error') or k.get('status')))
+    cdir = k.get('cache_dir')
+    sims = glob.glob(os.path.join(cdir, 'work', '**', '%s.sim.spice' % k['cell']), recursive=True)
+    k['netlist'] = sims[0] if sims else None
+    k['pins'] = lab.kit_cell['pins']
+    return k

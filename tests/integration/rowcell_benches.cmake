@@ -1,0 +1,19 @@
+# --- Row cells (issue 8): schematics and the power-sequencing bench -----------------
+# Included by tests/integration/tests.cmake. Cells are the folders cells/*/ (read by
+# flow/spice/rowcells.py at run time, never listed here).
+#   rowcell.schematics  xschem netlists each cells/<cell>/<cell>.sch; equal to the CDL
+#                       (compare_netlists.py), pins of .sch and .sym = CDL PININFO; a moved
+#                       gate and a doubled width are caught. About 3 s.
+#   rowcell.power_seq   IOVDD on, VDD ramped 0 -> 1.2 V -> 0 and floating, tt and ss, on the
+#                       extracted netlist of every cell with an isolation input: X holds
+#                       its stated level, peak I(IOVDD) <= 1 uA; the netlist with its
+#                       isolation devices undone fails. About 5 s on 2 cores.
+add_test(NAME integration.rowcell.schematics
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_rowcell_schematics.py
+          --out ${CMAKE_BINARY_DIR}/integration/rowcell_schematics)
+set_tests_properties(integration.rowcell.schematics PROPERTIES TIMEOUT 300)
+add_test(NAME integration.rowcell.power_seq
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_power_seq.py
+          --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/power_seq -j 2)
+set_tests_properties(integration.rowcell.power_seq PROPERTIES TIMEOUT 600 PROCESSORS 2)
+# --- end row cells ------------------------------------------------------------------

@@ -25,3 +25,21 @@
   ports by name (or with `--by-position`) and internal nets by name, and, for small
   cells, tries every renaming of the internal nets. `--alias sub=VSS` merges a net
   before the comparison. Exit status 0 means the netlists are equal.
+* `rowcells.py` (module) the library's row cells as the benches see them: every folder
+  `cells/<cell>/` with a `.symlay` and a `.cdl` (never a list in code); ports, directions,
+  up or down shift (a cell without an IOVDD port is a down shifter) and an isolation input
+  with its stated level (`ISO = 1: X = 0` in the CDL's header) read from the CDL; build
+  (apstep-build), Magic extraction with parasitic C (`flow/magic/extract.py`), the outline
+  (prBoundary in sites x rows of `templates/row.tmpl`); the kit's LevelUp through the
+  grader (`grader/kitcell.py`, cached) on lab 1's bench.
+* `ls_bench.py --down` (`shift='down'`): a down shifter, A 0..IOVDD, X 0..VDD, no IOVDD
+  port needed. Up-shifter decks are unchanged.
+* `power_seq.py NETLIST --subckt C [--tie ISO=IOVDD] [--down]`: the power-sequencing bench
+  (IHP-Open-PDK issue 761): IOVDD on, VDD 0 -> VDD -> 0 (200 ns off, 1 us ramp, 500 ns on,
+  1 us ramp, 300 ns off) and a VDD-floating DC point, A held low or following its domain's
+  supply; X and the supply currents per window. `check_isolation` is the verdict for an
+  isolated cell (X at its stated level within 5 % of IOVDD, peak I(IOVDD) <= 1 uA, 1 nA
+  with VDD floating); `damage_isolation` undoes a netlist's isolation devices for the test.
+* `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
+  `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
+  the power-sequencing summary.
