@@ -80,3 +80,4 @@ add_test(NAME integration.rowcell.damage_shift
           --source ${CMAKE_SOURCE_DIR}/cells/apstep_lsdn_1/apstep_lsdn_1.symlay --damage-shift
           --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/rowcell/damage_shift)
 set_tests_properties(integration.rowcell.damage_shift PROPERTIES TIMEOUT 900)
+include(${CMAKE_SOURCE_DIR}/tests/integration/rowcell_benches.cmake OPTIONAL)
