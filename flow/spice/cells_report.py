@@ -257,7 +257,7 @@ def cells_md(data):
           'ramped 0 -> VDD in %.0f ns, on for %.0f ns, ramped back to 0 in %.0f ns, 0 V for %.0f ns; and a DC point '
           'with VDD floating (1 GOhm to VSS). A is held: at 0, or at its own domain\'s supply (A=VDD follows the '
           'VDD ramp; a down shifter\'s A=IOVDD is steady). X columns give X in V over each window (`0`: within '
-          '5 %% of IOVDD of 0 V; `high`: that close to X's rail, IOVDD, or VDD for a down shifter; a range when it moves). Currents drawn from the supply; '
+          '5 %% of IOVDD of 0 V; `high`: that close to X\'s rail, IOVDD, or VDD for a down shifter; a range when it moves). Currents drawn from the supply; '
           'peak = largest |i| over the sequence; "off" = I(IOVDD) at the end of the first VDD-off window. '
           'With isolation asserted a cell must keep X at its stated level throughout and draw at most %s peak '
           'from IOVDD (%s static with VDD floating).'
