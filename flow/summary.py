@@ -44,16 +44,19 @@ def main():
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--array", type=int, default=4)
     ap.add_argument("--row", help="the cell holding every lab slice side by side")
+    ap.add_argument("--abut-suffix", help="report suffix of the abutment layout (default _xARRAY)")
+    ap.add_argument("--abut-title", help="its column title (default 'DRC xARRAY array')")
     a = ap.parse_args()
     rows, ok_all = [], True
     for cell in a.cell:
         d_ok, d = drc_cell(*load(os.path.join(a.reports, cell + ".drc.json")))
-        ad_ok, ad = drc_cell(*load(os.path.join(a.reports, "%s_x%d.drc.json" % (cell, a.array))))
+        suffix = a.abut_suffix if a.abut_suffix else "_x%d" % a.array
+        ad_ok, ad = drc_cell(*load(os.path.join(a.reports, "%s%s.drc.json" % (cell, suffix))))
         l_ok, l = lvs_cell(*load(os.path.join(a.reports, cell + ".lvs.json")))
         ok = d_ok and ad_ok and l_ok
         ok_all &= ok
         rows.append((cell, d, ad, l, "pass" if ok else "FAIL"))
-    head = ("cell", "DRC", "DRC x%d array" % a.array, "LVS", "result")
+    head = ("cell", "DRC", a.abut_title or "DRC x%d array" % a.array, "LVS", "result")
     widths = [max(len(str(r[i])) for r in rows + [head]) for i in range(5)]
     line = "  ".join("%-*s" % (w, h) for w, h in zip(widths, head))
     print(line)
