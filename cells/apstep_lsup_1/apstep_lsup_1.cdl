@@ -9,10 +9,10 @@
 *.PININFO A:I X:O VDD:B IOVDD:B VSS:B
 MNL AB A VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
 MPL AB A VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
-MN1 XB A VSS VSS sg13_hv_nmos m=1 w=1.0u l=450n ng=1
-MN2 Y AB VSS VSS sg13_hv_nmos m=1 w=1.0u l=450n ng=1
-MP1 XB Y IOVDD IOVDD sg13_hv_pmos m=1 w=500n l=400n ng=1
-MP2 Y XB IOVDD IOVDD sg13_hv_pmos m=1 w=500n l=400n ng=1
+MN1 XB A VSS VSS sg13_hv_nmos m=1 w=2.0u l=450n ng=1
+MN2 Y AB VSS VSS sg13_hv_nmos m=1 w=2.0u l=450n ng=1
+MP1 XB Y IOVDD IOVDD sg13_hv_pmos m=1 w=300n l=400n ng=1
+MP2 Y XB IOVDD IOVDD sg13_hv_pmos m=1 w=300n l=400n ng=1
 MPO X XB IOVDD IOVDD sg13_hv_pmos m=1 w=1.0u l=400n ng=1
 MNO X XB VSS VSS sg13_hv_nmos m=1 w=1.0u l=450n ng=1
 .ENDS

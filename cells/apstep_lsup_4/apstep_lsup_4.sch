@@ -58,7 +58,7 @@ N 20 -70 20 -90 {lab=AB}
 C {lab_pin.sym} 20 -90 2 0 {name=l14 sig_type=std_logic lab=AB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -220 0 0 {name=MP1
 l=0.40u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -74,7 +74,7 @@ N 320 -250 320 -270 {lab=IOVDD}
 C {lab_pin.sym} 320 -270 2 0 {name=l18 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -220 0 0 {name=MP2
 l=0.40u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -90,7 +90,7 @@ N 540 -250 540 -270 {lab=IOVDD}
 C {lab_pin.sym} 540 -270 2 0 {name=l22 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -40 0 0 {name=MN1
 l=0.45u
-w=1.0u
+w=2.0u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -106,7 +106,7 @@ N 320 -70 320 -90 {lab=XB}
 C {lab_pin.sym} 320 -90 2 0 {name=l26 sig_type=std_logic lab=XB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -40 0 0 {name=MN2
 l=0.45u
-w=1.0u
+w=2.0u
 ng=1
 m=1
 model=sg13_hv_nmos
