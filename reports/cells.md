@@ -10,35 +10,24 @@ Corners: tt 27 C 1.20/3.30 V, ss 125 C 1.08/3.00 V. Up shifters (A 0..VDD -> X 0
 |  | ss |  | 176 / 896 | 23 | 316 pA |  | 0.10x / 0.56x | 0.02x |
 | `apstep_lsdn_2` | tt | 34.47 (19 x 1) | 112 / 673 | 37 | 102 pA | 0.36x | 0.17x / 0.86x | 0.04x |
 |  | ss |  | 169 / 1118 | 30 | 631 pA |  | 0.10x / 0.69x | 0.03x |
-| `apstep_lsup_1` | tt | 87.09 (24 x 2) | fails | 1999 | 30 pA | 0.91x | - | - |
-|  | ss |  | fails | 755 | 262 pA |  | - | - |
-| `apstep_lsup_2` | tt | 101.61 (28 x 2) | fails | 2001 | 31 pA | 1.07x | - | - |
-|  | ss |  | fails | 756 | 271 pA |  | - | - |
-| `apstep_lsup_4` | tt | 116.12 (32 x 2) | fails | 2006 | 31 pA | 1.22x | - | - |
-|  | ss |  | fails | 756 | 288 pA |  | - | - |
-| `apstep_lsupen_1` | tt | 101.61 (28 x 2) | fails | 2045 | 31 pA | 1.07x | - | - |
-|  | ss |  | fails | 748 | 271 pA |  | - | - |
+| `apstep_lsup_1` | tt | 87.09 (24 x 2) | 559 / 694 | 595 | 31 pA | 0.91x | 0.84x / 0.89x | 0.60x |
+|  | ss |  | 1503 / 1576 | 599 | 268 pA |  | 0.89x / 0.98x | 0.64x |
+| `apstep_lsup_2` | tt | 101.61 (28 x 2) | 708 / 808 | 915 | 31 pA | 1.07x | 1.07x / 1.03x | 0.92x |
+|  | ss |  | 1890 / 1824 | 902 | 276 pA |  | 1.12x / 1.13x | 0.96x |
+| `apstep_lsup_4` | tt | 116.12 (32 x 2) | 983 / 999 | 1771 | 31 pA | 1.22x | 1.48x / 1.28x | 1.78x |
+|  | ss |  | 2497 / 2157 | 1653 | 294 pA |  | 1.48x / 1.34x | 1.76x |
+| `apstep_lsupen_1` | tt | 101.61 (28 x 2) | 692 / 912 | 667 | 31 pA | 1.07x | 1.04x / 1.16x | 0.67x |
+|  | ss |  | 1750 / 1853 | 647 | 277 pA |  | 1.04x / 1.15x | 0.69x |
 | kit `sg13g2_LevelUp` | tt | 95.19 (extent 4.75 x 20.04) | 662 / 783 | 993 | 181 pA | 1 | 1 / 1 | 1 |
 |  | ss |  | 1684 / 1612 | 939 | 1.8 nA | 1 | 1 / 1 | 1 |
-
-Cells that do not work on the bench (the numbers of a failing cell are not compared):
-
-- `apstep_lsup_1` at tt: does not switch in the transient (X settles 0.00 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.30, down_A1 3.30, down_A0 0.00.
-- `apstep_lsup_1` at ss: does not switch in the transient (X settles 0.00 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.00, down_A1 3.00, down_A0 0.00.
-- `apstep_lsup_2` at tt: does not switch in the transient (X settles 0.00 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.30, down_A1 3.30, down_A0 0.00.
-- `apstep_lsup_2` at ss: does not switch in the transient (X settles 0.00 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.00, down_A1 3.00, down_A0 0.00.
-- `apstep_lsup_4` at tt: does not switch in the transient (X settles 0.00 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.30, down_A1 3.30, down_A0 0.00.
-- `apstep_lsup_4` at ss: does not switch in the transient (X settles 0.00 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.00, down_A1 3.00, down_A0 0.00.
-- `apstep_lsupen_1` at tt: does not switch in the transient (X settles 0.01 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.30, down_A1 3.30, down_A0 0.00.
-- `apstep_lsupen_1` at ss: does not switch in the transient (X settles 0.00 V when it should be high, 0.00 V when low); DC: up_A0 0.00, up_A1 3.00, down_A1 3.00, down_A0 0.00.
 
 ## Targets (issue 8)
 
 | target (`apstep_lsup_1`, tt) | limit | measured | met |
 |---|---:|---:|---|
 | area | <= 57 um^2 | 87.09 um^2 | no |
-| delay rise / fall vs the kit | <= 0.6x | fails on the bench | no |
-| energy per cycle vs the kit | <= 0.5x | fails on the bench | no |
+| delay rise / fall vs the kit | <= 0.6x | 0.84x / 0.89x | no |
+| energy per cycle vs the kit | <= 0.5x | 0.60x | no |
 
 ## Power sequencing (IHP-Open-PDK issue 761)
 
@@ -54,26 +43,26 @@ Cells that do not work on the bench (the numbers of a failing cell are not compa
 | `apstep_lsdn_2` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | - | - | 22.3 nA |  |
 | `apstep_lsdn_2` | A=IOVDD | tt | 0 / 0.00..1.20 / high / 0.16..1.20 / 0 | 0 | - | - | 81.7 nA |  |
 | `apstep_lsdn_2` | A=IOVDD | ss | 0 / 0.00..1.08 / high / 0.12..1.08 / 0 | 0 | - | - | 51.9 nA |  |
-| `apstep_lsup_1` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 1 pA | 113.5 nA | 28.4 nA |  |
-| `apstep_lsup_1` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 56 pA | 84.1 nA | 21.8 nA |  |
-| `apstep_lsup_1` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 1 pA | 80.0 uA | 82.8 nA |  |
-| `apstep_lsup_1` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 56 pA | 42.9 uA | 58.3 nA |  |
-| `apstep_lsup_2` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 1 pA | 129.0 nA | 28.2 nA |  |
-| `apstep_lsup_2` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 95 pA | 95.7 nA | 21.7 nA |  |
-| `apstep_lsup_2` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 1 pA | 158.2 uA | 35.7 nA |  |
-| `apstep_lsup_2` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 95 pA | 84.5 uA | 24.5 nA |  |
-| `apstep_lsup_4` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 3 pA | 137.5 nA | 28.9 nA |  |
-| `apstep_lsup_4` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 172 pA | 97.3 nA | 22.3 nA |  |
-| `apstep_lsup_4` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 3 pA | 315.4 uA | 87.2 nA |  |
-| `apstep_lsup_4` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 172 pA | 168.3 uA | 61.1 nA |  |
-| `apstep_lsupen_1` | A=0, ISO=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 1 pA | 155.9 nA | 30.2 nA |  |
-| `apstep_lsupen_1` | A=0, ISO=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 56 pA | 116.1 nA | 23.3 nA |  |
-| `apstep_lsupen_1` | A=VDD, ISO=0 | tt | 0 / 0.00..3.30 / high / high / high | 0 | 1 pA | 56.7 uA | 20.0 nA |  |
-| `apstep_lsupen_1` | A=VDD, ISO=0 | ss | 0 / 0.00..3.00 / high / high / high | 0 | 56 pA | 30.0 uA | 13.6 nA |  |
-| `apstep_lsupen_1` | A=0, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 83.0 nA | 22.3 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=0, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 33 pA | 76.8 nA | 22.9 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=VDD, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 85.5 nA | 8.1 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=VDD, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 33 pA | 110.4 nA | 9.6 nA | X = 0 held, pass |
+| `apstep_lsup_1` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 104.4 nA | 52.1 nA |  |
+| `apstep_lsup_1` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 103 pA | 74.7 nA | 39.2 nA |  |
+| `apstep_lsup_1` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 2 pA | 80.1 uA | 87.6 nA |  |
+| `apstep_lsup_1` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 103 pA | 42.9 uA | 61.2 nA |  |
+| `apstep_lsup_2` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 3 pA | 140.9 nA | 56.0 nA |  |
+| `apstep_lsup_2` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 173 pA | 83.7 nA | 42.2 nA |  |
+| `apstep_lsup_2` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 3 pA | 158.4 uA | 74.2 nA |  |
+| `apstep_lsup_2` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 173 pA | 84.6 uA | 51.2 nA |  |
+| `apstep_lsup_4` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 5 pA | 161.2 nA | 56.5 nA |  |
+| `apstep_lsup_4` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 313 pA | 93.7 nA | 42.6 nA |  |
+| `apstep_lsup_4` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 5 pA | 315.4 uA | 90.8 nA |  |
+| `apstep_lsup_4` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 313 pA | 168.2 uA | 62.5 nA |  |
+| `apstep_lsupen_1` | A=0, ISO=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 131.8 nA | 55.9 nA |  |
+| `apstep_lsupen_1` | A=0, ISO=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 103 pA | 97.7 nA | 42.1 nA |  |
+| `apstep_lsupen_1` | A=VDD, ISO=0 | tt | 0 / 0.00..3.30 / high / high / high | 0 | 2 pA | 56.8 uA | 21.2 nA |  |
+| `apstep_lsupen_1` | A=VDD, ISO=0 | ss | 0 / 0.00..3.00 / high / high / high | 0 | 103 pA | 30.0 uA | 14.1 nA |  |
+| `apstep_lsupen_1` | A=0, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 13.0 nA | 32.3 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=0, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 42 pA | 56.6 nA | 29.1 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 11.7 nA | 4.0 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 42 pA | 65.4 nA | 8.1 nA | X = 0 held, pass |
 | kit `sg13g2_LevelUp` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 3 pA | 109.4 nA | 60.3 nA |  |
 | kit `sg13g2_LevelUp` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 228 pA | 56.8 nA | 46.5 nA |  |
 | kit `sg13g2_LevelUp` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 3 pA | 204.2 uA | 9.0 nA |  |
