@@ -26,3 +26,26 @@ array of each lab cell, on a row of all five lab slices, and by the grader on
 4 copies of every student's cell).
 The rows next to a rail are kept free on the rail's layer because a rail is
 wide metal (M1_e / Mn_e ask more spacing than the grid gives).
+
+## The row frame (`templates/row.tmpl`)
+
+The library's standard-cell row cells (`cells/`) use a second frame, read by
+the same loader (`kind row`): the kit's CoreSite, 0.48 x 3.78 um; a cell is N
+sites wide and 1 to 3 rows high (`size` in its source), so its width, rails
+and node counts come from the source, never from code.
+
+| number | value | why |
+|---|---|---|
+| site | CoreSite 0.48 x 3.78 um | the kit's `sg13g2_stdcell` site; all 84 kit cells are one row high |
+| x pitch | 0.48 um from x = 0.24 | the flow's Metal1 x tracks (make_tracks.tcl); no node on a side edge |
+| y pitch | 0.54 um from y = 0.27 | 3.78 / 7: each row boundary falls between two nodes, both on its rail |
+| via pads | oriented | the end-cap enclosure (V1_c1 / Vn_c1) only along the layer's direction: Metal1 pads 0.29 x 0.21, Metal2 0.20 x 0.29, so M1_b and Mn_b hold at these pitches |
+| keep-out | 0.48 um | a neighbour's metal may reach its own edge |
+| rails | Metal1, 0.44 um, centred on every row boundary, VSS / VDD alternating | as the kit's cells draw them (LEF SHAPE ABUTMENT) |
+| VDD NWell band | 0.39 um past its rail, 0.30 um past the side edges, 2.19 um deep | where a kit neighbour's well may be; an IOVDD well keeps NW_b1 = 1.80 um from all of it |
+
+Abutment is checked by `flow/klayout/row_abutment.py`: the cell between the
+kit's `sg13g2_inv_1` and `sg13g2_nand2_1` on both sides, beside a copy of
+itself and a mirrored copy, with full rows of kit cells (alternately flipped)
+below and above, once upright and once flipped; the kit DRC must report 0
+(`make cells`, `integration.rowcell.*`).

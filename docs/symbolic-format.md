@@ -2,8 +2,9 @@
 
 A cell is a text file of statements, one per line. `#` starts a comment.
 Tokens are separated by blanks; options are `key=value` pairs in any order.
-Positions are `(column, row)` on the routing grid of the slice template
-(0.5 um in `slice80`), counted from the slice's lower left corner. Sizes are
+Positions are `(column, row)` on the routing grid of the cell's frame
+(0.5 um in the slice `slice80`, counted from the slice's lower left corner;
+x = 0.24 + 0.48 col and y = 0.27 + 0.54 row in the standard-cell frame `row`). Sizes are
 in um (a trailing `u` is accepted, as in SPICE). Nothing else is in um:
 a source never repeats a rule value.
 
@@ -15,6 +16,15 @@ device   NAME TYPE at COL ROW w=W l=L [nf=N] [order=sd|ds] d=NET g=NET s=NET b=N
 tap      NAME ptap|ntap at COL ROW [contacts=N] net=NET
 well     NAME nwell net=NET cover NAME [NAME ...]
 pin      NET track=TRACK                        a template track ("in", "out")
+
+# row frames (templates/row.tmpl) only
+size     sites=N rows=M bottom=VSS|VDD          the cell's outline; the rail at y = 0
+thick_oxide cover NAME [NAME ...]               one ThickGateOx box over these
+pin      NET layer=Metal1|Metal2 col=C row=R [span=N]   a pin inside the cell
+chain    NAME TYPE at COL ROW w=W l=L b=NET [head=above|below]
+device   NAME TYPE in CHAIN d=NET g=NET s=NET [nf=N]
+device   ... head=below                         gate contacts under the Activ
+well     ... band=full|left|right|none           how far a VDD well's band runs
 ```
 
 - `TYPE` is the kit device name: `sg13_lv_nmos`, `sg13_lv_pmos`,
@@ -29,6 +39,29 @@ pin      NET track=TRACK                        a template track ("in", "out")
 - `well`: an NWell drawn around the listed PMOS devices and ntaps with the
   kit's enclosures (NW_c / NW_c1, NW_e / NW_e1). Its net is the net of its
   ntap; a PMOS's bulk must be that net. A separate well is a separate net.
+- `size` (row frames): N CoreSites wide, 1 to 3 rows high; `bottom` names the
+  rail at y = 0 (VSS: the cell's lowest row is an R0 row). Rails are the
+  kit's: Metal1, 0.44 um, centred on every row boundary, VSS and VDD
+  alternating; taps on a rail's row sit on the rail's centre line as the kit
+  cells' do.
+- `thick_oxide` (row frames): ThickGateOx is not a frame-wide region; each
+  statement draws one box over its devices (TGO_a, TGO_c, at least TGO_f),
+  which must keep TGO_d from the cell edge and TGO_b / TGO_d from every thin
+  device. Every thick device must be under one, no thin one may.
+- `chain`: devices of one type, W, L and bulk that share diffusion. The
+  generator orders their gates along one Activ by an Euler path over the
+  transistor graph (nets are vertices, gates are edges; LEMON,
+  `core/devices/euler_order.h`), so neighbours share a source/drain column;
+  where no single path exists the chain becomes the fewest separate strips,
+  two columns apart. A device in a chain takes its size from the chain;
+  `nf=N` makes it N parallel gates.
+- `head=below`: the gate contacts go on the row under the Activ (a PMOS under
+  the VDD rail has no free row above it).
+- `well ... band=`: in a row frame a well on a rail's net (VDD) joins the band
+  every kit cell draws along that rail (0.39 um past it, 0.30 past the side
+  edges), across the full width by default; `left` / `right` run it only from
+  that edge to the devices, leaving room for a well on another net, which the
+  builder keeps NW_b1 from every VDD well of this cell and of any neighbour.
 - Supply nets (`power`, `ground`) must have a rail of the same name in the
   template; the router joins every terminal of a net to its rail or pin.
 
