@@ -17,6 +17,26 @@ hand-written LVS netlist; a handout; and an auto-grader for student GDS.
 Measured results of all five and of the kit's `sg13g2_LevelUp`: `reports/labs.md`
 (`make reports` regenerates it).
 
+## Row cells: the level-shifter library
+
+Standard-cell row cells on the kit's `CoreSite` (0.48 x 3.78 um), built from
+their own sources by the same generator in the row frame
+(`templates/row.tmpl`), placeable by OpenROAD beside the kit's cells:
+
+| cell | function | size |
+|---|---|---|
+| `apstep_lsup_1`, `_2`, `_4` | 1.2 V -> 3.3 V, non-inverting, drives 1, 2, 4 | 24 / 28 / 32 sites, 2 rows |
+| `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 28 sites, 2 rows |
+| `apstep_lsdn_1`, `_2` | 3.3 V -> 1.2 V (thick-oxide input stage on VDD), no IOVDD pin | 17 / 19 sites, 1 row |
+
+Each folder `cells/<cell>/` holds the source (`.symlay`), the hand-written
+CDL, the xschem schematic and symbol and the Verilog model. `make cells` (part
+of `make`) builds each one and checks it with the kit's DRC alone and among the
+kit's own cells (both sides, rows above and below, beside itself, mirrored and
+flipped) and with the kit's LVS. `make cells-report` writes `reports/cells.md`:
+each cell beside the kit's `sg13g2_LevelUp` on the lab bench, and a
+power-sequencing bench.
+
 ## Set-up on a fresh machine
 
 ```
@@ -80,13 +100,14 @@ generator, run `make views` and commit `views/` with the change.
 
 | folder | what |
 |---|---|
-| `core/` | the C++17 core: `geom` (layout model), `tech` (kit rule values and layer map, read at run time), `symbolic` (the `.symlay` format), `devices` (MOS and tap generators), `router` (Lee / maze router), `gds` (GDSII writer), `slice` (template and cell builder), `tools` (`apstep-build`) |
-| `templates/` | the slice template: every number of the 80 um frame |
+| `core/` | the C++17 core: `geom` (layout model), `tech` (kit rule values and layer map, read at run time), `symbolic` (the `.symlay` format), `devices` (MOS and tap generators), `router` (Lee / maze router), `gds` (GDSII writer), `slice` (frames and cell builder), `tools` (`apstep-build`) |
+| `templates/` | the cell frames as data: the 80 um slice (`slice80.tmpl`) and the standard-cell row (`row.tmpl`) |
+| `cells/` | one folder a library row cell: source, CDL, schematic, Verilog model |
 | `labs/` | one folder a lab: symbolic source, schematic, LVS netlist, handout |
 | `grader/` | the auto-grader (`./apstep grade`), one module a stage |
 | `views/` | committed LEF and Liberty |
 | `flow/` | tool glue: KLayout Python (`klayout/`: kit DRC and LVS drivers, snapshots), Magic (`magic/`), netgen (`netgen/`), SPICE benches (`spice/`), view generation and checks (`views/`) |
-| `reports/` | short committed reports (`labs.md`) |
+| `reports/` | short committed reports (`labs.md`, `cells.md`) |
 | `tests/` | `unit/` (C++), `integration/` (Python), `cases/` (inputs the project wrote), `fixtures/` (inputs from elsewhere) |
 | `docs/` | the format, the template's numbers, the flow |
 
