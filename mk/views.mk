@@ -1,10 +1,11 @@
-# Library views (issue 5): LEF abstracts and Liberty timing/power of every lab
-# cell, committed in views/ (views/lef/<cell>.lef, views/lib/<cell>_<corner>.lib);
-# Verilog models live beside the sources (labs/*/<cell>.v).
+# Library views (issues 5, 8): LEF abstracts and Liberty timing/power of every lab
+# slice (labs/*/) and row cell (cells/*/), committed in views/ (views/lef/<cell>.lef,
+# views/lib/<cell>_<corner>.lib); Verilog models live beside the sources (<cell>.v).
 #
 #   make views          regenerate views/ from source: apstep-views rebuilds each cell
 #                       and writes its LEF; the GDS it writes is extracted with Magic
-#                       (parasitic C) and characterized with ngspice at tt and ss
+#                       (parasitic C) and characterized with ngspice at every corner of
+#                       flow/views/common.py CORNERS (tt, ss, ff; VIEWS_CORNERS=tt for fewer)
 #   make views-lef      the LEF files only (cheap)
 #   make check-views    the checks (ctest integration.views.*): committed files equal the
 #                       regenerated ones, LEF against the layout and in OpenROAD, Liberty
@@ -13,7 +14,7 @@
 # Intermediate files go to $(BUILD)/views.
 VIEWS_TOOL    := $(BUILD)/cmake/apstep-views
 VIEWS_BUILD   := $(BUILD)/views
-VIEWS_CORNERS ?= tt,ss
+VIEWS_CORNERS ?=
 
 .PHONY: views views-lef check-views
 
@@ -22,7 +23,7 @@ $(VIEWS_TOOL): $(BUILDER)
 
 views: $(VIEWS_TOOL)
 	$(PY) flow/views/make_views.py --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views \
-	    --corners $(VIEWS_CORNERS) -j $(JOBS) --timings $(VIEWS_BUILD)/timings.json
+	    $(if $(VIEWS_CORNERS),--corners $(VIEWS_CORNERS)) -j $(JOBS) --timings $(VIEWS_BUILD)/timings.json
 
 views-lef: $(VIEWS_TOOL)
 	$(PY) flow/views/make_views.py --what lef --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views

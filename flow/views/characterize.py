@@ -2,10 +2,13 @@
 """characterize.py - NLDM Liberty of an apstep level shifter from ngspice runs on
 its Magic-extracted netlist (with parasitic capacitors).
 
-    characterize.py CELL --corner tt|ss [--tool apstep-views] [--build DIR] [--out FILE] [-j N]
+    characterize.py CELL --corner tt|ss|ff [--tool apstep-views] [--build DIR] [--out FILE] [-j N]
 
 What is simulated (kit PSP models, .lib cornerMOSlv/hv mos_<corner>, ls_bench's
-corner conditions: tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V):
+corner conditions: tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V, ff -40 C 1.32/3.6 V).
+Every pin swings to its own level: a lab slice's input track A at VDD, the rest
+at IOVDD; a row cell's levels from its Verilog model's apstep_signal_level (an
+up-shifter A at VDD, X at IOVDD; a down-shifter A at 3.3 V, X at VDD):
   * the function and the arcs come from the lab's Verilog model (iverilog truth
     table): every input that can toggle the output is an arc, with the other inputs
     held at the first values that let it through (lab 5: A -> X with ISO = 0,
@@ -14,7 +17,7 @@ corner conditions: tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V):
     transient: the input ramps 0 -> its own supply (A: VDD, ISO: IOVDD) and back
     twice, an edge every WINDOW from t = 1 ns, load CL from X to ground; the first
     pulse preconditions the cell, the second is measured. Measured: delay input 50 %
-    -> X 50 % of IOVDD, X transition 20-80 %, the charge drawn from VDD and IOVDD
+    -> X 50 % of its level (IOVDD, a down-shifter's VDD), X transition 20-80 %, the charge drawn from VDD and IOVDD
     over each WINDOW (static current of the state after the edge subtracted), the
     charge into the input pin (its capacitance: Q / swing, at the middle point);
   * per input vector one DC operating point: leakage from VDD and IOVDD, and the
@@ -65,10 +68,7 @@ def fmt_leak(v):
 
 
 def swing(pin_info, pin, cond):
-    for p in pin_info['pins']:
-        if p['name'] == pin:
-            return cond['vdd'] if p['supply'] == 'VDD' else cond['iovdd']
-    raise ViewsError('no pin %s' % pin)
+    return cond['vdd'] if common.level_of(pin_info, pin) == 'VDD' else cond['iovdd']
 
 
 def node_map(pin_info):
@@ -119,8 +119,8 @@ def run_static(cell, netlist, pin_info, tt, corner, run_root):
             row['levels'][o] = v
             if v is None:
                 raise ViewsError('%s %s: no DC level of %s for %s' % (cell, corner, o, vec))
-            want = model[o]
-            ok = v <= RAIL_TOL * cond['iovdd'] if want == '0' else v >= (1 - RAIL_TOL) * cond['iovdd']
+            want, vo = model[o], swing(pin_info, o, cond)
+            ok = v <= RAIL_TOL * vo if want == '0' else v >= (1 - RAIL_TOL) * vo
             if not ok:
                 raise ViewsError('%s %s: DC %s = %.4g V for inputs %s, the model says %s'
                                  % (cell, corner, o, v, dict(zip(tt['inputs'], vec)), want))
@@ -134,7 +134,7 @@ def arc_deck(cell, netlist, pin_info, corner, cond, arc, slew_ns, load_pf, input
     preconditions every internal node (a cell may remember its history: lab 4's
     body-bias and mirror nodes), the second one is measured."""
     p, o = arc['from'], arc['to']
-    vin, vio = swing(pin_info, p, cond), cond['iovdd']
+    vin, vio = swing(pin_info, p, cond), swing(pin_info, o, cond)   # vio: the output's level
     ramp = slew_ns / 0.6
     e = [T1 + k * WINDOW for k in range(4)]
     tstop = e[3] + WINDOW
@@ -182,19 +182,22 @@ def run_arc_point(cell, netlist, pin_info, corner, arc, slew_ns, load_pf, inputs
     cond = common.corner_conditions(corner)
     deck, first = arc_deck(cell, netlist, pin_info, corner, cond, arc, slew_ns, load_pf, inputs)
     r, _ = common.run_deck(run_dir, deck, netlist)
+    vio = swing(pin_info, arc['to'], cond)
+    hi_first = first == 'rise'
+    if all(r.get(k) is not None for k in ('x_before', 'x_mid', 'x_end')):
+        # first: did X reach its rails at all (a cell slower than the window does not)
+        levels = [(r['x_before'], not hi_first), (r['x_mid'], hi_first), (r['x_end'], not hi_first)]
+        for v, high in levels:
+            if (high and v < (1 - RAIL_TOL) * vio) or (not high and v > RAIL_TOL * vio):
+                raise ViewsError('%s %s %s->%s slew %g load %g: X not settled at a rail %g ns after the input '
+                                 'edge (X before / after the edges %s V; see %s)' % (
+                                     cell, corner, arc['from'], arc['to'], slew_ns, load_pf, WINDOW,
+                                     [round(l[0], 3) for l in levels], run_dir))
     missing = [k for k in ('x_before', 'x_mid', 'x_end', 'd1', 'd2', 't1', 't2', 'qdd1', 'qio1', 'qin1', 'qdd2',
                            'qio2', 'qin2') if r.get(k) is None]
     if missing:
         raise ViewsError('%s %s %s->%s slew %g load %g: no %s (see %s)' % (
             cell, corner, arc['from'], arc['to'], slew_ns, load_pf, ', '.join(missing), run_dir))
-    vio = cond['iovdd']
-    hi_first = first == 'rise'
-    levels = [(r['x_before'], not hi_first), (r['x_mid'], hi_first), (r['x_end'], not hi_first)]
-    for v, high in levels:
-        if (high and v < (1 - RAIL_TOL) * vio) or (not high and v > RAIL_TOL * vio):
-            raise ViewsError('%s %s %s->%s slew %g load %g: X not settled at a rail (%s; see %s)' % (
-                cell, corner, arc['from'], arc['to'], slew_ns, load_pf,
-                [round(l[0], 3) for l in levels], run_dir))
     # ngspice's i(V) flows into the source's + terminal: drawn current is -i.
     res = {}
     for k, edge in (('1', first), ('2', 'fall' if first == 'rise' else 'rise')):
@@ -251,8 +254,12 @@ def characterize(cell, prep, corner, build, jobs=None, log=print):
                     q_io = e['q_iovdd'] - iio * win
                     e_vdd = q_vdd * cond['vdd'] * 1e12           # pJ
                     e_io = q_io * cond['iovdd'] * 1e12
-                    if edge == 'rise':
-                        e_io -= c * cond['iovdd'] ** 2           # pF * V^2 = pJ, the load's own
+                    if edge == 'rise':                           # pF * V^2 = pJ, the load's own,
+                        vo = swing(pin_info, arc['to'], cond)    # drawn from the output's supply
+                        if common.level_of(pin_info, arc['to']) == 'VDD':
+                            e_vdd -= c * vo ** 2
+                        else:
+                            e_io -= c * vo ** 2
                     tables['cell_' + edge][i][j] = e['delay']
                     tables[edge + '_transition'][i][j] = e['transition']
                     tables[edge + '_power_VDD'][i][j] = e_vdd
@@ -293,9 +300,20 @@ def liberty_text(d):
     idx1 = ', '.join('%g' % s for s in SLEWS)
     idx2 = ', '.join('%g' % c for c in LOADS)
     outputs = tt['outputs']
+    # The output's level (IOVDD for an up-shifter, VDD for a down-shifter); data pins
+    # come from the other domain, enable pins are in the output's.
+    out_level = common.level_of(pin_info, outputs[0])
+    if any(common.level_of(pin_info, o) != out_level for o in outputs):
+        raise ViewsError('%s: outputs in more than one domain' % cell)
     data_pins = [p['name'] for p in pin_info['pins'] if p['use'] == 'SIGNAL' and p['direction'] == 'INPUT'
-                 and p['supply'] == 'VDD']
+                 and p['supply'] != out_level]
+    if not data_pins:
+        raise ViewsError('%s: no input in another domain than the output (%s): not a level shifter' % (cell, out_level))
+    in_level = common.level_of(pin_info, data_pins[0])
     enable_pins = [n for n in tt['inputs'] if n not in data_pins]
+    supplies = common.supply_pins(pin_info)
+    powers = common.power_pins(pin_info)
+    cond_key = {'VDD': 'vdd', 'IOVDD': 'iovdd'}
     L = []
     L.append('/* %s: NLDM timing and power of the apstep level shifter %s at corner %s' % (lib, cell, corner))
     L.append('   (%g C, VDD %.2f V, IOVDD %.2f V; kit PSP models mos_%s). Characterized with ngspice on the' % (
@@ -312,7 +330,7 @@ def liberty_text(d):
           '  capacitive_load_unit (1, pf);',
           '  nom_process : 1;',
           '  nom_temperature : %g;' % cond['temp'],
-          '  nom_voltage : %.2f;' % cond['iovdd'],
+          '  nom_voltage : %.2f;' % cond[cond_key[out_level]],
           '  input_threshold_pct_rise : 50;',
           '  input_threshold_pct_fall : 50;',
           '  output_threshold_pct_rise : 50;',
@@ -329,7 +347,7 @@ def liberty_text(d):
           '  operating_conditions (%s) {' % corner,
           '    process : 1;',
           '    temperature : %g;' % cond['temp'],
-          '    voltage : %.2f;' % cond['iovdd'],
+          '    voltage : %.2f;' % cond[cond_key[out_level]],
           '  }',
           '  default_operating_conditions : %s;' % corner,
           '  lu_table_template (apstep_delay_%dx%d) {' % (len(SLEWS), len(LOADS)),
@@ -351,34 +369,45 @@ def liberty_text(d):
     L.append('    area : %s;' % ('%g' % (pin_info['width_um'] * pin_info['height_um'])))
     L.append('    dont_touch : true;')
     L.append('    is_level_shifter : true;')
-    L.append('    level_shifter_type : LH;')
-    L.append('    input_voltage_range (%.2f, %.2f);' % (common.corner_conditions('ss')['vdd'],
-                                                         common.corner_conditions('ff')['vdd']))
-    L.append('    output_voltage_range (%.2f, %.2f);' % (common.corner_conditions('ss')['iovdd'],
-                                                          common.corner_conditions('ff')['iovdd']))
+    lo, hi = common.corner_conditions('ss'), common.corner_conditions('ff')   # the slowest and fastest supplies
+    L.append('    level_shifter_type : %s;' % ('LH' if in_level == 'VDD' else 'HL'))
+    L.append('    input_voltage_range (%.2f, %.2f);' % (lo[cond_key[in_level]], hi[cond_key[in_level]]))
+    L.append('    output_voltage_range (%.2f, %.2f);' % (lo[cond_key[out_level]], hi[cond_key[out_level]]))
     if enable_pins:
         L.append('    is_isolation_cell : true;')
     L.append('    cell_leakage_power : %s;' % fmt_leak(sum(leak_total) / len(leak_total)))
     for r in d['leakage']:
-        for s in ('VDD', 'IOVDD'):
+        for s in powers:
             L += ['    leakage_power () {',
                   '      when : "%s";' % when_string(tt['inputs'], r['vector']),
                   '      related_pg_pin : %s;' % s,
                   '      value : %s;' % fmt_leak(r[s]),
                   '    }']
-    L += ['    pg_pin (VDD) {', '      voltage_name : VDD;', '      pg_type : primary_power;', '    }',
-          '    pg_pin (IOVDD) {', '      voltage_name : IOVDD;', '      pg_type : primary_power;',
-          '      std_cell_main_rail : true;', '    }',
-          '    pg_pin (VSS) {', '      voltage_name : VSS;', '      pg_type : primary_ground;', '    }']
+    # The main rail: a slice's IOVDD (its output domain); a row cell's power rail
+    # (the supply drawn as the row's rail, SHAPE ABUTMENT: VDD).
+    if common.is_row(pin_info):
+        main = [p['name'] for p in pin_info['pins'] if p['use'] == 'POWER' and p.get('shape') == 'ABUTMENT']
+    else:
+        main = ['IOVDD']
+    for sp in supplies:
+        ground = sp not in powers
+        L += ['    pg_pin (%s) {' % sp, '      voltage_name : %s;' % sp,
+              '      pg_type : %s;' % ('primary_ground' if ground else 'primary_power')]
+        if sp in main:
+            L.append('      std_cell_main_rail : true;')
+        L.append('    }')
     caps = {}
     for a in d['arcs']:
         caps.setdefault(a['arc']['from'], a['cap'])
     for n in tt['inputs']:
-        sup = [p['supply'] for p in pin_info['pins'] if p['name'] == n][0]
+        sup = common.level_of(pin_info, n)
         c = caps[n]
+        # a down-shifter's 3.3 V input has no IOVDD pin: its level is IOVDD's voltage,
+        # its related power pin the cell's own supply
+        rel = sup if sup in powers else powers[0]
         L += ['    pin (%s) {' % n,
               '      direction : input;',
-              '      related_power_pin : %s;' % sup,
+              '      related_power_pin : %s;' % rel,
               '      related_ground_pin : VSS;',
               '      input_signal_level : %s;' % sup]
         if n in data_pins:
@@ -394,11 +423,13 @@ def liberty_text(d):
               '      max_transition : %g;' % SLEWS[-1],
               '    }']
     for o in outputs:
-        pdf = '!IOVDD + VSS' if enable_pins else '!VDD + !IOVDD + VSS'
+        # X is off when its own supply is; without an enable input also when the input's is
+        need = [out_level] if enable_pins else [s for s in powers]
+        pdf = ' + '.join(['!' + s for s in powers if s in need] + [g for g in supplies if g not in powers])
         L += ['    pin (%s) {' % o,
               '      direction : output;',
               '      function : "%s";' % common.function_string(tt, o),
-              '      related_power_pin : IOVDD;',
+              '      related_power_pin : %s;' % out_level,
               '      related_ground_pin : VSS;',
               '      power_down_function : "%s";' % pdf,
               '      max_capacitance : %g;' % LOADS[-1]]
@@ -414,7 +445,7 @@ def liberty_text(d):
             for k in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition'):
                 L += _table(k, dt, t[k], fmt_time, '        ')
             L.append('      }')
-            for s in ('VDD', 'IOVDD'):
+            for s in powers:
                 L += ['      internal_power () {',
                       '        related_pin : "%s";' % arc['from'],
                       '        related_pg_pin : %s;' % s]

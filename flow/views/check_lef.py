@@ -5,7 +5,12 @@
 
 Checks (each printed PASS/FAIL; exit 1 on any failure):
   macro     the LEF has exactly one MACRO, named CELL, ORIGIN 0 0, and its SIZE is the
-            extent of the GDS cell (the slice frame).
+            extent of the GDS cell (the slice frame); a row cell (CLASS CORE): its SIZE is
+            the GDS outline (prBoundary) and a whole number of the tech LEF's site
+            (SITE CoreSite 0.48 x 3.78), SYMMETRY X Y.
+  rails     (row cells) a Metal1 rail of the supply pins, SHAPE ABUTMENT, full width and
+            centred on every row edge (y = 0, 3.78, ...), VSS and VDD alternating;
+            every other supply pin (IOVDD) is USE POWER.
   pins      every LEF pin rectangle is a pin shape of the GDS (same layer's .pin purpose,
             datatype 2, same rectangle) carrying the pin's name as a label on the layer's
             .text purpose (datatype 25), and every labelled GDS pin shape is in the LEF.
@@ -46,7 +51,8 @@ def parse_lef(path):
     while i < len(tok):
         if tok[i] == 'MACRO':
             name = tok[i + 1]
-            m = {'pins': {}, 'obs': [], 'size': None, 'origin': None, 'class': None}
+            m = {'pins': {}, 'obs': [], 'size': None, 'origin': None, 'class': None, 'site': None,
+                 'symmetry': None}
             macros[name] = m
             i += 2
             while not (tok[i] == 'END' and tok[i + 1] == name):
@@ -60,9 +66,15 @@ def parse_lef(path):
                 elif t == 'CLASS':
                     s, i = stmt(i)
                     m['class'] = ' '.join(s[1:])
+                elif t == 'SITE':
+                    s, i = stmt(i)
+                    m['site'] = s[1]
+                elif t == 'SYMMETRY':
+                    s, i = stmt(i)
+                    m['symmetry'] = ' '.join(s[1:])
                 elif t == 'PIN':
                     pname = tok[i + 1]
-                    pin = {'direction': None, 'use': None, 'rects': []}
+                    pin = {'direction': None, 'use': None, 'shape': None, 'rects': []}
                     m['pins'][pname] = pin
                     i += 2
                     layer = None
@@ -73,6 +85,9 @@ def parse_lef(path):
                         elif tok[i] == 'USE':
                             s, i = stmt(i)
                             pin['use'] = s[1]
+                        elif tok[i] == 'SHAPE':
+                            s, i = stmt(i)
+                            pin['shape'] = s[1]
                         elif tok[i] == 'LAYER':
                             s, i = stmt(i)
                             layer = s[1]
@@ -103,12 +118,16 @@ def parse_lef(path):
     return macros
 
 
-def openroad_read(lef, macro, pins):
-    """(ok, detail): openroad reads tech LEF + lef with no WARNING/ERROR line."""
+def openroad_read(lef, macro, pins, site=None):
+    """(ok, detail): openroad reads tech LEF + lef with no WARNING/ERROR line (a row
+    cell's SITE: the kit's standard-cell LEF, which defines it, is read between)."""
     with tempfile.TemporaryDirectory(prefix='apstep_lef_') as d:
         tcl = os.path.join(d, 'read.tcl')
         with open(tcl, 'w') as f:
-            f.write('read_lef {%s}\nread_lef {%s}\n' % (common.tech_lef(), os.path.abspath(lef)))
+            f.write('read_lef {%s}\n' % common.tech_lef())
+            if site:
+                f.write('read_lef {%s}\n' % common.stdcell_lef())
+            f.write('read_lef {%s}\n' % os.path.abspath(lef))
             f.write('set m [[ord::get_db] findMaster {%s}]\n' % macro)
             f.write('if {$m eq "NULL"} { puts "NOMASTER" } else {\n')
             f.write('  foreach t [$m getMTerms] { puts "MTERM [$t getName] [$t getSigType] [$t getIoType]" }\n}\n')
@@ -138,13 +157,23 @@ def check(lef, gds, cell, use_openroad=True):
         return results
     top = ly.cell(cell)
     dbu = ly.dbu
-    bb = top.dbbox()
-    size_ok = (m['size'] is not None and m['origin'] == (0.0, 0.0) and abs(bb.left) < 1e-9 and abs(bb.bottom) < 1e-9
-               and abs(bb.width() - m['size'][0]) < 1e-6 and abs(bb.height() - m['size'][1]) < 1e-6)
-    results.append(('macro: ORIGIN 0 0 and SIZE %s = GDS extent %.3f x %.3f' % (m['size'], bb.width(), bb.height()),
-                    size_ok, 'origin %s, GDS bbox %s' % (m['origin'], bb)))
-
     layers = common.kit_layers()
+    row = m['class'] == 'CORE'
+    if row:
+        pr = ly.find_layer(*layers['prBoundary.boundary']) if 'prBoundary.boundary' in layers else None
+        bb = db.Region(top.begin_shapes_rec(pr)).bbox().to_dtype(dbu) if pr is not None else db.DBox()
+        what = 'GDS outline (prBoundary)'
+    else:
+        bb = top.dbbox()
+        what = 'GDS extent'
+    size_ok = (m['size'] is not None and m['origin'] == (0.0, 0.0) and not bb.empty() and abs(bb.left) < 1e-9
+               and abs(bb.bottom) < 1e-9 and abs(bb.width() - m['size'][0]) < 1e-6
+               and abs(bb.height() - m['size'][1]) < 1e-6)
+    results.append(('macro: ORIGIN 0 0 and SIZE %s = %s %.3f x %.3f' % (m['size'], what, bb.width(), bb.height()),
+                    size_ok, 'origin %s, %s %s' % (m['origin'], what, bb)))
+    if row:
+        results += row_checks(m, cell)
+
     lef_layers = sorted({r[0] for p in m['pins'].values() for r in p['rects']} | {r[0] for r in m['obs']})
 
     unknown = [L for L in lef_layers if L + '.pin' not in layers or L not in layers]
@@ -219,9 +248,60 @@ def check(lef, gds, cell, use_openroad=True):
     results.append(('obs: OBS = drawn metal minus pin shapes on %s' % ', '.join(lef_layers), not bad, '; '.join(bad)))
 
     if use_openroad:
-        ok, detail = openroad_read(lef, cell, list(m['pins']))
+        ok, detail = openroad_read(lef, cell, list(m['pins']), m['site'])
         results.append(('openroad: read_lef with no warning, macro and %d pins made' % len(m['pins']), ok, detail))
     return results
+
+
+def tech_site(name='CoreSite'):
+    """(width, height) um of a SITE of the kit's LEF (sg13g2_stdcell.lef defines CoreSite)."""
+    with open(common.stdcell_lef()) as f:
+        text = f.read()
+    g = re.search(r'SITE\s+%s\b(.*?)END\s+%s' % (name, name), text, re.S)
+    sz = g and re.search(r'SIZE\s+([\d.]+)\s+BY\s+([\d.]+)', g.group(1))
+    if not sz:
+        raise common.ViewsError('no SITE %s in %s' % (name, common.stdcell_lef()))
+    return float(sz.group(1)), float(sz.group(2))
+
+
+def row_checks(m, cell):
+    """A row cell's frame in its LEF: site, size in sites and rows, symmetry, rails."""
+    res = []
+    site = m['site']
+    sw, sh = tech_site(site) if site else (0.0, 0.0)
+    w, h = m['size'] or (0.0, 0.0)
+    n_sites, n_rows = (round(w / sw), round(h / sh)) if site else (0, 0)
+    ok = (site == 'CoreSite' and m['symmetry'] == 'X Y' and n_sites >= 1 and 1 <= n_rows <= 3
+          and abs(n_sites * sw - w) < 1e-6 and abs(n_rows * sh - h) < 1e-6)
+    res.append(('macro: CLASS CORE, SITE CoreSite, SYMMETRY X Y, SIZE = %d sites x %d rows of %g x %g' % (
+        n_sites, n_rows, sw, sh), ok, 'SITE %s SYMMETRY %s SIZE %s' % (site, m['symmetry'], m['size'])))
+    bad = []
+    rails = {}
+    for k in range(n_rows + 1):
+        y = k * sh
+        on = [(n, r) for n, p in m['pins'].items() if p['use'] in ('POWER', 'GROUND') for r in p['rects']
+              if r[0] == 'Metal1' and abs(r[1]) < 1e-6 and abs(r[3] - w) < 1e-6 and abs((r[2] + r[4]) / 2 - y) < 1e-6]
+        if len(on) != 1:
+            bad.append('row edge y = %g: %d full-width Metal1 rail pin rects %s' % (y, len(on), on))
+            continue
+        n, r = on[0]
+        rails[k] = n
+        if m['pins'][n]['shape'] != 'ABUTMENT':
+            bad.append('rail pin %s has no SHAPE ABUTMENT' % n)
+        if (m['pins'][n]['use'] == 'GROUND') != (n == 'VSS'):
+            bad.append('rail %s is USE %s' % (n, m['pins'][n]['use']))
+    nets = [rails.get(k) for k in range(n_rows + 1)]
+    if any(nets[k] == nets[k + 1] for k in range(n_rows)) or not set(nets) <= {'VDD', 'VSS'}:
+        bad.append('rails from the bottom %s: VSS and VDD must alternate' % nets)
+    for n, p in m['pins'].items():
+        if p['use'] in ('POWER', 'GROUND') and n not in rails.values():
+            if p['shape'] == 'ABUTMENT':
+                bad.append('%s draws no rail but has SHAPE ABUTMENT' % n)
+            if n == 'IOVDD' and (p['use'] != 'POWER' or p['direction'] != 'INOUT'):
+                bad.append('IOVDD is %s %s, not INOUT POWER' % (p['direction'], p['use']))
+    res.append(('rails: VDD/VSS Metal1 rails centred on the %d row edges, full width, SHAPE ABUTMENT; IOVDD USE POWER'
+                % (n_rows + 1), not bad, '; '.join(bad)))
+    return res
 
 
 def report(results, out=sys.stdout):

@@ -11,7 +11,10 @@ Checks (each printed PASS/FAIL; exit 1 on any failure):
   arc      (with --netlist) the A -> X arc: flow/spice/ls_bench.py, a bench written
            apart from the characterizer (10-90 % input edge 50 ps = 37.5 ps 20-80 %,
            10 fF, 20 ns period, second period measured; other inputs at the values
-           that let A through, lab 5: ISO tied to VSS), against OpenSTA's report_dcalc
+           that let A through, lab 5 and row cells with ISO: ISO tied to VSS; a
+           down-shifter (level_shifter_type HL) through a wrapper that gives the bench's
+           "VDD" role, the input level, 3.3 V and its "IOVDD" role, the output's, to the
+           cell's VDD), against OpenSTA's report_dcalc
            of the same arc at input slew 0.0375 ns and load 0.01 pF (interpolated from
            the tables). Rise and fall delay each within --tol.
 """
@@ -49,6 +52,13 @@ def lib_cell_pins(lib):
     return dict(re.findall(r'pin \((\w+)\) \{\s*direction : (\w+);', text))
 
 
+def want_pg_pins(cell):
+    """The supply pins the cell's CDL declares (*.PININFO ...:B): ['VDD power', ...]."""
+    info = common.cdl_pininfo(cell)
+    sup = [n for n, d in info.items() if d == 'B'] or ['VDD', 'IOVDD', 'VSS']
+    return ['%s %s' % (n, 'ground' if n == 'VSS' else 'power') for n in sup]
+
+
 def sta_check(lib, cell, want_function=None, want_arcs=()):
     with tempfile.TemporaryDirectory(prefix='apstep_sta_') as d:
         rc, out = run_sta('read_liberty {%s}\nreport_lib_cell {%s}' % (os.path.abspath(lib), cell), d)
@@ -58,8 +68,8 @@ def sta_check(lib, cell, want_function=None, want_arcs=()):
         problems.append('sta exit %d' % rc)
     if 'Cell %s' % cell not in out:
         problems.append('no cell %s in the report' % cell)
-    for s in ('VDD power', 'IOVDD power', 'VSS ground'):
-        if s not in out:
+    for s in want_pg_pins(cell):
+        if not re.search(r'^\s*%s\s*$' % s, out, re.M):
             problems.append('no pg_pin "%s"' % s)
     if want_function and ('function=%s' % want_function) not in out:
         problems.append('function is not %s' % want_function)
@@ -112,8 +122,30 @@ def arc_check(lib, cell, corner, netlist, build, tol=0.10):
     ties = {n: 'VSS' for n in side}
     slew = BENCH_EDGE_1090 / 0.8 * 0.6 * 1e9                         # 20-80 % of the bench's linear ramp, ns
     rise, fall = sta_delays(lib, cell, pins, 'A', 'X', slew, BENCH_LOAD * 1e12, side)
-    r = ls_bench.run_bench(netlist, cell, corner, ties=ties, load=BENCH_LOAD, edge1090=BENCH_EDGE_1090,
-                           build_dir=build, tag='%s_%s_arccheck' % (cell, corner))
+    kind = re.search(r'level_shifter_type : (\w+);', open(lib).read())
+    os.makedirs(build, exist_ok=True)
+    if kind and kind.group(1) == 'HL':
+        # ls_bench drives A from 0 to its "VDD" and measures X at half its "IOVDD": a
+        # down-shifter's input is 3.3 V and its output (and only supply) is VDD. A
+        # wrapper with the bench's five roles hands the cell its VDD from "IOVDD".
+        cond = common.corner_conditions(corner)
+        _, ports = ls_bench.subckt_ports(netlist, cell)
+        role = {'VDD': 'IOVDD'}
+        wrap = os.path.join(build, '%s_hl_wrapper.spice' % cell)
+        with open(netlist) as f:
+            body = f.read()
+        with open(wrap, 'w') as f:
+            f.write(body.rstrip('\n') + '\n* the bench roles: A at 3.3 V ("VDD"), the cell\'s VDD from "IOVDD"\n')
+            f.write('.subckt hl_wrap A X VDD IOVDD VSS %s\n' % ' '.join(ties))
+            f.write('XW %s %s\n' % (' '.join(role.get(p, p) if not ls_bench.SUB_RE.match(p) else 'VSS'
+                                              for p in ports), cell))
+            f.write('.ends\n')
+        r = ls_bench.run_bench(wrap, 'hl_wrap', corner, ties=ties, load=BENCH_LOAD, edge1090=BENCH_EDGE_1090,
+                               build_dir=build, tag='%s_%s_arccheck' % (cell, corner),
+                               vdd=cond['iovdd'], iovdd=cond['vdd'])
+    else:
+        r = ls_bench.run_bench(netlist, cell, corner, ties=ties, load=BENCH_LOAD, edge1090=BENCH_EDGE_1090,
+                               build_dir=build, tag='%s_%s_arccheck' % (cell, corner))
     sim_r, sim_f = r['tpd_rise_s'], r['tpd_fall_s']
     if sim_r is None or sim_f is None:
         return False, 'ls_bench measured no delay (%s)' % r.get('deck'), {}

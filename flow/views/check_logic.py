@@ -1,12 +1,13 @@
 #!/usr/bin/python3
 """check_logic.py - the extracted layout, simulated in ngspice, does what the Verilog
-model says, for every input vector, at tt and ss.
+model says, for every input vector, at every corner of common.CORNERS (tt, ss, ff).
 
-    check_logic.py CELL [--corners tt,ss] [--tool apstep-views] [--build DIR] [--verilog F]
+    check_logic.py CELL [--corners tt,ss,ff] [--tool apstep-views] [--build DIR] [--verilog F]
 
 For each corner:
-  dc        one operating point per input vector (inputs at 0 or their own supply:
-            A at VDD, ISO at IOVDD), X read as 1 above 95 % of IOVDD, 0 below 5 %,
+  dc        one operating point per input vector (inputs at 0 or their own level:
+            an up-shifter's A at VDD, ISO at IOVDD, a down-shifter's A at 3.3 V), X read
+            as 1 above 95 % of its own level (IOVDD; a down-shifter's VDD), 0 below 5 %,
             anything between is 'x' (a failure);
   tran      one transient that walks every vector in binary order and back
             (each held 5 ns, 100 ps edges), X sampled at the end of each step, so
@@ -15,7 +16,7 @@ For each corner:
   supplies  (power-aware model) vectors with VDD = 0: where the model still gives a
             known X (lab 5 with ISO = 1: the clamp), ngspice must give it too;
 and the same vectors through the Verilog model with iverilog, plain and power-aware
-(-DAPSTEP_POWER_PINS, VDD = IOVDD = 1, VSS = 0). Every ngspice level must equal the
+(-DAPSTEP_POWER_PINS, the cell's supplies: VDD = IOVDD = 1, VSS = 0). Every ngspice level must equal the
 model's. Exit 1 on any mismatch.
 """
 import argparse
@@ -95,19 +96,21 @@ def check(cell, netlist, pin_info, corners, build, verilog=None):
     seq = walk(len(ins))
     v = verilog or common.verilog_of(cell)
     work = os.path.join(build, cell, 'logic')
+    sup = common.supply_pins(pin_info)
     plain = common.run_iverilog(v, cell, ins, outs, vectors, work=os.path.join(work, 'iv_plain'))
-    power = common.run_iverilog(v, cell, ins, outs, vectors, power=True, supplies=['VDD', 'IOVDD', 'VSS'],
+    power = common.run_iverilog(v, cell, ins, outs, vectors, power=True, supplies=sup,
                                 work=os.path.join(work, 'iv_power'))
     seq_model = common.run_iverilog(v, cell, ins, outs, seq, work=os.path.join(work, 'iv_seq'))
-    off_vecs = [dict(zip(ins, vec), VDD=0, IOVDD=1, VSS=0) for vec in vectors]
-    off_model = common.run_iverilog(v, cell, ins, outs, off_vecs, power=True, supplies=['VDD', 'IOVDD', 'VSS'],
+    off_vecs = [{k: b for k, b in dict(zip(ins, vec), VDD=0, IOVDD=1, VSS=0).items() if k in ins or k in sup}
+                for vec in vectors]
+    off_model = common.run_iverilog(v, cell, ins, outs, off_vecs, power=True, supplies=sup,
                                     work=os.path.join(work, 'iv_vddoff'))
     same = plain == power
     results.append(('model: plain and power-aware variants agree over %d vectors' % len(vectors), same,
                     'plain %s power %s' % (plain, power)))
     for corner in corners:
         cond = common.corner_conditions(corner)
-        vio = cond['iovdd']
+        vio = characterize.swing(pin_info, outs[0], cond)    # the output's level
         # dc
         bad, rows = [], []
         for vec, want in zip(vectors, plain):

@@ -1,12 +1,15 @@
-"""Shared glue of the library views (issue 5): where things are, the cells, their
-pins, the Verilog model's truth table, the extracted netlist, and ngspice runs.
+"""Shared glue of the library views (issues 5 and 8): where things are, the cells,
+their pins, the Verilog model's truth table, the extracted netlist, and ngspice runs.
+
+Cells: the lab slices (labs/*/CELL.symlay, template slice80) and the standard-cell
+row cells (cells/*/CELL.symlay, template row), both found by globbing.
 
 Runs on /usr/bin/python3 (klayout.db is imported only where a check needs it).
 Data goes one way:
 
-    labs/*/CELL.symlay --apstep-views--> BUILD/CELL/CELL.lef, CELL.pins.json, CELL.gds
+    {labs,cells}/*/CELL.symlay --apstep-views--> BUILD/CELL/CELL.lef, CELL.pins.json, CELL.gds
     CELL.gds --Magic (flow/magic/extract.py, parasitic C)--> BUILD/CELL/ext/CELL.spice
-    labs/*/CELL.v --iverilog--> truth table (function, arcs, unateness)
+    {labs,cells}/*/CELL.v --iverilog--> truth table (function, arcs, unateness)
     extracted netlist + truth table --ngspice--> views/lib/CELL_CORNER.lib
 """
 import itertools
@@ -32,8 +35,14 @@ VIEWS_DIR = os.path.join(REPO, 'views')
 # thread that lost its core slows a run down by ten times and more. Sleep instead (this
 # also reaches flow/spice/ls_bench.py, which passes our environment on).
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
-CORNERS = ('tt', 'ss')             # the corners the committed Liberty covers
-SUPPLY_OF_TRACK = {'in': 'VDD'}    # 1.2 V input track; every other track is 3.3 V (IOVDD)
+# The corners the committed Liberty covers, every cell; their conditions (temperature,
+# VDD, IOVDD) are ls_bench.CORNERS, the one table of them.
+CORNERS = ('tt', 'ss', 'ff')
+SUPPLY_OF_TRACK = {'in': 'VDD'}    # slices: 1.2 V input track; every other track is 3.3 V (IOVDD)
+# Row cells: each signal port of the Verilog model says the supply it swings to,
+#   (* apstep_signal_level = "VDD" *) input wire A,
+SIGNAL_LEVEL_RE = re.compile(r'\(\*\s*apstep_signal_level\s*=\s*"(\w+)"\s*\*\)\s*(?:input|output|inout)\s+'
+                             r'(?:wire\s+)?(\w+)')
 
 
 class ViewsError(Exception):
@@ -44,24 +53,31 @@ def kit_dir():
     return ls_bench.kit_dir()
 
 
-def cells():
-    """{cell: symlay path} of every lab, sorted by cell name."""
+CELL_DIRS = ('labs', 'cells')     # labs/LAB/CELL.symlay (slices), cells/CELL/CELL.symlay (row cells)
+
+
+def cells(family=None):
+    """{cell: symlay path} of every lab slice and every row cell (family 'labs' or
+    'cells' for one of them), sorted by cell name."""
     out = {}
-    labs = os.path.join(REPO, 'labs')
-    for lab in sorted(os.listdir(labs)):
-        d = os.path.join(labs, lab)
-        if not os.path.isdir(d):
+    for top in CELL_DIRS:
+        if family and top != family:
             continue
-        for f in sorted(os.listdir(d)):
-            if f.endswith('.symlay'):
-                out[f[:-len('.symlay')]] = os.path.join(d, f)
+        base = os.path.join(REPO, top)
+        for sub in sorted(os.listdir(base)) if os.path.isdir(base) else []:
+            d = os.path.join(base, sub)
+            if not os.path.isdir(d):
+                continue
+            for f in sorted(os.listdir(d)):
+                if f.endswith('.symlay'):
+                    out[f[:-len('.symlay')]] = os.path.join(d, f)
     return dict(sorted(out.items()))
 
 
 def verilog_of(cell):
     src = cells().get(cell)
     if not src:
-        raise ViewsError('no lab source for cell %s' % cell)
+        raise ViewsError('no source for cell %s' % cell)
     v = os.path.splitext(src)[0] + '.v'
     if not os.path.isfile(v):
         raise ViewsError('no Verilog model %s' % v)
@@ -155,12 +171,56 @@ def prepare(cell, tool, build):
 
 
 def load_pins(path):
+    """The pins JSON of apstep-views, each signal pin with its 'supply' (the level it
+    swings to: 'VDD' or 'IOVDD'): a slice's from its track, a row cell's from the
+    apstep_signal_level attributes of its Verilog model."""
     with open(path) as f:
         j = json.load(f)
+    levels = signal_levels(j['cell']) if is_row(j) else {}
     for pin in j['pins']:
-        if pin['use'] == 'SIGNAL':
+        if pin['use'] != 'SIGNAL':
+            continue
+        if is_row(j):
+            if pin['name'] not in levels:
+                raise ViewsError('%s: the Verilog model gives no apstep_signal_level for %s' % (j['cell'], pin['name']))
+            pin['supply'] = levels[pin['name']]
+        else:
             pin['supply'] = SUPPLY_OF_TRACK.get(pin['track'], 'IOVDD')
     return j
+
+
+def is_row(pin_info):
+    """A standard-cell row cell (LEF CLASS CORE on a site), not a lab slice."""
+    return pin_info.get('class') == 'CORE'
+
+
+def signal_levels(cell):
+    """{port: 'VDD'|'IOVDD'} from the model's (* apstep_signal_level = "..." *) attributes."""
+    with open(verilog_of(cell)) as f:
+        text = f.read()
+    out = {}
+    for lvl, port in SIGNAL_LEVEL_RE.findall(text):
+        if lvl not in ('VDD', 'IOVDD'):
+            raise ViewsError('%s: apstep_signal_level of %s is %s (VDD or IOVDD)' % (cell, port, lvl))
+        out[port] = lvl
+    return out
+
+
+def supply_pins(pin_info):
+    """The cell's supply pins in pin order (['VDD', 'IOVDD', 'VSS'], a down-shifter
+    ['VDD', 'VSS'])."""
+    return [p['name'] for p in pin_info['pins'] if p['use'] != 'SIGNAL']
+
+
+def power_pins(pin_info):
+    return [p['name'] for p in pin_info['pins'] if p['use'] == 'POWER']
+
+
+def level_of(pin_info, pin):
+    for p in pin_info['pins']:
+        if p['name'] == pin:
+            return p['supply']
+    raise ViewsError('no pin %s' % pin)
 
 
 def signal_pins(pin_info, direction):
@@ -350,6 +410,11 @@ def kit_layers():
 
 def tech_lef():
     return os.path.join(kit_dir(), 'libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_tech.lef')
+
+
+def stdcell_lef():
+    """The kit's standard-cell LEF: it defines SITE CoreSite (the tech LEF does not)."""
+    return os.path.join(kit_dir(), 'libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_stdcell.lef')
 
 
 def cdl_pininfo(cell):

@@ -1,7 +1,7 @@
 #!/usr/bin/python3
-"""make_views.py - regenerate the library views of every lab cell.
+"""make_views.py - regenerate the library views of every lab cell and row cell.
 
-    make_views.py [--what lef,lib] [--cells C1,C2] [--corners tt,ss] [--out views]
+    make_views.py [--what lef,lib] [--cells C1,C2] [--corners tt,ss,ff] [--out views]
                   [--build build/views] [--tool build/cmake/apstep-views] [-j N] [--timings FILE]
 
 LEF:     apstep-views rebuilds the cell from its .symlay and writes OUT/lef/CELL.lef.
@@ -10,7 +10,10 @@ Liberty: the cell's GDS (written by the same apstep-views run) is extracted with
          OUT/lib/CELL_CORNER.lib.
 `make views` runs it with --out views (the committed files); the regeneration
 check runs it with --out under build/ and compares byte for byte. Prints the
-time of each step; --timings writes them as JSON.
+time of each step; --timings writes them as JSON. A cell or corner that cannot be
+characterized (the characterizer's checks refuse it: X not at a rail, no edge in
+the window) gets no Liberty; the others are still written, every failure is
+printed and the exit status is 1.
 """
 import argparse
 import concurrent.futures
@@ -28,9 +31,11 @@ import common  # noqa: E402
 from common import ViewsError  # noqa: E402
 
 
-def regenerate(cells, corners, what, out, build, tool, jobs, log=print):
+def regenerate(cells, corners, what, out, build, tool, jobs, log=print, failures=None):
     """LEF (and the extraction) cell by cell, then every (cell, corner) Liberty on a
-    pool of `jobs` workers (each runs its ngspice decks one after the other)."""
+    pool of `jobs` workers (each runs its ngspice decks one after the other).
+    A Liberty that fails is not written: its ViewsError is raised, or, when a list
+    `failures` is given, appended to it as (cell, corner, message)."""
     timings = {}
     preps = {}
     for cell in cells:
@@ -61,7 +66,14 @@ def regenerate(cells, corners, what, out, build, tool, jobs, log=print):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = [(cell, corner, ex.submit(one, cell, corner)) for cell in preps for corner in corners]
         for cell, corner, f in futs:
-            path, sec = f.result()
+            try:
+                path, sec = f.result()
+            except ViewsError as e:
+                if failures is None:
+                    raise
+                failures.append((cell, corner, str(e)))
+                log('lib %-20s %s FAILED: %s' % (cell, corner, e))
+                continue
             timings['lib %s %s' % (cell, corner)] = sec
             log('lib %-20s %s %6.1f s  (%s)' % (cell, corner, sec, os.path.relpath(path, common.REPO)))
     return timings
@@ -86,17 +98,20 @@ def main(argv=None):
             ap.error('unknown cell %s (cells: %s)' % (c, ', '.join(all_cells)))
     corners = [c for c in a.corners.split(',') if c]
     t0 = time.time()
+    failures = []
     try:
         timings = regenerate(cells, corners, what, os.path.abspath(a.out), os.path.abspath(a.build),
-                             a.tool or common.default_tool(), a.jobs)
+                             a.tool or common.default_tool(), a.jobs, failures=failures)
     except ViewsError as e:
         print('make_views.py: %s' % e, file=sys.stderr)
         return 1
+    for cell, corner, msg in failures:
+        print('make_views.py: no Liberty for %s at %s: %s' % (cell, corner, msg), file=sys.stderr)
     timings['total'] = time.time() - t0
     print('views regenerated in %.1f s' % timings['total'])
     if a.timings:
         characterize.write_text(a.timings, json.dumps(timings, indent=2, sort_keys=True) + '\n')
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == '__main__':

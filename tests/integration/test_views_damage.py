@@ -1,7 +1,9 @@
 #!/usr/bin/python3
 """Damaged copies of the committed views are caught by the checks that target them.
 
-    test_views_damage.py --tool BUILD/apstep-views --out DIR [--cell apstep_ls_cc6t]
+    test_views_damage.py --tool BUILD/apstep-views --out DIR [--cell apstep_ls_cc6t | --family cells]
+
+--family cells takes the first row cell (cells/*/, sorted by name) instead.
 
 The cell is rebuilt and extracted from source; the pristine committed files are shown
 to pass each check first, so a failure below is the damage's doing:
@@ -46,7 +48,14 @@ def main():
     ap.add_argument('--tool', required=True)
     ap.add_argument('--out', required=True)
     ap.add_argument('--cell', default='apstep_ls_cc6t')
+    ap.add_argument('--family', default=None, choices=common.CELL_DIRS, help='the first cell of labs/ or cells/')
     a = ap.parse_args()
+    if a.family:
+        fam = list(common.cells(a.family))
+        if not fam:
+            print('FAIL  no cell in %s/\n0 passed, 1 failed' % a.family)
+            return 1
+        a.cell = fam[0]
     cell, out = a.cell, os.path.abspath(a.out)
     os.makedirs(out, exist_ok=True)
     results = []

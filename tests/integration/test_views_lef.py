@@ -4,12 +4,12 @@ agree with the layout, and read cleanly in OpenROAD.
 
     test_views_lef.py --tool BUILD/apstep-views --out DIR
 
-For every lab cell: apstep-views rebuilds the cell and writes its LEF and GDS under
+For every lab slice and row cell: apstep-views rebuilds the cell and writes its LEF and GDS under
 DIR; the committed views/lef/CELL.lef must equal the new LEF byte for byte, and
 flow/views/check_lef.py must pass on it against the new GDS (macro size, every pin
 rect on a labelled pin shape and back, directions against the CDL, OBS = metal
-minus pins, openroad read_lef without a warning). Also: views/ holds no file of a
-cell that no lab has. Prints 'N passed, N failed'.
+minus pins, a row cell's site, size and rails, openroad read_lef without a warning).
+Also: views/ holds no file of a cell that has no source. Prints 'N passed, N failed'.
 """
 import argparse
 import os
@@ -46,7 +46,7 @@ def main():
         for f in sorted(os.listdir(d)) if os.path.isdir(d) else []:
             if not any(f == c + s for c in cells for s in suffixes):
                 stale.append('%s/%s' % (sub, f))
-    results.append(('views/ holds only files of the lab cells (%s)' % ', '.join(cells), not stale,
+    results.append(('views/ holds only files of the cells (%s)' % ', '.join(cells), not stale,
                     'stale: %s' % stale))
     return vt.finish(results)
 

@@ -4,7 +4,7 @@ read cleanly in OpenSTA, and agree with an independent re-simulation.
 
     test_views_lib.py --tool BUILD/apstep-views --out DIR [-j N]
 
-  regen   every cell and corner is characterized again from source (apstep-views ->
+  regen   every cell (lab slices and row cells) and corner (tt, ss, ff) is characterized again from source (apstep-views ->
           GDS -> Magic extraction with parasitics -> ngspice) into DIR/lib, and each
           committed views/lib/CELL_CORNER.lib must equal its new copy byte for byte;
   sta     each committed file reads in `sta` with no warning, with the function,
@@ -36,12 +36,17 @@ def main():
     results = []
     cells = list(common.cells())
     t0 = time.time()
+    failures = []
     timings = make_views.regenerate(cells, common.CORNERS, {'lib'}, a.out, os.path.join(a.out, 'build'), a.tool,
-                                    a.jobs, log=lambda *_: None)
+                                    a.jobs, log=lambda *_: None, failures=failures)
     t_regen = time.time() - t0
+    failed = {(c, k): m for c, k, m in failures}
     for cell in cells:
         for corner in common.CORNERS:
             name = '%s_%s.lib' % (cell, corner)
+            if (cell, corner) in failed:
+                results.append(('regen: %s characterizes' % name, False, failed[(cell, corner)]))
+                continue
             ok, detail = vt.same_bytes(os.path.join(common.VIEWS_DIR, 'lib', name), os.path.join(a.out, 'lib', name))
             results.append(('regen: views/lib/%s equals the regenerated file (%.1f s)' % (
                 name, timings['lib %s %s' % (cell, corner)]), ok, detail))

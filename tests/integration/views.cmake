@@ -1,4 +1,5 @@
-# --- Library views (issue 5): LEF, Liberty, Verilog models ---------------------
+# --- Library views (issues 5, 8): LEF, Liberty, Verilog models ------------------
+# Of every lab slice (labs/*/) and every standard-cell row cell (cells/*/), globbed.
 # Included by tests/integration/tests.cmake. Each test prints PASS/FAIL lines and
 # 'N passed, N failed'; all run on /usr/bin/python3 (klayout.db) and call the
 # kit's tools (Magic, ngspice, openroad, sta, iverilog) from PATH.
@@ -12,8 +13,8 @@ add_test(NAME integration.views.lef
           --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/lef)
 set_tests_properties(integration.views.lef PROPERTIES TIMEOUT 300)
 
-# ngspice on the extracted layout == the Verilog model, every input vector, tt and ss
-file(GLOB VIEWS_LAB_SOURCES CONFIGURE_DEPENDS ${CMAKE_SOURCE_DIR}/labs/*/*.symlay)
+# ngspice on the extracted layout == the Verilog model, every input vector, tt, ss and ff
+file(GLOB VIEWS_LAB_SOURCES CONFIGURE_DEPENDS ${CMAKE_SOURCE_DIR}/labs/*/*.symlay ${CMAKE_SOURCE_DIR}/cells/*/*.symlay)
 foreach(src ${VIEWS_LAB_SOURCES})
   get_filename_component(cell ${src} NAME_WE)
   add_test(NAME integration.views.logic.${cell}
@@ -39,4 +40,9 @@ add_test(NAME integration.views.damage
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_damage.py
           --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/damage)
 set_tests_properties(integration.views.damage PROPERTIES TIMEOUT 600)
+# the same damages on the first row cell (cells/*/, sorted)
+add_test(NAME integration.views.damage_row
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_damage.py
+          --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/damage_row --family cells)
+set_tests_properties(integration.views.damage_row PROPERTIES TIMEOUT 600)
 # --- end library views ------------------------------------------------------------

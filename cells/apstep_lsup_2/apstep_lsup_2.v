@@ -1,0 +1,34 @@
+// apstep_lsup_2 - behavioural model of the apstep row-cell up level shifter, drive 2
+// (1.2 V core -> 3.3 V I/O, IHP SG13G2, two CoreSite rows). X follows A (non-inverting).
+//
+// Plain variant (default): logic only, ports A X.
+// Power-aware variant (compile with +define+APSTEP_POWER_PINS, or -DAPSTEP_POWER_PINS):
+// ports A X VDD IOVDD VSS, the order of the cell's CDL. X is a known level only while
+// IOVDD = 1 and VSS = 0 (the output domain) and VDD = 1 (the input domain); otherwise X.
+// An input that is X or Z gives X.
+// (* apstep_signal_level *): the supply each signal swings to (A: VDD, 1.2 V; X: IOVDD,
+// 3.3 V); the Liberty's input_signal_level / related_power_pin are read from it.
+// Checked against ngspice on the extracted layout at tt, ss and ff by
+// tests/integration/test_views_logic.py.
+`timescale 1ns / 1ps
+`celldefine
+module apstep_lsup_2 (
+    (* apstep_signal_level = "VDD" *)   input  wire A,
+    (* apstep_signal_level = "IOVDD" *) output wire X
+`ifdef APSTEP_POWER_PINS
+    ,
+    input  wire VDD,
+    input  wire IOVDD,
+    input  wire VSS
+`endif
+);
+  wire a_level = (A === 1'b1) ? 1'b1 : (A === 1'b0) ? 1'b0 : 1'bx;
+`ifdef APSTEP_POWER_PINS
+  wire out_on = (IOVDD === 1'b1) && (VSS === 1'b0);
+  wire in_on  = (VDD === 1'b1);
+  assign X = (out_on && in_on) ? a_level : 1'bx;
+`else
+  assign X = a_level;
+`endif
+endmodule
+`endcelldefine
