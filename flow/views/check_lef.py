@@ -253,6 +253,12 @@ def check(lef, gds, cell, use_openroad=True):
     return results
 
 
+def um_text(v):
+    """LEF-style um number: '11.52', '8'."""
+    t = ('%.3f' % v).rstrip('0').rstrip('.')
+    return '0' if t in ('-0', '') else t
+
+
 def tech_site(name='CoreSite'):
     """(width, height) um of a SITE of the kit's LEF (sg13g2_stdcell.lef defines CoreSite)."""
     with open(common.stdcell_lef()) as f:

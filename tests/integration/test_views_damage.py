@@ -14,6 +14,8 @@ to pass each check first, so a failure below is the damage's doing:
   Liberty tt, the A -> X delay tables halved (tests/cases/views/lib_delay_halve.py)
       -> check_lib.py: OpenSTA still reads it cleanly, but the re-simulated arc is
          ~50 % off (the 10 % check fails); the byte comparison fails too
+  (row cells) LEF with VDD's SHAPE ABUTMENT dropped, and LEF one site wider
+      -> check_lef.py: the rails check, and the size checks (SIZE = outline, whole sites)
   Verilog model inverted (X = !A, a copy under DIR)
       -> check_logic.py: ngspice disagrees with the model at tt
 Prints 'N passed, N failed'.
@@ -75,6 +77,26 @@ def main():
                     '%s; %s' % (note, ' / '.join(r[2] for r in pin_fail))))
     ok, detail = vt.same_bytes(bad_lef, prep['lef'])
     results.append(('LEF with pin A moved: byte comparison with the regenerated LEF fails', not ok, 'it passed'))
+    if common.is_row(prep['pin_info']):
+        text = open(lef).read()
+        for tag, old, new, want in (
+                ('no_abutment', '    USE POWER ;\n    SHAPE ABUTMENT ;\n', '    USE POWER ;\n', ['rails:']),
+                ('wider', None, None, ['macro: ORIGIN 0 0 and SIZE', 'macro: CLASS CORE'])):
+            if tag == 'wider':
+                import re
+                m = re.search(r'  SIZE (\S+) BY (\S+) ;', text)
+                old, new = m.group(0), '  SIZE %s BY %s ;' % (check_lef.um_text(float(m.group(1)) + 0.5), m.group(2))
+            if old not in text:
+                results.append(('row LEF damage %s applies' % tag, False, 'no %r in %s' % (old, lef)))
+                continue
+            bad = os.path.join(out, '%s.%s.lef' % (cell, tag))
+            open(bad, 'w').write(text.replace(old, new, 1))
+            res = check_lef.check(bad, prep['gds'], cell, use_openroad=False)
+            fails = [r[0] for r in res if not r[1]]
+            ok = all(any(f.startswith(w) for f in fails) for w in want)
+            results.append(('row LEF %s (%s -> %s): check_lef fails on %s' % (tag, old.strip().replace('\n', ' / '),
+                                                                             new.strip().replace('\n', ' / '), want),
+                            ok, 'failed checks: %s' % fails, '; '.join(r[2] for r in res if not r[1])[:300]))
 
     # --- Liberty
     lib = os.path.join(common.VIEWS_DIR, 'lib', cell + '_tt.lib')
