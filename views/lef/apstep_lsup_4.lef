@@ -1,0 +1,158 @@
+# LEF abstract of apstep_lsup_4, written by apstep-views from the cell's symbolic source.
+# Regenerate with `make views`; do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO apstep_lsup_4
+  CLASS CORE ;
+  FOREIGN apstep_lsup_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 15.36 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.495 0.705 2.785 1.995 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 14.495 1.245 14.785 2.535 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 15.36 4 ;
+    END
+  END VDD
+  PIN IOVDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.18 1.205 11.38 6.355 ;
+    END
+  END IOVDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 15.36 0.22 ;
+        RECT 0 7.34 15.36 7.78 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 1.055 0.22 1.345 0.97 ;
+        RECT 13.055 0.22 13.345 2.035 ;
+        RECT 2.015 0.65 2.305 0.97 ;
+        RECT 3.455 0.665 4.705 0.705 ;
+        RECT 2.785 0.705 4.705 0.915 ;
+        RECT 6.335 0.705 11.425 0.915 ;
+        RECT 3.455 0.915 4.705 0.955 ;
+        RECT 6.335 0.915 6.625 1.51 ;
+        RECT 9.215 0.915 9.505 2.035 ;
+        RECT 7.295 1.19 7.585 1.245 ;
+        RECT 1.055 1.205 2.305 1.245 ;
+        RECT 3.455 1.205 3.745 3.115 ;
+        RECT 4.415 1.205 4.705 2.325 ;
+        RECT 8.255 1.205 8.545 2.035 ;
+        RECT 10.175 1.205 10.465 1.245 ;
+        RECT 12.095 1.205 12.385 1.245 ;
+        RECT 14.015 1.205 14.305 1.245 ;
+        RECT 1.055 1.245 2.495 1.455 ;
+        RECT 7.295 1.245 8.065 1.455 ;
+        RECT 10.175 1.245 12.385 1.455 ;
+        RECT 14.015 1.245 14.495 1.455 ;
+        RECT 1.055 1.455 2.305 1.495 ;
+        RECT 7.295 1.455 7.585 1.51 ;
+        RECT 7.775 1.455 8.065 2.325 ;
+        RECT 10.175 1.455 10.465 2.035 ;
+        RECT 12.095 1.455 12.385 2.035 ;
+        RECT 14.015 1.455 14.305 2.035 ;
+        RECT 6.335 1.745 7.585 1.785 ;
+        RECT 2.015 1.785 2.495 1.995 ;
+        RECT 5.855 1.785 7.585 1.995 ;
+        RECT 2.015 1.995 2.305 2.285 ;
+        RECT 6.335 1.995 7.585 2.035 ;
+        RECT 1.055 2.285 2.305 2.575 ;
+        RECT 8.255 2.285 10.465 2.325 ;
+        RECT 12.095 2.285 14.305 2.325 ;
+        RECT 4.415 2.325 14.305 2.535 ;
+        RECT 4.415 2.535 4.705 3.115 ;
+        RECT 8.255 2.535 10.465 2.575 ;
+        RECT 12.095 2.535 14.305 2.575 ;
+        RECT 14.495 2.535 14.785 2.865 ;
+        RECT 1.055 2.81 1.345 3.56 ;
+        RECT 2.015 2.81 2.305 3.13 ;
+        RECT 6.335 2.825 7.585 3.115 ;
+        RECT 10.175 2.865 14.785 3.075 ;
+        RECT 3.455 4.445 3.745 6.105 ;
+        RECT 4.415 4.445 4.705 4.485 ;
+        RECT 6.335 4.445 6.625 5.025 ;
+        RECT 7.295 4.445 7.585 5.275 ;
+        RECT 8.255 4.445 8.545 5.275 ;
+        RECT 4.415 4.485 6.145 4.695 ;
+        RECT 4.415 4.695 4.705 6.105 ;
+        RECT 12.095 4.985 14.305 5.025 ;
+        RECT 5.855 5.025 6.625 5.235 ;
+        RECT 8.735 5.025 14.305 5.235 ;
+        RECT 6.335 5.235 6.625 5.275 ;
+        RECT 8.735 5.235 9.025 5.565 ;
+        RECT 12.095 5.235 14.305 5.275 ;
+        RECT 6.335 5.525 8.545 5.565 ;
+        RECT 12.095 5.525 12.385 6.105 ;
+        RECT 13.055 5.525 13.345 7.34 ;
+        RECT 14.015 5.525 14.305 6.355 ;
+        RECT 6.335 5.565 9.025 5.775 ;
+        RECT 6.335 5.775 8.545 5.815 ;
+        RECT 6.335 6.05 6.625 6.37 ;
+        RECT 7.295 6.05 7.585 6.645 ;
+        RECT 1.535 6.105 3.745 6.315 ;
+        RECT 4.415 6.105 6.145 6.315 ;
+        RECT 8.255 6.105 12.385 6.315 ;
+        RECT 1.535 6.315 1.825 7.34 ;
+        RECT 3.455 6.315 3.745 6.355 ;
+        RECT 4.415 6.315 4.705 6.355 ;
+        RECT 5.855 6.315 6.145 6.645 ;
+        RECT 12.095 6.315 12.385 6.355 ;
+        RECT 3.455 6.605 4.705 6.645 ;
+        RECT 2.015 6.645 4.705 6.855 ;
+        RECT 5.855 6.645 7.585 6.855 ;
+        RECT 3.455 6.855 4.705 6.895 ;
+      LAYER Metal2 ;
+        RECT 2.06 0.665 2.26 6.895 ;
+        RECT 11.18 0.665 11.38 1.205 ;
+        RECT 6.38 1.205 6.58 4.445 ;
+        RECT 5.9 1.745 6.1 4.735 ;
+        RECT 8.3 1.745 10.42 2.035 ;
+        RECT 13.1 1.745 13.3 5.815 ;
+        RECT 8.3 2.035 8.5 4.985 ;
+        RECT 10.22 2.035 10.42 3.115 ;
+        RECT 12.14 2.285 12.34 5.275 ;
+        RECT 3.5 2.825 3.7 4.735 ;
+        RECT 14.06 2.825 14.26 5.815 ;
+        RECT 6.38 4.445 7.54 4.735 ;
+        RECT 6.38 4.735 6.58 6.355 ;
+        RECT 5.9 4.985 6.1 6.605 ;
+        RECT 6.86 4.985 8.5 5.275 ;
+        RECT 6.86 5.275 7.06 6.605 ;
+        RECT 8.3 5.275 8.5 6.355 ;
+        RECT 5.9 6.605 7.06 6.895 ;
+  END
+END apstep_lsup_4
+
+END LIBRARY
