@@ -6,9 +6,7 @@ import os
 from . import paths
 from .errors import ConfigError
 
-# SG13G2 drawing layers (layer, datatype) of the route layers a template may name
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-          "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+from flow import kit  # the kit's layers, as the C++ core read them
 
 
 def path_of(name):
@@ -38,9 +36,11 @@ def read(name):
             elif w[0] == "rail":
                 if len(w) != 6 or w[3] != "rows":
                     raise ValueError("expected: rail NAME LAYER rows R1 R2")
-                if w[2] not in LAYERS:
-                    raise ValueError("rail layer %s is not one of %s" % (w[2], ", ".join(LAYERS)))
-                t["rails"].append({"rail": w[1], "layer": w[2], "gds_layer": list(LAYERS[w[2]]),
+                try:
+                    gds_layer = list(kit.layer(w[2]))
+                except kit.KitError as e:
+                    raise ValueError("rail layer %s: %s" % (w[2], e))
+                t["rails"].append({"rail": w[1], "layer": w[2], "gds_layer": gds_layer,
                                    "rows": [int(w[4]), int(w[5])]})
         except (IndexError, ValueError) as e:
             raise ConfigError("%s line %d: %s" % (p, n, e))

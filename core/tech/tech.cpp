@@ -125,4 +125,28 @@ std::string default_rules_path() {
 std::string default_layer_path() { return kit_root() + "/libs.tech/klayout/tech/sg13g2.lyp"; }
 std::string default_io_lef_path() { return kit_root() + "/libs.ref/sg13g2_io/lef/sg13g2_io.lef"; }
 
+static std::string json_string(const std::string& v) {
+  std::string o = "\"";
+  for (char c : v) {
+    if (c == '"' || c == '\\') o += '\\';
+    o += c;
+  }
+  return o + "\"";
+}
+
+std::string describe_kit_json(const RuleSet& rules, const LayerMap& layers) {
+  std::ostringstream o;
+  o << "{\n  \"pdk\": " << json_string("ihp-sg13g2") << ",\n  \"kit_root\": " << json_string(kit_root())
+    << ",\n  \"rules_file\": " << json_string(rules.source()) << ",\n  \"layers_file\": "
+    << json_string(default_layer_path()) << ",\n  \"io_lef\": " << json_string(default_io_lef_path())
+    << ",\n  \"grid_um\": " << to_um(rules.grid()) << ",\n  \"layers\": {";
+  bool first = true;
+  for (const auto& [name, key] : layers.all()) {
+    o << (first ? "\n" : ",\n") << "    " << json_string(name) << ": [" << key.layer << ", " << key.datatype << "]";
+    first = false;
+  }
+  o << "\n  }\n}\n";
+  return o.str();
+}
+
 }  // namespace apstep::tech

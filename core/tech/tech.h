@@ -63,6 +63,13 @@ std::string default_rules_path();
 std::string default_layer_path();
 std::string default_io_lef_path();
 
+// The one description of the kit that every part of apstep reads: where the
+// kit is, which rule and layer files the generator reads, the manufacturing
+// grid and every layer's (layer, datatype). `apstep-build --kit-json FILE`
+// writes it; the Python side (flow/kit.py) reads that file instead of keeping
+// a second table.
+std::string describe_kit_json(const RuleSet& rules, const LayerMap& layers);
+
 // Rounds v up / down / to nearest to a multiple of grid.
 Coord snap_up(Coord v, Coord grid);
 Coord snap_down(Coord v, Coord grid);

@@ -3,6 +3,7 @@
 //   apstep-build SOURCE.symlay [SOURCE.symlay ...] --templates DIR --gds OUT.gds
 //                [--array N --array-gds OUT.gds] [--row-gds OUT.gds --row-name NAME]
 //                [--template-report]
+//   apstep-build --kit-json OUT.json     the kit's description (flow/kit.py reads it)
 //
 // --gds writes every built cell into one library (one cell when one source).
 // --array adds, per cell, CELL_xN: N copies abutted at the template width.
@@ -14,6 +15,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -41,7 +43,7 @@ static void make_parent(const std::string& path) {
 
 int main(int argc, char** argv) {
   std::vector<std::string> sources;
-  std::string template_dir, gds_out, array_out, row_out, row_name = "apstep_row";
+  std::string template_dir, gds_out, array_out, row_out, row_name = "apstep_row", kit_json;
   int array_count = 0;
   bool template_report = false;
   for (int i = 1; i < argc; ++i) {
@@ -58,10 +60,27 @@ int main(int argc, char** argv) {
       else if (a == "--row-gds") row_out = value("--row-gds");
       else if (a == "--row-name") row_name = value("--row-name");
       else if (a == "--template-report") template_report = true;
+      else if (a == "--kit-json") kit_json = value("--kit-json");
       else if (!a.empty() && a[0] == '-') return usage("unknown option " + a);
       else sources.push_back(a);
     } catch (const std::exception& e) {
       return usage(e.what());
+    }
+  }
+  if (!kit_json.empty() && sources.empty()) {
+    // Only the kit's description: where it is, its rule and layer files, its layers.
+    try {
+      auto rules = tech::RuleSet::load(tech::default_rules_path());
+      auto layers = tech::LayerMap::load(tech::default_layer_path());
+      make_parent(kit_json);
+      std::ofstream out(kit_json);
+      out << tech::describe_kit_json(rules, layers);
+      if (!out) throw std::runtime_error(kit_json + ": cannot write");
+      std::cout << "wrote " << kit_json << "\n";
+      return 0;
+    } catch (const std::exception& e) {
+      std::cerr << "apstep-build: kit: " << e.what() << "\n";
+      return 2;
     }
   }
   if (sources.empty() || template_dir.empty() || gds_out.empty()) return usage("SOURCE, --templates and --gds are required");

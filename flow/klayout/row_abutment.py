@@ -18,6 +18,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from flow import kit  # noqa: E402  the kit's layers, as the C++ core read them
+
 SITE_H = 3.78  # sg13g2_stdcell CoreSite height (um), checked against the kit cells below
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1")
 
@@ -33,17 +36,18 @@ def kit_stdcell_gds():
 
 
 def _outline(layout, cell):
-    """The cell's prBoundary (189/4) box in um: where the placer thinks it ends."""
-    box = cell.dbbox_per_layer(layout.layer(189, 4))
+    """The cell's prBoundary box in um: where the placer thinks it ends."""
+    box = cell.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
     if box.empty():
-        raise AbutmentError("cell %s has no prBoundary (189/4): its outline is unknown" % cell.name)
+        raise AbutmentError("cell %s has no prBoundary.boundary %s: its outline is unknown" %
+                            (cell.name, "/".join(map(str, kit.layer("prBoundary.boundary")))))
     return box
 
 
 def _bottom_rail_net(layout, cell):
-    """The net of the Metal1 rail at y = 0, from its text label (8/25)."""
+    """The net of the Metal1 rail at y = 0, from its text label (Metal1.text)."""
     best = None
-    it = cell.begin_shapes_rec(layout.layer(8, 25))
+    it = cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.text")))
     while not it.at_end():
         s = it.shape()
         if s.is_text():

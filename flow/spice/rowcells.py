@@ -134,13 +134,16 @@ def outline(gds, cell):
     ly = db.Layout()
     ly.read(gds)
     top = ly.cell(cell)
-    li = ly.find_layer(189, 4)
+    if REPO not in sys.path:
+        sys.path.insert(0, REPO)
+    from flow import kit  # the kit's layers, as the C++ core read them
+    li = ly.find_layer(*kit.layer('prBoundary.boundary'))
     box = db.Box()
     if li is not None:
         for it in top.begin_shapes_rec(li).each():
             box += it.shape().bbox().transformed(it.trans())
     if box.empty():
-        raise CellError('%s: no prBoundary (189/4) in cell %s' % (gds, cell))
+        raise CellError('%s: no prBoundary.boundary in cell %s' % (gds, cell))
     b = box.to_dtype(ly.dbu)
     name, sw, sh = site()
     sites, rows = b.width() / sw, b.height() / sh

@@ -201,17 +201,10 @@ def _is_ground(name):
 
 
 def kit_layers():
-    """{'Activ.drawing': (1, 0), ...} from the kit's KLayout layer properties, the same file the
-    C++ core reads (core/tech: libs.tech/klayout/tech/sg13g2.lyp)."""
-    import xml.etree.ElementTree as ET
-    p = os.path.join(paths.pdk_root(), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    out = {}
-    for prop in ET.parse(p).getroot().iter("properties"):
-        name, src = prop.findtext("name"), prop.findtext("source")
-        m = re.match(r"\s*(\d+)/(\d+)", src or "")
-        if name and m:
-            out[name.strip()] = (int(m.group(1)), int(m.group(2)))
-    return out
+    """{'Activ.drawing': (1, 0), ...}: the kit's description written by the C++ core
+    (flow/kit.py, apstep-build --kit-json), never a table of our own."""
+    from flow import kit
+    return {name: tuple(ld) for name, ld in kit.description()["layers"].items()}
 
 
 def _conns(net, xref=None, schematic=True, limit=4):

@@ -23,8 +23,10 @@ sys.path.insert(0, os.path.join(ROOT, "flow", "klayout"))
 from drc import run_drc  # noqa: E402
 from lvs import run_lvs  # noqa: E402
 import row_abutment  # noqa: E402
+sys.path.insert(0, ROOT)
+from flow import kit  # noqa: E402
 
-PR_BOUNDARY = (189, 4)
+PR_BOUNDARY = kit.layer("prBoundary.boundary")
 
 
 def shift_drawing(gds, cell, out, dx_um):

@@ -86,3 +86,9 @@ add_test(NAME integration.rowcell.damage
           --source ${CMAKE_SOURCE_DIR}/cells/apstep_lsup_1/apstep_lsup_1.symlay --swap MN1,MN2
           --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/rowcell/damage)
 set_tests_properties(integration.rowcell.damage PROPERTIES TIMEOUT 900)
+
+# --- The one description of the kit (flow/kit.py reads what apstep-build --kit-json writes)
+add_test(NAME integration.kit_description
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_kit_description.py)
+set_tests_properties(integration.kit_description PROPERTIES
+  ENVIRONMENT "APSTEP_BUILDER=$<TARGET_FILE:apstep-build>")
