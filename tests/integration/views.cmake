@@ -3,8 +3,8 @@
 # Included by tests/integration/tests.cmake. Each test prints PASS/FAIL lines and
 # 'N passed, N failed'; all run on /usr/bin/python3 (klayout.db) and call the
 # kit's tools (Magic, ngspice, openroad, sta, iverilog) from PATH.
-# CI cost, measured on 2 cores with ctest -j2: 85 s for all of them; lib 72 s (it
-# re-characterizes every cell and corner), the others 1-5 s each.
+# CI cost, measured on 2 pinned cores with ctest -j2: 277 s for all of them; lib ~215 s
+# (it re-characterizes 11 cells x 3 corners), the others 2-12 s each.
 set(VIEWS_OUT ${CMAKE_BINARY_DIR}/integration/views)
 
 # committed LEF == regenerated; pins on the layout's pin shapes; OpenROAD reads it
@@ -23,7 +23,7 @@ foreach(src ${VIEWS_LAB_SOURCES})
   set_tests_properties(integration.views.logic.${cell} PROPERTIES TIMEOUT 600)
 endforeach()
 
-# committed Liberty == re-characterized; OpenSTA reads it; one arc re-simulated within 10 %
+# committed Liberty == re-characterized (tt, ss, ff); OpenSTA reads it; one arc re-simulated within 10 %
 add_test(NAME integration.views.lib
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_lib.py
           --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/lib -j 2)
