@@ -1,0 +1,27 @@
+# --- Lab 7 (issue 12): STSCL buffer and delay cell -------------------------------------
+# Included by tests/integration/tests.cmake. Cells in labs/lab7_current_mode/cells/<cell>/
+# (not cells/: their pins are not a level shifter's, which the row-cell benches assume).
+#   stscl.rowcell.<cell>  build, kit DRC alone and among kit cells, kit LVS (check_row_cell.py)
+#   stscl.swing           the landing check on the extracted buffer, tt/ss/ff, 100 pA..10 nA
+#   stscl.dc              the stated DC test (high levels, line supply current)
+#   stscl.damage.bulk_vdd must fail: load bulk on VDD, caught by the swing check
+#   stscl.damage.no_tail  must fail: tail removed, caught by the swing check and DC test
+foreach(cell apstep_stscl_buf apstep_stscl_dly)
+  add_test(NAME integration.stscl.rowcell.${cell}
+    COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/check_row_cell.py
+            --source ${CMAKE_SOURCE_DIR}/labs/lab7_current_mode/cells/${cell}/${cell}.symlay
+            --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stscl/${cell})
+  set_tests_properties(integration.stscl.rowcell.${cell} PROPERTIES TIMEOUT 900)
+endforeach()
+foreach(case swing dc bulk_vdd no_tail)
+  if(case STREQUAL "swing" OR case STREQUAL "dc")
+    set(tname integration.stscl.${case})
+  else()
+    set(tname integration.stscl.damage.${case})
+  endif()
+  add_test(NAME ${tname}
+    COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_stscl.py --case ${case}
+            --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stscl/${case} -j 2)
+  set_tests_properties(${tname} PROPERTIES TIMEOUT 600 PROCESSORS 2)
+endforeach()
+# --- end lab 7 --------------------------------------------------------------------------

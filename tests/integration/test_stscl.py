@@ -1,0 +1,78 @@
+#!/usr/bin/python3
+"""Lab 7 (issue 12): the STSCL buffer on its Magic-extracted netlist, by flow/spice/stscl.py.
+
+    test_stscl.py --case swing|dc|bulk_vdd|no_tail --builder BUILD/apstep-build --out DIR
+
+swing     the landing check (handout target 1): a line of 5 buffers at 100 pA..10 nA (5
+          points) at tt, ss, ff; every stage 2..5 swings 4 n kT/q (n = 1.5) .. 400 mV.
+dc        the stated DC test (target 3): high outputs within 10 % of VSW_SET of VDD, the
+          line's supply current 6 ISS +-25 %, both input states, every point.
+bulk_vdd  must fail: the source with load MP2's bulk (and its NWell and tap) on VDD
+          instead of its drain X; passes only if the swing check reports violations.
+no_tail   must fail: the source with the tail stack (chain TC, MNT1..6) removed; passes
+          only if the swing check and the DC test both report violations.
+Prints the violations; exit 0 when the case's expectation holds.
+"""
+import argparse
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, 'flow', 'spice'))
+import stscl  # noqa: E402
+
+
+def damaged(case, out):
+    text = open(stscl.source_of(stscl.BUF)).read()
+    if case == 'bulk_vdd':
+        new = text.replace('d=X b=X', 'd=X b=VDD')
+        new = new.replace('ntap at 17 11 contacts=2 net=X', 'ntap at 17 11 contacts=2 net=VDD')
+        new = re.sub(r'well\s+NWX nwell net=X cover MP2 TX', 'well NWX nwell net=VDD cover MP2 TX band=none', new)
+    else:
+        new = '\n'.join(l for l in text.splitlines() if not re.match(r'\s*(chain\s+TC|device\s+MNT\d)', l)) + '\n'
+    if new == text:
+        raise SystemExit('test_stscl: the %s damage did not change the source (source edited?)' % case)
+    d = os.path.join(out, 'src_' + case)
+    os.makedirs(d, exist_ok=True)
+    p = os.path.join(d, stscl.BUF + '.symlay')
+    with open(p, 'w') as f:
+        f.write(new)
+    return p
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--case', required=True, choices=('swing', 'dc', 'bulk_vdd', 'no_tail'))
+    ap.add_argument('--builder', required=True)
+    ap.add_argument('--out', required=True)
+    ap.add_argument('-j', '--jobs', type=int, default=4)
+    a = ap.parse_args()
+    src = stscl.source_of(stscl.BUF) if a.case in ('swing', 'dc') else damaged(a.case, a.out)
+    net = stscl.build_extract(src, os.path.join(a.out, 'cell'), a.builder, cell=stscl.BUF)
+    rows, vs = stscl.swing_check(net, stscl.BUF, a.out, jobs=a.jobs)
+    vd = stscl.dc_check(rows)
+    for r in rows:
+        print('%s %8s floor %.1f mV, swing stage 1..5: %s mV, I(line) %s' % (
+            r['corner'], stscl.si(r['iss'], 'A'), r['floor'] * 1e3,
+            ' '.join('%.1f' % (s * 1e3) for s in r['swings'][:stscl.LINE]), stscl.si(r['dc']['i_line'], 'A')))
+    if a.case == 'swing':
+        ok, v = not vs, vs
+    elif a.case == 'dc':
+        ok, v = not vd, vd
+    elif a.case == 'bulk_vdd':
+        ok, v = bool(vs), vs
+    else:
+        ok, v = bool(vs) and bool(vd), vs + vd
+    for x in v[:40]:
+        print('  ' + x)
+    print('%s  %s (%d violation(s))' % ('PASS' if ok else 'FAIL', {
+        'swing': 'every stage swings 4 n kT/q .. 400 mV at every corner and ISS',
+        'dc': 'the stated DC test holds at every corner and ISS',
+        'bulk_vdd': 'a load with its bulk on VDD is caught by the swing check',
+        'no_tail': 'the buffer without its tail is caught by the swing check and the DC test'}[a.case], len(v)))
+    return 0 if ok else 1
+
+
+if __name__ == '__main__':
+    sys.exit(main())
