@@ -92,3 +92,9 @@ add_test(NAME integration.kit_description
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_kit_description.py)
 set_tests_properties(integration.kit_description PROPERTIES
   ENVIRONMENT "APSTEP_BUILDER=$<TARGET_FILE:apstep-build>")
+
+# --- VDDL sweep and Monte Carlo (issue 10; its own file, when present)
+include(${CMAKE_SOURCE_DIR}/tests/integration/studies.cmake OPTIONAL)
+
+# --- Lab 7: STSCL buffer and delay cell (its own file)
+include(${CMAKE_SOURCE_DIR}/tests/integration/stscl.cmake OPTIONAL)
