@@ -26,7 +26,7 @@
 
 Both are row cells (`template row`, 2 CoreSite rows, bottom = VSS, VDD rail in the
 middle), sg13_lv devices only, 1.2 V. Sources and CDL in `cells/<cell>/`
-(`<cell>.symlay`, `<cell>.cdl`, `<cell>.sch`, `<cell>.sym`).
+(`<cell>.symlay`, `<cell>.cdl`; the xschem `.sch`/`.sym` are still to be drawn).
 
 | cell | pins | what |
 |---|---|---|
@@ -52,9 +52,11 @@ middle), sg13_lv devices only, 1.2 V. Sources and CDL in `cells/<cell>/`
 
 | device | W / L (um) | why |
 |---|---|---|
-| MNT, MNB | 1.0 / 0.50 | tail: in weak inversion for 100 pA..10 nA (VGS well below VT), L = 0.50 um is the longest gate the row frame's finger pitch takes (0.96 um: Cnt_a + 2 Cnt_f + L), longer than minimum for a higher output resistance; MNB is the same device so it copies ISS 1:1 |
-| MN1, MN2 | 1.0 / 0.50 | the pair: weak inversion at every ISS (steering needs VSW ~ 4 n kT/q, independent of W); W/L = 2 keeps the tail's drain (TAIL) high enough for the tail to stay saturated; L = 0.50 for lower leakage of the off side |
-| MP1, MP2 | 0.5 / 0.50 | loads, bulk on drain; small W keeps the output capacitance (the delay) and the well small; the replica bias sets VBP for any W |
+| MNT1..6 (buf) | 6 x 0.30 / 0.50 in series | resized after the first extracted runs (below): one 1.0/0.50 tail leaked more than 100 pA at VGS = 0 at ss/125 C and ran 2.3 ISS at tt (drain-induced) |
+| MN1, MN2, MP1, MP2 (buf) | 0.30 / 0.50 | 0.30 um is the narrowest Activ the generator draws (Cnt_a + 2 Cnt_c); the 0.5 um loads' off leakage at 125 C pinned VBP at VDD at 100 pA |
+| MNT, MNB (dly) | 1.0 / 0.50 | tail: in weak inversion for 100 pA..10 nA (VGS well below VT), L = 0.50 um is the longest gate the row frame's finger pitch takes (0.96 um: Cnt_a + 2 Cnt_f + L), longer than minimum for a higher output resistance; MNB is the same device so it copies ISS 1:1 |
+| MN1, MN2 (dly) | 1.0 / 0.50 | the pair: weak inversion at every ISS (steering needs VSW ~ 4 n kT/q, independent of W); W/L = 2 keeps the tail's drain (TAIL) high enough for the tail to stay saturated; L = 0.50 for lower leakage of the off side |
+| MP1, MP2 (dly) | 0.5 / 0.50 | loads, bulk on drain; small W keeps the output capacitance (the delay) and the well small; the replica bias sets VBP for any W |
 | MPB (dly) | 0.5 / 0.50 | a copy of a load, so at VSD = VSG of MPB a load carries exactly ISS |
 
 ## Stated targets (written before measuring)
@@ -107,3 +109,22 @@ driven differentially by ideal sources between VDD and VDD - VSW_set.
 **Must fail** (tests in `tests/integration/stscl.cmake`): a load PMOS with its bulk on
 VDD instead of its drain (swing out of the 1. window), the tail device removed
 (no swing, DC test 3 fails).
+
+## Measured results (reference buffer, extracted, `tests/integration/test_stscl.py`)
+
+Swing of stages 1..5 of the 5-buffer line (mV), full drive; floor = 4 n kT/q, n = 1.5:
+
+| corner | floor | 100 pA | 300 pA | 1 nA | 3 nA | 10 nA |
+|---|---|---|---|---|---|---|
+| tt | 155.2 | 261-263 | 261 | 260 | 260 | 259-260 |
+| ss | 205.9 | **193 174 169 167 167** | 233-241 | 254-256 | 258 | 259 |
+| ff | 120.5 | 262 | 260 | 260 | 259 | 259 |
+
+Target 1 is **not met at ss, 100 pA** (stages 2..5 at 167-174 mV < 205.9 mV): at 125 C
+the load's off-state leakage (channel plus the forward-biased source-well junction)
+reaches ISS; the replica amplifier puts VBP at its VDD limit. Target 3 fails at ss
+100 pA (line current 952 pA for 600 pA: the tail stack's drain-induced current) and at
+ss 300 pA (stage 1 high output 27.5 mV below VDD, limit 25 mV). Every other point
+meets targets 1 and 3. Must-fail cases: load bulk on VDD gives 24-60 mV swings at tt
+(caught); tail removed gives 0 mV (caught). Targets 2, 4-8 (restoration, delay, power,
+delay cell) are implemented in `flow/spice/stscl.py report` but not yet measured.
