@@ -1,6 +1,6 @@
 """`apstep grade`: the command line.
 
-  apstep grade LAB FILE.gds [--cell NAME] [--out DIR] [--json PATH]
+  apstep grade LAB FILE.gds [--cell NAME] [--out DIR] [--json PATH] [--study vddl] [--study mc [--mc-runs N]]
   apstep grade LAB DIR/ [-j N] [--csv grades.csv] [--out DIR]
   apstep grade --kit [LAB ...]
 
@@ -27,6 +27,9 @@ grade.json (schema apstep-grade/1):
   comparison [{corner, metric, words, unit, student, reference, kit, ratio_to_reference}],
   grade {points, max_points, percent, full_marks, breakdown [{item, points, max, why}]},
   pictures {layout, waveform}, timing_s {stage: seconds, total}
+  studies (only with --study; grader/studies.py) {vddl {corners, grid_mV, student {corner: {min_mV,
+           first_fail_mV, points}}, reference, kit, picture}, mc {runs_per_point, seed0, min_mV_tt, low_mV,
+           points {mV: {vdd, summary {runs, failed, sim_errors, tpd_rise, tpd_fall}, runs}}, reference, picture}}
   (error, error_kind when status is error)
 """
 import argparse
@@ -57,6 +60,11 @@ def _parser():
     ap.add_argument("--student", help=argparse.SUPPRESS)
     ap.add_argument("--timeout", type=int, default=1800, help="batch: seconds per submission (default 1800)")
     ap.add_argument("--quiet", action="store_true", help="no progress lines")
+    ap.add_argument("--study", action="append", choices=("vddl", "mc"), default=[],
+                    help="one file: add a study to the report (no points): vddl = the VDDL sweep (min working VDD "
+                         "at tt/ss/ff, beside the reference and the kit's cell), mc = the Monte Carlo delay spread "
+                         "(kit statistical models, fixed seeds); may be given twice")
+    ap.add_argument("--mc-runs", type=int, default=200, help="--study mc: runs per VDD (default 200)")
     return ap
 
 
@@ -85,12 +93,16 @@ def main(argv):
             if a.json:
                 print("apstep grade: error: --json is for one file; a batch writes --csv", file=sys.stderr)
                 return 2
+            if a.study:
+                print("apstep grade: error: --study is for one file, not a folder", file=sys.stderr)
+                return 2
             from . import batch
             code, _ = batch.run(lab, a.lab, a.path, a.jobs, a.csv, a.out, a.cell, a.timeout, not a.no_kit)
             return code
         from . import submission
         code, _ = submission.grade(lab, a.path, a.cell, a.out, a.json, progress=not a.quiet,
-                                   with_kit=not a.no_kit, student=a.student)
+                                   with_kit=not a.no_kit, student=a.student,
+                                   studies=tuple(dict.fromkeys(a.study)), mc_runs=a.mc_runs)
         return code
     except GraderError as e:
         print("apstep grade: error: %s" % e, file=sys.stderr)

@@ -10,7 +10,7 @@ import subprocess
 from . import paths
 from .fsutil import atomic_write_json, atomic_write_text
 
-PICTURES = ("layout.png", "waveform.png")
+PICTURES = ("layout.png", "waveform.png", "vddl.png", "mc.png")
 
 
 def keep_previous_set(out_dir):
@@ -359,6 +359,8 @@ def markdown(g):
         L.append("![waveform](%s)" % os.path.basename(pics["waveform"]))
     else:
         L.append("(no waveform plot: %s)" % pics.get("waveform_error"))
+    from .studies import markdown as studies_markdown
+    L.extend(studies_markdown(g))
     L.append("")
     L.append("## Time per stage")
     L.append("")

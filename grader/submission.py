@@ -47,8 +47,10 @@ def _name_the_student_file(g, gds_path):
             g[key] = json.loads(json.dumps(g[key]).replace(a, b))
 
 
-def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True, with_kit=True, student=None):
-    """Returns (exit status, grade dict)."""
+def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True, with_kit=True, student=None,
+          studies=(), mc_runs=None):
+    """Returns (exit status, grade dict). studies: any of grader.studies.STUDIES (vddl, mc),
+    added to grade.json "studies" and the report; they earn no points."""
     t_start = time.monotonic()
     gds_path = os.path.abspath(gds_path)
     student = student or student_of(gds_path)          # the whole file name, as it is
@@ -133,6 +135,12 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
                                     % (lab.name, wc))
             g["pictures"]["waveform" if not err else "waveform_error"] = wpng if not err else err
             g["timing_s"]["waveform plot"] = round(time.monotonic() - t, 2)
+        if studies:
+            from . import studies as studymod
+            t = time.monotonic()
+            g["studies"] = studymod.run(studies, g, lab, cell, os.path.join(work, "extraction", cell + ".sim.spice"),
+                                        out_dir, ref, kit, mc_runs or studymod.MC_RUNS, progress=progress)
+            g["timing_s"]["studies (%s)" % ", ".join(studies)] = round(time.monotonic() - t, 2)
     except Exception as e:   # noqa: BLE001  a grader bug must still leave a grade file
         if not isinstance(e, (InputError, ToolError, ConfigError)):
             import traceback

@@ -127,3 +127,16 @@ that fail at the input stage;
 `tests/integration/grader_labs.cmake`): every lab's reference gets full marks, lab 4 / lab 5
 damage, the extra checks by themselves, `make reports`; `bench/grade_bench.sh` writes
 `build/bench/grader/report.md` (one submission and a batch of 20).
+
+## Studies: `--study vddl`, `--study mc` (issue 10)
+
+`apstep grade LAB FILE --study vddl` and/or `--study mc [--mc-runs N]` (one file, not a batch)
+add a section "Studies" to the report and `studies` to grade.json (`grader/studies.py`, on
+`flow/spice/studies.py`); they earn no points and change no stage. `vddl`: the VDDL sweep
+(VDD 1.20 V down in 50 mV steps, tt / ss / ff of `ls_bench.CORNERS`) of the student's extracted
+netlist, the reference's and the kit cell's: minimum working VDD of each, the student's delay,
+energy and static current per tt step, `vddl.png`. `mc`: N (default 200) runs with the kit's
+mos_tt_stat and mismatch models, fixed seeds, at 1.20 V and one step above the student's tt
+minimum: mean, sigma, min, max of delay rise/fall, failed runs, `mc.png`; the reference's
+spread beside it when `make montecarlo` measured the same reference netlist. The whole
+library's studies: `make sweep`, `make montecarlo` (reports/vddl_sweep.md, reports/montecarlo.md).
