@@ -65,6 +65,9 @@ def _parser():
                          "at tt/ss/ff, beside the reference and the kit's cell), mc = the Monte Carlo delay spread "
                          "(kit statistical models, fixed seeds); may be given twice")
     ap.add_argument("--mc-runs", type=int, default=200, help="--study mc: runs per VDD (default 200)")
+    ap.add_argument("--extractor", choices=("magic", "kpex"),
+                    help="parasitic extraction: magic (default) or kpex (klayout-pex 2.5D, from the venv that "
+                         "`make kpex` makes); the reference and the kit cell are measured with the same one")
     return ap
 
 
@@ -75,6 +78,7 @@ def main(argv):
     except SystemExit as e:
         return 0 if not e.code else 2
     try:
+        _extractor(a.extractor)
         if a.kit:
             return _kit(a)
         if not a.lab or not a.path:
@@ -107,6 +111,17 @@ def main(argv):
     except GraderError as e:
         print("apstep grade: error: %s" % e, file=sys.stderr)
         return 2
+
+
+def _extractor(name):
+    """--extractor (or $APSTEP_EXTRACTOR) asked for explicitly: kpex missing is an error."""
+    from .stages import extraction
+    if name:
+        extraction.select(name)
+    if extraction.selected() == "kpex":
+        why = extraction.kpex_missing()
+        if why:
+            raise GraderError("--extractor kpex: %s (or grade with --extractor magic)" % why)
 
 
 def _which_lab_hint(maybe_file, maybe_lab=None):

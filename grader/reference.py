@@ -48,6 +48,8 @@ def cache_key(gds, lab, cdl=None, extra=None, fingerprint=None):
         h.update(sha256_file(cdl).encode())
     h.update(code_fingerprint().encode())
     h.update(paths.kit_dir().encode())
+    from .stages.extraction import cache_tag     # '' for Magic: its keys are unchanged
+    h.update(cache_tag().encode())
     if extra:
         h.update(json.dumps(extra, sort_keys=True).encode())
     return h.hexdigest()

@@ -270,8 +270,10 @@ def markdown(g):
     ext = next((s for s in g["stages"] if s["name"] == "extraction"), None)
     if ext and ext["status"] == "pass":
         L.append("")
-        L.append("Extraction: %s, Magic %s; parasitic capacitors: %s (%.2f fF in all)."
-                 % (ext["details"]["tool"], ext["details"]["magic_version"],
+        d = ext["details"]
+        L.append("Extraction: %s, %s; parasitic capacitors: %s (%.2f fF in all)."
+                 % (d["tool"], ("kpex %s" % d["kpex_version"]) if d.get("extractor") == "kpex"
+                    else "Magic %s" % d["magic_version"],
                     ext["details"]["parasitic_capacitors"], ext["details"]["parasitic_C_total_fF"]))
     ox = (g.get("checks") or {}).get("thick_oxide_on_3v3_side")
     if ox:
