@@ -12,7 +12,10 @@ The numbers are the grader's own: each lab's reference is built, graded and cach
 grader/reference.py (DRC, LVS, Magic extraction with parasitic C, ls_bench.py at every
 corner of grading.json, the lab's extra checks), the kit's cell by grader/kitcell.py on
 lab 1's bench. The labs are measured in parallel (one process each); a warm cache
-makes this a few seconds. Areas are read from the GDS: the cell's extent (for a lab, the
+makes this a few seconds. Every lab and the kit's cell are measured twice, once with each
+extractor (Magic, the grader's default, and klayout-pex 2.5D, `--extractor kpex`): the
+tables are Magic's, and one more table sets both extractors' delays side by side. When
+kpex cannot run (no venv: `make kpex`), that is said once and the table says so. Areas are read from the GDS: the cell's extent (for a lab, the
 80 um slice) and the drawn device area, the merged Activ of every transistor (diffusion
 that carries a gate; taps excluded). Exit 1 when a lab's reference does not pass.
 """
@@ -30,10 +33,14 @@ HEAD = "## Measured results (generated)"
 KIT_LAB = "lab1_cross_coupled"       # the kit's cell is measured on this lab's bench
 
 
-def _measure(lab_name):
-    """In a child process: the lab's reference (and the kit's cell for KIT_LAB)."""
+def _measure(job):
+    """In a child process: the lab's reference (and the kit's cell for KIT_LAB), with one
+    extractor; job = (lab name, extractor)."""
     from . import kitcell, lab as labmod, reference
     from .errors import GraderError
+    from .stages import extraction
+    lab_name, extractor = job
+    extraction.select(extractor)
     lab = labmod.load(lab_name)
     out = {"lab": lab_name, "title": lab.data.get("title", lab_name), "cell": lab.cell}
     try:
@@ -45,7 +52,43 @@ def _measure(lab_name):
     if lab_name == KIT_LAB and lab.kit_cell:
         k = kitcell.ensure(lab, progress=False)
         out["kit"] = {kk: k.get(kk) for kk in ("cell", "gds", "status", "metrics", "conditions", "error", "cache")}
+    out["extractor"] = extractor
     return out
+
+
+def extractors_md(results, kit, other, missing=None):
+    """Both extractors' delays of each reference and of the kit's cell, and their ratio."""
+    L = ["## Delays by extractor", "",
+         "The same cells, extracted by Magic (the grader's default, above) and by klayout-pex's 2.5D engine "
+         "(`apstep grade --extractor kpex`), on the same bench. A submission is always compared with a reference "
+         "(and the kit's cell) extracted by the same extractor; the ratio kpex / Magic is how much the extractor "
+         "alone moves a delay (every delay of the cell, both corners), and with it a delay metric's score. "
+         "klayout-pex's version is pinned in `flow/kpex/requirements.txt`.", ""]
+    if missing:
+        return L + ["kpex not measured: %s." % missing, ""]
+    corners = list(next((r["reference"]["metrics"] for r in results if r.get("reference")), {}).keys())
+    L += ["| cell | %s | kpex / Magic |" % " | ".join("%s Magic / kpex rise, fall (ps)" % c for c in corners),
+          "|---|%s---:|" % ("---:|" * len(corners))]
+    rows = [("%s `%s`" % (r["lab"].split("_")[0], r["cell"]), (r.get("reference") or {}).get("metrics"),
+             ((other.get(r["lab"]) or {}).get("reference") or {}).get("metrics")) for r in results]
+    if kit:
+        rows.append(("kit `%s`" % kit["cell"], kit.get("metrics"), (other.get("kit") or {}).get("metrics")))
+    for name, mm, km in rows:
+        cells, ratios = [], []
+        for c in corners:
+            a, b = (mm or {}).get(c) or {}, (km or {}).get(c) or {}
+            cells.append("%s / %s, %s / %s" % (_f(a.get("tpd_rise_s"), 1e12), _f(b.get("tpd_rise_s"), 1e12),
+                                              _f(a.get("tpd_fall_s"), 1e12), _f(b.get("tpd_fall_s"), 1e12)))
+            for k in ("tpd_rise_s", "tpd_fall_s"):
+                if a.get(k) and b.get(k) is not None:
+                    ratios.append(b[k] / a[k])
+        L.append("| %s | %s | %s |" % (name, " | ".join(cells), "%.3f to %.3f" % (min(ratios), max(ratios))
+                                       if ratios else "n/a"))
+    errs = ["%s: %s" % (k, (v.get("error") or "").splitlines()[0]) for k, v in other.items() if v.get("error")]
+    L.append("")
+    if errs:
+        L += ["Not measured with kpex: %s." % "; ".join(errs), ""]
+    return L
 
 
 def areas(gds, cell):
@@ -207,8 +250,18 @@ def main(argv=None):
     ap.add_argument("labs", nargs="*", help="default: every lab with a grading.json")
     a = ap.parse_args(argv)
     names = a.labs or labmod.all_labs()
-    with ProcessPoolExecutor(max_workers=max(1, min(a.jobs, len(names)))) as ex:
-        results = list(ex.map(_measure, names))
+    from .stages import extraction
+    second = extraction.fallback("kpex")            # says once when kpex cannot run
+    jobs = [(n, "magic") for n in names] + ([(n, "kpex") for n in names] if second == "kpex" else [])
+    with ProcessPoolExecutor(max_workers=max(1, min(a.jobs, len(jobs)))) as ex:
+        measured = list(ex.map(_measure, jobs))
+    results = [r for r in measured if r["extractor"] == "magic"]
+    other = {}
+    for r in measured:
+        if r["extractor"] == "kpex":
+            other[r["lab"]] = r
+            if r.get("kit"):
+                other["kit"] = r.pop("kit")
     kit = None
     for r in results:
         if r.get("reference"):
@@ -217,8 +270,10 @@ def main(argv=None):
             kit = r.pop("kit")
             if kit.get("gds") and kit.get("metrics"):
                 kit["area"] = areas(os.path.join(paths.REPO, kit["gds"]), kit["cell"])
-    _write_committed(a.out, labs_md(results, kit) + "\n")
-    atomic_write_json(a.json, {"labs": results, "kit": kit}, keep=False)
+    missing = None if second == "kpex" else extraction.kpex_missing()
+    _write_committed(a.out, labs_md(results, kit) + "\n" + "\n".join(extractors_md(results, kit, other, missing))
+                     + "\n")
+    atomic_write_json(a.json, {"labs": results, "kit": kit, "kpex": {"missing": missing, "labs": other}}, keep=False)
     print("written: %s, %s" % (paths.rel(a.out), paths.rel(a.json)))
     bad = [r["lab"] for r in results if r.get("error")]
     if a.readmes:

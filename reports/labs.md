@@ -23,3 +23,16 @@ Checks of the references (grader, simulation stage): lab1: thick_oxide_on_3v3_si
 
 The kit's cell has no slice: its area is its own extent, 4.75 x 20.04 um. It has no input isolation or body bias; the labs' extra checks do not apply to it.
 
+## Delays by extractor
+
+The same cells, extracted by Magic (the grader's default, above) and by klayout-pex's 2.5D engine (`apstep grade --extractor kpex`), on the same bench. A submission is always compared with a reference (and the kit's cell) extracted by the same extractor; the ratio kpex / Magic is how much the extractor alone moves a delay (every delay of the cell, both corners), and with it a delay metric's score. klayout-pex's version is pinned in `flow/kpex/requirements.txt`.
+
+| cell | tt Magic / kpex rise, fall (ps) | ss Magic / kpex rise, fall (ps) | kpex / Magic |
+|---|---:|---:|---:|
+| lab1 `apstep_ls_cc6t` | 400 / 383, 206 / 199 | 707 / 675, 439 / 424 | 0.954 to 0.967 |
+| lab2 `apstep_ls_diode` | 248 / 235, 803 / 747 | 478 / 451, 1373 / 1276 | 0.930 to 0.946 |
+| lab3 `apstep_ls_wilson` | 558 / 529, 222 / 214 | 1030 / 974, 459 / 441 | 0.945 to 0.961 |
+| lab4 `apstep_ls_bodybias` | 334 / 303, 1086 / 1020 | 693 / 626, 2017 / 1895 | 0.902 to 0.940 |
+| lab5 `apstep_ls_iso` | 476 / 452, 208 / 200 | 829 / 785, 438 / 420 | 0.947 to 0.962 |
+| kit `sg13g2_LevelUp` | 662 / 634, 783 / 747 | 1684 / 1597, 1612 / 1526 | 0.946 to 0.956 |
+
