@@ -16,12 +16,23 @@ from . import paths
 from .errors import ConfigError, InputError
 
 ROLES = ("A", "X", "VDD", "IOVDD", "VSS")
+# "kind" in grading.json: the stages (DRC, LVS, extraction, the level-shifter bench) are
+# for level shifters; a current-mode lab (lab 7) is validated here with roles of its own
+# and measured by its own bench (its grading.json "bench.script"), so the level-shifter
+# batch (`apstep grade --kit`, `make reports`) leaves it out and grading one says so.
+KIND_LS, KIND_CM = "level_shifter", "current_mode"
+KINDS = (KIND_LS, KIND_CM)
+CM_ROLES = ("A", "AN", "X", "XN", "VDD", "VSS")
 POLICY_KINDS = ("lower", "closer")
 DEFAULT_TEMPLATE = "slice80"
 ABUT_COUNT = 4
 
 
 class Lab:
+    @property
+    def kind(self):
+        return self.data.get("kind", KIND_LS)
+
     def __init__(self, name, folder, data, path):
         self.name = name
         self.folder = folder
@@ -136,7 +147,37 @@ def _require(d, key, typ, where):
     return d[key]
 
 
+def validate_current_mode(data, where, folder):
+    """A current-mode lab's grading.json: cell, CDL, pins (CM_ROLES plus its bias inputs),
+    reference source, bench.script (the lab's bench) and policy.stage_points."""
+    for key, typ in (("cell", str), ("schematic_cdl", str), ("pins", dict), ("bench", dict),
+                     ("policy", dict), ("reference", dict)):
+        _require(data, key, typ, where)
+    for r in CM_ROLES:
+        if r not in data["pins"]:
+            raise ConfigError("%s: pins has no role %s (current-mode roles: %s)" % (where, r, ", ".join(CM_ROLES)))
+    _require(data["bench"], "script", str, where + " bench")
+    _require(data["reference"], "source", str, where + " reference")
+    _require(data["policy"], "stage_points", dict, where + " policy")
+    for rel in (data["schematic_cdl"], data["reference"]["source"]):
+        p = rel if os.path.isabs(rel) else os.path.join(folder, rel)
+        if not os.path.isfile(p):
+            raise ConfigError("%s: %s does not exist" % (where, p))
+    s = data["bench"]["script"]
+    if not os.path.isfile(os.path.join(paths.REPO, s)):
+        raise ConfigError("%s: bench.script %s does not exist" % (where, s))
+
+
+def kind_of(data, where):
+    k = data.get("kind", KIND_LS)
+    if k not in KINDS:
+        raise ConfigError("%s: kind must be one of %s" % (where, ", ".join(KINDS)))
+    return k
+
+
 def validate(data, where, folder):
+    if kind_of(data, where) == KIND_CM:
+        return validate_current_mode(data, where, folder)
     for key, typ in (("cell", str), ("schematic_cdl", str), ("pins", dict), ("bench", dict),
                      ("thin_oxide_check", dict), ("policy", dict), ("reference", dict)):
         _require(data, key, typ, where)
@@ -194,7 +235,9 @@ def validate(data, where, folder):
         raise ConfigError("%s: schematic_cdl %s does not exist" % (where, cdl))
 
 
-def load(lab_arg):
+def load(lab_arg, kinds=(KIND_LS,)):
+    """The lab, validated. A lab whose kind is not in `kinds` is refused (InputError)
+    after validation: the grader's stages are for level shifters."""
     if not lab_arg:
         raise InputError("no lab given")
     cand = os.path.join(paths.LABS, lab_arg)
@@ -215,12 +258,24 @@ def load(lab_arg):
     except (OSError, ValueError) as e:
         raise ConfigError("cannot read %s: %s" % (path, e))
     validate(data, path, folder)
+    kind = kind_of(data, path)
+    if kind not in kinds:
+        raise InputError("lab %r is a %s lab: the grader's stages grade level shifters; measure it with %s"
+                         % (lab_arg, kind.replace("_", "-"), data.get("bench", {}).get("script", "its bench")))
     return Lab(data.get("lab", os.path.basename(folder)), folder, data, path)
 
 
-def all_labs():
+def lab_kind(name):
+    """The kind of labs/<name>/grading.json (level_shifter when it names none)."""
+    with open(os.path.join(paths.LABS, name, "grading.json")) as f:
+        return json.load(f).get("kind", KIND_LS)
+
+
+def all_labs(kinds=(KIND_LS,)):
+    """Labs with a grading.json, of these kinds (default: the level shifters, which the
+    batch, `--kit` and `make reports` grade)."""
     out = []
     for d in sorted(os.listdir(paths.LABS)):
-        if os.path.isfile(os.path.join(paths.LABS, d, "grading.json")):
+        if os.path.isfile(os.path.join(paths.LABS, d, "grading.json")) and lab_kind(d) in kinds:
             out.append(d)
     return out

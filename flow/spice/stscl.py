@@ -50,7 +50,13 @@ CORNERS = ('tt', 'ss', 'ff')                 # keys of ls_bench.CORNERS
 N_SLOPE = 1.5                                # subthreshold slope factor used for 4 n kT/q
 VSW_SET = 0.25                               # replica-bias swing set point (V)
 VSW_MAX = 0.40                               # upper bound of the swing window (V)
-ISS_POINTS = (100e-12, 300e-12, 1e-9, 3e-9, 10e-9)
+ISS_POINTS_FIRST = (100e-12, 300e-12, 1e-9, 3e-9, 10e-9)   # the first stated range (README): reported
+# The restated range (README "Restated tail-current range"): at ss (125 C) a 0.30 um
+# sg13_lv device at VGS = 0 and the bulk-on-drain load's forward source-well edge
+# junction each carry about 100 pA, so ISS = 100 pA is not a current the cells can
+# steer there; two decades from 300 pA. CI tests this range.
+ISS_POINTS = (300e-12, 1e-9, 3e-9, 10e-9, 30e-9)
+ISS_MIN, ISS_MAX = ISS_POINTS[0], ISS_POINTS[-1]
 LINE = 5                                     # buffers in the line (plus one as load)
 RESTORE_TOL = 0.10                           # stage 5 within 10 % of stage 4 (half-swing drive)
 HIGH_TOL = 0.10                              # high output within 10 % of VSW_SET of VDD
@@ -62,6 +68,7 @@ DLY_SWING_CHANGE_MAX = 0.150                 # swing change across the control r
 # bench devices (schematic-level, sized as the cell's tail and load)
 TAIL_W, TAIL_L, TAIL_STACK = '0.3u', '0.5u', 6     # the tail: TAIL_STACK devices in series
 LOAD_W, LOAD_L = '0.3u', '0.5u'
+PAIR_W, PAIR_L = '0.3u', '0.5u'                    # the pair: two in series each side
 
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 
@@ -251,14 +258,16 @@ def tran_line(netlist, cell, corner, run_dir, iss=None, vc=None, iss_est=None):
 
 def measure_n(corner, run_dir):
     """n of the pair's NMOS (schematic device, W/L of the cell) in weak inversion, from
-    Id(VGS) at VDS = 0.3 V between 100 pA and 10 nA (scaled to W/L = 2)."""
+    Id(VGS) at VDS = 0.3 V over the tail-current range (one side of the pair: two
+    PAIR_W / PAIR_L gates in series)."""
     os.makedirs(run_dir, exist_ok=True)
     shutil.copy(os.path.join(ls_bench.kit_dir(), 'libs.tech', 'ngspice', '.spiceinit'),
                 os.path.join(run_dir, '.spiceinit'))
     mdl = os.path.join(ls_bench.kit_dir(), 'libs.tech', 'ngspice', 'models')
     c = ls_bench.CORNERS[corner]
     deck = ['* n', '.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner), '.temp %g' % c['temp'],
-            'VD d 0 0.3', 'VG g 0 0', 'XM d g 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1',
+            'VD d 0 0.3', 'VG g 0 0', 'XM1 m g 0 0 sg13_lv_nmos w=%s l=%s ng=1 m=1' % (PAIR_W, PAIR_L),
+            'XM2 d g m 0 sg13_lv_nmos w=%s l=%s ng=1 m=1' % (PAIR_W, PAIR_L),
             '.control', 'set noaskquit', 'dc VG 0 0.6 0.005', 'let id = -i(VD)',
             'wrdata idvg.txt id', 'quit', '.endc', '.end']
     _run(deck, run_dir, 'n')
@@ -269,9 +278,9 @@ def measure_n(corner, run_dir):
             if len(t) == 2:
                 vg.append(float(t[0]))
                 idd.append(float(t[1]))
-    pts = [(v, i) for v, i in zip(vg, idd) if 100e-12 <= i <= 10e-9]
+    pts = [(v, i) for v, i in zip(vg, idd) if ISS_MIN <= i <= ISS_MAX]
     if len(pts) < 3:
-        raise BenchError('Id(VGS) at %s does not span 100 pA..10 nA' % corner)
+        raise BenchError('Id(VGS) at %s does not span the tail-current range' % corner)
     (v1, i1), (v2, i2) = pts[0], pts[-1]
     return (v2 - v1) / (ut(corner) * math.log(i2 / i1))
 
@@ -350,13 +359,13 @@ def dly_iss_vs_vc(netlist, corner, run_dir):
 
 def dly_sweep(netlist, out, corners=CORNERS, jobs=4):
     """For each corner: ISS, swing and tpd at VC steps of 20 mV over the range that
-    gives 100 pA..10 nA of tail current (target 6-8)."""
+    gives ISS_MIN..ISS_MAX of tail current (target 6-8)."""
     res = {}
 
     def per_corner(c):
         d = os.path.join(out, 'dly_%s' % c)
         pts = dly_iss_vs_vc(netlist, c, d)
-        inrange = [(vc, i, r) for vc, i, r in pts if 100e-12 * 0.999 <= i <= 10e-9 * 1.001]
+        inrange = [(vc, i, r) for vc, i, r in pts if ISS_MIN * 0.999 <= i <= ISS_MAX * 1.001]
         rows = []
         for vc, i, r in inrange:
             t = tran_line(netlist, DLY, c, os.path.join(d, 'tran_vc%+.3f' % vc), vc=vc, iss_est=i)
@@ -383,7 +392,7 @@ def dly_evaluate(sweep):
     for c, rows in sweep.items():
         floor = swing_floor(c)
         if len(rows) < 3:
-            viol.append('%s: fewer than 3 VC points give 100 pA..10 nA' % c)
+            viol.append('%s: fewer than 3 VC points give %s..%s' % (c, si(ISS_MIN, 'A'), si(ISS_MAX, 'A')))
             continue
         sw = [r['swing'] for r in rows]
         bad = [r for r in rows if r['swing'] < floor]

@@ -4,6 +4,10 @@
 #   stscl.rowcell.<cell>  build, kit DRC alone and among kit cells, kit LVS (check_row_cell.py)
 #   stscl.swing           the landing check on the extracted buffer, tt/ss/ff, 100 pA..10 nA
 #   stscl.dc              the stated DC test (high levels, line supply current)
+#   stscl.restore         target 2: half-swing drive restored by stage 5
+#   stscl.dly             targets 6-8: the delay cell's delay vs VC and swing (about 3 min on 2 cores)
+#   stscl.schematics      the xschem schematics equal the CDL (damaged copies caught)
+#   stscl.grading         lab 7's grading.json valid; the level-shifter batch leaves it out
 #   stscl.damage.bulk_vdd must fail: load bulk on VDD, caught by the swing check
 #   stscl.damage.no_tail  must fail: tail removed, caught by the swing check and DC test
 foreach(cell apstep_stscl_buf apstep_stscl_dly)
@@ -13,8 +17,8 @@ foreach(cell apstep_stscl_buf apstep_stscl_dly)
             --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stscl/${cell})
   set_tests_properties(integration.stscl.rowcell.${cell} PROPERTIES TIMEOUT 900)
 endforeach()
-foreach(case swing dc bulk_vdd no_tail)
-  if(case STREQUAL "swing" OR case STREQUAL "dc")
+foreach(case swing dc restore dly bulk_vdd no_tail)
+  if(NOT case MATCHES "^(bulk_vdd|no_tail)$")
     set(tname integration.stscl.${case})
   else()
     set(tname integration.stscl.damage.${case})
@@ -24,4 +28,10 @@ foreach(case swing dc bulk_vdd no_tail)
             --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stscl/${case} -j 2)
   set_tests_properties(${tname} PROPERTIES TIMEOUT 600 PROCESSORS 2)
 endforeach()
+add_test(NAME integration.stscl.schematics
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_stscl_schematics.py
+          --out ${CMAKE_BINARY_DIR}/integration/stscl/schematics)
+add_test(NAME integration.stscl.grading
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_stscl_grading.py)
+set_tests_properties(integration.stscl.schematics integration.stscl.grading PROPERTIES TIMEOUT 300)
 # --- end lab 7 --------------------------------------------------------------------------

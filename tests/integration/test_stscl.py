@@ -11,6 +11,12 @@ bulk_vdd  must fail: the source with load MP2's bulk (and its NWell and tap) on 
           instead of its drain X; passes only if the swing check reports violations.
 no_tail   must fail: the source with the tail stack (chain TC, MNT1..6) removed; passes
           only if the swing check and the DC test both report violations.
+restore   target 2: the line driven by half the swing (125 mV); stage 5 meets the swing
+          window and is within 10 % of stage 4, every corner and ISS.
+dly       targets 6-8 on the extracted delay cell (line of 5, common VC, VC in 20 mV steps
+          over the VC that gives the tail-current range): delay strictly decreasing and
+          ln(delay) within 10 % of a straight line at tt; swing >= 4 n kT/q at tt, ss, ff;
+          swing change across the range <= 150 mV at tt, ss, ff.
 Prints the violations; exit 0 when the case's expectation holds.
 """
 import argparse
@@ -43,11 +49,30 @@ def damaged(case, out):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument('--case', required=True, choices=('swing', 'dc', 'bulk_vdd', 'no_tail'))
+    ap.add_argument('--case', required=True, choices=('swing', 'dc', 'restore', 'dly', 'bulk_vdd', 'no_tail'))
     ap.add_argument('--builder', required=True)
     ap.add_argument('--out', required=True)
     ap.add_argument('-j', '--jobs', type=int, default=4)
     a = ap.parse_args()
+    if a.case == 'dly':
+        net = stscl.build_extract(stscl.source_of(stscl.DLY), os.path.join(a.out, 'cell'), a.builder, cell=stscl.DLY)
+        summary, v = stscl.dly_evaluate(stscl.dly_sweep(net, a.out, jobs=a.jobs))
+        for c, s in summary.items():
+            print(c, {k: (round(x, 4) if isinstance(x, float) else x) for k, x in s.items()})
+        for x in v:
+            print('  ' + x)
+        print('%s  delay cell targets 6-8 (%d violation(s))' % ('PASS' if not v else 'FAIL', len(v)))
+        return 0 if not v else 1
+    if a.case == 'restore':
+        net = stscl.build_extract(stscl.source_of(stscl.BUF), os.path.join(a.out, 'cell'), a.builder, cell=stscl.BUF)
+        rows, v = stscl.restore_check(net, stscl.BUF, a.out, jobs=a.jobs)
+        for r in rows:
+            print('%s %8s half drive, swing stage 1..5: %s mV' % (r['corner'], stscl.si(r['iss'], 'A'),
+                  ' '.join('%.1f' % (s * 1e3) for s in r['swings'][:stscl.LINE])))
+        for x in v:
+            print('  ' + x)
+        print('%s  half-swing drive restored by stage 5 (%d violation(s))' % ('PASS' if not v else 'FAIL', len(v)))
+        return 0 if not v else 1
     src = stscl.source_of(stscl.BUF) if a.case in ('swing', 'dc') else damaged(a.case, a.out)
     net = stscl.build_extract(src, os.path.join(a.out, 'cell'), a.builder, cell=stscl.BUF)
     rows, vs = stscl.swing_check(net, stscl.BUF, a.out, jobs=a.jobs)
