@@ -150,8 +150,12 @@ Buffer, swing of stages 1..5 (mV), full drive; floor = 4 n kT/q, n = 1.5:
 * Target 3 (restated range): met; worst high-output drop 13.0 mV (ss 300 pA, stage 1;
   limit 25 mV), worst line current 2.20 nA for 1.8 nA (ss 300 pA, +22 %, limit 25 %).
 * Must fail: load bulk on VDD gives swings down to 22 mV (caught); tail removed 0 mV (caught).
-* Targets 4, 5 (delay and power per tail current): computed by
-  `python3 flow/spice/stscl.py report`; not yet entered here.
+* Target 5 (power per stage = VDD ISS +-25 %): met (`stscl.py report`: 394 pW at 300 pA,
+  1.3 nW at 1 nA, 38 nW at 30 nA, tt; 396 pW .. 34.1 nW ss; 434 pW .. 42.1 nW ff).
+* n measured (the pair's NMOS, weak inversion): tt 1.263, ss 1.249, ff 1.288 (bound 1.5).
+* Target 4 (buffer delay per tail current): **not measured**: the buffer's transient
+  (`stscl.tran_line`) returns no crossing at any point (the delay cell's, same code, does);
+  to be fixed in the bench, not in the target.
 
 Delay cell (line of 5, common VC, 20 mV steps over the VC giving 300 pA .. 30 nA):
 
