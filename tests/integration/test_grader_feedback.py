@@ -295,7 +295,8 @@ class Feedback(unittest.TestCase):
         g, md = self.case("reference_copy", 0, None)
         ab = stage(g, "drc")["details"]["abutment"]
         self.assertTrue(ab["origin_ok"])
-        rows = [ln for ln in md.splitlines() if ln.startswith("| tt |") or ln.startswith("| ss |")]
+        corners = sorted({r["corner"] for r in g["comparison"]})  # the lab's graded corners
+        rows = [ln for ln in md.splitlines() if any(ln.startswith("| %s |" % c) for c in corners)]
         self.assertTrue(rows)
         for r in g["comparison"]:
             if r["metric"].startswith("E_") and r["student"] is not None and r["reference"] is not None \

@@ -260,7 +260,8 @@ class Report(unittest.TestCase):
     def test_labs_report(self):
         out = os.path.join(WORK, "labs.md")
         js = os.path.join(WORK, "labs.json")
-        p = run([PY, "-m", "grader.labs_report", "--out", out, "--json", js], timeout=900)
+        ext = os.path.join(WORK, "extractors.md")
+        p = run([PY, "-m", "grader.labs_report", "--out", out, "--json", js, "--extractors-out", ext], timeout=900)
         self.assertEqual(p.returncode, 0, p.stderr[-2000:])
         with open(out) as f:
             md = f.read()
@@ -269,6 +270,8 @@ class Report(unittest.TestCase):
         self.assertIn("kit `sg13g2_LevelUp`", md)
         self.assertEqual(md.count("| tt |"), 6)
         self.assertEqual(md.count("| ss |"), 6)
+        self.assertEqual(md.count("| ff |"), 6, "ff is a graded corner of every lab (grading.json)")
+        self.assertTrue(os.path.exists(ext), "the delays by extractor have their own report")
         self.assertLess(len(md.splitlines()), 40, "short")
         with open(js) as f:
             data = json.load(f)
