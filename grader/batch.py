@@ -28,9 +28,12 @@ from . import kitcell, paths, reference, scoring
 from .errors import GraderError
 from .fsutil import atomic_write_text, keep_previous, safe_name, student_folder, student_of
 
-COLUMNS = ("student", "file", "sha256", "status", "exit_code", "stopped_at", "points", "max_points",
-           "percent", "drc", "lvs", "extraction", "simulation", "thick_oxide_check",
-           "tt_tpd_rise_ps", "tt_tpd_fall_ps", "ss_tpd_rise_ps", "ss_tpd_fall_ps", "reason", "report", "seconds")
+def _columns():
+    """The CSV's columns: a delay pair for every corner of the registry (_corners())."""
+    delays = tuple("%s_tpd_%s_ps" % (c, e) for c in _corners() for e in ("rise", "fall"))
+    return (("student", "file", "sha256", "status", "exit_code", "stopped_at", "points", "max_points",
+             "percent", "drc", "lvs", "extraction", "simulation", "thick_oxide_check") + delays +
+            ("reason", "report", "seconds"))
 
 
 def find_submissions(folder):
@@ -50,7 +53,7 @@ def _max_points(lab):
 
 
 def _row(student, path, g, secs, err=None, max_points=None, stopped="crash"):
-    row = {k: "" for k in COLUMNS}
+    row = {k: "" for k in _columns()}
     row.update(student=student, file=path, seconds="%.1f" % secs)
     none = {"points": 0, "max_points": "" if max_points is None else max_points, "percent": 0.0}
     if g is None:
@@ -72,12 +75,21 @@ def _row(student, path, g, secs, err=None, max_points=None, stopped="crash"):
     ox = (g.get("checks") or {}).get("thick_oxide_on_3v3_side")
     if ox:
         row["thick_oxide_check"] = "pass" if ox["passed"] else "fail"
-    for c in ("tt", "ss"):
+    for c in _corners():
         m = (g.get("metrics") or {}).get(c) or {}
         for e in ("rise", "fall"):
             v = m.get("tpd_%s_s" % e)
             row["%s_tpd_%s_ps" % (c, e)] = "" if v is None else "%.1f" % (v * 1e12)
     return row
+
+
+def _corners():
+    """Every corner of the one registry (flow/spice/ls_bench.CORNERS), in its order: the CSV
+    has a column for each, empty where the lab does not simulate it."""
+    if paths.FLOW_SPICE not in sys.path:
+        sys.path.insert(0, paths.FLOW_SPICE)
+    import ls_bench
+    return tuple(ls_bench.CORNERS)
 
 
 def _owner(out_dir):
@@ -160,7 +172,7 @@ def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800,
             print("  %-24s %-5s %6s  %s %s" % (s, r["status"], r["points"], r["stopped_at"], r["reason"][:80]),
                   file=sys.stderr)
     buf = io.StringIO()
-    w = csv.DictWriter(buf, fieldnames=COLUMNS)
+    w = csv.DictWriter(buf, fieldnames=_columns())
     w.writeheader()
     for s, _, _ in subs:
         w.writerow(rows[s])

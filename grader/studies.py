@@ -22,7 +22,9 @@ from . import paths
 
 STUDIES = ("vddl", "mc")
 MC_RUNS = 200
-SWEEP_CORNERS = ("tt", "ss", "ff")   # which of ls_bench.CORNERS the sweep visits (as make sweep)
+def sweep_corners():
+    """The sweep visits every corner of the one registry, ls_bench.CORNERS (as make sweep)."""
+    return tuple(_lib().ls_bench.CORNERS)
 
 
 def _lib():
@@ -40,7 +42,7 @@ def _sweep_all(st, s, work, jobs):
     from concurrent.futures import ThreadPoolExecutor
     out = {}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        for c in SWEEP_CORNERS:
+        for c in sweep_corners():
             pts = st.sweep(s, c, work, executor=ex)
             lo, first = st.min_vdd(pts)
             out[c] = {"min_mV": lo, "first_fail_mV": first, "points": pts}
@@ -61,7 +63,7 @@ def run(which, g, lab, cell, netlist, out_dir, ref=None, kit=None, mc_runs=MC_RU
     mine = None
     if "vddl" in which:
         mine = _sweep_all(st, me, os.path.join(work, "student"), jobs)
-        v = {"corners": list(SWEEP_CORNERS), "conditions": {c: st.ls_bench.CORNERS[c] for c in SWEEP_CORNERS},
+        v = {"corners": list(sweep_corners()), "conditions": {c: st.ls_bench.CORNERS[c] for c in sweep_corners()},
              "grid_mV": st.grid_mv(), "student": mine}
         others = []
         if ref and ref.get("cache_dir"):
