@@ -3,10 +3,11 @@
 * IHP SG13G2, 1.2 V, sg13_lv devices. Hand-written LVS reference netlist
 * (never derived from the layout) for the kit's KLayout LVS.
 * X follows A (XN follows AN). VC sets the tail current (MNT1..6, six in
-* series) and, through MNB1..6 (a copy of the tail) and MPB (a copy of a
-* load, six fingers of a load's size, tied as a diode with its bulk on its drain), the load bias VBP:
+* series) and, through MNB1..6 (a copy of the tail) and MPB (seven fingers of a
+* load's size, tied as a diode, bulk on VDD), the load bias VBP:
 * delay ~ VSW * C / ISS. Pair: MN1A+MN1B / MN2A+MN2B, two in series a side.
-* MP1/MP2/MPB: bulk tied to drain (each in its own NWell).
+* MP1/MP2: bulk tied to drain (each in its own NWell). MPB: bulk on VDD (a VDD NWell island):
+* the swing is then UT n/(n-1) ln 7, nearly independent of ISS.
 ************************************************************************
 .SUBCKT apstep_stscl_dly A AN X XN VC VDD VSS
 *.PININFO A:I AN:I X:O XN:O VC:I VDD:B VSS:B
@@ -28,5 +29,5 @@ MNB5 B5 VC B4 VSS sg13_lv_nmos m=1 w=300n l=500n ng=1
 MNB6 VBP VC B5 VSS sg13_lv_nmos m=1 w=300n l=500n ng=1
 MP1 XN VBP VDD XN sg13_lv_pmos m=1 w=300n l=500n ng=1
 MP2 X VBP VDD X sg13_lv_pmos m=1 w=300n l=500n ng=1
-MPB VBP VBP VDD VBP sg13_lv_pmos m=1 w=1.8u l=500n ng=6
+MPB VBP VBP VDD VDD sg13_lv_pmos m=1 w=2.1u l=500n ng=7
 .ENDS
