@@ -145,13 +145,19 @@ def _line(netlist, cell, ctl):
     return L
 
 
-def _buf_bias(vdd, iss):
-    """VBN from an ideal ISS into a diode NMOS; VBP from the replica bias."""
-    return ['VVDDB vddb 0 %g' % vdd,
-            'IBN vddb vbn %g' % iss,
-            ] + ['XMBN%d %s vbn %s 0 sg13_lv_nmos w=%s l=%s ng=1 m=1'
-                 % (k, 'vbn' if k == TAIL_STACK - 1 else 'bn%d' % k, '0' if k == 0 else 'bn%d' % (k - 1),
-                    TAIL_W, TAIL_L) for k in range(TAIL_STACK)] + [
+def _buf_bias(vdd, iss, vbp=None):
+    """VBN from an ideal ISS into a diode NMOS; VBP from the replica bias, or (transient,
+    vbp given) held at the replica's DC value: the replica's ideal amplifier is a DC loop
+    (a bias shared by many gates, decoupled in a real design); in a transient its high
+    gain stops ngspice's time step ('timestep too small' at bamp#branch)."""
+    vbn = ['VVDDB vddb 0 %g' % vdd,
+           'IBN vddb vbn %g' % iss,
+           ] + ['XMBN%d %s vbn %s 0 sg13_lv_nmos w=%s l=%s ng=1 m=1'
+                % (k, 'vbn' if k == TAIL_STACK - 1 else 'bn%d' % k, '0' if k == 0 else 'bn%d' % (k - 1),
+                   TAIL_W, TAIL_L) for k in range(TAIL_STACK)]
+    if vbp is not None:
+        return vbn + ['VVBP vbp 0 %.6f' % vbp]
+    return vbn + [
             'XMRP rep vbp vddb rep sg13_lv_pmos w=%s l=%s ng=1 m=1' % (LOAD_W, LOAD_L),
             'IREP rep 0 %g' % iss,
             'VREF vref 0 %g' % (vdd - VSW_SET),
@@ -237,8 +243,13 @@ def tran_line(netlist, cell, corner, run_dir, iss=None, vc=None, iss_est=None):
     half = 2.5e-13 / i0               # ~40 x (VSW * 5 fF / ISS): every stage settles
     edge = half / 200
     deck = head + ['VVDDC vddc 0 %g' % vdd]
+    vbp = None
     if cell == BUF:
-        deck += _buf_bias(vdd, iss) + _line(netlist, cell, {'VBN': 'vbn', 'VBP': 'vbp'})
+        # VBP: the replica bias's DC value at this corner and ISS (see _buf_bias)
+        vbp = dc_line(netlist, cell, corner, os.path.join(run_dir, 'bias'), iss=iss)['vbp']
+        if vbp is None:
+            raise BenchError('no replica-bias VBP at %s, ISS %s' % (corner, si(iss, 'A')))
+        deck += _buf_bias(vdd, iss, vbp) + _line(netlist, cell, {'VBN': 'vbn', 'VBP': 'vbp'})
     else:
         deck += ['VVC vc 0 %g' % vc] + _line(netlist, cell, {'VC': 'vc'})
     lo = vdd - VSW_SET
@@ -253,7 +264,7 @@ def tran_line(netlist, cell, corner, run_dir, iss=None, vc=None, iss_est=None):
     r = _run(deck, run_dir, 'tran', timeout=1200)
     tr, tf = r.get('tr'), r.get('tf')
     tpd = (tr + tf) / 2 if tr and tf and tr > 0 and tf > 0 else None
-    return {'corner': corner, 'tpd_rise': tr, 'tpd_fall': tf, 'tpd': tpd, 'half_period': half}
+    return {'corner': corner, 'tpd_rise': tr, 'tpd_fall': tf, 'tpd': tpd, 'half_period': half, 'vbp': vbp}
 
 
 def measure_n(corner, run_dir):
@@ -336,6 +347,33 @@ def restore_check(netlist, cell, out, corners=CORNERS, points=ISS_POINTS, jobs=4
             viol.append('%s ISS %s, half-swing drive: stage 4 %.1f mV, stage 5 %.1f mV'
                         % (row['corner'], si(row['iss'], 'A'), s4 * 1e3, s5 * 1e3))
     return rows, viol
+
+
+def delay_check(netlist, cell, out, corners=CORNERS, points=ISS_POINTS, jobs=4):
+    """Target 4: tpd per stage (stages 3 -> 4) at every (corner, ISS); tpd * ISS within a
+    factor TPD_ISS_SPREAD across ISS at each corner; tpd <= TPD_MAX_1N_TT at tt, 1 nA.
+    A point with no crossing is a violation. Returns ({(corner, iss): tran dict}, violations)."""
+    def one(job):
+        c, i = job
+        return job, tran_line(netlist, cell, c, os.path.join(out, 'tran_%s_%.0fpA' % (c, i * 1e12)), iss=i)
+    tp = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for job, t in ex.map(one, [(c, i) for c in corners for i in points]):
+            tp[job] = t
+    viol = []
+    for (c, i), t in sorted(tp.items()):
+        if not t['tpd']:
+            viol.append('%s ISS %s: no delay measured (no crossing of stage 3 or 4)' % (c, si(i, 'A')))
+    for c in corners:
+        prods = [tp[(c, i)]['tpd'] * i for i in points if tp[(c, i)]['tpd']]
+        if prods and max(prods) > TPD_ISS_SPREAD * min(prods):
+            viol.append('%s: tpd * ISS spans %.3g .. %.3g (V F), more than a factor %g'
+                        % (c, min(prods), max(prods), TPD_ISS_SPREAD))
+    if 'tt' in corners and 1e-9 in points:
+        t = tp[('tt', 1e-9)]['tpd']
+        if t and t > TPD_MAX_1N_TT:
+            viol.append('tt 1 nA: tpd %s > %s' % (si(t, 's'), si(TPD_MAX_1N_TT, 's')))
+    return tp, viol
 
 
 def si(v, unit):
@@ -447,21 +485,8 @@ def report(a):
     dly = build_extract(source_of(DLY), os.path.join(out, DLY), a.builder)
     ns = {c: measure_n(c, os.path.join(out, 'n_' + c)) for c in CORNERS}
     rows, rrows, v1, v2, v3 = _swing_all(buf, out, a.jobs)
-    tp = {}
-
-    def one(job):
-        c, i = job
-        return job, tran_line(buf, BUF, c, os.path.join(out, 'tran_%s_%.0fpA' % (c, i * 1e12)), iss=i)
-    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        for (c, i), t in ex.map(one, [(c, i) for c in CORNERS for i in ISS_POINTS]):
-            tp[(c, i)] = t['tpd']
-    v4 = []
-    for c in CORNERS:
-        prods = [tp[(c, i)] * i for i in ISS_POINTS if tp[(c, i)]]
-        if len(prods) < len(ISS_POINTS) or max(prods) > TPD_ISS_SPREAD * min(prods):
-            v4.append('%s: tpd*ISS spread %s' % (c, prods))
-    if not tp[('tt', 1e-9)] or tp[('tt', 1e-9)] > TPD_MAX_1N_TT:
-        v4.append('tt 1 nA: tpd %s > %s' % (si(tp[('tt', 1e-9)], 's'), si(TPD_MAX_1N_TT, 's')))
+    tran, v4 = delay_check(buf, BUF, out, jobs=a.jobs)
+    tp = {k: t['tpd'] for k, t in tran.items()}
     v5 = []
     for row in rows:
         p = row['dc']['vdd'] * row['dc']['i_line'] / row['dc']['n_cells']

@@ -5,6 +5,7 @@
 #   stscl.swing           the landing check on the extracted buffer, tt/ss/ff, 100 pA..10 nA
 #   stscl.dc              the stated DC test (high levels, line supply current)
 #   stscl.restore         target 2: half-swing drive restored by stage 5
+#   stscl.delay           target 4: buffer tpd per stage at every corner and ISS (transient)
 #   stscl.dly             targets 6-8: the delay cell's delay vs VC and swing (about 3 min on 2 cores)
 #   stscl.schematics      the xschem schematics equal the CDL (damaged copies caught)
 #   stscl.grading         lab 7's grading.json valid; the level-shifter batch leaves it out
@@ -17,7 +18,7 @@ foreach(cell apstep_stscl_buf apstep_stscl_dly)
             --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stscl/${cell})
   set_tests_properties(integration.stscl.rowcell.${cell} PROPERTIES TIMEOUT 900)
 endforeach()
-foreach(case swing dc restore dly bulk_vdd no_tail)
+foreach(case swing dc restore delay dly bulk_vdd no_tail)
   if(NOT case MATCHES "^(bulk_vdd|no_tail)$")
     set(tname integration.stscl.${case})
   else()

@@ -17,6 +17,10 @@ dly       targets 6-8 on the extracted delay cell (line of 5, common VC, VC in 2
           over the VC that gives the tail-current range): delay strictly decreasing and
           ln(delay) within 10 % of a straight line at tt; swing >= 4 n kT/q at tt, ss, ff;
           swing change across the range <= 150 mV at tt, ss, ff.
+delay     target 4: the buffer line's transient at every corner and ISS; tpd per stage
+          (stages 3 -> 4, 50 % of the differential output) measured at every point (a
+          bench that finds no crossing fails), tpd * ISS within a factor 2 across ISS at
+          each corner, tpd <= 1 us at tt, 1 nA.
 Prints the violations; exit 0 when the case's expectation holds.
 """
 import argparse
@@ -49,7 +53,7 @@ def damaged(case, out):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument('--case', required=True, choices=('swing', 'dc', 'restore', 'dly', 'bulk_vdd', 'no_tail'))
+    ap.add_argument('--case', required=True, choices=('swing', 'dc', 'restore', 'dly', 'delay', 'bulk_vdd', 'no_tail'))
     ap.add_argument('--builder', required=True)
     ap.add_argument('--out', required=True)
     ap.add_argument('-j', '--jobs', type=int, default=4)
@@ -62,6 +66,17 @@ def main():
         for x in v:
             print('  ' + x)
         print('%s  delay cell targets 6-8 (%d violation(s))' % ('PASS' if not v else 'FAIL', len(v)))
+        return 0 if not v else 1
+    if a.case == 'delay':
+        net = stscl.build_extract(stscl.source_of(stscl.BUF), os.path.join(a.out, 'cell'), a.builder, cell=stscl.BUF)
+        tp, v = stscl.delay_check(net, stscl.BUF, a.out, jobs=a.jobs)
+        for (c, i), t in sorted(tp.items()):
+            print('%s %8s tpd/stage %s (rise %s, fall %s), tpd*ISS %s' % (
+                c, stscl.si(i, 'A'), stscl.si(t['tpd'], 's'), stscl.si(t['tpd_rise'], 's'),
+                stscl.si(t['tpd_fall'], 's'), '%.3g V F' % (t['tpd'] * i) if t['tpd'] else 'n/a'))
+        for x in v:
+            print('  ' + x)
+        print('%s  buffer delay per tail current, target 4 (%d violation(s))' % ('PASS' if not v else 'FAIL', len(v)))
         return 0 if not v else 1
     if a.case == 'restore':
         net = stscl.build_extract(stscl.source_of(stscl.BUF), os.path.join(a.out, 'cell'), a.builder, cell=stscl.BUF)
