@@ -84,12 +84,12 @@ def _row(student, path, g, secs, err=None, max_points=None, stopped="crash"):
 
 
 def _corners():
-    """Every corner of the one registry (flow/spice/ls_bench.CORNERS), in its order: the CSV
+    """The sign-off corners of the one registry (flow/spice/ls_bench), in its order: the CSV
     has a column for each, empty where the lab does not simulate it."""
     if paths.FLOW_SPICE not in sys.path:
         sys.path.insert(0, paths.FLOW_SPICE)
     import ls_bench
-    return tuple(ls_bench.CORNERS)
+    return ls_bench.SIGNOFF_CORNERS
 
 
 def _owner(out_dir):

@@ -25,6 +25,8 @@ import importlib.util
 import os
 from concurrent.futures import ThreadPoolExecutor
 
+from flow.errors import FlowError
+
 from .errors import ConfigError, ToolError
 
 KINDS = ("bulk_net", "iso_dc")
@@ -113,7 +115,7 @@ def iso_dc(check, netlist, cell, subject, run_dir, timeout):
         corner, case = job
         try:
             return job, mod.run_case(netlist, cell, corner, case, pins, check["iso_port"], run_dir)
-        except SystemExit as e:        # ls_bench's port mapping says what is wrong this way
+        except FlowError as e:         # ls_bench's port mapping says what is wrong, with its code
             raise ToolError("extra check %s: %s" % (check["name"], e))
     with ThreadPoolExecutor(max_workers=min(4, len(jobs))) as ex:   # each job is one ngspice process
         results = list(ex.map(one, jobs))

@@ -23,8 +23,8 @@ from . import paths
 STUDIES = ("vddl", "mc")
 MC_RUNS = 200
 def sweep_corners():
-    """The sweep visits every corner of the one registry, ls_bench.CORNERS (as make sweep)."""
-    return tuple(_lib().ls_bench.CORNERS)
+    """The sweep visits the sign-off corners of the one registry, ls_bench (as make sweep)."""
+    return _lib().ls_bench.SIGNOFF_CORNERS
 
 
 def _lib():

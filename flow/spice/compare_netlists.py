@@ -26,8 +26,25 @@ Exit status 0 when the netlists are equal, 1 when not, 2 on a read error.
 import argparse
 import itertools
 import json
+import os
 import re
 import sys
+
+_REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+if _REPO not in sys.path:
+    sys.path.insert(0, _REPO)
+from flow.errors import FlowError  # noqa: E402
+
+CODES = {
+    'APS-NET-001': 'the netlist has no .subckt',
+    'APS-NET-002': 'no subckt of that name',
+    'APS-NET-003': 'several subckts and none named',
+    'APS-NET-004': 'a device value that cannot be read',
+}
+
+
+class NetlistError(FlowError):
+    pass
 from collections import Counter
 
 SI = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9,
@@ -78,15 +95,15 @@ def read_cell(path, name=None):
         elif cur is not None and not key.startswith('.'):
             cur['elems'].append(tok)
     if not cells:
-        raise SystemExit('compare_netlists: no .subckt in %s' % path)
+        raise NetlistError('APS-NET-001', 'no .subckt in %s' % path)
     if name:
         c = cells.get(name.lower())
         if c is None:
-            raise SystemExit('compare_netlists: no subckt %s in %s' % (name, path))
+            raise NetlistError('APS-NET-002', 'no subckt %s in %s' % (name, path))
         return c
     if len(cells) == 1:
         return list(cells.values())[0]
-    raise SystemExit('compare_netlists: several subckts in %s, give --subckt' % path)
+    raise NetlistError('APS-NET-003', 'several subckts in %s, give --subckt' % path)
 
 
 MOS_HINT = re.compile(r'(nmos|pmos|nfet|pfet)', re.I)
@@ -114,7 +131,7 @@ def devices(cell):
             m = si(params.get('m', '1'))
             ng = si(params.get('ng', params.get('nf', '1')))
         except ValueError as e:
-            raise SystemExit('compare_netlists: cannot read value %s in: %s' % (e, ' '.join(tok)))
+            raise NetlistError('APS-NET-004', 'cannot read value %s in: %s' % (e, ' '.join(tok)))
         d, g, s, b = nodes
         devs.append({'name': tok[0], 'model': model.lower(), 'd': d, 'g': g, 's': s, 'b': b,
                      'w': w * m, 'l': ln, 'ng': ng * m})
@@ -236,7 +253,7 @@ def main(argv=None):
     alias = dict(x.split('=', 1) for x in a.alias)
     try:
         r = compare(a.ref, a.got, a.subckt, a.by_position, not a.no_combine, a.check_ng, a.rtol, alias)
-    except (OSError, SystemExit) as e:
+    except (OSError, FlowError) as e:
         print('compare_netlists: %s' % e, file=sys.stderr)
         return 2
     if a.json:

@@ -57,6 +57,7 @@ As a module: run_bench(netlist, subckt, corner='tt', ...) -> dict
 
 import argparse
 import json
+import logging
 import math
 import os
 import re
@@ -67,6 +68,26 @@ import sys
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
 DEFAULT_BUILD = os.path.join(REPO, 'build', 'spice')
 
+# The faults this bench reports (flow/errors.py): tests assert the codes.
+_REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+if _REPO not in sys.path:
+    sys.path.insert(0, _REPO)
+from flow.errors import FlowError  # noqa: E402
+
+log = logging.getLogger('apstep.flow.ls_bench')
+CODES = {
+    'APS-BENCH-001': 'the netlist has no .subckt of that name',
+    'APS-BENCH-002': 'a port of the subckt has no role (give --pins or --tie)',
+    'APS-BENCH-003': 'a role is on no port of the subckt',
+    'APS-BENCH-004': 'unknown shift (up or down)',
+    'APS-BENCH-005': 'unknown corner (not in CORNERS)',
+}
+
+
+class BenchError(FlowError):
+    pass
+
+
 CORNERS = {
     'tt': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
     'ss': {'temp': 125.0, 'vdd': 1.08, 'iovdd': 3.00},
@@ -76,6 +97,9 @@ CORNERS = {
     'sf': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
     'fs': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
 }
+# The library's sign-off corners, in order: every Liberty set, every report and the
+# VDDL sweep cover these; sf and fs above are stress points for a bench run only.
+SIGNOFF_CORNERS = ('tt', 'ss', 'ff')
 ROLES = ('A', 'X', 'VDD', 'IOVDD', 'VSS')
 SHIFTS = ('up', 'down')
 SUB_RE = re.compile(r'^(sub!?|vsub|vsubs|substrate|ptap|bulk|gnd!?|sub)$', re.I)
@@ -122,7 +146,7 @@ def subckt_ports(path, subckt):
                     break
                 ports.append(t)
             return tok[1], ports
-    raise SystemExit('ls_bench: no .subckt %s in %s' % (subckt, path))
+    raise BenchError('APS-BENCH-001', 'no .subckt %s in %s' % (subckt, path))
 
 
 def map_ports(ports, pins, ties, optional=()):
@@ -142,7 +166,7 @@ def map_ports(ports, pins, ties, optional=()):
             if SUB_RE.match(p):
                 role = 'VSS'
             else:
-                raise SystemExit('ls_bench: port %s of the subckt has no role; use --pins or --tie' % p)
+                raise BenchError('APS-BENCH-002', 'port %s of the subckt has no role; use --pins or --tie' % p)
         if role in ROLES:
             seen.add(role)
             nodes.append({'A': 'a', 'X': 'x', 'VDD': 'vdd', 'IOVDD': 'iovdd', 'VSS': 'vss'}[role])
@@ -150,7 +174,7 @@ def map_ports(ports, pins, ties, optional=()):
             nodes.append(role)  # a literal node name given with --tie
     missing = [r for r in ROLES if r not in seen and r not in optional]
     if missing:
-        raise SystemExit('ls_bench: roles %s not found among ports %s' % (missing, ports))
+        raise BenchError('APS-BENCH-003', 'roles %s not found among ports %s' % (missing, ports))
     return nodes
 
 
@@ -183,7 +207,7 @@ def swings(cond, shift='up'):
     """(input swing, output swing) in V: an up shifter takes A in the VDD domain and
     drives X in the IOVDD domain; a down shifter (shift='down') the reverse."""
     if shift not in SHIFTS:
-        raise SystemExit('ls_bench: shift must be one of %s' % (SHIFTS,))
+        raise BenchError('APS-BENCH-004', 'shift must be one of %s' % (SHIFTS,))
     if shift == 'down':
         return cond['iovdd'], cond['vdd']
     return cond['vdd'], cond['iovdd']
@@ -283,7 +307,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
               inverting=False, tag=None, vdd=None, iovdd=None, temp=None,
               extra_lines=(), timeout=600, shift='up'):
     if corner not in CORNERS:
-        raise SystemExit('ls_bench: corner must be one of %s' % list(CORNERS))
+        raise BenchError('APS-BENCH-005', 'corner must be one of %s' % list(CORNERS))
     cond = dict(CORNERS[corner])
     if vdd is not None:
         cond['vdd'] = vdd
@@ -443,9 +467,14 @@ def main(argv=None):
     if bad:
         ap.error('unknown roles %s' % bad)
     ties = parse_map(a.tie)
-    res = run_bench(a.netlist, a.subckt, a.corner, pins, ties, a.load, a.edge, a.period,
-                    a.build_dir, a.rail_tol, a.inverting, a.tag, a.vdd, a.iovdd, a.temp,
-                    shift='down' if a.down else 'up')
+    logging.basicConfig(level=logging.INFO, format='%(name)s: %(message)s')
+    try:
+        res = run_bench(a.netlist, a.subckt, a.corner, pins, ties, a.load, a.edge, a.period,
+                        a.build_dir, a.rail_tol, a.inverting, a.tag, a.vdd, a.iovdd, a.temp,
+                        shift='down' if a.down else 'up')
+    except FlowError as e:
+        log.error('%s', e)
+        return 2
     if a.json:
         json.dump(res, sys.stdout, indent=2)
         sys.stdout.write('\n')

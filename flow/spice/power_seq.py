@@ -69,7 +69,7 @@ def _a_line(a_case):
         return 'EA a 0 vdd 0 1'
     if a_case == 'A=IOVDD':
         return 'EA a 0 iovdd 0 1'
-    raise SystemExit('power_seq: unknown input case %s' % a_case)
+    raise ls_bench.BenchError('APS-PSEQ-001', 'unknown input case %s' % a_case)
 
 
 def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LOAD_F):

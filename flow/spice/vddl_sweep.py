@@ -28,7 +28,7 @@ import ls_bench  # noqa: E402
 import studies  # noqa: E402
 
 REPO = studies.REPO
-DEFAULT_CORNERS = 'tt,ss,ff'    # which corners of ls_bench.CORNERS this study runs (the three)
+DEFAULT_CORNERS = ','.join(ls_bench.SIGNOFF_CORNERS)  # the sign-off corners of the one registry
 
 
 def corners_arg(s):

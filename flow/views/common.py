@@ -37,7 +37,7 @@ VIEWS_DIR = os.path.join(REPO, 'views')
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 # The corners the committed Liberty covers, every cell; their conditions (temperature,
 # VDD, IOVDD) are ls_bench.CORNERS, the one table of them.
-CORNERS = tuple(ls_bench.CORNERS)
+CORNERS = ls_bench.SIGNOFF_CORNERS
 SUPPLY_OF_TRACK = {'in': 'VDD'}    # slices: 1.2 V input track; every other track is 3.3 V (IOVDD)
 # Row cells: each signal port of the Verilog model says the supply it swings to,
 #   (* apstep_signal_level = "VDD" *) input wire A,

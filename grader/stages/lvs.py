@@ -6,6 +6,7 @@ import glob
 import os
 import re
 
+from flow.errors import FlowError
 from .. import paths
 from ..errors import ToolError, coded
 from . import StageResult, lvs_fallback
@@ -136,7 +137,7 @@ def run(gds, cell, cdl, run_dir, timeout):
             c = lvs_fallback.compare(cdl, extracted, cell)
             res.details["device_comparison"] = c
             msgs = ["Device: " + m for m in c["messages"]] + msgs
-        except (SystemExit, OSError, ValueError) as e:
+        except (FlowError, OSError, ValueError) as e:
             res.details["device_comparison_error"] = str(e)
     if not msgs:
         msgs = ["the kit reports a mismatch without naming a difference; open %s in KLayout's "
@@ -148,7 +149,7 @@ def run(gds, cell, cdl, run_dir, timeout):
 def _fallback(res, cdl, extracted, cell, crash, why):
     try:
         c = lvs_fallback.compare(cdl, extracted, cell)
-    except (SystemExit, OSError, ValueError) as e:
+    except (FlowError, OSError, ValueError) as e:
         raise ToolError("the kit's LVS comparison crashed (%s) and the extracted netlist %s could "
                         "not be compared: %s" % (crash, extracted, e))
     res.details = {"deck": "kit run_lvs.py (KLayout) extraction; comparison by the grader",

@@ -37,7 +37,7 @@ def _bench(netlist, cell, corner, subject, bench, run_dir, timeout):
                                   load=bench["load_F"], edge1090=bench["input_edge_10_90_s"],
                                   period=bench["period_s"], build_dir=run_dir, rail_tol=bench["rail_tol"],
                                   inverting=subject["inverting"], tag=corner, timeout=timeout)
-    except SystemExit as e:     # ls_bench says what is wrong with the ports/roles this way
+    except ls_bench.BenchError as e:     # what is wrong with the ports/roles, with its code
         raise _PortProblem(str(e))
     except subprocess.TimeoutExpired:
         raise ToolError("ngspice timed out after %d s on %s at %s (deck %s)"

@@ -102,3 +102,7 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/stscl.cmake OPTIONAL)
 
 # --- Lab 6 pad-ring segment (its own file)
 include(${CMAKE_SOURCE_DIR}/tests/integration/pad_segment.cmake OPTIONAL)
+
+# --- flow/ faults: coded exceptions (flow/errors.py), never SystemExit
+add_test(NAME integration.flow_errors
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_flow_errors.py)
