@@ -367,7 +367,7 @@ def delay_check(netlist, cell, out, corners=CORNERS, points=ISS_POINTS, jobs=4):
     for c in corners:
         prods = [tp[(c, i)]['tpd'] * i for i in points if tp[(c, i)]['tpd']]
         if prods and max(prods) > TPD_ISS_SPREAD * min(prods):
-            viol.append('%s: tpd * ISS spans %.3g .. %.3g (V F), more than a factor %g'
+            viol.append('%s: tpd * ISS spans %.3g .. %.3g C, more than a factor %g'
                         % (c, min(prods), max(prods), TPD_ISS_SPREAD))
     if 'tt' in corners and 1e-9 in points:
         t = tp[('tt', 1e-9)]['tpd']

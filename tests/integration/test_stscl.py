@@ -73,7 +73,7 @@ def main():
         for (c, i), t in sorted(tp.items()):
             print('%s %8s tpd/stage %s (rise %s, fall %s), tpd*ISS %s' % (
                 c, stscl.si(i, 'A'), stscl.si(t['tpd'], 's'), stscl.si(t['tpd_rise'], 's'),
-                stscl.si(t['tpd_fall'], 's'), '%.3g V F' % (t['tpd'] * i) if t['tpd'] else 'n/a'))
+                stscl.si(t['tpd_fall'], 's'), '%.3g C' % (t['tpd'] * i) if t['tpd'] else 'n/a'))
         for x in v:
             print('  ' + x)
         print('%s  buffer delay per tail current, target 4 (%d violation(s))' % ('PASS' if not v else 'FAIL', len(v)))

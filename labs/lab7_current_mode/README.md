@@ -26,17 +26,18 @@
 
 Both are row cells (`template row`, 2 CoreSite rows, bottom = VSS, VDD rail in the
 middle), sg13_lv devices only, 1.2 V. Sources and CDL in `cells/<cell>/`
-(`<cell>.symlay`, `<cell>.cdl`; the xschem `.sch`/`.sym` are still to be drawn).
+(`<cell>.symlay`, `<cell>.cdl`, and the hand-drawn xschem `<cell>.sch`/`<cell>.sym`,
+checked against the CDL by `integration.stscl.schematics`).
 
 | cell | pins | what |
 |---|---|---|
 | `apstep_stscl_buf` | `A AN X XN VBN VBP VDD VSS` | STSCL buffer; X follows A. VBN sets ISS (tail MNT), VBP biases the loads (replica bias outside the cell, shared by many gates) |
-| `apstep_stscl_dly` | `A AN X XN VC VDD VSS` | the paper's delay element: one control VC sets ISS (MNT) and, through a copy of the tail (MNB) into a diode-tied copy of a load (MPB, bulk on drain), the load bias VBP |
+| `apstep_stscl_dly` | `A AN X XN VC VDD VSS` | the paper's delay element: one control VC sets ISS (MNT) and, through a copy of the tail (MNB) into a PMOS diode of seven load fingers (MPB, bulk on VDD), the load bias VBP |
 
 ```
               VDD ----+------------+                VDD ------+
                       |            |                          |
-          VBP --| MP1 (b=XN)  MP2 (b=X) |-- VBP     (dly only) MPB (g=d=b=VBP)
+          VBP --| MP1 (b=XN)  MP2 (b=X) |-- VBP     (dly only) MPB (g=d=VBP, b=VDD)
                       |            |                          |
             XN -------+            +------- X                VBP
                       |            |                          |
@@ -60,7 +61,7 @@ effective L is drawn as a `chain` of gates in series.
 | MN1A+MN1B, MN2A+MN2B (both) | 2 x 0.30 / 0.50 in series a side | the pair; at 125 C one 0.50 um gate at VGS ~ 0 let the off side pull the high output 27.5 mV below VDD at 300 pA (limit 25 mV); two in series: 13.0 mV |
 | MP1, MP2 (both) | 0.30 / 0.50, bulk on drain | loads; stacking them does not help (see the restatement: the floor is the source-well junction, not the channel) |
 | MNB1..6 (dly) | 6 x 0.30 / 0.50 in series | a copy of the tail, so MPB carries ISS |
-| MPB (dly) | 0.30 / 0.50, nf = 6, g = d = b = VBP | with MPB = one load the swing is VSG(MPB): 156 mV at 300 pA tt (floor 155.2) and 55 mV at 400 pA ss (floor 205.9); six fingers make the loads reach ISS only with a forward body bias (VSD) well above VSG(MPB): swing 225..477 mV |
+| MPB (dly) | 0.30 / 0.50, nf = 7, g = d = VBP, **b = VDD** (its own VDD NWell island) | in weak inversion a load (bulk on drain) carries ~ exp(VSG/(n UT)) exp(VSD (1-1/n)/UT), MPB (bulk on source) 7 exp(VSG/(n UT)) at the same VSG: the swing is UT n/(n-1) ln 7, set by the finger ratio and kT/q, not by ISS. The first version (nf = 6, bulk on drain, as a load) gave swing = VSG(MPB) + const, which rises n UT ln 10 per decade: 209 mV change at ss. Schematic-level (one MPB, one load, ideal ISS, 300 pA..30 nA): nf = 6 ss 204..338 mV (300 pA below the 205.9 floor), nf = 7 212..359, nf = 8 219..377 (change 158 > 150); nf = 7 meets both over the whole range. What is left at ss is the load's source-well junction current (100 pA class at 125 C, see the restatement) compressing the swing at the low end |
 
 ## Stated targets (written before measuring)
 
@@ -153,23 +154,37 @@ Buffer, swing of stages 1..5 (mV), full drive; floor = 4 n kT/q, n = 1.5:
 * Target 5 (power per stage = VDD ISS +-25 %): met (`stscl.py report`: 394 pW at 300 pA,
   1.3 nW at 1 nA, 38 nW at 30 nA, tt; 396 pW .. 34.1 nW ss; 434 pW .. 42.1 nW ff).
 * n measured (the pair's NMOS, weak inversion): tt 1.263, ss 1.249, ff 1.288 (bound 1.5).
-* Target 4 (buffer delay per tail current): **not measured**: the buffer's transient
-  (`stscl.tran_line`) returns no crossing at any point (the delay cell's, same code, does);
-  to be fixed in the bench, not in the target.
+* Target 4 (buffer delay per tail current, `integration.stscl.delay`, tpd per stage, stages
+  3 -> 4, 50 % of the differential output): tpd * ISS within a factor 2 across the range at
+  every corner: **met** (tt 1.22..1.25 fC, ss 1.14..1.32 fC, ff 1.19..1.21 fC). tpd at tt,
+  1 nA <= 1 us: **not met: 1.22 us** (rise 1.23, fall 1.21 us; 25 ns time step gives the same).
+  Per stage: tt 4.06 us (300 pA), 1.22 us, 408 ns, 123 ns, 41.7 ns (30 nA); ss 3.80 us ..
+  44.1 ns; ff 3.95 us .. 40.5 ns. tpd * ISS = 1.22 fC with VSW = 0.26 V is ~7 fF per
+  output (extracted: X-XN 0.71 fF and XN-VBP 0.71 fF coupling, wiring to VSS 0.67-0.82 fF,
+  the next pair's gates, the loads' junctions); not restated, `integration.stscl.delay`
+  fails on it. The bench's earlier "no crossing" was the replica's ideal amplifier
+  (gain 2e3, tanh) stopping ngspice's time step ("timestep too small" at bamp#branch); the
+  transient now holds VBP at the replica's DC value for that corner and ISS (a shared
+  bias, decoupled in a real design).
 
-Delay cell (line of 5, common VC, 20 mV steps over the VC giving 300 pA .. 30 nA):
+Delay cell (line of 5, common VC, 20 mV steps over the VC giving 300 pA .. 30 nA; MPB
+nf = 7, bulk on VDD):
 
 | corner | VC range (V) | swing (mV) | swing change | tpd/stage | ln(delay) line error | monotonic |
 |---|---|---|---|---|---|---|
-| tt | 0.14 .. 0.28 | 350 .. 477 | 127 mV | 4.04 us .. 99.8 ns | 7.0 % | yes |
-| ss | 0.08 .. 0.26 | 225 .. 434 | **209 mV** | 3.09 us .. 105 ns | 3.0 % | yes |
-| ff | 0.16 .. 0.26 | 354 .. 447 | 93 mV | 2.89 us .. 101 ns | - | yes |
+| tt | 0.14 .. 0.28 | 285.6 .. 326.9 | 41 mV | 3.29 us .. 62.5 ns | 8.5 % | yes |
+| ss | 0.08 .. 0.26 | 221.3 .. 350.1 | 129 mV | 3.03 us .. 80.9 ns | 3.1 % | yes |
+| ff | 0.16 .. 0.26 | 257.2 .. 285.0 | 28 mV | 2.04 us .. 58.7 ns | 7.7 % | yes |
 
-* Target 6 (monotonic) and 7 (ln(delay) within 10 %) met at tt; the widest window where
-  delay itself is within 10 % of a line is 0.24 .. 0.28 V (tt): delay is exponential in VC
-  in weak inversion, not linear as the paper says.
-* Target 8: swing >= 4 n kT/q met at every VC at tt, ss, ff; the swing change is met at tt
-  and ff but **not at ss: 209 mV > 150 mV**. The swing follows the diode MPB's VSG, which
-  rises about n kT/q ln 10 per decade of ISS (100 mV/decade at 125 C), and at the low end
-  the load junction current (above) takes part of ISS. Not restated; `integration.stscl.dly`
-  fails on it. Power per cell = VDD x (tail + bias branch) = 2 VDD ISS (1.04 nW at 431 pA, tt).
+(first version, MPB nf = 6 with its bulk on its drain: swing change tt 127, ss **209**, ff 93 mV.)
+
+* Target 6 (monotonic) and 7 (ln(delay) within 10 %) met at tt (8.5 %); the widest window
+  where delay itself is within 10 % of a line is 0.24 .. 0.28 V (tt): delay is exponential
+  in VC in weak inversion, not linear as the paper says.
+* Target 8: swing >= 4 n kT/q met at every VC at tt, ss, ff (worst ss 221.3 mV at 394 pA,
+  floor 205.9 mV; margin 15 mV); swing change <= 150 mV **met at tt, ss and ff** (ss 129
+  mV). With MPB's bulk on VDD the swing is UT n/(n-1) ln 7 (grows with temperature, as the
+  floor does) instead of VSG(MPB) + const; what is left of the change at ss is the loads'
+  source-well junction current at the low end (the swing drops from ~275 mV at 1 nA to
+  221 mV at 394 pA) and the rise toward moderate inversion at the high end. Power per
+  cell = VDD x (tail + bias branch) = 2 VDD ISS.
