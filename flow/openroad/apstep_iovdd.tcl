@@ -1,0 +1,110 @@
+# apstep_iovdd.tcl - PRE_GLOBAL_ROUTE_TCL for an ORFS design with the apstep row cells.
+#
+# Connects the IOVDD pin (a vertical Metal2 bar) of every placed apstep up shifter to the
+# IOVDD Metal3 stripe that crosses it (apstep_pdn.tcl lays one per pair of rows), with two
+# Via2 cuts as part of the IOVDD special net, and locks those cells (FIRM) so that nothing
+# after this point moves them off their cuts. Runs after CTS, before global routing, so
+# both routers see the cuts as IOVDD metal. Stops the flow if a cell has no stripe across
+# its bar (e.g. a two-row cell on an odd row pair), or if check_power_grid finds an
+# unconnected pin on IOVDD, VDD or VSS.
+
+proc apstep_connect_iovdd { {net_name IOVDD} } {
+  set block [ord::get_db_block]
+  set tech [ord::get_db_tech]
+  set dbu [$tech getDbUnitsPerMicron]
+  set net [$block findNet $net_name]
+  if { $net == "NULL" } { utl::error FLW 9101 "apstep: no net $net_name (is apstep_pdn.tcl the PDN_TCL?)" }
+  set m2 [$tech findLayer Metal2]
+  set m3 [$tech findLayer Metal3]
+  set v2 [$tech findLayer Via2]
+
+  # Via2 cut 0.19 um; the Metal2 pad is 0.20 wide (exactly the bar), 0.05 end enclosure.
+  set vname apstep_iovdd_via2
+  set via [$block findVia $vname]
+  if { $via == "NULL" } {
+    set via [odb::dbVia_create $block $vname]
+    set c [expr {round(0.095 * $dbu)}]
+    set w [expr {round(0.100 * $dbu)}]
+    set e [expr {round(0.145 * $dbu)}]
+    odb::dbBox_create $via $m2 [expr {-$w}] [expr {-$e}] $w $e
+    odb::dbBox_create $via $v2 [expr {-$c}] [expr {-$c}] $c $c
+    odb::dbBox_create $via $m3 [expr {-$e}] [expr {-$e}] $e $e
+  }
+
+  # IOVDD Metal3 stripes from pdngen
+  set stripes {}
+  set swire_own "NULL"
+  foreach sw [$net getSWires] {
+    foreach sb [$sw getWires] {
+      if { [$sb isVia] } { continue }
+      if { [[$sb getTechLayer] getName] == "Metal3" } {
+        lappend stripes [list [$sb xMin] [$sb yMin] [$sb xMax] [$sb yMax]]
+      }
+    }
+  }
+  if { [llength $stripes] == 0 } { utl::error FLW 9102 "apstep: $net_name has no Metal3 stripes" }
+  set swire [odb::dbSWire_create $net "ROUTED"]
+
+  # rows: a two-row cell must sit on a VSS-bottom (even) row (apstep_rows.tcl)
+  set ry {}
+  foreach r [$block getRows] { lappend ry [lindex [$r getOrigin] 1] }
+  set ry0 [lindex [lsort -integer $ry] 0]
+  set rh [[[lindex [$block getRows] 0] getSite] getHeight]
+
+  set pitch [expr {round(0.41 * $dbu)}]
+  set encl [expr {round(0.145 * $dbu)}]
+  set ncells 0
+  set ncuts 0
+  foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if { ![string match apstep_* [$master getName]] } { continue }
+    set it [$inst findITerm IOVDD]
+    if { $it == "NULL" } { continue }
+    if { [$it getNet] != $net } {
+      utl::error FLW 9103 "apstep: [$inst getName]/IOVDD is not on $net_name"
+    }
+    set iy [lindex [$inst getLocation] 1]
+    if { [$master getHeight] == 2 * $rh && (($iy - $ry0) / $rh) % 2 != 0 } {
+      utl::error FLW 9106 "apstep: [$inst getName] sits on odd row [expr {($iy - $ry0) / $rh}]: its VSS rails would short the VDD followpins"
+    }
+    set bar [$it getBBox]
+    set bx0 [$bar xMin]; set by0 [$bar yMin]; set bx1 [$bar xMax]; set by1 [$bar yMax]
+    set xc [expr {($bx0 + $bx1) / 2}]
+    set placed 0
+    foreach s $stripes {
+      lassign $s sx0 sy0 sx1 sy1
+      if { $sx0 > $bx0 || $sx1 < $bx1 } { continue }
+      set y0 [expr {max($sy0, $by0) + $encl}]
+      set y1 [expr {min($sy1, $by1) - $encl}]
+      if { $y1 < $y0 } { continue }
+      set ym [expr {($y0 + $y1) / 2}]
+      if { $y1 - $y0 >= $pitch } {
+        set ys [list [expr {$ym - $pitch / 2}] [expr {$ym + $pitch - $pitch / 2}]]
+      } else {
+        set ys [list $ym]
+      }
+      foreach y $ys {
+        odb::dbSBox_create $swire $via $xc $y "STRIPE"
+        incr ncuts
+      }
+      incr placed
+    }
+    if { $placed == 0 } {
+      utl::error FLW 9104 "apstep: no $net_name Metal3 stripe crosses the IOVDD bar of [$inst getName] at ([expr {$bx0 / double($dbu)}], [expr {$by0 / double($dbu)}]) um"
+    }
+    $inst setPlacementStatus FIRM
+    incr ncells
+  }
+  utl::info FLW 9105 "apstep: $ncuts Via2 cuts connect the IOVDD pins of $ncells apstep cells to $net_name"
+  return $ncells
+}
+
+proc apstep_check_supplies { nets } {
+  foreach n $nets {
+    # check_power_grid stops with an error (PSM-0069) on an unconnected pin
+    check_power_grid -net $n
+  }
+}
+
+apstep_connect_iovdd [expr {[info exists ::env(APSTEP_IOVDD_NET)] ? $::env(APSTEP_IOVDD_NET) : "IOVDD"}]
+apstep_check_supplies [list VDD VSS [expr {[info exists ::env(APSTEP_IOVDD_NET)] ? $::env(APSTEP_IOVDD_NET) : "IOVDD"}]]
