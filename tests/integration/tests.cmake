@@ -106,3 +106,6 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/pad_segment.cmake OPTIONAL)
 # --- flow/ faults: coded exceptions (flow/errors.py), never SystemExit
 add_test(NAME integration.flow_errors
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_flow_errors.py)
+
+# --- The apstep_edge block: ORFS with every row cell, kit DRC/LVS, damaged copies (its own file)
+include(${CMAKE_SOURCE_DIR}/tests/integration/block.cmake OPTIONAL)

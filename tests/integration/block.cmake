@@ -1,0 +1,25 @@
+# --- The apstep_edge block (issue 9): ORFS on ihp-sg13g2 from Verilog to merged GDS with
+# every apstep row cell; kit DRC and LVS (deep) of the merged GDS, OpenROAD's supply check,
+# OpenSTA at tt and ss; damaged copies caught by LVS; the README's recipe is what the block uses.
+set(BLOCK_TEST_DIR ${CMAKE_BINARY_DIR}/integration/block)
+add_test(NAME integration.block.flow
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block.py flow
+          --root ${CMAKE_SOURCE_DIR} --build ${BLOCK_TEST_DIR})
+set_tests_properties(integration.block.flow PROPERTIES TIMEOUT 3000 FIXTURES_SETUP block_built
+  PROCESSORS 2)
+add_test(NAME integration.block.checks
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block.py checks
+          --root ${CMAKE_SOURCE_DIR} --build ${BLOCK_TEST_DIR})
+set_tests_properties(integration.block.checks PROPERTIES TIMEOUT 1800
+  FIXTURES_REQUIRED block_built FIXTURES_SETUP block_checked)
+add_test(NAME integration.block.recipe
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block.py recipe
+          --root ${CMAKE_SOURCE_DIR} --build ${BLOCK_TEST_DIR})
+set_tests_properties(integration.block.recipe PROPERTIES TIMEOUT 60 FIXTURES_REQUIRED block_built)
+foreach(fault iovdd swap)
+  add_test(NAME integration.block.damage_${fault}
+    COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block_damage.py
+            --check-dir ${BLOCK_TEST_DIR}/check --fault ${fault} --out ${BLOCK_TEST_DIR}/damage_${fault})
+  set_tests_properties(integration.block.damage_${fault} PROPERTIES TIMEOUT 900
+    FIXTURES_REQUIRED block_checked)
+endforeach()
