@@ -37,6 +37,42 @@ flipped) and with the kit's LVS. `make cells-report` writes `reports/cells.md`:
 each cell beside the kit's `sg13g2_LevelUp` on the lab bench, and a
 power-sequencing bench.
 
+## Row cells in your own ORFS design
+
+The row cells go into an OpenROAD-flow-scripts design on the ihp-sg13g2 platform (used
+where it lies, `$FLOW_HOME/platforms/ihp-sg13g2`) by one include in the design's
+`config.mk`, after `PLATFORM` and `DESIGN_NAME`:
+
+```make
+APSTEP_ROOT    ?= /path/to/apstep
+APSTEP_GDS_DIR ?= $(APSTEP_ROOT)/build/gds
+include $(APSTEP_ROOT)/flow/openroad/apstep.mk
+```
+
+(`APSTEP_ROOT` is this repository, `APSTEP_GDS_DIR` a folder with the cells' GDS, which
+`make cells` or `make block` builds.) Instance the cells by name in your Verilog; leave the
+die room for a third ring (25 um between core and die edge). `flow/openroad/apstep.mk` sets:
+
+| variable | value | why |
+|---|---|---|
+| `ADDITIONAL_LEFS`, `ADDITIONAL_GDS` | `views/lef/<cell>.lef`, `<cell>.gds` | abstracts; layout merged into the final GDS |
+| `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS` | `views/lib/<cell>_{tt,ss,ff}.lib` | Yosys and OpenSTA see the cells (`ADDITIONAL_LIBS` alone stops synthesis) |
+| `DONT_USE_CELLS` | the six cells | never inferred as buffers |
+| `PRE_FLOORPLAN_TCL` | `apstep_floorplan.tcl` | the 3.3 V nets (up shifter X, ISO, down shifter A) dont_touch: no 1.2 V port buffer or repair buffer on them |
+| `PDN_TCL` | `apstep_pdn.tcl` | IOVDD as secondary power: its own TopMetal1/2 ring, one IOVDD Metal3 stripe per row pair 1.89 um above each VSS rail, stacks to the ring; no TopMetal stripes over the core |
+| `POST_DETAIL_PLACE_TCL` | `apstep_rows.tcl` | two-row cells onto VSS-bottom rows, no two apstep cells across one rail, one free site right of each down shifter; all locked, then the detailed placer again |
+| `PRE_GLOBAL_ROUTE_TCL` | `apstep_iovdd.tcl` | two Via2 cuts where each IOVDD stripe crosses a cell's IOVDD bar; `check_power_grid` on VDD, VSS and IOVDD |
+| `POST_FILLCELL_TCL` | `apstep_fill.tcl` | no fill in the free site beside a down shifter |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | the kit's decap cells fail M1.b |
+
+`make lvs` of the flow fails as installed (the platform has no LVS deck); check the merged
+GDS with `flow/openroad/block_check.py` (write_cdl with the kit's and the apstep CDL, the
+kit's run_lvs.py --run_mode=deep and run_drc.py, check_power_grid, OpenSTA at tt and ss).
+The example is `blocks/apstep_edge/`: `make block` (ORFS, Verilog to merged GDS in
+`build/block/`), `make block-check`, `make block-report` (`reports/block.md`); tests
+`integration.block.*` build it, check it, catch two damaged copies by LVS and check that
+its `config.mk` uses this recipe line for line.
+
 ## Set-up on a fresh machine
 
 ```
