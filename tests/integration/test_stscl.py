@@ -37,7 +37,7 @@ def damaged(case, out):
     text = open(stscl.source_of(stscl.BUF)).read()
     if case == 'bulk_vdd':
         new = text.replace('d=X b=X', 'd=X b=VDD')
-        new = new.replace('ntap at 17 11 contacts=2 net=X', 'ntap at 17 11 contacts=2 net=VDD')
+        new = re.sub(r'(tap\s+TX\s+ntap at \d+ \d+ contacts=\d+) net=X\b', r'\1 net=VDD', new)
         new = re.sub(r'well\s+NWX nwell net=X cover MP2 TX', 'well NWX nwell net=VDD cover MP2 TX band=none', new)
     else:
         new = '\n'.join(l for l in text.splitlines() if not re.match(r'\s*(chain\s+TC|device\s+MNT\d)', l)) + '\n'

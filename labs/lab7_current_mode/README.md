@@ -150,19 +150,30 @@ Buffer, swing of stages 1..5 (mV), full drive; floor = 4 n kT/q, n = 1.5:
 * Target 2: met (half drive: stage 1 swings 90.6 mV at ss 300 pA, stage 5 256.7 mV).
 * Target 3 (restated range): met; worst high-output drop 13.0 mV (ss 300 pA, stage 1;
   limit 25 mV), worst line current 2.20 nA for 1.8 nA (ss 300 pA, +22 %, limit 25 %).
-* Must fail: load bulk on VDD gives swings down to 22 mV (caught); tail removed 0 mV (caught).
+* Must fail: load bulk on VDD gives swings down to 7.7 mV (caught); tail removed 0 mV (caught).
 * Target 5 (power per stage = VDD ISS +-25 %): met (`stscl.py report`: 394 pW at 300 pA,
   1.3 nW at 1 nA, 38 nW at 30 nA, tt; 396 pW .. 34.1 nW ss; 434 pW .. 42.1 nW ff).
 * n measured (the pair's NMOS, weak inversion): tt 1.263, ss 1.249, ff 1.288 (bound 1.5).
 * Target 4 (buffer delay per tail current, `integration.stscl.delay`, tpd per stage, stages
   3 -> 4, 50 % of the differential output): tpd * ISS within a factor 2 across the range at
-  every corner: **met** (tt 1.22..1.25 fC, ss 1.14..1.32 fC, ff 1.19..1.21 fC). tpd at tt,
-  1 nA <= 1 us: **not met: 1.22 us** (rise 1.23, fall 1.21 us; 25 ns time step gives the same).
-  Per stage: tt 4.06 us (300 pA), 1.22 us, 408 ns, 123 ns, 41.7 ns (30 nA); ss 3.80 us ..
-  44.1 ns; ff 3.95 us .. 40.5 ns. tpd * ISS = 1.22 fC with VSW = 0.26 V is ~7 fF per
-  output (extracted: X-XN 0.71 fF and XN-VBP 0.71 fF coupling, wiring to VSS 0.67-0.82 fF,
-  the next pair's gates, the loads' junctions); not restated, `integration.stscl.delay`
-  fails on it. The bench's earlier "no crossing" was the replica's ideal amplifier
+  every corner: **met** (tt 0.647..0.672 fC, ss 0.613..0.714 fC, ff 0.635..0.654 fC). tpd at
+  tt, 1 nA <= 1 us: **met: 652 ns** (rise 654, fall 649 ns). Per stage: tt 2.16 us (300 pA),
+  652 ns, 218 ns, 65.8 ns, 22.4 ns (30 nA); ss 2.04 us, 674 ns, 230 ns, 69.7 ns, 23.8 ns;
+  ff 2.12 us, 636 ns, 212 ns, 64.1 ns, 21.8 ns.
+  How (layout only; sizes, CDL and schematic unchanged): the first layout measured **1.22 us**
+  at tt 1 nA (rise 1.23, fall 1.21 us; tpd * ISS = 1.22 fC, with VSW = 0.26 V ~7 fF per
+  output). Its extracted output wiring was 2.8 fF on X and 3.8 fF on XN (X-XN coupling
+  0.71 fF, counted twice in a differential swing; XN-VBP 0.71, X-VBP 0.50; to VSS 0.67 /
+  0.82 fF): the pair sat on the bottom VSS rail 4 um below the loads, its Euler order put X
+  on the left and XN on the right under loads placed the other way round, so both outputs
+  ran ~4 um beside each other on Metal2 and XN crossed the cell on Metal1 beside the VBP
+  bar. Now the pair sits just under the VDD rail (row 5, gate contacts below the Activ,
+  above the tail stack) and each load's drain is in its pair drain's column (X column 7,
+  XN column 15): each output is one Metal2 drop across the rail, and VBP only crosses the
+  outputs. Extracted output wiring now 0.84 fF (X) and 0.95 fF (XN): X-XN 0.004 fF,
+  X-VBP 0.31, XN-VBP 0.29, to VSS 0.28 / 0.48 fF, to VDD 0.15 / 0.13 fF. The wells are
+  the same size (one load and a 2-contact tap each).
+  The bench's earlier "no crossing" was the replica's ideal amplifier
   (gain 2e3, tanh) stopping ngspice's time step ("timestep too small" at bamp#branch); the
   transient now holds VBP at the replica's DC value for that corner and ISS (a shared
   bias, decoupled in a real design).
