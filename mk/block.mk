@@ -10,7 +10,9 @@
 BLOCK          ?= apstep_edge
 BLOCK_SRC      := blocks/$(BLOCK)
 BLOCK_BUILD    ?= $(BUILD)/block
-BLOCK_CORES    ?= $(JOBS)
+# NUM_CORES of the ORFS run: 2, as on CI (8 threads on a busy 8-core machine made global
+# placement of this 450-cell block take 80 s instead of under 1 s).
+BLOCK_CORES    ?= 2
 BLOCK_WORK     := $(abspath $(BLOCK_BUILD))/flow
 BLOCK_RESULTS  := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_GDS_DIR  := $(BLOCK_BUILD)/gds

@@ -32,8 +32,9 @@ HOOK_MARKS = {  # message of each hook in the ORFS logs
 
 def make(root, build, target):
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    cores = os.cpu_count() or 2
-    cmd = ["make", "-C", root, target, "BLOCK_BUILD=" + build, "BLOCK_CORES=%d" % cores]
+    # BLOCK_CORES: mk/block.mk's default (2, CI's machine; more threads than free cores
+    # made OpenROAD's global placement ten times slower here)
+    cmd = ["make", "-C", root, target, "BLOCK_BUILD=" + build]
     print("+ " + " ".join(cmd), flush=True)
     return subprocess.call(cmd, env=env)
 
