@@ -210,7 +210,7 @@ DeviceGeometry draw_strip(const DiffusionStrip& d, const tech::RuleSet& rules, c
 }
 
 DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const GridFrame& f,
-                        int* next_terminal, const Coord* y_centre) {
+                        int* next_terminal, const Coord* y_centre, Coord span_width) {
   const Coord p = f.pitch;      // along x: columns
   const Coord py = f.py();      // along y: rows
   const Coord cont = rules.dbu("Cnt_a");
@@ -223,6 +223,7 @@ DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const Grid
   const Coord x1 = x0 + (t.contacts - 1) * p;
   const Coord y = y_centre ? *y_centre : f.origin.y + t.row * py;
   g.activ = Rect(x0 - cont / 2 - act_encl, y - cont / 2 - act_encl, x1 + cont / 2 + act_encl, y + cont / 2 + act_encl);
+  if (span_width > 0) g.activ = Rect(0, g.activ.y0, span_width, g.activ.y1);
   // Act_d: the tap's Activ must reach the minimum area; say how many contacts it needs.
   double area = to_um(g.activ.width()) * to_um(g.activ.height());
   if (area < rules.um_value("Act_d"))
@@ -240,6 +241,9 @@ DeviceGeometry draw_tap(const TapDecl& t, const tech::RuleSet& rules, const Grid
     // and covering each Cont by Cnt_g2.
     Coord e = std::max(rules.dbu("pSD_c1"), rules.dbu("Cnt_g2") - act_encl);
     Rect psd = g.activ.grown(e);
+    // A full-span strip's pSD reaches past both side edges, so it merges with a
+    // neighbour's strip instead of leaving a sliver between them.
+    if (span_width > 0) psd = Rect(-2 * e, psd.y0, span_width + 2 * e, psd.y1);
     Coord short_side = std::min(psd.width(), psd.height());
     if (short_side < rules.dbu("pSD_a")) {
       Coord extra = snap_up((rules.dbu("pSD_a") - short_side + 1) / 2, rules.grid());

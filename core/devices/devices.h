@@ -86,8 +86,11 @@ DeviceGeometry draw_mos(const symbolic::DeviceDecl& d, const tech::RuleSet& rule
 // y_centre: where the contacts' centre line lies when it is not the tap's
 // grid row (a row-frame tap sits on its rail's centre line, as the kit's
 // cells draw theirs, so the contacts of the rows above and below line up).
+// span_width: the cell's width when the tap is span=full (its Activ and pSD run
+// from x = 0 to that width), else 0.
 DeviceGeometry draw_tap(const symbolic::TapDecl& t, const tech::RuleSet& rules,
-                        const GridFrame& frame, int* next_terminal, const Coord* y_centre = nullptr);
+                        const GridFrame& frame, int* next_terminal, const Coord* y_centre = nullptr,
+                        Coord span_width = 0);
 
 // Width of the Metal1 strip over a row or column of contacts: the route wire
 // width, which covers Cont with the M1_c1 end-cap enclosure on all sides.

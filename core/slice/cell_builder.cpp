@@ -207,8 +207,8 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     // A row's taps sit on the rails' centre lines, half outside the outline,
     // exactly as the kit's cells draw them.
     const Coord y_reach = tmpl.is_row() && g.is_tap ? um(tmpl.row_rail_width_um) / 2 : 0;
-    if (g.activ.x0 < um(tmpl.keepout_um) || g.activ.x1 > W - um(tmpl.keepout_um) || g.activ.y0 < -y_reach ||
-        g.activ.y1 > H + y_reach)
+    const Coord x_keep = g.is_tap && g.activ.x0 == 0 && g.activ.x1 == W ? 0 : um(tmpl.keepout_um);  // span=full
+    if (g.activ.x0 < x_keep || g.activ.x1 > W - x_keep || g.activ.y0 < -y_reach || g.activ.y1 > H + y_reach)
       throw BuildError(pos.str() + ": " + g.name + " lies in the slice's edge keep-out or outside it");
     geometry.emplace(g.name, std::move(g));
   };
@@ -300,6 +300,9 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     take_geometry(std::move(g), d.pos);
     ++report.devices;
   }
+  // Contacts of the full-span taps along each rail: the strip may run at most
+  // LU_d (the substrate/well tie Activ beyond its Cont) past the nearest one.
+  std::map<Coord, std::pair<std::string, std::vector<Coord>>> span_contacts;
   for (const auto& t : src.taps) {
     tap_decl[t.name] = &t;
     Coord y = tmpl.y_of(t.row);
@@ -314,9 +317,18 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
         Rect pad = rg.pad(0, t.col, t.row);
         if (r.net == t.net && pad.y0 <= ry + half && pad.y1 >= ry - half) rail_y = ry, on_rail = &rail_y;
       }
-      g = devices::draw_tap(t, rules, dframe, &next_terminal, on_rail);
+      if (t.full_span && !tmpl.is_row())
+        throw BuildError(t.pos.str() + ": span=full is for row frames (a tap along a rail)");
+      if (t.full_span && !on_rail)
+        throw BuildError(t.pos.str() + ": tap " + t.name + " has span=full but is not on a rail of net " + t.net);
+      g = devices::draw_tap(t, rules, dframe, &next_terminal, on_rail, t.full_span ? W : 0);
       if (on_rail)  // its metal is on the rail's centre line, not at its node
         for (const auto& n : g.metal1) terminal_probe[n.terminal] = {tmpl.x_of(n.ix), rail_y};
+      if (t.full_span) {
+        auto& sc = span_contacts[rail_y];
+        sc.first += (sc.first.empty() ? "" : ", ") + t.name;
+        for (int k = 0; k < t.contacts; ++k) sc.second.push_back(tmpl.x_of(t.col + k));
+      }
     } catch (const devices::DeviceError& e) {
       throw BuildError(e.what());
     }
@@ -326,6 +338,19 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     take_geometry(std::move(g), t.pos);
     ++report.taps;
   }
+
+  if (rules.has("LU_d"))
+    for (auto& [ry, names_xs] : span_contacts) {
+      auto& xs = names_xs.second;
+      std::sort(xs.begin(), xs.end());
+      const Coord half = rules.dbu("Cnt_a") / 2;
+      Coord worst = std::max(xs.front() - half, W - (xs.back() + half));
+      for (size_t i = 1; i < xs.size(); ++i) worst = std::max(worst, (xs[i] - xs[i - 1]) / 2 - half);
+      if (worst > rules.dbu("LU_d"))
+        throw BuildError("cell " + src.name + ": the full-span tap strip at y = " + um_text(ry) + " (" + names_xs.first +
+                         ") runs " + um_text(worst) + " from its nearest contact, beyond LU_d = " +
+                         um_text(rules.dbu("LU_d")) + ": add contacts");
+    }
 
   // ---- wells -----------------------------------------------------------------
   std::map<std::string, std::string> well_of;  // device/tap -> well name
@@ -360,6 +385,16 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
       // well, so it overlaps the neighbour's well instead of leaving a sliver.
       if (w.band == "left") box = box.united(Rect(-ov, box.y0, box.x0, box.y1));
       if (w.band == "right") box = box.united(Rect(box.x1, box.y0, W + ov, box.y1));
+      // A neighbour's well may reach `ov` into this cell at the side: a column
+      // ending nearer than NW_b to that would leave a notch, so it runs on to
+      // the edge and merges instead.
+      // The run-on covers what every kit cell's well covers at its edge (the
+      // frame's nwell_edge), no more: a neighbour's NMOS keeps NW_d from it.
+      const Coord nw_b = rules.dbu("NW_b");
+      const Coord eov = um(tmpl.nwell_edge_overhang_um), edepth = um(tmpl.nwell_edge_depth_um);
+      const Coord ry0 = std::max(box.y0, y - edepth), ry1 = std::min(box.y1, y + edepth);
+      if (w.band != "right" && box.x0 > -eov && box.x0 < ov + nw_b) out.push_back(Rect(-eov, ry0, box.x0, ry1));
+      if (w.band != "left" && box.x1 < W + eov && box.x1 > W - ov - nw_b) out.push_back(Rect(box.x1, ry0, W + eov, ry1));
     }
     out.push_back(box);
     return out;
@@ -420,6 +455,12 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
           throw BuildError(device_decl[name]->pos.str() + ": " + name + " has bulk " + device_decl[name]->bulk +
                            " but sits in well " + w.name + " of net " + w.net);
         encl = rules.dbu(g.thick_oxide ? "NW_c1" : "NW_c");
+      }
+      // A full-span rail tap lies in the band (which encloses it by NW_e); it
+      // must not stretch the devices' column across the cell.
+      if (g.is_tap && tap_decl[name]->full_span) {
+        if (g.thick_oxide) throw BuildError(tap_decl[name]->pos.str() + ": a span=full tap must be thin-oxide (NW_e1)");
+        continue;
       }
       box = box.united(g.activ.grown(encl));
     }

@@ -129,6 +129,12 @@ SliceTemplate load_template(const std::string& path) {
       t.nwell_depth_um = number(s[6], "the NWell depth into the row");
       t.nwell_beyond_um = number(s[2], "the NWell reach past its rail");
       t.nwell_overhang_um = number(s[4], "the NWell overhang past the side edges");
+    } else if (kw == "nwell_edge") {
+      expect_count(s, 5, "nwell_edge overhang O depth D");
+      expect_word(s[1], "overhang");
+      expect_word(s[3], "depth");
+      t.nwell_edge_overhang_um = number(s[2], "the overhang every neighbour's well has");
+      t.nwell_edge_depth_um = number(s[4], "the depth every neighbour's well has");
     } else if (kw == "route_layer") {
       expect_count(s, 3, "route_layer LAYER horizontal|vertical");
       if (s[2].text != "horizontal" && s[2].text != "vertical")

@@ -76,6 +76,9 @@ struct SliceTemplate {
   double nwell_beyond_um = 0;    // a VDD NWell reaches this far past its rail (kit cells: 0.39)
   double nwell_overhang_um = 0;  // and this far past the cell's side edges (kit cells: 0.24 .. 0.30)
   double nwell_depth_um = 0;     // and this far into the row from its rail (kit cells: 2.03 .. 2.19)
+  // What every kit cell's VDD well covers at its side edges (the least of the
+  // ranges above): a well of ours that runs on to an edge covers just that.
+  double nwell_edge_overhang_um = 0, nwell_edge_depth_um = 0;
   // Set by sized_for(): the cell's size and its rails.
   int sites = 0, row_count = 0;
   std::string bottom_net;

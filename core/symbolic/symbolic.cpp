@@ -315,7 +315,12 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       st.literal("at");
       t.col = st.integer("a column");
       t.row = st.integer("a row");
-      auto kv = st.pairs({"contacts", "net"});
+      auto kv = st.pairs({"contacts", "net", "span"});
+      if (kv.count("span")) {
+        if (kv.at("span").text != "full")
+          throw ParseError(kv.at("span").pos, "expected span=full, found '" + kv.at("span").text + "'");
+        t.full_span = true;
+      }
       t.net = net_value(require(kv, "net", kw), "net");
       use_net(t.net, kv.at("net").pos);
       if (kv.count("contacts")) {

@@ -59,6 +59,8 @@ struct TapDecl {
   TapKind kind = TapKind::Ptap;
   int col = 0, row = 0;
   int contacts = 2;  // contacts along the row, one per column
+  bool full_span = false;  // span=full (row frames): Activ (and pSD) across the whole cell width,
+                           // as the kit's cells draw their rail taps, so neighbours' strips merge
   std::string net;
   SourcePos pos;
 };

@@ -2,8 +2,9 @@
 """Abutment layout of a row cell among the kit's own standard cells.
 
 The cell under test sits in a row between kit cells on both sides
-(sg13g2_inv_1 and sg13g2_nand2_1 by default), beside a copy of itself and a
-mirrored (MY) copy; a full row of kit cells lies below and above it, each row
+(sg13g2_inv_1 and sg13g2_nand2_1 by default), as four copies, the third mirrored
+(MY), so each of its edges meets a kit cell, a copy's other edge and its own
+mirror image; a full row of kit cells lies below and above it, each row
 flipped (MX) as the placer flips alternate rows. A second arrangement places
 the cell itself flipped (MX) on a row of the other orientation. The kit cells
 are read from the kit's GDS at run time ($PDK_ROOT), never copied.
@@ -23,6 +24,9 @@ from flow import kit  # noqa: E402  the kit's layers, as the C++ core read them
 
 SITE_H = 3.78  # sg13g2_stdcell CoreSite height (um), checked against the kit cells below
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1")
+# The copies of the cell in its row, mirrored (MY) or not: every pairing of its
+# edges occurs (kit | left, right | left, right | right, left | left, right | kit).
+COPIES = (False, False, True, False)
 
 
 class AbutmentError(Exception):
@@ -134,7 +138,7 @@ def build(gds, cell_name, out, top_name=None, neighbours=KIT_NEIGHBOURS, kit_gds
         lowest = top_net if flipped else bottom
         base = 2 if lowest == "VSS" else 1
         left = sum(widths[n] for n in neighbours)
-        span = 2 * left + 3 * width
+        span = 2 * left + len(COPIES) * width
         kit_row(base - 1, x_start, span)
         kit_row(base + rows, x_start, span)
         for r in range(base, base + rows):
@@ -144,7 +148,7 @@ def build(gds, cell_name, out, top_name=None, neighbours=KIT_NEIGHBOURS, kit_gds
         x = x_start + left
         # The multi-row cell is placed as a whole: flipped means mirrored about
         # its own horizontal centre line, so its rails still meet the rows'.
-        for k, mirror in enumerate((False, False, True)):
+        for k, mirror in enumerate(COPIES):
             if flipped:  # MX, and MX+MY = R180 for the mirrored copy
                 t = db.DCplxTrans(1, 0, True, db.DVector(x, base * SITE_H + height)) if not mirror else \
                     db.DCplxTrans(1, 180, False, db.DVector(x + width, base * SITE_H + height))
