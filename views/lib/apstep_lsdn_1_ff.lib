@@ -101,21 +101,21 @@ library (apstep_lsdn_1_ff) {
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0199, 0.0473, 0.1875", \
+          "0.0199, 0.0473, 0.1874", \
           "0.0239, 0.0512, 0.1877", \
-          "0.0341, 0.0595, 0.1943");
+          "0.0344, 0.0594, 0.1943");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.2762, 0.3145, 0.4247", \
-          "0.2992, 0.3374, 0.4474", \
-          "0.5703, 0.6084, 0.7183");
+          "0.2761, 0.3145, 0.4248", \
+          "0.2993, 0.3375, 0.4474", \
+          "0.5702, 0.6084, 0.7183");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0533, 0.0791, 0.1868", \
-          "0.0532, 0.0790, 0.1868", \
-          "0.0533, 0.0788, 0.1869");
+          "0.0533, 0.0789, 0.1868", \
+          "0.0533, 0.0789, 0.1868", \
+          "0.0532, 0.0789, 0.1868");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_1_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00047, 0.00083, 0.00098", \
-          "0.00023, 0.00047, 0.00076", \
-          "0.00005, 0.00008, 0.00031");
+          "0.00045, 0.00081, 0.00096", \
+          "0.00022, 0.00045, 0.00074", \
+          "0.00004, 0.00006, 0.00029");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01672, 0.01635, 0.01655", \
-          "0.01551, 0.01514, 0.01530", \
-          "0.01496, 0.01458, 0.01470");
+          "0.01674, 0.01637, 0.01657", \
+          "0.01553, 0.01515, 0.01531", \
+          "0.01497, 0.01460, 0.01472");
         }
       }
     }

@@ -101,20 +101,20 @@ library (apstep_lsdn_1_ss) {
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0475, 0.1133, 0.4535", \
-          "0.0477, 0.1136, 0.4534", \
-          "0.0644, 0.1295, 0.4647");
+          "0.0475, 0.1134, 0.4535", \
+          "0.0479, 0.1135, 0.4534", \
+          "0.0643, 0.1295, 0.4646");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
           "0.8101, 0.9139, 1.1968", \
-          "0.7783, 0.8813, 1.1638", \
+          "0.7783, 0.8814, 1.1638", \
           "0.9982, 1.1012, 1.3833");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1473, 0.2084, 0.4701", \
-          "0.1474, 0.2084, 0.4700", \
+          "0.1473, 0.2085, 0.4700", \
+          "0.1474, 0.2085, 0.4700", \
           "0.1473, 0.2085, 0.4701");
         }
       }
@@ -123,15 +123,15 @@ library (apstep_lsdn_1_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00057, 0.00079, 0.00082", \
-          "0.00045, 0.00064, 0.00077", \
-          "0.00026, 0.00039, 0.00059");
+          "0.00056, 0.00078, 0.00081", \
+          "0.00044, 0.00063, 0.00076", \
+          "0.00025, 0.00038, 0.00058");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01083, 0.01080, 0.01101", \
-          "0.01010, 0.01005, 0.01025", \
-          "0.00953, 0.00949, 0.00966");
+          "0.01084, 0.01081, 0.01102", \
+          "0.01011, 0.01007, 0.01026", \
+          "0.00954, 0.00950, 0.00967");
         }
       }
     }

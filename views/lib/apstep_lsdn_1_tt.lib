@@ -97,25 +97,25 @@ library (apstep_lsdn_1_tt) {
           values ( \
           "0.0759, 0.1119, 0.2671", \
           "0.0904, 0.1272, 0.2833", \
-          "0.0315, 0.0746, 0.2389");
+          "0.0314, 0.0746, 0.2389");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
           "0.0303, 0.0730, 0.2931", \
-          "0.0337, 0.0740, 0.2931", \
-          "0.0456, 0.0859, 0.3041");
+          "0.0336, 0.0740, 0.2932", \
+          "0.0455, 0.0858, 0.3041");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
           "0.4803, 0.5429, 0.7133", \
-          "0.4787, 0.5408, 0.7107", \
-          "0.7355, 0.7975, 0.9673");
+          "0.4787, 0.5408, 0.7108", \
+          "0.7354, 0.7975, 0.9673");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0880, 0.1259, 0.2826", \
-          "0.0880, 0.1259, 0.2827", \
-          "0.0880, 0.1259, 0.2827");
+          "0.0881, 0.1259, 0.2827", \
+          "0.0881, 0.1259, 0.2827", \
+          "0.0881, 0.1259, 0.2827");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_1_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00055, 0.00084, 0.00093", \
-          "0.00037, 0.00060, 0.00081", \
-          "0.00014, 0.00025, 0.00051");
+          "0.00053, 0.00083, 0.00092", \
+          "0.00036, 0.00059, 0.00081", \
+          "0.00013, 0.00024, 0.00050");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01344, 0.01333, 0.01358", \
-          "0.01244, 0.01232, 0.01254", \
-          "0.01188, 0.01176, 0.01196");
+          "0.01346, 0.01334, 0.01359", \
+          "0.01246, 0.01234, 0.01255", \
+          "0.01190, 0.01178, 0.01197");
         }
       }
     }

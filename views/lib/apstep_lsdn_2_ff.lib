@@ -96,13 +96,13 @@ library (apstep_lsdn_2_ff) {
         cell_rise (apstep_delay_3x3) {
           values ( \
           "0.0599, 0.0753, 0.1296", \
-          "0.0670, 0.0837, 0.1394", \
+          "0.0670, 0.0837, 0.1395", \
           "-0.0160, 0.0042, 0.0663");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
           "0.0203, 0.0347, 0.1029", \
-          "0.0241, 0.0381, 0.1038", \
+          "0.0241, 0.0382, 0.1039", \
           "0.0377, 0.0515, 0.1144");
         }
         cell_fall (apstep_delay_3x3) {
@@ -114,8 +114,8 @@ library (apstep_lsdn_2_ff) {
         fall_transition (apstep_delay_3x3) {
           values ( \
           "0.0797, 0.0943, 0.1516", \
-          "0.0794, 0.0943, 0.1515", \
-          "0.0795, 0.0943, 0.1516");
+          "0.0797, 0.0943, 0.1516", \
+          "0.0794, 0.0943, 0.1516");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_2_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00503, 0.00546, 0.00608", \
-          "0.00501, 0.00517, 0.00572", \
-          "0.00559, 0.00522, 0.00526");
+          "0.00501, 0.00544, 0.00606", \
+          "0.00500, 0.00514, 0.00571", \
+          "0.00557, 0.00520, 0.00524");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.02615, 0.02374, 0.02200", \
-          "0.02485, 0.02242, 0.02067", \
-          "0.02412, 0.02169, 0.01994");
+          "0.02617, 0.02375, 0.02202", \
+          "0.02486, 0.02244, 0.02069", \
+          "0.02413, 0.02171, 0.01995");
         }
       }
     }

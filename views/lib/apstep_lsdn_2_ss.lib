@@ -95,20 +95,20 @@ library (apstep_lsdn_2_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.1276, 0.1635, 0.2946", \
-          "0.1498, 0.1854, 0.3169", \
-          "0.1673, 0.2104, 0.3544");
+          "0.1276, 0.1636, 0.2946", \
+          "0.1498, 0.1854, 0.3168", \
+          "0.1672, 0.2104, 0.3544");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0467, 0.0813, 0.2479", \
+          "0.0469, 0.0811, 0.2479", \
           "0.0470, 0.0815, 0.2480", \
-          "0.0666, 0.1005, 0.2638");
+          "0.0664, 0.1003, 0.2638");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
           "1.0475, 1.1299, 1.3474", \
-          "1.0255, 1.1070, 1.3241", \
+          "1.0255, 1.1070, 1.3240", \
           "1.2308, 1.3123, 1.5290");
         }
         fall_transition (apstep_delay_3x3) {
@@ -123,15 +123,15 @@ library (apstep_lsdn_2_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00340, 0.00375, 0.00410", \
-          "0.00333, 0.00359, 0.00399", \
-          "0.00318, 0.00331, 0.00367");
+          "0.00340, 0.00374, 0.00408", \
+          "0.00331, 0.00358, 0.00398", \
+          "0.00317, 0.00330, 0.00366");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01505, 0.01434, 0.01408", \
-          "0.01440, 0.01368, 0.01341", \
-          "0.01371, 0.01300, 0.01272");
+          "0.01506, 0.01435, 0.01409", \
+          "0.01441, 0.01369, 0.01342", \
+          "0.01372, 0.01301, 0.01274");
         }
       }
     }

@@ -95,15 +95,15 @@ library (apstep_lsdn_2_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.0845, 0.1078, 0.1920", \
+          "0.0845, 0.1078, 0.1919", \
           "0.1014, 0.1246, 0.2092", \
-          "0.0638, 0.0931, 0.1868");
+          "0.0638, 0.0932, 0.1868");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0299, 0.0523, 0.1599", \
-          "0.0317, 0.0533, 0.1600", \
-          "0.0483, 0.0698, 0.1728");
+          "0.0300, 0.0522, 0.1598", \
+          "0.0317, 0.0532, 0.1599", \
+          "0.0483, 0.0700, 0.1728");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
@@ -113,9 +113,9 @@ library (apstep_lsdn_2_tt) {
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1320, 0.1559, 0.2390", \
           "0.1320, 0.1558, 0.2390", \
-          "0.1319, 0.1558, 0.2389");
+          "0.1319, 0.1558, 0.2390", \
+          "0.1320, 0.1558, 0.2389");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_2_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00413, 0.00457, 0.00505", \
-          "0.00403, 0.00430, 0.00483", \
-          "0.00399, 0.00404, 0.00440");
+          "0.00412, 0.00457, 0.00503", \
+          "0.00402, 0.00430, 0.00482", \
+          "0.00398, 0.00404, 0.00438");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01958, 0.01823, 0.01760", \
-          "0.01859, 0.01723, 0.01660", \
-          "0.01788, 0.01652, 0.01588");
+          "0.01959, 0.01824, 0.01762", \
+          "0.01861, 0.01725, 0.01662", \
+          "0.01789, 0.01653, 0.01590");
         }
       }
     }
