@@ -76,8 +76,8 @@ its `config.mk` uses this recipe line for line.
 ## Set-up on a fresh machine
 
 ```
-make          # build the tools, build every lab cell from source, check it with the kit's DRC and LVS, print a table
-make test     # the test suite (ctest: unit tests, GDS round trip, lab cells, damaged copies, grader, views)
+make          # build the tools, build every lab slice and row cell from source, check them with the kit's DRC and LVS, print the tables
+make test     # the test suite (ctest: unit tests, lab slices, row cells, damaged copies, grader, views, studies, labs 6-7, the block)
 ```
 
 Both need the machine image's EDA tools (KLayout, Magic, ngspice, xschem) and
@@ -89,7 +89,7 @@ is missing, and says a missing optional one on the console. It runs once
 (`build/deps.stamp`), again only when `.ci/deps` or the list changes; `make deps`
 runs it on demand. `.ci/run` (CI) runs `.ci/deps` and `make test`.
 
-The main job prints, for each lab's reference slice:
+The main job prints, for each lab's reference slice
 
 ```
 cell                DRC  DRC x4 array  LVS    result
@@ -101,7 +101,18 @@ apstep_ls_bodybias  0    0             match  pass
 apstep_ls_iso       0    0             match  pass
 
 DRC of apstep_row (every lab slice abutted side by side): 0
+
+cell             DRC  DRC among kit cells  LVS    result
+--------------------------------------------------------
+apstep_lsdn_1    0    0                    match  pass
+apstep_lsdn_2    0    0                    match  pass
+apstep_lsup_1    0    0                    match  pass
+apstep_lsup_2    0    0                    match  pass
+apstep_lsup_4    0    0                    match  pass
+apstep_lsupen_1  0    0                    match  pass
 ```
+
+and then the same for every row cell (`make cells`).
 
 DRC is the kit's `run_drc.py --no_density` with its extra rules (thick-oxide
 rules included), counted from its report database; LVS is the kit's
