@@ -29,6 +29,14 @@ import sys
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kitglue import kit_dir  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from flow.errors import FlowError  # noqa: E402
+
+CODES = {
+    "APS-KIT-001": "the kit's GDS has no cell of that name",
+    "APS-KIT-002": "not exactly one substrate tie in the cut cell",
+    "APS-KIT-003": "the kit's CDL has no .SUBCKT of that name",
+}
 
 
 def cut_gds(cell, out_gds):
@@ -37,7 +45,7 @@ def cut_gds(cell, out_gds):
     ly = db.Layout()
     ly.read(src)
     if not ly.has_cell(cell):
-        raise SystemExit("kit_levelup.py: %s has no cell %s" % (src, cell))
+        raise FlowError("APS-KIT-001", "%s has no cell %s" % (src, cell))
     out = db.Layout()
     out.dbu = ly.dbu
     top = out.create_cell(cell)
@@ -55,7 +63,7 @@ def tie_area_perimeter(ly):
     tie = (reg(1) & reg(14) & reg(40)) - reg(31)
     polys = list(tie.each())
     if len(polys) != 1:
-        raise SystemExit("kit_levelup.py: expected one substrate tie, found %d" % len(polys))
+        raise FlowError("APS-KIT-002", "expected one substrate tie, found %d" % len(polys))
     p = polys[0]
     return p.area() * ly.dbu * ly.dbu, p.perimeter() * ly.dbu
 
@@ -73,7 +81,7 @@ def cut_cdl(cell):
                 if tok and tok[0].lower() == ".ends":
                     break
     if not out:
-        raise SystemExit("kit_levelup.py: no .SUBCKT %s in %s" % (cell, src))
+        raise FlowError("APS-KIT-003", "no .SUBCKT %s in %s" % (cell, src))
     return "".join(out)
 
 
@@ -84,8 +92,12 @@ def main():
     a = ap.parse_args()
     os.makedirs(a.out_dir, exist_ok=True)
     gds = os.path.join(a.out_dir, a.cell + ".gds")
-    ly = cut_gds(a.cell, gds)
-    kit_cdl = cut_cdl(a.cell)
+    try:
+        ly = cut_gds(a.cell, gds)
+        kit_cdl = cut_cdl(a.cell)
+    except FlowError as e:
+        print("kit_levelup.py: %s" % e, file=sys.stderr)
+        return 2
     kpath = os.path.join(a.out_dir, a.cell + ".kit.cdl")
     with open(kpath, "w") as f:
         f.write(kit_cdl)
@@ -101,4 +113,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

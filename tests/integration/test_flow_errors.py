@@ -46,6 +46,11 @@ def main():
                        capture_output=True, text=True)
     results.append(("the script exits 2 with the coded message", p.returncode == 2 and "APS-BENCH-001" in p.stderr,
                      "rc %d: %s" % (p.returncode, p.stderr[-300:])))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "klayout", "kit_levelup.py"), "--out-dir",
+                        os.path.join(tmp, "kit"), "--cell", "no_such_cell"], capture_output=True, text=True)
+    results.append(("kit_levelup.py: a cell the kit lacks exits 2 with APS-KIT-001",
+                    p.returncode == 2 and "APS-KIT-001" in p.stderr and "Traceback" not in p.stderr,
+                    "rc %d: %s" % (p.returncode, p.stderr[-300:])))
     for name, ok, detail in results:
         print("%s  %s%s" % ("PASS" if ok else "FAIL", name, "" if ok else "\n      %s" % (detail,)))
     passed = sum(1 for r in results if r[1])
