@@ -38,10 +38,7 @@ Coord contact_strip_width(const tech::RuleSet& rules, Coord wire_width) {
   return std::max(wire_width, rules.dbu("Cnt_a") + 2 * rules.dbu("M1_c1"));
 }
 
-DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const GridFrame& f,
-                        int* next_terminal) {
-  // A device is a strip of its fingers: diffusion nets alternate source and
-  // drain, one gate net, the gates joined by one bar.
+DiffusionStrip strip_of(const DeviceDecl& d) {
   DiffusionStrip st;
   st.name = d.name;
   st.pos = d.pos;
@@ -51,6 +48,14 @@ DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const G
   st.w_um = d.w_um;
   st.l_um = d.l_um;
   st.head_below = d.head_below;
+  return st;
+}
+
+DeviceGeometry draw_mos(const DeviceDecl& d, const tech::RuleSet& rules, const GridFrame& f,
+                        int* next_terminal) {
+  // A device is a strip of its fingers: diffusion nets alternate source and
+  // drain, one gate net, the gates joined by one bar.
+  DiffusionStrip st = strip_of(d);
   st.joined_gates = true;
   for (int k = 0; k <= d.fingers; ++k) {
     bool is_source = (k % 2 == 0) == d.source_first;

@@ -74,6 +74,8 @@ struct DiffusionStrip {
   std::vector<std::string> gates;  // n gate nets
   bool joined_gates = true;
 };
+// A strip at a device's (or chain's) place and size, with no nets yet.
+DiffusionStrip strip_of(const symbolic::DeviceDecl& d);
 DeviceGeometry draw_strip(const DiffusionStrip& s, const tech::RuleSet& rules, const GridFrame& frame,
                           int* next_terminal);
 

@@ -241,15 +241,8 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     DeviceGeometry merged;
     int col = c.col;
     for (const auto& trail : devices::euler_trails(gates)) {
-      devices::DiffusionStrip st;
-      st.name = c.name;
-      st.pos = c.pos;
-      st.type = c.type;
+      devices::DiffusionStrip st = devices::strip_of(c);
       st.col = col;
-      st.row = c.row;
-      st.w_um = c.w_um;
-      st.l_um = c.l_um;
-      st.head_below = c.head_below;
       st.joined_gates = false;
       st.sd.push_back(trail.front().left);
       for (const auto& pg : trail) st.gates.push_back(pg.gate), st.sd.push_back(pg.right);
