@@ -163,6 +163,15 @@ std::string net_value(const Token& t, const std::string& what) {
   return t.text;
 }
 
+// head=above (the default) or head=below: where a device's gate contacts go.
+bool head_below(const std::map<std::string, Token>& kv) {
+  auto it = kv.find("head");
+  if (it == kv.end()) return false;
+  if (it->second.text != "above" && it->second.text != "below")
+    throw ParseError(it->second.pos, "expected head=above or head=below, found '" + it->second.text + "'");
+  return it->second.text == "below";
+}
+
 MosType mos_type(const Token& t) {
   if (t.text == "sg13_lv_nmos") return MosType::LvNmos;
   if (t.text == "sg13_lv_pmos") return MosType::LvPmos;
@@ -257,12 +266,7 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
         continue;
       }
       auto kv = st.pairs({"w", "l", "nf", "d", "g", "s", "b", "order", "head"});
-      if (kv.count("head")) {
-        const Token& h = kv.at("head");
-        if (h.text != "above" && h.text != "below")
-          throw ParseError(h.pos, "expected head=above or head=below, found '" + h.text + "'");
-        d.head_below = h.text == "below";
-      }
+      d.head_below = head_below(kv);
       d.w_um = Statement::to_um(require(kv, "w", kw), "w");
       d.l_um = Statement::to_um(require(kv, "l", kw), "l");
       if (kv.count("nf")) {
@@ -296,12 +300,7 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
       c.l_um = Statement::to_um(require(kv, "l", kw), "l");
       c.bulk = net_value(require(kv, "b", kw), "b");
       use_net(c.bulk, kv.at("b").pos);
-      if (kv.count("head")) {
-        const Token& h = kv.at("head");
-        if (h.text != "above" && h.text != "below")
-          throw ParseError(h.pos, "expected head=above or head=below, found '" + h.text + "'");
-        c.head_below = h.text == "below";
-      }
+      c.head_below = head_below(kv);
       cell.chains.push_back(c);
     } else if (kw.text == "tap") {
       TapDecl t;
