@@ -46,9 +46,18 @@ def _write(path):
     b = builder()
     if not os.path.exists(b):
         raise KitError("the kit's description needs the builder %s: run `make tools` first" % b)
-    p = subprocess.run([b, "--kit-json", path], capture_output=True, text=True)
-    if p.returncode != 0:
-        raise KitError("%s --kit-json failed: %s" % (b, (p.stdout + p.stderr).strip()))
+    # Many processes of one `make -j` may find the file missing at once: each writes its own
+    # temporary file and renames it into place, so no reader ever sees a half-written one.
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    tmp = "%s.%d.tmp" % (path, os.getpid())
+    try:
+        p = subprocess.run([b, "--kit-json", tmp], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise KitError("%s --kit-json failed: %s" % (b, (p.stdout + p.stderr).strip()))
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)
 
 
 def description():
