@@ -87,12 +87,14 @@ def main(argv):
                   % _which_lab_hint(a.lab), file=sys.stderr)
             return 2
         try:
-            lab = labmod.load(a.lab)
+            lab = labmod.load(a.lab, kinds=(labmod.KIND_LS, labmod.KIND_SEG))
         except GraderError as e:
             hint = _which_lab_hint(a.lab, a.path)
             if hint:
                 raise GraderError(str(e) + hint)
             raise
+        if lab.kind == labmod.KIND_SEG:
+            return _segment(a, lab)
         if os.path.isdir(a.path):
             if a.json:
                 print("apstep grade: error: --json is for one file; a batch writes --csv", file=sys.stderr)
@@ -111,6 +113,31 @@ def main(argv):
     except GraderError as e:
         print("apstep grade: error: %s" % e, file=sys.stderr)
         return 2
+
+
+def _segment(a, lab):
+    """Lab 6: one segment layout (grader/segment.py); a folder is graded file by file."""
+    from . import segment
+    from .fsutil import student_folder, student_of
+    if a.study or a.kit:
+        print("apstep grade: error: %s grades a pad-ring segment: no --study or --kit" % lab.name, file=sys.stderr)
+        return 2
+    if not os.path.isdir(a.path):
+        return segment.grade(lab, a.path, a.cell, a.out, a.json, progress=not a.quiet, student=a.student)[0]
+    if a.json:
+        print("apstep grade: error: --json is for one file", file=sys.stderr)
+        return 2
+    worst = 0
+    files = sorted(f for f in os.listdir(a.path) if f.lower().endswith(".gds"))
+    for f in files:
+        st = student_of(f)
+        out = os.path.join(a.out, student_folder(st)) if a.out else None
+        code, _ = segment.grade(lab, os.path.join(a.path, f), a.cell, out, None, progress=not a.quiet, student=st)
+        worst = max(worst, code)
+    if not files:
+        print("apstep grade: error: %s holds no .gds file" % a.path, file=sys.stderr)
+        return 2
+    return worst
 
 
 def _extractor(name):

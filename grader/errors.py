@@ -45,6 +45,18 @@ CODES = {
     "APS-LVS-012": "a schematic pin has no layout label on its net",
     "APS-LVS-013": "a layout label names no schematic pin",
     "APS-LVS-014": "a label is there but its net could not be paired with the schematic's net of that name",
+    # lab 6, the pad-ring segment (segment.py)
+    "APS-SEG-101": "a kit pad sits inside a cell of the student's, not in the top cell",
+    "APS-SEG-102": "the pads, left to right, are not the assignment's",
+    "APS-SEG-103": "a pad is off its place on the pitch, rotated or mirrored",
+    "APS-SEG-104": "a cell named as a kit pad is not the kit's cell (XOR not empty)",
+    "APS-SEG-201": "a DRC marker the kit pads alone do not have",
+    "APS-SEG-202": "kit pad markers missing in the segment",
+    "APS-SEG-301": "the segment does not match the lab's netlist",
+    "APS-SEG-401": "no single slice cell above the signal pad",
+    "APS-SEG-402": "ngspice gave no result through the pad",
+    "APS-SEG-403": "a pad diode is forward biased in the bench",
+    "APS-SEG-404": "the pad node does not swing rail to rail in time",
 }
 
 

@@ -20,8 +20,10 @@ ROLES = ("A", "X", "VDD", "IOVDD", "VSS")
 # for level shifters; a current-mode lab (lab 7) is validated here with roles of its own
 # and measured by its own bench (its grading.json "bench.script"), so the level-shifter
 # batch (`apstep grade --kit`, `make reports`) leaves it out and grading one says so.
-KIND_LS, KIND_CM = "level_shifter", "current_mode"
-KINDS = (KIND_LS, KIND_CM)
+# A pad-segment lab (lab 6) grades a whole pad-ring segment with stages of its own
+# (grader/segment.py), chosen by its kind.
+KIND_LS, KIND_CM, KIND_SEG = "level_shifter", "current_mode", "pad_segment"
+KINDS = (KIND_LS, KIND_CM, KIND_SEG)
 CM_ROLES = ("A", "AN", "X", "XN", "VDD", "VSS")
 POLICY_KINDS = ("lower", "closer")
 DEFAULT_TEMPLATE = "slice80"
@@ -178,6 +180,9 @@ def kind_of(data, where):
 def validate(data, where, folder):
     if kind_of(data, where) == KIND_CM:
         return validate_current_mode(data, where, folder)
+    if kind_of(data, where) == KIND_SEG:
+        from . import segment
+        return segment.validate(data, where, folder)
     for key, typ in (("cell", str), ("schematic_cdl", str), ("pins", dict), ("bench", dict),
                      ("thin_oxide_check", dict), ("policy", dict), ("reference", dict)):
         _require(data, key, typ, where)

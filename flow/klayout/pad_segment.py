@@ -31,11 +31,34 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
 from kitglue import kit_dir  # noqa: E402
+from flow import kit  # noqa: E402
+from flow.errors import FlowError  # noqa: E402
 
-L = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0)}
-TXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+CODES = {
+    "APS-SEG-001": "apstep-build failed on a slice source",
+    "APS-SEG-002": "no room for a via array in a strap box",
+    "APS-SEG-003": "a slice has a kit cell's name",
+    "APS-SEG-004": "the kit has no cell of that name",
+    "APS-SEG-005": "the kit CDL has no subcircuit of that name",
+    "APS-SEG-006": "the kit LVS's extraction of the pads alone failed",
+    "APS-SEG-007": "an extracted pad port matches no CDL pin",
+    "APS-SEG-008": "the segment's layout does not hold the cell asked for",
+}
+
+
+def L_(name):
+    """(layer, datatype) of a drawing layer, from the kit's description (flow/kit.py)."""
+    return kit.layer(name)
+
+
+def T_(name):
+    """(layer, datatype) of a layer's text purpose, from the kit's description."""
+    return kit.layer(name + ".text")
+
+
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 SLICE_H = 18.0
 # slice rails, drawn extents in the slice frame (templates/slice80.tmpl, docs/slice-template.md)
@@ -86,7 +109,7 @@ def build_slices(spec, builder, out_dir):
         r = subprocess.run([builder, path, "--templates", os.path.join(ROOT, "templates"), "--gds", gds],
                            capture_output=True, text=True)
         if r.returncode != 0:
-            raise SystemExit("pad_segment.py: apstep-build failed on %s:\n%s" % (path, r.stderr))
+            raise FlowError("APS-SEG-001", "apstep-build failed on %s:\n%s" % (path, r.stderr))
         got[src] = (gds, cell, os.path.join(os.path.dirname(path), cell + ".cdl"))
     return got
 
@@ -99,7 +122,7 @@ class Drawer:
 
     def rect(self, layer, x1, y1, x2, y2):
         db = self.db
-        li = self.ly.layer(*L[layer])
+        li = self.ly.layer(*L_(layer))
         self.cell.shapes(li).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
         self.shapes.append((layer, [x1, y1, x2, y2]))
 
@@ -110,10 +133,10 @@ class Drawer:
         nx = int((x2 - x1 - 2 * VIA_MARGIN - VIA) / VIA_PITCH + 1e-9) + 1
         ny = int((y2 - y1 - 2 * VIA_MARGIN - VIA) / VIA_PITCH + 1e-9) + 1
         if nx < 1 or ny < 1:
-            raise SystemExit("pad_segment.py: no room for %s in %s" % (via, (x1, y1, x2, y2)))
+            raise FlowError("APS-SEG-002", "no room for %s in %s" % (via, (x1, y1, x2, y2)))
         ox = round((x1 + x2 - (nx - 1) * VIA_PITCH - VIA) / 2 / 0.005) * 0.005
         oy = round((y1 + y2 - (ny - 1) * VIA_PITCH - VIA) / 2 / 0.005) * 0.005
-        li = self.ly.layer(*L[via])
+        li = self.ly.layer(*L_(via))
         for i in range(nx):
             for j in range(ny):
                 x, y = ox + i * VIA_PITCH, oy + j * VIA_PITCH
@@ -130,7 +153,7 @@ class Drawer:
                 self.rect(name, x1, y1, x2, y2)
 
     def label(self, layer, text, x, y):
-        li = self.ly.layer(*TXT[layer])
+        li = self.ly.layer(*T_(layer))
         self.cell.shapes(li).insert(self.db.DText(text, self.db.DTrans(self.db.DVector(x, y))))
 
 
@@ -145,7 +168,7 @@ def build(spec, builder, out_dir, pads_only=False):
     slices = {} if pads_only else build_slices(spec, builder, os.path.join(out_dir, "slices"))
     for gds, cell, _ in slices.values():
         if cell in kit_cells:
-            raise SystemExit("pad_segment.py: slice %s has a kit cell's name" % cell)
+            raise FlowError("APS-SEG-003", "slice %s has a kit cell's name" % cell)
         ly.read(gds)
     top = ly.create_cell(name)
     dw = Drawer(ly, top)
@@ -153,7 +176,7 @@ def build(spec, builder, out_dir, pads_only=False):
     placed = []
     for i, p in enumerate(spec["pads"]):
         if not ly.has_cell(p["pad"]):
-            raise SystemExit("pad_segment.py: the kit has no cell %s" % p["pad"])
+            raise FlowError("APS-SEG-004", "the kit has no cell %s" % p["pad"])
         x0 = i * pitch
         top.insert(db.DCellInstArray(ly.cell(p["pad"]).cell_index(), db.DTrans(db.DVector(x0, 0))))
         if pads_only:
@@ -215,19 +238,27 @@ def build(spec, builder, out_dir, pads_only=False):
         x0 = placed[0][2]
         dw.label("Metal5", "vss", x0 + st["vss"]["x"][0] + 1.5, PAD_H + 2.0)
         dw.label("Metal3", "vdd", x0 + st["vdd"]["x"][0] + 1.5, PAD_H + 2.0)
-    # pad-level labels (the pads' own nets, on the pads' own metal)
-    for i, p in enumerate(spec["pads"]):
-        if p["pad"] == "sg13g2_IOPadAnalog":
-            dw.label("Metal2", "pad", i * pitch + 40.0, 1.5)
-    dw.label("Metal3", "iovdd", 40.0, 78.75)
-    dw.label("Metal3", "iovss", 40.0, 19.75)
-    if pads_only:
-        dw.label("Metal3", "vdd", 40.0, 169.0)
-        dw.label("Metal5", "vss", 40.0, 169.0)
+    label_pads(dw, [(p["pad"], i * pitch) for i, p in enumerate(spec["pads"])], pads_only)
     gds = os.path.join(out_dir, name + ".gds")
     ly.write(gds)
     return {"gds": gds, "cell": name, "slices": {k: v[0] for k, v in slices.items()},
             "pads": [p["pad"] for p in spec["pads"]], "straps_drawn": len(dw.shapes)}
+
+
+def label_pads(dw, pads, pads_only):
+    """Top-level labels on the pads' own metal, so the kit LVS names the pads' nets the same
+    in the segment and in the pads alone: the analog pad's node 'pad' (Metal2, bond side),
+    the iovdd and iovss rails (Metal3) and, for the pads alone, vdd and vss (there the
+    slices' straps are not drawn to carry them). pads: [(kit cell, x of its left edge)]."""
+    for name, x in pads:
+        if name == "sg13g2_IOPadAnalog":
+            dw.label("Metal2", "pad", x + 40.0, 1.5)
+    x0 = pads[0][1] if pads else 0.0
+    dw.label("Metal3", "iovdd", x0 + 40.0, 78.75)
+    dw.label("Metal3", "iovss", x0 + 40.0, 19.75)
+    if pads_only:
+        dw.label("Metal3", "vdd", x0 + 40.0, 169.0)
+        dw.label("Metal5", "vss", x0 + 40.0, 169.0)
 
 
 # ------------------------------------------------------------------ netlist for the kit LVS
@@ -259,7 +290,7 @@ def kit_pad_subckts(pads):
         order.append(n)
     for p in pads:
         if p not in blocks:
-            raise SystemExit("pad_segment.py: the kit CDL has no subcircuit %s" % p)
+            raise FlowError("APS-SEG-005", "the kit CDL has no subcircuit %s" % p)
         dep(p)
     out = ["* kit pad subcircuits, cut from %s at build time" % kit_io("cdl", "sg13g2_io.cdl"),
            ".GLOBAL sub!"]
@@ -283,7 +314,7 @@ def pad_ports(pad):
             t = ln.split()
             if len(t) > 2 and t[0] == ".SUBCKT" and t[1] == pad:
                 return t[2:]
-    raise SystemExit("pad_segment.py: no subcircuit %s in the kit CDL" % pad)
+    raise FlowError("APS-SEG-005", "no subcircuit %s in the kit CDL" % pad)
 
 
 def write_lvs_netlist(spec, slices, top_cdl, out_path):
@@ -324,7 +355,7 @@ def kit_pad_netlist(pads_gds, pads_cell, run_dir):
     stem = os.path.splitext(os.path.basename(pads_gds))[0]
     cir = os.path.join(run_dir, stem + "_extracted.cir")
     if rc != 0 or not os.path.isfile(cir):
-        raise SystemExit("pad_segment.py: kit LVS --net_only on the pads failed (rc %d), see %s" % (rc, run_dir))
+        raise FlowError("APS-SEG-006", "kit LVS --net_only on the pads failed (rc %d), see %s" % (rc, run_dir))
     with open(cir) as f:
         txt = f.read().replace("\n+ ", " ")
     out, ports, skip = ["* the kit LVS's extraction of the kit pads alone, made at build time"], {}, False
@@ -354,7 +385,7 @@ def extracted_port_net(port, cdl_nets):
     for n in names:
         if n in cdl_nets:
             return cdl_nets[n]
-    raise SystemExit("pad_segment.py: extracted pad port %r matches no CDL pin" % port)
+    raise FlowError("APS-SEG-007", "extracted pad port %r matches no CDL pin" % port)
 
 
 def write_kitx_netlist(spec, slices, top_cdl, pad_lines, ext_ports, out_path):
@@ -397,6 +428,123 @@ def write_kitx_netlist(spec, slices, top_cdl, pad_lines, ext_ports, out_path):
     return out_path
 
 
+# ------------------------------------------------------------------ a segment read back (grading)
+def kit_io_cells():
+    """Names of every cell in the kit's sg13g2_io GDS."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(kit_io("gds", "sg13g2_io.gds"))
+    return set(c.name for c in ly.each_cell())
+
+
+def read_segment(gds, cell):
+    """What a segment layout holds: the kit pad cells instanced directly in the top cell
+    (name, x, y, rotation, mirror; sorted by x), the other instances of the top cell
+    (name, bbox), and kit pad cells instanced anywhere deeper (a pad must sit in the top)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    if not ly.has_cell(cell):
+        raise FlowError("APS-SEG-008", "%s has no cell %s" % (gds, cell))
+    top = ly.cell(cell)
+    kit_names = kit_io_cells()
+    pads, others = [], []
+    for inst in top.each_inst():
+        name = ly.cell(inst.cell_index).name
+        t = inst.dcplx_trans
+        if name in kit_names and name.startswith("sg13g2_IOPad"):
+            n = inst.size() if inst.is_regular_array() else 1
+            pads.append({"pad": name, "x": round(t.disp.x, 4), "y": round(t.disp.y, 4), "rot": round(t.angle, 3),
+                         "mirror": bool(t.is_mirror()), "array": n > 1})
+        else:
+            b = inst.dbbox()
+            others.append({"cell": name, "bbox": [round(b.left, 4), round(b.bottom, 4), round(b.right, 4),
+                                                  round(b.top, 4)]})
+    deeper = set()
+    for ci in top.called_cells():
+        c = ly.cell(ci)
+        if c.name in kit_names:
+            continue
+        for inst in c.each_inst():
+            nm = ly.cell(inst.cell_index).name
+            if nm in kit_names and nm.startswith("sg13g2_IOPad"):
+                deeper.add(nm)
+    pads.sort(key=lambda p: (p["x"], p["y"]))
+    return {"pads": pads, "others": others, "pads_below_top": sorted(deeper), "dbu": ly.dbu}
+
+
+def kit_pad_diffs(gds, names):
+    """For each kit pad cell name: None when the layout's cell of that name is the kit's
+    own (the same shapes on every layer, its whole hierarchy flattened), else a few words
+    on what differs. The XOR is the kit's definition of 'the same'."""
+    import klayout.db as db
+    mine = db.Layout()
+    mine.read(gds)
+    theirs = db.Layout()
+    theirs.read(kit_io("gds", "sg13g2_io.gds"))
+    out = {}
+    for name in names:
+        if not mine.has_cell(name):
+            out[name] = "not in the layout"
+            continue
+        a, b = mine.cell(name), theirs.cell(name)
+        if abs(mine.dbu - theirs.dbu) > 1e-12:
+            out[name] = "database unit %g um, the kit's %g um" % (mine.dbu, theirs.dbu)
+            continue
+        keys = set((li.layer, li.datatype) for li in (mine.get_info(i) for i in mine.layer_indexes()))
+        keys |= set((li.layer, li.datatype) for li in (theirs.get_info(i) for i in theirs.layer_indexes()))
+        diff = []
+        for (ln, dt) in sorted(keys):
+            ra = db.Region(a.begin_shapes_rec(mine.layer(ln, dt))) if mine.find_layer(ln, dt) is not None \
+                else db.Region()
+            rb = db.Region(b.begin_shapes_rec(theirs.layer(ln, dt))) if theirs.find_layer(ln, dt) is not None \
+                else db.Region()
+            x = ra ^ rb
+            if not x.is_empty():
+                bb = x.bbox()
+                diff.append("layer %d/%d differs over %.2f um2 near (%.2f, %.2f) um"
+                            % (ln, dt, x.area() * mine.dbu ** 2, bb.center().x * mine.dbu, bb.center().y * mine.dbu))
+        out[name] = "; ".join(diff[:3]) + (" (and %d more layers)" % (len(diff) - 3) if len(diff) > 3 else "") \
+            if diff else None
+    return out
+
+
+def build_baseline(pads, out_dir, name):
+    """The kit's pads alone at the given placements (read_segment()'s 'pads'): the DRC
+    baseline and the layout whose kit LVS extraction stands for the pads' insides."""
+    import klayout.db as db
+    os.makedirs(out_dir, exist_ok=True)
+    ly = db.Layout()
+    ly.read(kit_io("gds", "sg13g2_io.gds"))
+    top = ly.create_cell(name)
+    for p in pads:
+        t = db.DCplxTrans(1.0, p["rot"], p["mirror"], db.DVector(p["x"], p["y"]))
+        top.insert(db.DCellInstArray(ly.cell(p["pad"]).cell_index(), t))
+    label_pads(Drawer(ly, top), [(p["pad"], p["x"]) for p in pads], True)
+    for c in list(ly.top_cells()):
+        if c.cell_index() != top.cell_index():
+            c.prune_cell()
+    gds = os.path.join(out_dir, name + ".gds")
+    ly.write(gds)
+    return {"gds": gds, "cell": name, "pads": [p["pad"] for p in pads]}
+
+
+def cut_cell(gds, cell, out_gds):
+    """One cell and its hierarchy written alone (the slice a bench extracts)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    if not ly.has_cell(cell):
+        raise FlowError("APS-SEG-008", "%s has no cell %s" % (gds, cell))
+    out = db.Layout()
+    out.dbu = ly.dbu
+    c = out.create_cell(cell)
+    c.copy_tree(ly.cell(cell))
+    os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
+    out.write(out_gds)
+    return out_gds
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--spec", required=True)
@@ -406,6 +554,16 @@ def main(argv=None):
     ap.add_argument("--pads-only", action="store_true")
     ap.add_argument("--netlist", help="hand-written top netlist (default: <cell>.cdl beside the spec)")
     a = ap.parse_args(argv)
+    try:
+        res = _main(a)
+    except FlowError as e:
+        print("pad_segment.py: %s" % e, file=sys.stderr)
+        return 2
+    print(json.dumps(res, indent=1))
+    return 0
+
+
+def _main(a):
     spec = load_spec(a.spec, a.set)
     res = build(spec, a.builder, a.out_dir, pads_only=a.pads_only)
     if not a.pads_only:
@@ -418,8 +576,7 @@ def main(argv=None):
         res["pads_gds"] = pads["gds"]
         res["lvs_netlist_kitx"] = write_kitx_netlist(spec, slices, top, pl, ports,
                                                      os.path.join(a.out_dir, spec["cell"] + ".kitx.cdl"))
-    print(json.dumps(res, indent=1))
-    return 0
+    return res
 
 
 if __name__ == "__main__":

@@ -52,11 +52,17 @@ def where(geo):
     return [round((min(xs) + max(xs)) / 2, 3), round((min(ys) + max(ys)) / 2, 3)] if xs else None
 
 
-def drc_stage(seg, pads, spec, out):
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        fs = ex.submit(run_drc, seg["gds"], seg["cell"], os.path.join(out, "drc_segment"))
-        fp = ex.submit(run_drc, pads["gds"], pads["cell"], os.path.join(out, "drc_pads"))
-        rs, rp = fs.result(), fp.result()
+def drc_stage(seg, pads, spec, out, baseline=None):
+    """The segment's DRC against the pads' own markers. baseline: an earlier run_drc()
+    result of the same pads at the same places (the grader keeps one per placement);
+    without it the pads alone are checked here, at the same time as the segment."""
+    if baseline is None:
+        with ThreadPoolExecutor(max_workers=2) as ex:
+            fs = ex.submit(run_drc, seg["gds"], seg["cell"], os.path.join(out, "drc_segment"))
+            fp = ex.submit(run_drc, pads["gds"], pads["cell"], os.path.join(out, "drc_pads"))
+            rs, rp = fs.result(), fp.result()
+    else:
+        rs, rp = run_drc(seg["gds"], seg["cell"], os.path.join(out, "drc_segment")), baseline
     ms, mp = markers(rs["lyrdb"]), markers(rp["lyrdb"])
     # a marker is identified by rule and geometry; the cell names differ only in the top
     key = lambda m: (m[0], m[1] if m[1] not in (seg["cell"], pads["cell"]) else "<top>", m[2])  # noqa: E731

@@ -11,15 +11,19 @@ supplies strapped to the pads' rails and one slice driving a signal pad.
 |---|---|
 | `segment.json` | the reference assembly, as data: pads, slices, strap positions |
 | `apstep_pad_segment.cdl` | the hand-written top netlist: the pads by their kit CDL subcircuit names, the slices by theirs |
-| `grading_segment.json` | the grading policy |
-| `../../flow/klayout/pad_segment.py` | builds the GDS from `segment.json` (slices by `apstep-build`, pads by reference from `$PDK_ROOT`) |
+| `grading.json` | the grading policy (kind `pad_segment`): stages, points, bench corners |
+| `../../grader/segment.py` | `apstep grade lab6_pad_segment FILE.gds`: the stages below on a student's segment |
+| `../../flow/klayout/pad_segment.py` | builds the GDS from `segment.json` (slices by `apstep-build`, pads by reference from `$PDK_ROOT`); reads a segment back (pads, their places, the XOR against the kit's pads) |
 | `../../flow/klayout/pad_segment_check.py` | the checks (DRC with the pads' baseline, LVS) |
-| `../../flow/klayout/pad_segment_sim.py` | the through-the-pad bench (work in progress, below) |
+| `../../flow/klayout/pad_segment_sim.py` | the through-the-pad bench |
+| `../../flow/spice/kit_errata.py` | the one kit model erratum the bench needs (below) |
 
 ```
 make tools
+./apstep grade lab6_pad_segment my_segment.gds          # exit 0 pass, 1 a stage failed, 2 bad input
+./apstep grade lab6_pad_segment submissions/            # every .gds in the folder, one after another
 python3 flow/klayout/pad_segment_check.py --spec labs/lab6_pad_segment/segment.json \
-        --builder build/cmake/apstep-build --out-dir build/lab6
+        --builder build/cmake/apstep-build --out-dir build/lab6      # the reference's DRC and LVS alone
 ```
 
 ## The kit's pads (read from the kit's LEF, GDS, CDL and Verilog)
@@ -68,12 +72,62 @@ Metal4, down to Metal3 in the gap, into the Metal3 vdd rail. IOVDD: the slices' 
   (`<out>/apstep_pad_segment.lvs.cdl`, the kit CDL's subcircuits cut at build time with
   their tie and rppd lines rewritten for the kit's reader) is run and reported: mismatch,
   inside the pads only. The slices, straps and the top netlist are compared either way.
-- **Through-the-pad simulation**: NOT DONE. `pad_segment_sim.py` builds the deck (Magic-
-  extracted slice, kit `sg13g2_io.spi`, `.global sub!`), but ngspice stops at the first
-  input edge with "timestep too small" at tt (the slice's 0.5/0.4 um pull-up charging the
-  analog pad's clamps); no delay is reported yet.
+- **Through-the-pad simulation** (`pad_segment_sim.py`, tt ss ff of `ls_bench.CORNERS`): the
+  `apstep_ls_cc6t` slice above the analog pad, extracted by Magic with every parasitic C, with
+  the kit's `sg13g2_IOPadAnalog` SPICE and nothing else on the pad node:
 
-## Must fail (ctest `integration.lab6.*`)
+  | corner | delay A rise -> pad rise | delay A fall -> pad fall | pad high / low |
+  |---|---|---|---|
+  | tt (27 C, 1.20 / 3.30 V) | 3.79 ns | 1.61 ns | 3.296 V / 3 uV |
+  | ss (125 C, 1.08 / 3.00 V) | 6.44 ns | 3.86 ns | 2.906 V / 25 uV |
+  | ff (-40 C, 1.32 / 3.60 V) | 2.50 ns | 0.76 ns | 3.600 V / 1 uV |
+
+  The pad's clamps and antenna diodes are a few pF: the slice's 0.5/0.4 um latch PMOS charges
+  them in nanoseconds, where it drives 10 fF in about 0.6 ns. A student's slice is measured
+  on the same bench beside these numbers.
+- **Kit model erratum** (`flow/spice/kit_errata.py`, `darea_tt`). With the kit's diode card as
+  it is, ngspice 45 stops ("timestep too small ... trouble with node d.xc.xdn.d1#internal")
+  or stalls as soon as the pad node moves. Bisected to one `darea` diode of area 1.98 um2
+  (the secondary protection's `dantenna l=3.1u w=0.64u`) driven through 2 kOhm: removing its
+  transit time `tt` (701 ns), or its soft breakdown `nbv`, or its `rs` each lets it run;
+  `tcv`, `isr`, `ik` do not; areas above about 5 um2 run as they are. The bench reads a
+  run-time copy of the kit's `diodes.lib` (under the run folder, never in the repository)
+  with darea's `tt = 0`. `tt` only sets the diffusion charge of a forward-biased junction;
+  the bench checks on its own waveforms that no pad diode is forward biased (pad and padres
+  within VSS - 0.3 V .. IOVDD + 0.3 V) and a run where that fails is not functional. Where
+  the kit's card runs as it is (the analog pad less its secondary protection), the erratum
+  moves the delays by 0.04 % (rise) and 0.09 % (fall): `integration.lab6.grade.errata`.
+  The erratum refuses to patch a kit whose card text is not the one it was written for.
+
+## The LVS decision
+
+The kit's own LVS cannot match the kit's pad layouts against the kit's pad CDL (the pads'
+poly resistors carry no PolyRes marker, so they extract as wires; the ties and iovss pieces
+come out differently). The lab therefore compares the pads' insides with the kit LVS's own
+extraction of the same pads alone, made at build time from the student's own placements,
+and compares everything the segment adds (slices, straps, vias, the top netlist) with the
+hand-written netlist. That is the graded LVS. The same run against the kit CDL's pad
+subcircuits is still made and reported (mismatch, inside the pads only), so the day the kit
+marks its resistors the lab can switch with one line.
+
+## Grading (`apstep grade lab6_pad_segment FILE.gds`)
+
+Stages in order, a failed stage stops the later ones (`grading.json`, 50 points):
+
+| stage | points | passes when |
+|---|---|---|
+| input | 0 | one top cell `apstep_pad_segment`; the kit pads instanced directly in it, in the assignment's order at x = 80 i, y = 0, upright, each the kit's own cell (the XOR with the kit's cell of that name is empty); otherwise [APS-SEG-101..104] say which pad and what |
+| drc | 20 | every kit DRC marker of the segment is one of the pads' own (the same pads alone at the student's places, the baseline) and none of theirs is missing; an added marker is named with its rule and place [APS-SEG-201] |
+| lvs | 20 | the kit LVS (deep) matches the segment against `apstep_pad_segment.cdl` as above [APS-SEG-301] |
+| simulation | 10 | the slice cell above the analog pad, cut out and extracted by Magic, drives the pad node to 95 % / 5 % of IOVDD within a quarter period at tt and ss, no pad diode forward biased [APS-SEG-401..404]; the delays are shown beside the reference's |
+
+Each slice must be its own cell instance on the core side of its pad (the bench extracts
+the one above the signal pad). The baseline and the netlists depend only on the pads'
+places and the lab's sources: they are made once and kept in `build/grader/cache/`.
+The report (`report.md`, `grade.json`) lands in `build/grader/lab6_pad_segment/<student>/`;
+an earlier grade is kept as `grade.json.~N~`.
+
+## Must fail (ctest `integration.lab6.*`, and graded: `integration.lab6.grade.*`)
 
 | test | fault | caught by |
 |---|---|---|
