@@ -150,8 +150,9 @@ def _sources_fingerprint(lab, spec):
                          for f in sorted(set(files + code))], lab.data.get("simulation"), paths.pdk_root())
 
 
-def run_stages(gds, cell, lab, spec, work, progress=None, label=""):
-    """The four stages on one segment layout. Returns {stages, status, stopped_at, reason,
+def run_stages(gds, cell, lab, spec, work, progress=None, label="", checks=("drc", "lvs")):
+    """The four stages on one segment layout (checks: which of drc and lvs to run; the
+    reference's are tested elsewhere). Returns {stages, status, stopped_at, reason,
     simulation} (JSON-ready); a tool crash is an 'error' stage."""
     ps, psc, pss = _flow()
     out = {"stage_objs": [], "stopped_at": None, "reason": None, "error": None, "simulation": None}
@@ -188,6 +189,8 @@ def run_stages(gds, cell, lab, spec, work, progress=None, label=""):
     if not record(r):
         return _finish(out)
 
+    if not checks:
+        return _simulate_and_finish(out, gds, cell, lab, spec, seg, work, guarded, record)
     # the baseline (the kit pads alone where the student put them) and the netlists:
     # both depend only on the placement and the sources, so a batch makes them once
     cache = os.path.join(paths.CACHE, lab.name, _fingerprint(_sources_fingerprint(lab, spec), seg["pads"]))
@@ -273,6 +276,11 @@ def run_stages(gds, cell, lab, spec, work, progress=None, label=""):
     r = guarded("lvs", lvs)
     if not record(r):
         return _finish(out)
+    return _simulate_and_finish(out, gds, cell, lab, spec, seg, work, guarded, record)
+
+
+def _simulate_and_finish(out, gds, cell, lab, spec, seg, work, guarded, record):
+    ps, _, pss = _flow()
 
     def simulation():
         r = StageResult("simulation")
@@ -334,7 +342,7 @@ def _v(v):
 
 def _finish(out):
     names = [r.name for r in out["stage_objs"]]
-    why = "stage %s failed" % out["stopped_at"] if out["stopped_at"] else "an earlier stage stopped the run"
+    why = "stage %s failed" % out["stopped_at"] if out["stopped_at"] else "not run for this layout"
     for name in STAGES:
         if name not in names:
             out["stage_objs"].append(skipped(name, why))
@@ -369,10 +377,13 @@ def reference(lab, spec, progress=False):
         return r
     tmp = fresh_dir(d + ".tmp.%d" % os.getpid())
     b = ps.build(spec, paths.BUILDER, os.path.join(tmp, "build"))
-    res = run_stages(b["gds"], b["cell"], lab, spec, os.path.join(tmp, "work"), progress, label="reference")
+    # input and the bench only: the reference's DRC and LVS are checked by `make` and by
+    # integration.lab6.grade.reference (which grades it as a submission)
+    res = run_stages(b["gds"], b["cell"], lab, spec, os.path.join(tmp, "work"), progress, label="reference",
+                     checks=())
     r = {"cell": b["cell"], "status": res["status"], "stages": res["stages"], "simulation": res["simulation"],
          "reason": res["reason"]}
-    if res["status"] != "pass":
+    if res["status"] != "pass" or not res["simulation"]:
         raise ToolError("the lab's reference segment does not pass its own grading (%s: %s): fix the reference "
                         "before grading students; see %s" % (res["stopped_at"], res["reason"], tmp))
     atomic_write_json(os.path.join(tmp, "reference.json"), r, keep=False)

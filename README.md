@@ -17,6 +17,13 @@ hand-written LVS netlist; a handout; and an auto-grader for student GDS.
 Measured results of all five and of the kit's `sg13g2_LevelUp`: `reports/labs.md`
 (`make reports` regenerates it).
 
+Two further labs build on them:
+
+| lab | what the student draws | graded by |
+|---|---|---|
+| `lab6_pad_segment` | a pad-ring segment: five of the kit's `sg13g2_io` pads (by reference) at the 80 um pitch, a lab slice on each, supply straps, one slice driving the analog pad | `apstep grade lab6_pad_segment`: kit DRC against the pads' own markers, kit LVS, the slice through the pad in ngspice |
+| `lab7_current_mode` | an STSCL (subthreshold source-coupled logic) buffer and delay cell, row cells | its bench, `flow/spice/stscl.py` (swing, DC, restoration, delay, power) |
+
 ## Row cells: the level-shifter library
 
 Standard-cell row cells on the kit's `CoreSite` (0.48 x 3.78 um), built from
@@ -124,6 +131,7 @@ rules included), counted from its report database; LVS is the kit's
 ./apstep grade lab1_cross_coupled student.gds              # one submission: exit 0 pass, 1 failed a stage, 2 bad input
 ./apstep grade lab1_cross_coupled submissions/ -j 4 --csv grades.csv   # a folder, in parallel
 ./apstep grade --kit lab1_cross_coupled                    # the same bench on the kit's sg13g2_LevelUp
+./apstep grade lab6_pad_segment segment.gds                # a pad-ring segment (labs/lab6_pad_segment/README.md)
 ```
 
 Stages, in order: kit DRC, kit LVS against the lab's hand-written netlist,

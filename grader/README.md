@@ -14,6 +14,11 @@ empty or truncated file, no such lab, no or ambiguous top cell) or a tool that c
 timed out. A batch exits with the worst of its submissions. LAB is a folder name under
 `labs/` (a path to a folder holding a `grading.json` works too: the tests use that).
 
+A lab's `grading.json` says its kind: `level_shifter` (labs 1-5, the stages below),
+`pad_segment` (lab 6: input with the kit pads' XOR, DRC against the pads' own markers, LVS,
+the through-the-pad bench; `segment.py`, described in `labs/lab6_pad_segment/README.md`),
+`current_mode` (lab 7).
+
 ## Stages (a failed stage stops the later ones, which are listed as skipped)
 
 | stage | what | module |

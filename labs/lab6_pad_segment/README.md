@@ -134,3 +134,7 @@ an earlier grade is kept as `grade.json.~N~`.
 | `off_pitch` | slice 2 placed 1 um off the pitch | LVS: the 1 um gap cuts the abutted IOVDD rail, slices 2-4 lose IOVDD. The kit DRC adds no marker (measured: the 1 um overlap falls in the neighbour's keep-out) |
 | `iovdd_cut` | the IOVDD strap left out: no slice has IOVDD | LVS |
 | `output_open` | slice 3's output not strapped to the analog pad | LVS |
+| `grade.inputs` | the pads swapped; one shape of a kit pad deleted; a pad inside a cell of the student's; the top cell renamed | input: [APS-SEG-102], [APS-SEG-104] (with where the XOR differs), [APS-SEG-101]; exit 2 naming the file and the cell |
+| `grade.drc_added` | a 0.10 um Metal1 sliver beside a slice | DRC: [APS-SEG-201] M1.a at its place; LVS not run |
+| `grade.output_open` | slice 3's output not strapped, graded | DRC passes (20 points), LVS [APS-SEG-301], no simulation |
+| `grade.bench` | 2 nF on the pad node; a pad node 0.5 V below VSS | the bench's verdict: not functional; the erratum's condition fails |
