@@ -21,8 +21,8 @@ import time
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..'))
-sys.path.insert(0, os.path.join(REPO, 'flow', 'spice'))
-import studies  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")))  # the repository: flow.* packages
+from flow.spice import studies  # noqa: E402
 
 
 def main():

@@ -87,8 +87,8 @@ def _corners():
     """The sign-off corners of the one registry (flow/spice/ls_bench), in its order: the CSV
     has a column for each, empty where the lab does not simulate it."""
     if paths.FLOW_SPICE not in sys.path:
-        sys.path.insert(0, paths.FLOW_SPICE)
-    import ls_bench
+        sys.path.insert(0, paths.REPO)     # flow.* are packages of the repository
+    from flow.spice import ls_bench
     return ls_bench.SIGNOFF_CORNERS
 
 

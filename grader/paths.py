@@ -18,11 +18,11 @@ TEMPLATES = os.path.join(REPO, "templates")
 # grader starts inherits this. The numbers it measures do not change.
 os.environ.setdefault("OMP_WAIT_POLICY", "passive")
 
-# The colleagues' helpers (drc.py, lvs.py, kitglue.py, ls_bench.py, compare_netlists.py)
-# are imported in place, never copied.
-for _p in (FLOW_KLAYOUT, FLOW_SPICE):
-    if _p not in sys.path:
-        sys.path.insert(0, _p)
+# The tool glue is imported in place as packages of the repository (flow.klayout.drc,
+# flow.spice.ls_bench, ...), never copied and never by a bare module name that a
+# grader stage of the same name (stages/drc.py) could shadow.
+if REPO not in sys.path:
+    sys.path.insert(0, REPO)
 
 
 def pdk_root():

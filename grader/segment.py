@@ -44,9 +44,9 @@ PLACE_TOL_UM = 0.001
 
 def _flow():
     """The lab's tool glue (flow/klayout), imported in place."""
-    import pad_segment as ps
-    import pad_segment_check as psc
-    import pad_segment_sim as pss
+    from flow.klayout import pad_segment as ps
+    from flow.klayout import pad_segment_check as psc
+    from flow.klayout import pad_segment_sim as pss
     return ps, psc, pss
 
 
@@ -62,7 +62,7 @@ def validate(data, where, folder):
     pts = data["policy"].get("stage_points")
     if not isinstance(pts, dict) or set(pts) != set(STAGES):
         raise ConfigError("%s: policy.stage_points must give points for exactly %s" % (where, ", ".join(STAGES)))
-    import ls_bench     # flow/spice, on the path through grader.paths
+    from flow.spice import ls_bench     # flow/spice, on the path through grader.paths
     for c in data["simulation"].get("corners", []):
         if c not in ls_bench.CORNERS:
             raise ConfigError("%s: simulation corner %r is not in flow/spice/ls_bench.CORNERS" % (where, c))
@@ -170,7 +170,7 @@ def run_stages(gds, cell, lab, spec, work, progress=None, label="", checks=("drc
 
     def guarded(name, fn):
         from flow.errors import FlowError
-        from kitglue import GlueError
+        from flow.klayout.kitglue import GlueError
         try:
             return fn()
         except (InputError, ToolError, FlowError, GlueError) as e:
@@ -202,7 +202,7 @@ def run_stages(gds, cell, lab, spec, work, progress=None, label="", checks=("drc
                 return json.load(f)
         tmp = fresh_dir(cache + ".tmp.%d" % os.getpid())
         b = ps.build_baseline(seg["pads"], tmp, cell + "_pads")
-        from drc import run_drc
+        from flow.klayout.drc import run_drc
         with ThreadPoolExecutor(max_workers=2) as ex:      # the kit DRC and LVS of the pads alone
             fd = ex.submit(run_drc, b["gds"], b["cell"], os.path.join(tmp, "drc_pads"))
             fn = ex.submit(_netlists, lab, spec, b["gds"], b["cell"], tmp)

@@ -29,8 +29,8 @@ def sweep_corners():
 
 def _lib():
     if paths.FLOW_SPICE not in sys.path:
-        sys.path.insert(0, paths.FLOW_SPICE)
-    import studies as st
+        sys.path.insert(0, paths.REPO)     # flow.* are packages of the repository
+    from flow.spice import studies as st
     return st
 
 

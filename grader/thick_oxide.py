@@ -16,7 +16,7 @@ GROUND = ("0", "gnd", "gnd!")
 
 def parse_devices(netlist, cell, models):
     """MOS devices (X lines, d g s b model) of the subckt `cell` in a Magic netlist."""
-    from ls_bench import read_logical_lines
+    from flow.spice.ls_bench import read_logical_lines
     out, inside = [], False
     for line in read_logical_lines(netlist):
         t = line.split()

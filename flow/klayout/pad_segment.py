@@ -30,10 +30,10 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
-from kitglue import kit_dir  # noqa: E402
+from flow.klayout.kitglue import kit_dir  # noqa: E402
 from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402
 
@@ -346,7 +346,7 @@ def kit_pad_netlist(pads_gds, pads_cell, run_dir):
     can match the kit CDL's pad subcircuits. The pads' insides are then compared with the
     kit's own extraction of the same cells; what the segment adds (slices, straps, vias)
     is compared with the hand-written netlist."""
-    from kitglue import kit_lvs_script, kit_python, run_logged
+    from flow.klayout.kitglue import kit_lvs_script, kit_python, run_logged
     os.makedirs(run_dir, exist_ok=True)
     cmd = [kit_python(), kit_lvs_script(), "--layout=" + os.path.abspath(pads_gds),
            "--topcell=" + pads_cell, "--run_dir=" + os.path.abspath(run_dir), "--net_only",

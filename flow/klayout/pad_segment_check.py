@@ -25,10 +25,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import pad_segment as ps  # noqa: E402
-from drc import run_drc  # noqa: E402
-from lvs import run_lvs  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.klayout import pad_segment as ps  # noqa: E402
+from flow.klayout.drc import run_drc  # noqa: E402
+from flow.klayout.lvs import run_lvs  # noqa: E402
 
 
 def markers(lyrdb_paths):
@@ -104,7 +104,7 @@ def lvs_stage(seg, res, out):
 
 
 def ps_format(r):
-    from lvs import format_report
+    from flow.klayout.lvs import format_report
     try:
         return format_report(r)
     except Exception:  # noqa: BLE001

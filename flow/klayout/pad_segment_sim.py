@@ -36,12 +36,11 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "flow", "magic"))
-sys.path.insert(0, os.path.join(ROOT, "flow", "spice"))
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402
-import kit_errata  # noqa: E402
-import ls_bench  # noqa: E402
+from flow.spice import kit_errata  # noqa: E402
+from flow.spice import ls_bench  # noqa: E402
 
 CODES = {
     "APS-PADSIM-001": "the netlist has no .subckt of that name",
@@ -191,7 +190,7 @@ def simulate(slice_net, cell, out_dir, corners=("tt", "ss"), pad="sg13g2_IOPadAn
 
 
 def run(slice_gds, cell, pad, out_dir, corners, load):
-    from extract import extract, ExtractError
+    from flow.magic.extract import extract, ExtractError
     out_dir = os.path.abspath(out_dir)
     try:
         net = extract(slice_gds, cell, os.path.join(out_dir, "magic"), parasitics=True)

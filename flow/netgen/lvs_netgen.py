@@ -17,8 +17,8 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "magic"))
-from extract import ExtractError, extract  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.magic.extract import ExtractError, extract  # noqa: E402
 
 
 class NetgenError(Exception):

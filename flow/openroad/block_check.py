@@ -30,9 +30,9 @@ import time
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
-sys.path.insert(0, os.path.join(ROOT, "flow", "klayout"))
-import drc as kdrc  # noqa: E402
-import lvs as klvs  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.klayout import drc as kdrc  # noqa: E402
+from flow.klayout import lvs as klvs  # noqa: E402
 
 APSTEP_CELLS = ["apstep_lsup_1", "apstep_lsup_2", "apstep_lsup_4", "apstep_lsupen_1",
                 "apstep_lsdn_1", "apstep_lsdn_2"]

@@ -26,10 +26,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import ls_bench  # noqa: E402
-import power_seq  # noqa: E402
-import rowcells  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import ls_bench  # noqa: E402
+from flow.spice import power_seq  # noqa: E402
+from flow.spice import rowcells  # noqa: E402
 
 REPO = rowcells.REPO
 TARGETS = {'cell': 'apstep_lsup_1', 'corner': 'tt', 'area_um2': 57.0, 'delay_ratio': 0.6, 'energy_ratio': 0.5}

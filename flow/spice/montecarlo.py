@@ -28,10 +28,10 @@ import time
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import ls_bench  # noqa: E402
-import studies  # noqa: E402
-import vddl_sweep  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import ls_bench  # noqa: E402
+from flow.spice import studies  # noqa: E402
+from flow.spice import vddl_sweep  # noqa: E402
 
 REPO = studies.REPO
 RUNS = 200

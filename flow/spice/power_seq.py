@@ -38,9 +38,9 @@ import sys
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
-import ls_bench  # noqa: E402
+from flow.spice import ls_bench  # noqa: E402
 
 DEFAULT_TIMES = {'off1': 200e-9, 'ramp': 1e-6, 'on': 500e-9, 'off2': 300e-9}
 ISO_IOVDD_PEAK_MAX_A = 1e-6

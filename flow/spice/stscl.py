@@ -32,12 +32,11 @@ from concurrent.futures import ThreadPoolExecutor
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, HERE)
-sys.path.insert(0, os.path.join(REPO, 'flow', 'magic'))
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
-import ls_bench  # noqa: E402
-import extract as magic_extract  # noqa: E402
+from flow.spice import ls_bench  # noqa: E402
+from flow.magic import extract as magic_extract  # noqa: E402
 
 LAB = os.path.join(REPO, 'labs', 'lab7_current_mode')
 CELLS_DIR = os.path.join(LAB, 'cells')

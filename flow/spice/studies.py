@@ -47,11 +47,11 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-if HERE not in sys.path:
-    sys.path.insert(0, HERE)
+if REPO not in sys.path:
+    sys.path.insert(0, REPO)     # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
-import ls_bench  # noqa: E402
+from flow.spice import ls_bench  # noqa: E402
 
 TOP_MV = 1200          # sweep start (mV)
 STEP_MV = 50           # sweep step (mV)
@@ -112,14 +112,14 @@ def lab_subject(lab_name):
 
 
 def row_subject(cell, work, builder=None):
-    import rowcells
+    from flow.spice import rowcells
     _, bench = rowcells.kit_bench()
     p = rowcells.prepare(cell, os.path.join(work, 'cells'), builder)
     return subject(cell, p['netlist'], cell, None, rowcells.ties_for(p, False), False, p['shift'], bench, 'row')
 
 
 def kit_subject():
-    import rowcells
+    from flow.spice import rowcells
     _, bench = rowcells.kit_bench()
     k = rowcells.kit_measure()
     if not k.get('netlist'):
@@ -131,7 +131,7 @@ def subjects(work, builder=None, only=None):
     """Every lab reference, every row cell, the kit's LevelUp: (list, errors {name: why}).
     only: a set of cell or lab names (the kit's cell by its name or 'kit'); None for all."""
     sys.path.insert(0, REPO)
-    import rowcells
+    from flow.spice import rowcells
     from grader import lab as labmod, labs_report
     kit_name = (labmod.load(labs_report.KIT_LAB).kit_cell or {}).get('cell', 'kit')
     jobs = [('lab', n, labmod.load(n).cell) for n in labmod.all_labs()]

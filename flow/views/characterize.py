@@ -39,9 +39,9 @@ sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import common  # noqa: E402
-from common import ViewsError  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.views import common  # noqa: E402
+from flow.views.common import ViewsError  # noqa: E402
 
 SLEWS = (0.02, 0.1, 0.5)        # ns, 20-80 % of the input's own swing
 LOADS = (0.002, 0.01, 0.05)     # pF on X

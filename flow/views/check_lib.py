@@ -28,9 +28,9 @@ sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import common  # noqa: E402
-import ls_bench  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.views import common  # noqa: E402
+from flow.spice import ls_bench  # noqa: E402
 
 BENCH_EDGE_1090 = 50e-12
 BENCH_LOAD = 10e-15
@@ -190,7 +190,7 @@ def main(argv=None):
     ap.add_argument('--build', default=None)
     ap.add_argument('--tol', type=float, default=0.10)
     a = ap.parse_args(argv)
-    import check_lef
+    from flow.views import check_lef
     return 0 if check_lef.report(check(a.lib, a.cell, a.corner, a.netlist, a.build, a.tol)) else 1
 
 

@@ -27,10 +27,10 @@ import sys
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import characterize  # noqa: E402
-import common  # noqa: E402
-from check_lef import report  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.views import characterize  # noqa: E402
+from flow.views import common  # noqa: E402
+from flow.views.check_lef import report  # noqa: E402
 
 STEP = 5.0      # ns per vector
 EDGE = 0.1      # ns

@@ -25,10 +25,9 @@ import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.join(REPO, 'flow', 'spice'))
-sys.path.insert(0, os.path.join(REPO, 'flow', 'magic'))
-import ls_bench  # noqa: E402
-import extract as magic_extract  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import ls_bench  # noqa: E402
+from flow.magic import extract as magic_extract  # noqa: E402
 
 VIEWS_DIR = os.path.join(REPO, 'views')
 # ngspice runs its OpenMP threads busy-waiting; on a loaded 2-core CI machine a spinning

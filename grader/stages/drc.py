@@ -20,8 +20,8 @@ DECK = "kit run_drc.py --no_density (main deck + sg13g2_maximal extra rules)"
 
 
 def _drc(gds, cell, run_dir, timeout):
-    from kitglue import GlueError
-    from drc import run_drc
+    from flow.klayout.kitglue import GlueError
+    from flow.klayout.drc import run_drc
     try:
         return run_drc(gds, cell, run_dir, timeout=timeout)
     except GlueError as e:

@@ -106,7 +106,7 @@ def node_location_um(node):
 
 
 def si_value(text):
-    from compare_netlists import si
+    from flow.spice.compare_netlists import si
     return si(text)
 
 

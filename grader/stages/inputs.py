@@ -53,7 +53,7 @@ def _sniff(path):
 
 def check(gds, cell, expected_cell):
     """Returns (StageResult, facts). Raises InputError with a clear message."""
-    from kitglue import GlueError, check_gds
+    from flow.klayout.kitglue import GlueError, check_gds
     res = StageResult("input")
     if not os.path.exists(gds):
         raise InputError("%s: no such file" % gds)

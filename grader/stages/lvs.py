@@ -97,8 +97,8 @@ def _kit_comparison_crashed(run_dir):
 
 
 def run(gds, cell, cdl, run_dir, timeout):
-    from kitglue import GlueError
-    from lvs import run_lvs
+    from flow.klayout.kitglue import GlueError
+    from flow.klayout.lvs import run_lvs
     res = StageResult("lvs")
     stem = os.path.splitext(os.path.basename(gds))[0]
     extracted = os.path.join(run_dir, stem + "_extracted.cir")

@@ -17,7 +17,7 @@ def _clean(n):
 
 
 def _load(path, cell):
-    import compare_netlists as cn
+    from flow.spice import compare_netlists as cn
     c = cn.read_cell(path, cell)
     devs, others = cn.devices(c)
     for d in devs:

@@ -31,7 +31,7 @@ CONDITION_KEYS = ("corner", "temp_C", "VDD", "IOVDD", "load_F", "input_edge_10_9
 
 
 def _bench(netlist, cell, corner, subject, bench, run_dir, timeout):
-    import ls_bench
+    from flow.spice import ls_bench
     try:
         return ls_bench.run_bench(netlist, cell, corner, pins=subject["pins"], ties=subject["ties"],
                                   load=bench["load_F"], edge1090=bench["input_edge_10_90_s"],
@@ -79,7 +79,7 @@ def _ps(v):
 
 def _wave_deck(netlist, cell, corner, subject, bench, run_dir, vectors_for):
     """The bench's own deck with a control block that saves node voltages."""
-    import ls_bench
+    from flow.spice import ls_bench
     name, ports = ls_bench.subckt_ports(netlist, cell)
     nodes = ls_bench.map_ports(ports, dict(subject["pins"]), dict(subject["ties"]))
     cond = dict(ls_bench.CORNERS[corner])

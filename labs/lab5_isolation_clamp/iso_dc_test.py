@@ -46,8 +46,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.join(REPO, 'flow', 'spice'))
-import ls_bench  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import ls_bench  # noqa: E402
 
 DEFAULT_NETLIST = os.path.join(HERE, 'apstep_ls_iso.spice')
 LAB1 = os.path.join(REPO, 'labs', 'lab1_cross_coupled', 'apstep_ls_cc6t.spice')

@@ -14,9 +14,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.join(ROOT, "flow", "klayout"))
-from drc import run_drc  # noqa: E402
-from lvs import run_lvs  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.klayout.drc import run_drc  # noqa: E402
+from flow.klayout.lvs import run_lvs  # noqa: E402
 
 
 def main():

@@ -22,10 +22,9 @@ import sys
 
 sys.dont_write_bytecode = True
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-sys.path.insert(0, os.path.join(ROOT, "flow", "klayout"))
-sys.path.insert(0, os.path.join(ROOT, "flow", "openroad"))
-import lvs as klvs  # noqa: E402
-from block_check import parse_stats  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.klayout import lvs as klvs  # noqa: E402
+from flow.openroad.block_check import parse_stats  # noqa: E402
 
 VIA1 = (19, 0)
 VIA2 = (29, 0)

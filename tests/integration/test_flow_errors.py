@@ -11,10 +11,10 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "flow", "spice"))
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.errors import FlowError  # noqa: E402
-import compare_netlists  # noqa: E402
-import ls_bench  # noqa: E402
+from flow.spice import compare_netlists  # noqa: E402
+from flow.spice import ls_bench  # noqa: E402
 
 
 def main():

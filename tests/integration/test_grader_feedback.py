@@ -68,8 +68,8 @@ def _point_on_schematic_net(ref_gds, cdl, net_name, label_name, work):
     LVS pairs with schematic net net_name (found from the reference's own LVS database:
     the layer is the one holding label_name's net at the label)."""
     import klayout.db as db
-    sys.path.insert(0, os.path.join(REPO, "flow", "klayout"))
-    from lvs import run_lvs
+    sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+    from flow.klayout.lvs import run_lvs
     r = run_lvs(ref_gds, CELL, cdl, work, "flat", timeout=600)
     if not r["match"]:
         raise RuntimeError("reference does not pass LVS: %s" % r)

@@ -34,8 +34,7 @@ import sys
 sys.dont_write_bytecode = True
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, REPO)
-sys.path.insert(0, os.path.join(REPO, "flow", "klayout"))
-sys.path.insert(0, os.path.join(REPO, "flow", "spice"))
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 PY = "/usr/bin/python3"
 APSTEP = os.path.join(REPO, "apstep")
 LAB = "lab6_pad_segment"
@@ -51,7 +50,7 @@ def rec(name, ok, why=""):
 
 
 def build_segment(name, sets=()):
-    import pad_segment as ps
+    from flow.klayout import pad_segment as ps
     spec = ps.load_spec(SPEC, sets)
     r = ps.build(spec, BUILDER, os.path.join(WORK, "build", name))
     dst = os.path.join(WORK, "cases", name + ".gds")
@@ -155,7 +154,7 @@ def case_reference():
 
 def case_drc_added():
     import klayout.db as db
-    import pad_segment as ps
+    from flow.klayout import pad_segment as ps
     ref = build_segment("ref_for_drc")
     ly = db.Layout()
     ly.read(ref)
@@ -188,7 +187,7 @@ def case_output_open():
 
 
 def case_bench():
-    import pad_segment_sim as pss
+    from flow.klayout import pad_segment_sim as pss
     gds = os.path.join(WORK, "bench", "apstep_ls_cc6t.gds")
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     r = subprocess.run([BUILDER, os.path.join(REPO, "labs", "lab1_cross_coupled", "apstep_ls_cc6t.symlay"),
@@ -207,7 +206,7 @@ def case_bench():
 
 
 def case_errata():
-    import kit_errata
+    from flow.spice import kit_errata
     from flow.errors import FlowError
     run = os.path.join(WORK, "errata")
     shutil.rmtree(run, ignore_errors=True)
@@ -233,13 +232,13 @@ def case_errata():
     finally:
         kit_errata.models_dir = real
     # where the kit's own card runs: the analog pad less its secondary protection
-    import pad_segment_sim as pss
+    from flow.klayout import pad_segment_sim as pss
     from flow import kit
     gds = os.path.join(run, "apstep_ls_cc6t.gds")
     subprocess.run([BUILDER, os.path.join(REPO, "labs", "lab1_cross_coupled", "apstep_ls_cc6t.symlay"),
                     "--templates", os.path.join(REPO, "templates"), "--gds", gds], check=True, capture_output=True)
-    sys.path.insert(0, os.path.join(REPO, "flow", "magic"))
-    from extract import extract
+    sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+    from flow.magic.extract import extract
     net = extract(gds, "apstep_ls_cc6t", os.path.join(run, "magic"), parasitics=True)
     # a pad subcircuit of the kit's own parts: the clamps and the big antenna diodes
     part = os.path.join(run, "analog_less_secondprot.spi")

@@ -56,7 +56,7 @@ def lab_and_gds():
 
 
 def bench(netlist, lab, run_dir):
-    import ls_bench
+    from flow.spice import ls_bench
     m = ls_bench.run_bench(netlist, lab.cell, "tt", pins=lab.pins, ties=lab.ties, load=lab.bench["load_F"],
                            edge1090=lab.bench["input_edge_10_90_s"], period=lab.bench["period_s"],
                            build_dir=run_dir, inverting=lab.inverting, tag="tt")

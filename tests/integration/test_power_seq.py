@@ -23,9 +23,9 @@ from concurrent.futures import ThreadPoolExecutor
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.join(REPO, 'flow', 'spice'))
-import power_seq  # noqa: E402
-import rowcells  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import power_seq  # noqa: E402
+from flow.spice import rowcells  # noqa: E402
 
 
 def runs(ci, netlist, corners, out, tag, ex):

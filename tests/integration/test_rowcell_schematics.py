@@ -24,8 +24,8 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.join(REPO, 'flow', 'spice'))
-import rowcells  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import rowcells  # noqa: E402
 
 COMPARE = os.path.join(REPO, 'flow', 'spice', 'compare_netlists.py')
 DIRS = {'I': 'in', 'O': 'out', 'B': 'inout'}

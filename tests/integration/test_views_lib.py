@@ -22,9 +22,9 @@ import time
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import views_testlib as vt  # noqa: E402
-import check_lib  # noqa: E402
-import common  # noqa: E402
-import make_views  # noqa: E402
+from flow.views import check_lib  # noqa: E402
+from flow.views import common  # noqa: E402
+from flow.views import make_views  # noqa: E402
 
 
 def main():

@@ -24,8 +24,8 @@ import time
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import views_testlib as vt  # noqa: E402
-import common  # noqa: E402
-import xor_kit  # noqa: E402
+from flow.views import common  # noqa: E402
+from flow.views import xor_kit  # noqa: E402
 
 XOR = os.path.join(vt.ROOT, 'flow', 'views', 'xor_kit.py')
 

@@ -5,7 +5,7 @@ import sys
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.join(ROOT, 'flow', 'views'))
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 CASES = os.path.join(ROOT, 'tests', 'cases', 'views')
 
 

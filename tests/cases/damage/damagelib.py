@@ -169,8 +169,8 @@ def report(obj):
 
 def rule_values():
     """The rule JSON the kit's run_drc.py uses (see flow/klayout/kitglue.py)."""
-    sys.path.insert(0, FLOW_KLAYOUT)
-    from kitglue import kit_rule_json
+    sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../..")))  # the repository: flow.* packages
+    from flow.klayout.kitglue import kit_rule_json
     path = kit_rule_json()
     with open(path) as f:
         data = json.load(f)

@@ -1,0 +1,1 @@
+"""flow.klayout: see flow/__init__.py."""

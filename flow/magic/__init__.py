@@ -1,0 +1,1 @@
+"""flow.magic: see flow/__init__.py."""

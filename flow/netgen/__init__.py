@@ -1,0 +1,1 @@
+"""flow.netgen: see flow/__init__.py."""

@@ -1,0 +1,1 @@
+"""flow.openroad: see flow/__init__.py."""

@@ -1,0 +1,1 @@
+"""flow.spice: see flow/__init__.py."""

@@ -1,0 +1,1 @@
+"""flow.views: see flow/__init__.py."""
