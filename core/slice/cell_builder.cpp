@@ -472,6 +472,54 @@ BuildReport build_slice(const SymbolicCell& src, const SliceTemplate& frame, con
     ++report.wells;
   }
   if (tmpl.is_row()) check_row_wells(well_boxes);
+  // Two PMOS of one NWell whose pSD boxes come closer than pSD_b share one
+  // implant: the gap between them, over their common span, is filled with pSD
+  // (a stack of PMOS in a narrow well cannot always keep 2 x the enclosure +
+  // pSD_b apart on the grid). Only a gap straight across is filled, and only
+  // where the fill keeps pSD_d from every N+ Activ (an ntap, an NMOS);
+  // otherwise the source is refused with both names.
+  {
+    const Coord space = rules.dbu("pSD_b");
+    std::vector<std::string> pmos_names;
+    for (const auto& [name, g] : geometry)
+      if (!g.is_tap && g.pmos) pmos_names.push_back(name);
+    auto psd_of = [&](const std::string& n) {
+      auto it = geometry.at(n).shapes.find("pSD");
+      return it == geometry.at(n).shapes.end() ? std::vector<Rect>{} : it->second;
+    };
+    for (size_t i = 0; i < pmos_names.size(); ++i)
+      for (size_t j = i + 1; j < pmos_names.size(); ++j) {
+        const std::string &na = pmos_names[i], &nb = pmos_names[j];
+        if (!well_of.count(na) || well_of[na] != well_of[nb]) continue;
+        for (const Rect& a : psd_of(na))
+          for (const Rect& b : psd_of(nb)) {
+            const Coord gx = std::max(a.x0, b.x0) - std::min(a.x1, b.x1);  // > 0: apart along x
+            const Coord gy = std::max(a.y0, b.y0) - std::min(a.y1, b.y1);
+            if (gx <= 0 && gy <= 0) continue;  // they overlap or touch: one implant already
+            if (distance_um(a, b) >= to_um(space) - 1e-9) continue;
+            Rect bridge;
+            if (gx < 0)
+              bridge = Rect(std::max(a.x0, b.x0), std::min(a.y1, b.y1), std::min(a.x1, b.x1), std::max(a.y0, b.y0));
+            else if (gy < 0)
+              bridge = Rect(std::min(a.x1, b.x1), std::max(a.y0, b.y0), std::max(a.x0, b.x0), std::min(a.y1, b.y1));
+            else
+              throw BuildError(device_decl[na]->pos.str() + ": the pSD of " + na + " and " + nb + " are " +
+                               std::to_string(distance_um(a, b)) + " um apart corner to corner, below pSD_b = " +
+                               um_text(space) + ": move one of them");
+            // N+ Activ (an ntap or an NMOS) keeps pSD_d from the filled gap.
+            const Rect reach = bridge.grown(rules.dbu("pSD_d"));
+            for (const auto& [name, g] : geometry) {
+              const bool p_plus = g.pmos || (g.is_tap && g.tap_kind == symbolic::TapKind::Ptap);
+              if (!p_plus && g.activ.overlaps(reach))
+                throw BuildError(device_decl[na]->pos.str() + ": the pSD of " + na + " and " + nb + " are " +
+                                 std::to_string(distance_um(a, b)) + " um apart (pSD_b = " + um_text(space) +
+                                 ") and filling the gap would come within pSD_d of " + name +
+                                 "'s N+ Activ: move one of them");
+            }
+            draw("pSD", bridge);
+          }
+      }
+  }
   for (const auto& [name, g] : geometry) {
     bool in_well = well_of.count(name) != 0;
     if (g.is_tap && g.tap_kind == symbolic::TapKind::Ntap && !in_well)

@@ -1,9 +1,11 @@
 // Slice template and cell builder: the template's numbers are read and
 // checked against the kit, a good source builds on the 5 nm grid, and each
 // illegal source is refused with its position and the rule it breaks.
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <string>
+#include <vector>
 
 #include "check.h"
 #include "slice/cell_builder.h"
@@ -104,5 +106,27 @@ int main() {
   expect_build_error(kit, "build_bulk_mismatch.symlay", "has bulk A but sits in well NW");
   expect_build_error(kit, "build_node_conflict.symlay", "already belongs to net");
   expect_build_error(kit, "build_short_l.symlay", "below Gat_a3");
+  expect_build_error(kit, "build_psd_gap_tap.symlay", "within pSD_d of TX's N+ Activ");
+
+  // Two PMOS of one well whose pSD boxes come closer than pSD_b: the gap is
+  // filled with pSD over their common span, so the implant is one region.
+  {
+    auto cell = symbolic::parse_file(src() + "/tests/cases/symbolic/good_psd_bridge.symlay");
+    Layout layout;
+    slice::build_slice(cell, kit.tmpl, kit.rules, kit.layers, layout);
+    const Cell* c = layout.find("psd_bridge");
+    CHECK(c != nullptr);
+    // The two device boxes (0.1 um apart) and the fill between them.
+    std::vector<Rect> psd;
+    for (const Rect& r : c->rects.at(kit.layers["pSD"])) psd.push_back(r);
+    bool filled = false;
+    for (const Rect& a : psd)
+      for (const Rect& b : psd)
+        for (const Rect& f : psd)
+          if (a.x1 < b.x0 && b.x0 - a.x1 < kit.rules.dbu("pSD_b") && f.x0 == a.x1 && f.x1 == b.x0 &&
+              f.y0 == std::max(a.y0, b.y0) && f.y1 == std::min(a.y1, b.y1))
+            filled = true;
+    CHECK(filled);
+  }
   return apstep_test::finish("test_builder");
 }

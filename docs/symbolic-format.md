@@ -62,6 +62,11 @@ well     ... band=full|left|right|none           how far a VDD well's band runs
   edges), across the full width by default; `left` / `right` run it only from
   that edge to the devices, leaving room for a well on another net, which the
   builder keeps NW_b1 from every VDD well of this cell and of any neighbour.
+- Two PMOS of one well whose pSD boxes come closer than pSD_b (a stack of
+  PMOS in a narrow well) share one implant: the builder fills the gap between
+  them, over their common span, with pSD. It refuses the source instead when
+  the fill would come within pSD_d of N+ Activ (an ntap, an NMOS) or when the
+  two boxes are apart corner to corner.
 - Supply nets (`power`, `ground`) must have a rail of the same name in the
   template; the router joins every terminal of a net to its rail or pin.
 
