@@ -51,7 +51,7 @@ library (apstep_lsup_2_ff) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 38.0;
+    cell_leakage_power : 41.6;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
@@ -60,7 +60,7 @@ library (apstep_lsup_2_ff) {
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 14.7;
+      value : 15.7;
     }
     leakage_power () {
       when : "A";
@@ -70,7 +70,7 @@ library (apstep_lsup_2_ff) {
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 2.1;
+      value : 8.2;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_2_ff) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01003;
-      rise_capacitance : 0.01003;
-      fall_capacitance : 0.01003;
+      capacitance : 0.01829;
+      rise_capacitance : 0.01829;
+      fall_capacitance : 0.01830;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_2_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.3090, 0.3357, 0.4332", \
-          "0.3447, 0.3713, 0.4688", \
-          "0.5654, 0.5918, 0.6889");
+          "0.3550, 0.3782, 0.4764", \
+          "0.3949, 0.4180, 0.5163", \
+          "0.5853, 0.6084, 0.7067");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0722, 0.0932, 0.2038", \
-          "0.0713, 0.0928, 0.2035", \
-          "0.0702, 0.0915, 0.2029");
+          "0.0399, 0.0645, 0.1912", \
+          "0.0399, 0.0646, 0.1912", \
+          "0.0401, 0.0643, 0.1912");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.4566, 0.4829, 0.5717", \
-          "0.4819, 0.5082, 0.5969", \
-          "0.5750, 0.6013, 0.6900");
+          "0.2983, 0.3174, 0.3822", \
+          "0.3298, 0.3489, 0.4137", \
+          "0.4535, 0.4727, 0.5376");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0841, 0.1027, 0.1664", \
-          "0.0841, 0.1028, 0.1664", \
-          "0.0841, 0.1027, 0.1665");
+          "0.0377, 0.0514, 0.1091", \
+          "0.0377, 0.0512, 0.1091", \
+          "0.0374, 0.0514, 0.1091");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_2_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00154, -0.00154, -0.00154", \
-          "-0.00170, -0.00170, -0.00170", \
-          "-0.00009, -0.00009, -0.00009");
+          "0.00021, 0.00021, 0.00021", \
+          "0.00005, 0.00005, 0.00005", \
+          "0.00124, 0.00124, 0.00124");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01809, 0.01809, 0.01809", \
-          "0.01808, 0.01808, 0.01807", \
-          "0.02013, 0.02013, 0.02013");
+          "0.03041, 0.03041, 0.03041", \
+          "0.03031, 0.03031, 0.03031", \
+          "0.03211, 0.03211, 0.03210");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_2_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.41733, 0.39848, 0.36850", \
-          "0.41468, 0.39599, 0.36638", \
-          "0.45021, 0.43219, 0.40328");
+          "0.37235, 0.36534, 0.35876", \
+          "0.38100, 0.37400, 0.36739", \
+          "0.44825, 0.44121, 0.43469");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.50404, 0.48159, 0.42740", \
-          "0.49843, 0.47592, 0.42161", \
-          "0.50142, 0.47886, 0.42444");
+          "0.40880, 0.39803, 0.38593", \
+          "0.40503, 0.39428, 0.38216", \
+          "0.41076, 0.39997, 0.38778");
         }
       }
     }

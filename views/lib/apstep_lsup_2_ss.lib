@@ -51,7 +51,7 @@ library (apstep_lsup_2_ss) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 339.3;
+    cell_leakage_power : 430.3;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
@@ -60,7 +60,7 @@ library (apstep_lsup_2_ss) {
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 215.4;
+      value : 285.1;
     }
     leakage_power () {
       when : "A";
@@ -70,7 +70,7 @@ library (apstep_lsup_2_ss) {
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 136.8;
+      value : 249.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_2_ss) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00917;
-      rise_capacitance : 0.00917;
-      fall_capacitance : 0.00917;
+      capacitance : 0.01682;
+      rise_capacitance : 0.01682;
+      fall_capacitance : 0.01682;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_2_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "1.8089, 1.8813, 2.1316", \
-          "1.8419, 1.9141, 2.1645", \
-          "2.0323, 2.1045, 2.3547");
+          "0.9779, 1.0322, 1.2581", \
+          "1.0192, 1.0735, 1.2994", \
+          "1.2663, 1.3207, 1.5465");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.2304, 0.2837, 0.5344", \
-          "0.2303, 0.2836, 0.5343", \
-          "0.2297, 0.2830, 0.5339");
+          "0.0881, 0.1461, 0.4430", \
+          "0.0882, 0.1460, 0.4430", \
+          "0.0881, 0.1460, 0.4430");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "1.7643, 1.8214, 2.0079", \
-          "1.7841, 1.8412, 2.0278", \
-          "1.9179, 1.9748, 2.1611");
+          "1.0733, 1.1134, 1.2437", \
+          "1.1008, 1.1409, 1.2712", \
+          "1.2651, 1.3052, 1.4355");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1729, 0.2119, 0.3469", \
-          "0.1729, 0.2119, 0.3469", \
-          "0.1728, 0.2119, 0.3469");
+          "0.0838, 0.1115, 0.2242", \
+          "0.0835, 0.1113, 0.2241", \
+          "0.0832, 0.1110, 0.2240");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_2_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00079, -0.00079, -0.00079", \
-          "-0.00095, -0.00095, -0.00095", \
-          "-0.00100, -0.00100, -0.00100");
+          "0.00037, 0.00037, 0.00037", \
+          "0.00025, 0.00025, 0.00025", \
+          "0.00016, 0.00016, 0.00016");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01143, 0.01143, 0.01143", \
-          "0.01124, 0.01124, 0.01124", \
-          "0.01128, 0.01128, 0.01128");
+          "0.01896, 0.01896, 0.01896", \
+          "0.01878, 0.01877, 0.01877", \
+          "0.01875, 0.01875, 0.01875");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_2_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.45750, 0.44058, 0.40866", \
-          "0.45492, 0.43798, 0.40610", \
-          "0.44648, 0.42957, 0.39783");
+          "0.27581, 0.27360, 0.27315", \
+          "0.27488, 0.27267, 0.27223", \
+          "0.28233, 0.28011, 0.27966");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.37396, 0.36135, 0.33349", \
-          "0.37139, 0.35879, 0.33094", \
-          "0.36622, 0.35357, 0.32567");
+          "0.32347, 0.31735, 0.31082", \
+          "0.32016, 0.31406, 0.30758", \
+          "0.31345, 0.30739, 0.30103");
         }
       }
     }

@@ -51,7 +51,7 @@ library (apstep_lsup_2_tt) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 32.7;
+    cell_leakage_power : 34.2;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
@@ -60,7 +60,7 @@ library (apstep_lsup_2_tt) {
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 3.5;
+      value : 4.6;
     }
     leakage_power () {
       when : "A";
@@ -70,7 +70,7 @@ library (apstep_lsup_2_tt) {
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 2.4;
+      value : 4.1;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_2_tt) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00955;
-      rise_capacitance : 0.00955;
-      fall_capacitance : 0.00955;
+      capacitance : 0.01746;
+      rise_capacitance : 0.01746;
+      fall_capacitance : 0.01746;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_2_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.6574, 0.7000, 0.8488", \
-          "0.6929, 0.7354, 0.8841", \
-          "0.9156, 0.9580, 1.1066");
+          "0.5322, 0.5665, 0.7104", \
+          "0.5749, 0.6092, 0.7530", \
+          "0.8222, 0.8566, 1.0004");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.1274, 0.1589, 0.3153", \
-          "0.1268, 0.1584, 0.3149", \
-          "0.1255, 0.1574, 0.3143");
+          "0.0570, 0.0934, 0.2808", \
+          "0.0570, 0.0933, 0.2808", \
+          "0.0570, 0.0933, 0.2808");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.7664, 0.8032, 0.9253", \
-          "0.7924, 0.8292, 0.9512", \
-          "0.9195, 0.9562, 1.0781");
+          "0.5235, 0.5498, 0.6376", \
+          "0.5546, 0.5809, 0.6686", \
+          "0.7093, 0.7357, 0.8234");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1116, 0.1369, 0.2247", \
-          "0.1118, 0.1369, 0.2247", \
-          "0.1118, 0.1370, 0.2247");
+          "0.0526, 0.0712, 0.1481", \
+          "0.0525, 0.0711, 0.1480", \
+          "0.0524, 0.0708, 0.1481");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_2_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00112, -0.00112, -0.00112", \
-          "-0.00133, -0.00133, -0.00133", \
-          "-0.00108, -0.00108, -0.00108");
+          "0.00032, 0.00032, 0.00032", \
+          "0.00015, 0.00015, 0.00015", \
+          "0.00025, 0.00025, 0.00025");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01445, 0.01445, 0.01445", \
-          "0.01425, 0.01425, 0.01425", \
-          "0.01469, 0.01469, 0.01469");
+          "0.02412, 0.02412, 0.02412", \
+          "0.02390, 0.02390, 0.02389", \
+          "0.02423, 0.02423, 0.02423");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_2_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.42132, 0.40291, 0.37078", \
-          "0.41693, 0.39859, 0.36675", \
-          "0.41970, 0.40160, 0.37027");
+          "0.31170, 0.30796, 0.30571", \
+          "0.31292, 0.30917, 0.30688", \
+          "0.34820, 0.34448, 0.34219");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.40834, 0.39191, 0.35524", \
-          "0.40449, 0.38804, 0.35132", \
-          "0.40306, 0.38658, 0.34978");
+          "0.35780, 0.35000, 0.34188", \
+          "0.35371, 0.34597, 0.33787", \
+          "0.35171, 0.34401, 0.33600");
         }
       }
     }

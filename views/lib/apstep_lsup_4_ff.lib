@@ -51,7 +51,7 @@ library (apstep_lsup_4_ff) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 44.4;
+    cell_leakage_power : 49.5;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
@@ -60,7 +60,7 @@ library (apstep_lsup_4_ff) {
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 27.4;
+      value : 28.4;
     }
     leakage_power () {
       when : "A";
@@ -70,7 +70,7 @@ library (apstep_lsup_4_ff) {
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 2.1;
+      value : 11.4;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_4_ff) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00999;
-      rise_capacitance : 0.00999;
-      fall_capacitance : 0.00999;
+      capacitance : 0.02035;
+      rise_capacitance : 0.02035;
+      fall_capacitance : 0.02035;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_4_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.4644, 0.4806, 0.5391", \
-          "0.4974, 0.5136, 0.5720", \
-          "0.7040, 0.7201, 0.7784");
+          "0.4004, 0.4133, 0.4653", \
+          "0.4393, 0.4523, 0.5042", \
+          "0.6309, 0.6438, 0.6958");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0911, 0.1006, 0.1498", \
-          "0.0904, 0.1000, 0.1492", \
-          "0.0892, 0.0988, 0.1487");
+          "0.0364, 0.0486, 0.1095", \
+          "0.0368, 0.0484, 0.1095", \
+          "0.0369, 0.0489, 0.1094");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.6069, 0.6240, 0.6881", \
-          "0.6337, 0.6507, 0.7146", \
-          "0.7262, 0.7432, 0.8071");
+          "0.3140, 0.3253, 0.3646", \
+          "0.3456, 0.3568, 0.3961", \
+          "0.4682, 0.4794, 0.5187");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1387, 0.1503, 0.1949", \
-          "0.1386, 0.1504, 0.1949", \
-          "0.1387, 0.1505, 0.1949");
+          "0.0355, 0.0433, 0.0739", \
+          "0.0357, 0.0434, 0.0738", \
+          "0.0354, 0.0435, 0.0738");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00156, -0.00156, -0.00156", \
-          "-0.00172, -0.00172, -0.00172", \
-          "-0.00011, -0.00011, -0.00011");
+          "-0.00238, -0.00237, -0.00237", \
+          "-0.00253, -0.00254, -0.00254", \
+          "-0.00134, -0.00134, -0.00135");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01828, 0.01827, 0.01827", \
-          "0.01826, 0.01826, 0.01826", \
-          "0.02031, 0.02031, 0.02031");
+          "0.03301, 0.03301, 0.03301", \
+          "0.03291, 0.03291, 0.03291", \
+          "0.03470, 0.03470, 0.03470");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.84162, 0.80417, 0.71217", \
-          "0.83374, 0.79643, 0.70499", \
-          "0.85261, 0.81546, 0.72514");
+          "0.55396, 0.53796, 0.51652", \
+          "0.56089, 0.54482, 0.52338", \
+          "0.62752, 0.61150, 0.59009");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "1.18553, 1.15158, 1.02613", \
-          "1.18129, 1.14729, 1.02178", \
-          "1.18407, 1.15006, 1.02449");
+          "0.63126, 0.61483, 0.58113", \
+          "0.62741, 0.61102, 0.57732", \
+          "0.63235, 0.61592, 0.58213");
         }
       }
     }

@@ -51,7 +51,7 @@ library (apstep_lsup_4_ss) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 431.2;
+    cell_leakage_power : 542.3;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
@@ -60,7 +60,7 @@ library (apstep_lsup_4_ss) {
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 346.2;
+      value : 420.9;
     }
     leakage_power () {
       when : "A";
@@ -70,7 +70,7 @@ library (apstep_lsup_4_ss) {
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 189.6;
+      value : 337.1;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_4_ss) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00913;
-      rise_capacitance : 0.00913;
-      fall_capacitance : 0.00913;
+      capacitance : 0.01891;
+      rise_capacitance : 0.01890;
+      fall_capacitance : 0.01891;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_4_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "2.4468, 2.4888, 2.6488", \
-          "2.4771, 2.5191, 2.6791", \
-          "2.6539, 2.6959, 2.8559");
+          "1.0861, 1.1165, 1.2372", \
+          "1.1258, 1.1562, 1.2768", \
+          "1.3670, 1.3974, 1.5181");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.2919, 0.3176, 0.4485", \
-          "0.2918, 0.3175, 0.4484", \
-          "0.2912, 0.3170, 0.4480");
+          "0.0783, 0.1083, 0.2514", \
+          "0.0783, 0.1081, 0.2514", \
+          "0.0780, 0.1081, 0.2514");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "2.1145, 2.1519, 2.2901", \
-          "2.1416, 2.1790, 2.3174", \
-          "2.2870, 2.3243, 2.4624");
+          "1.1604, 1.1845, 1.2652", \
+          "1.1891, 1.2131, 1.2937", \
+          "1.3527, 1.3766, 1.4573");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.2831, 0.3070, 0.3989", \
-          "0.2831, 0.3070, 0.3989", \
-          "0.2831, 0.3070, 0.3989");
+          "0.0816, 0.0973, 0.1559", \
+          "0.0817, 0.0972, 0.1558", \
+          "0.0810, 0.0967, 0.1555");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00081, -0.00081, -0.00081", \
-          "-0.00096, -0.00096, -0.00096", \
-          "-0.00101, -0.00101, -0.00101");
+          "-0.00139, -0.00139, -0.00139", \
+          "-0.00151, -0.00151, -0.00151", \
+          "-0.00160, -0.00160, -0.00160");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01156, 0.01156, 0.01156", \
-          "0.01137, 0.01137, 0.01137", \
-          "0.01140, 0.01140, 0.01140");
+          "0.02073, 0.02073, 0.02073", \
+          "0.02055, 0.02055, 0.02055", \
+          "0.02052, 0.02052, 0.02052");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.86236, 0.83295, 0.74574", \
-          "0.85832, 0.82893, 0.74172", \
-          "0.84415, 0.81476, 0.72768");
+          "0.37721, 0.37163, 0.36482", \
+          "0.37573, 0.37015, 0.36334", \
+          "0.38132, 0.37574, 0.36893");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.74021, 0.71984, 0.64874", \
-          "0.73883, 0.71847, 0.64739", \
-          "0.73546, 0.71507, 0.64394");
+          "0.47847, 0.46871, 0.44922", \
+          "0.47533, 0.46557, 0.44617", \
+          "0.46768, 0.45798, 0.43877");
         }
       }
     }

@@ -51,7 +51,7 @@ library (apstep_lsup_4_tt) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 34.2;
+    cell_leakage_power : 36.0;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
@@ -60,7 +60,7 @@ library (apstep_lsup_4_tt) {
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 5.4;
+      value : 6.7;
     }
     leakage_power () {
       when : "A";
@@ -70,7 +70,7 @@ library (apstep_lsup_4_tt) {
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 3.3;
+      value : 5.7;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_4_tt) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00951;
-      rise_capacitance : 0.00951;
-      fall_capacitance : 0.00951;
+      capacitance : 0.01953;
+      rise_capacitance : 0.01953;
+      fall_capacitance : 0.01954;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_4_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.9512, 0.9759, 1.0676", \
-          "0.9837, 1.0084, 1.1000", \
-          "1.1915, 1.2162, 1.3077");
+          "0.5954, 0.6145, 0.6910", \
+          "0.6365, 0.6556, 0.7320", \
+          "0.8811, 0.9002, 0.9766");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.1544, 0.1689, 0.2459", \
-          "0.1540, 0.1684, 0.2455", \
-          "0.1528, 0.1676, 0.2448");
+          "0.0509, 0.0697, 0.1597", \
+          "0.0506, 0.0696, 0.1597", \
+          "0.0509, 0.0692, 0.1597");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.9694, 0.9932, 1.0822", \
-          "0.9985, 1.0224, 1.1114", \
-          "1.1274, 1.1511, 1.2401");
+          "0.5563, 0.5717, 0.6252", \
+          "0.5877, 0.6031, 0.6565", \
+          "0.7409, 0.7564, 0.8099");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1843, 0.2000, 0.2597", \
-          "0.1843, 0.2001, 0.2598", \
-          "0.1843, 0.2000, 0.2597");
+          "0.0501, 0.0608, 0.1009", \
+          "0.0500, 0.0603, 0.1008", \
+          "0.0499, 0.0602, 0.1007");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00114, -0.00114, -0.00114", \
-          "-0.00135, -0.00135, -0.00135", \
-          "-0.00110, -0.00110, -0.00110");
+          "-0.00184, -0.00184, -0.00184", \
+          "-0.00201, -0.00201, -0.00201", \
+          "-0.00190, -0.00190, -0.00190");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01460, 0.01460, 0.01460", \
-          "0.01440, 0.01441, 0.01441", \
-          "0.01484, 0.01484, 0.01484");
+          "0.02628, 0.02628, 0.02628", \
+          "0.02606, 0.02606, 0.02606", \
+          "0.02638, 0.02638, 0.02638");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.82076, 0.78723, 0.69977", \
-          "0.81285, 0.77934, 0.69217", \
-          "0.80603, 0.77264, 0.68595");
+          "0.44368, 0.43487, 0.42310", \
+          "0.44358, 0.43475, 0.42297", \
+          "0.47647, 0.46767, 0.45586");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.88964, 0.86357, 0.77056", \
-          "0.88724, 0.86114, 0.76813", \
-          "0.88655, 0.86045, 0.76738");
+          "0.53881, 0.52650, 0.50224", \
+          "0.53478, 0.52249, 0.49835", \
+          "0.53141, 0.51920, 0.49524");
         }
       }
     }
