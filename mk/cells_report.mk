@@ -1,9 +1,11 @@
 # make cells-report: every row cell (cells/*/) beside the kit's sg13g2_LevelUp on the bench
 # of reports/labs.md (Magic extraction with parasitic C, ls_bench.py, 10 fF, 50 ps edges,
 # tt and ss from lab 1's grading.json), the issue-8 targets, and the power-sequencing
-# bench (flow/spice/power_seq.py) -> reports/cells.md (committed, short; regenerated,
-# never edited); everything measured -> $(BUILD)/reports/cells.json, runs under
-# $(BUILD)/cells_report. About 15 s on 8 cores once the kit's cell is cached.
+# bench (flow/spice/power_seq.py), and each drive family's delay against load with the
+# library's drive claims checked (flow/spice/drive_sweep.py; exit 1 when one fails)
+# -> reports/cells.md (committed, short; regenerated, never edited); everything measured
+# -> $(BUILD)/reports/cells.json, runs under $(BUILD)/cells_report. About 60 s on 8 cores
+# once the kit's cell is cached.
 .PHONY: cells-report
 cells-report: $(BUILDER)
 	$(PY) flow/spice/cells_report.py --out reports/cells.md --json $(BUILD)/reports/cells.json \

@@ -14,9 +14,12 @@ grader (grader/kitcell.py, cached), so its numbers are those of reports/labs.md.
 Area: the cell outline (prBoundary) in sites x rows of templates/row.tmpl's site; the
 kit's cell has no row outline: its drawn extent, as reports/labs.md.
 power_seq.py runs every cell and the kit's cell at the same corners (isolated and released
-for a cell with an isolation input). Everything measured goes to the JSON (under build/);
-the Markdown is short and committed. Exit 1 when a cell could not be measured or an
-isolated power sequence fails its check.
+for a cell with an isolation input). Every drive family (flow/spice/drive_sweep.py: cells
+named <stem>_<N>) is swept over drive_sweep.SWEEP_LOADS_F on the same bench and its
+CLAIMS checked (worse edge of the faster cell below the slower's at each corner and load
+from the claim's up). Everything measured goes to the JSON (under build/);
+the Markdown is short and committed. Exit 1 when a cell could not be measured, an
+isolated power sequence fails its check or a drive claim fails.
 """
 import argparse
 import json
@@ -27,6 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import drive_sweep  # noqa: E402
 import ls_bench  # noqa: E402
 import power_seq  # noqa: E402
 import rowcells  # noqa: E402
@@ -114,7 +118,31 @@ def measure(cells, work, builder, jobs):
                 res[c]['power_seq'].append(r)
             else:
                 seq_kit.append(r)
+    # Drive families: delay against load, and the library's claims about their order.
+    fams = drive_sweep.families(list(preps))
+    loads = list(drive_sweep.SWEEP_LOADS_F)
+    dres = drive_sweep.sweep({c: preps[c] for f in fams.values() for c in f}, corners, loads, work, jobs, bench)
+    dbad = drive_sweep.check(dres, corners, loads)
+    claims = []
+    for cl in drive_sweep.CLAIMS:
+        fast, slow, from_load = cl
+        margins = []
+        if fast in dres and slow in dres:
+            for k in corners:
+                for l in loads:
+                    df, ds = drive_sweep.delay(dres[fast][k][l]), drive_sweep.delay(dres[slow][k][l])
+                    if l >= from_load - 1e-18 and df is not None and ds:
+                        margins.append(((ds - df) / ds, k, l))
+        claims.append({'faster': fast, 'slower': slow, 'from_load_F': from_load,
+                       'failures': [{'corner': k, 'load_F': l, 'delay_faster_s': df, 'delay_slower_s': ds, 'why': w}
+                                    for c2, k, l, df, ds, w in dbad if c2 == cl],
+                       'min_margin': min(margins) if margins else None})
+    drive = {'loads_F': loads, 'families': fams, 'claims': claims,
+             'results': {c: {k: [dict(load_F=l, tpd_rise_s=m.get('tpd_rise_s'), tpd_fall_s=m.get('tpd_fall_s'),
+                                      E_cycle_J=e_cycle(m), functional=bool(m.get('functional')))
+                                 for l, m in sorted(dres[c][k].items())] for k in corners} for c in dres}}
     return {'bench': {k: bench[k] for k in ('corners', 'load_F', 'input_edge_10_90_s', 'period_s', 'rail_tol')},
+            'drive': drive,
             'bench_lab': lab.name if hasattr(lab, 'name') else None,
             'cells': res, 'errors': errors,
             'kit': {'cell': kit['cell'], 'metrics': kit['metrics'], 'conditions': kit.get('conditions'),
@@ -228,6 +256,50 @@ def cells_md(data):
         L.append('')
     for c, e in data['errors'].items():
         L.append('- `%s` could not be measured: %s' % (c, ' '.join(l.strip() for l in e.splitlines() if l.strip())[:300]))
+    # drive families: delay against load
+    d = data.get('drive') or {}
+    if d.get('families'):
+        loads = d['loads_F']
+        L += ['## Drive strength: delay against load', '',
+              'Each drive family (cells named `<stem>_<N>`) on the same bench with only the load on X changed '
+              '(%s fF; the %g fF column is the table above). Per load: tpd rise / fall (ps), energy per cycle '
+              '(fJ, load included). A cell\'s delay is the worse of its two edges; **bold**: the fastest of its '
+              'family at that corner and load.' % (', '.join('%g' % (l * 1e15) for l in loads), b['load_F'] * 1e15), '',
+              '| cell | corner | %s |' % ' | '.join('%g fF' % (l * 1e15) for l in loads),
+              '|---|---|%s' % ('---:|' * len(loads))]
+        res = d['results']
+        for stem, members in d['families'].items():
+            for c in members:
+                for i, corner in enumerate(corners):
+                    pts = {p['load_F']: p for p in res[c][corner]}
+                    row = []
+                    for l in loads:
+                        p = pts.get(l)
+                        wc = lambda q: max(q['tpd_rise_s'], q['tpd_fall_s']) if q and q['functional'] else None
+                        mine = wc(p)
+                        if mine is None:
+                            row.append('fails')
+                            continue
+                        best = min(v for v in (wc({x['load_F']: x for x in res[o][corner]}.get(l)) for o in members)
+                                   if v is not None)
+                        t = '%s / %s' % (_ps(p['tpd_rise_s']), _ps(p['tpd_fall_s']))
+                        row.append('%s, %s' % ('**%s**' % t if mine == best else t, _fj(p['E_cycle_J'])))
+                    L.append('| %s | %s | %s |' % ('`%s`' % c if i == 0 else '', corner, ' | '.join(row)))
+        L += ['', 'What the library states about its drives (flow/spice/drive_sweep.py `CLAIMS`), checked at every '
+              'corner and every swept load from the stated one up (worse edge); margin: the smallest '
+              '(slower - faster) / slower over those points.', '',
+              '| claim | loads (fF) | met | smallest margin |', '|---|---|---|---:|']
+        for cl in d['claims']:
+            pts = [l for l in loads if l >= cl['from_load_F'] - 1e-18]
+            mm = cl['min_margin']
+            L.append('| %s | %s | %s | %s |' % (
+                drive_sweep.claim_text((cl['faster'], cl['slower'], cl['from_load_F'])),
+                ', '.join('%g' % (l * 1e15) for l in pts),
+                'yes' if not cl['failures'] else 'no: ' + '; '.join(
+                    '%s %s %s' % (f['corner'] or '', '%g fF' % (f['load_F'] * 1e15) if f['load_F'] else '', f['why'])
+                    for f in cl['failures']),
+                'n/a' if mm is None else '%.0f %% (%s, %g fF)' % (mm[0] * 100, mm[1], mm[2] * 1e15)))
+        L.append('')
     # targets
     t = data['targets']
     L += ['## Targets (issue 8)', '']
@@ -318,7 +390,11 @@ def main(argv=None):
     with open(a.out, 'w') as f:
         f.write(md)
     print('wrote %s and %s' % (os.path.relpath(a.out, REPO), a.json))
-    bad = bool(data['errors']) or bool(iso_fail)
+    drive_fail = [cl for cl in data['drive']['claims'] if cl['failures']]
+    bad = bool(data['errors']) or bool(iso_fail) or bool(drive_fail)
+    for cl in drive_fail:
+        print('cells_report: drive claim fails: %s: %s' % (
+            drive_sweep.claim_text((cl['faster'], cl['slower'], cl['from_load_F'])), cl['failures']), file=sys.stderr)
     for c, e in data['errors'].items():
         print('cells_report: %s: %s' % (c, e), file=sys.stderr)
     for f in iso_fail:

@@ -8,6 +8,10 @@
 #                       extracted netlist of every cell with an isolation input: X holds
 #                       its stated level, peak I(IOVDD) <= 1 uA; the netlist with its
 #                       isolation devices undone fails. About 5 s on 2 cores.
+#   rowcell.drive_order the drive variants are ordered as flow/spice/drive_sweep.py CLAIMS
+#                       states (apstep_lsup_2 faster than _1 from 40 fF, _4 than _2 from
+#                       80 fF; worse edge, extracted, tt/ss/ff); a copy of _4 with a
+#                       drive-1 output stage must fail exactly that claim.
 add_test(NAME integration.rowcell.schematics
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_rowcell_schematics.py
           --out ${CMAKE_BINARY_DIR}/integration/rowcell_schematics)
@@ -16,4 +20,8 @@ add_test(NAME integration.rowcell.power_seq
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_power_seq.py
           --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/power_seq -j 2)
 set_tests_properties(integration.rowcell.power_seq PROPERTIES TIMEOUT 600 PROCESSORS 2)
+add_test(NAME integration.rowcell.drive_order
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_drive_order.py
+          --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/drive_order -j 2)
+set_tests_properties(integration.rowcell.drive_order PROPERTIES TIMEOUT 900 PROCESSORS 2)
 # --- end row cells ------------------------------------------------------------------

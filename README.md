@@ -34,8 +34,10 @@ CDL, the xschem schematic and symbol and the Verilog model. `make cells` (part
 of `make`) builds each one and checks it with the kit's DRC alone and among the
 kit's own cells (both sides, rows above and below, beside itself, mirrored and
 flipped) and with the kit's LVS. `make cells-report` writes `reports/cells.md`:
-each cell beside the kit's `sg13g2_LevelUp` on the lab bench, and a
-power-sequencing bench.
+each cell beside the kit's `sg13g2_LevelUp` on the lab bench, a
+power-sequencing bench, and delay against load (10 to 160 fF) for each drive
+family with the drive order checked (`apstep_lsup_2` faster than `_1` from
+40 fF, `_4` faster than `_2` from 80 fF; test `integration.rowcell.drive_order`).
 
 ## Row cells in your own ORFS design
 

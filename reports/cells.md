@@ -15,18 +15,47 @@ Corners: tt 27 C 1.20/3.30 V, ss 125 C 1.08/3.00 V, ff -40 C 1.32/3.60 V. Up shi
 | `apstep_lsup_1` | tt | 87.09 (24 x 2) | 559 / 694 | 595 | 31 pA | 0.91x | 0.84x / 0.89x | 0.60x |
 |  | ss |  | 1503 / 1576 | 599 | 268 pA |  | 0.89x / 0.98x | 0.64x |
 |  | ff |  | 275 / 412 | 647 | 31 pA |  | 0.83x / 0.83x | 0.57x |
-| `apstep_lsup_2` | tt | 101.61 (28 x 2) | 708 / 808 | 915 | 31 pA | 1.07x | 1.07x / 1.03x | 0.92x |
-|  | ss |  | 1890 / 1824 | 902 | 276 pA |  | 1.12x / 1.13x | 0.96x |
-|  | ff |  | 343 / 487 | 1024 | 33 pA |  | 1.03x / 0.98x | 0.90x |
-| `apstep_lsup_4` | tt | 116.12 (32 x 2) | 983 / 999 | 1771 | 31 pA | 1.22x | 1.48x / 1.28x | 1.78x |
-|  | ss |  | 2497 / 2157 | 1653 | 294 pA |  | 1.48x / 1.34x | 1.76x |
-|  | ff |  | 488 / 629 | 2099 | 37 pA |  | 1.47x / 1.26x | 1.84x |
+| `apstep_lsup_2` | tt | 101.61 (28 x 2) | 575 / 556 | 790 | 31 pA | 1.07x | 0.87x / 0.71x | 0.80x |
+|  | ss |  | 1041 / 1119 | 699 | 314 pA |  | 0.62x / 0.69x | 0.74x |
+|  | ff |  | 386 / 324 | 923 | 33 pA |  | 1.16x / 0.65x | 0.81x |
+| `apstep_lsup_4` | tt | 116.12 (32 x 2) | 623 / 578 | 1093 | 32 pA | 1.22x | 0.94x / 0.74x | 1.10x |
+|  | ss |  | 1125 / 1190 | 949 | 343 pA |  | 0.67x / 0.74x | 1.01x |
+|  | ff |  | 421 / 332 | 1313 | 37 pA |  | 1.27x / 0.67x | 1.15x |
 | `apstep_lsupen_1` | tt | 101.61 (28 x 2) | 692 / 912 | 667 | 31 pA | 1.07x | 1.04x / 1.16x | 0.67x |
 |  | ss |  | 1750 / 1853 | 647 | 277 pA |  | 1.04x / 1.15x | 0.69x |
 |  | ff |  | 367 / 557 | 749 | 31 pA |  | 1.10x / 1.12x | 0.66x |
 | kit `sg13g2_LevelUp` | tt | 95.19 (extent 4.75 x 20.04) | 662 / 783 | 993 | 181 pA | 1 | 1 / 1 | 1 |
 |  | ss |  | 1684 / 1612 | 939 | 1.8 nA | 1 | 1 / 1 | 1 |
 |  | ff |  | 332 / 498 | 1142 | 268 pA | 1 | 1 / 1 | 1 |
+
+## Drive strength: delay against load
+
+Each drive family (cells named `<stem>_<N>`) on the same bench with only the load on X changed (10, 40, 80, 160 fF; the 10 fF column is the table above). Per load: tpd rise / fall (ps), energy per cycle (fJ, load included). A cell's delay is the worse of its two edges; **bold**: the fastest of its family at that corner and load.
+
+| cell | corner | 10 fF | 40 fF | 80 fF | 160 fF |
+|---|---|---:|---:|---:|---:|
+| `apstep_lsdn_1` | tt | **116 / 532**, 28 | **233 / 665**, 72 | **387 / 807**, 129 | 693 / 1076, 245 |
+|  | ss | **176 / 896**, 23 | **358 / 1117**, 58 | **598 / 1354**, 105 | 1078 / 1806, 198 |
+|  | ff | **80 / 312**, 34 | **154 / 398**, 87 | **252 / 491**, 156 | 446 / 668, 296 |
+| `apstep_lsdn_2` | tt | 112 / 673, 37 | 176 / 779, 80 | 255 / 872, 138 | **409 / 1023**, 253 |
+|  | ss | 169 / 1118, 30 | 269 / 1293, 65 | 391 / 1447, 111 | **632 / 1699**, 205 |
+|  | ff | 78 / 395, 46 | 120 / 460, 97 | 170 / 520, 167 | **268 / 619**, 306 |
+| `apstep_lsup_1` | tt | 559 / 694, 595 | 761 / 830, 902 | 1032 / 971, 1329 | 1583 / 1230, 2195 |
+|  | ss | 1503 / 1576, 599 | 1821 / 1781, 848 | 2231 / 1989, 1197 | 3077 / 2362, 1906 |
+|  | ff | 275 / 412, 647 | 416 / 512, 1015 | 606 / 617, 1527 | 989 / 816, 2559 |
+| `apstep_lsup_2` | tt | **575 / 556**, 790 | 684 / 625, 1107 | 824 / 697, 1542 | 1104 / 828, 2414 |
+|  | ss | **1041 / 1119**, 699 | **1212 / 1221**, 963 | 1431 / 1327, 1322 | 1868 / 1516, 2043 |
+|  | ff | **386 / 324**, 923 | **461 / 375**, 1295 | 557 / 429, 1809 | 750 / 530, 2846 |
+| `apstep_lsup_4` | tt | 623 / 578, 1093 | **682 / 620**, 1388 | **752 / 663**, 1812 | **892 / 734**, 2677 |
+|  | ss | 1125 / 1190, 949 | 1218 / 1254, 1196 | **1329 / 1317**, 1547 | **1547 / 1422**, 2264 |
+|  | ff | 421 / 332, 1313 | 461 / 363, 1654 | **509 / 395**, 2151 | **605 / 449**, 3174 |
+
+What the library states about its drives (flow/spice/drive_sweep.py `CLAIMS`), checked at every corner and every swept load from the stated one up (worse edge); margin: the smallest (slower - faster) / slower over those points.
+
+| claim | loads (fF) | met | smallest margin |
+|---|---|---|---:|
+| `apstep_lsup_2` faster than `apstep_lsup_1` from 40 fF | 40, 80, 160 | yes | 10 % (ff, 80 fF) |
+| `apstep_lsup_4` faster than `apstep_lsup_2` from 80 fF | 80, 160 | yes | 7 % (ss, 80 fF) |
 
 ## Targets (issue 8)
 
@@ -60,18 +89,18 @@ Corners: tt 27 C 1.20/3.30 V, ss 125 C 1.08/3.00 V, ff -40 C 1.32/3.60 V. Up shi
 | `apstep_lsup_1` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 2 pA | 80.1 uA | 87.6 nA |  |
 | `apstep_lsup_1` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 103 pA | 42.9 uA | 61.2 nA |  |
 | `apstep_lsup_1` | A=VDD | ff | 0 / 0.00..3.60 / high / high / high | 0 | 2 pA | 139.7 uA | 112.8 nA |  |
-| `apstep_lsup_2` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 3 pA | 140.9 nA | 56.0 nA |  |
-| `apstep_lsup_2` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 173 pA | 83.7 nA | 42.2 nA |  |
-| `apstep_lsup_2` | A=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 3 pA | 214.7 nA | 69.1 nA |  |
-| `apstep_lsup_2` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 3 pA | 158.4 uA | 74.2 nA |  |
-| `apstep_lsup_2` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 173 pA | 84.6 uA | 51.2 nA |  |
-| `apstep_lsup_2` | A=VDD | ff | 0 / 0.00..3.60 / high / high / high | 0 | 3 pA | 277.1 uA | 97.4 nA |  |
-| `apstep_lsup_4` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 5 pA | 161.2 nA | 56.5 nA |  |
-| `apstep_lsup_4` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 313 pA | 93.7 nA | 42.6 nA |  |
-| `apstep_lsup_4` | A=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 6 pA | 251.1 nA | 69.6 nA |  |
-| `apstep_lsup_4` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 5 pA | 315.4 uA | 90.8 nA |  |
-| `apstep_lsup_4` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 313 pA | 168.2 uA | 62.5 nA |  |
-| `apstep_lsup_4` | A=VDD | ff | 0 / 0.00..3.60 / high / high / high | 0 | 6 pA | 552.5 uA | 119.5 nA |  |
+| `apstep_lsup_2` | A=0 | tt | high / 0.00..3.30 / 0 / 0 / 0 | high | 3 pA | 200.9 uA | 124.0 nA |  |
+| `apstep_lsup_2` | A=0 | ss | high / 0.00..3.00 / 0 / 0 / 0 | high | 171 pA | 106.4 uA | 92.0 nA |  |
+| `apstep_lsup_2` | A=0 | ff | high / 0.00..3.60 / 0 / 0 / 0 | high | 1 pA | 353.7 uA | 154.3 nA |  |
+| `apstep_lsup_2` | A=VDD | tt | high / high / high / high / high | high | 3 pA | 117.2 nA | 6.0 nA |  |
+| `apstep_lsup_2` | A=VDD | ss | high / high / high / high / high | high | 171 pA | 63.6 nA | 5.0 nA |  |
+| `apstep_lsup_2` | A=VDD | ff | high / high / high / high / high | high | 1 pA | 187.3 nA | 6.9 nA |  |
+| `apstep_lsup_4` | A=0 | tt | high / 0.00..3.30 / 0 / 0 / 0 | high | 5 pA | 394.4 uA | 1.2 uA |  |
+| `apstep_lsup_4` | A=0 | ss | high / 0.00..3.00 / 0 / 0 / 0 | high | 254 pA | 208.7 uA | 797.4 nA |  |
+| `apstep_lsup_4` | A=0 | ff | high / 0.00..3.60 / 0 / 0 / 0 | high | 2 pA | 690.9 uA | 1.6 uA |  |
+| `apstep_lsup_4` | A=VDD | tt | high / high / high / high / high | high | 5 pA | 124.8 nA | 4.7 nA |  |
+| `apstep_lsup_4` | A=VDD | ss | high / high / high / high / high | high | 254 pA | 65.8 nA | 4.2 nA |  |
+| `apstep_lsup_4` | A=VDD | ff | high / high / high / high / high | high | 2 pA | 200.1 nA | 5.3 nA |  |
 | `apstep_lsupen_1` | A=0, ISO=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 131.8 nA | 55.9 nA |  |
 | `apstep_lsupen_1` | A=0, ISO=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 103 pA | 97.7 nA | 42.1 nA |  |
 | `apstep_lsupen_1` | A=0, ISO=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 199.5 nA | 68.8 nA |  |
