@@ -9,7 +9,7 @@ A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-sc
 | kit cells (logic, flops, buffers, ties) | 439 |
 | of which flip-flops | 55 |
 | apstep row cells | 14 |
-| fill cells | 1717 |
+| fill cells | 1705 |
 
 | apstep cell | instances | rows |
 |---|---|---|
@@ -36,27 +36,27 @@ OpenROAD check_power_grid: VDD connected, VSS connected, IOVDD connected.
 
 | corner | worst setup slack (ns) | worst hold slack (ns) |
 |---|---|---|
-| tt | 5.549 | 0.097 |
-| ss | 4.685 | 0.209 |
+| tt | 5.549 | 0.096 |
+| ss | 5.333 | 0.206 |
 
 Clock 10 ns; 3.3 V inputs and outputs 2 ns of it outside the block. Worst path through each level shifter (setup slack, ns):
 
 | instance | cell | tt | ss |
 |---|---|---|---|
-| `u_dn_en` | `apstep_lsdn_1` | 7.454 | 7.203 |
-| `u_dn_load` | `apstep_lsdn_1` | 7.460 | 7.213 |
-| `u_dn_rst` | `apstep_lsdn_1` | 7.457 | 7.208 |
-| `u_dn_seed0` | `apstep_lsdn_2` | 7.295 | 6.940 |
-| `u_dn_seed1` | `apstep_lsdn_2` | 7.292 | 6.934 |
-| `u_up1_0` | `apstep_lsup_1` | 6.766 | 5.626 |
-| `u_up1_1` | `apstep_lsup_1` | 6.763 | 5.621 |
-| `u_up1_2` | `apstep_lsup_1` | 6.758 | 5.615 |
-| `u_up2_0` | `apstep_lsup_2` | 6.640 | 5.267 |
-| `u_up2_1` | `apstep_lsup_2` | 6.647 | 5.280 |
-| `u_up4_0` | `apstep_lsup_4` | 6.459 | 4.685 |
-| `u_up4_1` | `apstep_lsup_4` | 6.464 | 4.693 |
-| `u_upen_0` | `apstep_lsupen_1` | 5.553 | 5.333 |
-| `u_upen_1` | `apstep_lsupen_1` | 5.549 | 5.335 |
+| `u_dn_en` | `apstep_lsdn_1` | 7.458 | 7.208 |
+| `u_dn_load` | `apstep_lsdn_1` | 7.457 | 7.208 |
+| `u_dn_rst` | `apstep_lsdn_1` | 7.465 | 7.222 |
+| `u_dn_seed0` | `apstep_lsdn_2` | 7.292 | 6.937 |
+| `u_dn_seed1` | `apstep_lsdn_2` | 7.293 | 6.938 |
+| `u_up1_0` | `apstep_lsup_1` | 6.761 | 5.619 |
+| `u_up1_1` | `apstep_lsup_1` | 6.761 | 5.620 |
+| `u_up1_2` | `apstep_lsup_1` | 6.755 | 5.610 |
+| `u_up2_0` | `apstep_lsup_2` | 6.822 | 6.033 |
+| `u_up2_1` | `apstep_lsup_2` | 6.828 | 6.040 |
+| `u_up4_0` | `apstep_lsup_4` | 6.774 | 5.952 |
+| `u_up4_1` | `apstep_lsup_4` | 6.777 | 5.955 |
+| `u_upen_0` | `apstep_lsupen_1` | 5.553 | 5.335 |
+| `u_upen_1` | `apstep_lsupen_1` | 5.549 | 5.333 |
 
 Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
@@ -64,14 +64,14 @@ Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
 | check | result | time |
 |---|---|---|
-| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 67.9 s |
-| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 8.34 s |
+| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 117.5 s |
+| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 18.29 s |
 
 Damaged copies (tests `integration.block.damage_*`): one up shifter's IOVDD bar joined to its VDD rail instead of the IOVDD stripe (layout), and one level shifter's A and X exchanged (netlist); the kit's LVS must report a mismatch for each.
 
 ## Flow time
 
-ORFS from Verilog to the merged GDS: 209.9 s wall, 315.1 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 68.2 s. Scaled x3 for CI's 2 cores: about 14 minutes in all.
+ORFS from Verilog to the merged GDS: 340.0 s wall, 509.1 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 118.1 s. Scaled x3 for CI's 2 cores: about 23 minutes in all.
 
 ## The routed block
 
