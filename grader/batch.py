@@ -28,12 +28,40 @@ from . import kitcell, paths, reference, scoring
 from .errors import GraderError
 from .fsutil import atomic_write_text, keep_previous, safe_name, student_folder, student_of
 
-def _columns():
-    """The CSV's columns: a delay pair for every corner of the registry (_corners())."""
-    delays = tuple("%s_tpd_%s_ps" % (c, e) for c in _corners() for e in ("rise", "fall"))
-    return (("student", "file", "sha256", "status", "exit_code", "stopped_at", "points", "max_points",
-             "percent", "drc", "lvs", "extraction", "simulation", "thick_oxide_check") + delays +
-            ("reason", "report", "seconds"))
+def _columns(lab=None):
+    """The CSV's columns: one per stage of the lab's kind; a level shifter's then the
+    thick-oxide check and a delay pair for every corner of the registry (_corners()); a
+    current-mode lab's the smallest swing at each of its corners and the delay per stage
+    at 1 nA (when the lab's tail currents hold it)."""
+    from .stages import ORDER_OF
+    kind = lab.kind if lab is not None else "level_shifter"
+    head = ("student", "file", "sha256", "status", "exit_code", "stopped_at", "points", "max_points", "percent")
+    return head + ORDER_OF[kind][1:] + tuple(c for c, _ in _measured(lab, None)) + ("reason", "report", "seconds")
+
+
+def _measured(lab, g):
+    """[(column, value)] of the kind's measured columns (values '' without g)."""
+    m = (g or {}).get("metrics") or {}
+    out = []
+    if lab is None or lab.kind == "level_shifter":
+        ox = ((g or {}).get("checks") or {}).get("thick_oxide_on_3v3_side")
+        out.append(("thick_oxide_check", "" if not ox else "pass" if ox["passed"] else "fail"))
+        for c in _corners():
+            for e in ("rise", "fall"):
+                v = (m.get(c) or {}).get("tpd_%s_s" % e)
+                out.append(("%s_tpd_%s_ps" % (c, e), "" if v is None else "%.1f" % (v * 1e12)))
+        return out
+    from .stages.current_mode import iss_tag
+    corners, points = lab.bench["corners"], lab.bench["iss_A"]
+    for c in corners:
+        sw = [(m.get(c) or {}).get("swing_V@" + iss_tag(i)) for i in points]
+        sw = [v for v in sw if v is not None]
+        out.append(("%s_swing_min_mV" % c, "%.1f" % (min(sw) * 1e3) if len(sw) == len(points) else ""))
+    if 1e-9 in points:
+        for c in corners:
+            v = (m.get(c) or {}).get("tpd_s@1nA")
+            out.append(("%s_tpd_1nA_ns" % c, "" if v is None else "%.1f" % (v * 1e9)))
+    return out
 
 
 def find_submissions(folder):
@@ -52,8 +80,8 @@ def _max_points(lab):
     return scoring.grade(lab.policy, {}, None, None)["max_points"]
 
 
-def _row(student, path, g, secs, err=None, max_points=None, stopped="crash"):
-    row = {k: "" for k in _columns()}
+def _row(student, path, g, secs, err=None, max_points=None, stopped="crash", lab=None):
+    row = {k: "" for k in _columns(lab)}
     row.update(student=student, file=path, seconds="%.1f" % secs)
     none = {"points": 0, "max_points": "" if max_points is None else max_points, "percent": 0.0}
     if g is None:
@@ -63,23 +91,17 @@ def _row(student, path, g, secs, err=None, max_points=None, stopped="crash"):
     st = {s["name"]: s["status"] for s in g.get("stages", [])}
     row.update(sha256=(g["submission"].get("sha256") or ""), status=g["status"], exit_code=g["exit_code"],
                stopped_at=g.get("stopped_at") or "", reason=(g.get("reason") or "").replace("\n", " "),
-               report=os.path.join(g["out_dir"], "report.md"),
-               drc=st.get("drc", ""), lvs=st.get("lvs", ""), extraction=st.get("extraction", ""),
-               simulation=st.get("simulation", ""))
+               report=os.path.join(g["out_dir"], "report.md"))
+    from .stages import ORDER_OF
+    for name in ORDER_OF[lab.kind if lab is not None else "level_shifter"][1:]:
+        row[name] = st.get(name, "")
     if g.get("grade"):
         row.update(points=g["grade"]["points"], max_points=g["grade"]["max_points"], percent=g["grade"]["percent"])
     else:                 # not graded (bad input, tool error): no points, and the stage it stopped at
         row.update(**none)
         if not row["stopped_at"]:
             row["stopped_at"] = next((s["name"] for s in g.get("stages", []) if s["status"] == "error"), stopped)
-    ox = (g.get("checks") or {}).get("thick_oxide_on_3v3_side")
-    if ox:
-        row["thick_oxide_check"] = "pass" if ox["passed"] else "fail"
-    for c in _corners():
-        m = (g.get("metrics") or {}).get(c) or {}
-        for e in ("rise", "fall"):
-            v = m.get("tpd_%s_s" % e)
-            row["%s_tpd_%s_ps" % (c, e)] = "" if v is None else "%.1f" % (v * 1e12)
+    row.update(_measured(lab, g))
     return row
 
 
@@ -101,7 +123,7 @@ def _owner(out_dir):
         return None
 
 
-def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit, max_points=None):
+def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit, max_points=None, lab=None, env=None):
     if os.path.isdir(out_dir) and _owner(out_dir) not in (None, student):
         keep_previous(out_dir)       # another student's earlier grades: out of the way, kept whole
     cmd = [sys.executable, os.path.join(paths.REPO, "apstep"), "grade", lab_arg, path, "--out", out_dir,
@@ -116,7 +138,7 @@ def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit, max_p
     before = os.path.getmtime(gfile) if os.path.exists(gfile) else None
     # Own process group: on a timeout the whole tree (kit DRC, Magic, ngspice) is stopped.
     p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                         stdin=subprocess.DEVNULL, start_new_session=True)
+                         stdin=subprocess.DEVNULL, start_new_session=True, env=env)
     try:
         _, stderr = p.communicate(timeout=timeout)
         tail, rc = " | ".join(stderr.strip().splitlines()[-4:]), p.returncode
@@ -141,7 +163,7 @@ def _grade_child(lab_arg, student, path, out_dir, cell, timeout, with_kit, max_p
         err = "the grader wrote no grade (exit %s): %s" % (rc, tail)
     if err and g is not None and g.get("status") != "error":
         g = None
-    return _row(student, path, g, secs, err, max_points, "timeout" if rc == "timeout" else "crash")
+    return _row(student, path, g, secs, err, max_points, "timeout" if rc == "timeout" else "crash", lab)
 
 
 def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800, with_kit=True):
@@ -158,8 +180,13 @@ def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800,
     prep = time.monotonic() - t0
     rows = {}
     maxp = _max_points(lab)
+    # the submissions share the cores: a current-mode bench's parallel ngspice runs are split
+    env = dict(os.environ)
+    if "APSTEP_BENCH_JOBS" not in env:
+        env["APSTEP_BENCH_JOBS"] = str(max(1, len(os.sched_getaffinity(0)) // max(1, min(jobs, len(subs) or 1))))
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(_grade_child, lab_arg, s, p, os.path.join(out_root, d), cell, timeout, with_kit, maxp): s
+        futs = {ex.submit(_grade_child, lab_arg, s, p, os.path.join(out_root, d), cell, timeout, with_kit, maxp,
+                          lab, env): s
                 for s, p, d in subs}
         for fut in cf.as_completed(futs):
             s = futs[fut]
@@ -167,12 +194,12 @@ def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800,
                 rows[s] = fut.result()
             except Exception as e:   # never lose a row: the failure is the row
                 rows[s] = _row(s, next(p for n, p, _ in subs if n == s), None, 0.0, "batch runner error: %s" % e,
-                               maxp)
+                               maxp, lab=lab)
             r = rows[s]
             print("  %-24s %-5s %6s  %s %s" % (s, r["status"], r["points"], r["stopped_at"], r["reason"][:80]),
                   file=sys.stderr)
     buf = io.StringIO()
-    w = csv.DictWriter(buf, fieldnames=_columns())
+    w = csv.DictWriter(buf, fieldnames=_columns(lab))
     w.writeheader()
     for s, _, _ in subs:
         w.writerow(rows[s])

@@ -87,7 +87,11 @@ def main(argv):
                   % _which_lab_hint(a.lab), file=sys.stderr)
             return 2
         try:
-            lab = labmod.load(a.lab)
+            lab = labmod.load(a.lab, kinds=labmod.KINDS)
+            if a.study and lab.kind != labmod.KIND_LS:
+                print("apstep grade: error: --study is for level-shifter labs (ls_bench.py); %s is a %s lab"
+                      % (a.lab, lab.kind.replace("_", "-")), file=sys.stderr)
+                return 2
         except GraderError as e:
             hint = _which_lab_hint(a.lab, a.path)
             if hint:

@@ -11,18 +11,24 @@ schematic, built under build/).
 """
 import json
 import os
+import sys
 
 from . import paths
 from .errors import ConfigError, InputError
 
 ROLES = ("A", "X", "VDD", "IOVDD", "VSS")
-# "kind" in grading.json: the stages (DRC, LVS, extraction, the level-shifter bench) are
-# for level shifters; a current-mode lab (lab 7) is validated here with roles of its own
-# and measured by its own bench (its grading.json "bench.script"), so the level-shifter
-# batch (`apstep grade --kit`, `make reports`) leaves it out and grading one says so.
+# "kind" in grading.json decides the stages (grader/stages/__init__.py ORDER_OF): every
+# kind has the front input, drc, lvs, extraction; a level shifter then the simulation
+# stage (flow/spice/ls_bench.py, beside the kit's sg13g2_LevelUp), a current-mode lab
+# (lab 7) the stages swing, dc, restore, delay_power of its own bench (grading.json
+# bench.script, flow/spice/stscl.py; grader/stages/current_mode.py). `apstep grade LAB
+# FILE` grades both kinds; the level-shifter collections (`apstep grade --kit`, `make
+# reports`, --study) are for level shifters only and leave a current-mode lab out.
 KIND_LS, KIND_CM = "level_shifter", "current_mode"
 KINDS = (KIND_LS, KIND_CM)
 CM_ROLES = ("A", "AN", "X", "XN", "VDD", "VSS")
+# The pins the current-mode bench (stscl.py) connects, by these names, beside CM_ROLES
+CM_BIAS = ("VBN", "VBP")
 POLICY_KINDS = ("lower", "closer")
 DEFAULT_TEMPLATE = "slice80"
 ABUT_COUNT = 4
@@ -32,6 +38,12 @@ class Lab:
     @property
     def kind(self):
         return self.data.get("kind", KIND_LS)
+
+    @property
+    def stages(self):
+        """The stage names of this lab's kind, in order (grader/stages ORDER_OF)."""
+        from .stages import ORDER_OF
+        return ORDER_OF[self.kind]
 
     def __init__(self, name, folder, data, path):
         self.name = name
@@ -93,6 +105,15 @@ class Lab:
     def reference_gds(self):
         return os.path.join(paths.REPO, self.reference["gds"])
 
+    def reference_template(self):
+        """The frame the reference source is built in (its `template NAME` line)."""
+        with open(self.reference_source()) as f:
+            for ln in f:
+                w = ln.split("#", 1)[0].split()
+                if len(w) >= 2 and w[0] == "template":
+                    return w[1]
+        return DEFAULT_TEMPLATE
+
     @property
     def extra_checks(self):
         """The lab's own checks (grader/checks.py), run in the simulation stage."""
@@ -101,11 +122,16 @@ class Lab:
     @property
     def abutment(self):
         """The DRC stage's abutment check: `abutment` {template (default slice80), count
-        (copies side by side, default 4)}; `"abutment": false` turns it off."""
+        (copies side by side, default 4)}; a row template ({"template": "row"}) checks a row
+        cell among the kit's standard cells instead; `"abutment": false` turns it off."""
         cfg = self.data.get("abutment", {})
         if cfg is False:
             return None
-        return {"template": cfg.get("template", DEFAULT_TEMPLATE), "count": int(cfg.get("count", ABUT_COUNT))}
+        from . import slice_template
+        t = cfg.get("template", DEFAULT_TEMPLATE)
+        if slice_template.read(t)["kind"] == "row":   # a row cell: among the kit's cells (stages/abutment.py)
+            return {"template": t, "kind": "row"}
+        return {"template": t, "count": int(cfg.get("count", ABUT_COUNT))}
 
     def subject(self):
         """What the stages need to know about the lab's cell (not the kit's: the kit's cell
@@ -126,6 +152,10 @@ class Lab:
         keys = ("pins", "ties", "inverting", "bench", "thin_oxide_check", "extraction", "extra_checks")
         fp = {k: self.data.get(k) for k in keys}
         from .fsutil import sha256_file
+        if self.kind != KIND_LS:              # the current-mode bench script itself (stscl.py)
+            s = self.bench["script"]
+            p = os.path.join(paths.REPO, s)
+            fp["script " + s] = sha256_file(p) if os.path.isfile(p) else None
         for c in self.extra_checks:        # a check's own script (e.g. lab 5's iso_dc_test.py)
             if c.get("script"):
                 p = self._file(c["script"])
@@ -148,17 +178,49 @@ def _require(d, key, typ, where):
 
 
 def validate_current_mode(data, where, folder):
-    """A current-mode lab's grading.json: cell, CDL, pins (CM_ROLES plus its bias inputs),
-    reference source, bench.script (the lab's bench) and policy.stage_points."""
+    """A current-mode lab's grading.json: cell, CDL, pins (CM_ROLES plus its bias inputs
+    CM_BIAS, each the port of the same name: the bench connects them by name), reference
+    {source, gds}, bench {script, corners, iss_A}, policy.stage_points (one entry per stage
+    of the kind but input), abutment (as for a level shifter; a row template for a row cell)."""
     for key, typ in (("cell", str), ("schematic_cdl", str), ("pins", dict), ("bench", dict),
                      ("policy", dict), ("reference", dict)):
         _require(data, key, typ, where)
-    for r in CM_ROLES:
+    for r in CM_ROLES + CM_BIAS:
         if r not in data["pins"]:
-            raise ConfigError("%s: pins has no role %s (current-mode roles: %s)" % (where, r, ", ".join(CM_ROLES)))
+            raise ConfigError("%s: pins has no role %s (current-mode roles: %s)"
+                              % (where, r, ", ".join(CM_ROLES + CM_BIAS)))
+        if data["pins"][r] != r:
+            raise ConfigError("%s: pins %s is %r: the current-mode bench (bench.script) connects the cell's ports by "
+                              "their role names, so the port must be named %s" % (where, r, data["pins"][r], r))
     _require(data["bench"], "script", str, where + " bench")
     _require(data["reference"], "source", str, where + " reference")
+    _require(data["reference"], "gds", str, where + " reference")
     _require(data["policy"], "stage_points", dict, where + " policy")
+    b = data["bench"]
+    _require(b, "corners", list, where + " bench")
+    _require(b, "iss_A", list, where + " bench")
+    if paths.FLOW_SPICE not in sys.path:
+        sys.path.insert(0, paths.FLOW_SPICE)
+    import ls_bench
+    for c in b["corners"]:
+        if c not in ls_bench.CORNERS:
+            raise ConfigError("%s: bench.corners: %r is not a corner of flow/spice/ls_bench.CORNERS (%s)"
+                              % (where, c, ", ".join(ls_bench.CORNERS)))
+    if not b["corners"] or not b["iss_A"] or not all(isinstance(i, (int, float)) and not isinstance(i, bool)
+                                                     and i > 0 for i in b["iss_A"]):
+        raise ConfigError("%s: bench.corners and bench.iss_A (tail currents in A, each > 0) must not be empty"
+                          % where)
+    from .stages import ORDER_OF
+    want = set(ORDER_OF[KIND_CM][1:])
+    have = set(data["policy"]["stage_points"])
+    if have != want:
+        raise ConfigError("%s: policy.stage_points must name exactly the stages %s (missing: %s; unknown: %s)"
+                          % (where, ", ".join(ORDER_OF[KIND_CM][1:]), ", ".join(sorted(want - have)) or "none",
+                             ", ".join(sorted(have - want)) or "none"))
+    for k, v in data["policy"]["stage_points"].items():
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or v < 0:
+            raise ConfigError("%s: policy.stage_points.%s must be a number >= 0" % (where, k))
+    _validate_abutment(data, where)
     for rel in (data["schematic_cdl"], data["reference"]["source"]):
         p = rel if os.path.isabs(rel) else os.path.join(folder, rel)
         if not os.path.isfile(p):
@@ -166,6 +228,26 @@ def validate_current_mode(data, where, folder):
     s = data["bench"]["script"]
     if not os.path.isfile(os.path.join(paths.REPO, s)):
         raise ConfigError("%s: bench.script %s does not exist" % (where, s))
+
+
+def _validate_abutment(data, where):
+    ab = data.get("abutment", {})
+    if ab is False:
+        return
+    if not isinstance(ab, dict):
+        raise ConfigError("%s: abutment must be an object {template, count} or false" % where)
+    from . import slice_template
+    t = slice_template.read(ab.get("template", DEFAULT_TEMPLATE))
+    if t["kind"] == "row":
+        if "count" in ab:
+            raise ConfigError("%s: abutment.count is for slices; a row cell's arrangement is fixed "
+                              "(flow/klayout/row_abutment.py)" % where)
+        return
+    n = ab.get("count", ABUT_COUNT)
+    if not isinstance(n, int) or isinstance(n, bool) or not 2 <= n <= 16:
+        raise ConfigError("%s: abutment.count must be a whole number from 2 to 16 (copies side by side)" % where)
+    if not t["rails"]:
+        raise ConfigError("%s: slice template %s names no rails" % (where, t["path"]))
 
 
 def kind_of(data, where):
@@ -218,17 +300,7 @@ def validate(data, where, folder):
     for i, m in enumerate(pol["metrics"]):
         if m["better"] == "closer" and not isinstance(m.get("relative_to_reference", False), bool):
             raise ConfigError("%s policy.metrics[%d]: relative_to_reference must be true or false" % (where, i))
-    ab = data.get("abutment", {})
-    if ab is not False:
-        if not isinstance(ab, dict):
-            raise ConfigError("%s: abutment must be an object {template, count} or false" % where)
-        n = ab.get("count", ABUT_COUNT)
-        if not isinstance(n, int) or isinstance(n, bool) or not 2 <= n <= 16:
-            raise ConfigError("%s: abutment.count must be a whole number from 2 to 16 (copies side by side)" % where)
-        from . import slice_template
-        t = slice_template.read(ab.get("template", DEFAULT_TEMPLATE))
-        if not t["rails"]:
-            raise ConfigError("%s: slice template %s names no rails" % (where, t["path"]))
+    _validate_abutment(data, where)
     cdl = data["schematic_cdl"]
     cdl = cdl if os.path.isabs(cdl) else os.path.join(folder, cdl)
     if not os.path.isfile(cdl):
@@ -237,7 +309,8 @@ def validate(data, where, folder):
 
 def load(lab_arg, kinds=(KIND_LS,)):
     """The lab, validated. A lab whose kind is not in `kinds` is refused (InputError)
-    after validation: the grader's stages are for level shifters."""
+    after validation: `apstep grade LAB FILE` passes every kind (KINDS); the level-shifter
+    collections (--kit, make reports, studies) pass only KIND_LS."""
     if not lab_arg:
         raise InputError("no lab given")
     cand = os.path.join(paths.LABS, lab_arg)
@@ -260,8 +333,10 @@ def load(lab_arg, kinds=(KIND_LS,)):
     validate(data, path, folder)
     kind = kind_of(data, path)
     if kind not in kinds:
-        raise InputError("lab %r is a %s lab: the grader's stages grade level shifters; measure it with %s"
-                         % (lab_arg, kind.replace("_", "-"), data.get("bench", {}).get("script", "its bench")))
+        raise InputError("lab %r is a %s lab: this command is for %s labs (grade it with `apstep grade %s FILE.gds`; "
+                         "its bench is %s)" % (lab_arg, kind.replace("_", "-"),
+                                               " / ".join(k.replace("_", "-") for k in kinds), lab_arg,
+                                               data.get("bench", {}).get("script", "its own")))
     return Lab(data.get("lab", os.path.basename(folder)), folder, data, path)
 
 

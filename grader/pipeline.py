@@ -4,7 +4,7 @@ import os
 import sys
 
 from .errors import InputError, ToolError
-from .stages import ORDER, StageResult, inputs, drc, lvs, extraction, simulation, skipped
+from .stages import FRONT, StageResult, inputs, drc, lvs, extraction, simulation, skipped
 
 
 def say(progress, text):
@@ -17,7 +17,7 @@ def run_stages(gds, cell, expected_cell, cdl, subject, lab, work, progress=None,
     """Returns a dict with the stage results ('stages', JSON-ready). Bad input or a tool
     crash ends the run with that stage marked 'error' and out['error'] set (exit 2)."""
     t = lab.timeouts
-    out = {"stage_objs": [], "stopped_at": None, "reason": None, "error": None}
+    out = {"stage_objs": [], "stopped_at": None, "reason": None, "error": None, "order": lab.stages}
     tag = ("%s: " % label) if label else ""
 
     def record(r):
@@ -58,27 +58,59 @@ def run_stages(gds, cell, expected_cell, cdl, subject, lab, work, progress=None,
     if r.status != "pass":
         return _finish(out, "extraction")
     netlist = os.path.join(work, "extraction", cell + ".sim.spice")
-    r = guarded("simulation", lambda: simulation.run(netlist, cell, subject, lab.bench, lab.oxide,
-                                                     os.path.join(work, "simulation"), t["simulation"]))
-    record(r)
+    bench = bench_stages(lab, netlist, cell, subject, work)
+    for name in lab.stages[len(FRONT):]:
+        r = guarded(name, lambda: next(bench))
+        if r.name != name:
+            raise RuntimeError("bench of kind %s gave stage %s where %s was due" % (lab.kind, r.name, name))
+        if not record(r) or r.status == "error":
+            bench.close()
+            return _finish(out, name)
     return _finish(out, None)
 
 
+def bench_jobs():
+    """ngspice runs at once in a current-mode bench: $APSTEP_BENCH_JOBS (a batch sets it so
+    that its submissions share the cores), else the cores this process may use (at most 4)."""
+    try:
+        n = int(os.environ.get("APSTEP_BENCH_JOBS", "0"))
+    except ValueError:
+        n = 0
+    return n if n > 0 else max(1, min(4, len(os.sched_getaffinity(0))))
+
+
+def bench_stages(lab, netlist, cell, subject, work):
+    """The stages after extraction, one at a time (a generator): what they are is the lab's
+    kind (grading.json "kind", stages ORDER_OF), never the lab's name."""
+    t = lab.timeouts
+    if lab.kind == "level_shifter":
+        yield simulation.run(netlist, cell, subject, lab.bench, lab.oxide, os.path.join(work, "simulation"),
+                             t["simulation"])
+    elif lab.kind == "current_mode":
+        from .stages import current_mode
+        yield from current_mode.run(netlist, cell, lab.bench, os.path.join(work, "bench"), jobs=bench_jobs())
+    else:
+        raise RuntimeError("no bench for lab kind %r" % lab.kind)
+
+
 def _finish(out, last):
-    """Stages that did not run are listed as skipped, with the reason."""
+    """Stages that did not run are listed as skipped, with the reason. What the bench
+    stages measured (details metrics, conditions, checks) is gathered from all of them."""
     names = [r.name for r in out["stage_objs"]]
     why = "stage %s failed" % out["stopped_at"] if out["stopped_at"] else ""
-    for name in ORDER:
+    for name in out["order"]:
         if name not in names:
             out["stage_objs"].append(skipped(name, why or "an earlier stage stopped the run"))
     out["stages"] = [r.to_json() for r in out["stage_objs"]]
     out["status"] = "error" if out.get("error") else ("pass" if out["stopped_at"] is None else "fail")
-    sim = next((r for r in out["stage_objs"] if r.name == "simulation"), None)
-    det = sim.details if sim is not None else {}
-    out["metrics"] = det.get("metrics") or {}
-    out["conditions"] = det.get("conditions") or {}
-    out["checks"] = det.get("checks") or {}
-    out["waves_csv"] = det.get("waves_csv")
+    out["metrics"], out["conditions"], out["checks"], out["waves_csv"] = {}, {}, {}, None
+    for r in out["stage_objs"]:
+        det = r.details or {}
+        for key in ("metrics", "conditions"):
+            for corner, vals in (det.get(key) or {}).items():
+                out[key].setdefault(corner, {}).update(vals)
+        out["checks"].update(det.get("checks") or {})
+        out["waves_csv"] = out["waves_csv"] or det.get("waves_csv")
     return out
 
 

@@ -18,6 +18,11 @@ from .fsutil import atomic_write_json, sha256_file
 ARRAY_N = 4        # as the Makefile builds it (build/gds/<cell>_x4.gds beside the cell)
 MEASURING_CODE = ("grader/stages/extraction.py", "grader/stages/simulation.py", "grader/thick_oxide.py",
                   "grader/pipeline.py", "flow/spice/ls_bench.py", "grader/checks.py")
+# a current-mode lab (lab 7): its bench stages and the lab's bench script (stscl.py, also
+# hashed through the lab's bench_fingerprint)
+MEASURING_CODE_OF = {"level_shifter": MEASURING_CODE,
+                     "current_mode": ("grader/stages/extraction.py", "grader/stages/current_mode.py",
+                                      "grader/pipeline.py", "flow/spice/ls_bench.py", "flow/spice/stscl.py")}
 
 
 @contextmanager
@@ -32,9 +37,9 @@ def locked(name):
             fcntl.flock(f, fcntl.LOCK_UN)
 
 
-def code_fingerprint():
+def code_fingerprint(kind="level_shifter"):
     h = hashlib.sha256()
-    for rel in MEASURING_CODE:
+    for rel in MEASURING_CODE_OF[kind]:
         h.update(rel.encode())
         h.update(sha256_file(os.path.join(paths.REPO, rel)).encode())
     return h.hexdigest()
@@ -46,7 +51,7 @@ def cache_key(gds, lab, cdl=None, extra=None, fingerprint=None):
     h.update(json.dumps(lab.bench_fingerprint() if fingerprint is None else fingerprint, sort_keys=True).encode())
     if cdl:
         h.update(sha256_file(cdl).encode())
-    h.update(code_fingerprint().encode())
+    h.update(code_fingerprint(lab.kind).encode())
     h.update(paths.kit_dir().encode())
     from .stages.extraction import cache_tag     # '' for Magic: its keys are unchanged
     h.update(cache_tag().encode())
@@ -87,8 +92,11 @@ def ensure_gds(lab, progress=None):
     src = lab.reference_source()
     if not os.path.isfile(src):
         raise ConfigError("reference source %s (grading.json reference.source) does not exist" % src)
+    from . import slice_template
+    tname = lab.reference_template()
+    slice_frame = slice_template.read(tname)["kind"] == "slice"
     with locked("build-" + os.path.basename(gds)):
-        sources = [src, os.path.join(paths.TEMPLATES, "slice80.tmpl")]
+        sources = [src, slice_template.path_of(tname)]
         if os.path.isfile(paths.BUILDER):
             sources.append(paths.BUILDER)
         if os.path.isfile(gds) and all(os.path.getmtime(gds) >= os.path.getmtime(s)
@@ -100,9 +108,12 @@ def ensure_gds(lab, progress=None):
         os.makedirs(os.path.dirname(gds), exist_ok=True)
         stem = os.path.splitext(gds)[0]
         tmp, tmp_arr = stem + ".grader-tmp.gds", stem + "_x%d.grader-tmp.gds" % ARRAY_N
-        _run([builder, src, "--templates", paths.TEMPLATES, "--gds", tmp, "--array", str(ARRAY_N),
-              "--array-gds", tmp_arr], "apstep-build of the reference")
-        os.replace(tmp_arr, "%s_x%d.gds" % (stem, ARRAY_N))
+        if slice_frame:      # a slice: also its row of ARRAY_N, as the Makefile builds it
+            _run([builder, src, "--templates", paths.TEMPLATES, "--gds", tmp, "--array", str(ARRAY_N),
+                  "--array-gds", tmp_arr], "apstep-build of the reference")
+            os.replace(tmp_arr, "%s_x%d.gds" % (stem, ARRAY_N))
+        else:                # a row cell (lab 7): the cell alone
+            _run([builder, src, "--templates", paths.TEMPLATES, "--gds", tmp], "apstep-build of the reference")
         os.replace(tmp, gds)
     return gds
 
@@ -136,7 +147,8 @@ def ensure(lab, progress=None):
         data = {"cell": lab.cell, "gds": paths.rel(gds), "sha256": sha256_file(gds), "key": key,
                 "source": paths.rel(lab.reference_source()), "metrics": res["metrics"],
                 "conditions": res["conditions"], "checks": res["checks"],
-                "waves_csv": os.path.join(cdir, "work", "simulation", os.path.basename(res["waves_csv"])),
+                "waves_csv": (os.path.join(cdir, "work", "simulation", os.path.basename(res["waves_csv"]))
+                              if res["waves_csv"] else None),
                 "picture": None if pic_err else pic, "stages": res["stages"], "cache_dir": cdir}
         atomic_write_json(path, data, keep=False)
         data["cache"] = "measured"

@@ -193,9 +193,11 @@ def _compared(g, r):
 def measurement_table(g, kname):
     """The Markdown lines of the measurement table: values, and a comparison only where it
     means something (two positive values; the duty cycle as distance from 50 %; the static
-    currents as they are scored)."""
-    L = ["| corner | metric | yours | reference | yours vs reference | %s |" % kname,
-         "|---|---|---:|---:|---:|---:|"]
+    currents as they are scored). No kit column for a lab without a kit cell
+    (grade.json comparison_kit false: a current-mode lab)."""
+    kit_col = g.get("comparison_kit", True)
+    L = ["| corner | metric | yours | reference | yours vs reference |%s" % (" %s |" % kname if kit_col else ""),
+         "|---|---|---:|---:|---:|%s" % ("---:|" if kit_col else "")]
     notes = []
     for r in g.get("comparison") or []:
         if r["metric"] == "duty_out":
@@ -205,7 +207,8 @@ def measurement_table(g, kname):
         comp, note = _compared(g, r)
         if note and note not in notes:
             notes.append(note)
-        L.append("| %s | %s | %s | %s | %s | %s |" % (r["corner"], r["words"], cells[0], cells[1], comp, cells[2]))
+        L.append("| %s | %s | %s | %s | %s |%s" % (r["corner"], r["words"], cells[0], cells[1], comp,
+                                                   " %s |" % cells[2] if kit_col else ""))
     for n in notes:
         L.append("")
         L.append(n)
@@ -254,7 +257,16 @@ def markdown(g):
                 L.append("- " + m)
     drc = next((s for s in g["stages"] if s["name"] == "drc"), None)
     ab = (drc or {}).get("details", {}).get("abutment") if drc and drc["status"] in ("pass", "fail") else None
-    if ab:
+    if ab and ab.get("kind") == "row":
+        L.append("")
+        if ab["passed"]:
+            L.append("Abutment (DRC stage): your row cell among the kit's %s, %d copies in rows of both "
+                     "orientations (mirrored, beside itself), is DRC clean." % (" and ".join(ab["neighbours"]),
+                                                                               ab["copies"]))
+        else:
+            L.append("Abutment (DRC stage): FAILED (your row cell among the kit's %s); the faults are listed under "
+                     "drc above." % " and ".join(ab["neighbours"]))
+    elif ab:
         L.append("")
         rails = ", ".join("%s (%s)" % (r["rail"], "both edges" if r["left"] and r["right"] else
                                         "not " + " and ".join(s for s in ("left", "right") if not r[s]))
@@ -325,6 +337,9 @@ def markdown(g):
         L.append("")
         conds = g.get("conditions") or (g.get("reference") or {}).get("conditions") or {}
         for c, cd in conds.items():
+            if cd.get("words"):          # the bench says its own conditions (a current-mode lab)
+                L.append("- " + cd["words"])
+                continue
             L.append("- %s: %g C, VDD %.2f V, IOVDD %.2f V, load %.3g fF, input edge %.3g ps (10-90 %%), "
                      "period %.3g ns" % (c, cd["temp_C"], cd["VDD"], cd["IOVDD"], cd["load_F"] * 1e15,
                                          cd["input_edge_10_90_s"] * 1e12, cd["period_s"] * 1e9))

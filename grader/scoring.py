@@ -1,7 +1,8 @@
 """The grading policy of grading.json applied to measured metrics.
 
-  stage_points: points for each stage passed (drc, lvs, extraction, simulation)
-  metrics: one entry per graded measurement, at a corner:
+  stage_points: points for each stage passed (drc, lvs, extraction, simulation; a
+                current-mode lab: drc, lvs, extraction, swing, dc, restore, delay_power)
+  metrics: (optional; a current-mode lab has none) one entry per graded measurement, at a corner:
     better "lower":  ratio = max(student, floor) / max(reference, floor); full points up
                      to full_at_ratio, none from zero_at_ratio, linear between
                      (floor, optional, keeps pA leakage noise from deciding a grade)
@@ -92,6 +93,16 @@ def compare(student, reference, kit, corners):
     return rows
 
 
+def compare_lab(lab, student, reference, kit):
+    """The comparison table of the lab's kind: a level shifter's DISPLAY metrics beside the
+    reference's and the kit cell's; a current-mode lab's bench numbers per corner and tail
+    current beside the reference's (stages/current_mode.DISPLAY; no kit cell)."""
+    if lab.kind == "current_mode":
+        from .stages import current_mode
+        return current_mode.compare(student, reference, lab.bench["corners"], lab.bench["iss_A"])
+    return compare(student, reference, kit, lab.bench["corners"])
+
+
 def grade(policy, stages, student, reference):
     """stages: {name: status}. Returns the grade dict."""
     sp = policy["stage_points"]
@@ -103,7 +114,7 @@ def grade(policy, stages, student, reference):
         points += got
         maxp += pts
     sim_ok = stages.get("simulation") == "pass"
-    for rule in policy["metrics"]:
+    for rule in policy.get("metrics", []):
         c, k = rule["corner"], rule["metric"]
         s = ((student or {}).get(c) or {}).get(k)
         r = ((reference or {}).get(c) or {}).get(k)

@@ -23,7 +23,7 @@ def read(name):
             lines = f.readlines()
     except OSError as e:
         raise ConfigError("cannot read slice template %s: %s" % (p, e.strerror or e))
-    t = {"name": None, "path": p, "rails": []}
+    t = {"name": None, "path": p, "rails": [], "kind": "slice"}
     for n, ln in enumerate(lines, 1):
         w = ln.split("#", 1)[0].split()
         if not w:
@@ -31,6 +31,10 @@ def read(name):
         try:
             if w[0] == "template":
                 t["name"] = w[1]
+            elif w[0] == "kind":
+                if w[1] not in ("slice", "row"):
+                    raise ValueError("kind must be slice or row")
+                t["kind"] = w[1]
             elif w[0] in ("width", "height", "grid", "keepout"):
                 t[w[0]] = float(w[1])
             elif w[0] == "rail":
@@ -44,6 +48,8 @@ def read(name):
                                    "rows": [int(w[4]), int(w[5])]})
         except (IndexError, ValueError) as e:
             raise ConfigError("%s line %d: %s" % (p, n, e))
+    if t["kind"] == "row":      # a row cell's frame: the kit's site (row_abutment.py reads the rest)
+        return t
     for k in ("width", "height", "grid"):
         if k not in t:
             raise ConfigError("slice template %s has no %s" % (p, k))

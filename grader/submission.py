@@ -108,25 +108,30 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
         g["timing_s"]["reference (%s)" % ref.get("cache")] = round(time.monotonic() - t, 2)
         g["reference"] = {k: ref.get(k) for k in ("cell", "gds", "sha256", "source", "metrics", "cache_dir", "cache")}
         kit = {}
-        if with_kit:
+        g["kind"] = lab.kind
+        g["comparison_kit"] = bool(lab.kit_cell)       # a column for the kit's cell in the report
+        if with_kit and lab.kit_cell:
             t = time.monotonic()
             kit = kitcell.ensure(lab, progress)
             g["timing_s"]["kit cell (%s)" % kit.get("cache", "n/a")] = round(time.monotonic() - t, 2)
             g["kit_cell"] = {k: kit.get(k) for k in ("cell", "gds", "source", "pins", "status", "metrics",
                                                       "cache_dir", "cache", "error")}
-        g["comparison"] = scoring.compare(res["metrics"], ref["metrics"], kit.get("metrics"), lab.bench["corners"])
+        g["comparison"] = scoring.compare_lab(lab, res["metrics"], ref["metrics"], kit.get("metrics"))
         g["grade"] = scoring.grade(lab.policy, pipeline.stage_status(res), res["metrics"], ref["metrics"])
         g["status"] = res["status"]
         g["exit_code"] = 0 if res["status"] == "pass" else 1
 
-        wc = lab.bench["waveform_corner"]
+        wc = lab.bench.get("waveform_corner")
         g["pictures"]["waveform_corner"] = wc
         mine = os.path.join(work, "simulation", "waves_%s.csv" % wc)
         curves = [("%s (yours)" % student, mine if os.path.isfile(mine) else None, "-"),
                   ("reference %s" % lab.cell, ref.get("waves_csv"), "--")]
         if kit.get("waves_csv"):
             curves.append(("kit %s" % kit.get("cell"), kit["waves_csv"], ":"))
-        if not os.path.isfile(mine):
+        if not wc:          # a bench without a waveform (a current-mode lab's line: DC and delay runs)
+            g["pictures"]["waveform_error"] = "this lab's bench (%s) draws no waveform" % lab.bench.get(
+                "script", "its bench")
+        elif not os.path.isfile(mine):
             g["pictures"]["waveform_error"] = "your cell was not simulated (stopped at %s)" % g["stopped_at"]
         else:
             wpng = os.path.join(out_dir, "waveform.png")

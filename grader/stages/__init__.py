@@ -2,7 +2,14 @@
 that cannot run because a tool crashed raises errors.ToolError instead (exit 2)."""
 import time
 
-ORDER = ("input", "drc", "lvs", "extraction", "simulation")
+# The stages of a lab, from its grading.json "kind" (grader/lab.py): the front (input to
+# extraction) is the same for every kind; the bench stages after it are the kind's own.
+FRONT = ("input", "drc", "lvs", "extraction")
+ORDER_OF = {
+    "level_shifter": FRONT + ("simulation",),                              # stages/simulation.py
+    "current_mode": FRONT + ("swing", "dc", "restore", "delay_power"),     # stages/current_mode.py
+}
+ORDER = ORDER_OF["level_shifter"]
 
 
 class StageResult:

@@ -1,5 +1,5 @@
 """The DRC stage's abutment check: can the student's slice sit in a row of slices at the
-pad pitch, rails continuing across every shared edge?
+pad pitch, rails continuing across every shared edge? (A row cell: see prepare_row below.)
 
 Three parts, all data from the slice template (templates/slice80.tmpl, grading.json
 `abutment` {template, count}):
@@ -40,9 +40,11 @@ def _um(v):
 def prepare(gds, cell, work, cfg):
     """Width and rail checks on the cell; builds the array GDS when the width is right.
     Returns a dict (JSON-ready) with 'faults' (messages) and 'array_gds'/'array_cell'
-    (None when the array cannot be built)."""
+    (None when the array cannot be built). A row template: prepare_row."""
     import klayout.db as db
     t = slice_template.read(cfg["template"])
+    if t["kind"] == "row":
+        return prepare_row(gds, cell, work, cfg, t)
     n = int(cfg["count"])
     W = t["width"]
     ly = db.Layout()
@@ -250,6 +252,8 @@ def _copy_of_single(rule, box, singles, W, n):
 def compare(prep, single, array):
     """The array's violations that are not copies of the single cell's: abutment faults,
     grouped by rule, each located against the nearest shared edge. Fills prep."""
+    if prep.get("kind") == "row":
+        return compare_row(prep, single, array)
     s_items, _ = _items(single["lyrdb"])
     a_items, descr = _items(array["lyrdb"])
     W, n = prep["width_um"], prep["count"]
@@ -300,3 +304,133 @@ def compare(prep, single, array):
         prep["faults"].append("abutment: ... and %d more rule(s); see %s"
                               % (len(prep["array_only"]) - MAX_RULES_LISTED, ", ".join(array["lyrdb"])))
     return prep
+
+
+# ---------------------------------------------------------------- row cells
+# A row cell (templates/row.tmpl, `"abutment": {"template": "row"}`) is not a slice: it
+# sits in a standard-cell row on the kit's CoreSite, beside the kit's own cells, in rows
+# of both orientations. flow/klayout/row_abutment.py (the same arrangement the row-cell
+# tests of `make cells` check) places it four times in a row between kit cells (one copy
+# mirrored, so each edge meets a kit cell, its own other edge and its own mirror image),
+# under and over full rows of kit cells, once upright and once flipped; that top cell goes
+# to the same kit DRC as the cell alone, at the same time. The outline must be the
+# prBoundary box at (0, 0), a whole number of sites wide and of rows high.
+
+def prepare_row(gds, cell, work, cfg, t):
+    import klayout.db as db
+    import row_abutment
+    out = {"kind": "row", "template": slice_template.path_of(cfg["template"]), "template_name": t["name"],
+           "neighbours": list(row_abutment.KIT_NEIGHBOURS), "copies": 2 * len(row_abutment.COPIES),
+           "site_um": [SITE_W_UM, row_abutment.SITE_H], "faults": [], "array_gds": None, "array_cell": None,
+           "array_only": [], "passed": None}
+    ly = db.Layout()
+    try:
+        ly.read(gds)
+    except Exception as e:  # noqa: BLE001  the input stage read it already
+        raise ToolError("abutment check: klayout.db cannot read %s: %s" % (gds, e))
+    top = ly.cell(cell)
+    try:
+        box = row_abutment._outline(ly, top)      # noqa: SLF001  the same outline the arrangement uses
+    except row_abutment.AbutmentError as e:
+        out["faults"].append(coded("APS-ABT-010", "outline: %s; a row cell's outline is its prBoundary box, "
+                                   "which the placer abuts (templates/row.tmpl)" % e))
+        return out
+    out["outline_um"] = [_um(box.left), _um(box.bottom), _um(box.right), _um(box.top)]
+    sites = box.width() / SITE_W_UM
+    out["sites"] = round(sites, 3)
+    if abs(sites - round(sites)) > 1e-6:
+        out["faults"].append(coded("APS-ABT-011", "outline: %.3f um wide, not a whole number of %.2f um sites "
+                                   "(%.3f sites): beside the kit's cells it would leave a gap or overlap"
+                                   % (box.width(), SITE_W_UM, sites)))
+        return out
+    os.makedirs(work, exist_ok=True)
+    path = os.path.join(work, "%s_row.gds" % cell)
+    try:
+        info = row_abutment.build(gds, cell, path, top_name="%s_row" % cell)
+    except row_abutment.AbutmentError as e:
+        out["faults"].append(coded("APS-ABT-012", "cannot place the cell in a row of the kit's cells: %s" % e))
+        return out
+    out.update(array_gds=path, array_cell=info["top"], rows=info["rows"], bottom_rail=info["bottom"],
+               width_um=_um(info["width_um"]))
+    return out
+
+
+SITE_W_UM = 0.48     # CoreSite (templates/row.tmpl site CoreSite 0.48 3.78)
+
+
+def compare_row(prep, single, array):
+    """The arrangement's violations are abutment faults when the cell alone is clean; when
+    it is not (the DRC stage fails on it anyway), those of rules the cell alone does not
+    break are. Grouped by rule with the first location in the arrangement."""
+    s_items, _ = _items(single["lyrdb"])
+    a_items, descr = _items(array["lyrdb"])
+    own = set(r for r, _ in s_items)
+    groups = {}
+    for rule, box in a_items:
+        if rule in own:
+            continue
+        g = groups.setdefault(rule, {"rule": rule, "description": descr.get(rule, ""), "count": 0,
+                                     "first_at_um": None})
+        g["count"] += 1
+        if g["first_at_um"] is None and box is not None:
+            g["first_at_um"] = [_um((box[0] + box[2]) / 2), _um((box[1] + box[3]) / 2)]
+    prep["array_only"] = sorted(groups.values(), key=lambda g: g["rule"])
+    prep["array_total"] = array["total"]
+    if own:
+        prep["not_judged_rules"] = sorted(own)
+    for g in prep["array_only"][:MAX_RULES_LISTED]:
+        what = (" - %s" % g["description"]) if g["description"] else ""
+        where = ("the first at (%.3f, %.3f) um in %s (open it in KLayout beside its report database)"
+                 % (g["first_at_um"][0], g["first_at_um"][1], prep["array_gds"]) if g["first_at_um"]
+                 else "(no location)")
+        prep["faults"].append(coded("APS-ABT-013", "abutment: rule %s%s: %d violation(s) with your cell in a row "
+                                    "among the kit's %s (both row orientations, mirrored, beside itself) that your "
+                                    "cell alone does not have, %s" % (g["rule"], what, g["count"],
+                                                                     " and ".join(prep["neighbours"]), where)))
+    if len(prep["array_only"]) > MAX_RULES_LISTED:
+        prep["faults"].append("abutment: ... and %d more rule(s); see %s"
+                              % (len(prep["array_only"]) - MAX_RULES_LISTED, ", ".join(array["lyrdb"])))
+    return prep
+
+
+def words(prep):
+    """One phrase for the DRC stage's summary."""
+    if prep.get("kind") == "row":
+        if prep["passed"]:
+            return "abuts: in a row among the kit's %s (%d copies, both orientations) DRC clean" % (
+                " and ".join(prep["neighbours"]), prep["copies"])
+        return "does not abut: %d abutment fault(s) (%s)" % (len(prep["faults"]), describe(prep))
+    if prep["passed"]:
+        return "abuts: %d copies at %g um pitch are clean, rails reach both edges" % (prep["count"],
+                                                                                      prep["width_um"])
+    return "does not abut: %d abutment fault(s) (%s)" % (len(prep["faults"]), describe(prep))
+
+
+def hint(prep):
+    if prep.get("kind") == "row":
+        return ("Your row cell must abut the kit's standard cells: its outline (prBoundary) starts at (0, 0), is a "
+                "whole number of %.2f x %.2f um sites, its Metal1 rails run from edge to edge, and nothing of it "
+                "comes nearer a neighbour than the rules allow (templates/row.tmpl, docs/slice-template.md)."
+                % tuple(prep["site_um"]))
+    return ("Your slice must abut: it is %g um wide (the pad pitch) and its rails run from edge to edge, "
+            "so slices side by side join their supplies (docs/slice-template.md)." % prep["width_um"])
+
+
+def describe(prep):
+    k = []
+    if prep.get("kind") == "row":
+        if prep["array_gds"] is None:
+            k.append("outline")
+        if prep["array_only"]:
+            k.append("row-only DRC: " + ", ".join("%s x%d" % (g["rule"], g["count"]) for g in prep["array_only"]))
+        return "; ".join(k)
+    if prep["width_ok"] is False:
+        k.append("width %.3f um, not %g" % (prep["cell_width_um"], prep["width_um"]))
+    if prep.get("origin_ok") is False:
+        k.append("origin at x = %.3f um, not 0" % prep["cell_bbox_um"][0])
+    bad = ["%s %s" % (r["rail"], s) for r in prep["rails"] for s in ("left", "right") if not r[s]]
+    if bad:
+        k.append("rail(s) not reaching the edge: " + ", ".join(bad))
+    if prep["array_only"]:
+        k.append("array-only DRC: " + ", ".join("%s x%d" % (g["rule"], g["count"]) for g in prep["array_only"]))
+    return "; ".join(k)

@@ -6,8 +6,9 @@ For a lab's slice (not the kit's cell) the stage also checks that the cell abuts
 (stages/abutment.py): its width is the template's (the pad pitch), its rails reach both
 side edges, and `count` copies side by side (x = 0, W, 2W, ...) are as clean as the cell
 alone. The array's kit DRC runs at the same time as the cell's (two kit processes, each
-single-threaded), so the stage takes about as long as one run. The stage fails when
-either the cell or the abutment fails."""
+single-threaded), so the stage takes about as long as one run. A row cell (grading.json
+"abutment": {"template": "row"}) is checked among the kit's standard cells instead
+(abutment.prepare_row). The stage fails when either the cell or the abutment fails."""
 import os
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,13 +20,38 @@ MAX_RULES_LISTED = 12
 DECK = "kit run_drc.py --no_density (main deck + sg13g2_maximal extra rules)"
 
 
+CRASH_MARK = "Signal number:"      # KLayout's own crash handler, in the kit's log
+
+
+def _crashed(run_dir):
+    try:
+        with open(os.path.join(run_dir, "kit_drc.log"), errors="replace") as f:
+            return CRASH_MARK in f.read()
+    except OSError:
+        return False
+
+
 def _drc(gds, cell, run_dir, timeout):
+    """The kit's DRC. When KLayout itself crashes (a signal: seen as SIGSEGV in KLayout 0.30.8's
+    deep-mode teardown, DeepShapeStore destructor, 2 of 10 runs on lab 7's row arrangement
+    while another kit run was going on; never reproduced alone),
+    the run gave no result at all: it is run once more, and the result says so
+    (`crash_retried`). A second crash, or any other failure, is a tool error (exit 2)."""
     from kitglue import GlueError
     from drc import run_drc
-    try:
-        return run_drc(gds, cell, run_dir, timeout=timeout)
-    except GlueError as e:
-        raise ToolError("DRC of %s (cell %s) could not run: %s" % (gds, cell, e))
+    first = None
+    for attempt in (1, 2):
+        try:
+            r = run_drc(gds, cell, run_dir, timeout=timeout)
+            if first:
+                r["crash_retried"] = first
+            return r
+        except GlueError as e:
+            if attempt == 1 and _crashed(run_dir):
+                first = "the kit's KLayout crashed on the first run (%s kept as kit_drc.crash.log); run again" % CRASH_MARK
+                os.replace(os.path.join(run_dir, "kit_drc.log"), os.path.join(run_dir, "kit_drc.crash.log"))
+                continue
+            raise ToolError("DRC of %s (cell %s) could not run: %s" % (gds, cell, e))
 
 
 def run(gds, cell, run_dir, timeout, abutment=None):
@@ -33,6 +59,7 @@ def run(gds, cell, run_dir, timeout, abutment=None):
     prep = None
     if abutment:
         prep = abut.prepare(gds, cell, os.path.join(run_dir, "abutment"), abutment)
+    ra = None
     if prep and prep["array_gds"]:
         # one core: one after the other (same work, no thrashing); else both at once
         workers = 2 if len(os.sched_getaffinity(0)) > 1 else 1
@@ -53,13 +80,14 @@ def run(gds, cell, run_dir, timeout, abutment=None):
                       "description": v.get("description", ""), "cell": v.get("cell", cell)})
     res.details = {"deck": DECK, "total": r["total"], "rules": rules,
                    "report_db": [paths.rel(p) for p in r["lyrdb"]], "kit_seconds": r["seconds"]}
+    retried = [x for x in (r, ra) if x and x.get("crash_retried")]
+    if retried:
+        res.details["crash_retried"] = [x["cell"] for x in retried]
     abut_words = ""
     if prep is not None:
         prep["passed"] = not prep["faults"]
         res.details["abutment"] = prep
-        abut_words = ("abuts: %d copies at %g um pitch are clean, rails reach both edges"
-                      % (prep["count"], prep["width_um"]) if prep["passed"] else
-                      "does not abut: %d abutment fault(s) (%s)" % (len(prep["faults"]), _kinds(prep)))
+        abut_words = abut.words(prep)
     if r["clean"] and (prep is None or prep["passed"]):
         return res.done("pass", "DRC clean (kit deck with extra rules, no density)" +
                         ("; " + abut_words if abut_words else ""))
@@ -73,8 +101,7 @@ def run(gds, cell, run_dir, timeout, abutment=None):
                                                          ", ".join(res.details["report_db"])))
     if prep is not None and not prep["passed"]:
         msgs.extend(prep["faults"])
-        msgs.append("Your slice must abut: it is %g um wide (the pad pitch) and its rails run from edge to edge, "
-                    "so slices side by side join their supplies (docs/slice-template.md)." % prep["width_um"])
+        msgs.append(abut.hint(prep))
     dbs = res.details["report_db"] + ((prep or {}).get("report_db") or [])
     msgs.append("Open the report database%s in KLayout (Tools > Marker Browser) to see every marker: %s."
                 % ("s" if len(dbs) > 1 else "", ", ".join(dbs)))
@@ -87,16 +114,3 @@ def run(gds, cell, run_dir, timeout, abutment=None):
             summary += "; the cell " + abut_words
     return res.done("fail", summary, msgs)
 
-
-def _kinds(prep):
-    k = []
-    if prep["width_ok"] is False:
-        k.append("width %.3f um, not %g" % (prep["cell_width_um"], prep["width_um"]))
-    if prep.get("origin_ok") is False:
-        k.append("origin at x = %.3f um, not 0" % prep["cell_bbox_um"][0])
-    bad = ["%s %s" % (r["rail"], s) for r in prep["rails"] for s in ("left", "right") if not r[s]]
-    if bad:
-        k.append("rail(s) not reaching the edge: " + ", ".join(bad))
-    if prep["array_only"]:
-        k.append("array-only DRC: " + ", ".join("%s x%d" % (g["rule"], g["count"]) for g in prep["array_only"]))
-    return "; ".join(k)

@@ -8,7 +8,14 @@
 #   stscl.delay           target 4: buffer tpd per stage at every corner and ISS (transient)
 #   stscl.dly             targets 6-8: the delay cell's delay vs VC and swing (about 3 min on 2 cores)
 #   stscl.schematics      the xschem schematics equal the CDL (damaged copies caught)
-#   stscl.grading         lab 7's grading.json valid; the level-shifter batch leaves it out
+#   stscl.grading         lab 7's grading.json valid, its stages from its kind; the level-shifter
+#                         collections (--kit, make reports) leave it out
+#   stscl.grader.reference  `apstep grade lab7_current_mode` on the reference: every stage, full
+#                         points, the reference measured and cached (the one full bench run of the
+#                         grader tests, twice: submission and cached reference)
+#   stscl.grader.damage   must fail, graded as a batch: load bulk on VDD and tail removed stop at
+#                         LVS, the cell drawn 0.3 um off its outline stops at DRC (row abutment);
+#                         the swing stage alone catches bulk on VDD; wrong top cell exits 2
 #   stscl.damage.bulk_vdd must fail: load bulk on VDD, caught by the swing check
 #   stscl.damage.no_tail  must fail: tail removed, caught by the swing check and DC test
 foreach(cell apstep_stscl_buf apstep_stscl_dly)
@@ -35,4 +42,13 @@ add_test(NAME integration.stscl.schematics
 add_test(NAME integration.stscl.grading
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_stscl_grading.py)
 set_tests_properties(integration.stscl.schematics integration.stscl.grading PROPERTIES TIMEOUT 300)
+foreach(case reference damage)
+  add_test(NAME integration.stscl.grader.${case}
+    COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_grader_lab7.py --case ${case}
+            --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stscl/grader_${case} -j 2)
+  set_tests_properties(integration.stscl.grader.${case} PROPERTIES TIMEOUT 1500 PROCESSORS 2)
+endforeach()
+# the damage grades compare with the cached reference: measure it first
+set_tests_properties(integration.stscl.grader.reference PROPERTIES FIXTURES_SETUP stscl_grader_ref)
+set_tests_properties(integration.stscl.grader.damage PROPERTIES FIXTURES_REQUIRED stscl_grader_ref)
 # --- end lab 7 --------------------------------------------------------------------------

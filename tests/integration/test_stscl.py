@@ -25,7 +25,6 @@ Prints the violations; exit 0 when the case's expectation holds.
 """
 import argparse
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -34,15 +33,13 @@ import stscl  # noqa: E402
 
 
 def damaged(case, out):
-    text = open(stscl.source_of(stscl.BUF)).read()
-    if case == 'bulk_vdd':
-        new = text.replace('d=X b=X', 'd=X b=VDD')
-        new = re.sub(r'(tap\s+TX\s+ntap at \d+ \d+ contacts=\d+) net=X\b', r'\1 net=VDD', new)
-        new = re.sub(r'well\s+NWX nwell net=X cover MP2 TX', 'well NWX nwell net=VDD cover MP2 TX band=none', new)
-    else:
-        new = '\n'.join(l for l in text.splitlines() if not re.match(r'\s*(chain\s+TC|device\s+MNT\d)', l)) + '\n'
-    if new == text:
-        raise SystemExit('test_stscl: the %s damage did not change the source (source edited?)' % case)
+    """The damaged source (tests/cases/grader/stscl_damage.py, shared with the grader's tests)."""
+    sys.path.insert(0, os.path.join(ROOT, 'tests', 'cases', 'grader'))
+    import stscl_damage
+    try:
+        new = stscl_damage.damage_symlay(case, open(stscl.source_of(stscl.BUF)).read())
+    except stscl_damage.DamageError as e:
+        raise SystemExit('test_stscl: %s' % e)
     d = os.path.join(out, 'src_' + case)
     os.makedirs(d, exist_ok=True)
     p = os.path.join(d, stscl.BUF + '.symlay')

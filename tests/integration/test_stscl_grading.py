@@ -1,8 +1,11 @@
 #!/usr/bin/python3
-"""Lab 7's grading.json is valid for the grader (grader/lab.py, kind current_mode), and the
-level-shifter batch keeps working: all_labs() lists labs 1-5 but not lab 7, loading lab 7
-for the level-shifter stages is refused with a message naming its bench, and a damaged copy
-(a role missing, a wrong kind) is refused. Exit 1 on any failure."""
+"""Lab 7's grading.json is valid for the grader (grader/lab.py, kind current_mode), its stage
+list comes from its kind, and the level-shifter collections keep working: all_labs() lists
+labs 1-5 but not lab 7, loading lab 7 for a level-shifter-only command (--kit, make reports)
+is refused with a message saying how to grade it, and damaged copies of its grading.json
+(a role missing, a wrong kind, no bench script, a stage without points, a bias pin renamed,
+no tail currents, a slice count on a row template) are refused. Grading itself:
+test_grader_lab7.py (integration.stscl.grader.*). Exit 1 on any failure."""
 import copy
 import json
 import os
@@ -25,6 +28,12 @@ def rec(name, ok, why=''):
 
 lab = labmod.load(LAB7, kinds=(labmod.KIND_CM,))
 rec('lab 7 loads as a current-mode lab', lab.kind == labmod.KIND_CM and lab.cell == 'apstep_stscl_buf')
+rec('lab 7 loads for `apstep grade` (every kind)', labmod.load(LAB7, kinds=labmod.KINDS).kind == labmod.KIND_CM)
+from grader.stages import ORDER_OF  # noqa: E402
+rec('its stages come from its kind', lab.stages == ORDER_OF[labmod.KIND_CM] and lab.stages[:4] ==
+    ('input', 'drc', 'lvs', 'extraction') and set(lab.policy['stage_points']) == set(lab.stages[1:]), lab.stages)
+rec('its DRC stage checks the row cell among the kit cells (abutment template row)',
+    lab.abutment == {'template': 'row', 'kind': 'row'}, lab.abutment)
 ls = labmod.all_labs()
 rec('all_labs() (the level-shifter batch) leaves lab 7 out', LAB7 not in ls and len(ls) >= 5, str(ls))
 rec('all_labs(every kind) has lab 7', LAB7 in labmod.all_labs(labmod.KINDS))
@@ -36,12 +45,19 @@ for n in ls:
         rec('%s still loads' % n, False, str(e))
 try:
     labmod.load(LAB7)
-    rec('grading lab 7 with the level-shifter stages is refused', False, 'loaded')
+    rec('lab 7 in a level-shifter-only command is refused', False, 'loaded')
 except InputError as e:
-    rec('grading lab 7 with the level-shifter stages is refused', 'stscl.py' in str(e), str(e))
+    rec('lab 7 in a level-shifter-only command is refused', 'apstep grade %s' % LAB7 in str(e), str(e))
 data = json.load(open(os.path.join(REPO, 'labs', LAB7, 'grading.json')))
 for what, mut in (('role XN missing', lambda d: d['pins'].pop('XN')), ('unknown kind', lambda d: d.update(kind='x')),
-                  ('no bench script', lambda d: d['bench'].pop('script'))):
+                  ('no bench script', lambda d: d['bench'].pop('script')),
+                  ('stage restore has no points', lambda d: d['policy']['stage_points'].pop('restore')),
+                  ('an unknown stage', lambda d: d['policy']['stage_points'].update(simulation=10)),
+                  ('bias pin VBN on another port', lambda d: d['pins'].update(VBN='BIASN')),
+                  ('no tail currents', lambda d: d['bench'].update(iss_A=[])),
+                  ('an unknown corner', lambda d: d['bench'].update(corners=['tt', 'xx'])),
+                  ('no reference gds', lambda d: d['reference'].pop('gds')),
+                  ('a slice count on the row template', lambda d: d['abutment'].update(count=4))):
     d = copy.deepcopy(data)
     mut(d)
     try:
