@@ -4,26 +4,45 @@
   apstep grade LAB DIR/ [-j N] [--csv grades.csv] [--out DIR]
   apstep grade --kit [LAB ...]
 
+LAB is a level-shifter lab (labs 1-5: stages input, drc, lvs, extraction, simulation) or a
+current-mode lab (grading.json "kind": "current_mode", lab 7: input, drc, lvs, extraction,
+swing, dc, restore, delay_power, on flow/spice/stscl.py); the stages come from the kind
+(grader/stages ORDER_OF). --kit and --study are for level-shifter labs.
+
 Exit status: 0 every stage passed (batch: every submission), 1 a submission failed a
 stage, 2 usage or input error (unreadable file, no such lab, no or ambiguous top cell),
-or a tool that crashed or timed out. A batch exits with the worst of its submissions.
+or a tool that crashed or timed out (the kit's DRC is run once more after a KLayout crash
+first). A batch exits with the worst of its submissions.
 
 grade.json (schema apstep-grade/1):
-  lab, graded_at, grader_version, status (pass|fail|error), exit_code, stopped_at, reason,
+  lab, kind (level_shifter|current_mode), graded_at, grader_version, status (pass|fail|error),
+  exit_code, stopped_at, reason,
   submission {student, path, copy, sha256, bytes, cell, expected_cell},
-  stages [{name: input|drc|lvs|extraction|simulation, status: pass|fail|error|skipped,
+  stages [{name: input|drc|lvs|extraction|simulation (level shifter) or input|drc|lvs|extraction|
+           swing|dc|restore|delay_power (current mode), status: pass|fail|error|skipped,
            summary, messages [for the student], seconds, details {...}}],
   (the drc stage's details.abutment {width_um, count, cell_bbox_um, width_ok, rails [{rail,
    layer, y_um, left, right}], array_gds, array_only [{rule, count, first_at_um,
-   nearest_edge_x_um, from_edge_um}], faults, passed}: the slice in a row of count copies)
+   nearest_edge_x_um, from_edge_um}], faults, passed}: the slice in a row of count copies;
+   a row cell's {kind: row, neighbours, copies, site_um, outline_um, sites, rows, array_gds,
+   array_cell, array_only [{rule, count, first_at_um}], array_total, faults, passed}: the cell
+   among the kit's standard cells; details.crash_retried [cell] when KLayout crashed once)
+  (a current-mode lab's bench stages' details: swing {bench, points [{corner, iss_A, floor_V,
+   swing_V_stage_1_to_6, i_line_A, vbp_V, vbn_V}], violations}, dc {high_tol_V, supply_tol,
+   cells, violations}, restore {drive, tolerance, points, violations}, delay_power
+   {points [{corner, iss_A, tpd_s, tpd_rise_s, tpd_fall_s, vbp_V}], violations})
   metrics {corner: {tpd_rise_s, tpd_fall_s, tr_out_s, tf_out_s, duty_out, E_*_J, I_static_*_A_lo|hi,
-                    rails_ok, functional, vx_dc, vx_tran}},
-  conditions {corner: {temp_C, VDD, IOVDD, load_F, input_edge_10_90_s, period_s, deck}},
+                    rails_ok, functional, vx_dc, vx_tran}}
+          current mode: {corner: {"<m>@<ISS>": value}}, m in swing_V, high_drop_V, i_line_A,
+                    restore_swing5_V, tpd_s, tpd_rise_s, tpd_fall_s, power_W; ISS 300pA, 1nA, ...
+  conditions {corner: {temp_C, VDD, IOVDD, load_F, input_edge_10_90_s, period_s, deck}}
+          current mode: {corner: {corner, temp_C, VDD, iss_A, swing_floor_V, vsw_set_V, words}},
   checks {thick_oxide_on_3v3_side: {passed, limit_V, devices [...], violations [...]},
           and the lab's extra checks by name, e.g. body_bias_nwell (lab 4) {passed, devices
           [{device, bulk, reaches}], violations}, isolation_dc (lab 5) {passed, cases
           [{corner, case, x_max_V, iovdd_max_A, passed}], violations}},
-  reference {cell, gds, sha256, metrics, cache_dir, cache}, kit_cell {cell, pins, metrics, ...},
+  reference {cell, gds, sha256, metrics, cache_dir, cache}, kit_cell {cell, pins, metrics, ...}
+  (null for a lab without a kit cell), comparison_kit (false: no kit column),
   comparison [{corner, metric, words, unit, student, reference, kit, ratio_to_reference}],
   grade {points, max_points, percent, full_marks, breakdown [{item, points, max, why}]},
   pictures {layout, waveform}, timing_s {stage: seconds, total}

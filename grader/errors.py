@@ -38,6 +38,10 @@ CODES = {
     "APS-ABT-004": "the slice does not start at x = 0 (its origin is shifted)",
     "APS-ABT-005": "a supply rail does not continue across a side edge",
     "APS-ABT-006": "a kit DRC violation that only the row of abutted copies has",
+    "APS-ABT-010": "a row cell has no usable outline (prBoundary)",
+    "APS-ABT-011": "a row cell's outline is not a whole number of sites wide",
+    "APS-ABT-012": "a row cell cannot be placed in a row of the kit's cells",
+    "APS-ABT-013": "a kit DRC violation that only the row cell among the kit's cells has",
     # LVS stage (stages/lvs.py)
     "APS-LVS-001": "two supplies are shorted (one layout net carries both labels)",
     "APS-LVS-002": "two pins that are not both supplies are shorted",

@@ -57,7 +57,7 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
     out_dir = os.path.abspath(out_dir or default_out(lab, student))
     report.keep_previous_set(out_dir)     # the last grade, report and its pictures, kept together
     cell = cell or lab.cell
-    g = {"schema": "apstep-grade/1", "grader_version": VERSION, "lab": lab.name,
+    g = {"schema": "apstep-grade/1", "grader_version": VERSION, "lab": lab.name, "kind": lab.kind,
          "graded_at": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
          "submission": {"student": student, "path": gds_path, "cell": cell, "expected_cell": lab.cell},
          "out_dir": out_dir, "status": None, "exit_code": None, "stopped_at": None, "reason": None,
@@ -108,7 +108,6 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
         g["timing_s"]["reference (%s)" % ref.get("cache")] = round(time.monotonic() - t, 2)
         g["reference"] = {k: ref.get(k) for k in ("cell", "gds", "sha256", "source", "metrics", "cache_dir", "cache")}
         kit = {}
-        g["kind"] = lab.kind
         g["comparison_kit"] = bool(lab.kit_cell)       # a column for the kit's cell in the report
         if with_kit and lab.kit_cell:
             t = time.monotonic()

@@ -18,8 +18,8 @@ damage     from the reference source, in a temporary folder under --out (nothing
            the cell alone being clean), exit 1, CSV rows with points and stopped_at;
            the bench stage catches bulk_vdd by itself (no LVS): the grader's extraction of
            the damaged layout into stages/current_mode.run's swing stage fails, 4 n kT/q not
-           met; bad input (wrong top cell) exits 2 naming the file; a re-grade keeps the
-           earlier grade as grade.json.~1~ and the student's file is not written to.
+           met; bad input (wrong top cell) exits 2 naming the file, and its re-grade keeps
+           the earlier grade as grade.json.~1~; the students' files are not written to.
 Needs the reference cached: ctest runs `reference` first (fixture stscl_grader_ref).
 Prints PASS/FAIL lines; exit 1 on any failure.
 """
@@ -113,11 +113,15 @@ def case_reference(a):
                    for t in ("300pA", "1nA", "3nA", "10nA", "30nA")) if not miss else False
     rec("every measured swing is at least 4 n kT/q", floor_ok)
     rows = g.get("comparison") or []
-    cmp_ = [r for r in rows if r["metric"].startswith(("tpd_s@", "power_W@"))]
+    # The same layout on the same bench: the DC numbers (swing, power) come out identical; the
+    # transient's delays differ in the 4th digit between two runs (ngspice's OpenMP device
+    # evaluation sums in another order; measured up to 4.1e-4), so they are held to 1 %.
+    cmp_ = [r for r in rows if r["metric"].startswith(("tpd_s@", "power_W@", "swing_V@"))]
     off = [(r["corner"], r["metric"], r["ratio_to_reference"]) for r in cmp_
-           if r["ratio_to_reference"] is None or abs(r["ratio_to_reference"] - 1) > 1e-6]
-    rec("delay and power compared with the reference's: the same layout measures the same (%d rows)" % len(cmp_),
-        len(cmp_) == 2 * 5 * len(lab.bench["corners"]) and not off, off[:6])
+           if r["ratio_to_reference"] is None or
+           abs(r["ratio_to_reference"] - 1) > (1e-2 if r["metric"].startswith("tpd") else 1e-9)]
+    rec("swing, delay and power compared with the reference's: the same layout measures the same (%d rows)"
+        % len(cmp_), len(cmp_) == 3 * 5 * len(lab.bench["corners"]) and not off, off[:6])
     refd = g.get("reference") or {}
     rec("the reference was measured and cached under build/grader/cache",
         refd.get("cache") in ("measured", "hit") and os.path.isfile(os.path.join(refd.get("cache_dir", ""),
@@ -147,6 +151,9 @@ def case_damage(a):
     lab = labmod.load(LAB7, kinds=labmod.KINDS)
     ref = reference.ensure_gds(lab, progress=True)
     os.makedirs(a.out, exist_ok=True)
+    for old in os.listdir(a.out):           # earlier runs' temporary folders
+        if old.startswith("lab7_damage_"):
+            shutil.rmtree(os.path.join(a.out, old), ignore_errors=True)
     tmp = tempfile.mkdtemp(prefix="lab7_damage_", dir=a.out)
     src = lab.reference_source()
     subs = os.path.join(tmp, "subs")
@@ -215,15 +222,12 @@ def case_damage(a):
     rec("wrong top cell: exit 2 naming the file and the cell", p.returncode == 2 and bad in p.stderr + p.stdout
         and "my_buffer" in p.stderr + p.stdout, p.stderr[-1500:])
 
-    # a re-grade keeps the earlier grade
-    one = os.path.join(tmp, "graded_again")
-    for k in (1, 2):
-        p = run([sys.executable, APSTEP, "grade", LAB7, os.path.join(subs, "no_tail.gds"), "--out", one,
-                 "--quiet"])
-    rec("a re-grade exits 1 again and keeps the first grade as grade.json.~1~ / report.md.~1~",
-        p.returncode == 1 and os.path.isfile(os.path.join(one, "grade.json.~1~"))
+    # a re-grade keeps the earlier grade (on the file that stops at input: no kit run)
+    one = os.path.join(tmp, "graded_bad")
+    p = run([sys.executable, APSTEP, "grade", LAB7, bad, "--out", one, "--quiet"])
+    rec("a re-grade exits 2 again and keeps the first grade as grade.json.~1~ / report.md.~1~",
+        p.returncode == 2 and os.path.isfile(os.path.join(one, "grade.json.~1~"))
         and os.path.isfile(os.path.join(one, "report.md.~1~")), os.listdir(one) if os.path.isdir(one) else one)
-
 
 def main():
     ap = argparse.ArgumentParser()

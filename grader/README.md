@@ -1,7 +1,8 @@
 # grader: `apstep grade`
 
-Grades a student's level-shifter layout (GDS) for a lab, stage by stage, against the
-lab's reference cell and, side by side, the kit's own `sg13g2_LevelUp`.
+Grades a student's layout (GDS) for a lab, stage by stage, against the lab's reference
+cell: a level shifter (labs 1-5) also side by side with the kit's own `sg13g2_LevelUp`; a
+current-mode cell (lab 7, STSCL buffer) on its own bench (below, "Current-mode labs").
 
 ```
 apstep grade LAB FILE.gds [--cell NAME] [--out DIR] [--json PATH]   one submission
@@ -15,6 +16,10 @@ timed out. A batch exits with the worst of its submissions. LAB is a folder name
 `labs/` (a path to a folder holding a `grading.json` works too: the tests use that).
 
 ## Stages (a failed stage stops the later ones, which are listed as skipped)
+
+The stage list is the lab's `kind` (grading.json; `grader/stages/__init__.py` `ORDER_OF`):
+every kind has input, drc, lvs, extraction; a `level_shifter` (the default) then
+simulation, a `current_mode` lab swing, dc, restore, delay_power (below).
 
 | stage | what | module |
 |---|---|---|
@@ -49,6 +54,51 @@ fail that stage like the thick-oxide check:
 |---|---|---|---|
 | 4 | `body_bias_nwell` | `bulk_net` | from the extracted netlist alone: the input PMOS (sg13_lv_pmos, gate A) has its bulk on a net that is not VDD/IOVDD/VSS, and that net is a diffusion of the divider's top diode (sg13_lv_nmos, gate and other diffusion on VDD) |
 | 5 | `isolation_dc` | `iso_dc` | the lab's stated DC test, decks by `labs/lab5_isolation_clamp/iso_dc_test.py` (`run_case`) on the extracted netlist, at tt and ss: ISO = IOVDD with VDD 0 V, floating or ramping and A anywhere: X <= 5 % of IOVDD and I(IOVDD) <= 1 nA; ISO = 0: X at the right rail. 12 DC runs, about 1 s |
+
+## Current-mode labs (`"kind": "current_mode"`, lab 7)
+
+`apstep grade lab7_current_mode student.gds` grades the STSCL buffer `apstep_stscl_buf` with
+the same input, drc, lvs (the lab's hand-written CDL) and extraction (Magic, every parasitic
+C) stages, then four bench stages, each calling `flow/spice/stscl.py` (the lab's bench,
+grading.json `bench.script`) on the student's extracted netlist, at every corner of
+`bench.corners` (tt, ss, ff) and every tail current of `bench.iss_A` (the handout's restated
+range, 300 pA .. 30 nA), code in `stages/current_mode.py`:
+
+| stage | stscl.py | passes when (the handout's stated targets) |
+|---|---|---|
+| swing | `swing_check` | a line of 5 cells plus a load cell, full drive: every stage 2..5 swings 4 n kT/q (n = 1.5) .. 400 mV |
+| dc | `dc_check` (same DC runs) | high outputs within 10 % of VSW_SET of VDD; line supply current 6 ISS +-25 % |
+| restore | `restore_check` | half-swing drive: stage 5 in the swing window and within 10 % of stage 4 |
+| delay_power | `delay_check` + power | tpd per stage measured everywhere, tpd x ISS within a factor 2 across ISS, tpd <= 1 us at tt 1 nA; power per stage VDD x ISS +-25 % |
+
+Points: `policy.stage_points` (drc 10, lvs 20, extraction 5, swing 30, dc 15, restore 10,
+delay_power 10; validation requires exactly these stages); no `policy.metrics`. The report's
+measurement table puts the student's swing, high-level drop, half-drive stage-5 swing, delay
+and power per stage, per corner and tail current, beside the reference's (its .symlay built by
+`apstep-build` into `build/gds/`, measured by the same stages, cached as for labs 1-5; the
+cache key holds `grader/stages/current_mode.py` and `flow/spice/stscl.py`) with the ratio;
+there is no kit cell and no waveform plot. The bench runs up to 4 ngspice at once
+(`$APSTEP_BENCH_JOBS`; a batch divides the cores among its submissions). A full grade takes
+about 3 min of bench on 4 cores (swing 13 s, restore 11 s, delay_power 55 s; the reference
+the same once, then cached). `--kit`, `--study` and `make reports` stay level-shifter only.
+Batch CSV columns for this kind: the stages, `<corner>_swing_min_mV`, `<corner>_tpd_1nA_ns`.
+
+**Row abutment** (lab 7: `"abutment": {"template": "row"}`): the cell is a row cell
+(`templates/row.tmpl`), not an 80 um slice, so the slice check does not apply. The DRC stage
+instead checks that its outline (prBoundary) is at (0, 0) and a whole number of 0.48 um sites,
+and places it with `flow/klayout/row_abutment.py` (the arrangement `make cells` checks its row
+cells with: four copies, one mirrored, between sg13g2_inv_1 and sg13g2_nand2_1, under and over
+full rows of kit cells, upright and flipped) and runs the kit DRC on that at the same time as
+on the cell. Violations of the arrangement are abutment faults (when the cell alone is not
+clean, those of rules the cell alone does not break), with the first location;
+`details.abutment.kind` is `row`. It costs a second kit DRC run in parallel (the row is about
+1.5 times the cell's DRC time).
+
+The kit's DRC is run once more when KLayout crashes (its own crash handler's "Signal
+number:" in the log; seen as SIGSEGV in KLayout 0.30.8's deep-mode teardown, 2 of 10 runs on
+lab 7's row arrangement while another kit run was going on); the first log is kept as
+`kit_drc.crash.log` and the stage's details say `crash_retried`. A second crash is a tool
+error (exit 2).
 
 `thick_oxide_on_3v3_side` does not rely on LVS: from the extracted netlist and the
 transient it takes, per transistor, the largest |Vgs|, |Vgd|, |Vds|; any `sg13_lv_*`
@@ -94,7 +144,11 @@ ports -> role or node), `inverting`, `reference` {source, gds, optional schemati
 `policy` {stage_points, metrics: [{metric, corner, weight, better: lower (full_at_ratio,
 zero_at_ratio, floor) | closer (target, full_within, zero_at)}]}.
 
-`abutment` {template (default `slice80`), count (default 4, 2-16)}, or `false` for none.
+`abutment` {template (default `slice80`), count (default 4, 2-16)}, `{"template": "row"}` for
+a row cell, or `false` for none.
+`kind`: `level_shifter` (default) or `current_mode`; a current-mode lab has `pins` (A, AN, X,
+XN, VBN, VBP, VDD, VSS, each the port of that name), `reference` {source, gds}, `bench`
+{script, corners, iss_A}, `policy.stage_points` and no kit cell or thin-oxide check.
 `extra_checks` [{name, kind: bulk_net | iso_dc, ...}] (see `checks.py`). A `closer` metric with
 `"relative_to_reference": true` counts only how much further from the target than the
 reference the cell is (labs 2-5: their references are 46-57 % duty by design).
@@ -123,6 +177,12 @@ above) and the kit's cell, and writes `reports/labs.md` (committed), each lab RE
 `tests/integration/test_grader_batch.py` (ctest `integration.grader_batch`, same file, about
 1 s): batch identity, folders, re-runs, failed rows, file modes, report backups, on inputs
 that fail at the input stage;
+`tests/integration/test_grader_lab7.py` (ctest `integration.stscl.grader.reference` and
+`.damage`, `tests/integration/stscl.cmake`): lab 7's reference graded with full points; a load
+with its bulk on VDD and the tail removed (`tests/cases/grader/stscl_damage.py`, built from the
+source in a temporary folder) stop at LVS, the cell drawn 0.3 um off its outline at DRC (row
+abutment), as one batch; the swing stage alone fails the bulk-on-VDD extraction; a wrong top
+cell exits 2;
 `tests/integration/test_grader_labs.py` (ctest `integration.grader_labs`,
 `tests/integration/grader_labs.cmake`): every lab's reference gets full marks, lab 4 / lab 5
 damage, the extra checks by themselves, `make reports`; `bench/grade_bench.sh` writes

@@ -112,7 +112,8 @@ driven differentially by ideal sources between VDD and VDD - VSW_set.
 
 **Must fail** (tests in `tests/integration/stscl.cmake`): a load PMOS with its bulk on
 VDD instead of its drain (swing out of the 1. window), the tail device removed
-(no swing, DC test 3 fails).
+(no swing, DC test 3 fails). Graded by `apstep grade` (`integration.stscl.grader.damage`),
+both stop at LVS, and the swing stage catches the bulk on VDD by itself.
 
 ## Restated tail-current range (after measuring; the first stated range stays above)
 
@@ -135,6 +136,37 @@ the first range. The delay cell's targets 6-8 are read over the VC that gives 30
 
 Target 3 says "5 ISS": the line is 5 buffers **plus** the 6th as the last one's load,
 every one with its tail, so the test (as since it was written) expects 6 ISS.
+
+## Grading
+
+```
+apstep grade lab7_current_mode my_stscl_buf.gds      # one layout; cell apstep_stscl_buf
+apstep grade lab7_current_mode submissions/ -j 2     # a folder of .gds, one CSV row each
+```
+
+Your top cell must be `apstep_stscl_buf` (or say `--cell NAME`), with pins `A AN X XN VBN VBP
+VDD VSS` as in `cells/apstep_stscl_buf/apstep_stscl_buf.cdl`. The stages, in order; a failed
+stage stops the later ones (exit 1), a file that cannot be read or has another top cell is
+not graded (exit 2):
+
+| stage | points | what |
+|---|---:|---|
+| input | - | a readable GDSII with the cell as its only top cell |
+| drc | 10 | the kit's DRC (with its extra rules) on your cell, and on your cell as a row cell among the kit's `sg13g2_inv_1` and `sg13g2_nand2_1`: outline (prBoundary) at (0, 0), a whole number of 0.48 um sites, two rows; four copies (one mirrored), rows above and below, upright and flipped, all clean |
+| lvs | 20 | the kit's LVS against the hand-written CDL (a load's bulk on the wrong net, a missing tail device: caught here) |
+| extraction | 5 | Magic, every parasitic capacitor kept |
+| swing | 30 | target 1 on your extracted netlist, restated range: a line of 5 buffers plus a load, every stage 2..5 swings 4 n kT/q .. 400 mV at tt, ss, ff and ISS = 300 pA, 1, 3, 10, 30 nA |
+| dc | 15 | target 3 on the same runs: high outputs within 25 mV of VDD, line supply current 6 ISS +-25 % |
+| restore | 10 | target 2: half-swing drive restored by stage 5 |
+| delay_power | 10 | targets 4 and 5: tpd per stage everywhere, tpd x ISS within a factor 2, tpd <= 1 us at tt 1 nA; power per stage VDD x ISS +-25 % |
+
+The report (`build/grader/lab7_current_mode/<file>/report.md`, with `grade.json`) lists every
+violation, and puts your swing, delay and power per stage beside the reference cell's (this
+folder's `.symlay`, built and measured the same way) at each corner and tail current. The
+points are the stage points; the comparison earns none. The bench is `flow/spice/stscl.py`,
+the same one as the measured results below. The must-fail layouts above, graded
+(`integration.stscl.grader.damage`), both stop at LVS; the swing stage catches the load
+with its bulk on VDD by itself too (tested on its extracted netlist).
 
 ## Measured results (extracted reference layouts, `tests/integration/test_stscl.py`)
 
