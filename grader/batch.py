@@ -175,7 +175,7 @@ def run(lab, lab_arg, folder, jobs, csv_path, out_root, cell=None, timeout=1800,
           % (len(subs), folder, jobs, paths.rel(out_root)), file=sys.stderr)
     t0 = time.monotonic()
     reference.ensure(lab, progress=True)            # once, before the children (they hit the cache)
-    if with_kit:
+    if with_kit and lab.kit_cell:
         kitcell.ensure(lab, progress=True)
     prep = time.monotonic() - t0
     rows = {}

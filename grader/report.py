@@ -345,8 +345,9 @@ def markdown(g):
                                          cd["input_edge_10_90_s"] * 1e12, cd["period_s"] * 1e9))
         L.append("")
         if not g.get("metrics"):
-            L.append("Your cell was not simulated (the run stopped at stage %s); the reference's and the "
-                     "kit cell's numbers are shown for orientation." % g.get("stopped_at"))
+            L.append("Your cell was not simulated (the run stopped at stage %s); the reference's%s numbers "
+                     "are shown for orientation." % (g.get("stopped_at"), " and the kit cell's"
+                                                     if g.get("comparison_kit", True) else ""))
             L.append("")
         L.extend(measurement_table(g, kname))
         if kit.get("error"):

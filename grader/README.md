@@ -78,9 +78,11 @@ and power per stage, per corner and tail current, beside the reference's (its .s
 `apstep-build` into `build/gds/`, measured by the same stages, cached as for labs 1-5; the
 cache key holds `grader/stages/current_mode.py` and `flow/spice/stscl.py`) with the ratio;
 there is no kit cell and no waveform plot. The bench runs up to 4 ngspice at once
-(`$APSTEP_BENCH_JOBS`; a batch divides the cores among its submissions). A full grade takes
-about 3 min of bench on 4 cores (swing 13 s, restore 11 s, delay_power 55 s; the reference
-the same once, then cached). `--kit`, `--study` and `make reports` stay level-shifter only.
+(`$APSTEP_BENCH_JOBS`; a batch divides the cores among its submissions). Measured on a busy
+8-core machine: the bench stages take 80 s with 4 ngspice at once (swing 13 s, dc 0 s, restore
+11 s, delay_power 55 s) and 134 s on 2 cores (19, 0, 20, 95 s); DRC with the row abutment 39 s,
+LVS 9 s on 2 cores. The first grade also measures the reference the same way (195 s on 2
+cores), later ones find it cached. `--kit`, `--study` and `make reports` stay level-shifter only.
 Batch CSV columns for this kind: the stages, `<corner>_swing_min_mV`, `<corner>_tpd_1nA_ns`.
 
 **Row abutment** (lab 7: `"abutment": {"template": "row"}`): the cell is a row cell
