@@ -38,7 +38,9 @@ from .fsutil import atomic_copy, atomic_write_json, atomic_write_text, fresh_dir
 from .report import keep_previous_set
 from .stages import StageResult, skipped
 
-STAGES = ("input", "drc", "lvs", "simulation")
+from .stages import ORDER_OF
+
+STAGES = ORDER_OF["pad_segment"]
 PLACE_TOL_UM = 0.001
 
 

@@ -31,9 +31,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import ls_bench  # noqa: E402
-import rowcells  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import ls_bench  # noqa: E402
+from flow.spice import rowcells  # noqa: E402
 
 SWEEP_LOADS_F = (10e-15, 40e-15, 80e-15, 160e-15)
 # The library's statement about its up-shifter drives: a drive-2 cell is faster than

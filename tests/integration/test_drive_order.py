@@ -26,10 +26,10 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.join(REPO, 'flow', 'spice'))
-import drive_sweep  # noqa: E402
-import ls_bench  # noqa: E402
-import rowcells  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.spice import drive_sweep  # noqa: E402
+from flow.spice import ls_bench  # noqa: E402
+from flow.spice import rowcells  # noqa: E402
 
 # The damage: (cell, text in its .symlay, replacement).
 DAMAGE_CELL = 'apstep_lsup_4'
