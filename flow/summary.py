@@ -24,6 +24,8 @@ def load(path):
 def drc_cell(rep, err):
     if err:
         return False, err
+    if rep.get("error"):          # the kit's DRC did not run to the end (drc.py wrote why)
+        return False, "DRC did not run: %s" % rep["error"].splitlines()[0]
     if rep.get("clean"):
         return True, "0"
     rules = ", ".join("%s x%d" % (k, v["count"]) for k, v in list(rep["rules"].items())[:4])
@@ -33,6 +35,8 @@ def drc_cell(rep, err):
 def lvs_cell(rep, err):
     if err:
         return False, err
+    if rep.get("error"):
+        return False, "LVS did not run: %s" % rep["error"].splitlines()[0]
     if rep.get("match"):
         return True, "match"
     return False, "MISMATCH: " + "; ".join(str(p) for p in rep.get("problems", [])[:2])

@@ -109,3 +109,9 @@ add_test(NAME integration.flow_errors
 
 # --- The apstep_edge block: ORFS with every row cell, kit DRC/LVS, damaged copies (its own file)
 include(${CMAKE_SOURCE_DIR}/tests/integration/block.cmake OPTIONAL)
+
+# The main job's table (flow/summary.py) on report files made by the test: a DRC that did
+# not run (KLayout crashed), a missing report, an LVS mismatch each fail the cell in words.
+add_test(NAME integration.summary
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_summary.py)
+set_tests_properties(integration.summary PROPERTIES TIMEOUT 60)
