@@ -32,11 +32,13 @@ def _crashed(run_dir):
 
 
 def _drc(gds, cell, run_dir, timeout):
-    """The kit's DRC. When KLayout itself crashes (a signal: seen as SIGSEGV in KLayout 0.30.8's
-    deep-mode teardown, DeepShapeStore destructor, 2 of 10 runs on lab 7's row arrangement
-    while another kit run was going on; never reproduced alone),
-    the run gave no result at all: it is run once more, and the result says so
-    (`crash_retried`). A second crash, or any other failure, is a tool error (exit 2)."""
+    """The kit's DRC. When KLayout itself crashes or hangs, the run gave no result at all: it is
+    run once more, and the result says so (`crash_retried`). Seen with KLayout 0.30.8 on lab
+    7's row arrangement (stages/abutment.py prepare_row), about 3 in 30 runs: SIGSEGV in its
+    deep-mode teardown (DeepShapeStore destructor), twice, and once no progress at all for
+    900 s at the first rule of the sg13g2_maximal deck (the main deck had taken 9 s); never on
+    the cell alone, and not reproduced in 8 runs in a row. A second failure, or any other, is
+    a tool error (exit 2)."""
     from kitglue import GlueError
     from drc import run_drc
     first = None
@@ -47,9 +49,13 @@ def _drc(gds, cell, run_dir, timeout):
                 r["crash_retried"] = first
             return r
         except GlueError as e:
-            if attempt == 1 and _crashed(run_dir):
-                first = "the kit's KLayout crashed on the first run (%s kept as kit_drc.crash.log); run again" % CRASH_MARK
-                os.replace(os.path.join(run_dir, "kit_drc.log"), os.path.join(run_dir, "kit_drc.crash.log"))
+            hung = "timed out" in str(e)
+            if attempt == 1 and (hung or _crashed(run_dir)):
+                first = ("the kit's KLayout %s on the first run (its log kept as kit_drc.crash.log); run again"
+                         % ("did not finish in %d s" % timeout if hung else "crashed (%s)" % CRASH_MARK))
+                log = os.path.join(run_dir, "kit_drc.log")
+                if os.path.exists(log):
+                    os.replace(log, os.path.join(run_dir, "kit_drc.crash.log"))
                 continue
             raise ToolError("DRC of %s (cell %s) could not run: %s" % (gds, cell, e))
 
