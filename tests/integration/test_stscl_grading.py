@@ -4,7 +4,8 @@ list comes from its kind, and the level-shifter collections keep working: all_la
 labs 1-5 but not lab 7, loading lab 7 for a level-shifter-only command (--kit, make reports)
 is refused with a message saying how to grade it, and damaged copies of its grading.json
 (a role missing, a wrong kind, no bench script, a stage without points, a bias pin renamed,
-no tail currents, a slice count on a row template) are refused. Grading itself:
+no tail currents, a slice count on a row template) are refused; the DRC stage reruns the
+kit's DRC once after a KLayout crash or hang, and only then (run_drc faked). Grading itself:
 test_grader_lab7.py (integration.stscl.grader.*). Exit 1 on any failure."""
 import copy
 import json
@@ -65,5 +66,48 @@ for what, mut in (('role XN missing', lambda d: d['pins'].pop('XN')), ('unknown 
         rec('damaged grading.json (%s) refused' % what, False, 'accepted')
     except ConfigError:
         rec('damaged grading.json (%s) refused' % what, True)
+
+# The DRC stage reruns the kit's DRC once when KLayout crashed or hung (seen on lab 7's row
+# arrangement), never when the DRC ran and failed otherwise, and never twice: run_drc faked.
+import tempfile  # noqa: E402
+from grader.stages import drc as drcstage  # noqa: E402
+from grader.errors import ToolError  # noqa: E402
+import drc as kitdrc  # noqa: E402  flow/klayout/drc.py (on sys.path through grader.paths)
+from kitglue import GlueError  # noqa: E402
+
+
+def fake_runs(outcomes):
+    calls = []
+
+    def run_drc(gds, cell, run_dir, timeout=None):
+        what = outcomes[len(calls)]
+        calls.append(what)
+        with open(os.path.join(run_dir, 'kit_drc.log'), 'w') as f:
+            f.write('Signal number: 11\n' if what == 'crash' else 'log\n')
+        if what == 'ok':
+            return {'cell': cell, 'total': 0}
+        raise GlueError({'crash': 'kit DRC failed: the kit\'s log shows a Python exception',
+                         'hang': 'kit script timed out after 300 s: ...',
+                         'other': 'kit DRC failed: deck(s) did not run: main'}[what])
+    return run_drc, calls
+
+
+real = kitdrc.run_drc
+try:
+    for outcomes, want in ((['crash', 'ok'], 'retried'), (['hang', 'ok'], 'retried'), (['ok'], 'first'),
+                           (['crash', 'crash'], 'tool error'), (['other'], 'tool error')):
+        kitdrc.run_drc, calls = fake_runs(outcomes)
+        with tempfile.TemporaryDirectory(prefix='drc_retry_') as d:
+            try:
+                r = drcstage._drc('x.gds', 'c', d, 300)
+                got = 'retried' if r.get('crash_retried') else 'first'
+            except ToolError:
+                got = 'tool error'
+            kept = os.path.isfile(os.path.join(d, 'kit_drc.crash.log'))
+        rec('DRC stage after %s: %s (%d run(s))' % (' then '.join(outcomes), want, len(calls)),
+            got == want and len(calls) == len(outcomes) and kept == (outcomes[0] in ('crash', 'hang')),
+            (got, calls, kept))
+finally:
+    kitdrc.run_drc = real
 print('%d passed, %d failed' % (res.count(True), res.count(False)))
 sys.exit(0 if all(res) else 1)
