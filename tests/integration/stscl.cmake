@@ -16,6 +16,8 @@
 #   stscl.grader.damage   must fail, graded as a batch: load bulk on VDD and tail removed stop at
 #                         LVS, the cell drawn 0.3 um off its outline stops at DRC (row abutment);
 #                         the swing stage alone catches bulk on VDD; wrong top cell exits 2
+#   (measured on 2 cores (taskset) of a busy 8-core machine, reference cache cold: reference
+#    387 s, of which the cached reference's measurement 141 s; damage 129 s)
 #   stscl.damage.bulk_vdd must fail: load bulk on VDD, caught by the swing check
 #   stscl.damage.no_tail  must fail: tail removed, caught by the swing check and DC test
 foreach(cell apstep_stscl_buf apstep_stscl_dly)

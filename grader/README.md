@@ -188,7 +188,7 @@ that fail at the input stage;
 with its bulk on VDD and the tail removed (`tests/cases/grader/stscl_damage.py`, built from the
 source in a temporary folder) stop at LVS, the cell drawn 0.3 um off its outline at DRC (row
 abutment), as one batch; the swing stage alone fails the bulk-on-VDD extraction; a wrong top
-cell exits 2;
+cell exits 2 (387 s and 129 s on 2 cores, cold cache);
 `tests/integration/test_grader_labs.py` (ctest `integration.grader_labs`,
 `tests/integration/grader_labs.cmake`): every lab's reference gets full marks, lab 4 / lab 5
 damage, the extra checks by themselves, `make reports`; `bench/grade_bench.sh` writes
