@@ -38,6 +38,8 @@ import xml.etree.ElementTree as ET
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout.kitglue import GlueError, check_gds, kit_drc_script, kit_python, run_logged, tail  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 DECKS = ("main", "sg13g2_maximal")   # what run_drc.py --no_density runs
 _NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
@@ -176,6 +178,7 @@ def format_report(res):
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
@@ -190,7 +193,7 @@ def main(argv=None):
     try:
         res = run_drc(a.gds, a.cell, a.run_dir, a.allow_multiple_tops)
     except GlueError as e:
-        print("drc.py: error: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         if a.json:
             with open(a.json, "w") as f:
                 json.dump({"tool": "drc", "error": str(e)}, f, indent=1)

@@ -31,6 +31,8 @@ sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath
 from flow.klayout.kitglue import kit_dir  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from flow.errors import FlowError  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 CODES = {
     "APS-KIT-001": "the kit's GDS has no cell of that name",
@@ -86,6 +88,7 @@ def cut_cdl(cell):
 
 
 def main():
+    log.setup()
     ap = argparse.ArgumentParser()
     ap.add_argument("--out-dir", required=True)
     ap.add_argument("--cell", default="sg13g2_LevelUp")
@@ -96,7 +99,7 @@ def main():
         ly = cut_gds(a.cell, gds)
         kit_cdl = cut_cdl(a.cell)
     except FlowError as e:
-        print("kit_levelup.py: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         return 2
     kpath = os.path.join(a.out_dir, a.cell + ".kit.cdl")
     with open(kpath, "w") as f:

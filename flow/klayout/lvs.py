@@ -29,6 +29,8 @@ import sys
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout.kitglue import GlueError, check_gds, kit_lvs_script, kit_python, run_logged, tail  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 TERM_WORDS = {"G": "gate", "S": "source", "D": "drain", "B": "bulk", "TIE": "tie",
               "WELL": "well", "A": "anode", "C": "cathode", "P": "plus", "N": "minus"}
@@ -463,6 +465,7 @@ def format_report(r):
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
@@ -478,7 +481,7 @@ def main(argv=None):
     try:
         r = run_lvs(a.gds, a.cell, a.netlist, a.run_dir, a.run_mode, a.allow_multiple_tops)
     except GlueError as e:
-        print("lvs.py: error: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         if a.json:
             with open(a.json, "w") as f:
                 json.dump({"tool": "lvs", "error": str(e)}, f, indent=1)

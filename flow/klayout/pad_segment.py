@@ -36,6 +36,8 @@ if ROOT not in sys.path:
 from flow.klayout.kitglue import kit_dir  # noqa: E402
 from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 CODES = {
     "APS-SEG-001": "apstep-build failed on a slice source",
@@ -546,6 +548,7 @@ def cut_cell(gds, cell, out_gds):
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser()
     ap.add_argument("--spec", required=True)
     ap.add_argument("--builder", required=True)
@@ -557,7 +560,7 @@ def main(argv=None):
     try:
         res = _main(a)
     except FlowError as e:
-        print("pad_segment.py: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         return 2
     print(json.dumps(res, indent=1))
     return 0

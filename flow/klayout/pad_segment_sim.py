@@ -41,6 +41,8 @@ from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402
 from flow.spice import kit_errata  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 CODES = {
     "APS-PADSIM-001": "the netlist has no .subckt of that name",
@@ -200,6 +202,7 @@ def run(slice_gds, cell, pad, out_dir, corners, load):
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser()
     ap.add_argument("--slice-gds", required=True)
     ap.add_argument("--slice-cell", required=True)
@@ -211,7 +214,7 @@ def main(argv=None):
     try:
         r = run(a.slice_gds, a.slice_cell, a.pad, a.out_dir, a.corners.split(","), a.load)
     except FlowError as e:
-        print("pad_segment_sim.py: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         return 2
     print(json.dumps(r, indent=1))
     return 0 if r["functional"] else 1

@@ -21,6 +21,8 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from flow import kit  # noqa: E402  the kit's layers, as the C++ core read them
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 SITE_H = 3.78  # sg13g2_stdcell CoreSite height (um), checked against the kit cells below
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1")
@@ -169,6 +171,7 @@ def build(gds, cell_name, out, top_name=None, neighbours=KIT_NEIGHBOURS, kit_gds
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
@@ -178,7 +181,7 @@ def main(argv=None):
     try:
         r = build(a.gds, a.cell, a.out, a.top)
     except AbutmentError as e:
-        print("row_abutment: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         return 2
     print("wrote %s (%s: %d row(s), bottom rail %s, %g um wide)" % (r["gds"], r["top"], r["rows"], r["bottom"], r["width_um"]))
     return 0

@@ -13,6 +13,9 @@ import argparse
 import os
 import subprocess
 import sys
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 
 def kit_magicrc():
@@ -68,6 +71,7 @@ def extract(gds, cell, out_dir, parasitics=False, timeout=600):
 
 
 def main():
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
@@ -77,7 +81,7 @@ def main():
     try:
         print(extract(a.gds, a.cell, a.out_dir, a.parasitics))
     except ExtractError as e:
-        print("extract.py: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         return 2
     return 0
 

@@ -19,6 +19,8 @@ import sys
 
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.magic.extract import ExtractError, extract  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 
 class NetgenError(Exception):
@@ -69,6 +71,7 @@ def run_netgen_lvs(gds, cell, netlist, run_dir, timeout=600):
 
 
 def main():
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
@@ -78,7 +81,7 @@ def main():
     try:
         r = run_netgen_lvs(a.gds, a.cell, a.netlist, a.run_dir)
     except NetgenError as e:
-        print("lvs_netgen.py: %s" % e, file=sys.stderr)
+        LOG.error("%s", e)
         return 2
     print("%s: %s" % (a.cell, "match" if r["match"] else "MISMATCH: " + r["verdict"]))
     return 0 if r["match"] else 1

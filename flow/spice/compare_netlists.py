@@ -46,6 +46,8 @@ CODES = {
 class NetlistError(FlowError):
     pass
 from collections import Counter
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 SI = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9,
       'p': 1e-12, 'f': 1e-15, 'a': 1e-18}
@@ -238,6 +240,7 @@ def compare(ref_path, got_path, subckt=None, by_position=False, do_combine=True,
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
     ap.add_argument('ref')
     ap.add_argument('got')
@@ -254,7 +257,7 @@ def main(argv=None):
     try:
         r = compare(a.ref, a.got, a.subckt, a.by_position, not a.no_combine, a.check_ng, a.rtol, alias)
     except (OSError, FlowError) as e:
-        print('compare_netlists: %s' % e, file=sys.stderr)
+        LOG.error("%s", e)
         return 2
     if a.json:
         print(json.dumps(r, indent=2))

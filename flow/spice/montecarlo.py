@@ -32,6 +32,8 @@ sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import studies  # noqa: E402
 from flow.spice import vddl_sweep  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 REPO = studies.REPO
 RUNS = 200
@@ -145,6 +147,7 @@ def histogram(name, r, png):
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
     ap.add_argument('--runs', type=int, default=RUNS)
     ap.add_argument('--seed0', type=int, default=studies.SEED0)
@@ -181,7 +184,7 @@ def main(argv=None):
     print('wrote %s, %s/*.png and %s in %.0f s' % (os.path.relpath(a.out, REPO), os.path.relpath(png_dir, REPO),
                                                    a.json, secs))
     for n, e in errors.items():
-        print('montecarlo: %s: %s' % (n, e), file=sys.stderr)
+        LOG.error("%s: %s", n, e)
     return 1 if errors else 0
 
 

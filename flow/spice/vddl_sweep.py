@@ -26,6 +26,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import studies  # noqa: E402
+from flow import log  # noqa: E402
+LOG = log.get(__name__, __file__)
 
 REPO = studies.REPO
 DEFAULT_CORNERS = ','.join(ls_bench.SIGNOFF_CORNERS)  # the sign-off corners of the one registry
@@ -205,6 +207,7 @@ def plot(data, png):
 
 
 def main(argv=None):
+    log.setup()
     ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
     ap.add_argument('--out', default=os.path.join(REPO, 'reports', 'vddl_sweep.md'))
     ap.add_argument('--json', default=os.path.join(REPO, 'build', 'studies', 'vddl_sweep.json'))
@@ -238,7 +241,7 @@ def main(argv=None):
     print('wrote %s, %s and %s in %.0f s' % (os.path.relpath(a.out, REPO), os.path.relpath(png, REPO), a.json,
                                              data['seconds']))
     for n, e in errors.items():
-        print('vddl_sweep: %s: %s' % (n, e), file=sys.stderr)
+        LOG.error("%s: %s", n, e)
     return 1 if errors else 0
 
 
