@@ -150,16 +150,31 @@ def _segment(a, lab):
     if a.json:
         print("apstep grade: error: --json is for one file", file=sys.stderr)
         return 2
+    import csv
+    import io
+    from . import paths
+    from .fsutil import atomic_write_text
     worst = 0
     files = sorted(f for f in os.listdir(a.path) if f.lower().endswith(".gds"))
-    for f in files:
-        st = student_of(f)
-        out = os.path.join(a.out, student_folder(st)) if a.out else None
-        code, _ = segment.grade(lab, os.path.join(a.path, f), a.cell, out, None, progress=not a.quiet, student=st)
-        worst = max(worst, code)
     if not files:
         print("apstep grade: error: %s holds no .gds file" % a.path, file=sys.stderr)
         return 2
+    base = os.path.abspath(a.out or os.path.join(paths.GRADER_BUILD, lab.name,
+                                                 os.path.basename(os.path.abspath(a.path))))
+    rows = []
+    for f in files:           # one after another: each runs the kit's DRC on every core
+        st = student_of(f)
+        code, g = segment.grade(lab, os.path.join(a.path, f), a.cell, os.path.join(base, student_folder(st)), None,
+                                progress=not a.quiet, student=st)
+        rows.append(segment.csv_row(g, os.path.join(a.path, f)))
+        worst = max(worst, code)
+    buf = io.StringIO()
+    w = csv.DictWriter(buf, fieldnames=segment.CSV_COLUMNS)
+    w.writeheader()
+    w.writerows(rows)
+    table = os.path.abspath(a.csv or os.path.join(base, "grades.csv"))
+    atomic_write_text(table, buf.getvalue())      # an earlier table is kept as NAME.~N~
+    print("grades of %d submission(s): %s" % (len(rows), paths.rel(table)))
     return worst
 
 

@@ -413,7 +413,7 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
          "graded_at": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
          "submission": {"student": student, "path": gds_path, "cell": cell, "expected_cell": lab.cell},
          "out_dir": out_dir, "status": None, "exit_code": None, "stopped_at": None, "reason": None,
-         "stages": [], "reference": None, "comparison": [], "grade": None, "timing_s": {}}
+         "stages": [], "reference": None, "comparison": [], "grade": None, "pictures": {}, "timing_s": {}}
     try:
         if os.path.isdir(gds_path):
             raise InputError("%s is a folder: give one .gds file" % gds_path)
@@ -430,6 +430,13 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
         spec = _spec(lab)
         work = fresh_dir(os.path.join(out_dir, "work"))
         res = run_stages(copy, cell, lab, spec, work, progress)
+        if res["stages"][0]["status"] == "pass":       # a picture of what was graded
+            from .report import snapshot
+            t = time.monotonic()
+            png = os.path.join(out_dir, "layout.png")
+            err = snapshot(copy, cell, png, lab.timeouts["snapshot"])
+            g["pictures"] = {"layout": png} if not err else {"layout_error": err}
+            g["timing_s"]["layout picture"] = round(time.monotonic() - t, 2)
         g["stages"] = [_named(s, copy, gds_path) for s in res["stages"]]
         for s in res["stages"]:
             g["timing_s"][s["name"]] = s["seconds"]
@@ -485,6 +492,31 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
     return g["exit_code"], g
 
 
+CSV_COLUMNS = ("student", "file", "status", "exit_code", "stopped_at", "points", "max_points", "percent",
+               "input", "drc", "lvs", "simulation", "tt_tpd_rise_ns", "tt_tpd_fall_ns", "ss_tpd_rise_ns",
+               "ss_tpd_fall_ns", "reason", "report")
+
+
+def csv_row(g, path):
+    """One row of a lab 6 batch's grades table (a failed row: 0 points and the stage)."""
+    row = {k: "" for k in CSV_COLUMNS}
+    gr = g.get("grade") or {}
+    row.update(student=g["submission"]["student"], file=path, status=g["status"], exit_code=g["exit_code"],
+               stopped_at=g.get("stopped_at") or "", points=gr.get("points", 0), max_points=gr.get("max_points", ""),
+               percent=gr.get("percent", 0.0), reason=g.get("reason") or "",
+               report=os.path.join(g["out_dir"], "report.md"))
+    for s in g["stages"]:
+        if s["name"] in row:
+            row[s["name"]] = s["status"]
+    sim = next((s for s in g["stages"] if s["name"] == "simulation"), {})
+    for c, v in ((sim.get("details") or {}).get("corners") or {}).items():
+        for e in ("rise", "fall"):
+            k = "%s_tpd_%s_ns" % (c, e)
+            if k in row and v.get("tpd_%s_s" % e):
+                row[k] = "%.3f" % (v["tpd_%s_s" % e] * 1e9)
+    return row
+
+
 def _named(stage, copy, original):
     """Messages were made on the copy; say the student's file."""
     return json.loads(json.dumps(stage).replace(json.dumps(copy)[1:-1], json.dumps(original)[1:-1]))
@@ -511,6 +543,11 @@ def markdown(g):
         gr = g["grade"]
         L += ["**%s**, %.0f / %.0f points" % ("PASS" if g["status"] == "pass" else "FAIL at " + g["stopped_at"],
                                               gr["points"], gr["max_points"]), ""]
+    pics = g.get("pictures") or {}
+    if pics.get("layout"):
+        L += ["![your segment](%s)" % os.path.basename(pics["layout"]), ""]
+    elif pics.get("layout_error"):
+        L += ["(no layout picture: %s)" % pics["layout_error"], ""]
     L += ["| stage | result | seconds | summary |", "|---|---|---|---|"]
     for s in g["stages"]:
         L.append("| %s | %s | %.1f | %s |" % (s["name"], s["status"], s["seconds"], s["summary"].replace("|", "/")))

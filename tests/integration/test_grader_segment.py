@@ -6,7 +6,8 @@ through-the-pad bench's own checks. One group of cases per run:
 
   inputs       the pads swapped (APS-SEG-102), a kit pad with one shape deleted (APS-SEG-104),
                a pad inside a wrapper cell (APS-SEG-101): each stops at input with exit 1;
-               a file whose top cell is not the lab's: exit 2, the message names the file
+               a file whose top cell is not the lab's: exit 2, the message names the file;
+               a folder of two of them: grades.csv with a row each (0 points, stage input)
   reference    the reference segment graded as a submission: every stage passes, full
                marks, delays at tt and ss beside the reference's (ratio 1)
   drc_added    the reference plus a 0.10 um Metal1 sliver beside a slice (M1.a): DRC
@@ -121,6 +122,24 @@ def case_inputs():
     rec("input: a file without the lab's top cell is exit 2, naming the file and the cell",
         p.returncode == 2 and g and g["status"] == "error" and renamed in g["error"] and "apstep_pad_segment"
         in g["error"], "rc %d %s" % (p.returncode, g and g.get("error")))
+    # a folder: every file graded, one row each in grades.csv, failed rows with 0 points and the stage
+    import csv
+    folder = os.path.join(WORK, "batch_in")
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    for src, name in ((swapped, "Müller.gds"), (edited, "a b.gds")):
+        shutil.copy(src, os.path.join(folder, name))
+    out = os.path.join(WORK, "out", "batch")
+    p = subprocess.run([PY, APSTEP, "grade", LAB, folder, "--out", out, "--quiet"], capture_output=True, text=True,
+                       timeout=900)
+    rows = list(csv.DictReader(open(os.path.join(out, "grades.csv"), encoding="utf-8")))
+    rec("batch: a folder gives one row per file, exit 1, failed rows 0 points and the stage",
+        p.returncode == 1 and [r["student"] for r in rows] == ["Müller.gds", "a b.gds"] and
+        all(r["points"] in ("0", "0.0") and r["stopped_at"] == "input" for r in rows), (p.returncode, rows,
+                                                                                        p.stderr[-500:]))
+    rec("batch: each student's report in a folder of their own",
+        len(set(os.path.dirname(r["report"]) for r in rows)) == 2 and all(os.path.isfile(r["report"]) for r in rows),
+        rows)
     rec("input: the student's file is never changed", os.path.getsize(renamed) > 0 and
         open(renamed, "rb").read() == open(os.path.join(WORK, "out", "renamed_top", "submitted.gds"), "rb").read())
 

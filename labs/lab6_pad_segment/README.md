@@ -21,7 +21,7 @@ supplies strapped to the pads' rails and one slice driving a signal pad.
 ```
 make tools
 ./apstep grade lab6_pad_segment my_segment.gds          # exit 0 pass, 1 a stage failed, 2 bad input
-./apstep grade lab6_pad_segment submissions/            # every .gds in the folder, one after another
+./apstep grade lab6_pad_segment submissions/            # every .gds in the folder, one after another; grades.csv
 python3 flow/klayout/pad_segment_check.py --spec labs/lab6_pad_segment/segment.json \
         --builder build/cmake/apstep-build --out-dir build/lab6      # the reference's DRC and LVS alone
 ```
@@ -124,8 +124,10 @@ Stages in order, a failed stage stops the later ones (`grading.json`, 50 points)
 Each slice must be its own cell instance on the core side of its pad (the bench extracts
 the one above the signal pad). The baseline and the netlists depend only on the pads'
 places and the lab's sources: they are made once and kept in `build/grader/cache/`.
-The report (`report.md`, `grade.json`) lands in `build/grader/lab6_pad_segment/<student>/`;
-an earlier grade is kept as `grade.json.~N~`.
+The report (`report.md` with a picture of the segment, `grade.json`) lands in
+`build/grader/lab6_pad_segment/<student>/`; an earlier grade is kept as `grade.json.~N~`.
+A folder of submissions gets one folder per student and `grades.csv` (points, the stage a
+failed one stopped at, the delays at tt and ss).
 
 ## Must fail (ctest `integration.lab6.*`, and graded: `integration.lab6.grade.*`)
 
