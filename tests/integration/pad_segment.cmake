@@ -1,7 +1,6 @@
 # --- Lab 6: the pad-ring segment (kit sg13g2_io pads by reference + lab slices).
 # The must-fail assemblies of the issue, checked by the kit LVS alone (pad_segment_check.py
-# --stages lvs, about 1 min each): a slice 1 um off the pitch, the IOVDD strap left out,
-# slice 3's output left off its pad. A 1 um shift opens a 1 um gap in the abutted rails
+# --stages lvs, about 1 min each): a slice 1 um off the pitch, the IOVDD strap left out. A 1 um shift opens a 1 um gap in the abutted rails
 # (IOVDD) and overlaps the neighbour only in its keep-out: the kit DRC gives no new marker
 # (measured), the LVS fails.
 set(PADSEG ${CMAKE_SOURCE_DIR}/flow/klayout/pad_segment_check.py)
@@ -13,10 +12,8 @@ add_test(NAME integration.lab6.off_pitch
 add_test(NAME integration.lab6.iovdd_cut
   COMMAND /usr/bin/python3 ${PADSEG} --spec ${PADSEG_SPEC} --builder $<TARGET_FILE:apstep-build>
           --out-dir ${PADSEG_OUT}/iovdd_cut --set [=[straps.iovdd.side="none"]=] --stages lvs --expect-fail lvs)
-add_test(NAME integration.lab6.output_open
-  COMMAND /usr/bin/python3 ${PADSEG} --spec ${PADSEG_SPEC} --builder $<TARGET_FILE:apstep-build>
-          --out-dir ${PADSEG_OUT}/output_open --set pads.3.output_to=null --stages lvs --expect-fail lvs)
-set_tests_properties(integration.lab6.off_pitch integration.lab6.iovdd_cut integration.lab6.output_open PROPERTIES TIMEOUT 300)
+# (slice 3's output left off its pad is integration.lab6.grade.output_open below: graded)
+set_tests_properties(integration.lab6.off_pitch integration.lab6.iovdd_cut PROPERTIES TIMEOUT 300)
 
 # `apstep grade lab6_pad_segment` (grader/segment.py): the reference graded (kit DRC against
 # the pads' baseline, kit LVS, the through-the-pad bench at tt and ss), then damaged copies
