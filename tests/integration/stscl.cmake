@@ -2,10 +2,9 @@
 # Included by tests/integration/tests.cmake. Cells in labs/lab7_current_mode/cells/<cell>/
 # (not cells/: their pins are not a level shifter's, which the row-cell benches assume).
 #   stscl.rowcell.<cell>  build, kit DRC alone and among kit cells, kit LVS (check_row_cell.py)
-#   stscl.swing           the landing check on the extracted buffer, tt/ss/ff, 100 pA..10 nA
-#   stscl.dc              the stated DC test (high levels, line supply current)
-#   stscl.restore         target 2: half-swing drive restored by stage 5
-#   stscl.delay           target 4: buffer tpd per stage at every corner and ISS (transient)
+#   (the landing check on the extracted buffer, tt/ss/ff at every tail current of the restated
+#    range, the stated DC test, target 2 (half-swing drive restored by stage 5) and target 4
+#    (buffer tpd per stage) are the bench stages of stscl.grader.reference, which must pass)
 #   stscl.dly             targets 6-8: the delay cell's delay vs VC and swing (about 3 min on 2 cores)
 #   stscl.schematics      the xschem schematics equal the CDL (damaged copies caught)
 #   stscl.grading         lab 7's grading.json valid, its stages from its kind; the level-shifter
@@ -27,7 +26,11 @@ foreach(cell apstep_stscl_buf apstep_stscl_dly)
             --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stscl/${cell})
   set_tests_properties(integration.stscl.rowcell.${cell} PROPERTIES TIMEOUT 900)
 endforeach()
-foreach(case swing dc restore delay dly bulk_vdd no_tail)
+# swing, dc, restore and delay on the reference are the swing, dc, restore and delay_power
+# stages of integration.stscl.grader.reference (the same stscl.py checks, at the same corners
+# and tail currents, each stage required to pass): run there once, not twice. The cases
+# stay in test_stscl.py (--case swing|dc|restore|delay) for a run by hand.
+foreach(case dly bulk_vdd no_tail)
   if(NOT case MATCHES "^(bulk_vdd|no_tail)$")
     set(tname integration.stscl.${case})
   else()
