@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {apstep_lsdn_1: row-cell down level shifter, 3.3 V input -> 1.2 V (VDD), drive 1, no IOVDD pin} -160 -520 0 0 0.4 0.4 {}
-T {input inverter (hv: its gates see 3.3 V) on VDD} -120 200 0 0 0.3 0.3 {}
+T {input inverter (hv: its gates see 3.3 V) on VDD; MP1 wide: with only VDD (1.2 V) of gate drive it alone pulls AB up (the fall edge of X)} -120 200 0 0 0.3 0.3 {}
 T {output inverter (lv, VDD), drive 1: AB -> X} 240 110 0 0 0.3 0.3 {}
 C {ipin.sym} -160 -480 0 0 {name=p1 lab=A}
 N -160 -480 -120 -480 {lab=A}
@@ -22,7 +22,7 @@ N -160 -360 -120 -360 {lab=VSS}
 C {lab_pin.sym} -120 -360 2 0 {name=lp4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MP1
 l=0.40u
-w=0.8u
+w=1.37u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -54,7 +54,7 @@ N 20 -70 20 -90 {lab=AB}
 C {lab_pin.sym} 20 -90 2 0 {name=l14 sig_type=std_logic lab=AB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MP2
 l=0.13u
-w=0.8u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -70,7 +70,7 @@ N 320 -230 320 -250 {lab=VDD}
 C {lab_pin.sym} 320 -250 2 0 {name=l18 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=MN2
 l=0.13u
-w=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -36,12 +36,14 @@ from flow.spice import ls_bench  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
 
 SWEEP_LOADS_F = (10e-15, 40e-15, 80e-15, 160e-15)
-# The library's statement about its up-shifter drives: a drive-2 cell is faster than
-# drive 1 from a moderate load (40 fF, four times the bench load) up; a drive-4 cell
-# is faster than drive 2 from 80 fF up.
+# The library's statement about its drives: an up-shifter of drive 2 is faster than
+# drive 1 from a moderate load (40 fF, four times the bench load) up; drive 4 is faster
+# than drive 2 from 80 fF up. The down-shifter of drive 2 is faster than drive 1 at
+# every swept load, from the bench load (10 fF) up.
 CLAIMS = (
     ('apstep_lsup_2', 'apstep_lsup_1', 40e-15),
     ('apstep_lsup_4', 'apstep_lsup_2', 80e-15),
+    ('apstep_lsdn_2', 'apstep_lsdn_1', 10e-15),
 )
 NAME_RE = re.compile(r'^(.*)_(\d+)$')
 
