@@ -24,7 +24,7 @@ MACRO apstep_lsdn_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.295 0.705 7.585 1.995 ;
+        RECT 7.295 1.785 7.585 2.535 ;
     END
   END X
   PIN VDD
@@ -48,36 +48,29 @@ MACRO apstep_lsdn_1
   OBS
       LAYER Metal1 ;
         RECT 1.055 0.22 1.345 1.51 ;
-        RECT 5.855 0.22 6.145 0.97 ;
-        RECT 6.815 0.65 7.105 0.705 ;
-        RECT 6.815 0.705 7.295 0.915 ;
-        RECT 6.815 0.915 7.105 0.97 ;
+        RECT 6.335 0.22 6.625 0.97 ;
+        RECT 7.295 0.65 7.585 0.97 ;
+        RECT 3.935 0.665 5.185 0.705 ;
+        RECT 3.265 0.705 5.185 0.915 ;
+        RECT 3.935 0.915 5.185 0.955 ;
         RECT 2.015 1.19 2.305 1.245 ;
-        RECT 3.935 1.205 5.185 1.245 ;
-        RECT 5.855 1.205 7.105 1.495 ;
+        RECT 5.855 1.205 7.585 1.245 ;
         RECT 2.015 1.245 2.785 1.455 ;
-        RECT 3.265 1.245 5.185 1.455 ;
+        RECT 3.455 1.245 7.585 1.455 ;
         RECT 2.015 1.455 2.305 1.51 ;
-        RECT 3.935 1.455 5.185 1.495 ;
-        RECT 5.855 1.495 6.145 1.785 ;
+        RECT 4.895 1.455 5.185 2.575 ;
+        RECT 5.855 1.455 7.585 1.495 ;
         RECT 1.055 1.745 2.305 1.785 ;
+        RECT 3.935 1.745 4.225 3.56 ;
         RECT 1.055 1.785 2.975 1.995 ;
-        RECT 5.375 1.785 6.145 1.995 ;
-        RECT 6.815 1.785 7.295 1.995 ;
         RECT 1.055 1.995 2.305 2.035 ;
-        RECT 5.375 1.995 5.665 2.325 ;
-        RECT 6.815 1.995 7.105 2.59 ;
-        RECT 3.935 2.27 4.225 2.325 ;
-        RECT 4.895 2.27 5.185 2.325 ;
         RECT 5.855 2.27 6.145 3.56 ;
-        RECT 2.015 2.325 4.225 2.535 ;
-        RECT 4.895 2.325 5.665 2.535 ;
-        RECT 2.015 2.535 2.305 3.56 ;
-        RECT 3.935 2.535 4.225 2.59 ;
-        RECT 4.895 2.535 5.185 2.865 ;
-        RECT 2.495 2.865 5.185 3.075 ;
+        RECT 6.815 2.27 7.105 2.325 ;
+        RECT 6.815 2.325 7.295 2.535 ;
+        RECT 6.815 2.535 7.105 2.59 ;
       LAYER Metal2 ;
-        RECT 2.54 1.205 2.74 3.115 ;
+        RECT 7.34 0.665 7.54 2.035 ;
+        RECT 2.54 1.205 3.7 1.495 ;
   END
 END apstep_lsdn_1
 

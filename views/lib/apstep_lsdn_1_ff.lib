@@ -51,16 +51,16 @@ library (apstep_lsdn_1_ff) {
     level_shifter_type : HL;
     input_voltage_range (3.00, 3.60);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 74.5;
+    cell_leakage_power : 81.7;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 96.7;
+      value : 116.4;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 52.2;
+      value : 47.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -77,9 +77,9 @@ library (apstep_lsdn_1_ff) {
       related_ground_pin : VSS;
       input_signal_level : IOVDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00368;
-      rise_capacitance : 0.00368;
-      fall_capacitance : 0.00368;
+      capacitance : 0.00484;
+      rise_capacitance : 0.00483;
+      fall_capacitance : 0.00484;
       max_transition : 0.5;
     }
     pin (X) {
@@ -95,27 +95,27 @@ library (apstep_lsdn_1_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.0533, 0.0766, 0.1754", \
-          "0.0555, 0.0815, 0.1820", \
-          "-0.0468, -0.0171, 0.0874");
+          "0.0602, 0.0864, 0.1989", \
+          "0.0648, 0.0939, 0.2074", \
+          "-0.0358, -0.0040, 0.1146");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0199, 0.0473, 0.1874", \
-          "0.0239, 0.0512, 0.1877", \
-          "0.0344, 0.0594, 0.1943");
+          "0.0215, 0.0526, 0.2126", \
+          "0.0258, 0.0563, 0.2127", \
+          "0.0348, 0.0639, 0.2208");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.2761, 0.3145, 0.4248", \
-          "0.2993, 0.3375, 0.4474", \
-          "0.5702, 0.6084, 0.7183");
+          "0.1960, 0.2248, 0.3108", \
+          "0.2275, 0.2561, 0.3419", \
+          "0.5025, 0.5311, 0.6168");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0533, 0.0789, 0.1868", \
-          "0.0533, 0.0789, 0.1868", \
-          "0.0532, 0.0789, 0.1868");
+          "0.0359, 0.0557, 0.1468", \
+          "0.0356, 0.0557, 0.1469", \
+          "0.0357, 0.0559, 0.1468");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_1_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00045, 0.00081, 0.00096", \
-          "0.00022, 0.00045, 0.00074", \
-          "0.00004, 0.00006, 0.00029");
+          "-0.00316, -0.00273, -0.00248", \
+          "-0.00357, -0.00334, -0.00295", \
+          "-0.00403, -0.00400, -0.00375");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01674, 0.01637, 0.01657", \
-          "0.01553, 0.01515, 0.01531", \
-          "0.01497, 0.01460, 0.01472");
+          "0.02103, 0.02104, 0.02142", \
+          "0.01951, 0.01952, 0.01983", \
+          "0.01881, 0.01879, 0.01904");
         }
       }
     }

@@ -51,16 +51,16 @@ library (apstep_lsdn_1_ss) {
     level_shifter_type : HL;
     input_voltage_range (3.00, 3.60);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 211.3;
+    cell_leakage_power : 201.2;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 341.8;
+      value : 299.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 80.8;
+      value : 103.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -77,9 +77,9 @@ library (apstep_lsdn_1_ss) {
       related_ground_pin : VSS;
       input_signal_level : IOVDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00344;
-      rise_capacitance : 0.00344;
-      fall_capacitance : 0.00344;
+      capacitance : 0.00450;
+      rise_capacitance : 0.00450;
+      fall_capacitance : 0.00450;
       max_transition : 0.5;
     }
     pin (X) {
@@ -95,27 +95,27 @@ library (apstep_lsdn_1_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.1150, 0.1707, 0.4129", \
-          "0.1368, 0.1925, 0.4358", \
-          "0.1314, 0.1964, 0.4546");
+          "0.1292, 0.1923, 0.4690", \
+          "0.1517, 0.2140, 0.4919", \
+          "0.1542, 0.2265, 0.5208");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0475, 0.1134, 0.4535", \
-          "0.0479, 0.1135, 0.4534", \
-          "0.0643, 0.1295, 0.4646");
+          "0.0518, 0.1269, 0.5157", \
+          "0.0520, 0.1270, 0.5157", \
+          "0.0682, 0.1445, 0.5271");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.8101, 0.9139, 1.1968", \
-          "0.7783, 0.8814, 1.1638", \
-          "0.9982, 1.1012, 1.3833");
+          "0.5527, 0.6266, 0.8433", \
+          "0.5443, 0.6179, 0.8341", \
+          "0.7823, 0.8557, 1.0715");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1473, 0.2085, 0.4700", \
-          "0.1474, 0.2085, 0.4700", \
-          "0.1473, 0.2085, 0.4701");
+          "0.0945, 0.1412, 0.3617", \
+          "0.0945, 0.1411, 0.3618", \
+          "0.0945, 0.1411, 0.3619");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_1_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00056, 0.00078, 0.00081", \
-          "0.00044, 0.00063, 0.00076", \
-          "0.00025, 0.00038, 0.00058");
+          "-0.00160, -0.00132, -0.00123", \
+          "-0.00174, -0.00154, -0.00135", \
+          "-0.00209, -0.00195, -0.00173");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01084, 0.01081, 0.01102", \
-          "0.01011, 0.01007, 0.01026", \
-          "0.00954, 0.00950, 0.00967");
+          "0.01381, 0.01390, 0.01419", \
+          "0.01287, 0.01296, 0.01322", \
+          "0.01214, 0.01222, 0.01245");
         }
       }
     }

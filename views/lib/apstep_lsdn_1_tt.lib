@@ -51,16 +51,16 @@ library (apstep_lsdn_1_tt) {
     level_shifter_type : HL;
     input_voltage_range (3.00, 3.60);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 44.4;
+    cell_leakage_power : 44.8;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 60.9;
+      value : 60.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 27.8;
+      value : 29.2;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -77,9 +77,9 @@ library (apstep_lsdn_1_tt) {
       related_ground_pin : VSS;
       input_signal_level : IOVDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00354;
-      rise_capacitance : 0.00354;
-      fall_capacitance : 0.00354;
+      capacitance : 0.00465;
+      rise_capacitance : 0.00465;
+      fall_capacitance : 0.00465;
       max_transition : 0.5;
     }
     pin (X) {
@@ -95,27 +95,27 @@ library (apstep_lsdn_1_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.0759, 0.1119, 0.2671", \
-          "0.0904, 0.1272, 0.2833", \
-          "0.0314, 0.0746, 0.2389");
+          "0.0854, 0.1260, 0.3031", \
+          "0.1022, 0.1426, 0.3206", \
+          "0.0468, 0.0940, 0.2822");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0303, 0.0730, 0.2931", \
-          "0.0336, 0.0740, 0.2932", \
-          "0.0455, 0.0858, 0.3041");
+          "0.0328, 0.0816, 0.3329", \
+          "0.0349, 0.0821, 0.3329", \
+          "0.0474, 0.0943, 0.3464");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.4803, 0.5429, 0.7133", \
-          "0.4787, 0.5408, 0.7108", \
-          "0.7354, 0.7975, 0.9673");
+          "0.3336, 0.3789, 0.5101", \
+          "0.3472, 0.3923, 0.5231", \
+          "0.6124, 0.6574, 0.7880");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0881, 0.1259, 0.2827", \
-          "0.0881, 0.1259, 0.2827", \
-          "0.0881, 0.1259, 0.2827");
+          "0.0577, 0.0864, 0.2188", \
+          "0.0578, 0.0864, 0.2188", \
+          "0.0576, 0.0865, 0.2188");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_1_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00053, 0.00083, 0.00092", \
-          "0.00036, 0.00059, 0.00081", \
-          "0.00013, 0.00024, 0.00050");
+          "-0.00227, -0.00191, -0.00174", \
+          "-0.00252, -0.00229, -0.00199", \
+          "-0.00296, -0.00285, -0.00257");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01346, 0.01334, 0.01359", \
-          "0.01246, 0.01234, 0.01255", \
-          "0.01190, 0.01178, 0.01197");
+          "0.01709, 0.01718, 0.01753", \
+          "0.01584, 0.01592, 0.01622", \
+          "0.01512, 0.01519, 0.01546");
         }
       }
     }

@@ -45,22 +45,22 @@ library (apstep_lsdn_2_ff) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsdn_2) {
-    area : 34.4736;
+    area : 38.1024;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : HL;
     input_voltage_range (3.00, 3.60);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 148.6;
+    cell_leakage_power : 172.0;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 193.4;
+      value : 236.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 103.8;
+      value : 107.4;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -77,9 +77,9 @@ library (apstep_lsdn_2_ff) {
       related_ground_pin : VSS;
       input_signal_level : IOVDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00368;
-      rise_capacitance : 0.00368;
-      fall_capacitance : 0.00368;
+      capacitance : 0.00748;
+      rise_capacitance : 0.00748;
+      fall_capacitance : 0.00749;
       max_transition : 0.5;
     }
     pin (X) {
@@ -95,27 +95,27 @@ library (apstep_lsdn_2_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.0599, 0.0753, 0.1296", \
-          "0.0670, 0.0837, 0.1395", \
-          "-0.0160, 0.0042, 0.0663");
+          "0.0743, 0.0904, 0.1463", \
+          "0.0857, 0.1023, 0.1583", \
+          "0.0095, 0.0305, 0.0946");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0203, 0.0347, 0.1029", \
-          "0.0241, 0.0382, 0.1039", \
-          "0.0377, 0.0515, 0.1144");
+          "0.0207, 0.0354, 0.1032", \
+          "0.0238, 0.0373, 0.1036", \
+          "0.0365, 0.0513, 0.1156");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.3696, 0.3970, 0.4791", \
-          "0.3897, 0.4169, 0.4987", \
-          "0.6557, 0.6829, 0.7646");
+          "0.1668, 0.1843, 0.2351", \
+          "0.2064, 0.2239, 0.2745", \
+          "0.4830, 0.5004, 0.5509");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0797, 0.0943, 0.1516", \
-          "0.0797, 0.0943, 0.1516", \
-          "0.0794, 0.0943, 0.1516");
+          "0.0303, 0.0417, 0.0865", \
+          "0.0302, 0.0417, 0.0866", \
+          "0.0301, 0.0416, 0.0866");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_2_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00501, 0.00544, 0.00606", \
-          "0.00500, 0.00514, 0.00571", \
-          "0.00557, 0.00520, 0.00524");
+          "-0.00699, -0.00666, -0.00574", \
+          "-0.00740, -0.00731, -0.00669", \
+          "-0.00747, -0.00791, -0.00798");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.02617, 0.02375, 0.02202", \
-          "0.02486, 0.02244, 0.02069", \
-          "0.02413, 0.02171, 0.01995");
+          "0.03857, 0.03827, 0.03884", \
+          "0.03650, 0.03619, 0.03669", \
+          "0.03527, 0.03494, 0.03529");
         }
       }
     }

@@ -45,22 +45,22 @@ library (apstep_lsdn_2_ss) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsdn_2) {
-    area : 34.4736;
+    area : 38.1024;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : HL;
     input_voltage_range (3.00, 3.60);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 420.1;
+    cell_leakage_power : 444.7;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 681.2;
+      value : 682.6;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 159.0;
+      value : 206.8;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -77,9 +77,9 @@ library (apstep_lsdn_2_ss) {
       related_ground_pin : VSS;
       input_signal_level : IOVDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00344;
-      rise_capacitance : 0.00344;
-      fall_capacitance : 0.00344;
+      capacitance : 0.00692;
+      rise_capacitance : 0.00692;
+      fall_capacitance : 0.00692;
       max_transition : 0.5;
     }
     pin (X) {
@@ -95,27 +95,27 @@ library (apstep_lsdn_2_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.1276, 0.1636, 0.2946", \
-          "0.1498, 0.1854, 0.3168", \
-          "0.1672, 0.2104, 0.3544");
+          "0.1543, 0.1921, 0.3266", \
+          "0.1765, 0.2141, 0.3484", \
+          "0.2109, 0.2562, 0.4059");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0469, 0.0811, 0.2479", \
-          "0.0470, 0.0815, 0.2480", \
-          "0.0664, 0.1003, 0.2638");
+          "0.0480, 0.0826, 0.2480", \
+          "0.0478, 0.0828, 0.2480", \
+          "0.0657, 0.1015, 0.2654");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "1.0475, 1.1299, 1.3474", \
-          "1.0255, 1.1070, 1.3240", \
-          "1.2308, 1.3123, 1.5290");
+          "0.4427, 0.4881, 0.6153", \
+          "0.4657, 0.5109, 0.6378", \
+          "0.7160, 0.7612, 0.8878");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.2178, 0.2581, 0.3934", \
-          "0.2178, 0.2581, 0.3934", \
-          "0.2178, 0.2581, 0.3934");
+          "0.0799, 0.1058, 0.2135", \
+          "0.0800, 0.1058, 0.2135", \
+          "0.0799, 0.1057, 0.2136");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_2_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00340, 0.00374, 0.00408", \
-          "0.00331, 0.00358, 0.00398", \
-          "0.00317, 0.00330, 0.00366");
+          "-0.00403, -0.00372, -0.00318", \
+          "-0.00417, -0.00392, -0.00340", \
+          "-0.00466, -0.00455, -0.00419");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01506, 0.01435, 0.01409", \
-          "0.01441, 0.01369, 0.01342", \
-          "0.01372, 0.01301, 0.01274");
+          "0.02443, 0.02448, 0.02494", \
+          "0.02344, 0.02348, 0.02392", \
+          "0.02232, 0.02236, 0.02276");
         }
       }
     }

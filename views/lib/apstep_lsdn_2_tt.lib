@@ -45,22 +45,22 @@ library (apstep_lsdn_2_tt) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsdn_2) {
-    area : 34.4736;
+    area : 38.1024;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : HL;
     input_voltage_range (3.00, 3.60);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 88.7;
+    cell_leakage_power : 96.4;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 121.9;
+      value : 130.2;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 55.5;
+      value : 62.5;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -77,9 +77,9 @@ library (apstep_lsdn_2_tt) {
       related_ground_pin : VSS;
       input_signal_level : IOVDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00355;
-      rise_capacitance : 0.00355;
-      fall_capacitance : 0.00354;
+      capacitance : 0.00716;
+      rise_capacitance : 0.00716;
+      fall_capacitance : 0.00716;
       max_transition : 0.5;
     }
     pin (X) {
@@ -95,27 +95,27 @@ library (apstep_lsdn_2_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.0845, 0.1078, 0.1919", \
-          "0.1014, 0.1246, 0.2092", \
-          "0.0638, 0.0932, 0.1868");
+          "0.1030, 0.1274, 0.2138", \
+          "0.1213, 0.1455, 0.2317", \
+          "0.0963, 0.1270, 0.2237");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0300, 0.0522, 0.1598", \
-          "0.0317, 0.0532, 0.1599", \
-          "0.0483, 0.0700, 0.1728");
+          "0.0306, 0.0534, 0.1599", \
+          "0.0309, 0.0536, 0.1601", \
+          "0.0473, 0.0699, 0.1751");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.6332, 0.6809, 0.8127", \
-          "0.6323, 0.6795, 0.8107", \
-          "0.8794, 0.9267, 1.0578");
+          "0.2753, 0.3032, 0.3810", \
+          "0.3064, 0.3341, 0.4117", \
+          "0.5758, 0.6035, 0.6810");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1320, 0.1558, 0.2390", \
-          "0.1319, 0.1558, 0.2390", \
-          "0.1320, 0.1558, 0.2389");
+          "0.0490, 0.0653, 0.1304", \
+          "0.0491, 0.0653, 0.1303", \
+          "0.0493, 0.0653, 0.1304");
         }
       }
       internal_power () {
@@ -123,15 +123,15 @@ library (apstep_lsdn_2_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00412, 0.00457, 0.00503", \
-          "0.00402, 0.00430, 0.00482", \
-          "0.00398, 0.00404, 0.00438");
+          "-0.00537, -0.00497, -0.00422", \
+          "-0.00566, -0.00538, -0.00476", \
+          "-0.00618, -0.00617, -0.00584");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01959, 0.01824, 0.01762", \
-          "0.01861, 0.01725, 0.01662", \
-          "0.01789, 0.01653, 0.01590");
+          "0.03074, 0.03071, 0.03127", \
+          "0.02922, 0.02918, 0.02970", \
+          "0.02802, 0.02798, 0.02844");
         }
       }
     }
