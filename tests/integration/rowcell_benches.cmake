@@ -10,8 +10,10 @@
 #                       isolation devices undone fails. About 5 s on 2 cores.
 #   rowcell.drive_order the drive variants are ordered as flow/spice/drive_sweep.py CLAIMS
 #                       states (apstep_lsup_2 faster than _1 from 40 fF, _4 than _2 from
-#                       80 fF; worse edge, extracted, tt/ss/ff); a copy of _4 with a
-#                       drive-1 output stage must fail exactly that claim.
+#                       80 fF, apstep_lsdn_2 than _1 from 10 fF; worse edge, extracted,
+#                       tt/ss/ff); a copy of _4 with a drive-1 output stage must fail
+#                       exactly that claim. About 42 s on 2 cores; the lsdn claim fails
+#                       at 9 of 12 points on the sources before the lsdn redesign.
 add_test(NAME integration.rowcell.schematics
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_rowcell_schematics.py
           --out ${CMAKE_BINARY_DIR}/integration/rowcell_schematics)

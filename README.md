@@ -34,7 +34,7 @@ their own sources by the same generator in the row frame
 |---|---|---|
 | `apstep_lsup_1`, `_2`, `_4` | 1.2 V -> 3.3 V, non-inverting, drives 1, 2, 4 | 24 / 28 / 32 sites, 2 rows |
 | `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 28 sites, 2 rows |
-| `apstep_lsdn_1`, `_2` | 3.3 V -> 1.2 V (thick-oxide input stage on VDD), no IOVDD pin | 17 / 19 sites, 1 row |
+| `apstep_lsdn_1`, `_2` | 3.3 V -> 1.2 V (thick-oxide input stage on VDD), no IOVDD pin | 17 / 21 sites, 1 row |
 
 Each folder `cells/<cell>/` holds the source (`.symlay`), the hand-written
 CDL, the xschem schematic and symbol and the Verilog model. `make cells` (part
@@ -44,7 +44,8 @@ flipped) and with the kit's LVS. `make cells-report` writes `reports/cells.md`:
 each cell beside the kit's `sg13g2_LevelUp` on the lab bench, a
 power-sequencing bench, and delay against load (10 to 160 fF) for each drive
 family with the drive order checked (`apstep_lsup_2` faster than `_1` from
-40 fF, `_4` faster than `_2` from 80 fF; test `integration.rowcell.drive_order`).
+40 fF, `_4` faster than `_2` from 80 fF, `apstep_lsdn_2` faster than `_1` from
+10 fF; test `integration.rowcell.drive_order`).
 
 ## Row cells in your own ORFS design
 
