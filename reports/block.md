@@ -6,10 +6,10 @@ A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-sc
 
 | | count |
 |---|---|
-| kit cells (logic, flops, buffers, ties) | 439 |
+| kit cells (logic, flops, buffers, ties) | 441 |
 | of which flip-flops | 55 |
 | apstep row cells | 14 |
-| fill cells | 1705 |
+| fill cells | 1696 |
 
 | apstep cell | instances | rows |
 |---|---|---|
@@ -20,7 +20,7 @@ A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-sc
 | `apstep_lsdn_1` | 3 | 1 |
 | `apstep_lsdn_2` | 2 | 1 |
 
-Die 170.00 x 170.00 um, core 114.72 x 117.18 um (13443 um2). Cell area (without fill) 7499 um2, of which the apstep cells 1061 um2; utilization 55.8 %.
+Die 170.00 x 170.00 um, core 114.72 x 117.18 um (13443 um2). Cell area (without fill) 7521 um2, of which the apstep cells 1069 um2; utilization 55.9 %.
 
 ## How IOVDD is delivered
 
@@ -36,27 +36,27 @@ OpenROAD check_power_grid: VDD connected, VSS connected, IOVDD connected.
 
 | corner | worst setup slack (ns) | worst hold slack (ns) |
 |---|---|---|
-| tt | 5.549 | 0.096 |
-| ss | 5.333 | 0.206 |
+| tt | 5.526 | 0.093 |
+| ss | 5.327 | 0.203 |
 
 Clock 10 ns; 3.3 V inputs and outputs 2 ns of it outside the block. Worst path through each level shifter (setup slack, ns):
 
 | instance | cell | tt | ss |
 |---|---|---|---|
-| `u_dn_en` | `apstep_lsdn_1` | 7.458 | 7.208 |
-| `u_dn_load` | `apstep_lsdn_1` | 7.457 | 7.208 |
-| `u_dn_rst` | `apstep_lsdn_1` | 7.465 | 7.222 |
-| `u_dn_seed0` | `apstep_lsdn_2` | 7.292 | 6.937 |
-| `u_dn_seed1` | `apstep_lsdn_2` | 7.293 | 6.938 |
-| `u_up1_0` | `apstep_lsup_1` | 6.761 | 5.619 |
-| `u_up1_1` | `apstep_lsup_1` | 6.761 | 5.620 |
-| `u_up1_2` | `apstep_lsup_1` | 6.755 | 5.610 |
-| `u_up2_0` | `apstep_lsup_2` | 6.822 | 6.033 |
-| `u_up2_1` | `apstep_lsup_2` | 6.828 | 6.040 |
-| `u_up4_0` | `apstep_lsup_4` | 6.774 | 5.952 |
-| `u_up4_1` | `apstep_lsup_4` | 6.777 | 5.955 |
-| `u_upen_0` | `apstep_lsupen_1` | 5.553 | 5.335 |
-| `u_upen_1` | `apstep_lsupen_1` | 5.549 | 5.333 |
+| `u_dn_en` | `apstep_lsdn_1` | 7.603 | 7.471 |
+| `u_dn_load` | `apstep_lsdn_1` | 7.602 | 7.471 |
+| `u_dn_rst` | `apstep_lsdn_1` | 7.605 | 7.474 |
+| `u_dn_seed0` | `apstep_lsdn_2` | 7.645 | 7.553 |
+| `u_dn_seed1` | `apstep_lsdn_2` | 7.642 | 7.548 |
+| `u_up1_0` | `apstep_lsup_1` | 6.769 | 5.632 |
+| `u_up1_1` | `apstep_lsup_1` | 6.768 | 5.631 |
+| `u_up1_2` | `apstep_lsup_1` | 6.761 | 5.620 |
+| `u_up2_0` | `apstep_lsup_2` | 6.822 | 6.031 |
+| `u_up2_1` | `apstep_lsup_2` | 6.826 | 6.035 |
+| `u_up4_0` | `apstep_lsup_4` | 6.782 | 5.964 |
+| `u_up4_1` | `apstep_lsup_4` | 6.788 | 5.971 |
+| `u_upen_0` | `apstep_lsupen_1` | 5.536 | 5.331 |
+| `u_upen_1` | `apstep_lsupen_1` | 5.526 | 5.327 |
 
 Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
@@ -64,14 +64,14 @@ Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
 | check | result | time |
 |---|---|---|
-| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 117.5 s |
-| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 18.29 s |
+| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 134.23 s |
+| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 19.5 s |
 
 Damaged copies (tests `integration.block.damage_*`): one up shifter's IOVDD bar joined to its VDD rail instead of the IOVDD stripe (layout), and one level shifter's A and X exchanged (netlist); the kit's LVS must report a mismatch for each.
 
 ## Flow time
 
-ORFS from Verilog to the merged GDS: 340.0 s wall, 509.1 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 118.1 s. Scaled x3 for CI's 2 cores: about 23 minutes in all.
+ORFS from Verilog to the merged GDS: 339.0 s wall, 534.7 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 135.0 s. Scaled x3 for CI's 2 cores: about 24 minutes in all.
 
 ## The routed block
 
