@@ -167,7 +167,7 @@ generator, run `make views` and commit `views/` with the change.
 | `labs/` | one folder a lab: symbolic source, schematic, LVS netlist, handout |
 | `grader/` | the auto-grader (`./apstep grade`), one module a stage |
 | `views/` | committed LEF and Liberty |
-| `flow/` | tool glue: KLayout Python (`klayout/`: kit DRC and LVS drivers, snapshots), Magic (`magic/`), netgen (`netgen/`), SPICE benches (`spice/`), view generation and checks (`views/`) |
+| `flow/` | tool glue, one package per tool, imported as `flow.<tool>.<module>`: KLayout Python (`klayout/`: kit DRC and LVS drivers, the pad segment, snapshots), Magic (`magic/`), netgen (`netgen/`), klayout-pex (`kpex/`), SPICE benches (`spice/`, with the kit model errata), view generation and checks (`views/`), OpenROAD (`openroad/`); the kit's description (`kit.py`), coded faults (`errors.py`), one logger per module (`log.py`) |
 | `reports/` | short committed reports (`labs.md`, `cells.md`) |
 | `tests/` | `unit/` (C++), `integration/` (Python), `cases/` (inputs the project wrote), `fixtures/` (inputs from elsewhere) |
 | `docs/` | the format, the template's numbers, the flow |
