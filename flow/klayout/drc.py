@@ -24,7 +24,8 @@ Output: per rule name the count and the first location in um (bbox centre of the
 item's first value geometry, in the coordinates of the item's cell), and the total.
 Exit 0 clean, 1 violations, 2 usage/input/tool error.
 
-Importable: run_drc(gds, cell, run_dir) -> dict (raises kitglue.GlueError).
+Importable: run_drc(gds, cell, run_dir) -> dict (raises kitglue.GlueError). A layout whose
+bytes, cell and kit decks were checked before gets that run's report (see cache_dir()).
 """
 import argparse
 import glob
@@ -108,10 +109,129 @@ def parse_lyrdb(paths):
     return rules, total, mult
 
 
+# ------------------------------------------------------------------ result cache
+# The kit's DRC is a pure function of the layout's bytes, the cell, the kit's decks and
+# KLayout: the same GDS checked twice (a lab reference measured for the grader's cache and
+# then graded as a submission, the same cell built by two tests) gets the first run's
+# report database, copied into the new run folder, instead of a second run of 20-100 s.
+# The key holds every input; APSTEP_DRC_CACHE=off turns the cache off, another value
+# moves it (default build/cache/kit-drc under the repository).
+_ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+_DECK_KEY = {}
+
+
+def cache_dir():
+    v = os.environ.get("APSTEP_DRC_CACHE", "")
+    if v.lower() == "off":
+        return None
+    return os.path.abspath(v) if v else os.path.join(_ROOT, "build", "cache", "kit-drc")
+
+
+def _sha(path, h=None):
+    import hashlib
+    h = h or hashlib.sha256()
+    with open(path, "rb") as f:
+        for b in iter(lambda: f.read(1 << 20), b""):
+            h.update(b)
+    return h
+
+
+def _deck_key():
+    """The kit's DRC script, every file of its rule decks, its Python and KLayout's version."""
+    script = kit_drc_script()
+    if script in _DECK_KEY:
+        return _DECK_KEY[script]
+    import hashlib
+    import subprocess
+    h = hashlib.sha256()
+    root = os.path.dirname(script)
+    for dp, dn, fn in sorted(os.walk(root)):
+        dn.sort()
+        for f in sorted(fn):
+            p = os.path.join(dp, f)
+            h.update(os.path.relpath(p, root).encode())
+            _sha(p, h)
+    try:
+        v = subprocess.run(["klayout", "-v"], capture_output=True, text=True, timeout=60).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        v = "unknown"
+    h.update(("%s|%s" % (v, kit_python())).encode())
+    _DECK_KEY[script] = h.hexdigest()
+    return _DECK_KEY[script]
+
+
+def _cache_key(gds, cell, allow_multiple_tops):
+    h = _sha(gds)
+    h.update(("|%s|%s|%s" % (cell, bool(allow_multiple_tops), _deck_key())).encode())
+    return h.hexdigest()
+
+
+def _cache_get(key, gds, cell, run_dir, info):
+    d = cache_dir()
+    meta = os.path.join(d, key, "result.json") if d else None
+    if not meta or not os.path.isfile(meta):
+        return None
+    import shutil
+    with open(meta) as f:
+        res = json.load(f)
+    os.makedirs(run_dir, exist_ok=True)
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    prefix = os.path.join(run_dir, "%s_%s_" % (stem, cell))
+    for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        os.remove(stale)
+    used = []
+    for suffix in res["lyrdb_suffixes"]:
+        dst = prefix + suffix
+        shutil.copyfile(os.path.join(d, key, suffix), dst)
+        used.append(dst)
+    log = os.path.join(run_dir, "kit_drc.log")
+    with open(log, "w") as f:
+        f.write("kit DRC not run again: the same layout bytes, cell and kit decks were checked before; their "
+                "report database is copied from %s\n" % os.path.join(d, key))
+    res.pop("lyrdb_suffixes")
+    res.update(gds=gds, cell=cell, run_dir=run_dir, lyrdb=used, kit_log=log, top_cells=info["top_cells"],
+               cached=key)
+    return res
+
+
+def _cache_put(key, res, prefix):
+    d = cache_dir()
+    if not d:
+        return
+    import shutil
+    import tempfile
+    os.makedirs(d, exist_ok=True)
+    tmp = tempfile.mkdtemp(prefix=".tmp.", dir=d)
+    try:
+        meta = {k: v for k, v in res.items() if k not in ("gds", "run_dir", "lyrdb", "kit_log", "top_cells")}
+        meta["lyrdb_suffixes"] = []
+        for p in res["lyrdb"]:
+            suffix = p[len(prefix):] if p.startswith(prefix) else os.path.basename(p)
+            shutil.copyfile(p, os.path.join(tmp, suffix))
+            meta["lyrdb_suffixes"].append(suffix)
+        with open(os.path.join(tmp, "result.json"), "w") as f:
+            json.dump(meta, f)
+        os.rename(tmp, os.path.join(d, key))     # atomic; another process's copy may be there first
+    except OSError:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
 def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=3600):
     gds = os.path.abspath(gds)
     run_dir = os.path.abspath(run_dir)
     info = check_gds(gds, cell, allow_multiple_tops)
+    key = _cache_key(gds, cell, allow_multiple_tops) if cache_dir() else None
+    hit = _cache_get(key, gds, cell, run_dir, info) if key else None
+    if hit:
+        return hit
+    res = _run_drc(gds, cell, run_dir, info, timeout)
+    if key:
+        stem = os.path.splitext(os.path.basename(gds))[0]
+        _cache_put(key, res, os.path.join(run_dir, "%s_%s_" % (stem, cell)))
+    return res
+
+
+def _run_drc(gds, cell, run_dir, info, timeout):
     script = kit_drc_script()
     if not os.path.isfile(script):
         raise GlueError("kit DRC script not found: %s (PDK_ROOT=%s)" % (script, os.environ.get("PDK_ROOT", "")))

@@ -115,3 +115,9 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/block.cmake OPTIONAL)
 add_test(NAME integration.summary
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_summary.py)
 set_tests_properties(integration.summary PROPERTIES TIMEOUT 60)
+
+# The kit DRC's result cache (flow/klayout/drc.py): a hit gives the first run's report, a
+# layout one shape apart misses, APSTEP_DRC_CACHE=off runs the kit (three kit runs).
+add_test(NAME integration.drc_cache
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_drc_cache.py)
+set_tests_properties(integration.drc_cache PROPERTIES TIMEOUT 600)
