@@ -216,7 +216,14 @@ def _cache_put(key, res, prefix):
         shutil.rmtree(tmp, ignore_errors=True)
 
 
-def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=3600):
+CRASH_MARK = "Signal number:"      # KLayout's own crash handler, in the kit's log
+
+
+def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=3600, crash_retry=0):
+    """crash_retry: how many times to run the kit again when KLayout itself crashed (its log
+    shows CRASH_MARK; seen with KLayout 0.30.8 in deep mode on large layouts under load, a
+    SIGSEGV in the local processor): such a run gave no result at all. The result then says
+    so (`crash_retried`). Any other failure raises at once."""
     gds = os.path.abspath(gds)
     run_dir = os.path.abspath(run_dir)
     info = check_gds(gds, cell, allow_multiple_tops)
@@ -224,7 +231,26 @@ def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=3600):
     hit = _cache_get(key, gds, cell, run_dir, info) if key else None
     if hit:
         return hit
-    res = _run_drc(gds, cell, run_dir, info, timeout)
+    crashes = []
+    while True:
+        try:
+            res = _run_drc(gds, cell, run_dir, info, timeout)
+            break
+        except GlueError:
+            log = os.path.join(run_dir, "kit_drc.log")
+            try:
+                with open(log, errors="replace") as f:
+                    crashed = CRASH_MARK in f.read()
+            except OSError:
+                crashed = False
+            if not crashed or len(crashes) >= crash_retry:
+                raise
+            kept = os.path.join(run_dir, "kit_drc.crash%d.log" % (len(crashes) + 1))
+            os.replace(log, kept)
+            crashes.append(kept)
+            LOG.warning("the kit's KLayout crashed on %s (log kept as %s): run again", gds, kept)
+    if crashes:
+        res["crash_retried"] = crashes
     if key:
         stem = os.path.splitext(os.path.basename(gds))[0]
         _cache_put(key, res, os.path.join(run_dir, "%s_%s_" % (stem, cell)))

@@ -235,8 +235,10 @@ def main(argv=None):
 
     threads = []
     if "drc" not in skip:
+        # KLayout 0.30.8 crashed once in the kit's deep-mode DRC of this block (SIGSEGV,
+        # 8 jobs on the machine); such a run is run once more, and the report says so
         threads.append(threading.Thread(target=run, args=("drc", lambda: kdrc.run_drc(
-            gds, a.design, os.path.join(out, "drc")))))
+            gds, a.design, os.path.join(out, "drc"), crash_retry=1))))
     if "lvs" not in skip:
         threads.append(threading.Thread(target=run, args=("lvs", lambda: klvs.run_lvs(
             gds, a.design, lvs_net, os.path.join(out, "lvs"), run_mode="deep"))))
@@ -251,7 +253,7 @@ def main(argv=None):
     for k in ("drc", "lvs"):
         if k in box:
             d = box[k]
-            keep = ("total", "rules", "seconds", "error") if k == "drc" else \
+            keep = ("total", "rules", "seconds", "error", "crash_retried") if k == "drc" else \
                    ("match", "engine", "kit_verdict", "seconds", "run_mode", "error", "problems",
                     "unmatched_pins", "unmatched_nets", "unmatched_devices")
             r[k] = {kk: d[kk] for kk in keep if kk in d}
