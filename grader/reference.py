@@ -17,7 +17,7 @@ from .fsutil import atomic_write_json, sha256_file
 
 ARRAY_N = 4        # as the Makefile builds it (build/gds/<cell>_x4.gds beside the cell)
 MEASURING_CODE = ("grader/stages/extraction.py", "grader/stages/simulation.py", "grader/thick_oxide.py",
-                  "grader/pipeline.py", "flow/spice/ls_bench.py", "grader/checks.py")
+                  "grader/pipeline.py", "flow/spice/ls_bench.py", "grader/checks.py", "flow/spice/stress.py")
 # a current-mode lab (lab 7): its bench stages and the lab's bench script (stscl.py, also
 # hashed through the lab's bench_fingerprint)
 MEASURING_CODE_OF = {"level_shifter": MEASURING_CODE,

@@ -292,17 +292,19 @@ def markdown(g):
         L.append("")
         L.append("## Check thick_oxide_on_3v3_side: %s" % ("passed" if ox["passed"] else "FAILED"))
         L.append("")
-        L.append("Every transistor of the extracted netlist, with the largest |Vgs|, |Vgd|, |Vds| it sees "
-                 "during the %s transient; thin-oxide (sg13_lv_*) devices may see at most %.2f V "
-                 "(%.1f V x %.2f)." % (ox["corner"], ox["limit_V"], ox["rated_V"], ox["margin"]))
+        L.append("Every transistor of the extracted netlist, with the largest voltage it sees on each "
+                 "terminal pair during the %s transient; thin-oxide (sg13_lv_*) devices may see at most %.2f V "
+                 "(%.1f V x %.2f) on any pair." % (ox["corner"], ox["limit_V"], ox["rated_V"], ox["margin"]))
         L.append("")
-        L.append("| device | model | W | L | max Vgs | max Vgd | max Vds | verdict |")
-        L.append("|---|---|---|---|---:|---:|---:|---|")
+        pairs = ("Vgs", "Vgd", "Vgb", "Vds", "Vdb", "Vsb")
+        L.append("| device | model | W | L | %s | verdict |" % " | ".join("max " + p for p in pairs))
+        L.append("|---|---|---|---|%s---|" % ("---:|" * len(pairs)))
         for r in ox["devices"]:
             bad = r["thin_oxide"] and r["worst_V"] > ox["limit_V"]
-            L.append("| %s | %s | %s | %s | %.2f V | %.2f V | %.2f V | %s |"
-                     % (r["device"], r["model"], r["W"], r["L"], r["max_abs_V"]["Vgs"], r["max_abs_V"]["Vgd"],
-                        r["max_abs_V"]["Vds"], "THIN OXIDE OVER-STRESSED" if bad else "ok"))
+            L.append("| %s | %s | %s | %s | %s | %s |"
+                     % (r["device"], r["model"], r["W"], r["L"],
+                        " | ".join("%.2f V" % r["max_abs_V"][p] for p in pairs),
+                        "THIN OXIDE OVER-STRESSED" if bad else "ok"))
     for name, c in (g.get("checks") or {}).items():
         if name == "thick_oxide_on_3v3_side" or not isinstance(c, dict):
             continue

@@ -199,6 +199,10 @@ def copy_netlist(src, dst):
         f.writelines(keep)
 
 
+# What build_deck(save=...) writes beside the deck: {analysis: file}. The DC files'
+# first column is the input source's value, the transient's the time.
+SAVE_FILES = {'dc_up': 'saved_dc_up.txt', 'dc_down': 'saved_dc_down.txt', 'tran': 'saved_tran.txt'}
+
 MEAS_NAMES = ['tpdr', 'tpdf', 'trx', 'tfx', 'tx_r', 'tx_f', 'qdd_r', 'qio_r', 'qdd_f', 'qio_f',
               'xhi_min', 'xhi_max', 'xlo_min', 'xlo_max']
 
@@ -214,7 +218,9 @@ def swings(cond, shift='up'):
 
 
 def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period,
-               extra_lines=(), shift='up'):
+               extra_lines=(), shift='up', save=()):
+    """The deck. `save`: ngspice vectors written after each analysis (the two DC sweeps
+    and the transient) to SAVE_FILES, for the stress check (flow/spice/stress.py)."""
     k = kit_dir()
     mdl = os.path.join(k, 'libs.tech', 'ngspice', 'models')
     temp = cond['temp']
@@ -244,8 +250,13 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.append('XDUT %s %s' % (' '.join(nodes), subckt))
     L.append('.control')
     L.append('set noaskquit')
+    if save:
+        L += ['set wr_singlescale', 'set wr_vecnames', 'option numdgt=7']
+    wr = 'wrdata %%s %s' % ' '.join('v(%s)' % v for v in save)
     # DC: both input states, sweeping up then down (bistable core: both directions)
     L.append('dc VA 0 %g %g' % (vin, vin))
+    if save:
+        L.append(wr % SAVE_FILES['dc_up'])
     L.append('let idd = -i(VVDD)')
     L.append('let iio = -i(VIOVDD)')
     L.append('let vxx = v(x)')
@@ -254,12 +265,16 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
         L.append('let %s = %s[%d]' % (n, v, i))
         L.append('echo RESULT %s $&%s' % (n, n))
     L.append('dc VA %g 0 %g' % (vin, -vin))
+    if save:
+        L.append(wr % SAVE_FILES['dc_down'])
     L.append('let vyy = v(x)')
     L.append('let vx_dn_hi = vyy[0]')
     L.append('let vx_dn_lo = vyy[1]')
     L.append('echo RESULT vx_dn_hi $&vx_dn_hi')
     L.append('echo RESULT vx_dn_lo $&vx_dn_lo')
     L.append('tran %g %g 0 %g' % (tstep, tstop, tstep * 2))
+    if save:
+        L.append(wr % SAVE_FILES['tran'])
     L.append('let iddt = -i(VVDD)')
     L.append('let iiot = -i(VIOVDD)')
     va, vx = vin / 2, vout / 2
@@ -305,7 +320,10 @@ def parse_results(log):
 def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
               edge1090=50e-12, period=20e-9, build_dir=None, rail_tol=0.05,
               inverting=False, tag=None, vdd=None, iovdd=None, temp=None,
-              extra_lines=(), timeout=600, shift='up'):
+              extra_lines=(), timeout=600, shift='up', save=None):
+    """save: None, or a function port_map -> [ngspice vectors] ({port: bench node}, lower
+    case): those vectors are written after each analysis; out['saved'] gives the files
+    ({analysis: path}) and out['port_map']."""
     if corner not in CORNERS:
         raise BenchError('APS-BENCH-005', 'corner must be one of %s' % list(CORNERS))
     cond = dict(CORNERS[corner])
@@ -329,8 +347,13 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     shutil.copy(os.path.join(k, 'libs.tech', 'ngspice', '.spiceinit'), os.path.join(run, '.spiceinit'))
     ncopy = os.path.join(run, 'dut.spice')
     copy_netlist(netlist, ncopy)
+    port_map = {p.lower(): n for p, n in zip(ports, nodes)}
+    vectors = list(save(port_map)) if save else []
     deck, times = build_deck(ncopy, name, nodes, cond, corner, load, edge1090, period, extra_lines,
-                             shift)
+                             shift, vectors)
+    for f in SAVE_FILES.values():   # never read a file an earlier run left behind
+        if os.path.exists(os.path.join(run, f)):
+            os.remove(os.path.join(run, f))
     deck_path = os.path.join(run, 'bench.sp')
     with open(deck_path, 'w') as f:
         f.write(deck)
@@ -358,6 +381,9 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
         'period_s': period, 'inverting': inverting, 'deck': deck_path,
         'ngspice_rc': p.returncode,
     }
+    if save:
+        out['port_map'] = port_map
+        out['saved'] = {k: os.path.join(run, f) for k, f in SAVE_FILES.items()}
     if shift == 'down':
         out['shift'] = 'down'   # A 0..IOVDD, X 0..VDD (rails and 50 % points of VDD)
     tpdr, tpdf = g('tpdr'), g('tpdf')

@@ -72,7 +72,19 @@ def _a_line(a_case):
     raise ls_bench.BenchError('APS-PSEQ-001', 'unknown input case %s' % a_case)
 
 
-def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LOAD_F):
+# What the decks write when given vectors to save (the stress check, flow/spice/stress.py):
+# the transient (first column time) and the floating operating point (one row).
+SAVE_FILES = {'seq': 'saved_seq.txt', 'floating': 'saved_floating.txt'}
+
+
+def _save_lines(save, key):
+    if not save:
+        return []
+    return ['set wr_singlescale', 'set wr_vecnames', 'option numdgt=7',
+            'wrdata %s %s' % (SAVE_FILES[key], ' '.join('v(%s)' % v for v in save))]
+
+
+def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LOAD_F, save=()):
     mdl = os.path.join(ls_bench.kit_dir(), 'libs.tech', 'ngspice', 'models')
     w = edges(times)
     vdd, vio = cond['vdd'], cond['iovdd']
@@ -91,7 +103,7 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LO
          'CL x 0 %g' % load,
          'XDUT %s %s' % (' '.join(nodes), subckt),
          '.control', 'set noaskquit',
-         'tran 0.5n %g 0 2n' % t5,
+         'tran 0.5n %g 0 2n' % t5] + _save_lines(save, 'seq') + [
          'let iio = -i(VIOVDD)', 'let idd = -i(VVDD)', 'let vx = v(x)']
     names = []
     for win, (a, b) in w.items():
@@ -109,7 +121,7 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LO
     return '\n'.join(L) + '\n'
 
 
-def build_float_deck(netlist_copy, subckt, nodes, cond, corner, a_case, load=LOAD_F):
+def build_float_deck(netlist_copy, subckt, nodes, cond, corner, a_case, load=LOAD_F, save=()):
     """VDD floating (1 GOhm to VSS, no source), IOVDD on: the DC operating point."""
     mdl = os.path.join(ls_bench.kit_dir(), 'libs.tech', 'ngspice', 'models')
     L = ['* power_seq deck, VDD floating: %s corner %s %s' % (subckt, corner, a_case),
@@ -125,7 +137,7 @@ def build_float_deck(netlist_copy, subckt, nodes, cond, corner, a_case, load=LOA
          _a_line(a_case),
          'CL x 0 %g' % load,
          'XDUT %s %s' % (' '.join(nodes), subckt),
-         '.control', 'set noaskquit', 'op',
+         '.control', 'set noaskquit', 'op'] + _save_lines(save, 'floating') + [
          'let fl_x = v(x)', 'let fl_vdd = v(vdd)', 'let fl_io = -i(VIOVDD)',
          'echo RESULT fl_x $&fl_x', 'echo RESULT fl_vdd $&fl_vdd', 'echo RESULT fl_io $&fl_io',
          'quit', '.endc', '.end']
@@ -148,7 +160,10 @@ def _ngspice(run_dir, deck_name, text, timeout):
 
 
 def run(netlist, subckt, corner='tt', pins=None, ties=None, shift='up', a_case='A=0', times=None,
-        build_dir=None, tag=None, timeout=600):
+        build_dir=None, tag=None, timeout=600, save=None):
+    """save: None, or a function port_map -> [ngspice vectors] ({port: bench node}, lower
+    case), written after the transient and the floating point: out['saved'] gives the
+    files ({'seq': path, 'floating': path}) and out['port_map']."""
     times = dict(DEFAULT_TIMES, **(times or {}))
     cond = dict(ls_bench.CORNERS[corner])
     pins = dict(pins or {})
@@ -163,12 +178,22 @@ def run(netlist, subckt, corner='tt', pins=None, ties=None, shift='up', a_case='
                 os.path.join(run_dir, '.spiceinit'))
     ncopy = os.path.join(run_dir, 'dut.spice')
     ls_bench.copy_netlist(netlist, ncopy)
-    r, rc = _ngspice(run_dir, 'seq.sp', build_deck(ncopy, name, nodes, cond, corner, a_case, times), timeout)
-    fl, rc2 = _ngspice(run_dir, 'float.sp', build_float_deck(ncopy, name, nodes, cond, corner, a_case), timeout)
+    port_map = {p.lower(): n for p, n in zip(ports, nodes)}
+    vectors = list(save(port_map)) if save else []
+    for f in SAVE_FILES.values():   # never read a file an earlier run left behind
+        if os.path.exists(os.path.join(run_dir, f)):
+            os.remove(os.path.join(run_dir, f))
+    r, rc = _ngspice(run_dir, 'seq.sp', build_deck(ncopy, name, nodes, cond, corner, a_case, times,
+                                                   save=vectors), timeout)
+    fl, rc2 = _ngspice(run_dir, 'float.sp', build_float_deck(ncopy, name, nodes, cond, corner, a_case,
+                                                             save=vectors), timeout)
     out = {'subckt': name, 'corner': corner, 'temp_C': cond['temp'], 'VDD': cond['vdd'], 'IOVDD': cond['iovdd'],
            'a_case': a_case, 'ties': dict(ties or {}), 'shift': shift, 'times_s': times,
            'windows_s': edges(times), 'load_F': LOAD_F, 'run_dir': run_dir, 'ngspice_rc': [rc, rc2],
            'windows': {}}
+    if save:
+        out['port_map'] = port_map
+        out['saved'] = {k: os.path.join(run_dir, f) for k, f in SAVE_FILES.items()}
     for win in WINDOWS:
         d = {}
         for q in ('x', 'io', 'dd'):

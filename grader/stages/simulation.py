@@ -127,13 +127,7 @@ def run_waves(netlist, cell, subject, bench, oxide, run_dir, timeout):
     wdir = os.path.join(run_dir, "waves_" + corner)
 
     def vectors_for(port_map):
-        vecs = ["a", "x"]
-        for d in devices:
-            for k in "dgs":
-                vv = thick_oxide.vector_for(d[k], port_map)
-                if vv and vv not in vecs:
-                    vecs.append(vv)
-        return vecs
+        return ["a", "x"] + [v for v in thick_oxide.vectors(devices, port_map) if v not in ("a", "x")]
     port_map, vecs, cond, times = _wave_deck(netlist, cell, corner, subject, bench, wdir, vectors_for)
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", paths.pdk_root())
@@ -151,7 +145,7 @@ def run_waves(netlist, cell, subject, bench, oxide, run_dir, timeout):
         raise ToolError("ngspice wrote no waveforms for %s (exit %d); tail:\n%s" % (netlist, p.returncode, tail))
     waves = _read_waves(wfile, vecs)
     limit = oxide["rated_V"] * oxide["margin"]
-    rows, viol = thick_oxide.evaluate(devices, waves, port_map, limit)
+    rows, viol = thick_oxide.evaluate(devices, waves, port_map, limit, corner)
     check = {"name": "thick_oxide_on_3v3_side", "passed": not viol, "corner": corner,
              "limit_V": round(limit, 4), "rated_V": oxide["rated_V"], "margin": oxide["margin"],
              "thin_models": oxide["thin_models"], "devices": rows,

@@ -14,6 +14,12 @@
 #                       tt/ss/ff); a copy of _4 with a drive-1 output stage must fail
 #                       exactly that claim. About 42 s on 2 cores; the lsdn claim fails
 #                       at 9 of 12 points on the sources before the lsdn redesign.
+#   rowcell.stress      the device voltage check (flow/spice/stress.py) of every cell at ff:
+#                       ls_bench DC + transient and power_seq, every terminal pair of every
+#                       MOS against its oxide's limit; each cell's verdict as listed in
+#                       reports/targets/stress.json; apstep_lsup_1 with a thin device put
+#                       across IOVDD (two damaged copies) fails naming the device, pair,
+#                       voltage and time. About 27 s CPU, 25 s on 2 cores.
 add_test(NAME integration.rowcell.schematics
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_rowcell_schematics.py
           --out ${CMAKE_BINARY_DIR}/integration/rowcell_schematics)
@@ -26,4 +32,8 @@ add_test(NAME integration.rowcell.drive_order
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_drive_order.py
           --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/drive_order -j 2)
 set_tests_properties(integration.rowcell.drive_order PROPERTIES TIMEOUT 900 PROCESSORS 2)
+add_test(NAME integration.rowcell.stress
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_stress.py
+          --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/stress -j 2)
+set_tests_properties(integration.rowcell.stress PROPERTIES TIMEOUT 600 PROCESSORS 2)
 # --- end row cells ------------------------------------------------------------------

@@ -45,7 +45,10 @@ each cell beside the kit's `sg13g2_LevelUp` on the lab bench, a
 power-sequencing bench, and delay against load (10 to 160 fF) for each drive
 family with the drive order checked (`apstep_lsup_2` faster than `_1` from
 40 fF, `_4` faster than `_2` from 80 fF, `apstep_lsdn_2` faster than `_1` from
-10 fF; test `integration.rowcell.drive_order`).
+10 fF; test `integration.rowcell.drive_order`). `make stress-report` writes
+`reports/stress.md`: every device of every cell on every terminal pair against
+its oxide's limit (thin 1.32 V, thick 3.63 V) over the same benches at ff
+(`flow/spice/stress.py`; test `integration.rowcell.stress`).
 
 ## Row cells in your own ORFS design
 

@@ -32,7 +32,7 @@ simulation, a `current_mode` lab swing, dc, restore, delay_power (below).
 | drc | kit `run_drc.py --no_density` with its extra rules (via `flow/klayout/drc.py`): each rule, count, first location in um; and the abutment check (below) | `stages/drc.py`, `stages/abutment.py` |
 | lvs | kit KLayout LVS against the lab's hand-written CDL (via `flow/klayout/lvs.py`), differences worded for a student; where KLayout's comparer crashes, the devices are compared from the kit's extracted netlist | `stages/lvs.py`, `stages/lvs_fallback.py` |
 | extraction | Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic C), on a flattened copy; or, with `--extractor kpex`, klayout-pex 2.5D (CC) from the venv `make` creates (`make kpex`, build/venv-kpex); the reference and the kit's cell are then measured with the same extractor (reports/labs.md shows both) | `stages/extraction.py`, `flow/kpex/` |
-| simulation | `flow/spice/ls_bench.py` at every corner of `bench.corners` (tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V), plus one transient saving every node for the plot and the named check `thick_oxide_on_3v3_side` | `stages/simulation.py`, `thick_oxide.py` |
+| simulation | `flow/spice/ls_bench.py` at every corner of `bench.corners` (tt 27 C 1.2/3.3 V, ss 125 C 1.08/3.0 V), plus one transient saving every node for the plot and the named check `thick_oxide_on_3v3_side` | `stages/simulation.py`, `thick_oxide.py` (over `flow/spice/stress.py`) |
 
 **Abutment** (DRC stage, lab cells only, not the kit's): slices sit side by side at the pad
 pitch, so the stage also checks, from the slice template (`templates/slice80.tmpl`, read by
@@ -112,8 +112,10 @@ kept as `kit_drc.crash.log` and the stage's details say `crash_retried`. A secon
 a tool error (exit 2).
 
 `thick_oxide_on_3v3_side` does not rely on LVS: from the extracted netlist and the
-transient it takes, per transistor, the largest |Vgs|, |Vgd|, |Vds|; any `sg13_lv_*`
-device above `rated_V * margin` (1.2 V x 1.1) fails the simulation stage.
+transient it takes, per transistor, the largest voltage on every terminal pair (|Vgs|,
+|Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb|); any `sg13_lv_*` device above `rated_V * margin`
+(1.2 V x 1.1) fails the simulation stage. The measurement is `flow/spice/stress.py`'s, the
+module that also checks the library's row cells (`make stress-report`).
 
 ## Reference and kit cell
 

@@ -43,3 +43,15 @@
 * `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
   `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
   the power-sequencing summary.
+* `stress.py` (`make stress-report`, mk/stress.mk): the device voltage check. Every MOS
+  device of a netlist on every terminal pair (Vgs, Vgd, Vgb, Vds, Vdb, Vsb), the largest |V|
+  over saved waveforms, against its oxide's limit (`RATINGS`: thin sg13_lv_* 1.2 V + 10 % =
+  1.32 V, thick sg13_hv_* 3.3 V + 10 % = 3.63 V; why, from the kit's process specification,
+  in the module's docstring). `ls_bench.run_bench(save=...)` and `power_seq.run(save=...)`
+  write the node voltages after each analysis (`SAVE_FILES`); `check_netlist` runs a row
+  cell's benches at ff with every terminal node saved; a violation names the device, the
+  pair, the voltage, the bench and the time (or DC point), and the two nodes at that point.
+  The grader's named check `thick_oxide_on_3v3_side` measures with the same module
+  (`grader/thick_oxide.py`, the lab's own limit). Writes `reports/stress.md` and
+  `reports/targets/stress.json` (one row per cell and oxide); test
+  `integration.rowcell.stress`.
