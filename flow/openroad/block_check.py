@@ -120,10 +120,13 @@ def sta(results, design, views, out_dir):
         m = re.match(r"worst_(setup|hold) (\w+) worst slack (\S+)", ln)
         if m:
             res["worst_" + m.group(1)][m.group(2)] = float(m.group(3))
-        m = re.match(r"through (\S+) (\w+) (\S+) (\S+) (\S+)", ln)
+        m = re.match(r"through (\S+) (\w+) (\S+) (\S+) (\S+)(?: (\S+) (\S+))?$", ln)
         if m:
-            res["through"].setdefault(m.group(1), {})[m.group(2)] = {
-                "start": m.group(3), "end": m.group(4), "slack": float(m.group(5))}
+            got = {"start": m.group(3), "end": m.group(4), "slack": float(m.group(5)),
+                   "via": m.group(6), "cell_delay": None if m.group(7) in (None, "-") else float(m.group(7))}
+            per = res["through"].setdefault(m.group(1), {})
+            if m.group(2) not in per or got["slack"] < per[m.group(2)]["slack"]:   # the worst path
+                per[m.group(2)] = got
         if ln.startswith("parasitics "):
             res["parasitics"] = ln.split()[1]
         if "WARNING" in ln or "Warning" in ln:

@@ -105,16 +105,34 @@ def main():
     for c in ("tt", "ss"):
         w("| %s | %s | %s |" % (c, fmt(s.get("worst_setup", {}).get(c)), fmt(s.get("worst_hold", {}).get(c))))
     w("")
-    w("Clock 10 ns; 3.3 V inputs and outputs 2 ns of it outside the block. Worst path through each "
-      "level shifter (setup slack, ns):")
+    w("Clock 10 ns; 3.3 V inputs and outputs 2 ns of it outside the block. The worst setup path "
+      "through each level shifter (OpenSTA: every path group's worst path through the cell's X, "
+      "which every path through its A or ISO crosses; the smallest slack kept), the pin it enters "
+      "by and the cell's own delay on it (arrival at X minus arrival at that pin), ns:")
     w("")
-    w("| instance | cell | tt | ss |")
-    w("|---|---|---|---|")
+    w("| instance | cell | tt slack | tt: enters by, cell delay | ss slack | ss: enters by, cell delay "
+      "| worst path at ss (start -> end) |")
+    w("|---|---|---|---|---|---|---|")
     master = {d["inst"]: d["master"] for d in st["ls"]}
+
+    def via(t):
+        return "-" if not t else "%s, %s" % (t.get("via") or "-", fmt(t.get("cell_delay")))
     for inst in sorted(s.get("through", {})):
         t = s["through"][inst]
-        w("| `%s` | `%s` | %s | %s |" % (inst, master.get(inst, "?"),
-                                      fmt(t.get("tt", {}).get("slack")), fmt(t.get("ss", {}).get("slack"))))
+        tt, ss = t.get("tt", {}), t.get("ss", {})
+        w("| `%s` | `%s` | %s | %s | %s | %s | `%s` -> `%s` |"
+          % (inst, master.get(inst, "?"), fmt(tt.get("slack")), via(tt), fmt(ss.get("slack")), via(ss),
+             ss.get("start", "-"), ss.get("end", "-")))
+    w("")
+    w("Per cell, the worst of its instances (slack, ns):")
+    w("")
+    w("| cell | instances | tt | ss |")
+    w("|---|---|---|---|")
+    for c in APSTEP_ORDER + sorted(set(master.values()) - set(APSTEP_ORDER)):
+        insts = [i for i in s.get("through", {}) if master.get(i) == c]
+        worst = {k: min([s["through"][i][k]["slack"] for i in insts if k in s["through"][i]] or [None],
+                        key=lambda v: float("inf") if v is None else v) for k in ("tt", "ss")}
+        w("| `%s` | %d | %s | %s |" % (c, len(insts), fmt(worst["tt"]), fmt(worst["ss"])))
     w("")
     w("Warnings about the apstep libraries: %d (of %d warnings in all)." %
       (len(s.get("apstep_warnings", [])), s.get("warnings", 0)))
