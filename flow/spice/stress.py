@@ -376,10 +376,15 @@ def _md(results, errors, bench, kit):
         over = sorted({d['oxide'] for d in r['devices'] if d['over']})
         verdict = 'pass' if r['passed'] else 'over: ' + ', '.join(over)
         L.append('| ' + ' | '.join([cell] + thin + [margin] + thick + [verdict]) + ' |')
-    L += ['', 'Every device over its limit:', '']
+    L += ['', 'Per cell and oxide, the worst device over its limit and how many are over (every device: '
+          'build/reports/stress.json, `make stress-report`):', '']
     for cell, r in rows:
-        for v in (r or {}).get('violations', []):
-            L.append('- %s: %s' % (cell, v))
+        for ox in ('thin', 'thick'):
+            over = [d for d in (r or {}).get('devices', []) if d['oxide'] == ox and d['over']]
+            if over:
+                w = max(over, key=lambda d: d['worst_V'])
+                L.append('- %s, %s oxide, %d of %d devices over: %s'
+                         % (cell, ox, len(over), sum(1 for d in r['devices'] if d['oxide'] == ox), describe(w)))
     return '\n'.join(L) + '\n'
 
 
