@@ -9,8 +9,12 @@ import subprocess
 
 from . import paths
 from .fsutil import atomic_write_json, atomic_write_text
+from .stages.abutment import clean_words
 
 PICTURES = ("layout.png", "waveform.png", "vddl.png", "mc.png")
+# what a student opens in KLayout beside the report: kept with their report as the pictures are
+MARKER_FILES = ("drc.lyrdb", "drc_abutment.lyrdb", "abutment_row.gds")
+KIT_LYP = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def keep_previous_set(out_dir):
@@ -21,14 +25,14 @@ def keep_previous_set(out_dir):
     def kept(name, n):
         stem, ext = os.path.splitext(name)
         return "%s.~%d~%s" % (stem, n, ext) if ext == ".png" else "%s.~%d~" % (name, n)
-    names = ("grade.json", "report.md") + PICTURES
+    names = ("grade.json", "report.md") + PICTURES + MARKER_FILES
     if not os.path.isdir(out_dir) or not any(os.path.lexists(os.path.join(out_dir, f)) for f in names):
         return None
     n = 1
     while any(os.path.lexists(os.path.join(out_dir, kept(f, n))) for f in names):
         n += 1
     moved = {}
-    for pic in PICTURES:
+    for pic in PICTURES + MARKER_FILES:
         src = os.path.join(out_dir, pic)
         if os.path.lexists(src):
             os.rename(src, os.path.join(out_dir, kept(pic, n)))
@@ -40,6 +44,7 @@ def keep_previous_set(out_dir):
                 text = f.read()
             for pic, new in moved.items():
                 text = text.replace("](%s)" % pic, "](%s)" % new)
+                text = re.sub(r"(?<![\w.~])%s(?![\w~])" % re.escape(pic), new, text) if pic in MARKER_FILES else text
             atomic_write_text(os.path.join(out_dir, kept("report.md", n)), text, keep=False)
             os.remove(rep)
         except (OSError, UnicodeError):
@@ -78,6 +83,72 @@ def snapshot(gds, cell, png, timeout=120):
         return "KLayout snapshot failed (exit %d): %s" % (p.returncode, (p.stderr or p.stdout).strip()[-300:])
     os.replace(tmp, png)
     return None
+
+
+def fault_picture(g, lab, gds, cell, out_dir, stages):
+    """layout.png: the cell zoomed to its devices with its DRC markers numbered as the DRC
+    stage lists its rules and the nets the LVS stage names (grader/picture.py); drc.lyrdb
+    (and for an abutment fault the row's database and GDS) beside it, for KLayout's marker
+    browser. Records what it drew, or why there is no picture, in g["pictures"]."""
+    import shutil
+    from . import picture
+    from .stages.lvs import named_nets
+    by = {s["name"]: s for s in stages}
+    drc = (by.get("drc") or {}).get("details") or {}
+    lvs = (by.get("lvs") or {}).get("details") or {}
+    dbs = [os.path.join(paths.REPO, p) if not os.path.isabs(p) else p for p in drc.get("report_db") or []]
+    markers = picture.drc_markers(dbs, [r["rule"] for r in drc.get("rules") or []]) if drc.get("total") else []
+    nets, named = {}, {}
+    if (by.get("lvs") or {}).get("status") == "fail" and lvs.get("lvsdb"):
+        named = named_nets(lvs.get("layout_facts") or {})
+        try:
+            nets = picture.net_shapes(os.path.join(paths.REPO, lvs["lvsdb"]), cell, list(named))
+        except Exception as e:  # noqa: BLE001  the picture never costs the grade
+            g["pictures"]["nets_error"] = "%s: %s" % (type(e).__name__, e)
+    signal = [p for r, p in lab.pins.items() if r not in ("VDD", "IOVDD", "VSS")] if lab.kind != "pad_segment" else []
+    png = os.path.join(out_dir, "layout.png")
+    title = "%s: %s%s%s" % (g["submission"].get("student", cell), cell,
+                            ", %d DRC marker(s)" % len(markers) if markers else "",
+                            ", LVS nets named in the report" if nets else "")
+    try:
+        err, facts = picture.layout_picture(gds, cell, png, lab.timeouts["snapshot"], markers=markers, nets=nets,
+                                            title=title, keep_in_view=signal, net_words=named if nets else None)
+    except Exception as e:  # noqa: BLE001
+        err, facts = "the layout picture failed: %s: %s" % (type(e).__name__, e), {}
+    g["pictures"]["layout" if not err else "layout_error"] = png if not err else err
+    if facts:
+        g["pictures"]["layout_shows"] = facts
+    copied = {}
+    if drc.get("report_db"):
+        shutil.copyfile(dbs[0], os.path.join(out_dir, "drc.lyrdb"))
+        copied["drc"] = "drc.lyrdb"
+    ab = drc.get("abutment") or {}
+    if ab.get("faults") and ab.get("report_db") and ab.get("array_gds"):
+        shutil.copyfile(os.path.join(paths.REPO, ab["report_db"][0]), os.path.join(out_dir, "drc_abutment.lyrdb"))
+        shutil.copyfile(os.path.join(paths.REPO, ab["array_gds"]), os.path.join(out_dir, "abutment_row.gds"))
+        copied["abutment"] = "drc_abutment.lyrdb"
+        copied["abutment_gds"] = "abutment_row.gds"
+    if copied:
+        g["pictures"]["marker_db"] = copied
+
+
+def marker_lines(g):
+    """How to open the markers in KLayout, for the report."""
+    db = (g.get("pictures") or {}).get("marker_db") or {}
+    if not db:
+        return []
+    L = ["", "## Open the markers in KLayout", "",
+         "The kit's DRC wrote every marker into a report database, copied here beside this report. Open your "
+         "layout with the kit's layer colours and the markers, from this folder:", "", "```",
+         "klayout -l %s submitted.gds -m %s" % (KIT_LYP, db["drc"]), "```", "",
+         "KLayout opens its Marker Browser (Tools > Marker Browser): click a rule to list its markers, a marker "
+         "to zoom to it. (`submitted.gds` is the copy of your file that was graded; your own file works the "
+         "same.)"]
+    if db.get("abutment"):
+        L += ["", "The faults that only the row of abutted copies has are in the row's own database, on the row "
+              "the grader built:", "", "```",
+              "klayout -l %s %s -m %s" % (KIT_LYP, db["abutment_gds"], db["abutment"]), "```"]
+    return L
 
 
 def _read_csv(path):
@@ -246,8 +317,10 @@ def markdown(g):
     L.append("| stage | result | time | summary |")
     L.append("|---|---|---:|---|")
     for s in g["stages"]:
-        L.append("| %s | %s | %.1f s | %s |" % (s["name"], s["status"].upper() if s["status"] == "fail"
-                                                else s["status"], s["seconds"], s["summary"].replace("|", "/")))
+        L.append("| %s | %s | %.1f s%s | %s |" % (s["name"], s["status"].upper() if s["status"] == "fail"
+                                                  else s["status"], s["seconds"],
+                                                  " (cached)" if (s.get("details") or {}).get("cached") else "",
+                                                  s["summary"].replace("|", "/")))
     for s in g["stages"]:
         if s["messages"]:
             L.append("")
@@ -261,8 +334,8 @@ def markdown(g):
         L.append("")
         if ab["passed"]:
             L.append("Abutment (DRC stage): your row cell among the kit's %s, %d copies in rows of both "
-                     "orientations (mirrored, beside itself), is DRC clean." % (" and ".join(ab["neighbours"]),
-                                                                               ab["copies"]))
+                     "orientations (mirrored, beside itself): %s." % (" and ".join(ab["neighbours"]), ab["copies"],
+                                                                      clean_words(ab.get("cell_total"))))
         else:
             L.append("Abutment (DRC stage): FAILED (your row cell among the kit's %s); the faults are listed under "
                      "drc above." % " and ".join(ab["neighbours"]))
@@ -272,9 +345,10 @@ def markdown(g):
                                         "not " + " and ".join(s for s in ("left", "right") if not r[s]))
                           for r in ab["rails"])
         if ab["passed"]:
-            L.append("Abutment (DRC stage): %d copies side by side at %g um pitch (%s width) are DRC clean; "
+            L.append("Abutment (DRC stage): %d copies side by side at %g um pitch (%s width) %s; "
                      "rails reach both edges: %s." % (ab["count"], ab["width_um"], ab.get("template_name") or "template",
-                                                      rails))
+                                                      "are DRC clean" if not ab.get("cell_total")
+                                                      else clean_words(ab["cell_total"]), rails))
         else:
             L.append("Abutment (DRC stage): FAILED (%d copies at %g um pitch, %s width); the faults are listed "
                      "under drc above.%s" % (ab["count"], ab["width_um"], ab.get("template_name") or "template",
@@ -365,7 +439,13 @@ def markdown(g):
     L.append("")
     pics = g.get("pictures") or {}
     if pics.get("layout"):
-        L.append("Your layout:")
+        shows = pics.get("layout_shows") or {}
+        what = ["your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names"]
+        if shows.get("markers"):
+            what.append("every DRC marker in a red frame, numbered as the rules are listed under drc above")
+        if shows.get("nets"):
+            what.append("in colour, the layout nets the LVS messages name: " + "; ".join(shows["nets"]))
+        L.append("Your layout (%s):" % "; ".join(what))
         L.append("")
         L.append("![layout](%s)" % os.path.basename(pics["layout"]))
     else:
@@ -377,12 +457,15 @@ def markdown(g):
         L.append("![waveform](%s)" % os.path.basename(pics["waveform"]))
     else:
         L.append("(no waveform plot: %s)" % pics.get("waveform_error"))
+    L.extend(marker_lines(g))
     from .studies import markdown as studies_markdown
     L.extend(studies_markdown(g))
     L.append("")
     L.append("## Time per stage")
     L.append("")
+    cached = {s["name"] for s in g.get("stages", []) if (s.get("details") or {}).get("cached")}
     for k, v in (g.get("timing_s") or {}).items():
-        L.append("- %s: %.1f s" % (k, v))
+        L.append("- %s: %.1f s%s" % (k, v, " (kit result reused from the cache, not run again)" if k in cached
+                                     else ""))
     return "\n".join(L) + "\n"
 

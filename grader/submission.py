@@ -86,14 +86,13 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
             cdl = _renamed_cdl(lab.cdl, lab.cell, cell, os.path.join(work, os.path.basename(lab.cdl)))
         subject = lab.subject()
 
-        def picture():
-            png = os.path.join(out_dir, "layout.png")
+        input_ok = []
+        res = pipeline.run_stages(copy, cell, lab.cell, cdl, subject, lab, work, progress,
+                                  on_input_ok=lambda: input_ok.append(True), shown_as=gds_path)
+        if input_ok:      # the picture shows what the stages found: DRC markers, the nets LVS names
             t = time.monotonic()
-            err = report.snapshot(copy, cell, png, lab.timeouts["snapshot"])
+            report.fault_picture(g, lab, copy, cell, out_dir, res["stages"])
             g["timing_s"]["layout picture"] = round(time.monotonic() - t, 2)
-            g["pictures"]["layout" if not err else "layout_error"] = png if not err else err
-        res = pipeline.run_stages(copy, cell, lab.cell, cdl, subject, lab, work, progress, on_input_ok=picture,
-                                  shown_as=gds_path)
         g["stages"] = res["stages"]
         for s in res["stages"]:
             g["timing_s"][s["name"]] = s["seconds"]

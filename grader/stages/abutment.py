@@ -395,15 +395,24 @@ def compare_row(prep, single, array):
 
 def words(prep):
     """One phrase for the DRC stage's summary."""
+    own = prep.get("cell_total") or 0      # the cell's own violations (drc.run sets it): each copy repeats them
     if prep.get("kind") == "row":
         if prep["passed"]:
-            return "abuts: in a row among the kit's %s (%d copies, both orientations) DRC clean" % (
-                " and ".join(prep["neighbours"]), prep["copies"])
+            return "abuts: in a row among the kit's %s (%d copies, both orientations) %s" % (
+                " and ".join(prep["neighbours"]), prep["copies"], clean_words(own))
         return "does not abut: %d abutment fault(s) (%s)" % (len(prep["faults"]), describe(prep))
     if prep["passed"]:
-        return "abuts: %d copies at %g um pitch are clean, rails reach both edges" % (prep["count"],
-                                                                                      prep["width_um"])
+        return "abuts: %d copies at %g um pitch %s, rails reach both edges" % (
+            prep["count"], prep["width_um"], "are clean" if not own else clean_words(own))
     return "does not abut: %d abutment fault(s) (%s)" % (len(prep["faults"]), describe(prep))
+
+
+def clean_words(own):
+    """What the row of copies shows, said truthfully when the cell alone is not clean."""
+    if not own:
+        return "DRC clean"
+    return ("add no violation of their own (each copy repeats the cell's own %d, listed above, which "
+            "must be fixed)" % own)
 
 
 def hint(prep):

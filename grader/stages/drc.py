@@ -86,22 +86,28 @@ def run(gds, cell, run_dir, timeout, abutment=None):
                       "description": v.get("description", ""), "cell": v.get("cell", cell)})
     res.details = {"deck": DECK, "total": r["total"], "rules": rules,
                    "report_db": [paths.rel(p) for p in r["lyrdb"]], "kit_seconds": r["seconds"]}
+    cached = [what for what, x in (("cell", r), ("abutment", ra)) if x and x.get("cached")]
+    if cached:      # the kit did not run now: its report for the same bytes was reused (flow/klayout/drc.py)
+        res.details["cached"] = cached
+        res.details["kit_seconds_first_run"] = r["seconds"]
     retried = [x for x in (r, ra) if x and x.get("crash_retried")]
     if retried:
         res.details["crash_retried"] = [x["cell"] for x in retried]
     abut_words = ""
     if prep is not None:
         prep["passed"] = not prep["faults"]
+        prep["cell_total"] = r["total"]
         res.details["abutment"] = prep
         abut_words = abut.words(prep)
+    said_cached = cached_words(cached, r["seconds"])
     if r["clean"] and (prep is None or prep["passed"]):
         return res.done("pass", "DRC clean (kit deck with extra rules, no density)" +
-                        ("; " + abut_words if abut_words else ""))
+                        ("; " + abut_words if abut_words else "") + said_cached)
     msgs = []
-    for v in rules[:MAX_RULES_LISTED]:
+    for i, v in enumerate(rules[:MAX_RULES_LISTED]):      # numbered as the picture's markers (grader/picture.py)
         where = ("at (%.3f, %.3f) um" % tuple(v["first_at_um"])) if v["first_at_um"] else "(no location)"
         what = (" - %s" % v["description"]) if v["description"] else ""
-        msgs.append("rule %s%s: %d violation(s), the first %s" % (v["rule"], what, v["count"], where))
+        msgs.append("(%d) rule %s%s: %d violation(s), the first %s" % (i + 1, v["rule"], what, v["count"], where))
     if len(rules) > MAX_RULES_LISTED:
         msgs.append("... and %d more rule(s); see %s" % (len(rules) - MAX_RULES_LISTED,
                                                          ", ".join(res.details["report_db"])))
@@ -109,7 +115,8 @@ def run(gds, cell, run_dir, timeout, abutment=None):
         msgs.extend(prep["faults"])
         msgs.append(abut.hint(prep))
     dbs = res.details["report_db"] + ((prep or {}).get("report_db") or [])
-    msgs.append("Open the report database%s in KLayout (Tools > Marker Browser) to see every marker: %s."
+    msgs.append("Every marker is drawn in layout.png, numbered as this list; the report database%s: %s (and "
+                "drc.lyrdb beside the report: see 'Open the markers in KLayout' below)."
                 % ("s" if len(dbs) > 1 else "", ", ".join(dbs)))
     if r["clean"]:
         summary = "DRC clean alone, but the cell " + abut_words
@@ -118,5 +125,14 @@ def run(gds, cell, run_dir, timeout, abutment=None):
                                                                ", ".join(v["rule"] for v in rules[:6]))
         if abut_words and not prep["passed"]:
             summary += "; the cell " + abut_words
-    return res.done("fail", summary, msgs)
+    return res.done("fail", summary + said_cached, msgs)
+
+
+def cached_words(cached, first_seconds):
+    """The stage took under a second because the kit did not run: say so, and what the run took."""
+    if not cached:
+        return ""
+    return (" [kit DRC not run again: the result of an earlier run on the same bytes (%s) was reused from the "
+            "cache; that run took %.1f s]" % (" and ".join("the cell" if c == "cell" else "the abutment row"
+                                                          for c in cached), first_seconds))
 

@@ -4,6 +4,7 @@ Uses flow/klayout/kitglue.check_gds (the same check drc.py and lvs.py make), so 
 refused here would be refused by the kit runs too; we only say it earlier and in the
 student's terms. A failure here is an input error: exit status 2."""
 import os
+import re
 
 from .. import paths  # noqa: F401  (puts flow/klayout on sys.path)
 from ..errors import InputError, coded
@@ -42,6 +43,33 @@ def _not_gds(gds, head):
                  % (gds, head[:4].hex(), GDS_MAGIC.hex()))
 
 
+GDS_ENDLIB = 0x04          # record type of ENDLIB, the stream's last record
+
+
+def gds_stream_end(path):
+    """Walks the GDSII records (each starts with its 2-byte length and 2-byte type).
+    Returns None for a stream that ends with ENDLIB at the end of its last record, else
+    (where the stream stops, in bytes, what is wrong): a record running past the end of
+    the file, a record length below 4 (garbage), or no ENDLIB. A GDS writer may pad the
+    file after ENDLIB with zeros (to a 2048-byte block): that is allowed."""
+    size = os.path.getsize(path)
+    with open(path, "rb") as f:
+        data = f.read()
+    pos = 0
+    while pos + 4 <= size:
+        n = int.from_bytes(data[pos:pos + 2], "big")
+        rtype = data[pos + 2]
+        if n < 4:
+            return pos, "a record at byte %d has length %d (a GDSII record is at least 4 bytes)" % (pos, n)
+        if pos + n > size:
+            return pos, ("the record at byte %d is %d bytes long but the file ends %d bytes later"
+                         % (pos, n, size - pos))
+        if rtype == GDS_ENDLIB:
+            return None
+        pos += n
+    return pos, "the file ends at byte %d without the closing ENDLIB record" % size
+
+
 def _sniff(path):
     try:
         with open(path, "rb") as f:
@@ -49,6 +77,31 @@ def _sniff(path):
     except OSError as e:
         raise InputError("cannot read %s: %s" % (path, e.strerror or e))
     return head
+
+
+def _coded_glue(msg, gds, cell):
+    """The coded, student-worded form of a fault flow/klayout/kitglue.check_gds reports
+    (its words kept after the first line, for the record)."""
+    first = msg.splitlines()[0]
+    m = re.search(r"has (\d+) top cells \(([^)]*)\)", first)
+    if m:
+        return coded("APS-INP-012", "%s has %s top cells (%s); the grader checks exactly one, %s, and the others "
+                     "would never be checked. Delete the other top cells (or make them part of %s) and save again."
+                     % (gds, m.group(1), m.group(2), cell, cell)) + "\n  (" + msg + ")"
+    if "holds no cells" in first:
+        return coded("APS-INP-014", "%s holds no cells at all: the file is a GDSII library with nothing in it. "
+                     "Was the layout saved before it was drawn, or exported from an empty view?" % gds)
+    if "is empty (no shapes)" in first:
+        return coded("APS-INP-013", "the cell %s in %s is empty: it has no shapes and no instances with shapes. "
+                     "The cell exists, but nothing drawn in it was saved (was the layout drawn in another cell?)"
+                     % (cell, gds))
+    m = re.search(r"is not a top cell of .* \(it is instantiated by ([^)]*)\)", first)
+    if m:
+        return coded("APS-INP-015", "the cell %s in %s is not a top cell: %s places it. Submit %s itself as the "
+                     "file's only top cell." % (cell, gds, m.group(1), cell)) + "\n  (" + msg + ")"
+    if "is unreadable" in first:
+        return coded("APS-INP-005", msg)
+    return msg
 
 
 def check(gds, cell, expected_cell):
@@ -61,14 +114,21 @@ def check(gds, cell, expected_cell):
         raise InputError("%s is a folder: give one .gds file (or grade the folder as a batch)" % gds)
     size = os.path.getsize(gds)
     if size == 0:
-        raise InputError("%s is empty (0 bytes): nothing was submitted" % gds)
+        raise InputError(coded("APS-INP-006", "%s is empty (0 bytes): nothing was submitted" % gds))
     head = _sniff(gds)
     if head[:4] != GDS_MAGIC:
         raise InputError(_not_gds(gds, head))
+    cut = gds_stream_end(gds)
+    if cut is not None:
+        raise InputError(coded("APS-INP-004", "%s is truncated: it is %d bytes and stops in the middle of the GDSII "
+                               "stream (%s). The file was cut short - an interrupted copy, upload or download, or a "
+                               "layout editor that crashed while saving. Save the layout again, check that the "
+                               "file's size is that of the saved file, and submit it again."
+                               % (gds, size, cut[1])))
     try:
         facts = check_gds(gds, cell)
     except GlueError as e:
-        msg = str(e)
+        msg = _coded_glue(str(e), gds, cell)
         import klayout.db as db
         # Say what the student should do for the common faults.
         if "is not in" in msg and cell == expected_cell:

@@ -17,7 +17,7 @@ SUPPLY_WORDS = ("VDD", "IOVDD", "VSS", "GND", "VCC", "VPWR", "VGND")
 
 def _pin_of_line(p):
     """The schematic/layout pin a lvs.py pin line is about (lower case), or None."""
-    m = re.match(r"(?:layout )?pin (\S+?)(?::| in schematic| has no| paired)", p)
+    m = re.match(r"(?:layout |schematic )?pin (\S+?)(?::| in schematic| has no| paired)", p)
     return m.group(1).lower() if m else None
 
 
@@ -35,6 +35,8 @@ def explain(r, facts=None):
     for w in facts.get("wrong_net_labels", []):
         out.append(w["message"])
         explained.add(w["label"].lower())
+        if w.get("swapped_with"):
+            explained.add(w["swapped_with"].lower())
     pins = r.get("unmatched_pins", [])
     both = {_pin_of_line(p) for p in pins if "in schematic has no layout pin" in p} & \
         {_pin_of_line(p) for p in pins if p.startswith("layout pin ") and "has no schematic pin" in p}
@@ -298,16 +300,73 @@ def layout_facts(lvsdb, gds, cell, cdl):
         right_lay = xref.other_net_for(right) if right is not None else None
         msg = ("Pin: the label %s (%s) sits on the net the schematic calls %s (%s), not on net %s. "
                % (label, _where_label(labels, label), called, _conns(other), label))
+        carries = None
         if right is not None:
-            msg += ("Net %s is %s; in the layout that is net %s, which carries no label. Move the text %s onto "
-                    "%s's metal (keep %s unlabelled, or label it %s if it is a pin)."
-                    % (label, _conns(right), right_lay.expanded_name() if right_lay is not None else "(unmatched)",
-                       label, label, called, called))
+            rname = right_lay.expanded_name() if right_lay is not None else None
+            carries = [canon[n.strip().lower()] for n in (rname or "").split(",") if n.strip().lower() in canon]
+            if right_lay is None:
+                there = "the comparer found no layout net for it"
+            elif carries:
+                there = "in the layout that is the net that carries the label %s" % " and ".join(carries)
+            else:
+                there = "in the layout that is net %s, which carries no label" % rname
+            msg += ("Net %s is %s; %s. Move the text %s onto %s's metal (keep %s unlabelled, or label it %s if it "
+                    "is a pin)." % (label, _conns(right), there, label, label, called, called))
         facts["wrong_net_labels"].append({"label": label, "on_schematic_net": called,
-                                          "layout_net": net.expanded_name(),
+                                          "layout_net": net.expanded_name(), "right_net_carries": carries or [],
+                                          "right_layout_net": right_lay.expanded_name() if right is not None
+                                          and right_lay is not None else None,
                                           "message": coded("APS-LVS-010", msg)})
+    _join_swapped_labels(facts, labels, ports)
+    facts["pin_nets"] = []          # a schematic pin's net as the layout has it (its label missing or elsewhere)
+    for p in ports:
+        sn = sch.net_by_name(p)
+        ln = xref.other_net_for(sn) if sn is not None else None
+        if ln is not None and ln.expanded_name().lower() != p.lower():
+            facts["pin_nets"].append({"pin": p, "layout_net": ln.expanded_name()})
     facts["shorts"].sort(key=lambda s: not s["supplies"])
     return facts
+
+
+def named_nets(facts):
+    """{layout net name: what the report says of it} for the picture: the nets whose labels
+    are wrong or missing, and shorted pins' nets."""
+    out = {}
+    for w in facts.get("wrong_net_labels", []):
+        out[w["layout_net"]] = "layout net %s: label %s, the schematic's net %s" % (
+            w["layout_net"], w["label"], w["on_schematic_net"])
+        if w.get("right_layout_net") and w["right_layout_net"] not in out:
+            out[w["right_layout_net"]] = "layout net %s: the schematic's net %s" % (w["right_layout_net"], w["label"])
+    for s in facts.get("shorts", []):
+        out[s["layout_pin"]] = "layout net %s: pins %s shorted" % (s["layout_pin"], " and ".join(s["pins"]))
+    for p in facts.get("pin_nets", []):
+        out.setdefault(p["layout_net"], "layout net %s: the schematic's net %s (pin %s)" % (
+            p["layout_net"], p["pin"], p["pin"]))
+    return out
+
+
+def _join_swapped_labels(facts, labels, ports):
+    """Two labels each on the other's net (A on the net the schematic calls X and X on A's)
+    are one fault, said once: the labels are swapped."""
+    w = facts["wrong_net_labels"]
+    by = {x["label"]: x for x in w}
+    done = set()
+    out = []
+    for x in w:
+        y = by.get(x["on_schematic_net"])
+        if x["label"] in done:
+            continue
+        if y is not None and y is not x and y["on_schematic_net"] == x["label"]:
+            a, b = sorted((x["label"], y["label"]), key=lambda n: ports.index(n) if n in ports else len(ports))
+            msg = coded("APS-LVS-011", "Pin: the labels %s and %s are swapped - the text %s (%s) sits on the net the "
+                        "schematic calls %s, and the text %s (%s) on the net it calls %s. Exchange the two texts "
+                        "(or the wires they sit on)." % (a, b, a, _where_label(labels or [], a), b, b,
+                                                         _where_label(labels or [], b), a))
+            out.append(dict(x, swapped_with=y["label"], message=msg))
+            done.update((a, b))
+            continue
+        out.append(x)
+    facts["wrong_net_labels"] = out
 
 
 def short_where(gds, cell, names, labels, dirs):

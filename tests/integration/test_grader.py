@@ -293,7 +293,7 @@ class Damaged(unittest.TestCase):
         self.assertRegex(msgs, r"MP2 .*should have gate XB\b")
 
     def test_input_errors_name_file_and_fault(self):
-        words = {"two_tops": "2 top cells", "truncated": "unreadable", "empty_zero_bytes": "empty (0 bytes)",
+        words = {"two_tops": "2 top cells", "truncated": "is truncated", "empty_zero_bytes": "empty (0 bytes)",
                  "empty_no_cells": "no cells"}
         for name, w in words.items():
             with self.subTest(case=name):

@@ -63,6 +63,7 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/make.cmake OPTIONAL)
 
 # --- Feedback a student can act on (its own file, when present)
 include(${CMAKE_SOURCE_DIR}/tests/integration/grader_feedback.cmake OPTIONAL)
+include(${CMAKE_SOURCE_DIR}/tests/integration/grader_course.cmake OPTIONAL)
 include(${CMAKE_SOURCE_DIR}/tests/integration/kpex.cmake OPTIONAL)
 
 # --- Library row cells: build, kit DRC alone and among kit cells, kit LVS; a
