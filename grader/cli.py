@@ -3,6 +3,7 @@
   apstep grade LAB FILE.gds [--cell NAME] [--out DIR] [--json PATH] [--study vddl] [--study mc [--mc-runs N]]
   apstep grade LAB DIR/ [-j N] [--csv grades.csv] [--out DIR]
   apstep grade --kit [LAB ...]
+  apstep grade LAB --reference-gds OUT.gds      the lab's reference layout, to try the grader on
 
 LAB is a level-shifter lab (labs 1-5: stages input, drc, lvs, extraction, simulation) or a
 current-mode lab (grading.json "kind": "current_mode", lab 7: input, drc, lvs, extraction,
@@ -75,6 +76,9 @@ def _parser():
     ap.add_argument("--csv", help="batch: the grades table (default OUT/grades.csv)")
     ap.add_argument("--kit", action="store_true", help="measure the kit's own cell (sg13g2_LevelUp) on the "
                                                        "lab's bench: LAB optional (default every lab that names one)")
+    ap.add_argument("--reference-gds", metavar="OUT.gds",
+                    help="write the lab's reference layout (built from its own source in labs/LAB) to OUT.gds "
+                         "and stop: a layout that passes, to try the grader on (and to damage, to see it fail)")
     ap.add_argument("--no-kit", action="store_true", help="leave the kit cell's column out of the report")
     ap.add_argument("--student", help=argparse.SUPPRESS)
     ap.add_argument("--timeout", type=int, default=1800, help="batch: seconds per submission (default 1800)")
@@ -100,6 +104,8 @@ def main(argv):
         _extractor(a.extractor)
         if a.kit:
             return _kit(a)
+        if a.lab and a.reference_gds and not a.path:
+            return _reference_gds(labmod.load(a.lab, kinds=labmod.KINDS), a.reference_gds)
         if not a.lab or not a.path:
             ap.print_usage(sys.stderr)
             print("apstep grade: error: need LAB and a .gds file or folder (or --kit)%s"
@@ -136,6 +142,33 @@ def main(argv):
     except GraderError as e:
         print("apstep grade: error: %s" % e, file=sys.stderr)
         return 2
+
+
+def _reference_gds(lab, out):
+    """The lab's reference, built from its source as the grader builds it, copied to out."""
+    import shutil
+    from . import paths
+    if lab.kind == labmod.KIND_SEG:
+        from . import segment
+        ps, _, _ = segment._flow()
+        from .fsutil import fresh_dir
+        b = ps.build(segment._spec(lab), paths.BUILDER, fresh_dir(os.path.join(paths.GRADER_BUILD, lab.name,
+                                                                                "reference-build")))
+        src = b["gds"]
+    else:
+        from . import reference
+        src = reference.ensure_gds(lab, progress=True)
+    out = os.path.abspath(out)
+    if os.path.isdir(out):
+        out = os.path.join(out, lab.cell + ".gds")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    if os.path.exists(out):
+        print("apstep grade: error: %s exists: give a new file name" % out, file=sys.stderr)
+        return 2
+    shutil.copyfile(src, out)
+    print("%s: the reference layout of %s (cell %s, built from labs/%s); grade it with `apstep grade %s %s`"
+          % (paths.rel(out), lab.name, lab.cell, lab.name, lab.name, paths.rel(out)))
+    return 0
 
 
 def _segment(a, lab):

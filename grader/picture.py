@@ -110,7 +110,7 @@ def _labels(ly, top):
     return collect(False) or collect(True)
 
 
-def view_box(gds, cell, markers, nets, keep_in_view=()):
+def view_box(gds, cell, markers, nets, keep_in_view=(), box_um=None):
     """The box to show (um): the devices (Activ, GatPoly), the markers and the nets the report
     names, with a margin, inside the cell's extent. A cell without devices: the whole cell."""
     import klayout.db as db
@@ -130,6 +130,8 @@ def view_box(gds, cell, markers, nets, keep_in_view=()):
             for x, y in p:
                 b += db.DPoint(x, y)
     labels = _labels(ly, top)
+    if box_um:             # the caller knows where the student's part is (lab 6: the slices above the pads)
+        b = db.DBox(*box_um)
     for t, x, y in labels:
         if t in keep_in_view:
             b += db.DPoint(x, y)
@@ -171,7 +173,8 @@ def _scale_len(width_um):
     return 1000
 
 
-def layout_picture(gds, cell, png, timeout=120, markers=(), nets=None, title="", keep_in_view=(), net_words=None):
+def layout_picture(gds, cell, png, timeout=120, markers=(), nets=None, title="", keep_in_view=(), net_words=None,
+                   box_um=None):
     """Writes png. markers: drc_markers(); nets: {name: polygons} (net_shapes); keep_in_view:
     pin names whose labels the view must hold (the signal pins; a supply's rail is seen
     anyway and is named at the edge of the view); net_words: {net: what the report says of
@@ -179,7 +182,7 @@ def layout_picture(gds, cell, png, timeout=120, markers=(), nets=None, title="",
     (None or why there is no picture, facts for grade.json: box, layers, markers and nets drawn)."""
     nets = nets or {}
     os.makedirs(os.path.dirname(png), exist_ok=True)
-    box, full, labels = view_box(gds, cell, markers, nets, keep_in_view)
+    box, full, labels = view_box(gds, cell, markers, nets, keep_in_view, box_um)
     raw = png + ".klayout.png"
     info = png + ".info.json"
     width = 1400
@@ -241,10 +244,11 @@ def layout_picture(gds, cell, png, timeout=120, markers=(), nets=None, title="",
     # markers at one place are set side by side, not on top of each other
     placed = []
     near = (x1 - x0) / 40
+    least = max(MIN_MARK_UM, (x1 - x0) / 100)     # a marker stays visible in a wide view
     for m in markers:
         a, b, c, d = m["box_um"]
         cx, cy = (a + c) / 2, (b + d) / 2
-        w, h = max(c - a, MIN_MARK_UM), max(d - b, MIN_MARK_UM)
+        w, h = max(c - a, least), max(d - b, least)
         ax.add_patch(Rectangle((cx - w / 2, cy - h / 2), w, h, fill=False, edgecolor="red", lw=2.2))
         at = (cx + w / 2, cy + h / 2)
         k = sum(1 for p in placed if abs(p[0] - at[0]) < near * 4 and abs(p[1] - at[1]) < near)

@@ -248,10 +248,10 @@ def run_stages(gds, cell, lab, spec, work, progress=None, label="", checks=("drc
                           % (d["segment_total"], d["baseline_total"],
                              ", ".join("%s %d" % kv for kv in sorted(d["baseline_rules"].items()))))
         msgs = []
-        for a in d["added"][:10]:
-            msgs.append(coded("APS-SEG-201", "%s at (%.3f, %.3f) um (cell %s): a marker the kit pads alone do not "
-                              "have, so your geometry makes it" % (a["rule"], a["at_um"][0], a["at_um"][1],
-                                                                    a["cell"]) if a["at_um"] else
+        for i, a in enumerate(d["added"][:10]):      # numbered as layout.png numbers them (_picture)
+            msgs.append(coded("APS-SEG-201", "(%d) %s at (%.3f, %.3f) um (cell %s): a marker the kit pads alone do "
+                              "not have, so your geometry makes it" % (i + 1, a["rule"], a["at_um"][0], a["at_um"][1],
+                                                                        a["cell"]) if a["at_um"] else
                               "%s (cell %s): a marker the kit pads alone do not have" % (a["rule"], a["cell"])))
         if d["baseline_markers_missing_in_segment"]:
             msgs.append(coded("APS-SEG-202", "%d of the kit pads' own markers are gone in your segment: something "
@@ -400,6 +400,26 @@ def reference(lab, spec, progress=False):
     return r
 
 
+def _picture(gds, cell, lab, out_dir, stages):
+    """layout.png: the student's part of the segment (the slices, straps and the pads' core
+    side), the pads' rails and the pin names, each DRC marker the segment added numbered as
+    the report lists them (grader/picture.py); the pads' own markers are not the student's."""
+    from . import picture
+    import klayout.db as db
+    drc = next((s for s in stages if s["name"] == "drc"), {}).get("details") or {}
+    markers = [{"number": i + 1, "rule": a["rule"], "box_um": [a["at_um"][0], a["at_um"][1]] * 2}
+               for i, a in enumerate(drc.get("added", [])[:10]) if a.get("at_um")]
+    ly = db.Layout()
+    ly.read(gds)
+    b = ly.cell(cell).dbbox()
+    png = os.path.join(out_dir, "layout.png")
+    err, shows = picture.layout_picture(gds, cell, png, lab.timeouts["snapshot"], markers=markers,
+                                        title="%s: the slices above the pads%s" % (
+                                            cell, ", %d DRC marker(s) added" % len(markers) if markers else ""),
+                                        box_um=[b.left, 150.0, b.right, b.top])
+    return {"layout": png, "layout_shows": shows} if not err else {"layout_error": err}
+
+
 # ------------------------------------------------------------------ one submission
 def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True, student=None):
     """Returns (exit status, grade dict): 0 pass, 1 a stage failed, 2 bad input or a tool error."""
@@ -431,11 +451,8 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
         work = fresh_dir(os.path.join(out_dir, "work"))
         res = run_stages(copy, cell, lab, spec, work, progress)
         if res["stages"][0]["status"] == "pass":       # a picture of what was graded
-            from .report import snapshot
             t = time.monotonic()
-            png = os.path.join(out_dir, "layout.png")
-            err = snapshot(copy, cell, png, lab.timeouts["snapshot"])
-            g["pictures"] = {"layout": png} if not err else {"layout_error": err}
+            g["pictures"] = _picture(copy, cell, lab, out_dir, res["stages"])
             g["timing_s"]["layout picture"] = round(time.monotonic() - t, 2)
         g["stages"] = [_named(s, copy, gds_path) for s in res["stages"]]
         for s in res["stages"]:

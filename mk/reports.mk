@@ -9,3 +9,12 @@
 .PHONY: reports
 reports: $(GDS)
 	$(PY) -m grader.labs_report --out reports/labs.md --json $(BUILD)/reports/labs.json --readmes -j $(JOBS)
+
+# make handouts: the blocks of every labs/*/README.md that grading.json decides (the pins;
+# the graded corners, stage points, metrics and total; how to submit, where the grade and
+# pictures land, how to get a reference), written by grader/handout.py; nothing else of
+# a handout is touched. `integration.handouts` fails when a handout and its grading.json
+# disagree.
+.PHONY: handouts
+handouts:
+	$(PY) -m grader.handout --write

@@ -6,4 +6,8 @@
 add_test(NAME integration.grader_course
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_grader_course.py)
 set_tests_properties(integration.grader_course PROPERTIES TIMEOUT 900)
+# --- handouts agree with the grader's policy (no tool runs, under a second) --------
+add_test(NAME integration.handouts
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_handouts.py)
+set_tests_properties(integration.handouts PROPERTIES TIMEOUT 120)
 # --- end issue 22 -------------------------------------------------------------------

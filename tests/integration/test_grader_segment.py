@@ -201,8 +201,8 @@ def case_output_open():
         and stage(g, "drc")["status"] == "pass" and stage(g, "simulation")["status"] == "skipped"
     rec("output_open: DRC passes, LVS fails with APS-SEG-301, no simulation", ok,
         "rc %d %s %s %s" % (p.returncode, g and g["stopped_at"], g and messages(g), p.stderr[-1500:]))
-    rec("output_open: 0 points for LVS and simulation, DRC's 20 kept",
-        g and g["grade"]["points"] == 20, g and g["grade"])
+    rec("output_open: 0 points for LVS and simulation, DRC's 40 kept",
+        g and g["grade"]["points"] == 40, g and g["grade"])
 
 
 def case_bench():

@@ -17,7 +17,7 @@ timed out. A batch exits with the worst of its submissions. LAB is a folder name
 
 A lab's `grading.json` says its kind: `level_shifter` (labs 1-5, the stages below),
 `pad_segment` (lab 6: input with the kit pads' XOR, DRC against the pads' own markers, LVS,
-the through-the-pad bench; `segment.py`, described in `labs/lab6_pad_segment/README.md`),
+the through-the-pad bench; `segment.py`, described in `docs/lab6-pad-segment.md`),
 `current_mode` (lab 7).
 
 ## Stages (a failed stage stops the later ones, which are listed as skipped)
@@ -127,7 +127,26 @@ and cached the same way (`kit-<cell>-<key>/`); its pins are mapped in `grading.j
 ## Outputs (default `build/grader/LAB/STUDENT/`)
 
 `submitted.gds` (the graded bytes), `grade.json`, `report.md`, `layout.png`,
-`waveform.png`, `work/` (tool runs). Files are written atomically, with the mode an
+`waveform.png`, `drc.lyrdb`, `work/` (tool runs).
+
+**layout.png** (`picture.py`, after the stages) is the cell zoomed to its devices and signal
+pins, drawn by KLayout with the kit's layer colours (texts off), with axes in um, a scale bar,
+a legend of the kit's layers in view, the pin names (a supply's name at the view's edge), every
+DRC marker of the kit's report database in a red frame numbered as the DRC stage lists its
+rules ("(1) rule M1.b ..."), and after an LVS failure the layout nets the LVS messages name
+(wrong or swapped labels, shorts, a pin's unlabelled net), highlighted from the kit's LVS
+database. `grade.json` `pictures.layout_shows` says what it drew. **drc.lyrdb** is the kit's
+report database of the cell (and for an abutment fault `drc_abutment.lyrdb` with the row it
+was found on, `abutment_row.gds`); the report says how to open it:
+`klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp submitted.gds -m drc.lyrdb`.
+Lab 6's picture shows the slices above the pads and the markers the segment added.
+
+`apstep grade LAB --reference-gds OUT.gds` writes the lab's reference layout (built from its
+source as the grader builds it) for a student to try the grader on. The handouts
+(`labs/*/README.md`) share one set of sections; the pins and the policy (corners, points,
+total, how to submit, where the grade lands, how to get a reference) are written from
+`grading.json` by `grader/handout.py` (`make handouts`), and `integration.handouts` fails
+when a handout and its `grading.json` disagree. Files are written atomically, with the mode an
 ordinary write gives (0644 under umask 022, 0640 under 027: the course's group can read
 them). An existing grade, report, copy or CSV is renamed `NAME.~N~`, never overwritten; the
 pictures go with their report (`layout.~N~.png`, `waveform.~N~.png`, which `report.md.~N~`

@@ -5,6 +5,172 @@
 > parasitics. The **post-layout** numbers of the reference, which the grader
 > compares your cell with, are in the generated section at the end.
 
+## The task
+
+Draw the layout of `apstep_ls_cc6t`, the circuit of this lab (its circuit section below, the
+schematic `apstep_ls_cc6t.sch` and its netlist `apstep_ls_cc6t.cdl`), as one slice of the `slice80`
+template: 80 x 18 um, the pad pitch of the kit's `sg13g2_io` ring, so that slices of
+every lab sit side by side above a row of pads. Hand in its GDS. The grader checks it
+with the kit's own DRC and LVS, extracts it with its parasitic capacitances,
+simulates it, and compares it with the reference cell, which was drawn to the same
+rules. Placement and routing are yours; the devices, their sizes and their connections
+are the schematic's.
+
+## What to draw
+
+* One top cell named `apstep_ls_cc6t` (`--cell NAME` grades another name), nothing else at
+  the top: a second top cell would never be checked, so the grader refuses it.
+* Every device of `apstep_ls_cc6t.cdl` with its model, W, L and fingers (LVS compares models,
+  W and L; see "Sizes" below for why they are what they are). Thick-oxide devices
+  (`sg13_hv_*`: gate under ThickGateOx) wherever a terminal sees 3.3 V, thin ones
+  (`sg13_lv_*`) only where all four terminals stay between VSS and VDD.
+* The template's rails from edge to edge and the pins on their tracks (below), so
+  that the slice abuts its neighbours.
+* Draw it however you like: by hand in KLayout with the kit's technology, or as a
+  symbolic source built by the project's generator (`build/cmake/apstep-build
+  SOURCE.symlay --templates templates --gds OUT.gds`); `apstep_ls_cc6t.symlay` is the
+  reference's source and may be your starting point.
+
+### The template numbers you must respect
+
+`templates/slice80.tmpl` (see `docs/slice-template.md`); `apstep-build
+SOURCE.symlay --templates templates --gds OUT.gds --template-report` prints
+them.
+
+| number | value |
+|---|---|
+| slice | 80.0 x 18.0 um (the sg13g2_io pad pitch), routing grid 0.5 um (160 columns x 36 rows) |
+| routing layers | Metal1 horizontal, Metal2 vertical, Metal3 horizontal |
+| keep-out | 2.0 um at each side edge: only the rails reach the edges |
+| VSS rail | Metal1, y 0.5-1.5 um centre lines (rows 1-3), full width |
+| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um (rows 16-18), full width |
+| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um (rows 32-34), full width |
+| thick-oxide edge | y = 9.5 um: ThickGateOx covers the full width above it. Thick-oxide (`sg13_hv_*`) devices above it (TGO_c 0.34 um), thin ones below it |
+| input track `in` | Metal2, x = 32.0 um (column 64), from the bottom edge, 2.5 um long: pin A |
+| output track `out` | Metal2, x = 48.0 um (column 96), from the top edge, 2.5 um long: pin X |
+
+Kit rules this lab runs into: the NWell of a thick-oxide PMOS needs an enclosure
+of NW_c1 = 0.62 um; the 1.2 V NWell (MP0, tied to VDD) and the IOVDD NWell
+(MP1/MP2) are different nets and must be NW_b1 = 1.8 um apart. The rails are
+drawn from x = 0 to x = 80 um exactly so that they continue across every shared
+edge of a row of slices.
+
+## The pins
+
+<!-- BEGIN pins: written from grading.json by `make handouts` (grader/handout.py); do not edit -->
+| pin | what it is |
+|---|---|
+| `A` | input, 1.2 V domain |
+| `X` | output, 3.3 V domain, non-inverting |
+| `VDD` | 1.2 V core supply |
+| `IOVDD` | 3.3 V I/O supply |
+| `VSS` | ground |
+
+A pin is a text label with exactly the pin's name on the text layer of the metal it sits on (`<metal>/25`, e.g. Metal2 10/25), over a wire of that net; LVS compares the labels with the schematic's pins (`apstep_ls_cc6t.cdl`).
+<!-- END pins -->
+
+## Pass criteria
+
+Stage by stage; a failed stage stops the later ones (the points and corners are in the
+next section).
+
+1. **Input**: a readable GDSII file whose only top cell is `apstep_ls_cc6t` and is not empty.
+2. **DRC**: the kit's `run_drc.py` with its extra rules (thick oxide TGO.*, Gat.a3/a4,
+   NW.c1 ...), no density rules, on your cell: **0 violations**. The same stage checks
+   that the slice **abuts**: its bounding box is exactly 80.0 um wide, the template's
+   rails (VSS and VDD on Metal1, IOVDD on Metal3) reach both side edges, and a row of 4
+   copies of your cell at x = 0, 80, 160, 240 um, checked by the same kit DRC, has no
+   violation that the cell alone does not have (e.g. a rail stopping 0.1 um short of
+   the edge: M1.b against the neighbour's rail, reported next to the shared edge).
+3. **LVS**: the kit's `run_lvs.py` against `apstep_ls_cc6t.cdl`: **match** (devices, models,
+   W, L, nets and the pin labels).
+4. **Extraction**: Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic
+   capacitances, no resistances), on a flattened copy.
+5. **Simulation**: `flow/spice/ls_bench.py` on the extracted netlist at every graded
+   corner: X switches on every input edge with both delays below a quarter period and
+   reaches both rails within 5 % of IOVDD (DC sweeps and the settled transient). Then
+   the check `thick_oxide_on_3v3_side`: from the extracted netlist and one more
+   transient, each transistor's largest |Vgs|, |Vgd|, |Vds|; any `sg13_lv_*` device
+   above 1.2 V x 1.1 fails the stage, whatever its name.
+
+## Graded corners and points
+
+<!-- BEGIN grading policy: written from grading.json by `make handouts` (grader/handout.py); do not edit -->
+**100 points in all**: 50 for the stages passed, 50 for performance against the reference cell (measured on the same bench, in the same conditions).
+
+| corner | temperature | VDD | IOVDD | your cell must work here | performance points here |
+|---|---|---|---|---|---:|
+| tt | 27 C | 1.20 V | 3.30 V | yes | 35 |
+| ss | 125 C | 1.08 V | 3.00 V | yes | 15 |
+| ff | -40 C | 1.32 V | 3.60 V | yes | 0 |
+
+Load 10 fF on X, input edges 50 ps (10-90 %), period 20 ns. A cell that fails at **any** of these corners (X does not switch on every edge, misses a rail by more than 5 % of IOVDD, or a delay exceeds a quarter period) fails the simulation stage: that costs the stage's 15 points and all 50 performance points, at whichever corner it failed.
+
+The simulation stage also runs the check `thick_oxide_on_3v3_side` (a thin-oxide device, sg13_lv_nmos or sg13_lv_pmos, that sees more than 1.32 V = 1.2 V x 1.10 between any two terminals fails the stage).
+
+| stage | points | a failure here |
+|---|---:|---|
+| input | 0 | the file is not graded (exit 2); fix it and submit again |
+| drc | 10 | stops the grading: later stages earn nothing |
+| lvs | 20 | stops the grading: later stages earn nothing |
+| extraction | 5 | stops the grading: later stages earn nothing |
+| simulation | 15 | stops the grading: later stages earn nothing |
+
+| performance metric | corner | points | full points | no points |
+|---|---|---:|---|---|
+| delay A->X, rising X (50 %) | tt | 7 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, falling X (50 %) | tt | 7 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, rising X (50 %) | ss | 6 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, falling X (50 %) | ss | 6 | yours / reference <= 1.10 | >= 2.00 |
+| energy per rising X, both supplies | tt | 5 | yours / reference <= 1.10 | >= 1.60 |
+| energy per falling X, both supplies | tt | 5 | yours / reference <= 1.10 | >= 1.60 |
+| static current from VDD, A=0 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from VDD, A=1 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from IOVDD, A=0 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from IOVDD, A=1 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| X duty cycle (input 50 %) | tt | 3 | within 0.02 of 0.5 | 0.10 or more off |
+| X duty cycle (input 50 %) | ss | 3 | within 0.02 of 0.5 | 0.10 or more off |
+
+Points are linear between full and none; performance points only when the simulation stage passed. The kit's `sg13g2_LevelUp` is measured on the same bench and shown beside yours, not graded against.
+
+## How to submit
+
+Hand in one GDSII file (`.gds`, not OASIS, not gzipped) whose only top cell is `apstep_ls_cc6t`. To grade it yourself, exactly as the course does, from the repository's top folder:
+
+```
+./apstep grade lab1_cross_coupled apstep_ls_cc6t.gds
+```
+
+Exit status 0: every stage passed; 1: a stage failed (the report says which and why); 2: the file could not be graded (unreadable, truncated, empty, another top cell: the message says which, with a code such as `[APS-INP-004]`). A folder of files is graded as a batch: `./apstep grade lab1_cross_coupled submissions/ -j 4 --csv grades.csv`.
+
+## Where the grade and pictures land
+
+In `build/grader/lab1_cross_coupled/<your file's name>/` (or `--out DIR`):
+
+| file | what |
+|---|---|
+| `report.md` | the grade, each stage with what to fix, the measurements beside the reference's, the points item by item |
+| `grade.json` | everything in the report, for scripts |
+| `layout.png` | your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names; every DRC marker in a red frame numbered as the report lists the rules; after an LVS failure the nets the report names, in colour |
+| `drc.lyrdb` | the kit DRC's markers: `klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp submitted.gds -m drc.lyrdb` opens them in KLayout's marker browser |
+| `waveform.png` | X of your cell against the reference's and the kit's, tt corner |
+| `submitted.gds` | the bytes that were graded (your own file is never written to) |
+
+A second grade into the same folder keeps the first as `report.md.~1~`, `grade.json.~1~`, `layout.~1~.png`, `drc.lyrdb.~1~`.
+
+## A reference to try the grader on
+
+The lab's reference layout, built from its own source in `labs/lab1_cross_coupled` by the project's generator, passes every stage:
+
+```
+./apstep grade lab1_cross_coupled --reference-gds try.gds
+./apstep grade lab1_cross_coupled try.gds
+```
+
+Damage a copy to see the grader find the fault, e.g. a Metal1 gap below the rule (`/usr/bin/python3 tests/cases/damage/spacing_cut.py try.gds bad.gds --cell apstep_ls_cc6t --layer Metal1`) or a pin label removed (`tests/cases/damage/label_remove.py ... --label X`).
+
+<!-- END grading policy -->
+
 ## What you learn
 
 `apstep_ls_cc6t` moves a logic signal from the 1.2 V core domain (VDD) to the
@@ -129,94 +295,6 @@ Reproduce:
 python3 flow/spice/ls_bench.py labs/lab1_cross_coupled/apstep_ls_cc6t.spice \
         --subckt apstep_ls_cc6t --corner tt      # or ss, ff; --json for JSON
 ```
-
-## The template numbers you must respect
-
-`templates/slice80.tmpl` (see `docs/slice-template.md`); `apstep-build
-SOURCE.symlay --templates templates --gds OUT.gds --template-report` prints
-them.
-
-| number | value |
-|---|---|
-| slice | 80.0 x 18.0 um (the sg13g2_io pad pitch), routing grid 0.5 um (160 columns x 36 rows) |
-| routing layers | Metal1 horizontal, Metal2 vertical, Metal3 horizontal |
-| keep-out | 2.0 um at each side edge: only the rails reach the edges |
-| VSS rail | Metal1, y 0.5-1.5 um centre lines (rows 1-3), full width |
-| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um (rows 16-18), full width |
-| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um (rows 32-34), full width |
-| thick-oxide edge | y = 9.5 um: ThickGateOx covers the full width above it. Thick-oxide (`sg13_hv_*`) devices above it (TGO_c 0.34 um), thin ones below it |
-| input track `in` | Metal2, x = 32.0 um (column 64), from the bottom edge, 2.5 um long: pin A |
-| output track `out` | Metal2, x = 48.0 um (column 96), from the top edge, 2.5 um long: pin X |
-
-Kit rules this lab runs into: the NWell of a thick-oxide PMOS needs an enclosure
-of NW_c1 = 0.62 um; the 1.2 V NWell (MP0, tied to VDD) and the IOVDD NWell
-(MP1/MP2) are different nets and must be NW_b1 = 1.8 um apart. The rails are
-drawn from x = 0 to x = 80 um exactly so that they continue across every shared
-edge of a row of slices.
-
-## Your task and how to submit
-
-1. Draw your own `apstep_ls_cc6t`: same cell name, same devices, sizes and
-   connections as `apstep_ls_cc6t.cdl` (LVS compares models, W and L too), in
-   one `slice80` slice. `apstep_ls_cc6t.symlay` is the reference's source; you
-   may start from it and build with `apstep-build`, or draw the GDS another way.
-2. Label the pins `A X VDD IOVDD VSS`: a text label with exactly the pin's name
-   on the text layer of the metal it sits on (`<metal>/25`, e.g. Metal2.text
-   10/25), over the wire of that net. `apstep-build` also draws the pin shape
-   (`<metal>/2`). The reference puts VSS and VDD on Metal1 (8/25), IOVDD on
-   Metal3 (30/25), A and X on Metal2 (10/25) on their tracks.
-3. Submit the GDS:
-   ```
-   ./apstep grade lab1_cross_coupled apstep_ls_cc6t.gds
-   ```
-   (`apstep grade LAB FILE.gds`, see `grader/README.md`. LAB is this folder's
-   name; the lab's data is in `grading.json` here. `--cell NAME` grades a top
-   cell of another name.)
-
-## What the grader checks
-
-Stage by stage; a failed stage stops the later ones. The stages are worth
-50 points (DRC 10, LVS 20, extraction 5, simulation 15):
-
-1. **Input**: a readable GDSII file whose only top cell is `apstep_ls_cc6t`
-   and is not empty. A failure here is an input error (exit status 2).
-2. **DRC** (10 points): the kit's `run_drc.py` with its extra rules (TGO.*,
-   Gat.a3/a4, NW.c1 ...), no density rules, on your cell: 0 violations. The
-   same stage checks that the slice **abuts**: its bounding box is exactly
-   80.0 um wide (the template width), the template's rails (VSS and VDD on
-   Metal1, IOVDD on Metal3) reach both side edges, and a row of 4 copies of
-   your cell at x = 0, 80, 160, 240 um, checked by the same kit DRC, has no
-   violation that the cell alone does not have. A violation only the row has
-   (e.g. a rail stopping 0.1 um short of the edge: M1.b against the
-   neighbour's rail) is an abutment fault, reported with its place next to the
-   shared edge, and fails the stage. Only copies of your own cell are checked.
-3. **LVS** (20 points): the kit's KLayout LVS against `apstep_ls_cc6t.cdl`
-   (devices, models, W, L, nets, and the pin labels): match.
-4. **Extraction** (5 points): Magic, `ext2spice lvs` + `ext2spice cthresh 0`
-   (all parasitic C, no R), on a flattened copy.
-5. **Simulation** (15 points): `ls_bench.py` on the extracted netlist at tt
-   (27 C, 1.2 / 3.3 V) and ss (125 C, 1.08 / 3.0 V) only. X must switch on
-   every input edge, with both delays below a quarter period (5 ns), and reach
-   both rails within 5 % of IOVDD in the DC sweeps and in the settled
-   transient. Then the check `thick_oxide_on_3v3_side`: one more transient at
-   tt that saves every node; from the extracted netlist (not from LVS) it takes,
-   for each transistor, the largest |Vgs|, |Vgd| and |Vds|, and fails the stage
-   if any `sg13_lv_*` device exceeds 1.2 V x 1.1 = 1.32 V.
-
-The other 50 points are for performance, only when the simulation stage
-passed. Your extracted cell is compared with the reference's extracted cell on
-the same bench (the numbers in the generated section below):
-
-| metric | corner | points | full points | no points |
-|---|---|---:|---|---|
-| tpd rise, tpd fall | tt | 7 + 7 | ratio yours / reference <= 1.10 | >= 2.0 |
-| tpd rise, tpd fall | ss | 6 + 6 | <= 1.10 | >= 2.0 |
-| energy per rising X, per falling X (both supplies) | tt | 5 + 5 | <= 1.10 | >= 1.6 |
-| static current VDD and IOVDD, A = 0 and A = 1 | tt | 4 x 2 | <= 1.5 (values below 1 nA count as 1 nA) | >= 10 |
-| duty cycle of X | tt, ss | 3 + 3 | within 0.02 of 50 % | 0.10 or more off |
-
-Points are linear between "full" and "none". The kit's `sg13g2_LevelUp` is
-measured on the same bench and shown alongside, not graded against.
 
 ## Files
 

@@ -5,6 +5,168 @@
 > comes from the reference layout, extracted with Magic. The report generator will
 > later replace or extend the post-layout numbers (see the end of the file).
 
+## The task
+
+Draw the layout of `apstep_ls_wilson`, the circuit of this lab (its circuit section below, the
+schematic `apstep_ls_wilson.sch` and its netlist `apstep_ls_wilson.cdl`), as one slice of the `slice80`
+template: 80 x 18 um, the pad pitch of the kit's `sg13g2_io` ring, so that slices of
+every lab sit side by side above a row of pads. Hand in its GDS. The grader checks it
+with the kit's own DRC and LVS, extracts it with its parasitic capacitances,
+simulates it, and compares it with the reference cell, which was drawn to the same
+rules. Placement and routing are yours; the devices, their sizes and their connections
+are the schematic's.
+
+## What to draw
+
+* One top cell named `apstep_ls_wilson` (`--cell NAME` grades another name), nothing else at
+  the top: a second top cell would never be checked, so the grader refuses it.
+* Every device of `apstep_ls_wilson.cdl` with its model, W, L and fingers (LVS compares models,
+  W and L; see "Sizes" below for why they are what they are). Thick-oxide devices
+  (`sg13_hv_*`: gate under ThickGateOx) wherever a terminal sees 3.3 V, thin ones
+  (`sg13_lv_*`) only where all four terminals stay between VSS and VDD.
+* The template's rails from edge to edge and the pins on their tracks (below), so
+  that the slice abuts its neighbours.
+* Draw it however you like: by hand in KLayout with the kit's technology, or as a
+  symbolic source built by the project's generator (`build/cmake/apstep-build
+  SOURCE.symlay --templates templates --gds OUT.gds`); `apstep_ls_wilson.symlay` is the
+  reference's source and may be your starting point.
+
+### The template numbers you must respect
+
+| number | value |
+|---|---|
+| slice width x height | 80.0 x 18.0 um (the sg13g2_io pad pitch) |
+| routing grid | 0.5 um on Metal1 (horizontal), Metal2 (vertical), Metal3 (horizontal) |
+| keep-out | 2.0 um at each side edge: only the rails reach the edges |
+| VSS rail | Metal1, y 0.5-1.5 um (centre lines), full width |
+| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um |
+| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um |
+| thick-oxide edge | y = 9.5 um: thick-oxide (sg13_hv_*) devices above it, keeping TGO_c = 0.34 um; thin ones below it |
+| input track `in` | Metal2, x = 32.0 um, from the bottom edge, 2.5 um long |
+| output track `out` | Metal2, x = 48.0 um, from the top edge, 2.5 um long |
+
+Kit rules this lab runs into: NWell of thick-oxide PMOS enclosure NW_c1 = 0.62 um,
+pSD_i1 = 0.40 um. NWells of different nets need NW_b1 = 1.8 um between them.
+The keeper's L = 0.60 um is close to the longest gate the generator's 1.0 um
+finger pitch can hold. The rails must continue across abutted slices: DRC is
+also run on 4 slices side by side.
+
+## The pins
+
+<!-- BEGIN pins: written from grading.json by `make handouts` (grader/handout.py); do not edit -->
+| pin | what it is |
+|---|---|
+| `A` | input, 1.2 V domain |
+| `X` | output, 3.3 V domain, non-inverting |
+| `VDD` | 1.2 V core supply |
+| `IOVDD` | 3.3 V I/O supply |
+| `VSS` | ground |
+
+A pin is a text label with exactly the pin's name on the text layer of the metal it sits on (`<metal>/25`, e.g. Metal2 10/25), over a wire of that net; LVS compares the labels with the schematic's pins (`apstep_ls_wilson.cdl`).
+<!-- END pins -->
+
+## Pass criteria
+
+Stage by stage; a failed stage stops the later ones (the points and corners are in the
+next section).
+
+1. **Input**: a readable GDSII file whose only top cell is `apstep_ls_wilson` and is not empty.
+2. **DRC**: the kit's `run_drc.py` with its extra rules (thick oxide TGO.*, Gat.a3/a4,
+   NW.c1 ...), no density rules, on your cell: **0 violations**. The same stage checks
+   that the slice **abuts**: its bounding box is exactly 80.0 um wide, the template's
+   rails (VSS and VDD on Metal1, IOVDD on Metal3) reach both side edges, and a row of 4
+   copies of your cell at x = 0, 80, 160, 240 um, checked by the same kit DRC, has no
+   violation that the cell alone does not have (e.g. a rail stopping 0.1 um short of
+   the edge: M1.b against the neighbour's rail, reported next to the shared edge).
+3. **LVS**: the kit's `run_lvs.py` against `apstep_ls_wilson.cdl`: **match** (devices, models,
+   W, L, nets and the pin labels).
+4. **Extraction**: Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic
+   capacitances, no resistances), on a flattened copy.
+5. **Simulation**: `flow/spice/ls_bench.py` on the extracted netlist at every graded
+   corner: X switches on every input edge with both delays below a quarter period and
+   reaches both rails within 5 % of IOVDD (DC sweeps and the settled transient). Then
+   the check `thick_oxide_on_3v3_side`: from the extracted netlist and one more
+   transient, each transistor's largest |Vgs|, |Vgd|, |Vds|; any `sg13_lv_*` device
+   above 1.2 V x 1.1 fails the stage, whatever its name.
+
+## Graded corners and points
+
+<!-- BEGIN grading policy: written from grading.json by `make handouts` (grader/handout.py); do not edit -->
+**100 points in all**: 50 for the stages passed, 50 for performance against the reference cell (measured on the same bench, in the same conditions).
+
+| corner | temperature | VDD | IOVDD | your cell must work here | performance points here |
+|---|---|---|---|---|---:|
+| tt | 27 C | 1.20 V | 3.30 V | yes | 35 |
+| ss | 125 C | 1.08 V | 3.00 V | yes | 15 |
+| ff | -40 C | 1.32 V | 3.60 V | yes | 0 |
+
+Load 10 fF on X, input edges 50 ps (10-90 %), period 20 ns. A cell that fails at **any** of these corners (X does not switch on every edge, misses a rail by more than 5 % of IOVDD, or a delay exceeds a quarter period) fails the simulation stage: that costs the stage's 15 points and all 50 performance points, at whichever corner it failed.
+
+The simulation stage also runs the check `thick_oxide_on_3v3_side` (a thin-oxide device, sg13_lv_nmos or sg13_lv_pmos, that sees more than 1.32 V = 1.2 V x 1.10 between any two terminals fails the stage).
+
+| stage | points | a failure here |
+|---|---:|---|
+| input | 0 | the file is not graded (exit 2); fix it and submit again |
+| drc | 10 | stops the grading: later stages earn nothing |
+| lvs | 20 | stops the grading: later stages earn nothing |
+| extraction | 5 | stops the grading: later stages earn nothing |
+| simulation | 15 | stops the grading: later stages earn nothing |
+
+| performance metric | corner | points | full points | no points |
+|---|---|---:|---|---|
+| delay A->X, rising X (50 %) | tt | 7 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, falling X (50 %) | tt | 7 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, rising X (50 %) | ss | 6 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, falling X (50 %) | ss | 6 | yours / reference <= 1.10 | >= 2.00 |
+| energy per rising X, both supplies | tt | 5 | yours / reference <= 1.10 | >= 1.60 |
+| energy per falling X, both supplies | tt | 5 | yours / reference <= 1.10 | >= 1.60 |
+| static current from VDD, A=0 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from VDD, A=1 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from IOVDD, A=0 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from IOVDD, A=1 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| X duty cycle (input 50 %) | tt | 3 | within 0.02 of 0.5 beyond the reference's own distance | 0.10 or more off beyond the reference's own distance |
+| X duty cycle (input 50 %) | ss | 3 | within 0.02 of 0.5 beyond the reference's own distance | 0.10 or more off beyond the reference's own distance |
+
+Points are linear between full and none; performance points only when the simulation stage passed. The kit's `sg13g2_LevelUp` is measured on the same bench and shown beside yours, not graded against.
+
+## How to submit
+
+Hand in one GDSII file (`.gds`, not OASIS, not gzipped) whose only top cell is `apstep_ls_wilson`. To grade it yourself, exactly as the course does, from the repository's top folder:
+
+```
+./apstep grade lab3_wilson_mirror apstep_ls_wilson.gds
+```
+
+Exit status 0: every stage passed; 1: a stage failed (the report says which and why); 2: the file could not be graded (unreadable, truncated, empty, another top cell: the message says which, with a code such as `[APS-INP-004]`). A folder of files is graded as a batch: `./apstep grade lab3_wilson_mirror submissions/ -j 4 --csv grades.csv`.
+
+## Where the grade and pictures land
+
+In `build/grader/lab3_wilson_mirror/<your file's name>/` (or `--out DIR`):
+
+| file | what |
+|---|---|
+| `report.md` | the grade, each stage with what to fix, the measurements beside the reference's, the points item by item |
+| `grade.json` | everything in the report, for scripts |
+| `layout.png` | your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names; every DRC marker in a red frame numbered as the report lists the rules; after an LVS failure the nets the report names, in colour |
+| `drc.lyrdb` | the kit DRC's markers: `klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp submitted.gds -m drc.lyrdb` opens them in KLayout's marker browser |
+| `waveform.png` | X of your cell against the reference's and the kit's, tt corner |
+| `submitted.gds` | the bytes that were graded (your own file is never written to) |
+
+A second grade into the same folder keeps the first as `report.md.~1~`, `grade.json.~1~`, `layout.~1~.png`, `drc.lyrdb.~1~`.
+
+## A reference to try the grader on
+
+The lab's reference layout, built from its own source in `labs/lab3_wilson_mirror` by the project's generator, passes every stage:
+
+```
+./apstep grade lab3_wilson_mirror --reference-gds try.gds
+./apstep grade lab3_wilson_mirror try.gds
+```
+
+Damage a copy to see the grader find the fault, e.g. a Metal1 gap below the rule (`/usr/bin/python3 tests/cases/damage/spacing_cut.py try.gds bad.gds --cell apstep_ls_wilson --layer Metal1`) or a pin label removed (`tests/cases/damage/label_remove.py ... --label X`).
+
+<!-- END grading policy -->
+
 ## What you learn
 
 Labs 1 and 2 fight contention: the 1.2 V pull-down has to overpower a PMOS
@@ -29,19 +191,19 @@ current flows in either state. After this lab you can:
 
 ## Source in the reference paper
 
-The paper is `/work/shared/reference/000_df56d3228984cacb.txt` (Persian; LSBB).
-Its figures are not in the text file. The circuit below follows what the text
+The paper is R. Darvish Khalilabadi and A. Bavafa Toosi, "LSBB: a voltage level shifter based on body biasing" (in Persian), Faculty of Computer Engineering, Sadjad University, Mashhad; received January 2023, revised April 2023 (the copy the course works from does not name the journal). 180 nm, VDDL 0.4 V, VDDH 1.8 V.
+Its figures are not in the text the course works from. The circuit below follows what the text
 says:
 
-* Introduction (line 9 of the file): ref. [9] uses a current mirror. Ref. [10]
+* Introduction: ref. [9] uses a current mirror. Ref. [10]
   (Lutkemeier and Rueckert, *a subthreshold to above-threshold level shifter
   comprising a Wilson current mirror*) puts *a P-type transistor in the path of
   the current mirror to prevent power dissipation*. Ref. [13] (Luo et al.) is
   based on the *Wilson current mirror*.
-* Review section (line 64): the Wilson-mirror design of [13] with its
-  modifications. Line 66: ref. [14] adds an output inverter for drive, and puts
+* Review section: the Wilson-mirror design of [13] with its
+  modifications. There, ref. [14] adds an output inverter for drive, and puts
   an extra device in the path of the mirror current to cut leakage and power.
-* LSBB design, section "current mirror circuit" (line 112): the mirror is two
+* LSBB design, section "current mirror circuit": the mirror is two
   PMOS (M_P1 diode, M_P2). Two NMOS, M_N1 and M_N2, sit **in the path of the
   mirror current** and enable it. *By connecting the output node to the gate of
   M_N1, this transistor is used as feedback*: it matches the mirror's activity
@@ -196,7 +358,7 @@ Reference layout built by `apstep-build`, extracted with Magic 8.3
 (`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`: devices with their
 diffusion areas and all parasitic capacitances, no resistances). It was run on
 the same bench. Magic's coupling capacitances come out 30 to 45 % above
-klayout-pex (`/work/shared/notes/kit-tools.md`), so these numbers are
+klayout-pex (measured on the kit's own sg13g2_LevelUp: Magic's coupling capacitances come out 30 to 45 % above klayout-pex 2.5D, and its delays about 5 % above kpex's), so these numbers are
 pessimistic.
 
 | Corner | tpd rise | tpd fall | tr / tf (X) | duty X | E rising X | E falling X | I static IOVDD (A=0 / A=1) |
@@ -210,26 +372,6 @@ edge is the most sensitive to wiring: X, XB, NI and NA each carry 5 to 7 fF of
 extracted wiring, and X is charged through the diode.
 *These numbers will be regenerated, and perhaps joined by klayout-pex numbers,
 by the report generator. Do not copy them into your own report by hand.*
-
-## The template numbers you must respect (`docs/slice-template.md`)
-
-| number | value |
-|---|---|
-| slice width x height | 80.0 x 18.0 um (the sg13g2_io pad pitch) |
-| routing grid | 0.5 um on Metal1 (horizontal), Metal2 (vertical), Metal3 (horizontal) |
-| keep-out | 2.0 um at each side edge: only the rails reach the edges |
-| VSS rail | Metal1, y 0.5-1.5 um (centre lines), full width |
-| VDD rail (1.2 V) | Metal1, y 8.0-9.0 um |
-| IOVDD rail (3.3 V) | Metal3, y 16.0-17.0 um |
-| thick-oxide edge | y = 9.5 um: thick-oxide (sg13_hv_*) devices above it, keeping TGO_c = 0.34 um; thin ones below it |
-| input track `in` | Metal2, x = 32.0 um, from the bottom edge, 2.5 um long |
-| output track `out` | Metal2, x = 48.0 um, from the top edge, 2.5 um long |
-
-Kit rules this lab runs into: NWell of thick-oxide PMOS enclosure NW_c1 = 0.62 um,
-pSD_i1 = 0.40 um. NWells of different nets need NW_b1 = 1.8 um between them.
-The keeper's L = 0.60 um is close to the longest gate the generator's 1.0 um
-finger pitch can hold. The rails must continue across abutted slices: DRC is
-also run on 4 slices side by side.
 
 ## Files
 
@@ -265,54 +407,6 @@ build/lab23/cmake/apstep-build labs/lab3_wilson_mirror/apstep_ls_wilson.symlay -
     --netlist labs/lab3_wilson_mirror/apstep_ls_wilson.cdl --run-dir build/lab23/lvs/apstep_ls_wilson  # MATCH
 python3 flow/spice/ls_bench.py labs/lab3_wilson_mirror/apstep_ls_wilson.spice --subckt apstep_ls_wilson --corner tt
 ```
-
-## Your task and how to submit
-
-1. Draw your own `apstep_ls_wilson` (same cell name, same pins `A X VDD IOVDD VSS`,
-   X non-inverting) as a symbolic source, and build it with `apstep-build` into
-   the slice80 template. The placement and the routing are yours. The devices,
-   their sizes and their connections are those of the CDL, because LVS compares
-   W and L too. Keep the pins on their template tracks.
-2. Submit the GDS:
-   ```
-   apstep grade lab3_wilson_mirror apstep_ls_wilson.gds
-   ```
-   (`apstep grade LAB FILE.gds`, see `grader/README.md`. LAB is this folder's
-   name; the lab's data is in `grading.json` here.)
-
-What the grader checks, stage by stage. A failed stage stops the later ones.
-This is worth 50 points:
-
-* **Input**: a readable GDS whose only top cell is `apstep_ls_wilson`.
-* **DRC** (10 points): the kit's KLayout deck with the extra rules (thick oxide
-  TGO.*, Gat.a3/a4, NW.c1), no density rules, counted from the report database.
-  The target is 0. The same stage checks that your slice **abuts**: its bounding
-  box must be exactly 80.0 um wide (the template width, the pad pitch), the
-  template's rails (VSS and VDD on Metal1, IOVDD on Metal3) must reach both side
-  edges, and a row of 4 copies of your cell at x = 0, 80, 160, 240 um must be as
-  clean as the cell alone. A violation that only the row has (e.g. a rail that
-  stops 0.1 um short of the edge: M1.b against the neighbour's rail) is reported
-  as an abutment fault with its place next to the shared edge, and fails the
-  stage. Only copies of your own cell are checked, not a row with other labs'
-  slices.
-* **LVS** (20 points): the kit's KLayout LVS against this lab's hand-written CDL
-  (`apstep_ls_wilson.cdl`: devices, models, W, L, nets).
-* **Extraction** (5 points): Magic, `ext2spice lvs` + `ext2spice cthresh 0`, so
-  all parasitic capacitances are included.
-* **Simulation** (15 points): `ls_bench.py` on the extracted netlist at tt
-  (27 C, 1.2 / 3.3 V) and ss (125 C, 1.08 / 3.0 V); no other corner is simulated.
-  X must switch, with both delays below a quarter period (5 ns), and reach both
-  rails within 5 % in the DC sweeps and in the settled transient. The check
-  `thick_oxide_on_3v3_side` (one more transient at tt) fails any `sg13_lv_*`
-  device that sees more than 1.2 V x 1.1 between its terminals.
-
-The other 50 points are for performance, and only when the simulation stage
-passed. Your extracted cell is compared with the reference's extracted cell, on
-the same bench: tpd rise and fall at tt and ss, energy per rising and falling
-edge at tt, static currents at tt (leakage below 1 nA counts as 1 nA), and duty
-cycle at tt and ss. The duty cycle counts only how much further from 50 % than
-the reference your cell is (the reference is itself off 50 % by design). The
-kit's `sg13g2_LevelUp` is shown alongside for comparison, not graded against.
 
 ## Measured results (generated)
 

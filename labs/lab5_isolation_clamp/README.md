@@ -4,6 +4,177 @@
 > The post-layout numbers come from the reference layout extracted with Magic.
 > Post-layout numbers for **your** layout are filled in by the grader.
 
+## The task
+
+Draw the layout of `apstep_ls_iso`, the circuit of this lab (its circuit section below, the
+schematic `apstep_ls_iso.sch` and its netlist `apstep_ls_iso.cdl`), as one slice of the `slice80`
+template: 80 x 18 um, the pad pitch of the kit's `sg13g2_io` ring, so that slices of
+every lab sit side by side above a row of pads. Hand in its GDS. The grader checks it
+with the kit's own DRC and LVS, extracts it with its parasitic capacitances,
+simulates it, and compares it with the reference cell, which was drawn to the same
+rules. Placement and routing are yours; the devices, their sizes and their connections
+are the schematic's.
+
+## What to draw
+
+* One top cell named `apstep_ls_iso` (`--cell NAME` grades another name), nothing else at
+  the top: a second top cell would never be checked, so the grader refuses it.
+* Every device of `apstep_ls_iso.cdl` with its model, W, L and fingers (LVS compares models,
+  W and L; see "Sizes" below for why they are what they are). Thick-oxide devices
+  (`sg13_hv_*`: gate under ThickGateOx) wherever a terminal sees 3.3 V, thin ones
+  (`sg13_lv_*`) only where all four terminals stay between VSS and VDD.
+* The template's rails from edge to edge and the pins on their tracks (below), so
+  that the slice abuts its neighbours.
+* Draw it however you like: by hand in KLayout with the kit's technology, or as a
+  symbolic source built by the project's generator (`build/cmake/apstep-build
+  SOURCE.symlay --templates templates --gds OUT.gds`); `apstep_ls_iso.symlay` is the
+  reference's source and may be your starting point.
+
+### The template numbers you must respect
+
+`templates/slice80.tmpl`, `apstep-build --template-report`:
+
+| number | value |
+|---|---|
+| slice | 80.0 x 18.0 um, routing grid 0.5 um (160 columns x 36 rows), 2.0 um side keep-out (columns 4 .. 156 usable) |
+| rails | VSS Metal1 rows 1-3, VDD Metal1 rows 16-18, IOVDD Metal3 rows 32-34; the Metal1 rows next to a Metal1 rail (0, 4, 15, 19) stay free |
+| thick-oxide edge | y = 9.5 um (row 19): thin devices below by TGO_d 0.34 um, thick devices above by TGO_c 0.34 um |
+| pins | A on track `in` (Metal2, column 64, from the bottom edge); X on track `out` (Metal2, column 96, from the top edge); **ISO on track `iso` (Metal2, column 104, x = 52 um, from the top edge, 2.5 um long)**: `pin ISO track=iso` |
+| NWell | HV PMOS enclosure NW_c1 0.62 um, LV PMOS NW_c 0.31 um, ntap NW_e 0.24 / NW_e1 0.62 um; NWells of different nets at least NW_b1 = 1.8 um apart; **thick-oxide N+ Activ at least NW_d1 = 0.62 um from an NWell** |
+| fingers | finger pitch 2 columns (1.0 um); W per finger a multiple of 5 nm, at least 0.30 um |
+
+A trap met while building the reference: a `well` is one rectangle around every
+device it covers. A PMOS placed one row lower than its neighbours pulls the whole
+IOVDD well down over the 3 um NMOS fingers, and DRC reports NW.d1. Keep every PMOS of
+one well on the same rows (the reference puts them all at row 30). MP1/MP2 have
+their **source on VH but their bulk on IOVDD**: `b=IOVDD`, and the same in the CDL.
+
+## The pins
+
+<!-- BEGIN pins: written from grading.json by `make handouts` (grader/handout.py); do not edit -->
+| pin | what it is |
+|---|---|
+| `A` | input, 1.2 V domain |
+| `X` | output, 3.3 V domain, non-inverting |
+| `VDD` | 1.2 V core supply |
+| `IOVDD` | 3.3 V I/O supply |
+| `VSS` | ground |
+| `ISO` | isolation input, 3.3 V domain: 1 clamps X to 0 V (held at VSS on the transient bench) |
+
+On the transient bench: ISO held at VSS.
+
+A pin is a text label with exactly the pin's name on the text layer of the metal it sits on (`<metal>/25`, e.g. Metal2 10/25), over a wire of that net; LVS compares the labels with the schematic's pins (`apstep_ls_iso.cdl`).
+<!-- END pins -->
+
+## Pass criteria
+
+Stage by stage; a failed stage stops the later ones (the points and corners are in the
+next section).
+
+1. **Input**: a readable GDSII file whose only top cell is `apstep_ls_iso` and is not empty.
+2. **DRC**: the kit's `run_drc.py` with its extra rules (thick oxide TGO.*, Gat.a3/a4,
+   NW.c1 ...), no density rules, on your cell: **0 violations**. The same stage checks
+   that the slice **abuts**: its bounding box is exactly 80.0 um wide, the template's
+   rails (VSS and VDD on Metal1, IOVDD on Metal3) reach both side edges, and a row of 4
+   copies of your cell at x = 0, 80, 160, 240 um, checked by the same kit DRC, has no
+   violation that the cell alone does not have (e.g. a rail stopping 0.1 um short of
+   the edge: M1.b against the neighbour's rail, reported next to the shared edge).
+3. **LVS**: the kit's `run_lvs.py` against `apstep_ls_iso.cdl`: **match** (devices, models,
+   W, L, nets and the pin labels).
+4. **Extraction**: Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic
+   capacitances, no resistances), on a flattened copy.
+5. **Simulation**: `flow/spice/ls_bench.py` on the extracted netlist at every graded
+   corner: X switches on every input edge with both delays below a quarter period and
+   reaches both rails within 5 % of IOVDD (DC sweeps and the settled transient). Then
+   the check `thick_oxide_on_3v3_side`: from the extracted netlist and one more
+   transient, each transistor's largest |Vgs|, |Vgd|, |Vds|; any `sg13_lv_*` device
+   above 1.2 V x 1.1 fails the stage, whatever its name.
+
+**The extra check of this lab** (`isolation_dc`, part of the simulation stage: it fails
+that stage): `iso_dc_test.py` (its `run_case`) on your extracted netlist, at the
+corners its entry in `grading.json` names (tt and ss: 12 DC runs). With ISO = IOVDD and
+VDD at 0 V (A = 0, and A swept 0 .. VDD), floating (A swept) or ramping 0 .. VDD
+(A = VDD / 2): **X <= 5 % of IOVDD and I(IOVDD) <= 1 nA**. With ISO = 0, X at the
+right rail (within 5 %) for A = 0 and A = 1. The transient bench holds ISO at VSS.
+
+## Graded corners and points
+
+<!-- BEGIN grading policy: written from grading.json by `make handouts` (grader/handout.py); do not edit -->
+**100 points in all**: 50 for the stages passed, 50 for performance against the reference cell (measured on the same bench, in the same conditions).
+
+| corner | temperature | VDD | IOVDD | your cell must work here | performance points here |
+|---|---|---|---|---|---:|
+| tt | 27 C | 1.20 V | 3.30 V | yes | 35 |
+| ss | 125 C | 1.08 V | 3.00 V | yes | 15 |
+| ff | -40 C | 1.32 V | 3.60 V | yes | 0 |
+
+Load 10 fF on X, input edges 50 ps (10-90 %), period 20 ns. A cell that fails at **any** of these corners (X does not switch on every edge, misses a rail by more than 5 % of IOVDD, or a delay exceeds a quarter period) fails the simulation stage: that costs the stage's 15 points and all 50 performance points, at whichever corner it failed.
+
+The simulation stage also runs the check `thick_oxide_on_3v3_side` (a thin-oxide device, sg13_lv_nmos or sg13_lv_pmos, that sees more than 1.32 V = 1.2 V x 1.10 between any two terminals fails the stage) and the lab's own check `isolation_dc`.
+
+| stage | points | a failure here |
+|---|---:|---|
+| input | 0 | the file is not graded (exit 2); fix it and submit again |
+| drc | 10 | stops the grading: later stages earn nothing |
+| lvs | 20 | stops the grading: later stages earn nothing |
+| extraction | 5 | stops the grading: later stages earn nothing |
+| simulation | 15 | stops the grading: later stages earn nothing |
+
+| performance metric | corner | points | full points | no points |
+|---|---|---:|---|---|
+| delay A->X, rising X (50 %) | tt | 7 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, falling X (50 %) | tt | 7 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, rising X (50 %) | ss | 6 | yours / reference <= 1.10 | >= 2.00 |
+| delay A->X, falling X (50 %) | ss | 6 | yours / reference <= 1.10 | >= 2.00 |
+| energy per rising X, both supplies | tt | 5 | yours / reference <= 1.10 | >= 1.60 |
+| energy per falling X, both supplies | tt | 5 | yours / reference <= 1.10 | >= 1.60 |
+| static current from VDD, A=0 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from VDD, A=1 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from IOVDD, A=0 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| static current from IOVDD, A=1 | tt | 2 | yours / reference <= 1.50 (below 1 nA counted as 1 nA) | >= 10.00 |
+| X duty cycle (input 50 %) | tt | 3 | within 0.02 of 0.5 beyond the reference's own distance | 0.10 or more off beyond the reference's own distance |
+| X duty cycle (input 50 %) | ss | 3 | within 0.02 of 0.5 beyond the reference's own distance | 0.10 or more off beyond the reference's own distance |
+
+Points are linear between full and none; performance points only when the simulation stage passed. The kit's `sg13g2_LevelUp` is measured on the same bench and shown beside yours, not graded against.
+
+## How to submit
+
+Hand in one GDSII file (`.gds`, not OASIS, not gzipped) whose only top cell is `apstep_ls_iso`. To grade it yourself, exactly as the course does, from the repository's top folder:
+
+```
+./apstep grade lab5_isolation_clamp apstep_ls_iso.gds
+```
+
+Exit status 0: every stage passed; 1: a stage failed (the report says which and why); 2: the file could not be graded (unreadable, truncated, empty, another top cell: the message says which, with a code such as `[APS-INP-004]`). A folder of files is graded as a batch: `./apstep grade lab5_isolation_clamp submissions/ -j 4 --csv grades.csv`.
+
+## Where the grade and pictures land
+
+In `build/grader/lab5_isolation_clamp/<your file's name>/` (or `--out DIR`):
+
+| file | what |
+|---|---|
+| `report.md` | the grade, each stage with what to fix, the measurements beside the reference's, the points item by item |
+| `grade.json` | everything in the report, for scripts |
+| `layout.png` | your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names; every DRC marker in a red frame numbered as the report lists the rules; after an LVS failure the nets the report names, in colour |
+| `drc.lyrdb` | the kit DRC's markers: `klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp submitted.gds -m drc.lyrdb` opens them in KLayout's marker browser |
+| `waveform.png` | X of your cell against the reference's and the kit's, tt corner |
+| `submitted.gds` | the bytes that were graded (your own file is never written to) |
+
+A second grade into the same folder keeps the first as `report.md.~1~`, `grade.json.~1~`, `layout.~1~.png`, `drc.lyrdb.~1~`.
+
+## A reference to try the grader on
+
+The lab's reference layout, built from its own source in `labs/lab5_isolation_clamp` by the project's generator, passes every stage:
+
+```
+./apstep grade lab5_isolation_clamp --reference-gds try.gds
+./apstep grade lab5_isolation_clamp try.gds
+```
+
+Damage a copy to see the grader find the fault, e.g. a Metal1 gap below the rule (`/usr/bin/python3 tests/cases/damage/spacing_cut.py try.gds bad.gds --cell apstep_ls_iso --layer Metal1`) or a pin label removed (`tests/cases/damage/label_remove.py ... --label X`).
+
+<!-- END grading policy -->
+
 ## What you learn
 
 * What happens to an up-shifter when its low supply is off, floating or ramping. The
@@ -160,75 +331,8 @@ Magic (`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`: parasitic C, no R)
 The DC isolation test on the extracted netlist passes in tt, ss and ff. Worst values
 with ISO = 1: X <= 0.66 nV and I(IOVDD) <= 0.44 pA at tt; 0.19 uV and 83 pA at ss;
 0.66 nV and 0.62 pA at ff. Magic's coupling capacitance is 30 to 45 % above kpex
-(`/work/shared/notes/kit-tools.md`), so these delays are pessimistic. Your own
+(measured on the kit's own sg13g2_LevelUp: Magic's coupling capacitances come out 30 to 45 % above klayout-pex 2.5D, and its delays about 5 % above kpex's), so these delays are pessimistic. Your own
 layout's post-layout numbers are filled in by the grader.
-
-## The template numbers you must respect
-
-`templates/slice80.tmpl`, `apstep-build --template-report`:
-
-| number | value |
-|---|---|
-| slice | 80.0 x 18.0 um, routing grid 0.5 um (160 columns x 36 rows), 2.0 um side keep-out (columns 4 .. 156 usable) |
-| rails | VSS Metal1 rows 1-3, VDD Metal1 rows 16-18, IOVDD Metal3 rows 32-34; the Metal1 rows next to a Metal1 rail (0, 4, 15, 19) stay free |
-| thick-oxide edge | y = 9.5 um (row 19): thin devices below by TGO_d 0.34 um, thick devices above by TGO_c 0.34 um |
-| pins | A on track `in` (Metal2, column 64, from the bottom edge); X on track `out` (Metal2, column 96, from the top edge); **ISO on track `iso` (Metal2, column 104, x = 52 um, from the top edge, 2.5 um long)**: `pin ISO track=iso` |
-| NWell | HV PMOS enclosure NW_c1 0.62 um, LV PMOS NW_c 0.31 um, ntap NW_e 0.24 / NW_e1 0.62 um; NWells of different nets at least NW_b1 = 1.8 um apart; **thick-oxide N+ Activ at least NW_d1 = 0.62 um from an NWell** |
-| fingers | finger pitch 2 columns (1.0 um); W per finger a multiple of 5 nm, at least 0.30 um |
-
-A trap met while building the reference: a `well` is one rectangle around every
-device it covers. A PMOS placed one row lower than its neighbours pulls the whole
-IOVDD well down over the 3 um NMOS fingers, and DRC reports NW.d1. Keep every PMOS of
-one well on the same rows (the reference puts them all at row 30). MP1/MP2 have
-their **source on VH but their bulk on IOVDD**: `b=IOVDD`, and the same in the CDL.
-
-## How to submit
-
-```
-apstep grade lab5_isolation_clamp apstep_ls_iso.gds
-```
-
-(`apstep grade LAB FILE.gds`, see `grader/README.md`; LAB is this folder's name, the
-lab's data is in `grading.json` here.) The top cell must be `apstep_ls_iso`, one
-slice of the `slice80` template, with a pin labelled ISO on the `iso` track (LVS
-needs the ISO pin; no stage checks which track a pin is on).
-
-## What the grader checks
-
-What the grader checks, stage by stage. A failed stage stops the later ones.
-The stages are worth 50 points (DRC 10, LVS 20, extraction 5, simulation 15):
-
-1. **Input**: a readable GDS whose only top cell is `apstep_ls_iso`.
-2. **DRC**: the kit's `run_drc.py` with the extra rules (TGO, Gat.a3/a4, NW.c1), no
-   density rules, on your cell: 0 violations. The same stage checks that the slice
-   **abuts**: its bounding box is exactly 80.0 um wide (the template width, the pad
-   pitch), the template's rails (VSS and VDD on Metal1, IOVDD on Metal3) reach both
-   side edges, and a row of 4 copies of your cell at x = 0, 80, 160, 240 um, checked
-   by the same kit DRC, has no violation that the cell alone does not have. A
-   violation only the row has (e.g. a rail stopping 0.1 um short of the edge: M1.b
-   against the neighbour's rail) is an abutment fault, reported with its place next
-   to the shared edge, and fails the stage. Only copies of your own cell are
-   checked, not a row with other labs' slices.
-3. **LVS**: the kit's `run_lvs.py` against `apstep_ls_iso.cdl`: match.
-4. **Extraction**: Magic, `ext2spice lvs` + `ext2spice cthresh 0` (all parasitic C).
-5. **Simulation** of your extracted layout with `ls_bench.py --tie ISO=VSS` at tt
-   (27 C, 1.2 / 3.3 V) and ss (125 C, 1.08 / 3.0 V) only: X switches with both delays
-   below period / 4 (5 ns) and reaches both rails within 5 % (DC sweeps and settled
-   transient); the static currents are measured and scored. The check
-   `thick_oxide_on_3v3_side` (one more transient at tt) fails any `sg13_lv_*` device
-   that sees more than 1.2 V x 1.1 between its terminals.
-6. **The extra check of lab 5** (`isolation_dc`, part of the simulation stage: it
-   fails that stage): `iso_dc_test.py` (its `run_case`) on your extracted netlist, at
-   tt and ss only (12 DC runs; ff is not run by the grader). With ISO = IOVDD and VDD
-   at 0 V (A = 0, and A swept 0 .. VDD), floating (A swept) or ramping 0 .. VDD (A =
-   VDD / 2): **X <= 5 % of IOVDD and I(IOVDD) <= 1 nA**. With ISO = 0, X at the right
-   rail (within 5 %) for A = 0 and A = 1.
-
-The other 50 points are for performance, only when the simulation stage passed
-(extra check included): your extracted cell against the reference's on the same
-bench (tpd rise and fall at tt and ss, energy per edge at tt, static currents at tt
-with leakage below 1 nA counted as 1 nA, duty cycle at tt and ss counted relative to
-the reference's). The kit's `sg13g2_LevelUp` is shown alongside, not graded against.
 
 ## Files
 
