@@ -49,6 +49,8 @@ CODES = {
     "APS-ABT-011": "a row cell's outline is not a whole number of sites wide",
     "APS-ABT-012": "a row cell cannot be placed in a row of the kit's cells",
     "APS-ABT-013": "a kit DRC violation that only the row cell among the kit's cells has",
+    "APS-ABT-014": "a row cell's NWell of another net than VDD is within NW.b1 of a neighbour's VDD well",
+    "APS-ABT-020": "a row cell does not match the lab's LEF abstract (outline, rails or a pin)",
     # LVS stage (stages/lvs.py)
     "APS-LVS-001": "two supplies are shorted (one layout net carries both labels)",
     "APS-LVS-002": "two pins that are not both supplies are shorted",

@@ -132,7 +132,11 @@ class Lab:
         from . import slice_template
         t = cfg.get("template", DEFAULT_TEMPLATE)
         if slice_template.read(t)["kind"] == "row":   # a row cell: among the kit's cells (stages/abutment.py)
-            return {"template": t, "kind": "row"}
+            out = {"template": t, "kind": "row"}
+            if cfg.get("lef"):         # the LEF abstract the cell must match (its frame and pins)
+                out["lef"] = self._file(cfg["lef"])
+                out["cdl"] = self.cdl
+            return out
         return {"template": t, "count": int(cfg.get("count", ABUT_COUNT))}
 
     def subject(self):
@@ -144,6 +148,14 @@ class Lab:
     @property
     def kit_cell(self):
         return self.data.get("kit_cell")
+
+    @property
+    def compare_cells(self):
+        """Cells of the project measured beside the student's (grader/compare_cells.py): each
+        {cell, source, schematic_cdl, words}, paths from the lab folder; built from source at
+        run time, so a redesign of the cell shows in the next grade."""
+        return [dict(c, source=self._file(c["source"]), schematic_cdl=self._file(c["schematic_cdl"]))
+                for c in self.data.get("compare_cells", [])]
 
     def _file(self, rel):
         p = rel if os.path.isabs(rel) else os.path.normpath(os.path.join(self.folder, rel))
@@ -244,6 +256,10 @@ def _validate_abutment(data, where):
         if "count" in ab:
             raise ConfigError("%s: abutment.count is for slices; a row cell's arrangement is fixed "
                               "(flow/klayout/row_abutment.py)" % where)
+        if "lef" in ab and not (isinstance(ab["lef"], str) and os.path.isfile(
+                ab["lef"] if os.path.isabs(ab["lef"]) else os.path.join(os.path.dirname(where), ab["lef"]))):
+            raise ConfigError("%s: abutment.lef %r is not a file (the LEF abstract the cell must match)"
+                              % (where, ab["lef"]))
         return
     n = ab.get("count", ABUT_COUNT)
     if not isinstance(n, int) or isinstance(n, bool) or not 2 <= n <= 16:
@@ -306,6 +322,14 @@ def validate(data, where, folder):
         if m["better"] == "closer" and not isinstance(m.get("relative_to_reference", False), bool):
             raise ConfigError("%s policy.metrics[%d]: relative_to_reference must be true or false" % (where, i))
     _validate_abutment(data, where)
+    for i, c in enumerate(data.get("compare_cells", [])):
+        w = "%s compare_cells[%d]" % (where, i)
+        for key in ("cell", "source", "schematic_cdl", "words"):
+            _require(c, key, str, w)
+        for key in ("source", "schematic_cdl"):
+            p = c[key] if os.path.isabs(c[key]) else os.path.join(folder, c[key])
+            if not os.path.isfile(p):
+                raise ConfigError("%s: %s %s does not exist" % (w, key, p))
     cdl = data["schematic_cdl"]
     cdl = cdl if os.path.isabs(cdl) else os.path.join(folder, cdl)
     if not os.path.isfile(cdl):

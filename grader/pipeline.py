@@ -44,6 +44,7 @@ def run_stages(gds, cell, expected_cell, cdl, subject, lab, work, progress=None,
     r = guarded("input", lambda: inputs.check(gds, cell, expected_cell)[0])
     if not record(r) or r.status != "pass":
         return _finish(out, "input")
+    out["outline_um"], out["area_um2"] = inputs.outline(gds, cell)
     if on_input_ok:
         on_input_ok()
     r = guarded("drc", lambda: drc.run(gds, cell, os.path.join(work, "drc"), t["drc"],
@@ -111,6 +112,9 @@ def _finish(out, last):
                 out[key].setdefault(corner, {}).update(vals)
         out["checks"].update(det.get("checks") or {})
         out["waves_csv"] = out["waves_csv"] or det.get("waves_csv")
+    if out.get("area_um2") is not None:      # the cell's area, a metric like the others (a policy may score it)
+        for vals in out["metrics"].values():
+            vals["area_um2"] = out["area_um2"]
     return out
 
 

@@ -98,6 +98,13 @@ def fault_picture(g, lab, gds, cell, out_dir, stages):
     lvs = (by.get("lvs") or {}).get("details") or {}
     dbs = [os.path.join(paths.REPO, p) if not os.path.isabs(p) else p for p in drc.get("report_db") or []]
     markers = picture.drc_markers(dbs, [r["rule"] for r in drc.get("rules") or []]) if drc.get("total") else []
+    wells = ((drc.get("abutment") or {}).get("wells") or {})
+    near = [w for w in wells.get("wells", []) if w["net"] != "VDD" and w.get("to_vdd_band_um") is not None]
+    if near:       # a row cell's well too near a neighbour's VDD well: the well and where that well may be
+        n = max([m["number"] for m in markers] + [len(drc.get("rules") or [])]) + 1
+        rule = "APS-ABT-014 NWell %s %.2f um from a neighbour's VDD well" % (near[0]["net"], near[0]["to_vdd_band_um"])
+        markers = markers + [{"number": n, "rule": rule, "box_um": w["box_um"]} for w in near] + \
+            [{"number": n, "rule": rule, "box_um": bx} for bx in wells.get("band_um", [])]
     nets, named = {}, {}
     if (by.get("lvs") or {}).get("status") == "fail" and lvs.get("lvsdb"):
         named = named_nets(lvs.get("layout_facts") or {})
@@ -267,8 +274,10 @@ def measurement_table(g, kname):
     currents as they are scored). No kit column for a lab without a kit cell
     (grade.json comparison_kit false: a current-mode lab)."""
     kit_col = g.get("comparison_kit", True)
-    L = ["| corner | metric | yours | reference | yours vs reference |%s" % (" %s |" % kname if kit_col else ""),
-         "|---|---|---:|---:|---:|%s" % ("---:|" if kit_col else "")]
+    others = [o["cell"] for o in g.get("compare_cells") or []]      # the library's own cells (lab 8)
+    L = ["| corner | metric | yours | reference | yours vs reference |%s%s" % (
+        " %s |" % kname if kit_col else "", "".join(" %s | yours vs %s |" % (o, o) for o in others)),
+         "|---|---|---:|---:|---:|%s%s" % ("---:|" if kit_col else "", "---:|---:|" * len(others))]
     notes = []
     for r in g.get("comparison") or []:
         if r["metric"] == "duty_out":
@@ -278,8 +287,16 @@ def measurement_table(g, kname):
         comp, note = _compared(g, r)
         if note and note not in notes:
             notes.append(note)
-        L.append("| %s | %s | %s | %s | %s |%s" % (r["corner"], r["words"], cells[0], cells[1], comp,
-                                                   " %s |" % cells[2] if kit_col else ""))
+        extra = ""
+        for o in others:
+            v = (r.get("others") or {}).get(o)
+            s_, vs = r["student"], ""
+            if isinstance(v, (int, float)) and not isinstance(v, bool) and isinstance(s_, (int, float)) \
+                    and not isinstance(s_, bool) and v > 0 and s_ > 0 and r["metric"] != "duty_out":
+                vs = "%.3f" % (s_ / v)
+            extra += " %s | %s |" % (_duty_cell(v) if r["metric"] == "duty_out" else _fmt(v, r["scale"], r["unit"]), vs)
+        L.append("| %s | %s | %s | %s | %s |%s%s" % (r["corner"], r["words"], cells[0], cells[1], comp,
+                                                     " %s |" % cells[2] if kit_col else "", extra))
     for n in notes:
         L.append("")
         L.append(n)
@@ -334,8 +351,10 @@ def markdown(g):
         L.append("")
         if ab["passed"]:
             L.append("Abutment (DRC stage): your row cell among the kit's %s, %d copies in rows of both "
-                     "orientations (mirrored, beside itself): %s." % (" and ".join(ab["neighbours"]), ab["copies"],
-                                                                      clean_words(ab.get("cell_total"))))
+                     "orientations (mirrored, beside itself): %s.%s" % (
+                         " and ".join(ab["neighbours"]), ab["copies"], clean_words(ab.get("cell_total")),
+                         " It matches the lab's LEF abstract (%s): outline, rails and pins." % ab["lef"]["lef"]
+                         if ab.get("lef") else ""))
         else:
             L.append("Abutment (DRC stage): FAILED (your row cell among the kit's %s); the faults are listed under "
                      "drc above." % " and ".join(ab["neighbours"]))
@@ -427,6 +446,13 @@ def markdown(g):
         if kit.get("error"):
             L.append("")
             L.append("(kit cell: %s)" % kit["error"])
+        for o in g.get("compare_cells") or []:
+            L.append("")
+            L.append("%s: %s, built from %s and measured on the same bench now%s; shown beside yours, not graded "
+                     "against." % (o["cell"], o.get("words") or "", o.get("source"),
+                                   " (%s)" % o["error"] if o.get("error") else
+                                   " (it stopped at stage %s: %s)" % (o["stopped_at"], o.get("status"))
+                                   if o.get("stopped_at") else ""))
     L.append("")
     L.append("## Points")
     L.append("")

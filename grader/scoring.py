@@ -32,6 +32,7 @@ DISPLAY = (
     ("I_static_IOVDD_A_lo", "static current from IOVDD, A=0", "pA", 1e12),
     ("I_static_IOVDD_A_hi", "static current from IOVDD, A=1", "pA", 1e12),
     ("rails_ok", "X reaches both rails", "", None),
+    ("area_um2", "cell area (outline: prBoundary, else extent)", "um2", 1.0),
 )
 
 

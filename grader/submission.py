@@ -17,7 +17,7 @@ import re
 import sys
 import time
 
-from . import VERSION, kitcell, paths, pipeline, reference, report, scoring
+from . import VERSION, compare_cells, kitcell, paths, pipeline, reference, report, scoring
 from .errors import ConfigError, GraderError, InputError, ToolError
 from .fsutil import atomic_copy, atomic_write_json, atomic_write_text, fresh_dir, sha256_file, student_folder, student_of
 
@@ -114,7 +114,18 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
             g["timing_s"]["kit cell (%s)" % kit.get("cache", "n/a")] = round(time.monotonic() - t, 2)
             g["kit_cell"] = {k: kit.get(k) for k in ("cell", "gds", "source", "pins", "status", "metrics",
                                                       "cache_dir", "cache", "error")}
+        others = []
+        for spec in lab.compare_cells:     # the library's own cells beside yours (lab 8), built and measured now
+            t = time.monotonic()
+            o = compare_cells.ensure(lab, spec, progress)
+            g["timing_s"]["%s (%s)" % (spec["cell"], o.get("cache", "n/a"))] = round(time.monotonic() - t, 2)
+            others.append(o)
+        g["compare_cells"] = [{k: o.get(k) for k in ("cell", "words", "gds", "source", "status", "stopped_at", "error",
+                                                      "cache", "cache_dir", "metrics")} for o in others]
         g["comparison"] = scoring.compare_lab(lab, res["metrics"], ref["metrics"], kit.get("metrics"))
+        for row in g["comparison"]:
+            row["others"] = {o["cell"]: ((o.get("metrics") or {}).get(row["corner"]) or {}).get(row["metric"])
+                             for o in others}
         g["grade"] = scoring.grade(lab.policy, pipeline.stage_status(res), res["metrics"], ref["metrics"])
         g["status"] = res["status"]
         g["exit_code"] = 0 if res["status"] == "pass" else 1

@@ -75,7 +75,7 @@ def build(gds, cell_name, out, top_name=None, neighbours=KIT_NEIGHBOURS, kit_gds
     kit = db.Layout()
     kit.read(kit_gds or kit_stdcell_gds())
     kit_cells = {}
-    for name in set(neighbours) | {"sg13g2_fill_1"}:
+    for name in sorted(set(neighbours) | {"sg13g2_fill_1"}):   # sorted: the same bytes every run
         src = kit.cell(name)
         if src is None:
             raise AbutmentError("the kit has no cell %s" % name)
@@ -166,7 +166,10 @@ def build(gds, cell_name, out, top_name=None, neighbours=KIT_NEIGHBOURS, kit_gds
         x_start += span + 2 * SITE_H  # a gap between the arrangements
     for c in [c for c in layout.top_cells() if c.cell_index() != top.cell_index()]:
         c.delete()  # a kit cell this arrangement did not need
-    layout.write(out)
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False   # the same cell gives the same bytes: the kit DRC's cache finds it
+    layout.write(out, opt)
     return {"top": top.name, "rows": rows, "bottom": bottom, "width_um": width, "gds": out}
 
 

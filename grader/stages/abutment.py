@@ -17,12 +17,13 @@ Three parts, all data from the slice template (templates/slice80.tmpl, grading.j
      is not, a row violation of the same rule whose box equals, lies inside or holds one of
      the cell's own (moved to a copy) counts as the cell's own.
 """
+import json
 import math
 import os
 import re
 import xml.etree.ElementTree as ET
 
-from .. import slice_template
+from .. import paths, slice_template
 from ..errors import ToolError, coded
 
 _NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
@@ -343,6 +344,11 @@ def prepare_row(gds, cell, work, cfg, t):
                                    "(%.3f sites): beside the kit's cells it would leave a gap or overlap"
                                    % (box.width(), SITE_W_UM, sites)))
         return out
+    out["wells"] = neighbour_wells(gds, cell, box, out["template"])
+    out["faults"].extend(out["wells"]["faults"])
+    if cfg.get("lef"):
+        out["lef"] = lef_match(gds, cell, cfg["lef"], cfg.get("cdl"))
+        out["faults"].extend(out["lef"]["faults"])
     os.makedirs(work, exist_ok=True)
     path = os.path.join(work, "%s_row.gds" % cell)
     try:
@@ -356,6 +362,177 @@ def prepare_row(gds, cell, work, cfg, t):
 
 
 SITE_W_UM = 0.48     # CoreSite (templates/row.tmpl site CoreSite 0.48 3.78)
+def _band(tmpl):
+    """The row frame's nwell_band (beyond B overhang O depth D, um): where a kit neighbour's
+    VDD NWell may lie (templates/row.tmpl, the numbers apstep-build keeps its own wells from)."""
+    with open(tmpl) as f:
+        for ln in f:
+            w = ln.split("#", 1)[0].split()
+            if w and w[0] == "nwell_band" and len(w) == 7:
+                return {"beyond": float(w[2]), "overhang": float(w[4]), "depth": float(w[6])}
+    raise ToolError("%s has no line 'nwell_band beyond B overhang O depth D'" % tmpl)
+
+
+def _kit_rule(name):
+    from flow import kit
+    with open(kit.description()["rules_file"]) as f:
+        return float(json.load(f)["drc_rules"][name])
+
+
+def neighbour_wells(gds, cell, box, tmpl):
+    """Every NWell of the cell that is not on VDD keeps NW_b1 (the kit's rule value) from where
+    a kit neighbour's VDD NWell may lie: the frame's nwell_band along each VDD rail, past both
+    side edges, and past a VDD rail on the cell's top or bottom edge. Measured: the kit's own
+    DRC of the row arrangement does not flag an IOVDD well 0.9 um from a neighbour's VDD well
+    (its NW.b1 needs the two wells' nets, which it does not see between cells), so the grader
+    checks it on the cell. A well's net: its ntap (Activ in NWell, no pSD), contacts and metal
+    up to Metal3, named by the pin labels. Returns {nw_b1_um, band_um, wells [...], faults}."""
+    import klayout.db as db
+    from flow import kit
+    from flow.klayout import row_abutment
+    b = _band(tmpl)
+    nw_b1 = _kit_rule("NW_b1")
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    dbu = ly.dbu
+    L = kit.description()["layers"]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+
+    def reg(name):
+        ld = L.get(name)
+        li = ly.find_layer(*ld) if ld else None
+        return l2n.make_layer(li, name.replace(".", "_")) if li is not None else l2n.make_layer(name.replace(".", "_"))
+
+    def txt(name):
+        ld = L.get(name)
+        li = ly.find_layer(*ld) if ld else None
+        return l2n.make_text_layer(li, name.replace(".", "_")) if li is not None else None
+    nwell, activ, psd, cont = reg("NWell.drawing"), reg("Activ.drawing"), reg("pSD.drawing"), reg("Cont.drawing")
+    ntap = (activ & nwell) - psd
+    l2n.register(ntap, "ntap")
+    stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+    metal = {m: reg(m + ".drawing") for m in stack}
+    for r in [nwell, ntap, cont] + list(metal.values()):
+        l2n.connect(r)
+    l2n.connect(nwell, ntap)
+    l2n.connect(ntap, cont)
+    l2n.connect(cont, metal["Metal1"])
+    for a, c in zip(stack, stack[1:]):
+        l2n.connect(metal[a], metal[c])
+    for m in ("Metal1", "Metal2", "Metal3"):
+        for purpose in ("text", "pin"):
+            t = txt("%s.%s" % (m, purpose))
+            if t is not None:
+                l2n.connect(metal[m], t)
+    l2n.extract_netlist()
+    W, H = box.width(), box.height()
+    rows = int(round(H / row_abutment.SITE_H))
+    bottom = row_abutment._bottom_rail_net(ly, top)  # noqa: SLF001  the rail net at y = 0, from its label
+    band = db.Region()
+    um = lambda v: int(round(v / dbu))  # noqa: E731
+    for k in range(rows + 1):
+        net = bottom if k % 2 == 0 else ("VDD" if bottom == "VSS" else "VSS")
+        if net != "VDD":
+            continue
+        y = box.bottom + k * row_abutment.SITE_H
+        y0, y1 = max(box.bottom, y - b["depth"]), min(box.top, y + b["depth"])
+        for x0, x1 in ((box.left, box.left + b["overhang"]), (box.right - b["overhang"], box.right)):
+            band.insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+        if k == 0:                     # the row below: its cells' VDD wells reach `beyond` past this rail
+            band.insert(db.Box(um(box.left), um(y), um(box.right), um(y + b["beyond"])))
+        if k == rows:
+            band.insert(db.Box(um(box.left), um(y - b["beyond"]), um(box.right), um(y)))
+    band.merge()
+    out = {"nw_b1_um": nw_b1, "band_um": [[round(v * dbu, 3) for v in (p.bbox().left, p.bottom if False else
+                                                                        p.bbox().bottom, p.bbox().right,
+                                                                        p.bbox().top)] for p in band.each()],
+           "wells": [], "faults": []}
+    wells = db.Region(top.begin_shapes_rec(ly.find_layer(*L["NWell.drawing"]))).merged() \
+        if ly.find_layer(*L["NWell.drawing"]) is not None else db.Region()
+    for w in wells.each():
+        bb = w.bbox()
+        n = l2n.probe_net(nwell, db.Point(bb.center().x, bb.center().y)) if w.inside(bb.center()) else None
+        if n is None:
+            for pt in w.each_point_hull():
+                n = l2n.probe_net(nwell, pt)
+                if n is not None:
+                    break
+        name = n.expanded_name() if n is not None else "?"
+        one = db.Region(w)
+        pairs = one.separation_check(band, um(nw_b1))
+        gap = min((ep.distance() * dbu for ep in pairs.each()), default=None)
+        if not (one & band).is_empty():
+            gap = 0.0
+        rec = {"net": name, "box_um": [round(v * dbu, 3) for v in (bb.left, bb.bottom, bb.right, bb.top)],
+               "to_vdd_band_um": None if gap is None else round(gap, 3)}
+        out["wells"].append(rec)
+        if name == "VDD" or gap is None:
+            continue
+        out["faults"].append(coded("APS-ABT-014", "NWell on net %s at (%.3f, %.3f)-(%.3f, %.3f) um comes %.3f um from "
+                                   "where a kit neighbour's VDD NWell may be (%.2f um past a side edge, %.2f um from "
+                                   "a VDD rail: %s nwell_band), below NW.b1 = %.2f um between NWells of different "
+                                   "nets. Placed beside a kit cell, the two wells are too close (the kit's DRC of the "
+                                   "row does not see this: it cannot tell the nets of two cells' wells apart). Move "
+                                   "the well in, or keep its net's devices further from the side edges."
+                                   % (name, *rec["box_um"], gap, b["overhang"], b["depth"],
+                                      os.path.relpath(tmpl, paths.REPO), nw_b1)))
+    return out
+
+
+# What of flow/views/check_lef.py a student's cell must meet against the lab's LEF: its frame
+# (SIZE, SITE, rails) and its pins, both ways. Not the OBS: that is the lab reference's own
+# metal, which a student's layout does not repeat.
+LEF_CHECKS = ("macro:", "rails:", "pins:")
+
+
+def lef_match(gds, cell, lef, cdl=None):
+    """Does the cell match the lab's LEF abstract (what a placer and router are told of it)?
+    Returns {lef, checks [{check, passed, detail}], faults [coded messages]}."""
+    from flow.views import check_lef
+    out = {"lef": os.path.relpath(lef, paths.REPO), "checks": [], "faults": []}
+    try:
+        res = check_lef.check(lef, gds, cell, use_openroad=False)
+    except Exception as e:  # noqa: BLE001  a LEF that cannot be read is the lab's fault, said so
+        raise ToolError("the lab's LEF %s cannot be checked against %s: %s" % (lef, gds, e))
+    def in_um(text):      # check_lef names a pin rect as ('X', 'Metal1', x0, y0, x1, y1) in nm
+        return re.sub(r"\('([^']*)', '([^']*)', (-?\d+), (-?\d+), (-?\d+), (-?\d+)\)",
+                      lambda m: "%s on %s at (%.3f, %.3f)-(%.3f, %.3f) um" % (
+                          m.group(1), m.group(2), *(int(m.group(k)) / 1000.0 for k in range(3, 7))), text)
+    for name, ok, detail in (r[:3] for r in res):
+        if not name.startswith(LEF_CHECKS):
+            continue
+        detail = in_um(str(detail))
+        out["checks"].append({"check": name, "passed": bool(ok), "detail": "" if ok else str(detail)})
+        if not ok:
+            out["faults"].append(coded("APS-ABT-020", "LEF: %s - FAILED: %s. The lab's LEF (%s) is what a placer and "
+                                       "router know of the cell: the outline, the rails and each pin's rectangle on "
+                                       "its layer, labelled with its name, must be where it says"
+                                       % (name, detail, out["lef"])))
+    if cdl:            # the LEF's pin directions against the lab's schematic
+        want = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+        info = _pininfo(cdl, cell)
+        pins = check_lef.parse_lef(lef).get(cell, {}).get("pins", {})
+        bad = ["%s: LEF %s, schematic %s" % (n, p["direction"], info.get(n)) for n, p in sorted(pins.items())
+               if want.get(info.get(n)) != p["direction"]] + ["%s: in the schematic only" % n
+                                                               for n in info if n not in pins]
+        out["checks"].append({"check": "direction: LEF pins and directions = the schematic's *.PININFO",
+                              "passed": not bad, "detail": "; ".join(bad)})
+        if bad:
+            out["faults"].append(coded("APS-ABT-020", "LEF: the pins differ from the schematic's: %s" % "; ".join(bad)))
+    return out
+
+
+def _pininfo(cdl, cell):
+    out, inside = {}, False
+    with open(cdl) as f:
+        for ln in f:
+            t = ln.split()
+            if t and t[0].lower() == ".subckt":
+                inside = len(t) > 1 and t[1] == cell
+            elif inside and t and t[0].upper() == "*.PININFO":
+                out.update(dict(x.split(":", 1) for x in t[1:] if ":" in x))
+    return {k: v.upper() for k, v in out.items()}
 
 
 def compare_row(prep, single, array):
@@ -398,8 +575,9 @@ def words(prep):
     own = prep.get("cell_total") or 0      # the cell's own violations (drc.run sets it): each copy repeats them
     if prep.get("kind") == "row":
         if prep["passed"]:
-            return "abuts: in a row among the kit's %s (%d copies, both orientations) %s" % (
-                " and ".join(prep["neighbours"]), prep["copies"], clean_words(own))
+            return "abuts: in a row among the kit's %s (%d copies, both orientations) %s%s" % (
+                " and ".join(prep["neighbours"]), prep["copies"], clean_words(own),
+                "; matches the lab's LEF (outline, rails, pins)" if prep.get("lef") else "")
         return "does not abut: %d abutment fault(s) (%s)" % (len(prep["faults"]), describe(prep))
     if prep["passed"]:
         return "abuts: %d copies at %g um pitch %s, rails reach both edges" % (
@@ -432,6 +610,14 @@ def describe(prep):
             k.append("outline")
         if prep["array_only"]:
             k.append("row-only DRC: " + ", ".join("%s x%d" % (g["rule"], g["count"]) for g in prep["array_only"]))
+        near = [w for w in (prep.get("wells") or {}).get("wells", []) if w["net"] != "VDD"
+                and w["to_vdd_band_um"] is not None]
+        if near:
+            k.append("NWell on %s %.2f um from a neighbour's VDD well (NW.b1 %.2f)"
+                     % (near[0]["net"], near[0]["to_vdd_band_um"], prep["wells"]["nw_b1_um"]))
+        if (prep.get("lef") or {}).get("faults"):
+            k.append("LEF mismatch: " + ", ".join(c["check"].split(":")[0] + " " + c["check"].split(":")[1].split("(")[0]
+                                                 .strip() for c in prep["lef"]["checks"] if not c["passed"]))
         return "; ".join(k)
     if prep["width_ok"] is False:
         k.append("width %.3f um, not %g" % (prep["cell_width_um"], prep["width_um"]))

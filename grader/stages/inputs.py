@@ -104,6 +104,24 @@ def _coded_glue(msg, gds, cell):
     return msg
 
 
+def outline(gds, cell):
+    """The cell's outline in um (its prBoundary box when it draws one, as a row cell and the
+    kit's pad-ring cells do; else its extent) and that box's area in um2."""
+    import klayout.db as db
+    from flow import kit
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    b = db.DBox()
+    pr = kit.description()["layers"].get("prBoundary.boundary")
+    li = ly.find_layer(*pr) if pr else None
+    if li is not None:
+        b = top.dbbox_per_layer(li)
+    if b.empty():
+        b = top.dbbox()
+    return [round(v, 4) for v in (b.left, b.bottom, b.right, b.top)], round(b.width() * b.height(), 4)
+
+
 def check(gds, cell, expected_cell):
     """Returns (StageResult, facts). Raises InputError with a clear message."""
     from flow.klayout.kitglue import GlueError, check_gds

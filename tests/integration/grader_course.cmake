@@ -10,4 +10,12 @@ set_tests_properties(integration.grader_course PROPERTIES TIMEOUT 900)
 add_test(NAME integration.handouts
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_handouts.py)
 set_tests_properties(integration.handouts PROPERTIES TIMEOUT 120)
+# --- lab 8, the row-cell level shifter: its reference graded with full marks beside the
+# library's apstep_lsup_1 (built from source at grading time) and the kit's LevelUp; a rail
+# short of the edge, an IOVDD well near the neighbour's VDD well, thin oxide on the 3.3 V
+# side, a pin off the LEF, each caught; the committed LEF is the writer's. The kit DRC runs
+# are cached by the layout's bytes (shared with make reports and a second run).
+add_test(NAME integration.lab8
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_grader_lab8.py)
+set_tests_properties(integration.lab8 PROPERTIES TIMEOUT 2400 PROCESSORS 2)
 # --- end issue 22 -------------------------------------------------------------------

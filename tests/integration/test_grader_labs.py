@@ -265,17 +265,24 @@ class Report(unittest.TestCase):
         self.assertEqual(p.returncode, 0, p.stderr[-2000:])
         with open(out) as f:
             md = f.read()
-        for n, lab in STATE["labs"].items():
-            self.assertIn("`%s`" % lab.cell, md)
+        from grader import lab as labmod
+        every = labmod.all_labs()         # every level-shifter lab (lab 8's row cell too), the list is data
+        for n in every:
+            self.assertIn("`%s`" % labmod.load(n).cell, md)
         self.assertIn("kit `sg13g2_LevelUp`", md)
-        self.assertEqual(md.count("| tt |"), 6)
-        self.assertEqual(md.count("| ss |"), 6)
-        self.assertEqual(md.count("| ff |"), 6, "ff is a graded corner of every lab (grading.json)")
+        self.assertEqual(md.count("| tt |"), len(every) + 1)
+        self.assertEqual(md.count("| ss |"), len(every) + 1)
+        self.assertEqual(md.count("| ff |"), len(every) + 1, "ff is a graded corner of every lab (grading.json)")
         self.assertTrue(os.path.exists(ext), "the delays by extractor have their own report")
         self.assertLess(len(md.splitlines()), 40, "short")
         with open(js) as f:
             data = json.load(f)
         for r in data["labs"]:
+            if r["lab"] not in LABS:        # a row-cell lab (lab 8): its outline, a whole number of sites by rows
+                w, h = r["area"]["extent_um"]
+                self.assertAlmostEqual(w / 0.48, round(w / 0.48), places=6)
+                self.assertAlmostEqual(h / 3.78, round(h / 3.78), places=6)
+                continue
             self.assertEqual(r["area"]["extent_um"], [80.0, 18.0])
             self.assertGreater(r["area"]["device_um2"], 5)
             # the very numbers the student's grades are compared with
