@@ -46,7 +46,10 @@ grade.json (schema apstep-grade/1):
   (null for a lab without a kit cell), comparison_kit (false: no kit column),
   comparison [{corner, metric, words, unit, student, reference, kit, ratio_to_reference}],
   grade {points, max_points, percent, full_marks, breakdown [{item, points, max, why}]},
-  pictures {layout, waveform}, timing_s {stage: seconds, total}
+  pictures {layout, waveform, layout_shows {box_um, layers, markers, nets}, marker_db {drc, abutment,
+           abutment_gds}}, timing_s {stage: seconds, total}
+  compare_cells [{cell, words, gds, source, status, metrics, cache}] (lab 8: the library's cells beside
+           yours; each comparison row then has others {cell: value})
   studies (only with --study; grader/studies.py) {vddl {corners, grid_mV, student {corner: {min_mV,
            first_fail_mV, points}}, reference, kit, picture}, mc {runs_per_point, seed0, min_mV_tt, low_mV,
            points {mV: {vdd, summary {runs, failed, sim_errors, tpd_rise, tpd_fall}, runs}}, reference, picture}}

@@ -22,7 +22,15 @@ Two further labs build on them:
 | lab | what the student draws | graded by |
 |---|---|---|
 | `lab6_pad_segment` | a pad-ring segment: five of the kit's `sg13g2_io` pads (by reference) at the 80 um pitch, a lab slice on each, supply straps, one slice driving the analog pad | `apstep grade lab6_pad_segment`: kit DRC against the pads' own markers, kit LVS, the slice through the pad in ngspice |
-| `lab7_current_mode` | an STSCL (subthreshold source-coupled logic) buffer and delay cell, row cells | its bench, `flow/spice/stscl.py` (swing, DC, restoration, delay, power) |
+| `lab7_current_mode` | an STSCL (subthreshold source-coupled logic) buffer, a row cell (the delay cell is a worked example) | its bench, `flow/spice/stscl.py` (swing, DC, restoration, delay, power) |
+| `lab8_row_shifter` | a 1.2 V -> 3.3 V level shifter as a two-row `CoreSite` cell that matches the lab's LEF | kit DRC alone and among the kit's cells, the wells against the neighbours', the LEF, kit LVS, the level-shifter bench; delay, energy and area beside the library's `apstep_lsup_1` (built from source when grading) and the kit's `sg13g2_LevelUp` |
+
+Every lab's handout (`labs/<lab>/README.md`) has the same sections: the task, what to draw,
+the pins, the pass criteria, the graded corners and points, how to submit, where the grade
+and its pictures land, and how to get a reference to try the grader on
+(`./apstep grade LAB --reference-gds try.gds`); the pins and the policy are written from
+the lab's `grading.json` (`make handouts`, test `integration.handouts`). A lab is data: a
+folder under `labs/` with its `grading.json` (its kind, its cell, its bench and policy).
 
 ## Row cells: the level-shifter library
 
@@ -138,7 +146,7 @@ rules included), counted from its report database; LVS is the kit's
 ```
 
 Stages, in order: kit DRC, kit LVS against the lab's hand-written netlist,
-Magic extraction with parasitics, ngspice at tt and ss on the extracted netlist
+Magic extraction with parasitics, ngspice at every corner of the lab's bench on the extracted netlist
 (delays, energy, duty cycle, static currents, rails, a thin-oxide voltage
 check), each compared with the reference cell and the kit's LevelUp. The
 policy is data in `labs/<lab>/grading.json`; the report (Markdown and JSON,

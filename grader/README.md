@@ -90,6 +90,26 @@ LVS 9 s on 2 cores. The first grade also measures the reference the same way (19
 cores), later ones find it cached. `--kit`, `--study` and `make reports` stay level-shifter only.
 Batch CSV columns for this kind: the stages, `<corner>_swing_min_mV`, `<corner>_tpd_1nA_ns`.
 
+**Row cells, the wells and the LEF** (labs 7 and 8): the DRC stage also checks every NWell of
+the cell that is not on VDD (its net found through its ntap, contacts and metal, named by the
+pin labels) against where a kit neighbour's VDD NWell may lie (the row frame's `nwell_band`:
+0.30 um past each side edge, 2.19 um from a VDD rail; NW_b1 read from the kit's rule file):
+closer than NW.b1 is an abutment fault [APS-ABT-014]. Measured: the kit's DRC of the row
+arrangement passes an IOVDD well 0.9 um from the neighbour's VDD well (it flags NW.b only at
+0.2 um). With `"abutment": {"template": "row", "lef": "PATH"}` (lab 8) the cell must match the
+lab's LEF abstract: SIZE/SITE, the rails, every LEF pin rectangle a labelled pin shape of the
+cell and the other way round, the directions the schematic's (`flow/views/check_lef.py`;
+not the OBS, which is the reference's metal) [APS-ABT-020]. `details.abutment.wells` and
+`.lef` hold what was measured.
+
+**Cells beside the student's** (`"compare_cells"`, lab 8: the library's `apstep_lsup_1`):
+each is built from its source by apstep-build when grading (`build/grader/compare/`, rebuilt
+when the source is newer) and measured like the kit's cell (`compare_cells.py`, cached by the
+built bytes), so a redesign of the library cell shows in the next grade; the measurement
+table gets its column and the ratio; never graded against. **Area**: the cell's outline
+(prBoundary, else its extent) is the metric `area_um2` at every corner (a report row; lab 8's
+policy scores it against the reference).
+
 **Row abutment** (lab 7: `"abutment": {"template": "row"}`): the cell is a row cell
 (`templates/row.tmpl`), not an 80 um slice, so the slice check does not apply. The DRC stage
 instead checks that its outline (prBoundary) is at (0, 0) and a whole number of 0.48 um sites,
