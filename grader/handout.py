@@ -188,7 +188,7 @@ def policy_block(lab):
     else:
         L += ["| `layout.png` | your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin "
               "names; every DRC marker in a red frame numbered as the report lists the rules; after an LVS failure "
-              "the nets the report names, in colour |",
+              "the nets the report names, in colour, and the devices it places, framed |",
               "| `drc.lyrdb` | the kit DRC's markers: `klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/"
               "sg13g2.lyp submitted.gds -m drc.lyrdb` opens them in KLayout's marker browser |"]
     if lab.kind == labmod.KIND_LS:

@@ -194,6 +194,7 @@ def layout_picture(gds, cell, png, timeout=120, markers=(), nets=None, title="",
     os.remove(info)
     facts = {"box_um": [round(v, 3) for v in shown["box_um"]], "cell_bbox_um": [round(v, 3) for v in full],
              "layers": [x["name"] for x in shown["layers"]], "markers": len(markers),
+             "marked": sorted({"(%d) %s" % (m["number"], m["rule"]) for m in markers}),
              "nets": [(net_words or {}).get(n, "net " + n) for n in sorted(nets)]}
     try:
         import matplotlib
@@ -268,7 +269,8 @@ def layout_picture(gds, cell, png, timeout=120, markers=(), nets=None, title="",
         for m in markers:
             rules.setdefault(m["number"], [m["rule"], 0])[1] += 1
         handles += [Patch(facecolor="none", edgecolor="red", lw=2,
-                          label="DRC (%d) %s x%d" % (n, r, c)) for n, (r, c) in sorted(rules.items())]
+                          label="(%d) %s%s x%d" % (n, "" if r.startswith(("LVS", "APS-")) else "DRC ", r, c))
+                    for n, (r, c) in sorted(rules.items())]
     handles += net_handles
     fig.legend(handles=handles, loc="upper left", bbox_to_anchor=(0.785, 0.92), fontsize=9, frameon=True,
                title="kit layers (sg13g2.lyp)", title_fontsize=9)

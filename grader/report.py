@@ -92,7 +92,7 @@ def fault_picture(g, lab, gds, cell, out_dir, stages):
     browser. Records what it drew, or why there is no picture, in g["pictures"]."""
     import shutil
     from . import picture
-    from .stages.lvs import named_nets
+    from .stages.lvs import named_devices, named_nets
     by = {s["name"]: s for s in stages}
     drc = (by.get("drc") or {}).get("details") or {}
     lvs = (by.get("lvs") or {}).get("details") or {}
@@ -106,8 +106,13 @@ def fault_picture(g, lab, gds, cell, out_dir, stages):
         markers = markers + [{"number": n, "rule": rule, "box_um": w["box_um"]} for w in near] + \
             [{"number": n, "rule": rule, "box_um": bx} for bx in wells.get("band_um", [])]
     nets, named = {}, {}
+    if (by.get("lvs") or {}).get("status") == "fail":     # the devices the LVS messages place, framed
+        n = max([m["number"] for m in markers] + [len(drc.get("rules") or [])])
+        for i, (d, lay, x, y) in enumerate(named_devices(by["lvs"].get("messages") or [])[:6]):
+            markers = markers + [{"number": n + i + 1, "rule": "LVS device %s (layout %s)" % (d, lay),
+                                  "box_um": [x - 0.3, y - 0.3, x + 0.3, y + 0.3]}]
     if (by.get("lvs") or {}).get("status") == "fail" and lvs.get("lvsdb"):
-        named = named_nets(lvs.get("layout_facts") or {})
+        named = named_nets(lvs.get("layout_facts") or {}, by["lvs"].get("messages") or [])
         try:
             nets = picture.net_shapes(os.path.join(paths.REPO, lvs["lvsdb"]), cell, list(named))
         except Exception as e:  # noqa: BLE001  the picture never costs the grade
@@ -115,7 +120,7 @@ def fault_picture(g, lab, gds, cell, out_dir, stages):
     signal = [p for r, p in lab.pins.items() if r not in ("VDD", "IOVDD", "VSS")] if lab.kind != "pad_segment" else []
     png = os.path.join(out_dir, "layout.png")
     title = "%s: %s%s%s" % (g["submission"].get("student", cell), cell,
-                            ", %d DRC marker(s)" % len(markers) if markers else "",
+                            ", %d marker(s) numbered as the report's list" % len(markers) if markers else "",
                             ", LVS nets named in the report" if nets else "")
     try:
         err, facts = picture.layout_picture(gds, cell, png, lab.timeouts["snapshot"], markers=markers, nets=nets,
@@ -467,8 +472,13 @@ def markdown(g):
     if pics.get("layout"):
         shows = pics.get("layout_shows") or {}
         what = ["your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names"]
-        if shows.get("markers"):
+        marked = shows.get("marked") or []
+        if any(not m.split(") ", 1)[-1].startswith(("LVS", "APS-")) for m in marked):
             what.append("every DRC marker in a red frame, numbered as the rules are listed under drc above")
+        if any(m.split(") ", 1)[-1].startswith("APS-") for m in marked):
+            what.append("the well the abutment fault names and where a neighbour's VDD well may be, framed")
+        if any(m.split(") ", 1)[-1].startswith("LVS") for m in marked):
+            what.append("framed and numbered, the layout devices the LVS messages place")
         if shows.get("nets"):
             what.append("in colour, the layout nets the LVS messages name: " + "; ".join(shows["nets"]))
         L.append("Your layout (%s):" % "; ".join(what))

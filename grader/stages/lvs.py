@@ -328,10 +328,14 @@ def layout_facts(lvsdb, gds, cell, cdl):
     return facts
 
 
-def named_nets(facts):
+def named_nets(facts, messages=()):
     """{layout net name: what the report says of it} for the picture: the nets whose labels
-    are wrong or missing, and shorted pins' nets."""
+    are wrong or missing, shorted pins' nets, and every layout net a message names
+    ("net X (schematic) / $5 (layout)", "layout net VDD")."""
     out = {}
+    for m in messages:
+        for name in re.findall(r"/ (\S+) \(layout\)", m) + re.findall(r"layout net (\$?[\w.\[\]<>]+)", m):
+            out.setdefault(name, "layout net %s, named in the LVS messages" % name)
     for w in facts.get("wrong_net_labels", []):
         out[w["layout_net"]] = "layout net %s: label %s, the schematic's net %s" % (
             w["layout_net"], w["label"], w["on_schematic_net"])
@@ -342,6 +346,17 @@ def named_nets(facts):
     for p in facts.get("pin_nets", []):
         out.setdefault(p["layout_net"], "layout net %s: the schematic's net %s (pin %s)" % (
             p["layout_net"], p["pin"], p["pin"]))
+    return out
+
+
+def named_devices(messages):
+    """[(schematic name, layout name, x, y)] of the layout devices the messages place
+    ("device MP2 (sg13_lv_pmos; layout device $11 at (3.120, 4.590) um)"), for the picture."""
+    out = []
+    for m in messages:
+        for d, lay, x, y in re.findall(r"device (\S+) \([^;]*; layout device (\S+) at \((-?[\d.]+), (-?[\d.]+)\) um\)",
+                                       m):
+            out.append((d, lay, float(x), float(y)))
     return out
 
 

@@ -19,6 +19,9 @@ project's damage recipes into build/grader_course_test/, graded in one batch:
   truncated       the file cut in half -> input: [APS-INP-004] "is truncated"
   empty_cell      the cell with no shapes -> input: [APS-INP-013]
   two_tops        a second top cell -> input: [APS-INP-012]
+  contact_removed MN0's gate contact removed (tests/cases/damage/remove_contact.py) -> LVS;
+                  layout.png frames the device the messages place and colours the nets
+                  they name (the floating gate's $N, A)
 
 No case is simulated: the kit DRC (cached by the layout's bytes: the same recipes make the
 same bytes as integration.grader's) and one LVS are the cost, about 30 s on 2 cores cold.
@@ -47,6 +50,7 @@ RECIPES = {
     "truncated": (os.path.join(DAMAGE, "truncate.py"), []),
     "empty_cell": (os.path.join(DAMAGE, "empty.py"), ["--mode", "emptycell"]),
     "two_tops": (os.path.join(DAMAGE, "two_tops.py"), []),
+    "contact_removed": (os.path.join(DAMAGE, "remove_contact.py"), []),
 }
 STATE = {}
 
@@ -195,6 +199,19 @@ class Pictures(unittest.TestCase):
         self.assertTrue(any("the schematic's net A" in n for n in nets), nets)
         self.assertTrue(any("the schematic's net X" in n for n in nets), nets)
         self.assertIn("the layout nets the LVS messages name", report_of("labels_swapped"))
+
+    def test_lvs_devices_framed_and_nets_named(self):
+        g = grade_of("contact_removed")
+        self.assertEqual(g["stopped_at"], "lvs")
+        shows = g["pictures"]["layout_shows"]
+        self.assertTrue(any("LVS device MN0" in m for m in shows["marked"]), shows)
+        msgs = " ".join(stage(g, "lvs")["messages"])
+        for n in shows["nets"]:
+            name = n.split()[2].rstrip(":,")
+            self.assertIn(name, msgs, "every highlighted net is one the messages name")
+        self.assertTrue(any(n.startswith("layout net A") for n in shows["nets"]), shows["nets"])
+        self.assertGreaterEqual(len(shows["nets"]), 2)
+        self.assertIn("the layout devices the LVS messages place", report_of("contact_removed"))
 
     def test_marker_database_beside_report(self):
         import klayout.rdb as rdb

@@ -151,7 +151,7 @@ In `build/grader/lab1_cross_coupled/<your file's name>/` (or `--out DIR`):
 |---|---|
 | `report.md` | the grade, each stage with what to fix, the measurements beside the reference's, the points item by item |
 | `grade.json` | everything in the report, for scripts |
-| `layout.png` | your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names; every DRC marker in a red frame numbered as the report lists the rules; after an LVS failure the nets the report names, in colour |
+| `layout.png` | your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names; every DRC marker in a red frame numbered as the report lists the rules; after an LVS failure the nets the report names, in colour, and the devices it places, framed |
 | `drc.lyrdb` | the kit DRC's markers: `klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp submitted.gds -m drc.lyrdb` opens them in KLayout's marker browser |
 | `waveform.png` | X of your cell against the reference's and the kit's, tt corner |
 | `submitted.gds` | the bytes that were graded (your own file is never written to) |
