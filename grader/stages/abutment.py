@@ -384,8 +384,8 @@ def neighbour_wells(gds, cell, box, tmpl):
     a kit neighbour's VDD NWell may lie: the frame's nwell_band along each VDD rail, past both
     side edges, and past a VDD rail on the cell's top or bottom edge. Measured: the kit's own
     DRC of the row arrangement does not flag an IOVDD well 0.9 um from a neighbour's VDD well
-    (its NW.b1 needs the two wells' nets, which it does not see between cells), so the grader
-    checks it on the cell. A well's net: its ntap (Activ in NWell, no pSD), contacts and metal
+    (it flags NW.b only when the wells are 0.2 um apart; why its NW.b1 stays silent is not
+    established), so the grader checks it on the cell. A well's net: its ntap (Activ in NWell, no pSD), contacts and metal
     up to Metal3, named by the pin labels. Returns {nw_b1_um, band_um, wells [...], faults}."""
     import klayout.db as db
     from flow import kit
@@ -472,8 +472,8 @@ def neighbour_wells(gds, cell, box, tmpl):
         out["faults"].append(coded("APS-ABT-014", "NWell on net %s at (%.3f, %.3f)-(%.3f, %.3f) um comes %.3f um from "
                                    "where a kit neighbour's VDD NWell may be (%.2f um past a side edge, %.2f um from "
                                    "a VDD rail: %s nwell_band), below NW.b1 = %.2f um between NWells of different "
-                                   "nets. Placed beside a kit cell, the two wells are too close (the kit's DRC of the "
-                                   "row does not see this: it cannot tell the nets of two cells' wells apart). Move "
+                                   "nets. Placed beside a kit cell, the two wells are too close (measured: the kit's "
+                                   "DRC of the row arrangement passes such a cell, so the grader checks it). Move "
                                    "the well in, or keep its net's devices further from the side edges."
                                    % (name, *rec["box_um"], gap, b["overhang"], b["depth"],
                                       os.path.relpath(tmpl, paths.REPO), nw_b1)))

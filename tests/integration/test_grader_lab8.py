@@ -17,8 +17,7 @@ tests/cases/damage/remove_layer_over_device.py, graded in one batch:
                      matches the LEF [APS-ABT-020]
   well_near_edge  the IOVDD NWell widened to 1.2 um from the right edge, 0.9 um from where a
                      neighbour's VDD well may be -> DRC (cell alone clean): [APS-ABT-014]
-                     NW.b1 (the kit's DRC of the row misses it: it cannot tell the nets of
-                     two cells' wells apart)
+                     NW.b1 (measured: the kit's DRC of the row arrangement passes it)
   thin_oxide      ThickGateOx removed over the whole cell (every 3.3 V device thin) -> LVS:
                      the devices are sg13_lv_* where the schematic says sg13_hv_*
 and, with no tool run, the pin X moved 1.08 um: the LEF check names it; the committed LEF is

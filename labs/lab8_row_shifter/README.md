@@ -74,8 +74,8 @@ section).
      (a rail that stops short of the edge: M1.b against the neighbour's rail)
      [APS-ABT-013];
    * every NWell of another net than VDD keeps NW.b1 from where a neighbour's VDD well may
-     be [APS-ABT-014] (the kit's DRC of the row cannot tell the nets of two cells' wells
-     apart, so the grader checks this on your cell);
+     be [APS-ABT-014] (measured: the kit's DRC of the row arrangement passes an IOVDD well
+     0.9 um from the neighbour's VDD well, so the grader checks this on your cell);
    * it **matches the lab's LEF**: SIZE and SITE, the rails, and every pin rectangle of the
      LEF a labelled pin shape of your cell and the other way round, the pin directions
      those of the schematic [APS-ABT-020].
