@@ -9,8 +9,12 @@ import subprocess
 
 from . import paths
 from .fsutil import atomic_write_json, atomic_write_text
+from .stages.abutment import clean_words
 
 PICTURES = ("layout.png", "waveform.png", "vddl.png", "mc.png")
+# what a student opens in KLayout beside the report: kept with their report as the pictures are
+MARKER_FILES = ("drc.lyrdb", "drc_abutment.lyrdb", "abutment_row.gds")
+KIT_LYP = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def keep_previous_set(out_dir):
@@ -21,14 +25,14 @@ def keep_previous_set(out_dir):
     def kept(name, n):
         stem, ext = os.path.splitext(name)
         return "%s.~%d~%s" % (stem, n, ext) if ext == ".png" else "%s.~%d~" % (name, n)
-    names = ("grade.json", "report.md") + PICTURES
+    names = ("grade.json", "report.md") + PICTURES + MARKER_FILES
     if not os.path.isdir(out_dir) or not any(os.path.lexists(os.path.join(out_dir, f)) for f in names):
         return None
     n = 1
     while any(os.path.lexists(os.path.join(out_dir, kept(f, n))) for f in names):
         n += 1
     moved = {}
-    for pic in PICTURES:
+    for pic in PICTURES + MARKER_FILES:
         src = os.path.join(out_dir, pic)
         if os.path.lexists(src):
             os.rename(src, os.path.join(out_dir, kept(pic, n)))
@@ -40,6 +44,7 @@ def keep_previous_set(out_dir):
                 text = f.read()
             for pic, new in moved.items():
                 text = text.replace("](%s)" % pic, "](%s)" % new)
+                text = re.sub(r"(?<![\w.~])%s(?![\w~])" % re.escape(pic), new, text) if pic in MARKER_FILES else text
             atomic_write_text(os.path.join(out_dir, kept("report.md", n)), text, keep=False)
             os.remove(rep)
         except (OSError, UnicodeError):
@@ -78,6 +83,84 @@ def snapshot(gds, cell, png, timeout=120):
         return "KLayout snapshot failed (exit %d): %s" % (p.returncode, (p.stderr or p.stdout).strip()[-300:])
     os.replace(tmp, png)
     return None
+
+
+def fault_picture(g, lab, gds, cell, out_dir, stages):
+    """layout.png: the cell zoomed to its devices with its DRC markers numbered as the DRC
+    stage lists its rules and the nets the LVS stage names (grader/picture.py); drc.lyrdb
+    (and for an abutment fault the row's database and GDS) beside it, for KLayout's marker
+    browser. Records what it drew, or why there is no picture, in g["pictures"]."""
+    import shutil
+    from . import picture
+    from .stages.lvs import named_devices, named_nets
+    by = {s["name"]: s for s in stages}
+    drc = (by.get("drc") or {}).get("details") or {}
+    lvs = (by.get("lvs") or {}).get("details") or {}
+    dbs = [os.path.join(paths.REPO, p) if not os.path.isabs(p) else p for p in drc.get("report_db") or []]
+    markers = picture.drc_markers(dbs, [r["rule"] for r in drc.get("rules") or []]) if drc.get("total") else []
+    wells = ((drc.get("abutment") or {}).get("wells") or {})
+    near = [w for w in wells.get("wells", []) if w["net"] != "VDD" and w.get("to_vdd_band_um") is not None]
+    if near:       # a row cell's well too near a neighbour's VDD well: the well and where that well may be
+        n = max([m["number"] for m in markers] + [len(drc.get("rules") or [])]) + 1
+        rule = "APS-ABT-014 NWell %s %.2f um from a neighbour's VDD well" % (near[0]["net"], near[0]["to_vdd_band_um"])
+        markers = markers + [{"number": n, "rule": rule, "box_um": w["box_um"]} for w in near] + \
+            [{"number": n, "rule": rule, "box_um": bx} for bx in wells.get("band_um", [])]
+    nets, named = {}, {}
+    if (by.get("lvs") or {}).get("status") == "fail":     # the devices the LVS messages place, framed
+        n = max([m["number"] for m in markers] + [len(drc.get("rules") or [])])
+        for i, (d, lay, x, y) in enumerate(named_devices(by["lvs"].get("messages") or [])[:6]):
+            markers = markers + [{"number": n + i + 1, "rule": "LVS device %s (layout %s)" % (d, lay),
+                                  "box_um": [x - 0.3, y - 0.3, x + 0.3, y + 0.3]}]
+    if (by.get("lvs") or {}).get("status") == "fail" and lvs.get("lvsdb"):
+        named = named_nets(lvs.get("layout_facts") or {}, by["lvs"].get("messages") or [])
+        try:
+            nets = picture.net_shapes(os.path.join(paths.REPO, lvs["lvsdb"]), cell, list(named))
+        except Exception as e:  # noqa: BLE001  the picture never costs the grade
+            g["pictures"]["nets_error"] = "%s: %s" % (type(e).__name__, e)
+    signal = [p for r, p in lab.pins.items() if r not in ("VDD", "IOVDD", "VSS")] if lab.kind != "pad_segment" else []
+    png = os.path.join(out_dir, "layout.png")
+    title = "%s: %s%s%s" % (g["submission"].get("student", cell), cell,
+                            ", %d marker(s) numbered as the report's list" % len(markers) if markers else "",
+                            ", LVS nets named in the report" if nets else "")
+    try:
+        err, facts = picture.layout_picture(gds, cell, png, lab.timeouts["snapshot"], markers=markers, nets=nets,
+                                            title=title, keep_in_view=signal, net_words=named if nets else None)
+    except Exception as e:  # noqa: BLE001
+        err, facts = "the layout picture failed: %s: %s" % (type(e).__name__, e), {}
+    g["pictures"]["layout" if not err else "layout_error"] = png if not err else err
+    if facts:
+        g["pictures"]["layout_shows"] = facts
+    copied = {}
+    if drc.get("report_db"):
+        shutil.copyfile(dbs[0], os.path.join(out_dir, "drc.lyrdb"))
+        copied["drc"] = "drc.lyrdb"
+    ab = drc.get("abutment") or {}
+    if ab.get("faults") and ab.get("report_db") and ab.get("array_gds"):
+        shutil.copyfile(os.path.join(paths.REPO, ab["report_db"][0]), os.path.join(out_dir, "drc_abutment.lyrdb"))
+        shutil.copyfile(os.path.join(paths.REPO, ab["array_gds"]), os.path.join(out_dir, "abutment_row.gds"))
+        copied["abutment"] = "drc_abutment.lyrdb"
+        copied["abutment_gds"] = "abutment_row.gds"
+    if copied:
+        g["pictures"]["marker_db"] = copied
+
+
+def marker_lines(g):
+    """How to open the markers in KLayout, for the report."""
+    db = (g.get("pictures") or {}).get("marker_db") or {}
+    if not db:
+        return []
+    L = ["", "## Open the markers in KLayout", "",
+         "The kit's DRC wrote every marker into a report database, copied here beside this report. Open your "
+         "layout with the kit's layer colours and the markers, from this folder:", "", "```",
+         "klayout -l %s submitted.gds -m %s" % (KIT_LYP, db["drc"]), "```", "",
+         "KLayout opens its Marker Browser (Tools > Marker Browser): click a rule to list its markers, a marker "
+         "to zoom to it. (`submitted.gds` is the copy of your file that was graded; your own file works the "
+         "same.)"]
+    if db.get("abutment"):
+        L += ["", "The faults that only the row of abutted copies has are in the row's own database, on the row "
+              "the grader built:", "", "```",
+              "klayout -l %s %s -m %s" % (KIT_LYP, db["abutment_gds"], db["abutment"]), "```"]
+    return L
 
 
 def _read_csv(path):
@@ -196,8 +279,10 @@ def measurement_table(g, kname):
     currents as they are scored). No kit column for a lab without a kit cell
     (grade.json comparison_kit false: a current-mode lab)."""
     kit_col = g.get("comparison_kit", True)
-    L = ["| corner | metric | yours | reference | yours vs reference |%s" % (" %s |" % kname if kit_col else ""),
-         "|---|---|---:|---:|---:|%s" % ("---:|" if kit_col else "")]
+    others = [o["cell"] for o in g.get("compare_cells") or []]      # the library's own cells (lab 8)
+    L = ["| corner | metric | yours | reference | yours vs reference |%s%s" % (
+        " %s |" % kname if kit_col else "", "".join(" %s | yours vs %s |" % (o, o) for o in others)),
+         "|---|---|---:|---:|---:|%s%s" % ("---:|" if kit_col else "", "---:|---:|" * len(others))]
     notes = []
     for r in g.get("comparison") or []:
         if r["metric"] == "duty_out":
@@ -207,8 +292,16 @@ def measurement_table(g, kname):
         comp, note = _compared(g, r)
         if note and note not in notes:
             notes.append(note)
-        L.append("| %s | %s | %s | %s | %s |%s" % (r["corner"], r["words"], cells[0], cells[1], comp,
-                                                   " %s |" % cells[2] if kit_col else ""))
+        extra = ""
+        for o in others:
+            v = (r.get("others") or {}).get(o)
+            s_, vs = r["student"], ""
+            if isinstance(v, (int, float)) and not isinstance(v, bool) and isinstance(s_, (int, float)) \
+                    and not isinstance(s_, bool) and v > 0 and s_ > 0 and r["metric"] != "duty_out":
+                vs = "%.3f" % (s_ / v)
+            extra += " %s | %s |" % (_duty_cell(v) if r["metric"] == "duty_out" else _fmt(v, r["scale"], r["unit"]), vs)
+        L.append("| %s | %s | %s | %s | %s |%s%s" % (r["corner"], r["words"], cells[0], cells[1], comp,
+                                                     " %s |" % cells[2] if kit_col else "", extra))
     for n in notes:
         L.append("")
         L.append(n)
@@ -246,8 +339,10 @@ def markdown(g):
     L.append("| stage | result | time | summary |")
     L.append("|---|---|---:|---|")
     for s in g["stages"]:
-        L.append("| %s | %s | %.1f s | %s |" % (s["name"], s["status"].upper() if s["status"] == "fail"
-                                                else s["status"], s["seconds"], s["summary"].replace("|", "/")))
+        L.append("| %s | %s | %.1f s%s | %s |" % (s["name"], s["status"].upper() if s["status"] == "fail"
+                                                  else s["status"], s["seconds"],
+                                                  " (cached)" if (s.get("details") or {}).get("cached") else "",
+                                                  s["summary"].replace("|", "/")))
     for s in g["stages"]:
         if s["messages"]:
             L.append("")
@@ -261,8 +356,10 @@ def markdown(g):
         L.append("")
         if ab["passed"]:
             L.append("Abutment (DRC stage): your row cell among the kit's %s, %d copies in rows of both "
-                     "orientations (mirrored, beside itself), is DRC clean." % (" and ".join(ab["neighbours"]),
-                                                                               ab["copies"]))
+                     "orientations (mirrored, beside itself): %s.%s" % (
+                         " and ".join(ab["neighbours"]), ab["copies"], clean_words(ab.get("cell_total")),
+                         " It matches the lab's LEF abstract (%s): outline, rails and pins." % ab["lef"]["lef"]
+                         if ab.get("lef") else ""))
         else:
             L.append("Abutment (DRC stage): FAILED (your row cell among the kit's %s); the faults are listed under "
                      "drc above." % " and ".join(ab["neighbours"]))
@@ -272,9 +369,10 @@ def markdown(g):
                                         "not " + " and ".join(s for s in ("left", "right") if not r[s]))
                           for r in ab["rails"])
         if ab["passed"]:
-            L.append("Abutment (DRC stage): %d copies side by side at %g um pitch (%s width) are DRC clean; "
+            L.append("Abutment (DRC stage): %d copies side by side at %g um pitch (%s width) %s; "
                      "rails reach both edges: %s." % (ab["count"], ab["width_um"], ab.get("template_name") or "template",
-                                                      rails))
+                                                      "are DRC clean" if not ab.get("cell_total")
+                                                      else clean_words(ab["cell_total"]), rails))
         else:
             L.append("Abutment (DRC stage): FAILED (%d copies at %g um pitch, %s width); the faults are listed "
                      "under drc above.%s" % (ab["count"], ab["width_um"], ab.get("template_name") or "template",
@@ -355,6 +453,13 @@ def markdown(g):
         if kit.get("error"):
             L.append("")
             L.append("(kit cell: %s)" % kit["error"])
+        for o in g.get("compare_cells") or []:
+            L.append("")
+            L.append("%s: %s, built from %s and measured on the same bench now%s; shown beside yours, not graded "
+                     "against." % (o["cell"], o.get("words") or "", o.get("source"),
+                                   " (%s)" % o["error"] if o.get("error") else
+                                   " (it stopped at stage %s: %s)" % (o["stopped_at"], o.get("status"))
+                                   if o.get("stopped_at") else ""))
     L.append("")
     L.append("## Points")
     L.append("")
@@ -367,7 +472,18 @@ def markdown(g):
     L.append("")
     pics = g.get("pictures") or {}
     if pics.get("layout"):
-        L.append("Your layout:")
+        shows = pics.get("layout_shows") or {}
+        what = ["your cell zoomed to its devices, with a scale bar, the kit's layer legend and the pin names"]
+        marked = shows.get("marked") or []
+        if any(not m.split(") ", 1)[-1].startswith(("LVS", "APS-")) for m in marked):
+            what.append("every DRC marker in a red frame, numbered as the rules are listed under drc above")
+        if any(m.split(") ", 1)[-1].startswith("APS-") for m in marked):
+            what.append("the well the abutment fault names and where a neighbour's VDD well may be, framed")
+        if any(m.split(") ", 1)[-1].startswith("LVS") for m in marked):
+            what.append("framed and numbered, the layout devices the LVS messages place")
+        if shows.get("nets"):
+            what.append("in colour, the layout nets the LVS messages name: " + "; ".join(shows["nets"]))
+        L.append("Your layout (%s):" % "; ".join(what))
         L.append("")
         L.append("![layout](%s)" % os.path.basename(pics["layout"]))
     else:
@@ -379,12 +495,15 @@ def markdown(g):
         L.append("![waveform](%s)" % os.path.basename(pics["waveform"]))
     else:
         L.append("(no waveform plot: %s)" % pics.get("waveform_error"))
+    L.extend(marker_lines(g))
     from .studies import markdown as studies_markdown
     L.extend(studies_markdown(g))
     L.append("")
     L.append("## Time per stage")
     L.append("")
+    cached = {s["name"] for s in g.get("stages", []) if (s.get("details") or {}).get("cached")}
     for k, v in (g.get("timing_s") or {}).items():
-        L.append("- %s: %.1f s" % (k, v))
+        L.append("- %s: %.1f s%s" % (k, v, " (kit result reused from the cache, not run again)" if k in cached
+                                     else ""))
     return "\n".join(L) + "\n"
 

@@ -17,7 +17,7 @@ import re
 import sys
 import time
 
-from . import VERSION, kitcell, paths, pipeline, reference, report, scoring
+from . import VERSION, compare_cells, kitcell, paths, pipeline, reference, report, scoring
 from .errors import ConfigError, GraderError, InputError, ToolError
 from .fsutil import atomic_copy, atomic_write_json, atomic_write_text, fresh_dir, sha256_file, student_folder, student_of
 
@@ -86,14 +86,13 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
             cdl = _renamed_cdl(lab.cdl, lab.cell, cell, os.path.join(work, os.path.basename(lab.cdl)))
         subject = lab.subject()
 
-        def picture():
-            png = os.path.join(out_dir, "layout.png")
+        input_ok = []
+        res = pipeline.run_stages(copy, cell, lab.cell, cdl, subject, lab, work, progress,
+                                  on_input_ok=lambda: input_ok.append(True), shown_as=gds_path)
+        if input_ok:      # the picture shows what the stages found: DRC markers, the nets LVS names
             t = time.monotonic()
-            err = report.snapshot(copy, cell, png, lab.timeouts["snapshot"])
+            report.fault_picture(g, lab, copy, cell, out_dir, res["stages"])
             g["timing_s"]["layout picture"] = round(time.monotonic() - t, 2)
-            g["pictures"]["layout" if not err else "layout_error"] = png if not err else err
-        res = pipeline.run_stages(copy, cell, lab.cell, cdl, subject, lab, work, progress, on_input_ok=picture,
-                                  shown_as=gds_path)
         g["stages"] = res["stages"]
         for s in res["stages"]:
             g["timing_s"][s["name"]] = s["seconds"]
@@ -115,7 +114,18 @@ def grade(lab, gds_path, cell=None, out_dir=None, json_path=None, progress=True,
             g["timing_s"]["kit cell (%s)" % kit.get("cache", "n/a")] = round(time.monotonic() - t, 2)
             g["kit_cell"] = {k: kit.get(k) for k in ("cell", "gds", "source", "pins", "status", "metrics",
                                                       "cache_dir", "cache", "error")}
+        others = []
+        for spec in lab.compare_cells:     # the library's own cells beside yours (lab 8), built and measured now
+            t = time.monotonic()
+            o = compare_cells.ensure(lab, spec, progress)
+            g["timing_s"]["%s (%s)" % (spec["cell"], o.get("cache", "n/a"))] = round(time.monotonic() - t, 2)
+            others.append(o)
+        g["compare_cells"] = [{k: o.get(k) for k in ("cell", "words", "gds", "source", "status", "stopped_at", "error",
+                                                      "cache", "cache_dir", "metrics")} for o in others]
         g["comparison"] = scoring.compare_lab(lab, res["metrics"], ref["metrics"], kit.get("metrics"))
+        for row in g["comparison"]:
+            row["others"] = {o["cell"]: ((o.get("metrics") or {}).get(row["corner"]) or {}).get(row["metric"])
+                             for o in others}
         g["grade"] = scoring.grade(lab.policy, pipeline.stage_status(res), res["metrics"], ref["metrics"])
         g["status"] = res["status"]
         g["exit_code"] = 0 if res["status"] == "pass" else 1

@@ -17,7 +17,7 @@ timed out. A batch exits with the worst of its submissions. LAB is a folder name
 
 A lab's `grading.json` says its kind: `level_shifter` (labs 1-5, the stages below),
 `pad_segment` (lab 6: input with the kit pads' XOR, DRC against the pads' own markers, LVS,
-the through-the-pad bench; `segment.py`, described in `labs/lab6_pad_segment/README.md`),
+the through-the-pad bench; `segment.py`, described in `docs/lab6-pad-segment.md`),
 `current_mode` (lab 7).
 
 ## Stages (a failed stage stops the later ones, which are listed as skipped)
@@ -90,6 +90,26 @@ LVS 9 s on 2 cores. The first grade also measures the reference the same way (19
 cores), later ones find it cached. `--kit`, `--study` and `make reports` stay level-shifter only.
 Batch CSV columns for this kind: the stages, `<corner>_swing_min_mV`, `<corner>_tpd_1nA_ns`.
 
+**Row cells, the wells and the LEF** (labs 7 and 8): the DRC stage also checks every NWell of
+the cell that is not on VDD (its net found through its ntap, contacts and metal, named by the
+pin labels) against where a kit neighbour's VDD NWell may lie (the row frame's `nwell_band`:
+0.30 um past each side edge, 2.19 um from a VDD rail; NW_b1 read from the kit's rule file):
+closer than NW.b1 is an abutment fault [APS-ABT-014]. Measured: the kit's DRC of the row
+arrangement passes an IOVDD well 0.9 um from the neighbour's VDD well (it flags NW.b only at
+0.2 um). With `"abutment": {"template": "row", "lef": "PATH"}` (lab 8) the cell must match the
+lab's LEF abstract: SIZE/SITE, the rails, every LEF pin rectangle a labelled pin shape of the
+cell and the other way round, the directions the schematic's (`flow/views/check_lef.py`;
+not the OBS, which is the reference's metal) [APS-ABT-020]. `details.abutment.wells` and
+`.lef` hold what was measured.
+
+**Cells beside the student's** (`"compare_cells"`, lab 8: the library's `apstep_lsup_1`):
+each is built from its source by apstep-build when grading (`build/grader/compare/`, rebuilt
+when the source is newer) and measured like the kit's cell (`compare_cells.py`, cached by the
+built bytes), so a redesign of the library cell shows in the next grade; the measurement
+table gets its column and the ratio; never graded against. **Area**: the cell's outline
+(prBoundary, else its extent) is the metric `area_um2` at every corner (a report row; lab 8's
+policy scores it against the reference).
+
 **Row abutment** (lab 7: `"abutment": {"template": "row"}`): the cell is a row cell
 (`templates/row.tmpl`), not an 80 um slice, so the slice check does not apply. The DRC stage
 instead checks that its outline (prBoundary) is at (0, 0) and a whole number of 0.48 um sites,
@@ -129,7 +149,26 @@ and cached the same way (`kit-<cell>-<key>/`); its pins are mapped in `grading.j
 ## Outputs (default `build/grader/LAB/STUDENT/`)
 
 `submitted.gds` (the graded bytes), `grade.json`, `report.md`, `layout.png`,
-`waveform.png`, `work/` (tool runs). Files are written atomically, with the mode an
+`waveform.png`, `drc.lyrdb`, `work/` (tool runs).
+
+**layout.png** (`picture.py`, after the stages) is the cell zoomed to its devices and signal
+pins, drawn by KLayout with the kit's layer colours (texts off), with axes in um, a scale bar,
+a legend of the kit's layers in view, the pin names (a supply's name at the view's edge), every
+DRC marker of the kit's report database in a red frame numbered as the DRC stage lists its
+rules ("(1) rule M1.b ..."), and after an LVS failure the layout nets the LVS messages name
+(wrong or swapped labels, shorts, a pin's unlabelled net), highlighted from the kit's LVS
+database. `grade.json` `pictures.layout_shows` says what it drew. **drc.lyrdb** is the kit's
+report database of the cell (and for an abutment fault `drc_abutment.lyrdb` with the row it
+was found on, `abutment_row.gds`); the report says how to open it:
+`klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp submitted.gds -m drc.lyrdb`.
+Lab 6's picture shows the slices above the pads and the markers the segment added.
+
+`apstep grade LAB --reference-gds OUT.gds` writes the lab's reference layout (built from its
+source as the grader builds it) for a student to try the grader on. The handouts
+(`labs/*/README.md`) share one set of sections; the pins and the policy (corners, points,
+total, how to submit, where the grade lands, how to get a reference) are written from
+`grading.json` by `grader/handout.py` (`make handouts`), and `integration.handouts` fails
+when a handout and its `grading.json` disagree. Files are written atomically, with the mode an
 ordinary write gives (0644 under umask 022, 0640 under 027: the course's group can read
 them). An existing grade, report, copy or CSV is renamed `NAME.~N~`, never overwritten; the
 pictures go with their report (`layout.~N~.png`, `waveform.~N~.png`, which `report.md.~N~`
