@@ -48,6 +48,7 @@ DiffusionStrip strip_of(const DeviceDecl& d) {
   st.w_um = d.w_um;
   st.l_um = d.l_um;
   st.head_below = d.head_below;
+  st.contacts_between = d.contacts_between;
   return st;
 }
 
@@ -107,7 +108,15 @@ DeviceGeometry draw_strip(const DiffusionStrip& d, const tech::RuleSet& rules, c
 
   // Contact rows: as many grid rows as the width holds.
   const int rows = int((w - cont - 2 * act_encl) / py) + 1;
-  const Coord y_first = f.origin.y + d.row * py;
+  // contacts=between: one contact row half a pitch above the grid row; the
+  // source/drain strips then span the grid rows either side of it.
+  if (d.contacts_between && rows != 1)
+    fail(d.pos, d.name, "contacts=between takes one contact row: W = " + um_text(w) + " holds " +
+                            std::to_string(rows));
+  if (d.contacts_between && py % (2 * grid) != 0)
+    fail(d.pos, d.name, "contacts=between: half the row pitch " + um_text(py) + " is off the grid");
+  const int node_rows = d.contacts_between ? 2 : rows;
+  const Coord y_first = f.origin.y + d.row * py + (d.contacts_between ? py / 2 : 0);
   const Coord y_last = y_first + (rows - 1) * py;
   const Coord y_mid2 = y_first + y_last;  // twice the centre, stays integral
   Coord act_y0 = snap_down((y_mid2 - w) / 2, grid);
@@ -159,14 +168,13 @@ DeviceGeometry draw_strip(const DiffusionStrip& d, const tech::RuleSet& rules, c
     Coord x = x_first + k * p;
     const std::string& net = d.sd[k / 2];
     int term = (*next_terminal)++;
-    for (int r = 0; r < rows; ++r) {
-      sh["Cont"].push_back(square({x, y_first + r * py}, cont));
-      g.metal1.push_back({d.col + k, d.row + r, net, term});
-    }
+    for (int r = 0; r < rows; ++r) sh["Cont"].push_back(square({x, y_first + r * py}, cont));
+    for (int r = 0; r < node_rows; ++r) g.metal1.push_back({d.col + k, d.row + r, net, term});
     // A strip over too few contacts is below the Metal1 minimum area (M1_d).
     // Where the frame leaves room (f.stretch_strips), stretch it in place to
     // the area; otherwise lengthen it by whole nodes away from the gate head.
-    Coord lo = y_first - strip / 2, hi = y_last + strip - strip / 2;
+    const Coord y_node0 = f.origin.y + d.row * py, y_node1 = y_node0 + (node_rows - 1) * py;
+    Coord lo = y_node0 - strip / 2, hi = y_node1 + strip - strip / 2;
     const double min_area = rules.um_value("M1_d");
     if (f.stretch_strips && to_um(strip) * to_um(hi - lo) < min_area) {
       Coord need = snap_up(Coord(std::ceil(min_area / to_um(strip) * 1000.0)), 2 * grid);
@@ -177,7 +185,7 @@ DeviceGeometry draw_strip(const DiffusionStrip& d, const tech::RuleSet& rules, c
     int beyond = 0;
     while (to_um(strip) * to_um(hi - lo + beyond * py) < min_area) {
       ++beyond;
-      g.metal1.push_back({d.col + k, d.head_below ? d.row + rows - 1 + beyond : d.row - beyond, net, term});
+      g.metal1.push_back({d.col + k, d.head_below ? d.row + node_rows - 1 + beyond : d.row - beyond, net, term});
     }
     if (d.head_below) hi += beyond * py;
     else lo -= beyond * py;
@@ -203,7 +211,7 @@ DeviceGeometry draw_strip(const DiffusionStrip& d, const tech::RuleSet& rules, c
   }
   // Metal1 over the gates between the strips stays free of routes: keep it out.
   for (int k = 1; k < cols; k += 2)
-    for (int r = 0; r < rows; ++r) g.blocked_metal1.push_back({d.col + k, d.row + r});
+    for (int r = 0; r < node_rows; ++r) g.blocked_metal1.push_back({d.col + k, d.row + r});
 
   if (pmos) {
     // pSD around the PFET: gate enclosure pSD_i (thin) / pSD_i1 (thick) and

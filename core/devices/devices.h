@@ -70,6 +70,7 @@ struct DiffusionStrip {
   int col = 0, row = 0;
   double w_um = 0, l_um = 0;
   bool head_below = false;
+  bool contacts_between = false;   // the contact row half a pitch above `row` (one row only)
   std::vector<std::string> sd;     // n + 1 diffusion nets, left to right
   std::vector<std::string> gates;  // n gate nets
   bool joined_gates = true;

@@ -172,6 +172,15 @@ bool head_below(const std::map<std::string, Token>& kv) {
   return it->second.text == "below";
 }
 
+// contacts=on (the default: on grid rows) or contacts=between (half a pitch up).
+bool contacts_between(const std::map<std::string, Token>& kv) {
+  auto it = kv.find("contacts");
+  if (it == kv.end()) return false;
+  if (it->second.text != "on" && it->second.text != "between")
+    throw ParseError(it->second.pos, "expected contacts=on or contacts=between, found '" + it->second.text + "'");
+  return it->second.text == "between";
+}
+
 MosType mos_type(const Token& t) {
   if (t.text == "sg13_lv_nmos") return MosType::LvNmos;
   if (t.text == "sg13_lv_pmos") return MosType::LvPmos;
@@ -265,8 +274,9 @@ SymbolicCell parse(const std::string& text, const std::string& file) {
         cell.devices.push_back(d);
         continue;
       }
-      auto kv = st.pairs({"w", "l", "nf", "d", "g", "s", "b", "order", "head"});
+      auto kv = st.pairs({"w", "l", "nf", "d", "g", "s", "b", "order", "head", "contacts"});
       d.head_below = head_below(kv);
+      d.contacts_between = contacts_between(kv);
       d.w_um = Statement::to_um(require(kv, "w", kw), "w");
       d.l_um = Statement::to_um(require(kv, "l", kw), "l");
       if (kv.count("nf")) {

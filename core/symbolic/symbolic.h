@@ -47,6 +47,10 @@ struct DeviceDecl {
   int fingers = 1;
   bool source_first = true; // column 0 is the source (s d s d ...), else drain
   bool head_below = false;  // gate contacts on the row below the Activ (head=below)
+  // contacts=between: the one contact row lies half a pitch above ROW, between
+  // two grid rows (a device in a well squeezed between two keep-outs that no
+  // grid row fits); its source/drain strips own the nodes of ROW and ROW + 1.
+  bool contacts_between = false;
   std::string chain;        // 'in CHAIN': drawn in that chain's shared strip
   std::string drain, gate, source, bulk;
   SourcePos pos;

@@ -128,5 +128,50 @@ int main() {
             filled = true;
     CHECK(filled);
   }
+  // contacts=between (a row frame): the one contact row of MP lies half a
+  // pitch above its grid row, and its source/drain strips reach the grid rows
+  // either side, so the router meets them on the grid.
+  {
+    slice::SliceTemplate row = slice::load_template(src() + "/templates/row.tmpl");
+    auto cell = symbolic::parse_file(src() + "/tests/cases/symbolic/good_contacts_between.symlay");
+    const symbolic::DeviceDecl* mp = nullptr;
+    for (const auto& d : cell.devices)
+      if (d.name == "MP") mp = &d;
+    CHECK(mp && mp->contacts_between);
+    Layout layout;
+    slice::build_slice(cell, row, kit.rules, kit.layers, layout);
+    const Cell* c = layout.find("between_inv");
+    CHECK(c != nullptr);
+    const Coord y_mid = row.y_of(1) + row.pitch_y() / 2;
+    const Coord x_s = row.x_of(8), x_d = row.x_of(10);
+    int contacts_between = 0;
+    for (const Rect& r : c->rects.at(kit.layers["Cont"]))  // MP's, not the rail taps'
+      if (((r.x0 + r.x1) / 2 == x_s || (r.x0 + r.x1) / 2 == x_d) && r.y0 > row.y_of(0) && r.y1 < row.y_of(3)) {
+        CHECK_EQ((r.y0 + r.y1) / 2, y_mid);
+        ++contacts_between;
+      }
+    CHECK_EQ(contacts_between, 2);
+    int strips = 0;
+    for (const Rect& r : c->rects.at(kit.layers["Metal1"]))
+      if (((r.x0 + r.x1) / 2 == x_s || (r.x0 + r.x1) / 2 == x_d) && r.y0 < row.y_of(1) && r.y1 > row.y_of(2) &&
+          r.y1 < row.y_of(3))
+        ++strips;
+    CHECK(strips >= 2);
+    // A width that holds two contact rows is refused; so is a value other than on/between.
+    Layout l2;
+    try {
+      slice::build_slice(symbolic::parse_file(src() + "/tests/cases/symbolic/build_between_two_rows.symlay"), row,
+                         kit.rules, kit.layers, l2);
+      CHECK(!"two contact rows between accepted");
+    } catch (const std::exception& e) {
+      CHECK(std::string(e.what()).find("contacts=between takes one contact row") != std::string::npos);
+    }
+    try {
+      symbolic::parse_file(src() + "/tests/cases/symbolic/bad_contacts_value.symlay");
+      CHECK(!"contacts=half accepted");
+    } catch (const symbolic::ParseError& e) {
+      CHECK(std::string(e.what()).find("expected contacts=on or contacts=between") != std::string::npos);
+    }
+  }
   return apstep_test::finish("test_builder");
 }

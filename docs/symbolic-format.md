@@ -24,6 +24,7 @@ pin      NET layer=Metal1|Metal2 col=C row=R [span=N]   a pin inside the cell
 chain    NAME TYPE at COL ROW w=W l=L b=NET [head=above|below]
 device   NAME TYPE in CHAIN d=NET g=NET s=NET [nf=N]
 device   ... head=below                         gate contacts under the Activ
+device   ... contacts=between                   one contact row half a pitch above ROW
 well     ... band=full|left|right|none           how far a VDD well's band runs
 ```
 
@@ -57,6 +58,12 @@ well     ... band=full|left|right|none           how far a VDD well's band runs
   `nf=N` makes it N parallel gates.
 - `head=below`: the gate contacts go on the row under the Activ (a PMOS under
   the VDD rail has no free row above it).
+- `contacts=between` (a device of one contact row): the contacts lie half a
+  pitch above ROW, between two grid rows, and the source/drain strips own the
+  nodes of ROW and ROW + 1, so routes still meet them on the grid. For a well
+  squeezed between two keep-outs that no grid row fits: the VDDL well of
+  `apstep_lswr_*` must stay NW_b1 below the VDD band of the row above and NW_f
+  above the VSS tap strip of the row below (y 0.39 .. 1.59 um).
 - `well ... band=`: in a row frame a well on a rail's net (VDD) joins the band
   every kit cell draws along that rail (0.39 um past it, 0.30 past the side
   edges), across the full width by default; `left` / `right` run it only from
