@@ -381,7 +381,7 @@ def main(argv=None):
     ap.add_argument('--builder', default=None)
     ap.add_argument('-j', type=int, default=os.cpu_count() or 2)
     a = ap.parse_args(argv)
-    cells = list(rowcells.cells())
+    cells = list(rowcells.cells(shifts=rowcells.IO_SHIFTS))  # wide-range cells: widerange_study.py
     data = measure(cells, os.path.abspath(a.work), a.builder, a.j)
     md, iso_fail = cells_md(data)
     os.makedirs(os.path.dirname(os.path.abspath(a.json)), exist_ok=True)

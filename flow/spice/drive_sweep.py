@@ -125,7 +125,7 @@ def main(argv=None):
         rowcells.CELLS_DIR = os.path.abspath(a.cells)
     corners = list(ls_bench.SIGNOFF_CORNERS)
     cells = sorted({c for cl in CLAIMS for c in cl[:2]}) if a.only_claims else \
-        [c for f in families(rowcells.cells()).values() for c in f]
+        [c for f in families(rowcells.cells(shifts=rowcells.IO_SHIFTS)).values() for c in f]
     loads = [l for l in SWEEP_LOADS_F if not a.only_claims or l >= min(cl[2] for cl in CLAIMS) - 1e-18]
     work = os.path.abspath(a.work)
     preps = {c: rowcells.prepare(c, os.path.join(work, 'cells'), a.builder) for c in cells if c in rowcells.cells()}

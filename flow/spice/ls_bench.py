@@ -214,7 +214,7 @@ def swings(cond, shift='up'):
 
 
 def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period,
-               extra_lines=(), shift='up'):
+               extra_lines=(), shift='up', max_step=None):
     k = kit_dir()
     mdl = os.path.join(k, 'libs.tech', 'ngspice', 'models')
     temp = cond['temp']
@@ -227,6 +227,9 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     tr2 = t0 + period
     tf2 = t0 + 1.5 * period
     tstep = min(edge1090 / 5, 10e-12)
+    # the transient's largest step: 2 tstep unless given (a 1 us period needs no
+    # 20 ps steps between its edges; the edges themselves are still resolved)
+    tmax = max_step if max_step is not None else tstep * 2
     L = []
     L.append('* ls_bench deck: %s corner %s' % (subckt, corner))
     L.append('.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner))
@@ -259,7 +262,7 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.append('let vx_dn_lo = vyy[1]')
     L.append('echo RESULT vx_dn_hi $&vx_dn_hi')
     L.append('echo RESULT vx_dn_lo $&vx_dn_lo')
-    L.append('tran %g %g 0 %g' % (tstep, tstop, tstep * 2))
+    L.append('tran %g %g 0 %g' % (tstep, tstop, tmax))
     L.append('let iddt = -i(VVDD)')
     L.append('let iiot = -i(VIOVDD)')
     va, vx = vin / 2, vout / 2
@@ -305,7 +308,7 @@ def parse_results(log):
 def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
               edge1090=50e-12, period=20e-9, build_dir=None, rail_tol=0.05,
               inverting=False, tag=None, vdd=None, iovdd=None, temp=None,
-              extra_lines=(), timeout=600, shift='up'):
+              extra_lines=(), timeout=600, shift='up', max_step=None):
     if corner not in CORNERS:
         raise BenchError('APS-BENCH-005', 'corner must be one of %s' % list(CORNERS))
     cond = dict(CORNERS[corner])
@@ -330,7 +333,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     ncopy = os.path.join(run, 'dut.spice')
     copy_netlist(netlist, ncopy)
     deck, times = build_deck(ncopy, name, nodes, cond, corner, load, edge1090, period, extra_lines,
-                             shift)
+                             shift, max_step)
     deck_path = os.path.join(run, 'bench.sp')
     with open(deck_path, 'w') as f:
         f.write(deck)

@@ -148,9 +148,14 @@ def _ngspice(run_dir, deck_name, text, timeout):
 
 
 def run(netlist, subckt, corner='tt', pins=None, ties=None, shift='up', a_case='A=0', times=None,
-        build_dir=None, tag=None, timeout=600):
+        build_dir=None, tag=None, timeout=600, vdd=None, iovdd=None, temp=None):
+    """vdd / iovdd / temp override the corner's values (as ls_bench.run_bench's do): a
+    wide-range cell maps its VDDL to the bench's VDD and its VDD to the bench's IOVDD."""
     times = dict(DEFAULT_TIMES, **(times or {}))
     cond = dict(ls_bench.CORNERS[corner])
+    for k, v in (('vdd', vdd), ('iovdd', iovdd), ('temp', temp)):
+        if v is not None:
+            cond[k] = v
     pins = dict(pins or {})
     for r in ls_bench.ROLES:
         pins.setdefault(r, r)

@@ -7,7 +7,11 @@ from its hand-written CDL:
 
   ports and directions   the .SUBCKT line and `*.PININFO A:I X:O ...`
   direction of shift     up (A 1.2 V -> X 3.3 V) when the cell has an IOVDD port, down
-                         (A 3.3 V -> X 1.2 V, no IOVDD port) when it has none
+                         (A 3.3 V -> X 1.2 V, no IOVDD port) when it has none, wide
+                         (A in a VDDL domain, 0.4 .. 1.32 V -> X in VDD) when it has a
+                         VDDL port: the wide-range core shifters, which the 1.2 V / 3.3 V
+                         benches (cells.md, the sweep, the Monte Carlo, the drives) leave
+                         to their own study (flow/spice/widerange_study.py)
   isolation input        an input other than A (ISO, EN ...); its stated level comes from
                          the CDL's header, a line of the form `PIN = v: X = w` with v and w
                          0 or 1 (e.g. `ISO = 1: X = 0 ...`). An isolation input without such
@@ -42,13 +46,20 @@ class CellError(Exception):
     pass
 
 
-def cells():
-    """{cell: folder} of every row cell, sorted by name."""
+# The shifts of the 1.2 V / 3.3 V library, which share the lab bench (ls_bench.CORNERS).
+IO_SHIFTS = ('up', 'down')
+
+
+def cells(shifts=None):
+    """{cell: folder} of every row cell, sorted by name; with `shifts`, only the cells
+    whose direction of shift (info()['shift']) is one of them."""
     out = {}
     for d in sorted(glob.glob(os.path.join(CELLS_DIR, '*', ''))):
         name = os.path.basename(os.path.dirname(d))
         if os.path.isfile(os.path.join(d, name + '.symlay')) and os.path.isfile(os.path.join(d, name + '.cdl')):
             out[name] = os.path.dirname(d)
+    if shifts is not None:
+        out = {c: f for c, f in out.items() if info(c)['shift'] in shifts}
     return out
 
 
@@ -69,7 +80,7 @@ def info(cell):
     missing = [p for p in ('A', 'X', 'VDD', 'VSS') if p not in ports]
     if missing:
         raise CellError('%s: ports %s missing from .SUBCKT %s' % (cdl, missing, ' '.join(ports)))
-    shift = 'up' if 'IOVDD' in ports else 'down'
+    shift = 'wide' if 'VDDL' in ports else 'up' if 'IOVDD' in ports else 'down'
     extra_in = [p for p in ports if dirs.get(p) == 'I' and p != 'A']
     iso = None
     if len(extra_in) > 1:

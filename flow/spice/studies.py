@@ -135,7 +135,8 @@ def subjects(work, builder=None, only=None):
     from grader import lab as labmod, labs_report
     kit_name = (labmod.load(labs_report.KIT_LAB).kit_cell or {}).get('cell', 'kit')
     jobs = [('lab', n, labmod.load(n).cell) for n in labmod.all_labs()]
-    jobs += [('row', c, c) for c in rowcells.cells()] + [('kit', None, kit_name)]
+    # the 1.2 V / 3.3 V cells; the wide-range (VDDL) cells have their own study (widerange_study.py)
+    jobs += [('row', c, c) for c in rowcells.cells(shifts=rowcells.IO_SHIFTS)] + [('kit', None, kit_name)]
     out, errors = [], {}
     for kind, n, cell in jobs:
         if only and not ({cell, n} & set(only) or (kind == 'kit' and 'kit' in only)):
@@ -277,9 +278,8 @@ def _mc_init(libs):
     _MC['libs'] = libs
     orig = ls_bench.build_deck
 
-    def build_deck_stat(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period, extra_lines=(),
-                        shift='up'):
-        deck, times = orig(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period, extra_lines, shift)
+    def build_deck_stat(*args, **kwargs):
+        deck, times = orig(*args, **kwargs)
         return swap_models(deck, _MC['libs']), times
 
     ls_bench.build_deck = build_deck_stat
