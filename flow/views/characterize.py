@@ -68,11 +68,11 @@ def fmt_leak(v):
 
 
 def swing(pin_info, pin, cond):
-    return cond['vdd'] if common.level_of(pin_info, pin) == 'VDD' else cond['iovdd']
+    return cond[common.SUPPLY_COND[common.level_of(pin_info, pin)]]
 
 
 def node_map(pin_info):
-    m = {'VDD': 'vdd', 'IOVDD': 'iovdd', 'VSS': 'vss'}
+    m = {'VDD': 'vdd', 'IOVDD': 'iovdd', 'VDDL': 'vddl', 'VSS': 'vss'}
     for p in pin_info['pins']:
         if p['use'] == 'SIGNAL':
             m[p['name']] = common.node(p['name'])
@@ -87,6 +87,8 @@ def base_deck(cell, netlist, pin_info, corner, cond, title):
     L.append('.options savecurrents=0 reltol=1e-4 abstol=1e-14 chgtol=1e-17')
     L.append('VVDD vdd 0 %g' % cond['vdd'])
     L.append('VIOVDD iovdd 0 %g' % cond['iovdd'])
+    if 'vddl' in cond:   # a wide-range cell's input supply (common.VDDL_POINTS)
+        L.append('VVDDL vddl 0 %g' % cond['vddl'])
     L.append('VVSS vss 0 0')
     L.append(common.dut_line(netlist, cell, node_map(pin_info)))
     return L
@@ -100,6 +102,8 @@ def static_deck(cell, netlist, pin_info, corner, cond, vec, inputs, outputs):
     L += ['.control', 'set noaskquit', 'op',
           'let idd = -i(VVDD)', 'let iio = -i(VIOVDD)',
           'echo RESULT idd $&idd', 'echo RESULT iio $&iio']
+    if 'vddl' in cond:
+        L += ['let idl = -i(VVDDL)', 'echo RESULT idl $&idl']
     for o in outputs:
         L += ['let v_%s = v(%s)' % (o.lower(), common.node(o)), 'echo RESULT v_%s $&v_%s' % (o.lower(), o.lower())]
     L += ['quit', '.endc', '.end']
@@ -113,7 +117,8 @@ def run_static(cell, netlist, pin_info, tt, corner, run_root):
         tag = 'static_' + ''.join(map(str, vec))
         deck = static_deck(cell, netlist, pin_info, corner, cond, vec, tt['inputs'], tt['outputs'])
         r, _ = common.run_deck(os.path.join(run_root, tag), deck, netlist)
-        row = {'vector': vec, 'model': model, 'idd': r.get('idd'), 'iio': r.get('iio'), 'levels': {}}
+        row = {'vector': vec, 'model': model, 'idd': r.get('idd'), 'iio': r.get('iio'), 'idl': r.get('idl', 0.0),
+               'levels': {}}
         for o in tt['outputs']:
             v = r.get('v_' + o.lower())
             row['levels'][o] = v
@@ -171,8 +176,11 @@ def arc_deck(cell, netlist, pin_info, corner, cond, arc, slew_ns, load_pf, input
         m.append('meas tran qdd%s integ i(VVDD) from=%gn to=%gn' % (k, lo, hi))
         m.append('meas tran qio%s integ i(VIOVDD) from=%gn to=%gn' % (k, lo, hi))
         m.append('meas tran qin%s integ i(V%s) from=%gn to=%gn' % (k, p, lo, hi))
+        if 'vddl' in cond:
+            m.append('meas tran qdl%s integ i(VVDDL) from=%gn to=%gn' % (k, lo, hi))
     L += m
-    for n in ('x_before', 'x_mid', 'x_end', 'd1', 'd2', 't1', 't2', 'qdd1', 'qio1', 'qin1', 'qdd2', 'qio2', 'qin2'):
+    for n in ('x_before', 'x_mid', 'x_end', 'd1', 'd2', 't1', 't2', 'qdd1', 'qio1', 'qin1', 'qdd2', 'qio2', 'qin2') + \
+            (('qdl1', 'qdl2') if 'vddl' in cond else ()):
         L.append('echo RESULT %s $&%s' % (n, n))
     L += ['quit', '.endc', '.end']
     return '\n'.join(L) + '\n', first
@@ -203,7 +211,7 @@ def run_arc_point(cell, netlist, pin_info, corner, arc, slew_ns, load_pf, inputs
     for k, edge in (('1', first), ('2', 'fall' if first == 'rise' else 'rise')):
         res[edge] = {'delay': r['d' + k] * 1e9, 'transition': r['t' + k] * 1e9,
                      'q_vdd': -r['qdd' + k], 'q_iovdd': -r['qio' + k], 'q_in': -r['qin' + k],
-                     'input_edge': 'rise' if k == '1' else 'fall'}
+                     'q_vddl': -r.get('qdl' + k, 0.0), 'input_edge': 'rise' if k == '1' else 'fall'}
     return res
 
 
@@ -234,7 +242,7 @@ def characterize(cell, prep, corner, build, jobs=None, log=print):
             vec = dict(zip(tt['inputs'], row['vector']))
             side_ok = all(vec[n] == v for n, v in arc['side'].items())
             if side_ok and (row['model'][arc['to']] == '1') == out_high:
-                return row['idd'], row['iio']
+                return row['idd'], row['iio'], row['idl']
         raise ViewsError('no static state for %s' % arc)
 
     win = WINDOW * 1e-9
@@ -242,18 +250,20 @@ def characterize(cell, prep, corner, build, jobs=None, log=print):
     for ai, arc in enumerate(arcs):
         tables = {k: [[None] * len(LOADS) for _ in SLEWS] for k in (
             'cell_rise', 'cell_fall', 'rise_transition', 'fall_transition',
-            'rise_power_VDD', 'fall_power_VDD', 'rise_power_IOVDD', 'fall_power_IOVDD')}
+            'rise_power_VDD', 'fall_power_VDD', 'rise_power_IOVDD', 'fall_power_IOVDD', 'rise_power_VDDL',
+            'fall_power_VDDL')}
         cap = {}
         for i in range(len(SLEWS)):
             for j, c in enumerate(LOADS):
                 pt = points[(ai, i, j)]
                 for edge in ('rise', 'fall'):
                     e = pt[edge]
-                    idd, iio = static_of(arc, edge == 'rise')
+                    idd, iio, idl = static_of(arc, edge == 'rise')
                     q_vdd = e['q_vdd'] - idd * win
                     q_io = e['q_iovdd'] - iio * win
                     e_vdd = q_vdd * cond['vdd'] * 1e12           # pJ
                     e_io = q_io * cond['iovdd'] * 1e12
+                    e_vdl = (e['q_vddl'] - idl * win) * cond.get('vddl', 0.0) * 1e12
                     if edge == 'rise':                           # pF * V^2 = pJ, the load's own,
                         vo = swing(pin_info, arc['to'], cond)    # drawn from the output's supply
                         if common.level_of(pin_info, arc['to']) == 'VDD':
@@ -264,6 +274,7 @@ def characterize(cell, prep, corner, build, jobs=None, log=print):
                     tables[edge + '_transition'][i][j] = e['transition']
                     tables[edge + '_power_VDD'][i][j] = e_vdd
                     tables[edge + '_power_IOVDD'][i][j] = e_io
+                    tables[edge + '_power_VDDL'][i][j] = e_vdl
                     if (i, j) == MID:
                         v = swing(pin_info, arc['from'], cond)
                         q = e['q_in'] if e['input_edge'] == 'rise' else -e['q_in']
@@ -273,7 +284,8 @@ def characterize(cell, prep, corner, build, jobs=None, log=print):
     leak = []
     for row in static:
         leak.append({'vector': row['vector'], 'VDD': row['idd'] * cond['vdd'] * 1e12,
-                     'IOVDD': row['iio'] * cond['iovdd'] * 1e12})   # pW
+                     'IOVDD': row['iio'] * cond['iovdd'] * 1e12,
+                     'VDDL': row['idl'] * cond.get('vddl', 0.0) * 1e12})   # pW
     log('characterized %s at %s: %d arcs x %d points in %.1f s' % (cell, corner, len(arcs), len(SLEWS) * len(LOADS),
                                                                     time.time() - t0))
     return {'cell': cell, 'corner': corner, 'cond': cond, 'pin_info': pin_info, 'truth': tt, 'arcs': arc_data,
@@ -313,11 +325,16 @@ def liberty_text(d):
     enable_pins = [n for n in tt['inputs'] if n not in data_pins]
     supplies = common.supply_pins(pin_info)
     powers = common.power_pins(pin_info)
-    cond_key = {'VDD': 'vdd', 'IOVDD': 'iovdd'}
+    cond_key = common.SUPPLY_COND
+    wide = 'vddl' in cond     # a wide-range cell's operating point (common.VDDL_POINTS)
     L = []
     L.append('/* %s: NLDM timing and power of the apstep level shifter %s at corner %s' % (lib, cell, corner))
-    L.append('   (%g C, VDD %.2f V, IOVDD %.2f V; kit PSP models mos_%s). Characterized with ngspice on the' % (
-        cond['temp'], cond['vdd'], cond['iovdd'], corner))
+    if wide:
+        L.append('   (%g C, VDD %.2f V, VDDL %.2f V; kit PSP models mos_%s). Characterized with ngspice on the' % (
+            cond['temp'], cond['vdd'], cond['vddl'], common.base_corner(corner)))
+    else:
+        L.append('   (%g C, VDD %.2f V, IOVDD %.2f V; kit PSP models mos_%s). Characterized with ngspice on the' % (
+            cond['temp'], cond['vdd'], cond['iovdd'], corner))
     L.append('   Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with')
     L.append('   `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin\'s own supply. */')
     L.append('library (%s) {' % lib)
@@ -342,7 +359,7 @@ def liberty_text(d):
           '  slew_derate_from_library : 1;',
           '  default_max_transition : %g;' % SLEWS[-1],
           '  voltage_map (VDD, %.2f);' % cond['vdd'],
-          '  voltage_map (IOVDD, %.2f);' % cond['iovdd'],
+          '  voltage_map (%s, %.2f);' % (('VDDL', cond['vddl']) if wide else ('IOVDD', cond['iovdd'])),
           '  voltage_map (VSS, 0);',
           '  operating_conditions (%s) {' % corner,
           '    process : 1;',
@@ -364,14 +381,17 @@ def liberty_text(d):
           '  }']
     dt = 'apstep_delay_%dx%d' % (len(SLEWS), len(LOADS))
     pt = 'apstep_power_%dx%d' % (len(SLEWS), len(LOADS))
-    leak_total = [r['VDD'] + r['IOVDD'] for r in d['leakage']]
+    leak_total = [r['VDD'] + r['IOVDD'] + r['VDDL'] for r in d['leakage']]
     L.append('  cell (%s) {' % cell)
     L.append('    area : %s;' % ('%g' % (pin_info['width_um'] * pin_info['height_um'])))
     L.append('    dont_touch : true;')
     L.append('    is_level_shifter : true;')
     lo, hi = common.corner_conditions('ss'), common.corner_conditions('ff')   # the slowest and fastest supplies
-    L.append('    level_shifter_type : %s;' % ('LH' if in_level == 'VDD' else 'HL'))
-    L.append('    input_voltage_range (%.2f, %.2f);' % (lo[cond_key[in_level]], hi[cond_key[in_level]]))
+    L.append('    level_shifter_type : %s;' % ('LH' if in_level in ('VDD', 'VDDL') else 'HL'))
+    if in_level == 'VDDL':
+        L.append('    input_voltage_range (%.2f, %.2f);' % common.VDDL_RANGE)
+    else:
+        L.append('    input_voltage_range (%.2f, %.2f);' % (lo[cond_key[in_level]], hi[cond_key[in_level]]))
     L.append('    output_voltage_range (%.2f, %.2f);' % (lo[cond_key[out_level]], hi[cond_key[out_level]]))
     if enable_pins:
         L.append('    is_isolation_cell : true;')
@@ -471,7 +491,7 @@ def write_text(path, text):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
     ap.add_argument('cell')
-    ap.add_argument('--corner', default='tt', choices=common.CORNERS)
+    ap.add_argument('--corner', default='tt', help='tt, ss, ff or a wide-range cell\'s operating point')
     ap.add_argument('--tool', default=None, help='apstep-views (default build/cmake/apstep-views)')
     ap.add_argument('--build', default=os.path.join(common.REPO, 'build', 'views'))
     ap.add_argument('--out', default=None, help='Liberty file (default views/lib/CELL_CORNER.lib)')

@@ -143,6 +143,14 @@ def arc_check(lib, cell, corner, netlist, build, tol=0.10):
         r = ls_bench.run_bench(wrap, 'hl_wrap', corner, ties=ties, load=BENCH_LOAD, edge1090=BENCH_EDGE_1090,
                                build_dir=build, tag='%s_%s_arccheck' % (cell, corner),
                                vdd=cond['iovdd'], iovdd=cond['vdd'])
+    elif 'vddl' in common.corner_conditions(corner):
+        # a wide-range cell's operating point: its VDDL in the bench's VDD role (A's supply),
+        # its VDD in the IOVDD role (X's)
+        cond = common.corner_conditions(corner)
+        r = ls_bench.run_bench(netlist, cell, common.base_corner(corner),
+                               pins={'A': 'A', 'X': 'X', 'VDD': 'VDDL', 'IOVDD': 'VDD', 'VSS': 'VSS'}, ties=ties,
+                               load=BENCH_LOAD, edge1090=BENCH_EDGE_1090, build_dir=build,
+                               tag='%s_%s_arccheck' % (cell, corner), vdd=cond['vddl'], iovdd=cond['vdd'])
     else:
         r = ls_bench.run_bench(netlist, cell, corner, ties=ties, load=BENCH_LOAD, edge1090=BENCH_EDGE_1090,
                                build_dir=build, tag='%s_%s_arccheck' % (cell, corner))

@@ -73,11 +73,17 @@ def tran_deck(cell, netlist, pin_info, corner, cond, inputs, outputs, seq):
     return '\n'.join(L) + '\n'
 
 
+def off_supply(pin_info):
+    """The input domain's supply that the check turns off: VDD, a wide-range cell's VDDL."""
+    return 'VDDL' if 'VDDL' in common.supply_pins(pin_info) else 'VDD'
+
+
 def supply_deck(cell, netlist, pin_info, corner, cond, inputs, outputs, vec):
-    """VDD = 0 V, IOVDD on, inputs at the vector (A = 1 is still driven at nominal VDD:
-    a dead core may leave its outputs anywhere, lab 5's clamp must hold anyway)."""
+    """VDD (a wide-range cell's VDDL) = 0 V, the other supplies on, inputs at the vector (A = 1
+    is still driven at its nominal level: a dead core may leave its outputs anywhere, lab 5's
+    clamp must hold anyway)."""
     c = dict(cond)
-    c['vdd'] = 0.0
+    c[common.SUPPLY_COND[off_supply(pin_info)]] = 0.0
     L = characterize.base_deck(cell, netlist, pin_info, corner, c, 'vdd off %s %s %s' % (cell, corner, vec))
     for n, b in zip(inputs, vec):
         L.append('V%s %s 0 %g' % (n, common.node(n), characterize.swing(pin_info, n, cond) * b))
@@ -101,8 +107,9 @@ def check(cell, netlist, pin_info, corners, build, verilog=None):
     power = common.run_iverilog(v, cell, ins, outs, vectors, power=True, supplies=sup,
                                 work=os.path.join(work, 'iv_power'))
     seq_model = common.run_iverilog(v, cell, ins, outs, seq, work=os.path.join(work, 'iv_seq'))
-    off_vecs = [{k: b for k, b in dict(zip(ins, vec), VDD=0, IOVDD=1, VSS=0).items() if k in ins or k in sup}
-                for vec in vectors]
+    off = off_supply(pin_info)
+    off_vecs = [{k: b for k, b in dict(zip(ins, vec), **dict({s: 1 for s in sup}, VSS=0, **{off: 0})).items()
+                 if k in ins or k in sup} for vec in vectors]
     off_model = common.run_iverilog(v, cell, ins, outs, off_vecs, power=True, supplies=sup,
                                     work=os.path.join(work, 'iv_vddoff'))
     same = plain == power
@@ -151,9 +158,10 @@ def check(cell, netlist, pin_info, corners, build, verilog=None):
             for o, w in known.items():
                 g = level(r.get('v_' + o.lower()), vio)
                 if g != w:
-                    bad.append('VDD=0 %s: %s spice %s model %s' % (dict(zip(ins, vec)), o, g, w))
+                    bad.append('%s=0 %s: %s spice %s model %s' % (off, dict(zip(ins, vec)), o, g, w))
         if n_known:
-            results.append(('vdd-off %s: ngspice = power-aware model for its %d known vectors' % (corner, n_known),
+            results.append(('%s-off %s: ngspice = power-aware model for its %d known vectors' % (off.lower(), corner,
+                                                                                              n_known),
                             not bad, '; '.join(bad)))
     return results
 
@@ -161,14 +169,15 @@ def check(cell, netlist, pin_info, corners, build, verilog=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
     ap.add_argument('cell')
-    ap.add_argument('--corners', default=','.join(common.CORNERS))
+    ap.add_argument('--corners', default=None, help='default: the cell\'s (common.corners_of)')
     ap.add_argument('--tool', default=None)
     ap.add_argument('--build', default=os.path.join(common.REPO, 'build', 'views', 'check'))
     ap.add_argument('--verilog', default=None, help='model to check (default the lab\'s CELL.v)')
     a = ap.parse_args(argv)
     try:
         prep = common.prepare(a.cell, a.tool or common.default_tool(), a.build)
-        res = check(a.cell, prep['netlist'], prep['pin_info'], a.corners.split(','), a.build, a.verilog)
+        corners = a.corners.split(',') if a.corners else list(common.corners_of(a.cell))
+        res = check(a.cell, prep['netlist'], prep['pin_info'], corners, a.build, a.verilog)
     except common.ViewsError as e:
         print('FAIL  %s' % e)
         return 1

@@ -37,6 +37,36 @@ os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 # The corners the committed Liberty covers, every cell; their conditions (temperature,
 # VDD, IOVDD) are ls_bench.CORNERS, the one table of them.
 CORNERS = ls_bench.SIGNOFF_CORNERS
+# --- Wide-range cells (issue 20; kept in this block so it ports to another corner table):
+# a cell with a VDDL supply pin (A swings to VDDL, X to VDD) is characterized at these VDDL
+# operating points on each sign-off corner (the corner's own VDD and temperature), one
+# Liberty each, named with both voltages: <cell>_tt_VDD1p20V_VDDL0p60V.lib. VDDL_RANGE is
+# the input voltage range the cells are measured over (reports/widerange_study.md).
+VDDL_POINTS = (0.60, 0.90)
+VDDL_RANGE = (0.40, 1.32)
+SUPPLY_COND = {'VDD': 'vdd', 'IOVDD': 'iovdd', 'VDDL': 'vddl'}   # supply pin -> corner condition key
+OP_POINT_RE = re.compile(r'^(\w\w)_VDD(\d+)p(\d+)V_VDDL(\d+)p(\d+)V$')
+
+
+def _volt_text(v):
+    return ('%.2f' % v).replace('.', 'p') + 'V'
+
+
+def corners_of(cell):
+    """The corners (Liberty files, logic checks) of a cell: CORNERS, or for a cell with a
+    VDDL pin (its CDL's .SUBCKT) every VDDL_POINTS operating point of every corner."""
+    _, ports = ls_bench.subckt_ports(os.path.splitext(cells()[cell])[0] + '.cdl', cell)
+    if 'VDDL' not in ports:
+        return tuple(CORNERS)
+    return tuple('%s_VDD%s_VDDL%s' % (c, _volt_text(ls_bench.CORNERS[c]['vdd']), _volt_text(v))
+                 for c in CORNERS for v in VDDL_POINTS)
+
+
+def base_corner(corner):
+    """The model corner (mos_tt ...) of a corner or operating-point name."""
+    m = OP_POINT_RE.match(corner)
+    return m.group(1) if m else corner
+# --- end wide-range cells
 SUPPLY_OF_TRACK = {'in': 'VDD'}    # slices: 1.2 V input track; every other track is 3.3 V (IOVDD)
 # Row cells: each signal port of the Verilog model says the supply it swings to,
 #   (* apstep_signal_level = "VDD" *) input wire A,
@@ -199,8 +229,9 @@ def signal_levels(cell):
         text = f.read()
     out = {}
     for lvl, port in SIGNAL_LEVEL_RE.findall(text):
-        if lvl not in ('VDD', 'IOVDD'):
-            raise ViewsError('%s: apstep_signal_level of %s is %s (VDD or IOVDD)' % (cell, port, lvl))
+        if lvl not in SUPPLY_COND:
+            raise ViewsError('%s: apstep_signal_level of %s is %s (one of %s)' % (cell, port, lvl,
+                                                                                ', '.join(SUPPLY_COND)))
         out[port] = lvl
     return out
 
@@ -325,12 +356,22 @@ def arcs(tt):
 
 # --------------------------------------------------------------------------- ngspice
 def corner_conditions(corner):
-    if corner not in ls_bench.CORNERS:
+    m = OP_POINT_RE.match(corner)
+    base = m.group(1) if m else corner
+    if base not in ls_bench.CORNERS:
         raise ViewsError('unknown corner %s' % corner)
-    return dict(ls_bench.CORNERS[corner])
+    cond = dict(ls_bench.CORNERS[base])
+    if m:   # an operating point of a wide-range cell: the corner's VDD, and VDDL
+        vdd, vddl = float('%s.%s' % m.group(2, 3)), float('%s.%s' % m.group(4, 5))
+        if abs(vdd - cond['vdd']) > 1e-9 or not any(abs(vddl - v) < 1e-9 for v in VDDL_POINTS):
+            raise ViewsError('operating point %s: VDD is not corner %s\'s %.2f V or VDDL not one of %s'
+                             % (corner, base, cond['vdd'], VDDL_POINTS))
+        cond['vddl'] = vddl
+    return cond
 
 
 def model_lines(corner):
+    corner = base_corner(corner)
     mdl = os.path.join(kit_dir(), 'libs.tech', 'ngspice', 'models')
     return ['.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner),
             '.lib %s/cornerMOShv.lib mos_%s' % (mdl, corner),

@@ -64,7 +64,9 @@ def regenerate(cells, corners, what, out, build, tool, jobs, log=print, failures
 
     jobs = jobs or os.cpu_count() or 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = [(cell, corner, ex.submit(one, cell, corner)) for cell in preps for corner in corners]
+        # a wide-range cell's operating points on the asked corners (common.corners_of)
+        futs = [(cell, corner, ex.submit(one, cell, corner)) for cell in preps for corner in common.corners_of(cell)
+                if common.base_corner(corner) in corners]
         for cell, corner, f in futs:
             try:
                 path, sec = f.result()

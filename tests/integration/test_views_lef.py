@@ -41,10 +41,11 @@ def main():
             for name, ok, detail, *note in check_lef.check(committed, p['gds'], cell):
                 results.append(('%s: %s' % (cell, name), ok, detail))
     stale = []
-    for sub, suffixes in (('lef', ['.lef']), ('lib', ['_%s.lib' % c for c in common.CORNERS])):
+    for sub in ('lef', 'lib'):
         d = os.path.join(common.VIEWS_DIR, sub)
         for f in sorted(os.listdir(d)) if os.path.isdir(d) else []:
-            if not any(f == c + s for c in cells for s in suffixes):
+            if not any(f == c + s for c in cells
+                       for s in (['.lef'] if sub == 'lef' else ['_%s.lib' % k for k in common.corners_of(c)])):
                 stale.append('%s/%s' % (sub, f))
     results.append(('views/ holds only files of the cells (%s)' % ', '.join(cells), not stale,
                     'stale: %s' % stale))

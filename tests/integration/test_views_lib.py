@@ -42,7 +42,7 @@ def main():
     t_regen = time.time() - t0
     failed = {(c, k): m for c, k, m in failures}
     for cell in cells:
-        for corner in common.CORNERS:
+        for corner in common.corners_of(cell):
             name = '%s_%s.lib' % (cell, corner)
             if (cell, corner) in failed:
                 results.append(('regen: %s characterizes' % name, False, failed[(cell, corner)]))
@@ -52,7 +52,7 @@ def main():
                 name, timings['lib %s %s' % (cell, corner)]), ok, detail))
     for cell in cells:
         netlist = os.path.join(a.out, 'build', cell, 'ext', cell + '.sim.spice')   # common.extract_netlist
-        for corner in common.CORNERS:
+        for corner in common.corners_of(cell):
             lib = os.path.join(common.VIEWS_DIR, 'lib', '%s_%s.lib' % (cell, corner))
             if not os.path.isfile(lib):
                 continue

@@ -12,7 +12,14 @@ list of cells is kept anywhere. What each ships besides its GDS:
 
 Corners: `common.CORNERS` = tt, ss, ff for every cell; their conditions (tt 27 C
 1.20/3.30 V, ss 125 C 1.08/3.00 V, ff -40 C 1.32/3.60 V) live only in
-`flow/spice/ls_bench.py` `CORNERS`.
+`flow/spice/ls_bench.py` `CORNERS`. A wide-range cell (a `VDDL` supply pin, A's level
+`VDDL` in its Verilog model) is characterized at `common.VDDL_POINTS` (VDDL 0.60 and
+0.90 V) on each of them, one Liberty per operating point named with both voltages
+(`apstep_lswr_1_tt_VDD1p20V_VDDL0p60V.lib`; `common.corners_of(cell)`,
+`corner_conditions()` parses the name): the deck gets a `VVDDL` source, the Liberty a
+`VDDL` pg_pin, voltage_map, leakage and internal power, `input_voltage_range` =
+`common.VDDL_RANGE`, `level_shifter_type : LH`. The whole of it is the block marked
+"wide-range cells" in `common.py` and the `vddl` branches of `characterize.py`.
 
 ```
 make views            # regenerate views/ (LEF + Liberty, ~100 s on 8 cores, ~4 min with JOBS=2)
