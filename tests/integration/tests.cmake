@@ -82,6 +82,7 @@ add_test(NAME integration.rowcell.damage_shift
           --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/rowcell/damage_shift)
 set_tests_properties(integration.rowcell.damage_shift PROPERTIES TIMEOUT 900)
 include(${CMAKE_SOURCE_DIR}/tests/integration/rowcell_benches.cmake OPTIONAL)
+include(${CMAKE_SOURCE_DIR}/tests/integration/widerange.cmake OPTIONAL)
 add_test(NAME integration.rowcell.damage
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_damage_rowcell.py
           --source ${CMAKE_SOURCE_DIR}/cells/apstep_lsup_1/apstep_lsup_1.symlay --swap MN1,MN2
