@@ -35,12 +35,18 @@ their own sources by the same generator in the row frame
 | `apstep_lsup_1`, `_2`, `_4` | 1.2 V -> 3.3 V, non-inverting, drives 1, 2, 4 | 24 / 28 / 32 sites, 2 rows |
 | `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 28 sites, 2 rows |
 | `apstep_lsdn_1`, `_2` | 3.3 V -> 1.2 V (thick-oxide input stage on VDD), no IOVDD pin | 17 / 21 sites, 1 row |
+| `apstep_lswr_1`, `_2` | wide-range core shifter: A in a VDDL domain (0.4 .. 1.32 V, second supply pin `VDDL`, USE POWER, Metal2) -> X in VDD, thin oxide only, drives 1 and 2 | 31 sites, 1 row |
 
 Each folder `cells/<cell>/` holds the source (`.symlay`), the hand-written
 CDL, the xschem schematic and symbol and the Verilog model. `make cells` (part
 of `make`) builds each one and checks it with the kit's DRC alone and among the
 kit's own cells (both sides, rows above and below, beside itself, mirrored and
-flipped) and with the kit's LVS. `make cells-report` writes `reports/cells.md`:
+flipped) and with the kit's LVS. `make widerange-study` writes `reports/widerange_study.md` and
+`reports/targets/widerange.json`: the study that chose the wide-range cells' circuit (a
+current mirror with output-feedback enable and a diode keeper, against the cross-coupled,
+the reference paper's body-biased LSBB and the Wilson-mirror shifters) and the drawn cells
+extracted at VDDL 0.4 V, over VDDL 0.4 .. 1.32 V at tt/ss/ff of the kit's 1.2 V and 1.5 V
+families, Monte Carlo and power sequencing, beside the paper's Table 2. `make cells-report` writes `reports/cells.md`:
 each cell beside the kit's `sg13g2_LevelUp` on the lab bench, a
 power-sequencing bench, and delay against load (10 to 160 fF) for each drive
 family with the drive order checked (`apstep_lsup_2` faster than `_1` from

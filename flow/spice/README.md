@@ -40,6 +40,16 @@
   supply; X and the supply currents per window. `check_isolation` is the verdict for an
   isolated cell (X at its stated level within 5 % of IOVDD, peak I(IOVDD) <= 1 uA, 1 nA
   with VDD floating); `damage_isolation` undoes a netlist's isolation devices for the test.
+* `widerange_study.py` (`make widerange-study`, mk/widerange.mk): the wide-range cells
+  (a VDDL pin, `rowcells.info` shift `wide`): the candidate circuits of `widerange/*.spice`
+  (ports A X VDD VDDL VSS; `*.sweep` sizes, `*.variant` variants) at schematic level and every
+  drawn wide cell extracted, on `ls_bench` with the cell's VDDL in the bench's VDD role and its
+  VDD in the IOVDD role (VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF, 1 ns edges), the corner x
+  VDDL grid, Monte Carlo (`studies.stat_lib`), power sequencing (`power_seq.run` with VDDL
+  ramped) -> `reports/widerange_study.md`, `reports/targets/widerange.json`; `--from-json`
+  rewrites both from the last run's JSON. `ls_bench.run_bench(max_step=)` and
+  `power_seq.run(vdd=, iovdd=, temp=)` exist for it. The 1.2 V / 3.3 V reports (cells.md,
+  the sweep, the Monte Carlo, the drive sweep) take `rowcells.cells(shifts=IO_SHIFTS)`.
 * `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
   `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
   the power-sequencing summary.
