@@ -174,7 +174,7 @@ def score(x):
     if not x['functional']:
         return float('inf')
     return max(x['delay_s'] / TARGETS['delay_s'], x['power_W'] / TARGETS['power_W'],
-               x['energy_J'] / TARGETS['energy_J'],
+               x['energy_cycle_J'] / TARGETS['energy_J'],
                max(x['static_A0_A'], x['static_A1_A']) / TARGETS['static_A'])
 
 
@@ -334,8 +334,10 @@ def targets_rows(cells):
             'the 10 fF load alone takes C V^2 f = 14.4 nW; the rest is contention: when A rises MN2, in '
             'subthreshold at VDDL 0.4 V, fights the keeper and the mirror output MPM (its gate D recovers slowly), '
             'and when A falls the mirror conducts for as long as AB takes to rise through MPI')
-        row('energy per transition, worse edge (%s)' % at, '<= 40 fJ', _f(x['energy_J'], 1e15) + ' fJ',
-            x['energy_J'] is not None and x['energy_J'] <= lim['energy_J'], 'see total power')
+        row('energy per transition as the paper counts it (the energy of one input period, its power x period; '
+            '%s)' % at, '<= 40 fJ', '%s fJ (worse single edge %s fJ)' % (_f(x['energy_cycle_J'], 1e15),
+                                                                         _f(x['energy_J'], 1e15)),
+            x['energy_cycle_J'] is not None and x['energy_cycle_J'] <= lim['energy_J'], 'see total power')
         row('duty cycle (%s)' % at, '50 +/- 2 %', _f(x['duty'], 100, '%.2f') + ' %',
             x['duty'] is not None and abs(x['duty'] - 0.5) <= lim['duty_tol'], 'the two edges\' delays differ')
         row('area (one row)', '<= 25 um2', '%.1f um2 (%d sites)' % (c['outline']['area_um2'], c['outline']['sites']),
@@ -392,8 +394,9 @@ def report_md(cands, cells, mc_runs, seconds):
          ' edges from an ideal source, load 10 fF on X.',
          '* delay: A at 50 % of VDDL to X at 50 % of VDD, the worse of the two edges; total power:'
          ' (energy of the half period after the rising input edge + the half period after the falling'
-         ' one) x 1 MHz, from both supplies, load included; energy per transition: the larger of the two'
-         ' half periods\' energies (the paper\'s energy is close to its power x period);'
+         ' one) x 1 MHz, from both supplies, load included; energy per transition as the paper counts it:'
+         ' its Table 2 gives nearly power x period in every column (129 nW / 127 fJ, 87.76 nW / 84.32 fJ), so'
+         ' the energy of one input period (both edges), with the worse single edge\'s energy beside it;'
          ' duty: X high time / period; static: DC current from VDDL + VDD with A = 0 and with A = VDDL.',
          '* corners: the kit\'s stdcell corners, tt 25 C, ss 125 C, ff -40 C, at VDD 1.20 / 1.08 / 1.32 V'
          ' and 1.50 / 1.35 / 1.65 V; VDDL %s V.' % ' / '.join('%.2f' % v for v in VDDL_GRID), '',
@@ -401,20 +404,22 @@ def report_md(cands, cells, mc_runs, seconds):
          'Each candidate is a netlist in `flow/spice/widerange/` (ports A X VDD VDDL VSS), swept over its',
          '`*.sweep` sizes; the row is its best point (the smallest worst ratio to the targets). Their input',
          'inverters are not held to the row\'s VDDL-well window (the drawn cell\'s is: MPI 0.40 um).', '',
-         '| candidate | devices | sizes | tpd rise / fall (ns) | power (nW) | E/transition (fJ) | duty (%%) |'
+         '| candidate | devices | sizes | tpd rise / fall (ns) | power (nW) | E period / worse edge (fJ) | duty (%%) |'
          ' static A=0 / A=1 (nA) | switches (of %d) |' % (len(CORNERS) * len(VDDL_GRID)),
          '|---|---|---|---|---|---|---|---|---|']
     for name, r in cands.items():
         b = r['best']
         ok = sum(1 for v in b['grid'].values() if v['functional'])
-        L.append('| `%s` | %d | %s | %s / %s | %s | %s | %s | %s / %s | %d |' % (
+        L.append('| `%s` | %d | %s | %s / %s | %s | %s / %s | %s | %s / %s | %d |' % (
             name, r['count'], ' '.join('%s=%s' % kv for kv in sorted(b['params'].items())) or 'as drawn',
-            _ns(b['tpd_rise_s']), _ns(b['tpd_fall_s']), _f(b['power_W'], 1e9), _f(b['energy_J'], 1e15),
+            _ns(b['tpd_rise_s']), _ns(b['tpd_fall_s']), _f(b['power_W'], 1e9), _f(b['energy_cycle_J'], 1e15),
+            _f(b['energy_J'], 1e15),
             _f(b['duty'], 100, '%.1f'), _f(b['static_A0_A'], 1e9, '%.2f'), _f(b['static_A1_A'], 1e9, '%.2f'), ok))
         for v in r['variants']:
-            L.append('| `%s` (%s) | %d | %s | %s / %s | %s | %s | %s | %s / %s | - |' % (
+            L.append('| `%s` (%s) | %d | %s | %s / %s | %s | %s / %s | %s | %s / %s | - |' % (
                 name, v['variant'], r['count'], ' '.join('%s=%s' % kv for kv in sorted(v['params'].items())),
-                _ns(v['tpd_rise_s']), _ns(v['tpd_fall_s']), _f(v['power_W'], 1e9), _f(v['energy_J'], 1e15),
+                _ns(v['tpd_rise_s']), _ns(v['tpd_fall_s']), _f(v['power_W'], 1e9), _f(v['energy_cycle_J'], 1e15),
+                _f(v['energy_J'], 1e15),
                 _f(v['duty'], 100, '%.1f'), _f(v['static_A0_A'], 1e9, '%.2f'), _f(v['static_A1_A'], 1e9, '%.2f')))
     L += ['']
     for name, r in cands.items():
@@ -472,7 +477,7 @@ def report_md(cands, cells, mc_runs, seconds):
           ' (unstated) load; these are SG13G2 130 nm thin-oxide devices with VDD 1.2 V, extracted, 10 fF.'
           ' A smaller node and a lower VDD both lower C V^2: the comparison favours this side, and the'
           ' paper\'s table is a 180 nm figure set, not a measure of the circuits alone.', '',
-          '| | transistors | delay (ns) | total power (nW) | PDP (nW x ns) | energy (fJ/transition) | duty (%) | area (um2) |',
+          '| | transistors | delay (ns) | total power (nW) | PDP (nW x ns) | energy (fJ/transition, per period) | duty (%) | area (um2) |',
           '|---|---|---|---|---|---|---|---|']
     for n, p in PAPER.items():
         L.append('| %s | %d | %.2f | %.2f | %.0f | %.2f | %.1f | %.0f |' % (
@@ -481,7 +486,7 @@ def report_md(cands, cells, mc_runs, seconds):
         x = c['point']
         L.append('| `%s` (SG13G2, 1.2 V) | %d | %s | %s | %s | %s | %s | %.1f |' % (
             c['cell'], c['count'], _ns(x['delay_s']), _f(x['power_W'], 1e9, '%.2f'), _f(x['pdp'], 1e18, '%.0f'),
-            _f(x['energy_J'], 1e15, '%.2f'), _f(x['duty'], 100, '%.1f'), c['outline']['area_um2']))
+            _f(x['energy_cycle_J'], 1e15, '%.2f'), _f(x['duty'], 100, '%.1f'), c['outline']['area_um2']))
     L += ['', '## Targets', '', '`reports/targets/widerange.json` (written by this run):', '',
           '| item | limit | measured | met |', '|---|---|---|---|']
     for r in targets_rows(cells):

@@ -8,7 +8,7 @@ VDDH 1.8 V, 1 MHz), here as SG13G2 row cells with thin-oxide devices only.
 ## The point
 
 * VDDL 0.40 V, VDD 1.20 V, tt (the kit's mos_tt), 25 C, input 1 MHz square wave, 1 ns 10-90 % edges from an ideal source, load 10 fF on X.
-* delay: A at 50 % of VDDL to X at 50 % of VDD, the worse of the two edges; total power: (energy of the half period after the rising input edge + the half period after the falling one) x 1 MHz, from both supplies, load included; energy per transition: the larger of the two half periods' energies (the paper's energy is close to its power x period); duty: X high time / period; static: DC current from VDDL + VDD with A = 0 and with A = VDDL.
+* delay: A at 50 % of VDDL to X at 50 % of VDD, the worse of the two edges; total power: (energy of the half period after the rising input edge + the half period after the falling one) x 1 MHz, from both supplies, load included; energy per transition as the paper counts it: its Table 2 gives nearly power x period in every column (129 nW / 127 fJ, 87.76 nW / 84.32 fJ), so the energy of one input period (both edges), with the worse single edge's energy beside it; duty: X high time / period; static: DC current from VDDL + VDD with A = 0 and with A = VDDL.
 * corners: the kit's stdcell corners, tt 25 C, ss 125 C, ff -40 C, at VDD 1.20 / 1.08 / 1.32 V and 1.50 / 1.35 / 1.65 V; VDDL 0.40 / 0.50 / 0.60 / 0.80 / 1.00 / 1.20 / 1.32 V.
 
 ## 1. The candidates, schematic level
@@ -17,14 +17,14 @@ Each candidate is a netlist in `flow/spice/widerange/` (ports A X VDD VDDL VSS),
 `*.sweep` sizes; the row is its best point (the smallest worst ratio to the targets). Their input
 inverters are not held to the row's VDDL-well window (the drawn cell's is: MPI 0.40 um).
 
-| candidate | devices | sizes | tpd rise / fall (ns) | power (nW) | E/transition (fJ) | duty (%) | static A=0 / A=1 (nA) | switches (of 42) |
+| candidate | devices | sizes | tpd rise / fall (ns) | power (nW) | E period / worse edge (fJ) | duty (%) | static A=0 / A=1 (nA) | switches (of 42) |
 |---|---|---|---|---|---|---|---|---|
-| `cc` | 8 | lp=2u wn=2u | 1.02 / 19.16 | 82.4 | 50.8 | 51.8 | 0.66 / 0.58 | 36 |
-| `cc_diode` | 10 | lp=0.5u wn=0.5u | 1.56 / 12.65 | 87.2 | 51.8 | 51.1 | 1.15 / 0.14 | 42 |
-| `cmfb` | 11 | as drawn | 1.45 / 5.12 | 33.0 | 24.6 | 50.4 | 0.51 / 0.24 | 41 |
-| `cmfb` (bulk_vdd) | 11 | bpi=VDD wpi=2u | 1.41 / 36.82 | 35.1 | 24.3 | 53.5 | 0.51 / 0.24 | - |
-| `lsbb` | 17 | wn=0.5u wpi=0.5u | 2.32 / 10.48 | 95.2 | 48.2 | 50.8 | 0.71 / 2.56 | 42 |
-| `wilson` | 12 | wn=1u wpi=1u | 3.28 / 6.91 | 58.5 | 39.1 | 50.4 | 0.83 / 0.50 | 42 |
+| `cc` | 8 | lp=2u wn=2u | 1.02 / 19.16 | 82.4 | 82.4 / 50.8 | 51.8 | 0.66 / 0.58 | 36 |
+| `cc_diode` | 10 | lp=0.5u wn=0.5u | 1.56 / 12.65 | 87.2 | 87.2 / 51.8 | 51.1 | 1.15 / 0.14 | 42 |
+| `cmfb` | 11 | as drawn | 1.45 / 5.12 | 33.0 | 33.0 / 24.6 | 50.4 | 0.51 / 0.24 | 41 |
+| `cmfb` (bulk_vdd) | 11 | bpi=VDD wpi=2u | 1.41 / 36.82 | 35.1 | 35.1 / 24.3 | 53.5 | 0.51 / 0.24 | - |
+| `lsbb` | 17 | wn=0.5u wpi=0.5u | 2.32 / 10.48 | 95.2 | 95.2 / 48.2 | 50.8 | 0.71 / 2.56 | 42 |
+| `wilson` | 12 | wn=1u wpi=1u | 3.28 / 6.91 | 58.5 | 58.5 / 39.1 | 50.4 | 0.83 / 0.50 | 42 |
 
 * `cc`: Conventional cross-coupled shifter, thin oxide: input inverter on VDDL (own NWell), NMOS pull-downs gated by A and AB, cross-coupled PMOS on VDD weakened by length (the NMOS at VGS = VDDL = 0.4 V is subthreshold), output inverter on VDD.
 * `cc_diode`: Cross-coupled shifter with diode-connected PMOS in series with each pull-up (after lab 2): the diodes drop the pull-up's gate-source voltage during the contention; thin oxide, input inverter on VDDL, output inverter on VDD.
@@ -106,12 +106,12 @@ Power sequencing (flow/spice/power_seq.py with VDDL in the ramped role): VDD on;
 
 Node difference, stated: the paper's numbers are 180 nm (TSMC) with VDDH 1.8 V and its own (unstated) load; these are SG13G2 130 nm thin-oxide devices with VDD 1.2 V, extracted, 10 fF. A smaller node and a lower VDD both lower C V^2: the comparison favours this side, and the paper's table is a 180 nm figure set, not a measure of the circuits alone.
 
-| | transistors | delay (ns) | total power (nW) | PDP (nW x ns) | energy (fJ/transition) | duty (%) | area (um2) |
+| | transistors | delay (ns) | total power (nW) | PDP (nW x ns) | energy (fJ/transition, per period) | duty (%) | area (um2) |
 |---|---|---|---|---|---|---|---|
 | LSBB (paper, 180 nm, 1.8 V) | 14 | 21.90 | 129.00 | 2825 | 127.00 | 51.6 | 102 |
 | ref. [9] (paper, 180 nm, 1.8 V) | 16 | 36.25 | 87.76 | 3181 | 84.32 | 52.8 | 103 |
-| `apstep_lswr_1` (SG13G2, 1.2 V) | 11 | 9.04 | 47.36 | 428 | 32.47 | 50.7 | 56.2 |
-| `apstep_lswr_2` (SG13G2, 1.2 V) | 11 | 9.13 | 52.70 | 481 | 33.03 | 50.7 | 56.2 |
+| `apstep_lswr_1` (SG13G2, 1.2 V) | 11 | 9.04 | 47.36 | 428 | 47.36 | 50.7 | 56.2 |
+| `apstep_lswr_2` (SG13G2, 1.2 V) | 11 | 9.13 | 52.70 | 481 | 52.70 | 50.7 | 56.2 |
 
 ## Targets
 
@@ -121,7 +121,7 @@ Node difference, stated: the paper's numbers are 180 nm (TSMC) with VDDH 1.8 V a
 |---|---|---|---|
 | apstep_lswr_1 worse-edge delay (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 10 ns | 9.04 ns | yes |
 | apstep_lswr_1 total power (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 40 nW | 47.4 nW | no: the 10 fF load alone takes C V^2 f = 14.4 nW; the rest is contention: when A rises MN2, in subthreshold at VDDL 0.4 V, fights the keeper and the mirror output MPM (its gate D recovers slowly), and when A falls the mirror conducts for as long as AB takes to rise through MPI |
-| apstep_lswr_1 energy per transition, worse edge (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 40 fJ | 32.5 fJ | yes |
+| apstep_lswr_1 energy per transition as the paper counts it (the energy of one input period, its power x period; extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 40 fJ | 47.4 fJ (worse single edge 32.5 fJ) | no: see total power |
 | apstep_lswr_1 duty cycle (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | 50 +/- 2 % | 50.71 % | yes |
 | apstep_lswr_1 area (one row) | <= 25 um2 | 56.2 um2 (31 sites) | no: NW.b1: the VDDL well keeps 1.80 um of PWell from every VDD well - the neighbours' (2.1 um from each side edge), the row above's band (so it lies in y 0.39 .. 1.59 um) and this cell's own (1.8 um more to the VDD PMOS); the maze router needs free columns between the device groups |
 | apstep_lswr_1 static current, A = 0 (tt 25 C, VDDL 0.4 V, VDD 1.2 V, both supplies) | <= 1 nA | 0.511 nA | yes |
@@ -132,7 +132,7 @@ Node difference, stated: the paper's numbers are 180 nm (TSMC) with VDDH 1.8 V a
 | apstep_lswr_1 power sequencing (VDDL off / ramping / floating, VDD on; tt ss ff; A = 0 and A = VDDL): X at its stated level, I(VDD) with VDDL off <= with it on + 1 nA, ramp average <= 2 uA | every case | 6 of 6 | yes |
 | apstep_lswr_2 worse-edge delay (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 10 ns | 9.13 ns | yes |
 | apstep_lswr_2 total power (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 40 nW | 52.7 nW | no: the 10 fF load alone takes C V^2 f = 14.4 nW; the rest is contention: when A rises MN2, in subthreshold at VDDL 0.4 V, fights the keeper and the mirror output MPM (its gate D recovers slowly), and when A falls the mirror conducts for as long as AB takes to rise through MPI |
-| apstep_lswr_2 energy per transition, worse edge (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 40 fJ | 33.0 fJ | yes |
+| apstep_lswr_2 energy per transition as the paper counts it (the energy of one input period, its power x period; extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | <= 40 fJ | 52.7 fJ (worse single edge 33.0 fJ) | no: see total power |
 | apstep_lswr_2 duty cycle (extracted, VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF) | 50 +/- 2 % | 50.74 % | yes |
 | apstep_lswr_2 area (one row) | <= 25 um2 | 56.2 um2 (31 sites) | no: NW.b1: the VDDL well keeps 1.80 um of PWell from every VDD well - the neighbours' (2.1 um from each side edge), the row above's band (so it lies in y 0.39 .. 1.59 um) and this cell's own (1.8 um more to the VDD PMOS); the maze router needs free columns between the device groups |
 | apstep_lswr_2 static current, A = 0 (tt 25 C, VDDL 0.4 V, VDD 1.2 V, both supplies) | <= 1 nA | 0.960 nA | yes |
