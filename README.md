@@ -126,6 +126,8 @@ apstep_lsup_1    0    0                    match  pass
 apstep_lsup_2    0    0                    match  pass
 apstep_lsup_4    0    0                    match  pass
 apstep_lsupen_1  0    0                    match  pass
+apstep_lswr_1    0    0                    match  pass
+apstep_lswr_2    0    0                    match  pass
 ```
 
 and then the same for every row cell (`make cells`).
