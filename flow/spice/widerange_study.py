@@ -315,6 +315,25 @@ def _f(v, scale, fmt='%.1f'):
     return 'n/a' if v is None else fmt % (v * scale)
 
 
+def block_uses(cell):
+    """The blocks (blocks/*/*.v) whose Verilog instances the cell."""
+    out = []
+    for v in sorted(glob.glob(os.path.join(REPO, 'blocks', '*', '*.v'))):
+        if re.search(r'^\s*%s\s+\w+' % re.escape(cell), open(v).read(), re.M):
+            out.append(os.path.basename(os.path.dirname(v)))
+    return out
+
+
+def cdl_models(cell):
+    """{model: count} of the cell's hand-written CDL."""
+    out = {}
+    for line in open(os.path.join(REPO, 'cells', cell, cell + '.cdl')):
+        t = line.split()
+        if t and t[0][:1] in 'Mm' and len(t) > 5:
+            out[t[5]] = out.get(t[5], 0) + 1
+    return out
+
+
 def targets_rows(cells):
     rows = []
     for c in cells:
@@ -345,6 +364,18 @@ def targets_rows(cells):
             'NW.b1: the VDDL well keeps 1.80 um of PWell from every VDD well - the neighbours\' (2.1 um from '
             'each side edge), the row above\'s band (so it lies in y 0.39 .. 1.59 um) and this cell\'s own '
             '(1.8 um more to the VDD PMOS); the maze router needs free columns between the device groups')
+        row('one row high', '1 row', '%d row' % c['outline']['rows'], c['outline']['rows'] == 1, '')
+        models = cdl_models(n)
+        row('thin-oxide devices only (its CDL)', 'sg13_lv_* only', ', '.join('%d %s' % (v, k) for k, v in
+                                                                           sorted(models.items())),
+            bool(models) and all(k.startswith('sg13_lv_') for k in models), 'a thick-oxide device in the netlist')
+        blocks = block_uses(n)
+        row('joins the block apstep_edge with VDDL through real metal (merged DRC 0, LVS, check_power_grid on '
+            'every supply)', 'in blocks/apstep_edge', ', '.join(blocks) or 'in no block', 'apstep_edge' in blocks,
+            'not done: the block needs a VDDL supply (ring, Metal3 stripes crossing the cells\' Metal2 VDDL bar '
+            'in both row orientations beside the IOVDD stripes, Via2 drops as for IOVDD, check_power_grid -net '
+            'VDDL), VDDL-domain input ports kept dont_touch, and Liberty names for the flow\'s tt/ss/ff slots '
+            '(the cells\' Liberty is per VDDL operating point)')
         for st, key in (('A = 0', 'static_A0_A'), ('A = VDDL', 'static_A1_A')):
             v = x[key]
             row('static current, %s (tt 25 C, VDDL 0.4 V, VDD 1.2 V, both supplies)' % st, '<= 1 nA',
