@@ -218,9 +218,10 @@ def swings(cond, shift='up'):
 
 
 def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period,
-               extra_lines=(), shift='up', save=()):
+               extra_lines=(), shift='up', save=(), max_step=None):
     """The deck. `save`: ngspice vectors written after each analysis (the two DC sweeps
-    and the transient) to SAVE_FILES, for the stress check (flow/spice/stress.py)."""
+    and the transient) to SAVE_FILES, for the stress check (flow/spice/stress.py).
+    `max_step`: the transient's largest time step (default twice its print step)."""
     k = kit_dir()
     mdl = os.path.join(k, 'libs.tech', 'ngspice', 'models')
     temp = cond['temp']
@@ -233,6 +234,9 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     tr2 = t0 + period
     tf2 = t0 + 1.5 * period
     tstep = min(edge1090 / 5, 10e-12)
+    # the transient's largest step: 2 tstep unless given (a 1 us period needs no
+    # 20 ps steps between its edges; the edges themselves are still resolved)
+    tmax = max_step if max_step is not None else tstep * 2
     L = []
     L.append('* ls_bench deck: %s corner %s' % (subckt, corner))
     L.append('.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner))
@@ -272,7 +276,7 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.append('let vx_dn_lo = vyy[1]')
     L.append('echo RESULT vx_dn_hi $&vx_dn_hi')
     L.append('echo RESULT vx_dn_lo $&vx_dn_lo')
-    L.append('tran %g %g 0 %g' % (tstep, tstop, tstep * 2))
+    L.append('tran %g %g 0 %g' % (tstep, tstop, tmax))
     if save:
         L.append(wr % SAVE_FILES['tran'])
     L.append('let iddt = -i(VVDD)')
@@ -320,7 +324,7 @@ def parse_results(log):
 def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
               edge1090=50e-12, period=20e-9, build_dir=None, rail_tol=0.05,
               inverting=False, tag=None, vdd=None, iovdd=None, temp=None,
-              extra_lines=(), timeout=600, shift='up', save=None):
+              extra_lines=(), timeout=600, shift='up', save=None, max_step=None):
     """save: None, or a function port_map -> [ngspice vectors] ({port: bench node}, lower
     case): those vectors are written after each analysis; out['saved'] gives the files
     ({analysis: path}) and out['port_map']."""
@@ -350,7 +354,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     port_map = {p.lower(): n for p, n in zip(ports, nodes)}
     vectors = list(save(port_map)) if save else []
     deck, times = build_deck(ncopy, name, nodes, cond, corner, load, edge1090, period, extra_lines,
-                             shift, vectors)
+                             shift, vectors, max_step)
     for f in SAVE_FILES.values():   # never read a file an earlier run left behind
         if os.path.exists(os.path.join(run, f)):
             os.remove(os.path.join(run, f))
