@@ -100,6 +100,9 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/studies.cmake OPTIONAL)
 # --- Lab 7: STSCL buffer and delay cell (its own file)
 include(${CMAKE_SOURCE_DIR}/tests/integration/stscl.cmake OPTIONAL)
 
+# --- Issue 23: HBT current-mode cells (its own file)
+include(${CMAKE_SOURCE_DIR}/tests/integration/hbt.cmake OPTIONAL)
+
 # --- Lab 6 pad-ring segment (its own file)
 include(${CMAKE_SOURCE_DIR}/tests/integration/pad_segment.cmake OPTIONAL)
 
