@@ -203,11 +203,12 @@ def _header(corner, title):
 def _replica(vdd):
     # One more copy of the buffer steered fully to one side; an ideal amplifier holds its
     # OUTN at VDD - VSW by moving VBN (clamped to the rails as a real amplifier would be).
-    # The bias line is decoupled (1 kohm, 10 pF: the amplifier's dominant pole): without it
-    # the algebraic high-gain loop latches to a rail in the transient.
+    # The amplifier (gain 300) drives a decoupled bias line (1 kohm, 100 pF: its dominant pole,
+    # unity gain near 0.5 GHz, far below the replica's own poles): an undamped high-gain loop
+    # latches or rings in the transient.
     return ['Xrep vdd 0 rep_p rep_n vbn vdd 0 %s' % BUF,
-            'Bamp vbn_amp 0 V = max(0, min(%g, 0.6 + 1000*(v(rep_n) - %g)))' % (vdd, vdd - VSW),
-            'Rbias vbn_amp vbn 1k', 'Cbias vbn 0 10p']
+            'Bamp vbn_amp 0 V = max(0, min(%g, 0.6 + 300*(v(rep_n) - %g)))' % (vdd, vdd - VSW),
+            'Rbias vbn_amp vbn 1k', 'Cbias vbn 0 100p']
 
 
 def _drive(vdd, period, delay=50e-12):
@@ -259,7 +260,8 @@ def buffer_bench(cdl, corner, out):
     t_lo = 50e-12 + PERIOD - 10e-12          # settled, input low
     stop = 50e-12 + 2 * PERIOD
     L += ['.control', 'set noaskquit', 'op', 'let ibuf = -i(vdd)', 'print ibuf',
-          'tran 0.1p %g' % stop,
+          # a bounded step: without it ngspice stopped at a pulse corner ('timestep too small')
+          'tran 0.1p %g 0 0.5p' % stop,
           'let d1 = v(o1p) - v(o1n)', 'let d%d = v(o%dp) - v(o%dn)' % (LINE, LINE, LINE),
           'meas tran t1r when d1=0 rise=1', 'meas tran t4r when d%d=0 rise=1' % LINE,
           'meas tran t1f when d1=0 fall=1', 'meas tran t4f when d%d=0 fall=1' % LINE,
@@ -313,7 +315,7 @@ def c2c_bench(buf_cdl, c2c_cdl, corner, out, freq=None):
           'Vddc vddc 0 %g' % vdd, 'XC b_p b_n y vbn vddc 0 %s' % C2C, 'CL y 0 %g' % C2C_LOAD]
     t0, t1 = 50e-12 + (n - 2) * per, 50e-12 + n * per
     L += ['.control', 'set noaskquit', 'op', 'let istat = -i(vddc)', 'print istat',
-          'tran 0.2p %g' % t1,
+          'tran 0.2p %g 0 1p' % t1,
           'meas tran ymax max v(y) from=%g to=%g' % (t0, t1), 'meas tran ymin min v(y) from=%g to=%g' % (t0, t1),
           'meas tran iavg avg i(vddc) from=%g to=%g' % (t0, t1),
           'meas tran tr1 when v(y)=%g rise=%d' % (vdd / 2, n - 2), 'meas tran tf1 when v(y)=%g fall=%d' % (vdd / 2, n - 2),

@@ -1,0 +1,143 @@
+# HBT current-mode cells (issue 23): where they stand
+
+Hand-written. The measured tables are `reports/hbt_bench.md` (`make hbt-report`) and the
+issue's target rows `reports/targets/hbt.json` (every one unmet, each with its reason).
+
+## 1. The npn13G2 device: blocked, and why
+
+The issue asks for an npn13G2 drawn by apstep's own generator, recognised by the kit's LVS
+with its emitter size, with no kit PCell instance and no kit cell copied or traced. Reading the
+kit, that device cannot be made sound:
+
+**The kit withholds the HBT's layout rules.** The kit's layout rules
+(`libs.doc/doc/SG13G2_os_layout_rules.pdf`, rev. 0.4, section 6.1 "Bipolar Design Rules"):
+
+> Bipolar design rules are not disclosed due to IP reasons. Additional layers will be added
+> during the tape out procedure for mask generation. Changing the given layouts may result in
+> catastrophic device malfunction. [...] Do not modify these layouts/abstracts.
+>
+> Strict design rule: Do not flatten the HBT layout cells and do not place any shapes, except
+> metal for connections, in bipolar TRANS regions. [...] Any modification in bipolar transistor
+> results in non-working device.
+
+What section 6.1.3 does state is the outside of the device only: npnG2.a-f (the Activ/pSD
+substrate-tie ring encloses TRANS, 0.20 pSD enclosure, 1.21 um to unrelated N+Activ, NWell,
+PWell:block, nBuLay, nSD:block, 0.90 to GatPoly and SalBlock, 0.27 to Cont) and the emitter
+lengths (npn13G2.a: 0.90 um exactly). `sg13g2_tech_default.json` holds no more (npn_ring 1.08,
+npn13G2_bR 4000). The inside (emitter window against Activ:mask and the base region nSD:block,
+the collector strip, the base contact, HeatTrans) has no rule value anywhere in the kit's
+description; its only source is the PCell's own geometry. So a generator has two choices, and
+both are ruled out:
+- draw the PCell's shapes: that is tracing the kit's device (the field's first rule, and the
+  issue's "no kit cell copied");
+- draw any other inside: by the kit's own words a non-working device.
+
+**The kit's checks do not see the inside.** The LVS deck recognises the device by layer
+combination and the emitter's bounding box only
+(`libs.tech/klayout/tech/lvs/rule_decks/bjt_derivations.lvs`):
+
+```
+npn_mk = trans_drw.and(pwell).and(ptap_holes)
+npn13G2_e_ = emwind_drw.and(activ_mask).and(nsd_block).and(npn_mk).not(npn13G2_e_exc)
+# npn13G2 is a fixed device (0.07um X 0.9um)
+npn13G2_e_pin = npn13G2_e_.with_bbox_min(0.07.um).with_bbox_max(0.9.um).with_area(0.063.um)
+npn13G2_b_pin = nsd_block.and(npn_mk).not(npn13G2_b_exc)
+npn13G2_c_pin = activ.and(npn_mk).not_overlapping(npn_c_exc)
+```
+
+and `custom_bjt_extractor.lvs` sets `we`/`le` from that bounding box. The DRC's HBT rules
+(`sg13g2_maximal.drc`: npnG2.b-e, and the device recognised as `TRANS` with an `npn13G2` text
+covering a Metal2 pin texted `E`) check the ring and the spacings around TRANS, nothing inside.
+
+Measured (`make hbt-probe`, flow/klayout/hbt_probe.py: the kit's PCell placed in `build/` only,
+flattened there, altered copies through the kit's DRC with extra rules and the kit's LVS):
+
+| copy of the kit npn13G2 | kit DRC | device the kit LVS extracts |
+|---|---|---|
+| as the PCell draws it | 0 | npn13G2 we=70n le=900n Nx=1 m=1 |
+| emitter window and HeatTrans moved 0.40 um right, 0.30 um up | 0 | npn13G2 we=70n le=900n Nx=1 m=1 |
+| base region (nSD:block) redrawn as its bounding box | 0 | npn13G2 we=70n le=900n Nx=1 m=1 |
+| HeatTrans removed | 0 | npn13G2 we=70n le=900n Nx=1 m=1 |
+| emitter's Metal2 and Via1 removed (a change the deck does see) | 1 (nSDB.e) | npn13G2 we=70n le=900n Nx=1 m=1 |
+
+(KLayout 0.30.8, kit ihp-sg13g2 0.3.0, 2026-12-16; `make hbt-probe` reruns it in about 3 minutes.)
+
+So "kit DRC 0 and kit LVS npn13G2 with its emitter size", the device step's pass criterion,
+is met by devices the kit calls broken: a generator that meets it would be a check that cannot
+fail on the fault that matters, and apstep would ship a library cell that cannot work. I did not
+write that generator.
+
+**What would unblock it** (a decision for the issue, not for this branch):
+- (a) allow the kit's npn13G2 PCell *by reference*: generated at build time from `$PDK_ROOT`
+  by the kit's own code (KLayout, library SG13_dev), placed unflattened as the kit demands,
+  never committed: the same standing as the `sg13g2_io` pads of lab 6. apstep's generator then
+  draws everything around it (substrate ring, routing to the C/B/E metal, the rppd loads and
+  the MOS), and the XOR check must treat the PCell as a kit cell by reference, like the pads;
+- (b) or IHP's bipolar rules under their terms, outside this open kit.
+
+## 2. The CML supply: VDD (1.2 V)
+
+The CML stages run on VDD, the core supply, not on a higher one:
+- the CML-to-CMOS output must be 1.2 V CMOS anyway: one domain, no second supply pin, the
+  cells could sit on the kit's CoreSite row with its rails;
+- the headroom is enough for one emitter-coupled pair: input high = VDD, the emitters one VBE
+  below (0.89 V at 1.5 mA, tt), leaving the NMOS tail about 0.3 V (0.29 V tt; the tail is
+  12/0.13 um so that it stays a current source at ss, 125 C, 1.08 V);
+- npn13G2's BVCEO is 1.4-1.6 V (process spec): on 3.3 V a stage would need a cascode or
+  emitter followers to keep VCE in range, for no gain here;
+- the cost: no room for emitter followers (ECL), so each stage's on-side transistor sees its
+  base-collector junction forward biased by the swing (0.3 V at tt), a soft saturation the kit
+  model covers; the swing cannot grow much beyond 300 to 400 mV on 1.2 V.
+
+## 3. apstep_cml_buf (schematic level)
+
+`cells/apstep_cml_buf/`: CDL (the LVS reference), hand-drawn xschem schematic and symbol.
+Emitter-coupled npn13G2 pair (Nx = 1), rppd loads 1.0/0.5 um (199 ohm), NMOS tail 12/0.13 um
+on VBN. IT x R = 300 mV (the stated differential swing |V(OUTP) - V(OUTN)|), IT = 1.5 mA at
+tt, near the npn13G2's peak fT (about 385 GHz at 1.6 to 2 mA, VCE 0.6 V, measured on the kit
+model). VBN comes from a replica bias (in the bench: one more copy of the cell steered fully, an
+ideal amplifier holding its output 300 mV below VDD), so the swing follows the rppd's corner
+spread (sheet 234 / 260 / 286 ohm) instead of suffering it; on a chip that needs a 300 mV
+reference and an amplifier, which are not part of these cells.
+
+Schematic bench (no parasitics; `reports/hbt_bench.md`): swing 296.6 / 292.5 / 298.0 mV
+(tt / ss / ff, high state), delay per stage 2.46 / 3.44 / 1.82 ps (rising), 1.51 mA a buffer at
+tt. Below the 5 ps target at tt with margin for wiring, but the target is on the extracted
+netlist, which needs the device.
+
+## 4. apstep_cml2cmos: no circuit yet
+
+Not committed: no candidate passed a schematic bench in this session. What was tried (kit
+models, tt/ss/ff, 10 fF load) and why it failed, for whoever continues:
+- an NMOS pair straight on the CML input (common mode about 1.05 V) with a PMOS mirror load and
+  inverters: 300 mV does not fully steer an NMOS pair at a useful overdrive; the mirror's slow
+  rising edge and the drift of its output level against the inverter's threshold gave a duty
+  cycle of 14 to 30 %;
+- the same pair with diode plus cross-coupled PMOS loads: a level shift to mid-rail
+  (0.43 .. 1.13 V at DC) that follows the inverter threshold better, but at 4 GHz it reached
+  only 0.41 .. 0.83 V and the ff corner stuck;
+- that stage followed by a complementary self-biased differential amplifier (the Bazes
+  circuit): correct at DC (full swing from +/- 0.1 V), too little current at the sizes tried to
+  follow 4 GHz;
+- NMOS source followers first (the CML levels 0.9 / 1.2 V moved down to about 0.27 / 0.51 V,
+  which they follow at 4 GHz), then the Bazes amplifier and two inverters: switches at DC
+  within +/- 0.1 V, but at 4 GHz (tt) the amplifier's output swung only 0.21 .. 0.49 V and Y
+  stayed low, at 0.85 mA static;
+- the headroom is the root of it: an N-type input stage on a common mode of 1.05 V cannot pull
+  its output below about 0.6 V, and an npn13G2 pair into PMOS diode loads saturates (its
+  collector one PMOS VGS below VDD, base at VDD: measured VBC +0.83 V). A folded stage with a
+  lower input common mode (the CML stage's swing referred lower, or a CML supply above VDD)
+  is the next thing to try.
+The bench for it is written (`flow/spice/cml.py`, `c2c_bench`: driven by two buffers, rail to
+rail within 10 % of each rail, duty 50 +/- 5 %, static and average current): it runs as soon as
+`cells/apstep_cml2cmos/apstep_cml2cmos.cdl` exists.
+
+## 5. Not done (each depends on the device)
+
+Layout of either cell, kit DRC and LVS, extraction and the extracted benches at tt/ss/ff, the
+"emitter window wrong" must-fail case at LVS level (at schematic level the bench refuses an
+npn13G2 that is not 0.07 x 0.90 um), a datasheet of the laid-out cells, LEF and Liberty of
+apstep_cml2cmos, the XOR against every kit cell. Row or own frame: the kit's device with its
+substrate ring is 6.7 x 7.1 um of pSD (TRANS 4.9 x 5.3 um) and keeps unrelated NWell and N+
+Activ 1.21 um from TRANS (npnG2.d), so a two-transistor pair with loads and tail spans about
+four CoreSite rows (15.1 um) if placed in the row at all; that decision waits for (a) or (b).
