@@ -6,9 +6,9 @@ Written by `make hbt-report` (flow/spice/cml.py) from the hand-written CDL in ce
 
 | corner | VDD (V) | VBN (V) | I per buffer (mA) | swing high (mV) | swing low (mV) | tpd rise (ps) | tpd fall (ps) | checks |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 0.893 | 1.512 | 296.6 | 298.9 | 2.46 | 2.27 | pass |
-| ss | 1.08 | 0.983 | 1.446 | 292.5 | 296.3 | 3.44 | 3.19 | pass |
-| ff | 1.32 | 0.841 | 1.587 | 298.0 | 299.6 | 1.82 | 1.67 | pass |
+| tt | 1.20 | 0.893 | 1.508 | 295.9 | 298.3 | 2.48 | 2.29 | pass |
+| ss | 1.08 | 0.982 | 1.442 | 291.6 | 295.4 | 3.46 | 3.20 | pass |
+| ff | 1.32 | 0.840 | 1.584 | 297.5 | 299.0 | 1.84 | 1.69 | pass |
 
 ## apstep_cml2cmos
 
