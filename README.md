@@ -36,6 +36,10 @@ their own sources by the same generator in the row frame
 | `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 28 sites, 2 rows |
 | `apstep_lsdn_1`, `_2` | 3.3 V -> 1.2 V (thick-oxide input stage on VDD), no IOVDD pin | 17 / 21 sites, 1 row |
 
+HBT current-mode cells (issue 23, `cells/apstep_cml_buf/`: an npn13G2 CML buffer) exist
+as hand-written CDL, xschem schematic and a schematic bench only: apstep cannot yet draw a
+working npn13G2 (the kit withholds its layout rules), see `reports/hbt.md`.
+
 Each folder `cells/<cell>/` holds the source (`.symlay`), the hand-written
 CDL, the xschem schematic and symbol and the Verilog model. `make cells` (part
 of `make`) builds each one and checks it with the kit's DRC alone and among the

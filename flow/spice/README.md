@@ -43,3 +43,12 @@
 * `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
   `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
   the power-sequencing summary.
+* `cml.py` (issue 23) the bench of the HBT current-mode cells on their hand-written CDL
+  (`cells/apstep_cml_buf/`, and `apstep_cml2cmos` when its CDL exists): the CDL's Q (npn13G2,
+  emitter checked to be the kit's 0.07 x 0.90 um) and R ($[rppd]) lines become calls of the
+  kit's subckt models; corners tt/ss/ff = hbt_typ/wcs/bcs, res_typ/wcs/bcs, mos_tt/ss/ff at
+  ls_bench.CORNERS conditions. A line of four buffers plus a load, tail bias from a replica
+  (one more copy of the cell held at IT x R = 300 mV by an ideal amplifier): swing in both
+  states, delay per stage. `cml.py check` (exit 1 on a violation), `cml.py report`
+  (`make hbt-report`: reports/hbt_bench.md, reports/targets/hbt.json). Schematic level only:
+  no layout exists (reports/hbt.md).
