@@ -26,6 +26,12 @@ bias with a reference voltage would (the reference itself is not part of these c
 Measured: the differential output of stage 4 settled in each state (swing), the delay per
 stage (stage 1 to stage 4 differential zero crossings / 3, rising and falling), the supply
 current of one buffer.
+
+CML-to-CMOS bench: apstep_cml2cmos driven by two buffers (real CML edges) from the same
+drive, at the stated rate (tt 4 GHz, ss 2 GHz, ff 4 GHz), C2C_LOAD on Y, on its own VDD
+source: Y over the last two periods within RAIL_TOL of each rail, duty at VDD/2, Y low at the
+operating point (INP low: Y follows INP), static current (operating point) and average
+current at the rate.
 """
 import argparse
 import json
@@ -314,16 +320,18 @@ def c2c_bench(buf_cdl, c2c_cdl, corner, out, freq=None):
     L += ['X1 in_p in_n a_p a_n vbn vdd 0 %s' % BUF, 'X2 a_p a_n b_p b_n vbn vdd 0 %s' % BUF,
           'Vddc vddc 0 %g' % vdd, 'XC b_p b_n y vbn vddc 0 %s' % C2C, 'CL y 0 %g' % C2C_LOAD]
     t0, t1 = 50e-12 + (n - 2) * per, 50e-12 + n * per
-    L += ['.control', 'set noaskquit', 'op', 'let istat = -i(vddc)', 'print istat',
+    # at the operating point INP is low (the drive starts low): Y must be low (Y follows INP)
+    L += ['.control', 'set noaskquit', 'op', 'let istat = -i(vddc)', 'let yop = v(y)', 'print istat yop',
           'tran 0.2p %g 0 1p' % t1,
           'meas tran ymax max v(y) from=%g to=%g' % (t0, t1), 'meas tran ymin min v(y) from=%g to=%g' % (t0, t1),
           'meas tran iavg avg i(vddc) from=%g to=%g' % (t0, t1),
           'meas tran tr1 when v(y)=%g rise=%d' % (vdd / 2, n - 2), 'meas tran tf1 when v(y)=%g fall=%d' % (vdd / 2, n - 2),
           'meas tran tr2 when v(y)=%g rise=%d' % (vdd / 2, n - 1),
           '.endc']
-    v = _run(os.path.join(out, 'c2c_%s_%.0fMHz' % (corner, f / 1e6)), L, ['istat', 'ymax', 'ymin', 'iavg', 'tr1', 'tf1', 'tr2'])
+    v = _run(os.path.join(out, 'c2c_%s_%.0fMHz' % (corner, f / 1e6)), L,
+             ['istat', 'yop', 'ymax', 'ymin', 'iavg', 'tr1', 'tf1', 'tr2'])
     res = {'corner': corner, 'freq': f, 'vdd': vdd, 'i_static': v['istat'], 'i_avg': -v['iavg'] if v['iavg'] else None,
-           'y_max': v['ymax'], 'y_min': v['ymin'], 'duty': None}
+           'y_at_inp_low': v['yop'], 'y_max': v['ymax'], 'y_min': v['ymin'], 'duty': None}
     if None not in (v['tr1'], v['tf1'], v['tr2']) and v['tr2'] > v['tr1']:
         tf = v['tf1'] if v['tf1'] > v['tr1'] else v['tf1'] + per
         res['duty'] = (tf - v['tr1']) / (v['tr2'] - v['tr1'])
@@ -333,6 +341,8 @@ def c2c_bench(buf_cdl, c2c_cdl, corner, out, freq=None):
 def c2c_violations(r):
     bad = []
     vdd = r['vdd']
+    if r['y_at_inp_low'] is None or r['y_at_inp_low'] > RAIL_TOL * vdd:
+        bad.append('%s: Y = %s V with INP low (steady): Y must follow INP' % (r['corner'], r['y_at_inp_low']))
     if r['y_max'] is None or r['y_max'] < (1 - RAIL_TOL) * vdd or r['y_min'] is None or r['y_min'] > RAIL_TOL * vdd:
         bad.append('%s %.1f GHz: Y %s..%s V, not rail to rail (within %.0f %% of each rail)'
                    % (r['corner'], r['freq'] / 1e9, r['y_min'], r['y_max'], RAIL_TOL * 100))
@@ -369,14 +379,14 @@ def targets(bufs, c2cs):
                  'limit': '<= 5 ps', 'measured': d, 'met': False, 'reason': why_layout})
     for corner, lim in (('tt', '>= 4 GHz'), ('ss', '>= 2 GHz')):
         got = [r for r in c2cs if r['corner'] == corner]
-        meas = ('schematic only: Y %s..%s V at %.1f GHz' % (_mv(got[0]['y_min']), _mv(got[0]['y_max']), got[0]['freq'] / 1e9)
+        meas = ('schematic only: Y %s..%s mV at %.1f GHz' % (_mv(got[0]['y_min']), _mv(got[0]['y_max']), got[0]['freq'] / 1e9)
                 if got else 'no circuit')
         rows.append({'issue': 23, 'item': 'apstep_cml2cmos rail-to-rail output from 300 mV CML, %s, extracted' % corner,
                      'limit': lim, 'measured': meas, 'met': False,
                      'reason': why_layout if got else ('no apstep_cml2cmos circuit passed the schematic bench in '
                                                        'this session (reports/hbt.md); and ' + why_layout)})
     duty = ', '.join('%s %s' % (r['corner'], '-' if r['duty'] is None else '%.1f %%' % (100 * r['duty'])) for r in c2cs)
-    rows.append({'issue': 23, 'item': 'apstep_cml2cmos duty cycle', 'limit': '50 +/- 5 %',
+    rows.append({'issue': 23, 'item': 'apstep_cml2cmos duty cycle at the stated rates, tt/ss/ff, extracted', 'limit': '50 +/- 5 %',
                  'measured': ('schematic only: ' + duty) if c2cs else 'no circuit', 'met': False,
                  'reason': why_layout if c2cs else 'no apstep_cml2cmos circuit yet; ' + why_layout})
     for item in ('apstep_cml_buf and apstep_cml2cmos kit DRC 0 (extra rules on)',
@@ -434,6 +444,7 @@ def main(argv=None):
     ap.add_argument('what', choices=('check', 'report'))
     ap.add_argument('--corners', default=','.join(CORNERS))
     ap.add_argument('--buf-cdl', default=cell_cdl(BUF))
+    ap.add_argument('--c2c-cdl', default=cell_cdl(C2C), help='checked when the file exists')
     ap.add_argument('--out', default=os.path.join(REPO, 'build', 'spice', 'hbt'))
     a = ap.parse_args(argv)
     corners = [c.strip() for c in a.corners.split(',') if c.strip()]
@@ -453,6 +464,12 @@ def main(argv=None):
                 c, _mv(r['swing_hi']), _mv(r['swing_lo']), _ps(r['tpd_r']), _ps(r['tpd_f']),
                 (r['i_buffer'] or 0) * 1e3, r['vbn'] or 0), flush=True)
             bad += buffer_violations(r)
+            if os.path.isfile(a.c2c_cdl):
+                q = c2c_bench(a.buf_cdl, a.c2c_cdl, c, a.out)
+                print('%s: apstep_cml2cmos at %.1f GHz: Y %.3f..%.3f V, duty %s, static %.0f uA' % (
+                    c, q['freq'] / 1e9, q['y_min'] or 0, q['y_max'] or 0,
+                    '-' if q['duty'] is None else '%.1f %%' % (100 * q['duty']), (q['i_static'] or 0) * 1e6), flush=True)
+                bad += c2c_violations(q)
     except BenchError as e:
         print('cml.py: %s' % e, file=sys.stderr)
         return 2

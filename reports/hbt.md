@@ -1,7 +1,8 @@
 # HBT current-mode cells (issue 23): where they stand
 
 Hand-written. The measured tables are `reports/hbt_bench.md` (`make hbt-report`) and the
-issue's target rows `reports/targets/hbt.json` (every one unmet, each with its reason).
+issue's target rows `reports/targets/hbt.json` (every one unmet, each with its reason: every
+target is stated on the extracted netlist, and there is no layout).
 
 ## 1. The npn13G2 device: blocked, and why
 
@@ -105,39 +106,54 @@ Schematic bench (no parasitics; `reports/hbt_bench.md`): swing 296.6 / 292.5 / 2
 tt. Below the 5 ps target at tt with margin for wiring, but the target is on the extracted
 netlist, which needs the device.
 
-## 4. apstep_cml2cmos: no circuit yet
+## 4. apstep_cml2cmos (schematic level)
 
-Not committed: no candidate passed a schematic bench in this session. What was tried (kit
-models, tt/ss/ff, 10 fF load) and why it failed, for whoever continues:
-- an NMOS pair straight on the CML input (common mode about 1.05 V) with a PMOS mirror load and
-  inverters: 300 mV does not fully steer an NMOS pair at a useful overdrive; the mirror's slow
-  rising edge and the drift of its output level against the inverter's threshold gave a duty
-  cycle of 14 to 30 %;
-- the same pair with diode plus cross-coupled PMOS loads: a level shift to mid-rail
-  (0.43 .. 1.13 V at DC) that follows the inverter threshold better, but at 4 GHz it reached
-  only 0.41 .. 0.83 V and the ff corner stuck;
-- that stage followed by a complementary self-biased differential amplifier (the Bazes
-  circuit): correct at DC (full swing from +/- 0.1 V), too little current at the sizes tried to
-  follow 4 GHz;
-- NMOS source followers first (the CML levels 0.9 / 1.2 V moved down to about 0.27 / 0.51 V,
-  which they follow at 4 GHz), then the Bazes amplifier and two inverters: switches at DC
-  within +/- 0.1 V, but at 4 GHz (tt) the amplifier's output swung only 0.21 .. 0.49 V and Y
-  stayed low, at 0.85 mA static;
-- the headroom is the root of it: an N-type input stage on a common mode of 1.05 V cannot pull
-  its output below about 0.6 V, and an npn13G2 pair into PMOS diode loads saturates (its
-  collector one PMOS VGS below VDD, base at VDD: measured VBC +0.83 V). A folded stage with a
-  lower input common mode (the CML stage's swing referred lower, or a CML supply above VDD)
-  is the next thing to try.
-The bench for it is written (`flow/spice/cml.py`, `c2c_bench`: driven by two buffers, rail to
-rail within 10 % of each rail, duty 50 +/- 5 %, static and average current): it runs as soon as
-`cells/apstep_cml2cmos/apstep_cml2cmos.cdl` exists.
+`cells/apstep_cml2cmos/`: CDL, hand-drawn xschem schematic and symbol; sg13_lv devices only,
+on VDD, tail bias from the same VBN as the buffers. Four stages:
+1. NMOS source followers move the CML levels (0.9 / 1.2 V) down to about 0.27 / 0.51 V;
+2. a PMOS pair with NMOS diode plus cross-coupled loads amplifies them (OA/OB about
+   0.04 .. 0.8 V);
+3. an NMOS pair on OA/OB with a PMOS mirror turns the difference into one node that switches
+   where OA and OB cross;
+4. two inverters (the first with PMOS/NMOS 1.5, set for the mirror's slower rising edge).
+
+Schematic bench, driven by two apstep_cml_buf (real CML edges), 10 fF on Y: rail to rail at
+4 GHz (tt), 2 GHz (ss), 4 GHz (ff), duty 51.0 / 50.4 / 51.6 %, static current 1.12 / 0.95 /
+1.28 mA (input steady), 1.50 / 1.19 / 1.71 mA average at the rate.
+
+How it got there (for whoever lays it out or reworks it): the headroom decides the
+topology. An N-type stage on the CML common mode of 1.05 V cannot pull its output below about
+0.6 V, and an npn13G2 pair into PMOS diode loads saturates (collector one PMOS VGS below VDD,
+base at VDD: VBC +0.83 V measured). Tried and dropped: an NMOS pair straight on the CML input
+with a PMOS mirror (300 mV does not fully steer it; duty 14 to 30 %); with diode plus
+cross-coupled PMOS loads (too slow at 4 GHz); source followers into a self-biased (Bazes)
+amplifier (right at DC, too slow at 4 GHz); stages 1 and 2 with one inverter on OA (rail to
+rail, but the duty followed OA's level against the inverter threshold: 70 % at ss, 52 % at tt,
+31 % at ff), which stage 3 removed. Weak cross-coupled inverters as a duty corrector latched
+instead.
+
+## Datasheet (schematic level; the laid-out figures wait for the device)
+
+| | apstep_cml_buf | apstep_cml2cmos |
+|---|---|---|
+| pins | INP INN (in), OUTP OUTN (out), VBN (bias in), VDD, VSS | INP INN (in), Y (out), VBN (bias in), VDD, VSS |
+| supply | VDD 1.2 V (1.08 .. 1.32 V) | VDD 1.2 V |
+| function | OUTP follows INP; \|V(OUTP) - V(OUTN)\| = IT x R | Y follows INP, 0 .. VDD |
+| input levels | VDD and VDD - 0.3 V | VDD and VDD - 0.3 V (a buffer's output) |
+| swing | 296 / 292 / 298 mV (tt / ss / ff, replica bias) | rail to rail |
+| speed | 2.48 / 3.46 / 1.84 ps a stage (rising) | 4 / 2 / 4 GHz, duty 51.0 / 50.4 / 51.6 % |
+| current | 1.51 / 1.44 / 1.58 mA | 1.12 / 0.95 / 1.28 mA static |
+| bias | VBN from a replica holding IT x R(rppd) = 300 mV (not in the cell) | the same VBN |
+| devices | 2 npn13G2 (Nx = 1), 2 rppd 1.0/0.5 um, 1 sg13_lv_nmos 12/0.13 | 22 sg13_lv MOS |
 
 ## 5. Not done (each depends on the device)
 
 Layout of either cell, kit DRC and LVS, extraction and the extracted benches at tt/ss/ff, the
 "emitter window wrong" must-fail case at LVS level (at schematic level the bench refuses an
-npn13G2 that is not 0.07 x 0.90 um), a datasheet of the laid-out cells, LEF and Liberty of
-apstep_cml2cmos, the XOR against every kit cell. Row or own frame: the kit's device with its
+npn13G2 that is not 0.07 x 0.90 um), the datasheet's extracted figures, LEF and Liberty of
+apstep_cml2cmos, the XOR against every kit cell. apstep_cml2cmos has no HBT and could be laid
+out by the existing generator now; I did not, because its only use is behind the buffer and
+its row frame (or own frame) should be chosen with the buffer's. Row or own frame: the kit's device with its
 substrate ring is 6.7 x 7.1 um of pSD (TRANS 4.9 x 5.3 um) and keeps unrelated NWell and N+
 Activ 1.21 um from TRANS (npnG2.d), so a two-transistor pair with loads and tail spans about
 four CoreSite rows (15.1 um) if placed in the row at all; that decision waits for (a) or (b).

@@ -12,4 +12,8 @@ Written by `make hbt-report` (flow/spice/cml.py) from the hand-written CDL in ce
 
 ## apstep_cml2cmos
 
-No circuit committed yet (reports/hbt.md, "apstep_cml2cmos").
+| corner | f (GHz) | Y min (V) | Y max (V) | duty (%) | static I (uA) | average I (uA) | checks |
+|---|---|---|---|---|---|---|---|
+| tt | 4.0 | -0.046 | 1.250 | 51.0 | 1115 | 1499 | pass |
+| ss | 2.0 | -0.051 | 1.134 | 50.4 | 945 | 1191 | pass |
+| ff | 4.0 | -0.040 | 1.368 | 51.6 | 1275 | 1714 | pass |
