@@ -146,6 +146,18 @@ instead.
 | bias | VBN from a replica holding IT x R(rppd) = 300 mV (not in the cell) | the same VBN |
 | devices | 2 npn13G2 (Nx = 1), 2 rppd 1.0/0.5 um, 1 sg13_lv_nmos 12/0.13 | 22 sg13_lv MOS |
 
+## Checks that run (schematic level)
+
+`make test` runs `integration.hbt.schematic`, `.bench` and `.damage` (about 14 s of CPU in
+all): both xschem schematics equal their CDL (damaged copies caught); the buffer's swing at
+tt/ss/ff within 300 mV +/- 10 % and the line of four propagating; the converter rail to rail
+at 4/2/4 GHz, duty 50 +/- 5 %, Y following INP; must-fail copies: tail removed and a load
+shorted (swing), an emitter of 0.07 x 1.0 um (refused: the model is the kit's one device),
+the converter's output PMOS removed (rail to rail), its threshold moved (duty), its inputs
+swapped (polarity). The CDL's forms were read by the kit's LVS against the kit's own PCells
+placed in build/ (`Q... npn13G2 le=0.9u we=0.07u m=1` and `R... $SUB=... $[rppd] w= l= b= m=`):
+devices and nets correspond (only the scratch cells' missing pin labels failed the run).
+
 ## 5. Not done (each depends on the device)
 
 Layout of either cell, kit DRC and LVS, extraction and the extracted benches at tt/ss/ff, the
