@@ -49,6 +49,7 @@ os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
 from flow.errors import FlowError  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
+from flow.spice.compare_netlists import si as _si  # noqa: E402
 
 CODES = {
     'APS-CML-001': 'a cell netlist cannot be read or lacks the cell',
@@ -84,11 +85,6 @@ def cell_cdl(cell):
 
 
 # ---------------------------------------------------------------- netlists
-def _si(v):
-    from flow.spice.compare_netlists import si
-    return si(v)
-
-
 def read_subckt(path, cell):
     """(ports, element token lists) of one .SUBCKT of a CDL/SPICE file."""
     if not os.path.isfile(path):

@@ -164,8 +164,12 @@ Layout of either cell, kit DRC and LVS, extraction and the extracted benches at 
 "emitter window wrong" must-fail case at LVS level (at schematic level the bench refuses an
 npn13G2 that is not 0.07 x 0.90 um), the datasheet's extracted figures, LEF and Liberty of
 apstep_cml2cmos, the XOR against every kit cell. apstep_cml2cmos has no HBT and could be laid
-out by the existing generator now; I did not, because its only use is behind the buffer and
-its row frame (or own frame) should be chosen with the buffer's. Row or own frame: the kit's device with its
+out by the existing generator now, as a row cell on VDD (it is plain CMOS); I did not: its
+only use is behind the buffer, and a `.symlay` in `cells/` would enrol it in every
+level-shifter row-cell bench (`flow/spice/rowcells.py` takes each `cells/*/` with a `.symlay`
+and demands the pins A, X, VDD, VSS), as lab 7's STSCL cells were kept out of `cells/` for the
+same reason. Laying it out needs that decided first (its own folder, or rowcells taught other
+pin sets). Row or own frame: the kit's device with its
 substrate ring is 6.7 x 7.1 um of pSD (TRANS 4.9 x 5.3 um) and keeps unrelated NWell and N+
 Activ 1.21 um from TRANS (npnG2.d), so a two-transistor pair with loads and tail spans about
 four CoreSite rows (15.1 um) if placed in the row at all; that decision waits for (a) or (b).
