@@ -101,8 +101,8 @@ ideal amplifier holding its output 300 mV below VDD), so the swing follows the r
 spread (sheet 234 / 260 / 286 ohm) instead of suffering it; on a chip that needs a 300 mV
 reference and an amplifier, which are not part of these cells.
 
-Schematic bench (no parasitics; `reports/hbt_bench.md`): swing 296.6 / 292.5 / 298.0 mV
-(tt / ss / ff, high state), delay per stage 2.46 / 3.44 / 1.82 ps (rising), 1.51 mA a buffer at
+Schematic bench (no parasitics; `reports/hbt_bench.md`): swing 295.9 / 291.6 / 297.5 mV
+(tt / ss / ff, high state), delay per stage 2.48 / 3.46 / 1.84 ps (rising), 1.51 mA a buffer at
 tt. Below the 5 ps target at tt with margin for wiring, but the target is on the extracted
 netlist, which needs the device.
 
@@ -169,7 +169,8 @@ only use is behind the buffer, and a `.symlay` in `cells/` would enrol it in eve
 level-shifter row-cell bench (`flow/spice/rowcells.py` takes each `cells/*/` with a `.symlay`
 and demands the pins A, X, VDD, VSS), as lab 7's STSCL cells were kept out of `cells/` for the
 same reason. Laying it out needs that decided first (its own folder, or rowcells taught other
-pin sets). Row or own frame: the kit's device with its
-substrate ring is 6.7 x 7.1 um of pSD (TRANS 4.9 x 5.3 um) and keeps unrelated NWell and N+
-Activ 1.21 um from TRANS (npnG2.d), so a two-transistor pair with loads and tail spans about
-four CoreSite rows (15.1 um) if placed in the row at all; that decision waits for (a) or (b).
+pin sets). Row or own frame for the buffer: the kit's device with its substrate ring is
+6.7 x 7.1 um of pSD (TRANS 4.9 x 5.3 um) and keeps unrelated NWell and N+ Activ 1.21 um from
+TRANS (npnG2.d); with the neighbours' VDD NWell bands reaching 0.39 um into a row cell, TRANS
+needs at least 5.3 + 2 x (1.21 + 0.39) = 8.5 um of height, so three CoreSite rows (11.34 um)
+at the least (arithmetic, not a DRC run); that decision waits for (a) or (b).
