@@ -70,6 +70,7 @@ C2C_LOAD = 10e-15      # the library's default load
 DUTY_TOL = 0.05        # 50 +/- 5 %
 RAIL_TOL = 0.10        # rail to rail: within 10 % of VDD of each rail
 NPN_WE, NPN_LE = 0.07e-6, 0.9e-6
+WIRE_C = (2e-15, 5e-15, 10e-15)   # the report's wiring-sensitivity points (an estimate, not a target)
 MODELS = {'tt': ('hbt_typ', 'res_typ', 'mos_tt'),
           'ss': ('hbt_wcs', 'res_wcs', 'mos_ss'),
           'ff': ('hbt_bcs', 'res_bcs', 'mos_ff')}
@@ -243,8 +244,10 @@ def _run(run_dir, deck_lines, names):
     return vals
 
 
-def buffer_bench(cdl, corner, out):
-    """Swing and delay per stage of a line of LINE buffers (plus a load) at one corner."""
+def buffer_bench(cdl, corner, out, extra_c=0.0):
+    """Swing and delay per stage of a line of LINE buffers (plus a load) at one corner.
+    extra_c: a capacitance to VSS on every buffer output (an estimate of wiring, for the
+    report's sensitivity table; 0 for the stated checks)."""
     out = os.path.abspath(out)
     os.makedirs(out, exist_ok=True)
     sim = os.path.join(out, BUF + '_sim.sp')
@@ -257,6 +260,8 @@ def buffer_bench(cdl, corner, out):
     prev = ('in_p', 'in_n')
     for k in range(1, LINE + 2):
         L.append('X%d %s %s o%dp o%dn vbn vdd 0 %s' % (k, prev[0], prev[1], k, k, BUF))
+        if extra_c > 0:
+            L += ['Cw%dp o%dp 0 %g' % (k, k, extra_c), 'Cw%dn o%dn 0 %g' % (k, k, extra_c)]
         prev = ('o%dp' % k, 'o%dn' % k)
     t_hi = 50e-12 + PERIOD / 2 - 10e-12      # settled, input high
     t_lo = 50e-12 + PERIOD - 10e-12          # settled, input low
@@ -271,7 +276,7 @@ def buffer_bench(cdl, corner, out):
           'meas tran ophi find v(o%dp) at=%g' % (LINE, t_hi),
           'meas tran vbnv find v(vbn) at=%g' % t_hi,
           '.endc']
-    v = _run(os.path.join(out, 'buf_%s' % corner), L, ['ibuf', 't1r', 't4r', 't1f', 't4f', 'swhi', 'swlo', 'ophi', 'vbnv'])
+    v = _run(os.path.join(out, 'buf_%s%s' % (corner, '_c%gf' % (extra_c * 1e15) if extra_c else '')), L, ['ibuf', 't1r', 't4r', 't1f', 't4f', 'swhi', 'swlo', 'ophi', 'vbnv'])
     res = {'corner': corner, 'vdd': vdd, 'vbn': v['vbnv']}
     # the operating point has LINE + 1 buffers and the replica on VDD
     res['i_buffer'] = v['ibuf'] / (LINE + 2) if v['ibuf'] is not None else None
@@ -409,6 +414,15 @@ def report(out, corners=CORNERS, md=None, tjson=None):
         L.append('| %s | %.2f | %.3f | %.3f | %s | %s | %s | %s | %s |' % (
             r['corner'], r['vdd'], r['vbn'] or 0, (r['i_buffer'] or 0) * 1e3, _mv(r['swing_hi']), _mv(r['swing_lo']),
             _ps(r['tpd_r']), _ps(r['tpd_f']), 'pass' if not bad else '; '.join(bad)))
+    tt = [r for r in bufs if r['corner'] == 'tt']
+    if tt:
+        L += ['', 'Sensitivity to wiring (not extracted: an assumed capacitance to VSS on every '
+              'buffer output, tt): delay per stage rise / fall', '',
+              '| extra C per output (fF) | tpd rise (ps) | tpd fall (ps) |', '|---|---|---|',
+              '| 0 | %s | %s |' % (_ps(tt[0]['tpd_r']), _ps(tt[0]['tpd_f']))]
+        for c in WIRE_C:
+            r = buffer_bench(buf_cdl, 'tt', out, extra_c=c)
+            L.append('| %g | %s | %s |' % (c * 1e15, _ps(r['tpd_r']), _ps(r['tpd_f'])))
     L += ['', '## apstep_cml2cmos', '']
     if not c2cs:
         L.append('No circuit committed yet (reports/hbt.md, "apstep_cml2cmos").')

@@ -103,8 +103,10 @@ reference and an amplifier, which are not part of these cells.
 
 Schematic bench (no parasitics; `reports/hbt_bench.md`): swing 295.9 / 291.6 / 297.5 mV
 (tt / ss / ff, high state), delay per stage 2.48 / 3.46 / 1.84 ps (rising), 1.51 mA a buffer at
-tt. Below the 5 ps target at tt with margin for wiring, but the target is on the extracted
-netlist, which needs the device.
+tt. Below the 5 ps target at tt with margin for wiring: with an assumed 2 / 5 / 10 fF to VSS
+on every output (not extracted) the delay per stage grows to 2.76 / 3.21 / 3.98 ps (rising;
+table in `reports/hbt_bench.md`). The target is on the extracted netlist, which needs the
+device.
 
 ## 4. apstep_cml2cmos (schematic level)
 

@@ -10,6 +10,15 @@ Written by `make hbt-report` (flow/spice/cml.py) from the hand-written CDL in ce
 | ss | 1.08 | 0.982 | 1.442 | 291.6 | 295.4 | 3.46 | 3.20 | pass |
 | ff | 1.32 | 0.840 | 1.584 | 297.5 | 299.0 | 1.84 | 1.69 | pass |
 
+Sensitivity to wiring (not extracted: an assumed capacitance to VSS on every buffer output, tt): delay per stage rise / fall
+
+| extra C per output (fF) | tpd rise (ps) | tpd fall (ps) |
+|---|---|---|
+| 0 | 2.48 | 2.29 |
+| 2 | 2.76 | 2.56 |
+| 5 | 3.21 | 2.97 |
+| 10 | 3.98 | 3.69 |
+
 ## apstep_cml2cmos
 
 | corner | f (GHz) | Y min (V) | Y max (V) | duty (%) | static I (uA) | average I (uA) | checks |
