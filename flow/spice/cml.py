@@ -249,8 +249,9 @@ def buffer_bench(cdl, corner, out, extra_c=0.0):
     extra_c: a capacitance to VSS on every buffer output (an estimate of wiring, for the
     report's sensitivity table; 0 for the stated checks)."""
     out = os.path.abspath(out)
-    os.makedirs(out, exist_ok=True)
-    sim = os.path.join(out, BUF + '_sim.sp')
+    run_dir = os.path.join(out, 'buf_%s%s' % (corner, '_c%gf' % (extra_c * 1e15) if extra_c else ''))
+    os.makedirs(run_dir, exist_ok=True)
+    sim = os.path.join(run_dir, BUF + '_sim.sp')     # each run its own copy: runs may go in parallel
     ports = sim_netlist(cdl, BUF, sim)
     want = ['INP', 'INN', 'OUTP', 'OUTN', 'VBN', 'VDD', 'VSS']
     if [p.upper() for p in ports] != want:
@@ -276,7 +277,7 @@ def buffer_bench(cdl, corner, out, extra_c=0.0):
           'meas tran ophi find v(o%dp) at=%g' % (LINE, t_hi),
           'meas tran vbnv find v(vbn) at=%g' % t_hi,
           '.endc']
-    v = _run(os.path.join(out, 'buf_%s%s' % (corner, '_c%gf' % (extra_c * 1e15) if extra_c else '')), L, ['ibuf', 't1r', 't4r', 't1f', 't4f', 'swhi', 'swlo', 'ophi', 'vbnv'])
+    v = _run(run_dir, L, ['ibuf', 't1r', 't4r', 't1f', 't4f', 'swhi', 'swlo', 'ophi', 'vbnv'])
     res = {'corner': corner, 'vdd': vdd, 'vbn': v['vbnv']}
     # the operating point has LINE + 1 buffers and the replica on VDD
     res['i_buffer'] = v['ibuf'] / (LINE + 2) if v['ibuf'] is not None else None
@@ -304,16 +305,17 @@ def buffer_violations(r):
 def c2c_bench(buf_cdl, c2c_cdl, corner, out, freq=None):
     """apstep_cml2cmos driven by two buffers (CML edges), load C2C_LOAD, at the stated rate."""
     out = os.path.abspath(out)
-    os.makedirs(out, exist_ok=True)
-    sim_b = os.path.join(out, BUF + '_sim.sp')
-    sim_c = os.path.join(out, C2C + '_sim.sp')
+    f = freq or C2C_FREQ[corner]
+    run_dir = os.path.join(out, 'c2c_%s_%.0fMHz' % (corner, f / 1e6))
+    os.makedirs(run_dir, exist_ok=True)
+    sim_b = os.path.join(run_dir, BUF + '_sim.sp')
+    sim_c = os.path.join(run_dir, C2C + '_sim.sp')
     sim_netlist(buf_cdl, BUF, sim_b)
     ports = sim_netlist(c2c_cdl, C2C, sim_c)
     want = ['INP', 'INN', 'Y', 'VBN', 'VDD', 'VSS']
     if [p.upper() for p in ports] != want:
         raise BenchError('APS-CML-001', '%s: ports %s, the bench wants %s' % (c2c_cdl, ports, want))
     vdd = ls_bench.CORNERS[corner]['vdd']
-    f = freq or C2C_FREQ[corner]
     per = 1.0 / f
     n = 8
     L = _header(corner, 'apstep_cml2cmos at %.2f GHz' % (f / 1e9)) + ['.include %s' % sim_b, '.include %s' % sim_c]
@@ -329,7 +331,7 @@ def c2c_bench(buf_cdl, c2c_cdl, corner, out, freq=None):
           'meas tran tr1 when v(y)=%g rise=%d' % (vdd / 2, n - 2), 'meas tran tf1 when v(y)=%g fall=%d' % (vdd / 2, n - 2),
           'meas tran tr2 when v(y)=%g rise=%d' % (vdd / 2, n - 1),
           '.endc']
-    v = _run(os.path.join(out, 'c2c_%s_%.0fMHz' % (corner, f / 1e6)), L,
+    v = _run(run_dir, L,
              ['istat', 'yop', 'ymax', 'ymin', 'iavg', 'tr1', 'tf1', 'tr2'])
     res = {'corner': corner, 'freq': f, 'vdd': vdd, 'i_static': v['istat'], 'i_avg': -v['iavg'] if v['iavg'] else None,
            'y_at_inp_low': v['yop'], 'y_max': v['ymax'], 'y_min': v['ymin'], 'duty': None}

@@ -121,7 +121,11 @@ on VDD, tail bias from the same VBN as the buffers. Four stages:
 
 Schematic bench, driven by two apstep_cml_buf (real CML edges), 10 fF on Y: rail to rail at
 4 GHz (tt), 2 GHz (ss), 4 GHz (ff), duty 51.0 / 50.4 / 51.6 %, static current 1.12 / 0.95 /
-1.28 mA (input steady), 1.50 / 1.19 / 1.71 mA average at the rate.
+1.28 mA (input steady), 1.50 / 1.19 / 1.71 mA average at the rate. Margin (same bench, by
+hand): it still passes at 4.5 GHz tt (duty 47.6 %), 3.0 GHz ss (48.2 %), 5.0 GHz ff (53.0 %),
+and fails at 5.0 GHz tt (Y reaches 0.97 V), 3.5 GHz ss (0.84 V). So the tt target has about
+12 % of headroom at schematic level: extraction may well take it; wider stage-2 and stage-3
+devices are the first thing to try then.
 
 How it got there (for whoever lays it out or reworks it): the headroom decides the
 topology. An N-type stage on the CML common mode of 1.05 V cannot pull its output below about
@@ -143,7 +147,7 @@ instead.
 | function | OUTP follows INP; \|V(OUTP) - V(OUTN)\| = IT x R | Y follows INP, 0 .. VDD |
 | input levels | VDD and VDD - 0.3 V | VDD and VDD - 0.3 V (a buffer's output) |
 | swing | 296 / 292 / 298 mV (tt / ss / ff, replica bias) | rail to rail |
-| speed | 2.48 / 3.46 / 1.84 ps a stage (rising) | 4 / 2 / 4 GHz, duty 51.0 / 50.4 / 51.6 % |
+| speed | 2.48 / 3.46 / 1.84 ps a stage (rising) | 4 / 2 / 4 GHz, duty 51.0 / 50.4 / 51.6 % (passes up to 4.5 / 3.0 / 5.0 GHz) |
 | current | 1.51 / 1.44 / 1.58 mA | 1.12 / 0.95 / 1.28 mA static |
 | bias | VBN from a replica holding IT x R(rppd) = 300 mV (not in the cell) | the same VBN |
 | devices | 2 npn13G2 (Nx = 1), 2 rppd 1.0/0.5 um, 1 sg13_lv_nmos 12/0.13 | 22 sg13_lv MOS |
