@@ -1,7 +1,7 @@
 # Issue 23: the HBT current-mode cells (cells/apstep_cml_buf, ...), schematic level.
 #   make hbt-report   flow/spice/cml.py at tt, ss, ff on the hand-written CDL ->
 #                     reports/hbt_bench.md and reports/targets/hbt.json (the issue's target
-#                     rows, every one unmet while no layout exists: reports/hbt.md). About 30 s.
+#                     rows, every one unmet while no layout exists: reports/hbt.md). About 15 s (14 s measured).
 .PHONY: hbt-report
 
 hbt-report:
