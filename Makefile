@@ -59,16 +59,20 @@ $(BUILD)/gds/apstep_row.gds: $(LAB_SOURCES) templates/slice80.tmpl $(BUILDER)
 
 # The kit's DRC and LVS exit codes are not the verdict: the scripts read the
 # report database and cross reference, and write JSON the summary reads. A
-# failing check still writes its JSON, so the table shows every result.
+# failing check still writes its JSON, so the table shows every result. A run
+# that did not finish (KLayout crashed or hung on every try: drc.py and lvs.py
+# run it again first) writes no JSON but X.error.json with the cause and the
+# log, which the table shows; the next `make` runs it again.
+KIT_TIMEOUT ?= 900
 drc: $(DRC) $(ROW_DRC)
 $(BUILD)/reports/%.drc.json: $(BUILD)/gds/%.gds
 	@mkdir -p $(@D)
-	-$(PY) flow/klayout/drc.py --gds $< --cell $* --run-dir $(BUILD)/drc/$* --json $@ > $(BUILD)/reports/$*.drc.txt 2>&1
+	-$(PY) flow/klayout/drc.py --gds $< --cell $* --run-dir $(BUILD)/drc/$* --timeout $(KIT_TIMEOUT) --json $@ > $(BUILD)/reports/$*.drc.txt 2>&1
 
 lvs: $(LVS)
 $(BUILD)/reports/%.lvs.json: $(BUILD)/gds/%.gds %.cdl
 	@mkdir -p $(@D)
-	-$(PY) flow/klayout/lvs.py --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
+	-$(PY) flow/klayout/lvs.py --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --timeout $(KIT_TIMEOUT) --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
 
 summary: $(DRC) $(LVS) $(ROW_DRC) | $(DEPS_STAMP)
 	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N) --row apstep_row

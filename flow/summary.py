@@ -3,7 +3,9 @@
 abutment array, LVS of each cell against its hand-written netlist.
 
 Exit 0 when every check passed, 1 otherwise. A missing or unreadable report
-is a failure (the tool that should have written it crashed), never a pass.
+is a failure (the tool that should have written it crashed), never a pass. A run that did
+not finish leaves no report but its failure file (X.error.json beside X.json, written by
+drc.py / lvs.py): its cause and log are shown, and the next `make` runs it again.
 """
 import argparse
 import json
@@ -16,6 +18,9 @@ def load(path):
         with open(path) as f:
             return json.load(f), None
     except FileNotFoundError:
+        failed = path[:-len(".json")] + ".error.json"     # flow/klayout/kitglue.failure_path
+        if os.path.isfile(failed):
+            return load(failed)
         return None, "no report (tool failed: see %s)" % path.replace(".json", ".txt")
     except (OSError, ValueError) as e:
         return None, "unreadable report %s: %s" % (path, e)
@@ -42,15 +47,42 @@ def lvs_cell(rep, err):
     return False, "MISMATCH: " + "; ".join(str(p) for p in rep.get("problems", [])[:2])
 
 
+def segment(path):
+    """The main job's line for lab 6's reference segment (pad_segment_check.py's report)."""
+    rep, err = load(path)
+    head = ("segment", "DRC beyond the pads' own markers", "LVS", "result")
+    if err or rep.get("error"):
+        why = err or "did not run: %s" % rep["error"].splitlines()[0]
+        row, ok = ("apstep_pad_segment", why, "", "FAIL"), False
+    else:
+        d, lv = rep["stages"].get("drc"), rep["stages"].get("lvs")
+        dtxt = "not run" if d is None else "0" if d["passed"] else "%d added, %d of the pads' own missing" % (
+            d["added_count"], d["baseline_markers_missing_in_segment"])
+        ltxt = "not run" if lv is None else "match" if lv["passed"] else "MISMATCH"
+        ok = d is not None and lv is not None and d["passed"] and lv["passed"]
+        row = (rep.get("cell", "?"), dtxt, ltxt, "pass" if ok else "FAIL")
+    widths = [max(len(a), len(b)) for a, b in zip(head, row)]
+    line = "  ".join("%-*s" % (w, h) for w, h in zip(widths, head))
+    print(line)
+    print("-" * len(line))
+    print("  ".join("%-*s" % (w, v) for w, v in zip(widths, row)))
+    return 0 if ok else 1
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--reports", required=True)
+    ap.add_argument("--segment", help="print lab 6's reference segment line from this report.json instead")
+    ap.add_argument("--reports")
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--array", type=int, default=4)
     ap.add_argument("--row", help="the cell holding every lab slice side by side")
     ap.add_argument("--abut-suffix", help="report suffix of the abutment layout (default _xARRAY)")
     ap.add_argument("--abut-title", help="its column title (default 'DRC xARRAY array')")
     a = ap.parse_args()
+    if a.segment:
+        return segment(a.segment)
+    if not a.reports:
+        ap.error("--reports is required")
     rows, ok_all = [], True
     for cell in a.cell:
         d_ok, d = drc_cell(*load(os.path.join(a.reports, cell + ".drc.json")))

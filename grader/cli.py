@@ -11,8 +11,8 @@ swing, dc, restore, delay_power, on flow/spice/stscl.py); the stages come from t
 
 Exit status: 0 every stage passed (batch: every submission), 1 a submission failed a
 stage, 2 usage or input error (unreadable file, no such lab, no or ambiguous top cell),
-or a tool that crashed or timed out (the kit's DRC is run once more after a KLayout crash
-first). A batch exits with the worst of its submissions.
+or a tool that did not finish (the kit's DRC and LVS are run again after a KLayout crash or
+hang first: flow/klayout/drc.py, lvs.py). A batch exits with the worst of its submissions.
 
 grade.json (schema apstep-grade/1):
   lab, kind (level_shifter|current_mode), graded_at, grader_version, status (pass|fail|error),
@@ -26,7 +26,8 @@ grade.json (schema apstep-grade/1):
    nearest_edge_x_um, from_edge_um}], faults, passed}: the slice in a row of count copies;
    a row cell's {kind: row, neighbours, copies, site_um, outline_um, sites, rows, array_gds,
    array_cell, array_only [{rule, count, first_at_um}], array_total, faults, passed}: the cell
-   among the kit's standard cells; details.crash_retried [cell] when KLayout crashed once)
+   among the kit's standard cells; details.crash_retried [cell] and retried_runs [{cell, attempt, cause, log}]
+   when KLayout crashed or hung and the run was repeated)
   (a current-mode lab's bench stages' details: swing {bench, points [{corner, iss_A, floor_V,
    swing_V_stage_1_to_6, i_line_A, vbp_V, vbn_V}], violations}, dc {high_tol_V, supply_tol,
    cells, violations}, restore {drive, tolerance, points, violations}, delay_power

@@ -38,7 +38,9 @@ import xml.etree.ElementTree as ET
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-from flow.klayout.kitglue import GlueError, check_gds, kit_drc_script, kit_python, run_logged, tail  # noqa: E402
+from flow.klayout.kitglue import (CRASH_MARKS, GlueError, KitRunError, KitTimeout, check_gds, first_error,  # noqa: E402
+                                  has_crash_mark, kit_drc_script, kit_python, kit_retries, kit_timeout, run_logged,
+                                  run_with_retries, tail, write_failure, write_verdict)
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
@@ -216,48 +218,39 @@ def _cache_put(key, res, prefix):
         shutil.rmtree(tmp, ignore_errors=True)
 
 
-CRASH_MARK = "Signal number:"      # KLayout's own crash handler, in the kit's log
+# The thread count of the kit's sg13g2_maximal deck (run_drc.py --density_thr; the kit's
+# default is every CPU). KLayout 0.30.8 crashed (SIGSEGV in a worker thread of that deck)
+# in 5 of 17 runs of one abutment layout with the default and in 0 of 12 with one thread;
+# bench/kit_drc_threads.py measures the cost (README of flow/klayout). APSTEP_DRC_THREADS
+# sets another count.
+def drc_threads():
+    v = os.environ.get("APSTEP_DRC_THREADS", "")
+    return int(v) if v.isdigit() and int(v) > 0 else 1
 
 
-def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=3600, crash_retry=0):
-    """crash_retry: how many times to run the kit again when KLayout itself crashed (its log
-    shows CRASH_MARK; seen with KLayout 0.30.8 in deep mode on large layouts under load, a
-    SIGSEGV in the local processor): such a run gave no result at all. The result then says
-    so (`crash_retried`). Any other failure raises at once."""
+def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=None, retries=None):
+    """The one runner of the kit's DRC. A run that crashed (KLayout's crash handler in a log,
+    or the kit died of a signal) or hung (no end within timeout) gave no verdict: it is run
+    again, up to `retries` times (kitglue.run_with_retries), and the result lists it under
+    "retried". A run that did not finish raises kitglue.KitRunError, whose first line names
+    the log's first error line and the log; nothing is cached for it."""
     gds = os.path.abspath(gds)
     run_dir = os.path.abspath(run_dir)
+    timeout = kit_timeout() if timeout is None else timeout
     info = check_gds(gds, cell, allow_multiple_tops)
     key = _cache_key(gds, cell, allow_multiple_tops) if cache_dir() else None
     hit = _cache_get(key, gds, cell, run_dir, info) if key else None
     if hit:
         return hit
-    crashes = []
-    while True:
-        try:
-            res = _run_drc(gds, cell, run_dir, info, timeout)
-            break
-        except GlueError:
-            log = os.path.join(run_dir, "kit_drc.log")
-            try:
-                with open(log, errors="replace") as f:
-                    crashed = CRASH_MARK in f.read()
-            except OSError:
-                crashed = False
-            if not crashed or len(crashes) >= crash_retry:
-                raise
-            kept = os.path.join(run_dir, "kit_drc.crash%d.log" % (len(crashes) + 1))
-            os.replace(log, kept)
-            crashes.append(kept)
-            LOG.warning("the kit's KLayout crashed on %s (log kept as %s): run again", gds, kept)
-    if crashes:
-        res["crash_retried"] = crashes
+    res = run_with_retries(lambda note: _run_drc(gds, cell, run_dir, info, timeout, note),
+                           "kit DRC of %s" % cell, retries, LOG)
     if key:
         stem = os.path.splitext(os.path.basename(gds))[0]
         _cache_put(key, res, os.path.join(run_dir, "%s_%s_" % (stem, cell)))
     return res
 
 
-def _run_drc(gds, cell, run_dir, info, timeout):
+def _run_drc(gds, cell, run_dir, info, timeout, note=()):
     script = kit_drc_script()
     if not os.path.isfile(script):
         raise GlueError("kit DRC script not found: %s (PDK_ROOT=%s)" % (script, os.environ.get("PDK_ROOT", "")))
@@ -267,10 +260,15 @@ def _run_drc(gds, cell, run_dir, info, timeout):
     for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")) + glob.glob(prefix + "*.log"):
         os.remove(stale)
     cmd = [kit_python(), script, "--path=" + gds, "--topcell=" + cell,
-           "--run_dir=" + run_dir, "--no_density"]
+           "--run_dir=" + run_dir, "--no_density", "--density_thr=%d" % drc_threads()]
     log = os.path.join(run_dir, "kit_drc.log")
+    deck_logs = [prefix + d + ".log" for d in DECKS]
+    what = "kit DRC of %s (cell %s)" % (gds, cell)
     t0 = time.time()
-    rc, secs = run_logged(cmd, log, timeout)
+    try:
+        rc, secs = run_logged(cmd, log, timeout, note)
+    except KitTimeout:
+        raise KitRunError(what, "no end within %d s" % timeout, log, "command: " + " ".join(cmd), hung=True)
     full = prefix + "full.lyrdb"
     if os.path.isfile(full):
         used = [full]
@@ -296,8 +294,12 @@ def _run_drc(gds, cell, run_dir, info, timeout):
             if re.search(r"^ERROR\b|\bERROR:", txt, re.M):
                 problems.append("deck %s reported an error:\n%s" % (d, tail(dl, 15)))
     if problems:
-        raise GlueError("kit DRC failed for %s (cell %s):\n  %s\n  command: %s\n--- tail of %s ---\n%s"
-                        % (gds, cell, "\n  ".join(problems), " ".join(cmd), log, tail(log)))
+        crashed = has_crash_mark([log] + deck_logs) or rc < 0 or rc >= 128
+        cause = first_error([log] + deck_logs) or problems[0]
+        if crashed and not any(m in cause for m in CRASH_MARKS):
+            cause = "KLayout crashed (%s)" % cause
+        raise KitRunError(what, cause, log, "  %s\n  command: %s\n--- tail of %s ---\n%s"
+                          % ("\n  ".join(problems), " ".join(cmd), log, tail(log)), crashed=crashed)
     rules, total, mult = parse_lyrdb(used)
     if (rc == 0) != (total == 0):
         raise GlueError("kit exit status %d disagrees with %d items in %s; see %s"
@@ -332,22 +334,22 @@ def main(argv=None):
     ap.add_argument("--json")
     ap.add_argument("--allow-multiple-tops", action="store_true",
                     help="accept a GDS with several top cells (only --cell is checked)")
+    ap.add_argument("--timeout", type=int, help="seconds one kit run may take (default %d)" % kit_timeout())
+    ap.add_argument("--retries", type=int, help="runs again after a crash or hang (default %d)" % kit_retries())
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return 2 if e.code else 0
     try:
-        res = run_drc(a.gds, a.cell, a.run_dir, a.allow_multiple_tops)
+        res = run_drc(a.gds, a.cell, a.run_dir, a.allow_multiple_tops, a.timeout, a.retries)
     except GlueError as e:
         LOG.error("%s", e)
         if a.json:
-            with open(a.json, "w") as f:
-                json.dump({"tool": "drc", "error": str(e)}, f, indent=1)
+            write_failure(a.json, "drc", e)
         return 2
     print(format_report(res))
     if a.json:
-        with open(a.json, "w") as f:
-            json.dump(res, f, indent=1)
+        write_verdict(a.json, res)
     return 0 if res["clean"] else 1
 
 

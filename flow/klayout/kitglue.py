@@ -5,6 +5,7 @@ Runs on /usr/bin/python3 (klayout.db) with the standard library otherwise.
 The kit's own scripts run in place with $PYTHON_EXE (default /opt/eda/bin/python).
 """
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -13,6 +14,11 @@ import time
 
 class GlueError(Exception):
     """Usage, input or tool error: the command-line front ends exit 2 on it."""
+
+
+# KLayout's own crash handler writes these into the kit's log (0.30.8: SIGSEGV in a worker
+# thread of the sg13g2_maximal deck, or in its deep-mode teardown).
+CRASH_MARKS = ("Signal number:", "Crash log written to")
 
 
 def pdk_root():
@@ -107,11 +113,123 @@ def tail(path, n=25):
     return "\n".join(lines[-n:])
 
 
-def run_logged(cmd, log_path, timeout):
-    """Runs cmd, stdout+stderr into log_path; returns (rc, seconds)."""
+class KitTimeout(GlueError):
+    """The kit script did not finish within its time (a hang): no verdict."""
+
+
+class KitRunError(GlueError):
+    """A kit run that did not finish (crashed, hung or stopped without a verdict). The
+    message's first line names the cause (the log's first error line) and the log."""
+
+    def __init__(self, what, cause, log, detail="", crashed=False, hung=False):
+        self.what, self.cause, self.log, self.crashed, self.hung = what, cause, log, crashed, hung
+        super().__init__("%s did not finish: %s (log: %s)%s" % (what, cause, log, ("\n" + detail) if detail else ""))
+
+
+# The kit's default timeout for one run; APSTEP_KIT_TIMEOUT (seconds) sets another.
+def kit_timeout(default=3600):
+    v = os.environ.get("APSTEP_KIT_TIMEOUT", "")
+    return int(v) if v.isdigit() and int(v) > 0 else default
+
+
+# How many times a run that crashed or hung is run again (APSTEP_KIT_RETRIES): KLayout
+# 0.30.8 crashed in 5 of 17 runs of one abutment layout with the kit's default threads.
+def kit_retries(default=2):
+    v = os.environ.get("APSTEP_KIT_RETRIES", "")
+    return int(v) if v.isdigit() else default
+
+
+_ERROR_LINE = re.compile(r"Signal number:|Crash log written|Internal error|Traceback \(most recent|"
+                         r"ERROR\b|\bError\b|\berror:|Exception|timed out|Killed|Segmentation fault")
+
+
+def first_error(paths):
+    """The first error line of the first log (in the order given) that has one, with the
+    exception line in place of a Python traceback's header; None when no log has one."""
+    for path in paths:
+        try:
+            with open(path, errors="replace") as f:
+                lines = f.read().splitlines()
+        except OSError:
+            continue
+        for i, ln in enumerate(lines):
+            if ln.startswith("# ") and i == 0:
+                continue          # run_logged's command line
+            m = _ERROR_LINE.search(ln)
+            if not m:
+                continue
+            if m.start() > 0 and not ln[m.start() - 1].isspace():
+                ln = ln[m.start():]       # glued to the line before (no newline in the kit's log)
+            if ln.startswith("Traceback"):
+                for rest in lines[i + 1:]:
+                    if rest and not rest[0].isspace():
+                        return rest.strip()
+            return ln.strip()
+    return None
+
+
+def has_crash_mark(paths):
+    for path in paths:
+        try:
+            with open(path, errors="replace") as f:
+                text = f.read()
+        except OSError:
+            continue
+        if any(m in text for m in CRASH_MARKS):
+            return True
+    return False
+
+
+def run_with_retries(attempt, what, retries=None, log=None):
+    """One kit run with the project's rule for a run that did not finish.
+
+    attempt(note) runs the kit once (note: lines for the head of the kit's log saying which
+    attempt this is and why) and returns its result; it raises KitRunError when the run gave
+    no verdict, with .crashed (KLayout's crash handler spoke, or the process died of a signal)
+    or .hung (KitTimeout) set when that is why. Such a run is run again, up to `retries` more
+    times (kit_retries()); its logs are kept beside the new ones (<log>.attempt<N>). The
+    result then lists them under "retried" ({"attempt", "cause", "log"}). Any other failure,
+    or the last crash, raises at once: never a result for a run that did not finish."""
+    retries = kit_retries() if retries is None else retries
+    retried = []
+    while True:
+        note = ["attempt %d of at most %d; earlier: %s" % (
+            len(retried) + 1, retries + 1, "; ".join("run %d %s, log kept as %s" % (r["attempt"], r["cause"], r["log"])
+                                                     for r in retried))] if retried else []
+        try:
+            res = attempt(note)
+        except KitRunError as e:
+            if not (e.crashed or e.hung) or len(retried) >= retries:
+                if retried:   # the first line keeps the last cause and log; the others follow
+                    e.args = ("%s\n(run %d times; earlier: %s)" % (
+                        e.args[0], len(retried) + 1, "; ".join("%s, log %s" % (r["cause"], r["log"])
+                                                              for r in retried)),)
+                    e.retried = retried
+                raise
+            n = len(retried) + 1
+            kept = "%s.attempt%d" % (e.log, n)
+            try:
+                os.replace(e.log, kept)
+            except OSError:
+                kept = e.log
+            why = "hung" if e.hung else "crashed"
+            retried.append({"attempt": n, "cause": "%s: %s" % (why, e.cause), "log": kept})
+            if log is not None:
+                log.warning("%s %s (%s; log kept as %s): run again", e.what, why, e.cause, kept)
+            continue
+        if retried:
+            res["retried"] = retried
+        return res
+
+
+def run_logged(cmd, log_path, timeout, note=()):
+    """Runs cmd, stdout+stderr into log_path; returns (rc, seconds). A run that takes longer
+    than timeout is ended (with every process it started) and raises KitTimeout."""
     t0 = time.monotonic()
     with open(log_path, "w") as log:
         log.write("# " + " ".join(cmd) + "\n")
+        for ln in note:
+            log.write("# " + ln + "\n")
         log.flush()
         # Its own process group, so a timeout ends the kit script and the
         # KLayout processes it started, not only the Python in front.
@@ -128,6 +246,35 @@ def run_logged(cmd, log_path, timeout):
             except OSError:
                 pass
             p.wait()
-            raise GlueError("kit script timed out after %d s: %s\n--- tail of %s ---\n%s"
-                            % (timeout, " ".join(cmd), log_path, tail(log_path)))
+            raise KitTimeout("kit script timed out after %d s: %s\n--- tail of %s ---\n%s"
+                             % (timeout, " ".join(cmd), log_path, tail(log_path)))
     return rc, time.monotonic() - t0
+
+
+# ------------------------------------------------------------------ result files
+# A verdict file (--json OUT of drc.py and lvs.py) exists only for a run that finished: a
+# run that did not finish writes OUT's failure file instead (OUT with .error.json for .json)
+# and removes OUT, so `make` runs it again next time while its table can still say why.
+def failure_path(path):
+    return path[:-len(".json")] + ".error.json" if path.endswith(".json") else path + ".error"
+
+
+def _write_json(path, data):
+    import json
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        json.dump(data, f, indent=1)
+    os.replace(tmp, path)
+
+
+def write_verdict(path, res):
+    _write_json(path, res)
+    if os.path.exists(failure_path(path)):
+        os.remove(failure_path(path))
+
+
+def write_failure(path, tool, err):
+    if os.path.exists(path):
+        os.remove(path)
+    _write_json(failure_path(path), {"tool": tool, "error": str(err), "cause": getattr(err, "cause", None),
+                                     "log": getattr(err, "log", None), "retried": getattr(err, "retried", [])})

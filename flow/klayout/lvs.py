@@ -28,7 +28,9 @@ import sys
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-from flow.klayout.kitglue import GlueError, check_gds, kit_lvs_script, kit_python, run_logged, tail  # noqa: E402
+from flow.klayout.kitglue import (CRASH_MARKS, GlueError, KitRunError, KitTimeout, check_gds, first_error,  # noqa: E402
+                                  has_crash_mark, kit_lvs_script, kit_python, kit_retries, kit_timeout,
+                                  run_logged, run_with_retries, tail, write_failure, write_verdict)
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
@@ -378,10 +380,55 @@ def netgen_fallback(gds, cell, netlist, run_dir, run_mode, rc, klog, info):
             "problems": ([] if r["match"] else [note] + r["problems"]), "top_cells": info["top_cells"]}
 
 
-def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=False, timeout=3600):
+def _kit_lvs_once(cmd, run_dir, stem, what, timeout, note):
+    """One run of the kit's run_lvs.py: (rc, seconds, its log, KLayout's log). A run that
+    wrote no lvsdb / netlist raises KitRunError (crashed when KLayout's crash handler spoke)."""
+    klog = os.path.join(run_dir, stem + ".log")
+    want = os.path.join(run_dir, stem + (".lvsdb" if "--net_only" not in cmd else "_extracted.cir"))
+    for stale in (os.path.join(run_dir, stem + ".lvsdb"), klog, os.path.join(run_dir, stem + "_extracted.cir")):
+        if os.path.exists(stale):
+            os.remove(stale)
+    log = os.path.join(run_dir, "kit_lvs.log")
+    try:
+        rc, secs = run_logged(cmd, log, timeout, note)
+    except KitTimeout:
+        raise KitRunError(what, "no end within %d s" % timeout, log, "command: " + " ".join(cmd), hung=True)
+    if not os.path.isfile(want):
+        crashed = has_crash_mark([log, klog]) or rc < 0 or rc >= 128
+        cause = first_error([klog, log]) or "the kit wrote no %s (exit %d)" % (os.path.basename(want), rc)
+        if crashed and not any(m in cause for m in CRASH_MARKS):
+            cause = "KLayout crashed (%s)" % cause
+        raise KitRunError(what, cause, log, "  command: %s\n--- tail of %s ---\n%s" % (" ".join(cmd), log, tail(log)),
+                          crashed=crashed)
+    return rc, secs, log, klog
+
+
+def run_lvs_net_only(gds, cell, run_dir, run_mode="deep", timeout=None, retries=None):
+    """The kit LVS's extraction alone (run_lvs.py --net_only): the path of the extracted
+    netlist, <run_dir>/<stem>_extracted.cir. Crashes and hangs as in run_lvs."""
+    gds = os.path.abspath(gds)
+    run_dir = os.path.abspath(run_dir)
+    timeout = kit_timeout() if timeout is None else timeout
+    check_gds(gds, cell, allow_multiple_tops=True)
+    os.makedirs(run_dir, exist_ok=True)
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    cmd = [kit_python(), kit_lvs_script(), "--layout=" + gds, "--topcell=" + cell, "--run_dir=" + run_dir,
+           "--net_only", "--run_mode=" + run_mode]
+    what = "kit LVS extraction of %s (cell %s)" % (gds, cell)
+    res = run_with_retries(lambda note: {"rc": _kit_lvs_once(cmd, run_dir, stem, what, timeout, note)[0]},
+                           what, retries, LOG)
+    res["netlist"] = os.path.join(run_dir, stem + "_extracted.cir")
+    return res
+
+
+def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=False, timeout=None, retries=None):
+    """The one runner of the kit's LVS. A run that crashed or hung is run again (see
+    drc.run_drc and kitglue.run_with_retries); one that did not finish raises KitRunError
+    naming the log's first error line and the log."""
     gds = os.path.abspath(gds)
     netlist = os.path.abspath(netlist)
     run_dir = os.path.abspath(run_dir)
+    timeout = kit_timeout() if timeout is None else timeout
     if run_mode not in ("flat", "deep"):
         raise GlueError("--run-mode must be flat or deep, not %r" % run_mode)
     info = check_gds(gds, cell, allow_multiple_tops)
@@ -390,24 +437,17 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=Fa
     if not os.path.isfile(script):
         raise GlueError("kit LVS script not found: %s" % script)
     os.makedirs(run_dir, exist_ok=True)
+    what = "kit LVS of %s (cell %s)" % (gds, cell)
+    return run_with_retries(lambda note: _run_lvs(gds, cell, netlist, run_dir, run_mode, info, warnings, what,
+                                                  timeout, note), what, retries, LOG)
+
+
+def _run_lvs(gds, cell, netlist, run_dir, run_mode, info, warnings, what, timeout, note):
     stem = os.path.splitext(os.path.basename(gds))[0]
     lvsdb = os.path.join(run_dir, stem + ".lvsdb")
-    klog = os.path.join(run_dir, stem + ".log")
-    for stale in (lvsdb, klog, os.path.join(run_dir, stem + "_extracted.cir")):
-        if os.path.exists(stale):
-            os.remove(stale)
-    cmd = [kit_python(), script, "--layout=" + gds, "--netlist=" + netlist, "--topcell=" + cell,
+    cmd = [kit_python(), kit_lvs_script(), "--layout=" + gds, "--netlist=" + netlist, "--topcell=" + cell,
            "--run_dir=" + run_dir, "--run_mode=" + run_mode]
-    log = os.path.join(run_dir, "kit_lvs.log")
-    rc, secs = run_logged(cmd, log, timeout)
-    if not os.path.isfile(lvsdb):
-        errs = []
-        for p in (klog, log):
-            if os.path.isfile(p):
-                with open(p, errors="replace") as f:
-                    errs += [ln.strip() for ln in f if "ERROR" in ln]
-        raise GlueError("kit LVS wrote no %s (exit %d).\n  command: %s\n  errors:\n    %s\n--- tail of %s ---\n%s"
-                        % (lvsdb, rc, " ".join(cmd), "\n    ".join(errs[-8:]) or "(none logged)", log, tail(log)))
+    rc, secs, log, klog = _kit_lvs_once(cmd, run_dir, stem, what, timeout, note)
     verdict = kit_verdict(klog)
     if verdict is None and internal_error(klog, log):
         # KLayout 0.30 stops with an internal error in its netlist compare on
@@ -421,7 +461,9 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=Fa
     match = a["xref_match"] and verdict == "match"
     problems = []
     if verdict is None:
-        raise GlueError("kit LVS log %s has no verdict line; tail:\n%s" % (klog, tail(klog)))
+        crashed = has_crash_mark([log, klog])
+        raise KitRunError(what, first_error([klog, log]) or "no verdict line in the kit's log", klog,
+                          "--- tail of %s ---\n%s" % (klog, tail(klog)), crashed=crashed)
     if a["xref_match"] and verdict == "mismatch":
         problems.append("the kit fails the run although devices and nets correspond: strict port "
                         "check (top-level pins missing or mislabeled)")
@@ -474,22 +516,22 @@ def main(argv=None):
     ap.add_argument("--json")
     ap.add_argument("--run-mode", default="flat", choices=("flat", "deep"))
     ap.add_argument("--allow-multiple-tops", action="store_true")
+    ap.add_argument("--timeout", type=int, help="seconds one kit run may take (default %d)" % kit_timeout())
+    ap.add_argument("--retries", type=int, help="runs again after a crash or hang (default %d)" % kit_retries())
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return 2 if e.code else 0
     try:
-        r = run_lvs(a.gds, a.cell, a.netlist, a.run_dir, a.run_mode, a.allow_multiple_tops)
+        r = run_lvs(a.gds, a.cell, a.netlist, a.run_dir, a.run_mode, a.allow_multiple_tops, a.timeout, a.retries)
     except GlueError as e:
         LOG.error("%s", e)
         if a.json:
-            with open(a.json, "w") as f:
-                json.dump({"tool": "lvs", "error": str(e)}, f, indent=1)
+            write_failure(a.json, "lvs", e)
         return 2
     print(format_report(r))
     if a.json:
-        with open(a.json, "w") as f:
-            json.dump(r, f, indent=1)
+        write_verdict(a.json, r)
     return 0 if r["match"] else 1
 
 

@@ -348,16 +348,12 @@ def kit_pad_netlist(pads_gds, pads_cell, run_dir):
     can match the kit CDL's pad subcircuits. The pads' insides are then compared with the
     kit's own extraction of the same cells; what the segment adds (slices, straps, vias)
     is compared with the hand-written netlist."""
-    from flow.klayout.kitglue import kit_lvs_script, kit_python, run_logged
-    os.makedirs(run_dir, exist_ok=True)
-    cmd = [kit_python(), kit_lvs_script(), "--layout=" + os.path.abspath(pads_gds),
-           "--topcell=" + pads_cell, "--run_dir=" + os.path.abspath(run_dir), "--net_only",
-           "--run_mode=deep"]
-    rc, _ = run_logged(cmd, os.path.join(run_dir, "kit_lvs_net_only.log"), 900)
-    stem = os.path.splitext(os.path.basename(pads_gds))[0]
-    cir = os.path.join(run_dir, stem + "_extracted.cir")
-    if rc != 0 or not os.path.isfile(cir):
-        raise FlowError("APS-SEG-006", "kit LVS --net_only on the pads failed (rc %d), see %s" % (rc, run_dir))
+    from flow.klayout.kitglue import GlueError
+    from flow.klayout.lvs import run_lvs_net_only
+    try:
+        cir = run_lvs_net_only(pads_gds, pads_cell, run_dir, "deep", timeout=900)["netlist"]
+    except GlueError as e:
+        raise FlowError("APS-SEG-006", "kit LVS --net_only on the pads failed: %s" % e)
     with open(cir) as f:
         txt = f.read().replace("\n+ ", " ")
     out, ports, skip = ["* the kit LVS's extraction of the kit pads alone, made at build time"], {}, False

@@ -12,8 +12,11 @@
     pad_segment_check.py --spec segment.json --builder apstep-build --out-dir D
                          [--set KEY=JSON ...] [--stages drc,lvs] [--expect-fail STAGE]
 
-Prints a JSON report; exit 0 when every stage passed (or, with --expect-fail STAGE, when
-that stage failed and the report says why), 1 otherwise.
+Prints a JSON report (and writes it to D/report.json); exit 0 when every stage passed (or,
+with --expect-fail STAGE, when that stage failed and the report says why), 1 otherwise, 2
+when a stage could not run (the kit crashed or hung on every try, a build failed): then no
+report.json but D/report.error.json with the cause and the log, so `make` runs it again
+(flow/summary.py --segment prints the main job's line from either).
 """
 import argparse
 import json
@@ -29,6 +32,8 @@ sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath
 from flow.klayout import pad_segment as ps  # noqa: E402
 from flow.klayout.drc import run_drc  # noqa: E402
 from flow.klayout.lvs import run_lvs  # noqa: E402
+from flow.klayout.kitglue import GlueError, write_failure, write_verdict  # noqa: E402
+from flow.errors import FlowError  # noqa: E402
 
 
 def markers(lyrdb_paths):
@@ -120,8 +125,28 @@ def main(argv=None):
     ap.add_argument("--stages", default="drc,lvs")
     ap.add_argument("--expect-fail")
     a = ap.parse_args(argv)
-    spec = ps.load_spec(a.spec, a.set)
     out = os.path.abspath(a.out_dir)
+    os.makedirs(out, exist_ok=True)
+    report_path = os.path.join(out, "report.json")
+    try:
+        report = check(a, out)
+    except (GlueError, FlowError) as e:
+        print("pad_segment_check: %s" % e, file=sys.stderr)
+        write_failure(report_path, "segment", e)
+        return 2
+    write_verdict(report_path, report)
+    ok = all(s["passed"] for s in report["stages"].values())
+    print(json.dumps(report, indent=1))
+    if a.expect_fail:
+        st = report["stages"].get(a.expect_fail)
+        caught = st is not None and not st["passed"]
+        print("expected %s to fail: %s" % (a.expect_fail, "caught" if caught else "NOT caught"))
+        return 0 if caught else 1
+    return 0 if ok else 1
+
+
+def check(a, out):
+    spec = ps.load_spec(a.spec, a.set)
     seg = ps.build(spec, a.builder, out)
     pads = ps.build(spec, a.builder, out, pads_only=True)
     res = dict(seg)
@@ -129,7 +154,7 @@ def main(argv=None):
     top = os.path.join(os.path.dirname(os.path.abspath(a.spec)), spec["cell"] + ".cdl")
     res["lvs_netlist"] = ps.write_lvs_netlist(spec, slices, top, os.path.join(out, spec["cell"] + ".lvs.cdl"))
     stages = a.stages.split(",")
-    report = {"spec": a.spec, "set": a.set, "stages": {}}
+    report = {"spec": a.spec, "set": a.set, "cell": spec["cell"], "stages": {}}
     if "lvs" in stages:
         pl, ports = ps.kit_pad_netlist(pads["gds"], pads["cell"], os.path.join(out, "pads_net_only"))
         res["lvs_netlist_kitx"] = ps.write_kitx_netlist(spec, slices, top, pl, ports,
@@ -137,16 +162,7 @@ def main(argv=None):
         report["stages"]["lvs"] = lvs_stage(seg, res, out)
     if "drc" in stages:
         report["stages"]["drc"] = drc_stage(seg, pads, spec, out)
-    with open(os.path.join(out, "report.json"), "w") as f:
-        json.dump(report, f, indent=1)
-    print(json.dumps(report, indent=1))
-    ok = all(s["passed"] for s in report["stages"].values())
-    if a.expect_fail:
-        st = report["stages"].get(a.expect_fail)
-        caught = st is not None and not st["passed"]
-        print("expected %s to fail: %s" % (a.expect_fail, "caught" if caught else "NOT caught"))
-        return 0 if caught else 1
-    return 0 if ok else 1
+    return report
 
 
 if __name__ == "__main__":

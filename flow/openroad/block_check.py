@@ -235,10 +235,10 @@ def main(argv=None):
 
     threads = []
     if "drc" not in skip:
-        # KLayout 0.30.8 crashed once in the kit's deep-mode DRC of this block (SIGSEGV,
-        # 8 jobs on the machine); such a run is run once more, and the report says so
+        # a run in which KLayout crashed or hung is run again by the runner (seen once here:
+        # SIGSEGV in the kit's deep-mode DRC of this block), and the report says so
         threads.append(threading.Thread(target=run, args=("drc", lambda: kdrc.run_drc(
-            gds, a.design, os.path.join(out, "drc"), crash_retry=1))))
+            gds, a.design, os.path.join(out, "drc")))))
     if "lvs" not in skip:
         threads.append(threading.Thread(target=run, args=("lvs", lambda: klvs.run_lvs(
             gds, a.design, lvs_net, os.path.join(out, "lvs"), run_mode="deep"))))
@@ -253,8 +253,8 @@ def main(argv=None):
     for k in ("drc", "lvs"):
         if k in box:
             d = box[k]
-            keep = ("total", "rules", "seconds", "error", "crash_retried") if k == "drc" else \
-                   ("match", "engine", "kit_verdict", "seconds", "run_mode", "error", "problems",
+            keep = ("total", "rules", "seconds", "error", "retried") if k == "drc" else \
+                   ("match", "engine", "kit_verdict", "seconds", "run_mode", "error", "problems", "retried",
                     "unmatched_pins", "unmatched_nets", "unmatched_devices")
             r[k] = {kk: d[kk] for kk in keep if kk in d}
     r["seconds"] = round(time.time() - t0, 1)

@@ -34,9 +34,19 @@ from flow.spice import drive_sweep  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import power_seq  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
+from flow import targets  # noqa: E402
 
 REPO = rowcells.REPO
-TARGETS = {'cell': 'apstep_lsup_1', 'corner': 'tt', 'area_um2': 57.0, 'delay_ratio': 0.6, 'energy_ratio': 0.5}
+TARGETS = {'cell': 'apstep_lsup_1', 'corner': 'tt', 'area_um2': 57.0, 'delay_ratio': 0.6, 'energy_ratio': 0.5,
+           'issue': 8,
+           # what limits each figure while it is not met (written with the study; the rows go to
+           # reports/targets/cells.json, flow/targets.py)
+           'reason': {'area': 'the two-row frame with the IOVDD NWell and the thick-oxide well rules (NW.b1, '
+                              'NW.c1/d1 0.62 um) takes 24 sites; the up shifter is redesigned in issue 17',
+                      'delay': 'thick-oxide pull-downs driven from the 1.2 V side fight the cross-coupled PMOS '
+                               'latch; the up shifter is redesigned in issue 17',
+                      'energy': 'contention current in the latch while it switches; the up shifter is '
+                                'redesigned in issue 17'}}
 
 
 def e_cycle(m):
@@ -200,6 +210,29 @@ def _xdesc(lo, hi, rail, tol):
     return '%.2f..%.2f' % (lo + 0.0 if abs(lo) >= 0.005 else 0.0, hi + 0.0 if abs(hi) >= 0.005 else 0.0)
 
 
+def target_rows(data):
+    """The stated targets of TARGETS as rows of the targets list (flow/targets.py), each with
+    'what' (the Markdown's first column); [] when the cell is not measured."""
+    t = data['targets']
+    r = data['cells'].get(t['cell'])
+    if not r:
+        return []
+    m = r['metrics'][t['corner']]
+    km = data['kit']['metrics'][t['corner']]
+    area = r['info']['outline']['area_um2']
+    ok_f = m.get('functional')
+    rd = [ratio(m['tpd_rise_s'], km['tpd_rise_s']), ratio(m['tpd_fall_s'], km['tpd_fall_s'])] if ok_f else None
+    re_ = ratio(e_cycle(m), e_cycle(km)) if ok_f else None
+    head = '%s, %s, ' % (t['cell'], t['corner'])
+    out = [('area', 'area', '<= %g um^2' % t['area_um2'], '%.2f um^2' % area, area <= t['area_um2']),
+           ('delay', 'delay rise / fall vs the kit', '<= %gx' % t['delay_ratio'],
+            ' / '.join(_x(v) for v in rd) if rd else 'fails on the bench', bool(rd) and max(rd) <= t['delay_ratio']),
+           ('energy', 'energy per cycle vs the kit', '<= %gx' % t['energy_ratio'],
+            _x(re_) if re_ is not None else 'fails on the bench', re_ is not None and re_ <= t['energy_ratio'])]
+    return [{'issue': t['issue'], 'item': head + what, 'what': what, 'limit': limit, 'measured': measured, 'met': bool(met),
+             'reason': '' if met else t['reason'][key]} for key, what, limit, measured, met in out]
+
+
 def cells_md(data):
     b = data['bench']
     kit = data['kit']
@@ -302,25 +335,16 @@ def cells_md(data):
         L.append('')
     # targets
     t = data['targets']
-    L += ['## Targets (issue 8)', '']
-    r = data['cells'].get(t['cell'])
-    if not r:
+    L += ['## Targets (issue %d)' % t['issue'], '']
+    rows = target_rows(data)
+    if not rows:
         L += ['`%s` is not in cells/: targets not measured.' % t['cell'], '']
     else:
-        m = r['metrics'][t['corner']]
-        km = kit['metrics'][t['corner']]
-        area = r['info']['outline']['area_um2']
-        ok_f = m.get('functional')
-        rd = [ratio(m['tpd_rise_s'], km['tpd_rise_s']), ratio(m['tpd_fall_s'], km['tpd_fall_s'])] if ok_f else None
-        re_ = ratio(e_cycle(m), e_cycle(km)) if ok_f else None
-        L += ['| target (`%s`, %s) | limit | measured | met |' % (t['cell'], t['corner']), '|---|---:|---:|---|',
-              '| area | <= %g um^2 | %.2f um^2 | %s |' % (t['area_um2'], area, 'yes' if area <= t['area_um2'] else 'no'),
-              '| delay rise / fall vs the kit | <= %gx | %s | %s |' % (
-                  t['delay_ratio'], ' / '.join(_x(v) for v in rd) if rd else 'fails on the bench',
-                  ('yes' if max(rd) <= t['delay_ratio'] else 'no') if rd else 'no'),
-              '| energy per cycle vs the kit | <= %gx | %s | %s |' % (
-                  t['energy_ratio'], _x(re_) if re_ is not None else 'fails on the bench',
-                  ('yes' if re_ <= t['energy_ratio'] else 'no') if re_ is not None else 'no'), '']
+        L += ['| target (`%s`, %s) | limit | measured | met |' % (t['cell'], t['corner']), '|---|---:|---:|---|']
+        L += ['| %s | %s | %s | %s |' % (r['what'], r['limit'], r['measured'], 'yes' if r['met'] else 'no')
+              for r in rows]
+        L += ['', 'These rows are also in `reports/targets/cells.json` (the list of stated targets, '
+              '`reports/targets.md`).', '']
     # power sequencing
     tm = data['power_seq_times_s']
     bd = data['iso_bounds_A']
@@ -377,6 +401,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
     ap.add_argument('--out', default=os.path.join(REPO, 'reports', 'cells.md'))
     ap.add_argument('--json', default=os.path.join(REPO, 'build', 'reports', 'cells.json'))
+    ap.add_argument('--targets', default=os.path.join(REPO, 'reports', 'targets', 'cells.json'),
+                    help='the stated targets measured here, for the targets list (flow/targets.py)')
     ap.add_argument('--work', default=os.path.join(REPO, 'build', 'cells_report'))
     ap.add_argument('--builder', default=None)
     ap.add_argument('-j', type=int, default=os.cpu_count() or 2)
@@ -389,7 +415,10 @@ def main(argv=None):
         json.dump(data, f, indent=1, default=str)
     with open(a.out, 'w') as f:
         f.write(md)
-    print('wrote %s and %s' % (os.path.relpath(a.out, REPO), a.json))
+    rows = target_rows(data)
+    if rows:
+        targets.write_topic(a.targets, rows)
+    print('wrote %s, %s and %s' % (os.path.relpath(a.out, REPO), a.json, a.targets))
     drive_fail = [cl for cl in data['drive']['claims'] if cl['failures']]
     bad = bool(data['errors']) or bool(iso_fail) or bool(drive_fail)
     for cl in drive_fail:

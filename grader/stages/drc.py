@@ -20,44 +20,18 @@ MAX_RULES_LISTED = 12
 DECK = "kit run_drc.py --no_density (main deck + sg13g2_maximal extra rules)"
 
 
-CRASH_MARK = "Signal number:"      # KLayout's own crash handler, in the kit's log
-
-
-def _crashed(run_dir):
-    try:
-        with open(os.path.join(run_dir, "kit_drc.log"), errors="replace") as f:
-            return CRASH_MARK in f.read()
-    except OSError:
-        return False
-
-
 def _drc(gds, cell, run_dir, timeout):
-    """The kit's DRC. When KLayout itself crashes or hangs, the run gave no result at all: it is
-    run once more, and the result says so (`crash_retried`). Seen with KLayout 0.30.8 on lab
-    7's row arrangement (stages/abutment.py prepare_row), about 3 in 30 runs: SIGSEGV in its
-    deep-mode teardown (DeepShapeStore destructor), twice, and once no progress at all for
-    900 s at the first rule of the sg13g2_maximal deck (the main deck had taken 9 s); never on
-    the cell alone, and not reproduced in 8 runs in a row. A second failure, or any other, is
-    a tool error (exit 2)."""
+    """The kit's DRC through the project's one runner (flow/klayout/drc.py run_drc): a run in
+    which KLayout crashed or hung gave no result and is run again there (seen with KLayout
+    0.30.8 on lab 7's row arrangement: SIGSEGV in its deep-mode teardown, and once no progress
+    for 900 s at the first rule of the sg13g2_maximal deck); the result then lists it under
+    `retried`. A run that did not finish is a tool error (exit 2) naming the cause and the log."""
     from flow.klayout.kitglue import GlueError
     from flow.klayout.drc import run_drc
-    first = None
-    for attempt in (1, 2):
-        try:
-            r = run_drc(gds, cell, run_dir, timeout=timeout)
-            if first:
-                r["crash_retried"] = first
-            return r
-        except GlueError as e:
-            hung = "timed out" in str(e)
-            if attempt == 1 and (hung or _crashed(run_dir)):
-                first = ("the kit's KLayout %s on the first run (its log kept as kit_drc.crash.log); run again"
-                         % ("did not finish in %d s" % timeout if hung else "crashed (%s)" % CRASH_MARK))
-                log = os.path.join(run_dir, "kit_drc.log")
-                if os.path.exists(log):
-                    os.replace(log, os.path.join(run_dir, "kit_drc.crash.log"))
-                continue
-            raise ToolError("DRC of %s (cell %s) could not run: %s" % (gds, cell, e))
+    try:
+        return run_drc(gds, cell, run_dir, timeout=timeout)
+    except GlueError as e:
+        raise ToolError("DRC of %s (cell %s) could not run: %s" % (gds, cell, e))
 
 
 def run(gds, cell, run_dir, timeout, abutment=None):
@@ -86,9 +60,10 @@ def run(gds, cell, run_dir, timeout, abutment=None):
                       "description": v.get("description", ""), "cell": v.get("cell", cell)})
     res.details = {"deck": DECK, "total": r["total"], "rules": rules,
                    "report_db": [paths.rel(p) for p in r["lyrdb"]], "kit_seconds": r["seconds"]}
-    retried = [x for x in (r, ra) if x and x.get("crash_retried")]
+    retried = [x for x in (r, ra) if x and x.get("retried")]
     if retried:
         res.details["crash_retried"] = [x["cell"] for x in retried]
+        res.details["retried_runs"] = [dict(run, cell=x["cell"]) for x in retried for run in x["retried"]]
     abut_words = ""
     if prep is not None:
         prep["passed"] = not prep["faults"]

@@ -92,7 +92,8 @@ def setUpModule():
     os.makedirs(OUT, exist_ok=True)
     rc, so, se = run([os.path.join(KL, "kit_levelup.py"), "--out-dir", os.path.join(OUT, "kit")])
     if rc != 0:
-        raise unittest.SkipTest("cannot cut the kit's LevelUp (kit missing?): %s" % se)
+        # a test that cannot run fails: never skipped
+        raise RuntimeError("cannot cut the kit's LevelUp (kit missing?): %s" % se)
     info = json.loads(so)
     GDS, CDL, KIT_CDL = info["gds"], info["cdl"], info["kit_cdl"]
 

@@ -2,8 +2,8 @@
 """The kit DRC's result cache (flow/klayout/drc.py): the same layout bytes and cell checked a
 second time get the first run's report (the same rules, counts and places, the report
 database copied into the new run folder, `cached` set); a layout that differs by one shape
-is checked again (its own markers); APSTEP_DRC_CACHE=off always runs the kit. And the
-crash retry: a KLayout crash is run again once when the caller asks (crash_retry=1). Uses a lab
+is checked again (its own markers); APSTEP_DRC_CACHE=off always runs the kit. (Crashes and
+hangs, never cached: test_kit_runner.py.) Uses a lab
 slice with a Metal1 sliver added (two M1 markers) so the cached report is not an empty one.
 Prints PASS/FAIL lines; exit 1 on any failure."""
 import os
@@ -60,32 +60,7 @@ def main():
     fourth = drc.run_drc(copy, "apstep_ls_cc6t", os.path.join(work, "run4"))
     rec("APSTEP_DRC_CACHE=off runs the kit", not fourth.get("cached") and fourth["rules"] == first["rules"],
         fourth.get("cached"))
-    # a KLayout crash (its log shows the crash handler's mark) is run once more when asked,
-    # and said; any other failure, or a second crash, raises (the kit run faked here)
-    calls = []
-
-    def fake(gds_, cell_, run_dir, info, timeout, outcomes):
-        calls.append(1)
-        what = outcomes[len(calls) - 1]
-        os.makedirs(run_dir, exist_ok=True)
-        with open(os.path.join(run_dir, "kit_drc.log"), "w") as f:
-            f.write("ERROR: Signal number: 11\n" if what == "crash" else "ERROR: something else\n")
-        if what == "ok":
-            return {"total": 0, "rules": {}, "clean": True}
-        raise drc.GlueError("kit DRC failed (%s)" % what)
-    real = drc._run_drc
-    for outcomes, retry, expect in ((["crash", "ok"], 1, "retried"), (["crash", "ok"], 0, "raises"),
-                                    (["other", "ok"], 1, "raises"), (["crash", "crash"], 1, "raises")):
-        calls.clear()
-        drc._run_drc = lambda g, c, r, i, t, o=outcomes: fake(g, c, r, i, t, o)
-        try:
-            got = drc.run_drc(gds, "apstep_ls_cc6t", os.path.join(work, "crash%d" % len(res)), crash_retry=retry)
-            ok = expect == "retried" and len(got.get("crash_retried", [])) == 1 and len(calls) == 2
-        except drc.GlueError:
-            ok = expect == "raises"
-        finally:
-            drc._run_drc = real
-        rec("kit runs %s with crash_retry=%d: %s" % ("+".join(outcomes), retry, expect), ok, calls)
+    # (a KLayout crash or hang is run again, and never cached: tests/integration/test_kit_runner.py)
     shutil.rmtree(work, ignore_errors=True)
     print("%d passed, %d failed" % (sum(res), len(res) - sum(res)))
     return 0 if all(res) else 1

@@ -4,8 +4,8 @@ list comes from its kind, and the level-shifter collections keep working: all_la
 labs 1-5 but not lab 7, loading lab 7 for a level-shifter-only command (--kit, make reports)
 is refused with a message saying how to grade it, and damaged copies of its grading.json
 (a role missing, a wrong kind, no bench script, a stage without points, a bias pin renamed,
-no tail currents, a slice count on a row template) are refused; the DRC stage reruns the
-kit's DRC once after a KLayout crash or hang, and only then (run_drc faked). Grading itself:
+no tail currents, a slice count on a row template) are refused; the DRC stage's kit runner
+reruns a KLayout crash or hang, and only those (one kit attempt faked). Grading itself:
 test_grader_lab7.py (integration.stscl.grader.*). Exit 1 on any failure."""
 import copy
 import json
@@ -67,47 +67,60 @@ for what, mut in (('role XN missing', lambda d: d['pins'].pop('XN')), ('unknown 
     except ConfigError:
         rec('damaged grading.json (%s) refused' % what, True)
 
-# The DRC stage reruns the kit's DRC once when KLayout crashed or hung (seen on lab 7's row
-# arrangement), never when the DRC ran and failed otherwise, and never twice: run_drc faked.
+# The DRC stage goes through the project's one kit runner (flow/klayout/drc.py run_drc), which
+# runs a crashed or hung kit run again (seen on lab 7's row arrangement): one attempt of the kit
+# faked here (drc._run_drc). The stage says a retry; a crash that persists, or any other
+# failure, is a tool error naming the cause; a failure that is no crash is not run again.
 import tempfile  # noqa: E402
 from grader.stages import drc as drcstage  # noqa: E402
 from grader.errors import ToolError  # noqa: E402
-from flow.klayout import drc as kitdrc  # noqa: E402  flow/klayout/drc.py (on sys.path through grader.paths)
-from flow.klayout.kitglue import GlueError  # noqa: E402
+from flow.klayout import drc as kitdrc  # noqa: E402
+from flow.klayout.kitglue import KitRunError  # noqa: E402
 
 
-def fake_runs(outcomes):
+def fake_attempts(outcomes):
     calls = []
 
-    def run_drc(gds, cell, run_dir, timeout=None):
-        what = outcomes[len(calls)]
+    def attempt(gds, cell, run_dir, info, timeout, note=()):
+        what = outcomes[min(len(calls), len(outcomes) - 1)]
         calls.append(what)
-        with open(os.path.join(run_dir, 'kit_drc.log'), 'w') as f:
-            f.write('Signal number: 11\n' if what == 'crash' else 'log\n')
+        log = os.path.join(run_dir, 'kit_drc.log')
+        os.makedirs(run_dir, exist_ok=True)
+        with open(log, 'w') as f:
+            f.write('ERROR: Signal number: 11\n' if what == 'crash' else 'log\n')
         if what == 'ok':
-            return {'cell': cell, 'total': 0}
-        raise GlueError({'crash': 'kit DRC failed: the kit\'s log shows a Python exception',
-                         'hang': 'kit script timed out after 300 s: ...',
-                         'other': 'kit DRC failed: deck(s) did not run: main'}[what])
-    return run_drc, calls
+            return {'cell': cell, 'total': 0, 'clean': True, 'rules': {}, 'lyrdb': []}
+        raise KitRunError('kit DRC of %s' % cell, {'crash': 'ERROR: Signal number: 11', 'hang': 'no end within 300 s',
+                                                   'other': 'deck(s) did not run: main'}[what], log,
+                          crashed=what == 'crash', hung=what == 'hang')
+    return attempt, calls
 
 
-real = kitdrc.run_drc
+real = kitdrc._run_drc
+os.environ['APSTEP_DRC_CACHE'] = 'off'
+os.environ.pop('APSTEP_KIT_RETRIES', None)
 try:
-    for outcomes, want in ((['crash', 'ok'], 'retried'), (['hang', 'ok'], 'retried'), (['ok'], 'first'),
-                           (['crash', 'crash'], 'tool error'), (['other'], 'tool error')):
-        kitdrc.run_drc, calls = fake_runs(outcomes)
-        with tempfile.TemporaryDirectory(prefix='drc_retry_') as d:
+    with tempfile.TemporaryDirectory(prefix='drc_retry_') as d:
+        import klayout.db as kdb
+        ly = kdb.Layout()
+        ly.create_cell('c').shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+        gds = os.path.join(d, 'x.gds')
+        ly.write(gds)
+        for outcomes, want, runs in ((['crash', 'ok'], 'retried', 2), (['hang', 'ok'], 'retried', 2),
+                                     (['ok'], 'first', 1), (['crash'], 'tool error', 3),
+                                     (['other', 'ok'], 'tool error', 1)):
+            kitdrc._run_drc, calls = fake_attempts(outcomes)
+            run_dir = os.path.join(d, '_'.join(outcomes))
+            why = ''
             try:
-                r = drcstage._drc('x.gds', 'c', d, 300)
-                got = 'retried' if r.get('crash_retried') else 'first'
-            except ToolError:
-                got = 'tool error'
-            kept = os.path.isfile(os.path.join(d, 'kit_drc.crash.log'))
-        rec('DRC stage after %s: %s (%d run(s))' % (' then '.join(outcomes), want, len(calls)),
-            got == want and len(calls) == len(outcomes) and kept == (outcomes[0] in ('crash', 'hang')),
-            (got, calls, kept))
+                r = drcstage._drc(gds, 'c', run_dir, 300)
+                got = 'retried' if r.get('retried') else 'first'
+            except ToolError as e:
+                got, why = 'tool error', str(e)
+            named = want != 'tool error' or ('did not finish' in why and 'kit_drc.log' in why.splitlines()[0])
+            rec('DRC stage after %s: %s (%d run(s))' % (' then '.join(outcomes), want, runs),
+                got == want and len(calls) == runs and named, (got, calls, why[:300]))
 finally:
-    kitdrc.run_drc = real
+    kitdrc._run_drc = real
 print('%d passed, %d failed' % (res.count(True), res.count(False)))
 sys.exit(0 if all(res) else 1)

@@ -116,6 +116,23 @@ add_test(NAME integration.summary
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_summary.py)
 set_tests_properties(integration.summary PROPERTIES TIMEOUT 60)
 
+# The one runner of the kit's DRC and LVS on a stand-in kit (tests/cases/fake_kit), through
+# make's own DRC rule: a crash is run again and said, one that persists leaves no JSON and
+# names its cause and log, the next make runs it again; hangs; LVS (about 10 s, no kit run).
+add_test(NAME integration.kit_runner
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_kit_runner.py)
+set_tests_properties(integration.kit_runner PROPERTIES TIMEOUT 300)
+
+# The one list of stated targets (flow/targets.py: reports/targets/*.json -> reports/targets.md,
+# malformed files named), the run's closing summary (flow/ci_summary.py: ten longest tests,
+# skips fail, rows not met after the count), and `make release` refusing while a row is not
+# met (flow/release.py on a temporary clone; no tag in the repository). About 3 s.
+add_test(NAME integration.targets
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_targets.py)
+add_test(NAME integration.release
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_release.py)
+set_tests_properties(integration.targets integration.release PROPERTIES TIMEOUT 120)
+
 # The kit DRC's result cache (flow/klayout/drc.py): a hit gives the first run's report, a
 # layout one shape apart misses, APSTEP_DRC_CACHE=off runs the kit (three kit runs).
 add_test(NAME integration.drc_cache

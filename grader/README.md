@@ -101,15 +101,18 @@ clean, those of rules the cell alone does not break), with the first location;
 `details.abutment.kind` is `row`. It costs a second kit DRC run in parallel (the row is about
 1.5 times the cell's DRC time).
 
-The kit's DRC is run once more when KLayout crashes (its own crash handler's "Signal
-number:" in the log) or does not finish within the lab's `timeouts_s.drc`. Seen with KLayout
+The kit's DRC and LVS go through the project's one runner (`flow/klayout/drc.py`, `lvs.py`),
+which runs the kit again (twice at most) when KLayout crashes (its own crash handler's
+"Signal number:" in the log) or does not finish within the lab's `timeouts_s.drc`, and asks
+for one thread in the kit's sg13g2_maximal deck, where the crashes were. Seen with KLayout
 0.30.8 on lab 7's row arrangement, about 3 in 30 runs: SIGSEGV in its deep-mode teardown
 twice, and once no progress for 900 s at the first rule of the sg13g2_maximal deck (whose
 main deck had taken 9 s); never on a cell alone, not reproduced in 8 runs in a row. Lab 7
 therefore sets `"timeouts_s": {"drc": 300}` (its DRC stage took 20 to 65 s, up to 97 s for
-the row on a machine loaded 14 on 8 cores), so a hang costs 5 min, not 15. The first log is
-kept as `kit_drc.crash.log` and the stage's details say `crash_retried`. A second failure is
-a tool error (exit 2).
+the row on a machine loaded 14 on 8 cores), so a hang costs 5 min, not 15. Each earlier log is
+kept as `kit_drc.log.attempt<N>` and the stage's details say `crash_retried` (the cells) and
+`retried_runs` (cause and log of each). A crash that persists, or any other failure, is a
+tool error (exit 2) whose first line names the cause and the log.
 
 `thick_oxide_on_3v3_side` does not rely on LVS: from the extracted netlist and the
 transient it takes, per transistor, the largest |Vgs|, |Vgd|, |Vds|; any `sg13_lv_*`
