@@ -16,7 +16,11 @@ On DIR/6_final.gds and DIR/6_final.odb (ORFS results):
   * OpenSTA (block_sta.tcl) with the kit's and apstep's Liberty at tt and ss: worst slacks,
     the paths through each level shifter, and every warning that names an apstep library.
   * A small PNG of the routed block (flow/klayout/snapshot.py).
-Writes one JSON with everything; exit 0 when every check passes, 1 otherwise, 2 on error.
+Writes one JSON with everything; exit 0 when every check passes, 1 otherwise, 2 on error
+or when the kit's DRC or LVS did not finish (then the JSON is OUT's failure file,
+check.error.json, and OUT is not written, so `make block-check` runs again). A negative
+setup or hold slack at a sign-off corner (tt, ss) fails, naming the worst path and each
+level shifter on a failing path. `--rejudge CHECK.json` judges a JSON written before again.
 """
 import argparse
 import json
@@ -33,9 +37,11 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout import drc as kdrc  # noqa: E402
 from flow.klayout import lvs as klvs  # noqa: E402
+from flow.klayout.kitglue import failure_path, write_verdict  # noqa: E402
 
 APSTEP_CELLS = ["apstep_lsup_1", "apstep_lsup_2", "apstep_lsup_4", "apstep_lsupen_1",
                 "apstep_lsdn_1", "apstep_lsdn_2"]
+SIGNOFF_CORNERS = ("tt", "ss")      # block_sta.tcl's define_corners
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 PLATFORM_DIR = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2")
 KIT_CDL = os.path.join(PLATFORM_DIR, "cdl", "sg13g2_stdcell.cdl")
@@ -114,16 +120,10 @@ def sta(results, design, views, out_dir):
     log = os.path.join(out_dir, "sta.log")
     rc, text, secs = openroad(os.path.join(HERE, "block_sta.tcl"), env, log)
     res = {"rc": rc, "log": log, "paths_report": env["BLOCK_STA_OUT"], "seconds": round(secs, 1),
-           "parasitics": None, "worst_setup": {}, "worst_hold": {}, "through": {},
-           "apstep_warnings": [], "warnings": 0}
+           "parasitics": None, "worst_setup": {}, "worst_hold": {}, "worst_path": {}, "through": {},
+           "through_hold": {}, "apstep_warnings": [], "warnings": 0}
+    parse_sta_lines(text, res)
     for ln in text.splitlines():
-        m = re.match(r"worst_(setup|hold) (\w+) worst slack (\S+)", ln)
-        if m:
-            res["worst_" + m.group(1)][m.group(2)] = float(m.group(3))
-        m = re.match(r"through (\S+) (\w+) (\S+) (\S+) (\S+)", ln)
-        if m:
-            res["through"].setdefault(m.group(1), {})[m.group(2)] = {
-                "start": m.group(3), "end": m.group(4), "slack": float(m.group(5))}
         if ln.startswith("parasitics "):
             res["parasitics"] = ln.split()[1]
         if "WARNING" in ln or "Warning" in ln:
@@ -131,6 +131,47 @@ def sta(results, design, views, out_dir):
             if "apstep" in ln:
                 res["apstep_warnings"].append(ln.strip())
     return res
+
+
+def parse_sta_lines(text, res):
+    """block_sta.tcl's lines into res (worst_setup/worst_hold {corner: slack}, worst_path
+    {setup|hold: {corner: {start, end}}}, through / through_hold {inst: {corner: path}})."""
+    for ln in text.splitlines():
+        m = re.match(r"worst_(setup|hold) (\w+) worst slack (\S+)(?: from (\S*) to (\S*))?", ln)
+        if m:
+            try:
+                res["worst_" + m.group(1)][m.group(2)] = float(m.group(3))
+            except ValueError:      # no path at all at that corner: said by the verdict
+                continue
+            if m.group(4) is not None:
+                res["worst_path"].setdefault(m.group(1), {})[m.group(2)] = {"start": m.group(4), "end": m.group(5)}
+        m = re.match(r"(through|through_hold) (\S+) (\w+) (\S+) (\S+) (\S+)", ln)
+        if m:
+            res[m.group(1)].setdefault(m.group(2), {})[m.group(3)] = {
+                "start": m.group(4), "end": m.group(5), "slack": float(m.group(6))}
+    return res
+
+
+def slack_failures(s, st):
+    """A negative setup or hold slack at a sign-off corner (block_sta.tcl's corners): one
+    failure each, naming the worst path and every level shifter on a path that fails there
+    (from the paths through each level shifter's output)."""
+    masters = {d["inst"]: d["master"] for d in (st or {}).get("ls", [])}
+    bad = []
+    for kind, through_key in (("setup", "through"), ("hold", "through_hold")):
+        for c, slack in sorted(s.get("worst_" + kind, {}).items()):
+            if slack >= 0:
+                continue
+            path = s.get("worst_path", {}).get(kind, {}).get(c, {})
+            on = sorted((p["slack"], inst) for inst, by in s.get(through_key, {}).items()
+                        for cc, p in by.items() if cc == c and p["slack"] < 0)
+            shifters = ("; level shifter(s) on failing paths: " + ", ".join(
+                "%s (%s, slack %.3f ns, %s -> %s)" % (inst, masters.get(inst, "?"), sl,
+                                                       s[through_key][inst][c]["start"], s[through_key][inst][c]["end"])
+                for sl, inst in on)) if on else "; no level shifter on a failing path"
+            bad.append("STA: %s slack %.3f ns at %s, worst path %s -> %s%s"
+                       % (kind, slack, c, path.get("start", "?"), path.get("end", "?"), shifters))
+    return bad
 
 
 def png(gds, design, out, width=560):
@@ -176,27 +217,37 @@ def verdict(r, design):
             bad.append("STA run failed (rc %d)" % s["rc"])
         if s["apstep_warnings"]:
             bad.append("STA: %d warnings about apstep libraries" % len(s["apstep_warnings"]))
-        for c in ("tt", "ss"):
+        for c in SIGNOFF_CORNERS:
             if c not in s["worst_setup"]:
                 bad.append("STA: no worst slack at %s" % c)
+        bad += slack_failures(s, st)
         if st:
             for d in st["ls"]:
                 got = s["through"].get(d["inst"], {})
-                if "tt" not in got or "ss" not in got:
-                    bad.append("STA: no timing path through %s at tt and ss" % d["inst"])
+                if any(c not in got for c in SIGNOFF_CORNERS):
+                    bad.append("STA: no timing path through %s at %s" % (d["inst"], " and ".join(SIGNOFF_CORNERS)))
     return bad
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--results", required=True)
-    ap.add_argument("--design", required=True)
-    ap.add_argument("--out", required=True)
+    ap.add_argument("--rejudge", metavar="CHECK_JSON",
+                    help="judge a check JSON written before (or edited) again; print and exit as a run would")
+    ap.add_argument("--results")
+    ap.add_argument("--design")
+    ap.add_argument("--out")
     ap.add_argument("--views", default=os.path.join(ROOT, "views"))
     ap.add_argument("--json")
     ap.add_argument("--png")
     ap.add_argument("--skip", default="")
     a = ap.parse_args(argv)
+    if a.rejudge:
+        with open(a.rejudge) as f:
+            r = json.load(f)
+        r["failed"] = verdict(r, r.get("design"))
+        return finish(r, None)
+    if not (a.results and a.design and a.out):
+        ap.error("--results, --design and --out are required (or --rejudge)")
     skip = set(filter(None, a.skip.split(",")))
     out = os.path.abspath(a.out)
     os.makedirs(out, exist_ok=True)
@@ -259,12 +310,31 @@ def main(argv=None):
             r[k] = {kk: d[kk] for kk in keep if kk in d}
     r["seconds"] = round(time.time() - t0, 1)
     r["failed"] = verdict(r, a.design)
-    if a.json:
-        with open(a.json, "w") as f:
-            json.dump(r, f, indent=1, sort_keys=True)
+    return finish(r, a.json)
+
+
+def finish(r, json_path):
+    """Writes the check JSON, prints the failures and the verdict line; the exit status.
+    A DRC or LVS run that did not finish (the kit crashed or hung on every try) is no
+    verdict: exit 2, and its JSON goes to the failure file (check.error.json), so `make
+    block-check` runs it again."""
+    unfinished = ["%s did not finish: %s" % (k.upper(), r[k]["error"].splitlines()[0])
+                  for k in ("drc", "lvs") if isinstance(r.get(k), dict) and r[k].get("error")]
+    if json_path:
+        if unfinished:
+            if os.path.exists(json_path):
+                os.remove(json_path)
+            with open(failure_path(json_path), "w") as f:
+                json.dump(dict(r, error="; ".join(unfinished)), f, indent=1, sort_keys=True)
+        else:
+            write_verdict(json_path, r)
     for b in r["failed"]:
         print("FAIL " + b)
-    print("block_check %s: %s (%.0f s)" % (a.design, "pass" if not r["failed"] else "FAIL", r["seconds"]))
+    if unfinished:
+        print("block_check %s: no verdict (%s)" % (r.get("design"), "; ".join(unfinished)))
+        return 2
+    print("block_check %s: %s (%.0f s)" % (r.get("design"), "pass" if not r["failed"] else "FAIL",
+                                            r.get("seconds", 0)))
     return 0 if not r["failed"] else 1
 
 

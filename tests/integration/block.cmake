@@ -16,6 +16,11 @@ add_test(NAME integration.block.recipe
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block.py recipe
           --root ${CMAKE_SOURCE_DIR} --build ${BLOCK_TEST_DIR})
 set_tests_properties(integration.block.recipe PROPERTIES TIMEOUT 60 FIXTURES_REQUIRED block_built)
+# block_check.py's verdict on faked STA results: a negative setup or hold slack fails, naming
+# the path and the level shifter on it (no OpenROAD run, about 1 s)
+add_test(NAME integration.block.verdict
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block_verdict.py)
+set_tests_properties(integration.block.verdict PROPERTIES TIMEOUT 60)
 foreach(fault iovdd swap)
   add_test(NAME integration.block.damage_${fault}
     COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block_damage.py

@@ -78,7 +78,9 @@ def do_checks(a):
     rc = make(a.root, a.build, "block-check")
     path = os.path.join(a.build, "check.json")
     if not os.path.isfile(path):
-        print("FAIL: no %s (rc %d)" % (path, rc))
+        failed = os.path.join(a.build, "check.error.json")   # a kit run that did not finish
+        why = json.load(open(failed)).get("error") if os.path.isfile(failed) else "no failure file either"
+        print("FAIL: no %s (rc %d): %s" % (path, rc, why))
         return 1
     with open(path) as f:
         r = json.load(f)

@@ -66,6 +66,8 @@ What the library states about its drives (flow/spice/drive_sweep.py `CLAIMS`), c
 | delay rise / fall vs the kit | <= 0.6x | 0.84x / 0.89x | no |
 | energy per cycle vs the kit | <= 0.5x | 0.60x | no |
 
+These rows are also in `reports/targets/cells.json` (the list of stated targets, `reports/targets.md`).
+
 ## Power sequencing (IHP-Open-PDK issue 761)
 
 `flow/spice/power_seq.py` on the same extracted netlists: IOVDD on throughout; VDD 0 V for 200 ns, ramped 0 -> VDD in 1000 ns, on for 500 ns, ramped back to 0 in 1000 ns, 0 V for 300 ns; and a DC point with VDD floating (1 GOhm to VSS). A is held: at 0, or at its own domain's supply (A=VDD follows the VDD ramp; a down shifter's A=IOVDD is steady). X columns give X in V over each window (`0`: within 5 % of IOVDD of 0 V; `high`: that close to X's rail, IOVDD, or VDD for a down shifter; a range when it moves). Currents drawn from the supply; peak = largest |i| over the sequence; "off" = I(IOVDD) at the end of the first VDD-off window. With isolation asserted a cell must keep X at its stated level throughout and draw at most 1.0 uA peak from IOVDD (1.0 nA static with VDD floating).
