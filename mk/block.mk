@@ -48,7 +48,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_CELL_GDS) $(BLOCK_INPUTS)
 block-check: $(BLOCK_BUILD)/check.json
 $(BLOCK_BUILD)/check.json: $(BLOCK_RESULTS)/6_final.gds flow/openroad/block_check.py
 	-$(PY) flow/openroad/block_check.py --results $(BLOCK_RESULTS) --design $(BLOCK) \
-	    --out $(BLOCK_BUILD)/check --json $@ --png $(BLOCK_BUILD)/$(BLOCK).png
+	    --out $(BLOCK_BUILD)/check --json $@ --png $(BLOCK_BUILD)/$(BLOCK).png --require-all-cells
 
 block-report: $(BLOCK_BUILD)/check.json flow/openroad/block_report.py
 	$(PY) flow/openroad/block_report.py --check $< --flow-time $(BLOCK_BUILD)/flow_time.txt \

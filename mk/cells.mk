@@ -5,6 +5,8 @@
 # print a table of each. Part of the main job (`make`).
 #
 #   make cells        the tables of every row cell and of lab 7's cells
+#   make row-gds      only the library row cells' GDS, in $(BUILD)/gds (what an ORFS design's
+#                     APSTEP_GDS_DIR names; no DRC or LVS)
 ROW_SOURCES     := $(sort $(wildcard cells/*/*.symlay))
 ROW_CELLS       := $(basename $(notdir $(ROW_SOURCES)))
 LAB_ROW_SOURCES := $(sort $(wildcard labs/*/cells/*/*.symlay))
@@ -17,8 +19,10 @@ ROW_GDS  := $(ALL_ROW_CELLS:%=$(BUILD)/gds/%.gds)
 ROW_DRC  := $(ALL_ROW_CELLS:%=$(BUILD)/reports/%.drc.json) $(ALL_ROW_CELLS:%=$(BUILD)/reports/%_abut.drc.json)
 ROW_LVS  := $(ALL_ROW_CELLS:%=$(BUILD)/reports/%.lvs.json)
 
-.PHONY: cells
+.PHONY: cells row-gds
 all: cells
+
+row-gds: $(ROW_CELLS:%=$(BUILD)/gds/%.gds)
 
 # Row cells are built alone (no slice array); the frame file is a prerequisite.
 $(ROW_GDS): $(BUILD)/gds/%.gds: %.symlay templates/row.tmpl $(BUILDER)

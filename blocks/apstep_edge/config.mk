@@ -8,6 +8,10 @@ BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export VERILOG_FILES = $(BLOCK_DIR)/apstep_edge.v
 export SDC_FILE      = $(BLOCK_DIR)/apstep_edge.sdc
 
+# The design's own hook, set before the recipe: apstep.mk keeps it and runs it after its own
+# POST_FILLCELL_TCL (edge_fill_note.tcl says so in the log).
+export POST_FILLCELL_TCL = $(BLOCK_DIR)/edge_fill_note.tcl
+
 # This repository (a user's design sets it to wherever apstep lies).
 APSTEP_ROOT ?= $(abspath $(BLOCK_DIR)/../..)
 # --- the apstep recipe (README "Row cells in your own ORFS design"), line for line

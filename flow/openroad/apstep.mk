@@ -2,10 +2,11 @@
 # on the ihp-sg13g2 platform. In the design's config.mk, after PLATFORM and DESIGN_NAME:
 #
 #     APSTEP_ROOT    = /path/to/apstep            # this repository
-#     APSTEP_GDS_DIR = /path/to/apstep/build/gds  # the row cells' GDS (`make cells` there)
+#     APSTEP_GDS_DIR = /path/to/apstep/build/gds  # the row cells' GDS (`make row-gds` there)
 #     include $(APSTEP_ROOT)/flow/openroad/apstep.mk
 #
-# and give the IOVDD ring room: CORE_MARGIN (or DIE_AREA/CORE_AREA) of at least 25 um.
+# and give the IOVDD ring room: 25 um between core and die edge (DIE_AREA/CORE_AREA, or
+# CORE_MARGIN = 25 in a design sized by CORE_UTILIZATION: the platform's default is 17.5).
 # Instance the cells in the Verilog by name (apstep_lsup_1 ... apstep_lsdn_2); synthesis
 # never picks them by itself (DONT_USE_CELLS).
 APSTEP_ROOT    ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
@@ -22,15 +23,37 @@ export ADDITIONAL_GDS       += $(foreach c,$(APSTEP_CELLS),$(APSTEP_GDS_DIR)/$(c
 # Level shifters are instanced by hand, never inferred as buffers by Yosys/ABC.
 export DONT_USE_CELLS       += $(APSTEP_CELLS)
 
+# Your design's own values are composed with apstep's, never dropped: a hook your config.mk
+# set before this include (PRE_FLOORPLAN_TCL, PRE_GLOBAL_ROUTE_TCL, POST_DETAIL_PLACE_TCL,
+# POST_FILLCELL_TCL) is kept as APSTEP_USER_<hook> and runs right after apstep's own hook;
+# a PDN_TCL of your own stops the flow with a message (the apstep cells need the IOVDD grid of
+# apstep_pdn.tcl: build yours on it and name it in APSTEP_PDN_TCL); your FILL_CELLS is kept
+# (a warning when it holds the kit's decap cells, which the kit DRC's M1.b fails).
+APSTEP_HOOKS := $(APSTEP_ROOT)/flow/openroad
+apstep_user_hook = $(strip $(filter-out $(2),$(strip $($(1)))))
+
 # IOVDD: ring + Metal3 stripe per row pair (apstep_pdn.tcl), Via2 onto each cell's
 # IOVDD bar and a supply check before global routing (apstep_iovdd.tcl).
 # 3.3 V nets and apstep instances dont_touch: no 1.2 V buffer on them (apstep_floorplan.tcl).
-export PRE_FLOORPLAN_TCL    = $(APSTEP_ROOT)/flow/openroad/apstep_floorplan.tcl
-export PDN_TCL              = $(APSTEP_ROOT)/flow/openroad/apstep_pdn.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(APSTEP_ROOT)/flow/openroad/apstep_iovdd.tcl
+export APSTEP_USER_PRE_FLOORPLAN_TCL := $(call apstep_user_hook,PRE_FLOORPLAN_TCL,$(APSTEP_HOOKS)/apstep_floorplan.tcl)
+export PRE_FLOORPLAN_TCL    = $(APSTEP_HOOKS)/apstep_floorplan.tcl
+APSTEP_PDN_TCL ?= $(APSTEP_HOOKS)/apstep_pdn.tcl
+ifneq ($(call apstep_user_hook,PDN_TCL,$(APSTEP_PDN_TCL)),)
+$(error apstep.mk: PDN_TCL is set to $(PDN_TCL), but the apstep cells need the IOVDD grid of $(APSTEP_HOOKS)/apstep_pdn.tcl (ring, a Metal3 stripe per row pair): build your grid on that file and name your script in APSTEP_PDN_TCL instead of PDN_TCL)
+endif
+export PDN_TCL              = $(APSTEP_PDN_TCL)
+export APSTEP_USER_PRE_GLOBAL_ROUTE_TCL := $(call apstep_user_hook,PRE_GLOBAL_ROUTE_TCL,$(APSTEP_HOOKS)/apstep_iovdd.tcl)
+export PRE_GLOBAL_ROUTE_TCL = $(APSTEP_HOOKS)/apstep_iovdd.tcl
 # Two-row cells on VSS-bottom rows, no two apstep cells across one rail, a free site right
 # of each down shifter (apstep_rows.tcl, after detailed placement; apstep_fill.tcl).
-export POST_DETAIL_PLACE_TCL = $(APSTEP_ROOT)/flow/openroad/apstep_rows.tcl
-export POST_FILLCELL_TCL     = $(APSTEP_ROOT)/flow/openroad/apstep_fill.tcl
-# The kit's decap cells break M1.b in the kit DRC: fill with fill cells only.
+export APSTEP_USER_POST_DETAIL_PLACE_TCL := $(call apstep_user_hook,POST_DETAIL_PLACE_TCL,$(APSTEP_HOOKS)/apstep_rows.tcl)
+export POST_DETAIL_PLACE_TCL = $(APSTEP_HOOKS)/apstep_rows.tcl
+export APSTEP_USER_POST_FILLCELL_TCL := $(call apstep_user_hook,POST_FILLCELL_TCL,$(APSTEP_HOOKS)/apstep_fill.tcl)
+export POST_FILLCELL_TCL     = $(APSTEP_HOOKS)/apstep_fill.tcl
+# The kit's decap cells break M1.b in the kit DRC: fill with fill cells only, unless the
+# design chose its own fill cells.
+ifeq ($(strip $(FILL_CELLS)),)
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
+else ifneq ($(filter sg13g2_decap%,$(FILL_CELLS)),)
+$(warning apstep.mk: FILL_CELLS keeps your $(filter sg13g2_decap%,$(FILL_CELLS)): the kit DRC's M1.b fails on the kit's decap cells (use sg13g2_fill_1 sg13g2_fill_2))
+endif

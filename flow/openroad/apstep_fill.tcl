@@ -36,5 +36,10 @@ proc apstep_clear_blockages { } {
   utl::info FLW 9121 "apstep: $removed fill cells taken out of [llength [$block getBlockages]] blockages"
 }
 apstep_clear_blockages
+# A hook the design had set itself (flow/openroad/apstep.mk keeps it as
+# APSTEP_USER_POST_FILLCELL_TCL): it runs right after this one, before the database is written.
+if { [info exists ::env(APSTEP_USER_POST_FILLCELL_TCL)] && $::env(APSTEP_USER_POST_FILLCELL_TCL) != "" } {
+  source $::env(APSTEP_USER_POST_FILLCELL_TCL)
+}
 # ORFS writes 5_3_fillcell.odb before this hook: write it again with the change.
 orfs_write_db $::env(RESULTS_DIR)/5_3_fillcell.odb

@@ -32,3 +32,9 @@ proc apstep_protect_hv_nets { } {
   utl::info FLW 9131 "apstep: $nets 3.3 V nets set dont_touch"
 }
 apstep_protect_hv_nets
+
+# A hook the design had set itself (flow/openroad/apstep.mk keeps it as APSTEP_USER_PRE_FLOORPLAN_TCL):
+# it runs right after this one.
+if { [info exists ::env(APSTEP_USER_PRE_FLOORPLAN_TCL)] && $::env(APSTEP_USER_PRE_FLOORPLAN_TCL) != "" } {
+  source $::env(APSTEP_USER_PRE_FLOORPLAN_TCL)
+}

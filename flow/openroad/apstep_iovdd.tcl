@@ -108,3 +108,9 @@ proc apstep_check_supplies { nets } {
 
 apstep_connect_iovdd [expr {[info exists ::env(APSTEP_IOVDD_NET)] ? $::env(APSTEP_IOVDD_NET) : "IOVDD"}]
 apstep_check_supplies [list VDD VSS [expr {[info exists ::env(APSTEP_IOVDD_NET)] ? $::env(APSTEP_IOVDD_NET) : "IOVDD"}]]
+
+# A hook the design had set itself (flow/openroad/apstep.mk keeps it as APSTEP_USER_PRE_GLOBAL_ROUTE_TCL):
+# it runs right after this one.
+if { [info exists ::env(APSTEP_USER_PRE_GLOBAL_ROUTE_TCL)] && $::env(APSTEP_USER_PRE_GLOBAL_ROUTE_TCL) != "" } {
+  source $::env(APSTEP_USER_PRE_GLOBAL_ROUTE_TCL)
+}

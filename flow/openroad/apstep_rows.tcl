@@ -129,3 +129,9 @@ proc apstep_place_cells { } {
 }
 
 apstep_place_cells
+
+# A hook the design had set itself (flow/openroad/apstep.mk keeps it as APSTEP_USER_POST_DETAIL_PLACE_TCL):
+# it runs right after this one.
+if { [info exists ::env(APSTEP_USER_POST_DETAIL_PLACE_TCL)] && $::env(APSTEP_USER_POST_DETAIL_PLACE_TCL) != "" } {
+  source $::env(APSTEP_USER_POST_DETAIL_PLACE_TCL)
+}

@@ -182,7 +182,8 @@ def png(gds, design, out, width=560):
 
 
 def verdict(r, design):
-    """The list of failed checks (empty: pass)."""
+    """The list of failed checks (empty: pass). r["require_all_cells"] (--require-all-cells,
+    the example block) also fails a block that leaves one of the six cells unused."""
     bad = []
     st = r.get("stats")
     if st:
@@ -190,7 +191,7 @@ def verdict(r, design):
             if st["pg"].get(n) != "connected":
                 bad.append("check_power_grid %s: %s" % (n, st["pg"].get(n)))
         used = {d["master"] for d in st["ls"]}
-        for c in APSTEP_CELLS:
+        for c in (APSTEP_CELLS if r.get("require_all_cells") else []):
             if c not in used:
                 bad.append("apstep cell %s not used" % c)
         for h in st.get("hv", []):
@@ -240,6 +241,8 @@ def main(argv=None):
     ap.add_argument("--json")
     ap.add_argument("--png")
     ap.add_argument("--skip", default="")
+    ap.add_argument("--require-all-cells", action="store_true",
+                    help="fail when one of the six apstep cells is not used (the example block uses every one)")
     a = ap.parse_args(argv)
     if a.rejudge:
         with open(a.rejudge) as f:
@@ -257,7 +260,7 @@ def main(argv=None):
         if not os.path.isfile(p):
             print("block_check: missing %s (run `make block`)" % p, file=sys.stderr)
             return 2
-    r = {"design": a.design, "gds": os.path.abspath(gds)}
+    r = {"design": a.design, "gds": os.path.abspath(gds), "require_all_cells": a.require_all_cells}
     t0 = time.time()
 
     # 1. netlist, supplies, numbers

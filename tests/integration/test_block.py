@@ -67,6 +67,11 @@ def do_flow(a):
         lines = [ln for ln in text.splitlines() if mark in ln]
         print("%-22s %s" % (hook, lines[-1].strip() if lines else "NOT RUN"))
         bad += not lines
+    # the design's own POST_FILLCELL_TCL (blocks/apstep_edge/edge_fill_note.tcl), kept by
+    # apstep.mk, ran after apstep's
+    mine = [ln for ln in text.splitlines() if "FLW-9141" in ln]
+    print("%-22s %s" % ("edge_fill_note.tcl", mine[-1].strip() if mine else "NOT RUN"))
+    bad += not mine
     for n in ("VDD", "VSS", "IOVDD"):
         if "All shapes on net %s are connected" % n not in text:
             print("FAIL: the flow's supply check did not report %s connected" % n)

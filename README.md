@@ -59,9 +59,23 @@ APSTEP_GDS_DIR ?= $(APSTEP_ROOT)/build/gds
 include $(APSTEP_ROOT)/flow/openroad/apstep.mk
 ```
 
-(`APSTEP_ROOT` is this repository, `APSTEP_GDS_DIR` a folder with the cells' GDS, which
-`make cells` or `make block` builds.) Instance the cells by name in your Verilog; leave the
-die room for a third ring (25 um between core and die edge). `flow/openroad/apstep.mk` sets:
+(`APSTEP_ROOT` is this repository; `APSTEP_GDS_DIR` a folder with the cells' GDS:
+`make row-gds` in this repository writes them to `build/gds`, the folder the recipe names,
+and nothing else; `make cells` writes the same files and also runs every DRC and LVS, and
+`make block` builds its own copy in `build/block/gds` for the example block.) Instance the
+cells by name in your Verilog. Leave room for a third ring, 25 um between core and die
+edge: with `DIE_AREA`/`CORE_AREA` draw the core 25 um inside the die; a design sized by
+`CORE_UTILIZATION` sets `export CORE_MARGIN = 25` (the platform's default is 17.5).
+
+Include the recipe after your own settings. It composes with them: a hook your design sets
+itself (`PRE_FLOORPLAN_TCL`, `PRE_GLOBAL_ROUTE_TCL`, `POST_DETAIL_PLACE_TCL`,
+`POST_FILLCELL_TCL`) is kept as `APSTEP_USER_PRE_FLOORPLAN_TCL`,
+`APSTEP_USER_PRE_GLOBAL_ROUTE_TCL`, `APSTEP_USER_POST_DETAIL_PLACE_TCL`,
+`APSTEP_USER_POST_FILLCELL_TCL` and runs right after apstep's hook of that step (the example
+block has one: `blocks/apstep_edge/edge_fill_note.tcl`); a `PDN_TCL` of your own stops
+`make` with a message, because the cells need the IOVDD grid of `apstep_pdn.tcl`: build
+your grid on that file and name it in `APSTEP_PDN_TCL`; your `FILL_CELLS` is kept (with a
+warning when it holds the kit's decap cells). `flow/openroad/apstep.mk` sets:
 
 | variable | value | why |
 |---|---|---|
@@ -69,15 +83,28 @@ die room for a third ring (25 um between core and die edge). `flow/openroad/apst
 | `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS` | `views/lib/<cell>_{tt,ss,ff}.lib` | Yosys and OpenSTA see the cells (`ADDITIONAL_LIBS` alone stops synthesis) |
 | `DONT_USE_CELLS` | the six cells | never inferred as buffers |
 | `PRE_FLOORPLAN_TCL` | `apstep_floorplan.tcl` | the 3.3 V nets (up shifter X, ISO, down shifter A) dont_touch: no 1.2 V port buffer or repair buffer on them |
-| `PDN_TCL` | `apstep_pdn.tcl` | IOVDD as secondary power: its own TopMetal1/2 ring, one IOVDD Metal3 stripe per row pair 1.89 um above each VSS rail, stacks to the ring; no TopMetal stripes over the core |
+| `PDN_TCL` | `apstep_pdn.tcl` (or your `APSTEP_PDN_TCL`) | IOVDD as secondary power: its own TopMetal1/2 ring, one IOVDD Metal3 stripe per row pair 1.89 um above each VSS rail, stacks to the ring; no TopMetal stripes over the core |
 | `POST_DETAIL_PLACE_TCL` | `apstep_rows.tcl` | two-row cells onto VSS-bottom rows, no two apstep cells across one rail, one free site right of each down shifter; all locked, then the detailed placer again |
 | `PRE_GLOBAL_ROUTE_TCL` | `apstep_iovdd.tcl` | two Via2 cuts where each IOVDD stripe crosses a cell's IOVDD bar; `check_power_grid` on VDD, VSS and IOVDD |
 | `POST_FILLCELL_TCL` | `apstep_fill.tcl` | no fill in the free site beside a down shifter |
-| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | the kit's decap cells fail M1.b |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2`, unless your design sets its own | the kit's decap cells fail M1.b |
 
 `make lvs` of the flow fails as installed (the platform has no LVS deck); check the merged
 GDS with `flow/openroad/block_check.py` (write_cdl with the kit's and the apstep CDL, the
-kit's run_lvs.py --run_mode=deep and run_drc.py, check_power_grid, OpenSTA at tt and ss).
+kit's run_lvs.py --run_mode=deep and run_drc.py, check_power_grid, OpenSTA at tt and ss),
+run with the Python that has `klayout.db` (here `/usr/bin/python3`) and `FLOW_HOME` set to
+the flow (default `/opt/orfs/flow`), after the flow's `make` finished:
+
+```
+FLOW_HOME=/opt/orfs/flow /usr/bin/python3 $APSTEP_ROOT/flow/openroad/block_check.py \
+    --results <WORK_HOME>/results/ihp-sg13g2/<DESIGN_NICKNAME>/base --design <DESIGN_NAME> \
+    --out check --json check/check.json
+```
+
+It exits 0 when every check passes, 1 when one fails (each printed as `FAIL ...`: a DRC
+violation, an LVS mismatch, an unconnected supply, a negative setup or hold slack at tt or
+ss, named with its worst path and each level shifter on a failing path), 2 when it could
+not decide (the kit's DRC or LVS did not finish: the cause and the log are printed).
 The example is `blocks/apstep_edge/`: `make block` (ORFS, Verilog to merged GDS in
 `build/block/`), `make block-check`, `make block-report` (`reports/block.md`); tests
 `integration.block.*` build it, check it, catch two damaged copies by LVS and check that
@@ -86,8 +113,8 @@ its `config.mk` uses this recipe line for line.
 ## Set-up on a fresh machine
 
 ```
-make          # build the tools, build every lab slice and row cell from source, check them with the kit's DRC and LVS, print the tables
-make test     # the test suite (ctest: unit tests, lab slices, row cells, damaged copies, grader, views, studies, labs 6-7, the block)
+make          # build the tools, build every cell the project ships (lab slices, row cells, lab 7's cells, lab 6's segment) from source, check them with the kit's DRC and LVS, print the tables
+make test     # the test suite (ctest: unit tests, lab slices, row cells, damaged copies, grader, views, studies, labs 6-7, the block), then the ten longest tests, the count and the stated targets not yet met
 ```
 
 Both need the machine image's EDA tools (KLayout, Magic, ngspice, xschem) and
@@ -122,11 +149,49 @@ apstep_lsup_4    0    0                    match  pass
 apstep_lsupen_1  0    0                    match  pass
 ```
 
-and then the same for every row cell (`make cells`).
+then the same table for lab 7's two STSCL cells (`labs/lab7_current_mode/cells/`, built in
+the row frame and checked the same way), and one line for lab 6's reference pad-ring
+segment (`make segment`: the kit DRC against the pads' own markers, the kit LVS in deep
+mode):
 
-DRC is the kit's `run_drc.py --no_density` with its extra rules (thick-oxide
-rules included), counted from its report database; LVS is the kit's
-`run_lvs.py` against the lab's hand-written CDL, read from its cross reference.
+```
+segment             DRC beyond the pads' own markers  LVS    result
+--------------------------------------------------------------------
+apstep_pad_segment  0                                 match  pass
+```
+
+DRC is the kit's `run_drc.py --no_density` with its extra rules (thick-oxide rules
+included), counted from its report database; LVS is the kit's `run_lvs.py` against the
+lab's hand-written CDL, read from its cross reference.
+
+Every kit DRC and LVS run (the main job, the tests, the grader, the block check, the views,
+labs 6 and 7) goes through one runner, `flow/klayout/drc.py` and `lvs.py`:
+
+- KLayout 0.30.8 crashes now and then (signal 11) in a worker thread of the kit's
+  sg13g2_maximal deck, whose thread count is the kit's `--density_thr` (default: every CPU).
+  The runner passes `--density_thr=1` (`APSTEP_DRC_THREADS` sets another count); see
+  `flow/klayout/README.md` for what it costs (`make bench-drc-threads`).
+- A run in which KLayout crashed (its crash handler's lines in a log, or death by a signal)
+  or hung (no end within `KIT_TIMEOUT`, 900 s in `make`; `APSTEP_KIT_TIMEOUT` elsewhere) gave
+  no verdict: it is run again, twice at most (`APSTEP_KIT_RETRIES`). The new log's first
+  lines say which attempt it is and why, the earlier logs are kept beside it
+  (`kit_drc.log.attempt1`), and the result's JSON lists them under `retried`.
+- A run that did not finish writes no result and caches none: `make` keeps
+  `X.error.json` beside where `X.json` would be, its table prints the cause (the log's first
+  error line) and the log's path, and the next `make` runs it again.
+
+## Stated targets and releases
+
+Every figure an issue states is one row of `reports/targets/<topic>.json` (issue, item,
+limit, measured, met, what limits it), written by the script that measures it (`make
+cells-report` writes `cells.json`); `make targets` writes `reports/targets.md` from them (a
+malformed file stops it, named). `make test` and CI print the rows not yet met after the
+pass/fail count, with the ten longest tests before it; a test that is skipped or cannot run
+counts as failed. `make release` (`flow/release.py`; `RELEASE_VERSION=X.Y.Z` or the
+`VERSION` file) refuses while the list holds a row not met, the work tree has uncommitted
+changes or the tag exists; otherwise it tags `vX.Y.Z` and writes
+`build/release/apstep-X.Y.Z.tar.gz`: the sources at the tag, LEF, Liberty, Verilog, CDL,
+datasheets (when the repository has them) and a `MANIFEST.txt` of them.
 
 ## Grading a submission
 
