@@ -21,6 +21,11 @@ set_tests_properties(integration.block.recipe PROPERTIES TIMEOUT 60 FIXTURES_REQ
 add_test(NAME integration.block.verdict
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block_verdict.py)
 set_tests_properties(integration.block.verdict PROPERTIES TIMEOUT 60)
+# flow/openroad/apstep.mk composes with a design's own hooks, PDN_TCL and FILL_CELLS (make
+# reads small config.mk files; no ORFS run, about 1 s)
+add_test(NAME integration.block.apstep_mk
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_apstep_mk.py)
+set_tests_properties(integration.block.apstep_mk PROPERTIES TIMEOUT 60)
 foreach(fault iovdd swap)
   add_test(NAME integration.block.damage_${fault}
     COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block_damage.py
