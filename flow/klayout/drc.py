@@ -40,7 +40,7 @@ sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout.kitglue import (CRASH_MARKS, GlueError, KitRunError, KitTimeout, check_gds, first_error,  # noqa: E402
                                   has_crash_mark, kit_drc_script, kit_python, kit_retries, kit_timeout, run_logged,
-                                  run_with_retries, tail, write_failure, write_verdict)
+                                  run_with_retries, tail, write_failure, write_verdict, deck_key, sha_file)
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
@@ -119,7 +119,6 @@ def parse_lyrdb(paths):
 # The key holds every input; APSTEP_DRC_CACHE=off turns the cache off, another value
 # moves it (default build/cache/kit-drc under the repository).
 _ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-_DECK_KEY = {}
 
 
 def cache_dir():
@@ -129,41 +128,13 @@ def cache_dir():
     return os.path.abspath(v) if v else os.path.join(_ROOT, "build", "cache", "kit-drc")
 
 
-def _sha(path, h=None):
-    import hashlib
-    h = h or hashlib.sha256()
-    with open(path, "rb") as f:
-        for b in iter(lambda: f.read(1 << 20), b""):
-            h.update(b)
-    return h
-
-
 def _deck_key():
     """The kit's DRC script, every file of its rule decks, its Python and KLayout's version."""
-    script = kit_drc_script()
-    if script in _DECK_KEY:
-        return _DECK_KEY[script]
-    import hashlib
-    import subprocess
-    h = hashlib.sha256()
-    root = os.path.dirname(script)
-    for dp, dn, fn in sorted(os.walk(root)):
-        dn.sort()
-        for f in sorted(fn):
-            p = os.path.join(dp, f)
-            h.update(os.path.relpath(p, root).encode())
-            _sha(p, h)
-    try:
-        v = subprocess.run(["klayout", "-v"], capture_output=True, text=True, timeout=60).stdout.strip()
-    except (OSError, subprocess.SubprocessError):
-        v = "unknown"
-    h.update(("%s|%s" % (v, kit_python())).encode())
-    _DECK_KEY[script] = h.hexdigest()
-    return _DECK_KEY[script]
+    return deck_key(kit_drc_script())
 
 
 def _cache_key(gds, cell, allow_multiple_tops):
-    h = _sha(gds)
+    h = sha_file(gds)
     h.update(("|%s|%s|%s" % (cell, bool(allow_multiple_tops), _deck_key())).encode())
     return h.hexdigest()
 

@@ -251,6 +251,42 @@ def run_logged(cmd, log_path, timeout, note=()):
     return rc, time.monotonic() - t0
 
 
+# ------------------------------------------------------------------ cache keys
+_DECK_KEY = {}
+
+
+def sha_file(path, h=None):
+    import hashlib
+    h = h or hashlib.sha256()
+    with open(path, "rb") as f:
+        for b in iter(lambda: f.read(1 << 20), b""):
+            h.update(b)
+    return h
+
+
+def deck_key(script):
+    """What a kit script's verdict depends on besides its inputs: every file of the script's
+    folder (its rule decks), the Python that runs it and KLayout's version."""
+    if script in _DECK_KEY:
+        return _DECK_KEY[script]
+    import hashlib
+    h = hashlib.sha256()
+    root = os.path.dirname(script)
+    for dp, dn, fn in sorted(os.walk(root)):
+        dn.sort()
+        for f in sorted(fn):
+            p = os.path.join(dp, f)
+            h.update(os.path.relpath(p, root).encode())
+            sha_file(p, h)
+    try:
+        v = subprocess.run(["klayout", "-v"], capture_output=True, text=True, timeout=60).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        v = "unknown"
+    h.update(("%s|%s" % (v, kit_python())).encode())
+    _DECK_KEY[script] = h.hexdigest()
+    return _DECK_KEY[script]
+
+
 # ------------------------------------------------------------------ result files
 # A verdict file (--json OUT of drc.py and lvs.py) exists only for a run that finished: a
 # run that did not finish writes OUT's failure file instead (OUT with .error.json for .json)

@@ -30,7 +30,8 @@ sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout.kitglue import (CRASH_MARKS, GlueError, KitRunError, KitTimeout, check_gds, first_error,  # noqa: E402
                                   has_crash_mark, kit_lvs_script, kit_python, kit_retries, kit_timeout,
-                                  run_logged, run_with_retries, tail, write_failure, write_verdict)
+                                  run_logged, run_with_retries, tail, write_failure, write_verdict, deck_key,
+                                  sha_file)
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
@@ -421,10 +422,86 @@ def run_lvs_net_only(gds, cell, run_dir, run_mode="deep", timeout=None, retries=
     return res
 
 
+# ------------------------------------------------------------------ result cache
+# Like the DRC's (drc.py): the kit's LVS is a pure function of the layout's bytes, the
+# netlist's bytes, the cell, the mode and the kit's decks; the same pair checked again (a cell
+# built by make and by its test, a lab reference measured for the grader's cache and graded
+# as a submission) gets the first run's lvsdb, KLayout log and extracted netlist, copied into
+# the new run folder under the new layout's name, and its verdict. A netlist that includes
+# another file is never cached (its key would not see that file). APSTEP_LVS_CACHE=off turns
+# the cache off, another value moves it (default build/cache/kit-lvs). Only the kit's own
+# verdict is cached (not the Magic+netgen route), and never a run that did not finish.
+_ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+_CACHED = (".lvsdb", ".log", "_extracted.cir")
+_PATH_KEYS = ("gds", "netlist", "run_dir", "lvsdb", "kit_log", "top_cells", "warnings")
+
+
+def cache_dir():
+    v = os.environ.get("APSTEP_LVS_CACHE", "")
+    if v.lower() == "off":
+        return None
+    return os.path.abspath(v) if v else os.path.join(_ROOT, "build", "cache", "kit-lvs")
+
+
+def _cache_key(gds, netlist, cell, run_mode, allow_multiple_tops):
+    with open(netlist, errors="replace") as f:
+        if re.search(r"^\s*\.(include|inc|lib)\b", f.read(), re.I | re.M):
+            return None
+    h = sha_file(gds)
+    h.update(b"|")
+    sha_file(netlist, h)
+    h.update(("|%s|%s|%s|%s" % (cell, run_mode, bool(allow_multiple_tops), deck_key(kit_lvs_script()))).encode())
+    return h.hexdigest()
+
+
+def _cache_get(key, gds, netlist, run_dir, info, warnings):
+    d = cache_dir()
+    meta = os.path.join(d, key, "result.json") if d else None
+    if not meta or not os.path.isfile(meta):
+        return None
+    import shutil
+    with open(meta) as f:
+        res = json.load(f)
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    for suffix in _CACHED:
+        src = os.path.join(d, key, "run" + suffix)
+        if os.path.isfile(src):
+            shutil.copyfile(src, os.path.join(run_dir, stem + suffix))
+    with open(os.path.join(run_dir, "kit_lvs.log"), "w") as f:
+        f.write("kit LVS not run again: the same layout and netlist bytes, cell, mode and kit decks were "
+                "checked before; their lvsdb, log and extracted netlist are copied from %s\n" % os.path.join(d, key))
+    res.update(gds=gds, netlist=netlist, run_dir=run_dir, lvsdb=os.path.join(run_dir, stem + ".lvsdb"),
+               kit_log=os.path.join(run_dir, stem + ".log"), top_cells=info["top_cells"], warnings=warnings,
+               cached=key)
+    return res
+
+
+def _cache_put(key, res, run_dir):
+    d = cache_dir()
+    if not d or res.get("engine") != "klayout":
+        return
+    import shutil
+    import tempfile
+    os.makedirs(d, exist_ok=True)
+    tmp = tempfile.mkdtemp(prefix=".tmp.", dir=d)
+    try:
+        stem = os.path.splitext(os.path.basename(res["gds"]))[0]
+        for suffix in _CACHED:
+            src = os.path.join(run_dir, stem + suffix)
+            if os.path.isfile(src):
+                shutil.copyfile(src, os.path.join(tmp, "run" + suffix))
+        with open(os.path.join(tmp, "result.json"), "w") as f:
+            json.dump({k: v for k, v in res.items() if k not in _PATH_KEYS}, f)
+        os.rename(tmp, os.path.join(d, key))     # atomic; another process's copy may be there first
+    except OSError:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
 def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=False, timeout=None, retries=None):
     """The one runner of the kit's LVS. A run that crashed or hung is run again (see
     drc.run_drc and kitglue.run_with_retries); one that did not finish raises KitRunError
-    naming the log's first error line and the log."""
+    naming the log's first error line and the log. A pair checked before is answered from
+    the cache (cache_dir())."""
     gds = os.path.abspath(gds)
     netlist = os.path.abspath(netlist)
     run_dir = os.path.abspath(run_dir)
@@ -437,9 +514,16 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=Fa
     if not os.path.isfile(script):
         raise GlueError("kit LVS script not found: %s" % script)
     os.makedirs(run_dir, exist_ok=True)
+    key = _cache_key(gds, netlist, cell, run_mode, allow_multiple_tops) if cache_dir() else None
+    hit = _cache_get(key, gds, netlist, run_dir, info, warnings) if key else None
+    if hit:
+        return hit
     what = "kit LVS of %s (cell %s)" % (gds, cell)
-    return run_with_retries(lambda note: _run_lvs(gds, cell, netlist, run_dir, run_mode, info, warnings, what,
-                                                  timeout, note), what, retries, LOG)
+    res = run_with_retries(lambda note: _run_lvs(gds, cell, netlist, run_dir, run_mode, info, warnings, what,
+                                                 timeout, note), what, retries, LOG)
+    if key:
+        _cache_put(key, res, run_dir)
+    return res
 
 
 def _run_lvs(gds, cell, netlist, run_dir, run_mode, info, warnings, what, timeout, note):
