@@ -406,19 +406,36 @@ def _kit_lvs_once(cmd, run_dir, stem, what, timeout, note):
 
 def run_lvs_net_only(gds, cell, run_dir, run_mode="deep", timeout=None, retries=None):
     """The kit LVS's extraction alone (run_lvs.py --net_only): the path of the extracted
-    netlist, <run_dir>/<stem>_extracted.cir. Crashes and hangs as in run_lvs."""
+    netlist, <run_dir>/<stem>_extracted.cir. Crashes and hangs as in run_lvs; the same layout
+    bytes, cell and mode extracted before are answered from the LVS cache (cache_dir())."""
     gds = os.path.abspath(gds)
     run_dir = os.path.abspath(run_dir)
     timeout = kit_timeout() if timeout is None else timeout
     check_gds(gds, cell, allow_multiple_tops=True)
     os.makedirs(run_dir, exist_ok=True)
     stem = os.path.splitext(os.path.basename(gds))[0]
+    netlist = os.path.join(run_dir, stem + "_extracted.cir")
+    key = None
+    if cache_dir():
+        h = sha_file(gds)
+        h.update(("|net_only|%s|%s|%s" % (cell, run_mode, deck_key(kit_lvs_script()))).encode())
+        key = h.hexdigest()
+        src = os.path.join(cache_dir(), key, "run_extracted.cir")
+        if os.path.isfile(src):
+            import shutil
+            shutil.copyfile(src, netlist)
+            with open(os.path.join(run_dir, "kit_lvs.log"), "w") as f:
+                f.write("kit LVS extraction not run again: the same layout bytes, cell, mode and kit decks were "
+                        "extracted before; the netlist is copied from %s\n" % os.path.join(cache_dir(), key))
+            return {"rc": 0, "netlist": netlist, "cached": key}
     cmd = [kit_python(), kit_lvs_script(), "--layout=" + gds, "--topcell=" + cell, "--run_dir=" + run_dir,
            "--net_only", "--run_mode=" + run_mode]
     what = "kit LVS extraction of %s (cell %s)" % (gds, cell)
     res = run_with_retries(lambda note: {"rc": _kit_lvs_once(cmd, run_dir, stem, what, timeout, note)[0]},
                            what, retries, LOG)
-    res["netlist"] = os.path.join(run_dir, stem + "_extracted.cir")
+    res["netlist"] = netlist
+    if key:
+        _cache_put(key, dict(res, engine="klayout", gds=gds), run_dir)
     return res
 
 
