@@ -4,7 +4,7 @@
 # the right stage. About 2 min on 8 cores, 4-6 min on 2 cores with cold caches.
 add_test(NAME integration.grader
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_grader.py)
-set_tests_properties(integration.grader PROPERTIES TIMEOUT 1500 RUN_SERIAL TRUE)
+set_tests_properties(integration.grader PROPERTIES TIMEOUT 1500 PROCESSORS 2)
 # --- end auto-grader ------------------------------------------------------------
 
 # --- batches a course can trust (identity = whole file name, one folder each, re-runs,

@@ -5,5 +5,5 @@
 # grade are read back, and the measurement table's rules. About 1-2 min on 8 cores.
 add_test(NAME integration.grader_feedback
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_grader_feedback.py)
-set_tests_properties(integration.grader_feedback PROPERTIES TIMEOUT 1500 RUN_SERIAL TRUE)
+set_tests_properties(integration.grader_feedback PROPERTIES TIMEOUT 1500 PROCESSORS 2)
 # --- end feedback ------------------------------------------------------------------

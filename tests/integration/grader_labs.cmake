@@ -6,5 +6,5 @@
 # lab (cached, shared). Measured: about 2 min cold on 2 cores, 1 min warm on 8.
 add_test(NAME integration.grader_labs
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_grader_labs.py)
-set_tests_properties(integration.grader_labs PROPERTIES TIMEOUT 1500 RUN_SERIAL TRUE)
+set_tests_properties(integration.grader_labs PROPERTIES TIMEOUT 1500 PROCESSORS 2)
 # --- end auto-grader on every lab ------------------------------------------------

@@ -25,7 +25,8 @@ foreach(case inputs reference drc_added output_open bench errata)
 endforeach()
 set_tests_properties(integration.lab6.grade.reference PROPERTIES TIMEOUT 2400 PROCESSORS 2
   FIXTURES_SETUP lab6_graded)
+# (one kit DRC at a time each: the pads' baseline comes from the grader's cache)
 set_tests_properties(integration.lab6.grade.drc_added integration.lab6.grade.output_open PROPERTIES
-  TIMEOUT 1800 PROCESSORS 2 FIXTURES_REQUIRED lab6_graded)
+  TIMEOUT 1800 FIXTURES_REQUIRED lab6_graded)
 set_tests_properties(integration.lab6.grade.inputs integration.lab6.grade.bench integration.lab6.grade.errata
   PROPERTIES TIMEOUT 900)

@@ -138,3 +138,6 @@ set_tests_properties(integration.targets integration.release PROPERTIES TIMEOUT 
 add_test(NAME integration.drc_cache
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_drc_cache.py)
 set_tests_properties(integration.drc_cache PROPERTIES TIMEOUT 600)
+
+# --- Scheduling data for ctest (COST of the long tests; its own file)
+include(${CMAKE_SOURCE_DIR}/tests/integration/costs.cmake OPTIONAL)
