@@ -5,9 +5,10 @@
 
 Runs, in place, with $PYTHON_EXE (default /opt/eda/bin/python):
 
-    run_drc.py --path=F --topcell=C --run_dir=D --no_density
+    run_drc.py --path=F --topcell=C --run_dir=D --no_density --density_thr=1
 
-i.e. the main deck plus its default extra rules (sg13g2_maximal.drc: TGO.*, Gat.a3/a4,
+(one thread in the sg13g2_maximal deck: see drc_threads(); a crashed or hung run is run
+again, see run_drc() and flow/klayout/README.md), i.e. the main deck plus its default extra rules (sg13g2_maximal.drc: TGO.*, Gat.a3/a4,
 NW.c1 ...); --disable_extra_rules is never passed.
 
 What the kit writes into D (kit 0.3.0, measured): one report per deck,
@@ -22,9 +23,11 @@ The kit's exit status (0 clean, 1 violations) is only cross-checked against the 
 
 Output: per rule name the count and the first location in um (bbox centre of the
 item's first value geometry, in the coordinates of the item's cell), and the total.
-Exit 0 clean, 1 violations, 2 usage/input/tool error.
+Exit 0 clean, 1 violations, 2 usage/input/tool error or a run that did not finish (then
+--json OUT writes OUT's failure file, OUT with .error.json, and removes OUT).
 
-Importable: run_drc(gds, cell, run_dir) -> dict (raises kitglue.GlueError). A layout whose
+Importable: run_drc(gds, cell, run_dir) -> dict (raises kitglue.GlueError; KitRunError for a
+run that did not finish). A layout whose
 bytes, cell and kit decks were checked before gets that run's report (see cache_dir()).
 """
 import argparse

@@ -17,7 +17,9 @@ e.g. a netlist it cannot read), so the verdict is taken from the cross reference
 runs the comparison in strict port mode (compare && flag_missing_ports): a missing or
 misnamed top-level pin label fails the run even where the cross reference matches.
 
-Exit 0 match, 1 mismatch, 2 usage/input/tool error.
+Exit 0 match, 1 mismatch, 2 usage/input/tool error or a run that did not finish (KLayout
+crashed or hung on every try: see run_lvs(); --json OUT then writes OUT's failure file, OUT
+with .error.json, and removes OUT). A pair checked before is answered from the cache.
 Importable: run_lvs(gds, cell, netlist, run_dir, run_mode="flat") -> dict.
 """
 import argparse
