@@ -4,7 +4,8 @@ prints are parsed (worst slack with its path, the paths through each level shift
 and hold); a block whose checks all pass passes (exit 0); a negative setup slack at ss (the
 -0.968 ns a user's block had) and a negative hold slack at tt each fail with exit 1, naming
 the worst path and the level shifter on the failing path; a negative slack on a path with no
-level shifter says so; a DRC that did not finish is no verdict (exit 2). Exit 1 on any failure.
+level shifter says so; a block using five of the six cells passes unless every cell is
+required (the example block); a DRC that did not finish is no verdict (exit 2). Exit 1 on any failure.
 """
 import copy
 import json
@@ -94,6 +95,15 @@ bad["sta"]["worst_path"]["setup"]["tt"] = {"start": "r_q[1]", "end": "r_q[7]/D"}
 rc, out = judge(bad)
 rec("a negative slack on core logic alone fails and says no level shifter is on it",
     rc == 1 and "setup slack -0.200 ns at tt" in out and "no level shifter on a failing path" in out, out)
+
+one = good()
+one["stats"]["ls"] = [d for d in one["stats"]["ls"] if d["master"] != "apstep_lsup_2"]
+one["stats"]["hv"] = [h for h in one["stats"]["hv"] if h["inst"] != "u_apstep_lsup_2"]
+one["sta"]["through"].pop("u_apstep_lsup_2")
+rc, out = judge(one)
+rec("a user's block that leaves one apstep cell unused passes", rc == 0, out)
+rc, out = judge(dict(one, require_all_cells=True))
+rec("... and fails with --require-all-cells (the example block)", rc == 1 and "apstep_lsup_2 not used" in out, out)
 
 bad = good()
 bad["drc"] = {"error": "kit DRC of 6_final.gds (cell gcd_ls) did not finish: ERROR: Signal number: 11 (log: x)"}
