@@ -64,7 +64,13 @@ def main():
     failed = sum(1 for r in rows if r[2] == "FAIL")
     skipped = sum(1 for r in rows if r[2] == "SKIPPED")
     if a.wall is not None:
-        print("whole run: %.0f s" % a.wall)
+        try:       # the wall time means little without the machine's load beside it
+            with open("/proc/loadavg") as f:
+                load = " ".join(f.read().split()[:3])
+        except OSError:
+            load = "unknown"
+        print("whole run: %.0f s on %d of %d CPUs (load average at the end %s)"
+              % (a.wall, len(os.sched_getaffinity(0)), os.cpu_count() or 0, load))
     print("%d passed, %d failed%s" % (passed, failed + skipped,
                                       " (%d of them skipped or not run: a test that cannot run fails)" % skipped
                                       if skipped else ""))
