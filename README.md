@@ -155,8 +155,14 @@ segment (`make segment`: the kit DRC against the pads' own markers, the kit LVS 
 mode):
 
 ```
+lab 7's cells (labs/lab7_current_mode/cells):
+cell              DRC  DRC among kit cells  LVS    result
+---------------------------------------------------------
+apstep_stscl_buf  0    0                    match  pass
+apstep_stscl_dly  0    0                    match  pass
+
 segment             DRC beyond the pads' own markers  LVS    result
---------------------------------------------------------------------
+-------------------------------------------------------------------
 apstep_pad_segment  0                                 match  pass
 ```
 
