@@ -17,7 +17,9 @@ e.g. a netlist it cannot read), so the verdict is taken from the cross reference
 runs the comparison in strict port mode (compare && flag_missing_ports): a missing or
 misnamed top-level pin label fails the run even where the cross reference matches.
 
-Exit 0 match, 1 mismatch, 2 usage/input/tool error.
+Exit 0 match, 1 mismatch, 2 usage/input/tool error or a run that did not finish (KLayout
+crashed or hung on every try: see run_lvs(); --json OUT then writes OUT's failure file, OUT
+with .error.json, and removes OUT). A pair checked before is answered from the cache.
 Importable: run_lvs(gds, cell, netlist, run_dir, run_mode="flat") -> dict.
 """
 import argparse
@@ -28,7 +30,10 @@ import sys
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-from flow.klayout.kitglue import GlueError, check_gds, kit_lvs_script, kit_python, run_logged, tail  # noqa: E402
+from flow.klayout.kitglue import (CRASH_MARKS, GlueError, KitRunError, KitTimeout, check_gds, first_error,  # noqa: E402
+                                  has_crash_mark, kit_lvs_script, kit_python, kit_retries, kit_timeout,
+                                  run_logged, run_with_retries, tail, write_failure, write_verdict, deck_key,
+                                  sha_file)
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
@@ -378,10 +383,148 @@ def netgen_fallback(gds, cell, netlist, run_dir, run_mode, rc, klog, info):
             "problems": ([] if r["match"] else [note] + r["problems"]), "top_cells": info["top_cells"]}
 
 
-def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=False, timeout=3600):
+def _kit_lvs_once(cmd, run_dir, stem, what, timeout, note):
+    """One run of the kit's run_lvs.py: (rc, seconds, its log, KLayout's log). A run that
+    wrote no lvsdb / netlist raises KitRunError (crashed when KLayout's crash handler spoke)."""
+    klog = os.path.join(run_dir, stem + ".log")
+    want = os.path.join(run_dir, stem + (".lvsdb" if "--net_only" not in cmd else "_extracted.cir"))
+    for stale in (os.path.join(run_dir, stem + ".lvsdb"), klog, os.path.join(run_dir, stem + "_extracted.cir")):
+        if os.path.exists(stale):
+            os.remove(stale)
+    log = os.path.join(run_dir, "kit_lvs.log")
+    try:
+        rc, secs = run_logged(cmd, log, timeout, note)
+    except KitTimeout:
+        raise KitRunError(what, "no end within %d s" % timeout, log, "command: " + " ".join(cmd), hung=True)
+    if not os.path.isfile(want):
+        crashed = has_crash_mark([log, klog]) or rc < 0 or rc >= 128
+        cause = first_error([klog, log]) or "the kit wrote no %s (exit %d)" % (os.path.basename(want), rc)
+        if crashed and not any(m in cause for m in CRASH_MARKS):
+            cause = "KLayout crashed (%s)" % cause
+        raise KitRunError(what, cause, log, "  command: %s\n--- tail of %s ---\n%s" % (" ".join(cmd), log, tail(log)),
+                          crashed=crashed)
+    return rc, secs, log, klog
+
+
+def run_lvs_net_only(gds, cell, run_dir, run_mode="deep", timeout=None, retries=None):
+    """The kit LVS's extraction alone (run_lvs.py --net_only): the path of the extracted
+    netlist, <run_dir>/<stem>_extracted.cir. Crashes and hangs as in run_lvs; the same layout
+    bytes, cell and mode extracted before are answered from the LVS cache (cache_dir())."""
+    gds = os.path.abspath(gds)
+    run_dir = os.path.abspath(run_dir)
+    timeout = kit_timeout() if timeout is None else timeout
+    check_gds(gds, cell, allow_multiple_tops=True)
+    os.makedirs(run_dir, exist_ok=True)
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    netlist = os.path.join(run_dir, stem + "_extracted.cir")
+    key = None
+    if cache_dir():
+        h = sha_file(gds)
+        h.update(("|net_only|%s|%s|%s" % (cell, run_mode, deck_key(kit_lvs_script()))).encode())
+        key = h.hexdigest()
+        src = os.path.join(cache_dir(), key, "run_extracted.cir")
+        if os.path.isfile(src):
+            import shutil
+            shutil.copyfile(src, netlist)
+            with open(os.path.join(run_dir, "kit_lvs.log"), "w") as f:
+                f.write("kit LVS extraction not run again: the same layout bytes, cell, mode and kit decks were "
+                        "extracted before; the netlist is copied from %s\n" % os.path.join(cache_dir(), key))
+            return {"rc": 0, "netlist": netlist, "cached": key}
+    cmd = [kit_python(), kit_lvs_script(), "--layout=" + gds, "--topcell=" + cell, "--run_dir=" + run_dir,
+           "--net_only", "--run_mode=" + run_mode]
+    what = "kit LVS extraction of %s (cell %s)" % (gds, cell)
+    res = run_with_retries(lambda note: {"rc": _kit_lvs_once(cmd, run_dir, stem, what, timeout, note)[0]},
+                           what, retries, LOG)
+    res["netlist"] = netlist
+    if key:
+        _cache_put(key, dict(res, engine="klayout", gds=gds), run_dir)
+    return res
+
+
+# ------------------------------------------------------------------ result cache
+# Like the DRC's (drc.py): the kit's LVS is a pure function of the layout's bytes, the
+# netlist's bytes, the cell, the mode and the kit's decks; the same pair checked again (a cell
+# built by make and by its test, a lab reference measured for the grader's cache and graded
+# as a submission) gets the first run's lvsdb, KLayout log and extracted netlist, copied into
+# the new run folder under the new layout's name, and its verdict. A netlist that includes
+# another file is never cached (its key would not see that file). APSTEP_LVS_CACHE=off turns
+# the cache off, another value moves it (default build/cache/kit-lvs). Only the kit's own
+# verdict is cached (not the Magic+netgen route), and never a run that did not finish.
+_ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+_CACHED = (".lvsdb", ".log", "_extracted.cir")
+_PATH_KEYS = ("gds", "netlist", "run_dir", "lvsdb", "kit_log", "top_cells", "warnings")
+
+
+def cache_dir():
+    v = os.environ.get("APSTEP_LVS_CACHE", "")
+    if v.lower() == "off":
+        return None
+    return os.path.abspath(v) if v else os.path.join(_ROOT, "build", "cache", "kit-lvs")
+
+
+def _cache_key(gds, netlist, cell, run_mode, allow_multiple_tops):
+    with open(netlist, errors="replace") as f:
+        if re.search(r"^\s*\.(include|inc|lib)\b", f.read(), re.I | re.M):
+            return None
+    h = sha_file(gds)
+    h.update(b"|")
+    sha_file(netlist, h)
+    h.update(("|%s|%s|%s|%s" % (cell, run_mode, bool(allow_multiple_tops), deck_key(kit_lvs_script()))).encode())
+    return h.hexdigest()
+
+
+def _cache_get(key, gds, netlist, run_dir, info, warnings):
+    d = cache_dir()
+    meta = os.path.join(d, key, "result.json") if d else None
+    if not meta or not os.path.isfile(meta):
+        return None
+    import shutil
+    with open(meta) as f:
+        res = json.load(f)
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    for suffix in _CACHED:
+        src = os.path.join(d, key, "run" + suffix)
+        if os.path.isfile(src):
+            shutil.copyfile(src, os.path.join(run_dir, stem + suffix))
+    with open(os.path.join(run_dir, "kit_lvs.log"), "w") as f:
+        f.write("kit LVS not run again: the same layout and netlist bytes, cell, mode and kit decks were "
+                "checked before; their lvsdb, log and extracted netlist are copied from %s\n" % os.path.join(d, key))
+    res.update(gds=gds, netlist=netlist, run_dir=run_dir, lvsdb=os.path.join(run_dir, stem + ".lvsdb"),
+               kit_log=os.path.join(run_dir, stem + ".log"), top_cells=info["top_cells"], warnings=warnings,
+               cached=key)
+    return res
+
+
+def _cache_put(key, res, run_dir):
+    d = cache_dir()
+    if not d or res.get("engine") != "klayout":
+        return
+    import shutil
+    import tempfile
+    os.makedirs(d, exist_ok=True)
+    tmp = tempfile.mkdtemp(prefix=".tmp.", dir=d)
+    try:
+        stem = os.path.splitext(os.path.basename(res["gds"]))[0]
+        for suffix in _CACHED:
+            src = os.path.join(run_dir, stem + suffix)
+            if os.path.isfile(src):
+                shutil.copyfile(src, os.path.join(tmp, "run" + suffix))
+        with open(os.path.join(tmp, "result.json"), "w") as f:
+            json.dump({k: v for k, v in res.items() if k not in _PATH_KEYS}, f)
+        os.rename(tmp, os.path.join(d, key))     # atomic; another process's copy may be there first
+    except OSError:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
+def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=False, timeout=None, retries=None):
+    """The one runner of the kit's LVS. A run that crashed or hung is run again (see
+    drc.run_drc and kitglue.run_with_retries); one that did not finish raises KitRunError
+    naming the log's first error line and the log. A pair checked before is answered from
+    the cache (cache_dir())."""
     gds = os.path.abspath(gds)
     netlist = os.path.abspath(netlist)
     run_dir = os.path.abspath(run_dir)
+    timeout = kit_timeout() if timeout is None else timeout
     if run_mode not in ("flat", "deep"):
         raise GlueError("--run-mode must be flat or deep, not %r" % run_mode)
     info = check_gds(gds, cell, allow_multiple_tops)
@@ -390,24 +533,24 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=Fa
     if not os.path.isfile(script):
         raise GlueError("kit LVS script not found: %s" % script)
     os.makedirs(run_dir, exist_ok=True)
+    key = _cache_key(gds, netlist, cell, run_mode, allow_multiple_tops) if cache_dir() else None
+    hit = _cache_get(key, gds, netlist, run_dir, info, warnings) if key else None
+    if hit:
+        return hit
+    what = "kit LVS of %s (cell %s)" % (gds, cell)
+    res = run_with_retries(lambda note: _run_lvs(gds, cell, netlist, run_dir, run_mode, info, warnings, what,
+                                                 timeout, note), what, retries, LOG)
+    if key:
+        _cache_put(key, res, run_dir)
+    return res
+
+
+def _run_lvs(gds, cell, netlist, run_dir, run_mode, info, warnings, what, timeout, note):
     stem = os.path.splitext(os.path.basename(gds))[0]
     lvsdb = os.path.join(run_dir, stem + ".lvsdb")
-    klog = os.path.join(run_dir, stem + ".log")
-    for stale in (lvsdb, klog, os.path.join(run_dir, stem + "_extracted.cir")):
-        if os.path.exists(stale):
-            os.remove(stale)
-    cmd = [kit_python(), script, "--layout=" + gds, "--netlist=" + netlist, "--topcell=" + cell,
+    cmd = [kit_python(), kit_lvs_script(), "--layout=" + gds, "--netlist=" + netlist, "--topcell=" + cell,
            "--run_dir=" + run_dir, "--run_mode=" + run_mode]
-    log = os.path.join(run_dir, "kit_lvs.log")
-    rc, secs = run_logged(cmd, log, timeout)
-    if not os.path.isfile(lvsdb):
-        errs = []
-        for p in (klog, log):
-            if os.path.isfile(p):
-                with open(p, errors="replace") as f:
-                    errs += [ln.strip() for ln in f if "ERROR" in ln]
-        raise GlueError("kit LVS wrote no %s (exit %d).\n  command: %s\n  errors:\n    %s\n--- tail of %s ---\n%s"
-                        % (lvsdb, rc, " ".join(cmd), "\n    ".join(errs[-8:]) or "(none logged)", log, tail(log)))
+    rc, secs, log, klog = _kit_lvs_once(cmd, run_dir, stem, what, timeout, note)
     verdict = kit_verdict(klog)
     if verdict is None and internal_error(klog, log):
         # KLayout 0.30 stops with an internal error in its netlist compare on
@@ -421,7 +564,9 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode="flat", allow_multiple_tops=Fa
     match = a["xref_match"] and verdict == "match"
     problems = []
     if verdict is None:
-        raise GlueError("kit LVS log %s has no verdict line; tail:\n%s" % (klog, tail(klog)))
+        crashed = has_crash_mark([log, klog])
+        raise KitRunError(what, first_error([klog, log]) or "no verdict line in the kit's log", klog,
+                          "--- tail of %s ---\n%s" % (klog, tail(klog)), crashed=crashed)
     if a["xref_match"] and verdict == "mismatch":
         problems.append("the kit fails the run although devices and nets correspond: strict port "
                         "check (top-level pins missing or mislabeled)")
@@ -474,22 +619,22 @@ def main(argv=None):
     ap.add_argument("--json")
     ap.add_argument("--run-mode", default="flat", choices=("flat", "deep"))
     ap.add_argument("--allow-multiple-tops", action="store_true")
+    ap.add_argument("--timeout", type=int, help="seconds one kit run may take (default %d)" % kit_timeout())
+    ap.add_argument("--retries", type=int, help="runs again after a crash or hang (default %d)" % kit_retries())
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return 2 if e.code else 0
     try:
-        r = run_lvs(a.gds, a.cell, a.netlist, a.run_dir, a.run_mode, a.allow_multiple_tops)
+        r = run_lvs(a.gds, a.cell, a.netlist, a.run_dir, a.run_mode, a.allow_multiple_tops, a.timeout, a.retries)
     except GlueError as e:
         LOG.error("%s", e)
         if a.json:
-            with open(a.json, "w") as f:
-                json.dump({"tool": "lvs", "error": str(e)}, f, indent=1)
+            write_failure(a.json, "lvs", e)
         return 2
     print(format_report(r))
     if a.json:
-        with open(a.json, "w") as f:
-            json.dump(r, f, indent=1)
+        write_verdict(a.json, r)
     return 0 if r["match"] else 1
 
 
