@@ -269,6 +269,11 @@ def describe(row):
 
 
 # ------------------------------------------------------------------ the row cells
+# The bench roles of a wide-range cell's ports: A's supply (VDDL) is the bench's VDD, X's
+# (the row's VDD) the bench's IOVDD.
+WIDE_PINS = {'A': 'A', 'X': 'X', 'VDD': 'VDDL', 'IOVDD': 'VDD', 'VSS': 'VSS'}
+
+
 def cell_runs(ci, netlist, work, bench, corner=CORNER, jobs=1, tag='', pins=None):
     """Every bench run of one row cell with its terminal nodes saved: ls_bench (DC sweeps
     and transient, the isolation input released, the lab bench's load, edge and period)
@@ -281,19 +286,27 @@ def cell_runs(ci, netlist, work, bench, corner=CORNER, jobs=1, tag='', pins=None
         raise StressError('%s: no MOS device in %s' % (cell, netlist))
     save = save_vectors(devices)
     tag = tag or cell
+    shift, supplies = ci['shift'], {}
+    if shift == 'wide':
+        # A wide-range core shifter (VDDL -> VDD, thin oxide only) on the up-shift bench: its
+        # VDDL is the bench's input supply, its VDD the output's (as widerange_study.py runs
+        # it), both at the corner's highest core voltage, the top of the VDDL range.
+        pins = dict(WIDE_PINS, **(pins or {}))
+        shift = 'up'
+        supplies = {'vdd': ls_bench.CORNERS[corner]['vdd'], 'iovdd': ls_bench.CORNERS[corner]['vdd']}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         fb = ex.submit(ls_bench.run_bench, netlist, cell, corner, pins=pins, ties=rowcells.ties_for(ci, False),
                        load=bench['load_F'], edge1090=bench['input_edge_10_90_s'], period=bench['period_s'],
                        rail_tol=bench['rail_tol'], build_dir=os.path.join(work, 'bench'),
-                       tag='%s_%s' % (tag, corner), shift=ci['shift'], save=save)
+                       tag='%s_%s' % (tag, corner), shift=shift, save=save, **supplies)
         fs = []
         for iso in ((False, True) if ci['iso'] else (False,)):
-            for a_case in power_seq.a_cases(ci['shift']):
+            for a_case in power_seq.a_cases(shift):
                 t = '%s_%s_%s%s' % (tag, corner, a_case.replace('=', ''), '_iso' if iso else '')
                 what = 'power sequence %s%s' % (a_case, (', %s asserted' % ci['iso']['pin']) if iso else '')
                 fs.append((what, ex.submit(power_seq.run, netlist, cell, corner, pins, rowcells.ties_for(ci, iso),
-                                           ci['shift'], a_case, None, os.path.join(work, 'power_seq'), t,
-                                           save=save)))
+                                           shift, a_case, None, os.path.join(work, 'power_seq'), t,
+                                           save=save, **supplies)))
         b = fb.result()
         recs = [Record('ls_bench %s DC sweep up' % corner, 'dc', read_saved(b['saved']['dc_up']), b['port_map']),
                 Record('ls_bench %s DC sweep down' % corner, 'dc', read_saved(b['saved']['dc_down']), b['port_map']),
