@@ -111,3 +111,103 @@ def layer(name):
         if key in layers:
             return tuple(layers[key])
     raise KitError("layer %r is not in the kit's layer map (%s)" % (name, layers_file()))
+
+
+# --------------------------------------------------------------------------- corners
+# The kit's corners and which of them each cell is characterized at are data:
+# flow/corners.json (see its "about"). Nothing else keeps a table of temperatures or
+# supply voltages.
+CORNERS_FILE = os.path.join(ROOT, "flow", "corners.json")
+_corner_cache = {}
+
+
+def corner_registry():
+    if "r" not in _corner_cache:
+        try:
+            with open(CORNERS_FILE) as f:
+                r = json.load(f)
+        except (OSError, ValueError) as e:
+            raise KitError("cannot read the corner registry %s: %s" % (CORNERS_FILE, e))
+        names = [c["name"] for c in r["corners"]]
+        for short, b in r["bench"].items():
+            if b["corner"] not in names:
+                raise KitError("%s: bench corner %s names %r, not a corner" % (CORNERS_FILE, short, b["corner"]))
+        for s, lst in r["sets"].items():
+            bad = [n for n in lst if n not in names]
+            if bad:
+                raise KitError("%s: set %s names %s, not corners" % (CORNERS_FILE, s, bad))
+        _corner_cache["r"] = r
+    return _corner_cache["r"]
+
+
+def corner(name):
+    """One of the kit's corners by its name (typ_1p2V_3p3V_25C ...): dict with name, process,
+    temp, supplies {VDD, IOVDD}, kit_stdcell, kit_io (the kit's IO library of that corner)."""
+    r = corner_registry()
+    for c in r["corners"]:
+        if c["name"] == name:
+            out = dict(c, supplies=dict(c["supplies"]))
+            out["kit_io"] = r["kit_io_prefix"] + name
+            return out
+    raise KitError("no corner %r in %s (corners: %s)" % (name, CORNERS_FILE,
+                                                        ", ".join(c["name"] for c in r["corners"])))
+
+
+def corner_names(set_name="all"):
+    return list(corner_registry()["sets"][set_name])
+
+
+def bench_corners():
+    """{short name: {temp, vdd, iovdd, process, corner}} of the benches (tt, ss, ff, sf, fs)."""
+    out = {}
+    for short, b in corner_registry()["bench"].items():
+        c = corner(b["corner"])
+        out[short] = {"temp": float(c["temp"]), "vdd": c["supplies"]["VDD"], "iovdd": c["supplies"]["IOVDD"],
+                      "process": b.get("process", c["process"]), "corner": c["name"]}
+    return out
+
+
+def signoff_corners():
+    return tuple(corner_registry()["signoff"])
+
+
+def volts_name(v):
+    """0.6 -> '0p6V', 1.2 -> '1p2V' (the kit's way of writing a voltage in a name)."""
+    return ("%g" % v).replace(".", "p") + "V"
+
+
+def operating_points(cell):
+    """The points a cell's Liberty is characterized at, in registry order: a list of dicts
+    (as corner(), plus 'op': the Liberty's name suffix, 'oc_name': its operating_conditions,
+    and any extra supply of the cell's entry with its value at this point)."""
+    import fnmatch
+    import itertools
+    r = corner_registry()
+    for entry in r["cells"]:
+        if fnmatch.fnmatchcase(cell, entry["cells"]):
+            break
+    else:
+        raise KitError("%s: no entry of %s matches cell %s" % (CORNERS_FILE, "cells", cell))
+    cs = entry["corners"]
+    names = r["sets"][cs] if isinstance(cs, str) else list(cs)
+    extra = sorted(entry.get("supplies", {}).items())
+    out = []
+    for n in names:
+        base = corner(n)
+        for values in itertools.product(*[v for _, v in extra]) if extra else [()]:
+            p = dict(base, supplies=dict(base["supplies"]))
+            suffix = "".join("_%s%s" % (s, volts_name(v)) for (s, _), v in zip(extra, values))
+            for (s, _), v in zip(extra, values):
+                p["supplies"][s] = float(v)
+            p["op"] = n + suffix
+            p["oc_name"] = base["kit_io"] + suffix
+            out.append(p)
+    return out
+
+
+def operating_point(cell, op):
+    for p in operating_points(cell):
+        if p["op"] == op:
+            return p
+    raise KitError("%s is not characterized at %r (its points: %s)" % (
+        cell, op, ", ".join(p["op"] for p in operating_points(cell))))

@@ -241,10 +241,11 @@ def markdown(g):
         L += ["Monte Carlo: not run: %s." % m["error"], ""]
     elif m:
         L += ["### Monte Carlo", "",
-              "The kit's statistical models (mos_tt_stat with mismatch), %d runs per VDD, seeds %d..%d, tt 27 C, "
-              "IOVDD 3.3 V; the lower VDD is one 50 mV step above your cell's minimum working VDD at tt (%s). "
+              "The kit's statistical models (mos_tt_stat with mismatch), %d runs per VDD, seeds %d..%d, tt %g C, "
+              "IOVDD %g V; the lower VDD is one 50 mV step above your cell's minimum working VDD at tt (%s). "
               "Delay mean / sigma / min / max over the working runs, ps." % (
-                  m["runs_per_point"], m["seed0"], m["seed0"] + m["runs_per_point"] - 1, _v(m["min_mV_tt"])), "",
+                  m["runs_per_point"], m["seed0"], m["seed0"] + m["runs_per_point"] - 1,
+                  _lib().ls_bench.CORNERS["tt"]["temp"], _lib().ls_bench.CORNERS["tt"]["iovdd"], _v(m["min_mV_tt"])), "",
               "| cell | VDD | runs | failed | tpd rise | tpd fall |", "|---|---:|---:|---:|---:|---:|"]
         rows = [("yours", m["points"])]
         if m.get("reference"):

@@ -22,9 +22,9 @@ ptap1 substrate tie all simulate.  Devices must be instantiated as subckts
 M-lines does not simulate (the kit models are subckts).
 
 Conditions (defaults):
-    corners  tt: 27 C, VDD 1.20 V, IOVDD 3.30 V
-             ss: 125 C, VDD 1.08 V, IOVDD 3.00 V
-             ff: -40 C, VDD 1.32 V, IOVDD 3.60 V
+    corners  tt: 25 C, VDD 1.20 V, IOVDD 3.30 V   (flow/corners.json: the kit's typ_1p2V_3p3V_25C,
+             ss: 125 C, VDD 1.08 V, IOVDD 3.00 V    slow_1p08V_3p0V_125C, fast_1p32V_3p6V_m40C;
+             ff: -40 C, VDD 1.32 V, IOVDD 3.60 V    the kit's other corners by their own names)
     load     10 fF from X to ground
     input    ideal voltage source, 0..VDD, 50 % duty square wave, period 20 ns,
              edges 50 ps 10-90 % (linear ramp, i.e. 62.5 ps 0-100 %)
@@ -88,18 +88,22 @@ class BenchError(FlowError):
     pass
 
 
-CORNERS = {
-    'tt': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
-    'ss': {'temp': 125.0, 'vdd': 1.08, 'iovdd': 3.00},
-    'ff': {'temp': -40.0, 'vdd': 1.32, 'iovdd': 3.60},
-    # extra, for contention margin (slow NMOS / fast PMOS and the reverse); nominal
-    # conditions here, override with --vdd/--iovdd/--temp for a stress point
-    'sf': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
-    'fs': {'temp': 27.0, 'vdd': 1.20, 'iovdd': 3.30},
-}
-# The library's sign-off corners, in order: every Liberty set, every report and the
-# VDDL sweep cover these; sf and fs above are stress points for a bench run only.
-SIGNOFF_CORNERS = ('tt', 'ss', 'ff')
+from flow import kit  # noqa: E402
+
+# The corners, from the one registry (flow/corners.json, read by flow/kit.py): the short
+# bench names tt, ss, ff (the kit's typ 25 C 1.20/3.30 V, slow 125 C 1.08/3.00 V, fast
+# -40 C 1.32/3.60 V), sf and fs (stress points: sf/fs models at typ conditions; override
+# with --vdd/--iovdd/--temp), and every kit corner by its own name (typ_1p5V_3p3V_25C ...).
+# Each: {'temp', 'vdd', 'iovdd', 'process'} (process: the mos_<process> model section).
+CORNERS = kit.bench_corners()
+for _c in kit.corner_names():
+    _k = kit.corner(_c)
+    CORNERS[_c] = {'temp': float(_k['temp']), 'vdd': _k['supplies']['VDD'], 'iovdd': _k['supplies']['IOVDD'],
+                   'process': _k['process'], 'corner': _c}
+# The library's sign-off corners, in order: every report, lab policy and the VDDL sweep
+# cover these (the registry's "signoff"); the Liberty covers each cell's own operating
+# points (kit.operating_points).
+SIGNOFF_CORNERS = kit.signoff_corners()
 ROLES = ('A', 'X', 'VDD', 'IOVDD', 'VSS')
 SHIFTS = ('up', 'down')
 SUB_RE = re.compile(r'^(sub!?|vsub|vsubs|substrate|ptap|bulk|gnd!?|sub)$', re.I)
@@ -229,8 +233,8 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     tstep = min(edge1090 / 5, 10e-12)
     L = []
     L.append('* ls_bench deck: %s corner %s' % (subckt, corner))
-    L.append('.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner))
-    L.append('.lib %s/cornerMOShv.lib mos_%s' % (mdl, corner))
+    L.append('.lib %s/cornerMOSlv.lib mos_%s' % (mdl, cond.get('process', corner)))
+    L.append('.lib %s/cornerMOShv.lib mos_%s' % (mdl, cond.get('process', corner)))
     L.append('.lib %s/cornerRES.lib res_typ' % mdl)
     L.append('.include %s' % os.path.basename(netlist_copy))
     L.extend(extra_lines)

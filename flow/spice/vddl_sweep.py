@@ -7,7 +7,7 @@ the kit's sg13g2_LevelUp (issue 10) -> reports/vddl_sweep.md (+ reports/vddl_swe
                   [--only NAME,...] [--builder build/cmake/apstep-build] [-j N]
 
 VDD from 1.20 V down in 50 mV steps to the floor, at each corner's temperature and IOVDD
-(ls_bench.CORNERS: tt 27 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V), on the bench of
+(ls_bench.CORNERS: tt 25 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V), on the bench of
 reports/labs.md (flow/spice/studies.py: ls_bench.run_bench with only VDD changed). Every
 point is simulated; a point where the cell does not switch or does not reach both rails is
 reported as "fails". Minimum working VDD: the lowest step reached from 1.20 V without a
@@ -197,7 +197,7 @@ def plot(data, png):
     ax[2].set_yscale('log')
     ax[2].set_ylabel('static current (A)')
     for a in ax:
-        a.set_xlabel('VDD (V), tt 27 C, IOVDD 3.3 V')
+        a.set_xlabel('VDD (V), tt %g C, IOVDD %g V' % (ls_bench.CORNERS['tt']['temp'], ls_bench.CORNERS['tt']['iovdd']))
         a.grid(True, alpha=0.3)
         a.invert_xaxis()
     fig.legend(loc='lower center', ncol=6, fontsize=7, frameon=False)

@@ -1,7 +1,7 @@
 """Stage 4, simulation: ngspice with the kit's models on the extracted netlist.
 
 The measurements come from flow/spice/ls_bench.py (the project's bench, the same for the
-student, the reference and the kit's cell): per corner (tt: 27 C, 1.2/3.3 V; ss: 125 C,
+student, the reference and the kit's cell): per corner (tt: 25 C, 1.2/3.3 V; ss: 125 C,
 1.08/3.0 V; the load and input edge from grading.json) it gives the 50 % delays of the
 rising and falling output, energy per transition from VDD and IOVDD, duty cycle, static
 supply currents in both input states, and whether the output reaches the rails.
