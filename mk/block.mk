@@ -19,7 +19,7 @@ BLOCK_GDS_DIR  := $(BLOCK_BUILD)/gds
 BLOCK_CELLS    := apstep_lsup_1 apstep_lsup_2 apstep_lsup_4 apstep_lsupen_1 apstep_lsdn_1 apstep_lsdn_2
 BLOCK_CELL_GDS := $(BLOCK_CELLS:%=$(BLOCK_GDS_DIR)/%.gds)
 BLOCK_INPUTS   := $(wildcard $(BLOCK_SRC)/*) $(wildcard flow/openroad/*.tcl) flow/openroad/apstep.mk \
-                  $(BLOCK_CELLS:%=views/lef/%.lef) $(foreach c,$(BLOCK_CELLS),$(foreach k,tt ss ff,views/lib/$(c)_$(k).lib))
+                  $(BLOCK_CELLS:%=views/lef/%.lef) $(wildcard $(BLOCK_CELLS:%=views/lib/%_*.lib))
 FLOW_HOME      ?= /opt/orfs/flow
 
 .PHONY: block block-check block-report

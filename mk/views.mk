@@ -4,8 +4,12 @@
 #
 #   make views          regenerate views/ from source: apstep-views rebuilds each cell
 #                       and writes its LEF; the GDS it writes is extracted with Magic
-#                       (parasitic C) and characterized with ngspice at every corner of
-#                       flow/views/common.py CORNERS (tt, ss, ff; VIEWS_CORNERS=tt for fewer)
+#                       (parasitic C) and characterized with ngspice at each cell's operating
+#                       points (flow/corners.json: a row cell at the kit's six corners;
+#                       VIEWS_OPS=typ_1p2V_3p3V_25C for fewer)
+#   make bench-views    the whole library's Liberty regenerated under $(BUILD)/bench-views on
+#                       BENCH_VIEWS_JOBS (2) workers: wall time, CPU time and ngspice runs
+#                       printed, and the target row written to reports/targets/views.json
 #   make views-lef      the LEF files only (cheap)
 #   make check-views    the checks (ctest integration.views.*): committed files equal the
 #                       regenerated ones, LEF against the layout and in OpenROAD, Liberty
@@ -14,19 +18,25 @@
 # Intermediate files go to $(BUILD)/views.
 VIEWS_TOOL    := $(BUILD)/cmake/apstep-views
 VIEWS_BUILD   := $(BUILD)/views
-VIEWS_CORNERS ?=
+VIEWS_OPS     ?=
+BENCH_VIEWS_JOBS ?= 2
 
-.PHONY: views views-lef check-views
+.PHONY: views views-lef check-views bench-views
 
 $(VIEWS_TOOL): $(BUILDER)
 	cmake --build $(BUILD)/cmake -j$(JOBS) --target apstep-views
 
 views: $(VIEWS_TOOL)
 	$(PY) flow/views/make_views.py --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views \
-	    $(if $(VIEWS_CORNERS),--corners $(VIEWS_CORNERS)) -j $(JOBS) --timings $(VIEWS_BUILD)/timings.json
+	    $(if $(VIEWS_OPS),--ops $(VIEWS_OPS)) -j $(JOBS) --timings $(VIEWS_BUILD)/timings.json
 
 views-lef: $(VIEWS_TOOL)
 	$(PY) flow/views/make_views.py --what lef --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views
 
 check-views: $(VIEWS_TOOL)
 	cd $(BUILD)/cmake && ctest -R '^integration\.views\.' -j$(JOBS) --output-on-failure
+
+bench-views: $(VIEWS_TOOL)
+	rm -rf $(BUILD)/bench-views
+	$(PY) flow/views/bench_views.py --tool $(VIEWS_TOOL) --build $(BUILD)/bench-views -j $(BENCH_VIEWS_JOBS) \
+	    --targets reports/targets/views.json

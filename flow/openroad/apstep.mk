@@ -13,11 +13,18 @@ APSTEP_VIEWS   ?= $(APSTEP_ROOT)/views
 APSTEP_GDS_DIR ?= $(APSTEP_ROOT)/build/gds
 APSTEP_CELLS   ?= apstep_lsup_1 apstep_lsup_2 apstep_lsup_4 apstep_lsupen_1 apstep_lsdn_1 apstep_lsdn_2
 
-# Views: LEF abstracts, Liberty at tt / ss / ff, the layout (merged into the final GDS).
+# The kit's corners the flow's typ / slow / fast Liberty stand for (the platform's are the
+# 1.2 V core ones). The apstep files exist at all six of the kit's corners:
+#   typ_1p2V_3p3V_25C  slow_1p08V_3p0V_125C  fast_1p32V_3p6V_m40C   (1.2 V core)
+#   typ_1p5V_3p3V_25C  slow_1p35V_3p0V_125C  fast_1p65V_3p6V_m40C   (1.5 V core)
+APSTEP_TYP  ?= typ_1p2V_3p3V_25C
+APSTEP_SLOW ?= slow_1p08V_3p0V_125C
+APSTEP_FAST ?= fast_1p32V_3p6V_m40C
+# Views: LEF abstracts, Liberty at those corners, the layout (merged into the final GDS).
 export ADDITIONAL_LEFS      += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lef/$(c).lef)
-export ADDITIONAL_TYP_LIBS  += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_tt.lib)
-export ADDITIONAL_SLOW_LIBS += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_ss.lib)
-export ADDITIONAL_FAST_LIBS += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_ff.lib)
+export ADDITIONAL_TYP_LIBS  += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_$(APSTEP_TYP).lib)
+export ADDITIONAL_SLOW_LIBS += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_$(APSTEP_SLOW).lib)
+export ADDITIONAL_FAST_LIBS += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_$(APSTEP_FAST).lib)
 export ADDITIONAL_GDS       += $(foreach c,$(APSTEP_CELLS),$(APSTEP_GDS_DIR)/$(c).gds)
 # Level shifters are instanced by hand, never inferred as buffers by Yosys/ABC.
 export DONT_USE_CELLS       += $(APSTEP_CELLS)

@@ -33,14 +33,18 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout import drc as kdrc  # noqa: E402
 from flow.klayout import lvs as klvs  # noqa: E402
+from flow import kit  # noqa: E402
 
 APSTEP_CELLS = ["apstep_lsup_1", "apstep_lsup_2", "apstep_lsup_4", "apstep_lsupen_1",
                 "apstep_lsdn_1", "apstep_lsdn_2"]
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 PLATFORM_DIR = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2")
 KIT_CDL = os.path.join(PLATFORM_DIR, "cdl", "sg13g2_stdcell.cdl")
-KIT_LIB = {"tt": os.path.join(PLATFORM_DIR, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib"),
-           "ss": os.path.join(PLATFORM_DIR, "lib", "sg13g2_stdcell_slow_1p08V_125C.lib")}
+# The block's STA corners: the registry's bench tt and ss (flow/corners.json), each the
+# platform's stdcell Liberty of that kit corner beside the apstep files of the same corner.
+BLOCK_CORNERS = {short: kit.bench_corners()[short]["corner"] for short in ("tt", "ss")}
+KIT_LIB = {short: os.path.join(PLATFORM_DIR, "lib", kit.corner(c)["kit_stdcell"] + ".lib")
+           for short, c in BLOCK_CORNERS.items()}
 
 
 def apstep_cdls():
@@ -48,7 +52,8 @@ def apstep_cdls():
 
 
 def apstep_libs(views, corner):
-    return [os.path.join(views, "lib", "%s_%s.lib" % (c, corner)) for c in APSTEP_CELLS]
+    """The apstep Liberty of bench corner `corner` (tt, ss): views/lib/CELL_<kit corner>.lib."""
+    return [os.path.join(views, "lib", "%s_%s.lib" % (c, BLOCK_CORNERS[corner])) for c in APSTEP_CELLS]
 
 
 def openroad(script, env, log):

@@ -16,7 +16,7 @@ For each corner:
   supplies  (power-aware model) vectors with VDD = 0: where the model still gives a
             known X (lab 5 with ISO = 1: the clamp), ngspice must give it too;
 and the same vectors through the Verilog model with iverilog, plain and power-aware
-(-DAPSTEP_POWER_PINS, the cell's supplies: VDD = IOVDD = 1, VSS = 0). Every ngspice level must equal the
+(-DAPSTEP_POWER_PINS, and -DUSE_POWER_PINS, the open flows' define, must give the same; the cell's supplies: VDD = IOVDD = 1, VSS = 0). Every ngspice level must equal the
 model's. Exit 1 on any mismatch.
 """
 import argparse
@@ -78,6 +78,7 @@ def supply_deck(cell, netlist, pin_info, corner, cond, inputs, outputs, vec):
     a dead core may leave its outputs anywhere, lab 5's clamp must hold anyway)."""
     c = dict(cond)
     c['vdd'] = 0.0
+    c['supplies'] = dict(cond['supplies'], VDD=0.0)
     L = characterize.base_deck(cell, netlist, pin_info, corner, c, 'vdd off %s %s %s' % (cell, corner, vec))
     for n, b in zip(inputs, vec):
         L.append('V%s %s 0 %g' % (n, common.node(n), characterize.swing(pin_info, n, cond) * b))
@@ -100,6 +101,14 @@ def check(cell, netlist, pin_info, corners, build, verilog=None):
     plain = common.run_iverilog(v, cell, ins, outs, vectors, work=os.path.join(work, 'iv_plain'))
     power = common.run_iverilog(v, cell, ins, outs, vectors, power=True, supplies=sup,
                                 work=os.path.join(work, 'iv_power'))
+    try:
+        power_use = common.run_iverilog(v, cell, ins, outs, vectors, power=True, supplies=sup,
+                                        work=os.path.join(work, 'iv_use_power_pins'), power_define='USE_POWER_PINS')
+    except common.ViewsError as e:
+        power_use = str(e)
+    results.append(('model: -DUSE_POWER_PINS gives the power-aware variant (supply ports, same %d results)'
+                    % len(vectors), power_use == power, 'USE_POWER_PINS %s, APSTEP_POWER_PINS %s' % (
+                        power_use, power)))
     seq_model = common.run_iverilog(v, cell, ins, outs, seq, work=os.path.join(work, 'iv_seq'))
     off_vecs = [{k: b for k, b in dict(zip(ins, vec), VDD=0, IOVDD=1, VSS=0).items() if k in ins or k in sup}
                 for vec in vectors]

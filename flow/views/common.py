@@ -197,10 +197,15 @@ def signal_levels(cell):
     """{port: 'VDD'|'IOVDD'} from the model's (* apstep_signal_level = "..." *) attributes."""
     with open(verilog_of(cell)) as f:
         text = f.read()
+    from flow import kit
+    known = set()
+    for p in kit.operating_points(cell):
+        known |= set(p['supplies'])
     out = {}
     for lvl, port in SIGNAL_LEVEL_RE.findall(text):
-        if lvl not in ('VDD', 'IOVDD'):
-            raise ViewsError('%s: apstep_signal_level of %s is %s (VDD or IOVDD)' % (cell, port, lvl))
+        if lvl not in known:
+            raise ViewsError('%s: apstep_signal_level of %s is %s, a supply with no voltage at the cell\'s '
+                             'operating points (flow/corners.json: %s)' % (cell, port, lvl, ', '.join(sorted(known))))
         out[port] = lvl
     return out
 
@@ -227,7 +232,8 @@ def signal_pins(pin_info, direction):
 
 
 # --------------------------------------------------------------------------- Verilog
-def run_iverilog(verilog, top, inputs, outputs, vectors, power=False, supplies=None, work=None):
+def run_iverilog(verilog, top, inputs, outputs, vectors, power=False, supplies=None, work=None,
+                 power_define='APSTEP_POWER_PINS'):
     """Simulates the model over `vectors` (tuples of 0/1 for `inputs`, or dicts with
     supplies too) and returns a list of dicts {output: '0'|'1'|'x'|'z'}."""
     work = os.path.abspath(work or tempfile.mkdtemp(prefix='apstep_views_iv_'))
@@ -251,7 +257,7 @@ def run_iverilog(verilog, top, inputs, outputs, vectors, power=False, supplies=N
     with open(tb, 'w') as f:
         f.write('\n'.join(L) + '\n')
     exe = os.path.join(work, 'tb.vvp')
-    cmd = ['iverilog', '-g2005', '-o', exe] + (['-DAPSTEP_POWER_PINS'] if power else []) + [tb, verilog]
+    cmd = ['iverilog', '-g2005', '-o', exe] + (['-D' + power_define] if power else []) + [tb, verilog]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0:
         raise ViewsError('iverilog failed on %s:\n%s' % (verilog, r.stdout + r.stderr))
@@ -325,12 +331,19 @@ def arcs(tt):
 
 # --------------------------------------------------------------------------- ngspice
 def corner_conditions(corner):
+    """A bench corner (tt, ss, ff) or a kit corner by name: temp, process, vdd, iovdd and
+    supplies {VDD, IOVDD} (a cell's own operating points: characterize.conditions)."""
     if corner not in ls_bench.CORNERS:
         raise ViewsError('unknown corner %s' % corner)
-    return dict(ls_bench.CORNERS[corner])
+    c = dict(ls_bench.CORNERS[corner])
+    c['supplies'] = {'VDD': c['vdd'], 'IOVDD': c['iovdd']}
+    c.setdefault('op', corner)
+    return c
 
 
-def model_lines(corner):
+def model_lines(process):
+    """The kit's model sections of a process corner (tt, ss, ff, sf, fs: mos_<process>)."""
+    corner = process
     mdl = os.path.join(kit_dir(), 'libs.tech', 'ngspice', 'models')
     return ['.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner),
             '.lib %s/cornerMOShv.lib mos_%s' % (mdl, corner),

@@ -11,11 +11,18 @@ to pass each check first, so a failure below is the damage's doing:
   LEF, pin A moved 2 um off its shape (tests/cases/views/lef_pin_move.py)
       -> check_lef.py: the pin rect is no labelled GDS pin shape, and the labelled
          shape is missing from the LEF; the byte comparison fails too
-  Liberty tt, the A -> X delay tables halved (tests/cases/views/lib_delay_halve.py)
-      -> check_lib.py: OpenSTA still reads it cleanly, but the re-simulated arc is
-         ~50 % off (the 10 % check fails); the byte comparison fails too
+  Liberty at the cell's first operating point (typ_1p2V_3p3V_25C):
+    the A -> X delay tables halved (tests/cases/views/lib_delay_halve.py)
+      -> check_lib.py: OpenSTA still reads it cleanly, but the middle table point
+         re-simulated is ~50 % off (the 5 % check fails); the byte comparison fails too
+    a negative leakage, an arc's internal energy negative summed over its pg pins, a
+    delay that falls as the load rises, a related_pg_pin that is no pg_pin
+    (tests/cases/views/lib_damage.py) -> the leakage, energy, monotonic and sta_kit
+         checks, each on its own damage
   (row cells) LEF with VDD's SHAPE ABUTMENT dropped, and LEF one site wider
       -> check_lef.py: the rails check, and the size checks (SIZE = outline, whole sites)
+  Verilog model without its USE_POWER_PINS lines -> check_logic.py: -DUSE_POWER_PINS gives
+      no supply ports
   Verilog model inverted (X = !A, a copy under DIR)
       -> check_logic.py: ngspice disagrees with the model at tt
 Prints 'N passed, N failed'.
@@ -31,6 +38,7 @@ import views_testlib as vt  # noqa: E402
 from flow.views import check_lef  # noqa: E402
 from flow.views import check_lib  # noqa: E402
 from flow.views import check_logic  # noqa: E402
+from flow import kit  # noqa: E402
 from flow.views import common  # noqa: E402
 
 
@@ -98,21 +106,35 @@ def main():
                                                                              new.strip().replace('\n', ' / '), want),
                             ok, 'failed checks: %s' % fails, '; '.join(r[2] for r in res if not r[1])[:300]))
 
-    # --- Liberty
-    lib = os.path.join(common.VIEWS_DIR, 'lib', cell + '_tt.lib')
-    good = check_lib.check(lib, cell, 'tt', prep['netlist'], os.path.join(out, 'arc_good'))
-    results.append(('pristine %s_tt.lib passes check_lib (sta + arc)' % cell, all(r[1] for r in good),
-                    '; '.join('%s: %s' % (r[0], r[2]) for r in good if not r[1])))
-    bad_lib = os.path.join(out, cell + '_tt.halved.lib')
+    # --- Liberty (the cell's first operating point, flow/corners.json)
+    op = kit.operating_points(cell)[0]['op']
+    lib = os.path.join(common.VIEWS_DIR, 'lib', '%s_%s.lib' % (cell, op))
+    good = check_lib.check(lib, cell, op, prep['netlist'], os.path.join(out, 'arc_good'))
+    results.append(('pristine %s_%s.lib passes check_lib (leakage, energy, monotonic, sta, sta_kit, mid)' % (cell, op),
+                    all(r[1] for r in good), '; '.join('%s: %s' % (r[0], r[2]) for r in good if not r[1])))
+    bad_lib = os.path.join(out, '%s_%s.halved.lib' % (cell, op))
     note = damage('lib_delay_halve.py', lib, bad_lib, '--related', 'A')
-    res = check_lib.check(bad_lib, cell, 'tt', prep['netlist'], os.path.join(out, 'arc_bad'))
+    res = check_lib.check(bad_lib, cell, op, prep['netlist'], os.path.join(out, 'arc_bad'))
     sta_ok = [r[1] for r in res if r[0].startswith('sta:')] == [True]
-    arc_fail = failed(res, 'arc:')
-    results.append(('Liberty with the A->X delays halved: sta still reads it, the arc check fails',
-                    sta_ok and len(arc_fail) == 1, 'results: %s' % [(r[0], r[1]) for r in res],
-                    '%s; %s' % (note, arc_fail[0][2] if arc_fail else '')))
+    mid_fail = [r for r in failed(res, 'mid:') if r[0].startswith('mid: A->')]
+    results.append(('Liberty with the A->X delays halved: sta still reads it, the middle-point re-simulation fails',
+                    sta_ok and len(mid_fail) == 1, 'results: %s' % [(r[0], r[1]) for r in res],
+                    '%s; %s' % (note, mid_fail[0][2] if mid_fail else '')))
     ok, detail = vt.same_bytes(bad_lib, lib)
     results.append(('Liberty with the delays halved: byte comparison fails', not ok, 'it passed'))
+    # one damage per check of check_lib (tests/cases/views/lib_damage.py)
+    for kind, prefix in (('negative_leakage', 'leakage:'), ('negative_energy', 'energy:'),
+                         ('delay_falls', 'monotonic:'), ('unknown_pg_pin', 'sta_kit:')):
+        bad = os.path.join(out, '%s_%s.%s.lib' % (cell, op, kind))
+        try:
+            note = damage('lib_damage.py', lib, bad, '--kind', kind)
+        except RuntimeError as e:
+            results.append(('Liberty damage %s applies' % kind, False, str(e)))
+            continue
+        res = check_lib.check(bad, cell, op)
+        hit = failed(res, prefix)
+        results.append(('Liberty damaged (%s): check_lib\'s %s check fails' % (kind, prefix[:-1]), len(hit) == 1,
+                        'results: %s' % [(r[0], r[1]) for r in res], '%s; %s' % (note, hit[0][2] if hit else '')))
 
     # --- Verilog model
     src = common.verilog_of(cell)
@@ -127,6 +149,18 @@ def main():
         bad = [r for r in res if not r[1]]
         results.append(('inverted Verilog model: check_logic finds ngspice disagreeing (dc and tran)',
                         any(r[0].startswith('dc tt') for r in bad) and any(r[0].startswith('tran tt') for r in bad),
+                        'failed: %s' % [r[0] for r in bad], '; '.join(r[2] for r in bad)[:300]))
+    # --- Verilog model without the USE_POWER_PINS lines: only -DAPSTEP_POWER_PINS gives supply ports
+    block = '`ifdef USE_POWER_PINS\n`ifndef APSTEP_POWER_PINS\n`define APSTEP_POWER_PINS\n`endif\n`endif\n'
+    if block not in text:
+        results.append(('Verilog USE_POWER_PINS damage applies', False, 'no USE_POWER_PINS block in %s' % src))
+    else:
+        bad_v = os.path.join(out, cell + '.no_use_power_pins.v')
+        open(bad_v, 'w').write(text.replace(block, ''))
+        res = check_logic.check(cell, prep['netlist'], prep['pin_info'], [], out, verilog=bad_v)
+        bad = [r for r in res if not r[1]]
+        results.append(('Verilog model without USE_POWER_PINS: check_logic fails on the USE_POWER_PINS variant',
+                        [r[0][:30] for r in bad] == ['model: -DUSE_POWER_PINS gives '],
                         'failed: %s' % [r[0] for r in bad], '; '.join(r[2] for r in bad)[:300]))
     return vt.finish(results)
 

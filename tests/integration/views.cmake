@@ -23,7 +23,8 @@ foreach(src ${VIEWS_LAB_SOURCES})
   set_tests_properties(integration.views.logic.${cell} PROPERTIES TIMEOUT 600)
 endforeach()
 
-# committed Liberty == re-characterized (tt, ss, ff); OpenSTA reads it; one arc re-simulated within 10 %
+# committed Liberty == re-characterized (every cell at its operating points, flow/corners.json); no negative
+# leakage or arc energy, monotonic tables, OpenSTA alone and with the kit library, middle point within 5 %
 add_test(NAME integration.views.lib
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_lib.py
           --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/lib -j 2)
