@@ -40,3 +40,10 @@ bench-views: $(VIEWS_TOOL)
 	rm -rf $(BUILD)/bench-views
 	$(PY) flow/views/bench_views.py --tool $(VIEWS_TOOL) --build $(BUILD)/bench-views -j $(BENCH_VIEWS_JOBS) \
 	    --targets reports/targets/views.json
+
+# One datasheet a row cell (issue 19): reports/datasheets/<cell>.md with its symbol and
+# layout pictures, from the cell's source and model, the committed Liberty and the
+# committed reports (vddl_sweep.md, montecarlo.md, cells.md: run those first when they change).
+.PHONY: datasheets
+datasheets: $(VIEWS_TOOL)
+	$(PY) flow/views/datasheet.py --tool $(VIEWS_TOOL) --build $(BUILD)/datasheets --out reports/datasheets

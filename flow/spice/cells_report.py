@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""cells_report.py - `make cells-report`: every row cell (cells/*/) beside the kit's
-sg13g2_LevelUp on the bench of reports/labs.md, plus the power-sequencing summary.
+"""cells_report.py - `make cells-report`: every row cell (cells/*/) beside
+its kit counterpart (sg13g2_LevelUp for an up shifter, sg13g2_LevelDown for a down shifter,
+flow/spice/rowcells.py kit_down_prepare) on the bench of reports/labs.md, plus the
+power-sequencing summary.
 
     cells_report.py [--out reports/cells.md] [--json build/reports/cells.json]
                     [--work build/cells_report] [--builder build/cmake/apstep-build] [-j N]
@@ -74,6 +76,20 @@ def measure(cells, work, builder, jobs):
         kgds = kit['gds'] if os.path.isabs(kit['gds']) else os.path.join(REPO, kit['gds'])
         kit_area = areas(kgds, kit['cell'])
 
+    # the kit's down shifter, the counterpart of the down shifters, on the same bench
+    try:
+        kd = rowcells.kit_down_prepare(os.path.join(work, 'kit_down'))
+        from grader.labs_report import areas
+        kd['area'] = areas(kd['gds'], kd['cell'])
+    except rowcells.CellError as e:
+        kd = {'cell': rowcells.KIT_DOWN['cell'], 'error': str(e)}
+
+    def bench_kit_down(corner):
+        return ls_bench.run_bench(kd['netlist'], kd['cell'], corner, pins=kd['pins'], ties=kd['ties'],
+                                  load=bench['load_F'], edge1090=bench['input_edge_10_90_s'],
+                                  period=bench['period_s'], build_dir=os.path.join(work, 'bench'),
+                                  rail_tol=bench['rail_tol'], tag='%s_%s' % (kd['cell'], corner), shift='down')
+
     def bench_one(c, corner):
         p = preps[c]
         return ls_bench.run_bench(p['netlist'], c, corner, ties=rowcells.ties_for(p, False), load=bench['load_F'],
@@ -105,8 +121,10 @@ def measure(cells, work, builder, jobs):
                         seq_one, kit['cell'], kit['netlist'], corner, kit['pins'], {}, 'up', a_case, tag)))
         res = {c: {'info': {k: v for k, v in p.items() if k != 'dirs'}, 'metrics': {}, 'power_seq': []}
                for c, p in preps.items()}
+        kd_jobs = {corner: ex.submit(bench_kit_down, corner) for corner in corners} if 'netlist' in kd else {}
         for c, corner, f in jobs_b:
             res[c]['metrics'][corner] = f.result()
+        kd['metrics'] = {corner: f.result() for corner, f in kd_jobs.items()}
         seq_kit = []
         for c, corner, a_case, iso, f in jobs_s:
             r = f.result()
@@ -147,6 +165,8 @@ def measure(cells, work, builder, jobs):
             'cells': res, 'errors': errors,
             'kit': {'cell': kit['cell'], 'metrics': kit['metrics'], 'conditions': kit.get('conditions'),
                     'area': kit_area, 'netlist': kit.get('netlist'), 'power_seq': seq_kit},
+            'kit_down': {k: v for k, v in kd.items() if k in ('cell', 'metrics', 'area', 'netlist', 'dropped',
+                                                                 'error')},
             'power_seq_times_s': power_seq.DEFAULT_TIMES,
             'iso_bounds_A': {'peak': power_seq.ISO_IOVDD_PEAK_MAX_A, 'static': power_seq.ISO_IOVDD_STATIC_MAX_A},
             'targets': TARGETS}
@@ -218,17 +238,28 @@ def cells_md(data):
          'A 50 %% -> X 50 %%; energy per cycle: both supplies over one input period (a rising and a falling output '
          'edge, load included); static current: VDD + IOVDD, worse input state. An isolation input is held '
          'released. Area: the cell outline, sites x 0.48 by rows x 3.78 um; the kit\'s cell has no row outline, '
-         'its area is its drawn extent (as in reports/labs.md). Ratios: cell / kit at the same corner.' % conds, '',
+         'its area is its drawn extent (as in reports/labs.md). Ratios: cell / its kit counterpart at the same corner: '
+         'an up shifter / `%s`, a down shifter / `%s` (the kit\'s pad input stage, cut out of the kit\'s sg13g2_io '
+         'GDS at run time and extracted the same way; its sg13g2_SecondaryProtection keeps its series resistor, '
+         'its two clamp diodes, off on a 0..IOVDD input, are left out: with the kit\'s antenna-diode models '
+         'ngspice stops at the first input edge).' % (conds, kit['cell'], (data.get('kit_down') or {}).get('cell')), '',
          '| cell | corner | area (um^2) | tpd rise / fall (ps) | E / cycle (fJ) | I static | ratio area | '
          'ratio tpd rise / fall | ratio E |',
          '|---|---|---:|---:|---:|---:|---:|---:|---:|']
-    ka = kit['area']['extent_um2'] if kit.get('area') else None
+    kd = data.get('kit_down') or {}
     notes = []
+
+    def counterpart(r):
+        """The kit's cell a row cell is compared with: LevelDown for a down shifter, LevelUp else."""
+        return kd if r['info'].get('shift') == 'down' else kit
+
     for c, r in data['cells'].items():
         o = r['info']['outline']
+        cp = counterpart(r)
+        ka = cp['area']['extent_um2'] if cp.get('area') else None
         for i, corner in enumerate(corners):
             m = r['metrics'][corner]
-            km = kit['metrics'].get(corner, {})
+            km = (cp.get('metrics') or {}).get(corner, {})
             first = i == 0
             name = '`%s`' % c if first else ''
             area = '%.2f (%d x %d)' % (o['area_um2'], o['sites'], o['rows']) if first else ''
@@ -242,14 +273,18 @@ def cells_md(data):
                 name, corner, area, _ps(m['tpd_rise_s']), _ps(m['tpd_fall_s']), _fj(e_cycle(m)),
                 _i(static_worst(m)), ra, _x(ratio(m['tpd_rise_s'], km.get('tpd_rise_s'))),
                 _x(ratio(m['tpd_fall_s'], km.get('tpd_fall_s'))), _x(ratio(e_cycle(m), e_cycle(km)))))
-    for i, corner in enumerate(corners):
-        km = kit['metrics'].get(corner, {})
-        L.append('| %s | %s | %s | %s / %s | %s | %s | 1 | 1 / 1 | 1 |' % (
-            'kit `%s`' % kit['cell'] if i == 0 else '', corner,
-            ('%.2f (extent %.2f x %.2f)' % (ka, kit['area']['extent_um'][0], kit['area']['extent_um'][1]))
-            if i == 0 and ka else '', _ps(km.get('tpd_rise_s')), _ps(km.get('tpd_fall_s')), _fj(e_cycle(km)),
-            _i(static_worst(km))))
+    for k in (kit, kd):
+        ka = k['area']['extent_um2'] if k.get('area') else None
+        for i, corner in enumerate(corners):
+            km = (k.get('metrics') or {}).get(corner, {})
+            L.append('| %s | %s | %s | %s / %s | %s | %s | 1 | 1 / 1 | 1 |' % (
+                'kit `%s`' % k['cell'] if i == 0 else '', corner,
+                ('%.2f (extent %.2f x %.2f)' % (ka, k['area']['extent_um'][0], k['area']['extent_um'][1]))
+                if i == 0 and ka else '', _ps(km.get('tpd_rise_s')), _ps(km.get('tpd_fall_s')), _fj(e_cycle(km)),
+                _i(static_worst(km))))
     L.append('')
+    if kd.get('error'):
+        L += ['The kit\'s `%s` could not be measured: %s' % (kd['cell'], kd['error']), '']
     if notes:
         L += ['Cells that do not work on the bench (the numbers of a failing cell are not compared):', '']
         L += ['- ' + n for n in notes]

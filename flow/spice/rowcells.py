@@ -184,3 +184,59 @@ def kit_measure():
     k['netlist'] = sims[0] if sims else None
     k['pins'] = lab.kit_cell['pins']
     return k
+
+
+# The kit's down shifter, the counterpart of the apstep down shifters (the kit's LevelUp is
+# that of the up shifters). It is a pad cell's input stage: sg13g2_LevelDown = the pad's
+# sg13g2_SecondaryProtection (a series rppd and two antenna clamp diodes to IOVDD and
+# IOVSS) in front of a thick-oxide inverter on VDD and a thin-oxide one. The clamps are
+# off on a 0..IOVDD input; with the kit's antenna-diode models in the deck ngspice stops at
+# the first input edge (timestep too small), so the bench netlist leaves out those two
+# diodes and keeps the resistor and both inverters, with every parasitic C Magic extracts.
+KIT_DOWN = {'cell': 'sg13g2_LevelDown',
+            'pins': {'A': 'pad', 'X': 'core', 'VDD': 'vdd', 'IOVDD': 'iovdd', 'VSS': 'vss'},
+            'ties': {'iovss': 'VSS'},
+            'dropped_devices': ('dantenna', 'dpantenna')}
+
+
+def kit_down_prepare(work):
+    """Cut sg13g2_LevelDown out of the kit's sg13g2_io GDS (flow/klayout/kit_levelup.py,
+    at run time, never committed), extract it with Magic (parasitic C) and write the bench
+    netlist: without the clamp diodes (KIT_DOWN) and without capacitors on nodes that Magic
+    marks **FLOATING (the rppd body: only capacitors, a singular matrix in DC).
+    Returns {'cell', 'gds', 'netlist', 'pins', 'ties', 'dropped'}."""
+    from flow.klayout import kit_levelup
+    cell = KIT_DOWN['cell']
+    os.makedirs(work, exist_ok=True)
+    gds = os.path.join(work, cell + '.gds')
+    kit_levelup.cut_gds(cell, gds)
+    try:
+        raw = magic_extract.extract(gds, cell, os.path.join(work, 'ext'), parasitics=True)
+    except magic_extract.ExtractError as e:
+        raise CellError('Magic could not extract %s: %s' % (cell, e))
+    lines = open(raw).read().splitlines()
+    floating = set()
+    for ln in lines:
+        t = ln.split()
+        if t and t[0].upper().startswith('C') and '**FLOATING' in ln:
+            floating |= {n for n in t[1:3] if n.startswith('a_')}
+    out, dropped = [], []
+    for ln in lines:
+        t = ln.split()
+        if t and t[0].upper().startswith('C') and set(t[1:3]) & floating:
+            dropped.append(ln)
+            continue
+        if t and t[0].upper().startswith('X') and any(d in t for d in KIT_DOWN['dropped_devices']):
+            dropped.append(ln)
+            continue
+        out.append(ln)
+    if sum(1 for d in dropped if any(k in d.split() for k in KIT_DOWN['dropped_devices'])) != 2:
+        raise CellError('%s: expected the two clamp diodes of its SecondaryProtection in %s, dropped %s'
+                        % (cell, raw, dropped))
+    netlist = os.path.join(work, cell + '.bench.spice')
+    with open(netlist, 'w') as f:
+        f.write('* %s extracted by Magic; the clamp diodes and capacitors of capacitor-only nodes dropped by '
+                'flow/spice/rowcells.py kit_down_prepare\n' % cell)
+        f.write('\n'.join(out) + '\n')
+    return {'cell': cell, 'gds': gds, 'netlist': netlist, 'pins': dict(KIT_DOWN['pins']),
+            'ties': dict(KIT_DOWN['ties']), 'dropped': dropped}
