@@ -30,6 +30,11 @@ add_test(NAME integration.views.lib
           --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/lib -j 2)
 set_tests_properties(integration.views.lib PROPERTIES TIMEOUT 1800 PROCESSORS 2)
 
+# the corner registry (flow/corners.json) agrees with the kit's own Liberty; a damaged copy fails
+add_test(NAME integration.views.corners
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_corners.py --out ${VIEWS_OUT}/corners)
+set_tests_properties(integration.views.corners PROPERTIES TIMEOUT 120)
+
 # no apstep cell equals a kit cell (XOR of Activ, GatPoly, Metal1), with controls
 add_test(NAME integration.views.xor_kit
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_xor.py
