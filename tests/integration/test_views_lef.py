@@ -41,10 +41,13 @@ def main():
             for name, ok, detail, *note in check_lef.check(committed, p['gds'], cell):
                 results.append(('%s: %s' % (cell, name), ok, detail))
     stale = []
-    for sub, suffixes in (('lef', ['.lef']), ('lib', ['_%s.lib' % c for c in common.CORNERS])):
+    from flow import kit
+    want = {'lef': {c + '.lef' for c in cells},
+            'lib': {'%s_%s.lib' % (c, p['op']) for c in cells for p in kit.operating_points(c)}}
+    for sub in ('lef', 'lib'):
         d = os.path.join(common.VIEWS_DIR, sub)
         for f in sorted(os.listdir(d)) if os.path.isdir(d) else []:
-            if not any(f == c + s for c in cells for s in suffixes):
+            if f not in want[sub]:
                 stale.append('%s/%s' % (sub, f))
     results.append(('views/ holds only files of the cells (%s)' % ', '.join(cells), not stale,
                     'stale: %s' % stale))
