@@ -35,6 +35,12 @@ add_test(NAME integration.views.corners
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_corners.py --out ${VIEWS_OUT}/corners)
 set_tests_properties(integration.views.corners PROPERTIES TIMEOUT 120)
 
+# reports/datasheets == regenerated (make datasheets), a sheet per row cell with its corners
+add_test(NAME integration.views.datasheets
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_datasheets.py
+          --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/datasheets)
+set_tests_properties(integration.views.datasheets PROPERTIES TIMEOUT 300)
+
 # no apstep cell equals a kit cell (XOR of Activ, GatPoly, Metal1), with controls
 add_test(NAME integration.views.xor_kit
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_xor.py
