@@ -38,12 +38,15 @@ def main(argv=None):
     out = os.path.join(build, 'out')
     failures, runs = [], []
     t0 = time.time()
+    load0 = os.getloadavg()[0]
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     timings = make_views.regenerate(cells, None, {'lib'}, out, os.path.join(build, 'work'), a.tool, a.jobs,
                                     log=print, failures=failures, counter=runs)
     wall = time.time() - t0
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)
+    load = max(load0, os.getloadavg()[0])
+    ncpu = os.cpu_count() or 1
     tasks = make_views.lib_tasks(cells)
     same = 0
     for cell, op in tasks:
@@ -52,8 +55,10 @@ def main(argv=None):
         if os.path.isfile(a_) and os.path.isfile(b_) and open(a_, 'rb').read() == open(b_, 'rb').read():
             same += 1
     print('bench-views: %d cells, %d Liberty files (%d failed), %d ngspice runs, %d workers: wall %.1f s '
-          '(%.2f min), CPU of the child processes %.1f s; %d of %d equal the committed views/lib' % (
-              len(cells), len(tasks), len(failures), len(runs), a.jobs, wall, wall / 60, cpu, same, len(tasks)))
+          '(%.2f min), CPU of the child processes %.1f s (%.2f min on %d free cores); load average %.1f on %d '
+          'cores; %d of %d equal the committed views/lib' % (
+              len(cells), len(tasks), len(failures), len(runs), a.jobs, wall, wall / 60, cpu, cpu / a.jobs / 60,
+              a.jobs, load, ncpu, same, len(tasks)))
     for cell, op, msg in failures:
         print('bench-views: %s %s failed: %s' % (cell, op, msg))
     if a.targets:
@@ -62,10 +67,16 @@ def main(argv=None):
                'item': 'make bench-views: the whole library\'s Liberty (%d cells, %d files) on %d workers, wall time'
                        % (len(cells), len(tasks), a.jobs),
                'limit': '<= 10 min on 2 cores',
-               'measured': '%.1f min (%d ngspice runs, %.0f s CPU)' % (wall / 60, len(runs), cpu),
+               'measured': '%.1f min wall (%d ngspice runs, %.0f s CPU = %.1f min on %d free cores; load average '
+                           '%.1f on %d cores during the run)' % (wall / 60, len(runs), cpu, cpu / a.jobs / 60, a.jobs,
+                                                                 load, ncpu),
                'met': met,
-               'reason': '' if met else ('%d files failed to characterize' % len(failures) if failures else
-                                         'ngspice time per table point (transient of two input pulses per point)')}
+               'reason': '' if met else (
+                   '%d files failed to characterize' % len(failures) if failures else
+                   'the machine was shared (load average %.1f on %d cores): the CPU time on %d free cores would be '
+                   '%.1f min' % (load, ncpu, a.jobs, cpu / a.jobs / 60) if cpu / a.jobs <= LIMIT_S else
+                   'ngspice time per table point: %.0f s CPU for %d points' % (
+                       cpu, sum(1 for _ in tasks) * 49))}
         characterize.write_text(a.targets, json.dumps([row], indent=2) + '\n')
         print('wrote %s' % a.targets)
     return 1 if failures else 0

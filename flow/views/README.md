@@ -133,13 +133,15 @@ CELL.sim.spice + truth table + flow/corners.json --ngspice (kit PSP, mos_<proces
 | test | what it measures | time (8 shared cores / 2 cores, ctest -j2) |
 |---|---|---|
 | `integration.views.lef` | committed LEF == regenerated; `check_lef.py`: SIZE = GDS extent (row cells: = prBoundary, whole CoreSites from the kit's stdcell LEF, 1-3 rows, SITE, SYMMETRY X Y; rails: a full-width Metal1 VDD/VSS rail pin, SHAPE ABUTMENT, centred on every row edge, alternating; IOVDD INOUT POWER), every LEF pin rect is a labelled GDS pin shape and back, directions = CDL `*.PININFO`, OBS = metal - pins (XOR), `openroad` read_lef with no warning (row cells: after the kit's stdcell LEF, which defines CoreSite; without it OpenROAD warns ODB-0186) | 3 s |
-| `integration.views.logic.<cell>` | `check_logic.py`: ngspice (extracted) vs the Verilog model (iverilog, plain and power-aware) over every input vector at tt, ss and ff, each X against its own level: DC per vector, a transient walk through the vectors, and VDD off where the power-aware model still knows X | 3-8 s each |
-| `integration.views.lib` | every cell and corner (11 x 3) re-characterized and compared byte for byte; `check_lib.py`: `sta` reads each file with no warning (function, pg_pins, arcs); A -> X re-simulated with `flow/spice/ls_bench.py` (50 ps 10-90 % edge, 10 fF) within 10 % of OpenSTA's `report_dcalc` from the tables; a down-shifter (HL) through a wrapper subckt that hands ls_bench's "VDD" role (A's swing) 3.3 V and its "IOVDD" role (X's) the cell's VDD | 230 s (-j2) |
+| `integration.views.logic.<cell>` | `check_logic.py`: ngspice (extracted) vs the Verilog model (iverilog, plain and power-aware; `-DUSE_POWER_PINS` must give the same ports and results as `-DAPSTEP_POWER_PINS`) over every input vector at tt, ss and ff, each X against its own level: DC per vector, a transient walk through the vectors, and VDD off where the power-aware model still knows X | 3-8 s each |
+| `integration.views.lib` | every cell at each of its operating points (6 x 6 row-cell files, 5 x 3 lab files) re-characterized and compared byte for byte, and no committed file without its cell and point; per file (`check_lib.py`, `liberty.py` reads it): no negative leakage (cell and every state and pg pin); no arc whose internal energy summed over its pg pins is negative at any table point; delay and transition never falling as the load rises; `sta` reads it alone with no warning (function, pg_pins, arcs); `sta` reads the kit's stdcell Liberty of the same corner and then the file with no warning, times a path through every arc (a kit `sg13g2_buf_1` on the cell's VDD side) and reports the cell's power (internal and leakage above 0); every arc's middle table point (slew and load index 3 of 7) re-simulated with `flow/spice/ls_bench.py` through a wrapper subckt (the arc's input on the bench's A, an ideal inversion for a negative-unate arc, each supply on the bench's VDD, IOVDD or its own source) within 5 % in rise and fall delay (all 60 arcs within 1.1 % today) | see below |
+| `integration.views.corners` | `flow/corners.json` against the kit: each corner's IO and stdcell Liberty exist, name their operating_conditions, and their nom_temperature, voltage_map and nom_voltage are the registry's; every cell's operating points give a voltage to every supply it uses; tt/ss/ff are the kit's 1.2 V corners; a copy with typ at 27 C fails | < 1 s |
+| `integration.views.datasheets` | `reports/datasheets/` equals `make datasheets` byte for byte (sheets and PNGs), a row for each corner of each cell; a sheet with one digit changed fails | 5 s |
 | `integration.views.xor_kit` | `xor_kit.py --full`: XOR of Activ, GatPoly, Metal1 of each lab and row cell against all 130 cells of sg13g2_stdcell and sg13g2_io (bounding boxes aligned): no equal pair; positive controls (moved, renamed copies of LevelUp and inv_1 found equal), negative control (one Metal1 shape moved 5 nm: not equal) | 4 s / 5 s |
-| `integration.views.damage` | pristine files pass; LEF pin A moved 2 um -> check_lef fails on the pins and the byte compare fails; Liberty A->X delays halved -> sta still reads it, the arc check fails (50 % off) and the byte compare fails; Verilog inverted -> check_logic fails | 3 s / 3 s |
-| `integration.views.damage_row` | the same on the first row cell (cells/*/, sorted; an HL cell today), and: LEF with VDD's SHAPE ABUTMENT dropped -> the rails check fails; LEF half a site wider -> the size and whole-site checks fail | 4 s |
+| `integration.views.damage` | pristine files pass; LEF pin A moved 2 um -> check_lef fails on the pins and the byte compare fails; Liberty (the cell's first operating point) with the A->X delays halved -> sta still reads it, the middle-point re-simulation fails and the byte compare fails; Liberty with a negative leakage, with an arc's energy negative over its pg pins, with a delay falling as the load rises, with a related_pg_pin that is no pg_pin -> the leakage, energy, monotonic and sta_kit checks, each on its own damage (`tests/cases/views/lib_damage.py`); Verilog without its USE_POWER_PINS lines -> check_logic fails on that variant; Verilog inverted -> check_logic fails | 40 s |
+| `integration.views.damage_row` | the same on the first row cell (cells/*/, sorted; an HL cell today), and: LEF with VDD's SHAPE ABUTMENT dropped -> the rails check fails; LEF half a site wider -> the size and whole-site checks fail | 30 s |
 
-Damage scripts: `tests/cases/views/lef_pin_move.py`, `tests/cases/views/lib_delay_halve.py`.
+Damage scripts: `tests/cases/views/lef_pin_move.py`, `tests/cases/views/lib_delay_halve.py`,
+`tests/cases/views/lib_damage.py`.
 
-The whole views suite (16 tests, 11 cells x 3 corners) took 277 s wall on two pinned cores
-(`taskset -c 6,7 ctest -R integration.views. -j2`), the Liberty regeneration ~215 s of it.
+TIMES_PLACEHOLDER
