@@ -26,7 +26,6 @@ Byte for byte: no dates, no paths; the PNGs are written with fixed metadata.
 import argparse
 import itertools
 import os
-import re
 import sys
 
 sys.dont_write_bytecode = True
@@ -278,7 +277,6 @@ def sheet(cell, tool, build, out_dir):
          '`%s = %s`; level shifter %s (`input_voltage_range` %s V, `output_voltage_range` %s V over the '
          'characterized corners); `power_down_function` of %s: `%s`.' % (
              outs[0], xpin.attrs.get('function'), c.attrs.get('level_shifter_type'),
-             ', '.join(a for k, a in c.complex if k == 'input_voltage_range')[0] if False else
              ' - '.join(next(a for k, a in c.complex if k == 'input_voltage_range')),
              ' - '.join(next(a for k, a in c.complex if k == 'output_voltage_range')),
              outs[0], xpin.attrs.get('power_down_function')), '']
