@@ -56,13 +56,13 @@ Minimum working VDD (V):
 
 | cell | tt | ss | ff | first failing step at tt | why it fails there |
 |---|---|---|---|---|---|
-| `apstep_lsdn_1` (down) | 0.70 | 0.70 | 0.70 | 0.65 | too slow: 0.4 / 8.4 ns (limit 5 ns) |
+| `apstep_lsdn_1` (down) | 0.70 | 0.70 | 0.70 | 0.65 | too slow: 0.4 / 8.7 ns (limit 5 ns) |
 
 Delay rise / fall (ps), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsdn_1` (down) | 130 / 375 | 135 / 426 | 142 / 491 | 150 / 576 | 160 / 690 | 173 / 848 | 190 / 1075 | 211 / 1416 | 241 / 1960 | 284 / 2893 | 347 / 4656 | fails |
+| `apstep_lsdn_1` (down) | 130 / 375 | 135 / 426 | 142 / 492 | 150 / 577 | 160 / 692 | 173 / 852 | 189 / 1081 | 211 / 1427 | 241 / 1981 | 284 / 2936 | 348 / 4751 | fails |
 
 Energy per cycle (fJ, both supplies, one rising and one falling output edge), tt:
 
@@ -74,7 +74,7 @@ Static current (VDD + IOVDD, worse input state), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsdn_1` (down) | 50 pA | 45 pA | 40 pA | 37 pA | 34 pA | 31 pA | 29 pA | 27 pA | 25 pA | 24 pA | 22 pA | fails |
+| `apstep_lsdn_1` (down) | 47 pA | 42 pA | 37 pA | 34 pA | 31 pA | 28 pA | 26 pA | 24 pA | 23 pA | 22 pA | 20 pA | fails |
 
 ## Monte Carlo spread
 

@@ -56,13 +56,13 @@ Minimum working VDD (V):
 
 | cell | tt | ss | ff | first failing step at tt | why it fails there |
 |---|---|---|---|---|---|
-| `apstep_lsdn_2` (down) | 0.70 | 0.65 | 0.70 | 0.65 | too slow: 0.3 / 6.9 ns (limit 5 ns) |
+| `apstep_lsdn_2` (down) | 0.70 | 0.65 | 0.70 | 0.65 | too slow: 0.3 / 7.1 ns (limit 5 ns) |
 
 Delay rise / fall (ps), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsdn_2` (down) | 132 / 307 | 135 / 348 | 139 / 401 | 144 / 469 | 151 / 561 | 158 / 688 | 169 / 871 | 182 / 1146 | 200 / 1586 | 224 / 2342 | 261 / 3779 | fails |
+| `apstep_lsdn_2` (down) | 131 / 307 | 135 / 349 | 139 / 401 | 144 / 470 | 150 / 563 | 158 / 692 | 168 / 877 | 182 / 1156 | 200 / 1603 | 224 / 2377 | 261 / 3856 | fails |
 
 Energy per cycle (fJ, both supplies, one rising and one falling output edge), tt:
 
@@ -74,7 +74,7 @@ Static current (VDD + IOVDD, worse input state), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsdn_2` (down) | 109 pA | 97 pA | 88 pA | 80 pA | 74 pA | 68 pA | 63 pA | 59 pA | 56 pA | 52 pA | 50 pA | fails |
+| `apstep_lsdn_2` (down) | 101 pA | 90 pA | 81 pA | 74 pA | 67 pA | 62 pA | 58 pA | 54 pA | 51 pA | 48 pA | 45 pA | fails |
 
 ## Monte Carlo spread
 

@@ -65,19 +65,19 @@ Delay rise / fall (ps), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_1` | 559 / 694 | 701 / 792 | 928 / 968 | 1344 / 1341 | 2334 / 2387 | fails | fails | fails | fails | fails | fails | fails |
+| `apstep_lsup_1` | 556 / 691 | 697 / 788 | 923 / 963 | 1337 / 1334 | 2326 / 2378 | fails | fails | fails | fails | fails | fails | fails |
 
 Energy per cycle (fJ, both supplies, one rising and one falling output edge), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_1` | 595 | 643 | 720 | 860 | 1196 | fails | fails | fails | fails | fails | fails | fails |
+| `apstep_lsup_1` | 594 | 642 | 719 | 860 | 1197 | fails | fails | fails | fails | fails | fails | fails |
 
 Static current (VDD + IOVDD, worse input state), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_1` | 31 pA | 29 pA | 28 pA | 27 pA | 26 pA | fails | fails | fails | fails | fails | fails | fails |
+| `apstep_lsup_1` | 28 pA | 27 pA | 25 pA | 24 pA | 23 pA | fails | fails | fails | fails | fails | fails | fails |
 
 ## Monte Carlo spread
 

@@ -65,19 +65,19 @@ Delay rise / fall (ps), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_2` | 575 / 556 | 604 / 632 | 651 / 745 | 741 / 922 | 939 / 1238 | 1518 / 1943 | 4243 / 4586 | fails | fails | fails | fails | fails |
+| `apstep_lsup_2` | 573 / 554 | 601 / 630 | 648 / 742 | 737 / 919 | 933 / 1234 | 1511 / 1940 | 4257 / 4619 | fails | fails | fails | fails | fails |
 
 Energy per cycle (fJ, both supplies, one rising and one falling output edge), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_2` | 790 | 815 | 854 | 920 | 1045 | 1345 | 2503 | fails | fails | fails | fails | fails |
+| `apstep_lsup_2` | 790 | 815 | 854 | 920 | 1044 | 1346 | 2523 | fails | fails | fails | fails | fails |
 
 Static current (VDD + IOVDD, worse input state), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_2` | 31 pA | 30 pA | 29 pA | 27 pA | 26 pA | 25 pA | 24 pA | fails | fails | fails | fails | fails |
+| `apstep_lsup_2` | 28 pA | 27 pA | 26 pA | 25 pA | 24 pA | 23 pA | 22 pA | fails | fails | fails | fails | fails |
 
 ## Monte Carlo spread
 

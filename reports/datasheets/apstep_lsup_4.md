@@ -59,25 +59,25 @@ Minimum working VDD (V):
 
 | cell | tt | ss | ff | first failing step at tt | why it fails there |
 |---|---|---|---|---|---|
-| `apstep_lsup_4` | 0.95 | 0.95 | 0.85 | 0.90 | too slow: 4.7 / 5.0 ns (limit 5 ns) |
+| `apstep_lsup_4` | 0.95 | 0.95 | 0.85 | 0.90 | too slow: 4.7 / 5.1 ns (limit 5 ns) |
 
 Delay rise / fall (ps), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_4` | 623 / 578 | 654 / 663 | 705 / 789 | 803 / 987 | 1021 / 1336 | 1662 / 2115 | fails | fails | fails | fails | fails | fails |
+| `apstep_lsup_4` | 620 / 576 | 651 / 661 | 702 / 785 | 799 / 983 | 1015 / 1332 | 1654 / 2112 | fails | fails | fails | fails | fails | fails |
 
 Energy per cycle (fJ, both supplies, one rising and one falling output edge), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_4` | 1093 | 1127 | 1178 | 1261 | 1411 | 1760 | fails | fails | fails | fails | fails | fails |
+| `apstep_lsup_4` | 1093 | 1126 | 1178 | 1261 | 1411 | 1761 | fails | fails | fails | fails | fails | fails |
 
 Static current (VDD + IOVDD, worse input state), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_4` | 32 pA | 30 pA | 29 pA | 28 pA | 27 pA | 26 pA | fails | fails | fails | fails | fails | fails |
+| `apstep_lsup_4` | 29 pA | 28 pA | 26 pA | 25 pA | 24 pA | 23 pA | fails | fails | fails | fails | fails | fails |
 
 ## Monte Carlo spread
 

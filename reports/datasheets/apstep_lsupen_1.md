@@ -78,19 +78,19 @@ Delay rise / fall (ps), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsupen_1` | 692 / 912 | 837 / 995 | 1080 / 1137 | 1530 / 1430 | 2583 / 2252 | fails | fails | fails | fails | fails | fails | fails |
+| `apstep_lsupen_1` | 688 / 908 | 832 / 990 | 1074 / 1132 | 1521 / 1423 | 2572 / 2242 | fails | fails | fails | fails | fails | fails | fails |
 
 Energy per cycle (fJ, both supplies, one rising and one falling output edge), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsupen_1` | 667 | 709 | 781 | 916 | 1234 | fails | fails | fails | fails | fails | fails | fails |
+| `apstep_lsupen_1` | 666 | 708 | 781 | 915 | 1234 | fails | fails | fails | fails | fails | fails | fails |
 
 Static current (VDD + IOVDD, worse input state), tt:
 
 | cell | 1.20 | 1.15 | 1.10 | 1.05 | 1.00 | 0.95 | 0.90 | 0.85 | 0.80 | 0.75 | 0.70 | 0.65 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsupen_1` | 31 pA | 29 pA | 28 pA | 27 pA | 26 pA | fails | fails | fails | fails | fails | fails | fails |
+| `apstep_lsupen_1` | 28 pA | 27 pA | 26 pA | 24 pA | 23 pA | fails | fails | fails | fails | fails | fails | fails |
 
 ## Monte Carlo spread
 
