@@ -3,8 +3,8 @@
 # Included by tests/integration/tests.cmake. Each test prints PASS/FAIL lines and
 # 'N passed, N failed'; all run on /usr/bin/python3 (klayout.db) and call the
 # kit's tools (Magic, ngspice, openroad, sta, iverilog) from PATH.
-# CI cost, measured on 2 pinned cores with ctest -j2: 277 s for all of them; lib ~215 s
-# (it re-characterizes 11 cells x 3 corners), the others 2-12 s each.
+# CI cost: lib re-characterizes every cell at its operating points (51 files, 113 ngspice
+# runs, ~800 s CPU) and checks them (~75 s CPU): ~7.5 min on 2 free cores; the others 1-8 s each.
 set(VIEWS_OUT ${CMAKE_BINARY_DIR}/integration/views)
 
 # committed LEF == regenerated; pins on the layout's pin shapes; OpenROAD reads it

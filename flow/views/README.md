@@ -144,4 +144,9 @@ CELL.sim.spice + truth table + flow/corners.json --ngspice (kit PSP, mos_<proces
 Damage scripts: `tests/cases/views/lef_pin_move.py`, `tests/cases/views/lib_delay_halve.py`,
 `tests/cases/views/lib_damage.py`.
 
-TIMES_PLACEHOLDER
+Cost of `integration.views.lib`, measured: regeneration 113 ngspice runs, 801 s CPU (51 files;
+the largest, a two-arc cell at a slow corner, about 30 s), the checks of the 51 files 74 s
+CPU: about 7.5 minutes on two free cores (`make bench-views` prints the same for the
+regeneration). On this project's shared 8-core machine at load average 27 the regeneration
+took 28.7 minutes wall on 2 workers (reports/targets/views.json). The damage tests take
+about 5 s CPU each, `corners` 0.3 s, `datasheets` 3 s.
