@@ -16,13 +16,16 @@ from .errors import ConfigError, GraderError, ToolError
 from .fsutil import atomic_write_json, sha256_file
 
 ARRAY_N = 4        # as the Makefile builds it (build/gds/<cell>_x4.gds beside the cell)
+# flow/corners.json: the corners' temperatures and supplies (ls_bench.CORNERS is built from
+# it), so a change of a corner measures the references again.
 MEASURING_CODE = ("grader/stages/extraction.py", "grader/stages/simulation.py", "grader/thick_oxide.py",
-                  "grader/pipeline.py", "flow/spice/ls_bench.py", "grader/checks.py")
+                  "grader/pipeline.py", "flow/spice/ls_bench.py", "grader/checks.py", "flow/corners.json")
 # a current-mode lab (lab 7): its bench stages and the lab's bench script (stscl.py, also
 # hashed through the lab's bench_fingerprint)
 MEASURING_CODE_OF = {"level_shifter": MEASURING_CODE,
                      "current_mode": ("grader/stages/extraction.py", "grader/stages/current_mode.py",
-                                      "grader/pipeline.py", "flow/spice/ls_bench.py", "flow/spice/stscl.py")}
+                                      "grader/pipeline.py", "flow/spice/ls_bench.py", "flow/spice/stscl.py",
+                                      "flow/corners.json")}
 
 
 @contextmanager
