@@ -37,36 +37,6 @@ os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 # The corners the committed Liberty covers, every cell; their conditions (temperature,
 # VDD, IOVDD) are ls_bench.CORNERS, the one table of them.
 CORNERS = ls_bench.SIGNOFF_CORNERS
-# --- Wide-range cells (issue 20; kept in this block so it ports to another corner table):
-# a cell with a VDDL supply pin (A swings to VDDL, X to VDD) is characterized at these VDDL
-# operating points on each sign-off corner (the corner's own VDD and temperature), one
-# Liberty each, named with both voltages: <cell>_tt_VDD1p20V_VDDL0p60V.lib. VDDL_RANGE is
-# the input voltage range the cells are measured over (reports/widerange_study.md).
-VDDL_POINTS = (0.60, 0.90)
-VDDL_RANGE = (0.40, 1.32)
-SUPPLY_COND = {'VDD': 'vdd', 'IOVDD': 'iovdd', 'VDDL': 'vddl'}   # supply pin -> corner condition key
-OP_POINT_RE = re.compile(r'^(\w\w)_VDD(\d+)p(\d+)V_VDDL(\d+)p(\d+)V$')
-
-
-def _volt_text(v):
-    return ('%.2f' % v).replace('.', 'p') + 'V'
-
-
-def corners_of(cell):
-    """The corners (Liberty files, logic checks) of a cell: CORNERS, or for a cell with a
-    VDDL pin (its CDL's .SUBCKT) every VDDL_POINTS operating point of every corner."""
-    _, ports = ls_bench.subckt_ports(os.path.splitext(cells()[cell])[0] + '.cdl', cell)
-    if 'VDDL' not in ports:
-        return tuple(CORNERS)
-    return tuple('%s_VDD%s_VDDL%s' % (c, _volt_text(ls_bench.CORNERS[c]['vdd']), _volt_text(v))
-                 for c in CORNERS for v in VDDL_POINTS)
-
-
-def base_corner(corner):
-    """The model corner (mos_tt ...) of a corner or operating-point name."""
-    m = OP_POINT_RE.match(corner)
-    return m.group(1) if m else corner
-# --- end wide-range cells
 SUPPLY_OF_TRACK = {'in': 'VDD'}    # slices: 1.2 V input track; every other track is 3.3 V (IOVDD)
 # Row cells: each signal port of the Verilog model says the supply it swings to,
 #   (* apstep_signal_level = "VDD" *) input wire A,
@@ -227,11 +197,15 @@ def signal_levels(cell):
     """{port: 'VDD'|'IOVDD'} from the model's (* apstep_signal_level = "..." *) attributes."""
     with open(verilog_of(cell)) as f:
         text = f.read()
+    from flow import kit
+    known = set()
+    for p in kit.operating_points(cell):
+        known |= set(p['supplies'])
     out = {}
     for lvl, port in SIGNAL_LEVEL_RE.findall(text):
-        if lvl not in SUPPLY_COND:
-            raise ViewsError('%s: apstep_signal_level of %s is %s (one of %s)' % (cell, port, lvl,
-                                                                                ', '.join(SUPPLY_COND)))
+        if lvl not in known:
+            raise ViewsError('%s: apstep_signal_level of %s is %s, a supply with no voltage at the cell\'s '
+                             'operating points (flow/corners.json: %s)' % (cell, port, lvl, ', '.join(sorted(known))))
         out[port] = lvl
     return out
 
@@ -258,7 +232,8 @@ def signal_pins(pin_info, direction):
 
 
 # --------------------------------------------------------------------------- Verilog
-def run_iverilog(verilog, top, inputs, outputs, vectors, power=False, supplies=None, work=None):
+def run_iverilog(verilog, top, inputs, outputs, vectors, power=False, supplies=None, work=None,
+                 power_define='APSTEP_POWER_PINS'):
     """Simulates the model over `vectors` (tuples of 0/1 for `inputs`, or dicts with
     supplies too) and returns a list of dicts {output: '0'|'1'|'x'|'z'}."""
     work = os.path.abspath(work or tempfile.mkdtemp(prefix='apstep_views_iv_'))
@@ -282,7 +257,7 @@ def run_iverilog(verilog, top, inputs, outputs, vectors, power=False, supplies=N
     with open(tb, 'w') as f:
         f.write('\n'.join(L) + '\n')
     exe = os.path.join(work, 'tb.vvp')
-    cmd = ['iverilog', '-g2005', '-o', exe] + (['-DAPSTEP_POWER_PINS'] if power else []) + [tb, verilog]
+    cmd = ['iverilog', '-g2005', '-o', exe] + (['-D' + power_define] if power else []) + [tb, verilog]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0:
         raise ViewsError('iverilog failed on %s:\n%s' % (verilog, r.stdout + r.stderr))
@@ -356,22 +331,19 @@ def arcs(tt):
 
 # --------------------------------------------------------------------------- ngspice
 def corner_conditions(corner):
-    m = OP_POINT_RE.match(corner)
-    base = m.group(1) if m else corner
-    if base not in ls_bench.CORNERS:
+    """A bench corner (tt, ss, ff) or a kit corner by name: temp, process, vdd, iovdd and
+    supplies {VDD, IOVDD} (a cell's own operating points: characterize.conditions)."""
+    if corner not in ls_bench.CORNERS:
         raise ViewsError('unknown corner %s' % corner)
-    cond = dict(ls_bench.CORNERS[base])
-    if m:   # an operating point of a wide-range cell: the corner's VDD, and VDDL
-        vdd, vddl = float('%s.%s' % m.group(2, 3)), float('%s.%s' % m.group(4, 5))
-        if abs(vdd - cond['vdd']) > 1e-9 or not any(abs(vddl - v) < 1e-9 for v in VDDL_POINTS):
-            raise ViewsError('operating point %s: VDD is not corner %s\'s %.2f V or VDDL not one of %s'
-                             % (corner, base, cond['vdd'], VDDL_POINTS))
-        cond['vddl'] = vddl
-    return cond
+    c = dict(ls_bench.CORNERS[corner])
+    c['supplies'] = {'VDD': c['vdd'], 'IOVDD': c['iovdd']}
+    c.setdefault('op', corner)
+    return c
 
 
-def model_lines(corner):
-    corner = base_corner(corner)
+def model_lines(process):
+    """The kit's model sections of a process corner (tt, ss, ff, sf, fs: mos_<process>)."""
+    corner = process
     mdl = os.path.join(kit_dir(), 'libs.tech', 'ngspice', 'models')
     return ['.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner),
             '.lib %s/cornerMOShv.lib mos_%s' % (mdl, corner),
@@ -459,11 +431,8 @@ def stdcell_lef():
 
 def cdl_pininfo(cell):
     """{'A': 'I', 'X': 'O', 'VDD': 'B', ...} from the lab CDL's *.PININFO line."""
-    src = cells().get(cell)      # a cell of the library's views; another (a lab's) has none here
+    cdl = os.path.splitext(cells()[cell])[0] + '.cdl'
     out = {}
-    if src is None:
-        return out
-    cdl = os.path.splitext(src)[0] + '.cdl'
     if not os.path.isfile(cdl):
         return out
     with open(cdl) as f:

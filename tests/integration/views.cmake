@@ -3,8 +3,8 @@
 # Included by tests/integration/tests.cmake. Each test prints PASS/FAIL lines and
 # 'N passed, N failed'; all run on /usr/bin/python3 (klayout.db) and call the
 # kit's tools (Magic, ngspice, openroad, sta, iverilog) from PATH.
-# CI cost, measured on 2 pinned cores with ctest -j2: 277 s for all of them; lib ~215 s
-# (it re-characterizes 11 cells x 3 corners), the others 2-12 s each.
+# CI cost: lib re-characterizes every cell at its operating points (51 files, 113 ngspice
+# runs, ~800 s CPU) and checks them (~75 s CPU): ~7.5 min on 2 free cores; the others 1-8 s each.
 set(VIEWS_OUT ${CMAKE_BINARY_DIR}/integration/views)
 
 # committed LEF == regenerated; pins on the layout's pin shapes; OpenROAD reads it
@@ -23,11 +23,23 @@ foreach(src ${VIEWS_LAB_SOURCES})
   set_tests_properties(integration.views.logic.${cell} PROPERTIES TIMEOUT 600)
 endforeach()
 
-# committed Liberty == re-characterized (tt, ss, ff); OpenSTA reads it; one arc re-simulated within 10 %
+# committed Liberty == re-characterized (every cell at its operating points, flow/corners.json); no negative
+# leakage or arc energy, monotonic tables, OpenSTA alone and with the kit library, middle point within 5 %
 add_test(NAME integration.views.lib
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_views_lib.py
           --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/lib -j 2)
 set_tests_properties(integration.views.lib PROPERTIES TIMEOUT 1800 PROCESSORS 2)
+
+# the corner registry (flow/corners.json) agrees with the kit's own Liberty; a damaged copy fails
+add_test(NAME integration.views.corners
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_corners.py --out ${VIEWS_OUT}/corners)
+set_tests_properties(integration.views.corners PROPERTIES TIMEOUT 120)
+
+# reports/datasheets == regenerated (make datasheets), a sheet per row cell with its corners
+add_test(NAME integration.views.datasheets
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_datasheets.py
+          --tool $<TARGET_FILE:apstep-views> --out ${VIEWS_OUT}/datasheets)
+set_tests_properties(integration.views.datasheets PROPERTIES TIMEOUT 300)
 
 # no apstep cell equals a kit cell (XOR of Activ, GatPoly, Metal1), with controls
 add_test(NAME integration.views.xor_kit
