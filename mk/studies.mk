@@ -9,11 +9,15 @@
 #                          and one step above the cell's minimum VDD, fixed seeds ->
 #                          reports/montecarlo.md + reports/montecarlo/<cell>.png (committed);
 #                          every run in $(BUILD)/studies/montecarlo.json. About 8 min on 8 cores.
+#   make shifter-study     issue 17: the up-shifter candidates (flow/spice/shifter_candidates/) at
+#                          schematic level beside the kit's LevelUp, the drawn one extracted ->
+#                          reports/shifter_study.md (committed); $(BUILD)/reports/shifter_study.json.
+#                          About 1.5 min on 3 cores (warm grader cache).
 #   make bench-montecarlo  the time of 200 Monte Carlo runs of one cell (bench/montecarlo_bench.py)
 #                          -> $(BUILD)/bench/montecarlo/report.md (a benchmark: asserts nothing)
 MC_RUNS ?= 200
 
-.PHONY: sweep montecarlo bench-montecarlo
+.PHONY: sweep montecarlo bench-montecarlo shifter-study
 
 sweep: $(BUILDER)
 	$(PY) flow/spice/vddl_sweep.py --out reports/vddl_sweep.md --json $(BUILD)/studies/vddl_sweep.json \
@@ -25,3 +29,7 @@ montecarlo: $(BUILDER)
 
 bench-montecarlo: $(BUILDER)
 	$(PY) bench/montecarlo_bench.py --runs 200 --builder $(BUILDER) -j $(JOBS) --out $(BUILD)/bench/montecarlo
+
+shifter-study: $(BUILDER)
+	$(PY) flow/spice/shifter_study.py --out reports/shifter_study.md --json $(BUILD)/reports/shifter_study.json \
+	    --work $(BUILD)/shifter_study --builder $(BUILDER) -j $(JOBS)

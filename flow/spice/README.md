@@ -43,3 +43,9 @@
 * `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
   `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
   the power-sequencing summary.
+* `shifter_study.py` (`make shifter-study`, issue 17): the up-shifter candidates, data in
+  `shifter_candidates/candidates.txt` (one netlist each, its `* title:` / `* idea:` lines say what
+  it is; `drawn=CELL` marks the one laid out as a row cell), beside the kit's LevelUp (its subckt
+  cut out of the kit's SPICE netlist into build/ at run time) on the bench of reports/cells.md at
+  tt and ss, at VDD 0.90 V, through the power-sequencing bench, and the drawn cell extracted
+  -> `reports/shifter_study.md`, with the device figures that bound every candidate.
