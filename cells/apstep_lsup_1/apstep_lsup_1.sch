@@ -26,7 +26,7 @@ N -160 -320 -120 -320 {lab=VSS}
 C {lab_pin.sym} -120 -320 2 0 {name=lp5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPL
 l=0.13u
-w=0.6u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -90,8 +90,8 @@ N 540 -250 540 -270 {lab=IOVDD}
 C {lab_pin.sym} 540 -270 2 0 {name=l22 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -40 0 0 {name=MN1
 l=0.45u
-w=2.0u
-ng=1
+w=3.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -106,8 +106,8 @@ N 320 -70 320 -90 {lab=XB}
 C {lab_pin.sym} 320 -90 2 0 {name=l26 sig_type=std_logic lab=XB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -40 0 0 {name=MN2
 l=0.45u
-w=2.0u
-ng=1
+w=3.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -122,7 +122,7 @@ N 540 -70 540 -90 {lab=Y}
 C {lab_pin.sym} 540 -90 2 0 {name=l30 sig_type=std_logic lab=Y}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 -220 0 0 {name=MPO
 l=0.40u
-w=1u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -138,7 +138,7 @@ N 760 -250 760 -270 {lab=IOVDD}
 C {lab_pin.sym} 760 -270 2 0 {name=l34 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 -40 0 0 {name=MNO
 l=0.45u
-w=1u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
