@@ -8,14 +8,13 @@ E {}
 T {apstep_lsup_2: row-cell up level shifter, 1.2 V (VDD) -> 3.3 V (IOVDD), drive 2} -160 -520 0 0 0.4 0.4 {}
 T {input inverter (lv, VDD)} -120 200 0 0 0.3 0.3 {}
 T {cross-coupled latch (hv, IOVDD)} 240 80 0 0 0.3 0.3 {}
-T {buffer (hv, IOVDD): Y -> YB} 680 110 0 0 0.3 0.3 {}
-T {output inverter (hv, IOVDD), drive 2: YB -> X} 900 110 0 0 0.3 0.3 {}
+T {output inverter (hv, IOVDD), drive 2: XB -> X; MNK: Y held low while XB is high (power-down)} 680 110 0 0 0.3 0.3 {}
 C {ipin.sym} -160 -480 0 0 {name=p1 lab=A}
 N -160 -480 -120 -480 {lab=A}
 C {lab_pin.sym} -120 -480 2 0 {name=lp1 sig_type=std_logic lab=A}
-C {opin.sym} 1120 -480 0 0 {name=p2 lab=X}
-N 1120 -480 1080 -480 {lab=X}
-C {lab_pin.sym} 1080 -480 0 0 {name=lp2 sig_type=std_logic lab=X}
+C {opin.sym} 900 -480 0 0 {name=p2 lab=X}
+N 900 -480 860 -480 {lab=X}
+C {lab_pin.sym} 860 -480 0 0 {name=lp2 sig_type=std_logic lab=X}
 C {iopin.sym} -160 -400 0 1 {name=p3 lab=VDD}
 N -160 -400 -120 -400 {lab=VDD}
 C {lab_pin.sym} -120 -400 2 0 {name=lp3 sig_type=std_logic lab=VDD}
@@ -27,7 +26,7 @@ N -160 -320 -120 -320 {lab=VSS}
 C {lab_pin.sym} -120 -320 2 0 {name=lp5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPL
 l=0.13u
-w=0.6u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -59,7 +58,7 @@ N 20 -70 20 -90 {lab=AB}
 C {lab_pin.sym} 20 -90 2 0 {name=l14 sig_type=std_logic lab=AB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -220 0 0 {name=MP1
 l=0.40u
-w=0.45u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -75,7 +74,7 @@ N 320 -250 320 -270 {lab=IOVDD}
 C {lab_pin.sym} 320 -270 2 0 {name=l18 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -220 0 0 {name=MP2
 l=0.40u
-w=0.45u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -91,8 +90,8 @@ N 540 -250 540 -270 {lab=IOVDD}
 C {lab_pin.sym} 540 -270 2 0 {name=l22 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -40 0 0 {name=MN1
 l=0.45u
-w=4.0u
-ng=2
+w=6.0u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -107,8 +106,8 @@ N 320 -70 320 -90 {lab=XB}
 C {lab_pin.sym} 320 -90 2 0 {name=l26 sig_type=std_logic lab=XB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -40 0 0 {name=MN2
 l=0.45u
-w=4.05u
-ng=3
+w=3.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -121,67 +120,51 @@ N 540 -10 540 10 {lab=VSS}
 C {lab_pin.sym} 540 10 2 0 {name=l29 sig_type=std_logic lab=VSS}
 N 540 -70 540 -90 {lab=Y}
 C {lab_pin.sym} 540 -90 2 0 {name=l30 sig_type=std_logic lab=Y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 -220 0 0 {name=MPB
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -220 0 0 {name=MPO
 l=0.40u
-w=0.8u
-ng=1
+w=1.4u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 720 -220 680 -220 {lab=Y}
-C {lab_pin.sym} 680 -220 0 0 {name=l31 sig_type=std_logic lab=Y}
+N 720 -220 680 -220 {lab=XB}
+C {lab_pin.sym} 680 -220 0 0 {name=l31 sig_type=std_logic lab=XB}
 N 760 -220 800 -220 {lab=IOVDD}
 C {lab_pin.sym} 800 -220 2 0 {name=l32 sig_type=std_logic lab=IOVDD}
-N 760 -190 760 -170 {lab=YB}
-C {lab_pin.sym} 760 -170 2 0 {name=l33 sig_type=std_logic lab=YB}
+N 760 -190 760 -170 {lab=X}
+C {lab_pin.sym} 760 -170 2 0 {name=l33 sig_type=std_logic lab=X}
 N 760 -250 760 -270 {lab=IOVDD}
 C {lab_pin.sym} 760 -270 2 0 {name=l34 sig_type=std_logic lab=IOVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 -40 0 0 {name=MNB
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 -40 0 0 {name=MNO
 l=0.45u
-w=0.5u
-ng=1
+w=1.8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 720 -40 680 -40 {lab=Y}
-C {lab_pin.sym} 680 -40 0 0 {name=l35 sig_type=std_logic lab=Y}
+N 720 -40 680 -40 {lab=XB}
+C {lab_pin.sym} 680 -40 0 0 {name=l35 sig_type=std_logic lab=XB}
 N 760 -40 800 -40 {lab=VSS}
 C {lab_pin.sym} 800 -40 2 0 {name=l36 sig_type=std_logic lab=VSS}
 N 760 -10 760 10 {lab=VSS}
 C {lab_pin.sym} 760 10 2 0 {name=l37 sig_type=std_logic lab=VSS}
-N 760 -70 760 -90 {lab=YB}
-C {lab_pin.sym} 760 -90 2 0 {name=l38 sig_type=std_logic lab=YB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 -220 0 0 {name=MPO
-l=0.40u
-w=2u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 940 -220 900 -220 {lab=YB}
-C {lab_pin.sym} 900 -220 0 0 {name=l39 sig_type=std_logic lab=YB}
-N 980 -220 1020 -220 {lab=IOVDD}
-C {lab_pin.sym} 1020 -220 2 0 {name=l40 sig_type=std_logic lab=IOVDD}
-N 980 -190 980 -170 {lab=X}
-C {lab_pin.sym} 980 -170 2 0 {name=l41 sig_type=std_logic lab=X}
-N 980 -250 980 -270 {lab=IOVDD}
-C {lab_pin.sym} 980 -270 2 0 {name=l42 sig_type=std_logic lab=IOVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 -40 0 0 {name=MNO
+N 760 -70 760 -90 {lab=X}
+C {lab_pin.sym} 760 -90 2 0 {name=l38 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 -40 0 0 {name=MNK
 l=0.45u
-w=2u
-ng=2
+w=0.3u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 940 -40 900 -40 {lab=YB}
-C {lab_pin.sym} 900 -40 0 0 {name=l43 sig_type=std_logic lab=YB}
+N 940 -40 900 -40 {lab=XB}
+C {lab_pin.sym} 900 -40 0 0 {name=l101 sig_type=std_logic lab=XB}
 N 980 -40 1020 -40 {lab=VSS}
-C {lab_pin.sym} 1020 -40 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -40 2 0 {name=l102 sig_type=std_logic lab=VSS}
 N 980 -10 980 10 {lab=VSS}
-C {lab_pin.sym} 980 10 2 0 {name=l45 sig_type=std_logic lab=VSS}
-N 980 -70 980 -90 {lab=X}
-C {lab_pin.sym} 980 -90 2 0 {name=l46 sig_type=std_logic lab=X}
+C {lab_pin.sym} 980 10 2 0 {name=l103 sig_type=std_logic lab=VSS}
+N 980 -70 980 -90 {lab=Y}
+C {lab_pin.sym} 980 -90 2 0 {name=l104 sig_type=std_logic lab=Y}

@@ -7,9 +7,8 @@ S {}
 E {}
 T {apstep_lsupen_1: row-cell up level shifter with isolation, 1.2 V (VDD) -> 3.3 V (IOVDD), ISO in the 3.3 V domain} -160 -520 0 0 0.4 0.4 {}
 T {input inverter (lv, VDD)} -120 200 0 0 0.3 0.3 {}
-T {cross-coupled latch (hv) on VH, the header MPH cuts it from IOVDD} 240 80 0 0 0.3 0.3 {}
-T {ISO = 0: X = A.  ISO = 1: X = 0, no IOVDD-to-VSS path whatever VDD does} 240 110 0 0 0.3 0.3 {}
-T {output stage: NOR of XB and ISO (MPI in series, MNI in parallel)} 680 140 0 0 0.3 0.3 {}
+T {cross-coupled latch (hv, IOVDD); MNE (gate ISOB) under MN1} 240 80 0 0 0.3 0.3 {}
+T {ISO = 1: MNC holds Y low, MNE cuts MN1, X = 0 with no IOVDD-to-VSS path; MNK: Y low while XB is high} 680 110 0 0 0.3 0.3 {}
 C {ipin.sym} -160 -480 0 0 {name=p1 lab=A}
 N -160 -480 -120 -480 {lab=A}
 C {lab_pin.sym} -120 -480 2 0 {name=lp1 sig_type=std_logic lab=A}
@@ -30,7 +29,7 @@ N -160 -280 -120 -280 {lab=VSS}
 C {lab_pin.sym} -120 -280 2 0 {name=lp6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPL
 l=0.13u
-w=0.6u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,8 +73,8 @@ N 320 -220 360 -220 {lab=IOVDD}
 C {lab_pin.sym} 360 -220 2 0 {name=l16 sig_type=std_logic lab=IOVDD}
 N 320 -190 320 -170 {lab=XB}
 C {lab_pin.sym} 320 -170 2 0 {name=l17 sig_type=std_logic lab=XB}
-N 320 -250 320 -270 {lab=VH}
-C {lab_pin.sym} 320 -270 2 0 {name=l18 sig_type=std_logic lab=VH}
+N 320 -250 320 -270 {lab=IOVDD}
+C {lab_pin.sym} 320 -270 2 0 {name=l18 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -220 0 0 {name=MP2
 l=0.40u
 w=0.3u
@@ -90,12 +89,12 @@ N 540 -220 580 -220 {lab=IOVDD}
 C {lab_pin.sym} 580 -220 2 0 {name=l20 sig_type=std_logic lab=IOVDD}
 N 540 -190 540 -170 {lab=Y}
 C {lab_pin.sym} 540 -170 2 0 {name=l21 sig_type=std_logic lab=Y}
-N 540 -250 540 -270 {lab=VH}
-C {lab_pin.sym} 540 -270 2 0 {name=l22 sig_type=std_logic lab=VH}
+N 540 -250 540 -270 {lab=IOVDD}
+C {lab_pin.sym} 540 -270 2 0 {name=l22 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -40 0 0 {name=MN1
 l=0.45u
-w=2.0u
-ng=1
+w=3.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -104,14 +103,14 @@ N 280 -40 240 -40 {lab=A}
 C {lab_pin.sym} 240 -40 0 0 {name=l23 sig_type=std_logic lab=A}
 N 320 -40 360 -40 {lab=VSS}
 C {lab_pin.sym} 360 -40 2 0 {name=l24 sig_type=std_logic lab=VSS}
-N 320 -10 320 10 {lab=VSS}
-C {lab_pin.sym} 320 10 2 0 {name=l25 sig_type=std_logic lab=VSS}
+N 320 -10 320 10 {lab=N1}
+C {lab_pin.sym} 320 10 2 0 {name=l25 sig_type=std_logic lab=N1}
 N 320 -70 320 -90 {lab=XB}
 C {lab_pin.sym} 320 -90 2 0 {name=l26 sig_type=std_logic lab=XB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -40 0 0 {name=MN2
 l=0.45u
-w=2.0u
-ng=1
+w=3.0u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -124,83 +123,115 @@ N 540 -10 540 10 {lab=VSS}
 C {lab_pin.sym} 540 10 2 0 {name=l29 sig_type=std_logic lab=VSS}
 N 540 -70 540 -90 {lab=Y}
 C {lab_pin.sym} 540 -90 2 0 {name=l30 sig_type=std_logic lab=Y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MPH
-l=0.40u
-w=1.0u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 380 -400 340 -400 {lab=ISO}
-C {lab_pin.sym} 340 -400 0 0 {name=l31 sig_type=std_logic lab=ISO}
-N 420 -400 460 -400 {lab=IOVDD}
-C {lab_pin.sym} 460 -400 2 0 {name=l32 sig_type=std_logic lab=IOVDD}
-N 420 -370 420 -350 {lab=VH}
-C {lab_pin.sym} 420 -350 2 0 {name=l33 sig_type=std_logic lab=VH}
-N 420 -430 420 -450 {lab=IOVDD}
-C {lab_pin.sym} 420 -450 2 0 {name=l34 sig_type=std_logic lab=IOVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 -400 0 0 {name=MPI
-l=0.40u
-w=1.0u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 720 -400 680 -400 {lab=ISO}
-C {lab_pin.sym} 680 -400 0 0 {name=l35 sig_type=std_logic lab=ISO}
-N 760 -400 800 -400 {lab=IOVDD}
-C {lab_pin.sym} 800 -400 2 0 {name=l36 sig_type=std_logic lab=IOVDD}
-N 760 -370 760 -350 {lab=XI}
-C {lab_pin.sym} 760 -350 2 0 {name=l37 sig_type=std_logic lab=XI}
-N 760 -430 760 -450 {lab=IOVDD}
-C {lab_pin.sym} 760 -450 2 0 {name=l38 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 -220 0 0 {name=MPO
 l=0.40u
-w=1.0u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 N 720 -220 680 -220 {lab=XB}
-C {lab_pin.sym} 680 -220 0 0 {name=l39 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 680 -220 0 0 {name=l31 sig_type=std_logic lab=XB}
 N 760 -220 800 -220 {lab=IOVDD}
-C {lab_pin.sym} 800 -220 2 0 {name=l40 sig_type=std_logic lab=IOVDD}
+C {lab_pin.sym} 800 -220 2 0 {name=l32 sig_type=std_logic lab=IOVDD}
 N 760 -190 760 -170 {lab=X}
-C {lab_pin.sym} 760 -170 2 0 {name=l41 sig_type=std_logic lab=X}
-N 760 -250 760 -270 {lab=XI}
-C {lab_pin.sym} 760 -270 2 0 {name=l42 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 760 -170 2 0 {name=l33 sig_type=std_logic lab=X}
+N 760 -250 760 -270 {lab=IOVDD}
+C {lab_pin.sym} 760 -270 2 0 {name=l34 sig_type=std_logic lab=IOVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 -40 0 0 {name=MNO
 l=0.45u
-w=1.0u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 N 720 -40 680 -40 {lab=XB}
-C {lab_pin.sym} 680 -40 0 0 {name=l43 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 680 -40 0 0 {name=l35 sig_type=std_logic lab=XB}
 N 760 -40 800 -40 {lab=VSS}
-C {lab_pin.sym} 800 -40 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -40 2 0 {name=l36 sig_type=std_logic lab=VSS}
 N 760 -10 760 10 {lab=VSS}
-C {lab_pin.sym} 760 10 2 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 10 2 0 {name=l37 sig_type=std_logic lab=VSS}
 N 760 -70 760 -90 {lab=X}
-C {lab_pin.sym} 760 -90 2 0 {name=l46 sig_type=std_logic lab=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 -40 0 0 {name=MNI
+C {lab_pin.sym} 760 -90 2 0 {name=l38 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 160 0 0 {name=MNE
 l=0.45u
-w=1.0u
+w=3.0u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 280 160 240 160 {lab=ISOB}
+C {lab_pin.sym} 240 160 0 0 {name=l101 sig_type=std_logic lab=ISOB}
+N 320 160 360 160 {lab=VSS}
+C {lab_pin.sym} 360 160 2 0 {name=l102 sig_type=std_logic lab=VSS}
+N 320 190 320 210 {lab=VSS}
+C {lab_pin.sym} 320 210 2 0 {name=l103 sig_type=std_logic lab=VSS}
+N 320 130 320 110 {lab=N1}
+C {lab_pin.sym} 320 110 2 0 {name=l104 sig_type=std_logic lab=N1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 -40 0 0 {name=MNC
+l=0.45u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 N 940 -40 900 -40 {lab=ISO}
-C {lab_pin.sym} 900 -40 0 0 {name=l47 sig_type=std_logic lab=ISO}
+C {lab_pin.sym} 900 -40 0 0 {name=l105 sig_type=std_logic lab=ISO}
 N 980 -40 1020 -40 {lab=VSS}
-C {lab_pin.sym} 1020 -40 2 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -40 2 0 {name=l106 sig_type=std_logic lab=VSS}
 N 980 -10 980 10 {lab=VSS}
-C {lab_pin.sym} 980 10 2 0 {name=l49 sig_type=std_logic lab=VSS}
-N 980 -70 980 -90 {lab=X}
-C {lab_pin.sym} 980 -90 2 0 {name=l50 sig_type=std_logic lab=X}
+C {lab_pin.sym} 980 10 2 0 {name=l107 sig_type=std_logic lab=VSS}
+N 980 -70 980 -90 {lab=Y}
+C {lab_pin.sym} 980 -90 2 0 {name=l108 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -40 0 0 {name=MNK
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1160 -40 1120 -40 {lab=XB}
+C {lab_pin.sym} 1120 -40 0 0 {name=l109 sig_type=std_logic lab=XB}
+N 1200 -40 1240 -40 {lab=VSS}
+C {lab_pin.sym} 1240 -40 2 0 {name=l110 sig_type=std_logic lab=VSS}
+N 1200 -10 1200 10 {lab=VSS}
+C {lab_pin.sym} 1200 10 2 0 {name=l111 sig_type=std_logic lab=VSS}
+N 1200 -70 1200 -90 {lab=Y}
+C {lab_pin.sym} 1200 -90 2 0 {name=l112 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -220 0 0 {name=MPS
+l=0.40u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 940 -220 900 -220 {lab=ISO}
+C {lab_pin.sym} 900 -220 0 0 {name=l113 sig_type=std_logic lab=ISO}
+N 980 -220 1020 -220 {lab=IOVDD}
+C {lab_pin.sym} 1020 -220 2 0 {name=l114 sig_type=std_logic lab=IOVDD}
+N 980 -190 980 -170 {lab=ISOB}
+C {lab_pin.sym} 980 -170 2 0 {name=l115 sig_type=std_logic lab=ISOB}
+N 980 -250 980 -270 {lab=IOVDD}
+C {lab_pin.sym} 980 -270 2 0 {name=l116 sig_type=std_logic lab=IOVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -220 0 0 {name=MNS
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1160 -220 1120 -220 {lab=ISO}
+C {lab_pin.sym} 1120 -220 0 0 {name=l117 sig_type=std_logic lab=ISO}
+N 1200 -220 1240 -220 {lab=VSS}
+C {lab_pin.sym} 1240 -220 2 0 {name=l118 sig_type=std_logic lab=VSS}
+N 1200 -190 1200 -170 {lab=VSS}
+C {lab_pin.sym} 1200 -170 2 0 {name=l119 sig_type=std_logic lab=VSS}
+N 1200 -250 1200 -270 {lab=ISOB}
+C {lab_pin.sym} 1200 -270 2 0 {name=l120 sig_type=std_logic lab=ISOB}

@@ -11,8 +11,8 @@ folder; the default is the repository's.)
    (drive_sweep.sweep); every claim must hold: the faster cell's worse edge below the
    slower cell's at each point (drive_sweep.check).
 2. Negative control: a copy of cells/ in DIR where the fastest cell of the last claim
-   (apstep_lsup_4) has its output inverter cut to drive-1 size (MPO one finger, MNO
-   one 1 um finger; it still builds). The check must fail that claim at every point
+   (apstep_lsup_4) has its output inverter cut to drive-1 size (MPO one 0.7 um finger,
+   MNO 0.7 um in two 0.35 um devices; it still builds). The check must fail that claim at every point
    with 'not faster', and no other claim: the comparison is not vacuous and the
    damage is what it catches.
 Delays are ngspice's on the extracted netlists; nothing is timed by the wall clock.
@@ -34,8 +34,9 @@ from flow.spice import rowcells  # noqa: E402
 # The damage: (cell, text in its .symlay, replacement).
 DAMAGE_CELL = 'apstep_lsup_4'
 DAMAGE = (
-    (' nf=4 order=ds s=IOVDD g=YB d=X', ' nf=1 order=ds s=IOVDD g=YB d=X'),
-    ('w=2.00 l=0.45 nf=2 order=ds s=VSS g=YB d=X', 'w=1.00 l=0.45 nf=1 order=ds s=VSS g=YB d=X'),
+    ('at 19 8 w=1.40 l=0.40 nf=2 s=IOVDD g=XB d=X', 'at 19 8 w=0.70 l=0.40 s=IOVDD g=XB d=X'),
+    ('at 29 2 w=0.90 l=0.45 nf=2 s=VSS g=XB d=X', 'at 29 2 w=0.35 l=0.45 s=VSS g=XB d=X'),
+    ('at 29 10 w=0.90 l=0.45 nf=2 s=VSS g=XB d=X', 'at 29 10 w=0.35 l=0.45 s=VSS g=XB d=X'),
 )
 
 passed, failed = [], []

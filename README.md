@@ -32,8 +32,8 @@ their own sources by the same generator in the row frame
 
 | cell | function | size |
 |---|---|---|
-| `apstep_lsup_1`, `_2`, `_4` | 1.2 V -> 3.3 V, non-inverting, drives 1, 2, 4 | 26 / 28 / 32 sites, 2 rows |
-| `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 28 sites, 2 rows |
+| `apstep_lsup_1`, `_2`, `_4` | 1.2 V -> 3.3 V, non-inverting, drives 1, 2, 4 | 26 / 30 / 36 sites, 2 rows |
+| `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 32 sites, 2 rows |
 | `apstep_lsdn_1`, `_2` | 3.3 V -> 1.2 V (thick-oxide input stage on VDD), no IOVDD pin | 17 / 21 sites, 1 row |
 
 Each folder `cells/<cell>/` holds the source (`.symlay`), the hand-written
