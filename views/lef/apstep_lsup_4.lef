@@ -8,7 +8,7 @@ MACRO apstep_lsup_4
   CLASS CORE ;
   FOREIGN apstep_lsup_4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 15.36 BY 7.56 ;
+  SIZE 17.28 BY 7.56 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -24,7 +24,7 @@ MACRO apstep_lsup_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.495 1.245 14.785 2.535 ;
+        RECT 16.415 1.245 16.705 2.535 ;
     END
   END X
   PIN VDD
@@ -33,7 +33,7 @@ MACRO apstep_lsup_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 15.36 4 ;
+        RECT 0 3.56 17.28 4 ;
     END
   END VDD
   PIN IOVDD
@@ -41,7 +41,7 @@ MACRO apstep_lsup_4
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 11.18 1.205 11.38 6.355 ;
+        RECT 13.1 1.205 13.3 6.355 ;
     END
   END IOVDD
   PIN VSS
@@ -50,114 +50,134 @@ MACRO apstep_lsup_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 15.36 0.22 ;
-        RECT 0 7.34 15.36 7.78 ;
+        RECT 0 -0.22 17.28 0.22 ;
+        RECT 0 7.34 17.28 7.78 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 1.055 0.22 1.345 0.97 ;
         RECT 2.975 0.22 3.265 1.245 ;
+        RECT 13.535 0.22 13.825 1.245 ;
+        RECT 16.415 0.22 16.705 0.915 ;
         RECT 2.015 0.65 2.305 0.97 ;
-        RECT 3.455 0.665 4.705 0.955 ;
-        RECT 6.335 0.665 10.465 0.705 ;
-        RECT 12.095 0.665 14.305 0.705 ;
-        RECT 5.855 0.705 14.305 0.915 ;
-        RECT 5.855 0.915 6.145 1.785 ;
-        RECT 6.335 0.915 10.465 0.955 ;
-        RECT 12.095 0.915 14.305 0.955 ;
+        RECT 3.455 0.665 6.625 0.955 ;
+        RECT 14.015 0.665 16.225 0.955 ;
+        RECT 9.215 0.705 13.345 0.915 ;
+        RECT 9.215 0.915 9.505 2.035 ;
+        RECT 11.135 0.915 11.425 1.51 ;
+        RECT 12.095 1.19 12.385 1.245 ;
         RECT 1.055 1.205 2.305 1.245 ;
-        RECT 6.335 1.205 6.625 2.035 ;
-        RECT 7.295 1.205 7.585 2.325 ;
-        RECT 8.255 1.205 8.545 2.035 ;
-        RECT 9.215 1.205 9.505 2.325 ;
-        RECT 10.175 1.205 10.465 1.245 ;
-        RECT 12.095 1.205 12.385 1.245 ;
-        RECT 13.055 1.205 13.345 3.115 ;
+        RECT 3.455 1.205 3.745 1.245 ;
+        RECT 4.415 1.205 4.705 3.115 ;
+        RECT 5.375 1.205 5.665 3.115 ;
+        RECT 6.335 1.205 6.625 2.865 ;
+        RECT 10.175 1.205 10.465 1.785 ;
         RECT 14.015 1.205 14.305 1.245 ;
+        RECT 14.975 1.205 15.265 2.035 ;
+        RECT 15.935 1.205 16.225 2.035 ;
         RECT 1.055 1.245 2.495 1.455 ;
         RECT 2.975 1.245 3.745 1.455 ;
-        RECT 10.175 1.245 12.385 1.455 ;
-        RECT 14.015 1.245 14.495 1.455 ;
+        RECT 12.095 1.245 12.865 1.455 ;
+        RECT 13.535 1.245 14.305 1.455 ;
         RECT 1.055 1.455 2.305 1.495 ;
-        RECT 3.455 1.455 3.745 2.05 ;
-        RECT 10.175 1.455 10.465 2.035 ;
-        RECT 12.095 1.455 12.385 2.865 ;
-        RECT 14.015 1.455 14.305 3.115 ;
-        RECT 4.415 1.73 4.705 1.785 ;
-        RECT 2.015 1.785 2.495 1.995 ;
-        RECT 4.415 1.785 6.145 1.995 ;
-        RECT 2.015 1.995 2.305 2.285 ;
-        RECT 4.415 1.995 4.705 2.05 ;
-        RECT 1.055 2.285 2.305 2.325 ;
-        RECT 1.055 2.325 7.105 2.535 ;
-        RECT 7.295 2.325 11.425 2.535 ;
-        RECT 1.055 2.535 2.305 2.575 ;
-        RECT 7.295 2.535 7.585 2.825 ;
-        RECT 1.055 2.81 1.345 3.56 ;
-        RECT 2.015 2.81 2.305 3.13 ;
-        RECT 6.335 2.825 7.585 3.115 ;
-        RECT 8.255 2.865 12.385 3.075 ;
-        RECT 12.095 3.075 12.385 3.115 ;
-        RECT 8.255 4.43 8.545 5.025 ;
-        RECT 9.215 4.43 9.505 4.75 ;
-        RECT 10.175 4.43 10.465 4.485 ;
-        RECT 1.535 4.445 4.705 4.735 ;
-        RECT 12.095 4.445 12.385 6.355 ;
-        RECT 13.055 4.445 13.345 6.355 ;
-        RECT 14.015 4.445 14.305 6.105 ;
-        RECT 6.815 4.485 8.065 4.695 ;
-        RECT 10.175 4.485 11.425 4.695 ;
-        RECT 6.815 4.695 7.105 5.025 ;
-        RECT 10.175 4.695 10.465 5.025 ;
-        RECT 2.495 5.025 7.105 5.235 ;
-        RECT 7.295 5.025 10.465 5.235 ;
-        RECT 2.495 5.235 2.785 6.355 ;
-        RECT 4.415 5.235 4.705 6.105 ;
-        RECT 7.295 5.235 7.585 6.37 ;
-        RECT 6.815 5.51 7.105 5.83 ;
-        RECT 7.775 5.51 8.065 5.565 ;
-        RECT 1.535 5.525 1.825 5.565 ;
-        RECT 3.455 5.525 3.745 7.34 ;
-        RECT 8.255 5.525 10.465 5.565 ;
-        RECT 1.055 5.565 1.825 5.775 ;
-        RECT 7.775 5.565 10.465 5.775 ;
-        RECT 1.535 5.775 1.825 7.34 ;
-        RECT 7.775 5.775 8.065 5.83 ;
-        RECT 8.255 5.775 10.465 5.815 ;
-        RECT 6.335 6.05 6.625 6.105 ;
-        RECT 8.255 6.05 8.545 6.105 ;
-        RECT 4.415 6.105 6.625 6.315 ;
-        RECT 8.255 6.105 11.905 6.315 ;
-        RECT 14.015 6.105 14.785 6.315 ;
-        RECT 4.415 6.315 4.705 6.355 ;
-        RECT 6.335 6.315 6.625 6.37 ;
-        RECT 8.255 6.315 8.545 6.645 ;
+        RECT 3.455 1.455 3.745 3.115 ;
+        RECT 12.095 1.455 12.385 1.51 ;
+        RECT 12.575 1.455 12.865 2.325 ;
+        RECT 14.015 1.455 14.305 1.785 ;
+        RECT 1.055 1.745 2.305 1.785 ;
+        RECT 11.135 1.745 12.385 1.785 ;
+        RECT 1.055 1.785 2.495 1.995 ;
+        RECT 10.175 1.785 12.385 1.995 ;
+        RECT 13.535 1.785 14.305 1.995 ;
+        RECT 1.055 1.995 2.305 2.035 ;
+        RECT 10.175 1.995 10.465 2.035 ;
+        RECT 11.135 1.995 12.385 2.035 ;
+        RECT 13.535 1.995 13.825 2.865 ;
+        RECT 14.015 1.995 14.305 2.035 ;
+        RECT 1.055 2.285 1.345 3.56 ;
+        RECT 2.015 2.285 2.305 2.865 ;
+        RECT 9.215 2.285 10.465 2.325 ;
+        RECT 14.015 2.285 15.265 2.575 ;
+        RECT 6.815 2.325 12.865 2.535 ;
+        RECT 15.455 2.325 16.415 2.535 ;
+        RECT 9.215 2.535 10.465 2.575 ;
+        RECT 14.015 2.81 14.305 2.865 ;
+        RECT 14.975 2.81 15.265 2.865 ;
+        RECT 9.215 2.825 10.945 2.865 ;
+        RECT 2.015 2.865 3.265 3.075 ;
+        RECT 6.335 2.865 9.025 3.075 ;
+        RECT 9.215 2.865 13.345 3.075 ;
+        RECT 13.535 2.865 14.305 3.075 ;
+        RECT 14.975 2.865 15.745 3.075 ;
+        RECT 2.015 3.075 2.305 3.115 ;
+        RECT 6.335 3.075 6.625 3.115 ;
+        RECT 9.215 3.075 10.945 3.115 ;
+        RECT 14.015 3.075 14.305 3.13 ;
+        RECT 14.975 3.075 15.265 3.13 ;
+        RECT 3.455 4.445 3.745 7.34 ;
+        RECT 4.415 4.445 4.705 5.815 ;
+        RECT 5.375 4.445 5.665 7.34 ;
+        RECT 6.335 4.445 6.625 5.815 ;
+        RECT 7.295 4.445 7.585 7.34 ;
+        RECT 9.215 4.445 9.505 5.815 ;
+        RECT 10.175 4.445 10.465 5.815 ;
+        RECT 11.135 4.445 11.425 5.565 ;
+        RECT 12.575 4.485 15.745 4.695 ;
+        RECT 11.615 5.025 15.265 5.235 ;
+        RECT 14.975 5.235 15.265 6.355 ;
+        RECT 14.015 5.525 14.305 6.105 ;
+        RECT 15.935 5.525 16.225 6.105 ;
+        RECT 11.135 5.565 13.345 5.775 ;
+        RECT 11.135 5.775 11.425 5.815 ;
+        RECT 3.935 6.05 4.225 6.105 ;
+        RECT 4.895 6.05 5.185 6.105 ;
+        RECT 5.855 6.05 6.145 6.105 ;
+        RECT 6.815 6.05 7.105 6.105 ;
+        RECT 9.215 6.065 11.425 6.105 ;
+        RECT 3.935 6.105 5.185 6.315 ;
+        RECT 5.855 6.105 7.105 6.315 ;
+        RECT 8.735 6.105 13.345 6.315 ;
+        RECT 13.535 6.105 14.305 6.315 ;
+        RECT 15.935 6.105 16.705 6.315 ;
+        RECT 3.935 6.315 4.225 6.855 ;
+        RECT 4.895 6.315 5.185 6.37 ;
+        RECT 5.855 6.315 6.145 6.37 ;
+        RECT 6.815 6.315 7.105 6.37 ;
+        RECT 9.215 6.315 11.425 6.355 ;
+        RECT 13.055 6.315 13.345 6.855 ;
+        RECT 13.535 6.315 13.825 7.34 ;
         RECT 14.015 6.315 14.305 6.355 ;
-        RECT 14.495 6.315 14.785 7.34 ;
-        RECT 12.095 6.605 14.305 6.645 ;
-        RECT 6.815 6.645 8.545 6.855 ;
-        RECT 8.735 6.645 14.305 6.855 ;
-        RECT 12.095 6.855 14.305 6.895 ;
+        RECT 15.935 6.315 16.225 6.355 ;
+        RECT 16.415 6.315 16.705 7.34 ;
+        RECT 14.015 6.605 16.225 6.895 ;
       LAYER Metal2 ;
-        RECT 1.1 0.665 1.3 5.815 ;
-        RECT 2.06 0.665 2.26 4.735 ;
-        RECT 3.5 0.665 3.7 5.275 ;
-        RECT 9.26 0.665 9.46 4.735 ;
-        RECT 6.38 1.205 8.5 1.495 ;
-        RECT 12.14 1.205 14.26 1.495 ;
-        RECT 8.3 1.495 8.5 3.115 ;
-        RECT 6.86 2.285 7.06 4.985 ;
-        RECT 13.1 2.825 14.26 3.115 ;
-        RECT 13.1 3.115 13.3 4.445 ;
-        RECT 14.06 3.115 14.26 4.735 ;
-        RECT 7.82 4.445 8.02 5.815 ;
-        RECT 12.14 4.445 13.3 4.735 ;
-        RECT 6.86 4.985 7.54 5.275 ;
-        RECT 7.34 5.275 7.54 6.605 ;
-        RECT 6.86 5.525 7.06 6.895 ;
-        RECT 11.66 6.065 13.3 6.355 ;
-        RECT 7.34 6.605 8.98 6.895 ;
+        RECT 2.06 0.665 2.26 2.575 ;
+        RECT 2.54 0.665 3.7 0.955 ;
+        RECT 13.1 0.665 13.3 1.205 ;
+        RECT 14.06 0.665 14.26 6.605 ;
+        RECT 16.46 0.665 16.66 1.205 ;
+        RECT 2.54 0.955 2.74 6.605 ;
+        RECT 15.98 1.205 16.66 1.495 ;
+        RECT 8.78 1.745 10.42 2.035 ;
+        RECT 15.02 1.745 15.22 2.285 ;
+        RECT 8.78 2.035 8.98 6.355 ;
+        RECT 4.46 2.285 6.58 2.575 ;
+        RECT 6.86 2.285 7.06 4.445 ;
+        RECT 12.62 2.285 12.82 4.735 ;
+        RECT 15.02 2.285 15.7 2.575 ;
+        RECT 4.46 2.575 4.66 4.735 ;
+        RECT 15.02 2.575 15.22 5.275 ;
+        RECT 3.02 2.825 3.22 6.065 ;
+        RECT 3.5 2.825 3.7 4.735 ;
+        RECT 5.42 2.825 5.62 4.735 ;
+        RECT 9.26 2.825 9.46 4.735 ;
+        RECT 15.5 2.825 15.7 4.735 ;
+        RECT 6.38 4.445 7.06 4.735 ;
+        RECT 10.22 4.985 11.86 5.275 ;
+        RECT 3.02 6.065 6.1 6.355 ;
+        RECT 2.54 6.605 4.18 6.895 ;
+        RECT 13.1 6.605 14.26 6.895 ;
   END
 END apstep_lsup_4
 

@@ -8,7 +8,7 @@ MACRO apstep_lsupen_1
   CLASS CORE ;
   FOREIGN apstep_lsupen_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 13.44 BY 7.56 ;
+  SIZE 15.36 BY 7.56 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -24,7 +24,7 @@ MACRO apstep_lsupen_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.175 4.485 10.465 5.775 ;
+        RECT 14.495 4.485 14.785 5.775 ;
     END
   END ISO
   PIN X
@@ -32,7 +32,7 @@ MACRO apstep_lsupen_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.575 1.245 12.865 2.535 ;
+        RECT 7.775 1.245 8.065 2.535 ;
     END
   END X
   PIN VDD
@@ -41,7 +41,7 @@ MACRO apstep_lsupen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 13.44 4 ;
+        RECT 0 3.56 15.36 4 ;
     END
   END VDD
   PIN IOVDD
@@ -49,7 +49,7 @@ MACRO apstep_lsupen_1
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 9.74 1.205 9.94 6.355 ;
+        RECT 12.14 1.205 12.34 6.355 ;
     END
   END IOVDD
   PIN VSS
@@ -58,107 +58,133 @@ MACRO apstep_lsupen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 13.44 0.22 ;
-        RECT 0 7.34 13.44 7.78 ;
+        RECT 0 -0.22 15.36 0.22 ;
+        RECT 0 7.34 15.36 7.78 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 1.055 0.22 1.345 0.97 ;
-        RECT 12.575 0.22 12.865 0.915 ;
         RECT 2.015 0.65 2.305 0.97 ;
-        RECT 3.455 0.665 4.705 0.705 ;
-        RECT 2.785 0.705 4.705 0.915 ;
-        RECT 6.335 0.705 12.385 0.915 ;
-        RECT 3.455 0.915 4.705 0.955 ;
-        RECT 12.095 0.915 12.385 1.245 ;
-        RECT 6.335 1.19 6.625 1.245 ;
-        RECT 7.295 1.19 7.585 1.51 ;
+        RECT 13.055 0.665 14.305 0.705 ;
+        RECT 2.785 0.705 6.145 0.915 ;
+        RECT 6.335 0.705 9.025 0.915 ;
+        RECT 9.695 0.705 14.305 0.915 ;
+        RECT 6.335 0.915 6.625 2.575 ;
+        RECT 13.055 0.915 14.305 0.955 ;
+        RECT 9.215 1.19 9.505 2.325 ;
+        RECT 10.175 1.19 10.465 1.51 ;
+        RECT 11.135 1.19 11.425 1.51 ;
+        RECT 13.055 1.19 13.345 1.51 ;
+        RECT 14.015 1.19 14.305 1.785 ;
         RECT 1.055 1.205 2.305 1.245 ;
-        RECT 3.455 1.205 3.745 3.115 ;
-        RECT 4.415 1.205 4.705 2.325 ;
-        RECT 8.255 1.205 8.545 2.035 ;
-        RECT 9.215 1.205 9.505 2.035 ;
-        RECT 11.135 1.205 11.425 2.035 ;
+        RECT 3.455 1.205 3.745 2.575 ;
+        RECT 4.415 1.205 4.705 2.575 ;
+        RECT 5.375 1.205 5.665 2.575 ;
+        RECT 7.295 1.205 7.585 2.575 ;
         RECT 1.055 1.245 2.495 1.455 ;
-        RECT 5.855 1.245 6.625 1.455 ;
-        RECT 12.095 1.245 12.575 1.455 ;
         RECT 1.055 1.455 2.305 1.495 ;
-        RECT 6.335 1.455 6.625 1.51 ;
-        RECT 12.095 1.455 12.385 2.035 ;
-        RECT 6.335 1.745 7.585 1.785 ;
-        RECT 2.015 1.785 2.495 1.995 ;
-        RECT 5.375 1.785 8.065 1.995 ;
-        RECT 2.015 1.995 2.305 2.285 ;
-        RECT 6.335 1.995 7.585 2.035 ;
-        RECT 1.055 2.285 2.305 2.575 ;
-        RECT 8.255 2.285 9.505 2.325 ;
-        RECT 11.135 2.285 12.385 2.575 ;
-        RECT 4.415 2.325 7.105 2.535 ;
-        RECT 7.295 2.325 10.465 2.535 ;
-        RECT 4.415 2.535 4.705 3.115 ;
-        RECT 8.255 2.535 9.505 2.575 ;
-        RECT 1.055 2.81 1.345 3.56 ;
-        RECT 2.015 2.81 2.305 3.13 ;
-        RECT 6.335 2.825 7.585 2.865 ;
-        RECT 6.335 2.865 9.985 3.075 ;
-        RECT 6.335 3.075 7.585 3.115 ;
-        RECT 3.455 4.445 3.745 4.485 ;
-        RECT 4.415 4.445 4.705 4.485 ;
-        RECT 6.335 4.445 6.625 5.275 ;
-        RECT 7.295 4.445 7.585 5.275 ;
-        RECT 8.255 4.445 8.545 5.275 ;
-        RECT 1.055 4.485 3.745 4.695 ;
-        RECT 4.415 4.485 5.665 4.695 ;
-        RECT 3.455 4.695 3.745 6.105 ;
-        RECT 4.415 4.695 4.705 6.355 ;
-        RECT 11.135 4.985 12.385 5.025 ;
-        RECT 10.465 5.025 12.385 5.235 ;
-        RECT 11.135 5.235 12.385 5.275 ;
-        RECT 6.815 5.51 7.105 5.83 ;
-        RECT 7.775 5.51 8.065 5.565 ;
-        RECT 11.135 5.525 11.425 5.565 ;
-        RECT 12.095 5.525 12.385 6.355 ;
-        RECT 7.295 5.565 8.065 5.775 ;
-        RECT 8.255 5.565 9.505 5.775 ;
-        RECT 10.655 5.565 11.425 5.775 ;
-        RECT 7.775 5.775 8.065 5.83 ;
-        RECT 8.255 5.775 8.545 6.105 ;
-        RECT 11.135 5.775 11.425 6.355 ;
+        RECT 9.695 1.73 9.985 2.05 ;
+        RECT 10.655 1.73 10.945 2.05 ;
+        RECT 1.055 1.745 2.305 1.785 ;
+        RECT 1.055 1.785 2.495 1.995 ;
+        RECT 11.135 1.785 14.305 1.995 ;
+        RECT 1.055 1.995 2.305 2.035 ;
+        RECT 11.135 1.995 11.425 2.325 ;
+        RECT 1.055 2.285 1.345 3.56 ;
+        RECT 2.015 2.285 2.305 3.115 ;
+        RECT 13.055 2.285 14.305 2.325 ;
+        RECT 8.255 2.325 11.425 2.535 ;
+        RECT 11.615 2.325 14.305 2.535 ;
+        RECT 13.055 2.535 14.305 2.575 ;
+        RECT 3.935 2.81 4.225 2.865 ;
+        RECT 4.895 2.81 5.185 2.865 ;
+        RECT 5.855 2.81 6.145 2.865 ;
+        RECT 6.815 2.81 7.105 2.865 ;
+        RECT 13.055 2.81 13.345 3.13 ;
+        RECT 14.015 2.81 14.305 2.865 ;
+        RECT 9.215 2.825 10.465 2.865 ;
+        RECT 3.935 2.865 5.185 3.075 ;
+        RECT 5.855 2.865 7.105 3.075 ;
+        RECT 9.215 2.865 12.385 3.075 ;
+        RECT 14.015 2.865 14.785 3.075 ;
+        RECT 3.935 3.075 4.225 3.13 ;
+        RECT 4.895 3.075 5.185 3.13 ;
+        RECT 5.855 3.075 6.145 3.13 ;
+        RECT 6.815 3.075 7.105 3.13 ;
+        RECT 9.215 3.075 10.465 3.115 ;
+        RECT 14.015 3.075 14.305 3.13 ;
+        RECT 9.215 4.43 9.505 4.75 ;
+        RECT 10.175 4.43 10.465 5.025 ;
+        RECT 3.455 4.485 4.705 4.695 ;
+        RECT 4.895 4.485 8.545 4.695 ;
+        RECT 14.015 4.485 14.495 4.695 ;
+        RECT 3.455 4.695 3.745 5.025 ;
+        RECT 6.335 4.97 6.625 5.025 ;
+        RECT 7.295 4.97 7.585 5.025 ;
+        RECT 4.415 4.985 4.705 6.355 ;
+        RECT 5.375 4.985 5.665 5.025 ;
+        RECT 1.055 5.025 3.745 5.235 ;
+        RECT 5.375 5.025 6.625 5.235 ;
+        RECT 7.295 5.025 10.465 5.235 ;
+        RECT 10.655 5.025 14.305 5.235 ;
+        RECT 3.455 5.235 3.745 6.355 ;
+        RECT 5.375 5.235 5.665 6.355 ;
+        RECT 6.335 5.235 6.625 5.29 ;
+        RECT 7.295 5.235 7.585 5.29 ;
+        RECT 14.015 5.235 14.305 5.83 ;
+        RECT 13.055 5.51 13.345 5.565 ;
+        RECT 9.215 5.525 10.465 5.565 ;
+        RECT 8.735 5.565 11.425 5.775 ;
+        RECT 12.575 5.565 13.345 5.775 ;
+        RECT 8.735 5.775 9.025 6.105 ;
+        RECT 9.215 5.775 10.465 5.815 ;
+        RECT 12.575 5.775 12.865 7.34 ;
+        RECT 13.055 5.775 13.345 5.83 ;
+        RECT 14.495 5.775 14.785 6.105 ;
         RECT 9.215 6.05 9.505 6.37 ;
-        RECT 1.535 6.105 3.745 6.315 ;
-        RECT 5.855 6.105 8.545 6.315 ;
-        RECT 1.535 6.315 1.825 7.34 ;
-        RECT 3.455 6.315 3.745 6.355 ;
-        RECT 8.255 6.315 8.545 6.37 ;
-        RECT 3.455 6.605 4.705 6.645 ;
-        RECT 8.255 6.605 9.505 6.645 ;
-        RECT 2.015 6.645 4.705 6.855 ;
-        RECT 6.815 6.645 11.425 6.855 ;
-        RECT 3.455 6.855 4.705 6.895 ;
-        RECT 8.255 6.855 9.505 6.895 ;
+        RECT 10.175 6.05 10.465 6.105 ;
+        RECT 6.335 6.065 7.585 6.105 ;
+        RECT 13.055 6.065 14.305 6.105 ;
+        RECT 6.335 6.105 9.025 6.315 ;
+        RECT 10.175 6.105 10.945 6.315 ;
+        RECT 13.055 6.105 14.785 6.315 ;
+        RECT 6.335 6.315 7.585 6.355 ;
+        RECT 10.175 6.315 10.465 6.645 ;
+        RECT 13.055 6.315 14.305 6.355 ;
+        RECT 3.455 6.605 5.665 6.645 ;
+        RECT 1.055 6.645 1.345 7.34 ;
+        RECT 2.015 6.645 5.665 6.855 ;
+        RECT 5.855 6.645 10.465 6.855 ;
+        RECT 3.455 6.855 5.665 6.895 ;
       LAYER Metal2 ;
-        RECT 1.1 0.665 1.3 4.735 ;
+        RECT 1.1 0.665 1.3 6.895 ;
         RECT 2.06 0.665 2.26 6.895 ;
-        RECT 6.38 0.665 6.58 4.735 ;
-        RECT 12.62 0.665 12.82 1.205 ;
-        RECT 5.9 1.205 6.1 6.355 ;
-        RECT 6.86 1.205 7.54 1.495 ;
-        RECT 11.18 1.205 12.82 1.495 ;
-        RECT 6.86 1.495 7.06 6.895 ;
-        RECT 11.18 1.495 11.38 1.745 ;
-        RECT 5.42 1.745 5.62 4.735 ;
-        RECT 7.82 1.745 8.02 6.065 ;
-        RECT 8.3 1.745 8.5 4.735 ;
-        RECT 9.26 1.745 9.46 5.815 ;
-        RECT 10.7 1.745 11.38 2.035 ;
-        RECT 12.14 1.745 12.34 5.815 ;
-        RECT 10.7 2.035 10.9 5.815 ;
-        RECT 7.34 2.285 7.54 5.815 ;
-        RECT 10.22 2.285 10.42 4.735 ;
-        RECT 11.18 2.285 11.38 6.895 ;
-        RECT 3.5 2.825 3.7 4.735 ;
-        RECT 7.82 6.065 9.46 6.355 ;
+        RECT 5.9 0.665 6.1 3.115 ;
+        RECT 8.78 0.665 8.98 5.815 ;
+        RECT 9.74 0.665 9.94 2.035 ;
+        RECT 14.06 0.665 14.26 4.735 ;
+        RECT 3.5 1.205 5.62 1.495 ;
+        RECT 10.22 1.205 10.42 3.115 ;
+        RECT 11.18 1.205 11.38 2.285 ;
+        RECT 13.1 1.205 13.3 5.815 ;
+        RECT 5.42 1.495 5.62 3.365 ;
+        RECT 10.7 1.745 10.9 6.355 ;
+        RECT 4.46 2.285 4.66 4.985 ;
+        RECT 6.38 2.285 7.54 2.575 ;
+        RECT 7.82 2.285 8.02 5.275 ;
+        RECT 8.3 2.285 8.5 4.735 ;
+        RECT 11.18 2.285 11.86 2.575 ;
+        RECT 6.38 2.575 6.58 3.365 ;
+        RECT 11.18 2.575 11.38 5.815 ;
+        RECT 4.94 2.825 5.14 4.735 ;
+        RECT 9.26 2.825 9.46 6.355 ;
+        RECT 14.54 2.825 14.74 4.985 ;
+        RECT 5.42 3.365 6.58 3.655 ;
+        RECT 4.46 4.985 5.62 5.275 ;
+        RECT 14.06 4.985 14.74 5.275 ;
+        RECT 4.46 6.065 4.66 6.605 ;
+        RECT 4.46 6.605 6.1 6.895 ;
   END
 END apstep_lsupen_1
 

@@ -45,27 +45,27 @@ library (apstep_lsup_1_ff) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 34.8;
+    cell_leakage_power : 50.3;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 38.2;
+      value : 64.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 8.3;
+      value : 6.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 21.0;
+      value : 27.3;
     }
     leakage_power () {
       when : "A";
@@ -91,9 +91,9 @@ library (apstep_lsup_1_ff) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01003;
-      rise_capacitance : 0.01003;
-      fall_capacitance : 0.01003;
+      capacitance : 0.01423;
+      rise_capacitance : 0.01423;
+      fall_capacitance : 0.01423;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_1_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.2214, 0.2669, 0.4551", \
-          "0.2592, 0.3046, 0.4929", \
-          "0.4910, 0.5356, 0.7222");
+          "0.1405, 0.1986, 0.4743", \
+          "0.1795, 0.2375, 0.5130", \
+          "0.3985, 0.4546, 0.7234");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0591, 0.1034, 0.3563", \
-          "0.0589, 0.1031, 0.3563", \
-          "0.0565, 0.1015, 0.3561");
+          "0.0507, 0.1209, 0.4951", \
+          "0.0509, 0.1209, 0.4951", \
+          "0.0560, 0.1221, 0.4950");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.3668, 0.4075, 0.5349", \
-          "0.3916, 0.4323, 0.5597", \
-          "0.4862, 0.5270, 0.6542");
+          "0.3453, 0.3963, 0.5599", \
+          "0.3687, 0.4196, 0.5833", \
+          "0.4407, 0.4917, 0.6552");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0590, 0.0874, 0.2003", \
-          "0.0590, 0.0875, 0.2003", \
-          "0.0589, 0.0875, 0.2003");
+          "0.0593, 0.0965, 0.2597", \
+          "0.0591, 0.0965, 0.2596", \
+          "0.0597, 0.0968, 0.2598");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_1_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00152, -0.00152, -0.00152", \
-          "-0.00168, -0.00168, -0.00168", \
-          "-0.00008, -0.00007, -0.00007");
+          "-0.00197, -0.00197, -0.00197", \
+          "-0.00220, -0.00220, -0.00220", \
+          "-0.00014, -0.00014, -0.00014");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01823, 0.01823, 0.01823", \
-          "0.01821, 0.01821, 0.01821", \
-          "0.02025, 0.02025, 0.02025");
+          "0.02575, 0.02575, 0.02575", \
+          "0.02576, 0.02576, 0.02576", \
+          "0.02845, 0.02845, 0.02845");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_1_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.25324, 0.24478, 0.23504", \
-          "0.25369, 0.24537, 0.23574", \
-          "0.30018, 0.29226, 0.28093");
+          "0.21640, 0.21426, 0.21456", \
+          "0.22028, 0.21804, 0.21815", \
+          "0.27982, 0.27485, 0.26893");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.27094, 0.25886, 0.24552", \
-          "0.26469, 0.25252, 0.23906", \
-          "0.26824, 0.25601, 0.24240");
+          "0.25168, 0.24395, 0.23711", \
+          "0.24478, 0.23700, 0.23006", \
+          "0.24422, 0.23627, 0.22909");
         }
       }
     }

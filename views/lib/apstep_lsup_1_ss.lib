@@ -45,32 +45,32 @@ library (apstep_lsup_1_ss) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 293.7;
+    cell_leakage_power : 395.2;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 150.0;
+      value : 160.2;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 249.4;
+      value : 421.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 110.9;
+      value : 129.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_1_ss) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00918;
-      rise_capacitance : 0.00918;
-      fall_capacitance : 0.00918;
+      capacitance : 0.01300;
+      rise_capacitance : 0.01300;
+      fall_capacitance : 0.01300;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_1_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "1.3730, 1.4947, 1.9136", \
-          "1.4080, 1.5296, 1.9486", \
-          "1.6120, 1.7335, 2.1530");
+          "0.6734, 0.8409, 1.4504", \
+          "0.7160, 0.8834, 1.4929", \
+          "0.9515, 1.1185, 1.7277");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.1924, 0.2974, 0.8408", \
-          "0.1923, 0.2973, 0.8408", \
-          "0.1919, 0.2970, 0.8406");
+          "0.2035, 0.3503, 1.1584", \
+          "0.2035, 0.3502, 1.1584", \
+          "0.2019, 0.3489, 1.1583");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "1.4886, 1.5752, 1.8355", \
-          "1.5001, 1.5867, 1.8471", \
-          "1.6285, 1.7148, 1.9750");
+          "1.0886, 1.1970, 1.5283", \
+          "1.1066, 1.2150, 1.5463", \
+          "1.2385, 1.3468, 1.6779");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1251, 0.1852, 0.4117", \
-          "0.1250, 0.1852, 0.4116", \
-          "0.1251, 0.1852, 0.4117");
+          "0.1237, 0.2028, 0.5251", \
+          "0.1238, 0.2028, 0.5251", \
+          "0.1237, 0.2028, 0.5251");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_1_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00078, -0.00078, -0.00078", \
-          "-0.00093, -0.00093, -0.00093", \
-          "-0.00098, -0.00098, -0.00098");
+          "-0.00094, -0.00094, -0.00094", \
+          "-0.00116, -0.00116, -0.00116", \
+          "-0.00121, -0.00121, -0.00121");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01152, 0.01152, 0.01152", \
-          "0.01133, 0.01133, 0.01133", \
-          "0.01136, 0.01136, 0.01136");
+          "0.01613, 0.01612, 0.01613", \
+          "0.01592, 0.01592, 0.01592", \
+          "0.01597, 0.01597, 0.01597");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_1_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.28084, 0.27202, 0.25502", \
-          "0.27907, 0.27025, 0.25330", \
-          "0.27473, 0.26594, 0.24919");
+          "0.20268, 0.19666, 0.18996", \
+          "0.20233, 0.19631, 0.18963", \
+          "0.20481, 0.19888, 0.19222");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.23372, 0.22712, 0.22026", \
-          "0.22985, 0.22325, 0.21639", \
-          "0.22373, 0.21708, 0.21015");
+          "0.19460, 0.19100, 0.18831", \
+          "0.19029, 0.18668, 0.18398", \
+          "0.18511, 0.18146, 0.17869");
         }
       }
     }

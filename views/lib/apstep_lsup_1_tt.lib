@@ -45,32 +45,32 @@ library (apstep_lsup_1_tt) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 32.0;
+    cell_leakage_power : 45.7;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 23.6;
+      value : 31.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 2.5;
+      value : 2.7;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 36.0;
+      value : 54.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 2.0;
+      value : 2.3;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_1_tt) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00955;
-      rise_capacitance : 0.00955;
-      fall_capacitance : 0.00956;
+      capacitance : 0.01354;
+      rise_capacitance : 0.01354;
+      fall_capacitance : 0.01354;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_1_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.4781, 0.5509, 0.8201", \
-          "0.5159, 0.5886, 0.8580", \
-          "0.7521, 0.8245, 1.0940");
+          "0.2687, 0.3607, 0.7542", \
+          "0.3104, 0.4024, 0.7959", \
+          "0.5531, 0.6442, 1.0357");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.1070, 0.1711, 0.5262", \
-          "0.1065, 0.1707, 0.5262", \
-          "0.1053, 0.1696, 0.5260");
+          "0.0924, 0.1901, 0.7266", \
+          "0.0925, 0.1901, 0.7266", \
+          "0.0918, 0.1895, 0.7266");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.6342, 0.6906, 0.8634", \
-          "0.6574, 0.7138, 0.8865", \
-          "0.7860, 0.8422, 1.0148");
+          "0.5555, 0.6261, 0.8474", \
+          "0.5783, 0.6488, 0.8701", \
+          "0.6905, 0.7610, 0.9821");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0787, 0.1181, 0.2706", \
-          "0.0786, 0.1181, 0.2706", \
-          "0.0789, 0.1182, 0.2706");
+          "0.0797, 0.1312, 0.3497", \
+          "0.0797, 0.1312, 0.3497", \
+          "0.0796, 0.1313, 0.3497");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_1_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00110, -0.00110, -0.00110", \
-          "-0.00131, -0.00131, -0.00131", \
-          "-0.00107, -0.00107, -0.00107");
+          "-0.00139, -0.00139, -0.00139", \
+          "-0.00168, -0.00168, -0.00168", \
+          "-0.00135, -0.00135, -0.00135");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01456, 0.01456, 0.01456", \
-          "0.01436, 0.01436, 0.01437", \
-          "0.01480, 0.01479, 0.01479");
+          "0.02048, 0.02048, 0.02048", \
+          "0.02026, 0.02026, 0.02026", \
+          "0.02084, 0.02083, 0.02083");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_1_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.25616, 0.24681, 0.23264", \
-          "0.25386, 0.24457, 0.23061", \
-          "0.26402, 0.25494, 0.24129");
+          "0.20339, 0.19968, 0.19761", \
+          "0.20373, 0.20001, 0.19792", \
+          "0.22470, 0.22085, 0.21775");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.23591, 0.22763, 0.21947", \
-          "0.23081, 0.22249, 0.21427", \
-          "0.22957, 0.22119, 0.21286");
+          "0.21663, 0.21168, 0.20782", \
+          "0.21004, 0.20504, 0.20112", \
+          "0.20836, 0.20333, 0.19933");
         }
       }
     }

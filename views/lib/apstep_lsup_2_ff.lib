@@ -45,32 +45,32 @@ library (apstep_lsup_2_ff) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 41.6;
+    cell_leakage_power : 53.6;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 38.2;
+      value : 64.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 15.7;
+      value : 11.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 21.0;
+      value : 27.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 8.2;
+      value : 4.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_2_ff) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01829;
-      rise_capacitance : 0.01829;
-      fall_capacitance : 0.01830;
+      capacitance : 0.02399;
+      rise_capacitance : 0.02398;
+      fall_capacitance : 0.02399;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_2_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.3550, 0.3782, 0.4764", \
-          "0.3949, 0.4180, 0.5163", \
-          "0.5853, 0.6084, 0.7067");
+          "0.1357, 0.1651, 0.3023", \
+          "0.1739, 0.2033, 0.3402", \
+          "0.3831, 0.4127, 0.5441");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0399, 0.0645, 0.1912", \
-          "0.0399, 0.0646, 0.1912", \
-          "0.0401, 0.0643, 0.1912");
+          "0.0408, 0.0737, 0.2571", \
+          "0.0409, 0.0736, 0.2571", \
+          "0.0464, 0.0775, 0.2571");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.2983, 0.3174, 0.3822", \
-          "0.3298, 0.3489, 0.4137", \
-          "0.4535, 0.4727, 0.5376");
+          "0.3393, 0.3668, 0.4531", \
+          "0.3610, 0.3884, 0.4745", \
+          "0.4364, 0.4637, 0.5498");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0377, 0.0514, 0.1091", \
-          "0.0377, 0.0512, 0.1091", \
-          "0.0374, 0.0514, 0.1091");
+          "0.0549, 0.0734, 0.1404", \
+          "0.0546, 0.0733, 0.1405", \
+          "0.0551, 0.0736, 0.1408");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_2_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00021, 0.00021, 0.00021", \
-          "0.00005, 0.00005, 0.00005", \
-          "0.00124, 0.00124, 0.00124");
+          "-0.00307, -0.00307, -0.00307", \
+          "-0.00334, -0.00334, -0.00334", \
+          "-0.00131, -0.00131, -0.00131");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.03041, 0.03041, 0.03041", \
-          "0.03031, 0.03031, 0.03031", \
-          "0.03211, 0.03211, 0.03210");
+          "0.02741, 0.02741, 0.02741", \
+          "0.02737, 0.02737, 0.02737", \
+          "0.03003, 0.03003, 0.03003");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_2_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.37235, 0.36534, 0.35876", \
-          "0.38100, 0.37400, 0.36739", \
-          "0.44825, 0.44121, 0.43469");
+          "0.34480, 0.34394, 0.35135", \
+          "0.34972, 0.34887, 0.35563", \
+          "0.46012, 0.45554, 0.45054");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.40880, 0.39803, 0.38593", \
-          "0.40503, 0.39428, 0.38216", \
-          "0.41076, 0.39997, 0.38778");
+          "0.44106, 0.42728, 0.40431", \
+          "0.42948, 0.41552, 0.39202", \
+          "0.42969, 0.41555, 0.39142");
         }
       }
     }

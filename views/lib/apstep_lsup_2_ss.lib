@@ -45,32 +45,32 @@ library (apstep_lsup_2_ss) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 430.3;
+    cell_leakage_power : 483.6;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 285.1;
+      value : 284.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 249.4;
+      value : 421.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 249.0;
+      value : 182.5;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_2_ss) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01682;
-      rise_capacitance : 0.01682;
-      fall_capacitance : 0.01682;
+      capacitance : 0.02182;
+      rise_capacitance : 0.02182;
+      fall_capacitance : 0.02183;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_2_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.9779, 1.0322, 1.2581", \
-          "1.0192, 1.0735, 1.2994", \
-          "1.2663, 1.3207, 1.5465");
+          "0.5837, 0.6721, 0.9912", \
+          "0.6259, 0.7143, 1.0333", \
+          "0.8591, 0.9474, 1.2663");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0881, 0.1461, 0.4430", \
-          "0.0882, 0.1460, 0.4430", \
-          "0.0881, 0.1460, 0.4430");
+          "0.1572, 0.2390, 0.6182", \
+          "0.1572, 0.2390, 0.6182", \
+          "0.1567, 0.2386, 0.6180");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "1.0733, 1.1134, 1.2437", \
-          "1.1008, 1.1409, 1.2712", \
-          "1.2651, 1.3052, 1.4355");
+          "1.1376, 1.1965, 1.3754", \
+          "1.1529, 1.2117, 1.3907", \
+          "1.2825, 1.3410, 1.5196");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0838, 0.1115, 0.2242", \
-          "0.0835, 0.1113, 0.2241", \
-          "0.0832, 0.1110, 0.2240");
+          "0.1159, 0.1544, 0.2924", \
+          "0.1159, 0.1545, 0.2925", \
+          "0.1161, 0.1546, 0.2926");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_2_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00037, 0.00037, 0.00037", \
-          "0.00025, 0.00025, 0.00025", \
-          "0.00016, 0.00016, 0.00016");
+          "-0.00168, -0.00169, -0.00168", \
+          "-0.00192, -0.00192, -0.00192", \
+          "-0.00200, -0.00200, -0.00200");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01896, 0.01896, 0.01896", \
-          "0.01878, 0.01877, 0.01877", \
-          "0.01875, 0.01875, 0.01875");
+          "0.01725, 0.01725, 0.01725", \
+          "0.01704, 0.01704, 0.01704", \
+          "0.01706, 0.01706, 0.01706");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_2_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.27581, 0.27360, 0.27315", \
-          "0.27488, 0.27267, 0.27223", \
-          "0.28233, 0.28011, 0.27966");
+          "0.31201, 0.30483, 0.29793", \
+          "0.31111, 0.30393, 0.29705", \
+          "0.31656, 0.30942, 0.30255");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.32347, 0.31735, 0.31082", \
-          "0.32016, 0.31406, 0.30758", \
-          "0.31345, 0.30739, 0.30103");
+          "0.31662, 0.30933, 0.29869", \
+          "0.31071, 0.30337, 0.29263", \
+          "0.30348, 0.29603, 0.28506");
         }
       }
     }

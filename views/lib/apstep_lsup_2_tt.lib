@@ -45,32 +45,32 @@ library (apstep_lsup_2_tt) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 34.2;
+    cell_leakage_power : 47.2;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 23.6;
+      value : 31.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 4.6;
+      value : 4.8;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 36.0;
+      value : 54.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 4.1;
+      value : 3.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_2_tt) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01746;
-      rise_capacitance : 0.01746;
-      fall_capacitance : 0.01746;
+      capacitance : 0.02276;
+      rise_capacitance : 0.02276;
+      fall_capacitance : 0.02277;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_2_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.5322, 0.5665, 0.7104", \
-          "0.5749, 0.6092, 0.7530", \
-          "0.8222, 0.8566, 1.0004");
+          "0.2482, 0.2957, 0.4925", \
+          "0.2893, 0.3367, 0.5335", \
+          "0.5231, 0.5703, 0.7654");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0570, 0.0934, 0.2808", \
-          "0.0570, 0.0933, 0.2808", \
-          "0.0570, 0.0933, 0.2808");
+          "0.0722, 0.1203, 0.3791", \
+          "0.0719, 0.1203, 0.3791", \
+          "0.0716, 0.1197, 0.3790");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.5235, 0.5498, 0.6376", \
-          "0.5546, 0.5809, 0.6686", \
-          "0.7093, 0.7357, 0.8234");
+          "0.5687, 0.6071, 0.7256", \
+          "0.5897, 0.6278, 0.7461", \
+          "0.7007, 0.7388, 0.8569");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0526, 0.0712, 0.1481", \
-          "0.0525, 0.0711, 0.1480", \
-          "0.0524, 0.0708, 0.1481");
+          "0.0745, 0.1000, 0.1918", \
+          "0.0746, 0.0998, 0.1919", \
+          "0.0747, 0.1000, 0.1920");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_2_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00032, 0.00032, 0.00032", \
-          "0.00015, 0.00015, 0.00015", \
-          "0.00025, 0.00025, 0.00025");
+          "-0.00230, -0.00230, -0.00230", \
+          "-0.00262, -0.00262, -0.00262", \
+          "-0.00232, -0.00232, -0.00232");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.02412, 0.02412, 0.02412", \
-          "0.02390, 0.02390, 0.02389", \
-          "0.02423, 0.02423, 0.02423");
+          "0.02186, 0.02186, 0.02186", \
+          "0.02161, 0.02162, 0.02162", \
+          "0.02216, 0.02216, 0.02216");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_2_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.31170, 0.30796, 0.30571", \
-          "0.31292, 0.30917, 0.30688", \
-          "0.34820, 0.34448, 0.34219");
+          "0.30962, 0.30684, 0.30825", \
+          "0.30922, 0.30645, 0.30779", \
+          "0.34127, 0.33855, 0.33816");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.35780, 0.35000, 0.34188", \
-          "0.35371, 0.34597, 0.33787", \
-          "0.35171, 0.34401, 0.33600");
+          "0.36917, 0.35952, 0.34470", \
+          "0.35972, 0.34989, 0.33477", \
+          "0.35539, 0.34551, 0.33009");
         }
       }
     }

@@ -45,32 +45,32 @@ library (apstep_lsup_4_ff) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 49.5;
+    cell_leakage_power : 59.4;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 38.2;
+      value : 64.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 28.4;
+      value : 20.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 21.0;
+      value : 27.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 11.4;
+      value : 6.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_4_ff) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.02035;
-      rise_capacitance : 0.02035;
-      fall_capacitance : 0.02035;
+      capacitance : 0.03646;
+      rise_capacitance : 0.03646;
+      fall_capacitance : 0.03647;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_4_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.4004, 0.4133, 0.4653", \
-          "0.4393, 0.4523, 0.5042", \
-          "0.6309, 0.6438, 0.6958");
+          "0.1362, 0.1531, 0.2237", \
+          "0.1745, 0.1914, 0.2619", \
+          "0.3894, 0.4066, 0.4749");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0364, 0.0486, 0.1095", \
-          "0.0368, 0.0484, 0.1095", \
-          "0.0369, 0.0489, 0.1094");
+          "0.0344, 0.0516, 0.1411", \
+          "0.0345, 0.0518, 0.1410", \
+          "0.0391, 0.0553, 0.1415");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.3140, 0.3253, 0.3646", \
-          "0.3456, 0.3568, 0.3961", \
-          "0.4682, 0.4794, 0.5187");
+          "0.3246, 0.3414, 0.3961", \
+          "0.3474, 0.3641, 0.4186", \
+          "0.4273, 0.4438, 0.4983");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0355, 0.0433, 0.0739", \
-          "0.0357, 0.0434, 0.0738", \
-          "0.0354, 0.0435, 0.0738");
+          "0.0472, 0.0586, 0.0969", \
+          "0.0471, 0.0587, 0.0969", \
+          "0.0473, 0.0588, 0.0971");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00238, -0.00237, -0.00237", \
-          "-0.00253, -0.00254, -0.00254", \
-          "-0.00134, -0.00134, -0.00135");
+          "-0.00191, -0.00191, -0.00191", \
+          "-0.00257, -0.00257, -0.00257", \
+          "-0.00081, -0.00081, -0.00081");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.03301, 0.03301, 0.03301", \
-          "0.03291, 0.03291, 0.03291", \
-          "0.03470, 0.03470, 0.03470");
+          "0.02818, 0.02819, 0.02818", \
+          "0.02781, 0.02781, 0.02781", \
+          "0.03027, 0.03027, 0.03027");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.55396, 0.53796, 0.51652", \
-          "0.56089, 0.54482, 0.52338", \
-          "0.62752, 0.61150, 0.59009");
+          "0.53833, 0.53305, 0.53340", \
+          "0.54647, 0.54120, 0.54130", \
+          "0.73057, 0.72177, 0.71001");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.63126, 0.61483, 0.58113", \
-          "0.62741, 0.61102, 0.57732", \
-          "0.63235, 0.61592, 0.58213");
+          "0.64679, 0.62991, 0.59090", \
+          "0.63229, 0.61522, 0.57576", \
+          "0.63208, 0.61486, 0.57455");
         }
       }
     }

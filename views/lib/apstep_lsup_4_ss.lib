@@ -45,32 +45,32 @@ library (apstep_lsup_4_ss) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 542.3;
+    cell_leakage_power : 591.7;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 420.9;
+      value : 433.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 249.4;
+      value : 421.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 337.1;
+      value : 249.7;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_4_ss) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01891;
-      rise_capacitance : 0.01890;
-      fall_capacitance : 0.01891;
+      capacitance : 0.03339;
+      rise_capacitance : 0.03339;
+      fall_capacitance : 0.03339;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_4_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "1.0861, 1.1165, 1.2372", \
-          "1.1258, 1.1562, 1.2768", \
-          "1.3670, 1.3974, 1.5181");
+          "0.6269, 0.6820, 0.8766", \
+          "0.6690, 0.7242, 0.9188", \
+          "0.9026, 0.9577, 1.1522");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0783, 0.1083, 0.2514", \
-          "0.0783, 0.1081, 0.2514", \
-          "0.0780, 0.1081, 0.2514");
+          "0.1486, 0.1934, 0.3831", \
+          "0.1485, 0.1934, 0.3830", \
+          "0.1481, 0.1931, 0.3828");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "1.1604, 1.1845, 1.2652", \
-          "1.1891, 1.2131, 1.2937", \
-          "1.3527, 1.3766, 1.4573");
+          "1.0968, 1.1328, 1.2472", \
+          "1.1126, 1.1484, 1.2628", \
+          "1.2505, 1.2861, 1.4002");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0816, 0.0973, 0.1559", \
-          "0.0817, 0.0972, 0.1558", \
-          "0.0810, 0.0967, 0.1555");
+          "0.0989, 0.1224, 0.2019", \
+          "0.0989, 0.1225, 0.2020", \
+          "0.0991, 0.1225, 0.2021");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00139, -0.00139, -0.00139", \
-          "-0.00151, -0.00151, -0.00151", \
-          "-0.00160, -0.00160, -0.00160");
+          "-0.00077, -0.00077, -0.00077", \
+          "-0.00122, -0.00122, -0.00122", \
+          "-0.00153, -0.00153, -0.00153");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.02073, 0.02073, 0.02073", \
-          "0.02055, 0.02055, 0.02055", \
-          "0.02052, 0.02052, 0.02052");
+          "0.01789, 0.01789, 0.01789", \
+          "0.01747, 0.01746, 0.01746", \
+          "0.01731, 0.01731, 0.01731");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.37721, 0.37163, 0.36482", \
-          "0.37573, 0.37015, 0.36334", \
-          "0.38132, 0.37574, 0.36893");
+          "0.53525, 0.52062, 0.49999", \
+          "0.53391, 0.51928, 0.49868", \
+          "0.54247, 0.52788, 0.50735");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.47847, 0.46871, 0.44922", \
-          "0.47533, 0.46557, 0.44617", \
-          "0.46768, 0.45798, 0.43877");
+          "0.44304, 0.43351, 0.41328", \
+          "0.43641, 0.42682, 0.40649", \
+          "0.42805, 0.41838, 0.39781");
         }
       }
     }

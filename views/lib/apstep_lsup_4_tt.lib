@@ -45,32 +45,32 @@ library (apstep_lsup_4_tt) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 36.0;
+    cell_leakage_power : 48.9;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 23.6;
+      value : 31.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 6.7;
+      value : 7.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 36.0;
+      value : 54.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 5.7;
+      value : 4.1;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -91,9 +91,9 @@ library (apstep_lsup_4_tt) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01953;
-      rise_capacitance : 0.01953;
-      fall_capacitance : 0.01954;
+      capacitance : 0.03473;
+      rise_capacitance : 0.03472;
+      fall_capacitance : 0.03474;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_4_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.5954, 0.6145, 0.6910", \
-          "0.6365, 0.6556, 0.7320", \
-          "0.8811, 0.9002, 0.9766");
+          "0.2543, 0.2825, 0.3907", \
+          "0.2954, 0.3236, 0.4318", \
+          "0.5298, 0.5578, 0.6655");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0509, 0.0697, 0.1597", \
-          "0.0506, 0.0696, 0.1597", \
-          "0.0509, 0.0692, 0.1597");
+          "0.0626, 0.0899, 0.2153", \
+          "0.0628, 0.0896, 0.2153", \
+          "0.0619, 0.0892, 0.2148");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.5563, 0.5717, 0.6252", \
-          "0.5877, 0.6031, 0.6565", \
-          "0.7409, 0.7564, 0.8099");
+          "0.5496, 0.5731, 0.6487", \
+          "0.5709, 0.5942, 0.6697", \
+          "0.6895, 0.7127, 0.7881");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0501, 0.0608, 0.1009", \
-          "0.0500, 0.0603, 0.1008", \
-          "0.0499, 0.0602, 0.1007");
+          "0.0642, 0.0799, 0.1323", \
+          "0.0641, 0.0796, 0.1324", \
+          "0.0642, 0.0799, 0.1326");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00184, -0.00184, -0.00184", \
-          "-0.00201, -0.00201, -0.00201", \
-          "-0.00190, -0.00190, -0.00190");
+          "-0.00125, -0.00125, -0.00125", \
+          "-0.00187, -0.00187, -0.00187", \
+          "-0.00182, -0.00181, -0.00181");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.02628, 0.02628, 0.02628", \
-          "0.02606, 0.02606, 0.02606", \
-          "0.02638, 0.02638, 0.02638");
+          "0.02257, 0.02258, 0.02257", \
+          "0.02205, 0.02205, 0.02205", \
+          "0.02241, 0.02241, 0.02241");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.44368, 0.43487, 0.42310", \
-          "0.44358, 0.43475, 0.42297", \
-          "0.47647, 0.46767, 0.45586");
+          "0.49397, 0.48566, 0.47884", \
+          "0.49365, 0.48534, 0.47855", \
+          "0.54260, 0.53457, 0.52747");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.53881, 0.52650, 0.50224", \
-          "0.53478, 0.52249, 0.49835", \
-          "0.53141, 0.51920, 0.49524");
+          "0.53033, 0.51803, 0.49116", \
+          "0.51912, 0.50662, 0.47945", \
+          "0.51359, 0.50106, 0.47359");
         }
       }
     }

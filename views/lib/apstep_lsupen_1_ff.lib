@@ -45,38 +45,38 @@ library (apstep_lsupen_1_ff) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsupen_1) {
-    area : 101.606;
+    area : 116.122;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
     is_isolation_cell : true;
-    cell_leakage_power : -3817.2;
+    cell_leakage_power : 52.4;
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : VDD;
-      value : 38.2;
+      value : 64.9;
     }
     leakage_power () {
       when : "!A & !ISO";
+      related_pg_pin : IOVDD;
+      value : 6.5;
+    }
+    leakage_power () {
+      when : "!A & ISO";
+      related_pg_pin : VDD;
+      value : 64.9;
+    }
+    leakage_power () {
+      when : "!A & ISO";
       related_pg_pin : IOVDD;
       value : 8.3;
     }
     leakage_power () {
-      when : "!A & ISO";
-      related_pg_pin : VDD;
-      value : -3761.2;
-    }
-    leakage_power () {
-      when : "!A & ISO";
-      related_pg_pin : IOVDD;
-      value : -11599.0;
-    }
-    leakage_power () {
       when : "A & !ISO";
       related_pg_pin : VDD;
-      value : 21.0;
+      value : 27.3;
     }
     leakage_power () {
       when : "A & !ISO";
@@ -86,12 +86,12 @@ library (apstep_lsupen_1_ff) {
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : VDD;
-      value : 21.0;
+      value : 27.3;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : IOVDD;
-      value : 0.6;
+      value : 8.3;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -113,9 +113,9 @@ library (apstep_lsupen_1_ff) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.01000;
-      rise_capacitance : 0.01000;
-      fall_capacitance : 0.01000;
+      capacitance : 0.01531;
+      rise_capacitance : 0.01531;
+      fall_capacitance : 0.01532;
       max_transition : 0.5;
     }
     pin (ISO) {
@@ -125,9 +125,9 @@ library (apstep_lsupen_1_ff) {
       input_signal_level : IOVDD;
       level_shifter_enable_pin : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.01117;
-      rise_capacitance : 0.01117;
-      fall_capacitance : 0.01117;
+      capacitance : 0.00645;
+      rise_capacitance : 0.00645;
+      fall_capacitance : 0.00645;
       max_transition : 0.5;
     }
     pin (X) {
@@ -143,27 +143,27 @@ library (apstep_lsupen_1_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.2893, 0.3592, 0.7093", \
-          "0.3257, 0.3955, 0.7457", \
-          "0.5452, 0.6145, 0.9612");
+          "0.2303, 0.2913, 0.5649", \
+          "0.2668, 0.3278, 0.6013", \
+          "0.4847, 0.5448, 0.8153");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.1161, 0.2051, 0.6950", \
-          "0.1157, 0.2048, 0.6950", \
-          "0.1148, 0.2043, 0.6950");
+          "0.0719, 0.1388, 0.5052", \
+          "0.0719, 0.1388, 0.5052", \
+          "0.0718, 0.1387, 0.5053");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.5097, 0.5538, 0.6965", \
-          "0.5322, 0.5761, 0.7188", \
-          "0.6227, 0.6666, 0.8090");
+          "0.4370, 0.4917, 0.6668", \
+          "0.4580, 0.5126, 0.6877", \
+          "0.5281, 0.5826, 0.7576");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1021, 0.1297, 0.2432", \
-          "0.1021, 0.1299, 0.2433", \
-          "0.1022, 0.1299, 0.2433");
+          "0.0776, 0.1165, 0.2786", \
+          "0.0777, 0.1165, 0.2786", \
+          "0.0777, 0.1165, 0.2788");
         }
       }
       internal_power () {
@@ -171,15 +171,15 @@ library (apstep_lsupen_1_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00098, -0.00098, -0.00098", \
-          "-0.00114, -0.00114, -0.00114", \
-          "0.00046, 0.00046, 0.00047");
+          "-0.00210, -0.00210, -0.00210", \
+          "-0.00234, -0.00234, -0.00234", \
+          "-0.00028, -0.00029, -0.00029");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01769, 0.01769, 0.01770", \
-          "0.01767, 0.01767, 0.01767", \
-          "0.01972, 0.01972, 0.01972");
+          "0.02619, 0.02618, 0.02618", \
+          "0.02619, 0.02618, 0.02618", \
+          "0.02889, 0.02888, 0.02889");
         }
       }
       internal_power () {
@@ -187,15 +187,15 @@ library (apstep_lsupen_1_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.27688, 0.27294, 0.26964", \
-          "0.27531, 0.27142, 0.26819", \
-          "0.31135, 0.30731, 0.30154");
+          "0.29811, 0.29248, 0.28814", \
+          "0.29998, 0.29433, 0.28994", \
+          "0.34988, 0.34373, 0.33636");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.34465, 0.33320, 0.31515", \
-          "0.33861, 0.32702, 0.30884", \
-          "0.33987, 0.32818, 0.30986");
+          "0.33682, 0.32700, 0.31637", \
+          "0.32742, 0.31752, 0.30674", \
+          "0.32405, 0.31407, 0.30312");
         }
       }
       timing () {
@@ -204,27 +204,27 @@ library (apstep_lsupen_1_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.1034, 0.1792, 0.5394", \
-          "0.1156, 0.1876, 0.5470", \
-          "0.2341, 0.3080, 0.6448");
+          "0.4077, 0.4687, 0.7389", \
+          "0.4276, 0.4886, 0.7587", \
+          "0.5599, 0.6209, 0.8907");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0995, 0.1988, 0.6954", \
-          "0.1011, 0.1987, 0.6954", \
-          "0.1447, 0.2312, 0.6997");
+          "0.0753, 0.1409, 0.5051", \
+          "0.0753, 0.1410, 0.5051", \
+          "0.0759, 0.1413, 0.5051");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.0345, 0.0556, 0.1564", \
-          "0.0447, 0.0713, 0.1719", \
-          "0.0105, 0.0643, 0.2342");
+          "0.5404, 0.5958, 0.7717", \
+          "0.5616, 0.6169, 0.7929", \
+          "0.6919, 0.7472, 0.9233");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0300, 0.0565, 0.1863", \
-          "0.0502, 0.0689, 0.1862", \
-          "0.1361, 0.1689, 0.2798");
+          "0.0839, 0.1225, 0.2830", \
+          "0.0838, 0.1225, 0.2830", \
+          "0.0837, 0.1226, 0.2828");
         }
       }
       internal_power () {
@@ -232,15 +232,15 @@ library (apstep_lsupen_1_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00027, 0.00027, 0.00027", \
-          "0.00024, 0.00023, 0.00022", \
-          "0.00025, 0.00024, 0.00020");
+          "-0.00246, -0.00246, -0.00246", \
+          "-0.00246, -0.00246, -0.00246", \
+          "-0.00246, -0.00246, -0.00246");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "-0.00027, -0.00027, -0.00027", \
-          "-0.00024, -0.00023, -0.00022", \
-          "-0.00025, -0.00024, -0.00020");
+          "0.00246, 0.00246, 0.00246", \
+          "0.00246, 0.00246, 0.00246", \
+          "0.00246, 0.00246, 0.00246");
         }
       }
       internal_power () {
@@ -248,15 +248,15 @@ library (apstep_lsupen_1_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.15052, 0.15380, 0.15773", \
-          "0.15247, 0.15335, 0.15702", \
-          "0.22113, 0.21373, 0.19664");
+          "0.48911, 0.48201, 0.47424", \
+          "0.48866, 0.48155, 0.47379", \
+          "0.51417, 0.50683, 0.49863");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "-0.04161, -0.04121, -0.04105", \
-          "-0.03871, -0.04074, -0.04321", \
-          "0.02780, 0.01633, -0.00925");
+          "0.41890, 0.40662, 0.39170", \
+          "0.42501, 0.41274, 0.39786", \
+          "0.50647, 0.49423, 0.47971");
         }
       }
     }

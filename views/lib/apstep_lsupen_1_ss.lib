@@ -45,53 +45,53 @@ library (apstep_lsupen_1_ss) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsupen_1) {
-    area : 101.606;
+    area : 116.122;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
     is_isolation_cell : true;
-    cell_leakage_power : 294.1;
+    cell_leakage_power : 409.6;
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : IOVDD;
-      value : 150.0;
+      value : 173.8;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : IOVDD;
-      value : 103.0;
+      value : 139.0;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : VDD;
-      value : 249.4;
+      value : 421.0;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : IOVDD;
-      value : 137.1;
+      value : 170.3;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : VDD;
-      value : 249.4;
+      value : 421.0;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : IOVDD;
-      value : 133.3;
+      value : 154.3;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -113,9 +113,9 @@ library (apstep_lsupen_1_ss) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.00914;
-      rise_capacitance : 0.00914;
-      fall_capacitance : 0.00914;
+      capacitance : 0.01409;
+      rise_capacitance : 0.01409;
+      fall_capacitance : 0.01409;
       max_transition : 0.5;
     }
     pin (ISO) {
@@ -125,9 +125,9 @@ library (apstep_lsupen_1_ss) {
       input_signal_level : IOVDD;
       level_shifter_enable_pin : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.01050;
-      rise_capacitance : 0.01050;
-      fall_capacitance : 0.01050;
+      capacitance : 0.00625;
+      rise_capacitance : 0.00625;
+      fall_capacitance : 0.00625;
       max_transition : 0.5;
     }
     pin (X) {
@@ -143,27 +143,27 @@ library (apstep_lsupen_1_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "1.5581, 1.7411, 2.5218", \
-          "1.5937, 1.7766, 2.5576", \
-          "1.7916, 1.9742, 2.7570");
+          "1.1472, 1.3390, 1.9616", \
+          "1.1870, 1.3787, 2.0014", \
+          "1.4107, 1.6024, 2.2251");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.4085, 0.5951, 1.6832", \
-          "0.4075, 0.5943, 1.6831", \
-          "0.4028, 0.5903, 1.6827");
+          "0.3123, 0.4627, 1.1994", \
+          "0.3123, 0.4627, 1.1994", \
+          "0.3124, 0.4626, 1.1994");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "1.7556, 1.8506, 2.1482", \
-          "1.7739, 1.8691, 2.1669", \
-          "1.9081, 2.0028, 2.3003");
+          "1.3918, 1.5087, 1.8683", \
+          "1.4119, 1.5287, 1.8884", \
+          "1.5373, 1.6540, 2.0134");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.2183, 0.2776, 0.5132", \
-          "0.2182, 0.2777, 0.5133", \
-          "0.2183, 0.2776, 0.5133");
+          "0.1621, 0.2452, 0.5722", \
+          "0.1621, 0.2452, 0.5722", \
+          "0.1621, 0.2453, 0.5723");
         }
       }
       internal_power () {
@@ -171,15 +171,15 @@ library (apstep_lsupen_1_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00041, -0.00041, -0.00041", \
-          "-0.00056, -0.00056, -0.00056", \
-          "-0.00061, -0.00061, -0.00061");
+          "-0.00103, -0.00103, -0.00103", \
+          "-0.00125, -0.00125, -0.00125", \
+          "-0.00131, -0.00131, -0.00131");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01116, 0.01116, 0.01116", \
-          "0.01097, 0.01097, 0.01097", \
-          "0.01100, 0.01100, 0.01100");
+          "0.01641, 0.01642, 0.01641", \
+          "0.01622, 0.01621, 0.01621", \
+          "0.01626, 0.01626, 0.01626");
         }
       }
       internal_power () {
@@ -187,15 +187,15 @@ library (apstep_lsupen_1_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.29769, 0.28920, 0.27379", \
-          "0.29579, 0.28734, 0.27204", \
-          "0.28956, 0.28135, 0.26653");
+          "0.30321, 0.29118, 0.27651", \
+          "0.30283, 0.29082, 0.27614", \
+          "0.30473, 0.29271, 0.27803");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.26344, 0.25811, 0.25059", \
-          "0.26084, 0.25555, 0.24805", \
-          "0.25609, 0.25070, 0.24314");
+          "0.25726, 0.25246, 0.24794", \
+          "0.25345, 0.24865, 0.24413", \
+          "0.24676, 0.24191, 0.23731");
         }
       }
       timing () {
@@ -204,27 +204,27 @@ library (apstep_lsupen_1_ss) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.2435, 0.4215, 1.2748", \
-          "0.2465, 0.4260, 1.2871", \
-          "0.3233, 0.4953, 1.3369");
+          "1.6670, 1.8584, 2.4774", \
+          "1.6851, 1.8765, 2.4955", \
+          "1.8186, 2.0101, 2.6290");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.2452, 0.4848, 1.6795", \
-          "0.2447, 0.4848, 1.6795", \
-          "0.2777, 0.4988, 1.6795");
+          "0.3163, 0.4658, 1.2009", \
+          "0.3163, 0.4658, 1.2009", \
+          "0.3162, 0.4658, 1.2009");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.0606, 0.0992, 0.2833", \
-          "0.0837, 0.1217, 0.3059", \
-          "0.1191, 0.1951, 0.4268");
+          "1.1321, 1.2512, 1.6137", \
+          "1.1559, 1.2750, 1.6374", \
+          "1.3058, 1.4249, 1.7872");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0571, 0.1066, 0.3533", \
-          "0.0647, 0.1082, 0.3534", \
-          "0.1580, 0.2052, 0.3911");
+          "0.1710, 0.2541, 0.5811", \
+          "0.1708, 0.2541, 0.5812", \
+          "0.1710, 0.2540, 0.5810");
         }
       }
       internal_power () {
@@ -232,15 +232,15 @@ library (apstep_lsupen_1_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00019, 0.00019, 0.00019", \
-          "0.00017, 0.00017, 0.00017", \
-          "0.00016, 0.00015, 0.00013");
+          "-0.00168, -0.00168, -0.00168", \
+          "-0.00168, -0.00168, -0.00168", \
+          "-0.00168, -0.00168, -0.00168");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "-0.00019, -0.00019, -0.00019", \
-          "-0.00017, -0.00017, -0.00017", \
-          "-0.00016, -0.00015, -0.00013");
+          "0.00168, 0.00168, 0.00168", \
+          "0.00168, 0.00168, 0.00168", \
+          "0.00168, 0.00168, 0.00168");
         }
       }
       internal_power () {
@@ -248,15 +248,15 @@ library (apstep_lsupen_1_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.10196, 0.10341, 0.10464", \
-          "0.09985, 0.10165, 0.10452", \
-          "0.10837, 0.10737, 0.10649");
+          "0.43537, 0.42307, 0.40706", \
+          "0.43440, 0.42210, 0.40609", \
+          "0.43587, 0.42356, 0.40755");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "-0.02404, -0.02388, -0.02389", \
-          "-0.02648, -0.02634, -0.02620", \
-          "-0.01752, -0.02042, -0.02466");
+          "0.26044, 0.25486, 0.24828", \
+          "0.26056, 0.25496, 0.24839", \
+          "0.27583, 0.27023, 0.26372");
         }
       }
     }

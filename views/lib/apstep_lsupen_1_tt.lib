@@ -45,53 +45,53 @@ library (apstep_lsupen_1_tt) {
     index_2 ("0.002, 0.01, 0.05");
   }
   cell (apstep_lsupen_1) {
-    area : 101.606;
+    area : 116.122;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3.00, 3.60);
     is_isolation_cell : true;
-    cell_leakage_power : 31.3;
+    cell_leakage_power : 45.8;
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : VDD;
-      value : 23.6;
+      value : 31.9;
     }
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : IOVDD;
-      value : 2.5;
+      value : 2.9;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : VDD;
-      value : 23.6;
+      value : 31.9;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : IOVDD;
-      value : 0.6;
+      value : 2.2;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : VDD;
-      value : 36.0;
+      value : 54.5;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : IOVDD;
-      value : 2.4;
+      value : 2.8;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : VDD;
-      value : 36.0;
+      value : 54.5;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : IOVDD;
-      value : 0.7;
+      value : 2.3;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -113,9 +113,9 @@ library (apstep_lsupen_1_tt) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.00952;
-      rise_capacitance : 0.00952;
-      fall_capacitance : 0.00952;
+      capacitance : 0.01463;
+      rise_capacitance : 0.01463;
+      fall_capacitance : 0.01463;
       max_transition : 0.5;
     }
     pin (ISO) {
@@ -125,9 +125,9 @@ library (apstep_lsupen_1_tt) {
       input_signal_level : IOVDD;
       level_shifter_enable_pin : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.01081;
-      rise_capacitance : 0.01081;
-      fall_capacitance : 0.01081;
+      capacitance : 0.00634;
+      rise_capacitance : 0.00634;
+      fall_capacitance : 0.00634;
       max_transition : 0.5;
     }
     pin (X) {
@@ -143,27 +143,27 @@ library (apstep_lsupen_1_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.5732, 0.6833, 1.1965", \
-          "0.6111, 0.7210, 1.2345", \
-          "0.8358, 0.9453, 1.4589");
+          "0.4525, 0.5526, 0.9446", \
+          "0.4915, 0.5917, 0.9836", \
+          "0.7178, 0.8180, 1.2095");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.2041, 0.3298, 1.0500", \
-          "0.2032, 0.3291, 1.0499", \
-          "0.2015, 0.3276, 1.0499");
+          "0.1329, 0.2292, 0.7427", \
+          "0.1328, 0.2291, 0.7427", \
+          "0.1327, 0.2289, 0.7427");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.8473, 0.9086, 1.1041", \
-          "0.8701, 0.9313, 1.1269", \
-          "0.9933, 1.0543, 1.2496");
+          "0.7034, 0.7792, 1.0177", \
+          "0.7252, 0.8010, 1.0394", \
+          "0.8329, 0.9085, 1.1468");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.1397, 0.1779, 0.3338", \
-          "0.1397, 0.1780, 0.3339", \
-          "0.1396, 0.1780, 0.3339");
+          "0.1044, 0.1582, 0.3777", \
+          "0.1043, 0.1582, 0.3778", \
+          "0.1043, 0.1582, 0.3778");
         }
       }
       internal_power () {
@@ -171,15 +171,15 @@ library (apstep_lsupen_1_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00065, -0.00065, -0.00065", \
-          "-0.00086, -0.00086, -0.00086", \
-          "-0.00062, -0.00062, -0.00062");
+          "-0.00150, -0.00150, -0.00150", \
+          "-0.00179, -0.00180, -0.00180", \
+          "-0.00147, -0.00147, -0.00147");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01412, 0.01412, 0.01411", \
-          "0.01392, 0.01392, 0.01392", \
-          "0.01435, 0.01435, 0.01435");
+          "0.02084, 0.02084, 0.02084", \
+          "0.02062, 0.02061, 0.02062", \
+          "0.02119, 0.02119, 0.02119");
         }
       }
       internal_power () {
@@ -187,15 +187,15 @@ library (apstep_lsupen_1_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.26975, 0.26381, 0.25591", \
-          "0.26693, 0.26108, 0.25336", \
-          "0.27178, 0.26615, 0.25854");
+          "0.28196, 0.27435, 0.26671", \
+          "0.28173, 0.27413, 0.26649", \
+          "0.29433, 0.28674, 0.27890");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.28982, 0.28226, 0.27104", \
-          "0.28566, 0.27808, 0.26683", \
-          "0.28351, 0.27580, 0.26439");
+          "0.28767, 0.28116, 0.27485", \
+          "0.28055, 0.27399, 0.26762", \
+          "0.27634, 0.26974, 0.26325");
         }
       }
       timing () {
@@ -204,27 +204,27 @@ library (apstep_lsupen_1_tt) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.1537, 0.2666, 0.8050", \
-          "0.1612, 0.2723, 0.8143", \
-          "0.2608, 0.3712, 0.8874");
+          "0.7370, 0.8373, 1.2254", \
+          "0.7563, 0.8565, 1.2446", \
+          "0.8925, 0.9928, 1.3807");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.1516, 0.3014, 1.0501", \
-          "0.1511, 0.3013, 1.0501", \
-          "0.1921, 0.3255, 1.0500");
+          "0.1377, 0.2327, 0.7430", \
+          "0.1377, 0.2327, 0.7430", \
+          "0.1378, 0.2330, 0.7431");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.0436, 0.0709, 0.2007", \
-          "0.0607, 0.0905, 0.2197", \
-          "0.0551, 0.1180, 0.3135");
+          "0.7378, 0.8148, 1.0548", \
+          "0.7604, 0.8374, 1.0774", \
+          "0.9046, 0.9816, 1.2217");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0393, 0.0736, 0.2435", \
-          "0.0548, 0.0806, 0.2434", \
-          "0.1410, 0.1792, 0.3130");
+          "0.1117, 0.1654, 0.3837", \
+          "0.1118, 0.1654, 0.3837", \
+          "0.1118, 0.1654, 0.3836");
         }
       }
       internal_power () {
@@ -232,15 +232,15 @@ library (apstep_lsupen_1_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.00023, 0.00023, 0.00023", \
-          "0.00020, 0.00020, 0.00019", \
-          "0.00020, 0.00019, 0.00016");
+          "-0.00205, -0.00205, -0.00205", \
+          "-0.00205, -0.00205, -0.00205", \
+          "-0.00205, -0.00205, -0.00205");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "-0.00023, -0.00023, -0.00023", \
-          "-0.00020, -0.00020, -0.00019", \
-          "-0.00020, -0.00019, -0.00016");
+          "0.00205, 0.00205, 0.00205", \
+          "0.00205, 0.00205, 0.00205", \
+          "0.00205, 0.00205, 0.00205");
         }
       }
       internal_power () {
@@ -248,15 +248,15 @@ library (apstep_lsupen_1_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.12447, 0.12681, 0.12914", \
-          "0.12293, 0.12467, 0.12862", \
-          "0.15004, 0.14658, 0.13976");
+          "0.44197, 0.43343, 0.42313", \
+          "0.44078, 0.43222, 0.42192", \
+          "0.44920, 0.44061, 0.43021");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "-0.03198, -0.03166, -0.03156", \
-          "-0.03339, -0.03384, -0.03433", \
-          "-0.00620, -0.01253, -0.02401");
+          "0.32928, 0.32118, 0.31183", \
+          "0.33111, 0.32301, 0.31369", \
+          "0.37051, 0.36242, 0.35330");
         }
       }
     }
