@@ -3,9 +3,10 @@
 # tt and ss from lab 1's grading.json), the issue-8 targets, and the power-sequencing
 # bench (flow/spice/power_seq.py), and each drive family's delay against load with the
 # library's drive claims checked (flow/spice/drive_sweep.py; exit 1 when one fails)
-# -> reports/cells.md (committed, short; regenerated, never edited); everything measured
-# -> $(BUILD)/reports/cells.json, runs under $(BUILD)/cells_report. About 60 s on 8 cores
-# once the kit's cell is cached.
+# -> reports/cells.md (committed, short; regenerated, never edited), issue 17's rows of the
+# targets contract -> reports/targets/upshift.json (committed, written by the same run);
+# everything measured -> $(BUILD)/reports/cells.json, runs under $(BUILD)/cells_report.
+# About 2.5 min on 2 cores once the kit's cell is cached.
 .PHONY: cells-report
 cells-report: $(BUILDER)
 	$(PY) flow/spice/cells_report.py --out reports/cells.md --json $(BUILD)/reports/cells.json \

@@ -24,6 +24,7 @@ isolated power sequence fails its check or a drive claim fails.
 import argparse
 import json
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -37,6 +38,40 @@ from flow.spice import rowcells  # noqa: E402
 
 REPO = rowcells.REPO
 TARGETS = {'cell': 'apstep_lsup_1', 'corner': 'tt', 'area_um2': 57.0, 'delay_ratio': 0.6, 'energy_ratio': 0.5}
+# Issue 17's targets, each a row of reports/targets/upshift.json (the targets contract):
+# per cell, the worse-edge delay ratio to the kit's LevelUp at the stated load (every sign-off
+# corner), the energy ratio (tt), the area, and for apstep_lsup_1 the static current in both
+# input states (every corner) and switching at LOW_VDD. Every up shifter: the power-down rule
+# (power_seq.check_power_down). Why a row is not met comes from reports/shifter_study.md.
+ISSUE17 = 17
+LOW_VDD = 0.90
+TARGETS17 = {
+    'apstep_lsup_1': {'load_F': 10e-15, 'delay_ratio': 0.5, 'energy_ratio': 0.25, 'area_um2': 48.0,
+                      'static_vs_kit': True, 'low_vdd': LOW_VDD},
+    'apstep_lsup_2': {'load_F': 40e-15, 'delay_ratio': 0.5},
+    'apstep_lsup_4': {'load_F': 80e-15, 'delay_ratio': 0.5},
+    'apstep_lsupen_1': {'load_F': 10e-15, 'delay_ratio': 0.6, 'energy_ratio': 0.3, 'area_um2': 57.0},
+}
+REASONS17 = {
+    'delay': 'every 3.3 V node is first moved by a thick NMOS whose gate swings only to VDD (55 / 22 / 116 uA/um '
+             'at tt / ss / ff against 215 / 124 / 343 for the thick PMOS it overcomes, reports/shifter_study.md); '
+             'the falling output edge waits for the weak latch PMOS (kept weak for the 0.90 V point) to charge XB, '
+             'and the layout adds about 40 % over the schematic; no 8-device candidate of the study reaches 0.5x '
+             'even as a schematic (latch_wide 0.62x tt)',
+    'energy': 'contention in the latch and the output crowbar while XB moves slowly: the study\'s candidates '
+              'spend 0.43-0.55x of the kit as schematics, and the extracted layout\'s wiring and junctions add more',
+    'area': 'NW_b1: the IOVDD NWell must keep 1.80 um from the input inverter\'s VDD NWell and 2.10 um from '
+            'either side edge (a neighbour\'s VDD well band), and the 3.0 um thick pull-downs need two fingers '
+            '(one finger over 2.0 um does not fit a half row); DigiBnd relaxes NW_c1 / NW_d1, not NW_b1',
+    'drive': 'the bound of apstep_lsup_1 (the falling edge waits for MP1 to charge XB, here loaded by the larger '
+             'output stage, with MP1 and MN1 scaled to it), while the kit\'s 3.9 um output PMOS slows less with '
+             'load than with its own latch',
+    'iso': 'the bound of apstep_lsup_1 plus the isolation: MNE in series under MN1, MNC and MNK on Y, and the '
+           'wider cell\'s wiring on XB slow the falling edge and add switched capacitance',
+    'iso_area': 'NW_b1 as for apstep_lsup_1, plus the ISO inverter, the series cut MNE and the clamp MNC: 32 sites',
+    'power_down': 'with both pull-downs off (VDD off) the latch rests in whichever state the layout\'s '
+                  'capacitances and leakage give it; the output must hang on the node that rises with IOVDD',
+}
 
 
 def e_cycle(m):
@@ -115,9 +150,31 @@ def measure(cells, work, builder, jobs):
                 p = preps[c]
                 if iso:
                     r['isolation_problems'] = power_seq.check_isolation(r, p['iso']['x_level'], bench['rail_tol'])
+                else:
+                    r['power_down_problems'] = power_seq.check_power_down(r, bench['rail_tol'])
                 res[c]['power_seq'].append(r)
             else:
+                r['power_down_problems'] = power_seq.check_power_down(r, bench['rail_tol'])
                 seq_kit.append(r)
+    # Issue 17: the kit's cell at the targets' loads, apstep_lsup_1 at LOW_VDD.
+    t_loads = sorted({t['load_F'] for t in TARGETS17.values() if t['load_F'] != bench['load_F']})
+    kit_loads = {}
+    low = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        fk = {(k, l): ex.submit(ls_bench.run_bench, kit['netlist'], kit['cell'], k, pins=kit['pins'], load=l,
+                                edge1090=bench['input_edge_10_90_s'], period=bench['period_s'],
+                                rail_tol=bench['rail_tol'], build_dir=os.path.join(work, 'kit_loads'),
+                                tag='%s_%s_%gfF' % (kit['cell'], k, l * 1e15))
+              for k in corners for l in t_loads} if kit.get('netlist') else {}
+        fl = {c: ex.submit(ls_bench.run_bench, preps[c]['netlist'], c, 'tt', ties=rowcells.ties_for(preps[c], False),
+                           load=bench['load_F'], edge1090=bench['input_edge_10_90_s'], period=bench['period_s'],
+                           rail_tol=bench['rail_tol'], build_dir=os.path.join(work, 'low_vdd'), vdd=t['low_vdd'],
+                           tag='%s_tt_%dmV' % (c, round(t['low_vdd'] * 1000)))
+              for c, t in TARGETS17.items() if c in preps and t.get('low_vdd')}
+        for (k, l), f in fk.items():
+            kit_loads.setdefault(k, {})[l] = f.result()
+        for c, f in fl.items():
+            low[c] = f.result()
     # Drive families: delay against load, and the library's claims about their order.
     fams = drive_sweep.families(list(preps))
     loads = list(drive_sweep.SWEEP_LOADS_F)
@@ -149,7 +206,97 @@ def measure(cells, work, builder, jobs):
                     'area': kit_area, 'netlist': kit.get('netlist'), 'power_seq': seq_kit},
             'power_seq_times_s': power_seq.DEFAULT_TIMES,
             'iso_bounds_A': {'peak': power_seq.ISO_IOVDD_PEAK_MAX_A, 'static': power_seq.ISO_IOVDD_STATIC_MAX_A},
-            'targets': TARGETS}
+            'targets': TARGETS, 'kit_loads': {k: {str(l): m for l, m in v.items()} for k, v in kit_loads.items()},
+            'low_vdd': low, 'targets17': targets17(res, dres, kit, kit_area, kit_loads, low, corners, bench)}
+
+
+def targets17(res, dres, kit, kit_area, kit_loads, low, corners, bench):
+    """Issue 17's rows (the targets contract): issue, item, limit, measured, met, reason."""
+    rows = []
+
+    def row(item, limit, measured, met, reason):
+        rows.append({'issue': ISSUE17, 'item': item, 'limit': limit, 'measured': measured, 'met': bool(met),
+                     'reason': '' if met else reason})
+
+    def worse(m):
+        if not m or not m.get('functional'):
+            return None
+        return max(m['tpd_rise_s'], m['tpd_fall_s'])
+
+    ka = kit_area['extent_um2'] if kit_area else None
+    for c, t in TARGETS17.items():
+        if c not in res:
+            row('%s exists' % c, 'a cell', 'missing', False, 'not in cells/')
+            continue
+        redrawn = c == 'apstep_lsup_1'
+        iso = c == 'apstep_lsupen_1'
+        why = REASONS17['delay'] if redrawn else REASONS17['iso'] if iso else REASONS17['drive']
+        l = t['load_F']
+        for k in corners:
+            if l == bench['load_F']:
+                mine, theirs = res[c]['metrics'][k], kit['metrics'].get(k)
+            else:
+                mine, theirs = dres.get(c, {}).get(k, {}).get(l), kit_loads.get(k, {}).get(l)
+            a, b = worse(mine), worse(theirs)
+            r = None if a is None or not b else a / b
+            row('%s worse-edge delay / kit %s, %s, %g fF' % (c, kit['cell'], k, l * 1e15), '<= %gx' % t['delay_ratio'],
+                'fails on the bench' if r is None else '%.2fx (%.0f / %.0f ps)' % (r, a * 1e12, b * 1e12),
+                r is not None and r <= t['delay_ratio'], why)
+        if 'energy_ratio' in t:
+            a, b = e_cycle(res[c]['metrics']['tt']), e_cycle(kit['metrics'].get('tt', {}))
+            r = None if a is None or not b else a / b
+            row('%s energy per cycle / kit, tt, %g fF' % (c, l * 1e15), '<= %gx' % t['energy_ratio'],
+                'n/a' if r is None else '%.2fx (%.0f / %.0f fJ)' % (r, a * 1e15, b * 1e15),
+                r is not None and r <= t['energy_ratio'], REASONS17['energy'] if redrawn else why)
+        if 'area_um2' in t:
+            o = res[c]['info']['outline']
+            row('%s area' % c, '<= %g um^2' % t['area_um2'], '%.2f um^2 (%d x %d sites x rows; kit %s)' % (
+                o['area_um2'], o['sites'], o['rows'], 'n/a' if ka is None else '%.2f' % ka),
+                o['area_um2'] <= t['area_um2'], REASONS17['area'] if redrawn else REASONS17['iso_area'])
+        if t.get('static_vs_kit'):
+            for st, name in (('lo', 'A=0'), ('hi', 'A=1')):
+                worst, pts = None, []
+                for k in corners:
+                    m, km = res[c]['metrics'][k], kit['metrics'].get(k, {})
+                    a = (m.get('I_static_VDD_A_%s' % st) or 0) + (m.get('I_static_IOVDD_A_%s' % st) or 0)
+                    b = (km.get('I_static_VDD_A_%s' % st) or 0) + (km.get('I_static_IOVDD_A_%s' % st) or 0)
+                    pts.append('%s %s / %s' % (k, _i(a), _i(b)))
+                    worst = max(worst or 0, a / b if b else float('inf'))
+                row('%s static current, %s, tt / ss / ff, vs kit' % (c, name), "<= the kit's",
+                    '%s (worst %.2fx)' % ('; '.join(pts), worst), worst <= 1.0,
+                    'the latch leaks more than the kit\'s cell')
+        if t.get('low_vdd'):
+            m = low.get(c) or {}
+            row('%s switches at VDD %.2f V, tt' % (c, t['low_vdd']), 'functional',
+                ('%.0f / %.0f ps' % (m['tpd_rise_s'] * 1e12, m['tpd_fall_s'] * 1e12)) if m.get('functional')
+                else 'does not switch', bool(m.get('functional')),
+                'the thick pull-downs at a 0.90 V gate no longer overcome the latch PMOS')
+    # No floating internal node (apstep_lsupen_1, issue 17): a node left to float makes the
+    # characterizer's DC points arbitrary; issue 8's circuit showed it as a negative
+    # cell_leakage_power in the ff Liberty. Read from the committed views (make views).
+    for c in ('apstep_lsupen_1',):
+        if c not in res:
+            continue
+        vals = {}
+        for k in corners:
+            lib = os.path.join(REPO, 'views', 'lib', '%s_%s.lib' % (c, k))
+            m = re.search(r'cell_leakage_power\s*:\s*([-0-9.eE+]+)', open(lib).read()) if os.path.isfile(lib) else None
+            vals[k] = float(m.group(1)) if m else None
+        ok = all(v is not None and v >= 0 for v in vals.values())
+        row('%s: no floating internal node (cell_leakage_power of views/lib at %s not negative)' % (
+            c, ', '.join(corners)), '>= 0 pW', ', '.join('%s %s pW' % (k, 'n/a' if v is None else '%.1f' % v)
+                                                      for k, v in vals.items()), ok,
+            'a node floats with ISO = 1 (regenerate views after the cell: make views)')
+    for c, r in res.items():
+        if r['info']['shift'] != 'up':
+            continue
+        bad = [(x['corner'], x['a_case'], x['power_down_problems']) for x in r['power_seq']
+               if not x.get('isolated') and x.get('power_down_problems')]
+        n = sum(1 for x in r['power_seq'] if not x.get('isolated'))
+        row('%s holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on' % c,
+            'X within 5 % of IOVDD of 0 V', 'all %d runs' % n if not bad else '%d of %d runs fail (%s %s: %s)' % (
+                len(bad), n, bad[0][0], bad[0][1], bad[0][2][0]), not bad, REASONS17['power_down'])
+    return rows
 
 
 # ------------------------------------------------------------------ Markdown
@@ -321,31 +468,46 @@ def cells_md(data):
               '| energy per cycle vs the kit | <= %gx | %s | %s |' % (
                   t['energy_ratio'], _x(re_) if re_ is not None else 'fails on the bench',
                   ('yes' if re_ <= t['energy_ratio'] else 'no') if re_ is not None else 'no'), '']
+    t17 = data.get('targets17') or []
+    if t17:
+        L += ['## Targets (issue 17)', '',
+              'Written to `reports/targets/upshift.json` by the same run; reasons from reports/shifter_study.md.', '',
+              '| target | limit | measured | met |', '|---|---|---|---|']
+        for t in t17:
+            L.append('| %s | %s | %s | %s |' % (t['item'], t['limit'], t['measured'], 'yes' if t['met'] else 'no'))
+        L.append('')
     # power sequencing
     tm = data['power_seq_times_s']
     bd = data['iso_bounds_A']
     L += ['## Power sequencing (IHP-Open-PDK issue 761)', '',
-          '`flow/spice/power_seq.py` on the same extracted netlists: IOVDD on throughout; VDD 0 V for %.0f ns, '
-          'ramped 0 -> VDD in %.0f ns, on for %.0f ns, ramped back to 0 in %.0f ns, 0 V for %.0f ns; and a DC point '
-          'with VDD floating (1 GOhm to VSS). A is held: at 0, or at its own domain\'s supply (A=VDD follows the '
-          'VDD ramp; a down shifter\'s A=IOVDD is steady). X columns give X in V over each window (`0`: within '
-          '5 %% of IOVDD of 0 V; `high`: that close to X\'s rail, IOVDD, or VDD for a down shifter; a range when it moves). Currents drawn from the supply; '
-          'peak = largest |i| over the sequence; "off" = I(IOVDD) at the end of the first VDD-off window. '
-          'With isolation asserted a cell must keep X at its stated level throughout and draw at most %s peak '
-          'from IOVDD (%s static with VDD floating).'
-          % (tm['off1'] * 1e9, tm['ramp'] * 1e9, tm['on'] * 1e9, tm['ramp'] * 1e9, tm['off2'] * 1e9,
-             _i(bd['peak']), _i(bd['static'])), '',
-          '| cell | input | corner | X off / up / on / down / off | X, VDD floating | I(IOVDD) off | '
-          'I(IOVDD) peak | I(VDD) peak | isolation |',
-          '|---|---|---|---|---|---:|---:|---:|---|']
+          '`flow/spice/power_seq.py` on the same extracted netlists, from every node at 0 V (a transient with '
+          '`uic`: the latch settles as the layout makes it, not as a DC solver picks one state of a bistable '
+          'latch): IOVDD ramped 0 -> IOVDD in %.0f ns with VDD at 0 V (first X column: X at its end; "X peak, '
+          'IOVDD ramp": its largest value meanwhile), then on throughout; VDD 0 V for %.0f ns, ramped 0 -> VDD in '
+          '%.0f ns, on for %.0f ns, ramped back to 0 in %.0f ns, 0 V for %.0f ns. VDD floating: the same IOVDD '
+          'power-up with VDD at 0 V, then VDD let go (1 GOhm to VSS) and read %.0f us later. A is held: at 0, or at '
+          'its own domain\'s supply (A=VDD follows the VDD ramp; a down shifter\'s A=IOVDD follows IOVDD). X '
+          'columns give X in V over each window (`0`: within 5 %% of IOVDD of 0 V; `high`: that close to X\'s rail, '
+          'IOVDD, or VDD for a down shifter; a range when it moves). Currents drawn from the supply; peak = largest '
+          '|i| over the windows with IOVDD up; "off" = I(IOVDD) at the end of the first VDD-off window. With '
+          'isolation asserted a cell must keep X at its stated level while IOVDD is up and draw at most %s peak from '
+          'IOVDD (%s static with VDD floating). Power-down (issue 17, every up shifter, isolation released): X at '
+          '0 V once IOVDD is up, while VDD is off, with VDD floating, and throughout with A = 0.'
+          % (tm['ioup'] * 1e9, tm['off1'] * 1e9, tm['ramp'] * 1e9, tm['on'] * 1e9, tm['ramp'] * 1e9,
+             tm['off2'] * 1e9, power_seq.FLOAT_HOLD * 1e6, _i(bd['peak']), _i(bd['static'])), '',
+          '| cell | input | corner | X IOVDD up / off / up / on / down / off | X, VDD floating | X peak, IOVDD ramp | '
+          'I(IOVDD) off | I(IOVDD) peak | I(VDD) peak | isolation / power-down |',
+          '|---|---|---|---|---|---:|---:|---:|---:|---|']
     iso_fail = []
 
     def seq_rows(name, runs, iso_info):
         for r in sorted(runs, key=lambda r: (r.get('isolated', False), r['a_case'], corners.index(r['corner']))):
             vio = r['IOVDD'] if r['shift'] == 'up' else r['VDD']   # X's rail
             tol = 0.05 * r['IOVDD']
-            xs = ' / '.join(_xdesc(r['windows'][w]['x_min'], r['windows'][w]['x_max'], vio, tol)
-                            for w in power_seq.WINDOWS)
+            io_end = r['windows']['ioup']['x_end']
+            xs = ' / '.join([_xdesc(io_end, io_end, vio, tol)] +
+                            [_xdesc(r['windows'][w]['x_min'], r['windows'][w]['x_max'], vio, tol)
+                             for w in power_seq.IOVDD_ON])
             inp = r['a_case']
             verdict = ''
             if iso_info:
@@ -356,9 +518,16 @@ def cells_md(data):
                     verdict = 'X = %d held, pass' % iso_info['x_level'] if not pb else 'FAIL: ' + '; '.join(pb)
                     if pb:
                         iso_fail.append((name, r['corner'], r['a_case'], pb))
-            idd = max((r['windows'][w]['dd_peak'] or 0) for w in power_seq.WINDOWS)
-            L.append('| %s | %s | %s | %s | %s | %s | %s | %s | %s |' % (
+            if 'power_down_problems' in r and r['shift'] == 'up':
+                pb = r['power_down_problems']
+                verdict = 'X = 0 while VDD is off, pass' if not pb else 'FAIL: ' + '; '.join(pb)
+                if pb and not name.startswith('kit'):
+                    iso_fail.append((name, r['corner'], r['a_case'], pb))
+            idd = max((r['windows'][w]['dd_peak'] or 0) for w in power_seq.IOVDD_ON)
+            iu = r['windows']['ioup']
+            L.append('| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |' % (
                 name, inp, r['corner'], xs, _xdesc(r['floating']['x'], r['floating']['x'], vio, tol),
+                ('%.2f' % iu['x_max'] if iu.get('x_max') is not None else 'n/a') if r['shift'] == 'up' else '-',
                 _i(r['windows']['off1']['io_end']) if r['shift'] == 'up' else '-',
                 _i(r['io_peak']) if r['shift'] == 'up' else '-', _i(idd), verdict))
 
@@ -378,6 +547,8 @@ def main(argv=None):
     ap.add_argument('--out', default=os.path.join(REPO, 'reports', 'cells.md'))
     ap.add_argument('--json', default=os.path.join(REPO, 'build', 'reports', 'cells.json'))
     ap.add_argument('--work', default=os.path.join(REPO, 'build', 'cells_report'))
+    ap.add_argument('--targets', default=os.path.join(REPO, 'reports', 'targets', 'upshift.json'),
+                    help='issue 17\'s rows of the targets contract')
     ap.add_argument('--builder', default=None)
     ap.add_argument('-j', type=int, default=os.cpu_count() or 2)
     a = ap.parse_args(argv)
@@ -389,6 +560,10 @@ def main(argv=None):
         json.dump(data, f, indent=1, default=str)
     with open(a.out, 'w') as f:
         f.write(md)
+    os.makedirs(os.path.dirname(os.path.abspath(a.targets)), exist_ok=True)
+    with open(a.targets, 'w') as f:
+        json.dump(data['targets17'], f, indent=1)
+        f.write('\n')
     print('wrote %s and %s' % (os.path.relpath(a.out, REPO), a.json))
     drive_fail = [cl for cl in data['drive']['claims'] if cl['failures']]
     bad = bool(data['errors']) or bool(iso_fail) or bool(drive_fail)
@@ -398,7 +573,7 @@ def main(argv=None):
     for c, e in data['errors'].items():
         print('cells_report: %s: %s' % (c, e), file=sys.stderr)
     for f in iso_fail:
-        print('cells_report: isolation fails: %s' % (f,), file=sys.stderr)
+        print('cells_report: isolation or power-down fails: %s' % (f,), file=sys.stderr)
     return 1 if bad else 0
 
 

@@ -2,13 +2,19 @@
 """power_seq.py - power-sequencing bench of a level shifter (IHP-Open-PDK issue 761:
 "verified across corners and during power up/down").
 
-IOVDD is on (the corner's value, from ls_bench.CORNERS) from the start; VDD, the core
-supply, is off, ramps up, stays on, ramps down and stays off:
+Every run starts from nothing (every node at 0 V, a transient with `uic`): IOVDD ramps up
+first with VDD off, so the latch settles as the devices and capacitances of the layout make
+it (a DC operating point of a bistable latch with both pull-downs off is whatever state the
+solver finds). Then IOVDD stays on (the corner's value, from ls_bench.CORNERS) and VDD, the
+core supply, is off, ramps up, stays on, ramps down and stays off:
 
+    IOVDD 0 -> IOVDD in T_IOUP, then on | VDD 0 V through T_IOUP
     VDD   0 V for T_OFF1 | 0 -> VDD in T_RAMP | VDD for T_ON | VDD -> 0 in T_RAMP | 0 V for T_OFF2
-          defaults 200 ns, 1 us, 500 ns, 1 us, 300 ns (3 us in all; --times)
+          defaults 1 us; 200 ns, 1 us, 500 ns, 1 us, 300 ns (4 us in all; --times)
 
-and, as a DC operating point, VDD floating (no source; 1 GOhm to VSS) with IOVDD on.
+and VDD floating: the same IOVDD power-up with VDD held at 0 V, then VDD let go (no source;
+1 GOhm to VSS) for FLOAT_HOLD (10 us, five times 1 GOhm by the cell's few fF on VDD): the
+values at the end.
 The input A is held in one state per run:
     up shifter   (A in the VDD domain)    'A=0' (held at VSS) and 'A=VDD' (A follows VDD:
                                           a core driver whose input is high)
@@ -16,11 +22,16 @@ The input A is held in one state per run:
 An isolation input (rowcells.info: ISO / EN with its stated level) is run asserted and
 released. X has 10 fF to ground (ls_bench's load).
 
-Measured per window (off1, up, on, down, off2) and for the floating point: X min / max,
+Measured per window (ioup, off1, up, on, down, off2) and for the floating point: X min / max,
 I(IOVDD) and I(VDD) peak (largest |i|), average, and the value at the window's end
-(positive = drawn from the supply). The verdict of an isolated run (check_isolation):
-X within rail_tol (5 %) of IOVDD of its stated level at every time point and in the
-floating point; the peak |I(IOVDD)| over the whole sequence at most ISO_IOVDD_PEAK_MAX_A =
+(positive = drawn from the supply). The verdict of an up shifter's run (check_power_down,
+the issue-17 rule: a 3.3 V load stays off while the core is off or ramping): X within
+rail_tol (5 %) of IOVDD of 0 V once IOVDD is up with VDD off (end of ioup), while VDD stays
+off (off1), with VDD floating, and, with A held at 0, in every window with IOVDD up; X while
+IOVDD itself ramps is reported. The verdict of an
+isolated run (check_isolation):
+X within rail_tol (5 %) of IOVDD of its stated level at every time point with IOVDD up and
+in the floating point; the peak |I(IOVDD)| over the sequence with IOVDD up at most ISO_IOVDD_PEAK_MAX_A =
 1 uA (charging junction and gate capacitances as internal nodes move with VDD peaks at
 0.1-0.3 uA; a latch or output crowbar draws 40-250 uA); and with VDD floating the static
 I(IOVDD) at most ISO_IOVDD_STATIC_MAX_A = 1 nA (lab 5's isolation_dc bound).
@@ -42,11 +53,13 @@ sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 from flow.spice import ls_bench  # noqa: E402
 
-DEFAULT_TIMES = {'off1': 200e-9, 'ramp': 1e-6, 'on': 500e-9, 'off2': 300e-9}
+DEFAULT_TIMES = {'ioup': 1e-6, 'off1': 200e-9, 'ramp': 1e-6, 'on': 500e-9, 'off2': 300e-9}
 ISO_IOVDD_PEAK_MAX_A = 1e-6
 ISO_IOVDD_STATIC_MAX_A = 1e-9
-WINDOWS = ('off1', 'up', 'on', 'down', 'off2')
+WINDOWS = ('ioup', 'off1', 'up', 'on', 'down', 'off2')
+IOVDD_ON = WINDOWS[1:]   # the windows with IOVDD up
 LOAD_F = 10e-15
+FLOAT_HOLD = 10e-6   # VDD floating: held this long after IOVDD is up (5 x 1 GOhm x a few fF), then read
 
 
 def a_cases(shift):
@@ -54,12 +67,14 @@ def a_cases(shift):
 
 
 def edges(times):
-    t1 = times['off1']
+    t0 = times['ioup']
+    t1 = t0 + times['off1']
     t2 = t1 + times['ramp']
     t3 = t2 + times['on']
     t4 = t3 + times['ramp']
     t5 = t4 + times['off2']
-    return {'off1': (0.0, t1), 'up': (t1, t2), 'on': (t2, t3), 'down': (t3, t4), 'off2': (t4, t5)}
+    return {'ioup': (0.0, t0), 'off1': (t0, t1), 'up': (t1, t2), 'on': (t2, t3), 'down': (t3, t4),
+            'off2': (t4, t5)}
 
 
 def _a_line(a_case):
@@ -76,7 +91,7 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LO
     mdl = os.path.join(ls_bench.kit_dir(), 'libs.tech', 'ngspice', 'models')
     w = edges(times)
     vdd, vio = cond['vdd'], cond['iovdd']
-    t1, t2, t3, t4, t5 = w['off1'][1], w['up'][1], w['on'][1], w['down'][1], w['off2'][1]
+    t0, t1, t2, t3, t4, t5 = (w[k][1] for k in WINDOWS)
     L = ['* power_seq deck: %s corner %s %s' % (subckt, corner, a_case),
          '.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner),
          '.lib %s/cornerMOShv.lib mos_%s' % (mdl, corner),
@@ -84,14 +99,14 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LO
          '.include %s' % os.path.basename(netlist_copy),
          '.temp %g' % cond['temp'],
          '.options savecurrents=0 reltol=1e-4 abstol=1e-14 chgtol=1e-17',
-         'VIOVDD iovdd 0 %g' % vio,
+         'VIOVDD iovdd 0 PWL(0 0 %g %g)' % (t0, vio),
          'VVSS vss 0 0',
          'VVDD vdd 0 PWL(0 0 %g 0 %g %g %g %g %g 0 %g 0)' % (t1, t2, vdd, t3, vdd, t4, t5),
          _a_line(a_case),
          'CL x 0 %g' % load,
          'XDUT %s %s' % (' '.join(nodes), subckt),
          '.control', 'set noaskquit',
-         'tran 0.5n %g 0 2n' % t5,
+         'tran 0.5n %g 0 2n uic' % t5,
          'let iio = -i(VIOVDD)', 'let idd = -i(VVDD)', 'let vx = v(x)']
     names = []
     for win, (a, b) in w.items():
@@ -109,8 +124,12 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, a_case, times, load=LO
     return '\n'.join(L) + '\n'
 
 
-def build_float_deck(netlist_copy, subckt, nodes, cond, corner, a_case, load=LOAD_F):
-    """VDD floating (1 GOhm to VSS, no source), IOVDD on: the DC operating point."""
+def build_float_deck(netlist_copy, subckt, nodes, cond, corner, a_case, load=LOAD_F, times=None):
+    """VDD floating: IOVDD ramped from 0 V as in the sequence with VDD held at 0 V (every node
+    starting at 0 V), then VDD let go (a switch opens, 1 GOhm to VSS stays) and left to settle
+    for FLOAT_HOLD; the values at the end."""
+    times = dict(DEFAULT_TIMES, **(times or {}))
+    t0, t1 = times['ioup'], times['ioup'] + FLOAT_HOLD
     mdl = os.path.join(ls_bench.kit_dir(), 'libs.tech', 'ngspice', 'models')
     L = ['* power_seq deck, VDD floating: %s corner %s %s' % (subckt, corner, a_case),
          '.lib %s/cornerMOSlv.lib mos_%s' % (mdl, corner),
@@ -119,14 +138,20 @@ def build_float_deck(netlist_copy, subckt, nodes, cond, corner, a_case, load=LOA
          '.include %s' % os.path.basename(netlist_copy),
          '.temp %g' % cond['temp'],
          '.options savecurrents=0 reltol=1e-4 abstol=1e-14 chgtol=1e-17',
-         'VIOVDD iovdd 0 %g' % cond['iovdd'],
+         'VIOVDD iovdd 0 PWL(0 0 %g %g)' % (t0, cond['iovdd']),
          'VVSS vss 0 0',
          'RVDD vdd 0 1G',
+         'SVDD vdd 0 hold 0 SHOLD',
+         'VHOLD hold 0 PWL(0 1 %g 1 %g 0)' % (t0, t0 + 1e-9),
+         '.model SHOLD sw vt=0.5 vh=0.1 ron=1 roff=1e16',
          _a_line(a_case),
          'CL x 0 %g' % load,
          'XDUT %s %s' % (' '.join(nodes), subckt),
-         '.control', 'set noaskquit', 'op',
-         'let fl_x = v(x)', 'let fl_vdd = v(vdd)', 'let fl_io = -i(VIOVDD)',
+         '.control', 'set noaskquit', 'tran 1n %g 0 5n uic' % t1,
+         'let iio = -i(VIOVDD)',
+         'meas tran fl_x find v(x) at=%.9e' % (t1 - 1e-9),
+         'meas tran fl_vdd find v(vdd) at=%.9e' % (t1 - 1e-9),
+         'meas tran fl_io find iio at=%.9e' % (t1 - 1e-9),
          'echo RESULT fl_x $&fl_x', 'echo RESULT fl_vdd $&fl_vdd', 'echo RESULT fl_io $&fl_io',
          'quit', '.endc', '.end']
     return '\n'.join(L) + '\n'
@@ -164,7 +189,8 @@ def run(netlist, subckt, corner='tt', pins=None, ties=None, shift='up', a_case='
     ncopy = os.path.join(run_dir, 'dut.spice')
     ls_bench.copy_netlist(netlist, ncopy)
     r, rc = _ngspice(run_dir, 'seq.sp', build_deck(ncopy, name, nodes, cond, corner, a_case, times), timeout)
-    fl, rc2 = _ngspice(run_dir, 'float.sp', build_float_deck(ncopy, name, nodes, cond, corner, a_case), timeout)
+    fl, rc2 = _ngspice(run_dir, 'float.sp', build_float_deck(ncopy, name, nodes, cond, corner, a_case, times=times),
+                       timeout)
     out = {'subckt': name, 'corner': corner, 'temp_C': cond['temp'], 'VDD': cond['vdd'], 'IOVDD': cond['iovdd'],
            'a_case': a_case, 'ties': dict(ties or {}), 'shift': shift, 'times_s': times,
            'windows_s': edges(times), 'load_F': LOAD_F, 'run_dir': run_dir, 'ngspice_rc': [rc, rc2],
@@ -179,12 +205,72 @@ def run(netlist, subckt, corner='tt', pins=None, ties=None, shift='up', a_case='
             d['%s_peak' % q] = None if a is None or b is None else max(abs(a), abs(b))
         out['windows'][win] = d
     out['floating'] = {'x': fl.get('fl_x'), 'vdd': fl.get('fl_vdd'), 'io': fl.get('fl_io')}
-    vals = [out['windows'][w]['io_peak'] for w in WINDOWS]
+    vals = [out['windows'][w]['io_peak'] for w in IOVDD_ON]
     out['io_peak'] = None if None in vals else max(vals)
-    xs = [out['windows'][w][k] for w in WINDOWS for k in ('x_min', 'x_max')]
+    xs = [out['windows'][w][k] for w in IOVDD_ON for k in ('x_min', 'x_max')]
     out['x_range'] = None if None in xs else [min(xs), max(xs)]
     out['complete'] = None not in vals and None not in xs and out['floating']['x'] is not None
     return out
+
+
+def check_power_down(res, rail_tol=0.05):
+    """Problems (list of str) of an up shifter's run against the power-down rule: X at 0 V
+    (within rail_tol of IOVDD) once IOVDD has powered up with VDD off (end of window ioup),
+    while VDD stays off (window off1) and with VDD floating; with A held at 0, X at 0 V in
+    every window with IOVDD up. X while IOVDD itself ramps (the peak of window ioup) is
+    reported, not judged: the rule is about IOVDD on."""
+    if res['shift'] != 'up':
+        return []
+    tol = rail_tol * res['IOVDD']
+    if not res['complete']:
+        return ['ngspice gave no complete result (%s)' % res['run_dir']]
+    bad = []
+    w = res['windows']
+    if abs(w['ioup']['x_end']) > tol:
+        bad.append('X = %.2f V once IOVDD is up with VDD off' % w['ioup']['x_end'])
+    if w['off1']['x_max'] > tol:
+        bad.append('X up to %.2f V while VDD is off' % w['off1']['x_max'])
+    if abs(res['floating']['x']) > tol:
+        bad.append('X = %.2f V with VDD floating' % res['floating']['x'])
+    if res['a_case'] == 'A=0':
+        for win in IOVDD_ON[1:]:
+            if w[win]['x_max'] > tol:
+                bad.append('X up to %.2f V with A = 0 in window %s' % (w[win]['x_max'], win))
+    return bad
+
+
+def damage_output_node(netlist, dst):
+    """A damaged copy of an up shifter's extracted netlist whose output follows the other node
+    of its latch (the fault of apstep_lsup_2 and _4 before issue 17): the cross-coupled PMOS
+    pair is found by its connections (gate of each = drain of the other), and every MOS gated
+    by one latch node whose drain is neither node (the output stage or its buffer) is moved to
+    the other node. Returns the names moved ([] when no latch pair is found)."""
+    lines = open(netlist).read().splitlines()
+    mos = []
+    for i, line in enumerate(lines):
+        t = line.split()
+        if len(t) >= 6 and t[0][0] in 'Xx' and 'mos' in t[5]:
+            mos.append((i, t))
+    pair = None
+    pm = [t for _, t in mos if 'pmos' in t[5]]
+    for a in pm:          # drain and source in either order, as extractors write them
+        for b in pm:
+            if a is not b and a[2] != b[2] and a[2] in (b[1], b[3]) and b[2] in (a[1], a[3]):
+                pair = (a[2], b[2])
+    if not pair:
+        return []
+    other = {pair[0]: pair[1], pair[1]: pair[0]}
+    moved = []
+    for i, t in mos:
+        d, g, s_ = t[1], t[2], t[3]
+        if g in other and d not in other and s_ not in other:
+            t = list(t)
+            t[2] = other[g]
+            lines[i] = ' '.join(t)
+            moved.append(t[0])
+    with open(dst, 'w') as f:
+        f.write('\n'.join(lines) + '\n')
+    return moved
 
 
 def check_isolation(res, x_level, rail_tol=0.05, imax=ISO_IOVDD_PEAK_MAX_A, istatic=ISO_IOVDD_STATIC_MAX_A):

@@ -75,9 +75,11 @@ def read_candidates(path=CANDIDATES):
 
 def describe(netlist, subckt):
     """Title, idea, device list (name, model, W, L) of a candidate from its netlist."""
-    title, idea = None, []
+    title, idea, first = None, [], None
     for line in open(netlist):
         s = line.strip()
+        if first is None and s.startswith('*') and len(s) > 1:
+            first = s.lstrip('* ').strip()
         m = re.match(r'^\*\s*(title|idea):\s*(.*)$', s)
         if m:
             if m.group(1) == 'title':
@@ -99,7 +101,7 @@ def describe(netlist, subckt):
             devices.append({'name': t[0], 'model': model, 'w_um': _um(kv.get('w')), 'l_um': _um(kv.get('l'))})
     if not devices:
         raise StudyError('%s: no devices in .subckt %s' % (netlist, subckt))
-    return {'title': title or subckt, 'idea': ' '.join(idea), 'devices': devices}
+    return {'title': title or first or subckt, 'idea': ' '.join(idea), 'devices': devices}
 
 
 def _um(v):
@@ -368,38 +370,95 @@ def study_md(d):
     L += ['## Why the drawn candidate', '']
     L += why(d)
     L.append('')
+    L += ['## What limits the issue\'s targets', '']
+    L += limits(d)
+    L.append('')
     return '\n'.join(L)
 
 
+def limits(d):
+    """Where the targets of issue 17 stand against the best eligible candidate (see why())."""
+    ks, ke = d['kit']['schematic'], d['kit']['extracted']
+    elig = [r for r in d['candidates'] if r['low_vdd'].get('functional') and _pd_ok(r) and not _rejected(r)
+            and figure(r) is not None]
+    out = []
+    if not elig:
+        return ['No candidate is eligible.']
+    bt = min(elig, key=lambda r: worse(r['schematic']['tt']) or 1)
+    bs = min(elig, key=lambda r: worse(r['schematic']['ss']) or 1)
+    be = min(elig, key=lambda r: e_cycle(r['schematic']['tt']) or 1)
+    out.append('- Delay (target 0.5x the kit at tt, ss and ff): the fastest eligible schematic reaches %s at tt '
+               '(`%s`) and %s at ss (`%s`), before any layout parasitic.' % (
+                   _ratio(worse(bt['schematic']['tt']), worse(ks['tt'])), bt['name'],
+                   _ratio(worse(bs['schematic']['ss']), worse(ks['ss'])), bs['name']))
+    out.append('- Energy (target 0.25x at tt): the most frugal eligible schematic spends %s of the kit (`%s`); '
+               'the load alone, 10 fF charged to IOVDD once a cycle, is %.0f fJ.' % (
+                   _ratio(e_cycle(be['schematic']['tt']), e_cycle(ks['tt'])), be['name'],
+                   10e-15 * ls_bench.CORNERS['tt']['iovdd'] ** 2 * 1e15))
+    for r in (x for x in d['candidates'] if x.get('drawn')):
+        x, sc = r['extracted'], r['schematic']
+        out.append('- Layout: `%s` extracted is %s (tt) and %s (ss) slower and spends %s the energy of its schematic.'
+                   % (r['drawn'], _ratio(worse(x['tt']), worse(sc['tt'])), _ratio(worse(x['ss']), worse(sc['ss'])),
+                      _ratio(e_cycle(x['tt']), e_cycle(sc['tt']))))
+    out.append('- Area (target 48 um^2, 13 sites of two rows): an IOVDD NWell must keep NW_b1 = 1.80 um from every '
+               'VDD NWell: from the input inverter\'s own and from a kit neighbour\'s, which reaches 0.30 um into the '
+               'cell along the middle rail. With the thin input PMOS on the left that leaves, before any device, '
+               'about 2.1 um on the right of the IOVDD well and 1.8 um plus the thin PMOS\'s well on its left; the '
+               'thick NMOS (NW_d1 = 0.62 um from either well) need columns of their own. DigiBnd relaxes NW_c1 / '
+               'NW_d1 inside digital blocks but not NW_b1. Only a cell without a VDD NWell (`source_driven`, '
+               'rejected above) fits about 13 sites.')
+    return out
+
+
+def _pd_ok(row):
+    return _pd(row, ls_bench.CORNERS['tt']['iovdd']) == 'X = 0'
+
+
+def _rejected(row):
+    m = re.search(r'Rejected:\s*(.*)$', row.get('idea') or '')
+    return m.group(1).rstrip('.') if m else None
+
+
+def figure(row):
+    """The study's figure of merit: ss worse-edge delay x tt energy per cycle (a delay-energy
+    product, as the reference paper's PDP; the issue asks for both)."""
+    s = row['schematic']
+    w, e = worse(s['ss']), e_cycle(s['tt'])
+    return None if w is None or e is None else w * e
+
+
 def why(d):
-    """The choice, argued from the numbers above (no number is typed here)."""
-    c = {r['name']: r for r in d['candidates']}
-    ks = d['kit']['schematic']
+    """The choice, argued from the numbers above (no number is typed here). Eligible: switches
+    at the low VDD, X = 0 at power-down, a CMOS input (no 'Rejected:' in its netlist); the
+    smallest figure() wins."""
     out = []
     drawn = [r for r in d['candidates'] if r.get('drawn')]
-    if not drawn:
-        return ['No candidate is drawn yet.']
-    w = drawn[0]
-    ws = w['schematic']
-    out.append('- `%s` is drawn as `%s`: of the candidates with eight devices (the area target leaves no room '
-               'for more) it has the best worse-edge delay at ss (%s ps against the kit\'s %s ps) while it still '
-               'switches at VDD %.2f V (%s ps) and holds X at 0 with VDD off and floating.' % (
-                   w['name'], w['drawn'], _ps(worse(ws['ss'])), _ps(worse(ks['ss'])), d['low_vdd'],
-                   _edges(w['low_vdd'])))
-    for name, r in c.items():
-        if r is w:
-            continue
-        s = r['schematic']
-        pts = []
-        if worse(s['ss']) is not None and worse(ws['ss']) is not None:
-            pts.append('ss worse edge %s ps' % _ps(worse(s['ss'])))
-        pts.append('E %s fJ' % _fj(e_cycle(s['tt'])))
-        pts.append('%d devices' % len(r['devices']))
+    elig = [r for r in d['candidates'] if r['low_vdd'].get('functional') and _pd_ok(r) and not _rejected(r)
+            and figure(r) is not None]
+    best = min(elig, key=figure) if elig else None
+    out.append('Rule: among the candidates that switch at VDD %.2f V, keep X at 0 at power-down and have a CMOS '
+               'input, the smallest product of the ss worse-edge delay and the tt energy per cycle.' % d['low_vdd'])
+    for r in sorted(d['candidates'], key=lambda r: (figure(r) is None, figure(r) or 0)):
+        f = figure(r)
+        why_not = []
         if not r['low_vdd'].get('functional'):
-            pts.append('fails at VDD %.2f V' % d['low_vdd'])
-        out.append('- `%s`: %s.' % (name, ', '.join(pts)))
-    out.append('- Layout parasitics: the extracted cell is slower and spends more than its schematic (table above); '
-               'the drawn area, the routing of the latch nodes and the drain area of the wide pull-downs set the '
+            why_not.append('fails at VDD %.2f V' % d['low_vdd'])
+        if not _pd_ok(r):
+            why_not.append('X not 0 at power-down')
+        if _rejected(r):
+            why_not.append('rejected: ' + _rejected(r))
+        out.append('- `%s`: %s ps x %s fJ = %s%s%s.' % (
+            r['name'], _ps(worse(r['schematic']['ss'])), _fj(e_cycle(r['schematic']['tt'])),
+            'n/a' if f is None else '%.0f ps.pJ' % (f * 1e24), ', %d devices' % len(r['devices']),
+            '' if not why_not else '; ' + '; '.join(why_not)))
+    if best is not None:
+        out.append('')
+        out.append('By the rule: `%s`%s.' % (best['name'], (' (drawn as `%s`)' % best['drawn']) if best.get('drawn')
+                                             else '; not the drawn one (%s)' % ', '.join(
+                                                 '`%s`' % r['name'] for r in drawn)))
+    out.append('')
+    out.append('Layout parasitics: the extracted cell is slower and spends more than its schematic (table above); the '
+               'drawn area, the routing of the latch nodes and the drain area of the wide pull-downs set the '
                'difference.')
     return out
 

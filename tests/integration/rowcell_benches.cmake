@@ -4,10 +4,12 @@
 #   rowcell.schematics  xschem netlists each cells/<cell>/<cell>.sch; equal to the CDL
 #                       (compare_netlists.py), pins of .sch and .sym = CDL PININFO; a moved
 #                       gate and a doubled width are caught. About 3 s.
-#   rowcell.power_seq   IOVDD on, VDD ramped 0 -> 1.2 V -> 0 and floating, tt and ss, on the
-#                       extracted netlist of every cell with an isolation input: X holds
-#                       its stated level, peak I(IOVDD) <= 1 uA; the netlist with its
-#                       isolation devices undone fails. About 5 s on 2 cores.
+#   rowcell.power_seq   IOVDD powered up from 0 V, VDD ramped 0 -> VDD -> 0 and floating, tt,
+#                       ss and ff, on the extracted netlists: every up shifter keeps X at 0
+#                       while VDD is off or floating and with A = 0 (each with its output
+#                       moved to the other latch node fails); every cell with an isolation
+#                       input holds its stated level, peak I(IOVDD) <= 1 uA (the netlist with
+#                       its isolation devices undone fails). About 85 s CPU on 2 cores.
 #   rowcell.drive_order the drive variants are ordered as flow/spice/drive_sweep.py CLAIMS
 #                       states (apstep_lsup_2 faster than _1 from 40 fF, _4 than _2 from
 #                       80 fF, apstep_lsdn_2 than _1 from 10 fF; worse edge, extracted,

@@ -1,5 +1,6 @@
 #!/usr/bin/python3
-"""Power sequencing (IHP-Open-PDK issue 761) of the row cells with an isolation input.
+"""Power sequencing (IHP-Open-PDK issue 761) of the row cells: power-down (issue 17) of every
+up shifter, isolation of the cells with an isolation input.
 
     test_power_seq.py --builder BUILD/apstep-build [--out DIR] [-j N]
 
@@ -10,6 +11,12 @@ IOVDD on, VDD 0 -> VDD -> 0 (flow/spice/power_seq.py, default times) and VDD flo
 the isolation input asserted, A held at 0 and following VDD. Each run must keep X within
 5 % of IOVDD of its stated level at every time point, draw at most 1 uA peak from IOVDD and
 1 nA with VDD floating (power_seq.check_isolation).
+Power-down (every up shifter, isolation released, every corner, A held at 0 and following
+VDD; power_seq.check_power_down): X at 0 V while VDD is off, with VDD floating, and
+throughout with A = 0.
+Damaged copy: each up shifter's netlist with its output stage moved to the other latch node
+(power_seq.damage_output_node: the fault of apstep_lsup_2 and _4 before issue 17) must fail
+that check at tt.
 Damaged copy: the same netlist with its isolation undone (power_seq.damage_isolation:
 every device gated by the isolation input, PMOS shorted, NMOS removed) must fail the same
 check in at least one run. Fails when no cell has an isolation input.
@@ -43,6 +50,41 @@ def runs(ci, netlist, corners, out, tag, ex):
     return res
 
 
+def pd_runs(ci, netlist, corners, out, tag, ex):
+    fut = []
+    for corner in corners:
+        for a_case in power_seq.a_cases('up'):
+            t = '%s_%s_%s_%s' % (tag, ci['cell'], corner, a_case.replace('=', ''))
+            fut.append((corner, a_case, ex.submit(power_seq.run, netlist, ci['cell'], corner, None,
+                                                  rowcells.ties_for(ci, False), 'up', a_case, None, out, t)))
+    return [(corner, a_case, f.result()) for corner, a_case, f in fut]
+
+
+def power_down(ups, corners, out, builder, ex, rec):
+    for ci in ups:
+        c = ci['cell']
+        try:
+            p = rowcells.prepare(c, os.path.join(out, 'cells'), builder)
+        except rowcells.CellError as e:
+            rec('%s: build and extract' % c, False, str(e))
+            continue
+        for corner, a_case, r in pd_runs(ci, p['netlist'], corners, os.path.join(out, 'seq'), 'pd', ex):
+            bad = power_seq.check_power_down(r)
+            rec('%s %s %s: X = 0 while VDD is off (%.3f V) and floating (%.3f V)'
+                % (c, corner, a_case, r['windows']['off1']['x_max'], r['floating']['x']), not bad, '; '.join(bad))
+        dmg = os.path.join(out, 'cells', c, 'ext', c + '.output_on_other_node.spice')
+        moved = power_seq.damage_output_node(p['netlist'], dmg)
+        rec('%s: damaged copy made (output stage moved to the other latch node: %s)' % (c, ' '.join(moved)),
+            bool(moved), 'no cross-coupled PMOS pair found in the extracted netlist')
+        if moved:
+            dr = pd_runs(ci, dmg, ['tt'], os.path.join(out, 'seq'), 'pd_damaged', ex)
+            caught = [(a_case, power_seq.check_power_down(r)) for _, a_case, r in dr]
+            caught = [(a, b) for a, b in caught if b]
+            rec('%s: output on the other latch node is caught (%d of %d runs fail: %s)'
+                % (c, len(caught), len(dr), '; '.join('%s: %s' % (a, b[0]) for a, b in caught[:2])),
+                bool(caught), 'every run passed with the damaged output stage')
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--builder', default=None)
@@ -57,7 +99,7 @@ def main():
 
     _, bench = rowcells.kit_bench()
     corners = list(bench['corners'])
-    iso_cells = []
+    iso_cells, ups = [], []
     for c in rowcells.cells():
         try:
             ci = rowcells.info(c)
@@ -66,8 +108,12 @@ def main():
             continue
         if ci['iso']:
             iso_cells.append(ci)
+        if ci['shift'] == 'up':
+            ups.append(ci)
     rec('a row cell with an isolation input exists', bool(iso_cells), 'none under cells/')
+    rec('an up shifter exists', bool(ups), 'none under cells/')
     with ThreadPoolExecutor(max_workers=a.j) as ex:
+        power_down(ups, corners, a.out, a.builder, ex, rec)
         for ci in iso_cells:
             c, iso = ci['cell'], ci['iso']
             try:

@@ -74,7 +74,12 @@ def main():
     if a.what == 'edge':
         lo = edge(s, os.path.join(out, 'good'), a.j)
         weak, devs = studies.weaken_pulldowns(s['netlist'], s['subckt'], os.path.join(out, 'weak.spice'), 0.5)
-        rec('damage: the latch pull-downs found (%s)' % ', '.join(devs), len(devs) == 2, str(devs))
+        # both latch nodes' pull-downs (one gated by A, one by the input inverter), however
+        # many fingers each is extracted as
+        gates = {l.split()[2] for l in studies.ls_bench.read_logical_lines(s['netlist'])
+                 if l.split()[0] in devs}
+        rec('damage: the latch pull-downs found (%s; gates %s)' % (', '.join(devs), ', '.join(sorted(gates))),
+            len(gates) == 2, str(devs))
         sw = dict(s, netlist=weak)
         wpts = studies.sweep(sw, 'tt', os.path.join(out, 'weak'), jobs=a.j)
         wlo, _ = studies.min_vdd(wpts)

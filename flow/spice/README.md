@@ -35,11 +35,17 @@
 * `ls_bench.py --down` (`shift='down'`): a down shifter, A 0..IOVDD, X 0..VDD, no IOVDD
   port needed. Up-shifter decks are unchanged.
 * `power_seq.py NETLIST --subckt C [--tie ISO=IOVDD] [--down]`: the power-sequencing bench
-  (IHP-Open-PDK issue 761): IOVDD on, VDD 0 -> VDD -> 0 (200 ns off, 1 us ramp, 500 ns on,
-  1 us ramp, 300 ns off) and a VDD-floating DC point, A held low or following its domain's
-  supply; X and the supply currents per window. `check_isolation` is the verdict for an
-  isolated cell (X at its stated level within 5 % of IOVDD, peak I(IOVDD) <= 1 uA, 1 nA
-  with VDD floating); `damage_isolation` undoes a netlist's isolation devices for the test.
+  (IHP-Open-PDK issue 761), a transient from every node at 0 V: IOVDD ramped up in 1 us with
+  VDD at 0 V (the latch settles as the layout makes it; a DC point of a bistable latch is
+  whatever state the solver finds), then VDD 0 -> VDD -> 0 (200 ns off, 1 us ramp, 500 ns on,
+  1 us ramp, 300 ns off); VDD floating: the same power-up, then VDD let go (1 GOhm) for
+  10 us. A held low or following its domain's supply; X and the supply currents per window.
+  `check_power_down` is the issue-17 verdict for every up shifter (X at 0 V once IOVDD is up,
+  while VDD is off, with VDD floating, and throughout with A = 0); `damage_output_node`
+  moves a netlist's output stage to the other latch node (the fault of apstep_lsup_2 and _4
+  before issue 17) for the test. `check_isolation` is the verdict for an isolated cell (X at
+  its stated level within 5 % of IOVDD while IOVDD is up, peak I(IOVDD) <= 1 uA, 1 nA with
+  VDD floating); `damage_isolation` undoes a netlist's isolation devices for the test.
 * `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
   `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
   the power-sequencing summary.
