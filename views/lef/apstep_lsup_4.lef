@@ -15,8 +15,8 @@ MACRO apstep_lsup_4
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.495 0.705 2.785 1.995 ;
+      LAYER Metal2 ;
+        RECT 2.54 0.665 2.74 6.355 ;
     END
   END A
   PIN X
@@ -76,7 +76,7 @@ MACRO apstep_lsup_4
         RECT 14.015 1.205 14.305 1.245 ;
         RECT 14.975 1.205 15.265 2.035 ;
         RECT 15.935 1.205 16.225 2.035 ;
-        RECT 1.055 1.245 2.495 1.455 ;
+        RECT 1.055 1.245 2.785 1.455 ;
         RECT 2.975 1.245 3.745 1.455 ;
         RECT 12.095 1.245 12.865 1.455 ;
         RECT 13.535 1.245 14.305 1.455 ;
@@ -85,12 +85,11 @@ MACRO apstep_lsup_4
         RECT 12.095 1.455 12.385 1.51 ;
         RECT 12.575 1.455 12.865 2.325 ;
         RECT 14.015 1.455 14.305 1.785 ;
-        RECT 1.055 1.745 2.305 1.785 ;
+        RECT 1.055 1.495 1.345 1.745 ;
+        RECT 1.055 1.745 2.305 2.035 ;
         RECT 11.135 1.745 12.385 1.785 ;
-        RECT 1.055 1.785 2.495 1.995 ;
         RECT 10.175 1.785 12.385 1.995 ;
         RECT 13.535 1.785 14.305 1.995 ;
-        RECT 1.055 1.995 2.305 2.035 ;
         RECT 10.175 1.995 10.465 2.035 ;
         RECT 11.135 1.995 12.385 2.035 ;
         RECT 13.535 1.995 13.825 2.865 ;
@@ -153,11 +152,10 @@ MACRO apstep_lsup_4
         RECT 14.015 6.605 16.225 6.895 ;
       LAYER Metal2 ;
         RECT 2.06 0.665 2.26 2.575 ;
-        RECT 2.54 0.665 3.7 0.955 ;
+        RECT 2.74 0.665 3.7 0.955 ;
         RECT 13.1 0.665 13.3 1.205 ;
         RECT 14.06 0.665 14.26 6.605 ;
         RECT 16.46 0.665 16.66 1.205 ;
-        RECT 2.54 0.955 2.74 6.605 ;
         RECT 15.98 1.205 16.66 1.495 ;
         RECT 8.78 1.745 10.42 2.035 ;
         RECT 15.02 1.745 15.22 2.285 ;
@@ -176,6 +174,7 @@ MACRO apstep_lsup_4
         RECT 6.38 4.445 7.06 4.735 ;
         RECT 10.22 4.985 11.86 5.275 ;
         RECT 3.02 6.065 6.1 6.355 ;
+        RECT 2.54 6.355 2.74 6.605 ;
         RECT 2.54 6.605 4.18 6.895 ;
         RECT 13.1 6.605 14.26 6.895 ;
   END

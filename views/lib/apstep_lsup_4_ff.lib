@@ -91,9 +91,9 @@ library (apstep_lsup_4_ff) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.03646;
-      rise_capacitance : 0.03646;
-      fall_capacitance : 0.03647;
+      capacitance : 0.03621;
+      rise_capacitance : 0.03620;
+      fall_capacitance : 0.03622;
       max_transition : 0.5;
     }
     pin (X) {
@@ -109,27 +109,27 @@ library (apstep_lsup_4_ff) {
         timing_type : combinational;
         cell_rise (apstep_delay_3x3) {
           values ( \
-          "0.1362, 0.1531, 0.2237", \
+          "0.1362, 0.1532, 0.2237", \
           "0.1745, 0.1914, 0.2619", \
           "0.3894, 0.4066, 0.4749");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0344, 0.0516, 0.1411", \
-          "0.0345, 0.0518, 0.1410", \
-          "0.0391, 0.0553, 0.1415");
+          "0.0344, 0.0519, 0.1410", \
+          "0.0345, 0.0517, 0.1410", \
+          "0.0391, 0.0553, 0.1416");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.3246, 0.3414, 0.3961", \
-          "0.3474, 0.3641, 0.4186", \
-          "0.4273, 0.4438, 0.4983");
+          "0.3243, 0.3409, 0.3957", \
+          "0.3472, 0.3636, 0.4182", \
+          "0.4267, 0.4433, 0.4977");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0472, 0.0586, 0.0969", \
-          "0.0471, 0.0587, 0.0969", \
-          "0.0473, 0.0588, 0.0971");
+          "0.0471, 0.0584, 0.0968", \
+          "0.0469, 0.0583, 0.0970", \
+          "0.0475, 0.0589, 0.0971");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_ff) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00191, -0.00191, -0.00191", \
-          "-0.00257, -0.00257, -0.00257", \
-          "-0.00081, -0.00081, -0.00081");
+          "-0.00189, -0.00189, -0.00189", \
+          "-0.00253, -0.00253, -0.00253", \
+          "-0.00075, -0.00075, -0.00075");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.02818, 0.02819, 0.02818", \
-          "0.02781, 0.02781, 0.02781", \
-          "0.03027, 0.03027, 0.03027");
+          "0.02802, 0.02802, 0.02802", \
+          "0.02766, 0.02766, 0.02767", \
+          "0.03013, 0.03014, 0.03014");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_ff) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.53833, 0.53305, 0.53340", \
-          "0.54647, 0.54120, 0.54130", \
-          "0.73057, 0.72177, 0.71001");
+          "0.53838, 0.53306, 0.53343", \
+          "0.54644, 0.54118, 0.54126", \
+          "0.73054, 0.72173, 0.70998");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.64679, 0.62991, 0.59090", \
-          "0.63229, 0.61522, 0.57576", \
-          "0.63208, 0.61486, 0.57455");
+          "0.64678, 0.62991, 0.59090", \
+          "0.63231, 0.61529, 0.57576", \
+          "0.63205, 0.61488, 0.57453");
         }
       }
     }

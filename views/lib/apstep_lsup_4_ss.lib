@@ -91,9 +91,9 @@ library (apstep_lsup_4_ss) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.03339;
-      rise_capacitance : 0.03339;
-      fall_capacitance : 0.03339;
+      capacitance : 0.03313;
+      rise_capacitance : 0.03313;
+      fall_capacitance : 0.03314;
       max_transition : 0.5;
     }
     pin (X) {
@@ -110,26 +110,26 @@ library (apstep_lsup_4_ss) {
         cell_rise (apstep_delay_3x3) {
           values ( \
           "0.6269, 0.6820, 0.8766", \
-          "0.6690, 0.7242, 0.9188", \
+          "0.6690, 0.7241, 0.9187", \
           "0.9026, 0.9577, 1.1522");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.1486, 0.1934, 0.3831", \
-          "0.1485, 0.1934, 0.3830", \
-          "0.1481, 0.1931, 0.3828");
+          "0.1483, 0.1934, 0.3831", \
+          "0.1485, 0.1934, 0.3831", \
+          "0.1483, 0.1931, 0.3828");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "1.0968, 1.1328, 1.2472", \
-          "1.1126, 1.1484, 1.2628", \
-          "1.2505, 1.2861, 1.4002");
+          "1.0959, 1.1318, 1.2463", \
+          "1.1117, 1.1475, 1.2619", \
+          "1.2492, 1.2849, 1.3990");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
           "0.0989, 0.1224, 0.2019", \
-          "0.0989, 0.1225, 0.2020", \
-          "0.0991, 0.1225, 0.2021");
+          "0.0989, 0.1226, 0.2019", \
+          "0.0992, 0.1226, 0.2021");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_ss) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00077, -0.00077, -0.00077", \
-          "-0.00122, -0.00122, -0.00122", \
-          "-0.00153, -0.00153, -0.00153");
+          "-0.00076, -0.00076, -0.00076", \
+          "-0.00119, -0.00120, -0.00120", \
+          "-0.00150, -0.00150, -0.00150");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.01789, 0.01789, 0.01789", \
-          "0.01747, 0.01746, 0.01746", \
-          "0.01731, 0.01731, 0.01731");
+          "0.01777, 0.01777, 0.01777", \
+          "0.01736, 0.01736, 0.01736", \
+          "0.01721, 0.01721, 0.01721");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_ss) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.53525, 0.52062, 0.49999", \
-          "0.53391, 0.51928, 0.49868", \
-          "0.54247, 0.52788, 0.50735");
+          "0.53523, 0.52060, 0.49997", \
+          "0.53390, 0.51926, 0.49865", \
+          "0.54245, 0.52786, 0.50733");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.44304, 0.43351, 0.41328", \
-          "0.43641, 0.42682, 0.40649", \
-          "0.42805, 0.41838, 0.39781");
+          "0.44303, 0.43352, 0.41328", \
+          "0.43641, 0.42683, 0.40649", \
+          "0.42805, 0.41839, 0.39782");
         }
       }
     }

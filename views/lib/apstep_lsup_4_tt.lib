@@ -91,9 +91,9 @@ library (apstep_lsup_4_tt) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.03473;
-      rise_capacitance : 0.03472;
-      fall_capacitance : 0.03474;
+      capacitance : 0.03447;
+      rise_capacitance : 0.03446;
+      fall_capacitance : 0.03448;
       max_transition : 0.5;
     }
     pin (X) {
@@ -111,25 +111,25 @@ library (apstep_lsup_4_tt) {
           values ( \
           "0.2543, 0.2825, 0.3907", \
           "0.2954, 0.3236, 0.4318", \
-          "0.5298, 0.5578, 0.6655");
+          "0.5297, 0.5578, 0.6655");
         }
         rise_transition (apstep_delay_3x3) {
           values ( \
-          "0.0626, 0.0899, 0.2153", \
-          "0.0628, 0.0896, 0.2153", \
-          "0.0619, 0.0892, 0.2148");
+          "0.0627, 0.0900, 0.2153", \
+          "0.0629, 0.0899, 0.2153", \
+          "0.0623, 0.0892, 0.2148");
         }
         cell_fall (apstep_delay_3x3) {
           values ( \
-          "0.5496, 0.5731, 0.6487", \
-          "0.5709, 0.5942, 0.6697", \
-          "0.6895, 0.7127, 0.7881");
+          "0.5491, 0.5725, 0.6481", \
+          "0.5704, 0.5937, 0.6691", \
+          "0.6885, 0.7118, 0.7871");
         }
         fall_transition (apstep_delay_3x3) {
           values ( \
-          "0.0642, 0.0799, 0.1323", \
-          "0.0641, 0.0796, 0.1324", \
-          "0.0642, 0.0799, 0.1326");
+          "0.0641, 0.0798, 0.1325", \
+          "0.0641, 0.0798, 0.1325", \
+          "0.0643, 0.0798, 0.1325");
         }
       }
       internal_power () {
@@ -137,15 +137,15 @@ library (apstep_lsup_4_tt) {
         related_pg_pin : VDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "-0.00125, -0.00125, -0.00125", \
-          "-0.00187, -0.00187, -0.00187", \
-          "-0.00182, -0.00181, -0.00181");
+          "-0.00124, -0.00124, -0.00123", \
+          "-0.00184, -0.00184, -0.00184", \
+          "-0.00177, -0.00177, -0.00177");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.02257, 0.02258, 0.02257", \
-          "0.02205, 0.02205, 0.02205", \
-          "0.02241, 0.02241, 0.02241");
+          "0.02243, 0.02243, 0.02243", \
+          "0.02192, 0.02192, 0.02192", \
+          "0.02230, 0.02230, 0.02230");
         }
       }
       internal_power () {
@@ -153,15 +153,15 @@ library (apstep_lsup_4_tt) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_3x3) {
           values ( \
-          "0.49397, 0.48566, 0.47884", \
-          "0.49365, 0.48534, 0.47855", \
-          "0.54260, 0.53457, 0.52747");
+          "0.49393, 0.48564, 0.47882", \
+          "0.49366, 0.48533, 0.47853", \
+          "0.54258, 0.53455, 0.52746");
         }
         fall_power (apstep_power_3x3) {
           values ( \
-          "0.53033, 0.51803, 0.49116", \
-          "0.51912, 0.50662, 0.47945", \
-          "0.51359, 0.50106, 0.47359");
+          "0.53033, 0.51802, 0.49115", \
+          "0.51911, 0.50661, 0.47945", \
+          "0.51356, 0.50102, 0.47358");
         }
       }
     }
