@@ -12,18 +12,18 @@ Corners: tt 27 C 1.20/3.30 V, ss 125 C 1.08/3.00 V, ff -40 C 1.32/3.60 V. Up shi
 | `apstep_lsdn_2` | tt | 38.10 (21 x 1) | 132 / 307 | 40 | 109 pA | 0.40x | 0.20x / 0.39x | 0.04x |
 |  | ss |  | 197 / 491 | 32 | 632 pA |  | 0.12x / 0.30x | 0.03x |
 |  | ff |  | 93 / 190 | 48 | 179 pA |  | 0.28x / 0.38x | 0.04x |
-| `apstep_lsup_1` | tt | 87.09 (24 x 2) | 559 / 694 | 595 | 31 pA | 0.91x | 0.84x / 0.89x | 0.60x |
-|  | ss |  | 1503 / 1576 | 599 | 268 pA |  | 0.89x / 0.98x | 0.64x |
-|  | ff |  | 275 / 412 | 647 | 31 pA |  | 0.83x / 0.83x | 0.57x |
-| `apstep_lsup_2` | tt | 101.61 (28 x 2) | 575 / 556 | 790 | 31 pA | 1.07x | 0.87x / 0.71x | 0.80x |
-|  | ss |  | 1041 / 1119 | 699 | 314 pA |  | 0.62x / 0.69x | 0.74x |
-|  | ff |  | 386 / 324 | 923 | 33 pA |  | 1.16x / 0.65x | 0.81x |
-| `apstep_lsup_4` | tt | 116.12 (32 x 2) | 623 / 578 | 1093 | 32 pA | 1.22x | 0.94x / 0.74x | 1.10x |
-|  | ss |  | 1125 / 1190 | 949 | 343 pA |  | 0.67x / 0.74x | 1.01x |
-|  | ff |  | 421 / 332 | 1313 | 37 pA |  | 1.27x / 0.67x | 1.15x |
-| `apstep_lsupen_1` | tt | 101.61 (28 x 2) | 692 / 912 | 667 | 31 pA | 1.07x | 1.04x / 1.16x | 0.67x |
-|  | ss |  | 1750 / 1853 | 647 | 277 pA |  | 1.04x / 1.15x | 0.69x |
-|  | ff |  | 367 / 557 | 749 | 31 pA |  | 1.10x / 1.12x | 0.66x |
+| `apstep_lsup_1` | tt | 94.35 (26 x 2) | 370 / 630 | 537 | 46 pA | 0.99x | 0.56x / 0.80x | 0.54x |
+|  | ss |  | 850 / 1199 | 491 | 433 pA |  | 0.50x / 0.74x | 0.52x |
+|  | ff |  | 207 / 400 | 609 | 51 pA |  | 0.62x / 0.80x | 0.53x |
+| `apstep_lsup_2` | tt | 108.86 (30 x 2) | 304 / 609 | 791 | 46 pA | 1.14x | 0.46x / 0.78x | 0.80x |
+|  | ss |  | 681 / 1198 | 718 | 451 pA |  | 0.40x / 0.74x | 0.76x |
+|  | ff |  | 173 / 370 | 920 | 52 pA |  | 0.52x / 0.74x | 0.81x |
+| `apstep_lsup_4` | tt | 130.64 (36 x 2) | 291 / 575 | 1129 | 47 pA | 1.37x | 0.44x / 0.73x | 1.14x |
+|  | ss |  | 691 / 1133 | 1058 | 473 pA |  | 0.41x / 0.70x | 1.13x |
+|  | ff |  | 161 / 344 | 1312 | 55 pA |  | 0.49x / 0.69x | 1.15x |
+| `apstep_lsupen_1` | tt | 116.12 (32 x 2) | 561 / 783 | 681 | 46 pA | 1.22x | 0.85x / 1.00x | 0.69x |
+|  | ss |  | 1347 / 1512 | 648 | 447 pA |  | 0.80x / 0.94x | 0.69x |
+|  | ff |  | 299 / 495 | 769 | 51 pA |  | 0.90x / 1.00x | 0.67x |
 | kit `sg13g2_LevelUp` | tt | 95.19 (extent 4.75 x 20.04) | 662 / 783 | 993 | 181 pA | 1 | 1 / 1 | 1 |
 |  | ss |  | 1684 / 1612 | 939 | 1.8 nA | 1 | 1 / 1 | 1 |
 |  | ff |  | 332 / 498 | 1142 | 268 pA | 1 | 1 / 1 | 1 |
@@ -40,85 +40,116 @@ Each drive family (cells named `<stem>_<N>`) on the same bench with only the loa
 | `apstep_lsdn_2` | tt | **132 / 307**, 40 | **198 / 368**, 84 | **277 / 430**, 142 | **431 / 543**, 257 |
 |  | ss | **197 / 491**, 32 | **300 / 591**, 68 | **423 / 693**, 115 | **664 / 881**, 208 |
 |  | ff | **93 / 190**, 48 | **136 / 230**, 102 | **187 / 271**, 172 | **285 / 346**, 311 |
-| `apstep_lsup_1` | tt | 559 / 694, 595 | 761 / 830, 902 | 1032 / 971, 1329 | 1583 / 1230, 2195 |
-|  | ss | 1503 / 1576, 599 | 1821 / 1781, 848 | 2231 / 1989, 1197 | 3077 / 2362, 1906 |
-|  | ff | 275 / 412, 647 | 416 / 512, 1015 | 606 / 617, 1527 | 989 / 816, 2559 |
-| `apstep_lsup_2` | tt | **575 / 556**, 790 | 684 / 625, 1107 | 824 / 697, 1542 | 1104 / 828, 2414 |
-|  | ss | **1041 / 1119**, 699 | **1212 / 1221**, 963 | 1431 / 1327, 1322 | 1868 / 1516, 2043 |
-|  | ff | **386 / 324**, 923 | **461 / 375**, 1295 | 557 / 429, 1809 | 750 / 530, 2846 |
-| `apstep_lsup_4` | tt | 623 / 578, 1093 | **682 / 620**, 1388 | **752 / 663**, 1812 | **892 / 734**, 2677 |
-|  | ss | 1125 / 1190, 949 | 1218 / 1254, 1196 | **1329 / 1317**, 1547 | **1547 / 1422**, 2264 |
-|  | ff | 421 / 332, 1313 | 461 / 363, 1654 | **509 / 395**, 2151 | **605 / 449**, 3174 |
+| `apstep_lsup_1` | tt | 370 / 630, 537 | 665 / 802, 858 | 1057 / 992, 1292 | 1840 / 1360, 2162 |
+|  | ss | 850 / 1199, 491 | 1308 / 1458, 753 | 1915 / 1737, 1110 | 3138 / 2250, 1819 |
+|  | ff | 207 / 400, 609 | 414 / 527, 992 | 687 / 671, 1508 | 1234 / 954, 2544 |
+| `apstep_lsup_2` | tt | 304 / 609, 791 | 453 / 703, 1105 | 648 / 795, 1538 | 1041 / 951, 2407 |
+|  | ss | 681 / 1198, 718 | 926 / 1340, 972 | 1225 / 1477, 1326 | 1835 / 1705, 2042 |
+|  | ff | 173 / 370, 920 | 276 / 438, 1295 | 413 / 506, 1809 | 687 / 623, 2843 |
+| `apstep_lsup_4` | tt | **291 / 575**, 1129 | **374 / 635**, 1426 | **474 / 693**, 1849 | **673 / 785**, 2712 |
+|  | ss | **691 / 1133**, 1058 | **843 / 1224**, 1293 | **1002 / 1310**, 1636 | **1304 / 1447**, 2340 |
+|  | ff | **161 / 344**, 1312 | **214 / 387**, 1667 | **284 / 430**, 2172 | **422 / 498**, 3200 |
 
 What the library states about its drives (flow/spice/drive_sweep.py `CLAIMS`), checked at every corner and every swept load from the stated one up (worse edge); margin: the smallest (slower - faster) / slower over those points.
 
 | claim | loads (fF) | met | smallest margin |
 |---|---|---|---:|
-| `apstep_lsup_2` faster than `apstep_lsup_1` from 40 fF | 40, 80, 160 | yes | 10 % (ff, 80 fF) |
-| `apstep_lsup_4` faster than `apstep_lsup_2` from 80 fF | 80, 160 | yes | 7 % (ss, 80 fF) |
+| `apstep_lsup_2` faster than `apstep_lsup_1` from 40 fF | 40, 80, 160 | yes | 8 % (ss, 40 fF) |
+| `apstep_lsup_4` faster than `apstep_lsup_2` from 80 fF | 80, 160 | yes | 11 % (ss, 80 fF) |
 | `apstep_lsdn_2` faster than `apstep_lsdn_1` from 10 fF | 10, 40, 80, 160 | yes | 16 % (ff, 10 fF) |
 
 ## Targets (issue 8)
 
 | target (`apstep_lsup_1`, tt) | limit | measured | met |
 |---|---:|---:|---|
-| area | <= 57 um^2 | 87.09 um^2 | no |
-| delay rise / fall vs the kit | <= 0.6x | 0.84x / 0.89x | no |
-| energy per cycle vs the kit | <= 0.5x | 0.60x | no |
+| area | <= 57 um^2 | 94.35 um^2 | no |
+| delay rise / fall vs the kit | <= 0.6x | 0.56x / 0.80x | no |
+| energy per cycle vs the kit | <= 0.5x | 0.54x | no |
+
+## Targets (issue 17)
+
+Written to `reports/targets/upshift.json` by the same run; reasons from reports/shifter_study.md.
+
+| target | limit | measured | met |
+|---|---|---|---|
+| apstep_lsup_1 worse-edge delay / kit sg13g2_LevelUp, tt, 10 fF | <= 0.5x | 0.80x (630 / 783 ps) | no |
+| apstep_lsup_1 worse-edge delay / kit sg13g2_LevelUp, ss, 10 fF | <= 0.5x | 0.71x (1199 / 1684 ps) | no |
+| apstep_lsup_1 worse-edge delay / kit sg13g2_LevelUp, ff, 10 fF | <= 0.5x | 0.80x (400 / 498 ps) | no |
+| apstep_lsup_1 energy per cycle / kit, tt, 10 fF | <= 0.25x | 0.54x (537 / 993 fJ) | no |
+| apstep_lsup_1 area | <= 48 um^2 | 94.35 um^2 (26 x 2 sites x rows; kit 95.19) | no |
+| apstep_lsup_1 static current, A=0, tt / ss / ff, vs kit | <= the kit's | tt 27 pA / 181 pA; ss 127 pA / 805 pA; ff 51 pA / 268 pA (worst 0.19x) | yes |
+| apstep_lsup_1 static current, A=1, tt / ss / ff, vs kit | <= the kit's | tt 46 pA / 171 pA; ss 433 pA / 1.8 nA; ff 21 pA / 63 pA (worst 0.34x) | yes |
+| apstep_lsup_1 switches at VDD 0.90 V, tt | functional | 3882 / 4297 ps | yes |
+| apstep_lsup_2 worse-edge delay / kit sg13g2_LevelUp, tt, 40 fF | <= 0.5x | 0.80x (703 / 883 ps) | no |
+| apstep_lsup_2 worse-edge delay / kit sg13g2_LevelUp, ss, 40 fF | <= 0.5x | 0.73x (1340 / 1846 ps) | no |
+| apstep_lsup_2 worse-edge delay / kit sg13g2_LevelUp, ff, 40 fF | <= 0.5x | 0.77x (438 / 569 ps) | no |
+| apstep_lsup_4 worse-edge delay / kit sg13g2_LevelUp, tt, 80 fF | <= 0.5x | 0.71x (693 / 982 ps) | no |
+| apstep_lsup_4 worse-edge delay / kit sg13g2_LevelUp, ss, 80 fF | <= 0.5x | 0.65x (1310 / 2002 ps) | no |
+| apstep_lsup_4 worse-edge delay / kit sg13g2_LevelUp, ff, 80 fF | <= 0.5x | 0.67x (430 / 641 ps) | no |
+| apstep_lsupen_1 worse-edge delay / kit sg13g2_LevelUp, tt, 10 fF | <= 0.6x | 1.00x (783 / 783 ps) | no |
+| apstep_lsupen_1 worse-edge delay / kit sg13g2_LevelUp, ss, 10 fF | <= 0.6x | 0.90x (1512 / 1684 ps) | no |
+| apstep_lsupen_1 worse-edge delay / kit sg13g2_LevelUp, ff, 10 fF | <= 0.6x | 1.00x (495 / 498 ps) | no |
+| apstep_lsupen_1 energy per cycle / kit, tt, 10 fF | <= 0.3x | 0.69x (681 / 993 fJ) | no |
+| apstep_lsupen_1 area | <= 57 um^2 | 116.12 um^2 (32 x 2 sites x rows; kit 95.19) | no |
+| apstep_lsupen_1: no floating internal node (cell_leakage_power of views/lib at tt, ss, ff not negative) | >= 0 pW | tt 45.8 pW, ss 409.6 pW, ff 52.4 pW | yes |
+| apstep_lsup_1 holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on | X within 5 % of IOVDD of 0 V | all 6 runs | yes |
+| apstep_lsup_2 holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on | X within 5 % of IOVDD of 0 V | all 6 runs | yes |
+| apstep_lsup_4 holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on | X within 5 % of IOVDD of 0 V | all 6 runs | yes |
+| apstep_lsupen_1 holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on | X within 5 % of IOVDD of 0 V | all 6 runs | yes |
 
 ## Power sequencing (IHP-Open-PDK issue 761)
 
-`flow/spice/power_seq.py` on the same extracted netlists: IOVDD on throughout; VDD 0 V for 200 ns, ramped 0 -> VDD in 1000 ns, on for 500 ns, ramped back to 0 in 1000 ns, 0 V for 300 ns; and a DC point with VDD floating (1 GOhm to VSS). A is held: at 0, or at its own domain's supply (A=VDD follows the VDD ramp; a down shifter's A=IOVDD is steady). X columns give X in V over each window (`0`: within 5 % of IOVDD of 0 V; `high`: that close to X's rail, IOVDD, or VDD for a down shifter; a range when it moves). Currents drawn from the supply; peak = largest |i| over the sequence; "off" = I(IOVDD) at the end of the first VDD-off window. With isolation asserted a cell must keep X at its stated level throughout and draw at most 1.0 uA peak from IOVDD (1.0 nA static with VDD floating).
+`flow/spice/power_seq.py` on the same extracted netlists, from every node at 0 V (a transient with `uic`: the latch settles as the layout makes it, not as a DC solver picks one state of a bistable latch): IOVDD ramped 0 -> IOVDD in 1000 ns with VDD at 0 V (first X column: X at its end; "X peak, IOVDD ramp": its largest value meanwhile), then on throughout; VDD 0 V for 200 ns, ramped 0 -> VDD in 1000 ns, on for 500 ns, ramped back to 0 in 1000 ns, 0 V for 300 ns. VDD floating: the same IOVDD power-up with VDD at 0 V, then VDD let go (1 GOhm to VSS) and read 10 us later. A is held: at 0, or at its own domain's supply (A=VDD follows the VDD ramp; a down shifter's A=IOVDD follows IOVDD). X columns give X in V over each window (`0`: within 5 % of IOVDD of 0 V; `high`: that close to X's rail, IOVDD, or VDD for a down shifter; a range when it moves). Currents drawn from the supply; peak = largest |i| over the windows with IOVDD up; "off" = I(IOVDD) at the end of the first VDD-off window. With isolation asserted a cell must keep X at its stated level while IOVDD is up and draw at most 1.0 uA peak from IOVDD (1.0 nA static with VDD floating). Power-down (issue 17, every up shifter, isolation released): X at 0 V once IOVDD is up, while VDD is off, with VDD floating, and throughout with A = 0.
 
-| cell | input | corner | X off / up / on / down / off | X, VDD floating | I(IOVDD) off | I(IOVDD) peak | I(VDD) peak | isolation |
-|---|---|---|---|---|---:|---:|---:|---|
-| `apstep_lsdn_1` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | - | - | 27.6 nA |  |
-| `apstep_lsdn_1` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | - | - | 14.7 nA |  |
-| `apstep_lsdn_1` | A=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | - | - | 42.3 nA |  |
-| `apstep_lsdn_1` | A=IOVDD | tt | 0 / 0.00..1.20 / high / 0.18..1.20 / 0 | 0 | - | - | 81.7 nA |  |
-| `apstep_lsdn_1` | A=IOVDD | ss | 0 / 0.00..1.08 / high / 0.14..1.08 / 0 | 0 | - | - | 54.8 nA |  |
-| `apstep_lsdn_1` | A=IOVDD | ff | 0 / 0.00..1.32 / high / 0.19..1.32 / 0 | 0 | - | - | 100.7 nA |  |
-| `apstep_lsdn_2` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | - | - | 41.5 nA |  |
-| `apstep_lsdn_2` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | - | - | 24.0 nA |  |
-| `apstep_lsdn_2` | A=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | - | - | 61.9 nA |  |
-| `apstep_lsdn_2` | A=IOVDD | tt | 0 / 0.00..1.20 / high / 0.16..1.20 / 0 | 0 | - | - | 86.4 nA |  |
-| `apstep_lsdn_2` | A=IOVDD | ss | 0 / 0.00..1.08 / high / 0.12..1.08 / 0 | 0 | - | - | 56.1 nA |  |
-| `apstep_lsdn_2` | A=IOVDD | ff | 0 / 0.00..1.32 / high / 0.17..1.32 / 0 | 0 | - | - | 108.5 nA |  |
-| `apstep_lsup_1` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 104.4 nA | 52.1 nA |  |
-| `apstep_lsup_1` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 103 pA | 74.7 nA | 39.2 nA |  |
-| `apstep_lsup_1` | A=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 158.5 nA | 64.3 nA |  |
-| `apstep_lsup_1` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 2 pA | 80.1 uA | 87.6 nA |  |
-| `apstep_lsup_1` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 103 pA | 42.9 uA | 61.2 nA |  |
-| `apstep_lsup_1` | A=VDD | ff | 0 / 0.00..3.60 / high / high / high | 0 | 2 pA | 139.7 uA | 112.8 nA |  |
-| `apstep_lsup_2` | A=0 | tt | high / 0.00..3.30 / 0 / 0 / 0 | high | 3 pA | 200.9 uA | 124.0 nA |  |
-| `apstep_lsup_2` | A=0 | ss | high / 0.00..3.00 / 0 / 0 / 0 | high | 171 pA | 106.4 uA | 92.0 nA |  |
-| `apstep_lsup_2` | A=0 | ff | high / 0.00..3.60 / 0 / 0 / 0 | high | 1 pA | 353.7 uA | 154.3 nA |  |
-| `apstep_lsup_2` | A=VDD | tt | high / high / high / high / high | high | 3 pA | 117.2 nA | 6.0 nA |  |
-| `apstep_lsup_2` | A=VDD | ss | high / high / high / high / high | high | 171 pA | 63.6 nA | 5.0 nA |  |
-| `apstep_lsup_2` | A=VDD | ff | high / high / high / high / high | high | 1 pA | 187.3 nA | 6.9 nA |  |
-| `apstep_lsup_4` | A=0 | tt | high / 0.00..3.30 / 0 / 0 / 0 | high | 5 pA | 394.4 uA | 1.2 uA |  |
-| `apstep_lsup_4` | A=0 | ss | high / 0.00..3.00 / 0 / 0 / 0 | high | 254 pA | 208.7 uA | 797.4 nA |  |
-| `apstep_lsup_4` | A=0 | ff | high / 0.00..3.60 / 0 / 0 / 0 | high | 2 pA | 690.9 uA | 1.6 uA |  |
-| `apstep_lsup_4` | A=VDD | tt | high / high / high / high / high | high | 5 pA | 124.8 nA | 4.7 nA |  |
-| `apstep_lsup_4` | A=VDD | ss | high / high / high / high / high | high | 254 pA | 65.8 nA | 4.2 nA |  |
-| `apstep_lsup_4` | A=VDD | ff | high / high / high / high / high | high | 2 pA | 200.1 nA | 5.3 nA |  |
-| `apstep_lsupen_1` | A=0, ISO=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 131.8 nA | 55.9 nA |  |
-| `apstep_lsupen_1` | A=0, ISO=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 103 pA | 97.7 nA | 42.1 nA |  |
-| `apstep_lsupen_1` | A=0, ISO=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 2 pA | 199.5 nA | 68.8 nA |  |
-| `apstep_lsupen_1` | A=VDD, ISO=0 | tt | 0 / 0.00..3.30 / high / high / high | 0 | 2 pA | 56.8 uA | 21.2 nA |  |
-| `apstep_lsupen_1` | A=VDD, ISO=0 | ss | 0 / 0.00..3.00 / high / high / high | 0 | 103 pA | 30.0 uA | 14.1 nA |  |
-| `apstep_lsupen_1` | A=VDD, ISO=0 | ff | 0 / 0.00..3.60 / high / high / high | 0 | 2 pA | 101.1 uA | 27.7 nA |  |
-| `apstep_lsupen_1` | A=0, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 13.0 nA | 32.3 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=0, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 42 pA | 56.6 nA | 29.1 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=0, ISO=1 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 107.1 nA | 50.6 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=VDD, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 11.7 nA | 4.0 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=VDD, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 42 pA | 65.4 nA | 8.1 nA | X = 0 held, pass |
-| `apstep_lsupen_1` | A=VDD, ISO=1 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 0 pA | 115.7 nA | 11.2 nA | X = 0 held, pass |
-| kit `sg13g2_LevelUp` | A=0 | tt | 0 / 0 / 0 / 0 / 0 | 0 | 3 pA | 109.4 nA | 60.3 nA |  |
-| kit `sg13g2_LevelUp` | A=0 | ss | 0 / 0 / 0 / 0 / 0 | 0 | 228 pA | 56.8 nA | 46.5 nA |  |
-| kit `sg13g2_LevelUp` | A=0 | ff | 0 / 0 / 0 / 0 / 0 | 0 | 6 pA | 181.3 nA | 73.4 nA |  |
-| kit `sg13g2_LevelUp` | A=VDD | tt | 0 / 0.00..3.30 / high / high / high | 0 | 3 pA | 204.2 uA | 9.0 nA |  |
-| kit `sg13g2_LevelUp` | A=VDD | ss | 0 / 0.00..3.00 / high / high / high | 0 | 228 pA | 110.5 uA | 7.3 nA |  |
-| kit `sg13g2_LevelUp` | A=VDD | ff | 0 / 0.00..3.60 / high / high / high | 0 | 6 pA | 350.5 uA | 11.4 nA |  |
+| cell | input | corner | X IOVDD up / off / up / on / down / off | X, VDD floating | X peak, IOVDD ramp | I(IOVDD) off | I(IOVDD) peak | I(VDD) peak | isolation / power-down |
+|---|---|---|---|---|---:|---:|---:|---:|---|
+| `apstep_lsdn_1` | A=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | - | - | - | 27.7 nA |  |
+| `apstep_lsdn_1` | A=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | - | - | - | 14.7 nA |  |
+| `apstep_lsdn_1` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | - | - | - | 42.5 nA |  |
+| `apstep_lsdn_1` | A=IOVDD | tt | 0 / 0 / 0.00..1.20 / high / 0.18..1.20 / 0 | 0 | - | - | - | 81.5 nA |  |
+| `apstep_lsdn_1` | A=IOVDD | ss | 0 / 0 / 0.00..1.08 / high / 0.14..1.08 / 0 | 0 | - | - | - | 54.6 nA |  |
+| `apstep_lsdn_1` | A=IOVDD | ff | 0 / 0 / 0.00..1.32 / high / 0.19..1.32 / 0 | 0 | - | - | - | 100.3 nA |  |
+| `apstep_lsdn_2` | A=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | - | - | - | 41.7 nA |  |
+| `apstep_lsdn_2` | A=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | - | - | - | 24.0 nA |  |
+| `apstep_lsdn_2` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | - | - | - | 61.8 nA |  |
+| `apstep_lsdn_2` | A=IOVDD | tt | 0 / 0 / 0.00..1.20 / high / 0.16..1.20 / 0 | 0 | - | - | - | 85.9 nA |  |
+| `apstep_lsdn_2` | A=IOVDD | ss | 0 / 0 / 0.00..1.08 / high / 0.12..1.08 / 0 | 0 | - | - | - | 56.0 nA |  |
+| `apstep_lsdn_2` | A=IOVDD | ff | 0 / 0 / 0.00..1.32 / high / 0.17..1.32 / 0 | 0 | - | - | - | 108.0 nA |  |
+| `apstep_lsup_1` | A=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.08 | -26 pA | 77.0 nA | 62.0 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_1` | A=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.12 | 98 pA | 52.9 nA | 44.4 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_1` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.06 | 25 pA | 104.2 nA | 82.3 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_1` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 0.08 | -26 pA | 86.1 uA | 1.5 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_1` | A=VDD | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 0.12 | 98 pA | 46.4 uA | 824.8 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_1` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 0.06 | 25 pA | 142.9 uA | 2.3 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_2` | A=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 1.82 | -104 pA | 51.0 nA | 70.4 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_2` | A=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 1.88 | 155 pA | 66.2 nA | 44.6 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_2` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 1.55 | -56 pA | 56.1 nA | 89.5 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_2` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 1.82 | -104 pA | 256.3 uA | 3.6 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_2` | A=VDD | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 1.88 | 155 pA | 142.8 uA | 1.9 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_2` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 1.55 | -56 pA | 429.3 uA | 5.9 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_4` | A=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 2.29 | 130 pA | 163.7 nA | 78.0 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_4` | A=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 2.29 | 290 pA | 70.8 nA | 51.4 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_4` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 2.05 | -183 pA | 361.7 nA | 97.9 nA | X = 0 while VDD is off, pass |
+| `apstep_lsup_4` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 2.29 | 130 pA | 436.8 uA | 2.4 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_4` | A=VDD | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 2.29 | 290 pA | 245.9 uA | 1.2 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_4` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 2.05 | -183 pA | 734.5 uA | 4.0 uA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=0, ISO=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.11 | -52 pA | 74.7 nA | 41.8 nA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=0, ISO=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.12 | 109 pA | 66.9 nA | 27.8 nA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=0, ISO=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.10 | 85 pA | 82.9 nA | 52.7 nA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=0 | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 0.11 | -52 pA | 148.0 uA | 1.6 uA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=0 | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 0.12 | 109 pA | 82.0 uA | 818.2 nA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=0 | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 0.10 | 85 pA | 244.5 uA | 2.5 uA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=0, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.06 | -60 pA | 52.7 nA | 44.8 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=0, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.08 | 141 pA | 47.7 nA | 29.1 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=0, ISO=1 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.05 | -96 pA | 57.8 nA | 56.8 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.06 | -60 pA | 52.7 nA | 4.3 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.08 | 141 pA | 47.7 nA | 4.0 nA | X = 0 held, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=1 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.05 | -96 pA | 57.8 nA | 4.8 nA | X = 0 held, pass |
+| kit `sg13g2_LevelUp` | A=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.15 | 88 pA | 48.7 nA | 48.0 nA | X = 0 while VDD is off, pass |
+| kit `sg13g2_LevelUp` | A=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.17 | -82 pA | 32.0 nA | 35.5 nA | X = 0 while VDD is off, pass |
+| kit `sg13g2_LevelUp` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.14 | 187 pA | 67.5 nA | 62.3 nA | X = 0 while VDD is off, pass |
+| kit `sg13g2_LevelUp` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 0.15 | 88 pA | 230.4 uA | 12.6 nA | X = 0 while VDD is off, pass |
+| kit `sg13g2_LevelUp` | A=VDD | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 0.17 | -82 pA | 124.8 uA | 8.2 nA | X = 0 while VDD is off, pass |
+| kit `sg13g2_LevelUp` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 0.14 | 187 pA | 392.3 uA | 24.2 nA | X = 0 while VDD is off, pass |
 
 Down shifters have no IOVDD pin (no IOVDD current); their X is in the VDD domain and falls with VDD. An up shifter without isolation whose A follows VDD switches X high part-way up the ramp (the latch fights its pull-downs for a while: that is the I(IOVDD) peak) and keeps X high after VDD is gone, held by its latch on IOVDD; the same holds for the kit's cell.

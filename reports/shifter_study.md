@@ -18,12 +18,14 @@ Every 3.3 V node of an up shifter is first moved by a thick NMOS whose gate swin
 
 | candidate | devices (sum W x L, um^2) | tt rise / fall (ps) | ss rise / fall (ps) | E / cycle tt (fJ) | I static A=0 / A=1, tt | VDD 0.90 V, tt (ps) | power-down, tt | worse edge vs kit, tt / ss | E vs kit, tt |
 |---|---|---:|---:|---:|---:|---:|---|---:|---:|
-| `latch_present` | 8 (3.03) | 379 / 446 | 940 / 963 | 386 | 20 pA / 31 pA | fails | X = 0 | 0.70x / 0.73x | 0.48x |
+| `latch_present` | 8 (3.03) | 379 / 446 | 940 / 963 | 386 | 20 pA / 31 pA | fails | A=0: X 0.53 V with VDD off; A=0: X 0.53 V with VDD floating; A=VDD: X 0.53 V with VDD off; A=VDD: X 0.53 V with VDD floating | 0.70x / 0.73x | 0.48x |
 | `cascode` | 10 (4.19) | 323 / 441 | 719 / 804 | 395 | 120 pA / 86 pA | fails | X = 0 | 0.70x / 0.61x | 0.50x |
-| `diode_limited` | 10 (5.16) | 245 / 797 | 459 / 1372 | 399 | 41 pA / 53 pA | 777 / 1396 | X = 0 | 1.26x / 1.04x | 0.50x |
+| `diode_limited` | 10 (5.16) | 245 / 797 | 459 / 1372 | 399 | 41 pA / 53 pA | 777 / 1396 | A=0: X 0.27 V with VDD off; A=0: X 0.21 V with VDD floating; A=VDD: X 0.27 V with VDD off; A=VDD: X 0.21 V with VDD floating | 1.26x / 1.04x | 0.50x |
 | `wilson_mirror` | 12 (12.62) | 390 / 163 | 705 / 329 | 565 | 63 pA / 82 pA | 788 / 685 | A=0: X 3.30 V with VDD off; A=0: X 3.30 V with VDD floating; A=VDD: X 3.30 V with VDD off; A=VDD: X 3.30 V with VDD floating | 0.62x / 0.53x | 0.71x |
 | `feedback_gated` | 14 (6.01) | 299 / 404 | 568 / 688 | 441 | 40 pA / 53 pA | 818 / 744 | X = 0 | 0.64x / 0.52x | 0.55x |
-| `latch_wide` | 8 (3.79) | 269 / 395 | 561 / 719 | 343 | 40 pA / 53 pA | 2100 / 2323 | X = 0 | 0.62x / 0.54x | 0.43x |
+| `source_driven` | 6 (3.54) | 246 / 341 | 473 / 619 | 294 | 1 pA / 0 pA | 979 / 2153 | X = 0 | 0.54x / 0.47x | 0.37x |
+| `latch_wide_keeper` | 9 (3.87) | 276 / 429 | 565 / 782 | 354 | 27 pA / 46 pA | fails | X = 0 | 0.68x / 0.59x | 0.44x |
+| `latch_wide` | 8 (3.73) | 267 / 402 | 557 / 731 | 341 | 27 pA / 46 pA | 2043 / 2348 | X = 0 | 0.63x / 0.55x | 0.43x |
 | kit `sg13g2_LevelUp` | 8 | 544 / 634 | 1326 / 1250 | 798 | 181 pA / 171 pA | fails | X = 0 | 1.00x / 1.00x | 1.00x |
 
 What each candidate is (from its netlist):
@@ -31,23 +33,38 @@ What each candidate is (from its netlist):
 - `latch_present` (`flow/spice/shifter_candidates/latch_present.spice`): cross-coupled latch as drawn before issue 17 (apstep_lsup_1 of issue 8). thin input inverter; thick NMOS pull-downs (2.0 um) on A and AB fight a weak cross-coupled thick PMOS pair (0.3 / 0.4 um); thick output inverter (1.0 / 1.0 um) on XB.
 - `cascode` (`flow/spice/shifter_candidates/cascode.spice`): thin-oxide pull-downs shielded by thick cascodes whose gate sits on VDD. MN1 / MN2 are thin (strong at 1.2 V) and drive only thin gates from A / AB; the thick cascodes MC1 / MC2 (gate VDD) keep their drains below VDD - VT(hv), so no thin device sees more than about VDD. Latch and output stage as latch_wide.
 - `diode_limited` (`flow/spice/shifter_candidates/diode_limited.spice`): diode-limited pull-ups (contention reduction by a diode-connected PMOS in each branch). MD1 / MD2 in series with the latch PMOS take |VT| off the pull-up's drive, so the thick pull-downs win sooner; the latch node then stops one |VT| below IOVDD and the output inverter sees an incomplete high. Pull-downs and output stage as latch_wide.
-- `wilson_mirror` (`labs/lab3_wilson_mirror/apstep_ls_wilson.spice`): apstep_ls_wilson. 
+- `wilson_mirror` (`labs/lab3_wilson_mirror/apstep_ls_wilson.spice`): apstep_ls_wilson - Wilson current-mirror up-shifter with output-feedback gating,. 
 - `feedback_gated` (`flow/spice/shifter_candidates/feedback_gated.spice`): output-feedback gating: strong pull-ups that a later stage switches off. each latch node has a strong pull-up (1.0 um PMOS pair in series) that is enabled only while the node is low and cut once the stage after it has switched (XB's by W = not X, Y's by X), so a pull-down meets only a weak keeper (0.3 / 1.0 um). Four devices more.
+- `source_driven` (`flow/spice/shifter_candidates/source_driven.spice`): no input inverter: MN2's gate on VDD and its source on A (rejected). Y is pulled down through A's own driver when A = 0 (MN2 off when A = VDD): no thin PMOS, so no VDD NWell, whose 1.80 um NW_b1 keep-out from the IOVDD NWell sets most of the row cells' width (about 13 sites would do). Rejected: A is no longer a CMOS gate input; the driving cell sinks the latch current and the delay depends on it, which a Liberty pin capacitance cannot state. The bench's ideal source hides that cost.
+- `latch_wide_keeper` (`flow/spice/shifter_candidates/latch_wide_keeper.spice`): latch_wide with a keeper MNK (gate XB) holding Y low while XB is high. with VDD off both pull-downs are off and the latch can rest in either state (or with both nodes near IOVDD - |VT|); MNK makes XB high / Y low the state it falls into, so X stays at 0 V. The cost: on a rising input Y cannot rise until XB is below VT, and at VDD 0.90 V the pull-down no longer wins. Used in apstep_lsup_2, _4 and apstep_lsupen_1 (no 0.90 V target), not in apstep_lsup_1.
 - `latch_wide` (`flow/spice/shifter_candidates/latch_wide.spice`): cross-coupled latch, pull-downs 1.5x wider, output stage sized to the latch. the thick NMOS at a VDD gate is the weak device (about a quarter of a thick PMOS at IOVDD per um): give it the width (3.0 um, two fingers), keep the latch PMOS at the minimum (0.3 / 0.4 um: the cell still switches at VDD 0.90 V), and make the output inverter small (0.7 / 0.7 um) so that XB, which both edges go through, stays light.
 
 ## Drawn: extracted layout beside the kit
 
 | cell (candidate) | area (um^2) | tt rise / fall (ps) | ss rise / fall (ps) | E / cycle tt (fJ) | worse edge vs kit, tt / ss | E vs kit, tt | area vs kit |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| `apstep_lsup_1` (`latch_wide`) | 87.09 (24 x 2 sites x rows) | 559 / 694 | 1503 / 1576 | 595 | 0.89x / 0.94x | 0.60x | 0.91x |
+| `apstep_lsup_1` (`latch_wide`) | 94.35 (26 x 2 sites x rows) | 370 / 630 | 850 / 1199 | 537 | 0.80x / 0.71x | 0.54x | 0.99x |
 | kit `sg13g2_LevelUp` | 95.19 (drawn extent) | 662 / 783 | 1684 / 1612 | 993 | 1 | 1 | 1 |
 
 ## Why the drawn candidate
 
-- `latch_wide` is drawn as `apstep_lsup_1`: of the candidates with eight devices (the area target leaves no room for more) it has the best worse-edge delay at ss (719 ps against the kit's 1326 ps) while it still switches at VDD 0.90 V (2100 / 2323 ps) and holds X at 0 with VDD off and floating.
-- `latch_present`: ss worse edge 963 ps, E 386 fJ, 8 devices, fails at VDD 0.90 V.
-- `cascode`: ss worse edge 804 ps, E 395 fJ, 10 devices, fails at VDD 0.90 V.
-- `diode_limited`: ss worse edge 1372 ps, E 399 fJ, 10 devices.
-- `wilson_mirror`: ss worse edge 705 ps, E 565 fJ, 12 devices.
-- `feedback_gated`: ss worse edge 688 ps, E 441 fJ, 14 devices.
-- Layout parasitics: the extracted cell is slower and spends more than its schematic (table above); the drawn area, the routing of the latch nodes and the drain area of the wide pull-downs set the difference.
+Rule: among the candidates that switch at VDD 0.90 V, keep X at 0 at power-down and have a CMOS input, the smallest product of the ss worse-edge delay and the tt energy per cycle.
+- `source_driven`: 619 ps x 294 fJ = 182 ps.pJ, 6 devices; rejected: A is no longer a CMOS gate input; the driving cell sinks the latch current and the delay depends on it, which a Liberty pin capacitance cannot state. The bench's ideal source hides that cost.
+- `latch_wide`: 731 ps x 341 fJ = 250 ps.pJ, 8 devices.
+- `latch_wide_keeper`: 782 ps x 354 fJ = 276 ps.pJ, 9 devices; fails at VDD 0.90 V.
+- `feedback_gated`: 688 ps x 441 fJ = 303 ps.pJ, 14 devices.
+- `cascode`: 804 ps x 395 fJ = 318 ps.pJ, 10 devices; fails at VDD 0.90 V.
+- `latch_present`: 963 ps x 386 fJ = 372 ps.pJ, 8 devices; fails at VDD 0.90 V; X not 0 at power-down.
+- `wilson_mirror`: 705 ps x 565 fJ = 398 ps.pJ, 12 devices; X not 0 at power-down.
+- `diode_limited`: 1372 ps x 399 fJ = 548 ps.pJ, 10 devices; X not 0 at power-down.
+
+By the rule: `latch_wide` (drawn as `apstep_lsup_1`).
+
+Layout parasitics: the extracted cell is slower and spends more than its schematic (table above); the drawn area, the routing of the latch nodes and the drain area of the wide pull-downs set the difference.
+
+## What limits the issue's targets
+
+- Delay (target 0.5x the kit at tt, ss and ff): the fastest eligible schematic reaches 0.63x at tt (`latch_wide`) and 0.52x at ss (`feedback_gated`), before any layout parasitic.
+- Energy (target 0.25x at tt): the most frugal eligible schematic spends 0.43x of the kit (`latch_wide`); the load alone, 10 fF charged to IOVDD once a cycle, is 109 fJ.
+- Layout: `apstep_lsup_1` extracted is 1.57x (tt) and 1.64x (ss) slower and spends 1.57x the energy of its schematic.
+- Area (target 48 um^2, 13 sites of two rows): an IOVDD NWell must keep NW_b1 = 1.80 um from every VDD NWell: from the input inverter's own and from a kit neighbour's, which reaches 0.30 um into the cell along the middle rail. With the thin input PMOS on the left that leaves, before any device, about 2.1 um on the right of the IOVDD well and 1.8 um plus the thin PMOS's well on its left; the thick NMOS (NW_d1 = 0.62 um from either well) need columns of their own. DigiBnd relaxes NW_c1 / NW_d1 inside digital blocks but not NW_b1. Only a cell without a VDD NWell (`source_driven`, rejected above) fits about 13 sites.
