@@ -114,7 +114,9 @@ def main():
         sm = studies.mc_summary(p1)
         rec('summary of the good cell: 3 runs, none failed', sm['runs'] == 3 and sm['failed'] == 0 and
             sm['tpd_rise']['n'] == 3, str(sm))
-        weak, _ = studies.weaken_pulldowns(s['netlist'], s['subckt'], os.path.join(out, 'weak.spice'), 0.25)
+        # 0.1: apstep_lsup_1 (issue 17) still switches at VDD 0.90 V; a tenth of its pull-downs
+        # (0.3 um, the width of its latch PMOS) no longer switches at 1.20 V
+        weak, _ = studies.weaken_pulldowns(s['netlist'], s['subckt'], os.path.join(out, 'weak.spice'), 0.1)
         pool = studies.mc_pool(libs, a.j)
         try:
             pw = studies.mc_runs(dict(s, netlist=weak), 1.2, 2, os.path.join(out, 'mcw'), seed0=7, pool=pool)
