@@ -15,7 +15,7 @@ mc    Monte Carlo runs of the same cell at 1.20 V: the deck loads the kit's stat
       section (not mos_tt); the same seed gives the same delay to the last digit, other
       seeds give different delays (the draws happen); with mismatch and without, the same
       seed differs (the mismatch models are in); the summary counts every run and its
-      failures: a netlist too weak to switch (pull-downs at a quarter width) fails every run.
+      failures: a netlist too weak to switch (pull-downs at a tenth of their width) fails every run.
 Prints PASS/FAIL lines and exits 1 on any FAIL.
 """
 import argparse
