@@ -101,7 +101,9 @@ def describe(netlist, subckt):
             devices.append({'name': t[0], 'model': model, 'w_um': _um(kv.get('w')), 'l_um': _um(kv.get('l'))})
     if not devices:
         raise StudyError('%s: no devices in .subckt %s' % (netlist, subckt))
-    return {'title': title or first or subckt, 'idea': ' '.join(idea), 'devices': devices}
+    idea = ' '.join(idea)
+    return {'title': (title or first or subckt).rstrip(',;:. '), 'idea': idea[:1].upper() + idea[1:],
+            'devices': devices}
 
 
 def _um(v):

@@ -45,7 +45,12 @@ each cell beside the kit's `sg13g2_LevelUp` on the lab bench, a
 power-sequencing bench, and delay against load (10 to 160 fF) for each drive
 family with the drive order checked (`apstep_lsup_2` faster than `_1` from
 40 fF, `_4` faster than `_2` from 80 fF, `apstep_lsdn_2` faster than `_1` from
-10 fF; test `integration.rowcell.drive_order`).
+10 fF; test `integration.rowcell.drive_order`), the up shifters' power-down
+(X stays at 0 V while VDD is off or floating; test `integration.rowcell.power_seq`)
+and issue 17's targets (`reports/targets/upshift.json`). `make shifter-study`
+writes `reports/shifter_study.md`: the up-shifter circuits considered, at
+schematic level beside the kit's cell, why the drawn one was chosen and what
+limits the targets not met.
 
 ## Row cells in your own ORFS design
 

@@ -30,14 +30,14 @@ Every 3.3 V node of an up shifter is first moved by a thick NMOS whose gate swin
 
 What each candidate is (from its netlist):
 
-- `latch_present` (`flow/spice/shifter_candidates/latch_present.spice`): cross-coupled latch as drawn before issue 17 (apstep_lsup_1 of issue 8). thin input inverter; thick NMOS pull-downs (2.0 um) on A and AB fight a weak cross-coupled thick PMOS pair (0.3 / 0.4 um); thick output inverter (1.0 / 1.0 um) on XB.
+- `latch_present` (`flow/spice/shifter_candidates/latch_present.spice`): cross-coupled latch as drawn before issue 17 (apstep_lsup_1 of issue 8). Thin input inverter; thick NMOS pull-downs (2.0 um) on A and AB fight a weak cross-coupled thick PMOS pair (0.3 / 0.4 um); thick output inverter (1.0 / 1.0 um) on XB.
 - `cascode` (`flow/spice/shifter_candidates/cascode.spice`): thin-oxide pull-downs shielded by thick cascodes whose gate sits on VDD. MN1 / MN2 are thin (strong at 1.2 V) and drive only thin gates from A / AB; the thick cascodes MC1 / MC2 (gate VDD) keep their drains below VDD - VT(hv), so no thin device sees more than about VDD. Latch and output stage as latch_wide.
 - `diode_limited` (`flow/spice/shifter_candidates/diode_limited.spice`): diode-limited pull-ups (contention reduction by a diode-connected PMOS in each branch). MD1 / MD2 in series with the latch PMOS take |VT| off the pull-up's drive, so the thick pull-downs win sooner; the latch node then stops one |VT| below IOVDD and the output inverter sees an incomplete high. Pull-downs and output stage as latch_wide.
-- `wilson_mirror` (`labs/lab3_wilson_mirror/apstep_ls_wilson.spice`): apstep_ls_wilson - Wilson current-mirror up-shifter with output-feedback gating,. 
-- `feedback_gated` (`flow/spice/shifter_candidates/feedback_gated.spice`): output-feedback gating: strong pull-ups that a later stage switches off. each latch node has a strong pull-up (1.0 um PMOS pair in series) that is enabled only while the node is low and cut once the stage after it has switched (XB's by W = not X, Y's by X), so a pull-down meets only a weak keeper (0.3 / 1.0 um). Four devices more.
+- `wilson_mirror` (`labs/lab3_wilson_mirror/apstep_ls_wilson.spice`): apstep_ls_wilson - Wilson current-mirror up-shifter with output-feedback gating. 
+- `feedback_gated` (`flow/spice/shifter_candidates/feedback_gated.spice`): output-feedback gating: strong pull-ups that a later stage switches off. Each latch node has a strong pull-up (1.0 um PMOS pair in series) that is enabled only while the node is low and cut once the stage after it has switched (XB's by W = not X, Y's by X), so a pull-down meets only a weak keeper (0.3 / 1.0 um). Four devices more.
 - `source_driven` (`flow/spice/shifter_candidates/source_driven.spice`): no input inverter: MN2's gate on VDD and its source on A (rejected). Y is pulled down through A's own driver when A = 0 (MN2 off when A = VDD): no thin PMOS, so no VDD NWell, whose 1.80 um NW_b1 keep-out from the IOVDD NWell sets most of the row cells' width (about 13 sites would do). Rejected: A is no longer a CMOS gate input; the driving cell sinks the latch current and the delay depends on it, which a Liberty pin capacitance cannot state. The bench's ideal source hides that cost.
-- `latch_wide_keeper` (`flow/spice/shifter_candidates/latch_wide_keeper.spice`): latch_wide with a keeper MNK (gate XB) holding Y low while XB is high. with VDD off both pull-downs are off and the latch can rest in either state (or with both nodes near IOVDD - |VT|); MNK makes XB high / Y low the state it falls into, so X stays at 0 V. The cost: on a rising input Y cannot rise until XB is below VT, and at VDD 0.90 V the pull-down no longer wins. Used in apstep_lsup_2, _4 and apstep_lsupen_1 (no 0.90 V target), not in apstep_lsup_1.
-- `latch_wide` (`flow/spice/shifter_candidates/latch_wide.spice`): cross-coupled latch, pull-downs 1.5x wider, output stage sized to the latch. the thick NMOS at a VDD gate is the weak device (about a quarter of a thick PMOS at IOVDD per um): give it the width (3.0 um, two fingers), keep the latch PMOS at the minimum (0.3 / 0.4 um: the cell still switches at VDD 0.90 V), and make the output inverter small (0.7 / 0.7 um) so that XB, which both edges go through, stays light.
+- `latch_wide_keeper` (`flow/spice/shifter_candidates/latch_wide_keeper.spice`): latch_wide with a keeper MNK (gate XB) holding Y low while XB is high. With VDD off both pull-downs are off and the latch can rest in either state (or with both nodes near IOVDD - |VT|); MNK makes XB high / Y low the state it falls into, so X stays at 0 V. The cost: on a rising input Y cannot rise until XB is below VT, and at VDD 0.90 V the pull-down no longer wins. Used in apstep_lsup_2, _4 and apstep_lsupen_1 (no 0.90 V target), not in apstep_lsup_1.
+- `latch_wide` (`flow/spice/shifter_candidates/latch_wide.spice`): cross-coupled latch, pull-downs 1.5x wider, output stage sized to the latch. The thick NMOS at a VDD gate is the weak device (about a quarter of a thick PMOS at IOVDD per um): give it the width (3.0 um, two fingers), keep the latch PMOS at the minimum (0.3 / 0.4 um: the cell still switches at VDD 0.90 V), and make the output inverter small (0.7 / 0.7 um) so that XB, which both edges go through, stays light.
 
 ## Drawn: extracted layout beside the kit
 
