@@ -314,7 +314,7 @@ def cell_runs(ci, netlist, work, bench, corner=CORNER, jobs=1, tag='', pins=None
         for what, f in fs:
             r = f.result()
             recs.append(Record('%s %s' % (what, corner), 'tran', read_saved(r['saved']['seq']), r['port_map']))
-            recs.append(Record('%s %s, VDD floating' % (what, corner), 'op', read_saved(r['saved']['floating']),
+            recs.append(Record('%s %s, VDD floating' % (what, corner), 'tran', read_saved(r['saved']['floating']),
                                r['port_map']))
     return devices, recs
 

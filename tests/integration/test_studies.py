@@ -15,7 +15,7 @@ mc    Monte Carlo runs of the same cell at 1.20 V: the deck loads the kit's stat
       section (not mos_tt); the same seed gives the same delay to the last digit, other
       seeds give different delays (the draws happen); with mismatch and without, the same
       seed differs (the mismatch models are in); the summary counts every run and its
-      failures: a netlist too weak to switch (pull-downs at a quarter width) fails every run.
+      failures: a netlist too weak to switch (pull-downs at a tenth of their width) fails every run.
 Prints PASS/FAIL lines and exits 1 on any FAIL.
 """
 import argparse
@@ -74,7 +74,12 @@ def main():
     if a.what == 'edge':
         lo = edge(s, os.path.join(out, 'good'), a.j)
         weak, devs = studies.weaken_pulldowns(s['netlist'], s['subckt'], os.path.join(out, 'weak.spice'), 0.5)
-        rec('damage: the latch pull-downs found (%s)' % ', '.join(devs), len(devs) == 2, str(devs))
+        # both latch nodes' pull-downs (one gated by A, one by the input inverter), however
+        # many fingers each is extracted as
+        gates = {l.split()[2] for l in studies.ls_bench.read_logical_lines(s['netlist'])
+                 if l.split()[0] in devs}
+        rec('damage: the latch pull-downs found (%s; gates %s)' % (', '.join(devs), ', '.join(sorted(gates))),
+            len(gates) == 2, str(devs))
         sw = dict(s, netlist=weak)
         wpts = studies.sweep(sw, 'tt', os.path.join(out, 'weak'), jobs=a.j)
         wlo, _ = studies.min_vdd(wpts)
@@ -109,7 +114,9 @@ def main():
         sm = studies.mc_summary(p1)
         rec('summary of the good cell: 3 runs, none failed', sm['runs'] == 3 and sm['failed'] == 0 and
             sm['tpd_rise']['n'] == 3, str(sm))
-        weak, _ = studies.weaken_pulldowns(s['netlist'], s['subckt'], os.path.join(out, 'weak.spice'), 0.25)
+        # 0.1: apstep_lsup_1 (issue 17) still switches at VDD 0.90 V; a tenth of its pull-downs
+        # (0.3 um, the width of its latch PMOS) no longer switches at 1.20 V
+        weak, _ = studies.weaken_pulldowns(s['netlist'], s['subckt'], os.path.join(out, 'weak.spice'), 0.1)
         pool = studies.mc_pool(libs, a.j)
         try:
             pw = studies.mc_runs(dict(s, netlist=weak), 1.2, 2, os.path.join(out, 'mcw'), seed0=7, pool=pool)

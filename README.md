@@ -40,8 +40,8 @@ their own sources by the same generator in the row frame
 
 | cell | function | size |
 |---|---|---|
-| `apstep_lsup_1`, `_2`, `_4` | 1.2 V -> 3.3 V, non-inverting, drives 1, 2, 4 | 24 / 28 / 32 sites, 2 rows |
-| `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 28 sites, 2 rows |
+| `apstep_lsup_1`, `_2`, `_4` | 1.2 V -> 3.3 V, non-inverting, drives 1, 2, 4 | 26 / 30 / 36 sites, 2 rows |
+| `apstep_lsupen_1` | the same with `ISO` (3.3 V domain): `ISO` = 1 holds X = 0 with no crowbar while VDD is off or ramping | 32 sites, 2 rows |
 | `apstep_lsdn_1`, `_2` | 3.3 V -> 1.2 V (thick-oxide input stage on VDD), no IOVDD pin | 17 / 21 sites, 1 row |
 | `apstep_lswr_1`, `_2` | wide-range core shifter: A in a VDDL domain (0.4 .. 1.32 V, second supply pin `VDDL`, USE POWER, Metal2) -> X in VDD, thin oxide only, drives 1 and 2 | 31 sites, 1 row |
 
@@ -68,7 +68,13 @@ family with the drive order checked (`apstep_lsup_2` faster than `_1` from
 10 fF; test `integration.rowcell.drive_order`). `make stress-report` writes
 `reports/stress.md`: every device of every cell on every terminal pair against
 its oxide's limit (thin 1.32 V, thick 3.63 V) over the same benches at ff
-(`flow/spice/stress.py`; test `integration.rowcell.stress`).
+(`flow/spice/stress.py`; test `integration.rowcell.stress`). The cells report also
+checks the up shifters' power-down (X stays at 0 V while VDD is off or floating; test
+`integration.rowcell.power_seq`) and writes issue 17's targets
+(`reports/targets/upshift.json`). `make shifter-study`
+writes `reports/shifter_study.md`: the up-shifter circuits considered, at
+schematic level beside the kit's cell, why the drawn one was chosen and what
+limits the targets not met.
 
 ## Row cells in your own ORFS design
 
