@@ -10,7 +10,8 @@
 #                          reports/montecarlo.md + reports/montecarlo/<cell>.png (committed);
 #                          every run in $(BUILD)/studies/montecarlo.json. About 8 min on 8 cores.
 #   make shifter-study     issue 17: the up-shifter candidates (flow/spice/shifter_candidates/) at
-#                          schematic level beside the kit's LevelUp, the drawn one extracted ->
+#                          schematic level beside the kit's LevelUp, on the ideal bench and the fair
+#                          one (A through the kit's sg13g2_buf_1), the drawn one extracted ->
 #                          reports/shifter_study.md (committed); $(BUILD)/reports/shifter_study.json.
 #                          About 1.5 min on 3 cores (warm grader cache).
 #   make bench-montecarlo  the time of 200 Monte Carlo runs of one cell (bench/montecarlo_bench.py)

@@ -28,13 +28,23 @@ Conditions (defaults):
     load     10 fF from X to ground
     input    ideal voltage source, 0..VDD, 50 % duty square wave, period 20 ns,
              edges 50 ps 10-90 % (linear ramp, i.e. 62.5 ps 0-100 %)
+    driver   none (the source drives A).  With driver=Driver(...) (the fair bench,
+             --driver): the source drives a real gate on VDD (the kit's sg13g2_buf_1, cut
+             at run time out of the kit's stdcell SPICE netlist) and that gate drives A, so
+             a cell whose input is a transistor's source (not only a gate) pays for what
+             it takes from its driver: the delays are measured from the source's 50 %
+             point (the driver's delay included, the same for every cell), the driver's
+             supply current is in VDD's energy, and the energy the source delivers to the
+             driver's input is counted (E_*_IN_J, added into E_*_total_J).  A's swing
+             (a_min / a_max) is reported: the driver's thin devices see it.
 
 Measurements (all from one transient of two input periods after a 5 ns settle, the
 second period is measured; plus DC sweeps):
     tpd_rise / tpd_fall   A 50 % of VDD -> X 50 % of IOVDD (X rising / X falling)
     tr_out / tf_out       X 10-90 % rise / 90-10 % fall time
     duty_out              X high time / period (input duty is exactly 50 %)
-    E_rise_* / E_fall_*   energy drawn from VDD, IOVDD and total, integrated over the
+    E_rise_* / E_fall_*   energy drawn from VDD, IOVDD (and the input source with a
+                          driver) and total, integrated over the
                           half period that starts at the input edge causing the output
                           edge (includes the 10 fF load: C*IOVDD^2 per rising X, and
                           the static leakage over the half period, negligible)
@@ -81,6 +91,7 @@ CODES = {
     'APS-BENCH-003': 'a role is on no port of the subckt',
     'APS-BENCH-004': 'unknown shift (up or down)',
     'APS-BENCH-005': 'unknown corner (not in CORNERS)',
+    'APS-BENCH-006': 'the driver cell is not in the kit\'s stdcell SPICE netlist or has other ports',
 }
 
 
@@ -108,6 +119,49 @@ SUB_RE = re.compile(r'^(sub!?|vsub|vsubs|substrate|ptap|bulk|gnd!?|sub)$', re.I)
 def kit_dir():
     root = os.environ.get('PDK_ROOT', '/opt/pdk')
     return os.path.join(root, 'ihp-sg13g2')
+
+
+STDCELL_SPICE = ('libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')
+DEFAULT_DRIVER = 'sg13g2_buf_1'
+
+
+class Driver:
+    """A kit standard cell between the bench's source and A (the fair bench).
+
+    cell: a subckt of the kit's stdcell SPICE netlist with ports A (input), X or Y
+    (output), VDD, VSS, as every kit buffer and inverter has; it is cut out at run time
+    into the run folder (never copied into the repository). An inverting driver (Y)
+    gets the source's complement, so A still rises on the source's rising edge."""
+
+    def __init__(self, cell=DEFAULT_DRIVER):
+        self.cell = cell
+        self.source = os.path.join(kit_dir(), *STDCELL_SPICE)
+
+    def cut(self, run_dir):
+        keep, on = [], False
+        with open(self.source) as f:
+            for line in f:
+                if line.lower().startswith('.subckt %s ' % self.cell.lower()):
+                    on = True
+                if on:
+                    keep.append(line)
+                    if line.lower().startswith('.ends'):
+                        break
+        if not keep:
+            raise BenchError('APS-BENCH-006', '%s has no .subckt %s' % (self.source, self.cell))
+        ports = keep[0].split()[2:]
+        roles = {'a': 'ain', 'x': 'a', 'y': 'a', 'vdd': 'vdd', 'vss': 'vss'}
+        bad = [p for p in ports if p.lower() not in roles]
+        if bad or len(ports) != 4:
+            raise BenchError('APS-BENCH-006', '%s: .subckt %s has ports %s; a driver needs A, X or Y, VDD, '
+                             'VSS' % (self.source, self.cell, ports))
+        self.inverting = any(p.lower() == 'y' for p in ports)
+        self.nodes = [roles[p.lower()] for p in ports]
+        path = os.path.join(run_dir, 'driver.spice')
+        with open(path, 'w') as f:
+            f.write('* cut at run time from %s\n' % self.source)
+            f.writelines(keep)
+        return path
 
 
 def read_logical_lines(path):
@@ -214,7 +268,7 @@ def swings(cond, shift='up'):
 
 
 def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period,
-               extra_lines=(), shift='up'):
+               extra_lines=(), shift='up', driver=None):
     k = kit_dir()
     mdl = os.path.join(k, 'libs.tech', 'ngspice', 'models')
     temp = cond['temp']
@@ -239,13 +293,23 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.append('VVDD vdd 0 %g' % cond['vdd'])
     L.append('VIOVDD iovdd 0 %g' % cond['iovdd'])
     L.append('VVSS vss 0 0')
-    L.append('VA a 0 DC 0 PULSE(0 %g %g %g %g %g %g)' % (vin, t0, ramp, ramp, pw, period))
+    src = 'a'
+    if driver is not None:
+        # the fair bench: the source drives the driver's input (ain), the driver drives A
+        L.insert(L.index('.include %s' % os.path.basename(netlist_copy)) + 1, '.include driver.spice')
+        src = 'ain'
+        lo, hi = (vin, 0) if driver.inverting else (0, vin)
+        L.append('VA ain 0 DC %g PULSE(%g %g %g %g %g %g %g)' % (lo, lo, hi, t0, ramp, ramp, pw, period))
+        L.append('XDRV %s %s' % (' '.join(driver.nodes), driver.cell))
+    else:
+        L.append('VA a 0 DC 0 PULSE(0 %g %g %g %g %g %g)' % (vin, t0, ramp, ramp, pw, period))
     L.append('CL x 0 %g' % load)
     L.append('XDUT %s %s' % (' '.join(nodes), subckt))
     L.append('.control')
     L.append('set noaskquit')
     # DC: both input states, sweeping up then down (bistable core: both directions)
-    L.append('dc VA 0 %g %g' % (vin, vin))
+    inv = driver is not None and driver.inverting
+    L.append('dc VA %g %g %g' % ((vin, 0, -vin) if inv else (0, vin, vin)))
     L.append('let idd = -i(VVDD)')
     L.append('let iio = -i(VIOVDD)')
     L.append('let vxx = v(x)')
@@ -253,7 +317,7 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
                     ('iio_hi', 'iio', 1), ('vx_up_lo', 'vxx', 0), ('vx_up_hi', 'vxx', 1)):
         L.append('let %s = %s[%d]' % (n, v, i))
         L.append('echo RESULT %s $&%s' % (n, n))
-    L.append('dc VA %g 0 %g' % (vin, -vin))
+    L.append('dc VA %g %g %g' % ((0, vin, vin) if inv else (vin, 0, -vin)))
     L.append('let vyy = v(x)')
     L.append('let vx_dn_hi = vyy[0]')
     L.append('let vx_dn_lo = vyy[1]')
@@ -263,8 +327,9 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.append('let iddt = -i(VVDD)')
     L.append('let iiot = -i(VIOVDD)')
     va, vx = vin / 2, vout / 2
-    L.append('meas tran tpdr trig v(a) val=%g rise=2 targ v(x) val=%g rise=2' % (va, vx))
-    L.append('meas tran tpdf trig v(a) val=%g fall=2 targ v(x) val=%g fall=2' % (va, vx))
+    er, ef = ('fall', 'rise') if inv else ('rise', 'fall')   # the source's edge for A rising / falling
+    L.append('meas tran tpdr trig v(%s) val=%g %s=2 targ v(x) val=%g rise=2' % (src, va, er, vx))
+    L.append('meas tran tpdf trig v(%s) val=%g %s=2 targ v(x) val=%g fall=2' % (src, va, ef, vx))
     L.append('meas tran trx trig v(x) val=%g rise=2 targ v(x) val=%g rise=2' % (0.1 * vout, 0.9 * vout))
     L.append('meas tran tfx trig v(x) val=%g fall=2 targ v(x) val=%g fall=2' % (0.9 * vout, 0.1 * vout))
     L.append('meas tran tx_r when v(x)=%g rise=2' % vx)
@@ -274,6 +339,15 @@ def build_deck(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period
     L.append('meas tran qio_r integ iiot from=%g to=%g' % (tr2, tf2))
     L.append('meas tran qdd_f integ iddt from=%g to=%g' % (tf2, tstop))
     L.append('meas tran qio_f integ iiot from=%g to=%g' % (tf2, tstop))
+    if driver is not None:
+        # energy the source delivers (into the driver's input), and A's swing
+        L.append('let pin = -v(ain)*i(VA)')
+        L.append('meas tran ein_r integ pin from=%g to=%g' % (tr2, tf2))
+        L.append('meas tran ein_f integ pin from=%g to=%g' % (tf2, tstop))
+        L.append('meas tran a_min min v(a) from=%g to=%g' % (t0, tstop))
+        L.append('meas tran a_max max v(a) from=%g to=%g' % (t0, tstop))
+        for n in ('ein_r', 'ein_f', 'a_min', 'a_max'):
+            L.append('echo RESULT %s $&%s' % (n, n))
     # settled levels: last 20 % of each half period
     h = period / 2
     L.append('meas tran xhi_min min v(x) from=%g to=%g' % (tf2 - 0.2 * h, tf2))
@@ -305,7 +379,9 @@ def parse_results(log):
 def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
               edge1090=50e-12, period=20e-9, build_dir=None, rail_tol=0.05,
               inverting=False, tag=None, vdd=None, iovdd=None, temp=None,
-              extra_lines=(), timeout=600, shift='up'):
+              extra_lines=(), timeout=600, shift='up', driver=None):
+    if driver is not None and shift != 'up':
+        raise BenchError('APS-BENCH-006', 'a driver on VDD drives an up shifter\'s input only')
     if corner not in CORNERS:
         raise BenchError('APS-BENCH-005', 'corner must be one of %s' % list(CORNERS))
     cond = dict(CORNERS[corner])
@@ -329,8 +405,10 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     shutil.copy(os.path.join(k, 'libs.tech', 'ngspice', '.spiceinit'), os.path.join(run, '.spiceinit'))
     ncopy = os.path.join(run, 'dut.spice')
     copy_netlist(netlist, ncopy)
+    if driver is not None:
+        driver.cut(run)
     deck, times = build_deck(ncopy, name, nodes, cond, corner, load, edge1090, period, extra_lines,
-                             shift)
+                             shift, driver)
     deck_path = os.path.join(run, 'bench.sp')
     with open(deck_path, 'w') as f:
         f.write(deck)
@@ -379,9 +457,15 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     out['E_rise_IOVDD_J'] = en(g('qio_r'), vi)
     out['E_fall_VDD_J'] = en(g('qdd_f'), vd)
     out['E_fall_IOVDD_J'] = en(g('qio_f'), vi)
+    if driver is not None:
+        out['driver'] = driver.cell
+        out['E_rise_IN_J'], out['E_fall_IN_J'] = g('ein_r'), g('ein_f')
+        out['a_min_V'], out['a_max_V'] = g('a_min'), g('a_max')
     for e in ('rise', 'fall'):
-        a, b = out['E_%s_VDD_J' % e], out['E_%s_IOVDD_J' % e]
-        out['E_%s_total_J' % e] = None if a is None or b is None else a + b
+        parts = [out['E_%s_VDD_J' % e], out['E_%s_IOVDD_J' % e]]
+        if driver is not None:
+            parts.append(out['E_%s_IN_J' % e])
+        out['E_%s_total_J' % e] = None if any(x is None for x in parts) else sum(parts)
     out['I_static_VDD_A_lo'] = g('idd_lo')
     out['I_static_VDD_A_hi'] = g('idd_hi')
     out['I_static_IOVDD_A_lo'] = g('iio_lo')
@@ -458,6 +542,9 @@ def main(argv=None):
     ap.add_argument('--inverting', action='store_true')
     ap.add_argument('--down', action='store_true',
                     help='down shifter: A swings 0..IOVDD, X 0..VDD (IOVDD port optional)')
+    ap.add_argument('--driver', nargs='?', const=DEFAULT_DRIVER, default=None,
+                    help='fair bench: the source drives A through this kit stdcell on VDD (default %s)'
+                    % DEFAULT_DRIVER)
     ap.add_argument('--build-dir', default=None, help='default build/spice under the repo')
     ap.add_argument('--tag', default=None, help='run sub-folder name (default SUBCKT_CORNER)')
     ap.add_argument('--json', action='store_true')
@@ -471,7 +558,8 @@ def main(argv=None):
     try:
         res = run_bench(a.netlist, a.subckt, a.corner, pins, ties, a.load, a.edge, a.period,
                         a.build_dir, a.rail_tol, a.inverting, a.tag, a.vdd, a.iovdd, a.temp,
-                        shift='down' if a.down else 'up')
+                        shift='down' if a.down else 'up',
+                        driver=Driver(a.driver) if a.driver else None)
     except FlowError as e:
         log.error('%s', e)
         return 2
@@ -486,9 +574,13 @@ def main(argv=None):
             si(res['tpd_rise_s'], 's'), si(res['tpd_fall_s'], 's'), si(res['tr_out_s'], 's'),
             si(res['tf_out_s'], 's'),
             'n/a' if res['duty_out'] is None else '%.2f %%' % (100 * res['duty_out'])))
+        if res.get('driver'):
+            print('  driver %s (delays from its input); A swings %s .. %s' % (
+                res['driver'], si(res['a_min_V'], 'V'), si(res['a_max_V'], 'V')))
         for e in ('rise', 'fall'):
-            print('  E %s: VDD %s  IOVDD %s  total %s' % (
+            print('  E %s: VDD %s  IOVDD %s%s  total %s' % (
                 e, si(res['E_%s_VDD_J' % e], 'J'), si(res['E_%s_IOVDD_J' % e], 'J'),
+                '  input %s' % si(res['E_%s_IN_J' % e], 'J') if res.get('driver') else '',
                 si(res['E_%s_total_J' % e], 'J')))
         print('  I static A=0: VDD %s IOVDD %s;  A=1: VDD %s IOVDD %s' % (
             si(res['I_static_VDD_A_lo'], 'A'), si(res['I_static_IOVDD_A_lo'], 'A'),

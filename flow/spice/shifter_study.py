@@ -12,6 +12,11 @@ run on the bench of reports/cells.md (flow/spice/ls_bench.py: 10 fF, 50 ps edges
 of grader.labs_report.KIT_LAB) at tt and ss, once at tt with VDD 0.90 V (the issue's minimum
 working VDD), and through the power-sequencing bench (flow/spice/power_seq.py) at tt with A
 held low and following VDD: X while VDD is off and with VDD floating.
+Every candidate and the kit also run on the fair bench (ls_bench's driver: the source drives
+the kit's sg13g2_buf_1 on VDD, which drives A; delays from the source, the driver's supply
+and the source's energy counted) at the same corners and at VDD 0.90 V: a cell whose input
+is a transistor's source (candidate source_driven) takes current and delay from its driver,
+which an ideal source would hide. Both benches are reported side by side.
 A candidate marked drawn=CELL is also measured as laid out: the row cell built from
 cells/CELL/CELL.symlay, extracted by Magic with every parasitic C (flow/spice/rowcells.py),
 beside the kit's extracted cell measured by the grader (the numbers of reports/cells.md).
@@ -46,6 +51,8 @@ KIT_PINS = {'A': 'i', 'X': 'o', 'VDD': 'vdd', 'IOVDD': 'iovdd', 'VSS': 'vss'}
 CORNERS = ('tt', 'ss')
 LOW_VDD = 0.90          # issue 17: still switching at VDD 0.90 V at tt
 GATE_CORNERS = ('tt', 'ss', 'ff')
+BENCHES = ('ideal', 'fair')  # A from the source / through FAIR_DRIVER (ls_bench.Driver)
+FAIR_DRIVER = ls_bench.DEFAULT_DRIVER
 
 
 class StudyError(Exception):
@@ -183,11 +190,13 @@ def measure(work, builder, jobs):
     subjects = [{'name': c['name'], 'netlist': c['netlist'], 'subckt': c['subckt'], 'pins': None} for c in cands]
     subjects.append({'name': 'kit ' + KIT_CELL, 'netlist': knet, 'subckt': KIT_CELL, 'pins': KIT_PINS})
 
-    def bench_one(s, corner, vdd=None):
-        tag = '%s_%s%s' % (s['subckt'], corner, '' if vdd is None else '_%dmV' % round(vdd * 1000))
+    def bench_one(s, corner, vdd=None, kind='ideal', folder='bench'):
+        tag = '%s_%s%s%s' % (s['subckt'], corner, '' if vdd is None else '_%dmV' % round(vdd * 1000),
+                             '' if kind == 'ideal' else '_' + kind)
         return ls_bench.run_bench(s['netlist'], s['subckt'], corner, pins=s['pins'], load=bench['load_F'],
                                   edge1090=bench['input_edge_10_90_s'], period=bench['period_s'],
-                                  build_dir=os.path.join(work, 'bench'), rail_tol=bench['rail_tol'], tag=tag, vdd=vdd)
+                                  build_dir=os.path.join(work, folder), rail_tol=bench['rail_tol'], tag=tag, vdd=vdd,
+                                  driver=ls_bench.Driver(FAIR_DRIVER) if kind == 'fair' else None)
 
     def seq_one(s, a_case):
         return power_seq.run(s['netlist'], s['subckt'], 'tt', s['pins'], {}, 'up', a_case,
@@ -203,27 +212,32 @@ def measure(work, builder, jobs):
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         fl = {k: ex.submit(device_limits, work, k) for k in GATE_CORNERS}
-        fb = {(s['name'], k): ex.submit(bench_one, s, k) for s in subjects for k in CORNERS}
-        fv = {s['name']: ex.submit(bench_one, s, 'tt', LOW_VDD) for s in subjects}
+        fb = {(s['name'], k, b): ex.submit(bench_one, s, k, None, b) for s in subjects for k in CORNERS for b in BENCHES}
+        fv = {(s['name'], b): ex.submit(bench_one, s, 'tt', LOW_VDD, b) for s in subjects for b in BENCHES}
         fs = {(s['name'], a): ex.submit(seq_one, s, a) for s in subjects for a in power_seq.a_cases('up')}
-        fx = {(cell, k): ex.submit(ls_bench.run_bench, p['netlist'], cell, k, load=bench['load_F'],
-                                   edge1090=bench['input_edge_10_90_s'], period=bench['period_s'],
-                                   build_dir=os.path.join(work, 'bench_extracted'), rail_tol=bench['rail_tol'],
-                                   tag='%s_%s' % (cell, k))
-              for cell, p in preps.items() for k in CORNERS}
+        fx = {(cell, k, b): ex.submit(bench_one, {'netlist': p['netlist'], 'subckt': cell, 'pins': None}, k, None, b,
+                                      'bench_extracted')
+              for cell, p in preps.items() for k in CORNERS for b in BENCHES}
+        # the kit's extracted cell on the fair bench (its ideal-bench numbers are the grader's)
+        kx = {'netlist': kit['netlist'], 'subckt': kit['cell'], 'pins': kit['pins']}
+        fk = {k: ex.submit(bench_one, kx, k, None, 'fair', 'bench_extracted') for k in CORNERS} if kit.get('netlist') else {}
         out = {'bench': {k: bench[k] for k in ('load_F', 'input_edge_10_90_s', 'period_s', 'rail_tol')},
+               'fair_driver': FAIR_DRIVER,
                'corners': list(CORNERS), 'low_vdd': LOW_VDD, 'kit_netlist_source': ksrc,
                'device_limits_A_per_um': {k: f.result() for k, f in fl.items()},
                'candidates': [], 'kit': {}}
         for s in subjects:
             seq = {a: fs[(s['name'], a)].result() for a in power_seq.a_cases('up')}
-            row = {'schematic': {k: fb[(s['name'], k)].result() for k in CORNERS},
-                   'low_vdd': fv[s['name']].result(),
+            row = {'schematic': {k: fb[(s['name'], k, 'ideal')].result() for k in CORNERS},
+                   'low_vdd': fv[(s['name'], 'ideal')].result(),
+                   'fair': {'schematic': {k: fb[(s['name'], k, 'fair')].result() for k in CORNERS},
+                            'low_vdd': fv[(s['name'], 'fair')].result()},
                    'power_seq': {a: {'x_off1_max': r['windows']['off1']['x_max'], 'x_floating': r['floating']['x'],
                                      'x_up_max': r['windows']['up']['x_max'], 'io_peak': r['io_peak'],
                                      'complete': r['complete']} for a, r in seq.items()}}
             if s['name'].startswith('kit '):
                 row['extracted'] = {k: kit['metrics'].get(k) for k in CORNERS}
+                row['fair']['extracted'] = {k: f.result() for k, f in fk.items()}
                 row['area'] = kit_area
                 out['kit'] = row
             else:
@@ -231,7 +245,8 @@ def measure(work, builder, jobs):
                 row.update({k: c[k] for k in ('name', 'title', 'idea', 'devices', 'drawn', 'subckt')})
                 row['netlist'] = os.path.relpath(c['netlist'], REPO)
                 if c['drawn']:
-                    row['extracted'] = {k: fx[(c['drawn'], k)].result() for k in CORNERS}
+                    row['extracted'] = {k: fx[(c['drawn'], k, 'ideal')].result() for k in CORNERS}
+                    row['fair']['extracted'] = {k: fx[(c['drawn'], k, 'fair')].result() for k in CORNERS}
                     row['outline'] = preps[c['drawn']]['outline']
                 out['candidates'].append(row)
     return out
@@ -261,6 +276,15 @@ def _edges(m):
     if not m or not m.get('functional'):
         return 'fails'
     return '%s / %s' % (_ps(m['tpd_rise_s']), _ps(m['tpd_fall_s']))
+
+
+def _wps(m):
+    return 'fails' if worse(m or {}) is None else _ps(worse(m))
+
+
+def _sum2(m, supply):
+    a, b = m.get('E_rise_%s_J' % supply), m.get('E_fall_%s_J' % supply)
+    return 'n/a' if a is None or b is None else '%.0f' % ((a + b) * 1e15)
 
 
 def _ratio(a, b):
@@ -306,6 +330,13 @@ def study_md(d):
          'parasitic C) beside the kit\'s extracted cell: the numbers of reports/cells.md. Raw data: '
          '`build/reports/shifter_study.json`.' % (b['load_F'] * 1e15, b['input_edge_10_90_s'] * 1e12,
                                                    b['period_s'] * 1e9, KIT_CELL, d['low_vdd']), '',
+         'Two benches. **Ideal**: A is driven by an ideal voltage source (the bench of reports/cells.md and of '
+         'the issue\'s targets). **Fair**: the same source drives the kit\'s `%s` on VDD and that drives A, for '
+         'every candidate and for the kit\'s cell: delays are measured from the source\'s 50 %% point (the '
+         'driver\'s own delay is in every number alike), the energy counts the driver\'s supply current (in VDD) '
+         'and what the source delivers to the driver\'s input. An ideal source hides what a cell takes from its '
+         'driver; a cell whose input is a transistor\'s source (`source_driven`) takes the most.' % d['fair_driver'],
+         '',
          '## What bounds every candidate', '',
          'Drain current per um of width (one DC point per corner): a thick NMOS (L 0.45 um) whose gate is driven '
          'from the 1.2 V domain (Vgs = VDD, Vds = IOVDD/2), a thin NMOS (L 0.13 um, Vgs = VDD, Vds = VDD/2) and a '
@@ -345,12 +376,44 @@ def study_md(d):
             _edges(r['low_vdd']), _pd(r, vio),
             _ratio(worse(s['tt']), worse(ks['tt'])), _ratio(worse(s['ss']), worse(ks['ss'])),
             _ratio(e_cycle(s['tt']), e_cycle(ks['tt']))))
+    L += ['', '## Both benches side by side (schematic)', '',
+          'Worse edge (ps) and energy per cycle (fJ), ideal / fair; "fails": no full-swing output within the '
+          'bench. Ratios against the kit\'s cell on the same bench.', '',
+          '| candidate | tt worse edge | ss worse edge | E / cycle tt | VDD %.2f V tt, worse edge | vs kit tt | '
+          'vs kit ss | E vs kit tt |' % d['low_vdd'], '|---|---:|---:|---:|---:|---:|---:|---:|']
+    kf = kit['fair']['schematic']
+    for r in rows:
+        s, f = r['schematic'], r['fair']['schematic']
+        name = r['name'] if r['name'].startswith('kit') else '`%s`' % r['name']
+        L.append('| %s | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s |' % (
+            name, _wps(s['tt']), _wps(f['tt']), _wps(s['ss']), _wps(f['ss']), _fj(e_cycle(s['tt'])),
+            _fj(e_cycle(f['tt'])), _wps(r['low_vdd']), _wps(r['fair']['low_vdd']),
+            _ratio(worse(s['tt']), worse(ks['tt'])), _ratio(worse(f['tt']), worse(kf['tt'])),
+            _ratio(worse(s['ss']), worse(ks['ss'])), _ratio(worse(f['ss']), worse(kf['ss'])),
+            _ratio(e_cycle(s['tt']), e_cycle(ks['tt'])), _ratio(e_cycle(f['tt']), e_cycle(kf['tt']))))
+    L += ['', '## Fair bench (schematic)', '',
+          'Energy per cycle at tt split by where it comes from: VDD (the driver and any VDD device of the cell), '
+          'IOVDD, and the source (into the driver\'s input). A swing: the lowest and highest A reaches at tt '
+          '(the driver\'s thin devices see it).', '',
+          '| candidate | tt rise / fall (ps) | ss rise / fall (ps) | E / cycle tt: VDD + IOVDD + source = total (fJ) | '
+          'VDD %.2f V, tt (ps) | A swing tt (V) |' % d['low_vdd'], '|---|---:|---:|---|---:|---:|']
+    for r in rows:
+        f = r['fair']['schematic']
+        t = f['tt']
+        name = r['name'] if r['name'].startswith('kit') else '`%s`' % r['name']
+        parts = [_sum2(t, 'VDD'), _sum2(t, 'IOVDD'), _sum2(t, 'IN')]
+        L.append('| %s | %s | %s | %s + %s + %s = %s | %s | %s |' % (
+            name, _edges(f['tt']), _edges(f['ss']), parts[0], parts[1], parts[2], _fj(e_cycle(t)),
+            _edges(r['fair']['low_vdd']),
+            'n/a' if t.get('a_min_V') is None else '%.2f .. %.2f' % (t['a_min_V'], t['a_max_V'])))
     L += ['', 'What each candidate is (from its netlist):', '']
     for r in d['candidates']:
         L.append('- `%s` (`%s`): %s. %s' % (r['name'], r['netlist'], r['title'], r['idea']))
     L.append('')
     drawn = [r for r in d['candidates'] if r.get('drawn')]
     L += ['## Drawn: extracted layout beside the kit', '',
+          'Ideal bench (the numbers of reports/cells.md, the kit\'s cell measured by the grader), then the fair '
+          'bench on the same extracted netlists.', '',
           '| cell (candidate) | area (um^2) | tt rise / fall (ps) | ss rise / fall (ps) | E / cycle tt (fJ) | '
           'worse edge vs kit, tt / ss | E vs kit, tt | area vs kit |', '|---|---:|---:|---:|---:|---:|---:|---:|']
     ke = kit['extracted']
@@ -364,6 +427,17 @@ def study_md(d):
             _ratio(e_cycle(x['tt']), e_cycle(ke['tt'])), _ratio(o['area_um2'], ka)))
     L.append('| kit `%s` | %s (drawn extent) | %s | %s | %s | 1 | 1 | 1 |' % (
         KIT_CELL, 'n/a' if ka is None else '%.2f' % ka, _edges(ke['tt']), _edges(ke['ss']), _fj(e_cycle(ke['tt']))))
+    kfe = kit['fair'].get('extracted') or {}
+    L += ['', '| fair bench | tt rise / fall (ps) | ss rise / fall (ps) | E / cycle tt (fJ) | worse edge vs kit, '
+          'tt / ss | E vs kit, tt |', '|---|---:|---:|---:|---:|---:|']
+    for r in drawn:
+        x = r['fair']['extracted']
+        L.append('| `%s` (`%s`) | %s | %s | %s | %s / %s | %s |' % (
+            r['drawn'], r['name'], _edges(x['tt']), _edges(x['ss']), _fj(e_cycle(x['tt'])),
+            _ratio(worse(x['tt']), worse(kfe.get('tt') or {})), _ratio(worse(x['ss']), worse(kfe.get('ss') or {})),
+            _ratio(e_cycle(x['tt']), e_cycle(kfe.get('tt') or {}))))
+    L.append('| kit `%s` | %s | %s | %s | 1 | 1 |' % (
+        KIT_CELL, _edges(kfe.get('tt')), _edges(kfe.get('ss')), _fj(e_cycle(kfe.get('tt') or {}))))
     L.append('')
     L += ['## Why the drawn candidate', '']
     L += why(d)
@@ -380,23 +454,50 @@ def why(d):
     if not drawn:
         return ['No candidate is drawn yet.']
     w = drawn[0]
-    ws = w['schematic']
-    out.append('- `%s` is drawn as `%s`: of the candidates with eight devices (the area target leaves no room '
-               'for more) it has the best worse-edge delay at ss (%s ps against the kit\'s %s ps) while it still '
-               'switches at VDD %.2f V (%s ps) and holds X at 0 with VDD off and floating.' % (
-                   w['name'], w['drawn'], _ps(worse(ws['ss'])), _ps(worse(ks['ss'])), d['low_vdd'],
-                   _edges(w['low_vdd'])))
+    ws, wf = w['schematic'], w['fair']['schematic']
+    lv = d['low_vdd']
+
+    def fair_ok(r):
+        return r['fair']['low_vdd'].get('functional')
+
+    # the claim for the drawn one, checked against the numbers: among the candidates with
+    # at most its device count that still switch at the low VDD on the fair bench, the
+    # best fair-bench worse edge at ss
+    peers = [r for r in d['candidates'] if len(r['devices']) <= len(w['devices']) and fair_ok(r)
+             and worse(r['fair']['schematic']['ss']) is not None]
+    best = min(peers, key=lambda r: worse(r['fair']['schematic']['ss'])) if peers else None
+    if best is w:
+        out.append('- `%s` is drawn as `%s`: of the candidates with at most %d devices (the area target leaves no '
+                   'room for more) that still switch at VDD %.2f V from a real driver, it has the best worse-edge '
+                   'delay at ss on the fair bench (%s ps against the kit\'s %s ps; ideal bench %s against %s) and '
+                   'holds X at 0 with VDD off and floating.' % (
+                       w['name'], w['drawn'], len(w['devices']), lv, _ps(worse(wf['ss'])),
+                       _ps(worse(d['kit']['fair']['schematic']['ss'])), _ps(worse(ws['ss'])), _ps(worse(ks['ss']))))
+    else:
+        out.append('- `%s` is drawn as `%s`; on these numbers %s (fair bench, ss worse edge, among the candidates '
+                   'with at most %d devices that switch at VDD %.2f V from a real driver).' % (
+                       w['name'], w['drawn'],
+                       'none of them qualifies' if best is None else '`%s` is faster' % best['name'],
+                       len(w['devices']), lv))
     for name, r in c.items():
         if r is w:
             continue
-        s = r['schematic']
+        s, f = r['schematic'], r['fair']['schematic']
         pts = []
-        if worse(s['ss']) is not None and worse(ws['ss']) is not None:
-            pts.append('ss worse edge %s ps' % _ps(worse(s['ss'])))
-        pts.append('E %s fJ' % _fj(e_cycle(s['tt'])))
+        pts.append('ss worse edge %s ps ideal / %s ps fair' % (_wps(s['ss']), _wps(f['ss'])))
+        pts.append('E %s / %s fJ' % (_fj(e_cycle(s['tt'])), _fj(e_cycle(f['tt']))))
         pts.append('%d devices' % len(r['devices']))
-        if not r['low_vdd'].get('functional'):
-            pts.append('fails at VDD %.2f V' % d['low_vdd'])
+        ok_i, ok_f = r['low_vdd'].get('functional'), fair_ok(r)
+        if ok_i and not ok_f:
+            pts.append('switches at VDD %.2f V only from an ideal source' % lv)
+        elif not ok_i and not ok_f:
+            pts.append('fails at VDD %.2f V' % lv)
+        beats = [k for k in CORNERS if worse(s[k]) is not None and worse(ws[k]) is not None
+                 and worse(s[k]) < worse(ws[k])]
+        loses = [k for k in CORNERS if worse(f[k]) is None or worse(wf[k]) is not None and worse(f[k]) > worse(wf[k])]
+        if beats and loses:
+            pts.append('faster than `%s` at %s on the ideal bench but slower at %s on the fair one' % (
+                w['name'], '/'.join(beats), '/'.join(loses)))
         out.append('- `%s`: %s.' % (name, ', '.join(pts)))
     out.append('- Layout parasitics: the extracted cell is slower and spends more than its schematic (table above); '
                'the drawn area, the routing of the latch nodes and the drain area of the wide pull-downs set the '

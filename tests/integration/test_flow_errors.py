@@ -38,6 +38,10 @@ def main():
     expect("ls_bench: a port with no role -> APS-BENCH-002",
            lambda: ls_bench.map_ports(ls_bench.subckt_ports(net, "cell")[1], {r: r for r in ls_bench.ROLES}, {}),
            "APS-BENCH-002")
+    expect("ls_bench: a driver the kit's stdcell netlist lacks -> APS-BENCH-006",
+           lambda: ls_bench.Driver("no_such_cell").cut(tmp), "APS-BENCH-006")
+    expect("ls_bench: a driver on a down shifter's input -> APS-BENCH-006",
+           lambda: ls_bench.run_bench(net, "cell", shift="down", driver=ls_bench.Driver()), "APS-BENCH-006")
     expect("compare_netlists: no such subckt -> APS-NET-002", lambda: compare_netlists.compare(net, net, "other"), "APS-NET-002")
     for codes in (ls_bench.CODES, compare_netlists.CODES):
         results.append(("every code is listed once with its meaning (%s)" % ", ".join(sorted(codes)),

@@ -106,6 +106,11 @@ include(${CMAKE_SOURCE_DIR}/tests/integration/pad_segment.cmake OPTIONAL)
 # --- flow/ faults: coded exceptions (flow/errors.py), never SystemExit
 add_test(NAME integration.flow_errors
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_flow_errors.py)
+# The fair bench (ls_bench driver): counts what a cell takes from its driver, which the ideal
+# bench hides (a damaged copy with 5 kOhm from A to VSS). About 3 s.
+add_test(NAME integration.fair_bench
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_fair_bench.py
+          --out ${CMAKE_BINARY_DIR}/integration/fair_bench)
 
 # --- The apstep_edge block: ORFS with every row cell, kit DRC/LVS, damaged copies (its own file)
 include(${CMAKE_SOURCE_DIR}/tests/integration/block.cmake OPTIONAL)

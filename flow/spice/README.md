@@ -32,6 +32,12 @@
   (apstep-build), Magic extraction with parasitic C (`flow/magic/extract.py`), the outline
   (prBoundary in sites x rows of `templates/row.tmpl`); the kit's LevelUp through the
   grader (`grader/kitcell.py`, cached) on lab 1's bench.
+* `ls_bench.py --driver [CELL]` (`driver=Driver(CELL)`): the fair bench. The source drives a
+  kit standard cell on VDD (default `sg13g2_buf_1`, cut at run time out of the kit's
+  stdcell SPICE netlist) and that cell drives A: delays from the source, the driver's supply
+  current in VDD's energy, the source's own energy (`E_*_IN_J`) in the total, and A's swing.
+  An ideal source hides what a cell takes from its driver (a cell whose input is a
+  transistor's source takes the most); the up-shifter study reports both benches.
 * `ls_bench.py --down` (`shift='down'`): a down shifter, A 0..IOVDD, X 0..VDD, no IOVDD
   port needed. Up-shifter decks are unchanged.
 * `power_seq.py NETLIST --subckt C [--tie ISO=IOVDD] [--down]`: the power-sequencing bench
