@@ -17,6 +17,9 @@ the kit's sg13g2_buf_1 on VDD, which drives A; delays from the source, the drive
 and the source's energy counted) at the same corners and at VDD 0.90 V: a cell whose input
 is a transistor's source (candidate source_driven) takes current and delay from its driver,
 which an ideal source would hide. Both benches are reported side by side.
+A candidate with trial=SOURCE has a trial layout (a .symlay beside the candidates, not a library
+cell): it is built, extracted the same way and measured on both benches, so that a structure is
+judged on its layout before it replaces a cell.
 A candidate marked drawn=CELL is also measured as laid out: the row cell built from
 cells/CELL/CELL.symlay, extracted by Magic with every parasitic C (flow/spice/rowcells.py),
 beside the kit's extracted cell measured by the grader (the numbers of reports/cells.md).
@@ -66,15 +69,20 @@ def read_candidates(path=CANDIDATES):
         if not t:
             continue
         if len(t) < 2:
-            raise StudyError('%s:%d: expected NAME NETLIST [subckt=S] [drawn=CELL], found %r' % (path, n, line.strip()))
+            raise StudyError('%s:%d: expected NAME NETLIST [subckt=S] [drawn=CELL] [trial=SOURCE], found %r'
+                             % (path, n, line.strip()))
         opts = dict(x.split('=', 1) for x in t[2:] if '=' in x)
-        bad = [k for k in opts if k not in ('subckt', 'drawn')]
+        bad = [k for k in opts if k not in ('subckt', 'drawn', 'trial')]
         if bad or len(opts) != len(t) - 2:
             raise StudyError('%s:%d: unknown option %s' % (path, n, bad or t[2:]))
         net = os.path.join(REPO, t[1])
         if not os.path.isfile(net):
             raise StudyError('%s:%d: no netlist %s' % (path, n, t[1]))
-        c = {'name': t[0], 'netlist': net, 'subckt': opts.get('subckt', t[0]), 'drawn': opts.get('drawn')}
+        trial = opts.get('trial')
+        if trial and not os.path.isfile(os.path.join(REPO, trial)):
+            raise StudyError('%s:%d: no trial layout %s' % (path, n, trial))
+        c = {'name': t[0], 'netlist': net, 'subckt': opts.get('subckt', t[0]), 'drawn': opts.get('drawn'),
+             'trial': os.path.join(REPO, trial) if trial else None}
         c.update(describe(net, c['subckt']))
         out.append(c)
     return out
@@ -172,6 +180,50 @@ def device_limits(work, corner):
     return {k: r.get(k) for k in ('hv_nmos', 'lv_nmos', 'hv_pmos')}
 
 
+def trial_cell(symlay):
+    for line in open(symlay):
+        t = line.split('#')[0].split()
+        if len(t) == 2 and t[0] == 'cell':
+            return t[1]
+    raise StudyError('%s: no cell statement' % symlay)
+
+
+def build_trial(symlay, work, builder):
+    """Build a trial layout with apstep-build: dict(cell, gds, outline, source)."""
+    cell = trial_cell(symlay)
+    d = os.path.join(work, 'trials', cell)
+    os.makedirs(d, exist_ok=True)
+    gds = os.path.join(d, cell + '.gds')
+    b = builder or rowcells.BUILDER
+    p = subprocess.run([b, symlay, '--templates', rowcells.TEMPLATES, '--gds', gds], capture_output=True, text=True)
+    if p.returncode != 0 or not os.path.isfile(gds):
+        raise StudyError('apstep-build failed on %s:\n%s' % (symlay, (p.stdout + p.stderr)[-2000:]))
+    return {'cell': cell, 'gds': gds, 'dir': d, 'outline': rowcells.outline(gds, cell),
+            'source': os.path.relpath(symlay, REPO)}
+
+
+def drc_trial(t):
+    """The kit's DRC on a trial layout alone and among the kit's cells (flow/klayout/row_abutment.py,
+    as `make cells` checks a row cell): (violations alone, violations among kit cells)."""
+    from flow.errors import FlowError
+    from flow.klayout import drc, row_abutment
+    from flow.klayout.kitglue import GlueError
+    try:
+        alone = drc.run_drc(t['gds'], t['cell'], os.path.join(t['dir'], 'drc'), crash_retry=1)
+        ab = row_abutment.build(t['gds'], t['cell'], os.path.join(t['dir'], t['cell'] + '_abut.gds'))
+        among = drc.run_drc(ab['gds'], ab['top'], os.path.join(t['dir'], 'drc_abut'), crash_retry=1)
+    except (FlowError, GlueError) as e:
+        raise StudyError('the kit DRC of trial layout %s did not run: %s' % (t['source'], e))
+    return alone['total'], among['total']
+
+
+def prepare_trial(symlay, work, builder):
+    """build_trial, then extract it (Magic, every parasitic C)."""
+    t = build_trial(symlay, work, builder)
+    t['netlist'] = rowcells.extract(t['cell'], t['gds'], os.path.join(t['dir'], 'ext'))
+    return t
+
+
 def e_cycle(m):
     a, b = m.get('E_rise_total_J'), m.get('E_fall_total_J')
     return None if a is None or b is None else a + b
@@ -205,6 +257,7 @@ def measure(work, builder, jobs):
 
     drawn = {c['drawn']: c['name'] for c in cands if c['drawn']}
     preps = {cell: rowcells.prepare(cell, os.path.join(work, 'cells'), builder) for cell in drawn}
+    trials = {c['name']: prepare_trial(c['trial'], work, builder) for c in cands if c['trial']}
     kit = rowcells.kit_measure()
     from grader.labs_report import areas
     kgds = kit['gds'] if os.path.isabs(kit['gds']) else os.path.join(REPO, kit['gds'])
@@ -218,6 +271,12 @@ def measure(work, builder, jobs):
         fx = {(cell, k, b): ex.submit(bench_one, {'netlist': p['netlist'], 'subckt': cell, 'pins': None}, k, None, b,
                                       'bench_extracted')
               for cell, p in preps.items() for k in CORNERS for b in BENCHES}
+        fxv = {(cell, b): ex.submit(bench_one, {'netlist': p['netlist'], 'subckt': cell, 'pins': None}, 'tt', LOW_VDD,
+                                    b, 'bench_extracted') for cell, p in preps.items() for b in BENCHES}
+        ft = {(n, k, b, v): ex.submit(bench_one, {'netlist': t['netlist'], 'subckt': t['cell'], 'pins': None}, k, v, b,
+                                      'bench_trials')
+              for n, t in trials.items() for b in BENCHES for k, v in [(k, None) for k in CORNERS] + [('tt', LOW_VDD)]}
+        fdrc = {n: ex.submit(drc_trial, t) for n, t in trials.items()}
         # the kit's extracted cell on the fair bench (its ideal-bench numbers are the grader's)
         kx = {'netlist': kit['netlist'], 'subckt': kit['cell'], 'pins': kit['pins']}
         fk = {k: ex.submit(bench_one, kx, k, None, 'fair', 'bench_extracted') for k in CORNERS} if kit.get('netlist') else {}
@@ -248,6 +307,14 @@ def measure(work, builder, jobs):
                     row['extracted'] = {k: fx[(c['drawn'], k, 'ideal')].result() for k in CORNERS}
                     row['fair']['extracted'] = {k: fx[(c['drawn'], k, 'fair')].result() for k in CORNERS}
                     row['outline'] = preps[c['drawn']]['outline']
+                    row['extracted_low_vdd'] = {b: fxv[(c['drawn'], b)].result() for b in BENCHES}
+                if c['name'] in trials:
+                    t = trials[c['name']]
+                    row['trial'] = {'cell': t['cell'], 'source': t['source'], 'outline': t['outline'],
+                                    'drc': fdrc[c['name']].result()}
+                    for b in BENCHES:
+                        row['trial'][b] = {k: ft[(c['name'], k, b, None)].result() for k in CORNERS}
+                        row['trial'][b]['low_vdd'] = ft[(c['name'], 'tt', b, LOW_VDD)].result()
                 out['candidates'].append(row)
     return out
 
@@ -439,10 +506,77 @@ def study_md(d):
     L.append('| kit `%s` | %s | %s | %s | 1 | 1 |' % (
         KIT_CELL, _edges(kfe.get('tt')), _edges(kfe.get('ss')), _fj(e_cycle(kfe.get('tt') or {}))))
     L.append('')
+    tried = [r for r in d['candidates'] if r.get('trial')]
+    if tried:
+        L += ['## Trial layouts (not library cells)', '',
+              'A candidate\'s trial layout, built and extracted as the drawn cells are, on both benches beside the '
+              'drawn cell and the kit\'s extracted cell (same benches as the tables above). Worse edge (ps) and '
+              'energy per cycle (fJ), ideal / fair; ratios against the kit\'s extracted cell on the same bench. '
+              'Kit DRC of each trial: %s.' % '; '.join(
+                  '`%s` %d alone, %d among kit cells' % (r['trial']['cell'], r['trial']['drc'][0], r['trial']['drc'][1])
+                  for r in tried), '',
+              '| layout | area (um^2) | tt worse edge | ss worse edge | E / cycle tt | VDD %.2f V tt | vs kit tt | '
+              'vs kit ss | E vs kit tt | area vs kit |' % d['low_vdd'], '|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|']
+        kx = {'ideal': ke, 'fair': kfe}
+        for r in tried:
+            t = r['trial']
+            o = t['outline']
+            i, f = t['ideal'], t['fair']
+            L.append('| `%s` (`%s`, `%s`) | %.2f (%d x %d) | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s | '
+                     '%s / %s | %s |' % (
+                         t['cell'], r['name'], t['source'], o['area_um2'], o['sites'], o['rows'],
+                         _wps(i['tt']), _wps(f['tt']), _wps(i['ss']), _wps(f['ss']), _fj(e_cycle(i['tt'])),
+                         _fj(e_cycle(f['tt'])), _wps(i['low_vdd']), _wps(f['low_vdd']),
+                         _ratio(worse(i['tt']), worse(kx['ideal'].get('tt') or {})),
+                         _ratio(worse(f['tt']), worse(kx['fair'].get('tt') or {})),
+                         _ratio(worse(i['ss']), worse(kx['ideal'].get('ss') or {})),
+                         _ratio(worse(f['ss']), worse(kx['fair'].get('ss') or {})),
+                         _ratio(e_cycle(i['tt']), e_cycle(kx['ideal'].get('tt') or {})),
+                         _ratio(e_cycle(f['tt']), e_cycle(kx['fair'].get('tt') or {})), _ratio(o['area_um2'], ka)))
+        for r in drawn:
+            x, xf, o = r['extracted'], r['fair']['extracted'], r['outline']
+            xl = r['extracted_low_vdd']
+            L.append('| `%s` (`%s`, drawn) | %.2f (%d x %d) | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s | '
+                     '%s / %s | %s |' % (
+                         r['drawn'], r['name'], o['area_um2'], o['sites'], o['rows'], _wps(x['tt']), _wps(xf['tt']),
+                         _wps(x['ss']), _wps(xf['ss']), _fj(e_cycle(x['tt'])), _fj(e_cycle(xf['tt'])),
+                         _wps(xl['ideal']), _wps(xl['fair']),
+                         _ratio(worse(x['tt']), worse(ke['tt'])), _ratio(worse(xf['tt']), worse(kfe.get('tt') or {})),
+                         _ratio(worse(x['ss']), worse(ke['ss'])), _ratio(worse(xf['ss']), worse(kfe.get('ss') or {})),
+                         _ratio(e_cycle(x['tt']), e_cycle(ke['tt'])), _ratio(e_cycle(xf['tt']), e_cycle(kfe.get('tt') or {})),
+                         _ratio(o['area_um2'], ka)))
+        L.append('')
+        L += trial_verdict(d)
+        L.append('')
     L += ['## Why the drawn candidate', '']
     L += why(d)
     L.append('')
     return '\n'.join(L)
+
+
+def trial_verdict(d):
+    """Whether each trial layout beats the drawn cell, bench by bench (no number typed here)."""
+    drawn = [r for r in d['candidates'] if r.get('drawn')]
+    if not drawn:
+        return []
+    w = drawn[0]
+    out = []
+    for r in d['candidates']:
+        if not r.get('trial'):
+            continue
+        t = r['trial']
+        for b, label in (('ideal', 'ideal bench'), ('fair', 'fair bench')):
+            x = t[b]
+            ref = w['extracted'] if b == 'ideal' else w['fair']['extracted']
+            pts = []
+            for k in CORNERS:
+                a, c = worse(x[k]), worse(ref[k])
+                pts.append('%s %s' % (k, 'fails' if a is None else ('faster' if c is not None and a < c else 'slower')))
+            ea, ec = e_cycle(x['tt']), e_cycle(ref['tt'])
+            pts.append('energy %s' % ('n/a' if ea is None or ec is None else ('lower' if ea < ec else 'higher')))
+            pts.append('VDD %.2f V %s' % (d['low_vdd'], 'switches' if x['low_vdd'].get('functional') else 'fails'))
+            out.append('- `%s` against the drawn `%s`, %s: %s.' % (t['cell'], w['drawn'], label, ', '.join(pts)))
+    return out
 
 
 def why(d):
@@ -473,6 +607,23 @@ def why(d):
                    'holds X at 0 with VDD off and floating.' % (
                        w['name'], w['drawn'], len(w['devices']), lv, _ps(worse(wf['ss'])),
                        _ps(worse(d['kit']['fair']['schematic']['ss'])), _ps(worse(ws['ss'])), _ps(worse(ks['ss']))))
+    elif best is not None and best.get('trial'):
+        t = best['trial']
+        lost = [k for k in CORNERS if worse(t['fair'][k]) is None or worse(w['fair']['extracted'][k]) is not None
+                and worse(t['fair'][k]) > worse(w['fair']['extracted'][k])]
+        won = [k for k in CORNERS if worse(t['ideal'][k]) is not None and worse(w['extracted'][k]) is not None
+               and worse(t['ideal'][k]) < worse(w['extracted'][k])]
+        ea, ew = e_cycle(t['fair']['tt']), e_cycle(w['fair']['extracted']['tt'])
+        area = t['outline']['area_um2'] / w['outline']['area_um2']
+        verdict = ('its trial layout is slower than the drawn cell on the fair bench at %s%s, so it is not drawn'
+                   % ('/'.join(lost), ' (faster only on the ideal bench, at %s)' % '/'.join(won) if won else '')
+                   if lost else 'its trial layout is as fast as the drawn cell on the fair bench: draw it')
+        out.append('- `%s` stays drawn as `%s`. `%s` is faster at schematic level on the fair bench (ss worse edge '
+                   '%s ps against %s, among the candidates with at most %d devices that switch at VDD %.2f V from a '
+                   'real driver), but %s; the trial is %.0f %% of the drawn area and spends %s fJ against %s fJ per '
+                   'cycle (fair bench, tt).' % (
+                       w['name'], w['drawn'], best['name'], _ps(worse(best['fair']['schematic']['ss'])),
+                       _ps(worse(wf['ss'])), len(w['devices']), lv, verdict, 100 * area, _fj(ea), _fj(ew)))
     else:
         out.append('- `%s` is drawn as `%s`; on these numbers %s (fair bench, ss worse edge, among the candidates '
                    'with at most %d devices that switch at VDD %.2f V from a real driver).' % (

@@ -20,4 +20,10 @@ add_test(NAME integration.studies.grade
           --out ${CMAKE_BINARY_DIR}/integration/studies_grade --mc-runs 3)
 set_tests_properties(integration.studies.vddl_edge integration.studies.mc PROPERTIES TIMEOUT 600 PROCESSORS 2)
 set_tests_properties(integration.studies.grade PROPERTIES TIMEOUT 900 PROCESSORS 2)
+# Issue 17's up-shifter study (`make shifter-study`): its candidate list is data (damaged copies
+# refused with file and line) and every trial layout it names builds (a damaged one is refused).
+# Under a second.
+add_test(NAME integration.studies.shifter_candidates
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_shifter_study.py
+          --builder $<TARGET_FILE:apstep-build> --out ${CMAKE_BINARY_DIR}/integration/shifter_study)
 # --- end studies ----------------------------------------------------------------------

@@ -83,9 +83,21 @@ Ideal bench (the numbers of reports/cells.md, the kit's cell measured by the gra
 | `apstep_lsup_1` (`latch_wide`) | 491 / 715 | 1050 / 1330 | 576 | 0.79x / 0.67x | 0.55x |
 | kit `sg13g2_LevelUp` | 852 / 904 | 1974 / 1802 | 1046 | 1 | 1 |
 
+## Trial layouts (not library cells)
+
+A candidate's trial layout, built and extracted as the drawn cells are, on both benches beside the drawn cell and the kit's extracted cell (same benches as the tables above). Worse edge (ps) and energy per cycle (fJ), ideal / fair; ratios against the kit's extracted cell on the same bench. Kit DRC of each trial: `trial_source_driven` 0 alone, 0 among kit cells.
+
+| layout | area (um^2) | tt worse edge | ss worse edge | E / cycle tt | VDD 0.90 V tt | vs kit tt | vs kit ss | E vs kit tt | area vs kit |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| `trial_source_driven` (`source_driven`, `flow/spice/shifter_candidates/source_driven.symlay`) | 76.20 (21 x 2) | 615 / 776 | 1084 / 1396 | 487 / 541 | 3276 / 3690 | 0.79x / 0.86x | 0.64x / 0.71x | 0.49x / 0.52x | 0.80x |
+| `apstep_lsup_1` (`latch_wide`, drawn) | 94.35 (26 x 2) | 630 / 715 | 1199 / 1330 | 537 / 576 | 4297 / 4424 | 0.80x / 0.79x | 0.71x / 0.67x | 0.54x / 0.55x | 0.99x |
+
+- `trial_source_driven` against the drawn `apstep_lsup_1`, ideal bench: tt faster, ss faster, energy lower, VDD 0.90 V switches.
+- `trial_source_driven` against the drawn `apstep_lsup_1`, fair bench: tt slower, ss slower, energy lower, VDD 0.90 V switches.
+
 ## Why the drawn candidate
 
-- `latch_wide` is drawn as `apstep_lsup_1`; on these numbers `source_driven` is faster (fair bench, ss worse edge, among the candidates with at most 8 devices that switch at VDD 0.90 V from a real driver).
+- `latch_wide` stays drawn as `apstep_lsup_1`. `source_driven` is faster at schematic level on the fair bench (ss worse edge 806 ps against 849, among the candidates with at most 8 devices that switch at VDD 0.90 V from a real driver), but its trial layout is slower than the drawn cell on the fair bench at tt/ss (faster only on the ideal bench, at tt/ss), so it is not drawn; the trial is 81 % of the drawn area and spends 541 fJ against 576 fJ per cycle (fair bench, tt).
 - `latch_present`: ss worse edge 963 ps ideal / 1077 ps fair, E 386 / 415 fJ, 8 devices, fails at VDD 0.90 V.
 - `cascode`: ss worse edge 804 ps ideal / 913 ps fair, E 395 / 418 fJ, 10 devices, fails at VDD 0.90 V.
 - `diode_limited`: ss worse edge 1372 ps ideal / 1496 ps fair, E 399 / 431 fJ, 10 devices.

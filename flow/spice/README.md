@@ -38,6 +38,13 @@
   current in VDD's energy, the source's own energy (`E_*_IN_J`) in the total, and A's swing.
   An ideal source hides what a cell takes from its driver (a cell whose input is a
   transistor's source takes the most); the up-shifter study reports both benches.
+* `shifter_study.py` (`make shifter-study`, issue 17): `reports/shifter_study.md`. The
+  candidates are data (`shifter_candidates/candidates.txt`: NAME NETLIST [subckt=S]
+  [drawn=CELL] [trial=SOURCE]); each runs on the ideal and the fair bench beside the kit's
+  LevelUp. `drawn=CELL` measures that row cell's extracted layout too; `trial=SOURCE` builds a
+  trial layout (a `.symlay` in `shifter_candidates/`, not a library cell), checks it with the
+  kit's DRC alone and among kit cells, extracts it and measures it on both benches, so a
+  structure is judged on its layout before it replaces a cell.
 * `ls_bench.py --down` (`shift='down'`): a down shifter, A 0..IOVDD, X 0..VDD, no IOVDD
   port needed. Up-shifter decks are unchanged.
 * `power_seq.py NETLIST --subckt C [--tie ISO=IOVDD] [--down]`: the power-sequencing bench
