@@ -278,8 +278,9 @@ def _mc_init(libs):
     orig = ls_bench.build_deck
 
     def build_deck_stat(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period, extra_lines=(),
-                        shift='up'):
-        deck, times = orig(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period, extra_lines, shift)
+                        shift='up', driver=None):
+        deck, times = orig(netlist_copy, subckt, nodes, cond, corner, load, edge1090, period, extra_lines, shift,
+                           driver)
         return swap_models(deck, _MC['libs']), times
 
     ls_bench.build_deck = build_deck_stat
