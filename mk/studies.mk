@@ -13,7 +13,9 @@
 #                          schematic level beside the kit's LevelUp, on the ideal bench and the fair
 #                          one (A through the kit's sg13g2_buf_1), the drawn one extracted ->
 #                          reports/shifter_study.md (committed); $(BUILD)/reports/shifter_study.json.
-#                          About 1.5 min on 3 cores (warm grader cache).
+#                          Trial layouts (trial= in the list) are built, kit-DRC checked alone and among
+#                          kit cells, extracted and benched too. About 5 min on 3 cores of a shared
+#                          machine (warm grader cache; 1.5 min before the fair bench and the trials).
 #   make bench-montecarlo  the time of 200 Monte Carlo runs of one cell (bench/montecarlo_bench.py)
 #                          -> $(BUILD)/bench/montecarlo/report.md (a benchmark: asserts nothing)
 MC_RUNS ?= 200
