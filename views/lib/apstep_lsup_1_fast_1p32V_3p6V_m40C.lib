@@ -2,7 +2,7 @@
    fast_1p32V_3p6V_m40C (-40 C, VDD 1.32 V, IOVDD 3.60 V; kit PSP models mos_ff). Characterized with ngspice on the
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
-   table indices the kit's (sg13g2_stdcell_fast_1p32V_m40C).
+   table indices the kit's (sg13g2_stdcell_fast_1p32V_m40C), loads capped at max_capacitance.
    Internal energy per edge; every edge as measured. */
 library (apstep_lsup_1_fast_1p32V_3p6V_m40C) {
   delay_model : table_lookup;
@@ -38,36 +38,36 @@ library (apstep_lsup_1_fast_1p32V_3p6V_m40C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.02022, 0.0336, 0.05573, 0.09279, 0.15456, 0.2575");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.02022, 0.0336, 0.05573, 0.09279, 0.15456, 0.2575");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 70.8;
+    cell_leakage_power : 86.9;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 38.2;
+      value : 64.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 8.3;
+      value : 6.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 92.9;
+      value : 100.3;
     }
     leakage_power () {
       when : "A";
@@ -93,9 +93,9 @@ library (apstep_lsup_1_fast_1p32V_3p6V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01003;
-      rise_capacitance : 0.01003;
-      fall_capacitance : 0.01003;
+      capacitance : 0.01422;
+      rise_capacitance : 0.01422;
+      fall_capacitance : 0.01422;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_1_fast_1p32V_3p6V_m40C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.3;
+      max_capacitance : 0.2575;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.2135, 0.3295, 0.4024, 0.5247, 0.7316, 1.0801, 1.6539", \
-          "0.2502, 0.3661, 0.4391, 0.5613, 0.7679, 1.1156, 1.6924", \
-          "0.2917, 0.4073, 0.4802, 0.6025, 0.8092, 1.1549, 1.7325", \
-          "0.3813, 0.4966, 0.5694, 0.6913, 0.8978, 1.2457, 1.8204", \
-          "0.5693, 0.6820, 0.7541, 0.8750, 1.0806, 1.4287, 2.0013", \
-          "0.9200, 1.0324, 1.1028, 1.2219, 1.4254, 1.7682, 2.3445", \
-          "1.5256, 1.6401, 1.7093, 1.8269, 2.0289, 2.3690, 2.9441");
+          "0.1314, 0.2694, 0.3615, 0.5129, 0.7663, 1.1886, 1.8927", \
+          "0.1693, 0.3070, 0.3991, 0.5505, 0.8042, 1.2304, 1.9311", \
+          "0.2108, 0.3477, 0.4396, 0.5909, 0.8441, 1.2686, 1.9703", \
+          "0.2983, 0.4324, 0.5232, 0.6738, 0.9273, 1.3521, 2.0514", \
+          "0.4603, 0.5934, 0.6824, 0.8312, 1.0827, 1.5048, 2.2088", \
+          "0.7400, 0.8749, 0.9621, 1.1087, 1.3581, 1.7771, 2.4806", \
+          "1.2215, 1.3588, 1.4442, 1.5885, 1.8349, 2.2510, 2.9535");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0532, 0.1830, 0.2838, 0.4588, 0.7573, 1.2396, 2.0458", \
-          "0.0527, 0.1828, 0.2837, 0.4587, 0.7571, 1.2438, 2.0481", \
-          "0.0527, 0.1827, 0.2833, 0.4597, 0.7568, 1.2458, 2.0467", \
-          "0.0518, 0.1824, 0.2833, 0.4593, 0.7569, 1.2416, 2.0437", \
-          "0.0498, 0.1817, 0.2832, 0.4591, 0.7556, 1.2465, 2.0466", \
-          "0.0564, 0.1829, 0.2835, 0.4602, 0.7526, 1.2400, 2.0476", \
-          "0.0618, 0.1859, 0.2850, 0.4560, 0.7545, 1.2370, 2.0559");
+          "0.0423, 0.2153, 0.3409, 0.5553, 0.9140, 1.5057, 2.4680", \
+          "0.0423, 0.2154, 0.3408, 0.5534, 0.9139, 1.5046, 2.4706", \
+          "0.0421, 0.2153, 0.3410, 0.5498, 0.9143, 1.5071, 2.4712", \
+          "0.0428, 0.2152, 0.3410, 0.5535, 0.9061, 1.5080, 2.4751", \
+          "0.0512, 0.2156, 0.3404, 0.5506, 0.9148, 1.5054, 2.4684", \
+          "0.0603, 0.2180, 0.3414, 0.5549, 0.9110, 1.4931, 2.4706", \
+          "0.0679, 0.2208, 0.3421, 0.5538, 0.9020, 1.4908, 2.4834");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.3595, 0.4568, 0.5044, 0.5739, 0.6831, 0.8616, 1.1592", \
-          "0.3837, 0.4805, 0.5281, 0.5977, 0.7068, 0.8854, 1.1829", \
-          "0.4083, 0.5053, 0.5529, 0.6225, 0.7316, 0.9101, 1.2075", \
-          "0.4470, 0.5436, 0.5914, 0.6609, 0.7700, 0.9485, 1.2462", \
-          "0.5017, 0.5989, 0.6464, 0.7160, 0.8250, 1.0035, 1.3011", \
-          "0.5805, 0.6775, 0.7251, 0.7949, 0.9040, 1.0827, 1.3803", \
-          "0.6992, 0.7963, 0.8441, 0.9137, 1.0229, 1.2015, 1.4993");
+          "0.3361, 0.4446, 0.4987, 0.5805, 0.7124, 0.9308, 1.2955", \
+          "0.3589, 0.4671, 0.5213, 0.6031, 0.7349, 0.9532, 1.3183", \
+          "0.3800, 0.4882, 0.5423, 0.6241, 0.7560, 0.9744, 1.3387", \
+          "0.4092, 0.5174, 0.5716, 0.6534, 0.7853, 1.0036, 1.3682", \
+          "0.4460, 0.5548, 0.6091, 0.6910, 0.8228, 1.0411, 1.4058", \
+          "0.4946, 0.6031, 0.6574, 0.7393, 0.8714, 1.0900, 1.4544", \
+          "0.5554, 0.6637, 0.7180, 0.7999, 0.9319, 1.1504, 1.5153");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0545, 0.1273, 0.1703, 0.2436, 0.3730, 0.6015, 0.9886", \
-          "0.0543, 0.1270, 0.1702, 0.2436, 0.3734, 0.6007, 0.9891", \
-          "0.0542, 0.1271, 0.1702, 0.2435, 0.3736, 0.6003, 0.9945", \
-          "0.0542, 0.1275, 0.1700, 0.2434, 0.3731, 0.6007, 0.9880", \
-          "0.0550, 0.1272, 0.1705, 0.2437, 0.3733, 0.6019, 0.9893", \
-          "0.0547, 0.1280, 0.1706, 0.2442, 0.3732, 0.6009, 0.9884", \
-          "0.0546, 0.1281, 0.1706, 0.2437, 0.3736, 0.6026, 0.9916");
+          "0.0535, 0.1381, 0.1923, 0.2847, 0.4485, 0.7327, 1.2100", \
+          "0.0534, 0.1385, 0.1922, 0.2850, 0.4493, 0.7332, 1.2112", \
+          "0.0533, 0.1385, 0.1921, 0.2844, 0.4486, 0.7322, 1.2103", \
+          "0.0534, 0.1383, 0.1923, 0.2848, 0.4483, 0.7334, 1.2095", \
+          "0.0546, 0.1390, 0.1925, 0.2852, 0.4493, 0.7319, 1.2118", \
+          "0.0541, 0.1388, 0.1925, 0.2855, 0.4491, 0.7334, 1.2093", \
+          "0.0538, 0.1388, 0.1925, 0.2851, 0.4500, 0.7322, 1.2086");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_1_fast_1p32V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00150, -0.00150, -0.00151, -0.00150, -0.00150, -0.00159, -0.00154", \
-          "-0.00168, -0.00168, -0.00163, -0.00168, -0.00167, -0.00165, -0.00167", \
-          "-0.00150, -0.00152, -0.00152, -0.00152, -0.00151, -0.00154, -0.00152", \
-          "-0.00091, -0.00092, -0.00092, -0.00093, -0.00092, -0.00092, -0.00091", \
-          "0.00071, 0.00071, 0.00073, 0.00072, 0.00071, 0.00071, 0.00070", \
-          "0.00458, 0.00458, 0.00458, 0.00458, 0.00458, 0.00458, 0.00458", \
-          "0.01308, 0.01308, 0.01308, 0.01309, 0.01308, 0.01307, 0.01309");
+          "-0.00194, -0.00194, -0.00192, -0.00194, -0.00193, -0.00194, -0.00191", \
+          "-0.00220, -0.00220, -0.00220, -0.00219, -0.00220, -0.00208, -0.00219", \
+          "-0.00198, -0.00199, -0.00199, -0.00199, -0.00199, -0.00199, -0.00209", \
+          "-0.00125, -0.00122, -0.00129, -0.00122, -0.00122, -0.00118, -0.00122", \
+          "0.00087, 0.00087, 0.00087, 0.00087, 0.00087, 0.00087, 0.00085", \
+          "0.00588, 0.00588, 0.00589, 0.00589, 0.00589, 0.00588, 0.00588", \
+          "0.01704, 0.01706, 0.01704, 0.01706, 0.01704, 0.01706, 0.01704");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.01823, 0.01823, 0.01824, 0.01824, 0.01823, 0.01823, 0.01823", \
-          "0.01820, 0.01820, 0.01820, 0.01820, 0.01820, 0.01820, 0.01820", \
-          "0.01849, 0.01849, 0.01852, 0.01849, 0.01849, 0.01849, 0.01849", \
-          "0.01928, 0.01930, 0.01930, 0.01928, 0.01928, 0.01928, 0.01928", \
-          "0.02113, 0.02113, 0.02112, 0.02113, 0.02113, 0.02111, 0.02111", \
-          "0.02521, 0.02520, 0.02520, 0.02520, 0.02520, 0.02520, 0.02520", \
-          "0.03388, 0.03387, 0.03389, 0.03388, 0.03388, 0.03388, 0.03388");
+          "0.02578, 0.02576, 0.02577, 0.02574, 0.02576, 0.02578, 0.02576", \
+          "0.02574, 0.02574, 0.02574, 0.02574, 0.02574, 0.02573, 0.02574", \
+          "0.02612, 0.02611, 0.02612, 0.02617, 0.02612, 0.02612, 0.02612", \
+          "0.02715, 0.02715, 0.02719, 0.02719, 0.02715, 0.02711, 0.02715", \
+          "0.02958, 0.02961, 0.02961, 0.02961, 0.02961, 0.02961, 0.02958", \
+          "0.03503, 0.03502, 0.03502, 0.03503, 0.03503, 0.03503, 0.03504", \
+          "0.04657, 0.04658, 0.04657, 0.04656, 0.04655, 0.04657, 0.04657");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_1_fast_1p32V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.25539, 0.23918, 0.23606, 0.23385, 0.23245, 0.23273, 0.23018", \
-          "0.25569, 0.23962, 0.23647, 0.23433, 0.23296, 0.23481, 0.23105", \
-          "0.26077, 0.24489, 0.24178, 0.23951, 0.23805, 0.23793, 0.23630", \
-          "0.27832, 0.26252, 0.25920, 0.25641, 0.25473, 0.25664, 0.25247", \
-          "0.32370, 0.30735, 0.30357, 0.29893, 0.29564, 0.29447, 0.29120", \
-          "0.41227, 0.39227, 0.38605, 0.37947, 0.37320, 0.37192, 0.36418", \
-          "0.54758, 0.52492, 0.51733, 0.50895, 0.50019, 0.49199, 0.48661");
+          "0.21722, 0.21417, 0.21441, 0.21477, 0.21513, 0.21898, 0.21525", \
+          "0.22081, 0.21756, 0.21774, 0.21815, 0.21851, 0.22073, 0.21924", \
+          "0.22946, 0.22560, 0.22555, 0.22583, 0.22619, 0.22716, 0.22630", \
+          "0.25398, 0.24732, 0.24610, 0.24594, 0.24591, 0.25061, 0.24607", \
+          "0.30201, 0.29110, 0.28853, 0.28656, 0.28509, 0.28836, 0.28361", \
+          "0.38070, 0.36601, 0.36167, 0.35744, 0.35362, 0.35482, 0.34967", \
+          "0.50317, 0.48589, 0.47996, 0.47359, 0.46719, 0.46182, 0.45904");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.27359, 0.25110, 0.24739, 0.24419, 0.24124, 0.23937, 0.23782", \
-          "0.26717, 0.24459, 0.24070, 0.23749, 0.23485, 0.23274, 0.23121", \
-          "0.26697, 0.24433, 0.24050, 0.23723, 0.23455, 0.23247, 0.23095", \
-          "0.26861, 0.24614, 0.24214, 0.23880, 0.23620, 0.23410, 0.23257", \
-          "0.27242, 0.24950, 0.24548, 0.24225, 0.23951, 0.23742, 0.23586", \
-          "0.27851, 0.25560, 0.25158, 0.24833, 0.24561, 0.24349, 0.24196", \
-          "0.29124, 0.26817, 0.26418, 0.26087, 0.25817, 0.25606, 0.25460");
+          "0.25372, 0.24086, 0.23891, 0.23709, 0.23558, 0.23455, 0.23354", \
+          "0.24678, 0.23365, 0.23152, 0.22981, 0.22833, 0.22728, 0.22632", \
+          "0.24631, 0.23321, 0.23113, 0.22959, 0.22789, 0.22676, 0.22591", \
+          "0.24599, 0.23287, 0.23081, 0.22902, 0.22752, 0.22644, 0.22555", \
+          "0.24650, 0.23297, 0.23083, 0.22900, 0.22749, 0.22631, 0.22545", \
+          "0.25114, 0.23774, 0.23553, 0.23369, 0.23221, 0.23101, 0.23019", \
+          "0.26417, 0.25068, 0.24847, 0.24659, 0.24512, 0.24395, 0.24310");
         }
       }
     }

@@ -2,7 +2,7 @@
    fast_1p65V_3p6V_m40C (-40 C, VDD 1.65 V, IOVDD 3.60 V; kit PSP models mos_ff). Characterized with ngspice on the
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
-   table indices the kit's (sg13g2_stdcell_fast_1p65V_m40C).
+   table indices the kit's (sg13g2_stdcell_fast_1p65V_m40C), loads capped at max_capacitance.
    Internal energy per edge; every edge as measured. */
 library (apstep_lsup_1_fast_1p65V_3p6V_m40C) {
   delay_model : table_lookup;
@@ -38,36 +38,36 @@ library (apstep_lsup_1_fast_1p65V_3p6V_m40C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0203, 0.03374, 0.05597, 0.09318, 0.15522, 0.2586");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0203, 0.03374, 0.05597, 0.09318, 0.15522, 0.2586");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 272.7;
+    cell_leakage_power : 316.3;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 104.3;
+      value : 175.0;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 8.3;
+      value : 6.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 430.8;
+      value : 449.1;
     }
     leakage_power () {
       when : "A";
@@ -93,9 +93,9 @@ library (apstep_lsup_1_fast_1p65V_3p6V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00994;
-      rise_capacitance : 0.00994;
-      fall_capacitance : 0.00993;
+      capacitance : 0.01405;
+      rise_capacitance : 0.01404;
+      fall_capacitance : 0.01406;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_1_fast_1p65V_3p6V_m40C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.3;
+      max_capacitance : 0.2586;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.1175, 0.2313, 0.3071, 0.4318, 0.6407, 0.9897, 1.5652", \
-          "0.1510, 0.2644, 0.3401, 0.4647, 0.6731, 1.0228, 1.5989", \
-          "0.1880, 0.3002, 0.3755, 0.4998, 0.7086, 1.0564, 1.6341", \
-          "0.2607, 0.3705, 0.4446, 0.5680, 0.7759, 1.1225, 1.7007", \
-          "0.3794, 0.4896, 0.5621, 0.6838, 0.8901, 1.2374, 1.8136", \
-          "0.5675, 0.6791, 0.7500, 0.8697, 1.0735, 1.4179, 1.9942", \
-          "0.8610, 0.9745, 1.0441, 1.1623, 1.3643, 1.7066, 2.2778");
+          "0.0858, 0.2248, 0.3177, 0.4702, 0.7248, 1.1521, 1.8551", \
+          "0.1190, 0.2565, 0.3495, 0.5020, 0.7566, 1.1815, 1.8866", \
+          "0.1516, 0.2868, 0.3793, 0.5317, 0.7867, 1.2106, 1.9172", \
+          "0.2037, 0.3373, 0.4289, 0.5806, 0.8349, 1.2621, 1.9648", \
+          "0.2846, 0.4181, 0.5082, 0.6585, 0.9117, 1.3380, 2.0411", \
+          "0.4089, 0.5435, 0.6317, 0.7797, 1.0310, 1.4530, 2.1568", \
+          "0.5942, 0.7308, 0.8171, 0.9627, 1.2110, 1.6293, 2.3312");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0357, 0.1786, 0.2824, 0.4591, 0.7540, 1.2392, 2.0454", \
-          "0.0356, 0.1785, 0.2824, 0.4573, 0.7574, 1.2417, 2.0442", \
-          "0.0355, 0.1784, 0.2821, 0.4593, 0.7529, 1.2429, 2.0417", \
-          "0.0390, 0.1782, 0.2820, 0.4585, 0.7511, 1.2421, 2.0471", \
-          "0.0464, 0.1796, 0.2823, 0.4597, 0.7530, 1.2425, 2.0471", \
-          "0.0540, 0.1820, 0.2831, 0.4556, 0.7541, 1.2442, 2.0492", \
-          "0.0598, 0.1848, 0.2843, 0.4626, 0.7548, 1.2346, 2.0524");
+          "0.0332, 0.2148, 0.3415, 0.5573, 0.9187, 1.5043, 2.4829", \
+          "0.0332, 0.2147, 0.3416, 0.5554, 0.9185, 1.5102, 2.4795", \
+          "0.0350, 0.2148, 0.3415, 0.5567, 0.9068, 1.5109, 2.4797", \
+          "0.0406, 0.2148, 0.3413, 0.5573, 0.9186, 1.5097, 2.4773", \
+          "0.0483, 0.2157, 0.3421, 0.5548, 0.9188, 1.5127, 2.4799", \
+          "0.0577, 0.2177, 0.3424, 0.5521, 0.9086, 1.5085, 2.4885", \
+          "0.0663, 0.2207, 0.3432, 0.5533, 0.9109, 1.4971, 2.4869");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.2991, 0.3962, 0.4439, 0.5134, 0.6225, 0.8010, 1.0986", \
-          "0.3170, 0.4137, 0.4613, 0.5309, 0.6400, 0.8186, 1.1160", \
-          "0.3333, 0.4301, 0.4776, 0.5471, 0.6562, 0.8348, 1.1323", \
-          "0.3571, 0.4539, 0.5016, 0.5711, 0.6802, 0.8588, 1.1563", \
-          "0.3933, 0.4908, 0.5384, 0.6081, 0.7172, 0.8958, 1.1933", \
-          "0.4543, 0.5515, 0.5991, 0.6688, 0.7780, 0.9568, 1.2544", \
-          "0.5588, 0.6569, 0.7050, 0.7751, 0.8847, 1.0635, 1.3614");
+          "0.2933, 0.4019, 0.4562, 0.5383, 0.6707, 0.8899, 1.2565", \
+          "0.3099, 0.4185, 0.4728, 0.5549, 0.6872, 0.9065, 1.2723", \
+          "0.3182, 0.4267, 0.4810, 0.5631, 0.6954, 0.9148, 1.2809", \
+          "0.3305, 0.4387, 0.4930, 0.5751, 0.7074, 0.9266, 1.2930", \
+          "0.3475, 0.4565, 0.5111, 0.5935, 0.7259, 0.9452, 1.3114", \
+          "0.3776, 0.4867, 0.5412, 0.6236, 0.7561, 0.9759, 1.3418", \
+          "0.4246, 0.5386, 0.5953, 0.6795, 0.8134, 1.0333, 1.3992");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0541, 0.1275, 0.1698, 0.2431, 0.3727, 0.6011, 0.9886", \
-          "0.0540, 0.1271, 0.1697, 0.2432, 0.3730, 0.6009, 0.9900", \
-          "0.0540, 0.1275, 0.1697, 0.2429, 0.3728, 0.6012, 0.9900", \
-          "0.0542, 0.1269, 0.1697, 0.2433, 0.3732, 0.6012, 0.9882", \
-          "0.0547, 0.1273, 0.1708, 0.2440, 0.3734, 0.6017, 0.9878", \
-          "0.0546, 0.1281, 0.1706, 0.2437, 0.3743, 0.6010, 0.9911", \
-          "0.0554, 0.1299, 0.1727, 0.2456, 0.3752, 0.6011, 0.9895");
+          "0.0534, 0.1386, 0.1927, 0.2859, 0.4500, 0.7361, 1.2288", \
+          "0.0534, 0.1387, 0.1927, 0.2854, 0.4507, 0.7353, 1.2158", \
+          "0.0532, 0.1386, 0.1926, 0.2855, 0.4506, 0.7350, 1.2152", \
+          "0.0531, 0.1386, 0.1926, 0.2857, 0.4509, 0.7357, 1.2159", \
+          "0.0536, 0.1395, 0.1935, 0.2867, 0.4516, 0.7361, 1.2170", \
+          "0.0541, 0.1395, 0.1935, 0.2870, 0.4521, 0.7354, 1.2158", \
+          "0.0594, 0.1466, 0.2013, 0.2931, 0.4561, 0.7383, 1.2160");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_1_fast_1p65V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00220, -0.00220, -0.00221, -0.00221, -0.00216, -0.00220, -0.00216", \
-          "-0.00156, -0.00161, -0.00166, -0.00161, -0.00156, -0.00161, -0.00169", \
-          "-0.00010, -0.00015, -0.00014, -0.00012, -0.00014, -0.00018, -0.00017", \
-          "0.00362, 0.00362, 0.00361, 0.00362, 0.00361, 0.00359, 0.00362", \
-          "0.01223, 0.01223, 0.01223, 0.01224, 0.01223, 0.01223, 0.01223", \
-          "0.03071, 0.03071, 0.03070, 0.03071, 0.03070, 0.03070, 0.03071", \
-          "0.06902, 0.06901, 0.06901, 0.06901, 0.06902, 0.06905, 0.06902");
+          "-0.00290, -0.00288, -0.00291, -0.00291, -0.00291, -0.00293, -0.00292", \
+          "-0.00220, -0.00212, -0.00220, -0.00220, -0.00220, -0.00201, -0.00219", \
+          "-0.00020, -0.00030, -0.00039, -0.00029, -0.00030, -0.00022, -0.00021", \
+          "0.00463, 0.00458, 0.00454, 0.00458, 0.00458, 0.00451, 0.00463", \
+          "0.01588, 0.01587, 0.01590, 0.01586, 0.01585, 0.01586, 0.01587", \
+          "0.04025, 0.04026, 0.04027, 0.04026, 0.04025, 0.04025, 0.04025", \
+          "0.09108, 0.09105, 0.09105, 0.09106, 0.09108, 0.09108, 0.09108");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02780, 0.02781, 0.02781, 0.02781, 0.02782, 0.02781, 0.02780", \
-          "0.02898, 0.02897, 0.02898, 0.02898, 0.02898, 0.02898, 0.02897", \
-          "0.03081, 0.03083, 0.03079, 0.03081, 0.03081, 0.03082, 0.03079", \
-          "0.03493, 0.03493, 0.03495, 0.03495, 0.03495, 0.03495, 0.03496", \
-          "0.04390, 0.04390, 0.04389, 0.04390, 0.04390, 0.04391, 0.04390", \
-          "0.06260, 0.06260, 0.06261, 0.06260, 0.06260, 0.06261, 0.06260", \
-          "0.10105, 0.10105, 0.10106, 0.10105, 0.10106, 0.10107, 0.10107");
+          "0.03928, 0.03937, 0.03933, 0.03930, 0.03929, 0.03934, 0.03931", \
+          "0.04085, 0.04084, 0.04084, 0.04084, 0.04087, 0.04083, 0.04084", \
+          "0.04325, 0.04325, 0.04325, 0.04326, 0.04317, 0.04334, 0.04325", \
+          "0.04874, 0.04875, 0.04874, 0.04869, 0.04870, 0.04872, 0.04874", \
+          "0.06064, 0.06064, 0.06064, 0.06064, 0.06060, 0.06064, 0.06064", \
+          "0.08553, 0.08553, 0.08556, 0.08552, 0.08551, 0.08555, 0.08556", \
+          "0.13671, 0.13671, 0.13670, 0.13670, 0.13671, 0.13672, 0.13672");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_1_fast_1p65V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.20501, 0.20193, 0.20228, 0.20336, 0.20389, 0.20538, 0.20419", \
-          "0.20942, 0.20578, 0.20661, 0.20700, 0.20787, 0.20940, 0.20790", \
-          "0.22011, 0.21546, 0.21536, 0.21586, 0.21649, 0.21753, 0.21679", \
-          "0.24811, 0.23898, 0.23742, 0.23632, 0.23619, 0.23739, 0.23587", \
-          "0.29674, 0.28243, 0.27874, 0.27561, 0.27315, 0.27301, 0.27036", \
-          "0.37263, 0.35390, 0.34822, 0.34234, 0.33708, 0.33441, 0.32987", \
-          "0.48736, 0.46538, 0.45822, 0.45038, 0.44236, 0.43516, 0.42836");
+          "0.19537, 0.19830, 0.19874, 0.19944, 0.19991, 0.20228, 0.19977", \
+          "0.20256, 0.20391, 0.20464, 0.20538, 0.20600, 0.20784, 0.20602", \
+          "0.21455, 0.21331, 0.21383, 0.21442, 0.21498, 0.21616, 0.21510", \
+          "0.23594, 0.23109, 0.23067, 0.23066, 0.23088, 0.23248, 0.23072", \
+          "0.27362, 0.26451, 0.26255, 0.26115, 0.26031, 0.26383, 0.25981", \
+          "0.33709, 0.32352, 0.31967, 0.31604, 0.31303, 0.31333, 0.30996", \
+          "0.43875, 0.42170, 0.41626, 0.41035, 0.40468, 0.39997, 0.39546");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.25960, 0.23759, 0.23386, 0.23066, 0.22785, 0.22593, 0.22442", \
-          "0.25255, 0.23029, 0.22644, 0.22326, 0.22063, 0.21857, 0.21696", \
-          "0.25198, 0.22966, 0.22593, 0.22266, 0.22002, 0.21790, 0.21665", \
-          "0.25098, 0.22856, 0.22462, 0.22140, 0.21879, 0.21677, 0.21532", \
-          "0.25142, 0.22874, 0.22475, 0.22149, 0.21877, 0.21668, 0.21520", \
-          "0.25694, 0.23420, 0.23025, 0.22694, 0.22427, 0.22218, 0.22071", \
-          "0.27834, 0.25487, 0.25061, 0.24715, 0.24433, 0.24216, 0.24051");
+          "0.24289, 0.23044, 0.22812, 0.22665, 0.22483, 0.22416, 0.22294", \
+          "0.23730, 0.22439, 0.22234, 0.22056, 0.21915, 0.21813, 0.21717", \
+          "0.23256, 0.21960, 0.21752, 0.21576, 0.21428, 0.21329, 0.21240", \
+          "0.22772, 0.21447, 0.21229, 0.21055, 0.20897, 0.20776, 0.20695", \
+          "0.22711, 0.21362, 0.21140, 0.20954, 0.20805, 0.20689, 0.20609", \
+          "0.23746, 0.22381, 0.22153, 0.21964, 0.21811, 0.21695, 0.21608", \
+          "0.28121, 0.26566, 0.26292, 0.26063, 0.25871, 0.25723, 0.25614");
         }
       }
     }

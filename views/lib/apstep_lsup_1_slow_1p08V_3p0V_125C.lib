@@ -38,41 +38,41 @@ library (apstep_lsup_1_slow_1p08V_3p0V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.01229, 0.02015, 0.03316, 0.05493, 0.09122, 0.1517");
+    index_2 ("0.001, 0.00894, 0.01447, 0.02362, 0.03893, 0.06446, 0.107");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.01229, 0.02015, 0.03316, 0.05493, 0.09122, 0.1517");
+    index_2 ("0.001, 0.00894, 0.01447, 0.02362, 0.03893, 0.06446, 0.107");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 295.1;
+    cell_leakage_power : 396.6;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 150.0;
+      value : 160.2;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 252.1;
+      value : 423.9;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 110.9;
+      value : 129.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_1_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00917;
-      rise_capacitance : 0.00917;
-      fall_capacitance : 0.00917;
+      capacitance : 0.01298;
+      rise_capacitance : 0.01296;
+      fall_capacitance : 0.01299;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_1_slow_1p08V_3p0V_125C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.1517;
+      max_capacitance : 0.107;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "1.3497, 1.5194, 1.6075, 1.7390, 1.9585, 2.3343, 2.9769", \
-          "1.3834, 1.5537, 1.6417, 1.7731, 1.9928, 2.3685, 3.0121", \
-          "1.4146, 1.5851, 1.6732, 1.8041, 2.0235, 2.4003, 3.0442", \
-          "1.4914, 1.6613, 1.7494, 1.8811, 2.1002, 2.4773, 3.1212", \
-          "1.6738, 1.8431, 1.9323, 2.0640, 2.2839, 2.6606, 3.3039", \
-          "2.0837, 2.2539, 2.3420, 2.4739, 2.6933, 3.0696, 3.7147", \
-          "2.9593, 3.1298, 3.2174, 3.3504, 3.5705, 3.9476, 4.5910");
+          "0.6435, 0.8209, 0.9135, 1.0522, 1.2821, 1.6686, 2.3186", \
+          "0.6852, 0.8623, 0.9550, 1.0937, 1.3235, 1.7100, 2.3594", \
+          "0.7271, 0.9042, 0.9970, 1.1357, 1.3655, 1.7521, 2.4018", \
+          "0.8167, 0.9938, 1.0864, 1.2250, 1.4549, 1.8416, 2.4918", \
+          "1.0126, 1.1895, 1.2819, 1.4204, 1.6503, 2.0369, 2.6870", \
+          "1.4319, 1.6070, 1.6992, 1.8375, 2.0668, 2.4530, 3.1022", \
+          "2.3037, 2.4743, 2.5644, 2.7013, 2.9292, 3.3134, 3.9608");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.1802, 0.3291, 0.4264, 0.5983, 0.9182, 1.4902, 2.4417", \
-          "0.1795, 0.3295, 0.4250, 0.5980, 0.9185, 1.4930, 2.4527", \
-          "0.1801, 0.3288, 0.4261, 0.5985, 0.9171, 1.4917, 2.4554", \
-          "0.1798, 0.3274, 0.4259, 0.5980, 0.9181, 1.4898, 2.4562", \
-          "0.1794, 0.3272, 0.4256, 0.5979, 0.9178, 1.4890, 2.4502", \
-          "0.1784, 0.3265, 0.4253, 0.5982, 0.9182, 1.4945, 2.4505", \
-          "0.1788, 0.3280, 0.4242, 0.5974, 0.9169, 1.4923, 2.4601");
+          "0.1831, 0.3341, 0.4296, 0.6039, 0.9202, 1.4883, 2.4407", \
+          "0.1829, 0.3344, 0.4298, 0.6039, 0.9202, 1.4845, 2.4262", \
+          "0.1829, 0.3352, 0.4303, 0.6038, 0.9201, 1.4855, 2.4191", \
+          "0.1838, 0.3346, 0.4297, 0.6034, 0.9200, 1.4782, 2.4432", \
+          "0.1825, 0.3328, 0.4300, 0.6022, 0.9201, 1.4871, 2.4387", \
+          "0.1789, 0.3320, 0.4282, 0.6020, 0.9197, 1.4794, 2.4222", \
+          "0.1710, 0.3241, 0.4227, 0.5993, 0.9191, 1.4847, 2.4259");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "1.4703, 1.5915, 1.6517, 1.7366, 1.8584, 2.0395, 2.3220", \
-          "1.4814, 1.6024, 1.6627, 1.7477, 1.8695, 2.0505, 2.3332", \
-          "1.5025, 1.6234, 1.6839, 1.7688, 1.8906, 2.0717, 2.3542", \
-          "1.5537, 1.6750, 1.7351, 1.8201, 1.9418, 2.1229, 2.4053", \
-          "1.6556, 1.7762, 1.8364, 1.9213, 2.0430, 2.2241, 2.5066", \
-          "1.8201, 1.9411, 2.0012, 2.0860, 2.2077, 2.3888, 2.6713", \
-          "2.0513, 2.1719, 2.2323, 2.3171, 2.4388, 2.6198, 2.9020");
+          "1.0688, 1.1840, 1.2434, 1.3267, 1.4477, 1.6290, 1.9135", \
+          "1.0860, 1.2011, 1.2601, 1.3438, 1.4646, 1.6459, 1.9305", \
+          "1.1111, 1.2266, 1.2854, 1.3692, 1.4899, 1.6712, 1.9559", \
+          "1.1649, 1.2806, 1.3394, 1.4229, 1.5436, 1.7250, 2.0097", \
+          "1.2587, 1.3739, 1.4334, 1.5168, 1.6373, 1.8186, 2.1032", \
+          "1.3957, 1.5113, 1.5707, 1.6539, 1.7745, 1.9558, 2.2405", \
+          "1.5769, 1.6927, 1.7522, 1.8360, 1.9570, 2.1389, 2.4241");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.1166, 0.2019, 0.2487, 0.3216, 0.4419, 0.6427, 0.9946", \
-          "0.1178, 0.2008, 0.2491, 0.3217, 0.4419, 0.6438, 0.9950", \
-          "0.1168, 0.2015, 0.2484, 0.3216, 0.4411, 0.6434, 0.9958", \
-          "0.1177, 0.2020, 0.2487, 0.3209, 0.4412, 0.6438, 0.9954", \
-          "0.1178, 0.2016, 0.2483, 0.3218, 0.4419, 0.6428, 0.9946", \
-          "0.1164, 0.2018, 0.2494, 0.3211, 0.4395, 0.6440, 0.9951", \
-          "0.1182, 0.2025, 0.2491, 0.3214, 0.4421, 0.6439, 0.9937");
+          "0.1121, 0.1952, 0.2426, 0.3170, 0.4393, 0.6441, 1.0029", \
+          "0.1120, 0.1953, 0.2435, 0.3171, 0.4397, 0.6442, 1.0044", \
+          "0.1126, 0.1948, 0.2435, 0.3171, 0.4382, 0.6450, 1.0025", \
+          "0.1127, 0.1949, 0.2430, 0.3169, 0.4395, 0.6456, 1.0031", \
+          "0.1127, 0.1958, 0.2423, 0.3169, 0.4376, 0.6451, 1.0044", \
+          "0.1132, 0.1961, 0.2422, 0.3173, 0.4397, 0.6454, 1.0023", \
+          "0.1140, 0.1965, 0.2446, 0.3185, 0.4388, 0.6470, 1.0048");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_1_slow_1p08V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00097, -0.00074, -0.00077, -0.00076, -0.00075, -0.00074, -0.00073", \
-          "-0.00093, -0.00093, -0.00093, -0.00093, -0.00093, -0.00093, -0.00093", \
-          "-0.00099, -0.00099, -0.00099, -0.00096, -0.00099, -0.00099, -0.00096", \
-          "-0.00101, -0.00101, -0.00101, -0.00103, -0.00102, -0.00101, -0.00104", \
-          "-0.00093, -0.00093, -0.00093, -0.00093, -0.00093, -0.00092, -0.00093", \
-          "-0.00059, -0.00059, -0.00059, -0.00059, -0.00059, -0.00059, -0.00060", \
-          "0.00029, 0.00029, 0.00029, 0.00029, 0.00029, 0.00029, 0.00029");
+          "-0.00069, -0.00092, -0.00103, -0.00093, -0.00107, -0.00093, -0.00092", \
+          "-0.00100, -0.00114, -0.00132, -0.00115, -0.00130, -0.00115, -0.00115", \
+          "-0.00118, -0.00113, -0.00133, -0.00123, -0.00115, -0.00123, -0.00123", \
+          "-0.00130, -0.00126, -0.00126, -0.00126, -0.00129, -0.00126, -0.00121", \
+          "-0.00115, -0.00114, -0.00114, -0.00114, -0.00114, -0.00117, -0.00114", \
+          "-0.00069, -0.00069, -0.00069, -0.00069, -0.00069, -0.00070, -0.00069", \
+          "0.00048, 0.00049, 0.00049, 0.00048, 0.00048, 0.00048, 0.00048");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.01153, 0.01152, 0.01152, 0.01152, 0.01153, 0.01154, 0.01153", \
-          "0.01134, 0.01134, 0.01136, 0.01134, 0.01134, 0.01128, 0.01134", \
-          "0.01135, 0.01126, 0.01135, 0.01135, 0.01130, 0.01130, 0.01130", \
-          "0.01131, 0.01133, 0.01128, 0.01134, 0.01131, 0.01128, 0.01131", \
-          "0.01144, 0.01143, 0.01142, 0.01144, 0.01143, 0.01141, 0.01144", \
-          "0.01178, 0.01178, 0.01178, 0.01179, 0.01178, 0.01179, 0.01178", \
-          "0.01268, 0.01268, 0.01268, 0.01268, 0.01268, 0.01268, 0.01268");
+          "0.01606, 0.01608, 0.01610, 0.01609, 0.01609, 0.01613, 0.01607", \
+          "0.01593, 0.01594, 0.01594, 0.01593, 0.01593, 0.01599, 0.01593", \
+          "0.01588, 0.01588, 0.01589, 0.01601, 0.01589, 0.01602, 0.01578", \
+          "0.01583, 0.01596, 0.01590, 0.01582, 0.01597, 0.01597, 0.01597", \
+          "0.01606, 0.01606, 0.01606, 0.01606, 0.01606, 0.01606, 0.01603", \
+          "0.01654, 0.01654, 0.01654, 0.01654, 0.01654, 0.01654, 0.01657", \
+          "0.01776, 0.01777, 0.01777, 0.01776, 0.01776, 0.01777, 0.01777");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_1_slow_1p08V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.28260, 0.27002, 0.26537, 0.25964, 0.25293, 0.24589, 0.23809", \
-          "0.28089, 0.26833, 0.26369, 0.25795, 0.25127, 0.24424, 0.23802", \
-          "0.27854, 0.26601, 0.26142, 0.25582, 0.24890, 0.24208, 0.23571", \
-          "0.27633, 0.26380, 0.25921, 0.25361, 0.24701, 0.24016, 0.23385", \
-          "0.27733, 0.26464, 0.26023, 0.25462, 0.24806, 0.24154, 0.23338", \
-          "0.28687, 0.27431, 0.26981, 0.26426, 0.25762, 0.25103, 0.24314", \
-          "0.31508, 0.30272, 0.29832, 0.29276, 0.28636, 0.27977, 0.27348");
+          "0.20418, 0.19703, 0.19473, 0.19266, 0.19080, 0.18905, 0.18786", \
+          "0.20386, 0.19671, 0.19442, 0.19235, 0.19044, 0.18874, 0.18754", \
+          "0.20360, 0.19640, 0.19416, 0.19209, 0.19026, 0.18851, 0.18732", \
+          "0.20405, 0.19697, 0.19482, 0.19265, 0.19080, 0.18907, 0.18791", \
+          "0.20903, 0.20197, 0.19984, 0.19766, 0.19564, 0.19397, 0.19288", \
+          "0.22539, 0.21844, 0.21631, 0.21410, 0.21195, 0.21012, 0.20890", \
+          "0.26565, 0.25913, 0.25713, 0.25453, 0.25196, 0.24965, 0.24779");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.23475, 0.22567, 0.22323, 0.22123, 0.21963, 0.21833, 0.21739", \
-          "0.23095, 0.22190, 0.21946, 0.21746, 0.21584, 0.21450, 0.21359", \
-          "0.22863, 0.21950, 0.21709, 0.21507, 0.21344, 0.21217, 0.21116", \
-          "0.22589, 0.21673, 0.21441, 0.21229, 0.21069, 0.20932, 0.20840", \
-          "0.22459, 0.21550, 0.21302, 0.21101, 0.20934, 0.20805, 0.20707", \
-          "0.22581, 0.21667, 0.21424, 0.21217, 0.21052, 0.20923, 0.20823", \
-          "0.22837, 0.21914, 0.21666, 0.21458, 0.21284, 0.21152, 0.21048");
+          "0.19530, 0.19111, 0.19010, 0.18923, 0.18850, 0.18805, 0.18729", \
+          "0.19120, 0.18694, 0.18590, 0.18503, 0.18430, 0.18367, 0.18313", \
+          "0.18886, 0.18456, 0.18351, 0.18258, 0.18191, 0.18115, 0.18066", \
+          "0.18656, 0.18229, 0.18127, 0.18040, 0.17963, 0.17897, 0.17838", \
+          "0.18595, 0.18163, 0.18058, 0.17968, 0.17892, 0.17829, 0.17769", \
+          "0.18669, 0.18235, 0.18129, 0.18038, 0.17961, 0.17897, 0.17841", \
+          "0.18900, 0.18458, 0.18350, 0.18254, 0.18172, 0.18109, 0.18056");
         }
       }
     }

@@ -38,41 +38,41 @@ library (apstep_lsup_1_slow_1p35V_3p0V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0124, 0.02034, 0.03348, 0.05547, 0.09212, 0.1532");
+    index_2 ("0.001, 0.00899, 0.01456, 0.02377, 0.03918, 0.06488, 0.1077");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0124, 0.02034, 0.03348, 0.05547, 0.09212, 0.1532");
+    index_2 ("0.001, 0.00899, 0.01456, 0.02377, 0.03918, 0.06488, 0.1077");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 389.0;
+    cell_leakage_power : 541.0;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 116.1;
+      value : 122.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 150.0;
+      value : 160.2;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 401.0;
+      value : 669.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 110.9;
+      value : 129.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_1_slow_1p35V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00909;
-      rise_capacitance : 0.00907;
-      fall_capacitance : 0.00910;
+      capacitance : 0.01285;
+      rise_capacitance : 0.01284;
+      fall_capacitance : 0.01285;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_1_slow_1p35V_3p0V_125C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.1532;
+      max_capacitance : 0.1077;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.3516, 0.5058, 0.5951, 0.7388, 0.9778, 1.3758, 2.0417", \
-          "0.3894, 0.5433, 0.6326, 0.7763, 1.0153, 1.4134, 2.0776", \
-          "0.4290, 0.5828, 0.6719, 0.8155, 1.0545, 1.4526, 2.1188", \
-          "0.5142, 0.6675, 0.7565, 0.8999, 1.1388, 1.5369, 2.2000", \
-          "0.6979, 0.8499, 0.9382, 1.0809, 1.3191, 1.7167, 2.3805", \
-          "1.0821, 1.2286, 1.3146, 1.4549, 1.6908, 2.0865, 2.7508", \
-          "1.7912, 1.9441, 2.0281, 2.1648, 2.3964, 2.7876, 3.4465");
+          "0.2383, 0.3771, 0.4679, 0.6130, 0.8520, 1.2479, 1.9073", \
+          "0.2767, 0.4155, 0.5063, 0.6513, 0.8904, 1.2862, 1.9456", \
+          "0.3170, 0.4555, 0.5457, 0.6912, 0.9303, 1.3261, 1.9858", \
+          "0.4027, 0.5400, 0.6299, 0.7750, 1.0139, 1.4100, 2.0697", \
+          "0.5812, 0.7154, 0.8040, 0.9475, 1.1856, 1.5811, 2.2407", \
+          "0.9095, 1.0488, 1.1348, 1.2757, 1.5110, 1.9044, 2.5627", \
+          "1.4895, 1.6399, 1.7247, 1.8623, 2.0940, 2.4833, 3.1379");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.1095, 0.2700, 0.3817, 0.5771, 0.9165, 1.5091, 2.4506", \
-          "0.1087, 0.2696, 0.3815, 0.5769, 0.9165, 1.5104, 2.4774", \
-          "0.1086, 0.2688, 0.3812, 0.5767, 0.9173, 1.5088, 2.4716", \
-          "0.1085, 0.2690, 0.3810, 0.5766, 0.9164, 1.5093, 2.4791", \
-          "0.1083, 0.2681, 0.3806, 0.5765, 0.9176, 1.5119, 2.4802", \
-          "0.1107, 0.2674, 0.3800, 0.5759, 0.9163, 1.4895, 2.4689", \
-          "0.1332, 0.2818, 0.3876, 0.5781, 0.9176, 1.5055, 2.4878");
+          "0.0931, 0.2628, 0.3812, 0.5816, 0.9196, 1.4845, 2.4589", \
+          "0.0935, 0.2631, 0.3812, 0.5815, 0.9195, 1.4932, 2.4714", \
+          "0.0932, 0.2626, 0.3814, 0.5815, 0.9194, 1.4941, 2.4641", \
+          "0.0935, 0.2630, 0.3812, 0.5815, 0.9183, 1.4944, 2.4594", \
+          "0.0965, 0.2633, 0.3811, 0.5815, 0.9194, 1.4941, 2.4618", \
+          "0.1173, 0.2709, 0.3845, 0.5815, 0.9192, 1.4864, 2.4485", \
+          "0.1403, 0.2899, 0.3972, 0.5866, 0.9201, 1.4853, 2.4398");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.7516, 0.8737, 0.9344, 1.0196, 1.1418, 1.3239, 1.6090", \
-          "0.7701, 0.8917, 0.9528, 1.0378, 1.1600, 1.3422, 1.6271", \
-          "0.7940, 0.9158, 0.9764, 1.0615, 1.1840, 1.3661, 1.6510", \
-          "0.8383, 0.9599, 1.0208, 1.1057, 1.2281, 1.4102, 1.6951", \
-          "0.9063, 1.0277, 1.0884, 1.1736, 1.2958, 1.4780, 1.7630", \
-          "1.0048, 1.1267, 1.1874, 1.2728, 1.3952, 1.5775, 1.8624", \
-          "1.1545, 1.2765, 1.3372, 1.4225, 1.5453, 1.7281, 2.0137");
+          "0.7222, 0.8378, 0.8970, 0.9806, 1.1016, 1.2837, 1.5700", \
+          "0.7385, 0.8537, 0.9128, 0.9967, 1.1176, 1.2997, 1.5861", \
+          "0.7594, 0.8747, 0.9340, 1.0178, 1.1387, 1.3208, 1.6072", \
+          "0.7952, 0.9110, 0.9704, 1.0539, 1.1749, 1.3570, 1.6434", \
+          "0.8445, 0.9598, 1.0186, 1.1024, 1.2235, 1.4055, 1.6920", \
+          "0.9069, 1.0238, 1.0832, 1.1670, 1.2885, 1.4709, 1.7573", \
+          "0.9934, 1.1093, 1.1689, 1.2528, 1.3743, 1.5574, 1.8449");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.1111, 0.1978, 0.2456, 0.3197, 0.4423, 0.6461, 1.0031", \
-          "0.1108, 0.1972, 0.2460, 0.3198, 0.4423, 0.6471, 1.0023", \
-          "0.1110, 0.1974, 0.2469, 0.3193, 0.4418, 0.6476, 1.0030", \
-          "0.1109, 0.1973, 0.2469, 0.3194, 0.4407, 0.6475, 1.0018", \
-          "0.1107, 0.1976, 0.2469, 0.3198, 0.4411, 0.6471, 1.0021", \
-          "0.1118, 0.1987, 0.2467, 0.3202, 0.4426, 0.6476, 1.0032", \
-          "0.1112, 0.1991, 0.2480, 0.3211, 0.4428, 0.6483, 1.0028");
+          "0.1104, 0.1946, 0.2427, 0.3164, 0.4386, 0.6477, 1.0082", \
+          "0.1100, 0.1946, 0.2428, 0.3171, 0.4396, 0.6483, 1.0082", \
+          "0.1105, 0.1945, 0.2433, 0.3168, 0.4392, 0.6473, 1.0077", \
+          "0.1110, 0.1946, 0.2424, 0.3157, 0.4389, 0.6483, 1.0096", \
+          "0.1099, 0.1946, 0.2428, 0.3161, 0.4386, 0.6480, 1.0073", \
+          "0.1125, 0.1960, 0.2441, 0.3180, 0.4420, 0.6495, 1.0090", \
+          "0.1113, 0.1961, 0.2445, 0.3187, 0.4414, 0.6502, 1.0130");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_1_slow_1p35V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00109, -0.00112, -0.00137, -0.00113, -0.00112, -0.00108, -0.00112", \
-          "-0.00135, -0.00134, -0.00134, -0.00143, -0.00134, -0.00134, -0.00134", \
-          "-0.00134, -0.00135, -0.00130, -0.00134, -0.00130, -0.00130, -0.00124", \
-          "-0.00096, -0.00094, -0.00095, -0.00093, -0.00095, -0.00095, -0.00098", \
-          "0.00012, 0.00011, 0.00011, 0.00011, 0.00011, 0.00011, 0.00010", \
-          "0.00274, 0.00274, 0.00274, 0.00274, 0.00273, 0.00273, 0.00273", \
-          "0.00868, 0.00868, 0.00867, 0.00867, 0.00867, 0.00867, 0.00867");
+          "-0.00132, -0.00137, -0.00139, -0.00137, -0.00127, -0.00141, -0.00140", \
+          "-0.00170, -0.00170, -0.00143, -0.00171, -0.00171, -0.00171, -0.00171", \
+          "-0.00164, -0.00163, -0.00148, -0.00164, -0.00148, -0.00164, -0.00164", \
+          "-0.00117, -0.00125, -0.00127, -0.00117, -0.00125, -0.00117, -0.00117", \
+          "0.00025, 0.00022, 0.00021, 0.00022, 0.00019, 0.00022, 0.00022", \
+          "0.00367, 0.00366, 0.00367, 0.00366, 0.00367, 0.00366, 0.00367", \
+          "0.01153, 0.01153, 0.01153, 0.01152, 0.01153, 0.01153, 0.01152");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.01751, 0.01752, 0.01752, 0.01751, 0.01752, 0.01752, 0.01751", \
-          "0.01733, 0.01733, 0.01733, 0.01732, 0.01732, 0.01733, 0.01733", \
-          "0.01746, 0.01746, 0.01746, 0.01746, 0.01746, 0.01746, 0.01746", \
-          "0.01793, 0.01793, 0.01792, 0.01793, 0.01793, 0.01793, 0.01792", \
-          "0.01911, 0.01911, 0.01911, 0.01911, 0.01913, 0.01911, 0.01911", \
-          "0.02183, 0.02184, 0.02184, 0.02183, 0.02184, 0.02184, 0.02186", \
-          "0.02785, 0.02785, 0.02784, 0.02784, 0.02784, 0.02785, 0.02785");
+          "0.02455, 0.02454, 0.02455, 0.02455, 0.02454, 0.02453, 0.02450", \
+          "0.02438, 0.02434, 0.02434, 0.02433, 0.02434, 0.02435, 0.02435", \
+          "0.02444, 0.02462, 0.02453, 0.02463, 0.02462, 0.02453, 0.02458", \
+          "0.02503, 0.02514, 0.02493, 0.02514, 0.02514, 0.02507, 0.02503", \
+          "0.02680, 0.02668, 0.02668, 0.02680, 0.02669, 0.02677, 0.02674", \
+          "0.03044, 0.03049, 0.03044, 0.03044, 0.03046, 0.03044, 0.03047", \
+          "0.03853, 0.03854, 0.03853, 0.03854, 0.03853, 0.03854, 0.03854");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_1_slow_1p35V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.15822, 0.15361, 0.15285, 0.15255, 0.15254, 0.15275, 0.15082", \
-          "0.15740, 0.15286, 0.15217, 0.15188, 0.15181, 0.15198, 0.15108", \
-          "0.15722, 0.15289, 0.15205, 0.15166, 0.15167, 0.15186, 0.15057", \
-          "0.15924, 0.15476, 0.15410, 0.15365, 0.15360, 0.15379, 0.15304", \
-          "0.16859, 0.16401, 0.16307, 0.16238, 0.16205, 0.16206, 0.16131", \
-          "0.19590, 0.19000, 0.18821, 0.18667, 0.18541, 0.18450, 0.18400", \
-          "0.24858, 0.24037, 0.23759, 0.23463, 0.23158, 0.22891, 0.22693");
+          "0.14622, 0.14601, 0.14630, 0.14685, 0.14703, 0.14742, 0.14765", \
+          "0.14622, 0.14601, 0.14626, 0.14667, 0.14712, 0.14746, 0.14770", \
+          "0.14690, 0.14664, 0.14687, 0.14726, 0.14775, 0.14806, 0.14834", \
+          "0.15091, 0.15027, 0.15047, 0.15076, 0.15107, 0.15157, 0.15189", \
+          "0.16426, 0.16262, 0.16236, 0.16225, 0.16227, 0.16260, 0.16290", \
+          "0.19188, 0.18850, 0.18752, 0.18659, 0.18594, 0.18553, 0.18547", \
+          "0.23865, 0.23353, 0.23171, 0.22976, 0.22793, 0.22632, 0.22518");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.17190, 0.16405, 0.16221, 0.16066, 0.15938, 0.15829, 0.15734", \
-          "0.16810, 0.16019, 0.15833, 0.15678, 0.15548, 0.15440, 0.15350", \
-          "0.16637, 0.15846, 0.15655, 0.15502, 0.15373, 0.15262, 0.15173", \
-          "0.16536, 0.15743, 0.15553, 0.15396, 0.15266, 0.15154, 0.15066", \
-          "0.16519, 0.15721, 0.15532, 0.15374, 0.15247, 0.15134, 0.15045", \
-          "0.16586, 0.15777, 0.15582, 0.15421, 0.15286, 0.15175, 0.15087", \
-          "0.16832, 0.16025, 0.15829, 0.15667, 0.15533, 0.15422, 0.15334");
+          "0.16627, 0.16218, 0.16114, 0.16047, 0.15977, 0.15898, 0.15845", \
+          "0.16141, 0.15732, 0.15644, 0.15558, 0.15487, 0.15424, 0.15372", \
+          "0.15941, 0.15530, 0.15439, 0.15359, 0.15288, 0.15220, 0.15173", \
+          "0.15799, 0.15397, 0.15320, 0.15219, 0.15147, 0.15094, 0.15033", \
+          "0.15613, 0.15199, 0.15106, 0.15025, 0.14947, 0.14889, 0.14833", \
+          "0.15471, 0.15052, 0.14943, 0.14854, 0.14783, 0.14715, 0.14660", \
+          "0.15605, 0.15183, 0.15082, 0.14993, 0.14916, 0.14852, 0.14800");
         }
       }
     }

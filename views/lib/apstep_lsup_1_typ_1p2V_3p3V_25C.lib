@@ -38,41 +38,41 @@ library (apstep_lsup_1_typ_1p2V_3p3V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.01951, 0.0324, 0.05373, 0.08943, 0.14893, 0.2481");
+    index_2 ("0.001, 0.01398, 0.02302, 0.03798, 0.06302, 0.10475, 0.1743");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.01951, 0.0324, 0.05373, 0.08943, 0.14893, 0.2481");
+    index_2 ("0.001, 0.01398, 0.02302, 0.03798, 0.06302, 0.10475, 0.1743");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 36.9;
+    cell_leakage_power : 49.8;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 22.2;
+      value : 30.5;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 2.2;
+      value : 2.4;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 47.6;
+      value : 64.8;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 1.7;
+      value : 2.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_1_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00956;
-      rise_capacitance : 0.00955;
-      fall_capacitance : 0.00958;
+      capacitance : 0.01348;
+      rise_capacitance : 0.01353;
+      fall_capacitance : 0.01344;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_1_typ_1p2V_3p3V_25C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.2481;
+      max_capacitance : 0.1743;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.4621, 0.6132, 0.6975, 0.8396, 1.0816, 1.4934, 2.1795", \
-          "0.4993, 0.6501, 0.7344, 0.8763, 1.1186, 1.5302, 2.2144", \
-          "0.5394, 0.6902, 0.7745, 0.9167, 1.1592, 1.5704, 2.2559", \
-          "0.6301, 0.7807, 0.8653, 1.0074, 1.2499, 1.6590, 2.3477", \
-          "0.8284, 0.9785, 1.0633, 1.2053, 1.4476, 1.8578, 2.5467", \
-          "1.2453, 1.3948, 1.4794, 1.6214, 1.8633, 2.2738, 2.9570", \
-          "2.0878, 2.2321, 2.3157, 2.4564, 2.6968, 3.1055, 3.7919");
+          "0.2522, 0.3982, 0.4871, 0.6331, 0.8772, 1.2854, 1.9683", \
+          "0.2928, 0.4388, 0.5277, 0.6736, 0.9178, 1.3256, 2.0057", \
+          "0.3362, 0.4819, 0.5708, 0.7167, 0.9609, 1.3683, 2.0491", \
+          "0.4297, 0.5750, 0.6636, 0.8094, 1.0534, 1.4612, 2.1458", \
+          "0.6291, 0.7723, 0.8601, 1.0050, 1.2483, 1.6553, 2.3361", \
+          "1.0320, 1.1710, 1.2564, 1.3990, 1.6399, 2.0451, 2.7258", \
+          "1.7680, 1.9117, 1.9950, 2.1349, 2.3727, 2.7749, 3.4526");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0989, 0.2465, 0.3590, 0.5608, 0.9229, 1.5230, 2.4919", \
-          "0.0985, 0.2467, 0.3587, 0.5614, 0.9255, 1.5234, 2.4900", \
-          "0.0977, 0.2465, 0.3586, 0.5619, 0.9243, 1.5216, 2.4856", \
-          "0.0972, 0.2454, 0.3586, 0.5618, 0.9125, 1.5083, 2.4840", \
-          "0.0966, 0.2453, 0.3583, 0.5624, 0.9229, 1.5177, 2.4951", \
-          "0.0940, 0.2438, 0.3576, 0.5623, 0.9143, 1.5274, 2.4842", \
-          "0.0874, 0.2395, 0.3554, 0.5623, 0.9206, 1.5234, 2.4876");
+          "0.0785, 0.2391, 0.3568, 0.5592, 0.9117, 1.5064, 2.4708", \
+          "0.0785, 0.2390, 0.3566, 0.5593, 0.9121, 1.5037, 2.4735", \
+          "0.0788, 0.2390, 0.3567, 0.5592, 0.9135, 1.5106, 2.4736", \
+          "0.0789, 0.2390, 0.3567, 0.5599, 0.9109, 1.5104, 2.4717", \
+          "0.0778, 0.2384, 0.3563, 0.5589, 0.9118, 1.5106, 2.4741", \
+          "0.0831, 0.2381, 0.3557, 0.5595, 0.9140, 1.5089, 2.4684", \
+          "0.0971, 0.2458, 0.3589, 0.5596, 0.9049, 1.5069, 2.4747");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.6209, 0.7361, 0.7923, 0.8725, 0.9937, 1.1859, 1.5022", \
-          "0.6436, 0.7583, 0.8145, 0.8947, 1.0159, 1.2082, 1.5245", \
-          "0.6717, 0.7868, 0.8426, 0.9229, 1.0441, 1.2362, 1.5526", \
-          "0.7249, 0.8399, 0.8957, 0.9761, 1.0972, 1.2895, 1.6057", \
-          "0.8081, 0.9230, 0.9789, 1.0592, 1.1804, 1.3726, 1.6888", \
-          "0.9245, 1.0396, 1.0957, 1.1759, 1.2972, 1.4895, 1.8056", \
-          "1.0937, 1.2085, 1.2647, 1.3450, 1.4664, 1.6588, 1.9755");
+          "0.5408, 0.6509, 0.7056, 0.7849, 0.9058, 1.0989, 1.4171", \
+          "0.5627, 0.6725, 0.7275, 0.8067, 0.9277, 1.1208, 1.4390", \
+          "0.5893, 0.6993, 0.7542, 0.8334, 0.9544, 1.1473, 1.4656", \
+          "0.6359, 0.7458, 0.8009, 0.8801, 1.0010, 1.1940, 1.5124", \
+          "0.7040, 0.8136, 0.8686, 0.9478, 1.0687, 1.2618, 1.5800", \
+          "0.7914, 0.9017, 0.9566, 1.0361, 1.1574, 1.3505, 1.6687", \
+          "0.9079, 1.0181, 1.0729, 1.1524, 1.2736, 1.4668, 1.7857");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0729, 0.1572, 0.2050, 0.2845, 0.4213, 0.6615, 1.0761", \
-          "0.0724, 0.1577, 0.2054, 0.2846, 0.4214, 0.6616, 1.0758", \
-          "0.0723, 0.1569, 0.2054, 0.2846, 0.4215, 0.6609, 1.0759", \
-          "0.0724, 0.1565, 0.2054, 0.2848, 0.4210, 0.6615, 1.0724", \
-          "0.0725, 0.1575, 0.2055, 0.2854, 0.4213, 0.6617, 1.0776", \
-          "0.0726, 0.1575, 0.2056, 0.2858, 0.4218, 0.6617, 1.0767", \
-          "0.0725, 0.1580, 0.2060, 0.2850, 0.4215, 0.6624, 1.0745");
+          "0.0715, 0.1544, 0.2031, 0.2834, 0.4218, 0.6650, 1.0849", \
+          "0.0719, 0.1541, 0.2031, 0.2836, 0.4223, 0.6650, 1.0810", \
+          "0.0719, 0.1546, 0.2026, 0.2831, 0.4222, 0.6659, 1.0813", \
+          "0.0720, 0.1547, 0.2025, 0.2836, 0.4222, 0.6662, 1.0808", \
+          "0.0715, 0.1549, 0.2030, 0.2830, 0.4220, 0.6657, 1.0824", \
+          "0.0723, 0.1553, 0.2033, 0.2838, 0.4231, 0.6661, 1.0840", \
+          "0.0722, 0.1552, 0.2032, 0.2848, 0.4235, 0.6670, 1.0817");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_1_typ_1p2V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00123, -0.00110, -0.00109, -0.00109, -0.00109, -0.00109, -0.00115", \
-          "-0.00136, -0.00131, -0.00131, -0.00131, -0.00131, -0.00130, -0.00124", \
-          "-0.00136, -0.00134, -0.00136, -0.00134, -0.00134, -0.00134, -0.00134", \
-          "-0.00124, -0.00126, -0.00127, -0.00126, -0.00126, -0.00128, -0.00126", \
-          "-0.00088, -0.00088, -0.00088, -0.00088, -0.00089, -0.00088, -0.00088", \
-          "0.00016, 0.00017, 0.00015, 0.00016, 0.00016, 0.00016, 0.00016", \
-          "0.00267, 0.00267, 0.00267, 0.00267, 0.00267, 0.00267, 0.00267");
+          "-0.00133, -0.00132, -0.00133, -0.00136, -0.00133, -0.00137, -0.00134", \
+          "-0.00167, -0.00167, -0.00167, -0.00153, -0.00166, -0.00166, -0.00168", \
+          "-0.00172, -0.00165, -0.00172, -0.00163, -0.00171, -0.00171, -0.00172", \
+          "-0.00165, -0.00162, -0.00161, -0.00161, -0.00161, -0.00160, -0.00161", \
+          "-0.00111, -0.00111, -0.00111, -0.00111, -0.00111, -0.00110, -0.00109", \
+          "0.00025, 0.00025, 0.00025, 0.00025, 0.00025, 0.00025, 0.00025", \
+          "0.00355, 0.00355, 0.00354, 0.00354, 0.00354, 0.00354, 0.00354");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.01458, 0.01455, 0.01455, 0.01456, 0.01457, 0.01456, 0.01455", \
-          "0.01436, 0.01439, 0.01439, 0.01437, 0.01435, 0.01440, 0.01437", \
-          "0.01436, 0.01436, 0.01441, 0.01438, 0.01435, 0.01442, 0.01438", \
-          "0.01457, 0.01454, 0.01456, 0.01454, 0.01452, 0.01457, 0.01454", \
-          "0.01501, 0.01501, 0.01500, 0.01501, 0.01500, 0.01500, 0.01501", \
-          "0.01616, 0.01616, 0.01616, 0.01616, 0.01616, 0.01616, 0.01615", \
-          "0.01876, 0.01877, 0.01876, 0.01876, 0.01876, 0.01877, 0.01877");
+          "0.02047, 0.02048, 0.02047, 0.02046, 0.02047, 0.02047, 0.02048", \
+          "0.02025, 0.02019, 0.02033, 0.02025, 0.02031, 0.02026, 0.02025", \
+          "0.02036, 0.02028, 0.02028, 0.02028, 0.02035, 0.02029, 0.02028", \
+          "0.02050, 0.02050, 0.02050, 0.02050, 0.02055, 0.02046, 0.02050", \
+          "0.02113, 0.02113, 0.02113, 0.02113, 0.02116, 0.02109, 0.02113", \
+          "0.02268, 0.02268, 0.02268, 0.02268, 0.02268, 0.02268, 0.02268", \
+          "0.02621, 0.02621, 0.02621, 0.02621, 0.02621, 0.02621, 0.02620");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_1_typ_1p2V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.25811, 0.24063, 0.23589, 0.23146, 0.22751, 0.22430, 0.22279", \
-          "0.25581, 0.23863, 0.23387, 0.22936, 0.22558, 0.22237, 0.22066", \
-          "0.25505, 0.23802, 0.23360, 0.22895, 0.22525, 0.22279, 0.22025", \
-          "0.25856, 0.24161, 0.23768, 0.23272, 0.22896, 0.22597, 0.22397", \
-          "0.27336, 0.25644, 0.25202, 0.24799, 0.24365, 0.24153, 0.23851", \
-          "0.31218, 0.29620, 0.29114, 0.28717, 0.28293, 0.28149, 0.27896", \
-          "0.39769, 0.38230, 0.37697, 0.37174, 0.36613, 0.36097, 0.35711");
+          "0.20439, 0.19894, 0.19828, 0.19765, 0.19750, 0.19743, 0.19949", \
+          "0.20467, 0.19919, 0.19840, 0.19804, 0.19776, 0.19774, 0.19786", \
+          "0.20639, 0.20090, 0.20006, 0.19980, 0.19941, 0.19940, 0.19971", \
+          "0.21403, 0.20817, 0.20753, 0.20711, 0.20670, 0.20668, 0.20733", \
+          "0.23680, 0.23078, 0.22942, 0.22834, 0.22763, 0.22740, 0.22978", \
+          "0.28847, 0.28039, 0.27788, 0.27555, 0.27348, 0.27208, 0.27347", \
+          "0.37660, 0.36616, 0.36258, 0.35877, 0.35491, 0.35143, 0.35197");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.23778, 0.22336, 0.22103, 0.21885, 0.21741, 0.21599, 0.21495", \
-          "0.23238, 0.21824, 0.21576, 0.21386, 0.21231, 0.21083, 0.20982", \
-          "0.23039, 0.21621, 0.21387, 0.21179, 0.21039, 0.20877, 0.20776", \
-          "0.23001, 0.21585, 0.21349, 0.21137, 0.20956, 0.20841, 0.20734", \
-          "0.23205, 0.21785, 0.21544, 0.21334, 0.21186, 0.21023, 0.20930", \
-          "0.23603, 0.22164, 0.21907, 0.21702, 0.21534, 0.21399, 0.21296", \
-          "0.24391, 0.22947, 0.22686, 0.22477, 0.22311, 0.22177, 0.22076");
+          "0.21794, 0.21080, 0.20952, 0.20822, 0.20751, 0.20670, 0.20619", \
+          "0.21132, 0.20414, 0.20262, 0.20170, 0.20071, 0.19988, 0.19930", \
+          "0.20932, 0.20196, 0.20067, 0.19955, 0.19870, 0.19782, 0.19716", \
+          "0.20891, 0.20163, 0.20032, 0.19921, 0.19834, 0.19743, 0.19682", \
+          "0.20999, 0.20268, 0.20136, 0.20024, 0.19918, 0.19856, 0.19787", \
+          "0.21246, 0.20499, 0.20364, 0.20248, 0.20149, 0.20070, 0.20006", \
+          "0.21933, 0.21184, 0.21046, 0.20931, 0.20834, 0.20754, 0.20694");
         }
       }
     }

@@ -38,41 +38,41 @@ library (apstep_lsup_1_typ_1p5V_3p3V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0195, 0.03238, 0.05368, 0.08936, 0.14881, 0.2479");
+    index_2 ("0.001, 0.01401, 0.02308, 0.03806, 0.06316, 0.10499, 0.1747");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0195, 0.03238, 0.05368, 0.08936, 0.14881, 0.2479");
+    index_2 ("0.001, 0.01401, 0.02308, 0.03806, 0.06316, 0.10499, 0.1747");
   }
   cell (apstep_lsup_1) {
-    area : 87.0912;
+    area : 94.3488;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 96.7;
+    cell_leakage_power : 123.9;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 47.9;
+      value : 70.5;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 2.2;
+      value : 2.4;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 141.6;
+      value : 173.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 1.7;
+      value : 2.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_1_typ_1p5V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00948;
-      rise_capacitance : 0.00948;
-      fall_capacitance : 0.00948;
+      capacitance : 0.01340;
+      rise_capacitance : 0.01339;
+      fall_capacitance : 0.01340;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_1_typ_1p5V_3p3V_25C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.2479;
+      max_capacitance : 0.1747;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.1863, 0.3276, 0.4180, 0.5665, 0.8145, 1.2301, 1.9154", \
-          "0.2225, 0.3636, 0.4539, 0.6024, 0.8505, 1.2654, 1.9543", \
-          "0.2620, 0.4026, 0.4929, 0.6413, 0.8895, 1.3034, 1.9928", \
-          "0.3468, 0.4859, 0.5756, 0.7235, 0.9714, 1.3841, 2.0759", \
-          "0.5184, 0.6542, 0.7422, 0.8884, 1.1350, 1.5489, 2.2374", \
-          "0.8169, 0.9557, 1.0416, 1.1853, 1.4291, 1.8409, 2.5294", \
-          "1.3270, 1.4695, 1.5535, 1.6947, 1.9358, 2.3426, 3.0312");
+          "0.1321, 0.2697, 0.3605, 0.5084, 0.7544, 1.1644, 1.8458", \
+          "0.1688, 0.3059, 0.3967, 0.5446, 0.7907, 1.2008, 1.8831", \
+          "0.2080, 0.3438, 0.4345, 0.5824, 0.8285, 1.2385, 1.9201", \
+          "0.2868, 0.4197, 0.5095, 0.6569, 0.9027, 1.3129, 1.9939", \
+          "0.4231, 0.5563, 0.6447, 0.7905, 1.0353, 1.4448, 2.1274", \
+          "0.6548, 0.7917, 0.8781, 1.0218, 1.2643, 1.6720, 2.3592", \
+          "1.0500, 1.1921, 1.2762, 1.4173, 1.6566, 2.0608, 2.7405");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0580, 0.2268, 0.3504, 0.5589, 0.9175, 1.5106, 2.4883", \
-          "0.0579, 0.2266, 0.3503, 0.5598, 0.9198, 1.5010, 2.4834", \
-          "0.0576, 0.2266, 0.3502, 0.5597, 0.9222, 1.5074, 2.4863", \
-          "0.0577, 0.2262, 0.3502, 0.5599, 0.9255, 1.5174, 2.4830", \
-          "0.0626, 0.2264, 0.3499, 0.5596, 0.9245, 1.5203, 2.4831", \
-          "0.0747, 0.2306, 0.3511, 0.5599, 0.9189, 1.5226, 2.4932", \
-          "0.0853, 0.2367, 0.3538, 0.5613, 0.9149, 1.5144, 2.4954");
+          "0.0520, 0.2288, 0.3531, 0.5594, 0.9159, 1.4904, 2.4743", \
+          "0.0520, 0.2288, 0.3531, 0.5592, 0.9081, 1.4977, 2.4756", \
+          "0.0524, 0.2288, 0.3531, 0.5592, 0.9107, 1.5068, 2.4754", \
+          "0.0556, 0.2288, 0.3531, 0.5592, 0.9159, 1.4899, 2.4760", \
+          "0.0661, 0.2302, 0.3533, 0.5594, 0.9166, 1.4952, 2.4771", \
+          "0.0785, 0.2354, 0.3550, 0.5600, 0.9145, 1.5003, 2.4722", \
+          "0.0920, 0.2434, 0.3581, 0.5604, 0.9062, 1.5060, 2.4720");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.4425, 0.5575, 0.6135, 0.6934, 0.8145, 1.0066, 1.3226", \
-          "0.4614, 0.5759, 0.6319, 0.7119, 0.8330, 1.0251, 1.3411", \
-          "0.4830, 0.5977, 0.6535, 0.7334, 0.8545, 1.0466, 1.3626", \
-          "0.5170, 0.6316, 0.6876, 0.7675, 0.8887, 1.0807, 1.3967", \
-          "0.5680, 0.6825, 0.7382, 0.8182, 0.9393, 1.1313, 1.4473", \
-          "0.6424, 0.7577, 0.8136, 0.8939, 1.0153, 1.2077, 1.5239", \
-          "0.7638, 0.8789, 0.9349, 1.0151, 1.1364, 1.3288, 1.6452");
+          "0.4321, 0.5420, 0.5970, 0.6763, 0.7975, 0.9910, 1.3100", \
+          "0.4493, 0.5591, 0.6142, 0.6934, 0.8146, 1.0081, 1.3271", \
+          "0.4672, 0.5768, 0.6318, 0.7110, 0.8322, 1.0256, 1.3447", \
+          "0.4901, 0.5996, 0.6546, 0.7338, 0.8550, 1.0485, 1.3675", \
+          "0.5200, 0.6304, 0.6855, 0.7647, 0.8860, 1.0794, 1.3983", \
+          "0.5613, 0.6715, 0.7267, 0.8063, 0.9280, 1.1222, 1.4413", \
+          "0.6200, 0.7305, 0.7855, 0.8650, 0.9867, 1.1805, 1.5002");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0718, 0.1561, 0.2040, 0.2847, 0.4203, 0.6608, 1.0742", \
-          "0.0714, 0.1560, 0.2044, 0.2848, 0.4212, 0.6608, 1.0755", \
-          "0.0714, 0.1563, 0.2042, 0.2841, 0.4213, 0.6607, 1.0758", \
-          "0.0716, 0.1565, 0.2044, 0.2848, 0.4203, 0.6611, 1.0749", \
-          "0.0724, 0.1571, 0.2044, 0.2849, 0.4204, 0.6610, 1.0734", \
-          "0.0724, 0.1569, 0.2049, 0.2853, 0.4221, 0.6618, 1.0769", \
-          "0.0725, 0.1568, 0.2052, 0.2852, 0.4217, 0.6621, 1.0724");
+          "0.0715, 0.1536, 0.2026, 0.2834, 0.4229, 0.6664, 1.0889", \
+          "0.0715, 0.1536, 0.2026, 0.2834, 0.4229, 0.6662, 1.0852", \
+          "0.0708, 0.1537, 0.2026, 0.2838, 0.4225, 0.6670, 1.0871", \
+          "0.0707, 0.1543, 0.2030, 0.2832, 0.4229, 0.6668, 1.0831", \
+          "0.0726, 0.1543, 0.2033, 0.2838, 0.4235, 0.6671, 1.0852", \
+          "0.0715, 0.1552, 0.2040, 0.2858, 0.4245, 0.6680, 1.0881", \
+          "0.0723, 0.1557, 0.2037, 0.2855, 0.4246, 0.6682, 1.0855");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_1_typ_1p5V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00162, -0.00163, -0.00163, -0.00163, -0.00163, -0.00161, -0.00162", \
-          "-0.00172, -0.00172, -0.00172, -0.00172, -0.00172, -0.00172, -0.00163", \
-          "-0.00139, -0.00135, -0.00134, -0.00134, -0.00135, -0.00140, -0.00135", \
-          "-0.00018, -0.00017, -0.00019, -0.00017, -0.00017, -0.00016, -0.00016", \
-          "0.00285, 0.00285, 0.00284, 0.00286, 0.00285, 0.00286, 0.00285", \
-          "0.00975, 0.00975, 0.00976, 0.00975, 0.00976, 0.00975, 0.00975", \
-          "0.02460, 0.02459, 0.02460, 0.02459, 0.02459, 0.02459, 0.02459");
+          "-0.00209, -0.00207, -0.00209, -0.00209, -0.00208, -0.00209, -0.00207", \
+          "-0.00224, -0.00224, -0.00238, -0.00224, -0.00224, -0.00224, -0.00224", \
+          "-0.00175, -0.00181, -0.00175, -0.00175, -0.00175, -0.00175, -0.00175", \
+          "-0.00022, -0.00018, -0.00022, -0.00025, -0.00025, -0.00022, -0.00022", \
+          "0.00373, 0.00375, 0.00372, 0.00373, 0.00372, 0.00371, 0.00375", \
+          "0.01285, 0.01285, 0.01286, 0.01286, 0.01286, 0.01285, 0.01285", \
+          "0.03262, 0.03262, 0.03262, 0.03262, 0.03264, 0.03262, 0.03262");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02215, 0.02215, 0.02216, 0.02217, 0.02217, 0.02215, 0.02217", \
-          "0.02228, 0.02228, 0.02226, 0.02230, 0.02228, 0.02224, 0.02228", \
-          "0.02280, 0.02286, 0.02286, 0.02290, 0.02286, 0.02286, 0.02286", \
-          "0.02425, 0.02429, 0.02431, 0.02429, 0.02432, 0.02425, 0.02429", \
-          "0.02757, 0.02758, 0.02757, 0.02753, 0.02759, 0.02759, 0.02757", \
-          "0.03468, 0.03469, 0.03468, 0.03469, 0.03468, 0.03469, 0.03469", \
-          "0.04967, 0.04965, 0.04966, 0.04967, 0.04966, 0.04965, 0.04965");
+          "0.03123, 0.03118, 0.03123, 0.03121, 0.03117, 0.03121, 0.03120", \
+          "0.03143, 0.03137, 0.03140, 0.03138, 0.03138, 0.03139, 0.03139", \
+          "0.03225, 0.03203, 0.03204, 0.03215, 0.03227, 0.03215, 0.03203", \
+          "0.03406, 0.03414, 0.03407, 0.03407, 0.03398, 0.03407, 0.03407", \
+          "0.03848, 0.03848, 0.03848, 0.03848, 0.03848, 0.03848, 0.03848", \
+          "0.04805, 0.04806, 0.04805, 0.04805, 0.04805, 0.04806, 0.04805", \
+          "0.06818, 0.06818, 0.06819, 0.06818, 0.06818, 0.06818, 0.06817");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_1_typ_1p5V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.17926, 0.17561, 0.17578, 0.17606, 0.17686, 0.17653, 0.17713", \
-          "0.17925, 0.17560, 0.17575, 0.17624, 0.17686, 0.17517, 0.17752", \
-          "0.18220, 0.17845, 0.17847, 0.17890, 0.17951, 0.17721, 0.18001", \
-          "0.19353, 0.18894, 0.18839, 0.18858, 0.18898, 0.18708, 0.18923", \
-          "0.22364, 0.21595, 0.21422, 0.21289, 0.21233, 0.21002, 0.21191", \
-          "0.27680, 0.26518, 0.26194, 0.25884, 0.25615, 0.25436, 0.25322", \
-          "0.35961, 0.34506, 0.34040, 0.33532, 0.33033, 0.32611, 0.32342");
+          "0.16958, 0.17079, 0.17144, 0.17203, 0.17252, 0.17285, 0.17344", \
+          "0.17131, 0.17224, 0.17316, 0.17353, 0.17407, 0.17447, 0.17495", \
+          "0.17624, 0.17684, 0.17706, 0.17767, 0.17823, 0.17872, 0.17934", \
+          "0.19032, 0.18883, 0.18881, 0.18905, 0.18955, 0.19001, 0.19068", \
+          "0.21677, 0.21238, 0.21155, 0.21100, 0.21086, 0.21085, 0.21156", \
+          "0.26164, 0.25449, 0.25249, 0.25058, 0.24910, 0.24813, 0.24855", \
+          "0.33492, 0.32522, 0.32195, 0.31863, 0.31534, 0.31261, 0.30784");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.20959, 0.19615, 0.19358, 0.19210, 0.19061, 0.18875, 0.18799", \
-          "0.20342, 0.18981, 0.18755, 0.18546, 0.18387, 0.18259, 0.18158", \
-          "0.20231, 0.18861, 0.18622, 0.18437, 0.18267, 0.18138, 0.18039", \
-          "0.20209, 0.18842, 0.18597, 0.18403, 0.18244, 0.18121, 0.18014", \
-          "0.20253, 0.18878, 0.18632, 0.18415, 0.18258, 0.18123, 0.18027", \
-          "0.20418, 0.19031, 0.18788, 0.18583, 0.18420, 0.18291, 0.18189", \
-          "0.21015, 0.19627, 0.19382, 0.19183, 0.19017, 0.18886, 0.18785");
+          "0.20149, 0.19405, 0.19332, 0.19200, 0.19096, 0.19024, 0.18962", \
+          "0.19477, 0.18731, 0.18627, 0.18512, 0.18419, 0.18343, 0.18280", \
+          "0.19331, 0.18593, 0.18470, 0.18375, 0.18280, 0.18200, 0.18132", \
+          "0.19041, 0.18307, 0.18197, 0.18085, 0.17992, 0.17917, 0.17856", \
+          "0.18765, 0.18025, 0.17890, 0.17775, 0.17678, 0.17598, 0.17534", \
+          "0.18779, 0.18043, 0.17906, 0.17786, 0.17690, 0.17611, 0.17551", \
+          "0.19454, 0.18715, 0.18575, 0.18458, 0.18361, 0.18279, 0.18217");
         }
       }
     }

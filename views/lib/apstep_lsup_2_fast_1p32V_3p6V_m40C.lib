@@ -47,32 +47,32 @@ library (apstep_lsup_2_fast_1p32V_3p6V_m40C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 77.5;
+    cell_leakage_power : 90.1;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 38.2;
+      value : 64.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 15.7;
+      value : 11.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 92.9;
+      value : 100.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 8.2;
+      value : 4.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_2_fast_1p32V_3p6V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01829;
-      rise_capacitance : 0.01830;
-      fall_capacitance : 0.01829;
+      capacitance : 0.02398;
+      rise_capacitance : 0.02398;
+      fall_capacitance : 0.02399;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_2_fast_1p32V_3p6V_m40C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.3511, 0.4115, 0.4493, 0.5114, 0.6155, 0.7891, 1.0793", \
-          "0.3898, 0.4503, 0.4881, 0.5502, 0.6544, 0.8282, 1.1178", \
-          "0.4292, 0.4896, 0.5274, 0.5895, 0.6937, 0.8675, 1.1572", \
-          "0.5044, 0.5649, 0.6027, 0.6648, 0.7690, 0.9429, 1.2319", \
-          "0.6432, 0.7037, 0.7414, 0.8036, 0.9077, 1.0817, 1.3717", \
-          "0.8938, 0.9542, 0.9921, 1.0541, 1.1583, 1.3323, 1.6229", \
-          "1.3421, 1.4026, 1.4405, 1.5025, 1.6068, 1.7805, 2.0697");
+          "0.1309, 0.2105, 0.2642, 0.3523, 0.5004, 0.7472, 1.1577", \
+          "0.1680, 0.2475, 0.3011, 0.3891, 0.5371, 0.7839, 1.1955", \
+          "0.2081, 0.2872, 0.3406, 0.4282, 0.5760, 0.8228, 1.2339", \
+          "0.2923, 0.3697, 0.4222, 0.5087, 0.6555, 0.9016, 1.3124", \
+          "0.4451, 0.5239, 0.5744, 0.6593, 0.8040, 1.0483, 1.4576", \
+          "0.7125, 0.7959, 0.8449, 0.9276, 1.0695, 1.3106, 1.7174", \
+          "1.1951, 1.2849, 1.3332, 1.4134, 1.5519, 1.7888, 2.1899");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0369, 0.1056, 0.1554, 0.2404, 0.3860, 0.6305, 1.0356", \
-          "0.0369, 0.1056, 0.1557, 0.2404, 0.3864, 0.6327, 1.0336", \
-          "0.0369, 0.1059, 0.1557, 0.2413, 0.3854, 0.6325, 1.0334", \
-          "0.0369, 0.1060, 0.1557, 0.2411, 0.3851, 0.6336, 1.0370", \
-          "0.0369, 0.1060, 0.1553, 0.2408, 0.3886, 0.6336, 1.0379", \
-          "0.0371, 0.1059, 0.1553, 0.2408, 0.3864, 0.6339, 1.0402", \
-          "0.0368, 0.1060, 0.1558, 0.2403, 0.3879, 0.6282, 1.0432");
+          "0.0368, 0.1347, 0.2055, 0.3272, 0.5322, 0.8766, 1.4494", \
+          "0.0368, 0.1349, 0.2055, 0.3272, 0.5322, 0.8787, 1.4487", \
+          "0.0366, 0.1340, 0.2055, 0.3272, 0.5331, 0.8804, 1.4478", \
+          "0.0374, 0.1340, 0.2054, 0.3272, 0.5327, 0.8834, 1.4502", \
+          "0.0460, 0.1364, 0.2061, 0.3273, 0.5327, 0.8770, 1.4488", \
+          "0.0584, 0.1444, 0.2104, 0.3285, 0.5330, 0.8829, 1.4511", \
+          "0.0756, 0.1564, 0.2188, 0.3317, 0.5339, 0.8753, 1.4561");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.2947, 0.3416, 0.3660, 0.4018, 0.4575, 0.5475, 0.6964", \
-          "0.3254, 0.3722, 0.3966, 0.4325, 0.4881, 0.5780, 0.7271", \
-          "0.3553, 0.4021, 0.4265, 0.4624, 0.5180, 0.6079, 0.7571", \
-          "0.4064, 0.4531, 0.4776, 0.5134, 0.5691, 0.6591, 0.8081", \
-          "0.4813, 0.5281, 0.5525, 0.5884, 0.6441, 0.7341, 0.8831", \
-          "0.5879, 0.6347, 0.6591, 0.6950, 0.7507, 0.8406, 0.9897", \
-          "0.7415, 0.7881, 0.8125, 0.8484, 0.9041, 0.9940, 1.1430");
+          "0.3349, 0.4007, 0.4328, 0.4783, 0.5452, 0.6481, 0.8142", \
+          "0.3557, 0.4213, 0.4534, 0.4988, 0.5657, 0.6686, 0.8347", \
+          "0.3767, 0.4422, 0.4744, 0.5197, 0.5866, 0.6895, 0.8556", \
+          "0.4076, 0.4731, 0.5050, 0.5506, 0.6174, 0.7202, 0.8864", \
+          "0.4472, 0.5132, 0.5456, 0.5910, 0.6579, 0.7608, 0.9270", \
+          "0.4980, 0.5640, 0.5960, 0.6417, 0.7088, 0.8119, 0.9784", \
+          "0.5616, 0.6274, 0.6595, 0.7051, 0.7722, 0.8752, 1.0415");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0355, 0.0715, 0.0934, 0.1307, 0.1956, 0.3084, 0.5019", \
-          "0.0356, 0.0715, 0.0934, 0.1305, 0.1951, 0.3084, 0.5014", \
-          "0.0356, 0.0714, 0.0933, 0.1305, 0.1956, 0.3086, 0.5007", \
-          "0.0354, 0.0712, 0.0934, 0.1305, 0.1956, 0.3082, 0.5024", \
-          "0.0353, 0.0712, 0.0935, 0.1306, 0.1956, 0.3085, 0.5009", \
-          "0.0355, 0.0715, 0.0935, 0.1309, 0.1954, 0.3081, 0.5016", \
-          "0.0355, 0.0716, 0.0939, 0.1309, 0.1952, 0.3082, 0.5014");
+          "0.0518, 0.0981, 0.1238, 0.1645, 0.2330, 0.3530, 0.5628", \
+          "0.0522, 0.0979, 0.1239, 0.1646, 0.2336, 0.3525, 0.5627", \
+          "0.0525, 0.0983, 0.1238, 0.1642, 0.2334, 0.3529, 0.5622", \
+          "0.0519, 0.0984, 0.1238, 0.1642, 0.2337, 0.3527, 0.5615", \
+          "0.0528, 0.0987, 0.1244, 0.1648, 0.2340, 0.3523, 0.5626", \
+          "0.0529, 0.0990, 0.1248, 0.1650, 0.2344, 0.3534, 0.5623", \
+          "0.0527, 0.0985, 0.1248, 0.1652, 0.2336, 0.3533, 0.5615");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_2_fast_1p32V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.00022, 0.00017, 0.00022, 0.00022, 0.00022, 0.00022, 0.00022", \
-          "0.00003, 0.00005, 0.00005, 0.00005, 0.00005, 0.00005, 0.00004", \
-          "0.00013, 0.00013, 0.00013, 0.00013, 0.00013, 0.00012, 0.00013", \
-          "0.00056, 0.00056, 0.00056, 0.00058, 0.00056, 0.00056, 0.00055", \
-          "0.00190, 0.00190, 0.00190, 0.00190, 0.00190, 0.00190, 0.00189", \
-          "0.00535, 0.00533, 0.00534, 0.00534, 0.00534, 0.00533, 0.00533", \
-          "0.01329, 0.01328, 0.01328, 0.01328, 0.01329, 0.01328, 0.01330");
+          "-0.00305, -0.00305, -0.00305, -0.00305, -0.00305, -0.00305, -0.00305", \
+          "-0.00328, -0.00334, -0.00334, -0.00329, -0.00339, -0.00334, -0.00334", \
+          "-0.00310, -0.00310, -0.00314, -0.00314, -0.00312, -0.00310, -0.00311", \
+          "-0.00238, -0.00240, -0.00239, -0.00238, -0.00238, -0.00243, -0.00238", \
+          "-0.00032, -0.00032, -0.00032, -0.00031, -0.00032, -0.00032, -0.00034", \
+          "0.00466, 0.00465, 0.00466, 0.00466, 0.00466, 0.00466, 0.00465", \
+          "0.01578, 0.01578, 0.01578, 0.01578, 0.01578, 0.01577, 0.01577");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.03043, 0.03043, 0.03044, 0.03043, 0.03043, 0.03043, 0.03042", \
-          "0.03031, 0.03030, 0.03030, 0.03030, 0.03031, 0.03030, 0.03030", \
-          "0.03054, 0.03054, 0.03054, 0.03054, 0.03054, 0.03054, 0.03054", \
-          "0.03122, 0.03122, 0.03123, 0.03122, 0.03122, 0.03122, 0.03122", \
-          "0.03291, 0.03291, 0.03291, 0.03291, 0.03291, 0.03291, 0.03291", \
-          "0.03674, 0.03674, 0.03674, 0.03674, 0.03674, 0.03675, 0.03674", \
-          "0.04505, 0.04504, 0.04504, 0.04505, 0.04504, 0.04504, 0.04504");
+          "0.02741, 0.02742, 0.02742, 0.02742, 0.02742, 0.02746, 0.02741", \
+          "0.02736, 0.02736, 0.02736, 0.02736, 0.02737, 0.02736, 0.02737", \
+          "0.02772, 0.02772, 0.02772, 0.02774, 0.02772, 0.02774, 0.02774", \
+          "0.02874, 0.02874, 0.02874, 0.02875, 0.02874, 0.02874, 0.02872", \
+          "0.03118, 0.03117, 0.03118, 0.03118, 0.03118, 0.03118, 0.03118", \
+          "0.03659, 0.03659, 0.03659, 0.03659, 0.03659, 0.03659, 0.03659", \
+          "0.04811, 0.04811, 0.04811, 0.04812, 0.04811, 0.04811, 0.04812");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_2_fast_1p32V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.37430, 0.36172, 0.35940, 0.35853, 0.35893, 0.36020, 0.36036", \
-          "0.38241, 0.36947, 0.36750, 0.36669, 0.36707, 0.36832, 0.36900", \
-          "0.39509, 0.38217, 0.37996, 0.37932, 0.37977, 0.38082, 0.38110", \
-          "0.42210, 0.40913, 0.40719, 0.40662, 0.40676, 0.40800, 0.40831", \
-          "0.47227, 0.45937, 0.45737, 0.45655, 0.45661, 0.45818, 0.45893", \
-          "0.55941, 0.54638, 0.54449, 0.54352, 0.54391, 0.54517, 0.55001", \
-          "0.70627, 0.69329, 0.69129, 0.69029, 0.69071, 0.69202, 0.69077");
+          "0.34557, 0.34710, 0.35002, 0.35370, 0.35730, 0.35927, 0.36133", \
+          "0.35010, 0.35135, 0.35408, 0.35721, 0.36074, 0.36262, 0.36536", \
+          "0.36294, 0.36378, 0.36572, 0.36843, 0.37137, 0.37224, 0.37534", \
+          "0.40684, 0.40359, 0.40383, 0.40436, 0.40544, 0.40516, 0.40709", \
+          "0.50549, 0.49406, 0.49076, 0.48768, 0.48459, 0.48275, 0.48118", \
+          "0.68508, 0.66274, 0.65571, 0.64810, 0.63956, 0.63144, 0.62539", \
+          "1.00218, 0.96678, 0.95602, 0.94345, 0.92823, 0.91195, 0.89636");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.41093, 0.39060, 0.38724, 0.38480, 0.38298, 0.38161, 0.38050", \
-          "0.40695, 0.38687, 0.38360, 0.38110, 0.37927, 0.37834, 0.37690", \
-          "0.40708, 0.38654, 0.38320, 0.38077, 0.37896, 0.37759, 0.37660", \
-          "0.40992, 0.38964, 0.38631, 0.38375, 0.38207, 0.38024, 0.37956", \
-          "0.41533, 0.39457, 0.39122, 0.38876, 0.38696, 0.38560, 0.38462", \
-          "0.42755, 0.40686, 0.40336, 0.40085, 0.39900, 0.39764, 0.39663", \
-          "0.45239, 0.43111, 0.42744, 0.42475, 0.42281, 0.42136, 0.42036");
+          "0.44379, 0.41542, 0.40785, 0.40148, 0.39539, 0.39005, 0.38615", \
+          "0.43193, 0.40293, 0.39541, 0.38863, 0.38280, 0.37764, 0.37338", \
+          "0.43039, 0.40136, 0.39375, 0.38718, 0.38106, 0.37603, 0.37187", \
+          "0.43051, 0.40133, 0.39380, 0.38690, 0.38103, 0.37592, 0.37183", \
+          "0.43317, 0.40356, 0.39571, 0.38880, 0.38267, 0.37754, 0.37345", \
+          "0.43770, 0.40816, 0.40036, 0.39348, 0.38739, 0.38228, 0.37824", \
+          "0.45087, 0.42096, 0.41319, 0.40620, 0.40026, 0.39516, 0.39111");
         }
       }
     }

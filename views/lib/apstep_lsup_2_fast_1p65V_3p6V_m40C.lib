@@ -47,32 +47,32 @@ library (apstep_lsup_2_fast_1p65V_3p6V_m40C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 279.5;
+    cell_leakage_power : 319.5;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 104.3;
+      value : 175.0;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 15.7;
+      value : 11.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 430.8;
+      value : 449.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 8.2;
+      value : 4.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_2_fast_1p65V_3p6V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01812;
-      rise_capacitance : 0.01812;
-      fall_capacitance : 0.01812;
+      capacitance : 0.02362;
+      rise_capacitance : 0.02362;
+      fall_capacitance : 0.02363;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_2_fast_1p65V_3p6V_m40C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.3324, 0.3928, 0.4306, 0.4927, 0.5969, 0.7707, 1.0603", \
-          "0.3602, 0.4207, 0.4585, 0.5205, 0.6247, 0.7988, 1.0882", \
-          "0.3817, 0.4422, 0.4800, 0.5420, 0.6462, 0.8202, 1.1097", \
-          "0.4179, 0.4784, 0.5161, 0.5783, 0.6825, 0.8564, 1.1461", \
-          "0.4785, 0.5389, 0.5767, 0.6388, 0.7430, 0.9170, 1.2067", \
-          "0.5780, 0.6385, 0.6763, 0.7384, 0.8426, 1.0163, 1.3054", \
-          "0.7373, 0.7978, 0.8357, 0.8977, 1.0019, 1.1756, 1.4652");
+          "0.0861, 0.1672, 0.2220, 0.3110, 0.4592, 0.7061, 1.1167", \
+          "0.1188, 0.1986, 0.2531, 0.3417, 0.4901, 0.7371, 1.1484", \
+          "0.1511, 0.2287, 0.2823, 0.3704, 0.5185, 0.7655, 1.1762", \
+          "0.2015, 0.2783, 0.3307, 0.4178, 0.5650, 0.8114, 1.2224", \
+          "0.2786, 0.3565, 0.4079, 0.4932, 0.6387, 0.8836, 1.2940", \
+          "0.3986, 0.4803, 0.5299, 0.6133, 0.7562, 0.9986, 1.4061", \
+          "0.5907, 0.6785, 0.7269, 0.8080, 0.9476, 1.1860, 1.5894");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0370, 0.1059, 0.1554, 0.2407, 0.3897, 0.6323, 1.0346", \
-          "0.0371, 0.1057, 0.1557, 0.2414, 0.3855, 0.6327, 1.0331", \
-          "0.0368, 0.1060, 0.1557, 0.2412, 0.3855, 0.6330, 1.0348", \
-          "0.0370, 0.1056, 0.1553, 0.2412, 0.3858, 0.6335, 1.0350", \
-          "0.0369, 0.1055, 0.1554, 0.2404, 0.3858, 0.6336, 1.0366", \
-          "0.0369, 0.1059, 0.1554, 0.2411, 0.3851, 0.6315, 1.0379", \
-          "0.0371, 0.1059, 0.1558, 0.2409, 0.3862, 0.6326, 1.0377");
+          "0.0287, 0.1321, 0.2045, 0.3265, 0.5317, 0.8756, 1.4485", \
+          "0.0287, 0.1321, 0.2045, 0.3265, 0.5319, 0.8806, 1.4489", \
+          "0.0303, 0.1329, 0.2045, 0.3265, 0.5326, 0.8795, 1.4481", \
+          "0.0355, 0.1322, 0.2046, 0.3265, 0.5325, 0.8801, 1.4488", \
+          "0.0428, 0.1358, 0.2058, 0.3272, 0.5323, 0.8821, 1.4497", \
+          "0.0540, 0.1416, 0.2087, 0.3280, 0.5327, 0.8792, 1.4485", \
+          "0.0693, 0.1516, 0.2154, 0.3303, 0.5336, 0.8764, 1.4470");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.2174, 0.2645, 0.2889, 0.3248, 0.3805, 0.4704, 0.6193", \
-          "0.2448, 0.2918, 0.3163, 0.3521, 0.4078, 0.4977, 0.6467", \
-          "0.2680, 0.3149, 0.3394, 0.3753, 0.4310, 0.5209, 0.6698", \
-          "0.3030, 0.3499, 0.3744, 0.4103, 0.4659, 0.5559, 0.7049", \
-          "0.3552, 0.4022, 0.4266, 0.4625, 0.5182, 0.6082, 0.7572", \
-          "0.4340, 0.4810, 0.5055, 0.5413, 0.5970, 0.6870, 0.8360", \
-          "0.5539, 0.6007, 0.6251, 0.6610, 0.7167, 0.8066, 0.9557");
+          "0.2824, 0.3482, 0.3803, 0.4258, 0.4926, 0.5955, 0.7616", \
+          "0.2953, 0.3609, 0.3929, 0.4383, 0.5051, 0.6080, 0.7741", \
+          "0.3072, 0.3727, 0.4047, 0.4502, 0.5170, 0.6198, 0.7860", \
+          "0.3233, 0.3888, 0.4207, 0.4663, 0.5330, 0.6359, 0.8020", \
+          "0.3429, 0.4090, 0.4411, 0.4869, 0.5542, 0.6573, 0.8235", \
+          "0.3760, 0.4422, 0.4744, 0.5201, 0.5873, 0.6904, 0.8570", \
+          "0.4268, 0.4960, 0.5297, 0.5770, 0.6464, 0.7514, 0.9189");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0350, 0.0712, 0.0931, 0.1304, 0.1949, 0.3085, 0.5015", \
-          "0.0349, 0.0710, 0.0931, 0.1305, 0.1954, 0.3085, 0.5024", \
-          "0.0352, 0.0711, 0.0930, 0.1303, 0.1954, 0.3081, 0.5019", \
-          "0.0348, 0.0710, 0.0930, 0.1302, 0.1954, 0.3087, 0.5009", \
-          "0.0353, 0.0710, 0.0931, 0.1305, 0.1952, 0.3078, 0.5007", \
-          "0.0352, 0.0711, 0.0933, 0.1307, 0.1950, 0.3084, 0.5003", \
-          "0.0353, 0.0713, 0.0934, 0.1310, 0.1953, 0.3080, 0.5007");
+          "0.0521, 0.0980, 0.1235, 0.1643, 0.2334, 0.3531, 0.5621", \
+          "0.0519, 0.0981, 0.1244, 0.1644, 0.2336, 0.3531, 0.5620", \
+          "0.0521, 0.0977, 0.1247, 0.1645, 0.2328, 0.3530, 0.5624", \
+          "0.0517, 0.0980, 0.1246, 0.1646, 0.2331, 0.3531, 0.5625", \
+          "0.0529, 0.0993, 0.1259, 0.1656, 0.2349, 0.3530, 0.5608", \
+          "0.0531, 0.0992, 0.1257, 0.1656, 0.2344, 0.3539, 0.5619", \
+          "0.0580, 0.1063, 0.1328, 0.1731, 0.2418, 0.3593, 0.5656");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_2_fast_1p65V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.00000, 0.00002, 0.00003, 0.00002, 0.00002, 0.00002, 0.00004", \
-          "0.00037, 0.00037, 0.00042, 0.00038, 0.00037, 0.00038, 0.00041", \
-          "0.00151, 0.00151, 0.00154, 0.00148, 0.00151, 0.00151, 0.00151", \
-          "0.00465, 0.00464, 0.00467, 0.00466, 0.00466, 0.00466, 0.00466", \
-          "0.01245, 0.01246, 0.01246, 0.01245, 0.01246, 0.01245, 0.01247", \
-          "0.02996, 0.02997, 0.02997, 0.02996, 0.02996, 0.02997, 0.02996", \
-          "0.06726, 0.06724, 0.06723, 0.06727, 0.06724, 0.06725, 0.06726");
+          "-0.00429, -0.00431, -0.00433, -0.00429, -0.00433, -0.00431, -0.00427", \
+          "-0.00364, -0.00365, -0.00365, -0.00365, -0.00365, -0.00361, -0.00365", \
+          "-0.00178, -0.00181, -0.00178, -0.00177, -0.00178, -0.00178, -0.00173", \
+          "0.00305, 0.00305, 0.00305, 0.00305, 0.00305, 0.00305, 0.00305", \
+          "0.01430, 0.01430, 0.01431, 0.01430, 0.01429, 0.01429, 0.01430", \
+          "0.03864, 0.03863, 0.03863, 0.03863, 0.03863, 0.03862, 0.03864", \
+          "0.08938, 0.08940, 0.08938, 0.08940, 0.08937, 0.08941, 0.08940");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.04630, 0.04632, 0.04631, 0.04631, 0.04631, 0.04631, 0.04631", \
-          "0.04716, 0.04716, 0.04715, 0.04716, 0.04716, 0.04716, 0.04716", \
-          "0.04881, 0.04881, 0.04881, 0.04881, 0.04881, 0.04881, 0.04881", \
-          "0.05267, 0.05267, 0.05267, 0.05267, 0.05267, 0.05267, 0.05266", \
-          "0.06119, 0.06118, 0.06118, 0.06118, 0.06118, 0.06118, 0.06118", \
-          "0.07926, 0.07926, 0.07925, 0.07926, 0.07925, 0.07925, 0.07926", \
-          "0.11687, 0.11685, 0.11686, 0.11685, 0.11684, 0.11684, 0.11686");
+          "0.04157, 0.04158, 0.04158, 0.04157, 0.04159, 0.04158, 0.04157", \
+          "0.04299, 0.04299, 0.04299, 0.04299, 0.04299, 0.04299, 0.04299", \
+          "0.04537, 0.04537, 0.04537, 0.04537, 0.04537, 0.04537, 0.04538", \
+          "0.05084, 0.05084, 0.05083, 0.05084, 0.05084, 0.05084, 0.05084", \
+          "0.06269, 0.06270, 0.06271, 0.06271, 0.06269, 0.06272, 0.06271", \
+          "0.08759, 0.08759, 0.08760, 0.08759, 0.08760, 0.08760, 0.08761", \
+          "0.13875, 0.13875, 0.13877, 0.13875, 0.13876, 0.13875, 0.13876");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_2_fast_1p65V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.36685, 0.35391, 0.35202, 0.35113, 0.35153, 0.35265, 0.35352", \
-          "0.37654, 0.36358, 0.36188, 0.36078, 0.36121, 0.36281, 0.36288", \
-          "0.38760, 0.37467, 0.37296, 0.37144, 0.37225, 0.37380, 0.37379", \
-          "0.40930, 0.39586, 0.39437, 0.39312, 0.39396, 0.39527, 0.39550", \
-          "0.44892, 0.43593, 0.43406, 0.43314, 0.43354, 0.43476, 0.43524", \
-          "0.51866, 0.50566, 0.50369, 0.50283, 0.50319, 0.50442, 0.50645", \
-          "0.63928, 0.62621, 0.62428, 0.62335, 0.62366, 0.62489, 0.62633");
+          "0.31764, 0.33103, 0.33692, 0.34339, 0.34693, 0.34839, 0.35172", \
+          "0.32622, 0.33695, 0.34215, 0.34736, 0.35188, 0.35339, 0.35665", \
+          "0.34577, 0.35147, 0.35513, 0.35897, 0.36292, 0.36620, 0.36767", \
+          "0.38826, 0.38745, 0.38863, 0.39019, 0.39222, 0.39232, 0.39568", \
+          "0.47039, 0.46193, 0.46013, 0.45812, 0.45656, 0.45599, 0.45475", \
+          "0.62036, 0.60176, 0.59627, 0.59008, 0.58337, 0.57762, 0.57229", \
+          "0.88553, 0.85446, 0.84503, 0.83416, 0.82117, 0.80781, 0.79560");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.38182, 0.36224, 0.35927, 0.35709, 0.35534, 0.35399, 0.35309", \
-          "0.37951, 0.36002, 0.35695, 0.35475, 0.35304, 0.35169, 0.35089", \
-          "0.37940, 0.36023, 0.35721, 0.35497, 0.35327, 0.35154, 0.35109", \
-          "0.37812, 0.35882, 0.35581, 0.35350, 0.35177, 0.35045, 0.34971", \
-          "0.38038, 0.36096, 0.35790, 0.35570, 0.35402, 0.35272, 0.35185", \
-          "0.39263, 0.37297, 0.36984, 0.36757, 0.36593, 0.36463, 0.36369", \
-          "0.43033, 0.41015, 0.40687, 0.40450, 0.40269, 0.40145, 0.40049");
+          "0.43330, 0.40508, 0.39784, 0.39127, 0.38532, 0.38035, 0.37607", \
+          "0.41984, 0.39110, 0.38352, 0.37679, 0.37058, 0.36565, 0.36170", \
+          "0.41746, 0.38857, 0.38100, 0.37428, 0.36828, 0.36317, 0.35929", \
+          "0.41464, 0.38561, 0.37787, 0.37101, 0.36491, 0.35983, 0.35595", \
+          "0.41491, 0.38542, 0.37749, 0.37045, 0.36431, 0.35917, 0.35523", \
+          "0.42849, 0.39877, 0.39082, 0.38376, 0.37756, 0.37240, 0.36837", \
+          "0.49663, 0.46450, 0.45532, 0.44711, 0.43997, 0.43398, 0.42915");
         }
       }
     }

@@ -2,7 +2,7 @@
    slow_1p08V_3p0V_125C (125 C, VDD 1.08 V, IOVDD 3.00 V; kit PSP models mos_ss). Characterized with ngspice on the
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
-   table indices the kit's (sg13g2_stdcell_slow_1p08V_125C).
+   table indices the kit's (sg13g2_stdcell_slow_1p08V_125C), loads capped at max_capacitance.
    Internal energy per edge; every edge as measured. */
 library (apstep_lsup_2_slow_1p08V_3p0V_125C) {
   delay_model : table_lookup;
@@ -38,41 +38,41 @@ library (apstep_lsup_2_slow_1p08V_3p0V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.01726, 0.02859, 0.04732, 0.07869, 0.13097, 0.2181");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.01726, 0.02859, 0.04732, 0.07869, 0.13097, 0.2181");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 431.7;
+    cell_leakage_power : 485.0;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 285.1;
+      value : 284.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 252.1;
+      value : 423.9;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 249.0;
+      value : 182.5;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_2_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01680;
-      rise_capacitance : 0.01686;
-      fall_capacitance : 0.01675;
+      capacitance : 0.02187;
+      rise_capacitance : 0.02194;
+      fall_capacitance : 0.02180;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_2_slow_1p08V_3p0V_125C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.3;
+      max_capacitance : 0.2181;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.9694, 1.1101, 1.1970, 1.3387, 1.5749, 1.9676, 2.6213", \
-          "1.0096, 1.1502, 1.2372, 1.3789, 1.6151, 2.0077, 2.6626", \
-          "1.0521, 1.1928, 1.2797, 1.4215, 1.6576, 2.0504, 2.7058", \
-          "1.1463, 1.2871, 1.3740, 1.5156, 1.7518, 2.1446, 2.7999", \
-          "1.3542, 1.4951, 1.5820, 1.7236, 1.9599, 2.3524, 3.0064", \
-          "1.7878, 1.9285, 2.0153, 2.1572, 2.3933, 2.7857, 3.4387", \
-          "2.6589, 2.7995, 2.8864, 3.0280, 3.2644, 3.6569, 4.3093");
+          "0.5697, 0.7383, 0.8298, 0.9707, 1.2057, 1.6035, 2.2709", \
+          "0.6104, 0.7795, 0.8708, 1.0116, 1.2467, 1.6445, 2.3120", \
+          "0.6530, 0.8218, 0.9131, 1.0539, 1.2890, 1.6868, 2.3542", \
+          "0.7424, 0.9109, 1.0024, 1.1431, 1.3782, 1.7760, 2.4435", \
+          "0.9340, 1.1025, 1.1938, 1.3344, 1.5692, 1.9667, 2.6340", \
+          "1.3441, 1.5125, 1.6037, 1.7437, 1.9778, 2.3744, 3.0408", \
+          "2.2082, 2.3741, 2.4639, 2.6020, 2.8336, 3.2268, 3.8900");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0814, 0.2437, 0.3601, 0.5579, 0.8976, 1.4616, 2.4067", \
-          "0.0815, 0.2437, 0.3601, 0.5579, 0.8979, 1.4693, 2.4049", \
-          "0.0815, 0.2437, 0.3593, 0.5578, 0.8981, 1.4631, 2.4005", \
-          "0.0815, 0.2437, 0.3599, 0.5591, 0.8991, 1.4655, 2.4032", \
-          "0.0815, 0.2434, 0.3594, 0.5591, 0.8981, 1.4748, 2.4078", \
-          "0.0812, 0.2437, 0.3604, 0.5575, 0.8970, 1.4768, 2.4066", \
-          "0.0815, 0.2430, 0.3604, 0.5578, 0.8975, 1.4786, 2.4062");
+          "0.1477, 0.3065, 0.4088, 0.5925, 0.9235, 1.5004, 2.4741", \
+          "0.1476, 0.3062, 0.4086, 0.5920, 0.9232, 1.5003, 2.4646", \
+          "0.1474, 0.3056, 0.4090, 0.5916, 0.9236, 1.5001, 2.4739", \
+          "0.1476, 0.3064, 0.4089, 0.5921, 0.9234, 1.4993, 2.4736", \
+          "0.1476, 0.3060, 0.4087, 0.5919, 0.9235, 1.4997, 2.4724", \
+          "0.1472, 0.3051, 0.4084, 0.5925, 0.9234, 1.4996, 2.4774", \
+          "0.1454, 0.3051, 0.4086, 0.5924, 0.9237, 1.5005, 2.4726");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "1.0655, 1.1625, 1.2112, 1.2814, 1.3878, 1.5557, 1.8295", \
-          "1.0920, 1.1892, 1.2379, 1.3082, 1.4145, 1.5824, 1.8562", \
-          "1.1220, 1.2192, 1.2678, 1.3380, 1.4444, 1.6123, 1.8862", \
-          "1.1867, 1.2838, 1.3325, 1.4028, 1.5092, 1.6769, 1.9509", \
-          "1.3130, 1.4094, 1.4585, 1.5287, 1.6351, 1.8028, 2.0768", \
-          "1.5244, 1.6211, 1.6698, 1.7402, 1.8464, 2.0142, 2.2882", \
-          "1.8337, 1.9303, 1.9793, 2.0497, 2.1561, 2.3239, 2.5977");
+          "1.1265, 1.2360, 1.2900, 1.3644, 1.4700, 1.6230, 1.8562", \
+          "1.1411, 1.2507, 1.3042, 1.3789, 1.4846, 1.6375, 1.8708", \
+          "1.1657, 1.2751, 1.3288, 1.4031, 1.5089, 1.6618, 1.8951", \
+          "1.2191, 1.3279, 1.3817, 1.4563, 1.5618, 1.7148, 1.9481", \
+          "1.3111, 1.4203, 1.4736, 1.5481, 1.6537, 1.8067, 2.0399", \
+          "1.4466, 1.5555, 1.6093, 1.6838, 1.7893, 1.9423, 2.1755", \
+          "1.6260, 1.7351, 1.7891, 1.8637, 1.9698, 2.1236, 2.3570");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0805, 0.1524, 0.1948, 0.2655, 0.3883, 0.5993, 0.9618", \
-          "0.0802, 0.1522, 0.1947, 0.2655, 0.3884, 0.5984, 0.9619", \
-          "0.0801, 0.1521, 0.1947, 0.2659, 0.3881, 0.6000, 0.9618", \
-          "0.0797, 0.1522, 0.1950, 0.2659, 0.3887, 0.6000, 0.9651", \
-          "0.0797, 0.1519, 0.1946, 0.2653, 0.3883, 0.6002, 0.9626", \
-          "0.0797, 0.1518, 0.1941, 0.2653, 0.3883, 0.6003, 0.9640", \
-          "0.0800, 0.1515, 0.1948, 0.2654, 0.3880, 0.5997, 0.9668");
+          "0.1107, 0.1836, 0.2244, 0.2859, 0.3835, 0.5469, 0.8229", \
+          "0.1107, 0.1845, 0.2248, 0.2860, 0.3841, 0.5470, 0.8239", \
+          "0.1109, 0.1846, 0.2243, 0.2860, 0.3841, 0.5470, 0.8226", \
+          "0.1111, 0.1842, 0.2250, 0.2863, 0.3842, 0.5470, 0.8219", \
+          "0.1112, 0.1847, 0.2246, 0.2861, 0.3842, 0.5466, 0.8242", \
+          "0.1104, 0.1844, 0.2247, 0.2863, 0.3832, 0.5475, 0.8239", \
+          "0.1124, 0.1858, 0.2266, 0.2884, 0.3850, 0.5475, 0.8235");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_2_slow_1p08V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.00040, 0.00030, 0.00040, 0.00039, 0.00036, 0.00038, 0.00040", \
-          "0.00022, 0.00021, 0.00026, 0.00022, 0.00030, 0.00030, 0.00029", \
-          "0.00021, 0.00020, 0.00020, 0.00020, 0.00017, 0.00017, 0.00023", \
-          "0.00015, 0.00016, 0.00016, 0.00016, 0.00016, 0.00016, 0.00015", \
-          "0.00019, 0.00019, 0.00019, 0.00020, 0.00020, 0.00019, 0.00020", \
-          "0.00045, 0.00045, 0.00045, 0.00045, 0.00045, 0.00045, 0.00046", \
-          "0.00120, 0.00120, 0.00120, 0.00120, 0.00120, 0.00120, 0.00120");
+          "-0.00167, -0.00157, -0.00167, -0.00167, -0.00157, -0.00167, -0.00166", \
+          "-0.00191, -0.00201, -0.00196, -0.00191, -0.00191, -0.00191, -0.00193", \
+          "-0.00195, -0.00203, -0.00204, -0.00200, -0.00200, -0.00200, -0.00199", \
+          "-0.00204, -0.00203, -0.00205, -0.00203, -0.00203, -0.00204, -0.00203", \
+          "-0.00192, -0.00192, -0.00192, -0.00192, -0.00193, -0.00192, -0.00192", \
+          "-0.00148, -0.00149, -0.00148, -0.00148, -0.00148, -0.00148, -0.00148", \
+          "-0.00032, -0.00032, -0.00032, -0.00032, -0.00031, -0.00032, -0.00032");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.01896, 0.01898, 0.01895, 0.01897, 0.01895, 0.01896, 0.01897", \
-          "0.01878, 0.01875, 0.01879, 0.01875, 0.01878, 0.01878, 0.01883", \
-          "0.01873, 0.01874, 0.01872, 0.01872, 0.01873, 0.01873, 0.01873", \
-          "0.01872, 0.01870, 0.01872, 0.01871, 0.01872, 0.01873, 0.01872", \
-          "0.01880, 0.01880, 0.01880, 0.01880, 0.01881, 0.01880, 0.01881", \
-          "0.01911, 0.01911, 0.01911, 0.01910, 0.01911, 0.01910, 0.01911", \
-          "0.01990, 0.01991, 0.01990, 0.01990, 0.01990, 0.01990, 0.01990");
+          "0.01723, 0.01724, 0.01726, 0.01726, 0.01726, 0.01725, 0.01724", \
+          "0.01705, 0.01705, 0.01705, 0.01705, 0.01708, 0.01705, 0.01705", \
+          "0.01699, 0.01699, 0.01699, 0.01699, 0.01699, 0.01699, 0.01699", \
+          "0.01700, 0.01699, 0.01700, 0.01700, 0.01700, 0.01700, 0.01700", \
+          "0.01712, 0.01715, 0.01715, 0.01715, 0.01717, 0.01715, 0.01714", \
+          "0.01763, 0.01764, 0.01763, 0.01761, 0.01762, 0.01762, 0.01761", \
+          "0.01884, 0.01883, 0.01883, 0.01883, 0.01883, 0.01883, 0.01883");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_2_slow_1p08V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.27651, 0.27301, 0.27292, 0.27363, 0.27491, 0.27356, 0.27574", \
-          "0.27558, 0.27160, 0.27196, 0.27271, 0.27406, 0.27280, 0.27456", \
-          "0.27537, 0.27167, 0.27178, 0.27255, 0.27371, 0.27241, 0.27464", \
-          "0.27774, 0.27400, 0.27414, 0.27490, 0.27610, 0.27745, 0.27658", \
-          "0.28838, 0.28466, 0.28469, 0.28558, 0.28682, 0.28541, 0.28787", \
-          "0.31548, 0.31175, 0.31183, 0.31264, 0.31389, 0.31523, 0.31554", \
-          "0.37205, 0.36829, 0.36842, 0.36915, 0.37042, 0.37165, 0.37137");
+          "0.31362, 0.30229, 0.29987, 0.29808, 0.29669, 0.29559, 0.29387", \
+          "0.31286, 0.30131, 0.29893, 0.29716, 0.29561, 0.29472, 0.29231", \
+          "0.31273, 0.30121, 0.29901, 0.29704, 0.29548, 0.29458, 0.29316", \
+          "0.31430, 0.30272, 0.30043, 0.29865, 0.29702, 0.29611, 0.29443", \
+          "0.32306, 0.31161, 0.30926, 0.30726, 0.30560, 0.30449, 0.30409", \
+          "0.35448, 0.34315, 0.34081, 0.33855, 0.33632, 0.33469, 0.33387", \
+          "0.44426, 0.43229, 0.42925, 0.42579, 0.42195, 0.41821, 0.41515");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.32445, 0.31302, 0.31120, 0.31014, 0.30934, 0.30897, 0.30872", \
-          "0.32119, 0.30980, 0.30808, 0.30688, 0.30626, 0.30585, 0.30556", \
-          "0.31875, 0.30742, 0.30561, 0.30452, 0.30384, 0.30348, 0.30322", \
-          "0.31576, 0.30459, 0.30278, 0.30161, 0.30100, 0.30060, 0.30033", \
-          "0.31396, 0.30261, 0.30099, 0.29986, 0.29921, 0.29884, 0.29858", \
-          "0.31591, 0.30477, 0.30309, 0.30194, 0.30134, 0.30088, 0.30072", \
-          "0.32036, 0.30916, 0.30752, 0.30644, 0.30581, 0.30544, 0.30520");
+          "0.31776, 0.30542, 0.30200, 0.29897, 0.29629, 0.29392, 0.29159", \
+          "0.31201, 0.29954, 0.29605, 0.29296, 0.29018, 0.28782, 0.28564", \
+          "0.30898, 0.29641, 0.29290, 0.28977, 0.28701, 0.28461, 0.28241", \
+          "0.30595, 0.29335, 0.28978, 0.28663, 0.28387, 0.28139, 0.27922", \
+          "0.30422, 0.29166, 0.28809, 0.28489, 0.28214, 0.27964, 0.27747", \
+          "0.30433, 0.29155, 0.28803, 0.28475, 0.28193, 0.27945, 0.27728", \
+          "0.30623, 0.29330, 0.28958, 0.28623, 0.28333, 0.28082, 0.27862");
         }
       }
     }

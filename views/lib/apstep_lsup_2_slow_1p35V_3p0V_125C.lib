@@ -2,7 +2,7 @@
    slow_1p35V_3p0V_125C (125 C, VDD 1.35 V, IOVDD 3.00 V; kit PSP models mos_ss). Characterized with ngspice on the
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
-   table indices the kit's (sg13g2_stdcell_slow_1p35V_125C).
+   table indices the kit's (sg13g2_stdcell_slow_1p35V_125C), loads capped at max_capacitance.
    Internal energy per edge; every edge as measured. */
 library (apstep_lsup_2_slow_1p35V_3p0V_125C) {
   delay_model : table_lookup;
@@ -38,41 +38,41 @@ library (apstep_lsup_2_slow_1p35V_3p0V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.01729, 0.02864, 0.04741, 0.07883, 0.13121, 0.2185");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.01729, 0.02864, 0.04741, 0.07883, 0.13121, 0.2185");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 525.6;
+    cell_leakage_power : 629.4;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 116.1;
+      value : 122.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 285.1;
+      value : 284.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 401.0;
+      value : 669.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 249.0;
+      value : 182.5;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_2_slow_1p35V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01668;
-      rise_capacitance : 0.01670;
-      fall_capacitance : 0.01666;
+      capacitance : 0.02148;
+      rise_capacitance : 0.02146;
+      fall_capacitance : 0.02150;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -104,50 +104,50 @@ library (apstep_lsup_2_slow_1p35V_3p0V_125C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!VDD + !IOVDD + VSS";
-      max_capacitance : 0.3;
+      max_capacitance : 0.2185;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.7487, 0.8896, 0.9765, 1.1181, 1.3542, 1.7472, 2.4009", \
-          "0.7863, 0.9272, 1.0140, 1.1556, 1.3918, 1.7848, 2.4395", \
-          "0.8251, 0.9660, 1.0528, 1.1944, 1.4306, 1.8236, 2.4770", \
-          "0.9066, 1.0476, 1.1344, 1.2762, 1.5123, 1.9051, 2.5587", \
-          "1.0649, 1.2058, 1.2927, 1.4345, 1.6705, 2.0630, 2.7177", \
-          "1.3561, 1.4970, 1.5839, 1.7256, 1.9616, 2.3544, 3.0092", \
-          "1.8857, 2.0265, 2.1132, 2.2551, 2.4916, 2.8836, 3.5394");
+          "0.2363, 0.3737, 0.4649, 0.6119, 0.8545, 1.2585, 1.9307", \
+          "0.2745, 0.4117, 0.5028, 0.6504, 0.8924, 1.2965, 1.9686", \
+          "0.3143, 0.4512, 0.5420, 0.6894, 0.9314, 1.3356, 2.0077", \
+          "0.3981, 0.5339, 0.6240, 0.7708, 1.0125, 1.4168, 2.0890", \
+          "0.5713, 0.7037, 0.7916, 0.9367, 1.1773, 1.5809, 2.2533", \
+          "0.8808, 1.0189, 1.1044, 1.2459, 1.4840, 1.8851, 2.5557", \
+          "1.4256, 1.5771, 1.6618, 1.8001, 2.0338, 2.4301, 3.0965");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0811, 0.2437, 0.3602, 0.5579, 0.8977, 1.4623, 2.4064", \
-          "0.0812, 0.2432, 0.3597, 0.5589, 0.8973, 1.4629, 2.4083", \
-          "0.0810, 0.2429, 0.3601, 0.5590, 0.8973, 1.4635, 2.4072", \
-          "0.0810, 0.2437, 0.3600, 0.5576, 0.8976, 1.4646, 2.4085", \
-          "0.0812, 0.2428, 0.3593, 0.5574, 0.8971, 1.4722, 2.4092", \
-          "0.0813, 0.2433, 0.3593, 0.5580, 0.8969, 1.4593, 2.4044", \
-          "0.0810, 0.2429, 0.3605, 0.5591, 0.8997, 1.4734, 2.4132");
+          "0.0813, 0.2475, 0.3700, 0.5732, 0.9193, 1.5004, 2.4737", \
+          "0.0814, 0.2500, 0.3700, 0.5728, 0.9192, 1.4990, 2.4784", \
+          "0.0811, 0.2482, 0.3699, 0.5733, 0.9192, 1.5010, 2.4796", \
+          "0.0809, 0.2485, 0.3695, 0.5731, 0.9193, 1.5008, 2.4827", \
+          "0.0835, 0.2474, 0.3680, 0.5731, 0.9192, 1.5016, 2.4814", \
+          "0.1025, 0.2556, 0.3713, 0.5736, 0.9191, 1.5011, 2.4834", \
+          "0.1286, 0.2784, 0.3871, 0.5792, 0.9211, 1.5017, 2.4893");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.5545, 0.6511, 0.6996, 0.7697, 0.8760, 1.0438, 1.3177", \
-          "0.5840, 0.6805, 0.7291, 0.7992, 0.9055, 1.0733, 1.3473", \
-          "0.6146, 0.7112, 0.7598, 0.8299, 0.9362, 1.1038, 1.3779", \
-          "0.6722, 0.7687, 0.8173, 0.8874, 0.9937, 1.1614, 1.4355", \
-          "0.7649, 0.8614, 0.9100, 0.9801, 1.0863, 1.2541, 1.5282", \
-          "0.8984, 0.9949, 1.0434, 1.1136, 1.2199, 1.3877, 1.6616", \
-          "1.0937, 1.1902, 1.2389, 1.3090, 1.4153, 1.5832, 1.8572");
+          "0.7161, 0.8257, 0.8796, 0.9540, 1.0593, 1.2123, 1.4457", \
+          "0.7272, 0.8361, 0.8900, 0.9642, 1.0697, 1.2227, 1.4562", \
+          "0.7473, 0.8562, 0.9100, 0.9844, 1.0896, 1.2426, 1.4761", \
+          "0.7835, 0.8922, 0.9458, 1.0200, 1.1255, 1.2785, 1.5122", \
+          "0.8359, 0.9446, 0.9983, 1.0726, 1.1781, 1.3311, 1.5646", \
+          "0.9043, 1.0140, 1.0683, 1.1427, 1.2485, 1.4018, 1.6356", \
+          "0.9950, 1.1045, 1.1585, 1.2329, 1.3392, 1.4929, 1.7277");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0733, 0.1468, 0.1913, 0.2624, 0.3855, 0.5985, 0.9619", \
-          "0.0733, 0.1470, 0.1910, 0.2627, 0.3868, 0.5998, 0.9608", \
-          "0.0734, 0.1470, 0.1910, 0.2630, 0.3861, 0.5996, 0.9666", \
-          "0.0731, 0.1467, 0.1908, 0.2628, 0.3869, 0.5994, 0.9655", \
-          "0.0728, 0.1468, 0.1909, 0.2623, 0.3855, 0.5996, 0.9653", \
-          "0.0732, 0.1463, 0.1906, 0.2629, 0.3861, 0.5996, 0.9666", \
-          "0.0732, 0.1468, 0.1910, 0.2634, 0.3869, 0.5993, 0.9614");
+          "0.1079, 0.1825, 0.2238, 0.2849, 0.3834, 0.5451, 0.8251", \
+          "0.1076, 0.1820, 0.2234, 0.2853, 0.3819, 0.5464, 0.8249", \
+          "0.1087, 0.1816, 0.2238, 0.2851, 0.3835, 0.5470, 0.8250", \
+          "0.1075, 0.1820, 0.2223, 0.2853, 0.3820, 0.5463, 0.8244", \
+          "0.1083, 0.1826, 0.2222, 0.2852, 0.3830, 0.5464, 0.8247", \
+          "0.1105, 0.1838, 0.2260, 0.2864, 0.3845, 0.5481, 0.8253", \
+          "0.1100, 0.1842, 0.2258, 0.2874, 0.3853, 0.5495, 0.8260");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_2_slow_1p35V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.00034, 0.00035, 0.00034, 0.00036, 0.00039, 0.00034, 0.00027", \
-          "0.00021, 0.00013, 0.00016, 0.00016, 0.00010, 0.00016, 0.00023", \
-          "0.00020, 0.00020, 0.00017, 0.00017, 0.00017, 0.00017, 0.00015", \
-          "0.00040, 0.00041, 0.00041, 0.00041, 0.00041, 0.00039, 0.00041", \
-          "0.00125, 0.00125, 0.00124, 0.00125, 0.00125, 0.00123, 0.00125", \
-          "0.00353, 0.00353, 0.00353, 0.00353, 0.00353, 0.00353, 0.00352", \
-          "0.00900, 0.00900, 0.00900, 0.00900, 0.00900, 0.00901, 0.00900");
+          "-0.00233, -0.00232, -0.00234, -0.00233, -0.00233, -0.00232, -0.00233", \
+          "-0.00267, -0.00266, -0.00266, -0.00267, -0.00266, -0.00267, -0.00267", \
+          "-0.00254, -0.00254, -0.00262, -0.00262, -0.00262, -0.00262, -0.00255", \
+          "-0.00221, -0.00215, -0.00219, -0.00217, -0.00217, -0.00217, -0.00213", \
+          "-0.00078, -0.00080, -0.00081, -0.00080, -0.00080, -0.00080, -0.00079", \
+          "0.00263, 0.00263, 0.00262, 0.00262, 0.00262, 0.00262, 0.00261", \
+          "0.01044, 0.01043, 0.01044, 0.01044, 0.01044, 0.01044, 0.01043");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02880, 0.02880, 0.02881, 0.02882, 0.02881, 0.02880, 0.02880", \
-          "0.02855, 0.02854, 0.02854, 0.02858, 0.02857, 0.02854, 0.02857", \
-          "0.02864, 0.02864, 0.02864, 0.02864, 0.02862, 0.02865, 0.02862", \
-          "0.02900, 0.02904, 0.02902, 0.02902, 0.02904, 0.02902, 0.02902", \
-          "0.03008, 0.03007, 0.03006, 0.03007, 0.03007, 0.03007, 0.03007", \
-          "0.03260, 0.03260, 0.03260, 0.03259, 0.03259, 0.03259, 0.03259", \
-          "0.03826, 0.03826, 0.03826, 0.03826, 0.03826, 0.03826, 0.03826");
+          "0.02606, 0.02608, 0.02607, 0.02609, 0.02607, 0.02607, 0.02607", \
+          "0.02585, 0.02585, 0.02584, 0.02585, 0.02585, 0.02584, 0.02583", \
+          "0.02594, 0.02601, 0.02601, 0.02607, 0.02601, 0.02595, 0.02601", \
+          "0.02661, 0.02661, 0.02661, 0.02660, 0.02661, 0.02661, 0.02661", \
+          "0.02818, 0.02818, 0.02818, 0.02818, 0.02818, 0.02818, 0.02818", \
+          "0.03186, 0.03188, 0.03186, 0.03188, 0.03188, 0.03186, 0.03186", \
+          "0.03994, 0.03994, 0.03994, 0.03994, 0.03994, 0.03994, 0.03993");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_2_slow_1p35V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.24511, 0.24148, 0.24159, 0.24234, 0.24360, 0.24292, 0.24471", \
-          "0.24488, 0.24135, 0.24135, 0.24214, 0.24341, 0.24264, 0.24440", \
-          "0.24625, 0.24255, 0.24274, 0.24350, 0.24476, 0.24393, 0.24577", \
-          "0.25267, 0.24901, 0.24913, 0.24990, 0.25114, 0.25028, 0.25193", \
-          "0.26821, 0.26457, 0.26449, 0.26547, 0.26672, 0.26578, 0.26731", \
-          "0.29752, 0.29397, 0.29401, 0.29478, 0.29599, 0.29732, 0.29669", \
-          "0.34857, 0.34489, 0.34500, 0.34580, 0.34708, 0.34842, 0.34860");
+          "0.22605, 0.23094, 0.23419, 0.23772, 0.24083, 0.24330, 0.24346", \
+          "0.22484, 0.22969, 0.23288, 0.23631, 0.23948, 0.24199, 0.24180", \
+          "0.22480, 0.22959, 0.23249, 0.23585, 0.23890, 0.24144, 0.24192", \
+          "0.22872, 0.23286, 0.23575, 0.23832, 0.24118, 0.24372, 0.24384", \
+          "0.24883, 0.25043, 0.25193, 0.25374, 0.25568, 0.25774, 0.25809", \
+          "0.29867, 0.29595, 0.29582, 0.29578, 0.29596, 0.29646, 0.29616", \
+          "0.39392, 0.38580, 0.38367, 0.38124, 0.37853, 0.37615, 0.37461");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.25799, 0.24974, 0.24870, 0.24815, 0.24779, 0.24749, 0.24726", \
-          "0.25567, 0.24740, 0.24637, 0.24585, 0.24550, 0.24515, 0.24504", \
-          "0.25422, 0.24594, 0.24496, 0.24438, 0.24401, 0.24374, 0.24349", \
-          "0.25325, 0.24497, 0.24397, 0.24344, 0.24306, 0.24281, 0.24260", \
-          "0.25345, 0.24510, 0.24418, 0.24365, 0.24331, 0.24304, 0.24284", \
-          "0.25388, 0.24546, 0.24451, 0.24399, 0.24364, 0.24340, 0.24321", \
-          "0.25866, 0.25010, 0.24916, 0.24862, 0.24829, 0.24807, 0.24789");
+          "0.28642, 0.27518, 0.27191, 0.26928, 0.26631, 0.26361, 0.26157", \
+          "0.27799, 0.26642, 0.26325, 0.26023, 0.25744, 0.25499, 0.25269", \
+          "0.27485, 0.26318, 0.25989, 0.25687, 0.25405, 0.25147, 0.24933", \
+          "0.27254, 0.26081, 0.25753, 0.25446, 0.25164, 0.24910, 0.24694", \
+          "0.27096, 0.25921, 0.25590, 0.25279, 0.24994, 0.24742, 0.24529", \
+          "0.27069, 0.25865, 0.25516, 0.25191, 0.24903, 0.24646, 0.24430", \
+          "0.27191, 0.25995, 0.25650, 0.25327, 0.25037, 0.24784, 0.24574");
         }
       }
     }

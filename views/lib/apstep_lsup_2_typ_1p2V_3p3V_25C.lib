@@ -47,32 +47,32 @@ library (apstep_lsup_2_typ_1p2V_3p3V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 38.8;
+    cell_leakage_power : 51.1;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 22.2;
+      value : 30.5;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 4.1;
+      value : 4.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 47.6;
+      value : 64.8;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 3.7;
+      value : 2.7;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_2_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01743;
-      rise_capacitance : 0.01742;
-      fall_capacitance : 0.01744;
+      capacitance : 0.02274;
+      rise_capacitance : 0.02275;
+      fall_capacitance : 0.02273;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_2_typ_1p2V_3p3V_25C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.5242, 0.6131, 0.6682, 0.7583, 0.9090, 1.1601, 1.5781", \
-          "0.5657, 0.6545, 0.7096, 0.7998, 0.9505, 1.2013, 1.6189", \
-          "0.6108, 0.6996, 0.7547, 0.8449, 0.9956, 1.2464, 1.6650", \
-          "0.7074, 0.7962, 0.8514, 0.9416, 1.0922, 1.3429, 1.7615", \
-          "0.9026, 0.9915, 1.0466, 1.1368, 1.2875, 1.5382, 1.9572", \
-          "1.2728, 1.3617, 1.4167, 1.5070, 1.6577, 1.9083, 2.3259", \
-          "1.9581, 2.0470, 2.1019, 2.1922, 2.3430, 2.5940, 3.0118");
+          "0.2392, 0.3603, 0.4363, 0.5614, 0.7724, 1.1250, 1.7128", \
+          "0.2792, 0.4003, 0.4762, 0.6013, 0.8123, 1.1649, 1.7524", \
+          "0.3214, 0.4424, 0.5183, 0.6433, 0.8543, 1.2068, 1.7947", \
+          "0.4113, 0.5321, 0.6076, 0.7325, 0.9432, 1.2957, 1.8830", \
+          "0.6029, 0.7222, 0.7970, 0.9206, 1.1302, 1.4818, 2.0696", \
+          "0.9844, 1.1046, 1.1770, 1.2980, 1.5045, 1.8532, 2.4386", \
+          "1.6889, 1.8188, 1.8896, 2.0073, 2.2096, 2.5534, 3.1337");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0519, 0.1540, 0.2275, 0.3530, 0.5680, 0.9247, 1.5196", \
-          "0.0520, 0.1539, 0.2275, 0.3530, 0.5686, 0.9211, 1.5183", \
-          "0.0518, 0.1540, 0.2274, 0.3528, 0.5686, 0.9281, 1.5166", \
-          "0.0520, 0.1539, 0.2275, 0.3531, 0.5672, 0.9242, 1.5191", \
-          "0.0518, 0.1539, 0.2275, 0.3531, 0.5671, 0.9280, 1.5213", \
-          "0.0517, 0.1541, 0.2270, 0.3530, 0.5674, 0.9206, 1.5161", \
-          "0.0521, 0.1539, 0.2273, 0.3523, 0.5680, 0.9279, 1.5268");
+          "0.0654, 0.2029, 0.3035, 0.4794, 0.7787, 1.2857, 2.1186", \
+          "0.0653, 0.2028, 0.3032, 0.4794, 0.7784, 1.2880, 2.1189", \
+          "0.0654, 0.2028, 0.3035, 0.4794, 0.7787, 1.2857, 2.1182", \
+          "0.0649, 0.2026, 0.3032, 0.4794, 0.7785, 1.2882, 2.1119", \
+          "0.0648, 0.2024, 0.3035, 0.4793, 0.7785, 1.2858, 2.1203", \
+          "0.0761, 0.2061, 0.3051, 0.4795, 0.7786, 1.2871, 2.1177", \
+          "0.0973, 0.2222, 0.3152, 0.4825, 0.7796, 1.2784, 2.1207");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.5168, 0.5806, 0.6135, 0.6612, 0.7342, 0.8507, 1.0424", \
-          "0.5469, 0.6109, 0.6437, 0.6915, 0.7645, 0.8809, 1.0725", \
-          "0.5793, 0.6431, 0.6760, 0.7236, 0.7967, 0.9131, 1.1048", \
-          "0.6420, 0.7059, 0.7387, 0.7864, 0.8594, 0.9758, 1.1675", \
-          "0.7485, 0.8124, 0.8453, 0.8929, 0.9660, 1.0825, 1.2741", \
-          "0.9046, 0.9684, 1.0013, 1.0489, 1.1220, 1.2385, 1.4302", \
-          "1.1256, 1.1896, 1.2225, 1.2702, 1.3432, 1.4597, 1.6513");
+          "0.5600, 0.6511, 0.6949, 0.7565, 0.8460, 0.9814, 1.1970", \
+          "0.5801, 0.6709, 0.7147, 0.7762, 0.8656, 1.0011, 1.2167", \
+          "0.6066, 0.6972, 0.7410, 0.8025, 0.8919, 1.0275, 1.2430", \
+          "0.6528, 0.7432, 0.7871, 0.8486, 0.9379, 1.0735, 1.2892", \
+          "0.7205, 0.8109, 0.8546, 0.9161, 1.0056, 1.1410, 1.3566", \
+          "0.8088, 0.8998, 0.9437, 1.0055, 1.0952, 1.2308, 1.4469", \
+          "0.9268, 1.0176, 1.0616, 1.1233, 1.2129, 1.3487, 1.5646");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0499, 0.0980, 0.1273, 0.1757, 0.2603, 0.4066, 0.6583", \
-          "0.0493, 0.0976, 0.1271, 0.1758, 0.2601, 0.4066, 0.6580", \
-          "0.0498, 0.0976, 0.1273, 0.1759, 0.2604, 0.4066, 0.6584", \
-          "0.0498, 0.0977, 0.1272, 0.1758, 0.2601, 0.4066, 0.6581", \
-          "0.0495, 0.0978, 0.1271, 0.1760, 0.2600, 0.4056, 0.6592", \
-          "0.0493, 0.0980, 0.1269, 0.1758, 0.2600, 0.4066, 0.6581", \
-          "0.0497, 0.0978, 0.1273, 0.1762, 0.2600, 0.4067, 0.6594");
+          "0.0707, 0.1341, 0.1689, 0.2233, 0.3148, 0.4698, 0.7414", \
+          "0.0706, 0.1342, 0.1688, 0.2235, 0.3150, 0.4689, 0.7415", \
+          "0.0711, 0.1336, 0.1691, 0.2234, 0.3151, 0.4697, 0.7414", \
+          "0.0705, 0.1336, 0.1689, 0.2236, 0.3151, 0.4687, 0.7415", \
+          "0.0708, 0.1344, 0.1692, 0.2236, 0.3151, 0.4691, 0.7413", \
+          "0.0718, 0.1347, 0.1704, 0.2246, 0.3147, 0.4708, 0.7414", \
+          "0.0716, 0.1351, 0.1699, 0.2245, 0.3160, 0.4702, 0.7427");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_2_typ_1p2V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.00033, 0.00035, 0.00033, 0.00033, 0.00033, 0.00033, 0.00034", \
-          "0.00015, 0.00016, 0.00015, 0.00018, 0.00012, 0.00015, 0.00019", \
-          "0.00009, 0.00010, 0.00010, 0.00010, 0.00009, 0.00008, 0.00008", \
-          "0.00012, 0.00013, 0.00013, 0.00013, 0.00013, 0.00013, 0.00013", \
-          "0.00039, 0.00039, 0.00039, 0.00041, 0.00039, 0.00040, 0.00040", \
-          "0.00125, 0.00125, 0.00125, 0.00125, 0.00125, 0.00125, 0.00124", \
-          "0.00347, 0.00347, 0.00347, 0.00347, 0.00346, 0.00347, 0.00347");
+          "-0.00228, -0.00229, -0.00229, -0.00228, -0.00228, -0.00228, -0.00228", \
+          "-0.00255, -0.00261, -0.00254, -0.00261, -0.00255, -0.00248, -0.00261", \
+          "-0.00263, -0.00267, -0.00267, -0.00272, -0.00264, -0.00267, -0.00267", \
+          "-0.00254, -0.00259, -0.00256, -0.00258, -0.00258, -0.00256, -0.00254", \
+          "-0.00208, -0.00208, -0.00208, -0.00208, -0.00208, -0.00207, -0.00208", \
+          "-0.00073, -0.00073, -0.00073, -0.00073, -0.00073, -0.00073, -0.00074", \
+          "0.00253, 0.00253, 0.00253, 0.00254, 0.00253, 0.00253, 0.00253");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02412, 0.02413, 0.02412, 0.02414, 0.02413, 0.02413, 0.02413", \
-          "0.02389, 0.02390, 0.02390, 0.02390, 0.02392, 0.02388, 0.02391", \
-          "0.02389, 0.02389, 0.02389, 0.02389, 0.02389, 0.02389, 0.02389", \
-          "0.02401, 0.02401, 0.02401, 0.02401, 0.02401, 0.02401, 0.02401", \
-          "0.02441, 0.02441, 0.02442, 0.02442, 0.02441, 0.02441, 0.02442", \
-          "0.02545, 0.02544, 0.02544, 0.02544, 0.02544, 0.02544, 0.02544", \
-          "0.02786, 0.02786, 0.02786, 0.02786, 0.02786, 0.02786, 0.02786");
+          "0.02186, 0.02186, 0.02186, 0.02186, 0.02185, 0.02186, 0.02184", \
+          "0.02161, 0.02161, 0.02161, 0.02162, 0.02161, 0.02161, 0.02162", \
+          "0.02163, 0.02163, 0.02163, 0.02163, 0.02163, 0.02163, 0.02161", \
+          "0.02183, 0.02183, 0.02183, 0.02183, 0.02181, 0.02183, 0.02183", \
+          "0.02245, 0.02245, 0.02243, 0.02246, 0.02245, 0.02245, 0.02245", \
+          "0.02399, 0.02398, 0.02398, 0.02399, 0.02399, 0.02399, 0.02399", \
+          "0.02750, 0.02750, 0.02751, 0.02750, 0.02750, 0.02750, 0.02750");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_2_typ_1p2V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.31255, 0.30625, 0.30546, 0.30574, 0.30715, 0.30601, 0.30924", \
-          "0.31360, 0.30641, 0.30650, 0.30672, 0.30819, 0.30733, 0.30931", \
-          "0.31795, 0.31177, 0.31082, 0.31124, 0.31245, 0.31113, 0.31390", \
-          "0.33188, 0.32523, 0.32478, 0.32522, 0.32649, 0.32571, 0.32868", \
-          "0.36351, 0.35687, 0.35642, 0.35716, 0.35814, 0.35613, 0.36006", \
-          "0.42126, 0.41464, 0.41398, 0.41456, 0.41584, 0.41743, 0.41860", \
-          "0.52039, 0.51370, 0.51321, 0.51360, 0.51487, 0.51646, 0.52206");
+          "0.31024, 0.30648, 0.30724, 0.30890, 0.31072, 0.31278, 0.31264", \
+          "0.30984, 0.30606, 0.30675, 0.30838, 0.31031, 0.30935, 0.31208", \
+          "0.31185, 0.30822, 0.30902, 0.31038, 0.31224, 0.31420, 0.31419", \
+          "0.32259, 0.31862, 0.31943, 0.32052, 0.32195, 0.32384, 0.32386", \
+          "0.36261, 0.35773, 0.35724, 0.35690, 0.35705, 0.35820, 0.35643", \
+          "0.46737, 0.45594, 0.45272, 0.44923, 0.44586, 0.44339, 0.43986", \
+          "0.66282, 0.64177, 0.63536, 0.62800, 0.61976, 0.61172, 0.60337");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.35934, 0.34471, 0.34253, 0.34109, 0.34002, 0.33941, 0.33893", \
-          "0.35520, 0.34062, 0.33858, 0.33714, 0.33608, 0.33551, 0.33496", \
-          "0.35250, 0.33836, 0.33624, 0.33481, 0.33387, 0.33317, 0.33279", \
-          "0.35149, 0.33717, 0.33503, 0.33364, 0.33269, 0.33201, 0.33151", \
-          "0.35460, 0.34034, 0.33824, 0.33679, 0.33591, 0.33523, 0.33472", \
-          "0.36074, 0.34635, 0.34419, 0.34278, 0.34183, 0.34115, 0.34069", \
-          "0.37449, 0.35989, 0.35768, 0.35620, 0.35522, 0.35453, 0.35406");
+          "0.37096, 0.35144, 0.34687, 0.34280, 0.33868, 0.33575, 0.33309", \
+          "0.36144, 0.34170, 0.33685, 0.33274, 0.32890, 0.32567, 0.32297", \
+          "0.35839, 0.33844, 0.33368, 0.32951, 0.32573, 0.32245, 0.31961", \
+          "0.35697, 0.33695, 0.33213, 0.32794, 0.32414, 0.32088, 0.31824", \
+          "0.35727, 0.33712, 0.33229, 0.32811, 0.32429, 0.32103, 0.31841", \
+          "0.36008, 0.33962, 0.33463, 0.33026, 0.32644, 0.32311, 0.32054", \
+          "0.36666, 0.34609, 0.34112, 0.33681, 0.33298, 0.32973, 0.32709");
         }
       }
     }

@@ -47,32 +47,32 @@ library (apstep_lsup_2_typ_1p5V_3p3V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_2) {
-    area : 101.606;
+    area : 108.864;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 98.6;
+    cell_leakage_power : 125.2;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 47.9;
+      value : 70.5;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 4.1;
+      value : 4.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 141.6;
+      value : 173.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 3.7;
+      value : 2.7;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_2_typ_1p5V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01732;
-      rise_capacitance : 0.01733;
-      fall_capacitance : 0.01731;
+      capacitance : 0.02246;
+      rise_capacitance : 0.02246;
+      fall_capacitance : 0.02246;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_2_typ_1p5V_3p3V_25C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.4684, 0.5572, 0.6123, 0.7025, 0.8533, 1.1039, 1.5216", \
-          "0.5034, 0.5923, 0.6473, 0.7375, 0.8882, 1.1391, 1.5569", \
-          "0.5369, 0.6258, 0.6809, 0.7711, 0.9219, 1.1725, 1.5898", \
-          "0.5988, 0.6878, 0.7429, 0.8331, 0.9837, 1.2344, 1.6523", \
-          "0.7112, 0.8001, 0.8553, 0.9454, 1.0961, 1.3468, 1.7644", \
-          "0.9124, 1.0014, 1.0564, 1.1468, 1.2974, 1.5483, 1.9656", \
-          "1.2676, 1.3564, 1.4117, 1.5017, 1.6526, 1.9033, 2.3205");
+          "0.1316, 0.2487, 0.3270, 0.4543, 0.6664, 1.0194, 1.6071", \
+          "0.1678, 0.2842, 0.3627, 0.4897, 0.7020, 1.0551, 1.6426", \
+          "0.2062, 0.3213, 0.3992, 0.5261, 0.7384, 1.0916, 1.6796", \
+          "0.2825, 0.3947, 0.4715, 0.5972, 0.8090, 1.1622, 1.7498", \
+          "0.4100, 0.5230, 0.5979, 0.7221, 0.9325, 1.2848, 1.8728", \
+          "0.6234, 0.7411, 0.8142, 0.9362, 1.1439, 1.4937, 2.0800", \
+          "0.9937, 1.1202, 1.1913, 1.3101, 1.5140, 1.8598, 2.4414");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0518, 0.1539, 0.2275, 0.3531, 0.5645, 0.9254, 1.5169", \
-          "0.0519, 0.1542, 0.2271, 0.3527, 0.5667, 0.9232, 1.5151", \
-          "0.0519, 0.1539, 0.2275, 0.3530, 0.5688, 0.9272, 1.5141", \
-          "0.0519, 0.1542, 0.2275, 0.3522, 0.5678, 0.9271, 1.5137", \
-          "0.0519, 0.1542, 0.2275, 0.3529, 0.5678, 0.9260, 1.5193", \
-          "0.0519, 0.1536, 0.2275, 0.3520, 0.5681, 0.9202, 1.5210", \
-          "0.0519, 0.1541, 0.2275, 0.3530, 0.5681, 0.9231, 1.5239");
+          "0.0451, 0.1938, 0.2997, 0.4777, 0.7779, 1.2856, 2.1162", \
+          "0.0451, 0.1958, 0.2996, 0.4777, 0.7775, 1.2818, 2.1153", \
+          "0.0451, 0.1940, 0.2995, 0.4776, 0.7777, 1.2787, 2.1109", \
+          "0.0479, 0.1946, 0.2995, 0.4775, 0.7779, 1.2875, 2.1176", \
+          "0.0573, 0.1954, 0.2999, 0.4776, 0.7779, 1.2852, 2.1182", \
+          "0.0705, 0.2025, 0.3030, 0.4788, 0.7784, 1.2860, 2.1191", \
+          "0.0893, 0.2168, 0.3108, 0.4811, 0.7789, 1.2797, 2.1195");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.3312, 0.3955, 0.4283, 0.4760, 0.5490, 0.6655, 0.8573", \
-          "0.3603, 0.4244, 0.4572, 0.5049, 0.5779, 0.6945, 0.8861", \
-          "0.3883, 0.4525, 0.4853, 0.5330, 0.6061, 0.7226, 0.9142", \
-          "0.4356, 0.4996, 0.5324, 0.5801, 0.6531, 0.7697, 0.9613", \
-          "0.5045, 0.5685, 0.6014, 0.6491, 0.7221, 0.8386, 1.0302", \
-          "0.6057, 0.6700, 0.7028, 0.7505, 0.8235, 0.9401, 1.1318", \
-          "0.7587, 0.8228, 0.8556, 0.9033, 0.9764, 1.0929, 1.2846");
+          "0.4257, 0.5168, 0.5605, 0.6223, 0.7115, 0.8470, 1.0626", \
+          "0.4387, 0.5293, 0.5730, 0.6345, 0.7239, 0.8594, 1.0750", \
+          "0.4562, 0.5468, 0.5904, 0.6519, 0.7412, 0.8767, 1.0924", \
+          "0.4824, 0.5730, 0.6166, 0.6782, 0.7675, 0.9029, 1.1187", \
+          "0.5174, 0.6085, 0.6522, 0.7139, 0.8032, 0.9387, 1.1544", \
+          "0.5618, 0.6528, 0.6968, 0.7587, 0.8485, 0.9847, 1.2011", \
+          "0.6248, 0.7158, 0.7600, 0.8215, 0.9114, 1.0473, 1.2636");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0481, 0.0966, 0.1260, 0.1747, 0.2598, 0.4065, 0.6562", \
-          "0.0478, 0.0964, 0.1259, 0.1750, 0.2595, 0.4058, 0.6594", \
-          "0.0480, 0.0968, 0.1259, 0.1750, 0.2592, 0.4059, 0.6584", \
-          "0.0478, 0.0967, 0.1260, 0.1749, 0.2599, 0.4066, 0.6585", \
-          "0.0479, 0.0968, 0.1260, 0.1748, 0.2598, 0.4067, 0.6584", \
-          "0.0479, 0.0966, 0.1262, 0.1752, 0.2596, 0.4050, 0.6581", \
-          "0.0477, 0.0965, 0.1264, 0.1753, 0.2599, 0.4054, 0.6574");
+          "0.0698, 0.1336, 0.1682, 0.2232, 0.3135, 0.4692, 0.7410", \
+          "0.0702, 0.1337, 0.1685, 0.2226, 0.3147, 0.4698, 0.7410", \
+          "0.0703, 0.1339, 0.1688, 0.2225, 0.3148, 0.4690, 0.7413", \
+          "0.0703, 0.1337, 0.1686, 0.2233, 0.3148, 0.4691, 0.7412", \
+          "0.0718, 0.1339, 0.1686, 0.2237, 0.3152, 0.4689, 0.7414", \
+          "0.0714, 0.1346, 0.1695, 0.2243, 0.3165, 0.4718, 0.7423", \
+          "0.0713, 0.1347, 0.1704, 0.2243, 0.3156, 0.4710, 0.7425");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_2_typ_1p5V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.00021, 0.00023, 0.00021, 0.00021, 0.00021, 0.00021, 0.00023", \
-          "0.00006, 0.00009, 0.00009, 0.00009, 0.00009, 0.00009, 0.00009", \
-          "0.00036, 0.00033, 0.00033, 0.00033, 0.00033, 0.00033, 0.00034", \
-          "0.00123, 0.00123, 0.00120, 0.00123, 0.00123, 0.00121, 0.00123", \
-          "0.00378, 0.00378, 0.00378, 0.00379, 0.00379, 0.00378, 0.00378", \
-          "0.01007, 0.01007, 0.01008, 0.01008, 0.01007, 0.01008, 0.01008", \
-          "0.02420, 0.02420, 0.02421, 0.02420, 0.02421, 0.02420, 0.02419");
+          "-0.00321, -0.00322, -0.00322, -0.00322, -0.00324, -0.00322, -0.00321", \
+          "-0.00344, -0.00344, -0.00350, -0.00337, -0.00335, -0.00344, -0.00344", \
+          "-0.00294, -0.00297, -0.00297, -0.00296, -0.00293, -0.00290, -0.00296", \
+          "-0.00147, -0.00149, -0.00146, -0.00146, -0.00146, -0.00146, -0.00144", \
+          "0.00245, 0.00245, 0.00243, 0.00244, 0.00244, 0.00246, 0.00245", \
+          "0.01153, 0.01153, 0.01153, 0.01153, 0.01153, 0.01151, 0.01152", \
+          "0.03124, 0.03123, 0.03123, 0.03123, 0.03124, 0.03124, 0.03123");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.03670, 0.03671, 0.03670, 0.03671, 0.03670, 0.03671, 0.03670", \
-          "0.03666, 0.03667, 0.03667, 0.03667, 0.03668, 0.03667, 0.03667", \
-          "0.03716, 0.03714, 0.03715, 0.03715, 0.03715, 0.03715, 0.03715", \
-          "0.03843, 0.03843, 0.03843, 0.03843, 0.03843, 0.03843, 0.03843", \
-          "0.04148, 0.04148, 0.04148, 0.04149, 0.04148, 0.04149, 0.04149", \
-          "0.04822, 0.04823, 0.04823, 0.04823, 0.04823, 0.04822, 0.04823", \
-          "0.06266, 0.06265, 0.06266, 0.06266, 0.06267, 0.06266, 0.06266");
+          "0.03307, 0.03306, 0.03307, 0.03306, 0.03308, 0.03307, 0.03309", \
+          "0.03321, 0.03321, 0.03322, 0.03321, 0.03321, 0.03321, 0.03322", \
+          "0.03394, 0.03394, 0.03394, 0.03394, 0.03394, 0.03394, 0.03394", \
+          "0.03581, 0.03584, 0.03584, 0.03584, 0.03584, 0.03584, 0.03584", \
+          "0.04022, 0.04022, 0.04022, 0.04019, 0.04022, 0.04022, 0.04020", \
+          "0.04979, 0.04978, 0.04978, 0.04978, 0.04978, 0.04978, 0.04978", \
+          "0.06987, 0.06988, 0.06989, 0.06989, 0.06989, 0.06989, 0.06989");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_2_typ_1p5V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.29717, 0.29080, 0.29009, 0.29055, 0.29178, 0.29226, 0.29367", \
-          "0.30008, 0.29343, 0.29297, 0.29340, 0.29467, 0.29485, 0.29650", \
-          "0.30598, 0.29933, 0.29890, 0.29931, 0.30057, 0.30112, 0.30218", \
-          "0.31979, 0.31323, 0.31249, 0.31322, 0.31444, 0.31459, 0.31591", \
-          "0.34715, 0.34028, 0.34013, 0.34076, 0.34187, 0.34339, 0.34317", \
-          "0.39616, 0.38955, 0.38912, 0.38956, 0.39078, 0.39237, 0.39296", \
-          "0.47982, 0.47313, 0.47276, 0.47307, 0.47439, 0.47599, 0.47622");
+          "0.26618, 0.27703, 0.28184, 0.28649, 0.28975, 0.29047, 0.29228", \
+          "0.26639, 0.27655, 0.28196, 0.28515, 0.28878, 0.28911, 0.29179", \
+          "0.27131, 0.27981, 0.28373, 0.28702, 0.29117, 0.29291, 0.29452", \
+          "0.29115, 0.29534, 0.29793, 0.30073, 0.30363, 0.30638, 0.30680", \
+          "0.33698, 0.33532, 0.33577, 0.33642, 0.33757, 0.33917, 0.33911", \
+          "0.42544, 0.41683, 0.41453, 0.41230, 0.41026, 0.40910, 0.40719", \
+          "0.58726, 0.56968, 0.56412, 0.55812, 0.55160, 0.54568, 0.53896");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.31493, 0.30232, 0.30068, 0.29959, 0.29902, 0.29800, 0.29770", \
-          "0.31174, 0.29920, 0.29765, 0.29652, 0.29554, 0.29512, 0.29466", \
-          "0.31067, 0.29837, 0.29677, 0.29571, 0.29493, 0.29432, 0.29386", \
-          "0.31110, 0.29863, 0.29702, 0.29598, 0.29519, 0.29459, 0.29416", \
-          "0.31068, 0.29811, 0.29649, 0.29539, 0.29468, 0.29399, 0.29365", \
-          "0.31442, 0.30177, 0.30009, 0.29905, 0.29829, 0.29771, 0.29730", \
-          "0.32628, 0.31337, 0.31164, 0.31054, 0.30978, 0.30922, 0.30879");
+          "0.35321, 0.33429, 0.32973, 0.32566, 0.32171, 0.31822, 0.31567", \
+          "0.34071, 0.32125, 0.31654, 0.31225, 0.30843, 0.30510, 0.30254", \
+          "0.33816, 0.31850, 0.31382, 0.30954, 0.30569, 0.30238, 0.29982", \
+          "0.33637, 0.31674, 0.31195, 0.30761, 0.30383, 0.30057, 0.29796", \
+          "0.33571, 0.31566, 0.31065, 0.30635, 0.30231, 0.29899, 0.29644", \
+          "0.33586, 0.31581, 0.31081, 0.30638, 0.30246, 0.29918, 0.29665", \
+          "0.34320, 0.32300, 0.31803, 0.31362, 0.30974, 0.30649, 0.30394");
         }
       }
     }

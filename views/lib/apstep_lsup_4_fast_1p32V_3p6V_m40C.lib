@@ -47,32 +47,32 @@ library (apstep_lsup_4_fast_1p32V_3p6V_m40C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 85.5;
+    cell_leakage_power : 95.9;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 38.2;
+      value : 64.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 28.4;
+      value : 20.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 92.9;
+      value : 100.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 11.4;
+      value : 6.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_4_fast_1p32V_3p6V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.02035;
-      rise_capacitance : 0.02036;
-      fall_capacitance : 0.02035;
+      capacitance : 0.03622;
+      rise_capacitance : 0.03622;
+      fall_capacitance : 0.03622;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_4_fast_1p32V_3p6V_m40C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.3979, 0.4314, 0.4512, 0.4825, 0.5340, 0.6202, 0.7645", \
-          "0.4358, 0.4692, 0.4891, 0.5203, 0.5718, 0.6581, 0.8023", \
-          "0.4751, 0.5085, 0.5284, 0.5596, 0.6112, 0.6974, 0.8416", \
-          "0.5509, 0.5844, 0.6042, 0.6356, 0.6871, 0.7732, 0.9175", \
-          "0.6908, 0.7243, 0.7442, 0.7754, 0.8269, 0.9131, 1.0573", \
-          "0.9437, 0.9772, 0.9971, 1.0284, 1.0798, 1.1661, 1.3103", \
-          "1.3982, 1.4316, 1.4515, 1.4830, 1.5344, 1.6207, 1.7649");
+          "0.1332, 0.1770, 0.2040, 0.2489, 0.3237, 0.4476, 0.6545", \
+          "0.1703, 0.2141, 0.2411, 0.2860, 0.3607, 0.4844, 0.6913", \
+          "0.2106, 0.2542, 0.2812, 0.3258, 0.4003, 0.5238, 0.7306", \
+          "0.2962, 0.3391, 0.3656, 0.4094, 0.4829, 0.6056, 0.8117", \
+          "0.4567, 0.5020, 0.5279, 0.5704, 0.6422, 0.7629, 0.9670", \
+          "0.7391, 0.7891, 0.8162, 0.8576, 0.9274, 1.0456, 1.2468", \
+          "1.2514, 1.3071, 1.3357, 1.3773, 1.4452, 1.5606, 1.7579");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0353, 0.0695, 0.0926, 0.1330, 0.2030, 0.3227, 0.5256", \
-          "0.0353, 0.0689, 0.0926, 0.1331, 0.2030, 0.3227, 0.5269", \
-          "0.0353, 0.0695, 0.0925, 0.1329, 0.2030, 0.3233, 0.5248", \
-          "0.0353, 0.0694, 0.0927, 0.1329, 0.2030, 0.3227, 0.5272", \
-          "0.0350, 0.0693, 0.0924, 0.1334, 0.2031, 0.3231, 0.5283", \
-          "0.0351, 0.0688, 0.0926, 0.1332, 0.2028, 0.3232, 0.5259", \
-          "0.0355, 0.0694, 0.0927, 0.1333, 0.2029, 0.3226, 0.5264");
+          "0.0321, 0.0804, 0.1162, 0.1760, 0.2790, 0.4526, 0.7439", \
+          "0.0322, 0.0805, 0.1163, 0.1760, 0.2790, 0.4526, 0.7451", \
+          "0.0320, 0.0801, 0.1155, 0.1761, 0.2790, 0.4526, 0.7445", \
+          "0.0321, 0.0801, 0.1164, 0.1757, 0.2789, 0.4524, 0.7461", \
+          "0.0404, 0.0856, 0.1192, 0.1769, 0.2789, 0.4522, 0.7465", \
+          "0.0529, 0.0972, 0.1278, 0.1823, 0.2809, 0.4528, 0.7466", \
+          "0.0689, 0.1125, 0.1406, 0.1917, 0.2856, 0.4539, 0.7432");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.3118, 0.3399, 0.3547, 0.3759, 0.4072, 0.4542, 0.5290", \
-          "0.3425, 0.3705, 0.3853, 0.4065, 0.4378, 0.4848, 0.5596", \
-          "0.3722, 0.4002, 0.4150, 0.4362, 0.4675, 0.5146, 0.5893", \
-          "0.4227, 0.4508, 0.4655, 0.4867, 0.5180, 0.5651, 0.6398", \
-          "0.4971, 0.5251, 0.5399, 0.5611, 0.5924, 0.6394, 0.7141", \
-          "0.6034, 0.6314, 0.6461, 0.6674, 0.6986, 0.7457, 0.8204", \
-          "0.7577, 0.7856, 0.8003, 0.8215, 0.8528, 0.8998, 0.9745");
+          "0.3218, 0.3624, 0.3829, 0.4113, 0.4516, 0.5100, 0.5978", \
+          "0.3436, 0.3840, 0.4044, 0.4329, 0.4732, 0.5315, 0.6193", \
+          "0.3661, 0.4065, 0.4269, 0.4552, 0.4955, 0.5539, 0.6417", \
+          "0.3986, 0.4391, 0.4594, 0.4878, 0.5281, 0.5864, 0.6742", \
+          "0.4402, 0.4808, 0.5015, 0.5299, 0.5704, 0.6287, 0.7166", \
+          "0.4936, 0.5340, 0.5545, 0.5829, 0.6235, 0.6819, 0.7699", \
+          "0.5594, 0.5999, 0.6203, 0.6488, 0.6891, 0.7477, 0.8357");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0343, 0.0543, 0.0658, 0.0842, 0.1141, 0.1660, 0.2567", \
-          "0.0345, 0.0542, 0.0658, 0.0842, 0.1139, 0.1661, 0.2571", \
-          "0.0341, 0.0543, 0.0657, 0.0840, 0.1141, 0.1660, 0.2573", \
-          "0.0344, 0.0542, 0.0659, 0.0842, 0.1141, 0.1659, 0.2572", \
-          "0.0342, 0.0542, 0.0658, 0.0841, 0.1140, 0.1662, 0.2572", \
-          "0.0344, 0.0543, 0.0659, 0.0841, 0.1142, 0.1664, 0.2570", \
-          "0.0348, 0.0547, 0.0662, 0.0844, 0.1143, 0.1658, 0.2574");
+          "0.0454, 0.0735, 0.0880, 0.1096, 0.1442, 0.2013, 0.2999", \
+          "0.0454, 0.0737, 0.0882, 0.1099, 0.1445, 0.2018, 0.2999", \
+          "0.0454, 0.0737, 0.0880, 0.1099, 0.1445, 0.2016, 0.2998", \
+          "0.0455, 0.0739, 0.0878, 0.1098, 0.1444, 0.2020, 0.3000", \
+          "0.0458, 0.0743, 0.0887, 0.1106, 0.1451, 0.2020, 0.3003", \
+          "0.0460, 0.0740, 0.0886, 0.1104, 0.1453, 0.2026, 0.3008", \
+          "0.0458, 0.0741, 0.0885, 0.1107, 0.1451, 0.2024, 0.3007");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_4_fast_1p32V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00236, -0.00237, -0.00237, -0.00237, -0.00235, -0.00235, -0.00237", \
-          "-0.00252, -0.00254, -0.00254, -0.00254, -0.00254, -0.00254, -0.00253", \
-          "-0.00245, -0.00246, -0.00246, -0.00246, -0.00246, -0.00246, -0.00246", \
-          "-0.00202, -0.00202, -0.00202, -0.00202, -0.00202, -0.00202, -0.00202", \
-          "-0.00069, -0.00068, -0.00069, -0.00068, -0.00069, -0.00069, -0.00069", \
-          "0.00275, 0.00274, 0.00275, 0.00275, 0.00274, 0.00274, 0.00275", \
-          "0.01069, 0.01069, 0.01070, 0.01069, 0.01070, 0.01070, 0.01070");
+          "-0.00185, -0.00184, -0.00186, -0.00183, -0.00184, -0.00185, -0.00185", \
+          "-0.00252, -0.00252, -0.00251, -0.00252, -0.00252, -0.00252, -0.00253", \
+          "-0.00243, -0.00241, -0.00241, -0.00244, -0.00244, -0.00243, -0.00244", \
+          "-0.00176, -0.00177, -0.00177, -0.00177, -0.00177, -0.00177, -0.00177", \
+          "0.00022, 0.00021, 0.00022, 0.00022, 0.00021, 0.00021, 0.00021", \
+          "0.00510, 0.00510, 0.00510, 0.00510, 0.00510, 0.00510, 0.00510", \
+          "0.01611, 0.01611, 0.01611, 0.01611, 0.01612, 0.01611, 0.01611");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.03302, 0.03303, 0.03302, 0.03302, 0.03302, 0.03302, 0.03302", \
-          "0.03289, 0.03290, 0.03290, 0.03290, 0.03291, 0.03291, 0.03290", \
-          "0.03313, 0.03313, 0.03313, 0.03313, 0.03313, 0.03314, 0.03313", \
-          "0.03382, 0.03381, 0.03381, 0.03381, 0.03381, 0.03382, 0.03381", \
-          "0.03550, 0.03550, 0.03550, 0.03550, 0.03551, 0.03550, 0.03550", \
-          "0.03934, 0.03934, 0.03934, 0.03934, 0.03934, 0.03934, 0.03934", \
-          "0.04764, 0.04764, 0.04764, 0.04764, 0.04764, 0.04764, 0.04764");
+          "0.02804, 0.02804, 0.02805, 0.02805, 0.02804, 0.02805, 0.02805", \
+          "0.02766, 0.02766, 0.02766, 0.02766, 0.02766, 0.02766, 0.02766", \
+          "0.02795, 0.02795, 0.02794, 0.02795, 0.02796, 0.02795, 0.02794", \
+          "0.02890, 0.02890, 0.02889, 0.02889, 0.02888, 0.02890, 0.02888", \
+          "0.03126, 0.03126, 0.03127, 0.03126, 0.03126, 0.03126, 0.03126", \
+          "0.03660, 0.03661, 0.03660, 0.03660, 0.03661, 0.03660, 0.03660", \
+          "0.04805, 0.04805, 0.04806, 0.04805, 0.04805, 0.04805, 0.04805");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_4_fast_1p32V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.55724, 0.52723, 0.51998, 0.51363, 0.50839, 0.50499, 0.50368", \
-          "0.56376, 0.53352, 0.52660, 0.51980, 0.51480, 0.51145, 0.51062", \
-          "0.57584, 0.54572, 0.53873, 0.53200, 0.52656, 0.52353, 0.52214", \
-          "0.60254, 0.57255, 0.56555, 0.55890, 0.55343, 0.55027, 0.54994", \
-          "0.65298, 0.62302, 0.61580, 0.60924, 0.60375, 0.60080, 0.59548", \
-          "0.74111, 0.71106, 0.70397, 0.69737, 0.69185, 0.68890, 0.68843", \
-          "0.89173, 0.86150, 0.85446, 0.84787, 0.84230, 0.83925, 0.83880");
+          "0.54018, 0.53153, 0.53276, 0.53596, 0.54015, 0.54559, 0.54666", \
+          "0.54756, 0.53896, 0.54027, 0.54270, 0.54694, 0.55169, 0.55256", \
+          "0.56738, 0.55884, 0.55965, 0.56165, 0.56479, 0.56860, 0.56992", \
+          "0.63771, 0.62695, 0.62588, 0.62480, 0.62450, 0.62451, 0.62222", \
+          "0.81004, 0.78825, 0.78304, 0.77669, 0.76958, 0.76181, 0.75226", \
+          "1.12284, 1.08604, 1.07617, 1.06338, 1.04774, 1.03017, 1.01261", \
+          "1.67040, 1.61776, 1.60249, 1.58224, 1.55882, 1.53011, 1.49738");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.63397, 0.59767, 0.58615, 0.57663, 0.56945, 0.56424, 0.55998", \
-          "0.63006, 0.59383, 0.58238, 0.57290, 0.56550, 0.56016, 0.55661", \
-          "0.62943, 0.59317, 0.58171, 0.57220, 0.56505, 0.55938, 0.55566", \
-          "0.63213, 0.59588, 0.58436, 0.57496, 0.56776, 0.56240, 0.55840", \
-          "0.63725, 0.60083, 0.58931, 0.57966, 0.57232, 0.56706, 0.56316", \
-          "0.65013, 0.61349, 0.60183, 0.59208, 0.58472, 0.57923, 0.57516", \
-          "0.67924, 0.64120, 0.62883, 0.61885, 0.61170, 0.60540, 0.60120");
+          "0.64984, 0.61154, 0.59793, 0.58441, 0.57228, 0.56170, 0.55251", \
+          "0.63515, 0.59634, 0.58254, 0.56865, 0.55639, 0.54555, 0.53674", \
+          "0.63305, 0.59416, 0.58010, 0.56636, 0.55399, 0.54318, 0.53420", \
+          "0.63267, 0.59372, 0.57974, 0.56588, 0.55357, 0.54251, 0.53383", \
+          "0.63601, 0.59685, 0.58265, 0.56823, 0.55550, 0.54459, 0.53538", \
+          "0.64037, 0.60116, 0.58693, 0.57263, 0.55998, 0.54908, 0.53993", \
+          "0.65367, 0.61416, 0.59970, 0.58523, 0.57255, 0.56165, 0.55255");
         }
       }
     }

@@ -47,32 +47,32 @@ library (apstep_lsup_4_fast_1p65V_3p6V_m40C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 287.4;
+    cell_leakage_power : 325.3;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 104.3;
+      value : 175.0;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 28.4;
+      value : 20.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 430.8;
+      value : 449.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 11.4;
+      value : 6.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_4_fast_1p65V_3p6V_m40C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01986;
-      rise_capacitance : 0.01986;
-      fall_capacitance : 0.01986;
+      capacitance : 0.03567;
+      rise_capacitance : 0.03566;
+      fall_capacitance : 0.03567;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_4_fast_1p65V_3p6V_m40C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.3773, 0.4107, 0.4305, 0.4618, 0.5134, 0.5996, 0.7439", \
-          "0.4049, 0.4383, 0.4582, 0.4894, 0.5409, 0.6271, 0.7715", \
-          "0.4268, 0.4602, 0.4801, 0.5113, 0.5628, 0.6491, 0.7932", \
-          "0.4638, 0.4973, 0.5171, 0.5483, 0.5999, 0.6861, 0.8303", \
-          "0.5257, 0.5591, 0.5790, 0.6103, 0.6619, 0.7480, 0.8923", \
-          "0.6281, 0.6615, 0.6813, 0.7126, 0.7642, 0.8504, 0.9946", \
-          "0.7931, 0.8267, 0.8464, 0.8778, 0.9293, 1.0156, 1.1598");
+          "0.0835, 0.1251, 0.1534, 0.1997, 0.2757, 0.4003, 0.6075", \
+          "0.1164, 0.1576, 0.1855, 0.2315, 0.3072, 0.4316, 0.6390", \
+          "0.1500, 0.1902, 0.2174, 0.2625, 0.3376, 0.4616, 0.6688", \
+          "0.2036, 0.2449, 0.2713, 0.3152, 0.3891, 0.5122, 0.7186", \
+          "0.2869, 0.3310, 0.3569, 0.3998, 0.4721, 0.5936, 0.7985", \
+          "0.4188, 0.4672, 0.4939, 0.5356, 0.6061, 0.7252, 0.9275", \
+          "0.6343, 0.6880, 0.7164, 0.7578, 0.8263, 0.9426, 1.1413");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0353, 0.0694, 0.0927, 0.1328, 0.2030, 0.3227, 0.5257", \
-          "0.0354, 0.0687, 0.0925, 0.1330, 0.2031, 0.3228, 0.5252", \
-          "0.0352, 0.0694, 0.0923, 0.1333, 0.2031, 0.3230, 0.5260", \
-          "0.0352, 0.0694, 0.0925, 0.1330, 0.2031, 0.3228, 0.5254", \
-          "0.0351, 0.0694, 0.0927, 0.1332, 0.2031, 0.3233, 0.5266", \
-          "0.0353, 0.0694, 0.0925, 0.1333, 0.2031, 0.3227, 0.5247", \
-          "0.0354, 0.0694, 0.0927, 0.1334, 0.2031, 0.3229, 0.5263");
+          "0.0239, 0.0757, 0.1142, 0.1747, 0.2782, 0.4520, 0.7426", \
+          "0.0239, 0.0758, 0.1139, 0.1747, 0.2782, 0.4521, 0.7440", \
+          "0.0252, 0.0757, 0.1140, 0.1746, 0.2780, 0.4519, 0.7436", \
+          "0.0301, 0.0775, 0.1135, 0.1745, 0.2779, 0.4520, 0.7446", \
+          "0.0372, 0.0834, 0.1175, 0.1761, 0.2789, 0.4525, 0.7424", \
+          "0.0484, 0.0931, 0.1250, 0.1803, 0.2801, 0.4527, 0.7428", \
+          "0.0635, 0.1071, 0.1362, 0.1884, 0.2837, 0.4537, 0.7458");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.2261, 0.2542, 0.2690, 0.2903, 0.3216, 0.3687, 0.4435", \
-          "0.2534, 0.2815, 0.2963, 0.3176, 0.3489, 0.3960, 0.4708", \
-          "0.2765, 0.3046, 0.3194, 0.3407, 0.3720, 0.4191, 0.4939", \
-          "0.3114, 0.3396, 0.3544, 0.3757, 0.4070, 0.4541, 0.5288", \
-          "0.3639, 0.3920, 0.4068, 0.4281, 0.4594, 0.5065, 0.5813", \
-          "0.4435, 0.4716, 0.4864, 0.5077, 0.5390, 0.5861, 0.6609", \
-          "0.5649, 0.5929, 0.6077, 0.6289, 0.6602, 0.7073, 0.7820");
+          "0.2670, 0.3075, 0.3280, 0.3565, 0.3969, 0.4551, 0.5430", \
+          "0.2814, 0.3217, 0.3422, 0.3705, 0.4108, 0.4692, 0.5570", \
+          "0.2943, 0.3345, 0.3550, 0.3833, 0.4236, 0.4820, 0.5698", \
+          "0.3118, 0.3522, 0.3724, 0.4007, 0.4410, 0.4993, 0.5871", \
+          "0.3325, 0.3733, 0.3937, 0.4224, 0.4628, 0.5216, 0.6097", \
+          "0.3662, 0.4069, 0.4274, 0.4559, 0.4964, 0.5551, 0.6432", \
+          "0.4146, 0.4571, 0.4785, 0.5083, 0.5503, 0.6110, 0.7010");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0339, 0.0538, 0.0652, 0.0836, 0.1136, 0.1656, 0.2572", \
-          "0.0337, 0.0539, 0.0651, 0.0835, 0.1135, 0.1656, 0.2572", \
-          "0.0339, 0.0536, 0.0652, 0.0837, 0.1136, 0.1659, 0.2570", \
-          "0.0336, 0.0536, 0.0654, 0.0838, 0.1136, 0.1656, 0.2572", \
-          "0.0340, 0.0535, 0.0654, 0.0835, 0.1137, 0.1657, 0.2566", \
-          "0.0339, 0.0539, 0.0653, 0.0837, 0.1138, 0.1656, 0.2573", \
-          "0.0341, 0.0540, 0.0656, 0.0840, 0.1141, 0.1662, 0.2571");
+          "0.0453, 0.0736, 0.0877, 0.1099, 0.1442, 0.2015, 0.2998", \
+          "0.0452, 0.0737, 0.0875, 0.1100, 0.1441, 0.2017, 0.3000", \
+          "0.0452, 0.0736, 0.0879, 0.1100, 0.1444, 0.2018, 0.3000", \
+          "0.0450, 0.0731, 0.0878, 0.1103, 0.1442, 0.2018, 0.2998", \
+          "0.0458, 0.0745, 0.0889, 0.1113, 0.1456, 0.2027, 0.3005", \
+          "0.0459, 0.0745, 0.0891, 0.1109, 0.1458, 0.2031, 0.3011", \
+          "0.0500, 0.0802, 0.0951, 0.1175, 0.1528, 0.2097, 0.3073");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_4_fast_1p65V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00323, -0.00322, -0.00320, -0.00324, -0.00324, -0.00322, -0.00322", \
-          "-0.00287, -0.00287, -0.00286, -0.00285, -0.00286, -0.00285, -0.00286", \
-          "-0.00172, -0.00173, -0.00172, -0.00173, -0.00173, -0.00173, -0.00173", \
-          "0.00143, 0.00142, 0.00143, 0.00143, 0.00141, 0.00142, 0.00143", \
-          "0.00923, 0.00923, 0.00923, 0.00923, 0.00923, 0.00922, 0.00923", \
-          "0.02675, 0.02675, 0.02675, 0.02675, 0.02675, 0.02675, 0.02676", \
-          "0.06405, 0.06404, 0.06404, 0.06404, 0.06403, 0.06403, 0.06404");
+          "-0.00313, -0.00313, -0.00315, -0.00312, -0.00313, -0.00314, -0.00317", \
+          "-0.00305, -0.00306, -0.00306, -0.00305, -0.00305, -0.00305, -0.00313", \
+          "-0.00134, -0.00134, -0.00134, -0.00134, -0.00132, -0.00134, -0.00134", \
+          "0.00336, 0.00333, 0.00332, 0.00334, 0.00334, 0.00333, 0.00334", \
+          "0.01444, 0.01444, 0.01445, 0.01444, 0.01444, 0.01443, 0.01443", \
+          "0.03865, 0.03866, 0.03865, 0.03865, 0.03865, 0.03865, 0.03864", \
+          "0.08925, 0.08929, 0.08925, 0.08928, 0.08925, 0.08928, 0.08929");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.04957, 0.04958, 0.04958, 0.04957, 0.04957, 0.04957, 0.04957", \
-          "0.05042, 0.05042, 0.05040, 0.05042, 0.05041, 0.05042, 0.05042", \
-          "0.05205, 0.05206, 0.05205, 0.05205, 0.05206, 0.05205, 0.05206", \
-          "0.05591, 0.05592, 0.05591, 0.05591, 0.05591, 0.05591, 0.05591", \
-          "0.06443, 0.06444, 0.06443, 0.06443, 0.06443, 0.06443, 0.06444", \
-          "0.08251, 0.08252, 0.08251, 0.08252, 0.08252, 0.08251, 0.08252", \
-          "0.12014, 0.12014, 0.12014, 0.12014, 0.12014, 0.12013, 0.12013");
+          "0.04305, 0.04306, 0.04305, 0.04305, 0.04305, 0.04305, 0.04305", \
+          "0.04400, 0.04399, 0.04400, 0.04400, 0.04400, 0.04400, 0.04400", \
+          "0.04626, 0.04626, 0.04627, 0.04627, 0.04627, 0.04626, 0.04626", \
+          "0.05161, 0.05162, 0.05161, 0.05162, 0.05161, 0.05161, 0.05161", \
+          "0.06338, 0.06337, 0.06338, 0.06336, 0.06337, 0.06337, 0.06338", \
+          "0.08815, 0.08815, 0.08815, 0.08814, 0.08814, 0.08814, 0.08815", \
+          "0.13920, 0.13923, 0.13920, 0.13920, 0.13921, 0.13922, 0.13920");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_4_fast_1p65V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.54894, 0.51888, 0.51175, 0.50499, 0.49941, 0.49676, 0.49399", \
-          "0.55701, 0.52686, 0.51992, 0.51300, 0.50779, 0.50483, 0.50152", \
-          "0.56764, 0.53760, 0.53073, 0.52389, 0.51843, 0.51548, 0.51160", \
-          "0.58933, 0.55922, 0.55215, 0.54551, 0.53982, 0.53686, 0.53298", \
-          "0.62941, 0.59925, 0.59224, 0.58558, 0.58020, 0.57718, 0.57640", \
-          "0.70071, 0.67060, 0.66361, 0.65693, 0.65148, 0.64841, 0.64796", \
-          "0.82500, 0.79481, 0.78803, 0.78177, 0.77547, 0.77245, 0.77198");
+          "0.47568, 0.48354, 0.49144, 0.50184, 0.51221, 0.52058, 0.52387", \
+          "0.49149, 0.49757, 0.50406, 0.51249, 0.52155, 0.52962, 0.53352", \
+          "0.52610, 0.52676, 0.53053, 0.53596, 0.54212, 0.54853, 0.55138", \
+          "0.60131, 0.59436, 0.59444, 0.59516, 0.59665, 0.59902, 0.59897", \
+          "0.74596, 0.72831, 0.72459, 0.72001, 0.71528, 0.71038, 0.70358", \
+          "1.00752, 0.97570, 0.96763, 0.95717, 0.94465, 0.93019, 0.91400", \
+          "1.46587, 1.41789, 1.40437, 1.38675, 1.36604, 1.34111, 1.31353");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.59403, 0.55917, 0.54860, 0.53988, 0.53358, 0.52879, 0.52521", \
-          "0.59162, 0.55678, 0.54599, 0.53755, 0.53110, 0.52623, 0.52280", \
-          "0.59194, 0.55695, 0.54617, 0.53783, 0.53134, 0.52660, 0.52304", \
-          "0.59046, 0.55553, 0.54491, 0.53622, 0.52956, 0.52488, 0.52155", \
-          "0.59207, 0.55706, 0.54637, 0.53766, 0.53124, 0.52640, 0.52283", \
-          "0.60488, 0.56966, 0.55884, 0.54996, 0.54346, 0.53858, 0.53489", \
-          "0.64487, 0.60887, 0.59788, 0.58868, 0.58141, 0.57657, 0.57283");
+          "0.64014, 0.60222, 0.58879, 0.57524, 0.56321, 0.55253, 0.54362", \
+          "0.62267, 0.58413, 0.57047, 0.55678, 0.54398, 0.53363, 0.52478", \
+          "0.61981, 0.58130, 0.56759, 0.55372, 0.54125, 0.53063, 0.52166", \
+          "0.61762, 0.57897, 0.56483, 0.55070, 0.53820, 0.52710, 0.51827", \
+          "0.61762, 0.57855, 0.56435, 0.54995, 0.53703, 0.52606, 0.51695", \
+          "0.63323, 0.59396, 0.57961, 0.56511, 0.55218, 0.54110, 0.53184", \
+          "0.72535, 0.68337, 0.66788, 0.65143, 0.63651, 0.62376, 0.61296");
         }
       }
     }

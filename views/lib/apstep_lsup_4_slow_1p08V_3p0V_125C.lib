@@ -47,32 +47,32 @@ library (apstep_lsup_4_slow_1p08V_3p0V_125C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 543.6;
+    cell_leakage_power : 593.2;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 77.2;
+      value : 79.6;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 420.9;
+      value : 433.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 252.1;
+      value : 423.9;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 337.1;
+      value : 249.7;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_4_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01890;
-      rise_capacitance : 0.01890;
-      fall_capacitance : 0.01891;
+      capacitance : 0.03315;
+      rise_capacitance : 0.03316;
+      fall_capacitance : 0.03314;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_4_slow_1p08V_3p0V_125C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "1.0812, 1.1594, 1.2056, 1.2777, 1.3963, 1.5928, 1.9194", \
-          "1.1198, 1.1982, 1.2443, 1.3165, 1.4348, 1.6313, 1.9581", \
-          "1.1605, 1.2389, 1.2848, 1.3570, 1.4755, 1.6720, 1.9987", \
-          "1.2523, 1.3306, 1.3766, 1.4490, 1.5674, 1.7638, 2.0905", \
-          "1.4574, 1.5358, 1.5821, 1.6542, 1.7726, 1.9691, 2.2957", \
-          "1.8882, 1.9665, 2.0127, 2.0848, 2.2034, 2.4001, 2.7264", \
-          "2.7594, 2.8378, 2.8839, 2.9562, 3.0747, 3.2710, 3.5978");
+          "0.6176, 0.7552, 0.8286, 0.9343, 1.0981, 1.3705, 1.8307", \
+          "0.6585, 0.7960, 0.8695, 0.9752, 1.1391, 1.4115, 1.8718", \
+          "0.7010, 0.8383, 0.9121, 1.0176, 1.1815, 1.4539, 1.9141", \
+          "0.7908, 0.9277, 1.0014, 1.1069, 1.2708, 1.5432, 2.0035", \
+          "0.9828, 1.1195, 1.1935, 1.2986, 1.4623, 1.7349, 2.1949", \
+          "1.3952, 1.5319, 1.6054, 1.7108, 1.8744, 2.1462, 2.6056", \
+          "2.2670, 2.4033, 2.4762, 2.5810, 2.7427, 3.0126, 3.4695");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0746, 0.1574, 0.2129, 0.3078, 0.4713, 0.7504, 1.2196", \
-          "0.0743, 0.1572, 0.2125, 0.3069, 0.4713, 0.7503, 1.2213", \
-          "0.0743, 0.1571, 0.2120, 0.3075, 0.4713, 0.7502, 1.2227", \
-          "0.0746, 0.1574, 0.2120, 0.3075, 0.4712, 0.7502, 1.2208", \
-          "0.0746, 0.1571, 0.2129, 0.3075, 0.4708, 0.7504, 1.2206", \
-          "0.0743, 0.1566, 0.2122, 0.3075, 0.4712, 0.7504, 1.2238", \
-          "0.0746, 0.1575, 0.2126, 0.3078, 0.4712, 0.7491, 1.2231");
+          "0.1434, 0.2670, 0.3360, 0.4526, 0.6682, 1.0537, 1.7271", \
+          "0.1439, 0.2651, 0.3358, 0.4537, 0.6682, 1.0542, 1.7245", \
+          "0.1432, 0.2637, 0.3347, 0.4537, 0.6684, 1.0543, 1.7260", \
+          "0.1440, 0.2660, 0.3358, 0.4532, 0.6683, 1.0541, 1.7272", \
+          "0.1439, 0.2652, 0.3339, 0.4530, 0.6686, 1.0543, 1.7247", \
+          "0.1434, 0.2640, 0.3352, 0.4530, 0.6677, 1.0543, 1.7275", \
+          "0.1418, 0.2646, 0.3346, 0.4531, 0.6682, 1.0544, 1.7272");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "1.1550, 1.2141, 1.2444, 1.2870, 1.3484, 1.4383, 1.5770", \
-          "1.1829, 1.2420, 1.2723, 1.3149, 1.3762, 1.4661, 1.6049", \
-          "1.2130, 1.2722, 1.3024, 1.3448, 1.4061, 1.4962, 1.6351", \
-          "1.2774, 1.3363, 1.3667, 1.4093, 1.4707, 1.5606, 1.6994", \
-          "1.4022, 1.4610, 1.4914, 1.5339, 1.5952, 1.6850, 1.8237", \
-          "1.6096, 1.6683, 1.6988, 1.7412, 1.8026, 1.8923, 2.0312", \
-          "1.9127, 1.9713, 2.0019, 2.0445, 2.1056, 2.1957, 2.3346");
+          "1.0889, 1.1761, 1.2184, 1.2770, 1.3592, 1.4747, 1.6446", \
+          "1.1038, 1.1909, 1.2332, 1.2922, 1.3738, 1.4895, 1.6594", \
+          "1.1294, 1.2161, 1.2586, 1.3171, 1.3990, 1.5145, 1.6844", \
+          "1.1856, 1.2721, 1.3146, 1.3731, 1.4551, 1.5707, 1.7406", \
+          "1.2849, 1.3714, 1.4138, 1.4724, 1.5542, 1.6699, 1.8397", \
+          "1.4301, 1.5163, 1.5587, 1.6172, 1.6990, 1.8147, 1.9846", \
+          "1.6159, 1.7029, 1.7454, 1.8039, 1.8864, 2.0025, 2.1724");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0804, 0.1202, 0.1419, 0.1769, 0.2337, 0.3298, 0.4975", \
-          "0.0799, 0.1199, 0.1423, 0.1763, 0.2339, 0.3298, 0.4971", \
-          "0.0792, 0.1198, 0.1417, 0.1765, 0.2332, 0.3297, 0.4980", \
-          "0.0793, 0.1193, 0.1420, 0.1764, 0.2331, 0.3296, 0.4981", \
-          "0.0791, 0.1189, 0.1418, 0.1762, 0.2331, 0.3295, 0.4980", \
-          "0.0786, 0.1189, 0.1418, 0.1758, 0.2328, 0.3293, 0.4979", \
-          "0.0788, 0.1185, 0.1417, 0.1759, 0.2332, 0.3293, 0.4991");
+          "0.0955, 0.1531, 0.1840, 0.2289, 0.2981, 0.4102, 0.5975", \
+          "0.0963, 0.1539, 0.1833, 0.2288, 0.2978, 0.4103, 0.5975", \
+          "0.0969, 0.1539, 0.1838, 0.2288, 0.2980, 0.4098, 0.5972", \
+          "0.0959, 0.1537, 0.1840, 0.2292, 0.2978, 0.4105, 0.5975", \
+          "0.0963, 0.1534, 0.1836, 0.2293, 0.2986, 0.4105, 0.5962", \
+          "0.0970, 0.1536, 0.1840, 0.2293, 0.2981, 0.4105, 0.5960", \
+          "0.0982, 0.1554, 0.1855, 0.2305, 0.2996, 0.4105, 0.5984");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_4_slow_1p08V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00139, -0.00139, -0.00138, -0.00139, -0.00139, -0.00139, -0.00138", \
-          "-0.00150, -0.00151, -0.00151, -0.00152, -0.00147, -0.00153, -0.00147", \
-          "-0.00156, -0.00155, -0.00156, -0.00156, -0.00158, -0.00158, -0.00156", \
-          "-0.00160, -0.00160, -0.00160, -0.00161, -0.00161, -0.00161, -0.00160", \
-          "-0.00157, -0.00157, -0.00156, -0.00157, -0.00157, -0.00157, -0.00156", \
-          "-0.00132, -0.00132, -0.00131, -0.00131, -0.00131, -0.00131, -0.00131", \
-          "-0.00056, -0.00056, -0.00056, -0.00056, -0.00056, -0.00056, -0.00056");
+          "-0.00075, -0.00075, -0.00075, -0.00073, -0.00074, -0.00075, -0.00075", \
+          "-0.00118, -0.00124, -0.00118, -0.00124, -0.00117, -0.00118, -0.00124", \
+          "-0.00136, -0.00136, -0.00138, -0.00136, -0.00136, -0.00136, -0.00138", \
+          "-0.00149, -0.00149, -0.00149, -0.00149, -0.00149, -0.00149, -0.00150", \
+          "-0.00144, -0.00145, -0.00145, -0.00145, -0.00146, -0.00145, -0.00145", \
+          "-0.00106, -0.00106, -0.00106, -0.00105, -0.00106, -0.00106, -0.00107", \
+          "0.00006, 0.00006, 0.00007, 0.00007, 0.00006, 0.00006, 0.00006");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02072, 0.02073, 0.02073, 0.02072, 0.02073, 0.02072, 0.02072", \
-          "0.02056, 0.02056, 0.02056, 0.02056, 0.02056, 0.02056, 0.02057", \
-          "0.02050, 0.02050, 0.02050, 0.02052, 0.02051, 0.02050, 0.02048", \
-          "0.02048, 0.02048, 0.02048, 0.02049, 0.02048, 0.02049, 0.02048", \
-          "0.02056, 0.02058, 0.02056, 0.02057, 0.02057, 0.02057, 0.02056", \
-          "0.02087, 0.02087, 0.02087, 0.02087, 0.02087, 0.02087, 0.02087", \
-          "0.02167, 0.02167, 0.02167, 0.02167, 0.02167, 0.02167, 0.02167");
+          "0.01779, 0.01777, 0.01776, 0.01778, 0.01777, 0.01778, 0.01778", \
+          "0.01738, 0.01738, 0.01738, 0.01738, 0.01738, 0.01738, 0.01738", \
+          "0.01724, 0.01724, 0.01723, 0.01727, 0.01727, 0.01724, 0.01724", \
+          "0.01717, 0.01716, 0.01716, 0.01717, 0.01716, 0.01718, 0.01718", \
+          "0.01727, 0.01727, 0.01727, 0.01727, 0.01727, 0.01727, 0.01727", \
+          "0.01771, 0.01771, 0.01771, 0.01771, 0.01771, 0.01771, 0.01771", \
+          "0.01887, 0.01887, 0.01888, 0.01887, 0.01888, 0.01888, 0.01887");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_4_slow_1p08V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.37849, 0.36778, 0.36568, 0.36422, 0.36395, 0.36502, 0.36705", \
-          "0.37706, 0.36641, 0.36428, 0.36248, 0.36269, 0.36370, 0.36396", \
-          "0.37631, 0.36584, 0.36347, 0.36203, 0.36183, 0.36288, 0.36483", \
-          "0.37789, 0.36719, 0.36540, 0.36366, 0.36340, 0.36440, 0.36423", \
-          "0.38767, 0.37704, 0.37489, 0.37350, 0.37320, 0.37429, 0.37632", \
-          "0.41395, 0.40301, 0.40117, 0.39970, 0.39932, 0.40058, 0.40248", \
-          "0.47049, 0.45980, 0.45769, 0.45628, 0.45591, 0.45712, 0.45906");
+          "0.53755, 0.50920, 0.50266, 0.49571, 0.48961, 0.48352, 0.47646", \
+          "0.53620, 0.50804, 0.50132, 0.49439, 0.48810, 0.48222, 0.47514", \
+          "0.53609, 0.50782, 0.50100, 0.49434, 0.48822, 0.48213, 0.47493", \
+          "0.53860, 0.51028, 0.50372, 0.49679, 0.49065, 0.48457, 0.47778", \
+          "0.55214, 0.52392, 0.51735, 0.51004, 0.50381, 0.49777, 0.49104", \
+          "0.60059, 0.57262, 0.56605, 0.55899, 0.55246, 0.54550, 0.53802", \
+          "0.73982, 0.71213, 0.70543, 0.69799, 0.68931, 0.67997, 0.67107");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.47979, 0.45839, 0.45185, 0.44630, 0.44233, 0.43963, 0.43783", \
-          "0.47676, 0.45538, 0.44886, 0.44341, 0.43942, 0.43674, 0.43504", \
-          "0.47412, 0.45283, 0.44635, 0.44081, 0.43686, 0.43427, 0.43245", \
-          "0.47076, 0.44950, 0.44304, 0.43765, 0.43372, 0.43110, 0.42927", \
-          "0.46828, 0.44699, 0.44054, 0.43521, 0.43131, 0.42869, 0.42699", \
-          "0.46899, 0.44789, 0.44156, 0.43620, 0.43239, 0.42975, 0.42807", \
-          "0.47172, 0.45069, 0.44442, 0.43911, 0.43529, 0.43275, 0.43108");
+          "0.44445, 0.42348, 0.41650, 0.41013, 0.40463, 0.40000, 0.39594", \
+          "0.43792, 0.41682, 0.40988, 0.40337, 0.39786, 0.39315, 0.38909", \
+          "0.43451, 0.41327, 0.40635, 0.39985, 0.39430, 0.38945, 0.38536", \
+          "0.43105, 0.40968, 0.40267, 0.39611, 0.39047, 0.38568, 0.38158", \
+          "0.42912, 0.40774, 0.40081, 0.39404, 0.38837, 0.38362, 0.37959", \
+          "0.42910, 0.40773, 0.40063, 0.39389, 0.38814, 0.38330, 0.37920", \
+          "0.43140, 0.40971, 0.40243, 0.39548, 0.38956, 0.38458, 0.38035");
         }
       }
     }

@@ -47,32 +47,32 @@ library (apstep_lsup_4_slow_1p35V_3p0V_125C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 637.6;
+    cell_leakage_power : 737.6;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 116.1;
+      value : 122.9;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 420.9;
+      value : 433.1;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 401.0;
+      value : 669.3;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 337.1;
+      value : 249.7;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_4_slow_1p35V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01843;
-      rise_capacitance : 0.01843;
-      fall_capacitance : 0.01843;
+      capacitance : 0.03265;
+      rise_capacitance : 0.03268;
+      fall_capacitance : 0.03262;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_4_slow_1p35V_3p0V_125C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.8424, 0.9208, 0.9668, 1.0390, 1.1576, 1.3539, 1.6806", \
-          "0.8786, 0.9570, 1.0030, 1.0753, 1.1938, 1.3901, 1.7169", \
-          "0.9163, 0.9947, 1.0407, 1.1129, 1.2315, 1.4280, 1.7545", \
-          "0.9974, 1.0758, 1.1217, 1.1939, 1.3125, 1.5089, 1.8357", \
-          "1.1562, 1.2346, 1.2807, 1.3529, 1.4712, 1.6678, 1.9944", \
-          "1.4487, 1.5271, 1.5733, 1.6454, 1.7639, 1.9604, 2.2870", \
-          "1.9824, 2.0608, 2.1067, 2.1792, 2.2977, 2.4943, 2.8209");
+          "0.2303, 0.3325, 0.3965, 0.5013, 0.6726, 0.9535, 1.4208", \
+          "0.2686, 0.3706, 0.4346, 0.5395, 0.7107, 0.9915, 1.4589", \
+          "0.3084, 0.4103, 0.4741, 0.5782, 0.7497, 1.0307, 1.4981", \
+          "0.3926, 0.4939, 0.5573, 0.6613, 0.8321, 1.1125, 1.5800", \
+          "0.5689, 0.6679, 0.7299, 0.8321, 1.0007, 1.2805, 1.7474", \
+          "0.8907, 0.9970, 1.0579, 1.1569, 1.3229, 1.5996, 2.0642", \
+          "1.4611, 1.5801, 1.6438, 1.7415, 1.9040, 2.1762, 2.6361");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0744, 0.1567, 0.2119, 0.3076, 0.4713, 0.7500, 1.2237", \
-          "0.0744, 0.1569, 0.2119, 0.3070, 0.4709, 0.7500, 1.2224", \
-          "0.0748, 0.1569, 0.2122, 0.3076, 0.4713, 0.7508, 1.2239", \
-          "0.0747, 0.1569, 0.2119, 0.3077, 0.4712, 0.7499, 1.2212", \
-          "0.0747, 0.1570, 0.2128, 0.3067, 0.4704, 0.7504, 1.2210", \
-          "0.0746, 0.1569, 0.2125, 0.3076, 0.4704, 0.7503, 1.2241", \
-          "0.0750, 0.1567, 0.2122, 0.3070, 0.4701, 0.7505, 1.2237");
+          "0.0680, 0.1834, 0.2672, 0.4095, 0.6480, 1.0491, 1.7247", \
+          "0.0679, 0.1828, 0.2672, 0.4095, 0.6476, 1.0490, 1.7218", \
+          "0.0678, 0.1826, 0.2682, 0.4088, 0.6478, 1.0489, 1.7247", \
+          "0.0678, 0.1832, 0.2678, 0.4087, 0.6471, 1.0487, 1.7242", \
+          "0.0693, 0.1836, 0.2672, 0.4077, 0.6468, 1.0486, 1.7247", \
+          "0.0861, 0.1956, 0.2746, 0.4098, 0.6474, 1.0486, 1.7257", \
+          "0.1120, 0.2233, 0.2956, 0.4232, 0.6518, 1.0501, 1.7249");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.5802, 0.6381, 0.6682, 0.7106, 0.7715, 0.8613, 1.0001", \
-          "0.6098, 0.6677, 0.6977, 0.7402, 0.8011, 0.8909, 1.0297", \
-          "0.6405, 0.6983, 0.7284, 0.7708, 0.8317, 0.9216, 1.0604", \
-          "0.6978, 0.7556, 0.7856, 0.8280, 0.8889, 0.9788, 1.1176", \
-          "0.7898, 0.8476, 0.8777, 0.9200, 0.9810, 1.0708, 1.2096", \
-          "0.9224, 0.9802, 1.0101, 1.0526, 1.1136, 1.2033, 1.3421", \
-          "1.1175, 1.1753, 1.2053, 1.2478, 1.3086, 1.3984, 1.5373");
+          "0.6798, 0.7666, 0.8092, 0.8674, 0.9491, 1.0645, 1.2342", \
+          "0.6918, 0.7782, 0.8205, 0.8790, 0.9607, 1.0760, 1.2457", \
+          "0.7136, 0.7998, 0.8425, 0.9005, 0.9821, 1.0977, 1.2673", \
+          "0.7531, 0.8393, 0.8814, 0.9400, 1.0219, 1.1370, 1.3065", \
+          "0.8087, 0.8949, 0.9372, 0.9954, 1.0771, 1.1924, 1.3622", \
+          "0.8800, 0.9669, 1.0097, 1.0686, 1.1503, 1.2660, 1.4359", \
+          "0.9751, 1.0616, 1.1041, 1.1628, 1.2448, 1.3609, 1.5313");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0700, 0.1108, 0.1342, 0.1706, 0.2289, 0.3269, 0.4971", \
-          "0.0699, 0.1111, 0.1335, 0.1706, 0.2285, 0.3264, 0.4972", \
-          "0.0704, 0.1108, 0.1340, 0.1705, 0.2284, 0.3266, 0.4958", \
-          "0.0703, 0.1107, 0.1341, 0.1703, 0.2284, 0.3265, 0.4971", \
-          "0.0699, 0.1108, 0.1342, 0.1703, 0.2286, 0.3267, 0.4968", \
-          "0.0703, 0.1105, 0.1335, 0.1700, 0.2284, 0.3269, 0.4972", \
-          "0.0694, 0.1109, 0.1335, 0.1703, 0.2292, 0.3267, 0.4972");
+          "0.0925, 0.1512, 0.1816, 0.2267, 0.2961, 0.4091, 0.5962", \
+          "0.0934, 0.1516, 0.1813, 0.2271, 0.2963, 0.4084, 0.5960", \
+          "0.0929, 0.1513, 0.1818, 0.2270, 0.2962, 0.4091, 0.5962", \
+          "0.0935, 0.1518, 0.1812, 0.2277, 0.2969, 0.4086, 0.5967", \
+          "0.0934, 0.1515, 0.1815, 0.2271, 0.2962, 0.4083, 0.5964", \
+          "0.0940, 0.1536, 0.1822, 0.2283, 0.2982, 0.4087, 0.5969", \
+          "0.0944, 0.1529, 0.1833, 0.2284, 0.2978, 0.4110, 0.5979");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_4_slow_1p35V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00186, -0.00186, -0.00186, -0.00186, -0.00186, -0.00186, -0.00189", \
-          "-0.00204, -0.00204, -0.00205, -0.00209, -0.00208, -0.00205, -0.00201", \
-          "-0.00204, -0.00203, -0.00201, -0.00202, -0.00202, -0.00204, -0.00201", \
-          "-0.00178, -0.00178, -0.00179, -0.00180, -0.00181, -0.00180, -0.00180", \
-          "-0.00096, -0.00096, -0.00096, -0.00096, -0.00096, -0.00096, -0.00096", \
-          "0.00132, 0.00132, 0.00132, 0.00132, 0.00132, 0.00132, 0.00132", \
-          "0.00680, 0.00680, 0.00681, 0.00681, 0.00681, 0.00680, 0.00680");
+          "-0.00133, -0.00132, -0.00133, -0.00133, -0.00132, -0.00132, -0.00132", \
+          "-0.00209, -0.00210, -0.00198, -0.00196, -0.00196, -0.00204, -0.00212", \
+          "-0.00216, -0.00214, -0.00216, -0.00216, -0.00216, -0.00212, -0.00212", \
+          "-0.00179, -0.00178, -0.00179, -0.00179, -0.00179, -0.00179, -0.00179", \
+          "-0.00051, -0.00051, -0.00051, -0.00051, -0.00051, -0.00052, -0.00051", \
+          "0.00282, 0.00282, 0.00282, 0.00282, 0.00281, 0.00281, 0.00281", \
+          "0.01054, 0.01054, 0.01054, 0.01054, 0.01054, 0.01054, 0.01053");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.03102, 0.03103, 0.03103, 0.03102, 0.03102, 0.03103, 0.03103", \
-          "0.03079, 0.03078, 0.03079, 0.03078, 0.03078, 0.03078, 0.03078", \
-          "0.03086, 0.03086, 0.03086, 0.03086, 0.03085, 0.03086, 0.03086", \
-          "0.03123, 0.03123, 0.03123, 0.03123, 0.03124, 0.03123, 0.03123", \
-          "0.03229, 0.03229, 0.03229, 0.03229, 0.03229, 0.03229, 0.03229", \
-          "0.03481, 0.03481, 0.03481, 0.03481, 0.03480, 0.03481, 0.03481", \
-          "0.04047, 0.04047, 0.04047, 0.04048, 0.04047, 0.04047, 0.04047");
+          "0.02726, 0.02726, 0.02726, 0.02726, 0.02726, 0.02726, 0.02726", \
+          "0.02667, 0.02667, 0.02667, 0.02667, 0.02667, 0.02668, 0.02667", \
+          "0.02672, 0.02674, 0.02672, 0.02672, 0.02670, 0.02673, 0.02672", \
+          "0.02724, 0.02724, 0.02724, 0.02724, 0.02724, 0.02724, 0.02724", \
+          "0.02874, 0.02873, 0.02872, 0.02874, 0.02874, 0.02873, 0.02875", \
+          "0.03234, 0.03233, 0.03234, 0.03233, 0.03234, 0.03235, 0.03233", \
+          "0.04034, 0.04034, 0.04034, 0.04033, 0.04034, 0.04033, 0.04033");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_4_slow_1p35V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.34526, 0.33466, 0.33251, 0.33109, 0.33086, 0.33199, 0.33120", \
-          "0.34424, 0.33363, 0.33147, 0.32976, 0.32977, 0.33092, 0.32988", \
-          "0.34493, 0.33432, 0.33246, 0.33061, 0.33039, 0.33167, 0.33066", \
-          "0.35069, 0.34022, 0.33822, 0.33649, 0.33617, 0.33741, 0.33804", \
-          "0.36577, 0.35521, 0.35305, 0.35160, 0.35139, 0.35245, 0.35289", \
-          "0.39486, 0.38417, 0.38184, 0.38071, 0.38053, 0.38161, 0.38358", \
-          "0.44646, 0.43590, 0.43371, 0.43231, 0.43211, 0.43321, 0.43518");
+          "0.34289, 0.34464, 0.34882, 0.35429, 0.36005, 0.36485, 0.36600", \
+          "0.34171, 0.34339, 0.34742, 0.35303, 0.35861, 0.36340, 0.36390", \
+          "0.34203, 0.34391, 0.34754, 0.35257, 0.35817, 0.36311, 0.36450", \
+          "0.34844, 0.34998, 0.35337, 0.35775, 0.36267, 0.36724, 0.36855", \
+          "0.38201, 0.38062, 0.38234, 0.38471, 0.38755, 0.39062, 0.39123", \
+          "0.46967, 0.46152, 0.46049, 0.45937, 0.45854, 0.45818, 0.45642", \
+          "0.63673, 0.61923, 0.61489, 0.60960, 0.60417, 0.59796, 0.59256");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.38710, 0.37025, 0.36592, 0.36267, 0.36063, 0.35926, 0.35824", \
-          "0.38485, 0.36804, 0.36379, 0.36052, 0.35846, 0.35712, 0.35611", \
-          "0.38334, 0.36657, 0.36220, 0.35903, 0.35696, 0.35563, 0.35465", \
-          "0.38217, 0.36538, 0.36102, 0.35785, 0.35583, 0.35449, 0.35351", \
-          "0.38217, 0.36538, 0.36105, 0.35787, 0.35585, 0.35451, 0.35356", \
-          "0.38205, 0.36520, 0.36082, 0.35762, 0.35559, 0.35424, 0.35328", \
-          "0.38638, 0.36939, 0.36496, 0.36175, 0.35963, 0.35832, 0.35738");
+          "0.41370, 0.39426, 0.38811, 0.38220, 0.37716, 0.37249, 0.36844", \
+          "0.40319, 0.38348, 0.37728, 0.37134, 0.36611, 0.36139, 0.35736", \
+          "0.39922, 0.37941, 0.37312, 0.36709, 0.36186, 0.35722, 0.35312", \
+          "0.39628, 0.37650, 0.37004, 0.36409, 0.35883, 0.35411, 0.35009", \
+          "0.39430, 0.37441, 0.36805, 0.36190, 0.35658, 0.35187, 0.34788", \
+          "0.39444, 0.37420, 0.36761, 0.36127, 0.35567, 0.35086, 0.34684", \
+          "0.39537, 0.37517, 0.36866, 0.36231, 0.35681, 0.35205, 0.34804");
         }
       }
     }

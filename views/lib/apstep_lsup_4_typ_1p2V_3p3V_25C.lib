@@ -47,32 +47,32 @@ library (apstep_lsup_4_typ_1p2V_3p3V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 40.4;
+    cell_leakage_power : 52.6;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 22.2;
+      value : 30.5;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 6.0;
+      value : 6.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 47.6;
+      value : 64.8;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 5.0;
+      value : 3.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_4_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01953;
-      rise_capacitance : 0.01953;
-      fall_capacitance : 0.01953;
+      capacitance : 0.03446;
+      rise_capacitance : 0.03446;
+      fall_capacitance : 0.03446;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_4_typ_1p2V_3p3V_25C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.5894, 0.6386, 0.6676, 0.7134, 0.7885, 0.9137, 1.1223", \
-          "0.6294, 0.6785, 0.7075, 0.7533, 0.8284, 0.9536, 1.1621", \
-          "0.6734, 0.7226, 0.7516, 0.7973, 0.8724, 0.9976, 1.2062", \
-          "0.7689, 0.8181, 0.8471, 0.8928, 0.9680, 1.0931, 1.3018", \
-          "0.9635, 1.0126, 1.0417, 1.0874, 1.1626, 1.2878, 1.4963", \
-          "1.3353, 1.3843, 1.4136, 1.4593, 1.5346, 1.6597, 1.8682", \
-          "2.0262, 2.0753, 2.1045, 2.1499, 2.2254, 2.3506, 2.5591");
+          "0.2481, 0.3197, 0.3604, 0.4248, 0.5319, 0.7102, 1.0089", \
+          "0.2882, 0.3597, 0.4005, 0.4647, 0.5719, 0.7502, 1.0489", \
+          "0.3303, 0.4019, 0.4426, 0.5069, 0.6139, 0.7922, 1.0909", \
+          "0.4204, 0.4918, 0.5325, 0.5966, 0.7035, 0.8816, 1.1801", \
+          "0.6129, 0.6839, 0.7242, 0.7879, 0.8939, 1.0711, 1.3688", \
+          "1.0061, 1.0779, 1.1173, 1.1792, 1.2829, 1.4573, 1.7521", \
+          "1.7391, 1.8186, 1.8609, 1.9223, 2.0231, 2.1938, 2.4839");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0480, 0.0995, 0.1347, 0.1936, 0.2967, 0.4724, 0.7685", \
-          "0.0478, 0.0994, 0.1343, 0.1938, 0.2967, 0.4734, 0.7699", \
-          "0.0478, 0.0994, 0.1343, 0.1935, 0.2971, 0.4727, 0.7718", \
-          "0.0478, 0.1001, 0.1342, 0.1938, 0.2968, 0.4731, 0.7720", \
-          "0.0478, 0.0994, 0.1344, 0.1941, 0.2973, 0.4731, 0.7736", \
-          "0.0481, 0.0999, 0.1345, 0.1936, 0.2967, 0.4728, 0.7719", \
-          "0.0482, 0.0997, 0.1346, 0.1941, 0.2973, 0.4735, 0.7724");
+          "0.0590, 0.1308, 0.1794, 0.2634, 0.4115, 0.6648, 1.0908", \
+          "0.0590, 0.1313, 0.1796, 0.2632, 0.4115, 0.6653, 1.0946", \
+          "0.0587, 0.1307, 0.1796, 0.2633, 0.4115, 0.6652, 1.0951", \
+          "0.0584, 0.1308, 0.1792, 0.2631, 0.4115, 0.6651, 1.0951", \
+          "0.0581, 0.1304, 0.1792, 0.2629, 0.4114, 0.6649, 1.0930", \
+          "0.0667, 0.1355, 0.1822, 0.2644, 0.4116, 0.6651, 1.0946", \
+          "0.0877, 0.1555, 0.1992, 0.2760, 0.4164, 0.6655, 1.0922");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.5510, 0.5893, 0.6094, 0.6379, 0.6794, 0.7411, 0.8376", \
-          "0.5815, 0.6198, 0.6399, 0.6684, 0.7099, 0.7716, 0.8681", \
-          "0.6136, 0.6519, 0.6720, 0.7005, 0.7421, 0.8037, 0.9002", \
-          "0.6759, 0.7142, 0.7343, 0.7628, 0.8043, 0.8660, 0.9624", \
-          "0.7810, 0.8193, 0.8393, 0.8679, 0.9094, 0.9710, 1.0675", \
-          "0.9350, 0.9733, 0.9933, 1.0219, 1.0633, 1.1250, 1.2215", \
-          "1.1546, 1.1930, 1.2130, 1.2416, 1.2832, 1.3448, 1.4412");
+          "0.5431, 0.5995, 0.6279, 0.6666, 0.7214, 0.7996, 0.9156", \
+          "0.5635, 0.6197, 0.6479, 0.6868, 0.7416, 0.8196, 0.9356", \
+          "0.5914, 0.6476, 0.6756, 0.7141, 0.7691, 0.8473, 0.9633", \
+          "0.6406, 0.6967, 0.7250, 0.7638, 0.8183, 0.8966, 1.0126", \
+          "0.7121, 0.7682, 0.7963, 0.8350, 0.8899, 0.9680, 1.0840", \
+          "0.8038, 0.8603, 0.8885, 0.9275, 0.9825, 1.0608, 1.1772", \
+          "0.9259, 0.9824, 1.0106, 1.0492, 1.1043, 1.1827, 1.2988");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0484, 0.0750, 0.0901, 0.1145, 0.1534, 0.2203, 0.3376", \
-          "0.0481, 0.0748, 0.0902, 0.1142, 0.1534, 0.2200, 0.3376", \
-          "0.0481, 0.0746, 0.0899, 0.1144, 0.1533, 0.2202, 0.3377", \
-          "0.0482, 0.0747, 0.0901, 0.1142, 0.1534, 0.2205, 0.3377", \
-          "0.0480, 0.0745, 0.0899, 0.1142, 0.1532, 0.2203, 0.3378", \
-          "0.0479, 0.0745, 0.0901, 0.1140, 0.1533, 0.2205, 0.3373", \
-          "0.0482, 0.0749, 0.0900, 0.1144, 0.1533, 0.2208, 0.3380");
+          "0.0617, 0.0999, 0.1200, 0.1500, 0.1964, 0.2723, 0.4005", \
+          "0.0622, 0.0996, 0.1194, 0.1501, 0.1962, 0.2725, 0.4005", \
+          "0.0614, 0.1002, 0.1195, 0.1498, 0.1966, 0.2725, 0.4005", \
+          "0.0617, 0.0997, 0.1206, 0.1499, 0.1966, 0.2721, 0.4006", \
+          "0.0617, 0.1003, 0.1201, 0.1499, 0.1962, 0.2717, 0.4004", \
+          "0.0625, 0.1009, 0.1202, 0.1505, 0.1971, 0.2723, 0.4012", \
+          "0.0622, 0.1003, 0.1207, 0.1506, 0.1970, 0.2728, 0.4013");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_4_typ_1p2V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00183, -0.00183, -0.00182, -0.00183, -0.00182, -0.00182, -0.00182", \
-          "-0.00200, -0.00200, -0.00200, -0.00200, -0.00200, -0.00200, -0.00200", \
-          "-0.00205, -0.00205, -0.00206, -0.00205, -0.00205, -0.00204, -0.00205", \
-          "-0.00203, -0.00203, -0.00203, -0.00203, -0.00202, -0.00203, -0.00202", \
-          "-0.00176, -0.00176, -0.00176, -0.00176, -0.00176, -0.00176, -0.00176", \
-          "-0.00089, -0.00090, -0.00090, -0.00090, -0.00090, -0.00090, -0.00091", \
-          "0.00131, 0.00131, 0.00131, 0.00131, 0.00131, 0.00131, 0.00131");
+          "-0.00121, -0.00121, -0.00121, -0.00121, -0.00121, -0.00121, -0.00121", \
+          "-0.00182, -0.00182, -0.00182, -0.00185, -0.00182, -0.00177, -0.00182", \
+          "-0.00197, -0.00196, -0.00197, -0.00198, -0.00200, -0.00198, -0.00202", \
+          "-0.00197, -0.00197, -0.00197, -0.00197, -0.00197, -0.00197, -0.00196", \
+          "-0.00155, -0.00155, -0.00155, -0.00154, -0.00155, -0.00155, -0.00155", \
+          "-0.00027, -0.00027, -0.00027, -0.00026, -0.00027, -0.00027, -0.00027", \
+          "0.00293, 0.00293, 0.00294, 0.00293, 0.00293, 0.00293, 0.00292");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02629, 0.02629, 0.02629, 0.02629, 0.02629, 0.02629, 0.02629", \
-          "0.02607, 0.02607, 0.02607, 0.02606, 0.02607, 0.02607, 0.02607", \
-          "0.02605, 0.02606, 0.02605, 0.02606, 0.02606, 0.02605, 0.02605", \
-          "0.02617, 0.02618, 0.02618, 0.02617, 0.02617, 0.02617, 0.02617", \
-          "0.02657, 0.02658, 0.02657, 0.02657, 0.02657, 0.02657, 0.02657", \
-          "0.02760, 0.02760, 0.02760, 0.02761, 0.02760, 0.02760, 0.02761", \
-          "0.03001, 0.03001, 0.03001, 0.03001, 0.03001, 0.03001, 0.03001");
+          "0.02245, 0.02245, 0.02245, 0.02244, 0.02245, 0.02245, 0.02245", \
+          "0.02193, 0.02193, 0.02193, 0.02193, 0.02193, 0.02192, 0.02193", \
+          "0.02186, 0.02186, 0.02186, 0.02186, 0.02186, 0.02186, 0.02186", \
+          "0.02200, 0.02200, 0.02200, 0.02199, 0.02200, 0.02202, 0.02200", \
+          "0.02258, 0.02257, 0.02257, 0.02257, 0.02257, 0.02256, 0.02257", \
+          "0.02405, 0.02405, 0.02405, 0.02405, 0.02406, 0.02405, 0.02405", \
+          "0.02751, 0.02750, 0.02751, 0.02751, 0.02751, 0.02751, 0.02751");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_4_typ_1p2V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.44555, 0.42844, 0.42465, 0.42149, 0.41985, 0.42008, 0.42184", \
-          "0.44531, 0.42822, 0.42440, 0.42126, 0.41955, 0.41982, 0.41844", \
-          "0.44873, 0.43163, 0.42818, 0.42417, 0.42301, 0.42324, 0.42151", \
-          "0.46171, 0.44463, 0.44077, 0.43766, 0.43587, 0.43618, 0.43534", \
-          "0.49256, 0.47545, 0.47164, 0.46854, 0.46690, 0.46708, 0.46883", \
-          "0.55058, 0.53338, 0.52970, 0.52654, 0.52487, 0.52512, 0.52668", \
-          "0.65153, 0.63437, 0.63065, 0.62736, 0.62574, 0.62600, 0.62769");
+          "0.49496, 0.48031, 0.47867, 0.47790, 0.47833, 0.47948, 0.47837", \
+          "0.49453, 0.47990, 0.47832, 0.47740, 0.47763, 0.47880, 0.47781", \
+          "0.49806, 0.48338, 0.48183, 0.48082, 0.48125, 0.48226, 0.48117", \
+          "0.51438, 0.50006, 0.49825, 0.49702, 0.49685, 0.49766, 0.49609", \
+          "0.57564, 0.56151, 0.55929, 0.55726, 0.55506, 0.55358, 0.55034", \
+          "0.75014, 0.72959, 0.72439, 0.71788, 0.71065, 0.70269, 0.69577", \
+          "1.08651, 1.05273, 1.04355, 1.03137, 1.01722, 1.00060, 0.98337");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.54019, 0.51355, 0.50537, 0.49889, 0.49422, 0.49097, 0.48851", \
-          "0.53647, 0.50965, 0.50146, 0.49500, 0.49043, 0.48709, 0.48472", \
-          "0.53381, 0.50706, 0.49904, 0.49251, 0.48788, 0.48460, 0.48225", \
-          "0.53204, 0.50543, 0.49734, 0.49086, 0.48620, 0.48297, 0.48065", \
-          "0.53430, 0.50770, 0.49977, 0.49328, 0.48867, 0.48563, 0.48282", \
-          "0.53965, 0.51291, 0.50493, 0.49849, 0.49381, 0.49050, 0.48826", \
-          "0.55342, 0.52645, 0.51828, 0.51170, 0.50700, 0.50364, 0.50125");
+          "0.53231, 0.50489, 0.49560, 0.48654, 0.47919, 0.47252, 0.46664", \
+          "0.52103, 0.49324, 0.48385, 0.47490, 0.46717, 0.46079, 0.45459", \
+          "0.51727, 0.48939, 0.47995, 0.47094, 0.46313, 0.45640, 0.45054", \
+          "0.51519, 0.48737, 0.47798, 0.46896, 0.46106, 0.45426, 0.44857", \
+          "0.51568, 0.48748, 0.47796, 0.46885, 0.46092, 0.45422, 0.44841", \
+          "0.51859, 0.49029, 0.48057, 0.47113, 0.46299, 0.45606, 0.45023", \
+          "0.52515, 0.49679, 0.48690, 0.47746, 0.46928, 0.46235, 0.45647");
         }
       }
     }

@@ -47,32 +47,32 @@ library (apstep_lsup_4_typ_1p5V_3p3V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (apstep_lsup_4) {
-    area : 116.122;
+    area : 130.637;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
-    cell_leakage_power : 100.3;
+    cell_leakage_power : 126.8;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 47.9;
+      value : 70.5;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : IOVDD;
-      value : 6.0;
+      value : 6.5;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 141.6;
+      value : 173.0;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : IOVDD;
-      value : 5.0;
+      value : 3.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -93,9 +93,9 @@ library (apstep_lsup_4_typ_1p5V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.01909;
-      rise_capacitance : 0.01910;
-      fall_capacitance : 0.01908;
+      capacitance : 0.03399;
+      rise_capacitance : 0.03399;
+      fall_capacitance : 0.03399;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -111,43 +111,43 @@ library (apstep_lsup_4_typ_1p5V_3p3V_25C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.5285, 0.5777, 0.6066, 0.6524, 0.7277, 0.8528, 1.0614", \
-          "0.5625, 0.6118, 0.6408, 0.6865, 0.7616, 0.8868, 1.0954", \
-          "0.5963, 0.6454, 0.6745, 0.7202, 0.7954, 0.9205, 1.1291", \
-          "0.6589, 0.7081, 0.7371, 0.7829, 0.8580, 0.9831, 1.1917", \
-          "0.7722, 0.8215, 0.8505, 0.8962, 0.9713, 1.0965, 1.3051", \
-          "0.9750, 1.0242, 1.0532, 1.0989, 1.1741, 1.2993, 1.5080", \
-          "1.3342, 1.3834, 1.4125, 1.4582, 1.5334, 1.6587, 1.8672");
+          "0.1277, 0.1898, 0.2309, 0.2980, 0.4079, 0.5883, 0.8881", \
+          "0.1640, 0.2259, 0.2668, 0.3338, 0.4438, 0.6239, 0.9239", \
+          "0.2026, 0.2640, 0.3045, 0.3712, 0.4804, 0.6608, 0.9608", \
+          "0.2810, 0.3410, 0.3805, 0.4461, 0.5544, 0.7337, 1.0336", \
+          "0.4142, 0.4776, 0.5161, 0.5797, 0.6861, 0.8642, 1.1628", \
+          "0.6391, 0.7086, 0.7473, 0.8095, 0.9140, 1.0894, 1.3855", \
+          "1.0322, 1.1091, 1.1504, 1.2117, 1.3135, 1.4853, 1.7773");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0479, 0.0998, 0.1343, 0.1935, 0.2973, 0.4734, 0.7684", \
-          "0.0480, 0.0997, 0.1341, 0.1943, 0.2971, 0.4736, 0.7689", \
-          "0.0479, 0.0995, 0.1346, 0.1937, 0.2974, 0.4733, 0.7692", \
-          "0.0479, 0.0999, 0.1342, 0.1938, 0.2972, 0.4726, 0.7701", \
-          "0.0480, 0.0999, 0.1347, 0.1936, 0.2972, 0.4728, 0.7718", \
-          "0.0479, 0.0995, 0.1346, 0.1940, 0.2973, 0.4732, 0.7719", \
-          "0.0481, 0.0995, 0.1342, 0.1939, 0.2972, 0.4734, 0.7692");
+          "0.0379, 0.1129, 0.1683, 0.2575, 0.4091, 0.6637, 1.0931", \
+          "0.0379, 0.1128, 0.1685, 0.2572, 0.4089, 0.6638, 1.0933", \
+          "0.0377, 0.1130, 0.1680, 0.2572, 0.4089, 0.6639, 1.0933", \
+          "0.0402, 0.1134, 0.1673, 0.2565, 0.4085, 0.6638, 1.0938", \
+          "0.0486, 0.1175, 0.1689, 0.2571, 0.4086, 0.6638, 1.0938", \
+          "0.0611, 0.1297, 0.1779, 0.2615, 0.4104, 0.6646, 1.0946", \
+          "0.0801, 0.1488, 0.1930, 0.2714, 0.4142, 0.6656, 1.0946");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.3442, 0.3825, 0.4026, 0.4312, 0.4727, 0.5344, 0.6309", \
-          "0.3731, 0.4114, 0.4316, 0.4601, 0.5016, 0.5633, 0.6599", \
-          "0.4010, 0.4394, 0.4595, 0.4881, 0.5296, 0.5913, 0.6879", \
-          "0.4480, 0.4864, 0.5064, 0.5350, 0.5765, 0.6382, 0.7347", \
-          "0.5166, 0.5551, 0.5751, 0.6037, 0.6452, 0.7069, 0.8034", \
-          "0.6184, 0.6566, 0.6767, 0.7052, 0.7468, 0.8084, 0.9050", \
-          "0.7723, 0.8106, 0.8306, 0.8592, 0.9007, 0.9623, 1.0589");
+          "0.4059, 0.4624, 0.4906, 0.5295, 0.5840, 0.6621, 0.7781", \
+          "0.4201, 0.4762, 0.5043, 0.5430, 0.5977, 0.6758, 0.7919", \
+          "0.4392, 0.4953, 0.5233, 0.5622, 0.6167, 0.6948, 0.8108", \
+          "0.4669, 0.5230, 0.5511, 0.5897, 0.6445, 0.7225, 0.8385", \
+          "0.5037, 0.5604, 0.5885, 0.6272, 0.6819, 0.7600, 0.8761", \
+          "0.5505, 0.6069, 0.6353, 0.6741, 0.7291, 0.8075, 0.9241", \
+          "0.6155, 0.6718, 0.7000, 0.7389, 0.7939, 0.8723, 0.9887");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0461, 0.0728, 0.0882, 0.1127, 0.1522, 0.2194, 0.3367", \
-          "0.0461, 0.0728, 0.0879, 0.1124, 0.1519, 0.2196, 0.3370", \
-          "0.0457, 0.0726, 0.0882, 0.1125, 0.1522, 0.2192, 0.3376", \
-          "0.0460, 0.0724, 0.0884, 0.1126, 0.1521, 0.2194, 0.3372", \
-          "0.0453, 0.0728, 0.0883, 0.1125, 0.1522, 0.2191, 0.3363", \
-          "0.0459, 0.0726, 0.0882, 0.1126, 0.1522, 0.2199, 0.3363", \
-          "0.0457, 0.0727, 0.0884, 0.1128, 0.1523, 0.2199, 0.3371");
+          "0.0615, 0.0993, 0.1190, 0.1501, 0.1955, 0.2725, 0.3999", \
+          "0.0610, 0.0995, 0.1194, 0.1499, 0.1962, 0.2712, 0.4000", \
+          "0.0614, 0.0996, 0.1192, 0.1498, 0.1958, 0.2723, 0.3999", \
+          "0.0610, 0.0990, 0.1189, 0.1494, 0.1960, 0.2721, 0.3991", \
+          "0.0626, 0.1004, 0.1201, 0.1498, 0.1964, 0.2727, 0.4006", \
+          "0.0622, 0.1005, 0.1207, 0.1513, 0.1973, 0.2739, 0.4010", \
+          "0.0618, 0.1006, 0.1203, 0.1501, 0.1971, 0.2735, 0.4015");
         }
       }
       internal_power () {
@@ -155,23 +155,23 @@ library (apstep_lsup_4_typ_1p5V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00247, -0.00249, -0.00248, -0.00246, -0.00249, -0.00248, -0.00248", \
-          "-0.00261, -0.00263, -0.00261, -0.00261, -0.00264, -0.00261, -0.00261", \
-          "-0.00237, -0.00238, -0.00235, -0.00237, -0.00237, -0.00237, -0.00237", \
-          "-0.00146, -0.00147, -0.00147, -0.00147, -0.00147, -0.00147, -0.00146", \
-          "0.00109, 0.00109, 0.00109, 0.00109, 0.00109, 0.00109, 0.00109", \
-          "0.00739, 0.00738, 0.00738, 0.00738, 0.00739, 0.00738, 0.00739", \
-          "0.02150, 0.02150, 0.02150, 0.02150, 0.02150, 0.02149, 0.02150");
+          "-0.00211, -0.00210, -0.00211, -0.00210, -0.00210, -0.00210, -0.00211", \
+          "-0.00280, -0.00280, -0.00275, -0.00277, -0.00284, -0.00280, -0.00280", \
+          "-0.00248, -0.00248, -0.00251, -0.00248, -0.00248, -0.00247, -0.00248", \
+          "-0.00110, -0.00110, -0.00110, -0.00110, -0.00110, -0.00110, -0.00109", \
+          "0.00268, 0.00269, 0.00269, 0.00269, 0.00268, 0.00268, 0.00268", \
+          "0.01165, 0.01164, 0.01165, 0.01164, 0.01164, 0.01164, 0.01163", \
+          "0.03123, 0.03124, 0.03123, 0.03123, 0.03123, 0.03122, 0.03123");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.03943, 0.03942, 0.03942, 0.03942, 0.03942, 0.03942, 0.03942", \
-          "0.03939, 0.03939, 0.03939, 0.03938, 0.03939, 0.03938, 0.03938", \
-          "0.03986, 0.03986, 0.03986, 0.03986, 0.03986, 0.03986, 0.03986", \
-          "0.04114, 0.04114, 0.04114, 0.04114, 0.04114, 0.04114, 0.04114", \
-          "0.04417, 0.04417, 0.04419, 0.04418, 0.04418, 0.04418, 0.04418", \
-          "0.05093, 0.05094, 0.05092, 0.05092, 0.05093, 0.05093, 0.05093", \
-          "0.06538, 0.06537, 0.06538, 0.06538, 0.06538, 0.06538, 0.06538");
+          "0.03439, 0.03440, 0.03440, 0.03441, 0.03441, 0.03441, 0.03441", \
+          "0.03411, 0.03411, 0.03411, 0.03411, 0.03411, 0.03410, 0.03411", \
+          "0.03474, 0.03474, 0.03475, 0.03474, 0.03475, 0.03474, 0.03474", \
+          "0.03655, 0.03654, 0.03654, 0.03655, 0.03654, 0.03654, 0.03655", \
+          "0.04084, 0.04084, 0.04084, 0.04084, 0.04084, 0.04084, 0.04082", \
+          "0.05031, 0.05031, 0.05030, 0.05031, 0.05031, 0.05029, 0.05030", \
+          "0.07032, 0.07032, 0.07032, 0.07032, 0.07032, 0.07032, 0.07033");
         }
       }
       internal_power () {
@@ -179,23 +179,23 @@ library (apstep_lsup_4_typ_1p5V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.42919, 0.41207, 0.40826, 0.40559, 0.40329, 0.40377, 0.40237", \
-          "0.43065, 0.41383, 0.40976, 0.40672, 0.40490, 0.40526, 0.40392", \
-          "0.43609, 0.41901, 0.41532, 0.41214, 0.41045, 0.41066, 0.40913", \
-          "0.44963, 0.43256, 0.42854, 0.42567, 0.42392, 0.42419, 0.42273", \
-          "0.47668, 0.45983, 0.45594, 0.45281, 0.45099, 0.45136, 0.44992", \
-          "0.52585, 0.50878, 0.50497, 0.50190, 0.50019, 0.50036, 0.50213", \
-          "0.61065, 0.59354, 0.58976, 0.58663, 0.58492, 0.58520, 0.58690");
+          "0.39809, 0.40411, 0.41050, 0.41872, 0.42609, 0.43274, 0.43484", \
+          "0.39997, 0.40566, 0.41169, 0.41888, 0.42614, 0.43311, 0.43576", \
+          "0.40820, 0.41299, 0.41788, 0.42448, 0.43119, 0.43741, 0.43953", \
+          "0.44252, 0.44279, 0.44557, 0.44901, 0.45353, 0.45801, 0.45929", \
+          "0.52284, 0.51587, 0.51538, 0.51508, 0.51523, 0.51622, 0.51434", \
+          "0.67706, 0.66027, 0.65634, 0.65157, 0.64645, 0.64097, 0.63403", \
+          "0.95653, 0.92721, 0.91935, 0.90930, 0.89727, 0.88362, 0.87008");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.47910, 0.45539, 0.44873, 0.44372, 0.44027, 0.43779, 0.43593", \
-          "0.47613, 0.45235, 0.44576, 0.44078, 0.43740, 0.43478, 0.43296", \
-          "0.47520, 0.45131, 0.44474, 0.43978, 0.43648, 0.43386, 0.43197", \
-          "0.47537, 0.45149, 0.44487, 0.43988, 0.43661, 0.43408, 0.43213", \
-          "0.47479, 0.45069, 0.44396, 0.43895, 0.43550, 0.43310, 0.43124", \
-          "0.47779, 0.45371, 0.44705, 0.44193, 0.43851, 0.43603, 0.43421", \
-          "0.49050, 0.46613, 0.45926, 0.45403, 0.45045, 0.44792, 0.44613");
+          "0.51568, 0.48892, 0.47999, 0.47141, 0.46373, 0.45695, 0.45095", \
+          "0.50005, 0.47273, 0.46359, 0.45485, 0.44681, 0.44007, 0.43404", \
+          "0.49687, 0.46932, 0.46007, 0.45128, 0.44335, 0.43647, 0.43099", \
+          "0.49454, 0.46715, 0.45791, 0.44883, 0.44091, 0.43393, 0.42826", \
+          "0.49451, 0.46655, 0.45711, 0.44784, 0.43975, 0.43263, 0.42689", \
+          "0.49425, 0.46641, 0.45695, 0.44764, 0.43948, 0.43246, 0.42663", \
+          "0.50172, 0.47380, 0.46423, 0.45497, 0.44681, 0.43984, 0.43402");
         }
       }
     }

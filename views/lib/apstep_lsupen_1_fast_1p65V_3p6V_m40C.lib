@@ -3,8 +3,7 @@
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
    table indices the kit's (sg13g2_stdcell_fast_1p65V_m40C), loads capped at max_capacitance.
-   Internal energy per edge; where one edge returned energy (the input's swing coupled into the supply), both edges
-   carry the cycle's mean per pg pin: ISO->X 30 table points. */
+   Internal energy per edge; every edge as measured. */
 library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -39,47 +38,47 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.01488, 0.02455, 0.04054, 0.06731, 0.11193, 0.1863");
+    index_2 ("0.001, 0.02016, 0.03351, 0.05558, 0.09254, 0.15414, 0.2568");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.01488, 0.02455, 0.04054, 0.06731, 0.11193, 0.1863");
+    index_2 ("0.001, 0.02016, 0.03351, 0.05558, 0.09254, 0.15414, 0.2568");
   }
   cell (apstep_lsupen_1) {
-    area : 101.606;
+    area : 116.122;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
     is_isolation_cell : true;
-    cell_leakage_power : 270.3;
+    cell_leakage_power : 318.3;
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : VDD;
-      value : 104.3;
+      value : 175.0;
     }
     leakage_power () {
       when : "!A & !ISO";
+      related_pg_pin : IOVDD;
+      value : 6.5;
+    }
+    leakage_power () {
+      when : "!A & ISO";
+      related_pg_pin : VDD;
+      value : 175.0;
+    }
+    leakage_power () {
+      when : "!A & ISO";
       related_pg_pin : IOVDD;
       value : 8.3;
     }
     leakage_power () {
-      when : "!A & ISO";
-      related_pg_pin : VDD;
-      value : 104.3;
-    }
-    leakage_power () {
-      when : "!A & ISO";
-      related_pg_pin : IOVDD;
-      value : 0.1;
-    }
-    leakage_power () {
       when : "A & !ISO";
       related_pg_pin : VDD;
-      value : 430.8;
+      value : 449.1;
     }
     leakage_power () {
       when : "A & !ISO";
@@ -89,12 +88,12 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : VDD;
-      value : 430.8;
+      value : 449.1;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : IOVDD;
-      value : 0.6;
+      value : 8.3;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -116,9 +115,9 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.00990;
-      rise_capacitance : 0.00991;
-      fall_capacitance : 0.00990;
+      capacitance : 0.01508;
+      rise_capacitance : 0.01508;
+      fall_capacitance : 0.01508;
       max_transition : 2.5074;
     }
     pin (ISO) {
@@ -128,9 +127,9 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
       input_signal_level : IOVDD;
       level_shifter_enable_pin : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.01116;
-      rise_capacitance : 0.01116;
-      fall_capacitance : 0.01116;
+      capacitance : 0.00645;
+      rise_capacitance : 0.00645;
+      fall_capacitance : 0.00644;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -139,50 +138,50 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!IOVDD + VSS";
-      max_capacitance : 0.1863;
+      max_capacitance : 0.2568;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.1780, 0.3051, 0.3925, 0.5370, 0.7777, 1.1770, 1.8440", \
-          "0.2100, 0.3366, 0.4238, 0.5681, 0.8086, 1.2083, 1.8727", \
-          "0.2447, 0.3702, 0.4567, 0.6004, 0.8406, 1.2410, 1.9060", \
-          "0.3143, 0.4363, 0.5212, 0.6632, 0.9020, 1.3013, 1.9677", \
-          "0.4303, 0.5485, 0.6314, 0.7707, 1.0068, 1.4026, 2.0695", \
-          "0.6141, 0.7306, 0.8112, 0.9476, 1.1799, 1.5724, 2.2353", \
-          "0.9068, 1.0227, 1.1013, 1.2348, 1.4629, 1.8493, 2.5013");
+          "0.1363, 0.2755, 0.3685, 0.5203, 0.7733, 1.1961, 1.8978", \
+          "0.1676, 0.3064, 0.3993, 0.5512, 0.8042, 1.2265, 1.9289", \
+          "0.2020, 0.3395, 0.4320, 0.5837, 0.8367, 1.2592, 1.9614", \
+          "0.2689, 0.4036, 0.4951, 0.6459, 0.8983, 1.3210, 2.0205", \
+          "0.3757, 0.5109, 0.6007, 0.7497, 1.0007, 1.4218, 2.1239", \
+          "0.5459, 0.6847, 0.7724, 0.9189, 1.1673, 1.5857, 2.2867", \
+          "0.8258, 0.9728, 1.0581, 1.2010, 1.4451, 1.8588, 2.5537");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0908, 0.2592, 0.3788, 0.5778, 0.9145, 1.4718, 2.3981", \
-          "0.0908, 0.2591, 0.3787, 0.5777, 0.9151, 1.4731, 2.3936", \
-          "0.0907, 0.2591, 0.3788, 0.5777, 0.9142, 1.4731, 2.4039", \
-          "0.0919, 0.2591, 0.3788, 0.5778, 0.9128, 1.4737, 2.3954", \
-          "0.0987, 0.2597, 0.3789, 0.5781, 0.9119, 1.4676, 2.4040", \
-          "0.1094, 0.2627, 0.3801, 0.5787, 0.9131, 1.4732, 2.4003", \
-          "0.1193, 0.2675, 0.3820, 0.5788, 0.9169, 1.4675, 2.4003");
+          "0.0478, 0.2245, 0.3495, 0.5573, 0.9171, 1.5035, 2.4764", \
+          "0.0477, 0.2244, 0.3495, 0.5572, 0.9174, 1.5081, 2.4768", \
+          "0.0475, 0.2243, 0.3495, 0.5575, 0.9181, 1.4953, 2.4778", \
+          "0.0511, 0.2244, 0.3495, 0.5572, 0.9207, 1.5014, 2.4749", \
+          "0.0611, 0.2265, 0.3503, 0.5574, 0.9100, 1.5100, 2.4759", \
+          "0.0763, 0.2323, 0.3526, 0.5599, 0.9190, 1.4987, 2.4771", \
+          "0.0975, 0.2440, 0.3580, 0.5604, 0.9191, 1.5016, 2.4712");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.4411, 0.5141, 0.5522, 0.6062, 0.6848, 0.8035, 0.9910", \
-          "0.4547, 0.5271, 0.5651, 0.6191, 0.6977, 0.8163, 1.0039", \
-          "0.4697, 0.5423, 0.5801, 0.6341, 0.7127, 0.8313, 1.0189", \
-          "0.4920, 0.5647, 0.6028, 0.6567, 0.7354, 0.8540, 1.0417", \
-          "0.5253, 0.5981, 0.6362, 0.6903, 0.7690, 0.8877, 1.0752", \
-          "0.5814, 0.6543, 0.6924, 0.7466, 0.8255, 0.9445, 1.1324", \
-          "0.6855, 0.7585, 0.7967, 0.8510, 0.9300, 1.0490, 1.2368");
+          "0.3755, 0.4914, 0.5498, 0.6353, 0.7691, 0.9872, 1.3503", \
+          "0.3893, 0.5053, 0.5637, 0.6491, 0.7829, 1.0010, 1.3640", \
+          "0.3973, 0.5134, 0.5715, 0.6571, 0.7910, 1.0091, 1.3721", \
+          "0.4069, 0.5228, 0.5810, 0.6665, 0.8003, 1.0184, 1.3814", \
+          "0.4230, 0.5399, 0.5983, 0.6839, 0.8178, 1.0359, 1.3989", \
+          "0.4512, 0.5676, 0.6261, 0.7118, 0.8460, 1.0645, 1.4276", \
+          "0.5002, 0.6193, 0.6790, 0.7658, 0.9005, 1.1190, 1.4823");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0981, 0.1451, 0.1730, 0.2173, 0.2924, 0.4232, 0.6508", \
-          "0.0984, 0.1452, 0.1730, 0.2171, 0.2929, 0.4233, 0.6508", \
-          "0.0982, 0.1453, 0.1732, 0.2173, 0.2928, 0.4228, 0.6507", \
-          "0.0983, 0.1453, 0.1731, 0.2173, 0.2924, 0.4232, 0.6497", \
-          "0.0992, 0.1461, 0.1734, 0.2178, 0.2927, 0.4228, 0.6515", \
-          "0.0989, 0.1461, 0.1740, 0.2182, 0.2938, 0.4236, 0.6499", \
-          "0.1000, 0.1472, 0.1749, 0.2189, 0.2941, 0.4239, 0.6525");
+          "0.0717, 0.1598, 0.2124, 0.3026, 0.4603, 0.7381, 1.2123", \
+          "0.0715, 0.1593, 0.2125, 0.3023, 0.4610, 0.7383, 1.2148", \
+          "0.0713, 0.1594, 0.2125, 0.3025, 0.4609, 0.7381, 1.2149", \
+          "0.0713, 0.1597, 0.2125, 0.3028, 0.4608, 0.7384, 1.2147", \
+          "0.0723, 0.1601, 0.2139, 0.3035, 0.4607, 0.7382, 1.2138", \
+          "0.0722, 0.1605, 0.2139, 0.3039, 0.4617, 0.7391, 1.2112", \
+          "0.0769, 0.1656, 0.2191, 0.3075, 0.4646, 0.7411, 1.2120");
         }
       }
       internal_power () {
@@ -190,23 +189,23 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00152, -0.00153, -0.00152, -0.00153, -0.00161, -0.00145, -0.00151", \
-          "-0.00094, -0.00094, -0.00094, -0.00104, -0.00101, -0.00108, -0.00085", \
-          "0.00062, 0.00047, 0.00053, 0.00060, 0.00053, 0.00053, 0.00053", \
-          "0.00430, 0.00429, 0.00429, 0.00429, 0.00429, 0.00429, 0.00429", \
-          "0.01292, 0.01291, 0.01290, 0.01291, 0.01291, 0.01291, 0.01288", \
-          "0.03140, 0.03140, 0.03140, 0.03140, 0.03138, 0.03139, 0.03138", \
-          "0.06972, 0.06972, 0.06975, 0.06972, 0.06971, 0.06972, 0.06970");
+          "-0.00317, -0.00315, -0.00316, -0.00315, -0.00315, -0.00318, -0.00314", \
+          "-0.00234, -0.00242, -0.00244, -0.00242, -0.00243, -0.00231, -0.00255", \
+          "-0.00048, -0.00055, -0.00050, -0.00054, -0.00055, -0.00050, -0.00055", \
+          "0.00433, 0.00430, 0.00424, 0.00434, 0.00429, 0.00430, 0.00430", \
+          "0.01559, 0.01561, 0.01559, 0.01556, 0.01558, 0.01558, 0.01561", \
+          "0.04001, 0.03999, 0.03999, 0.04001, 0.04000, 0.04000, 0.04000", \
+          "0.09086, 0.09082, 0.09082, 0.09081, 0.09083, 0.09084, 0.09083");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02712, 0.02711, 0.02711, 0.02715, 0.02714, 0.02712, 0.02712", \
-          "0.02830, 0.02830, 0.02829, 0.02830, 0.02830, 0.02831, 0.02829", \
-          "0.03014, 0.03014, 0.03014, 0.03014, 0.03014, 0.03018, 0.03013", \
-          "0.03429, 0.03429, 0.03429, 0.03428, 0.03429, 0.03429, 0.03431", \
-          "0.04323, 0.04323, 0.04324, 0.04323, 0.04321, 0.04323, 0.04323", \
-          "0.06194, 0.06195, 0.06196, 0.06197, 0.06195, 0.06195, 0.06195", \
-          "0.10039, 0.10039, 0.10039, 0.10039, 0.10041, 0.10040, 0.10040");
+          "0.03994, 0.03995, 0.03997, 0.03996, 0.03997, 0.03996, 0.03997", \
+          "0.04145, 0.04145, 0.04146, 0.04145, 0.04144, 0.04146, 0.04145", \
+          "0.04387, 0.04387, 0.04387, 0.04392, 0.04387, 0.04387, 0.04387", \
+          "0.04937, 0.04937, 0.04937, 0.04937, 0.04937, 0.04937, 0.04937", \
+          "0.06123, 0.06123, 0.06127, 0.06127, 0.06130, 0.06130, 0.06127", \
+          "0.08618, 0.08618, 0.08617, 0.08621, 0.08619, 0.08616, 0.08619", \
+          "0.13736, 0.13735, 0.13735, 0.13736, 0.13737, 0.13736, 0.13736");
         }
       }
       internal_power () {
@@ -214,23 +213,23 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.23699, 0.23845, 0.24000, 0.24172, 0.24452, 0.24616, 0.25139", \
-          "0.23837, 0.23961, 0.24095, 0.24308, 0.24542, 0.24677, 0.25218", \
-          "0.24590, 0.24591, 0.24685, 0.24852, 0.25030, 0.25233, 0.25840", \
-          "0.26671, 0.26457, 0.26423, 0.26447, 0.26542, 0.26689, 0.27214", \
-          "0.30757, 0.30202, 0.30013, 0.29846, 0.29736, 0.29709, 0.30217", \
-          "0.37826, 0.36919, 0.36567, 0.36179, 0.35787, 0.35455, 0.35744", \
-          "0.49440, 0.48228, 0.47737, 0.47151, 0.46462, 0.45746, 0.45110");
+          "0.26395, 0.26364, 0.26441, 0.26524, 0.26591, 0.26828, 0.26628", \
+          "0.26690, 0.26627, 0.26696, 0.26783, 0.26860, 0.27041, 0.26940", \
+          "0.27547, 0.27364, 0.27414, 0.27471, 0.27542, 0.27893, 0.27634", \
+          "0.30127, 0.29581, 0.29524, 0.29492, 0.29512, 0.29771, 0.29534", \
+          "0.35268, 0.34212, 0.33976, 0.33786, 0.33657, 0.33738, 0.33584", \
+          "0.44659, 0.42905, 0.42451, 0.41987, 0.41587, 0.41290, 0.41152", \
+          "0.61235, 0.58585, 0.57857, 0.57058, 0.56242, 0.55526, 0.54904");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.33511, 0.31741, 0.31147, 0.30601, 0.30139, 0.29761, 0.29446", \
-          "0.32762, 0.30954, 0.30349, 0.29798, 0.29334, 0.28952, 0.28643", \
-          "0.32667, 0.30848, 0.30244, 0.29688, 0.29224, 0.28846, 0.28539", \
-          "0.32504, 0.30697, 0.30096, 0.29542, 0.29082, 0.28706, 0.28406", \
-          "0.32366, 0.30536, 0.29925, 0.29367, 0.28903, 0.28523, 0.28219", \
-          "0.32622, 0.30783, 0.30169, 0.29606, 0.29145, 0.28767, 0.28467", \
-          "0.34177, 0.32307, 0.31680, 0.31106, 0.30634, 0.30245, 0.29937");
+          "0.32627, 0.30938, 0.30627, 0.30381, 0.30106, 0.29908, 0.29763", \
+          "0.31773, 0.30068, 0.29750, 0.29477, 0.29214, 0.29028, 0.28880", \
+          "0.31240, 0.29539, 0.29207, 0.28931, 0.28689, 0.28498, 0.28354", \
+          "0.30423, 0.28708, 0.28379, 0.28084, 0.27850, 0.27659, 0.27516", \
+          "0.30153, 0.28395, 0.28059, 0.27761, 0.27516, 0.27319, 0.27165", \
+          "0.30846, 0.29085, 0.28736, 0.28444, 0.28190, 0.27993, 0.27846", \
+          "0.34656, 0.32733, 0.32336, 0.31997, 0.31707, 0.31473, 0.31302");
         }
       }
       timing () {
@@ -239,43 +238,43 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.0935, 0.2237, 0.3113, 0.4547, 0.6943, 1.0943, 1.7568", \
-          "0.1057, 0.2308, 0.3180, 0.4618, 0.7019, 1.1002, 1.7624", \
-          "0.1276, 0.2482, 0.3331, 0.4746, 0.7127, 1.1116, 1.7724", \
-          "0.1735, 0.2959, 0.3768, 0.5134, 0.7459, 1.1378, 1.8017", \
-          "0.2633, 0.3952, 0.4781, 0.6103, 0.8344, 1.2166, 1.8691", \
-          "0.4269, 0.5873, 0.6768, 0.8150, 1.0383, 1.4056, 2.0361", \
-          "0.7280, 0.9372, 1.0477, 1.2069, 1.4446, 1.8205, 2.4295");
+          "0.3085, 0.4453, 0.5371, 0.6880, 0.9404, 1.3612, 2.0637", \
+          "0.3275, 0.4643, 0.5560, 0.7070, 0.9594, 1.3801, 2.0824", \
+          "0.3534, 0.4902, 0.5819, 0.7329, 0.9853, 1.4062, 2.1085", \
+          "0.4075, 0.5441, 0.6358, 0.7868, 1.0392, 1.4601, 2.1628", \
+          "0.5047, 0.6412, 0.7328, 0.8837, 1.1360, 1.5569, 2.2597", \
+          "0.6743, 0.8110, 0.9021, 1.0525, 1.3047, 1.7254, 2.4276", \
+          "0.9678, 1.1056, 1.1963, 1.3460, 1.5977, 2.0179, 2.7187");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.0867, 0.2592, 0.3812, 0.5801, 0.9171, 1.4698, 2.4054", \
-          "0.0889, 0.2598, 0.3800, 0.5802, 0.9130, 1.4715, 2.3990", \
-          "0.0973, 0.2603, 0.3803, 0.5799, 0.9154, 1.4756, 2.4008", \
-          "0.1155, 0.2702, 0.3846, 0.5794, 0.9151, 1.4734, 2.4005", \
-          "0.1526, 0.3006, 0.4068, 0.5950, 0.9192, 1.4714, 2.3983", \
-          "0.2250, 0.3717, 0.4728, 0.6473, 0.9532, 1.4856, 2.4049", \
-          "0.3538, 0.5225, 0.6239, 0.7889, 1.0780, 1.5675, 2.4412");
+          "0.0503, 0.2237, 0.3488, 0.5578, 0.9101, 1.4988, 2.4772", \
+          "0.0504, 0.2237, 0.3488, 0.5577, 0.9075, 1.4992, 2.4741", \
+          "0.0503, 0.2237, 0.3487, 0.5575, 0.9079, 1.5074, 2.4741", \
+          "0.0504, 0.2238, 0.3487, 0.5577, 0.9120, 1.5019, 2.4758", \
+          "0.0513, 0.2239, 0.3488, 0.5572, 0.9108, 1.4972, 2.4777", \
+          "0.0528, 0.2240, 0.3483, 0.5566, 0.9087, 1.5001, 2.4766", \
+          "0.0562, 0.2258, 0.3488, 0.5559, 0.9057, 1.4947, 2.4743");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.0316, 0.0680, 0.0926, 0.1326, 0.1995, 0.3105, 0.4954", \
-          "0.0407, 0.0839, 0.1080, 0.1478, 0.2143, 0.3252, 0.5101", \
-          "0.0384, 0.0944, 0.1234, 0.1642, 0.2304, 0.3409, 0.5253", \
-          "0.0243, 0.0980, 0.1364, 0.1896, 0.2638, 0.3735, 0.5571", \
-          "-0.0180, 0.0800, 0.1315, 0.2030, 0.3013, 0.4360, 0.6236", \
-          "-0.1208, 0.0086, 0.0773, 0.1740, 0.3069, 0.4873, 0.7315", \
-          "-0.3487, -0.1822, -0.0909, 0.0382, 0.2182, 0.4642, 0.7940");
+          "0.5631, 0.6805, 0.7391, 0.8248, 0.9582, 1.1758, 1.5383", \
+          "0.5834, 0.7008, 0.7594, 0.8450, 0.9785, 1.1960, 1.5583", \
+          "0.6086, 0.7259, 0.7847, 0.8703, 1.0038, 1.2213, 1.5838", \
+          "0.6620, 0.7793, 0.8380, 0.9236, 1.0571, 1.2745, 1.6371", \
+          "0.7547, 0.8721, 0.9307, 1.0164, 1.1500, 1.3674, 1.7298", \
+          "0.9059, 1.0232, 1.0817, 1.1676, 1.3013, 1.5188, 1.8809", \
+          "1.1363, 1.2535, 1.3123, 1.3982, 1.5319, 1.7495, 2.1114");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0268, 0.0725, 0.1039, 0.1557, 0.2424, 0.3871, 0.6286", \
-          "0.0466, 0.0805, 0.1074, 0.1560, 0.2425, 0.3873, 0.6287", \
-          "0.0653, 0.1025, 0.1251, 0.1669, 0.2454, 0.3872, 0.6287", \
-          "0.0987, 0.1442, 0.1702, 0.2083, 0.2736, 0.3986, 0.6290", \
-          "0.1566, 0.2179, 0.2488, 0.2952, 0.3633, 0.4673, 0.6655", \
-          "0.2604, 0.3460, 0.3880, 0.4472, 0.5288, 0.6469, 0.8238", \
-          "0.4424, 0.5738, 0.6327, 0.7105, 0.8182, 0.9682, 1.1732");
+          "0.0781, 0.1662, 0.2188, 0.3078, 0.4649, 0.7427, 1.2166", \
+          "0.0785, 0.1660, 0.2187, 0.3078, 0.4641, 0.7400, 1.2160", \
+          "0.0784, 0.1659, 0.2187, 0.3079, 0.4648, 0.7431, 1.2182", \
+          "0.0785, 0.1661, 0.2187, 0.3070, 0.4651, 0.7424, 1.2170", \
+          "0.0785, 0.1662, 0.2186, 0.3077, 0.4645, 0.7420, 1.2154", \
+          "0.0789, 0.1661, 0.2187, 0.3077, 0.4648, 0.7433, 1.2198", \
+          "0.0807, 0.1669, 0.2192, 0.3075, 0.4647, 0.7393, 1.2175");
         }
       }
       internal_power () {
@@ -283,23 +282,23 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00001, -0.00000, 0.00000, -0.00001, -0.00002, 0.00001, -0.00000", \
-          "-0.00000, -0.00000, -0.00000, -0.00000, -0.00000, 0.00000, -0.00000", \
-          "0.00000, -0.00000, -0.00000, 0.00000, 0.00000, -0.00000, -0.00000", \
-          "-0.00000, 0.00000, -0.00000, -0.00000, -0.00000, -0.00000, -0.00000", \
-          "0.00031, 0.00030, 0.00028, 0.00026, 0.00024, -0.00000, -0.00000", \
-          "0.00030, 0.00030, 0.00030, 0.00029, 0.00027, 0.00025, 0.00022", \
-          "0.00029, 0.00029, 0.00029, 0.00029, 0.00029, 0.00028, 0.00026");
+          "-0.00304, -0.00304, -0.00304, -0.00303, -0.00303, -0.00303, -0.00306", \
+          "-0.00303, -0.00303, -0.00303, -0.00303, -0.00304, -0.00303, -0.00302", \
+          "-0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00302", \
+          "-0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303", \
+          "-0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303", \
+          "-0.00304, -0.00302, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303", \
+          "-0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303, -0.00303");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "-0.00001, -0.00000, 0.00000, -0.00001, -0.00002, 0.00001, -0.00000", \
-          "-0.00000, -0.00000, -0.00000, -0.00000, -0.00000, 0.00000, -0.00000", \
-          "0.00000, -0.00000, -0.00000, 0.00000, 0.00000, -0.00000, -0.00000", \
-          "-0.00000, 0.00000, -0.00000, -0.00000, -0.00000, -0.00000, -0.00000", \
-          "-0.00031, -0.00030, -0.00028, -0.00026, -0.00024, -0.00000, -0.00000", \
-          "-0.00030, -0.00030, -0.00030, -0.00029, -0.00027, -0.00025, -0.00022", \
-          "-0.00029, -0.00029, -0.00029, -0.00029, -0.00029, -0.00028, -0.00026");
+          "0.00304, 0.00304, 0.00304, 0.00304, 0.00304, 0.00303, 0.00304", \
+          "0.00303, 0.00303, 0.00303, 0.00304, 0.00303, 0.00304, 0.00303", \
+          "0.00303, 0.00303, 0.00303, 0.00303, 0.00301, 0.00303, 0.00303", \
+          "0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303", \
+          "0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303", \
+          "0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303", \
+          "0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303, 0.00303");
         }
       }
       internal_power () {
@@ -307,23 +306,23 @@ library (apstep_lsupen_1_fast_1p65V_3p6V_m40C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.05423, 0.05706, 0.05787, 0.05815, 0.05842, 0.05920, 0.06115", \
-          "0.05663, 0.05612, 0.05630, 0.05668, 0.05717, 0.05773, 0.06023", \
-          "0.06728, 0.06261, 0.06131, 0.06024, 0.05948, 0.05904, 0.06105", \
-          "0.09398, 0.08343, 0.07935, 0.07502, 0.07071, 0.06699, 0.06623", \
-          "0.25002, 0.23509, 0.22865, 0.22068, 0.21135, 0.09561, 0.08780", \
-          "0.37563, 0.35202, 0.34111, 0.32694, 0.30898, 0.28817, 0.26436", \
-          "0.63140, 0.59826, 0.58168, 0.55965, 0.53096, 0.49527, 0.45206");
+          "0.44594, 0.44220, 0.44210, 0.44229, 0.44234, 0.44067, 0.44096", \
+          "0.44540, 0.44162, 0.44182, 0.44192, 0.44176, 0.44006, 0.44096", \
+          "0.44809, 0.44429, 0.44424, 0.44438, 0.44452, 0.44190, 0.44366", \
+          "0.45780, 0.45384, 0.45373, 0.45405, 0.45399, 0.45201, 0.45328", \
+          "0.48367, 0.47899, 0.47881, 0.47885, 0.47898, 0.47730, 0.47909", \
+          "0.53524, 0.52982, 0.52911, 0.52891, 0.52898, 0.52545, 0.52834", \
+          "0.65592, 0.64828, 0.64705, 0.64624, 0.64594, 0.64592, 0.64516");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.05423, 0.05706, 0.05787, 0.05815, 0.05842, 0.05920, 0.06115", \
-          "0.05663, 0.05612, 0.05630, 0.05668, 0.05717, 0.05773, 0.06023", \
-          "0.06728, 0.06261, 0.06131, 0.06024, 0.05948, 0.05904, 0.06105", \
-          "0.09398, 0.08343, 0.07935, 0.07502, 0.07071, 0.06699, 0.06623", \
-          "0.05655, 0.03459, 0.02477, 0.01356, 0.00164, 0.09561, 0.08780", \
-          "0.17981, 0.14722, 0.13145, 0.11161, 0.08806, 0.06300, 0.03838", \
-          "0.43412, 0.38994, 0.36625, 0.33444, 0.29375, 0.24698, 0.19613");
+          "0.44543, 0.42307, 0.41845, 0.41396, 0.40971, 0.40591, 0.40298", \
+          "0.45093, 0.42870, 0.42401, 0.41952, 0.41522, 0.41156, 0.40855", \
+          "0.46337, 0.44124, 0.43653, 0.43207, 0.42791, 0.42412, 0.42113", \
+          "0.49622, 0.47398, 0.46942, 0.46491, 0.46075, 0.45707, 0.45397", \
+          "0.56336, 0.54122, 0.53663, 0.53240, 0.52838, 0.52466, 0.52155", \
+          "0.69456, 0.67208, 0.66748, 0.66338, 0.65952, 0.65595, 0.65272", \
+          "0.94209, 0.91879, 0.91397, 0.90982, 0.90612, 0.90269, 0.89953");
         }
       }
     }

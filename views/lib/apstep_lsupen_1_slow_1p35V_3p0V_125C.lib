@@ -3,8 +3,7 @@
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
    table indices the kit's (sg13g2_stdcell_slow_1p35V_125C), loads capped at max_capacitance.
-   Internal energy per edge; where one edge returned energy (the input's swing coupled into the supply), both edges
-   carry the cycle's mean per pg pin: ISO->X 38 table points. */
+   Internal energy per edge; every edge as measured. */
 library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -39,62 +38,62 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.00624, 0.0099, 0.01594, 0.02605, 0.04291, 0.071");
+    index_2 ("0.001, 0.0089, 0.0144, 0.02349, 0.03872, 0.0641, 0.1064");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.00624, 0.0099, 0.01594, 0.02605, 0.04291, 0.071");
+    index_2 ("0.001, 0.0089, 0.0144, 0.02349, 0.03872, 0.0641, 0.1064");
   }
   cell (apstep_lsupen_1) {
-    area : 101.606;
+    area : 116.122;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
     is_isolation_cell : true;
-    cell_leakage_power : 389.4;
+    cell_leakage_power : 556.2;
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : VDD;
-      value : 116.1;
+      value : 122.9;
     }
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : IOVDD;
-      value : 150.0;
+      value : 173.8;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : VDD;
-      value : 116.1;
+      value : 122.9;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : IOVDD;
-      value : 103.0;
+      value : 139.0;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : VDD;
-      value : 401.0;
+      value : 669.3;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : IOVDD;
-      value : 137.1;
+      value : 170.3;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : VDD;
-      value : 401.0;
+      value : 669.3;
     }
     leakage_power () {
       when : "A & ISO";
       related_pg_pin : IOVDD;
-      value : 133.3;
+      value : 157.1;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -116,9 +115,9 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.00904;
-      rise_capacitance : 0.00904;
-      fall_capacitance : 0.00903;
+      capacitance : 0.01399;
+      rise_capacitance : 0.01410;
+      fall_capacitance : 0.01388;
       max_transition : 2.5074;
     }
     pin (ISO) {
@@ -128,9 +127,9 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
       input_signal_level : IOVDD;
       level_shifter_enable_pin : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.01044;
-      rise_capacitance : 0.01045;
-      fall_capacitance : 0.01044;
+      capacitance : 0.00620;
+      rise_capacitance : 0.00620;
+      fall_capacitance : 0.00621;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -139,50 +138,50 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!IOVDD + VSS";
-      max_capacitance : 0.071;
+      max_capacitance : 0.1064;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.5144, 0.6310, 0.7107, 0.8406, 1.0566, 1.4177, 2.0183", \
-          "0.5521, 0.6688, 0.7481, 0.8780, 1.0941, 1.4552, 2.0557", \
-          "0.5907, 0.7074, 0.7868, 0.9167, 1.1325, 1.4936, 2.0939", \
-          "0.6725, 0.7887, 0.8680, 0.9976, 1.2132, 1.5739, 2.1743", \
-          "0.8464, 0.9624, 1.0409, 1.1698, 1.3841, 1.7434, 2.3427", \
-          "1.2111, 1.3240, 1.4008, 1.5266, 1.7374, 2.0926, 2.6879", \
-          "1.8999, 2.0141, 2.0879, 2.2090, 2.4137, 2.7614, 3.3487");
+          "0.4035, 0.5488, 0.6386, 0.7831, 1.0200, 1.4116, 2.0622", \
+          "0.4387, 0.5840, 0.6737, 0.8184, 1.0553, 1.4469, 2.0974", \
+          "0.4760, 0.6212, 0.7109, 0.8554, 1.0923, 1.4840, 2.1345", \
+          "0.5552, 0.7002, 0.7897, 0.9339, 1.1708, 1.5625, 2.2129", \
+          "0.7254, 0.8694, 0.9585, 1.1020, 1.3381, 1.7294, 2.3800", \
+          "1.0794, 1.2209, 1.3081, 1.4490, 1.6827, 2.0718, 2.7208", \
+          "1.7242, 1.8793, 1.9669, 2.1048, 2.3339, 2.7180, 3.3626");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.2448, 0.3890, 0.4905, 0.6657, 0.9638, 1.4649, 2.3120", \
-          "0.2447, 0.3887, 0.4905, 0.6652, 0.9637, 1.4657, 2.3174", \
-          "0.2453, 0.3884, 0.4902, 0.6652, 0.9634, 1.4663, 2.3065", \
-          "0.2441, 0.3879, 0.4899, 0.6645, 0.9635, 1.4664, 2.3190", \
-          "0.2446, 0.3873, 0.4897, 0.6652, 0.9635, 1.4663, 2.3184", \
-          "0.2464, 0.3881, 0.4902, 0.6647, 0.9633, 1.4670, 2.3127", \
-          "0.2758, 0.4061, 0.5027, 0.6712, 0.9646, 1.4659, 2.3056");
+          "0.1377, 0.2977, 0.4116, 0.6030, 0.9327, 1.4914, 2.4599", \
+          "0.1374, 0.2975, 0.4101, 0.6027, 0.9324, 1.4905, 2.4516", \
+          "0.1373, 0.2971, 0.4114, 0.6028, 0.9326, 1.4905, 2.4548", \
+          "0.1372, 0.2959, 0.4103, 0.6028, 0.9328, 1.4908, 2.4337", \
+          "0.1367, 0.2968, 0.4107, 0.6027, 0.9328, 1.4900, 2.4583", \
+          "0.1441, 0.2994, 0.4122, 0.6034, 0.9324, 1.4887, 2.4411", \
+          "0.1810, 0.3295, 0.4332, 0.6136, 0.9357, 1.4891, 2.4517");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "1.1356, 1.2044, 1.2439, 1.3010, 1.3826, 1.4981, 1.6631", \
-          "1.1483, 1.2172, 1.2566, 1.3140, 1.3956, 1.5111, 1.6762", \
-          "1.1693, 1.2378, 1.2773, 1.3345, 1.4162, 1.5316, 1.6968", \
-          "1.2094, 1.2780, 1.3173, 1.3744, 1.4558, 1.5715, 1.7364", \
-          "1.2732, 1.3416, 1.3810, 1.4382, 1.5194, 1.6348, 1.7998", \
-          "1.3672, 1.4355, 1.4747, 1.5316, 1.6136, 1.7289, 1.8940", \
-          "1.5074, 1.5763, 1.6160, 1.6732, 1.7549, 1.8711, 2.0368");
+          "0.9249, 1.0472, 1.1117, 1.2024, 1.3332, 1.5241, 1.8162", \
+          "0.9400, 1.0626, 1.1271, 1.2178, 1.3486, 1.5395, 1.8316", \
+          "0.9594, 1.0815, 1.1459, 1.2366, 1.3674, 1.5583, 1.8503", \
+          "0.9927, 1.1151, 1.1796, 1.2701, 1.4009, 1.5919, 1.8837", \
+          "1.0398, 1.1624, 1.2268, 1.3175, 1.4481, 1.6390, 1.9310", \
+          "1.1029, 1.2253, 1.2898, 1.3805, 1.5111, 1.7019, 1.9939", \
+          "1.1850, 1.3077, 1.3726, 1.4637, 1.5951, 1.7870, 2.0802");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.2093, 0.2505, 0.2770, 0.3168, 0.3776, 0.4740, 0.6322", \
-          "0.2092, 0.2514, 0.2771, 0.3166, 0.3778, 0.4738, 0.6322", \
-          "0.2093, 0.2513, 0.2772, 0.3160, 0.3776, 0.4739, 0.6323", \
-          "0.2092, 0.2512, 0.2769, 0.3169, 0.3781, 0.4741, 0.6323", \
-          "0.2094, 0.2508, 0.2767, 0.3166, 0.3780, 0.4739, 0.6320", \
-          "0.2096, 0.2509, 0.2772, 0.3168, 0.3775, 0.4741, 0.6320", \
-          "0.2105, 0.2528, 0.2785, 0.3177, 0.3797, 0.4757, 0.6347");
+          "0.1488, 0.2358, 0.2850, 0.3610, 0.4830, 0.6880, 1.0340", \
+          "0.1499, 0.2353, 0.2852, 0.3611, 0.4846, 0.6881, 1.0347", \
+          "0.1495, 0.2353, 0.2852, 0.3615, 0.4832, 0.6866, 1.0347", \
+          "0.1497, 0.2355, 0.2851, 0.3616, 0.4830, 0.6864, 1.0347", \
+          "0.1495, 0.2352, 0.2852, 0.3615, 0.4833, 0.6887, 1.0346", \
+          "0.1510, 0.2357, 0.2849, 0.3623, 0.4854, 0.6891, 1.0338", \
+          "0.1509, 0.2373, 0.2876, 0.3637, 0.4877, 0.6894, 1.0381");
         }
       }
       internal_power () {
@@ -190,23 +189,23 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00064, -0.00066, -0.00067, -0.00067, -0.00064, -0.00101, -0.00069", \
-          "-0.00089, -0.00088, -0.00073, -0.00102, -0.00089, -0.00070, -0.00106", \
-          "-0.00083, -0.00084, -0.00072, -0.00094, -0.00084, -0.00084, -0.00096", \
-          "-0.00049, -0.00049, -0.00051, -0.00049, -0.00049, -0.00049, -0.00050", \
-          "0.00057, 0.00057, 0.00057, 0.00057, 0.00056, 0.00057, 0.00057", \
-          "0.00321, 0.00321, 0.00320, 0.00320, 0.00320, 0.00320, 0.00319", \
-          "0.00914, 0.00914, 0.00914, 0.00914, 0.00914, 0.00915, 0.00913");
+          "-0.00145, -0.00145, -0.00138, -0.00144, -0.00150, -0.00154, -0.00152", \
+          "-0.00210, -0.00208, -0.00185, -0.00185, -0.00159, -0.00184, -0.00186", \
+          "-0.00167, -0.00196, -0.00180, -0.00180, -0.00165, -0.00167, -0.00166", \
+          "-0.00131, -0.00142, -0.00134, -0.00134, -0.00130, -0.00127, -0.00130", \
+          "0.00005, 0.00005, 0.00005, 0.00005, 0.00005, 0.00007, 0.00003", \
+          "0.00349, 0.00349, 0.00349, 0.00348, 0.00349, 0.00349, 0.00349", \
+          "0.01133, 0.01135, 0.01133, 0.01133, 0.01133, 0.01133, 0.01133");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.01706, 0.01706, 0.01708, 0.01707, 0.01704, 0.01706, 0.01706", \
-          "0.01687, 0.01687, 0.01686, 0.01686, 0.01686, 0.01687, 0.01686", \
-          "0.01700, 0.01700, 0.01699, 0.01694, 0.01699, 0.01700, 0.01700", \
-          "0.01747, 0.01747, 0.01747, 0.01746, 0.01747, 0.01746, 0.01747", \
-          "0.01865, 0.01865, 0.01865, 0.01865, 0.01865, 0.01865, 0.01865", \
-          "0.02139, 0.02139, 0.02139, 0.02139, 0.02139, 0.02139, 0.02142", \
-          "0.02739, 0.02739, 0.02739, 0.02739, 0.02738, 0.02739, 0.02740");
+          "0.02486, 0.02489, 0.02497, 0.02490, 0.02487, 0.02495, 0.02497", \
+          "0.02476, 0.02476, 0.02475, 0.02477, 0.02475, 0.02475, 0.02476", \
+          "0.02495, 0.02495, 0.02480, 0.02494, 0.02493, 0.02494, 0.02494", \
+          "0.02556, 0.02556, 0.02568, 0.02557, 0.02556, 0.02556, 0.02568", \
+          "0.02716, 0.02725, 0.02716, 0.02721, 0.02716, 0.02711, 0.02716", \
+          "0.03086, 0.03086, 0.03086, 0.03083, 0.03083, 0.03086, 0.03082", \
+          "0.03897, 0.03897, 0.03897, 0.03896, 0.03897, 0.03896, 0.03896");
         }
       }
       internal_power () {
@@ -214,23 +213,23 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.17813, 0.17735, 0.17720, 0.17731, 0.17788, 0.17895, 0.18001", \
-          "0.17709, 0.17633, 0.17621, 0.17633, 0.17685, 0.17782, 0.17896", \
-          "0.17648, 0.17573, 0.17558, 0.17569, 0.17624, 0.17721, 0.17827", \
-          "0.17724, 0.17649, 0.17631, 0.17643, 0.17687, 0.17774, 0.17896", \
-          "0.18339, 0.18256, 0.18228, 0.18223, 0.18233, 0.18298, 0.18393", \
-          "0.20496, 0.20349, 0.20284, 0.20217, 0.20160, 0.20125, 0.20136", \
-          "0.25190, 0.24910, 0.24780, 0.24617, 0.24434, 0.24250, 0.24095");
+          "0.19156, 0.18950, 0.18927, 0.18920, 0.18916, 0.18961, 0.18994", \
+          "0.19090, 0.18881, 0.18867, 0.18867, 0.18886, 0.18921, 0.18951", \
+          "0.19105, 0.18902, 0.18868, 0.18867, 0.18883, 0.18900, 0.18942", \
+          "0.19264, 0.19041, 0.19016, 0.19011, 0.19024, 0.19053, 0.19090", \
+          "0.20051, 0.19828, 0.19783, 0.19758, 0.19756, 0.19782, 0.19798", \
+          "0.22728, 0.22381, 0.22276, 0.22177, 0.22098, 0.22053, 0.22039", \
+          "0.28462, 0.27856, 0.27649, 0.27428, 0.27208, 0.27012, 0.26863");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.22008, 0.21600, 0.21404, 0.21174, 0.20929, 0.20698, 0.20502", \
-          "0.21656, 0.21247, 0.21054, 0.20827, 0.20577, 0.20346, 0.20152", \
-          "0.21485, 0.21072, 0.20877, 0.20645, 0.20395, 0.20164, 0.19972", \
-          "0.21354, 0.20938, 0.20741, 0.20506, 0.20256, 0.20024, 0.19829", \
-          "0.21296, 0.20875, 0.20676, 0.20441, 0.20190, 0.19954, 0.19762", \
-          "0.21269, 0.20847, 0.20647, 0.20412, 0.20156, 0.19924, 0.19733", \
-          "0.21399, 0.20975, 0.20773, 0.20535, 0.20278, 0.20041, 0.19848");
+          "0.22085, 0.21568, 0.21438, 0.21293, 0.21168, 0.21077, 0.20986", \
+          "0.21600, 0.21085, 0.20933, 0.20808, 0.20678, 0.20572, 0.20469", \
+          "0.21330, 0.20811, 0.20658, 0.20522, 0.20400, 0.20294, 0.20200", \
+          "0.21102, 0.20582, 0.20422, 0.20291, 0.20169, 0.20061, 0.19965", \
+          "0.20856, 0.20343, 0.20181, 0.20047, 0.19920, 0.19804, 0.19720", \
+          "0.20591, 0.20059, 0.19902, 0.19758, 0.19628, 0.19519, 0.19423", \
+          "0.20584, 0.20048, 0.19891, 0.19744, 0.19617, 0.19504, 0.19411");
         }
       }
       timing () {
@@ -239,43 +238,43 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.2208, 0.3390, 0.4188, 0.5488, 0.7648, 1.1231, 1.7211", \
-          "0.2240, 0.3425, 0.4233, 0.5553, 0.7738, 1.1352, 1.7331", \
-          "0.2345, 0.3503, 0.4305, 0.5616, 0.7801, 1.1418, 1.7422", \
-          "0.2663, 0.3775, 0.4552, 0.5839, 0.7995, 1.1593, 1.7575", \
-          "0.3307, 0.4490, 0.5281, 0.6515, 0.8606, 1.2133, 1.8057", \
-          "0.4663, 0.5935, 0.6754, 0.8060, 1.0172, 1.3579, 1.9346", \
-          "0.7129, 0.8662, 0.9599, 1.1025, 1.3252, 1.6801, 2.2507");
+          "0.8494, 0.9958, 1.0843, 1.2265, 1.4614, 1.8509, 2.4995", \
+          "0.8669, 1.0133, 1.1018, 1.2439, 1.4788, 1.8683, 2.5170", \
+          "0.8892, 1.0356, 1.1241, 1.2665, 1.5011, 1.8907, 2.5394", \
+          "0.9410, 1.0873, 1.1758, 1.3179, 1.5528, 1.9424, 2.5911", \
+          "1.0514, 1.1977, 1.2862, 1.4284, 1.6632, 2.0528, 2.7014", \
+          "1.2505, 1.3972, 1.4856, 1.6277, 1.8620, 2.2516, 2.9004", \
+          "1.5753, 1.7235, 1.8121, 1.9539, 2.1877, 2.5768, 3.2257");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.2139, 0.3705, 0.4814, 0.6613, 0.9635, 1.4687, 2.3200", \
-          "0.2133, 0.3707, 0.4798, 0.6622, 0.9646, 1.4705, 2.3155", \
-          "0.2132, 0.3702, 0.4805, 0.6610, 0.9648, 1.4680, 2.3111", \
-          "0.2308, 0.3770, 0.4829, 0.6604, 0.9651, 1.4673, 2.3143", \
-          "0.2683, 0.4070, 0.5072, 0.6777, 0.9686, 1.4731, 2.3068", \
-          "0.3335, 0.4741, 0.5745, 0.7336, 1.0113, 1.4941, 2.3181", \
-          "0.4679, 0.6074, 0.7059, 0.8669, 1.1388, 1.5877, 2.3839");
+          "0.1462, 0.3034, 0.4150, 0.6038, 0.9321, 1.4886, 2.4357", \
+          "0.1462, 0.3023, 0.4144, 0.6040, 0.9321, 1.4893, 2.4339", \
+          "0.1465, 0.3027, 0.4133, 0.6041, 0.9321, 1.4892, 2.4297", \
+          "0.1460, 0.3025, 0.4145, 0.6037, 0.9323, 1.4891, 2.4340", \
+          "0.1467, 0.3030, 0.4141, 0.6040, 0.9322, 1.4889, 2.4398", \
+          "0.1478, 0.3041, 0.4160, 0.6044, 0.9324, 1.4890, 2.4368", \
+          "0.1520, 0.3071, 0.4169, 0.6048, 0.9327, 1.4907, 2.4277");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.0552, 0.0811, 0.0986, 0.1269, 0.1736, 0.2510, 0.3791", \
-          "0.0778, 0.1031, 0.1205, 0.1488, 0.1956, 0.2729, 0.4010", \
-          "0.0922, 0.1251, 0.1440, 0.1719, 0.2185, 0.2957, 0.4237", \
-          "0.1046, 0.1496, 0.1757, 0.2128, 0.2655, 0.3425, 0.4702", \
-          "0.1053, 0.1675, 0.2035, 0.2550, 0.3280, 0.4286, 0.5650", \
-          "0.0738, 0.1582, 0.2081, 0.2797, 0.3817, 0.5218, 0.7108", \
-          "-0.0332, 0.0802, 0.1481, 0.2466, 0.3881, 0.5839, 0.8481");
+          "1.1754, 1.3007, 1.3661, 1.4585, 1.5906, 1.7825, 2.0753", \
+          "1.1984, 1.3240, 1.3892, 1.4814, 1.6135, 1.8054, 2.0982", \
+          "1.2246, 1.3501, 1.4154, 1.5078, 1.6397, 1.8317, 2.1245", \
+          "1.2833, 1.4086, 1.4741, 1.5663, 1.6984, 1.8904, 2.1831", \
+          "1.4023, 1.5276, 1.5929, 1.6851, 1.8171, 2.0091, 2.3018", \
+          "1.6177, 1.7428, 1.8083, 1.9002, 2.0324, 2.2245, 2.5173", \
+          "1.9916, 2.1166, 2.1819, 2.2740, 2.4062, 2.5986, 2.8915");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0518, 0.0843, 0.1068, 0.1439, 0.2062, 0.3103, 0.4834", \
-          "0.0593, 0.0868, 0.1076, 0.1437, 0.2063, 0.3103, 0.4834", \
-          "0.0809, 0.1036, 0.1209, 0.1518, 0.2085, 0.3100, 0.4833", \
-          "0.1167, 0.1457, 0.1631, 0.1885, 0.2352, 0.3234, 0.4849", \
-          "0.1788, 0.2161, 0.2373, 0.2703, 0.3193, 0.3917, 0.5280", \
-          "0.2836, 0.3346, 0.3633, 0.4081, 0.4691, 0.5590, 0.6890", \
-          "0.4661, 0.5406, 0.5827, 0.6410, 0.7248, 0.8369, 1.0034");
+          "0.1601, 0.2483, 0.2964, 0.3731, 0.4955, 0.6970, 1.0461", \
+          "0.1602, 0.2468, 0.2973, 0.3731, 0.4955, 0.6967, 1.0443", \
+          "0.1601, 0.2468, 0.2976, 0.3734, 0.4953, 0.6986, 1.0451", \
+          "0.1602, 0.2480, 0.2962, 0.3730, 0.4954, 0.6967, 1.0460", \
+          "0.1600, 0.2477, 0.2963, 0.3730, 0.4956, 0.6966, 1.0460", \
+          "0.1600, 0.2464, 0.2971, 0.3730, 0.4955, 0.6986, 1.0459", \
+          "0.1603, 0.2485, 0.2970, 0.3728, 0.4935, 0.6976, 1.0438");
         }
       }
       internal_power () {
@@ -283,23 +282,23 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00001, 0.00000, 0.00001, 0.00000, -0.00000, 0.00002, -0.00000", \
-          "0.00001, -0.00000, 0.00000, -0.00000, -0.00000, 0.00001, 0.00000", \
-          "-0.00000, -0.00000, 0.00000, -0.00000, -0.00000, -0.00000, -0.00000", \
-          "-0.00000, -0.00000, 0.00000, -0.00000, 0.00000, -0.00000, 0.00000", \
-          "-0.00000, 0.00000, 0.00000, -0.00000, 0.00000, -0.00000, 0.00000", \
-          "0.00021, 0.00020, 0.00020, 0.00019, -0.00000, -0.00000, -0.00000", \
-          "0.00020, 0.00020, 0.00020, 0.00020, 0.00019, 0.00019, 0.00017");
+          "-0.00208, -0.00208, -0.00209, -0.00210, -0.00212, -0.00211, -0.00212", \
+          "-0.00207, -0.00208, -0.00208, -0.00208, -0.00208, -0.00211, -0.00211", \
+          "-0.00207, -0.00208, -0.00208, -0.00210, -0.00208, -0.00208, -0.00207", \
+          "-0.00208, -0.00208, -0.00207, -0.00207, -0.00206, -0.00206, -0.00207", \
+          "-0.00208, -0.00207, -0.00207, -0.00207, -0.00207, -0.00207, -0.00207", \
+          "-0.00207, -0.00207, -0.00207, -0.00207, -0.00207, -0.00207, -0.00207", \
+          "-0.00207, -0.00207, -0.00207, -0.00207, -0.00207, -0.00207, -0.00207");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "-0.00001, 0.00000, 0.00001, 0.00000, -0.00000, 0.00002, -0.00000", \
-          "0.00001, -0.00000, 0.00000, -0.00000, -0.00000, 0.00001, 0.00000", \
-          "-0.00000, -0.00000, 0.00000, -0.00000, -0.00000, -0.00000, -0.00000", \
-          "-0.00000, -0.00000, 0.00000, -0.00000, 0.00000, -0.00000, 0.00000", \
-          "-0.00000, 0.00000, 0.00000, -0.00000, 0.00000, -0.00000, 0.00000", \
-          "-0.00021, -0.00020, -0.00020, -0.00019, -0.00000, -0.00000, -0.00000", \
-          "-0.00020, -0.00020, -0.00020, -0.00020, -0.00020, -0.00019, -0.00017");
+          "0.00210, 0.00207, 0.00209, 0.00210, 0.00209, 0.00209, 0.00210", \
+          "0.00208, 0.00210, 0.00208, 0.00208, 0.00208, 0.00208, 0.00209", \
+          "0.00207, 0.00209, 0.00208, 0.00209, 0.00206, 0.00206, 0.00207", \
+          "0.00207, 0.00209, 0.00207, 0.00207, 0.00207, 0.00207, 0.00206", \
+          "0.00208, 0.00207, 0.00208, 0.00208, 0.00207, 0.00207, 0.00207", \
+          "0.00207, 0.00207, 0.00207, 0.00207, 0.00207, 0.00207, 0.00207", \
+          "0.00207, 0.00207, 0.00207, 0.00207, 0.00207, 0.00207, 0.00207");
         }
       }
       internal_power () {
@@ -307,23 +306,23 @@ library (apstep_lsupen_1_slow_1p35V_3p0V_125C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.03878, 0.03989, 0.04021, 0.04030, 0.04037, 0.04092, 0.04064", \
-          "0.03696, 0.03749, 0.03790, 0.03822, 0.03871, 0.03943, 0.03963", \
-          "0.03709, 0.03740, 0.03765, 0.03796, 0.03833, 0.03873, 0.03915", \
-          "0.04037, 0.03975, 0.03950, 0.03931, 0.03933, 0.03923, 0.03950", \
-          "0.05077, 0.04877, 0.04781, 0.04624, 0.04500, 0.04352, 0.04237", \
-          "0.13882, 0.13522, 0.13335, 0.13098, 0.06256, 0.05870, 0.05440", \
-          "0.19354, 0.18744, 0.18410, 0.17951, 0.17319, 0.16608, 0.15787");
+          "0.31363, 0.31032, 0.30939, 0.30869, 0.30811, 0.30792, 0.30765", \
+          "0.31275, 0.30939, 0.30857, 0.30796, 0.30748, 0.30705, 0.30677", \
+          "0.31251, 0.30917, 0.30833, 0.30765, 0.30726, 0.30697, 0.30671", \
+          "0.31302, 0.30952, 0.30880, 0.30817, 0.30765, 0.30762, 0.30716", \
+          "0.31563, 0.31231, 0.31149, 0.31084, 0.31041, 0.31006, 0.30989", \
+          "0.32590, 0.32232, 0.32142, 0.32053, 0.32014, 0.31987, 0.31964", \
+          "0.34847, 0.34453, 0.34352, 0.34262, 0.34197, 0.34162, 0.34140");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.03878, 0.03989, 0.04021, 0.04030, 0.04037, 0.04092, 0.04064", \
-          "0.03696, 0.03749, 0.03790, 0.03822, 0.03871, 0.03943, 0.03963", \
-          "0.03709, 0.03740, 0.03765, 0.03796, 0.03833, 0.03873, 0.03915", \
-          "0.04037, 0.03975, 0.03950, 0.03931, 0.03933, 0.03923, 0.03950", \
-          "0.05077, 0.04877, 0.04781, 0.04624, 0.04500, 0.04352, 0.04237", \
-          "0.01304, 0.00829, 0.00547, 0.00191, 0.06256, 0.05870, 0.05440", \
-          "0.06707, 0.05963, 0.05532, 0.04942, 0.04169, 0.03228, 0.02175");
+          "0.27715, 0.27032, 0.26845, 0.26675, 0.26445, 0.26234, 0.26083", \
+          "0.27693, 0.27065, 0.26851, 0.26666, 0.26453, 0.26256, 0.26043", \
+          "0.27837, 0.27184, 0.26994, 0.26788, 0.26599, 0.26396, 0.26200", \
+          "0.28413, 0.27776, 0.27564, 0.27369, 0.27165, 0.26962, 0.26770", \
+          "0.29957, 0.29299, 0.29105, 0.28912, 0.28711, 0.28518, 0.28324", \
+          "0.33312, 0.32657, 0.32451, 0.32261, 0.32079, 0.31894, 0.31705", \
+          "0.40024, 0.39359, 0.39148, 0.38959, 0.38790, 0.38618, 0.38442");
         }
       }
     }

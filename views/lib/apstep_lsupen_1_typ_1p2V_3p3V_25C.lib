@@ -3,8 +3,7 @@
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
    table indices the kit's (sg13g2_stdcell_typ_1p20V_25C), loads capped at max_capacitance.
-   Internal energy per edge; where one edge returned energy (the input's swing coupled into the supply), both edges
-   carry the cycle's mean per pg pin: ISO->X 34 table points. */
+   Internal energy per edge; every edge as measured. */
 library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -39,62 +38,62 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.00986, 0.01602, 0.02622, 0.0433, 0.07176, 0.1192");
+    index_2 ("0.001, 0.01386, 0.02281, 0.03762, 0.06241, 0.10373, 0.1726");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.00986, 0.01602, 0.02622, 0.0433, 0.07176, 0.1192");
+    index_2 ("0.001, 0.01386, 0.02281, 0.03762, 0.06241, 0.10373, 0.1726");
   }
   cell (apstep_lsupen_1) {
-    area : 101.606;
+    area : 116.122;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
     is_isolation_cell : true;
-    cell_leakage_power : 36.3;
+    cell_leakage_power : 49.9;
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : VDD;
-      value : 22.2;
+      value : 30.5;
     }
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : IOVDD;
-      value : 2.2;
+      value : 2.5;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : VDD;
-      value : 22.2;
+      value : 30.5;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : IOVDD;
-      value : 0.5;
+      value : 1.9;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : VDD;
-      value : 47.6;
+      value : 64.8;
     }
     leakage_power () {
       when : "A & !ISO";
+      related_pg_pin : IOVDD;
+      value : 2.4;
+    }
+    leakage_power () {
+      when : "A & ISO";
+      related_pg_pin : VDD;
+      value : 64.8;
+    }
+    leakage_power () {
+      when : "A & ISO";
       related_pg_pin : IOVDD;
       value : 2.1;
-    }
-    leakage_power () {
-      when : "A & ISO";
-      related_pg_pin : VDD;
-      value : 47.6;
-    }
-    leakage_power () {
-      when : "A & ISO";
-      related_pg_pin : IOVDD;
-      value : 0.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -116,9 +115,9 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.00956;
-      rise_capacitance : 0.00962;
-      fall_capacitance : 0.00951;
+      capacitance : 0.01462;
+      rise_capacitance : 0.01462;
+      fall_capacitance : 0.01462;
       max_transition : 2.5074;
     }
     pin (ISO) {
@@ -128,9 +127,9 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
       input_signal_level : IOVDD;
       level_shifter_enable_pin : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.01080;
-      rise_capacitance : 0.01079;
-      fall_capacitance : 0.01081;
+      capacitance : 0.00635;
+      rise_capacitance : 0.00636;
+      fall_capacitance : 0.00634;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -139,50 +138,50 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!IOVDD + VSS";
-      max_capacitance : 0.1192;
+      max_capacitance : 0.1726;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.5540, 0.6772, 0.7543, 0.8826, 1.1028, 1.4763, 2.1058", \
-          "0.5910, 0.7138, 0.7909, 0.9193, 1.1397, 1.5133, 2.1429", \
-          "0.6301, 0.7528, 0.8297, 0.9583, 1.1787, 1.5524, 2.1803", \
-          "0.7163, 0.8386, 0.9157, 1.0441, 1.2645, 1.6383, 2.2679", \
-          "0.9043, 1.0264, 1.1034, 1.2319, 1.4521, 1.8253, 2.4526", \
-          "1.3074, 1.4292, 1.5059, 1.6338, 1.8529, 2.2241, 2.8494", \
-          "2.1395, 2.2572, 2.3319, 2.4576, 2.6734, 3.0395, 3.6582");
+          "0.4333, 0.5892, 0.6771, 0.8195, 1.0591, 1.4606, 2.1321", \
+          "0.4714, 0.6271, 0.7150, 0.8574, 1.0970, 1.4985, 2.1728", \
+          "0.5117, 0.6674, 0.7553, 0.8978, 1.1374, 1.5388, 2.2126", \
+          "0.5985, 0.7540, 0.8419, 0.9843, 1.2239, 1.6254, 2.2996", \
+          "0.7863, 0.9419, 1.0295, 1.1718, 1.4109, 1.8122, 2.4862", \
+          "1.1871, 1.3417, 1.4287, 1.5696, 1.8072, 2.2070, 2.8799", \
+          "2.0015, 2.1565, 2.2413, 2.3789, 2.6124, 3.0073, 3.6758");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.1873, 0.3267, 0.4294, 0.6085, 0.9216, 1.4537, 2.3517", \
-          "0.1869, 0.3260, 0.4289, 0.6081, 0.9223, 1.4532, 2.3462", \
-          "0.1858, 0.3256, 0.4284, 0.6078, 0.9234, 1.4535, 2.3458", \
-          "0.1853, 0.3246, 0.4278, 0.6078, 0.9227, 1.4530, 2.3505", \
-          "0.1848, 0.3241, 0.4275, 0.6076, 0.9227, 1.4531, 2.3502", \
-          "0.1829, 0.3230, 0.4267, 0.6072, 0.9223, 1.4533, 2.3426", \
-          "0.1841, 0.3211, 0.4252, 0.6063, 0.9232, 1.4533, 2.3495");
+          "0.1198, 0.2730, 0.3818, 0.5732, 0.9116, 1.4957, 2.4622", \
+          "0.1198, 0.2733, 0.3821, 0.5733, 0.9118, 1.4937, 2.4480", \
+          "0.1198, 0.2734, 0.3819, 0.5732, 0.9121, 1.4859, 2.4512", \
+          "0.1198, 0.2737, 0.3822, 0.5733, 0.9120, 1.4861, 2.4466", \
+          "0.1196, 0.2734, 0.3817, 0.5734, 0.9120, 1.4928, 2.4470", \
+          "0.1194, 0.2735, 0.3823, 0.5737, 0.9122, 1.4823, 2.4538", \
+          "0.1371, 0.2822, 0.3874, 0.5756, 0.9112, 1.4853, 2.4678");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.8335, 0.9031, 0.9409, 0.9946, 1.0717, 1.1826, 1.3488", \
-          "0.8558, 0.9252, 0.9630, 1.0166, 1.0936, 1.2047, 1.3709", \
-          "0.8831, 0.9523, 0.9900, 1.0438, 1.1206, 1.2319, 1.3980", \
-          "0.9336, 1.0030, 1.0408, 1.0943, 1.1712, 1.2824, 1.4485", \
-          "1.0134, 1.0827, 1.1203, 1.1741, 1.2509, 1.3620, 1.5282", \
-          "1.1271, 1.1964, 1.2337, 1.2875, 1.3643, 1.4755, 1.6417", \
-          "1.2899, 1.3592, 1.3971, 1.4508, 1.5278, 1.6392, 1.8056");
+          "0.6872, 0.8046, 0.8638, 0.9488, 1.0749, 1.2704, 1.5867", \
+          "0.7086, 0.8255, 0.8848, 0.9698, 1.0958, 1.2913, 1.6077", \
+          "0.7334, 0.8506, 0.9099, 0.9949, 1.1210, 1.3164, 1.6328", \
+          "0.7781, 0.8951, 0.9544, 1.0394, 1.1655, 1.3609, 1.6773", \
+          "0.8445, 0.9616, 1.0209, 1.1059, 1.2319, 1.4273, 1.7437", \
+          "0.9318, 1.0494, 1.1089, 1.1938, 1.3200, 1.5155, 1.8319", \
+          "1.0465, 1.1640, 1.2232, 1.3085, 1.4347, 1.6306, 1.9476");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.1344, 0.1776, 0.2033, 0.2436, 0.3083, 0.4158, 0.5978", \
-          "0.1336, 0.1773, 0.2034, 0.2440, 0.3085, 0.4157, 0.5983", \
-          "0.1336, 0.1776, 0.2034, 0.2439, 0.3085, 0.4157, 0.5973", \
-          "0.1345, 0.1773, 0.2034, 0.2441, 0.3084, 0.4157, 0.5987", \
-          "0.1344, 0.1773, 0.2034, 0.2441, 0.3085, 0.4157, 0.5978", \
-          "0.1341, 0.1776, 0.2036, 0.2439, 0.3084, 0.4158, 0.5980", \
-          "0.1346, 0.1784, 0.2041, 0.2446, 0.3091, 0.4167, 0.5974");
+          "0.0961, 0.1808, 0.2305, 0.3112, 0.4464, 0.6792, 1.0840", \
+          "0.0967, 0.1822, 0.2313, 0.3115, 0.4464, 0.6792, 1.0858", \
+          "0.0967, 0.1822, 0.2313, 0.3114, 0.4462, 0.6792, 1.0857", \
+          "0.0957, 0.1824, 0.2309, 0.3110, 0.4463, 0.6791, 1.0843", \
+          "0.0966, 0.1822, 0.2310, 0.3118, 0.4459, 0.6793, 1.0860", \
+          "0.0970, 0.1825, 0.2319, 0.3112, 0.4466, 0.6795, 1.0856", \
+          "0.0970, 0.1823, 0.2322, 0.3123, 0.4464, 0.6803, 1.0863");
         }
       }
       internal_power () {
@@ -190,23 +189,23 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00064, -0.00054, -0.00063, -0.00063, -0.00073, -0.00062, -0.00063", \
-          "-0.00086, -0.00095, -0.00086, -0.00086, -0.00086, -0.00086, -0.00097", \
-          "-0.00086, -0.00090, -0.00089, -0.00089, -0.00089, -0.00089, -0.00093", \
-          "-0.00078, -0.00081, -0.00081, -0.00081, -0.00081, -0.00078, -0.00081", \
-          "-0.00042, -0.00043, -0.00043, -0.00042, -0.00043, -0.00043, -0.00043", \
-          "0.00062, 0.00061, 0.00061, 0.00061, 0.00061, 0.00061, 0.00061", \
-          "0.00313, 0.00311, 0.00312, 0.00312, 0.00312, 0.00313, 0.00312");
+          "-0.00148, -0.00153, -0.00148, -0.00156, -0.00142, -0.00148, -0.00148", \
+          "-0.00166, -0.00178, -0.00178, -0.00194, -0.00178, -0.00178, -0.00163", \
+          "-0.00183, -0.00183, -0.00183, -0.00183, -0.00184, -0.00183, -0.00183", \
+          "-0.00172, -0.00172, -0.00172, -0.00172, -0.00175, -0.00175, -0.00172", \
+          "-0.00122, -0.00122, -0.00122, -0.00122, -0.00122, -0.00122, -0.00122", \
+          "0.00013, 0.00014, 0.00013, 0.00013, 0.00013, 0.00013, 0.00013", \
+          "0.00341, 0.00342, 0.00341, 0.00342, 0.00341, 0.00342, 0.00341");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.01411, 0.01413, 0.01411, 0.01411, 0.01413, 0.01411, 0.01413", \
-          "0.01392, 0.01392, 0.01392, 0.01392, 0.01392, 0.01385, 0.01385", \
-          "0.01387, 0.01399, 0.01387, 0.01400, 0.01401, 0.01393, 0.01394", \
-          "0.01410, 0.01410, 0.01405, 0.01410, 0.01407, 0.01412, 0.01405", \
-          "0.01457, 0.01454, 0.01455, 0.01457, 0.01458, 0.01455, 0.01457", \
-          "0.01573, 0.01571, 0.01572, 0.01571, 0.01572, 0.01570, 0.01571", \
-          "0.01831, 0.01831, 0.01831, 0.01832, 0.01832, 0.01831, 0.01832");
+          "0.02078, 0.02083, 0.02081, 0.02079, 0.02079, 0.02084, 0.02079", \
+          "0.02062, 0.02061, 0.02061, 0.02062, 0.02062, 0.02061, 0.02061", \
+          "0.02064, 0.02064, 0.02064, 0.02064, 0.02063, 0.02064, 0.02064", \
+          "0.02085, 0.02085, 0.02085, 0.02085, 0.02086, 0.02091, 0.02092", \
+          "0.02148, 0.02148, 0.02148, 0.02148, 0.02152, 0.02145, 0.02148", \
+          "0.02302, 0.02303, 0.02305, 0.02304, 0.02304, 0.02303, 0.02304", \
+          "0.02657, 0.02656, 0.02656, 0.02656, 0.02656, 0.02657, 0.02657");
         }
       }
       internal_power () {
@@ -214,23 +213,23 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.27069, 0.26361, 0.26108, 0.25846, 0.25625, 0.25461, 0.25397", \
-          "0.26790, 0.26090, 0.25840, 0.25584, 0.25360, 0.25210, 0.25153", \
-          "0.26646, 0.25947, 0.25701, 0.25449, 0.25225, 0.25080, 0.25026", \
-          "0.26782, 0.26085, 0.25849, 0.25586, 0.25361, 0.25226, 0.25162", \
-          "0.27840, 0.27149, 0.26908, 0.26662, 0.26413, 0.26246, 0.26166", \
-          "0.31335, 0.30676, 0.30429, 0.30149, 0.29871, 0.29612, 0.29437", \
-          "0.39981, 0.39256, 0.38949, 0.38580, 0.38153, 0.37684, 0.37247");
+          "0.28362, 0.27247, 0.26944, 0.26731, 0.26543, 0.26439, 0.26604", \
+          "0.28328, 0.27178, 0.26918, 0.26702, 0.26523, 0.26412, 0.26433", \
+          "0.28416, 0.27262, 0.27002, 0.26777, 0.26610, 0.26496, 0.26604", \
+          "0.28843, 0.27684, 0.27424, 0.27197, 0.27053, 0.26919, 0.26960", \
+          "0.30403, 0.29252, 0.28980, 0.28746, 0.28552, 0.28417, 0.28481", \
+          "0.35135, 0.33976, 0.33645, 0.33306, 0.33050, 0.32837, 0.32829", \
+          "0.46758, 0.45206, 0.44759, 0.44252, 0.43726, 0.43231, 0.42913");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.29097, 0.28230, 0.27872, 0.27507, 0.27178, 0.26898, 0.26674", \
-          "0.28692, 0.27806, 0.27456, 0.27089, 0.26760, 0.26476, 0.26245", \
-          "0.28502, 0.27612, 0.27263, 0.26902, 0.26563, 0.26292, 0.26058", \
-          "0.28425, 0.27525, 0.27168, 0.26802, 0.26468, 0.26186, 0.25978", \
-          "0.28531, 0.27628, 0.27272, 0.26903, 0.26569, 0.26291, 0.26062", \
-          "0.28806, 0.27896, 0.27538, 0.27160, 0.26824, 0.26543, 0.26316", \
-          "0.29394, 0.28481, 0.28123, 0.27747, 0.27409, 0.27133, 0.26904");
+          "0.28894, 0.27961, 0.27748, 0.27568, 0.27409, 0.27286, 0.27160", \
+          "0.28197, 0.27241, 0.27032, 0.26854, 0.26699, 0.26566, 0.26451", \
+          "0.27898, 0.26936, 0.26727, 0.26549, 0.26386, 0.26249, 0.26144", \
+          "0.27752, 0.26788, 0.26580, 0.26398, 0.26233, 0.26111, 0.26003", \
+          "0.27792, 0.26825, 0.26620, 0.26432, 0.26266, 0.26135, 0.26030", \
+          "0.27966, 0.26983, 0.26767, 0.26567, 0.26412, 0.26274, 0.26160", \
+          "0.28497, 0.27517, 0.27299, 0.27112, 0.26947, 0.26813, 0.26703");
         }
       }
       timing () {
@@ -239,43 +238,43 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.1386, 0.2639, 0.3478, 0.4849, 0.7133, 1.0929, 1.7284", \
-          "0.1461, 0.2693, 0.3536, 0.4920, 0.7216, 1.1031, 1.7421", \
-          "0.1633, 0.2820, 0.3646, 0.5016, 0.7306, 1.1112, 1.7519", \
-          "0.2015, 0.3206, 0.4000, 0.5329, 0.7581, 1.1358, 1.7700", \
-          "0.2824, 0.4075, 0.4892, 0.6179, 0.8350, 1.2033, 1.8252", \
-          "0.4346, 0.5771, 0.6631, 0.7987, 1.0181, 1.3736, 1.9781", \
-          "0.7114, 0.8909, 0.9927, 1.1443, 1.3765, 1.7450, 2.3376");
+          "0.7170, 0.8729, 0.9597, 1.1006, 1.3383, 1.7376, 2.4098", \
+          "0.7356, 0.8914, 0.9782, 1.1191, 1.3567, 1.7560, 2.4283", \
+          "0.7600, 0.9158, 1.0027, 1.1436, 1.3812, 1.7807, 2.4528", \
+          "0.8146, 0.9703, 1.0571, 1.1979, 1.4356, 1.8349, 2.5070", \
+          "0.9184, 1.0744, 1.1612, 1.3018, 1.5394, 1.9385, 2.6105", \
+          "1.0976, 1.2546, 1.3414, 1.4819, 1.7188, 2.1179, 2.7890", \
+          "1.4026, 1.5605, 1.6473, 1.7872, 2.0236, 2.4220, 3.0917");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.1327, 0.2980, 0.4139, 0.6054, 0.9251, 1.4591, 2.3484", \
-          "0.1317, 0.2983, 0.4134, 0.6051, 0.9234, 1.4589, 2.3496", \
-          "0.1389, 0.2979, 0.4134, 0.6053, 0.9237, 1.4589, 2.3506", \
-          "0.1575, 0.3080, 0.4183, 0.6048, 0.9238, 1.4583, 2.3507", \
-          "0.1896, 0.3374, 0.4414, 0.6206, 0.9322, 1.4566, 2.3506", \
-          "0.2593, 0.4040, 0.5053, 0.6741, 0.9677, 1.4777, 2.3536", \
-          "0.3877, 0.5393, 0.6426, 0.8097, 1.0931, 1.5667, 2.4075");
+          "0.1246, 0.2771, 0.3840, 0.5742, 0.9116, 1.4842, 2.4566", \
+          "0.1244, 0.2761, 0.3841, 0.5742, 0.9127, 1.4891, 2.4570", \
+          "0.1253, 0.2763, 0.3841, 0.5741, 0.9130, 1.4915, 2.4545", \
+          "0.1246, 0.2770, 0.3842, 0.5741, 0.9114, 1.4968, 2.4470", \
+          "0.1257, 0.2774, 0.3843, 0.5741, 0.9111, 1.4977, 2.4447", \
+          "0.1283, 0.2792, 0.3856, 0.5750, 0.9123, 1.4829, 2.4575", \
+          "0.1316, 0.2817, 0.3873, 0.5752, 0.9110, 1.4901, 2.4665");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.0397, 0.0699, 0.0902, 0.1233, 0.1783, 0.2695, 0.4211", \
-          "0.0556, 0.0889, 0.1090, 0.1420, 0.1969, 0.2879, 0.4395", \
-          "0.0599, 0.1039, 0.1278, 0.1617, 0.2163, 0.3072, 0.4584", \
-          "0.0565, 0.1154, 0.1475, 0.1926, 0.2557, 0.3467, 0.4975", \
-          "0.0315, 0.1115, 0.1550, 0.2164, 0.3018, 0.4185, 0.5777", \
-          "-0.0421, 0.0651, 0.1240, 0.2083, 0.3253, 0.4846, 0.6991", \
-          "-0.2202, -0.0786, 0.0005, 0.1148, 0.2751, 0.4937, 0.7885");
+          "0.7214, 0.8403, 0.9003, 0.9858, 1.1120, 1.3073, 1.6235", \
+          "0.7432, 0.8621, 0.9221, 1.0076, 1.1338, 1.3290, 1.6453", \
+          "0.7694, 0.8885, 0.9484, 1.0339, 1.1601, 1.3553, 1.6716", \
+          "0.8279, 0.9467, 1.0065, 1.0921, 1.2183, 1.4135, 1.7298", \
+          "0.9363, 1.0554, 1.1153, 1.2009, 1.3271, 1.5224, 1.8386", \
+          "1.1262, 1.2448, 1.3049, 1.3905, 1.5168, 1.7121, 2.0283", \
+          "1.4363, 1.5550, 1.6150, 1.7007, 1.8273, 2.0226, 2.3388");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0348, 0.0728, 0.0989, 0.1421, 0.2144, 0.3350, 0.5356", \
-          "0.0507, 0.0791, 0.1019, 0.1424, 0.2144, 0.3347, 0.5355", \
-          "0.0701, 0.0996, 0.1182, 0.1531, 0.2178, 0.3346, 0.5356", \
-          "0.1033, 0.1399, 0.1614, 0.1933, 0.2466, 0.3485, 0.5366", \
-          "0.1608, 0.2098, 0.2363, 0.2747, 0.3329, 0.4195, 0.5785", \
-          "0.2608, 0.3278, 0.3633, 0.4139, 0.4858, 0.5874, 0.7388", \
-          "0.4365, 0.5364, 0.5859, 0.6572, 0.7516, 0.8807, 1.0636");
+          "0.1032, 0.1883, 0.2384, 0.3168, 0.4517, 0.6831, 1.0931", \
+          "0.1033, 0.1884, 0.2376, 0.3165, 0.4517, 0.6835, 1.0932", \
+          "0.1035, 0.1882, 0.2378, 0.3164, 0.4511, 0.6835, 1.0930", \
+          "0.1029, 0.1884, 0.2376, 0.3169, 0.4519, 0.6834, 1.0930", \
+          "0.1032, 0.1883, 0.2381, 0.3171, 0.4511, 0.6837, 1.0929", \
+          "0.1034, 0.1881, 0.2371, 0.3169, 0.4514, 0.6832, 1.0927", \
+          "0.1048, 0.1896, 0.2389, 0.3166, 0.4507, 0.6836, 1.0921");
         }
       }
       internal_power () {
@@ -283,23 +282,23 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00001, -0.00000, -0.00000, -0.00000, -0.00000, 0.00001, 0.00000", \
-          "-0.00000, 0.00000, 0.00000, 0.00000, 0.00000, 0.00000, 0.00000", \
-          "-0.00000, -0.00000, -0.00000, -0.00000, 0.00000, -0.00000, 0.00000", \
-          "0.00000, 0.00000, -0.00000, -0.00000, 0.00000, 0.00000, 0.00000", \
-          "0.00021, 0.00000, 0.00000, 0.00000, 0.00000, -0.00000, 0.00000", \
-          "0.00021, 0.00020, 0.00020, 0.00019, 0.00018, 0.00017, 0.00015", \
-          "0.00020, 0.00020, 0.00020, 0.00020, 0.00020, 0.00019, 0.00017");
+          "-0.00208, -0.00207, -0.00207, -0.00209, -0.00206, -0.00205, -0.00209", \
+          "-0.00205, -0.00205, -0.00205, -0.00208, -0.00205, -0.00207, -0.00203", \
+          "-0.00205, -0.00205, -0.00205, -0.00208, -0.00203, -0.00205, -0.00203", \
+          "-0.00205, -0.00205, -0.00205, -0.00205, -0.00205, -0.00205, -0.00205", \
+          "-0.00205, -0.00205, -0.00204, -0.00205, -0.00205, -0.00205, -0.00205", \
+          "-0.00205, -0.00205, -0.00205, -0.00206, -0.00205, -0.00205, -0.00205", \
+          "-0.00205, -0.00205, -0.00205, -0.00205, -0.00205, -0.00205, -0.00205");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "-0.00001, -0.00000, -0.00000, -0.00000, -0.00000, 0.00001, 0.00000", \
-          "-0.00000, 0.00000, 0.00000, 0.00000, 0.00000, 0.00000, 0.00000", \
-          "-0.00000, -0.00000, -0.00000, -0.00000, 0.00000, -0.00000, 0.00000", \
-          "0.00000, 0.00000, -0.00000, -0.00000, 0.00000, 0.00000, 0.00000", \
-          "-0.00021, 0.00000, 0.00000, 0.00000, 0.00000, -0.00000, 0.00000", \
-          "-0.00020, -0.00020, -0.00020, -0.00019, -0.00018, -0.00016, -0.00015", \
-          "-0.00020, -0.00020, -0.00020, -0.00020, -0.00020, -0.00019, -0.00017");
+          "0.00206, 0.00206, 0.00205, 0.00207, 0.00206, 0.00205, 0.00204", \
+          "0.00205, 0.00206, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205", \
+          "0.00204, 0.00205, 0.00205, 0.00205, 0.00205, 0.00203, 0.00205", \
+          "0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205", \
+          "0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205", \
+          "0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205", \
+          "0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205, 0.00205");
         }
       }
       internal_power () {
@@ -307,23 +306,23 @@ library (apstep_lsupen_1_typ_1p2V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.04601, 0.04760, 0.04820, 0.04854, 0.04879, 0.04940, 0.04925", \
-          "0.04466, 0.04546, 0.04588, 0.04645, 0.04705, 0.04764, 0.04805", \
-          "0.04793, 0.04717, 0.04704, 0.04709, 0.04728, 0.04757, 0.04793", \
-          "0.05879, 0.05530, 0.05394, 0.05250, 0.05122, 0.05020, 0.04957", \
-          "0.16322, 0.07805, 0.07478, 0.07086, 0.06659, 0.06197, 0.05822", \
-          "0.22170, 0.21150, 0.20655, 0.20013, 0.19191, 0.18324, 0.17303", \
-          "0.34314, 0.32785, 0.31959, 0.30956, 0.29551, 0.27791, 0.25795");
+          "0.44348, 0.43053, 0.42712, 0.42376, 0.42129, 0.41895, 0.41602", \
+          "0.44249, 0.42948, 0.42610, 0.42258, 0.42009, 0.41766, 0.41495", \
+          "0.44289, 0.42984, 0.42650, 0.42322, 0.42071, 0.41814, 0.41513", \
+          "0.44570, 0.43268, 0.42933, 0.42608, 0.42325, 0.42097, 0.41763", \
+          "0.45625, 0.44311, 0.44005, 0.43639, 0.43354, 0.43111, 0.42756", \
+          "0.48289, 0.46891, 0.46550, 0.46180, 0.45886, 0.45631, 0.45300", \
+          "0.53464, 0.52013, 0.51632, 0.51252, 0.50908, 0.50628, 0.50238");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.04601, 0.04760, 0.04820, 0.04854, 0.04879, 0.04940, 0.04925", \
-          "0.04466, 0.04546, 0.04588, 0.04645, 0.04705, 0.04764, 0.04805", \
-          "0.04793, 0.04717, 0.04704, 0.04709, 0.04728, 0.04757, 0.04793", \
-          "0.05879, 0.05530, 0.05394, 0.05250, 0.05122, 0.05020, 0.04957", \
-          "0.00717, 0.07805, 0.07478, 0.07086, 0.06659, 0.06197, 0.05822", \
-          "0.06445, 0.05086, 0.04397, 0.03513, 0.02452, 0.01307, 0.00177", \
-          "0.18461, 0.16510, 0.15442, 0.13997, 0.12156, 0.09998, 0.07611");
+          "0.33144, 0.31962, 0.31665, 0.31395, 0.31113, 0.30839, 0.30604", \
+          "0.33311, 0.32113, 0.31847, 0.31555, 0.31276, 0.31008, 0.30781", \
+          "0.33824, 0.32642, 0.32360, 0.32080, 0.31802, 0.31527, 0.31304", \
+          "0.35406, 0.34220, 0.33937, 0.33663, 0.33389, 0.33121, 0.32889", \
+          "0.38924, 0.37737, 0.37444, 0.37193, 0.36926, 0.36668, 0.36428", \
+          "0.46063, 0.44867, 0.44586, 0.44334, 0.44083, 0.43832, 0.43592", \
+          "0.59695, 0.58461, 0.58173, 0.57924, 0.57696, 0.57463, 0.57238");
         }
       }
     }

@@ -3,8 +3,7 @@
    Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
    `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply;
    table indices the kit's (sg13g2_stdcell_typ_1p50V_25C), loads capped at max_capacitance.
-   Internal energy per edge; where one edge returned energy (the input's swing coupled into the supply), both edges
-   carry the cycle's mean per pg pin: ISO->X 34 table points. */
+   Internal energy per edge; every edge as measured. */
 library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -39,62 +38,62 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.00986, 0.01602, 0.02622, 0.0433, 0.07176, 0.1192");
+    index_2 ("0.001, 0.01388, 0.02285, 0.03768, 0.06252, 0.10391, 0.1729");
   }
   power_lut_template (apstep_power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.00986, 0.01602, 0.02622, 0.0433, 0.07176, 0.1192");
+    index_2 ("0.001, 0.01388, 0.02285, 0.03768, 0.06252, 0.10391, 0.1729");
   }
   cell (apstep_lsupen_1) {
-    area : 101.606;
+    area : 116.122;
     dont_touch : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.65);
     output_voltage_range (3.00, 3.60);
     is_isolation_cell : true;
-    cell_leakage_power : 96.1;
+    cell_leakage_power : 124.0;
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : VDD;
-      value : 47.9;
+      value : 70.5;
     }
     leakage_power () {
       when : "!A & !ISO";
       related_pg_pin : IOVDD;
-      value : 2.2;
+      value : 2.5;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : VDD;
-      value : 47.9;
+      value : 70.5;
     }
     leakage_power () {
       when : "!A & ISO";
       related_pg_pin : IOVDD;
-      value : 0.5;
+      value : 1.9;
     }
     leakage_power () {
       when : "A & !ISO";
       related_pg_pin : VDD;
-      value : 141.6;
+      value : 173.0;
     }
     leakage_power () {
       when : "A & !ISO";
+      related_pg_pin : IOVDD;
+      value : 2.4;
+    }
+    leakage_power () {
+      when : "A & ISO";
+      related_pg_pin : VDD;
+      value : 173.0;
+    }
+    leakage_power () {
+      when : "A & ISO";
       related_pg_pin : IOVDD;
       value : 2.1;
-    }
-    leakage_power () {
-      when : "A & ISO";
-      related_pg_pin : VDD;
-      value : 141.6;
-    }
-    leakage_power () {
-      when : "A & ISO";
-      related_pg_pin : IOVDD;
-      value : 0.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -116,9 +115,9 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
       input_signal_level : VDD;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.00949;
-      rise_capacitance : 0.00946;
-      fall_capacitance : 0.00951;
+      capacitance : 0.01437;
+      rise_capacitance : 0.01429;
+      fall_capacitance : 0.01445;
       max_transition : 2.5074;
     }
     pin (ISO) {
@@ -128,9 +127,9 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
       input_signal_level : IOVDD;
       level_shifter_enable_pin : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.01080;
-      rise_capacitance : 0.01080;
-      fall_capacitance : 0.01079;
+      capacitance : 0.00633;
+      rise_capacitance : 0.00633;
+      fall_capacitance : 0.00634;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -139,50 +138,50 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
       related_power_pin : IOVDD;
       related_ground_pin : VSS;
       power_down_function : "!IOVDD + VSS";
-      max_capacitance : 0.1192;
+      max_capacitance : 0.1729;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.2804, 0.4024, 0.4859, 0.6235, 0.8538, 1.2358, 1.8698", \
-          "0.3158, 0.4373, 0.5210, 0.6586, 0.8888, 1.2706, 1.9048", \
-          "0.3532, 0.4746, 0.5581, 0.6953, 0.9254, 1.3072, 1.9414", \
-          "0.4332, 0.5537, 0.6361, 0.7724, 1.0015, 1.3828, 2.0179", \
-          "0.5963, 0.7128, 0.7934, 0.9272, 1.1536, 1.5327, 2.1665", \
-          "0.8849, 0.9994, 1.0772, 1.2077, 1.4298, 1.8042, 2.4322", \
-          "1.3824, 1.4983, 1.5738, 1.7005, 1.9179, 2.2862, 2.9076");
+          "0.2174, 0.3560, 0.4473, 0.5941, 0.8382, 1.2434, 1.9215", \
+          "0.2514, 0.3899, 0.4810, 0.6279, 0.8720, 1.2772, 1.9547", \
+          "0.2881, 0.4263, 0.5172, 0.6640, 0.9081, 1.3134, 1.9908", \
+          "0.3666, 0.5034, 0.5936, 0.7401, 0.9840, 1.3892, 2.0672", \
+          "0.5237, 0.6583, 0.7469, 0.8917, 1.1343, 1.5388, 2.2158", \
+          "0.7928, 0.9331, 1.0197, 1.1620, 1.4017, 1.8039, 2.4795", \
+          "1.2604, 1.4113, 1.4963, 1.6353, 1.8711, 2.2688, 2.9396");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.1411, 0.2993, 0.4127, 0.6018, 0.9195, 1.4529, 2.3462", \
-          "0.1413, 0.2991, 0.4125, 0.6016, 0.9205, 1.4593, 2.3437", \
-          "0.1411, 0.2990, 0.4124, 0.6016, 0.9205, 1.4581, 2.3465", \
-          "0.1411, 0.2989, 0.4122, 0.6017, 0.9213, 1.4566, 2.3493", \
-          "0.1432, 0.2991, 0.4123, 0.6015, 0.9198, 1.4563, 2.3515", \
-          "0.1586, 0.3044, 0.4145, 0.6021, 0.9213, 1.4607, 2.3452", \
-          "0.1782, 0.3159, 0.4213, 0.6043, 0.9227, 1.4610, 2.3478");
+          "0.0762, 0.2452, 0.3664, 0.5684, 0.9110, 1.4891, 2.4538", \
+          "0.0759, 0.2451, 0.3664, 0.5683, 0.9122, 1.4919, 2.4500", \
+          "0.0758, 0.2446, 0.3662, 0.5685, 0.9118, 1.5036, 2.4518", \
+          "0.0757, 0.2452, 0.3658, 0.5682, 0.9114, 1.5030, 2.4426", \
+          "0.0826, 0.2455, 0.3662, 0.5683, 0.9103, 1.5003, 2.4467", \
+          "0.1005, 0.2548, 0.3707, 0.5696, 0.9124, 1.4912, 2.4535", \
+          "0.1267, 0.2733, 0.3819, 0.5739, 0.9143, 1.4904, 2.4532");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.6675, 0.7370, 0.7747, 0.8284, 0.9054, 1.0164, 1.1827", \
-          "0.6807, 0.7500, 0.7877, 0.8414, 0.9183, 1.0294, 1.1957", \
-          "0.6998, 0.7691, 0.8068, 0.8606, 0.9374, 1.0484, 1.2147", \
-          "0.7319, 0.8011, 0.8386, 0.8924, 0.9692, 1.0802, 1.2464", \
-          "0.7798, 0.8491, 0.8870, 0.9404, 1.0174, 1.1284, 1.2947", \
-          "0.8502, 0.9196, 0.9577, 1.0116, 1.0889, 1.2002, 1.3666", \
-          "0.9651, 1.0344, 1.0722, 1.1263, 1.2033, 1.3147, 1.4813");
+          "0.5525, 0.6694, 0.7289, 0.8139, 0.9401, 1.1358, 1.4528", \
+          "0.5670, 0.6838, 0.7432, 0.8283, 0.9544, 1.1501, 1.4671", \
+          "0.5826, 0.6996, 0.7590, 0.8440, 0.9702, 1.1659, 1.4828", \
+          "0.6048, 0.7220, 0.7815, 0.8663, 0.9925, 1.1882, 1.5051", \
+          "0.6340, 0.7510, 0.8102, 0.8952, 1.0213, 1.2171, 1.5339", \
+          "0.6731, 0.7907, 0.8503, 0.9357, 1.0625, 1.2587, 1.5758", \
+          "0.7318, 0.8493, 0.9088, 0.9941, 1.1206, 1.3169, 1.6346");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.1331, 0.1770, 0.2027, 0.2434, 0.3080, 0.4151, 0.5981", \
-          "0.1330, 0.1770, 0.2028, 0.2435, 0.3080, 0.4155, 0.5981", \
-          "0.1337, 0.1765, 0.2028, 0.2435, 0.3081, 0.4155, 0.5968", \
-          "0.1336, 0.1766, 0.2029, 0.2431, 0.3083, 0.4155, 0.5982", \
-          "0.1337, 0.1771, 0.2030, 0.2435, 0.3082, 0.4155, 0.5971", \
-          "0.1344, 0.1784, 0.2045, 0.2447, 0.3096, 0.4159, 0.5987", \
-          "0.1340, 0.1780, 0.2038, 0.2445, 0.3089, 0.4168, 0.5994");
+          "0.0959, 0.1814, 0.2304, 0.3106, 0.4467, 0.6793, 1.0880", \
+          "0.0959, 0.1812, 0.2303, 0.3118, 0.4467, 0.6795, 1.0880", \
+          "0.0955, 0.1814, 0.2306, 0.3105, 0.4458, 0.6802, 1.0877", \
+          "0.0960, 0.1814, 0.2308, 0.3117, 0.4468, 0.6802, 1.0879", \
+          "0.0955, 0.1813, 0.2306, 0.3120, 0.4468, 0.6802, 1.0875", \
+          "0.0966, 0.1819, 0.2328, 0.3117, 0.4483, 0.6814, 1.0877", \
+          "0.0969, 0.1827, 0.2318, 0.3132, 0.4482, 0.6811, 1.0876");
         }
       }
       internal_power () {
@@ -190,23 +189,23 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "-0.00105, -0.00097, -0.00104, -0.00102, -0.00125, -0.00105, -0.00073", \
-          "-0.00101, -0.00116, -0.00105, -0.00116, -0.00104, -0.00116, -0.00116", \
-          "-0.00079, -0.00070, -0.00079, -0.00079, -0.00072, -0.00073, -0.00078", \
-          "0.00039, 0.00042, 0.00039, 0.00039, 0.00033, 0.00039, 0.00039", \
-          "0.00342, 0.00341, 0.00342, 0.00341, 0.00341, 0.00341, 0.00341", \
-          "0.01032, 0.01033, 0.01033, 0.01033, 0.01032, 0.01031, 0.01031", \
-          "0.02517, 0.02519, 0.02517, 0.02518, 0.02516, 0.02518, 0.02515");
+          "-0.00224, -0.00222, -0.00223, -0.00229, -0.00221, -0.00225, -0.00227", \
+          "-0.00263, -0.00227, -0.00244, -0.00243, -0.00243, -0.00264, -0.00223", \
+          "-0.00185, -0.00196, -0.00196, -0.00204, -0.00196, -0.00203, -0.00184", \
+          "-0.00048, -0.00043, -0.00042, -0.00047, -0.00044, -0.00035, -0.00042", \
+          "0.00351, 0.00350, 0.00350, 0.00351, 0.00352, 0.00350, 0.00351", \
+          "0.01263, 0.01261, 0.01261, 0.01262, 0.01262, 0.01262, 0.01262", \
+          "0.03236, 0.03237, 0.03236, 0.03236, 0.03236, 0.03238, 0.03237");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.02162, 0.02162, 0.02162, 0.02161, 0.02162, 0.02161, 0.02163", \
-          "0.02172, 0.02180, 0.02172, 0.02172, 0.02172, 0.02174, 0.02165", \
-          "0.02230, 0.02223, 0.02230, 0.02230, 0.02230, 0.02229, 0.02229", \
-          "0.02367, 0.02373, 0.02373, 0.02373, 0.02373, 0.02379, 0.02361", \
-          "0.02694, 0.02701, 0.02707, 0.02701, 0.02697, 0.02701, 0.02698", \
-          "0.03415, 0.03415, 0.03414, 0.03413, 0.03413, 0.03413, 0.03413", \
-          "0.04910, 0.04911, 0.04910, 0.04911, 0.04910, 0.04911, 0.04910");
+          "0.03171, 0.03173, 0.03172, 0.03174, 0.03171, 0.03174, 0.03171", \
+          "0.03191, 0.03191, 0.03191, 0.03191, 0.03191, 0.03191, 0.03191", \
+          "0.03266, 0.03266, 0.03267, 0.03267, 0.03262, 0.03267, 0.03267", \
+          "0.03459, 0.03458, 0.03459, 0.03459, 0.03464, 0.03465, 0.03458", \
+          "0.03904, 0.03900, 0.03900, 0.03903, 0.03900, 0.03900, 0.03900", \
+          "0.04855, 0.04855, 0.04859, 0.04860, 0.04858, 0.04858, 0.04859", \
+          "0.06870, 0.06870, 0.06872, 0.06870, 0.06870, 0.06872, 0.06871");
         }
       }
       internal_power () {
@@ -214,23 +213,23 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.20520, 0.20546, 0.20603, 0.20722, 0.20894, 0.21061, 0.21232", \
-          "0.20413, 0.20422, 0.20471, 0.20601, 0.20744, 0.20942, 0.21097", \
-          "0.20530, 0.20533, 0.20596, 0.20701, 0.20832, 0.21021, 0.21185", \
-          "0.21266, 0.21231, 0.21262, 0.21323, 0.21400, 0.21615, 0.21744", \
-          "0.23577, 0.23390, 0.23338, 0.23298, 0.23300, 0.23354, 0.23457", \
-          "0.28163, 0.27755, 0.27584, 0.27406, 0.27236, 0.27109, 0.27051", \
-          "0.36103, 0.35455, 0.35187, 0.34859, 0.34494, 0.34118, 0.33779");
+          "0.22442, 0.22299, 0.22359, 0.22410, 0.22490, 0.22522, 0.22630", \
+          "0.22443, 0.22267, 0.22345, 0.22400, 0.22462, 0.22522, 0.22713", \
+          "0.22617, 0.22478, 0.22505, 0.22554, 0.22621, 0.22702, 0.22889", \
+          "0.23487, 0.23287, 0.23284, 0.23309, 0.23359, 0.23439, 0.23585", \
+          "0.26247, 0.25806, 0.25711, 0.25645, 0.25614, 0.25630, 0.25803", \
+          "0.31829, 0.31010, 0.30780, 0.30553, 0.30368, 0.30243, 0.30291", \
+          "0.41992, 0.40649, 0.40257, 0.39826, 0.39387, 0.39011, 0.38456");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.27004, 0.26140, 0.25797, 0.25429, 0.25099, 0.24819, 0.24591", \
-          "0.26394, 0.25527, 0.25170, 0.24802, 0.24468, 0.24189, 0.23953", \
-          "0.26246, 0.25367, 0.25009, 0.24640, 0.24303, 0.24026, 0.23799", \
-          "0.26181, 0.25289, 0.24935, 0.24561, 0.24226, 0.23946, 0.23728", \
-          "0.26131, 0.25242, 0.24889, 0.24516, 0.24180, 0.23906, 0.23683", \
-          "0.26178, 0.25282, 0.24922, 0.24544, 0.24203, 0.23926, 0.23700", \
-          "0.26517, 0.25617, 0.25258, 0.24885, 0.24548, 0.24272, 0.24048");
+          "0.26900, 0.25971, 0.25775, 0.25608, 0.25454, 0.25316, 0.25199", \
+          "0.26061, 0.25126, 0.24921, 0.24745, 0.24587, 0.24451, 0.24342", \
+          "0.25796, 0.24849, 0.24651, 0.24473, 0.24315, 0.24175, 0.24068", \
+          "0.25466, 0.24525, 0.24322, 0.24140, 0.23982, 0.23847, 0.23738", \
+          "0.25001, 0.24041, 0.23830, 0.23649, 0.23479, 0.23344, 0.23235", \
+          "0.24839, 0.23872, 0.23659, 0.23464, 0.23303, 0.23168, 0.23059", \
+          "0.25356, 0.24390, 0.24169, 0.23979, 0.23813, 0.23680, 0.23572");
         }
       }
       timing () {
@@ -239,43 +238,43 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
         timing_type : combinational;
         cell_rise (apstep_delay_7x7) {
           values ( \
-          "0.1385, 0.2634, 0.3472, 0.4843, 0.7126, 1.0919, 1.7279", \
-          "0.1461, 0.2687, 0.3530, 0.4913, 0.7212, 1.1029, 1.7399", \
-          "0.1632, 0.2815, 0.3641, 0.5009, 0.7300, 1.1111, 1.7479", \
-          "0.2014, 0.3202, 0.3996, 0.5326, 0.7574, 1.1350, 1.7718", \
-          "0.2824, 0.4072, 0.4889, 0.6173, 0.8345, 1.2028, 1.8279", \
-          "0.4345, 0.5768, 0.6627, 0.7981, 1.0176, 1.3730, 1.9780", \
-          "0.7114, 0.8909, 0.9926, 1.1441, 1.3762, 1.7447, 2.3369");
+          "0.4752, 0.6125, 0.7020, 0.8476, 1.0905, 1.4947, 2.1680", \
+          "0.4937, 0.6309, 0.7204, 0.8661, 1.1089, 1.5130, 2.1875", \
+          "0.5182, 0.6555, 0.7449, 0.8906, 1.1335, 1.5376, 2.2124", \
+          "0.5729, 0.7102, 0.7996, 0.9453, 1.1882, 1.5924, 2.2668", \
+          "0.6771, 0.8143, 0.9037, 1.0492, 1.2920, 1.6962, 2.3708", \
+          "0.8526, 0.9902, 1.0792, 1.2246, 1.4674, 1.8715, 2.5456", \
+          "1.1533, 1.2920, 1.3809, 1.5255, 1.7677, 2.1716, 2.8455");
         }
         rise_transition (apstep_delay_7x7) {
           values ( \
-          "0.1316, 0.2973, 0.4135, 0.6053, 0.9236, 1.4582, 2.3429", \
-          "0.1313, 0.2973, 0.4130, 0.6046, 0.9237, 1.4592, 2.3491", \
-          "0.1384, 0.2966, 0.4118, 0.6034, 0.9238, 1.4538, 2.3425", \
-          "0.1573, 0.3077, 0.4173, 0.6036, 0.9249, 1.4597, 2.3497", \
-          "0.1896, 0.3370, 0.4404, 0.6203, 0.9307, 1.4592, 2.3517", \
-          "0.2591, 0.4012, 0.5055, 0.6733, 0.9667, 1.4761, 2.3529", \
-          "0.3859, 0.5417, 0.6404, 0.8073, 1.0921, 1.5660, 2.4017");
+          "0.0806, 0.2453, 0.3660, 0.5677, 0.9114, 1.4918, 2.4513", \
+          "0.0804, 0.2457, 0.3660, 0.5678, 0.9113, 1.4862, 2.4598", \
+          "0.0805, 0.2456, 0.3657, 0.5679, 0.9112, 1.4870, 2.4620", \
+          "0.0806, 0.2454, 0.3657, 0.5677, 0.9113, 1.4935, 2.4580", \
+          "0.0814, 0.2459, 0.3656, 0.5679, 0.9114, 1.4893, 2.4623", \
+          "0.0830, 0.2464, 0.3660, 0.5677, 0.9110, 1.4896, 2.4465", \
+          "0.0858, 0.2492, 0.3664, 0.5673, 0.9085, 1.4840, 2.4637");
         }
         cell_fall (apstep_delay_7x7) {
           values ( \
-          "0.0398, 0.0701, 0.0904, 0.1235, 0.1785, 0.2696, 0.4211", \
-          "0.0558, 0.0891, 0.1091, 0.1421, 0.1970, 0.2881, 0.4395", \
-          "0.0601, 0.1041, 0.1280, 0.1618, 0.2164, 0.3072, 0.4584", \
-          "0.0567, 0.1156, 0.1477, 0.1928, 0.2558, 0.3468, 0.4976", \
-          "0.0315, 0.1115, 0.1553, 0.2167, 0.3018, 0.4186, 0.5777", \
-          "-0.0418, 0.0651, 0.1245, 0.2082, 0.3254, 0.4846, 0.6991", \
-          "-0.2197, -0.0794, 0.0001, 0.1145, 0.2746, 0.4937, 0.7884");
+          "0.7647, 0.8838, 0.9439, 1.0297, 1.1563, 1.3520, 1.6689", \
+          "0.7864, 0.9056, 0.9658, 1.0514, 1.1780, 1.3737, 1.6905", \
+          "0.8125, 0.9315, 0.9918, 1.0775, 1.2041, 1.3998, 1.7166", \
+          "0.8707, 0.9900, 1.0502, 1.1358, 1.2624, 1.4581, 1.7748", \
+          "0.9796, 1.0986, 1.1589, 1.2446, 1.3713, 1.5669, 1.8835", \
+          "1.1697, 1.2887, 1.3489, 1.4348, 1.5614, 1.7573, 2.0740", \
+          "1.4824, 1.6016, 1.6616, 1.7477, 1.8745, 2.0703, 2.3871");
         }
         fall_transition (apstep_delay_7x7) {
           values ( \
-          "0.0351, 0.0729, 0.0991, 0.1422, 0.2144, 0.3349, 0.5356", \
-          "0.0508, 0.0791, 0.1019, 0.1424, 0.2143, 0.3349, 0.5356", \
-          "0.0699, 0.0995, 0.1182, 0.1531, 0.2178, 0.3346, 0.5354", \
-          "0.1033, 0.1402, 0.1616, 0.1932, 0.2466, 0.3485, 0.5364", \
-          "0.1602, 0.2081, 0.2358, 0.2745, 0.3328, 0.4193, 0.5789", \
-          "0.2607, 0.3273, 0.3631, 0.4149, 0.4857, 0.5872, 0.7383", \
-          "0.4384, 0.5382, 0.5893, 0.6576, 0.7525, 0.8804, 1.0638");
+          "0.1037, 0.1896, 0.2390, 0.3186, 0.4521, 0.6861, 1.0947", \
+          "0.1041, 0.1896, 0.2390, 0.3186, 0.4531, 0.6856, 1.0904", \
+          "0.1037, 0.1898, 0.2389, 0.3183, 0.4526, 0.6863, 1.0950", \
+          "0.1035, 0.1895, 0.2391, 0.3180, 0.4521, 0.6857, 1.0950", \
+          "0.1038, 0.1895, 0.2388, 0.3182, 0.4522, 0.6856, 1.0926", \
+          "0.1041, 0.1889, 0.2386, 0.3183, 0.4527, 0.6863, 1.0947", \
+          "0.1051, 0.1904, 0.2395, 0.3188, 0.4512, 0.6853, 1.0923");
         }
       }
       internal_power () {
@@ -283,23 +282,23 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
         related_pg_pin : VDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.00001, 0.00002, 0.00000, 0.00000, 0.00001, 0.00003, 0.00000", \
-          "0.00000, -0.00000, -0.00000, 0.00000, 0.00000, -0.00000, 0.00000", \
-          "-0.00000, 0.00000, -0.00000, 0.00000, -0.00000, -0.00000, 0.00000", \
-          "-0.00000, -0.00000, -0.00000, -0.00000, -0.00000, -0.00000, 0.00000", \
-          "0.00026, -0.00000, -0.00000, 0.00000, 0.00000, 0.00000, -0.00000", \
-          "0.00026, 0.00025, 0.00025, 0.00024, 0.00023, 0.00021, 0.00019", \
-          "0.00025, 0.00025, 0.00025, 0.00025, 0.00025, 0.00024, 0.00021");
+          "-0.00255, -0.00253, -0.00254, -0.00256, -0.00254, -0.00253, -0.00253", \
+          "-0.00253, -0.00253, -0.00253, -0.00253, -0.00255, -0.00254, -0.00253", \
+          "-0.00253, -0.00253, -0.00254, -0.00253, -0.00254, -0.00254, -0.00254", \
+          "-0.00253, -0.00253, -0.00253, -0.00254, -0.00254, -0.00253, -0.00253", \
+          "-0.00253, -0.00253, -0.00253, -0.00253, -0.00253, -0.00253, -0.00253", \
+          "-0.00253, -0.00253, -0.00253, -0.00253, -0.00253, -0.00253, -0.00253", \
+          "-0.00253, -0.00253, -0.00253, -0.00253, -0.00253, -0.00253, -0.00253");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.00001, 0.00002, 0.00000, 0.00000, 0.00001, 0.00003, 0.00000", \
-          "0.00000, -0.00000, -0.00000, 0.00000, 0.00000, -0.00000, 0.00000", \
-          "-0.00000, 0.00000, -0.00000, 0.00000, -0.00000, -0.00000, 0.00000", \
-          "-0.00000, -0.00000, -0.00000, -0.00000, -0.00000, -0.00000, 0.00000", \
-          "-0.00026, -0.00000, -0.00000, 0.00000, 0.00000, 0.00000, -0.00000", \
-          "-0.00026, -0.00025, -0.00025, -0.00024, -0.00023, -0.00021, -0.00019", \
-          "-0.00025, -0.00025, -0.00025, -0.00025, -0.00025, -0.00024, -0.00022");
+          "0.00256, 0.00255, 0.00254, 0.00255, 0.00253, 0.00254, 0.00254", \
+          "0.00252, 0.00254, 0.00254, 0.00252, 0.00251, 0.00253, 0.00253", \
+          "0.00253, 0.00253, 0.00254, 0.00256, 0.00253, 0.00253, 0.00253", \
+          "0.00253, 0.00254, 0.00254, 0.00253, 0.00253, 0.00254, 0.00252", \
+          "0.00253, 0.00253, 0.00253, 0.00253, 0.00253, 0.00253, 0.00253", \
+          "0.00253, 0.00253, 0.00253, 0.00253, 0.00253, 0.00253, 0.00254", \
+          "0.00253, 0.00253, 0.00253, 0.00253, 0.00253, 0.00253, 0.00253");
         }
       }
       internal_power () {
@@ -307,23 +306,23 @@ library (apstep_lsupen_1_typ_1p5V_3p3V_25C) {
         related_pg_pin : IOVDD;
         rise_power (apstep_power_7x7) {
           values ( \
-          "0.04655, 0.04830, 0.04827, 0.04867, 0.04925, 0.04992, 0.04924", \
-          "0.04472, 0.04546, 0.04592, 0.04650, 0.04709, 0.04761, 0.04809", \
-          "0.04791, 0.04722, 0.04706, 0.04714, 0.04726, 0.04761, 0.04794", \
-          "0.05870, 0.05522, 0.05384, 0.05250, 0.05123, 0.05028, 0.04956", \
-          "0.16324, 0.07798, 0.07470, 0.07078, 0.06643, 0.06222, 0.05815", \
-          "0.22170, 0.21146, 0.20650, 0.19982, 0.19248, 0.18327, 0.17302", \
-          "0.34317, 0.32779, 0.31978, 0.30916, 0.29530, 0.27795, 0.25774");
+          "0.37341, 0.36986, 0.36957, 0.36935, 0.36937, 0.36939, 0.36817", \
+          "0.37214, 0.36875, 0.36840, 0.36824, 0.36807, 0.36806, 0.36821", \
+          "0.37258, 0.36917, 0.36880, 0.36865, 0.36853, 0.36843, 0.36842", \
+          "0.37533, 0.37193, 0.37156, 0.37136, 0.37131, 0.37139, 0.37169", \
+          "0.38573, 0.38208, 0.38179, 0.38142, 0.38120, 0.38142, 0.38152", \
+          "0.41046, 0.40607, 0.40560, 0.40526, 0.40520, 0.40522, 0.40368", \
+          "0.45922, 0.45440, 0.45345, 0.45285, 0.45268, 0.45259, 0.45012");
         }
         fall_power (apstep_power_7x7) {
           values ( \
-          "0.04655, 0.04830, 0.04827, 0.04867, 0.04925, 0.04992, 0.04924", \
-          "0.04472, 0.04546, 0.04592, 0.04650, 0.04709, 0.04761, 0.04809", \
-          "0.04791, 0.04722, 0.04706, 0.04714, 0.04726, 0.04761, 0.04794", \
-          "0.05870, 0.05522, 0.05384, 0.05250, 0.05123, 0.05028, 0.04956", \
-          "0.00731, 0.07798, 0.07470, 0.07078, 0.06643, 0.06222, 0.05815", \
-          "0.06441, 0.05076, 0.04391, 0.03508, 0.02449, 0.01303, 0.00194", \
-          "0.18447, 0.16503, 0.15442, 0.13995, 0.12157, 0.09996, 0.07610");
+          "0.35015, 0.33785, 0.33480, 0.33221, 0.32918, 0.32660, 0.32432", \
+          "0.35145, 0.33939, 0.33648, 0.33377, 0.33081, 0.32811, 0.32589", \
+          "0.35654, 0.34451, 0.34150, 0.33893, 0.33604, 0.33338, 0.33103", \
+          "0.37238, 0.36038, 0.35745, 0.35474, 0.35195, 0.34930, 0.34680", \
+          "0.40761, 0.39553, 0.39264, 0.39000, 0.38740, 0.38473, 0.38238", \
+          "0.47910, 0.46689, 0.46404, 0.46148, 0.45899, 0.45658, 0.45411", \
+          "0.61587, 0.60334, 0.60040, 0.59792, 0.59563, 0.59341, 0.59114");
         }
       }
     }

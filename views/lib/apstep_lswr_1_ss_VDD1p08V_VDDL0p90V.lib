@@ -1,169 +1,0 @@
-/* apstep_lswr_1_ss_VDD1p08V_VDDL0p90V: NLDM timing and power of the apstep level shifter apstep_lswr_1 at corner ss_VDD1p08V_VDDL0p90V
-   (125 C, VDD 1.08 V, VDDL 0.90 V; kit PSP models mos_ss). Characterized with ngspice on the
-   Magic-extracted layout (parasitic C) by flow/views/characterize.py; regenerate with
-   `make views`, do not edit. Slews 20-80 %, delays 50 % -> 50 % of each pin's own supply. */
-library (apstep_lswr_1_ss_VDD1p08V_VDDL0p90V) {
-  delay_model : table_lookup;
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  current_unit : "1uA";
-  pulling_resistance_unit : "1kohm";
-  leakage_power_unit : "1pW";
-  capacitive_load_unit (1, pf);
-  nom_process : 1;
-  nom_temperature : 125;
-  nom_voltage : 1.08;
-  input_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1;
-  default_max_transition : 0.5;
-  voltage_map (VDD, 1.08);
-  voltage_map (VDDL, 0.90);
-  voltage_map (VSS, 0);
-  operating_conditions (ss_VDD1p08V_VDDL0p90V) {
-    process : 1;
-    temperature : 125;
-    voltage : 1.08;
-  }
-  default_operating_conditions : ss_VDD1p08V_VDDL0p90V;
-  lu_table_template (apstep_delay_3x3) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.1, 0.5");
-    index_2 ("0.002, 0.01, 0.05");
-  }
-  power_lut_template (apstep_power_3x3) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.1, 0.5");
-    index_2 ("0.002, 0.01, 0.05");
-  }
-  cell (apstep_lswr_1) {
-    area : 56.2464;
-    dont_touch : true;
-    is_level_shifter : true;
-    level_shifter_type : LH;
-    input_voltage_range (0.40, 1.32);
-    output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 3450.1;
-    leakage_power () {
-      when : "!A";
-      related_pg_pin : VDD;
-      value : 3842.5;
-    }
-    leakage_power () {
-      when : "!A";
-      related_pg_pin : VDDL;
-      value : 320.1;
-    }
-    leakage_power () {
-      when : "A";
-      related_pg_pin : VDD;
-      value : 2648.1;
-    }
-    leakage_power () {
-      when : "A";
-      related_pg_pin : VDDL;
-      value : 89.6;
-    }
-    pg_pin (VDD) {
-      voltage_name : VDD;
-      pg_type : primary_power;
-      std_cell_main_rail : true;
-    }
-    pg_pin (VDDL) {
-      voltage_name : VDDL;
-      pg_type : primary_power;
-    }
-    pg_pin (VSS) {
-      voltage_name : VSS;
-      pg_type : primary_ground;
-    }
-    pin (A) {
-      direction : input;
-      related_power_pin : VDDL;
-      related_ground_pin : VSS;
-      input_signal_level : VDDL;
-      level_shifter_data_pin : true;
-      capacitance : 0.00716;
-      rise_capacitance : 0.00716;
-      fall_capacitance : 0.00717;
-      max_transition : 0.5;
-    }
-    pin (X) {
-      direction : output;
-      function : "A";
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      power_down_function : "!VDD + !VDDL + VSS";
-      max_capacitance : 0.05;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (apstep_delay_3x3) {
-          values ( \
-          "0.2347, 0.3731, 1.0426", \
-          "0.2676, 0.4068, 1.0772", \
-          "0.3816, 0.5216, 1.1935");
-        }
-        rise_transition (apstep_delay_3x3) {
-          values ( \
-          "0.1618, 0.3450, 1.2605", \
-          "0.1617, 0.3450, 1.2605", \
-          "0.1684, 0.3472, 1.2602");
-        }
-        cell_fall (apstep_delay_3x3) {
-          values ( \
-          "0.6918, 0.7763, 1.1511", \
-          "0.7070, 0.7909, 1.1653", \
-          "0.8842, 0.9677, 1.3419");
-        }
-        fall_transition (apstep_delay_3x3) {
-          values ( \
-          "0.1216, 0.2138, 0.7153", \
-          "0.1219, 0.2141, 0.7154", \
-          "0.1222, 0.2143, 0.7154");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        related_pg_pin : VDD;
-        rise_power (apstep_power_3x3) {
-          values ( \
-          "0.01267, 0.01317, 0.01542", \
-          "0.01257, 0.01310, 0.01540", \
-          "0.01234, 0.01286, 0.01523");
-        }
-        fall_power (apstep_power_3x3) {
-          values ( \
-          "0.01528, 0.01627, 0.02007", \
-          "0.01474, 0.01570, 0.01950", \
-          "0.01438, 0.01530, 0.01911");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        related_pg_pin : VDDL;
-        rise_power (apstep_power_3x3) {
-          values ( \
-          "-0.00038, -0.00039, -0.00039", \
-          "-0.00048, -0.00048, -0.00049", \
-          "-0.00059, -0.00059, -0.00059");
-        }
-        fall_power (apstep_power_3x3) {
-          values ( \
-          "0.00343, 0.00343, 0.00343", \
-          "0.00327, 0.00327, 0.00327", \
-          "0.00320, 0.00320, 0.00320");
-        }
-      }
-    }
-  }
-}
