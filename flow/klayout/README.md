@@ -48,11 +48,12 @@ long and noisy; CPU time is the steadier figure):
 | `apstep_lsup_1_abut` (39.5 kB) | 1 | 3 | 0 | 26.5 | 65.4 |
 | `apstep_lsup_1_abut` | 8 | 3 | 0 | 31.6 | 149.0 |
 | lab 6's five pads alone (19.7 MB) | 1 | 1 | 0 | 139.2 | 465.8 |
+| lab 6's five pads alone | 8 | 1 | 0 | 163.5 | 522.7 |
 
-On these cells one thread costs no CPU time and, on this loaded machine, no wall time
-either; the crash (1 in 9 runs with 8 threads here, 5 in 17 in the issue's measurement) did
-not occur in the 10 runs with one. On an idle machine more threads may finish the maximal deck
-sooner on a large layout; the pads' figure for 8 threads is in the bench's report when run.
+On these layouts, the large one included, one thread cost less CPU time and, on this loaded
+machine, less wall time too; the crash (1 in 10 runs with 8 threads here, 5 in 17 in the
+issue's measurement) did not occur in the 10 runs with one. On an idle machine more threads
+may finish the maximal deck of a large layout sooner: not measured here.
 
 ## Result caches
 
