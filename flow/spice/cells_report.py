@@ -3,6 +3,7 @@
 sg13g2_LevelUp on the bench of reports/labs.md, plus the power-sequencing summary.
 
     cells_report.py [--out reports/cells.md] [--json build/reports/cells.json]
+                    [--targets reports/targets/upshift.json]
                     [--work build/cells_report] [--builder build/cmake/apstep-build] [-j N]
 
 Each cell is built from its .symlay (apstep-build), extracted by Magic with every
@@ -17,9 +18,14 @@ power_seq.py runs every cell and the kit's cell at the same corners (isolated an
 for a cell with an isolation input). Every drive family (flow/spice/drive_sweep.py: cells
 named <stem>_<N>) is swept over drive_sweep.SWEEP_LOADS_F on the same bench and its
 CLAIMS checked (worse edge of the faster cell below the slower's at each corner and load
-from the claim's up). Everything measured goes to the JSON (under build/);
-the Markdown is short and committed. Exit 1 when a cell could not be measured, an
-isolated power sequence fails its check or a drive claim fails.
+from the claim's up). Issue 17's targets (TARGETS17: delay ratios to the kit's cell at the
+same load, measured here for the kit at 40 and 80 fF too, energy, area, static current,
+apstep_lsup_1 at VDD 0.90 V, the Liberty leakage of apstep_lsupen_1, every up shifter's
+power-down) go to --targets as rows of the targets contract, met or not with the reason
+from reports/shifter_study.md. Everything measured goes to the JSON (under build/); the
+Markdown is short and committed. Exit 1 when a cell could not be measured, an isolated
+power sequence or an up shifter's power-down (power_seq.check_power_down) fails, or a
+drive claim fails; an unmet target is a row, not a failure.
 """
 import argparse
 import json

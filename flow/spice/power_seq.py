@@ -8,7 +8,7 @@ it (a DC operating point of a bistable latch with both pull-downs off is whateve
 solver finds). Then IOVDD stays on (the corner's value, from ls_bench.CORNERS) and VDD, the
 core supply, is off, ramps up, stays on, ramps down and stays off:
 
-    IOVDD 0 -> IOVDD in T_IOUP, then on | VDD 0 V through T_IOUP
+    IOVDD 0 -> IOVDD in T_IOUP, then on; VDD 0 V through T_IOUP, then
     VDD   0 V for T_OFF1 | 0 -> VDD in T_RAMP | VDD for T_ON | VDD -> 0 in T_RAMP | 0 V for T_OFF2
           defaults 1 us; 200 ns, 1 us, 500 ns, 1 us, 300 ns (4 us in all; --times)
 
