@@ -4,7 +4,7 @@
 #
 #   make block          Verilog -> merged GDS ($(BLOCK_BUILD)/flow/results/.../6_final.gds)
 #   make block-check    write_cdl + kit LVS (deep), kit DRC (no density, extra rules),
-#                       check_power_grid VDD/VSS/IOVDD, OpenSTA tt/ss ($(BLOCK_BUILD)/check.json)
+#                       check_power_grid VDD/VSS/IOVDD/VDDL, OpenSTA tt/ss ($(BLOCK_BUILD)/check.json)
 #   make block-report   reports/block.md and reports/block.png from the two above
 # Everything goes to $(BLOCK_BUILD) (build/block); nothing there is committed.
 BLOCK          ?= apstep_edge
@@ -16,10 +16,12 @@ BLOCK_CORES    ?= 2
 BLOCK_WORK     := $(abspath $(BLOCK_BUILD))/flow
 BLOCK_RESULTS  := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_GDS_DIR  := $(BLOCK_BUILD)/gds
-BLOCK_CELLS    := apstep_lsup_1 apstep_lsup_2 apstep_lsup_4 apstep_lsupen_1 apstep_lsdn_1 apstep_lsdn_2
+BLOCK_CELLS    := apstep_lsup_1 apstep_lsup_2 apstep_lsup_4 apstep_lsupen_1 apstep_lsdn_1 apstep_lsdn_2 \
+                  apstep_lswr_1 apstep_lswr_2
 BLOCK_CELL_GDS := $(BLOCK_CELLS:%=$(BLOCK_GDS_DIR)/%.gds)
 BLOCK_INPUTS   := $(wildcard $(BLOCK_SRC)/*) $(wildcard flow/openroad/*.tcl) flow/openroad/apstep.mk \
-                  $(BLOCK_CELLS:%=views/lef/%.lef) $(foreach c,$(BLOCK_CELLS),$(foreach k,tt ss ff,views/lib/$(c)_$(k).lib))
+                  flow/openroad/apstep_supplies.txt \
+                  $(BLOCK_CELLS:%=views/lef/%.lef) $(foreach c,$(BLOCK_CELLS),$(wildcard views/lib/$(c)_*.lib))
 FLOW_HOME      ?= /opt/orfs/flow
 
 .PHONY: block block-check block-report

@@ -2,10 +2,12 @@
 //
 // 1.2 V core logic (kit sg13g2 cells after synthesis): a 24-bit LFSR, a 12-bit counter,
 // a comparator and a few mixing gates, all clocked by clk (a 1.2 V core clock).
-// 3.3 V inputs come in through apstep_lsdn_1 / apstep_lsdn_2 (and are synchronised);
+// 3.3 V inputs come in through apstep_lsdn_1 / apstep_lsdn_2, inputs from a low-voltage
+// domain (VDDL, 0.4 .. 1.32 V; the block's VDDL supply pin) through apstep_lswr_1 /
+// apstep_lswr_2 (all synchronised);
 // registered core outputs leave at 3.3 V through apstep_lsup_1 / _2 / _4 and
 // apstep_lsupen_1, whose ISO inputs are 3.3 V pins of the block.
-// The level shifters are instanced by name (u_dn*, u_up*, u_upen*); tests refer to them.
+// The level shifters are instanced by name (u_dn*, u_wr*, u_up*, u_upen*); tests refer to them.
 module apstep_edge (
     input  wire       clk,       // 1.2 V core clock
     input  wire       rst_n_hv,  // 3.3 V
@@ -13,6 +15,7 @@ module apstep_edge (
     input  wire       load_hv,   // 3.3 V
     input  wire [1:0] seed_hv,   // 3.3 V
     input  wire [1:0] iso_hv,    // 3.3 V isolation controls of the two apstep_lsupen_1
+    input  wire [1:0] tap_lv,    // VDDL domain: two taps of the low-voltage logic, mixed into the LFSR
     output wire [8:0] out_hv     // 3.3 V
 );
   // ---- 3.3 V -> 1.2 V
@@ -24,20 +27,26 @@ module apstep_edge (
   apstep_lsdn_2 u_dn_seed0 (.A(seed_hv[0]), .X(seed_a[0]));
   apstep_lsdn_2 u_dn_seed1 (.A(seed_hv[1]), .X(seed_a[1]));
 
+  // ---- VDDL -> 1.2 V
+  wire [1:0] tap_a;
+  apstep_lswr_1 u_wr1_0 (.A(tap_lv[0]), .X(tap_a[0]));
+  apstep_lswr_2 u_wr2_0 (.A(tap_lv[1]), .X(tap_a[1]));
+
   // ---- synchronisers (two flops each)
-  reg [4:0] s1, s2;
+  reg [6:0] s1, s2;
   always @(posedge clk) begin
-    s1 <= {seed_a, load_a, en_a, rst_n_a};
+    s1 <= {tap_a, seed_a, load_a, en_a, rst_n_a};
     s2 <= s1;
   end
   wire rst_n = s2[0], en = s2[1], load = s2[2];
   wire [1:0] seed = s2[4:3];
+  wire [1:0] tap = s2[6:5];
 
   // ---- core logic
   reg [23:0] lfsr;
   reg [11:0] cnt;
   reg [8:0]  q;
-  wire fb = lfsr[23] ^ lfsr[22] ^ lfsr[21] ^ lfsr[16];   // x^24+x^23+x^22+x^17+1
+  wire fb = lfsr[23] ^ lfsr[22] ^ lfsr[21] ^ lfsr[16] ^ (tap[0] & tap[1]);   // x^24+x^23+x^22+x^17+1, perturbed by the taps
   wire [11:0] mix = lfsr[11:0] ^ lfsr[23:12];
   wire hit = (cnt == mix);
   wire above = (cnt > lfsr[19:8]);
@@ -59,7 +68,7 @@ module apstep_edge (
       q[3] <= hit;
       q[4] <= above;
       q[5] <= cnt[11] & ~cnt[0] | (mix[5:0] == 6'h2a);
-      q[6] <= &cnt[3:0] ^ lfsr[5];
+      q[6] <= &cnt[3:0] ^ lfsr[5] ^ tap[0];
       q[7] <= (cnt[7:4] + lfsr[3:0]) > 4'd9;
       q[8] <= |(cnt[11:8] & lfsr[11:8]);
     end

@@ -5,20 +5,31 @@
 #     APSTEP_GDS_DIR = /path/to/apstep/build/gds  # the row cells' GDS (`make row-gds` there)
 #     include $(APSTEP_ROOT)/flow/openroad/apstep.mk
 #
-# and give the IOVDD ring room: 25 um between core and die edge (DIE_AREA/CORE_AREA, or
-# CORE_MARGIN = 25 in a design sized by CORE_UTILIZATION: the platform's default is 17.5).
-# Instance the cells in the Verilog by name (apstep_lsup_1 ... apstep_lsdn_2); synthesis
-# never picks them by itself (DONT_USE_CELLS).
+# and give the supply rings (VDD, VSS, IOVDD, VDDL) room: 25 um between core and die edge
+# (DIE_AREA/CORE_AREA, or CORE_MARGIN = 25 in a design sized by CORE_UTILIZATION: the
+# platform's default is 17.5).
+# Instance the cells in the Verilog by name (apstep_lsup_1 ... apstep_lsdn_2, apstep_lswr_*);
+# synthesis never picks them by itself (DONT_USE_CELLS).
 APSTEP_ROOT    ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 APSTEP_VIEWS   ?= $(APSTEP_ROOT)/views
 APSTEP_GDS_DIR ?= $(APSTEP_ROOT)/build/gds
-APSTEP_CELLS   ?= apstep_lsup_1 apstep_lsup_2 apstep_lsup_4 apstep_lsupen_1 apstep_lsdn_1 apstep_lsdn_2
+APSTEP_CELLS   ?= apstep_lsup_1 apstep_lsup_2 apstep_lsup_4 apstep_lsupen_1 apstep_lsdn_1 apstep_lsdn_2 \
+                  apstep_lswr_1 apstep_lswr_2
+# The wide-range shifters (VDDL in, VDD out) have Liberty per VDDL operating point; the
+# flow has one slot per corner, so each slot takes one point: the slowest input at tt and
+# ss (VDDL 0.6 V: setup), the fastest at ff (VDDL 0.9 V: hold). A design whose VDDL is
+# 0.9 V sets APSTEP_VDDL_POINT_tt/ss to that point's name (views/lib/<cell>_<point>.lib).
+APSTEP_VDDL_CELLS   ?= apstep_lswr_1 apstep_lswr_2
+APSTEP_VDDL_POINT_tt ?= tt_VDD1p20V_VDDL0p60V
+APSTEP_VDDL_POINT_ss ?= ss_VDD1p08V_VDDL0p60V
+APSTEP_VDDL_POINT_ff ?= ff_VDD1p32V_VDDL0p90V
+apstep_lib = $(APSTEP_VIEWS)/lib/$(1)_$(if $(filter $(1),$(APSTEP_VDDL_CELLS)),$(APSTEP_VDDL_POINT_$(2)),$(2)).lib
 
 # Views: LEF abstracts, Liberty at tt / ss / ff, the layout (merged into the final GDS).
 export ADDITIONAL_LEFS      += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lef/$(c).lef)
-export ADDITIONAL_TYP_LIBS  += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_tt.lib)
-export ADDITIONAL_SLOW_LIBS += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_ss.lib)
-export ADDITIONAL_FAST_LIBS += $(foreach c,$(APSTEP_CELLS),$(APSTEP_VIEWS)/lib/$(c)_ff.lib)
+export ADDITIONAL_TYP_LIBS  += $(foreach c,$(APSTEP_CELLS),$(call apstep_lib,$(c),tt))
+export ADDITIONAL_SLOW_LIBS += $(foreach c,$(APSTEP_CELLS),$(call apstep_lib,$(c),ss))
+export ADDITIONAL_FAST_LIBS += $(foreach c,$(APSTEP_CELLS),$(call apstep_lib,$(c),ff))
 export ADDITIONAL_GDS       += $(foreach c,$(APSTEP_CELLS),$(APSTEP_GDS_DIR)/$(c).gds)
 # Level shifters are instanced by hand, never inferred as buffers by Yosys/ABC.
 export DONT_USE_CELLS       += $(APSTEP_CELLS)
@@ -32,14 +43,15 @@ export DONT_USE_CELLS       += $(APSTEP_CELLS)
 APSTEP_HOOKS := $(APSTEP_ROOT)/flow/openroad
 apstep_user_hook = $(strip $(filter-out $(2),$(strip $($(1)))))
 
-# IOVDD: ring + Metal3 stripe per row pair (apstep_pdn.tcl), Via2 onto each cell's
-# IOVDD bar and a supply check before global routing (apstep_iovdd.tcl).
-# 3.3 V nets and apstep instances dont_touch: no 1.2 V buffer on them (apstep_floorplan.tcl).
+# IOVDD and VDDL (apstep_supplies.txt): a ring each + Metal3 stripes across the cells'
+# supply bars (apstep_pdn.tcl), Via2 onto each bar and a supply check before global routing
+# (apstep_iovdd.tcl). 3.3 V and VDDL nets dont_touch: no 1.2 V buffer on them
+# (apstep_floorplan.tcl).
 export APSTEP_USER_PRE_FLOORPLAN_TCL := $(call apstep_user_hook,PRE_FLOORPLAN_TCL,$(APSTEP_HOOKS)/apstep_floorplan.tcl)
 export PRE_FLOORPLAN_TCL    = $(APSTEP_HOOKS)/apstep_floorplan.tcl
 APSTEP_PDN_TCL ?= $(APSTEP_HOOKS)/apstep_pdn.tcl
 ifneq ($(call apstep_user_hook,PDN_TCL,$(APSTEP_PDN_TCL)),)
-$(error apstep.mk: PDN_TCL is set to $(PDN_TCL), but the apstep cells need the IOVDD grid of $(APSTEP_HOOKS)/apstep_pdn.tcl (ring, a Metal3 stripe per row pair): build your grid on that file and name your script in APSTEP_PDN_TCL instead of PDN_TCL)
+$(error apstep.mk: PDN_TCL is set to $(PDN_TCL), but the apstep cells need the IOVDD grid of $(APSTEP_HOOKS)/apstep_pdn.tcl (IOVDD/VDDL rings, Metal3 stripes across the cells' supply bars): build your grid on that file and name your script in APSTEP_PDN_TCL instead of PDN_TCL)
 endif
 export PDN_TCL              = $(APSTEP_PDN_TCL)
 export APSTEP_USER_PRE_GLOBAL_ROUTE_TCL := $(call apstep_user_hook,PRE_GLOBAL_ROUTE_TCL,$(APSTEP_HOOKS)/apstep_iovdd.tcl)

@@ -1,13 +1,14 @@
 # apstep_floorplan.tcl - PRE_FLOORPLAN_TCL for an ORFS design with the apstep row cells.
-# The 3.3 V nets (an up shifter's X, apstep_lsupen_1's ISO, a down shifter's A) must touch
-# nothing but apstep pins and block ports: a kit cell there (the resizer's port buffers,
-# repair_design's buffers) runs on VDD = 1.2 V and would both undo the shift and see 3.3 V
-# on a thin gate. They are marked dont_touch (kept in the database for every later step)
+# The nets of another supply's domain (3.3 V: an up shifter's X, apstep_lsupen_1's ISO, a
+# down shifter's A; VDDL: a wide-range shifter's A) must touch nothing but apstep pins and
+# block ports: a kit cell there (the resizer's port buffers, repair_design's buffers) runs
+# on VDD = 1.2 V and would undo the shift (and on a 3.3 V net see 3.3 V on a thin gate; on
+# a VDDL net it would drive the shifter's input to 1.2 V, or, as a load, see a 0.4 V high). They are marked dont_touch (kept in the database for every later step)
 # and checked here. (Not the instances: global_connect skips dont_touch instances, which
 # would leave their supply pins unconnected; their Liberty says dont_touch already.)
 proc apstep_protect_hv_nets { } {
   set block [ord::get_db_block]
-  set hv_pins { apstep_lsup_* {X} apstep_lsupen_* {X ISO} apstep_lsdn_* {A} }
+  set hv_pins { apstep_lsup_* {X} apstep_lsupen_* {X ISO} apstep_lsdn_* {A} apstep_lswr_* {A} }
   set nets 0
   foreach inst [$block getInsts] {
     set mname [[$inst getMaster] getName]
@@ -22,14 +23,14 @@ proc apstep_protect_hv_nets { } {
       foreach it [$net getITerms] {
         set other [[$it getInst] getMaster]
         if { ![string match apstep_* [$other getName]] } {
-          utl::error FLW 9130 "apstep: 3.3 V net [$net getName] ([$inst getName]/$p) reaches [[$it getInst] getName] ([$other getName])"
+          utl::error FLW 9130 "apstep: other-domain net [$net getName] ([$inst getName]/$p) reaches [[$it getInst] getName] ([$other getName])"
         }
       }
       $net setDoNotTouch 1
       incr nets
     }
   }
-  utl::info FLW 9131 "apstep: $nets 3.3 V nets set dont_touch"
+  utl::info FLW 9131 "apstep: $nets 3.3 V and VDDL nets set dont_touch"
 }
 apstep_protect_hv_nets
 

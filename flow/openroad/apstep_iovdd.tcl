@@ -1,25 +1,28 @@
 # apstep_iovdd.tcl - PRE_GLOBAL_ROUTE_TCL for an ORFS design with the apstep row cells.
 #
-# Connects the IOVDD pin (a vertical Metal2 bar) of every placed apstep up shifter to the
-# IOVDD Metal3 stripe that crosses it (apstep_pdn.tcl lays one per pair of rows), with two
-# Via2 cuts as part of the IOVDD special net, and locks those cells (FIRM) so that nothing
+# Connects the secondary supply pins (each a vertical Metal2 bar: IOVDD of the up shifters,
+# VDDL of the wide-range shifters; the list is apstep_supplies.txt) of every placed apstep
+# cell to the Metal3 stripes of its net that cross it (apstep_pdn.tcl lays them), with Via2
+# cuts as part of that supply's special net, and locks those cells (FIRM) so that nothing
 # after this point moves them off their cuts. Runs after CTS, before global routing, so
-# both routers see the cuts as IOVDD metal. Stops the flow if a cell has no stripe across
+# both routers see the cuts as supply metal. Stops the flow if a cell has no stripe across
 # its bar (e.g. a two-row cell on an odd row pair), or if check_power_grid finds an
-# unconnected pin on IOVDD, VDD or VSS.
+# unconnected pin on VDD, VSS or any secondary supply.
+source [file join [file dirname [file normalize [info script]]] apstep_supplies.tcl]
 
-proc apstep_connect_iovdd { {net_name IOVDD} } {
+proc apstep_connect_supply { net_name pin_name } {
   set block [ord::get_db_block]
   set tech [ord::get_db_tech]
   set dbu [$tech getDbUnitsPerMicron]
   set net [$block findNet $net_name]
-  if { $net == "NULL" } { utl::error FLW 9101 "apstep: no net $net_name (is apstep_pdn.tcl the PDN_TCL?)" }
+  if { $net == "NULL" } { utl::error FLW 9101 "apstep: no net $net_name for the $pin_name pins (is apstep_pdn.tcl the PDN_TCL?)" }
   set m2 [$tech findLayer Metal2]
   set m3 [$tech findLayer Metal3]
   set v2 [$tech findLayer Via2]
 
   # Via2 cut 0.19 um; the Metal2 pad is 0.20 wide (exactly the bar), 0.05 end enclosure.
-  set vname apstep_iovdd_via2
+  # (One via definition for every supply; its name is what block_final.tcl counts.)
+  set vname apstep_supply_via2
   set via [$block findVia $vname]
   if { $via == "NULL" } {
     set via [odb::dbVia_create $block $vname]
@@ -31,7 +34,7 @@ proc apstep_connect_iovdd { {net_name IOVDD} } {
     odb::dbBox_create $via $m3 [expr {-$e}] [expr {-$e}] $e $e
   }
 
-  # IOVDD Metal3 stripes from pdngen
+  # the net's Metal3 stripes from pdngen
   set stripes {}
   set swire_own "NULL"
   foreach sw [$net getSWires] {
@@ -51,6 +54,7 @@ proc apstep_connect_iovdd { {net_name IOVDD} } {
   set ry0 [lindex [lsort -integer $ry] 0]
   set rh [[[lindex [$block getRows] 0] getSite] getHeight]
 
+  set grid [expr {max(1, [$tech getManufacturingGrid])}]
   set pitch [expr {round(0.41 * $dbu)}]
   set encl [expr {round(0.145 * $dbu)}]
   set ncells 0
@@ -58,10 +62,10 @@ proc apstep_connect_iovdd { {net_name IOVDD} } {
   foreach inst [$block getInsts] {
     set master [$inst getMaster]
     if { ![string match apstep_* [$master getName]] } { continue }
-    set it [$inst findITerm IOVDD]
+    set it [$inst findITerm $pin_name]
     if { $it == "NULL" } { continue }
     if { [$it getNet] != $net } {
-      utl::error FLW 9103 "apstep: [$inst getName]/IOVDD is not on $net_name"
+      utl::error FLW 9103 "apstep: [$inst getName]/$pin_name is not on $net_name"
     }
     set iy [lindex [$inst getLocation] 1]
     if { [$master getHeight] == 2 * $rh && (($iy - $ry0) / $rh) % 2 != 0 } {
@@ -77,7 +81,8 @@ proc apstep_connect_iovdd { {net_name IOVDD} } {
       set y0 [expr {max($sy0, $by0) + $encl}]
       set y1 [expr {min($sy1, $by1) - $encl}]
       if { $y1 < $y0 } { continue }
-      set ym [expr {($y0 + $y1) / 2}]
+      # the middle, on the manufacturing grid (y0 and y1 are on it: flooring stays >= y0)
+      set ym [expr {(($y0 + $y1) / 2 / $grid) * $grid}]
       if { $y1 - $y0 >= $pitch } {
         set ys [list [expr {$ym - $pitch / 2}] [expr {$ym + $pitch - $pitch / 2}]]
       } else {
@@ -90,12 +95,12 @@ proc apstep_connect_iovdd { {net_name IOVDD} } {
       incr placed
     }
     if { $placed == 0 } {
-      utl::error FLW 9104 "apstep: no $net_name Metal3 stripe crosses the IOVDD bar of [$inst getName] at ([expr {$bx0 / double($dbu)}], [expr {$by0 / double($dbu)}]) um"
+      utl::error FLW 9104 "apstep: no $net_name Metal3 stripe crosses the $pin_name bar of [$inst getName] at ([expr {$bx0 / double($dbu)}], [expr {$by0 / double($dbu)}]) um ([llength $stripes] $net_name stripes; pdngen leaves out a set of stripes that comes too close to another supply's: see apstep_supplies.txt)"
     }
     $inst setPlacementStatus FIRM
     incr ncells
   }
-  utl::info FLW 9105 "apstep: $ncuts Via2 cuts connect the IOVDD pins of $ncells apstep cells to $net_name"
+  utl::info FLW 9105 "apstep: $ncuts Via2 cuts connect the $pin_name pins of $ncells apstep cells to $net_name"
   return $ncells
 }
 
@@ -106,8 +111,12 @@ proc apstep_check_supplies { nets } {
   }
 }
 
-apstep_connect_iovdd [expr {[info exists ::env(APSTEP_IOVDD_NET)] ? $::env(APSTEP_IOVDD_NET) : "IOVDD"}]
-apstep_check_supplies [list VDD VSS [expr {[info exists ::env(APSTEP_IOVDD_NET)] ? $::env(APSTEP_IOVDD_NET) : "IOVDD"}]]
+set apstep_checked {VDD VSS}
+foreach apstep_s [apstep_used_supplies] {
+  apstep_connect_supply [dict get $apstep_s net] [dict get $apstep_s pin]
+  lappend apstep_checked [dict get $apstep_s net]
+}
+apstep_check_supplies $apstep_checked
 
 # A hook the design had set itself (flow/openroad/apstep.mk keeps it as APSTEP_USER_PRE_GLOBAL_ROUTE_TCL):
 # it runs right after this one.

@@ -6,15 +6,18 @@
 
 On DIR/6_final.gds and DIR/6_final.odb (ORFS results):
   * OpenROAD (block_final.tcl): write_cdl with the kit's stdcell CDL and the apstep cells'
-    CDL as masters; check_power_grid on VDD, VSS and IOVDD; cell counts and areas; every
-    apstep cell's row, orientation, IOVDD bar and the Via2 cuts on it.
+    CDL as masters; check_power_grid on VDD, VSS and every secondary supply the block's
+    cells have a pin of (apstep_supplies.txt: IOVDD, VDDL); cell counts and areas; every
+    apstep cell's row, orientation, supply bar (IOVDD or VDDL) and the Via2 cuts on it.
   * The LVS netlist: the kit's stdcell CDL, the apstep cells' hand-written CDL, then the
     block netlist OpenROAD wrote. The kit's run_lvs.py --run_mode=deep on the merged GDS
     (flow/klayout/lvs.py). (The flow's own `make lvs` fails as installed: the platform has
     no KLAYOUT_LVS_FILE.)
   * The kit's run_drc.py --no_density, extra rules on (flow/klayout/drc.py).
-  * OpenSTA (block_sta.tcl) with the kit's and apstep's Liberty at tt and ss: worst slacks,
-    the paths through each level shifter, and every warning that names an apstep library.
+  * OpenSTA (block_sta.tcl) with the kit's and apstep's Liberty at tt and ss (the files the
+    recipe, apstep.mk, puts in the flow's slots: for apstep_lswr_* one VDDL operating point
+    per slot): worst slacks, the paths through each level shifter, and every warning that
+    names an apstep library.
   * A small PNG of the routed block (flow/klayout/snapshot.py).
 Writes one JSON with everything; exit 0 when every check passes, 1 otherwise, 2 on error
 or when the kit's DRC or LVS did not finish (then the JSON is OUT's failure file,
@@ -40,7 +43,9 @@ from flow.klayout import lvs as klvs  # noqa: E402
 from flow.klayout.kitglue import failure_path, write_verdict  # noqa: E402
 
 APSTEP_CELLS = ["apstep_lsup_1", "apstep_lsup_2", "apstep_lsup_4", "apstep_lsupen_1",
-                "apstep_lsdn_1", "apstep_lsdn_2"]
+                "apstep_lsdn_1", "apstep_lsdn_2", "apstep_lswr_1", "apstep_lswr_2"]
+SUPPLIES_TXT = os.path.join(HERE, "apstep_supplies.txt")
+RECIPE_MK = os.path.join(HERE, "apstep.mk")
 SIGNOFF_CORNERS = ("tt", "ss")      # block_sta.tcl's define_corners
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 PLATFORM_DIR = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2")
@@ -53,8 +58,49 @@ def apstep_cdls():
     return [os.path.join(ROOT, "cells", c, c + ".cdl") for c in APSTEP_CELLS]
 
 
+def supply_table(path=SUPPLIES_TXT):
+    """apstep_supplies.txt as a list of {net, pin, width, offsets} (the same environment
+    overrides, APSTEP_<pin>_NET and APSTEP_<pin>_WIDTH, as apstep_supplies.tcl)."""
+    out = []
+    with open(path) as f:
+        for ln in f:
+            t = ln.split("#", 1)[0].split()
+            if not t:
+                continue
+            if len(t) < 4:
+                raise SystemExit("block_check: %s: %r has no stripe offset (net pin width offset...)" % (path, ln.strip()))
+            out.append({"net": os.environ.get("APSTEP_%s_NET" % t[1], t[0]), "pin": t[1],
+                        "width": float(os.environ.get("APSTEP_%s_WIDTH" % t[1], t[2])),
+                        "offsets": [float(v) for v in t[3:]]})
+    return out
+
+
+def supplies(path=SUPPLIES_TXT):
+    """{pin: net} of the apstep cells' secondary supplies."""
+    return {s["pin"]: s["net"] for s in supply_table(path)}
+
+
+RECIPE_SLOTS = {"tt": "ADDITIONAL_TYP_LIBS", "ss": "ADDITIONAL_SLOW_LIBS", "ff": "ADDITIONAL_FAST_LIBS"}
+
+
 def apstep_libs(views, corner):
-    return [os.path.join(views, "lib", "%s_%s.lib" % (c, corner)) for c in APSTEP_CELLS]
+    """The apstep Liberty files the recipe (apstep.mk) puts in the flow's slot for this
+    corner (make reads apstep.mk: one place says which VDDL operating point fills a slot)."""
+    import tempfile
+    with tempfile.TemporaryDirectory(prefix="apstep_libs_") as d:
+        wrapper = os.path.join(d, "show.mk")
+        with open(wrapper, "w") as f:
+            f.write("APSTEP_VIEWS := %s\ninclude %s\nshow:\n\t@echo $(%s)\n" % (views, RECIPE_MK, RECIPE_SLOTS[corner]))
+        env = {k: v for k, v in os.environ.items()
+               if k not in RECIPE_SLOTS.values() and k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        p = subprocess.run(["make", "--no-print-directory", "-f", wrapper, "show"], capture_output=True,
+                           text=True, env=env, cwd=d)
+    libs = p.stdout.split()
+    missing = [x for x in libs if not os.path.isfile(x)]
+    if p.returncode != 0 or not libs or missing:
+        raise SystemExit("block_check: %s gives no usable %s (rc %d, missing %s): %s"
+                         % (RECIPE_MK, RECIPE_SLOTS[corner], p.returncode, missing, p.stderr.strip()[:400]))
+    return libs
 
 
 def openroad(script, env, log):
@@ -79,6 +125,8 @@ def parse_stats(path):
                 continue
             if t[0] == "pg":
                 st["pg"][t[1]] = t[2]
+            elif t[0] == "ring":
+                st.setdefault("ring_um", {})[t[1]] = float(t[2])
             elif t[0] == "master":
                 st["masters"][t[1]] = int(t[2])
             elif t[0] in ("core_um", "die_um"):
@@ -94,7 +142,8 @@ def parse_stats(path):
                 if len(t) > 9 and t[9] == "bar":
                     d["bar"] = [float(v) for v in t[10:14]]
                     d["cuts"] = int(t[15])
-                    d["iovdd_net"] = t[17]
+                    d["supply_net"] = t[17]
+                    d["supply_pin"] = t[19] if len(t) > 19 and t[18] == "pin" else "IOVDD"
                 st["ls"].append(d)
     return st
 
@@ -187,11 +236,14 @@ def png(gds, design, out, width=560):
 
 def verdict(r, design):
     """The list of failed checks (empty: pass). r["require_all_cells"] (--require-all-cells,
-    the example block) also fails a block that leaves one of the six cells unused."""
+    the example block) also fails a block that leaves one of the apstep cells unused."""
     bad = []
     st = r.get("stats")
     if st:
-        for n in ("VDD", "VSS", "IOVDD"):
+        # VDD, VSS, every supply a cell has a bar of, and whatever else block_final.tcl checked
+        pin_net = supplies()
+        need = ["VDD", "VSS"] + sorted({pin_net.get(d["supply_pin"], d["supply_pin"]) for d in st["ls"] if "bar" in d})
+        for n in need + sorted(set(st["pg"]) - set(need)):
             if st["pg"].get(n) != "connected":
                 bad.append("check_power_grid %s: %s" % (n, st["pg"].get(n)))
         used = {d["master"] for d in st["ls"]}
@@ -200,17 +252,18 @@ def verdict(r, design):
                 bad.append("apstep cell %s not used" % c)
         for h in st.get("hv", []):
             if h["kit"] or not h["ports"]:
-                bad.append("3.3 V net %s (%s/%s): ports %r, kit cells %r" % (h["net"], h["inst"], h["pin"],
+                bad.append("other-domain net %s (%s/%s): ports %r, kit cells %r" % (h["net"], h["inst"], h["pin"],
                                                                           h["ports"], h["kit"]))
         if len(st.get("hv", [])) != sum(1 if d["master"] != "apstep_lsupen_1" else 2 for d in st["ls"]):
-            bad.append("not every 3.3 V pin of the apstep cells was checked")
+            bad.append("not every other-domain pin (3.3 V, VDDL) of the apstep cells was checked")
         for d in st["ls"]:
             if d["master"].startswith("apstep_lsdn") and d["orient"] not in ("R0", "MX"):
                 bad.append("%s mirrored in x (%s): its NWell step faces a neighbour" % (d["inst"], d["orient"]))
             if d["rows"] == 2 and int(d["row"]) % 2 != 0:
                 bad.append("%s on odd row %s" % (d["inst"], d["row"]))
-            if "bar" in d and (d["cuts"] < 1 or d["iovdd_net"] != "IOVDD"):
-                bad.append("%s: IOVDD bar with %d cuts on net %s" % (d["inst"], d["cuts"], d["iovdd_net"]))
+            if "bar" in d and (d["cuts"] < 1 or d["supply_net"] != pin_net.get(d["supply_pin"])):
+                bad.append("%s: %s bar with %d cuts on net %s" % (d["inst"], d["supply_pin"], d["cuts"],
+                                                                  d["supply_net"]))
     if "drc" in r and r["drc"].get("total") != 0:
         bad.append("DRC: %s violations" % r["drc"].get("total"))
     if "lvs" in r and not (r["lvs"].get("match") and r["lvs"].get("engine") == "klayout"):
@@ -246,7 +299,7 @@ def main(argv=None):
     ap.add_argument("--png")
     ap.add_argument("--skip", default="")
     ap.add_argument("--require-all-cells", action="store_true",
-                    help="fail when one of the six apstep cells is not used (the example block uses every one)")
+                    help="fail when one of the apstep cells is not used (the example block uses every one)")
     a = ap.parse_args(argv)
     if a.rejudge:
         with open(a.rejudge) as f:

@@ -6,8 +6,9 @@ import os
 import shutil
 import sys
 
-APSTEP_ORDER = ["apstep_lsup_1", "apstep_lsup_2", "apstep_lsup_4", "apstep_lsupen_1",
-                "apstep_lsdn_1", "apstep_lsdn_2"]
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.openroad.block_check import APSTEP_CELLS as APSTEP_ORDER, supply_table  # noqa: E402
 
 
 def fmt(v):
@@ -40,7 +41,9 @@ def main():
     w("A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-scripts "
       "(`blocks/apstep_edge/`, issue 9): 1.2 V core logic of kit cells (a 24-bit LFSR, a 12-bit "
       "counter, a comparator, synchronisers) whose outputs leave at 3.3 V through apstep_lsup_* and "
-      "apstep_lsupen_1 and whose 3.3 V inputs come in through apstep_lsdn_*. Regenerate with "
+      "apstep_lsupen_1, whose 3.3 V inputs come in through apstep_lsdn_* and whose inputs from a "
+      "low-voltage domain (VDDL, 0.4 to 1.32 V, a supply pin of the block; issue 20) come in "
+      "through apstep_lswr_1 and apstep_lswr_2. Regenerate with "
       "`make block-report` (runs `make block` and `make block-check` first when needed).")
     w("")
     w("## Cells and area")
@@ -65,19 +68,36 @@ def main():
       % (die[0], die[1], core[0], core[1], st["core_area"], st["cell_area"], st["ls_area"],
          100.0 * st["cell_area"] / st["core_area"]))
     w("")
-    w("## How IOVDD is delivered")
+    w("## How IOVDD and VDDL are delivered")
     w("")
     cuts = sum(d.get("cuts", 0) for d in st["ls"])
     withbar = [d for d in st["ls"] if "bar" in d]
-    w("IOVDD is the voltage domain's secondary supply (`flow/openroad/apstep_pdn.tcl`): a third "
-      "ring on TopMetal1/TopMetal2 beside VDD and VSS, and one IOVDD Metal3 stripe (0.8 um) per "
-      "pair of rows, centred 1.89 um above each VSS followpin, reaching the ring through "
-      "Metal3-TopMetal1 via stacks. A two-row apstep cell sits on a VSS rail, so its IOVDD pin "
-      "(a vertical Metal2 bar 1.205..6.355 um above its bottom edge) is crossed by a stripe "
-      "wherever the placer puts it. Before global routing `flow/openroad/apstep_iovdd.tcl` "
-      "drops two Via2 cuts at each crossing into the IOVDD special net and locks the cell. No "
-      "TopMetal stripes cross the core (their Metal1-TopMetal1 stacks would put Metal2 on the "
-      "apstep cells' Metal2); VDD and VSS enter the followpins from the ring.")
+    table = {t["pin"]: t for t in supply_table()}
+    io, lo = table["IOVDD"], table["VDDL"]
+    w("The apstep cells' secondary supplies are one list of data, `flow/openroad/apstep_supplies.txt` "
+      "(net, pin, Metal3 stripe width and offsets), read by every step below; each supply a cell of "
+      "the design has a pin of becomes a secondary power of the voltage domain "
+      "(`flow/openroad/apstep_pdn.tcl`): a ring of its own on TopMetal1/TopMetal2 beside VDD and "
+      "VSS (with a block pin on it), and Metal3 stripes across the core every two rows (7.56 um), "
+      "reaching the ring through Metal3-TopMetal1 via stacks. The rings share the space "
+      "between core and die edge (here %s; 5 um wide when it holds them, narrower when not). "
+      "Before global routing `flow/openroad/apstep_iovdd.tcl` drops Via2 cuts where a stripe "
+      "crosses a cell's supply bar (one procedure for every supply), locks the cell, and runs "
+      "check_power_grid on VDD, VSS and each secondary supply. No TopMetal stripes cross the core "
+      "(their Metal1-TopMetal1 stacks would put Metal2 on the apstep cells' Metal2); VDD and VSS "
+      "enter the followpins from the ring." % ", ".join("%s %.2f um" % kv for kv in st.get("ring_um", {}).items()))
+    w("")
+    w("- IOVDD: one %.2f um stripe per row pair (offset %s um). A two-row apstep cell sits on a "
+      "VSS rail, so its IOVDD pin (a vertical Metal2 bar 1.205..6.355 um above its bottom edge) "
+      "is crossed by a stripe wherever the placer puts it: two Via2 cuts per cell."
+      % (io["width"], ", ".join("%.2f" % o for o in io["offsets"])))
+    w("- VDDL: two %.2f um stripes per row pair (offsets %s um). An apstep_lswr_* is one row "
+      "high; its VDDL pin is a Metal2 bar 0.665..1.495 um above its VSS edge, so in an R0 "
+      "(even) row it lies 0.665..1.495 um above the pair's bottom and in an MX (odd) row "
+      "6.065..6.895 um: one stripe crosses each, 0.50 um clear of the IOVDD stripe (pdngen "
+      "silently dropped a set of VDDL stripes 0.40 um or less from it): one Via2 cut per cell "
+      "(two do not fit beside the IOVDD stripe in an R0 row; the cell draws nanoamperes from VDDL)."
+      % (lo["width"], ", ".join("%.2f" % o for o in lo["offsets"])))
     w("")
     w("What the detailed placer does not know about the apstep cells is done by "
       "`flow/openroad/apstep_rows.tcl` after detailed placement: two-row cells go onto "
@@ -87,15 +107,21 @@ def main():
       "stays empty under a placement blockage (its NWell steps in: NW.b) and the cells are never "
       "mirrored in x; no apstep cell one site from the core's side (a lone fill_1: pSD.k). The "
       "cells are moved to the nearest free spot, locked, and the detailed placer legalizes "
-      "everything else again. The 3.3 V nets are dont_touch from the floorplan on "
+      "everything else again. The 3.3 V and VDDL nets are dont_touch from the floorplan on "
       "(`apstep_floorplan.tcl`), so no 1.2 V buffer lands on them.")
     w("")
-    w("Here: %d cells with an IOVDD pin, %d Via2 cuts, every cell on a VSS-bottom row: %s." %
-      (len(withbar), cuts, "yes" if all(int(d["row"]) % 2 == 0 for d in st["ls"] if d["rows"] == 2) else "NO"))
+    for pin in table:
+        on = [d for d in withbar if d.get("supply_pin") == pin]
+        w("Here: %d cells with a %s pin (%s), %d Via2 cuts on their bars, each cell with at least one: %s."
+          % (len(on), pin, ", ".join("%s %s row %d" % (d["inst"], d["orient"], int(d["row"])) for d in on)
+             if pin != "IOVDD" else "every two-row cell on a VSS-bottom row: %s" %
+             ("yes" if all(int(d["row"]) % 2 == 0 for d in st["ls"] if d["rows"] == 2) else "NO"),
+             sum(d["cuts"] for d in on), "yes" if on and all(d["cuts"] >= 1 for d in on) else "NO"))
+    w("")
     hv = st.get("hv", [])
-    w("3.3 V nets (up shifter X, ISO, down shifter A): %d, reaching kit cells: %d." %
-      (len(hv), sum(1 for h in hv if h["kit"])))
-    w("OpenROAD check_power_grid: " + ", ".join("%s %s" % (n, st["pg"].get(n)) for n in ("VDD", "VSS", "IOVDD")) + ".")
+    w("Nets of another domain (up shifter X, ISO, down shifter A at 3.3 V; wide-range shifter A at "
+      "VDDL): %d, reaching kit cells: %d." % (len(hv), sum(1 for h in hv if h["kit"])))
+    w("OpenROAD check_power_grid: " + ", ".join("%s %s" % (n, v) for n, v in st["pg"].items()) + ".")
     w("")
     w("## Timing (OpenSTA: kit Liberty and apstep Liberty of each corner, SPEF of the routed block)")
     w("")
@@ -105,7 +131,10 @@ def main():
     for c in ("tt", "ss"):
         w("| %s | %s | %s |" % (c, fmt(s.get("worst_setup", {}).get(c)), fmt(s.get("worst_hold", {}).get(c))))
     w("")
-    w("Clock 10 ns; 3.3 V inputs and outputs 2 ns of it outside the block. The worst setup path "
+    w("The apstep_lswr_* Liberty in each slot (`flow/openroad/apstep.mk`): tt and ss at VDDL "
+      "0.6 V (the slower input: setup), ff at VDDL 0.9 V (hold).")
+    w("")
+    w("Clock 10 ns; 3.3 V and VDDL inputs and 3.3 V outputs 2 ns of it outside the block. The worst setup path "
       "through each level shifter (OpenSTA: every path group's worst path through the cell's X, "
       "which every path through its A or ISO crosses; the smallest slack kept), the pin it enters "
       "by and the cell's own delay on it (arrival at X minus arrival at that pin), ns:")
@@ -148,8 +177,11 @@ def main():
       % ("match" if l.get("match") else "MISMATCH", l.get("seconds", "-")))
     w("")
     w("Damaged copies (tests `integration.block.damage_*`): one up shifter's IOVDD bar joined to "
-      "its VDD rail instead of the IOVDD stripe (layout), and one level shifter's A and X "
-      "exchanged (netlist); the kit's LVS must report a mismatch for each.")
+      "its VDD rail instead of the IOVDD stripe (layout), one wide-range shifter's VDDL bar "
+      "joined to its VDD rail instead of the VDDL stripe (layout), and one level shifter's A and X "
+      "exchanged (netlist); the kit's LVS must report a mismatch for each. A missing VDDL drop "
+      "(the Via2 cuts of one wide-range shifter taken out of the routed database) must fail "
+      "check_power_grid -net VDDL.")
     w("")
     w("## Flow time")
     w("")

@@ -1,6 +1,8 @@
 # --- The apstep_edge block (issue 9): ORFS on ihp-sg13g2 from Verilog to merged GDS with
 # every apstep row cell; kit DRC and LVS (deep) of the merged GDS, OpenROAD's supply check,
-# OpenSTA at tt and ss; damaged copies caught by LVS; the README's recipe is what the block uses.
+# OpenSTA at tt and ss; damaged copies caught by LVS (an up shifter's IOVDD or a wide-range
+# shifter's VDDL on VDD, A and X swapped) and by the supply check (a missing VDDL drop, on a
+# copy of the routed database: no ORFS run); the README's recipe is what the block uses.
 set(BLOCK_TEST_DIR ${CMAKE_BINARY_DIR}/integration/block)
 add_test(NAME integration.block.flow
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block.py flow
@@ -26,7 +28,7 @@ set_tests_properties(integration.block.verdict PROPERTIES TIMEOUT 60)
 add_test(NAME integration.block.apstep_mk
   COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_apstep_mk.py)
 set_tests_properties(integration.block.apstep_mk PROPERTIES TIMEOUT 60)
-foreach(fault iovdd swap)
+foreach(fault iovdd vddl swap vddl_drop)
   add_test(NAME integration.block.damage_${fault}
     COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_block_damage.py
             --check-dir ${BLOCK_TEST_DIR}/check --fault ${fault} --out ${BLOCK_TEST_DIR}/damage_${fault})

@@ -8,7 +8,10 @@ small config.mk files written here and prints what the flow would see):
   * a design's own PDN_TCL stops make with a message naming apstep_pdn.tcl and
     APSTEP_PDN_TCL; APSTEP_PDN_TCL set instead is used;
   * a design's own FILL_CELLS is kept, with a warning when it holds the kit's decap cells;
-  * the include twice chains nothing to itself.
+  * the include twice chains nothing to itself;
+  * each Liberty slot holds one existing file per cell, the wide-range shifters' at the VDDL
+    operating point apstep.mk names for it (0.6 V at tt and ss, 0.9 V at ff), and a design's
+    own APSTEP_VDDL_POINT_tt replaces it.
 Exit 1 on any failure.
 """
 import os
@@ -23,7 +26,8 @@ REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 MK = os.path.join(REPO, "flow", "openroad", "apstep.mk")
 HOOKS = {"PRE_FLOORPLAN_TCL": "apstep_floorplan.tcl", "PRE_GLOBAL_ROUTE_TCL": "apstep_iovdd.tcl",
          "POST_DETAIL_PLACE_TCL": "apstep_rows.tcl", "POST_FILLCELL_TCL": "apstep_fill.tcl"}
-SHOW = ["PDN_TCL", "FILL_CELLS"] + list(HOOKS) + ["APSTEP_USER_" + h for h in HOOKS]
+SLOTS = {"tt": "ADDITIONAL_TYP_LIBS", "ss": "ADDITIONAL_SLOW_LIBS", "ff": "ADDITIONAL_FAST_LIBS"}
+SHOW = ["PDN_TCL", "FILL_CELLS"] + list(HOOKS) + ["APSTEP_USER_" + h for h in HOOKS] + list(SLOTS.values())
 res = []
 
 
@@ -88,6 +92,20 @@ try:
     rec("a design's FILL_CELLS of fill cells is kept, quietly",
         p.returncode == 0 and v.get("FILL_CELLS") == "sg13g2_fill_2" and "warning" not in p.stderr.lower(),
         (p.stderr, v))
+
+    p, v = flow_sees("")
+    want = {"tt": "tt_VDD1p20V_VDDL0p60V", "ss": "ss_VDD1p08V_VDDL0p60V", "ff": "ff_VDD1p32V_VDDL0p90V"}
+    for k, slot in SLOTS.items():
+        libs = v.get(slot, "").split()
+        names = [os.path.basename(x) for x in libs]
+        rec("%s: one existing Liberty per cell, apstep_lswr_* at %s" % (slot, want[k]),
+            p.returncode == 0 and len(libs) == 8 and all(os.path.isfile(x) for x in libs)
+            and "apstep_lswr_1_%s.lib" % want[k] in names and "apstep_lswr_2_%s.lib" % want[k] in names
+            and "apstep_lsup_1_%s.lib" % k in names, (p.stderr, libs))
+    p, v = flow_sees("APSTEP_VDDL_POINT_tt = tt_VDD1p20V_VDDL0p90V")
+    rec("a design's own APSTEP_VDDL_POINT_tt fills the tt slot",
+        p.returncode == 0 and any(x.endswith("apstep_lswr_2_tt_VDD1p20V_VDDL0p90V.lib") for x in v.get(SLOTS["tt"], "").split())
+        and not any("VDDL0p60V" in x for x in v.get(SLOTS["tt"], "").split()), (p.stderr, v.get(SLOTS["tt"])))
 
     p, v = flow_sees("", "include %s" % MK)
     rec("the include twice chains nothing to itself",

@@ -4,9 +4,10 @@
     test_block.py flow   --root R --build B   `make block` into B: ORFS from Verilog to the
                                               merged GDS; the hooks of the recipe ran
     test_block.py checks --root R --build B   block_check.py on it: kit DRC 0, kit LVS (deep)
-                                              match, check_power_grid VDD/VSS/IOVDD, every
+                                              match, check_power_grid VDD/VSS/IOVDD/VDDL, every
                                               apstep cell used, two-row cells on VSS rows with
-                                              IOVDD cuts, 3.3 V nets free of kit cells, OpenSTA
+                                              IOVDD cuts, VDDL cuts on every wide-range shifter,
+                                              3.3 V and VDDL nets free of kit cells, OpenSTA
                                               paths through every level shifter at tt and ss
                                               with no warning about the apstep libraries
     test_block.py recipe --root R --build B   the README's recipe is, line for line, what the
@@ -21,6 +22,8 @@ import subprocess
 import sys
 
 sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow.openroad import block_check as bc  # noqa: E402
 
 HOOK_MARKS = {  # message of each hook in the ORFS logs
     "apstep_floorplan.tcl": "FLW-9131",
@@ -72,7 +75,7 @@ def do_flow(a):
     mine = [ln for ln in text.splitlines() if "FLW-9141" in ln]
     print("%-22s %s" % ("edge_fill_note.tcl", mine[-1].strip() if mine else "NOT RUN"))
     bad += not mine
-    for n in ("VDD", "VSS", "IOVDD"):
+    for n in ("VDD", "VSS", "IOVDD", "VDDL"):
         if "All shapes on net %s are connected" % n not in text:
             print("FAIL: the flow's supply check did not report %s connected" % n)
             bad += 1
@@ -102,8 +105,7 @@ def do_checks(a):
         for k, v in r["drc"]["rules"].items():
             print("  DRC %s: %d, first at %s" % (k, v["count"], v["first_um"]))
     # several apstep cells used more than once, each at least once (the issue)
-    counts = [st["masters"].get(c, 0) for c in ("apstep_lsup_1", "apstep_lsup_2", "apstep_lsup_4",
-                                                "apstep_lsupen_1", "apstep_lsdn_1", "apstep_lsdn_2")]
+    counts = [st["masters"].get(c, 0) for c in bc.APSTEP_CELLS]
     fails = list(r["failed"])
     if min(counts) < 1 or sum(1 for c in counts if c > 1) < 3:
         fails.append("apstep cell counts %s" % counts)

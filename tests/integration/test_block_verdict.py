@@ -4,8 +4,10 @@ prints are parsed (worst slack with its path, the paths through each level shift
 and hold); a block whose checks all pass passes (exit 0); a negative setup slack at ss (the
 -0.968 ns a user's block had) and a negative hold slack at tt each fail with exit 1, naming
 the worst path and the level shifter on the failing path; a negative slack on a path with no
-level shifter says so; a block using five of the six cells passes unless every cell is
-required (the example block); a DRC that did not finish is no verdict (exit 2). Exit 1 on any failure.
+level shifter says so; a block leaving one apstep cell unused passes unless every cell is
+required (the example block); a wide-range shifter's VDDL bar needs its supply: VDDL not
+connected (check_power_grid), no cut on the bar, or the bar on another net each fail; a DRC
+that did not finish is no verdict (exit 2). Exit 1 on any failure.
 """
 import copy
 import json
@@ -104,6 +106,28 @@ rc, out = judge(one)
 rec("a user's block that leaves one apstep cell unused passes", rc == 0, out)
 rc, out = judge(dict(one, require_all_cells=True))
 rec("... and fails with --require-all-cells (the example block)", rc == 1 and "apstep_lsup_2 not used" in out, out)
+
+def with_vddl(pg="connected", cuts=1, net="VDDL"):
+    r = good()
+    r["stats"]["pg"]["VDDL"] = pg
+    for d in r["stats"]["ls"]:
+        if d["master"].startswith("apstep_lswr"):
+            d.update(bar=[3.5, 0.665, 3.7, 1.495], cuts=cuts, supply_net=net, supply_pin="VDDL")
+    return r
+
+
+rc, out = judge(with_vddl())
+rec("wide-range shifters with a cut on each VDDL bar and VDDL connected pass", rc == 0, out)
+rc, out = judge(with_vddl(pg="FAILED"))
+rec("... VDDL not connected (check_power_grid) fails", rc == 1 and "check_power_grid VDDL: FAILED" in out, out)
+r = with_vddl()
+del r["stats"]["pg"]["VDDL"]
+rc, out = judge(r)
+rec("... VDDL not checked at all fails", rc == 1 and "check_power_grid VDDL: None" in out, out)
+rc, out = judge(with_vddl(cuts=0))
+rec("... a VDDL bar with no cut fails, naming the cell", rc == 1 and "u_apstep_lswr_1: VDDL bar with 0 cuts" in out, out)
+rc, out = judge(with_vddl(net="VDD"))
+rec("... a VDDL bar on VDD fails", rc == 1 and "u_apstep_lswr_2: VDDL bar with 1 cuts on net VDD" in out, out)
 
 bad = good()
 bad["drc"] = {"error": "kit DRC of 6_final.gds (cell gcd_ls) did not finish: ERROR: Signal number: 11 (log: x)"}

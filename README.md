@@ -84,9 +84,19 @@ include $(APSTEP_ROOT)/flow/openroad/apstep.mk
 `make row-gds` in this repository writes them to `build/gds`, the folder the recipe names,
 and nothing else; `make cells` writes the same files and also runs every DRC and LVS, and
 `make block` builds its own copy in `build/block/gds` for the example block.) Instance the
-cells by name in your Verilog. Leave room for a third ring, 25 um between core and die
+cells by name in your Verilog. Leave room for the supply rings, 25 um between core and die
 edge: with `DIE_AREA`/`CORE_AREA` draw the core 25 um inside the die; a design sized by
-`CORE_UTILIZATION` sets `export CORE_MARGIN = 25` (the platform's default is 17.5).
+`CORE_UTILIZATION` sets `export CORE_MARGIN = 25` (the platform's default is 17.5). Each
+secondary supply a cell of your design has a pin of (`flow/openroad/apstep_supplies.txt`:
+IOVDD for the up shifters, VDDL for the wide-range shifters `apstep_lswr_*`) gets a ring and
+a block supply pin beside VDD and VSS; the rings are 5 um wide where they fit, narrower when
+not (four rings in 25 um: 3.35 um each; the flow stops below 2 um).
+
+The wide-range shifters have Liberty per VDDL operating point; each of the flow's corner
+slots takes one: `APSTEP_VDDL_POINT_tt ?= tt_VDD1p20V_VDDL0p60V`,
+`APSTEP_VDDL_POINT_ss ?= ss_VDD1p08V_VDDL0p60V` (the slower input: setup),
+`APSTEP_VDDL_POINT_ff ?= ff_VDD1p32V_VDDL0p90V` (the faster input: hold). A design whose
+VDDL is 0.9 V sets the first two to the `VDDL0p90V` points before the include.
 
 Include the recipe after your own settings. It composes with them: a hook your design sets
 itself (`PRE_FLOORPLAN_TCL`, `PRE_GLOBAL_ROUTE_TCL`, `POST_DETAIL_PLACE_TCL`,
@@ -94,25 +104,25 @@ itself (`PRE_FLOORPLAN_TCL`, `PRE_GLOBAL_ROUTE_TCL`, `POST_DETAIL_PLACE_TCL`,
 `APSTEP_USER_PRE_GLOBAL_ROUTE_TCL`, `APSTEP_USER_POST_DETAIL_PLACE_TCL`,
 `APSTEP_USER_POST_FILLCELL_TCL` and runs right after apstep's hook of that step (the example
 block has one: `blocks/apstep_edge/edge_fill_note.tcl`); a `PDN_TCL` of your own stops
-`make` with a message, because the cells need the IOVDD grid of `apstep_pdn.tcl`: build
+`make` with a message, because the cells need the IOVDD and VDDL grid of `apstep_pdn.tcl`: build
 your grid on that file and name it in `APSTEP_PDN_TCL`; your `FILL_CELLS` is kept (with a
 warning when it holds the kit's decap cells). `flow/openroad/apstep.mk` sets:
 
 | variable | value | why |
 |---|---|---|
 | `ADDITIONAL_LEFS`, `ADDITIONAL_GDS` | `views/lef/<cell>.lef`, `<cell>.gds` | abstracts; layout merged into the final GDS |
-| `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS` | `views/lib/<cell>_{tt,ss,ff}.lib` | Yosys and OpenSTA see the cells (`ADDITIONAL_LIBS` alone stops synthesis) |
-| `DONT_USE_CELLS` | the six cells | never inferred as buffers |
-| `PRE_FLOORPLAN_TCL` | `apstep_floorplan.tcl` | the 3.3 V nets (up shifter X, ISO, down shifter A) dont_touch: no 1.2 V port buffer or repair buffer on them |
-| `PDN_TCL` | `apstep_pdn.tcl` (or your `APSTEP_PDN_TCL`) | IOVDD as secondary power: its own TopMetal1/2 ring, one IOVDD Metal3 stripe per row pair 1.89 um above each VSS rail, stacks to the ring; no TopMetal stripes over the core |
+| `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS` | `views/lib/<cell>_{tt,ss,ff}.lib`; for `apstep_lswr_*` `<cell>_$(APSTEP_VDDL_POINT_{tt,ss,ff}).lib` | Yosys and OpenSTA see the cells (`ADDITIONAL_LIBS` alone stops synthesis) |
+| `DONT_USE_CELLS` | the eight cells | never inferred as buffers |
+| `PRE_FLOORPLAN_TCL` | `apstep_floorplan.tcl` | the 3.3 V nets (up shifter X, ISO, down shifter A) and the VDDL nets (wide-range shifter A) dont_touch: no 1.2 V port buffer or repair buffer on them |
+| `PDN_TCL` | `apstep_pdn.tcl` (or your `APSTEP_PDN_TCL`) | IOVDD and VDDL (those the design's cells use) as secondary power: a TopMetal1/2 ring and a block pin each; Metal3 stripes every two rows where the cells' Metal2 supply bars sit (`apstep_supplies.txt`: IOVDD 0.80 um centred 1.89 um above each VSS-bottom row pair; VDDL 0.38 um centred 0.80 and 6.56 um, across an `apstep_lswr_*` bar in an R0 and in an MX row), stacks to the rings; no TopMetal stripes over the core |
 | `POST_DETAIL_PLACE_TCL` | `apstep_rows.tcl` | two-row cells onto VSS-bottom rows, no two apstep cells across one rail, one free site right of each down shifter; all locked, then the detailed placer again |
-| `PRE_GLOBAL_ROUTE_TCL` | `apstep_iovdd.tcl` | two Via2 cuts where each IOVDD stripe crosses a cell's IOVDD bar; `check_power_grid` on VDD, VSS and IOVDD |
+| `PRE_GLOBAL_ROUTE_TCL` | `apstep_iovdd.tcl` | Via2 cuts where a supply's stripe crosses a cell's bar of that supply (one procedure for every supply: two on an IOVDD bar, one on a VDDL bar); `check_power_grid` on VDD, VSS, IOVDD and VDDL |
 | `POST_FILLCELL_TCL` | `apstep_fill.tcl` | no fill in the free site beside a down shifter |
 | `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2`, unless your design sets its own | the kit's decap cells fail M1.b |
 
 `make lvs` of the flow fails as installed (the platform has no LVS deck); check the merged
 GDS with `flow/openroad/block_check.py` (write_cdl with the kit's and the apstep CDL, the
-kit's run_lvs.py --run_mode=deep and run_drc.py, check_power_grid, OpenSTA at tt and ss),
+kit's run_lvs.py --run_mode=deep and run_drc.py, check_power_grid on every supply, OpenSTA at tt and ss),
 run with the Python that has `klayout.db` (here `/usr/bin/python3`) and `FLOW_HOME` set to
 the flow (default `/opt/orfs/flow`), after the flow's `make` finished:
 
@@ -128,8 +138,9 @@ ss, named with its worst path and each level shifter on a failing path), 2 when 
 not decide (the kit's DRC or LVS did not finish: the cause and the log are printed).
 The example is `blocks/apstep_edge/`: `make block` (ORFS, Verilog to merged GDS in
 `build/block/`), `make block-check`, `make block-report` (`reports/block.md`); tests
-`integration.block.*` build it, check it, catch two damaged copies by LVS and check that
-its `config.mk` uses this recipe line for line.
+`integration.block.*` build it, check it, catch three damaged copies by LVS (an up
+shifter's IOVDD or a wide-range shifter's VDDL tied to VDD, A and X swapped) and a missing
+VDDL drop by the supply check, and check that its `config.mk` uses this recipe line for line.
 
 ## Set-up on a fresh machine
 
