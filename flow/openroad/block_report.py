@@ -112,7 +112,7 @@ def main():
     w("")
     for pin in table:
         on = [d for d in withbar if d.get("supply_pin") == pin]
-        w("Here: %d cells with a %s pin (%s), %d Via2 cuts on their bars, each cell with at least one: %s."
+        w("Here: %d cells with the %s pin (%s), %d Via2 cuts on their bars, each cell with at least one: %s."
           % (len(on), pin, ", ".join("%s %s row %d" % (d["inst"], d["orient"], int(d["row"])) for d in on)
              if pin != "IOVDD" else "every two-row cell on a VSS-bottom row: %s" %
              ("yes" if all(int(d["row"]) % 2 == 0 for d in st["ls"] if d["rows"] == 2) else "NO"),
@@ -180,8 +180,14 @@ def main():
       "its VDD rail instead of the IOVDD stripe (layout), one wide-range shifter's VDDL bar "
       "joined to its VDD rail instead of the VDDL stripe (layout), and one level shifter's A and X "
       "exchanged (netlist); the kit's LVS must report a mismatch for each. A missing VDDL drop "
-      "(the Via2 cuts of one wide-range shifter taken out of the routed database) must fail "
-      "check_power_grid -net VDDL.")
+      "(the Via2 cut of one wide-range shifter taken out of the routed database) must fail "
+      "check_power_grid -net VDDL and the cut count. The placer put the wide-range shifters "
+      "in %s rows here; test `integration.block.supplies_mx` runs the flow's PRE_GLOBAL_ROUTE_TCL "
+      "on this block's pre-route database with one of them flipped into an odd row (MX): its "
+      "Via2 drops on the MX stripe and check_power_grid passes (and without the MX stripes the "
+      "hook stops, naming the cell); `integration.block.supplies` checks from the LEF that the "
+      "stripes of `apstep_supplies.txt` cross every supply bar in every row a cell can take."
+      % " and ".join(sorted({d["orient"] for d in st["ls"] if d.get("supply_pin") == "VDDL"}) or ["no"]))
     w("")
     w("## Flow time")
     w("")

@@ -35,3 +35,15 @@ foreach(fault iovdd vddl swap vddl_drop)
   set_tests_properties(integration.block.damage_${fault} PROPERTIES TIMEOUT 900
     FIXTURES_REQUIRED block_checked)
 endforeach()
+# apstep_supplies.txt's stripes cross every apstep cell's IOVDD / VDDL bar in every row the
+# flow can put it on, supplies 0.50 um apart; damaged data caught (LEF and data only, < 1 s)
+add_test(NAME integration.block.supplies
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_supplies.py)
+set_tests_properties(integration.block.supplies PROPERTIES TIMEOUT 60)
+# ... and the flow's PRE_GLOBAL_ROUTE_TCL on the built block's pre-route database with one
+# wide-range shifter flipped into an odd row (MX): its VDDL drop and check_power_grid; with the
+# MX stripes removed the hook stops (two OpenROAD runs, about 2 s)
+add_test(NAME integration.block.supplies_mx
+  COMMAND /usr/bin/python3 ${CMAKE_SOURCE_DIR}/tests/integration/test_supplies.py
+          --results ${BLOCK_TEST_DIR}/flow/results/ihp-sg13g2/apstep_edge/base --out ${BLOCK_TEST_DIR}/supplies_mx)
+set_tests_properties(integration.block.supplies_mx PROPERTIES TIMEOUT 120 FIXTURES_REQUIRED block_built)

@@ -1,15 +1,15 @@
 # apstep_edge: the apstep row cells in an OpenROAD block
 
-A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-scripts (`blocks/apstep_edge/`, issue 9): 1.2 V core logic of kit cells (a 24-bit LFSR, a 12-bit counter, a comparator, synchronisers) whose outputs leave at 3.3 V through apstep_lsup_* and apstep_lsupen_1 and whose 3.3 V inputs come in through apstep_lsdn_*. Regenerate with `make block-report` (runs `make block` and `make block-check` first when needed).
+A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-scripts (`blocks/apstep_edge/`, issue 9): 1.2 V core logic of kit cells (a 24-bit LFSR, a 12-bit counter, a comparator, synchronisers) whose outputs leave at 3.3 V through apstep_lsup_* and apstep_lsupen_1, whose 3.3 V inputs come in through apstep_lsdn_* and whose inputs from a low-voltage domain (VDDL, 0.4 to 1.32 V, a supply pin of the block; issue 20) come in through apstep_lswr_1 and apstep_lswr_2. Regenerate with `make block-report` (runs `make block` and `make block-check` first when needed).
 
 ## Cells and area
 
 | | count |
 |---|---|
-| kit cells (logic, flops, buffers, ties) | 441 |
-| of which flip-flops | 55 |
-| apstep row cells | 14 |
-| fill cells | 1696 |
+| kit cells (logic, flops, buffers, ties) | 455 |
+| of which flip-flops | 59 |
+| apstep row cells | 16 |
+| fill cells | 1556 |
 
 | apstep cell | instances | rows |
 |---|---|---|
@@ -19,55 +19,68 @@ A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-sc
 | `apstep_lsupen_1` | 2 | 2 |
 | `apstep_lsdn_1` | 3 | 1 |
 | `apstep_lsdn_2` | 2 | 1 |
+| `apstep_lswr_1` | 1 | 1 |
+| `apstep_lswr_2` | 1 | 1 |
 
-Die 170.00 x 170.00 um, core 114.72 x 117.18 um (13443 um2). Cell area (without fill) 7521 um2, of which the apstep cells 1069 um2; utilization 55.9 %.
+Die 170.00 x 170.00 um, core 114.72 x 117.18 um (13443 um2). Cell area (without fill) 8031 um2, of which the apstep cells 1181 um2; utilization 59.7 %.
 
-## How IOVDD is delivered
+## How IOVDD and VDDL are delivered
 
-IOVDD is the voltage domain's secondary supply (`flow/openroad/apstep_pdn.tcl`): a third ring on TopMetal1/TopMetal2 beside VDD and VSS, and one IOVDD Metal3 stripe (0.8 um) per pair of rows, centred 1.89 um above each VSS followpin, reaching the ring through Metal3-TopMetal1 via stacks. A two-row apstep cell sits on a VSS rail, so its IOVDD pin (a vertical Metal2 bar 1.205..6.355 um above its bottom edge) is crossed by a stripe wherever the placer puts it. Before global routing `flow/openroad/apstep_iovdd.tcl` drops two Via2 cuts at each crossing into the IOVDD special net and locks the cell. No TopMetal stripes cross the core (their Metal1-TopMetal1 stacks would put Metal2 on the apstep cells' Metal2); VDD and VSS enter the followpins from the ring.
+The apstep cells' secondary supplies are one list of data, `flow/openroad/apstep_supplies.txt` (net, pin, Metal3 stripe width and offsets), read by every step below; each supply a cell of the design has a pin of becomes a secondary power of the voltage domain (`flow/openroad/apstep_pdn.tcl`): a ring of its own on TopMetal1/TopMetal2 beside VDD and VSS (with a block pin on it), and Metal3 stripes across the core every two rows (7.56 um), reaching the ring through Metal3-TopMetal1 via stacks. The rings share the space between core and die edge (here VDD 3.70 um, VSS 3.70 um, IOVDD 3.70 um, VDDL 3.70 um; 5 um wide when it holds them, narrower when not). Before global routing `flow/openroad/apstep_iovdd.tcl` drops Via2 cuts where a stripe crosses a cell's supply bar (one procedure for every supply), locks the cell, and runs check_power_grid on VDD, VSS and each secondary supply. No TopMetal stripes cross the core (their Metal1-TopMetal1 stacks would put Metal2 on the apstep cells' Metal2); VDD and VSS enter the followpins from the ring.
 
-What the detailed placer does not know about the apstep cells is done by `flow/openroad/apstep_rows.tcl` after detailed placement: two-row cells go onto VSS-bottom rows (dpl also puts them on odd rows, flipped, VSS onto the VDD followpins); no two apstep cells face each other across one rail within 1 um sideways (their rail taps and pSD stop short of their edges: Act.b, pSD.k); one site right of each down shifter stays empty under a placement blockage (its NWell steps in: NW.b) and the cells are never mirrored in x; no apstep cell one site from the core's side (a lone fill_1: pSD.k). The cells are moved to the nearest free spot, locked, and the detailed placer legalizes everything else again. The 3.3 V nets are dont_touch from the floorplan on (`apstep_floorplan.tcl`), so no 1.2 V buffer lands on them.
+- IOVDD: one 0.80 um stripe per row pair (offset 1.89 um). A two-row apstep cell sits on a VSS rail, so its IOVDD pin (a vertical Metal2 bar 1.205..6.355 um above its bottom edge) is crossed by a stripe wherever the placer puts it: two Via2 cuts per cell.
+- VDDL: two 0.38 um stripes per row pair (offsets 0.80, 6.56 um). An apstep_lswr_* is one row high; its VDDL pin is a Metal2 bar 0.665..1.495 um above its VSS edge, so in an R0 (even) row it lies 0.665..1.495 um above the pair's bottom and in an MX (odd) row 6.065..6.895 um: one stripe crosses each, 0.50 um clear of the IOVDD stripe (pdngen silently dropped a set of VDDL stripes 0.40 um or less from it): one Via2 cut per cell (two do not fit beside the IOVDD stripe in an R0 row; the cell draws nanoamperes from VDDL).
 
-Here: 9 cells with an IOVDD pin, 18 Via2 cuts, every cell on a VSS-bottom row: yes.
-3.3 V nets (up shifter X, ISO, down shifter A): 16, reaching kit cells: 0.
-OpenROAD check_power_grid: VDD connected, VSS connected, IOVDD connected.
+What the detailed placer does not know about the apstep cells is done by `flow/openroad/apstep_rows.tcl` after detailed placement: two-row cells go onto VSS-bottom rows (dpl also puts them on odd rows, flipped, VSS onto the VDD followpins); no two apstep cells face each other across one rail within 1 um sideways (their rail taps and pSD stop short of their edges: Act.b, pSD.k); one site right of each down shifter stays empty under a placement blockage (its NWell steps in: NW.b) and the cells are never mirrored in x; no apstep cell one site from the core's side (a lone fill_1: pSD.k). The cells are moved to the nearest free spot, locked, and the detailed placer legalizes everything else again. The 3.3 V and VDDL nets are dont_touch from the floorplan on (`apstep_floorplan.tcl`), so no 1.2 V buffer lands on them.
+
+Here: 9 cells with the IOVDD pin (every two-row cell on a VSS-bottom row: yes), 18 Via2 cuts on their bars, each cell with at least one: yes.
+Here: 2 cells with the VDDL pin (u_wr1_0 R0 row 28, u_wr2_0 R0 row 30), 2 Via2 cuts on their bars, each cell with at least one: yes.
+
+Nets of another domain (up shifter X, ISO, down shifter A at 3.3 V; wide-range shifter A at VDDL): 18, reaching kit cells: 0.
+OpenROAD check_power_grid: VDD connected, VSS connected, IOVDD connected, VDDL connected.
 
 ## Timing (OpenSTA: kit Liberty and apstep Liberty of each corner, SPEF of the routed block)
 
 | corner | worst setup slack (ns) | worst hold slack (ns) |
 |---|---|---|
-| tt | 5.526 | 0.093 |
-| ss | 5.327 | 0.203 |
+| tt | 5.559 | 0.091 |
+| ss | 5.206 | 0.199 |
 
-Clock 10 ns; 3.3 V inputs and outputs 2 ns of it outside the block. The worst setup path through each level shifter (OpenSTA: every path group's worst path through the cell's X, which every path through its A or ISO crosses; the smallest slack kept), the pin it enters by and the cell's own delay on it (arrival at X minus arrival at that pin), ns:
+The apstep_lswr_* Liberty in each slot (`flow/openroad/apstep.mk`): tt and ss at VDDL 0.6 V (the slower input: setup), ff at VDDL 0.9 V (hold).
+
+Clock 10 ns; 3.3 V and VDDL inputs and 3.3 V outputs 2 ns of it outside the block. The worst setup path through each level shifter (OpenSTA: every path group's worst path through the cell's X, which every path through its A or ISO crosses; the smallest slack kept), the pin it enters by and the cell's own delay on it (arrival at X minus arrival at that pin), ns:
 
 | instance | cell | tt slack | tt: enters by, cell delay | ss slack | ss: enters by, cell delay | worst path at ss (start -> end) |
 |---|---|---|---|---|---|---|
-| `u_dn_en` | `apstep_lsdn_1` | 7.603 | A, 0.415 | 7.471 | A, 0.605 | `en_hv` -> `s1[1]$_DFF_P_/D` |
-| `u_dn_load` | `apstep_lsdn_1` | 7.602 | A, 0.414 | 7.471 | A, 0.605 | `load_hv` -> `s1[2]$_DFF_P_/D` |
-| `u_dn_rst` | `apstep_lsdn_1` | 7.605 | A, 0.413 | 7.474 | A, 0.603 | `rst_n_hv` -> `s1[0]$_DFF_P_/D` |
-| `u_dn_seed0` | `apstep_lsdn_2` | 7.645 | A, 0.374 | 7.553 | A, 0.529 | `seed_hv[0]` -> `s1[3]$_DFF_P_/D` |
-| `u_dn_seed1` | `apstep_lsdn_2` | 7.642 | A, 0.374 | 7.548 | A, 0.528 | `seed_hv[1]` -> `s1[4]$_DFF_P_/D` |
-| `u_up1_0` | `apstep_lsup_1` | 6.769 | A, 0.708 | 5.632 | A, 1.598 | `q[0]$_SDFF_PN0_/Q` -> `out_hv[0]` |
-| `u_up1_1` | `apstep_lsup_1` | 6.768 | A, 0.710 | 5.631 | A, 1.603 | `q[1]$_SDFF_PN0_/Q` -> `out_hv[1]` |
-| `u_up1_2` | `apstep_lsup_1` | 6.761 | A, 0.716 | 5.620 | A, 1.611 | `q[2]$_SDFF_PN0_/Q` -> `out_hv[2]` |
-| `u_up2_0` | `apstep_lsup_2` | 6.822 | A, 0.617 | 6.031 | A, 1.158 | `q[3]$_SDFF_PN0_/Q` -> `out_hv[3]` |
-| `u_up2_1` | `apstep_lsup_2` | 6.826 | A, 0.614 | 6.035 | A, 1.155 | `q[4]$_SDFF_PN0_/Q` -> `out_hv[4]` |
-| `u_up4_0` | `apstep_lsup_4` | 6.782 | A, 0.656 | 5.964 | A, 1.225 | `q[5]$_SDFF_PN0_/Q` -> `out_hv[5]` |
-| `u_up4_1` | `apstep_lsup_4` | 6.788 | A, 0.655 | 5.971 | A, 1.223 | `q[6]$_SDFF_PN0_/Q` -> `out_hv[6]` |
-| `u_upen_0` | `apstep_lsupen_1` | 5.536 | ISO, 0.363 | 5.331 | A, 1.897 | `q[7]$_SDFF_PN0_/Q` -> `out_hv[7]` |
-| `u_upen_1` | `apstep_lsupen_1` | 5.526 | ISO, 0.372 | 5.327 | A, 1.902 | `q[8]$_SDFF_PN0_/Q` -> `out_hv[8]` |
+| `u_dn_en` | `apstep_lsdn_1` | 7.698 | A, 0.415 | 7.610 | A, 0.606 | `en_hv` -> `s1[1]$_DFF_P_/D` |
+| `u_dn_load` | `apstep_lsdn_1` | 7.696 | A, 0.416 | 7.607 | A, 0.607 | `load_hv` -> `s1[2]$_DFF_P_/D` |
+| `u_dn_rst` | `apstep_lsdn_1` | 7.699 | A, 0.414 | 7.611 | A, 0.604 | `rst_n_hv` -> `s1[0]$_DFF_P_/D` |
+| `u_dn_seed0` | `apstep_lsdn_2` | 7.739 | A, 0.377 | 7.688 | A, 0.532 | `seed_hv[0]` -> `s1[3]$_DFF_P_/D` |
+| `u_dn_seed1` | `apstep_lsdn_2` | 7.739 | A, 0.376 | 7.690 | A, 0.531 | `seed_hv[1]` -> `s1[4]$_DFF_P_/D` |
+| `u_up1_0` | `apstep_lsup_1` | 6.671 | A, 0.710 | 5.487 | A, 1.601 | `q[0]$_SDFF_PN0_/Q` -> `out_hv[0]` |
+| `u_up1_1` | `apstep_lsup_1` | 6.666 | A, 0.715 | 5.479 | A, 1.610 | `q[1]$_SDFF_PN0_/Q` -> `out_hv[1]` |
+| `u_up1_2` | `apstep_lsup_1` | 6.662 | A, 0.715 | 5.475 | A, 1.610 | `q[2]$_SDFF_PN0_/Q` -> `out_hv[2]` |
+| `u_up2_0` | `apstep_lsup_2` | 6.741 | A, 0.610 | 5.907 | A, 1.151 | `q[3]$_SDFF_PN0_/Q` -> `out_hv[3]` |
+| `u_up2_1` | `apstep_lsup_2` | 6.737 | A, 0.610 | 5.902 | A, 1.151 | `q[4]$_SDFF_PN0_/Q` -> `out_hv[4]` |
+| `u_up4_0` | `apstep_lsup_4` | 6.679 | A, 0.661 | 5.813 | A, 1.230 | `q[5]$_SDFF_PN0_/Q` -> `out_hv[5]` |
+| `u_up4_1` | `apstep_lsup_4` | 6.677 | A, 0.663 | 5.810 | A, 1.232 | `q[6]$_SDFF_PN0_/Q` -> `out_hv[6]` |
+| `u_upen_0` | `apstep_lsupen_1` | 5.559 | ISO, 0.340 | 5.210 | A, 1.884 | `q[7]$_SDFF_PN0_/Q` -> `out_hv[7]` |
+| `u_upen_1` | `apstep_lsupen_1` | 5.565 | ISO, 0.334 | 5.206 | A, 1.881 | `q[8]$_SDFF_PN0_/Q` -> `out_hv[8]` |
+| `u_wr1_0` | `apstep_lswr_1` | 6.813 | A, 1.277 | 6.567 | A, 1.613 | `tap_lv[0]` -> `s1[5]$_DFF_P_/D` |
+| `u_wr2_0` | `apstep_lswr_2` | 6.808 | A, 1.289 | 6.572 | A, 1.619 | `tap_lv[1]` -> `s1[6]$_DFF_P_/D` |
 
 Per cell, the worst of its instances (slack, ns):
 
 | cell | instances | tt | ss |
 |---|---|---|---|
-| `apstep_lsup_1` | 3 | 6.761 | 5.620 |
-| `apstep_lsup_2` | 2 | 6.822 | 6.031 |
-| `apstep_lsup_4` | 2 | 6.782 | 5.964 |
-| `apstep_lsupen_1` | 2 | 5.526 | 5.327 |
-| `apstep_lsdn_1` | 3 | 7.602 | 7.471 |
-| `apstep_lsdn_2` | 2 | 7.642 | 7.548 |
+| `apstep_lsup_1` | 3 | 6.662 | 5.475 |
+| `apstep_lsup_2` | 2 | 6.737 | 5.902 |
+| `apstep_lsup_4` | 2 | 6.677 | 5.810 |
+| `apstep_lsupen_1` | 2 | 5.559 | 5.206 |
+| `apstep_lsdn_1` | 3 | 7.696 | 7.607 |
+| `apstep_lsdn_2` | 2 | 7.739 | 7.688 |
+| `apstep_lswr_1` | 1 | 6.813 | 6.567 |
+| `apstep_lswr_2` | 1 | 6.808 | 6.572 |
 
 Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
@@ -75,14 +88,14 @@ Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
 | check | result | time |
 |---|---|---|
-| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 240.09 s |
-| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 20.25 s |
+| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 223.09 s |
+| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 29.14 s |
 
-Damaged copies (tests `integration.block.damage_*`): one up shifter's IOVDD bar joined to its VDD rail instead of the IOVDD stripe (layout), and one level shifter's A and X exchanged (netlist); the kit's LVS must report a mismatch for each.
+Damaged copies (tests `integration.block.damage_*`): one up shifter's IOVDD bar joined to its VDD rail instead of the IOVDD stripe (layout), one wide-range shifter's VDDL bar joined to its VDD rail instead of the VDDL stripe (layout), and one level shifter's A and X exchanged (netlist); the kit's LVS must report a mismatch for each. A missing VDDL drop (the Via2 cut of one wide-range shifter taken out of the routed database) must fail check_power_grid -net VDDL and the cut count. The placer put the wide-range shifters in R0 rows here; test `integration.block.supplies_mx` runs the flow's PRE_GLOBAL_ROUTE_TCL on this block's pre-route database with one of them flipped into an odd row (MX): its Via2 drops on the MX stripe and check_power_grid passes (and without the MX stripes the hook stops, naming the cell); `integration.block.supplies` checks from the LEF that the stripes of `apstep_supplies.txt` cross every supply bar in every row a cell can take.
 
 ## Flow time
 
-ORFS from Verilog to the merged GDS: 640.7 s wall, 557.3 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 241.0 s. Scaled x3 for CI's 2 cores: about 44 minutes in all.
+ORFS from Verilog to the merged GDS: 832.4 s wall, 596.3 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 225.3 s. Scaled x3 for CI's 2 cores: about 53 minutes in all.
 
 ## The routed block
 
