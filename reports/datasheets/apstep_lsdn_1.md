@@ -82,8 +82,8 @@ From reports/montecarlo.md (the kit's statistical models; delay in ps, its condi
 
 | cell | VDD (V) | runs | failed | rise mean | rise sigma | rise min | rise max | fall mean | fall sigma | fall min | fall max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsdn_1` (down) | 1.20 | 200 | 0 | 130 | 4 | 119 | 144 | 376 | 22 | 324 | 440 |
-|  | 0.75 (min 0.70 + 0.05) | 200 | 0 | 285 | 27 | 222 | 371 | 2947 | 448 | 2141 | 4470 |
+| `apstep_lsdn_1` (down) | 1.20 | 200 | 0 | 129 | 4 | 118 | 143 | 376 | 22 | 324 | 440 |
+|  | 0.75 (min 0.70 + 0.05) | 200 | 0 | 285 | 28 | 222 | 372 | 2992 | 460 | 2168 | 4558 |
 
 ## Beside its kit counterpart
 

@@ -82,8 +82,8 @@ From reports/montecarlo.md (the kit's statistical models; delay in ps, its condi
 
 | cell | VDD (V) | runs | failed | rise mean | rise sigma | rise min | rise max | fall mean | fall sigma | fall min | fall max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsdn_2` (down) | 1.20 | 200 | 0 | 131 | 4 | 121 | 144 | 308 | 17 | 264 | 358 |
-|  | 0.75 (min 0.70 + 0.05) | 200 | 0 | 224 | 14 | 187 | 277 | 2379 | 344 | 1671 | 3419 |
+| `apstep_lsdn_2` (down) | 1.20 | 200 | 0 | 131 | 4 | 121 | 143 | 308 | 17 | 264 | 359 |
+|  | 0.75 (min 0.70 + 0.05) | 200 | 0 | 224 | 15 | 187 | 277 | 2415 | 353 | 1692 | 3483 |
 
 ## Beside its kit counterpart
 

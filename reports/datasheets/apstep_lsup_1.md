@@ -85,8 +85,8 @@ From reports/montecarlo.md (the kit's statistical models; delay in ps, its condi
 
 | cell | VDD (V) | runs | failed | rise mean | rise sigma | rise min | rise max | fall mean | fall sigma | fall min | fall max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_1` | 1.20 | 200 | 0 | 561 | 64 | 432 | 775 | 700 | 39 | 625 | 860 |
-|  | 1.05 (min 1.00 + 0.05) | 200 | 0 | 1402 | 403 | 790 | 3275 | 1421 | 414 | 897 | 3871 |
+| `apstep_lsup_1` | 1.20 | 200 | 0 | 558 | 63 | 429 | 770 | 696 | 38 | 622 | 855 |
+|  | 1.05 (min 1.00 + 0.05) | 200 | 0 | 1396 | 403 | 785 | 3278 | 1414 | 413 | 892 | 3868 |
 
 ## Beside its kit counterpart
 

@@ -85,8 +85,8 @@ From reports/montecarlo.md (the kit's statistical models; delay in ps, its condi
 
 | cell | VDD (V) | runs | failed | rise mean | rise sigma | rise min | rise max | fall mean | fall sigma | fall min | fall max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_2` | 1.20 | 200 | 0 | 577 | 19 | 526 | 652 | 557 | 28 | 501 | 688 |
-|  | 0.95 (min 0.90 + 0.05) | 200 | 5 | 1612 | 607 | 849 | 4628 | 2022 | 622 | 1153 | 4625 |
+| `apstep_lsup_2` | 1.20 | 200 | 0 | 574 | 19 | 524 | 649 | 555 | 28 | 499 | 685 |
+|  | 0.95 (min 0.90 + 0.05) | 200 | 5 | 1606 | 609 | 845 | 4645 | 2021 | 627 | 1149 | 4661 |
 
 ## Beside its kit counterpart
 

@@ -85,8 +85,8 @@ From reports/montecarlo.md (the kit's statistical models; delay in ps, its condi
 
 | cell | VDD (V) | runs | failed | rise mean | rise sigma | rise min | rise max | fall mean | fall sigma | fall min | fall max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsup_4` | 1.20 | 200 | 0 | 625 | 20 | 569 | 694 | 579 | 32 | 521 | 696 |
-|  | 1.00 (min 0.95 + 0.05) | 200 | 0 | 1060 | 222 | 758 | 2145 | 1376 | 280 | 965 | 2729 |
+| `apstep_lsup_4` | 1.20 | 200 | 0 | 622 | 20 | 567 | 691 | 577 | 32 | 519 | 693 |
+|  | 1.00 (min 0.95 + 0.05) | 200 | 0 | 1055 | 221 | 754 | 2137 | 1372 | 280 | 961 | 2729 |
 
 ## Beside its kit counterpart
 

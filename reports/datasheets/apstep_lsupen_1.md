@@ -98,8 +98,8 @@ From reports/montecarlo.md (the kit's statistical models; delay in ps, its condi
 
 | cell | VDD (V) | runs | failed | rise mean | rise sigma | rise min | rise max | fall mean | fall sigma | fall min | fall max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `apstep_lsupen_1` | 1.20 | 200 | 0 | 695 | 59 | 593 | 991 | 914 | 36 | 826 | 1052 |
-|  | 1.05 (min 1.00 + 0.05) | 200 | 0 | 1599 | 459 | 1038 | 4794 | 1463 | 272 | 1109 | 2636 |
+| `apstep_lsupen_1` | 1.20 | 200 | 0 | 691 | 59 | 590 | 985 | 909 | 36 | 822 | 1047 |
+|  | 1.05 (min 1.00 + 0.05) | 200 | 0 | 1591 | 459 | 1031 | 4791 | 1455 | 270 | 1103 | 2624 |
 
 ## Beside its kit counterpart
 
