@@ -14,6 +14,13 @@
 // Checked against ngspice on the extracted layout at the cell's operating points by
 // tests/integration/test_views_logic.py.
 `timescale 1ns / 1ps
+// USE_POWER_PINS, the define the open flows and the sky130 cell models use,
+// asks for the power-aware variant too.
+`ifdef USE_POWER_PINS
+`ifndef APSTEP_POWER_PINS
+`define APSTEP_POWER_PINS
+`endif
+`endif
 `celldefine
 module apstep_lswr_2 (
     (* apstep_signal_level = "VDDL" *) input  wire A,

@@ -28,6 +28,7 @@ sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.views import characterize  # noqa: E402
 from flow.views import common  # noqa: E402
 from flow.views.check_lef import report  # noqa: E402
@@ -89,6 +90,20 @@ def supply_deck(cell, netlist, pin_info, corner, cond, inputs, outputs, vec):
     return '\n'.join(L) + '\n'
 
 
+def bench_conditions(cell, corner):
+    """A bench corner's conditions for `cell`: the corner's own supplies, and a supply the
+    corner does not set (a wide-range cell's VDDL) at the cell's first operating point of
+    that kit corner (flow/corners.json "cells": the lowest VDDL, the harder one to shift)."""
+    cond = common.corner_conditions(corner)
+    name = kit.bench_corners()[corner]['corner']
+    for p in kit.operating_points(cell):
+        if p['name'] == name:
+            cond['supplies'] = dict(p['supplies'], **cond['supplies'])
+            cond['op'] = p['op']
+            break
+    return cond
+
+
 def check(cell, netlist, pin_info, corners, build, verilog=None):
     results = []
     ins = common.signal_pins(pin_info, 'INPUT')
@@ -118,7 +133,7 @@ def check(cell, netlist, pin_info, corners, build, verilog=None):
     results.append(('model: plain and power-aware variants agree over %d vectors' % len(vectors), same,
                     'plain %s power %s' % (plain, power)))
     for corner in corners:
-        cond = common.corner_conditions(corner)
+        cond = bench_conditions(cell, corner)
         vio = characterize.swing(pin_info, outs[0], cond)    # the output's level
         # dc
         bad, rows = [], []

@@ -24,9 +24,8 @@ def main():
     ap.add_argument('--tool', required=True)
     ap.add_argument('--cell', required=True)
     ap.add_argument('--out', required=True)
-    ap.add_argument('--corners', default=None, help='default: the cell\'s (common.corners_of)')
+    ap.add_argument('--corners', default=','.join(common.CORNERS))
     a = ap.parse_args()
-    a.corners = a.corners or ','.join(common.corners_of(a.cell))
     t0 = time.time()
     try:
         prep = common.prepare(a.cell, a.tool, a.out)
