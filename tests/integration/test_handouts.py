@@ -133,8 +133,8 @@ class Damaged(unittest.TestCase):
         self.assertProblem("a path into the shared folder or of one machine")
 
     def test_block_edited_by_hand(self):
-        self.edit_readme(lambda t: t.replace("| tt | 27 C | 1.20 V | 3.30 V | yes | 35 |",
-                                             "| tt | 27 C | 1.20 V | 3.30 V | yes | 40 |"))
+        # the tt row's points changed by hand (the temperature is the registry's: not typed here)
+        self.edit_readme(lambda t: t.replace("| 1.20 V | 3.30 V | yes | 35 |", "| 1.20 V | 3.30 V | yes | 40 |", 1))
         self.assertProblem("a generated block differs from grading.json")
 
 
