@@ -431,8 +431,11 @@ def stdcell_lef():
 
 def cdl_pininfo(cell):
     """{'A': 'I', 'X': 'O', 'VDD': 'B', ...} from the lab CDL's *.PININFO line."""
-    cdl = os.path.splitext(cells()[cell])[0] + '.cdl'
+    src = cells().get(cell)      # a cell of the library's views; another (a lab's) has none here
     out = {}
+    if src is None:
+        return out
+    cdl = os.path.splitext(src)[0] + '.cdl'
     if not os.path.isfile(cdl):
         return out
     with open(cdl) as f:
