@@ -10,25 +10,29 @@ Limits, from the kit's process specification (section 1: a thin gate oxide for t
 
 | cell | thin devices | worst thin device (bench, when) | thin: largest / limit | thin: time over | margin to 1.65 V | thick devices | worst thick device (bench, when) | thick: largest / limit | thick: time over | verdict |
 |---|---:|---|---:|---:|---:|---:|---|---:|---:|---|
-| apstep_lsdn_1 | 2 | X2 Vgs (ls_bench ff transient, t = 15.06 ns) | 1.856 V / 1.32 V | 478.6 ps | -0.206 V | 2 | X0 Vgd (power sequence A=IOVDD ff, t = 1.701 us) | 3.600 V / 3.63 V | - | over: thin |
-| apstep_lsdn_2 | 4 | X5 Vgs (ls_bench ff transient, t = 35.06 ns) | 1.789 V / 1.32 V | 457 ps | -0.139 V | 3 | X0 Vgd (power sequence A=IOVDD ff, t = 1.701 us) | 3.600 V / 3.63 V | - | over: thin |
-| apstep_lsup_1 | 2 | X1 Vds (ls_bench ff transient, t = 5.028 ns) | 1.361 V / 1.32 V | 79.03 ps | +0.289 V | 6 | X0 Vgs (ls_bench ff transient, t = 25.12 ns) | 4.080 V / 3.63 V | 938.8 ns | over: thick, thin |
-| apstep_lsup_2 | 2 | X14 Vds (ls_bench ff transient, t = 15.03 ns) | 1.354 V / 1.32 V | 84.44 ps | +0.296 V | 13 | X11 Vgd (ls_bench ff transient, t = 35.15 ns) | 4.107 V / 3.63 V | 1.055 us | over: thick, thin |
-| apstep_lsup_4 | 2 | X13 Vds (ls_bench ff transient, t = 35.03 ns) | 1.352 V / 1.32 V | 83.24 ps | +0.298 V | 16 | X9 Vgd (ls_bench ff transient, t = 35.16 ns) | 4.107 V / 3.63 V | 1.049 us | over: thick, thin |
-| apstep_lsupen_1 | 2 | X2 Vds (ls_bench ff transient, t = 5.029 ns) | 1.361 V / 1.32 V | 175.2 ps | +0.289 V | 9 | X1 Vgb (ls_bench ff transient, t = 5.149 ns) | 4.069 V / 3.63 V | 1.815 us | over: thick, thin |
+| apstep_lsdn_1 | 2 | X2 Vgs (ls_bench ff transient, t = 15.06 ns) | 1.856 V / 1.32 V | 478.6 ps | -0.206 V | 2 | X0 Vgd (power sequence A=IOVDD ff, t = 2.701 us) | 3.600 V / 3.63 V | - | over: thin |
+| apstep_lsdn_2 | 4 | X5 Vgs (ls_bench ff transient, t = 35.06 ns) | 1.789 V / 1.32 V | 457 ps | -0.139 V | 3 | X0 Vgd (power sequence A=IOVDD ff, t = 2.701 us) | 3.600 V / 3.63 V | - | over: thin |
+| apstep_lsup_1 | 2 | X0 Vds (ls_bench ff transient, t = 5.03 ns) | 1.357 V / 1.32 V | 85.88 ps | +0.293 V | 8 | X1 Vgs (ls_bench ff transient, t = 25.11 ns) | 4.078 V / 3.63 V | 1.031 us | over: thick, thin |
+| apstep_lsup_2 | 2 | X2 Vds (ls_bench ff transient, t = 25.03 ns) | 1.359 V / 1.32 V | 159.4 ps | +0.291 V | 12 | X0 Vds (ls_bench ff transient, t = 15.13 ns) | 3.928 V / 3.63 V | 487.8 ns | over: thick, thin |
+| apstep_lsup_4 | 2 | X8 Vds (ls_bench ff transient, t = 15.03 ns) | 1.394 V / 1.32 V | 199.7 ps | +0.256 V | 16 | X0 Vgs (ls_bench ff transient, t = 35.14 ns) | 3.904 V / 3.63 V | 486.1 ns | over: thick, thin |
+| apstep_lsupen_1 | 2 | X2 Vds (ls_bench ff transient, t = 5.03 ns) | 1.357 V / 1.32 V | 86.81 ps | +0.293 V | 14 | X10 Vgs (ls_bench ff transient, t = 15.15 ns) | 4.055 V / 3.63 V | 463.8 ns | over: thick, thin |
+| apstep_lswr_1 | 11 | X4 Vgb (ls_bench ff transient, t = 15.12 ns) | 1.518 V / 1.32 V | 415.7 ns | +0.132 V | 0 | - | - | - | over: thin |
+| apstep_lswr_2 | 11 | X5 Vgb (ls_bench ff transient, t = 15.12 ns) | 1.509 V / 1.32 V | 365.8 ns | +0.141 V | 0 | - | - | - | over: thin |
 | sg13g2_LevelUp (the kit's, for comparison) | 2 | X4 Vds (ls_bench ff transient, t = 25.03 ns) | 1.374 V / 1.32 V | 84.27 ps | +0.276 V | 6 | X0 Vds (ls_bench ff transient, t = 5.11 ns) | 4.130 V / 3.63 V | 525.8 ns | over: thick, thin |
 
 Per cell and oxide, the worst device over its limit and how many are over (every device: build/reports/stress.json, `make stress-report`):
 
 - apstep_lsdn_1, thin oxide, 2 of 2 devices over: X2 (sg13_lv_pmos, W=0.7u, L=0.13u, d=X g=a_381_230# s=VDD b=VDD) sees |Vgs| = 1.856 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 15.06 ns (g=a_381_230# at -0.536 V, s=VDD at 1.320 V) (392.1 ps above the limit in the transients)
 - apstep_lsdn_2, thin oxide, 4 of 4 devices over: X5 (sg13_lv_pmos, W=0.8u, L=0.13u, d=X g=a_381_230# s=VDD b=VDD) sees |Vgs| = 1.789 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 35.06 ns (g=a_381_230# at -0.469 V, s=VDD at 1.320 V) (380.2 ps above the limit in the transients)
-- apstep_lsup_1, thin oxide, 2 of 2 devices over: X1 (sg13_lv_nmos, W=0.5u, L=0.13u, d=a_349_112# g=A s=VSS b=VSS) sees |Vds| = 1.361 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 5.028 ns (d=a_349_112# at 1.361 V, s=VSS at 0.000 V) (79.03 ps above the limit in the transients)
-- apstep_lsup_1, thick oxide, 6 of 6 devices over: X0 (sg13_hv_pmos, W=0.3u, L=0.4u, d=a_861_232# g=a_861_880# s=IOVDD b=IOVDD) sees |Vgs| = 4.080 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 25.12 ns (g=a_861_880# at -0.480 V, s=IOVDD at 3.600 V) (938.8 ns above the limit in the transients)
-- apstep_lsup_2, thin oxide, 2 of 2 devices over: X14 (sg13_lv_pmos, W=0.6u, L=0.13u, d=a_349_112# g=A s=VDD b=VDD) sees |Vds| = 1.354 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 15.03 ns (d=a_349_112# at -0.034 V, s=VDD at 1.320 V) (84.44 ps above the limit in the transients)
-- apstep_lsup_2, thick oxide, 13 of 13 devices over: X11 (sg13_hv_pmos, W=0.45u, L=0.4u, d=IOVDD g=a_1352_1094# s=a_477_1053# b=IOVDD) sees |Vgd| = 4.107 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 35.15 ns (g=a_1352_1094# at -0.507 V, d=IOVDD at 3.600 V) (1.055 us above the limit in the transients)
-- apstep_lsup_4, thin oxide, 2 of 2 devices over: X13 (sg13_lv_pmos, W=0.6u, L=0.13u, d=a_349_112# g=A s=VDD b=VDD) sees |Vds| = 1.352 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 35.03 ns (d=a_349_112# at -0.032 V, s=VDD at 1.320 V) (83.24 ps above the limit in the transients)
-- apstep_lsup_4, thick oxide, 16 of 16 devices over: X9 (sg13_hv_pmos, W=0.45u, L=0.4u, d=IOVDD g=a_1352_1094# s=a_477_1053# b=IOVDD) sees |Vgd| = 4.107 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 35.16 ns (g=a_1352_1094# at -0.507 V, d=IOVDD at 3.600 V) (1.049 us above the limit in the transients)
-- apstep_lsupen_1, thin oxide, 2 of 2 devices over: X2 (sg13_lv_nmos, W=0.5u, L=0.13u, d=a_349_112# g=A s=VSS b=VSS) sees |Vds| = 1.361 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 5.029 ns (d=a_349_112# at 1.361 V, s=VSS at 0.000 V) (175.2 ps above the limit in the transients)
-- apstep_lsupen_1, thick oxide, 8 of 9 devices over: X1 (sg13_hv_pmos, W=0.3u, L=0.4u, d=a_861_232# g=a_861_880# s=a_1266_240# b=IOVDD) sees |Vgb| = 4.069 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 5.149 ns (g=a_861_880# at -0.469 V, b=IOVDD at 3.600 V) (1.815 us above the limit in the transients)
+- apstep_lsup_1, thin oxide, 2 of 2 devices over: X0 (sg13_lv_nmos, W=0.5u, L=0.13u, d=a_349_112# g=A s=VSS b=VSS) sees |Vds| = 1.357 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 5.03 ns (d=a_349_112# at 1.357 V, s=VSS at 0.000 V) (85.88 ps above the limit in the transients)
+- apstep_lsup_1, thick oxide, 8 of 8 devices over: X1 (sg13_hv_pmos, W=0.3u, L=0.4u, d=a_861_228# g=a_861_984# s=IOVDD b=IOVDD) sees |Vgs| = 4.078 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 25.11 ns (g=a_861_984# at -0.478 V, s=IOVDD at 3.600 V) (1.031 us above the limit in the transients)
+- apstep_lsup_2, thin oxide, 2 of 2 devices over: X2 (sg13_lv_nmos, W=0.5u, L=0.13u, d=a_349_112# g=A s=VSS b=VSS) sees |Vds| = 1.359 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 25.03 ns (d=a_349_112# at 1.359 V, s=VSS at 0.000 V) (159.4 ps above the limit in the transients)
+- apstep_lsup_2, thick oxide, 12 of 12 devices over: X0 (sg13_hv_pmos, W=0.6u, L=0.4u, d=a_861_232# g=a_861_984# s=IOVDD b=IOVDD) sees |Vds| = 3.928 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 15.13 ns (d=a_861_232# at -0.328 V, s=IOVDD at 3.600 V) (487.8 ns above the limit in the transients)
+- apstep_lsup_4, thin oxide, 2 of 2 devices over: X8 (sg13_lv_pmos, W=1u, L=0.13u, d=a_349_112# g=A s=VDD b=VDD) sees |Vds| = 1.394 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 15.03 ns (d=a_349_112# at -0.074 V, s=VDD at 1.320 V) (191.6 ps above the limit in the transients)
+- apstep_lsup_4, thick oxide, 16 of 16 devices over: X0 (sg13_hv_pmos, W=1.4u, L=0.4u, d=X g=a_861_232# s=IOVDD b=IOVDD) sees |Vgs| = 3.904 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 35.14 ns (g=a_861_232# at -0.304 V, s=IOVDD at 3.600 V) (486.1 ns above the limit in the transients)
+- apstep_lsupen_1, thin oxide, 2 of 2 devices over: X2 (sg13_lv_nmos, W=0.5u, L=0.13u, d=a_349_112# g=A s=VSS b=VSS) sees |Vds| = 1.357 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 5.03 ns (d=a_349_112# at 1.357 V, s=VSS at 0.000 V) (86.81 ps above the limit in the transients)
+- apstep_lsupen_1, thick oxide, 14 of 14 devices over: X10 (sg13_hv_pmos, W=0.3u, L=0.4u, d=a_861_984# g=a_1245_228# s=IOVDD b=IOVDD) sees |Vgs| = 4.055 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 15.15 ns (g=a_1245_228# at -0.455 V, s=IOVDD at 3.600 V) (463.8 ns above the limit in the transients)
+- apstep_lswr_1, thin oxide, 10 of 11 devices over: X4 (sg13_lv_pmos, W=0.3u, L=0.56u, d=a_2120_240# g=a_1326_116# s=a_1326_116# b=VDD) sees |Vgb| = 1.518 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 15.12 ns (g=a_1326_116# at -0.198 V, b=VDD at 1.320 V) (396.4 ns above the limit in the transients)
+- apstep_lswr_2, thin oxide, 10 of 11 devices over: X5 (sg13_lv_pmos, W=0.3u, L=0.56u, d=a_2120_240# g=a_1326_116# s=a_1326_116# b=VDD) sees |Vgb| = 1.509 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 15.12 ns (g=a_1326_116# at -0.189 V, b=VDD at 1.320 V) (346.4 ns above the limit in the transients)
 - sg13g2_LevelUp (the kit's, for comparison), thin oxide, 2 of 2 devices over: X4 (sg13_lv_nmos, W=2.75u, L=0.13u, d=vss g=i s=n_a_21_1826 b=vss) sees |Vds| = 1.374 V > 1.32 V (thin-oxide limit) in ls_bench ff transient at t = 25.03 ns (d=vss at 0.000 V, s=n_a_21_1826 at 1.374 V) (84.27 ps above the limit in the transients)
 - sg13g2_LevelUp (the kit's, for comparison), thick oxide, 6 of 6 devices over: X0 (sg13_hv_pmos, W=0.3u, L=0.45u, d=iovdd g=n_a_89_470 s=n_a_21_506 b=iovdd) sees |Vds| = 4.130 V > 3.63 V (thick-oxide limit) in ls_bench ff transient at t = 5.11 ns (d=iovdd at 3.600 V, s=n_a_21_506 at -0.529 V) (525.8 ns above the limit in the transients)
