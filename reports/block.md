@@ -6,10 +6,10 @@ A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-sc
 
 | | count |
 |---|---|
-| kit cells (logic, flops, buffers, ties) | 455 |
+| kit cells (logic, flops, buffers, ties) | 458 |
 | of which flip-flops | 59 |
 | apstep row cells | 16 |
-| fill cells | 1556 |
+| fill cells | 1538 |
 
 | apstep cell | instances | rows |
 |---|---|---|
@@ -22,7 +22,7 @@ A small chip-edge block on the installed ihp-sg13g2 platform of OpenROAD-flow-sc
 | `apstep_lswr_1` | 1 | 1 |
 | `apstep_lswr_2` | 1 | 1 |
 
-Die 170.00 x 170.00 um, core 114.72 x 117.18 um (13443 um2). Cell area (without fill) 8031 um2, of which the apstep cells 1181 um2; utilization 59.7 %.
+Die 170.00 x 170.00 um, core 114.72 x 117.18 um (13443 um2). Cell area (without fill) 8147 um2, of which the apstep cells 1276 um2; utilization 60.6 %.
 
 ## How IOVDD and VDDL are delivered
 
@@ -34,7 +34,7 @@ The apstep cells' secondary supplies are one list of data, `flow/openroad/apstep
 What the detailed placer does not know about the apstep cells is done by `flow/openroad/apstep_rows.tcl` after detailed placement: two-row cells go onto VSS-bottom rows (dpl also puts them on odd rows, flipped, VSS onto the VDD followpins); no two apstep cells face each other across one rail within 1 um sideways (their rail taps and pSD stop short of their edges: Act.b, pSD.k); one site right of each down shifter stays empty under a placement blockage (its NWell steps in: NW.b) and the cells are never mirrored in x; no apstep cell one site from the core's side (a lone fill_1: pSD.k). The cells are moved to the nearest free spot, locked, and the detailed placer legalizes everything else again. The 3.3 V and VDDL nets are dont_touch from the floorplan on (`apstep_floorplan.tcl`), so no 1.2 V buffer lands on them.
 
 Here: 9 cells with the IOVDD pin (every two-row cell on a VSS-bottom row: yes), 18 Via2 cuts on their bars, each cell with at least one: yes.
-Here: 2 cells with the VDDL pin (u_wr1_0 R0 row 28, u_wr2_0 R0 row 30), 2 Via2 cuts on their bars, each cell with at least one: yes.
+Here: 2 cells with the VDDL pin (u_wr1_0 MX row 1, u_wr2_0 MX row 3), 2 Via2 cuts on their bars, each cell with at least one: yes.
 
 Nets of another domain (up shifter X, ISO, down shifter A at 3.3 V; wide-range shifter A at VDDL): 18, reaching kit cells: 0.
 OpenROAD check_power_grid: VDD connected, VSS connected, IOVDD connected, VDDL connected.
@@ -43,8 +43,8 @@ OpenROAD check_power_grid: VDD connected, VSS connected, IOVDD connected, VDDL c
 
 | corner | worst setup slack (ns) | worst hold slack (ns) |
 |---|---|---|
-| tt | 5.559 | 0.091 |
-| ss | 5.206 | 0.199 |
+| tt | 4.959 | 0.091 |
+| ss | 3.894 | 0.201 |
 
 The apstep_lswr_* Liberty in each slot (`flow/openroad/apstep.mk`): tt and ss at VDDL 0.6 V (the slower input: setup), ff at VDDL 0.9 V (hold).
 
@@ -52,35 +52,35 @@ Clock 10 ns; 3.3 V and VDDL inputs and 3.3 V outputs 2 ns of it outside the bloc
 
 | instance | cell | tt slack | tt: enters by, cell delay | ss slack | ss: enters by, cell delay | worst path at ss (start -> end) |
 |---|---|---|---|---|---|---|
-| `u_dn_en` | `apstep_lsdn_1` | 7.698 | A, 0.415 | 7.610 | A, 0.606 | `en_hv` -> `s1[1]$_DFF_P_/D` |
-| `u_dn_load` | `apstep_lsdn_1` | 7.696 | A, 0.416 | 7.607 | A, 0.607 | `load_hv` -> `s1[2]$_DFF_P_/D` |
-| `u_dn_rst` | `apstep_lsdn_1` | 7.699 | A, 0.414 | 7.611 | A, 0.604 | `rst_n_hv` -> `s1[0]$_DFF_P_/D` |
-| `u_dn_seed0` | `apstep_lsdn_2` | 7.739 | A, 0.377 | 7.688 | A, 0.532 | `seed_hv[0]` -> `s1[3]$_DFF_P_/D` |
-| `u_dn_seed1` | `apstep_lsdn_2` | 7.739 | A, 0.376 | 7.690 | A, 0.531 | `seed_hv[1]` -> `s1[4]$_DFF_P_/D` |
-| `u_up1_0` | `apstep_lsup_1` | 6.671 | A, 0.710 | 5.487 | A, 1.601 | `q[0]$_SDFF_PN0_/Q` -> `out_hv[0]` |
-| `u_up1_1` | `apstep_lsup_1` | 6.666 | A, 0.715 | 5.479 | A, 1.610 | `q[1]$_SDFF_PN0_/Q` -> `out_hv[1]` |
-| `u_up1_2` | `apstep_lsup_1` | 6.662 | A, 0.715 | 5.475 | A, 1.610 | `q[2]$_SDFF_PN0_/Q` -> `out_hv[2]` |
-| `u_up2_0` | `apstep_lsup_2` | 6.741 | A, 0.610 | 5.907 | A, 1.151 | `q[3]$_SDFF_PN0_/Q` -> `out_hv[3]` |
-| `u_up2_1` | `apstep_lsup_2` | 6.737 | A, 0.610 | 5.902 | A, 1.151 | `q[4]$_SDFF_PN0_/Q` -> `out_hv[4]` |
-| `u_up4_0` | `apstep_lsup_4` | 6.679 | A, 0.661 | 5.813 | A, 1.230 | `q[5]$_SDFF_PN0_/Q` -> `out_hv[5]` |
-| `u_up4_1` | `apstep_lsup_4` | 6.677 | A, 0.663 | 5.810 | A, 1.232 | `q[6]$_SDFF_PN0_/Q` -> `out_hv[6]` |
-| `u_upen_0` | `apstep_lsupen_1` | 5.559 | ISO, 0.340 | 5.210 | A, 1.884 | `q[7]$_SDFF_PN0_/Q` -> `out_hv[7]` |
-| `u_upen_1` | `apstep_lsupen_1` | 5.565 | ISO, 0.334 | 5.206 | A, 1.881 | `q[8]$_SDFF_PN0_/Q` -> `out_hv[8]` |
-| `u_wr1_0` | `apstep_lswr_1` | 6.813 | A, 1.277 | 6.567 | A, 1.613 | `tap_lv[0]` -> `s1[5]$_DFF_P_/D` |
-| `u_wr2_0` | `apstep_lswr_2` | 6.808 | A, 1.289 | 6.572 | A, 1.619 | `tap_lv[1]` -> `s1[6]$_DFF_P_/D` |
+| `u_dn_en` | `apstep_lsdn_1` | 7.711 | A, 0.404 | 7.627 | A, 0.586 | `en_hv` -> `s1[1]$_DFF_P_/D` |
+| `u_dn_load` | `apstep_lsdn_1` | 7.712 | A, 0.404 | 7.628 | A, 0.585 | `load_hv` -> `s1[2]$_DFF_P_/D` |
+| `u_dn_rst` | `apstep_lsdn_1` | 7.706 | A, 0.403 | 7.625 | A, 0.583 | `rst_n_hv` -> `s1[0]$_DFF_P_/D` |
+| `u_dn_seed0` | `apstep_lsdn_2` | 7.744 | A, 0.369 | 7.695 | A, 0.519 | `seed_hv[0]` -> `s1[3]$_DFF_P_/D` |
+| `u_dn_seed1` | `apstep_lsdn_2` | 7.741 | A, 0.370 | 7.691 | A, 0.521 | `seed_hv[1]` -> `s1[4]$_DFF_P_/D` |
+| `u_up1_0` | `apstep_lsup_1` | 6.715 | A, 0.661 | 5.826 | A, 1.253 | `q[0]$_SDFF_PN0_/Q` -> `out_hv[0]` |
+| `u_up1_1` | `apstep_lsup_1` | 6.727 | A, 0.654 | 5.843 | A, 1.244 | `q[1]$_SDFF_PN0_/Q` -> `out_hv[1]` |
+| `u_up1_2` | `apstep_lsup_1` | 6.711 | A, 0.655 | 5.825 | A, 1.245 | `q[2]$_SDFF_PN0_/Q` -> `out_hv[2]` |
+| `u_up2_0` | `apstep_lsup_2` | 6.730 | A, 0.625 | 5.815 | A, 1.233 | `q[3]$_SDFF_PN0_/Q` -> `out_hv[3]` |
+| `u_up2_1` | `apstep_lsup_2` | 6.728 | A, 0.627 | 5.810 | A, 1.236 | `q[4]$_SDFF_PN0_/Q` -> `out_hv[4]` |
+| `u_up4_0` | `apstep_lsup_4` | 6.731 | A, 0.599 | 5.830 | A, 1.178 | `q[5]$_SDFF_PN0_/Q` -> `out_hv[5]` |
+| `u_up4_1` | `apstep_lsup_4` | 6.729 | A, 0.598 | 5.828 | A, 1.176 | `q[6]$_SDFF_PN0_/Q` -> `out_hv[6]` |
+| `u_upen_0` | `apstep_lsupen_1` | 4.992 | ISO, 0.907 | 3.948 | ISO, 1.951 | `iso_hv[0]` -> `out_hv[7]` |
+| `u_upen_1` | `apstep_lsupen_1` | 4.959 | ISO, 0.940 | 3.894 | ISO, 2.004 | `iso_hv[1]` -> `out_hv[8]` |
+| `u_wr1_0` | `apstep_lswr_1` | 6.799 | A, 1.287 | 6.531 | A, 1.642 | `tap_lv[0]` -> `s1[5]$_DFF_P_/D` |
+| `u_wr2_0` | `apstep_lswr_2` | 6.806 | A, 1.288 | 6.555 | A, 1.629 | `tap_lv[1]` -> `s1[6]$_DFF_P_/D` |
 
 Per cell, the worst of its instances (slack, ns):
 
 | cell | instances | tt | ss |
 |---|---|---|---|
-| `apstep_lsup_1` | 3 | 6.662 | 5.475 |
-| `apstep_lsup_2` | 2 | 6.737 | 5.902 |
-| `apstep_lsup_4` | 2 | 6.677 | 5.810 |
-| `apstep_lsupen_1` | 2 | 5.559 | 5.206 |
-| `apstep_lsdn_1` | 3 | 7.696 | 7.607 |
-| `apstep_lsdn_2` | 2 | 7.739 | 7.688 |
-| `apstep_lswr_1` | 1 | 6.813 | 6.567 |
-| `apstep_lswr_2` | 1 | 6.808 | 6.572 |
+| `apstep_lsup_1` | 3 | 6.711 | 5.825 |
+| `apstep_lsup_2` | 2 | 6.728 | 5.810 |
+| `apstep_lsup_4` | 2 | 6.729 | 5.828 |
+| `apstep_lsupen_1` | 2 | 4.959 | 3.894 |
+| `apstep_lsdn_1` | 3 | 7.706 | 7.625 |
+| `apstep_lsdn_2` | 2 | 7.741 | 7.691 |
+| `apstep_lswr_1` | 1 | 6.799 | 6.531 |
+| `apstep_lswr_2` | 1 | 6.806 | 6.555 |
 
 Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
@@ -88,14 +88,14 @@ Warnings about the apstep libraries: 0 (of 0 warnings in all).
 
 | check | result | time |
 |---|---|---|
-| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 223.09 s |
-| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 29.14 s |
+| kit `run_drc.py --no_density` (extra rules on) | 0 violations | 143.29 s |
+| kit `run_lvs.py --run_mode=deep` against OpenROAD's `write_cdl` + kit and apstep CDL | match | 15.28 s |
 
-Damaged copies (tests `integration.block.damage_*`): one up shifter's IOVDD bar joined to its VDD rail instead of the IOVDD stripe (layout), one wide-range shifter's VDDL bar joined to its VDD rail instead of the VDDL stripe (layout), and one level shifter's A and X exchanged (netlist); the kit's LVS must report a mismatch for each. A missing VDDL drop (the Via2 cut of one wide-range shifter taken out of the routed database) must fail check_power_grid -net VDDL and the cut count. The placer put the wide-range shifters in R0 rows here; test `integration.block.supplies_mx` runs the flow's PRE_GLOBAL_ROUTE_TCL on this block's pre-route database with one of them flipped into an odd row (MX): its Via2 drops on the MX stripe and check_power_grid passes (and without the MX stripes the hook stops, naming the cell); `integration.block.supplies` checks from the LEF that the stripes of `apstep_supplies.txt` cross every supply bar in every row a cell can take.
+Damaged copies (tests `integration.block.damage_*`): one up shifter's IOVDD bar joined to its VDD rail instead of the IOVDD stripe (layout), one wide-range shifter's VDDL bar joined to its VDD rail instead of the VDDL stripe (layout), and one level shifter's A and X exchanged (netlist); the kit's LVS must report a mismatch for each. A missing VDDL drop (the Via2 cut of one wide-range shifter taken out of the routed database) must fail check_power_grid -net VDDL and the cut count. The placer put the wide-range shifters in MX rows here; test `integration.block.supplies_mx` runs the flow's PRE_GLOBAL_ROUTE_TCL on this block's pre-route database with one of them flipped into an odd row (MX): its Via2 drops on the MX stripe and check_power_grid passes (and without the MX stripes the hook stops, naming the cell); `integration.block.supplies` checks from the LEF that the stripes of `apstep_supplies.txt` cross every supply bar in every row a cell can take.
 
 ## Flow time
 
-ORFS from Verilog to the merged GDS: 832.4 s wall, 596.3 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 225.3 s. Scaled x3 for CI's 2 cores: about 53 minutes in all.
+ORFS from Verilog to the merged GDS: 1912.3 s wall, 788.9 s CPU, NUM_CORES 2 on a 8-core machine (shared with other jobs while measured). Checks (DRC, LVS, STA, supplies, picture): 144.5 s. Scaled x3 for CI's 2 cores: about 103 minutes in all.
 
 ## The routed block
 
