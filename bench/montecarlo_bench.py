@@ -4,7 +4,7 @@
     bench/montecarlo_bench.py [--runs 200] [--cell apstep_lsup_1] [-j N] [--builder ...]
                               [--out build/bench/montecarlo]
 
-One row cell (default apstep_lsup_1) is built and extracted (flow/spice/studies.py,
+One row cell (default apstep_lsup_1) is built and extracted (measure/studies.py,
 rowcells.py; not timed), then --runs Monte Carlo runs (the kit's mos_tt_stat with
 mismatch, seeds 1000.., tt, VDD 1.20 V, the bench of reports/labs.md) go over -j
 processes, as `make montecarlo` runs them. Writes OUT/report.md and OUT/bench.json (wall
@@ -22,7 +22,7 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..'))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")))  # the repository: flow.* packages
-from flow.spice import studies  # noqa: E402
+from measure import studies  # noqa: E402
 
 
 def main():

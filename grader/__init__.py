@@ -18,5 +18,6 @@ Modules:
   batch        a folder of submissions in parallel, CSV of grades
   cli          argument parsing for `apstep grade`
   labs_report  `make reports`: every lab's reference and the kit's cell, reports/labs.md
+  subjects     the lab references and the kit's cell as data for measure/ (`make subjects`)
 """
 VERSION = "1.0"

@@ -13,6 +13,7 @@
                      reference is itself off 50 % by design)
 Metric points are only given when the simulation stage passed (a cell that does not
 work, or has a thin-oxide device on the 3.3 V side, earns none for its speed)."""
+from measure.metrics import ratio  # noqa: F401  (scoring.ratio as before)
 
 # What the report shows, in order: key, words, unit, scale
 DISPLAY = (
@@ -33,12 +34,6 @@ DISPLAY = (
     ("I_static_IOVDD_A_hi", "static current from IOVDD, A=1", "pA", 1e12),
     ("rails_ok", "X reaches both rails", "", None),
 )
-
-
-def ratio(s, r):
-    if isinstance(s, bool) or isinstance(r, bool) or s is None or r is None or r == 0:
-        return None
-    return s / r
 
 
 def _lin(x, full, zero):

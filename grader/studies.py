@@ -2,7 +2,7 @@
 added to its grade.json ("studies") and report.md (section "Studies"). They are for
 information: they earn no points and change no stage.
 
-vddl  the VDDL sweep (flow/spice/studies.py: VDD 1.20 V down in 50 mV steps to 0.50 V,
+vddl  the VDDL sweep (measure/studies.py: VDD 1.20 V down in 50 mV steps to 0.50 V,
       the bench of the lab, tt / ss / ff of ls_bench.CORNERS) of the student's extracted
       netlist, the lab's reference and the kit's cell (both from the grader's cache): the
       minimum working VDD of each, and the student's delay, energy per cycle and static
@@ -30,7 +30,7 @@ def sweep_corners():
 def _lib():
     if paths.FLOW_SPICE not in sys.path:
         sys.path.insert(0, paths.REPO)     # flow.* are packages of the repository
-    from flow.spice import studies as st
+    from measure import studies as st
     return st
 
 

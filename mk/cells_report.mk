@@ -2,11 +2,12 @@
 # of reports/labs.md (Magic extraction with parasitic C, ls_bench.py, 10 fF, 50 ps edges,
 # tt and ss from lab 1's grading.json), the issue-8 targets, and the power-sequencing
 # bench (flow/spice/power_seq.py), and each drive family's delay against load with the
-# library's drive claims checked (flow/spice/drive_sweep.py; exit 1 when one fails)
+# library's drive claims checked (measure/drive_sweep.py; exit 1 when one fails)
 # -> reports/cells.md (committed, short; regenerated, never edited); everything measured
 # -> $(BUILD)/reports/cells.json, runs under $(BUILD)/cells_report. About 60 s on 8 cores
-# once the kit's cell is cached.
+# once the kit's cell is cached. The kit's cell as the grader measured it comes from
+# `make subjects` (mk/studies.mk).
 .PHONY: cells-report
-cells-report: $(BUILDER)
-	$(PY) flow/spice/cells_report.py --out reports/cells.md --json $(BUILD)/reports/cells.json \
+cells-report: subjects
+	$(PY) measure/cells_report.py --measured $(SUBJECTS) --out reports/cells.md --json $(BUILD)/reports/cells.json \
 	    --work $(BUILD)/cells_report --builder $(BUILDER) -j $(JOBS)

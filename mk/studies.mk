@@ -1,6 +1,7 @@
 # Issue 10: the VDDL sweep and the Monte Carlo spread of every lab reference (labs/*/),
 # every row cell (cells/*/) and the kit's sg13g2_LevelUp, on the bench of reports/labs.md
-# (flow/spice/studies.py; lab references and the kit's cell from the grader's cache).
+# (measure/studies.py; lab references and the kit's cell from the grader's cache, written as
+# data by `python3 -m grader.subjects` into $(SUBJECTS) first: measure/ never imports the grader).
 #
 #   make sweep             VDD 1.20 V down in 50 mV steps at tt, ss, ff -> reports/vddl_sweep.md
 #                          + reports/vddl_sweep.png (committed); every point in
@@ -12,15 +13,20 @@
 #   make bench-montecarlo  the time of 200 Monte Carlo runs of one cell (bench/montecarlo_bench.py)
 #                          -> $(BUILD)/bench/montecarlo/report.md (a benchmark: asserts nothing)
 MC_RUNS ?= 200
+SUBJECTS := $(BUILD)/studies/subjects.json
 
-.PHONY: sweep montecarlo bench-montecarlo
+.PHONY: sweep montecarlo bench-montecarlo subjects
 
-sweep: $(BUILDER)
-	$(PY) flow/spice/vddl_sweep.py --out reports/vddl_sweep.md --json $(BUILD)/studies/vddl_sweep.json \
+# Always run: the grader's cache decides what is measured again (a warm cache takes seconds).
+subjects: $(BUILDER)
+	$(PY) -m grader.subjects --json $(SUBJECTS)
+
+sweep: subjects
+	$(PY) measure/vddl_sweep.py --measured $(SUBJECTS) --out reports/vddl_sweep.md --json $(BUILD)/studies/vddl_sweep.json \
 	    --work $(BUILD)/studies --builder $(BUILDER) -j $(JOBS)
 
-montecarlo: $(BUILDER)
-	$(PY) flow/spice/montecarlo.py --runs $(MC_RUNS) --out reports/montecarlo.md \
+montecarlo: subjects
+	$(PY) measure/montecarlo.py --measured $(SUBJECTS) --runs $(MC_RUNS) --out reports/montecarlo.md \
 	    --json $(BUILD)/studies/montecarlo.json --work $(BUILD)/studies --builder $(BUILDER) -j $(JOBS)
 
 bench-montecarlo: $(BUILDER)

@@ -14,9 +14,10 @@ from its hand-written CDL:
                          a statement is an error: the bench will not guess what it means.
 
 The kit's sg13g2_LevelUp is measured by the grader's own code (grader/kitcell.py on the
-bench of grader.labs_report.KIT_LAB), so its numbers are those of reports/labs.md.
+bench of KIT_LAB; `python3 -m grader.subjects`), so its numbers are those of reports/labs.md.
 """
 import glob
+import json
 import os
 import re
 import subprocess
@@ -35,6 +36,7 @@ CELLS_DIR = os.path.join(REPO, 'cells')
 BUILD = os.path.join(REPO, 'build')
 BUILDER = os.path.join(BUILD, 'cmake', 'apstep-build')
 TEMPLATES = os.path.join(REPO, 'templates')
+KIT_LAB = 'lab1_cross_coupled'   # the kit's cell and the row cells are measured on this lab's bench
 STATEMENT_RE = re.compile(r'\b([A-Za-z_]\w*)\s*=\s*([01])\s*:\s*X\s*=\s*([01])\b')
 
 
@@ -164,23 +166,12 @@ def prepare(cell, out_root, builder=None):
 
 
 def kit_bench():
-    """The lab bench the kit's LevelUp is measured on (reports/labs.md) and its lab."""
-    sys.path.insert(0, REPO)
-    from grader import labs_report, lab as labmod
-    lab = labmod.load(labs_report.KIT_LAB)
-    return lab, lab.bench
-
-
-def kit_measure():
-    """The kit's LevelUp by the grader (cached): its result dict plus the extracted netlist."""
-    sys.path.insert(0, REPO)
-    from grader import kitcell
-    lab, bench = kit_bench()
-    k = kitcell.ensure(lab, progress=False)
-    if k.get('error') or not k.get('metrics'):
-        raise CellError("the kit's cell was not measured: %s" % (k.get('error') or k.get('status')))
-    cdir = k.get('cache_dir')
-    sims = glob.glob(os.path.join(cdir, 'work', '**', '%s.sim.spice' % k['cell']), recursive=True)
-    k['netlist'] = sims[0] if sims else None
-    k['pins'] = lab.kit_cell['pins']
-    return k
+    """The lab bench the kit's LevelUp is measured on (reports/labs.md) and its lab's name:
+    the "bench" of KIT_LAB's grading.json, the dict the grader reads (grader/lab.py checks it)."""
+    path = os.path.join(REPO, 'labs', KIT_LAB, 'grading.json')
+    try:
+        with open(path) as f:
+            data = json.load(f)
+        return data.get('lab', KIT_LAB), data['bench']
+    except (OSError, ValueError, KeyError) as e:
+        raise CellError('cannot read the bench of %s: %s' % (path, e))

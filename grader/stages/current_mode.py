@@ -198,7 +198,7 @@ def run(netlist, cell, bench, run_dir, jobs=2):
 
 def compare(student, reference, corners, points):
     """Rows of the comparison table (the same shape as scoring.compare's, no kit cell)."""
-    from ..scoring import ratio
+    from measure.metrics import ratio
     rows = []
     for c in corners:
         sm = (student or {}).get(c) or {}

@@ -8,7 +8,7 @@
 #                       extracted netlist of every cell with an isolation input: X holds
 #                       its stated level, peak I(IOVDD) <= 1 uA; the netlist with its
 #                       isolation devices undone fails. About 5 s on 2 cores.
-#   rowcell.drive_order the drive variants are ordered as flow/spice/drive_sweep.py CLAIMS
+#   rowcell.drive_order the drive variants are ordered as measure/drive_sweep.py CLAIMS
 #                       states (apstep_lsup_2 faster than _1 from 40 fF, _4 than _2 from
 #                       80 fF, apstep_lsdn_2 than _1 from 10 fF; worse edge, extracted,
 #                       tt/ss/ff); a copy of _4 with a drive-1 output stage must fail

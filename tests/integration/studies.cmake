@@ -1,4 +1,4 @@
-# --- Issue 10: the VDDL sweep and the Monte Carlo spread (flow/spice/studies.py) ------
+# --- Issue 10: the VDDL sweep and the Monte Carlo spread (measure/studies.py) ------
 # Included by tests/integration/tests.cmake. One row cell (apstep_lsup_1) and few runs here;
 # the full studies are `make sweep` and `make montecarlo` (mk/studies.mk); the time of 200
 # Monte Carlo runs is a benchmark (`make bench-montecarlo`), not a test.

@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""The library's drive variants are ordered as flow/spice/drive_sweep.CLAIMS states.
+"""The library's drive variants are ordered as measure/drive_sweep.CLAIMS states.
 
     test_drive_order.py --builder apstep-build --out DIR [-j N] [--cells DIR]
 
@@ -27,7 +27,7 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-from flow.spice import drive_sweep  # noqa: E402
+from measure import drive_sweep  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
 

@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""The VDDL sweep and the Monte Carlo runner of issue 10 (flow/spice/studies.py) on one row cell.
+"""The VDDL sweep and the Monte Carlo runner of issue 10 (measure/studies.py) on one row cell.
 
     test_studies.py --what edge|mc [--cell apstep_lsup_1] [--builder B] [--out DIR] [-j N]
 
@@ -27,7 +27,7 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-from flow.spice import studies  # noqa: E402
+from measure import studies  # noqa: E402
 
 RESULTS = []
 

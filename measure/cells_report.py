@@ -2,19 +2,21 @@
 """cells_report.py - `make cells-report`: every row cell (cells/*/) beside the kit's
 sg13g2_LevelUp on the bench of reports/labs.md, plus the power-sequencing summary.
 
-    cells_report.py [--out reports/cells.md] [--json build/reports/cells.json]
-                    [--work build/cells_report] [--builder build/cmake/apstep-build] [-j N]
+    cells_report.py --measured build/studies/subjects.json [--out reports/cells.md]
+                    [--json build/reports/cells.json] [--work build/cells_report]
+                    [--builder build/cmake/apstep-build] [-j N]
 
 Each cell is built from its .symlay (apstep-build), extracted by Magic with every
 parasitic C (flow/magic/extract.py --parasitics) and run through flow/spice/ls_bench.py
-with the bench of grader.labs_report.KIT_LAB's grading.json (its corners, load, input
+with the bench of rowcells.KIT_LAB's grading.json (its corners, load, input
 edge, period, rail tolerance); a down shifter (no IOVDD port) with shift='down'. A cell's
 isolation input is held released (rowcells.ties_for). The kit's cell is measured by the
-grader (grader/kitcell.py, cached), so its numbers are those of reports/labs.md.
+grader (grader/kitcell.py, cached; --measured: what `python3 -m grader.subjects` wrote),
+so its numbers are those of reports/labs.md.
 Area: the cell outline (prBoundary) in sites x rows of templates/row.tmpl's site; the
 kit's cell has no row outline: its drawn extent, as reports/labs.md.
 power_seq.py runs every cell and the kit's cell at the same corners (isolated and released
-for a cell with an isolation input). Every drive family (flow/spice/drive_sweep.py: cells
+for a cell with an isolation input). Every drive family (measure/drive_sweep.py: cells
 named <stem>_<N>) is swept over drive_sweep.SWEEP_LOADS_F on the same bench and its
 CLAIMS checked (worse edge of the faster cell below the slower's at each corner and load
 from the claim's up). Everything measured goes to the JSON (under build/);
@@ -29,35 +31,20 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-from flow.spice import drive_sweep  # noqa: E402
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")))  # the repository: flow.* packages
+from measure import drive_sweep  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import power_seq  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
+from measure import studies  # noqa: E402
+from measure.metrics import areas, e_cycle, ratio, static_worst  # noqa: E402
 
 REPO = rowcells.REPO
 TARGETS = {'cell': 'apstep_lsup_1', 'corner': 'tt', 'area_um2': 57.0, 'delay_ratio': 0.6, 'energy_ratio': 0.5}
 
 
-def e_cycle(m):
-    a, b = m.get('E_rise_total_J'), m.get('E_fall_total_J')
-    return None if a is None or b is None else a + b
-
-
-def static_worst(m):
-    vals = []
-    for s in ('lo', 'hi'):
-        a, b = m.get('I_static_VDD_A_%s' % s), m.get('I_static_IOVDD_A_%s' % s)
-        if a is not None and b is not None:
-            vals.append(a + b)
-    return max(vals) if vals else None
-
-
-def ratio(a, b):
-    return None if a is None or b in (None, 0) else a / b
-
-
-def measure(cells, work, builder, jobs):
+def measure(cells, work, builder, jobs, measured):
+    """measured: the grader's measurement of the kit's cell (studies.load_measured)."""
     lab, bench = rowcells.kit_bench()
     corners = list(bench['corners'])
     preps, errors = {}, {}
@@ -66,11 +53,11 @@ def measure(cells, work, builder, jobs):
             preps[c] = rowcells.prepare(c, os.path.join(work, 'cells'), builder)
         except rowcells.CellError as e:
             errors[c] = str(e)
-    kit = rowcells.kit_measure()
+    kit = measured.get('kit') or {}
+    if kit.get('error') or not kit.get('metrics'):
+        raise rowcells.CellError("the kit's cell was not measured: %s" % (kit.get('error') or kit.get('status')))
     kit_area = None
     if kit.get('gds'):
-        sys.path.insert(0, REPO)
-        from grader.labs_report import areas
         kgds = kit['gds'] if os.path.isabs(kit['gds']) else os.path.join(REPO, kit['gds'])
         kit_area = areas(kgds, kit['cell'])
 
@@ -143,7 +130,7 @@ def measure(cells, work, builder, jobs):
                                  for l, m in sorted(dres[c][k].items())] for k in corners} for c in dres}}
     return {'bench': {k: bench[k] for k in ('corners', 'load_F', 'input_edge_10_90_s', 'period_s', 'rail_tol')},
             'drive': drive,
-            'bench_lab': lab.name if hasattr(lab, 'name') else None,
+            'bench_lab': lab,
             'cells': res, 'errors': errors,
             'kit': {'cell': kit['cell'], 'metrics': kit['metrics'], 'conditions': kit.get('conditions'),
                     'area': kit_area, 'netlist': kit.get('netlist'), 'power_seq': seq_kit},
@@ -207,7 +194,7 @@ def cells_md(data):
     conds = ', '.join('%s %g C %.2f/%.2f V' % (c, ls_bench.CORNERS[c]['temp'], ls_bench.CORNERS[c]['vdd'],
                                               ls_bench.CORNERS[c]['iovdd']) for c in corners)
     L = ['# Measured results of the row cells', '',
-         'Generated by `make cells-report` (flow/spice/cells_report.py); do not edit. Each row cell is built from '
+         'Generated by `make cells-report` (measure/cells_report.py); do not edit. Each row cell is built from '
          'its `.symlay`, extracted by Magic with every parasitic C (no R) and run by `flow/spice/ls_bench.py` on the '
          'bench of reports/labs.md: %g fF on X, %g ps input edges (10-90 %%), %g ns period, the kit\'s models. The '
          'kit\'s `%s` is the grader\'s own measurement on that bench (the numbers of reports/labs.md). Raw data: '
@@ -285,7 +272,7 @@ def cells_md(data):
                         t = '%s / %s' % (_ps(p['tpd_rise_s']), _ps(p['tpd_fall_s']))
                         row.append('%s, %s' % ('**%s**' % t if mine == best else t, _fj(p['E_cycle_J'])))
                     L.append('| %s | %s | %s |' % ('`%s`' % c if i == 0 else '', corner, ' | '.join(row)))
-        L += ['', 'What the library states about its drives (flow/spice/drive_sweep.py `CLAIMS`), checked at every '
+        L += ['', 'What the library states about its drives (measure/drive_sweep.py `CLAIMS`), checked at every '
               'corner and every swept load from the stated one up (worse edge); margin: the smallest '
               '(slower - faster) / slower over those points.', '',
               '| claim | loads (fF) | met | smallest margin |', '|---|---|---|---:|']
@@ -379,10 +366,12 @@ def main(argv=None):
     ap.add_argument('--json', default=os.path.join(REPO, 'build', 'reports', 'cells.json'))
     ap.add_argument('--work', default=os.path.join(REPO, 'build', 'cells_report'))
     ap.add_argument('--builder', default=None)
+    ap.add_argument('--measured', required=True,
+                    help="the kit's cell as the grader measured it: JSON of `python3 -m grader.subjects --json FILE`")
     ap.add_argument('-j', type=int, default=os.cpu_count() or 2)
     a = ap.parse_args(argv)
     cells = list(rowcells.cells())
-    data = measure(cells, os.path.abspath(a.work), a.builder, a.j)
+    data = measure(cells, os.path.abspath(a.work), a.builder, a.j, studies.load_measured(a.measured))
     md, iso_fail = cells_md(data)
     os.makedirs(os.path.dirname(os.path.abspath(a.json)), exist_ok=True)
     with open(a.json, 'w') as f:

@@ -32,10 +32,12 @@ Monte Carlo  (stat_lib(), mc_run(), mc_runs())
 
 Subjects (subjects()): the five lab references (grader cache: built, DRC/LVS clean,
 Magic extraction with parasitic C), every row cell (rowcells.py: build, Magic extraction
-with parasitic C) and the kit's sg13g2_LevelUp (grader/kitcell.py). Lab references on
-their lab's bench, row cells and the kit's cell on grader.labs_report.KIT_LAB's bench
-(as cells_report.py).
+with parasitic C) and the kit's sg13g2_LevelUp (grader/kitcell.py). The lab references and
+the kit's cell come as data from the grader (`python3 -m grader.subjects --json FILE`,
+load_measured()). Lab references on their lab's bench, row cells and the kit's cell on
+rowcells.KIT_LAB's bench (as cells_report.py).
 """
+import json
 import math
 import os
 import re
@@ -46,12 +48,13 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
+REPO = os.path.abspath(os.path.join(HERE, '..'))
 if REPO not in sys.path:
     sys.path.insert(0, REPO)     # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
 from flow.spice import ls_bench  # noqa: E402
+from measure.metrics import e_cycle, static_worst  # noqa: E402,F401  (studies.e_cycle as before)
 
 TOP_MV = 1200          # sweep start (mV)
 STEP_MV = 50           # sweep step (mV)
@@ -66,20 +69,6 @@ class StudyError(Exception):
 
 
 # ------------------------------------------------------------------ results of one run
-def e_cycle(m):
-    a, b = m.get('E_rise_total_J'), m.get('E_fall_total_J')
-    return None if a is None or b is None else a + b
-
-
-def static_worst(m):
-    vals = []
-    for s in ('lo', 'hi'):
-        a, b = m.get('I_static_VDD_A_%s' % s), m.get('I_static_IOVDD_A_%s' % s)
-        if a is not None and b is not None:
-            vals.append(a + b)
-    return max(vals) if vals else None
-
-
 def point(m):
     """The few numbers a study keeps of one bench run."""
     return {'vdd': m['VDD'], 'iovdd': m['IOVDD'], 'temp_C': m['temp_C'], 'functional': bool(m['functional']),
@@ -97,20 +86,6 @@ def subject(name, netlist, subckt=None, pins=None, ties=None, inverting=False, s
             'inverting': inverting, 'shift': shift, 'bench': b, 'kind': kind}
 
 
-def lab_subject(lab_name):
-    """A lab's reference cell, extracted by the grader (cached)."""
-    sys.path.insert(0, REPO)
-    from grader import lab as labmod, reference
-    lab = labmod.load(lab_name)
-    ref = reference.ensure(lab, progress=False)
-    net = os.path.join(ref['cache_dir'], 'work', 'extraction', lab.cell + '.sim.spice')
-    if not os.path.isfile(net):
-        raise StudyError('%s: no extracted netlist %s' % (lab_name, net))
-    s = subject(lab.cell, net, lab.cell, lab.pins, lab.ties, lab.inverting, 'up', lab.bench, 'lab')
-    s['lab'] = lab_name
-    return s
-
-
 def row_subject(cell, work, builder=None):
     from flow.spice import rowcells
     _, bench = rowcells.kit_bench()
@@ -118,32 +93,41 @@ def row_subject(cell, work, builder=None):
     return subject(cell, p['netlist'], cell, None, rowcells.ties_for(p, False), False, p['shift'], bench, 'row')
 
 
-def kit_subject():
-    from flow.spice import rowcells
-    _, bench = rowcells.kit_bench()
-    k = rowcells.kit_measure()
-    if not k.get('netlist'):
-        raise StudyError("the kit's cell has no extracted netlist in the grader cache")
-    return subject(k['cell'], k['netlist'], k['cell'], k['pins'], {}, False, 'up', bench, 'kit')
+def load_measured(path):
+    """What `python3 -m grader.subjects --json PATH` wrote: the lab references and the kit's
+    cell as the grader measured them (this layer never imports the grader)."""
+    try:
+        with open(path) as f:
+            data = json.load(f)
+    except (OSError, ValueError) as e:
+        raise StudyError('cannot read the grader\'s subjects %s (written by `python3 -m grader.subjects --json %s`): %s'
+                         % (path, path, e))
+    if not isinstance(data, dict) or not isinstance(data.get('subjects'), list):
+        raise StudyError('%s: no "subjects" list: not written by `python3 -m grader.subjects`' % path)
+    return data
 
 
-def subjects(work, builder=None, only=None):
+def subjects(work, builder=None, only=None, measured=None):
     """Every lab reference, every row cell, the kit's LevelUp: (list, errors {name: why}).
+    The lab references and the kit's cell are measured's (load_measured), each either a
+    subject() dict or {kind, name, lab, error}; the row cells are built and extracted here.
     only: a set of cell or lab names (the kit's cell by its name or 'kit'); None for all."""
-    sys.path.insert(0, REPO)
     from flow.spice import rowcells
-    from grader import lab as labmod, labs_report
-    kit_name = (labmod.load(labs_report.KIT_LAB).kit_cell or {}).get('cell', 'kit')
-    jobs = [('lab', n, labmod.load(n).cell) for n in labmod.all_labs()]
-    jobs += [('row', c, c) for c in rowcells.cells()] + [('kit', None, kit_name)]
+    given = (measured or {}).get('subjects', [])
+    jobs = [('lab', e.get('lab'), e['name'], e) for e in given if e.get('kind') == 'lab']
+    jobs += [('row', c, c, None) for c in rowcells.cells()]
+    jobs += [('kit', None, e['name'], e) for e in given if e.get('kind') == 'kit']
     out, errors = [], {}
-    for kind, n, cell in jobs:
+    for kind, n, cell, e in jobs:
         if only and not ({cell, n} & set(only) or (kind == 'kit' and 'kit' in only)):
             continue
+        if e is not None and e.get('error'):
+            errors[cell] = e['error']
+            continue
         try:
-            s = lab_subject(n) if kind == 'lab' else row_subject(n, work, builder) if kind == 'row' else kit_subject()
-        except Exception as e:  # noqa: BLE001  one subject that cannot be prepared is reported, not fatal
-            errors[cell] = '%s: %s' % (type(e).__name__, e)
+            s = e if e is not None else row_subject(n, work, builder)
+        except Exception as ex:  # noqa: BLE001  one subject that cannot be prepared is reported, not fatal
+            errors[cell] = '%s: %s' % (type(ex).__name__, ex)
             continue
         out.append(s)
     return out, errors
@@ -238,7 +222,7 @@ def stat_lib(kind, out_dir, mismatch=True):
     os.makedirs(out_dir, exist_ok=True)
     name = 'cornerMOS%s_stat%s.lib' % (kind, '_mismatch' if mismatch else '')
     path = os.path.join(out_dir, name)
-    L = ['* generated by flow/spice/studies.py from %s at run time (never committed):' % src,
+    L = ['* generated by measure/studies.py from %s at run time (never committed):' % src,
          '* the parameters and statistics of its section mos_tt_stat, with the device models of its',
          '* section mos_tt_mismatch%s.' % ('' if mismatch else ' (here: without mismatch, mos_tt_stat as it is)'),
          '.LIB %s' % STAT_SECTION]

@@ -1,0 +1,42 @@
+"""The metrics every report computes the same way from one bench result (ls_bench.py's
+dict) or one layout: energy per cycle, the worse static current, a ratio to a reference,
+a cell's areas. The cells report, the studies, reports/labs.md and the grader use these."""
+from flow import kit
+
+
+def e_cycle(m):
+    """Energy per cycle: a rising and a falling X, both supplies."""
+    a, b = m.get('E_rise_total_J'), m.get('E_fall_total_J')
+    return None if a is None or b is None else a + b
+
+
+def static_worst(m):
+    """Total static current (VDD + IOVDD) in the worse input state."""
+    vals = []
+    for s in ('lo', 'hi'):
+        a, b = m.get('I_static_VDD_A_%s' % s), m.get('I_static_IOVDD_A_%s' % s)
+        if a is not None and b is not None:
+            vals.append(a + b)
+    return max(vals) if vals else None
+
+
+def ratio(s, r):
+    """s / r, or None when either is missing, a flag (True/False) or r is 0."""
+    if isinstance(s, bool) or isinstance(r, bool) or s is None or r is None or r == 0:
+        return None
+    return s / r
+
+
+def areas(gds, cell):
+    """The cell's extent (w, h um; um^2) and its drawn device area (merged Activ that carries a gate)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    b = top.dbbox()
+    li = {n: ly.find_layer(*kit.layer(n)) for n in ("Activ", "GatPoly")}
+    reg = {n: db.Region(top.begin_shapes_rec(i)).merged() if i is not None else db.Region() for n, i in li.items()}
+    dev = reg["Activ"].interacting(reg["GatPoly"])
+    um2 = ly.dbu * ly.dbu
+    return {"extent_um": [round(b.width(), 3), round(b.height(), 3)], "extent_um2": round(b.width() * b.height(), 2),
+            "device_um2": round(dev.area() * um2, 2)}

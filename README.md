@@ -165,12 +165,18 @@ generator, run `make views` and commit `views/` with the change.
 | `templates/` | the cell frames as data: the 80 um slice (`slice80.tmpl`) and the standard-cell row (`row.tmpl`) |
 | `cells/` | one folder a library row cell: source, CDL, schematic, Verilog model |
 | `labs/` | one folder a lab: symbolic source, schematic, LVS netlist, handout |
+| `measure/` | measurements and studies on the tools: one metrics module, the cells report, the VDDL sweep, Monte Carlo, drive sweeps (`make cells-report`, `make sweep`, `make montecarlo`) |
 | `grader/` | the auto-grader (`./apstep grade`), one module a stage |
 | `views/` | committed LEF and Liberty |
 | `flow/` | tool glue, one package per tool, imported as `flow.<tool>.<module>`: KLayout Python (`klayout/`: kit DRC and LVS drivers, the pad segment, snapshots), Magic (`magic/`), netgen (`netgen/`), klayout-pex (`kpex/`), SPICE benches (`spice/`, with the kit model errata), view generation and checks (`views/`), OpenROAD (`openroad/`); the kit's description (`kit.py`), coded faults (`errors.py`), one logger per module (`log.py`) |
 | `reports/` | short committed reports (`labs.md`, `cells.md`) |
 | `tests/` | `unit/` (C++), `integration/` (Python), `cases/` (inputs the project wrote), `fixtures/` (inputs from elsewhere) |
-| `docs/` | the format, the template's numbers, the flow |
+| `docs/` | the format, the template's numbers, the flow; `layers.json`, the layers of the Python (below) |
+
+The Python is a stack of layers, each importing only those below it (`docs/layers.json`,
+checked by the test `integration.layers.imports`): the kit (`flow/kit.py`, with
+`flow/log.py` and `flow/errors.py`), the tools (`flow/<tool>/`), measurements and studies
+(`measure/`), the grader (`grader/`, the `apstep` command) on top.
 
 Build one cell by hand:
 

@@ -203,7 +203,7 @@ damage, the extra checks by themselves, `make reports`; `bench/grade_bench.sh` w
 
 `apstep grade LAB FILE --study vddl` and/or `--study mc [--mc-runs N]` (one file, not a batch)
 add a section "Studies" to the report and `studies` to grade.json (`grader/studies.py`, on
-`flow/spice/studies.py`); they earn no points and change no stage. `vddl`: the VDDL sweep
+`measure/studies.py`); they earn no points and change no stage. `vddl`: the VDDL sweep
 (VDD 1.20 V down in 50 mV steps, tt / ss / ff of `ls_bench.CORNERS`) of the student's extracted
 netlist, the reference's and the kit cell's: minimum working VDD of each, the student's delay,
 energy and static current per tt step, `vddl.png`. `mc`: N (default 200) runs with the kit's

@@ -30,8 +30,8 @@
   up or down shift (a cell without an IOVDD port is a down shifter) and an isolation input
   with its stated level (`ISO = 1: X = 0` in the CDL's header) read from the CDL; build
   (apstep-build), Magic extraction with parasitic C (`flow/magic/extract.py`), the outline
-  (prBoundary in sites x rows of `templates/row.tmpl`); the kit's LevelUp through the
-  grader (`grader/kitcell.py`, cached) on lab 1's bench.
+  (prBoundary in sites x rows of `templates/row.tmpl`); the bench the row cells and the
+  kit's LevelUp are measured on (`kit_bench()`: the `bench` of `KIT_LAB`'s grading.json).
 * `ls_bench.py --down` (`shift='down'`): a down shifter, A 0..IOVDD, X 0..VDD, no IOVDD
   port needed. Up-shifter decks are unchanged.
 * `power_seq.py NETLIST --subckt C [--tie ISO=IOVDD] [--down]`: the power-sequencing bench
@@ -40,6 +40,5 @@
   supply; X and the supply currents per window. `check_isolation` is the verdict for an
   isolated cell (X at its stated level within 5 % of IOVDD, peak I(IOVDD) <= 1 uA, 1 nA
   with VDD floating); `damage_isolation` undoes a netlist's isolation devices for the test.
-* `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
-  `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
-  the power-sequencing summary.
+* The measurements and studies built on these benches (the cells report, the VDDL sweep,
+  Monte Carlo, drive sweeps) are in `measure/` (see `measure/README.md`).
