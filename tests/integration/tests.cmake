@@ -94,6 +94,9 @@ add_test(NAME integration.kit_description
 set_tests_properties(integration.kit_description PROPERTIES
   ENVIRONMENT "APSTEP_BUILDER=$<TARGET_FILE:apstep-build>")
 
+# --- The layers of the Python: imports go down, no cycle; the kit's numbers in one module (its own file)
+include(${CMAKE_SOURCE_DIR}/tests/integration/layers.cmake OPTIONAL)
+
 # --- VDDL sweep and Monte Carlo (issue 10; its own file, when present)
 include(${CMAKE_SOURCE_DIR}/tests/integration/studies.cmake OPTIONAL)
 

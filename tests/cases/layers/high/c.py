@@ -1,0 +1,3 @@
+def g():
+    from .b import c      # high.c -> high.b -> high.c: a cycle
+    return c
