@@ -11,6 +11,7 @@ second idea of where the kit is.
     kit.layer("Metal1")          -> (8, 0)      ("Metal1" means "Metal1.drawing")
     kit.layer("prBoundary.boundary")
     kit.kit_root(), kit.rules_file(), kit.grid_um()
+    kit.kit_dir("libs.tech", "magic")  (where the kit is, from $PDK_ROOT and $APSTEP_PDK alone)
 
 The file is build/kit.json (APSTEP_KIT_JSON overrides); it is written again when
 it is missing, older than the builder, or describes another $PDK_ROOT.
@@ -34,9 +35,62 @@ def description_path():
     return os.environ.get("APSTEP_KIT_JSON") or os.path.join(ROOT, "build", "kit.json")
 
 
+def pdk_root():
+    """The folder that holds the kits: $PDK_ROOT (default /opt/pdk). The one place Python reads it."""
+    return os.environ.get("PDK_ROOT") or "/opt/pdk"
+
+
+def pdk_name():
+    """The kit's folder under it: $APSTEP_PDK (default ihp-sg13g2)."""
+    return os.environ.get("APSTEP_PDK") or "ihp-sg13g2"
+
+
+def kit_dir(*parts):
+    """Where the kit is, joined with parts (kit_dir("libs.tech", "magic")); needs no description
+    (no builder), so every tool can ask it."""
+    return os.path.join(pdk_root(), pdk_name(), *parts)
+
+
+def tool_env(env=None):
+    """A copy of env (default os.environ) with PDK_ROOT and PDK set as the kit's own scripts and
+    its .spiceinit read them; a PDK_ROOT already set is kept."""
+    env = dict(os.environ if env is None else env)
+    env.setdefault("PDK_ROOT", pdk_root())
+    env["PDK"] = pdk_name()
+    return env
+
+
+def stdcell_lef():
+    return kit_dir("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+
+
+def site(name="CoreSite"):
+    """(width, height) in um of a site of the kit's standard cells, read from its LEF
+    (`SITE CoreSite ... SIZE 0.48 BY 3.78 ;`): the row cells' site and row height."""
+    key = ("site", name, stdcell_lef())
+    if key not in _cache:
+        size, inside = None, False
+        try:
+            with open(stdcell_lef()) as f:
+                for line in f:
+                    t = line.replace(";", " ").split()
+                    if len(t) >= 2 and t[0] == "SITE" and t[1] == name:
+                        inside = True
+                    elif inside and t and t[0] == "END":
+                        break
+                    elif inside and len(t) >= 4 and t[0] == "SIZE" and t[2] == "BY":
+                        size = (float(t[1]), float(t[3]))
+        except (OSError, ValueError) as e:
+            raise KitError("cannot read the site %s from %s: %s" % (name, stdcell_lef(), e))
+        if size is None:
+            raise KitError("the kit's %s has no SITE %s with a SIZE" % (stdcell_lef(), name))
+        _cache[key] = size
+    return _cache[key]
+
+
 def expected_root():
     """Where the C++ core looks for the kit, from the same variables (core/tech/tech.cpp)."""
-    return os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk", os.environ.get("APSTEP_PDK") or "ihp-sg13g2")
+    return kit_dir()
 
 
 _cache = {}

@@ -24,13 +24,19 @@ os.environ.setdefault("OMP_WAIT_POLICY", "passive")
 if REPO not in sys.path:
     sys.path.insert(0, REPO)
 
+from flow import kit  # noqa: E402  where the kit is: one place (flow/kit.py)
+
 
 def pdk_root():
-    return os.environ.get("PDK_ROOT") or "/opt/pdk"
+    return kit.pdk_root()
 
 
 def kit_dir():
-    return os.path.join(pdk_root(), "ihp-sg13g2")
+    return kit.kit_dir()
+
+
+def kit_lyp():
+    return os.path.join(kit_dir(), "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
 def magicrc():

@@ -65,9 +65,9 @@ def snapshot(gds, cell, png, timeout=120):
     os.makedirs(os.path.dirname(png), exist_ok=True)
     tmp = png + ".tmp.png"
     cmd = ["klayout", "-zz", "-r", os.path.join(paths.REPO, "flow", "klayout", "snapshot.py"),
-           "-rd", "gds=" + gds, "-rd", "png=" + tmp, "-rd", "cell=" + cell, "-rd", "width=1400"]
+           "-rd", "gds=" + gds, "-rd", "png=" + tmp, "-rd", "cell=" + cell, "-rd", "width=1400",
+           "-rd", "lyp=" + paths.kit_lyp()]
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", paths.pdk_root())
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:

@@ -204,8 +204,9 @@ def cells_md(data):
          'port; the 3.3 V input comes from the bench\'s source) on the same bench, 50 %% points of each swing. Delay '
          'A 50 %% -> X 50 %%; energy per cycle: both supplies over one input period (a rising and a falling output '
          'edge, load included); static current: VDD + IOVDD, worse input state. An isolation input is held '
-         'released. Area: the cell outline, sites x 0.48 by rows x 3.78 um; the kit\'s cell has no row outline, '
-         'its area is its drawn extent (as in reports/labs.md). Ratios: cell / kit at the same corner.' % conds, '',
+         'released. Area: the cell outline, sites x %g by rows x %g um; the kit\'s cell has no row outline, '
+         'its area is its drawn extent (as in reports/labs.md). Ratios: cell / kit at the same corner.'
+         % ((conds,) + rowcells.site()[1:]), '',
          '| cell | corner | area (um^2) | tpd rise / fall (ps) | E / cycle (fJ) | I static | ratio area | '
          'ratio tpd rise / fall | ratio E |',
          '|---|---|---:|---:|---:|---:|---:|---:|---:|']

@@ -38,6 +38,7 @@ import xml.etree.ElementTree as ET
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.klayout.kitglue import GlueError, check_gds, kit_drc_script, kit_python, run_logged, tail  # noqa: E402
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
@@ -260,7 +261,7 @@ def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=3600, crash_r
 def _run_drc(gds, cell, run_dir, info, timeout):
     script = kit_drc_script()
     if not os.path.isfile(script):
-        raise GlueError("kit DRC script not found: %s (PDK_ROOT=%s)" % (script, os.environ.get("PDK_ROOT", "")))
+        raise GlueError("kit DRC script not found: %s (PDK_ROOT=%s)" % (script, kit.pdk_root()))
     os.makedirs(run_dir, exist_ok=True)
     stem = os.path.splitext(os.path.basename(gds))[0]
     prefix = os.path.join(run_dir, "%s_%s_" % (stem, cell))

@@ -10,17 +10,19 @@ import subprocess
 import sys
 import time
 
+from flow import kit
+
 
 class GlueError(Exception):
     """Usage, input or tool error: the command-line front ends exit 2 on it."""
 
 
 def pdk_root():
-    return os.path.abspath(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    return os.path.abspath(kit.pdk_root())
 
 
 def kit_dir():
-    return os.path.join(pdk_root(), "ihp-sg13g2")
+    return os.path.abspath(kit.kit_dir())
 
 
 def kit_python():

@@ -24,7 +24,6 @@ from flow import kit  # noqa: E402  the kit's layers, as the C++ core read them
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
-SITE_H = 3.78  # sg13g2_stdcell CoreSite height (um), checked against the kit cells below
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1")
 # The copies of the cell in its row, mirrored (MY) or not: every pairing of its
 # edges occurs (kit | left, right | left, right | right, left | left, right | kit).
@@ -36,9 +35,12 @@ class AbutmentError(Exception):
 
 
 def kit_stdcell_gds():
-    # The product is ihp-sg13g2 only, whatever $PDK says for other work.
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+    return kit.kit_dir("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+
+def site_h():
+    """The row height (um): the kit's CoreSite height (flow/kit.py reads it from the kit's LEF)."""
+    return kit.site()[1]
 
 
 def _outline(layout, cell):
@@ -87,6 +89,7 @@ def build(gds, cell_name, out, top_name=None, neighbours=KIT_NEIGHBOURS, kit_gds
     if abs(box.left) > 1e-9 or abs(box.bottom) > 1e-9:
         raise AbutmentError("cell %s outline starts at (%g, %g), not (0, 0)" % (cell_name, box.left, box.bottom))
     width, height = box.width(), box.height()
+    SITE_H = site_h()  # noqa: N806  the name the arrangement below always used
     rows = int(round(height / SITE_H))
     if abs(rows * SITE_H - height) > 1e-6:
         raise AbutmentError("cell %s is %g um high, not a whole number of %g um rows" % (cell_name, height, SITE_H))

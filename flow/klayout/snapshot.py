@@ -1,7 +1,8 @@
 """PNG of a layout cell with the kit's layer colours (klayout -zz -r snapshot.py).
 
 Variables (klayout -rd NAME=VALUE): gds, cell (optional: the top cell), png,
-width (pixels, default 1600), box (optional "x0,y0,x1,y1" in um to zoom on).
+lyp (the kit's layer properties, flow.kit.kit_dir(...)/sg13g2.lyp: KLayout's Python does not
+import the repository), width (pixels, default 1600), box (optional "x0,y0,x1,y1" in um to zoom on).
 """
 import os
 import pya
@@ -10,7 +11,7 @@ gds = gds  # noqa: F821 (set by -rd)
 png = png  # noqa: F821
 cell_name = globals().get("cell", "")
 width = int(globals().get("width", "1600"))
-kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+kit = lyp  # noqa: F821
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

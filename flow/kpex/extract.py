@@ -21,6 +21,8 @@ import os
 import subprocess
 import sys
 
+from flow import kit
+
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 VENV = os.path.join(REPO, "build", "venv-kpex")
 STAMP = os.path.join(REPO, "build", "venv-kpex.stamp")
@@ -68,13 +70,11 @@ def extract(gds, cell, out_dir, timeout=600, kpex=None, schematic=None, threads=
         raise KpexError("%s: no such file" % gds)
     os.makedirs(out_dir, exist_ok=True)
     run = os.path.join(out_dir, "run")
-    cmd = [kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", gds, "--cell", cell, "--out-dir", run,
+    cmd = [kpex, "extract", "--pdk", kit.pdk_name(), "--gds", gds, "--cell", cell, "--out-dir", run,
            "--threads", str(threads or min(4, len(os.sched_getaffinity(0)))), *ARGS]
     if schematic:
         cmd += ["--schematic", os.path.abspath(schematic)]
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["PDK"] = "ihp-sg13g2"
+    env = kit.tool_env()
     env.setdefault("KPEX_KLAYOUT_EXE", "klayout")
     env["COLUMNS"] = "200"            # rich's console: fewer wrapped lines in the log
     log = os.path.join(out_dir, "kpex.log")

@@ -14,13 +14,12 @@ import os
 import subprocess
 import sys
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-from flow import log  # noqa: E402
+from flow import kit, log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
 
 def kit_magicrc():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                        "ihp-sg13g2.magicrc")
+    return kit.kit_dir("libs.tech", "magic", "ihp-sg13g2.magicrc")
 
 
 class ExtractError(Exception):

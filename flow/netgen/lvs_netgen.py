@@ -19,7 +19,7 @@ import sys
 
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.magic.extract import ExtractError, extract  # noqa: E402
-from flow import log  # noqa: E402
+from flow import kit, log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
 
@@ -28,8 +28,7 @@ class NetgenError(Exception):
 
 
 def kit_setup():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "netgen",
-                        "ihp-sg13g2_setup.tcl")
+    return kit.kit_dir("libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
 
 
 def cdl_as_subckt_devices(cdl, out):

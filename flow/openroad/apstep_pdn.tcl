@@ -39,7 +39,10 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS} -secondary_power $aps
 ####################################
 # grid
 ####################################
-set apstep_row_h 3.78
+# The row height: the platform's CoreSite as OpenROAD read it from the kit's LEF (the rows
+# exist once the floorplan is made), as apstep_iovdd.tcl and apstep_rows.tcl read it.
+set apstep_row_h [expr {double([[[lindex [[ord::get_db_block] getRows] 0] getSite] getHeight]) \
+  / [[ord::get_db_tech] getDbUnitsPerMicron]}]
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
   -core_offsets {4.5} -connect_to_pads

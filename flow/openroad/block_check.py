@@ -31,6 +31,7 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.klayout import drc as kdrc  # noqa: E402
 from flow.klayout import lvs as klvs  # noqa: E402
 
@@ -135,7 +136,8 @@ def sta(results, design, views, out_dir):
 
 def png(gds, design, out, width=560):
     cmd = ["klayout", "-zz", "-r", os.path.join(ROOT, "flow", "klayout", "snapshot.py"),
-           "-rd", "gds=" + gds, "-rd", "cell=" + design, "-rd", "png=" + out, "-rd", "width=%d" % width]
+           "-rd", "gds=" + gds, "-rd", "cell=" + design, "-rd", "png=" + out, "-rd", "width=%d" % width,
+           "-rd", "lyp=" + kit.kit_dir("libs.tech", "klayout", "tech", "sg13g2.lyp")]
     rc = subprocess.call(cmd, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     return rc == 0 and os.path.isfile(out)
 

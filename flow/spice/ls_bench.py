@@ -72,6 +72,7 @@ DEFAULT_BUILD = os.path.join(REPO, 'build', 'spice')
 _REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 if _REPO not in sys.path:
     sys.path.insert(0, _REPO)
+from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402
 
 log = logging.getLogger('apstep.flow.ls_bench')
@@ -106,8 +107,7 @@ SUB_RE = re.compile(r'^(sub!?|vsub|vsubs|substrate|ptap|bulk|gnd!?|sub)$', re.I)
 
 
 def kit_dir():
-    root = os.environ.get('PDK_ROOT', '/opt/pdk')
-    return os.path.join(root, 'ihp-sg13g2')
+    return kit.kit_dir()
 
 
 def read_logical_lines(path):
@@ -335,8 +335,7 @@ def run_bench(netlist, subckt, corner='tt', pins=None, ties=None, load=10e-15,
     with open(deck_path, 'w') as f:
         f.write(deck)
     env = dict(os.environ)
-    env.setdefault('PDK_ROOT', os.path.dirname(k))
-    env['PDK'] = 'ihp-sg13g2'
+    env = kit.tool_env(env)
     # ngspice's OpenMP threads spin while idle: several benches at once on few cores
     # slowed down 50-100 x without this (results are the same either way)
     env.setdefault('OMP_WAIT_POLICY', 'passive')

@@ -40,6 +40,7 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
+from flow import kit  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 
 DEFAULT_TIMES = {'off1': 200e-9, 'ramp': 1e-6, 'on': 500e-9, 'off2': 300e-9}
@@ -137,8 +138,7 @@ def _ngspice(run_dir, deck_name, text, timeout):
         f.write(text)
     env = dict(os.environ)
     k = ls_bench.kit_dir()
-    env.setdefault('PDK_ROOT', os.path.dirname(k))
-    env['PDK'] = 'ihp-sg13g2'
+    env = kit.tool_env(env)
     p = subprocess.run(['ngspice', '-b', deck_name], cwd=run_dir, env=env, capture_output=True, text=True,
                        timeout=timeout)
     log = p.stdout + '\n' + p.stderr

@@ -35,6 +35,7 @@ REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
+from flow import kit  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.magic import extract as magic_extract  # noqa: E402
 
@@ -170,8 +171,7 @@ def _run(deck, run_dir, name, timeout=600):
     with open(path, 'w') as f:
         f.write('\n'.join(deck) + '\n')
     env = dict(os.environ)
-    env.setdefault('PDK_ROOT', os.path.dirname(ls_bench.kit_dir()))
-    env['PDK'] = 'ihp-sg13g2'
+    env = kit.tool_env(env)
     p = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=run_dir, env=env, capture_output=True,
                        text=True, timeout=timeout)
     log = p.stdout + '\n' + p.stderr

@@ -26,6 +26,7 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.magic import extract as magic_extract  # noqa: E402
 
@@ -368,8 +369,7 @@ def run_deck(run_dir, deck_text, netlist, timeout=600):
     with open(os.path.join(run_dir, 'deck.sp'), 'w') as f:
         f.write(deck_text)
     env = dict(os.environ)
-    env.setdefault('PDK_ROOT', os.path.dirname(kit_dir()))
-    env['PDK'] = 'ihp-sg13g2'
+    env = kit.tool_env(env)
     env['OMP_NUM_THREADS'] = '1'
     p = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=run_dir, env=env, capture_output=True, text=True,
                        timeout=timeout)

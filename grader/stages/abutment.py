@@ -22,6 +22,7 @@ import os
 import re
 import xml.etree.ElementTree as ET
 
+from flow import kit
 from .. import slice_template
 from ..errors import ToolError, coded
 
@@ -321,7 +322,7 @@ def prepare_row(gds, cell, work, cfg, t):
     from flow.klayout import row_abutment
     out = {"kind": "row", "template": slice_template.path_of(cfg["template"]), "template_name": t["name"],
            "neighbours": list(row_abutment.KIT_NEIGHBOURS), "copies": 2 * len(row_abutment.COPIES),
-           "site_um": [SITE_W_UM, row_abutment.SITE_H], "faults": [], "array_gds": None, "array_cell": None,
+           "site_um": list(kit.site()), "faults": [], "array_gds": None, "array_cell": None,
            "array_only": [], "passed": None}
     ly = db.Layout()
     try:
@@ -336,6 +337,7 @@ def prepare_row(gds, cell, work, cfg, t):
                                    "which the placer abuts (templates/row.tmpl)" % e))
         return out
     out["outline_um"] = [_um(box.left), _um(box.bottom), _um(box.right), _um(box.top)]
+    SITE_W_UM = kit.site()[0]  # noqa: N806  the kit's CoreSite width (um)
     sites = box.width() / SITE_W_UM
     out["sites"] = round(sites, 3)
     if abs(sites - round(sites)) > 1e-6:
@@ -353,9 +355,6 @@ def prepare_row(gds, cell, work, cfg, t):
     out.update(array_gds=path, array_cell=info["top"], rows=info["rows"], bottom_rail=info["bottom"],
                width_um=_um(info["width_um"]))
     return out
-
-
-SITE_W_UM = 0.48     # CoreSite (templates/row.tmpl site CoreSite 0.48 3.78)
 
 
 def compare_row(prep, single, array):

@@ -17,6 +17,7 @@ import os
 import shutil
 import subprocess
 
+from flow import kit
 from .. import paths
 from .. import checks, thick_oxide
 from ..errors import ToolError
@@ -136,8 +137,7 @@ def run_waves(netlist, cell, subject, bench, oxide, run_dir, timeout):
         return vecs
     port_map, vecs, cond, times = _wave_deck(netlist, cell, corner, subject, bench, wdir, vectors_for)
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", paths.pdk_root())
-    env["PDK"] = "ihp-sg13g2"
+    env = kit.tool_env(env)
     try:
         p = subprocess.run(["ngspice", "-b", "waves.sp"], cwd=wdir, env=env, capture_output=True,
                            text=True, timeout=timeout)

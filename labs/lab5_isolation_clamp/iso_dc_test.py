@@ -47,6 +47,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 
 DEFAULT_NETLIST = os.path.join(HERE, 'apstep_ls_iso.spice')
@@ -123,8 +124,7 @@ def run_case(netlist, subckt, corner, case, pins, iso_port, build, has_iso=True)
     with open(os.path.join(run, 'iso_dc.sp'), 'w') as f:
         f.write(deck(ncopy, name, nodes, cond, corner, case, has_iso))
     env = dict(os.environ)
-    env.setdefault('PDK_ROOT', os.path.dirname(ls_bench.kit_dir()))
-    env['PDK'] = 'ihp-sg13g2'
+    env = kit.tool_env(env)
     p = subprocess.run(['ngspice', '-b', 'iso_dc.sp'], cwd=run, env=env, capture_output=True,
                        text=True, timeout=300)
     log = p.stdout + '\n' + p.stderr

@@ -23,11 +23,10 @@ import sys
 sys.dont_write_bytecode = True
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.klayout import lvs as klvs  # noqa: E402
 from flow.openroad.block_check import parse_stats  # noqa: E402
 
-VIA1 = (19, 0)
-VIA2 = (29, 0)
 
 
 def damage_iovdd(gds, design, ls, out_gds):
@@ -38,8 +37,8 @@ def damage_iovdd(gds, design, ls, out_gds):
     dbu = ly.dbu
     x0, y0, x1, y1 = ls["bar"]
     bar = db.Box(int(round(x0 / dbu)), int(round(y0 / dbu)), int(round(x1 / dbu)), int(round(y1 / dbu)))
-    v2 = ly.find_layer(*VIA2)
-    v1 = ly.layer(*VIA1)
+    v2 = ly.find_layer(*kit.layer("Via2"))
+    v1 = ly.layer(*kit.layer("Via1"))
     removed = 0
     # cuts drawn in the top cell
     shapes = top.shapes(v2)
@@ -57,7 +56,7 @@ def damage_iovdd(gds, design, ls, out_gds):
     if removed == 0:
         raise SystemExit("test_block_damage: no Via2 cut found on the IOVDD bar of %s" % ls["inst"])
     # a Via1 on the bar where it crosses the cell's VDD rail (middle of the two rows)
-    yc = ls["y"] + 3.78
+    yc = ls["y"] + kit.site()[1]
     xc = (x0 + x1) / 2
     h = 0.095
     top.shapes(v1).insert(db.Box(int(round((xc - h) / dbu)), int(round((yc - h) / dbu)),
@@ -135,7 +134,7 @@ def main():
         lay = os.path.join(a.out, a.design + "_iovdd_on_vdd.gds")
         n = damage_iovdd(gds, a.design, ls, lay)
         print("damage: %s (%s): %d Via2 cut(s) to IOVDD removed, Via1 to VDD added at (%.3f, %.3f)"
-              % (name, ls["master"], n, (ls["bar"][0] + ls["bar"][2]) / 2, ls["y"] + 3.78))
+              % (name, ls["master"], n, (ls["bar"][0] + ls["bar"][2]) / 2, ls["y"] + kit.site()[1]))
         net = netlist
     else:
         name = a.inst or "u_dn_en"

@@ -226,13 +226,15 @@ class UsageErrors(unittest.TestCase):
         self.assertEqual(rc, 2)
 
     def test_kit_script_crash_is_reported(self):
-        # a stand-in kit whose run_drc.py dies: drc.py must say so and show its log
+        # a stand-in kit whose run_drc.py dies: drc.py must say so and show its log. Its
+        # folder has another name, so this also checks that drc.py finds the kit where
+        # flow/kit.py says ($PDK_ROOT/$APSTEP_PDK).
         fake = os.path.join(OUT, "fake_pdk")
-        d = os.path.join(fake, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc")
+        d = os.path.join(fake, "stand_in_kit", "libs.tech", "klayout", "tech", "drc")
         os.makedirs(d, exist_ok=True)
         with open(os.path.join(d, "run_drc.py"), "w") as f:
             f.write("print('stand-in kit starting')\nraise RuntimeError('stand-in crash')\n")
-        rc, res, txt = drc(GDS, "crash", env={"PDK_ROOT": fake})
+        rc, res, txt = drc(GDS, "crash", env={"PDK_ROOT": fake, "APSTEP_PDK": "stand_in_kit"})
         self.assertEqual(rc, 2, txt)
         self.assertIn("stand-in crash", txt)
         self.assertIn("no report database", txt)

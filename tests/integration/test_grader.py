@@ -250,9 +250,10 @@ class Damaged(unittest.TestCase):
         import klayout.db as db
         from grader import lab as labmod
         from grader.stages import abutment
+        from flow import kit
         ly = db.Layout()
         ly.read(os.path.join(CASES, "reference_copy.gds"))
-        ly.cell(CELL).shapes(ly.layer(10, 0)).insert(db.Box(80000, 5000, 80500, 6000))   # Metal2 past the edge
+        ly.cell(CELL).shapes(ly.layer(*kit.layer("Metal2"))).insert(db.Box(80000, 5000, 80500, 6000))   # Metal2 past the edge
         wide = os.path.join(WORK, "abut_wide", "wide.gds")
         os.makedirs(os.path.dirname(wide), exist_ok=True)
         ly.write(wide)

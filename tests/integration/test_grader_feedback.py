@@ -35,6 +35,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, REPO)
+from flow import kit  # noqa: E402
 PY = "/usr/bin/python3"
 APSTEP = os.path.join(REPO, "apstep")
 LAB = "lab1_cross_coupled"
@@ -127,7 +128,7 @@ def make_cases(ref, other_ref, lab):
     with open(tmpl) as f:
         edge = next(float(ln.split()[1]) for ln in f if ln.startswith("thick_oxide_edge"))
     ly, top = _layout(ref)
-    nw = ly.find_layer(31, 0)
+    nw = ly.find_layer(*kit.layer("NWell"))
     gone = 0
     for c in ly.each_cell():
         for s in [s for s in c.shapes(nw).each() if s.dbbox().top <= edge]:
@@ -145,7 +146,7 @@ def make_cases(ref, other_ref, lab):
     save(ly, "scaled_dbu")
 
     ly, top = _layout(ref)
-    top.shapes(ly.layer(8, 0)).insert(db.DBox(200, 5, 201, 6))
+    top.shapes(ly.layer(*kit.layer("Metal1"))).insert(db.DBox(200, 5, 201, 6))
     save(ly, "stray_shape")
 
     ly, top = _layout(ref)

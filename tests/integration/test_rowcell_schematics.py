@@ -25,6 +25,7 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
 
 COMPARE = os.path.join(REPO, 'flow', 'spice', 'compare_netlists.py')
@@ -33,7 +34,7 @@ PIN_KIND = {'ipin': 'in', 'opin': 'out', 'iopin': 'inout'}
 
 
 def xschemrc():
-    return os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'xschem', 'xschemrc')
+    return kit.kit_dir('libs.tech', 'xschem', 'xschemrc')
 
 
 def netlist(sch, out_dir, name):

@@ -5,21 +5,39 @@ prints one JSON line saying what it did, and exits 2 with a clear message when t
 input or the feature it needs is missing.
 """
 import argparse
+import collections.abc
 import json
 import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 FLOW_KLAYOUT = os.path.normpath(os.path.join(HERE, "..", "..", "..", "flow", "klayout"))
+sys.path.insert(0, os.path.normpath(os.path.join(HERE, "..", "..", "..")))  # test bootstrap: the repository
+from flow import kit  # noqa: E402
 
-# SG13G2 drawing layers (layer, datatype) used here
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Substrate": (40, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
+# The kit's drawing layers the damage scripts name; their (layer, datatype) are the kit's
+# description's (flow/kit.py), never a second table here.
+LAYER_NAMES = ("Activ", "GatPoly", "Cont", "nSD", "Metal1", "Metal2", "pSD", "Via1", "Via2", "Metal3", "NWell",
+               "Substrate", "ThickGateOx", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2",
+               "TopMetal2")
+
+
+class _KitLayers(collections.abc.Mapping):
+    """{name: (layer, datatype)} of LAYER_NAMES, read from the kit's description."""
+
+    def __getitem__(self, name):
+        if name not in LAYER_NAMES:
+            raise KeyError(name)
+        return kit.layer(name)
+
+    def __iter__(self):
+        return iter(LAYER_NAMES)
+
+    def __len__(self):
+        return len(LAYER_NAMES)
+
+
+LAYERS = _KitLayers()
 # conductor stack above Cont, bottom up, for net probing
 METAL_STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
                "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
@@ -169,7 +187,6 @@ def report(obj):
 
 def rule_values():
     """The rule JSON the kit's run_drc.py uses (see flow/klayout/kitglue.py)."""
-    sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../..")))  # the repository: flow.* packages
     from flow.klayout.kitglue import kit_rule_json
     path = kit_rule_json()
     with open(path) as f:
