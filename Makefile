@@ -63,12 +63,12 @@ $(BUILD)/gds/apstep_row.gds: $(LAB_SOURCES) templates/slice80.tmpl $(BUILDER)
 drc: $(DRC) $(ROW_DRC)
 $(BUILD)/reports/%.drc.json: $(BUILD)/gds/%.gds
 	@mkdir -p $(@D)
-	-$(PY) flow/klayout/drc.py --gds $< --cell $* --run-dir $(BUILD)/drc/$* --json $@ > $(BUILD)/reports/$*.drc.txt 2>&1
+	-$(PY) -m flow.klayout.drc --gds $< --cell $* --run-dir $(BUILD)/drc/$* --json $@ > $(BUILD)/reports/$*.drc.txt 2>&1
 
 lvs: $(LVS)
 $(BUILD)/reports/%.lvs.json: $(BUILD)/gds/%.gds %.cdl
 	@mkdir -p $(@D)
-	-$(PY) flow/klayout/lvs.py --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
+	-$(PY) -m flow.klayout.lvs --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
 
 summary: $(DRC) $(LVS) $(ROW_DRC) | $(DEPS_STAMP)
 	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N) --row apstep_row

@@ -53,10 +53,14 @@ def kit_dir(*parts):
 
 def tool_env(env=None):
     """A copy of env (default os.environ) with PDK_ROOT and PDK set as the kit's own scripts and
-    its .spiceinit read them; a PDK_ROOT already set is kept."""
+    its .spiceinit read them; a PDK_ROOT already set is kept. ngspice (an OpenMP build) spins its
+    idle threads: several at once on fewer cores than it starts threads for (a 2-core CI runner
+    grading in parallel) ran 50 to 100 times slower; passive waiting (unless set otherwise)
+    keeps a 1 s bench at 1 s. The numbers do not change."""
     env = dict(os.environ if env is None else env)
     env.setdefault("PDK_ROOT", pdk_root())
     env["PDK"] = pdk_name()
+    env.setdefault("OMP_WAIT_POLICY", "passive")
     return env
 
 

@@ -108,8 +108,6 @@ def _row(student, path, g, secs, err=None, max_points=None, stopped="crash", lab
 def _corners():
     """The sign-off corners of the one registry (flow/spice/ls_bench), in its order: the CSV
     has a column for each, empty where the lab does not simulate it."""
-    if paths.FLOW_SPICE not in sys.path:
-        sys.path.insert(0, paths.REPO)     # flow.* are packages of the repository
     from flow.spice import ls_bench
     return ls_bench.SIGNOFF_CORNERS
 

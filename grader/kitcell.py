@@ -35,8 +35,8 @@ def ensure(lab, progress=None, stop_on_fail=False):
             return data
         pipeline.say(progress, "apstep grade: measuring the kit's %s (cache %s)" % (kc["cell"], paths.rel(cdir)))
         cut = os.path.join(cdir, "cut")
-        p = subprocess.run([sys.executable, os.path.join(paths.FLOW_KLAYOUT, "kit_levelup.py"), "--out-dir", cut,
-                            "--cell", kc["cell"]], capture_output=True, text=True)
+        p = subprocess.run([sys.executable, "-m", "flow.klayout.kit_levelup", "--out-dir", cut,
+                            "--cell", kc["cell"]], capture_output=True, text=True, cwd=paths.REPO)
         if p.returncode != 0:
             return {"error": "kit_levelup.py failed: %s" % (p.stderr.strip() or p.stdout.strip())}
         info = json.loads(p.stdout.strip().splitlines()[-1])

@@ -11,7 +11,6 @@ schematic, built under build/).
 """
 import json
 import os
-import sys
 
 from . import paths
 from .errors import ConfigError, InputError
@@ -201,8 +200,6 @@ def validate_current_mode(data, where, folder):
     b = data["bench"]
     _require(b, "corners", list, where + " bench")
     _require(b, "iss_A", list, where + " bench")
-    if paths.FLOW_SPICE not in sys.path:
-        sys.path.insert(0, paths.REPO)     # flow.* are packages of the repository
     from flow.spice import ls_bench
     for c in b["corners"]:
         if c not in ls_bench.CORNERS:

@@ -1,6 +1,9 @@
-"""Where things are. Everything the grader writes goes under build/ (or --out)."""
+"""Where things are. Everything the grader writes goes under build/ (or --out).
+Importing it changes nothing: the repository is on sys.path because the grader runs from
+its root (`./apstep`, `python3 -m grader...`) or is installed (pyproject.toml)."""
 import os
-import sys
+
+from flow import kit  # where the kit is: one place (flow/kit.py)
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(REPO, "build")
@@ -12,19 +15,10 @@ FLOW_SPICE = os.path.join(REPO, "flow", "spice")
 BUILDER = os.path.join(BUILD, "cmake", "apstep-build")
 TEMPLATES = os.path.join(REPO, "templates")
 
-# ngspice (OpenMP build) spins its idle threads: several ngspice at once on fewer cores
-# than it starts threads for (a 2-core CI runner grading in parallel) ran 50 to 100 times
-# slower (a 1 s bench took 2 minutes). Passive waiting keeps it at 1 s; every tool the
-# grader starts inherits this. The numbers it measures do not change.
-os.environ.setdefault("OMP_WAIT_POLICY", "passive")
-
 # The tool glue is imported in place as packages of the repository (flow.klayout.drc,
 # flow.spice.ls_bench, ...), never copied and never by a bare module name that a
-# grader stage of the same name (stages/drc.py) could shadow.
-if REPO not in sys.path:
-    sys.path.insert(0, REPO)
-
-from flow import kit  # noqa: E402  where the kit is: one place (flow/kit.py)
+# grader stage of the same name (stages/drc.py) could shadow. The environment the kit's
+# tools run in (PDK_ROOT, PDK, OMP_WAIT_POLICY) is flow.kit.tool_env()'s, given to each.
 
 
 def pdk_root():

@@ -28,8 +28,6 @@ def sweep_corners():
 
 
 def _lib():
-    if paths.FLOW_SPICE not in sys.path:
-        sys.path.insert(0, paths.REPO)     # flow.* are packages of the repository
     from measure import studies as st
     return st
 

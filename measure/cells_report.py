@@ -31,7 +31,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")))  # the repository: flow.* packages
 from measure import drive_sweep  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import power_seq  # noqa: E402

@@ -49,8 +49,6 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..'))
-if REPO not in sys.path:
-    sys.path.insert(0, REPO)     # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
 from flow.spice import ls_bench  # noqa: E402

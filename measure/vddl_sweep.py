@@ -23,7 +23,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")))  # the repository: flow.* packages
 from flow.spice import ls_bench  # noqa: E402
 from measure import studies  # noqa: E402
 from flow import log  # noqa: E402

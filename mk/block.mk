@@ -47,7 +47,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_CELL_GDS) $(BLOCK_INPUTS)
 
 block-check: $(BLOCK_BUILD)/check.json
 $(BLOCK_BUILD)/check.json: $(BLOCK_RESULTS)/6_final.gds flow/openroad/block_check.py
-	-$(PY) flow/openroad/block_check.py --results $(BLOCK_RESULTS) --design $(BLOCK) \
+	-$(PY) -m flow.openroad.block_check --results $(BLOCK_RESULTS) --design $(BLOCK) \
 	    --out $(BLOCK_BUILD)/check --json $@ --png $(BLOCK_BUILD)/$(BLOCK).png
 
 block-report: $(BLOCK_BUILD)/check.json flow/openroad/block_report.py

@@ -21,7 +21,7 @@ $(ROW_GDS): $(BUILD)/gds/%.gds: %.symlay templates/row.tmpl $(BUILDER)
 	$(BUILDER) $< --templates templates --gds $@
 
 $(BUILD)/gds/%_abut.gds: $(BUILD)/gds/%.gds flow/klayout/row_abutment.py
-	$(PY) flow/klayout/row_abutment.py --gds $< --cell $* --out $@
+	$(PY) -m flow.klayout.row_abutment --gds $< --cell $* --out $@
 
 cells: $(ROW_DRC) $(ROW_LVS)
 	@echo

@@ -9,5 +9,5 @@
 # `make subjects` (mk/studies.mk).
 .PHONY: cells-report
 cells-report: subjects
-	$(PY) measure/cells_report.py --measured $(SUBJECTS) --out reports/cells.md --json $(BUILD)/reports/cells.json \
+	$(PY) -m measure.cells_report --measured $(SUBJECTS) --out reports/cells.md --json $(BUILD)/reports/cells.json \
 	    --work $(BUILD)/cells_report --builder $(BUILDER) -j $(JOBS)

@@ -22,12 +22,12 @@ subjects: $(BUILDER)
 	$(PY) -m grader.subjects --json $(SUBJECTS)
 
 sweep: subjects
-	$(PY) measure/vddl_sweep.py --measured $(SUBJECTS) --out reports/vddl_sweep.md --json $(BUILD)/studies/vddl_sweep.json \
+	$(PY) -m measure.vddl_sweep --measured $(SUBJECTS) --out reports/vddl_sweep.md --json $(BUILD)/studies/vddl_sweep.json \
 	    --work $(BUILD)/studies --builder $(BUILDER) -j $(JOBS)
 
 montecarlo: subjects
-	$(PY) measure/montecarlo.py --measured $(SUBJECTS) --runs $(MC_RUNS) --out reports/montecarlo.md \
+	$(PY) -m measure.montecarlo --measured $(SUBJECTS) --runs $(MC_RUNS) --out reports/montecarlo.md \
 	    --json $(BUILD)/studies/montecarlo.json --work $(BUILD)/studies --builder $(BUILDER) -j $(JOBS)
 
 bench-montecarlo: $(BUILDER)
-	$(PY) bench/montecarlo_bench.py --runs 200 --builder $(BUILDER) -j $(JOBS) --out $(BUILD)/bench/montecarlo
+	$(PY) -m bench.montecarlo_bench --runs 200 --builder $(BUILDER) -j $(JOBS) --out $(BUILD)/bench/montecarlo

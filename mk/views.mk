@@ -22,11 +22,11 @@ $(VIEWS_TOOL): $(BUILDER)
 	cmake --build $(BUILD)/cmake -j$(JOBS) --target apstep-views
 
 views: $(VIEWS_TOOL)
-	$(PY) flow/views/make_views.py --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views \
+	$(PY) -m flow.views.make_views --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views \
 	    $(if $(VIEWS_CORNERS),--corners $(VIEWS_CORNERS)) -j $(JOBS) --timings $(VIEWS_BUILD)/timings.json
 
 views-lef: $(VIEWS_TOOL)
-	$(PY) flow/views/make_views.py --what lef --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views
+	$(PY) -m flow.views.make_views --what lef --tool $(VIEWS_TOOL) --build $(VIEWS_BUILD) --out views
 
 check-views: $(VIEWS_TOOL)
 	cd $(BUILD)/cmake && ctest -R '^integration\.views\.' -j$(JOBS) --output-on-failure

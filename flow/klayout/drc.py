@@ -37,7 +37,6 @@ import time
 import xml.etree.ElementTree as ET
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow import kit  # noqa: E402
 from flow.klayout.kitglue import GlueError, check_gds, kit_drc_script, kit_python, run_logged, tail  # noqa: E402
 from flow import log  # noqa: E402

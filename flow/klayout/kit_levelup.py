@@ -27,9 +27,7 @@ import re
 import sys
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout.kitglue import kit_dir  # noqa: E402
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from flow.errors import FlowError  # noqa: E402
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)

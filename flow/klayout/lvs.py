@@ -27,7 +27,6 @@ import re
 import sys
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout.kitglue import GlueError, check_gds, kit_lvs_script, kit_python, run_logged, tail  # noqa: E402
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
@@ -363,7 +362,6 @@ def internal_error(*logs):
 
 
 def netgen_fallback(gds, cell, netlist, run_dir, run_mode, rc, klog, info):
-    sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
     from flow.netgen.lvs_netgen import NetgenError, run_netgen_lvs
     try:
         r = run_netgen_lvs(gds, cell, netlist, os.path.join(run_dir, "netgen"))

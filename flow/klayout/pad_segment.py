@@ -30,9 +30,6 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
-if ROOT not in sys.path:
-    sys.path.insert(0, ROOT)
 from flow.klayout.kitglue import kit_dir  # noqa: E402
 from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402

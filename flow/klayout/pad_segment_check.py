@@ -25,7 +25,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout import pad_segment as ps  # noqa: E402
 from flow.klayout.drc import run_drc  # noqa: E402
 from flow.klayout.lvs import run_lvs  # noqa: E402

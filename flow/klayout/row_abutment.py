@@ -19,7 +19,6 @@ import sys
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from flow import kit  # noqa: E402  the kit's layers, as the C++ core read them
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)

@@ -13,7 +13,6 @@ import argparse
 import os
 import subprocess
 import sys
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow import kit, log  # noqa: E402
 LOG = log.get(__name__, __file__)
 

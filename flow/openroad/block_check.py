@@ -30,7 +30,6 @@ import time
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow import kit  # noqa: E402
 from flow.klayout import drc as kdrc  # noqa: E402
 from flow.klayout import lvs as klvs  # noqa: E402

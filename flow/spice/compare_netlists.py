@@ -31,8 +31,6 @@ import re
 import sys
 
 _REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-if _REPO not in sys.path:
-    sys.path.insert(0, _REPO)
 from flow.errors import FlowError  # noqa: E402
 
 CODES = {

@@ -19,8 +19,6 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
-if REPO not in sys.path:
-    sys.path.insert(0, REPO)
 from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402
 

@@ -70,8 +70,6 @@ DEFAULT_BUILD = os.path.join(REPO, 'build', 'spice')
 
 # The faults this bench reports (flow/errors.py): tests assert the codes.
 _REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-if _REPO not in sys.path:
-    sys.path.insert(0, _REPO)
 from flow import kit  # noqa: E402
 from flow.errors import FlowError  # noqa: E402
 

@@ -26,7 +26,6 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
 from flow.spice import ls_bench  # noqa: E402
@@ -135,8 +134,6 @@ def outline(gds, cell):
     ly = db.Layout()
     ly.read(gds)
     top = ly.cell(cell)
-    if REPO not in sys.path:
-        sys.path.insert(0, REPO)
     from flow import kit  # the kit's layers, as the C++ core read them
     li = ly.find_layer(*kit.layer('prBoundary.boundary'))
     box = db.Box()

@@ -28,7 +28,6 @@ sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.views import common  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 

@@ -27,7 +27,6 @@ import sys
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.views import characterize  # noqa: E402
 from flow.views import common  # noqa: E402
 from flow.views.check_lef import report  # noqa: E402

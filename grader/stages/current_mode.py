@@ -23,7 +23,6 @@ comparison table reads beside the reference's.
 import os
 import subprocess
 
-from .. import paths  # noqa: F401  (puts flow/spice on sys.path)
 from ..errors import ToolError
 from . import StageResult
 

@@ -62,9 +62,7 @@ def cache_tag():
 
 
 def _kx():
-    """flow/kpex/extract.py (the repository on sys.path, as the apstep script puts it)."""
-    if paths.REPO not in sys.path:
-        sys.path.insert(0, paths.REPO)
+    """flow/kpex/extract.py."""
     from flow.kpex import extract
     return extract
 

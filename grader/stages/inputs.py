@@ -5,7 +5,7 @@ refused here would be refused by the kit runs too; we only say it earlier and in
 student's terms. A failure here is an input error: exit status 2."""
 import os
 
-from .. import paths  # noqa: F401  (puts flow/klayout on sys.path)
+from .. import paths
 from ..errors import InputError, coded
 from . import StageResult
 

@@ -4,16 +4,14 @@
 Writes a parameterised copy of the 6T netlist per point under build/lab1_sizing/ and
 runs the bench at the requested corners.  Prints one line per point.
 
-    python3 labs/lab1_cross_coupled/sizing_sweep.py [--corners tt,ss,ff] [--quick]
+    python3 -m labs.lab1_cross_coupled.sizing_sweep [--corners tt,ss,ff] [--quick]
 """
 import argparse
 import itertools
 import os
-import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.spice import ls_bench  # noqa: E402
 
 BUILD = os.path.join(REPO, 'build', 'lab1_sizing')

@@ -5,18 +5,16 @@ Writes a parameterised copy of the netlist per point under build/lab23/lab2_sizi
 and runs the bench at the requested corners (sfx = contention stress point: sf
 models, VDD 1.08 V, IOVDD 3.6 V, -40 C). Prints one line per point.
 
-    python3 labs/lab2_diode_pullup/sizing_sweep.py [--corners tt,ss,ff,sfx]
+    python3 -m labs.lab2_diode_pullup.sizing_sweep [--corners tt,ss,ff,sfx]
         [--wn 6] [--wp 1] [--wd 6] [--wno 1] [--wpo 1]
     (defaults: the reference sizes; give comma lists to sweep)
 """
 import argparse
 import itertools
 import os
-import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.spice import ls_bench  # noqa: E402
 
 BUILD = os.path.join(REPO, 'build', 'lab23', 'lab2_sizing')

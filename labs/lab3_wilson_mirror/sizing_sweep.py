@@ -5,18 +5,16 @@ Writes a parameterised copy of the netlist per point under build/lab23/lab3_sizi
 and runs the bench at the requested corners (sfx = stress point: sf models,
 VDD 1.08 V, IOVDD 3.6 V, -40 C; ssl = ss at VDD 0.9 V). One line per point.
 
-    python3 labs/lab3_wilson_mirror/sizing_sweep.py [--corners tt,ss,ff,sfx,ssl]
+    python3 -m labs.lab3_wilson_mirror.sizing_sweep [--corners tt,ss,ff,sfx,ssl]
         [--wn1 4] [--wb 0.5] [--wm 6] [--wn2 6] [--wk 0.5] [--lk 0.6] [--win 0.5] [--wip 0.5] [--wr 0.5]
     (defaults: the reference sizes; give comma lists to sweep)
 """
 import argparse
 import itertools
 import os
-import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.spice import ls_bench  # noqa: E402
 
 BUILD = os.path.join(REPO, 'build', 'lab23', 'lab3_sizing')

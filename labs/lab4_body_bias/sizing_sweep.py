@@ -5,10 +5,10 @@ Writes a parameterised copy of the netlist per point under build/lab4_sizing/ an
 the bench at the requested corners.  Prints one line per point.  Any size of the
 reference can be swept: give a JSON object of lists, e.g.
 
-    python3 labs/lab4_body_bias/sizing_sweep.py --grid '{"wnp":[2,4],"wd":[1,4]}'
-    python3 labs/lab4_body_bias/sizing_sweep.py --grid '{"wk":[0.3,0.5]}' --corners tt,ss,sfx
-    python3 labs/lab4_body_bias/sizing_sweep.py --bulk VDD      # input PMOS bulk on VDD
-    python3 labs/lab4_body_bias/sizing_sweep.py --bulk NBL      # tap after two diodes
+    python3 -m labs.lab4_body_bias.sizing_sweep --grid '{"wnp":[2,4],"wd":[1,4]}'
+    python3 -m labs.lab4_body_bias.sizing_sweep --grid '{"wk":[0.3,0.5]}' --corners tt,ss,sfx
+    python3 -m labs.lab4_body_bias.sizing_sweep --bulk VDD      # input PMOS bulk on VDD
+    python3 -m labs.lab4_body_bias.sizing_sweep --bulk NBL      # tap after two diodes
 
 --bulk chooses the body of the input PMOS: NB (the reference: VDD - 1 VGS), NBL (the
 paper's VDD - 2 VGS, i.e. about VDD/3) or VDD (no body bias, for comparison).
@@ -19,11 +19,9 @@ import argparse
 import itertools
 import json
 import os
-import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.spice import ls_bench  # noqa: E402
 
 BUILD = os.path.join(REPO, 'build', 'lab45', 'lab4_sizing')

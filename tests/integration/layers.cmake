@@ -1,7 +1,8 @@
 # --- The layers of the Python (docs/layers.json; issue 21). Included by tests.cmake.
-#   layers.imports           every import (function-local ones too) goes down the stack; no cycle
-#   layers.imports_damaged   the checker finds the upward import, the cycle and the module
-#                            without a layer of tests/cases/layers/ (a tree made to have them)
+#   layers.imports           every import (function-local ones too) goes down the stack; no cycle;
+#                            no sys.path edit outside ./apstep and the tests' bootstrap
+#   layers.imports_damaged   the checker finds the upward import, the cycle, the module without
+#                            a layer and the sys.path edit of tests/cases/layers/ (made to have them)
 #   layers.kit_literals      no $PDK_ROOT read, kit path, row height / site width or layer number
 #                            outside flow/kit.py (corner lists are printed, issue 19's registry)
 #   layers.kit_literals_damaged  it finds exactly the faults planted in tests/cases/kit_literals/

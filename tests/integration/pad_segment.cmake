@@ -3,15 +3,18 @@
 # --stages lvs, about 1 min each): a slice 1 um off the pitch, the IOVDD strap left out. A 1 um shift opens a 1 um gap in the abutted rails
 # (IOVDD) and overlaps the neighbour only in its keep-out: the kit DRC gives no new marker
 # (measured), the LVS fails.
-set(PADSEG ${CMAKE_SOURCE_DIR}/flow/klayout/pad_segment_check.py)
+# flow/klayout/pad_segment_check.py, run as a module of the repository from its root
+set(PADSEG -m flow.klayout.pad_segment_check)
 set(PADSEG_SPEC ${CMAKE_SOURCE_DIR}/labs/lab6_pad_segment/segment.json)
 set(PADSEG_OUT ${CMAKE_BINARY_DIR}/integration/pad_segment)
 add_test(NAME integration.lab6.off_pitch
   COMMAND /usr/bin/python3 ${PADSEG} --spec ${PADSEG_SPEC} --builder $<TARGET_FILE:apstep-build>
-          --out-dir ${PADSEG_OUT}/off_pitch --set pads.2.offset=1.0 --stages lvs --expect-fail lvs)
+          --out-dir ${PADSEG_OUT}/off_pitch --set pads.2.offset=1.0 --stages lvs --expect-fail lvs
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 add_test(NAME integration.lab6.iovdd_cut
   COMMAND /usr/bin/python3 ${PADSEG} --spec ${PADSEG_SPEC} --builder $<TARGET_FILE:apstep-build>
-          --out-dir ${PADSEG_OUT}/iovdd_cut --set [=[straps.iovdd.side="none"]=] --stages lvs --expect-fail lvs)
+          --out-dir ${PADSEG_OUT}/iovdd_cut --set [=[straps.iovdd.side="none"]=] --stages lvs --expect-fail lvs
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 # (slice 3's output left off its pad is integration.lab6.grade.output_open below: graded)
 set_tests_properties(integration.lab6.off_pitch integration.lab6.iovdd_cut PROPERTIES TIMEOUT 300)
 

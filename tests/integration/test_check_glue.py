@@ -25,7 +25,6 @@ import unittest
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 PY = "/usr/bin/python3" if os.path.exists("/usr/bin/python3") else sys.executable
-KL = os.path.join(ROOT, "flow", "klayout")
 DMG = os.path.join(ROOT, "tests", "cases", "damage")
 OUT = os.path.join(ROOT, "build", "test_check_glue")
 CELL = "sg13g2_LevelUp"
@@ -52,7 +51,7 @@ def drc(gds, tag, env=None):
     j = os.path.join(OUT, tag + ".drc.json")
     if os.path.exists(j):
         os.remove(j)
-    rc, so, se = run([os.path.join(KL, "drc.py"), "--gds", gds, "--cell", CELL,
+    rc, so, se = run(["-m", "flow.klayout.drc", "--gds", gds, "--cell", CELL,
                       "--run-dir", os.path.join(OUT, "runs", tag, "drc"), "--json", j], env=env)
     res = load_json(j)
     return rc, res, so + se
@@ -62,7 +61,7 @@ def lvs(gds, tag, netlist=None):
     j = os.path.join(OUT, tag + ".lvs.json")
     if os.path.exists(j):
         os.remove(j)
-    rc, so, se = run([os.path.join(KL, "lvs.py"), "--gds", gds, "--cell", CELL,
+    rc, so, se = run(["-m", "flow.klayout.lvs", "--gds", gds, "--cell", CELL,
                       "--netlist", netlist or CDL, "--run-dir", os.path.join(OUT, "runs", tag, "lvs"),
                       "--json", j])
     res = load_json(j)
@@ -90,7 +89,7 @@ GDS = CDL = KIT_CDL = None
 def setUpModule():
     global GDS, CDL, KIT_CDL
     os.makedirs(OUT, exist_ok=True)
-    rc, so, se = run([os.path.join(KL, "kit_levelup.py"), "--out-dir", os.path.join(OUT, "kit")])
+    rc, so, se = run(["-m", "flow.klayout.kit_levelup", "--out-dir", os.path.join(OUT, "kit")])
     if rc != 0:
         raise unittest.SkipTest("cannot cut the kit's LevelUp (kit missing?): %s" % se)
     info = json.loads(so)
@@ -176,8 +175,8 @@ class UsageErrors(unittest.TestCase):
 
     def _both(self, gds, cell=CELL, netlist=None):
         out = []
-        for tool, extra in (("drc.py", []), ("lvs.py", ["--netlist", netlist or CDL])):
-            rc, so, se = run([os.path.join(KL, tool), "--gds", gds, "--cell", cell,
+        for tool, extra in (("drc", []), ("lvs", ["--netlist", netlist or CDL])):
+            rc, so, se = run(["-m", "flow.klayout." + tool, "--gds", gds, "--cell", cell,
                               "--run-dir", os.path.join(OUT, "runs", "usage")] + extra)
             self.assertEqual(rc, 2, "%s: %s %s" % (tool, so, se))
             out.append(se)
@@ -208,21 +207,21 @@ class UsageErrors(unittest.TestCase):
             self.assertIn("2 top cells", se)
 
     def test_missing_netlist_and_missing_subckt(self):
-        rc, so, se = run([os.path.join(KL, "lvs.py"), "--gds", GDS, "--cell", CELL, "--netlist",
+        rc, so, se = run(["-m", "flow.klayout.lvs", "--gds", GDS, "--cell", CELL, "--netlist",
                           os.path.join(OUT, "nope.cdl"), "--run-dir", os.path.join(OUT, "runs", "usage")])
         self.assertEqual(rc, 2, se)
         other = os.path.join(OUT, "other.cdl")
         with open(other, "w") as f:
             f.write(".SUBCKT something a b\n.ENDS\n")
-        rc, so, se = run([os.path.join(KL, "lvs.py"), "--gds", GDS, "--cell", CELL, "--netlist", other,
+        rc, so, se = run(["-m", "flow.klayout.lvs", "--gds", GDS, "--cell", CELL, "--netlist", other,
                           "--run-dir", os.path.join(OUT, "runs", "usage")])
         self.assertEqual(rc, 2, se)
         self.assertIn("something", se)
 
     def test_missing_arguments(self):
-        rc, so, se = run([os.path.join(KL, "drc.py"), "--gds", GDS])
+        rc, so, se = run(["-m", "flow.klayout.drc", "--gds", GDS])
         self.assertEqual(rc, 2)
-        rc, so, se = run([os.path.join(KL, "lvs.py"), "--gds", GDS, "--cell", CELL])
+        rc, so, se = run(["-m", "flow.klayout.lvs", "--gds", GDS, "--cell", CELL])
         self.assertEqual(rc, 2)
 
     def test_kit_script_crash_is_reported(self):

@@ -42,12 +42,12 @@ def main():
     for codes in (ls_bench.CODES, compare_netlists.CODES):
         results.append(("every code is listed once with its meaning (%s)" % ", ".join(sorted(codes)),
                         all(k.startswith("APS-") and v for k, v in codes.items()), codes))
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "spice", "ls_bench.py"), net, "--subckt", "other"],
-                       capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "flow.spice.ls_bench", net, "--subckt", "other"],
+                       capture_output=True, text=True, cwd=ROOT)
     results.append(("the script exits 2 with the coded message", p.returncode == 2 and "APS-BENCH-001" in p.stderr,
                      "rc %d: %s" % (p.returncode, p.stderr[-300:])))
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "klayout", "kit_levelup.py"), "--out-dir",
-                        os.path.join(tmp, "kit"), "--cell", "no_such_cell"], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "flow.klayout.kit_levelup", "--out-dir",
+                        os.path.join(tmp, "kit"), "--cell", "no_such_cell"], capture_output=True, text=True, cwd=ROOT)
     results.append(("kit_levelup.py: a cell the kit lacks exits 2 with APS-KIT-001",
                     p.returncode == 2 and "APS-KIT-001" in p.stderr and "Traceback" not in p.stderr,
                     "rc %d: %s" % (p.returncode, p.stderr[-300:])))

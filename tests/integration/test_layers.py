@@ -7,12 +7,15 @@ Reads each tracked Python file (and the ./apstep script) with ast, every import 
 `from pkg import module`) and fails on:
   - an upward import: a module importing a module of a higher layer;
   - a module that no layer names (a new top-level folder must be given its layer);
-  - a cycle: modules that import each other directly or around a loop.
+  - a cycle: modules that import each other directly or around a loop;
+  - a change of sys.path (insert, append, extend, assignment) outside the entry points that
+    docs/layers.json allows ("sys_path_allowed": ./apstep and the tests' bootstrap): the
+    repository runs as modules from its root or installs as a package.
 
     test_layers.py [--root DIR] [--layers FILE]
 
---self-test runs the checker on tests/cases/layers/ (a small tree with one upward import and
-one cycle) and fails unless it finds exactly those.
+--self-test runs the checker on tests/cases/layers/ (a small tree with one upward import, one
+cycle, one module without a layer and one sys.path edit) and fails unless it finds exactly those.
 """
 import argparse
 import ast
@@ -66,11 +69,30 @@ def resolve(mod, is_pkg, node, modules):
     return out
 
 
+def sys_path_edits(tree):
+    """Lines that change sys.path."""
+    out = []
+    for node in ast.walk(tree):
+        target = None
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) and \
+                node.func.attr in ("insert", "append", "extend", "remove"):
+            target = node.func.value
+        elif isinstance(node, (ast.Assign, ast.AugAssign)):
+            for t in (node.targets if isinstance(node, ast.Assign) else [node.target]):
+                if isinstance(t, ast.Attribute):
+                    target = t
+        if isinstance(target, ast.Attribute) and target.attr == "path" and \
+                isinstance(target.value, ast.Name) and target.value.id == "sys":
+            out.append(node.lineno)
+    return out
+
+
 def import_graph(root, skip=()):
-    """{module: {imported module: first line}}, {module: path}; skip: folders not read."""
+    """{module: {imported module: first line}}, {module: path}, {module: [lines changing sys.path]};
+    skip: folders not read."""
     files = [f for f in python_files(root) if not any(f.startswith(s.rstrip("/") + "/") for s in skip)]
     paths = {module_name(f): f for f in files}
-    graph = {}
+    graph, edits = {}, {}
     for mod, f in paths.items():
         full = os.path.join(root, f)
         with open(full, encoding="utf-8") as fh:
@@ -79,6 +101,7 @@ def import_graph(root, skip=()):
             tree = ast.parse(src, full)
         except SyntaxError as e:
             raise SystemExit("test_layers: %s does not parse: %s" % (full, e))
+        edits[mod] = sys_path_edits(tree)
         deps = {}
         for node in ast.walk(tree):
             if isinstance(node, (ast.Import, ast.ImportFrom)):
@@ -86,7 +109,7 @@ def import_graph(root, skip=()):
                     if d != mod:
                         deps.setdefault(d, node.lineno)
         graph[mod] = deps
-    return graph, paths
+    return graph, paths, edits
 
 
 def layer_of(mod, layers):
@@ -147,8 +170,14 @@ def check(root, layers_file):
     with open(layers_file) as f:
         stack = json.load(f)
     layers = stack["layers"]
-    graph, paths = import_graph(root, stack.get("skip", ()))
+    graph, paths, edits = import_graph(root, stack.get("skip", ()))
+    allowed = stack.get("sys_path_allowed", [])
     problems = []
+    for mod in sorted(edits):
+        if edits[mod] and not any(mod == a or mod.startswith(a + ".") for a in allowed):
+            for line in edits[mod]:
+                problems.append(("sys_path", "%s:%d: %s changes sys.path (only the entry points %s may)" % (
+                    paths[mod], line, mod, ", ".join(allowed) or "(none)")))
     for mod in sorted(graph):
         lm = layer_of(mod, layers)
         if lm is None:
@@ -176,18 +205,19 @@ def main(argv=None):
         kinds = sorted(k for k, _ in problems)
         for _, text in problems:
             print("  found: " + text)
-        want = ["cycle", "unplaced", "upward"]
+        want = ["cycle", "sys_path", "unplaced", "upward"]
         if kinds != want:
             print("FAIL: on the damaged tree %s expected one each of %s, found %s" % (case, want, kinds))
             return 1
-        print("ok: the checker finds the upward import, the cycle and the unplaced module of %s" % case)
+        print("ok: the checker finds the upward import, the cycle, the unplaced module and the sys.path edit "
+              "of %s" % case)
         return 0
     problems, n = check(a.root, a.layers or os.path.join(a.root, "docs", "layers.json"))
     for _, text in problems:
         print(text)
-    counts = {k: sum(1 for kk, _ in problems if kk == k) for k in ("upward", "cycle", "unplaced")}
-    print("%d modules; %d upward imports, %d cycles, %d modules without a layer" % (
-        n, counts["upward"], counts["cycle"], counts["unplaced"]))
+    counts = {k: sum(1 for kk, _ in problems if kk == k) for k in ("upward", "cycle", "unplaced", "sys_path")}
+    print("%d modules; %d upward imports, %d cycles, %d modules without a layer, %d sys.path edits outside "
+          "the entry points" % (n, counts["upward"], counts["cycle"], counts["unplaced"], counts["sys_path"]))
     return 1 if problems else 0
 
 

@@ -28,7 +28,6 @@ sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath
 from flow import kit  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
 
-COMPARE = os.path.join(REPO, 'flow', 'spice', 'compare_netlists.py')
 DIRS = {'I': 'in', 'O': 'out', 'B': 'inout'}
 PIN_KIND = {'ipin': 'in', 'opin': 'out', 'iopin': 'inout'}
 
@@ -50,7 +49,8 @@ def netlist(sch, out_dir, name):
 
 
 def compare(cdl, got):
-    p = subprocess.run([sys.executable, COMPARE, cdl, got], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, '-m', 'flow.spice.compare_netlists', cdl, got], capture_output=True, text=True,
+                       cwd=REPO)
     return p.returncode, p.stdout + p.stderr
 
 

@@ -27,7 +27,6 @@ import views_testlib as vt  # noqa: E402
 from flow.views import common  # noqa: E402
 from flow.views import xor_kit  # noqa: E402
 
-XOR = os.path.join(vt.ROOT, 'flow', 'views', 'xor_kit.py')
 
 
 def copies(out):
@@ -66,7 +65,7 @@ def copies(out):
 
 
 def run(args):
-    p = subprocess.run([sys.executable, XOR] + args, capture_output=True, text=True)
+    p = subprocess.run([sys.executable, '-m', 'flow.views.xor_kit'] + args, capture_output=True, text=True, cwd=vt.ROOT)
     return p.returncode, p.stdout + p.stderr
 
 

@@ -1,1 +1,4 @@
-import low.a
+import sys
+
+sys.path.insert(0, "..")
+import low.a  # noqa: E402,F401

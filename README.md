@@ -176,7 +176,10 @@ generator, run `make views` and commit `views/` with the change.
 The Python is a stack of layers, each importing only those below it (`docs/layers.json`,
 checked by the test `integration.layers.imports`): the kit (`flow/kit.py`, with
 `flow/log.py` and `flow/errors.py`), the tools (`flow/<tool>/`), measurements and studies
-(`measure/`), the grader (`grader/`, the `apstep` command) on top.
+(`measure/`), the grader (`grader/`, the `apstep` command) on top. The modules run from
+the repository's root as `python3 -m flow.klayout.drc ...` (as the Makefile does) or after
+`pip install -e .` (`pyproject.toml`); no module changes `sys.path` (only `./apstep` and the
+tests' bootstrap put the repository on it).
 
 Build one cell by hand:
 

@@ -126,7 +126,7 @@ VDD to X at 50 % of IOVDD.
 Reproduce:
 
 ```
-python3 flow/spice/ls_bench.py labs/lab1_cross_coupled/apstep_ls_cc6t.spice \
+python3 -m flow.spice.ls_bench labs/lab1_cross_coupled/apstep_ls_cc6t.spice \
         --subckt apstep_ls_cc6t --corner tt      # or ss, ff; --json for JSON
 ```
 

@@ -220,7 +220,7 @@ by side.
   ```
   xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
          -o build/lab23/xs labs/lab2_diode_pullup/apstep_ls_diode.sch
-  python3 flow/spice/compare_netlists.py labs/lab2_diode_pullup/apstep_ls_diode.cdl \
+  python3 -m flow.spice.compare_netlists labs/lab2_diode_pullup/apstep_ls_diode.cdl \
          build/lab23/xs/apstep_ls_diode.spice            # -> EQUAL
   ```
 * `grading.json` - the grader's data for this lab (cell, CDL, pins, bench, points).
@@ -232,13 +232,13 @@ Reproduce the reference:
 cmake -S . -B build/lab23/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/lab23/cmake -j4
 build/lab23/cmake/apstep-build labs/lab2_diode_pullup/apstep_ls_diode.symlay --templates templates \
     --gds build/lab23/gds/apstep_ls_diode.gds --array 4 --array-gds build/lab23/gds/apstep_ls_diode_x4.gds
-/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_diode.gds --cell apstep_ls_diode \
+/usr/bin/python3 -m flow.klayout.drc --gds build/lab23/gds/apstep_ls_diode.gds --cell apstep_ls_diode \
     --run-dir build/lab23/drc/apstep_ls_diode                                   # clean (0)
-/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_diode_x4.gds --cell apstep_ls_diode_x4 \
+/usr/bin/python3 -m flow.klayout.drc --gds build/lab23/gds/apstep_ls_diode_x4.gds --cell apstep_ls_diode_x4 \
     --run-dir build/lab23/drc/apstep_ls_diode_x4                                # clean (0)
-/usr/bin/python3 flow/klayout/lvs.py --gds build/lab23/gds/apstep_ls_diode.gds --cell apstep_ls_diode \
+/usr/bin/python3 -m flow.klayout.lvs --gds build/lab23/gds/apstep_ls_diode.gds --cell apstep_ls_diode \
     --netlist labs/lab2_diode_pullup/apstep_ls_diode.cdl --run-dir build/lab23/lvs/apstep_ls_diode   # MATCH
-python3 flow/spice/ls_bench.py labs/lab2_diode_pullup/apstep_ls_diode.spice --subckt apstep_ls_diode --corner tt
+python3 -m flow.spice.ls_bench labs/lab2_diode_pullup/apstep_ls_diode.spice --subckt apstep_ls_diode --corner tt
 ```
 
 ## Your task and how to submit

@@ -245,7 +245,7 @@ also run on 4 slices side by side.
   ```
   xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
          -o build/lab23/xs labs/lab3_wilson_mirror/apstep_ls_wilson.sch
-  python3 flow/spice/compare_netlists.py labs/lab3_wilson_mirror/apstep_ls_wilson.cdl \
+  python3 -m flow.spice.compare_netlists labs/lab3_wilson_mirror/apstep_ls_wilson.cdl \
          build/lab23/xs/apstep_ls_wilson.spice            # -> EQUAL
   ```
 * `grading.json` - the grader's data for this lab (cell, CDL, pins, bench, points).
@@ -257,13 +257,13 @@ Reproduce the reference:
 cmake -S . -B build/lab23/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/lab23/cmake -j4
 build/lab23/cmake/apstep-build labs/lab3_wilson_mirror/apstep_ls_wilson.symlay --templates templates \
     --gds build/lab23/gds/apstep_ls_wilson.gds --array 4 --array-gds build/lab23/gds/apstep_ls_wilson_x4.gds
-/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_wilson.gds --cell apstep_ls_wilson \
+/usr/bin/python3 -m flow.klayout.drc --gds build/lab23/gds/apstep_ls_wilson.gds --cell apstep_ls_wilson \
     --run-dir build/lab23/drc/apstep_ls_wilson                                  # clean (0)
-/usr/bin/python3 flow/klayout/drc.py --gds build/lab23/gds/apstep_ls_wilson_x4.gds --cell apstep_ls_wilson_x4 \
+/usr/bin/python3 -m flow.klayout.drc --gds build/lab23/gds/apstep_ls_wilson_x4.gds --cell apstep_ls_wilson_x4 \
     --run-dir build/lab23/drc/apstep_ls_wilson_x4                               # clean (0)
-/usr/bin/python3 flow/klayout/lvs.py --gds build/lab23/gds/apstep_ls_wilson.gds --cell apstep_ls_wilson \
+/usr/bin/python3 -m flow.klayout.lvs --gds build/lab23/gds/apstep_ls_wilson.gds --cell apstep_ls_wilson \
     --netlist labs/lab3_wilson_mirror/apstep_ls_wilson.cdl --run-dir build/lab23/lvs/apstep_ls_wilson  # MATCH
-python3 flow/spice/ls_bench.py labs/lab3_wilson_mirror/apstep_ls_wilson.spice --subckt apstep_ls_wilson --corner tt
+python3 -m flow.spice.ls_bench labs/lab3_wilson_mirror/apstep_ls_wilson.spice --subckt apstep_ls_wilson --corner tt
 ```
 
 ## Your task and how to submit

@@ -282,7 +282,7 @@ the reference's). The kit's `sg13g2_LevelUp` is shown alongside, not graded agai
 Reproduce:
 
 ```
-python3 flow/spice/ls_bench.py labs/lab4_body_bias/apstep_ls_bodybias.spice \
+python3 -m flow.spice.ls_bench labs/lab4_body_bias/apstep_ls_bodybias.spice \
         --subckt apstep_ls_bodybias --corner tt        # or ss, ff
 build/cmake/apstep-build labs/lab4_body_bias/apstep_ls_bodybias.symlay --templates templates \
         --gds build/gds/apstep_ls_bodybias.gds --array 4 --array-gds build/gds/apstep_ls_bodybias_x4.gds

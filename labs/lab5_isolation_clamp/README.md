@@ -243,11 +243,11 @@ the reference's). The kit's `sg13g2_LevelUp` is shown alongside, not graded agai
 Reproduce:
 
 ```
-python3 flow/spice/ls_bench.py labs/lab5_isolation_clamp/apstep_ls_iso.spice \
+python3 -m flow.spice.ls_bench labs/lab5_isolation_clamp/apstep_ls_iso.spice \
         --subckt apstep_ls_iso --corner tt --tie ISO=VSS
-python3 labs/lab5_isolation_clamp/iso_dc_test.py                  # schematic, tt ss ff
-python3 labs/lab5_isolation_clamp/iso_dc_test.py --reference      # plus lab 1 without isolation
-python3 labs/lab5_isolation_clamp/iso_dc_test.py EXTRACTED.spice  # e.g. Magic's netlist
+python3 -m labs.lab5_isolation_clamp.iso_dc_test                  # schematic, tt ss ff
+python3 -m labs.lab5_isolation_clamp.iso_dc_test --reference      # plus lab 1 without isolation
+python3 -m labs.lab5_isolation_clamp.iso_dc_test EXTRACTED.spice  # e.g. Magic's netlist
 ```
 
 ## Measured results (generated)
