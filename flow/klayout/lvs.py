@@ -29,7 +29,6 @@ import re
 import sys
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.klayout.kitglue import (CRASH_MARKS, GlueError, KitRunError, KitTimeout, check_gds, first_error,  # noqa: E402
                                   has_crash_mark, kit_lvs_script, kit_python, kit_retries, kit_timeout,
                                   run_logged, run_with_retries, tail, write_failure, write_verdict, deck_key,
@@ -368,7 +367,6 @@ def internal_error(*logs):
 
 
 def netgen_fallback(gds, cell, netlist, run_dir, run_mode, rc, klog, info):
-    sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
     from flow.netgen.lvs_netgen import NetgenError, run_netgen_lvs
     try:
         r = run_netgen_lvs(gds, cell, netlist, os.path.join(run_dir, "netgen"))

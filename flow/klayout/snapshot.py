@@ -5,7 +5,8 @@ width (pixels, default 1600), box (optional "x0,y0,x1,y1" in um to zoom on),
 texts (optional, "0": draw no text labels, for a caller that writes them itself),
 info (optional: a JSON file written with what the picture shows: the box in um that
 the image spans, and the kit's name and colours of every layer with shapes in it, for a
-legend).
+legend), lyp (the kit's layer properties, flow.kit.kit_dir(...)/sg13g2.lyp: KLayout's
+Python does not import the repository).
 """
 import json
 import os
@@ -16,7 +17,7 @@ png = png  # noqa: F821
 cell_name = globals().get("cell", "")
 width = int(globals().get("width", "1600"))
 info_path = globals().get("info", "")
-kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+kit = lyp  # noqa: F821
 
 view = pya.LayoutView()
 if globals().get("texts", "1") == "0":

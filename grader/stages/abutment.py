@@ -23,6 +23,7 @@ import os
 import re
 import xml.etree.ElementTree as ET
 
+from flow import kit
 from .. import paths, slice_template
 from ..errors import ToolError, coded
 
@@ -322,7 +323,7 @@ def prepare_row(gds, cell, work, cfg, t):
     from flow.klayout import row_abutment
     out = {"kind": "row", "template": slice_template.path_of(cfg["template"]), "template_name": t["name"],
            "neighbours": list(row_abutment.KIT_NEIGHBOURS), "copies": 2 * len(row_abutment.COPIES),
-           "site_um": [SITE_W_UM, row_abutment.SITE_H], "faults": [], "array_gds": None, "array_cell": None,
+           "site_um": list(kit.site()), "faults": [], "array_gds": None, "array_cell": None,
            "array_only": [], "passed": None}
     ly = db.Layout()
     try:
@@ -337,6 +338,7 @@ def prepare_row(gds, cell, work, cfg, t):
                                    "which the placer abuts (templates/row.tmpl)" % e))
         return out
     out["outline_um"] = [_um(box.left), _um(box.bottom), _um(box.right), _um(box.top)]
+    SITE_W_UM = kit.site()[0]  # noqa: N806  the kit's CoreSite width (um)
     sites = box.width() / SITE_W_UM
     out["sites"] = round(sites, 3)
     if abs(sites - round(sites)) > 1e-6:
@@ -361,7 +363,6 @@ def prepare_row(gds, cell, work, cfg, t):
     return out
 
 
-SITE_W_UM = 0.48     # CoreSite (templates/row.tmpl site CoreSite 0.48 3.78)
 def _band(tmpl):
     """The row frame's nwell_band (beyond B overhang O depth D, um): where a kit neighbour's
     VDD NWell may lie (templates/row.tmpl, the numbers apstep-build keeps its own wells from)."""

@@ -30,8 +30,8 @@
   up or down shift (a cell without an IOVDD port is a down shifter) and an isolation input
   with its stated level (`ISO = 1: X = 0` in the CDL's header) read from the CDL; build
   (apstep-build), Magic extraction with parasitic C (`flow/magic/extract.py`), the outline
-  (prBoundary in sites x rows of `templates/row.tmpl`); the kit's LevelUp through the
-  grader (`grader/kitcell.py`, cached) on lab 1's bench.
+  (prBoundary in sites x rows of `templates/row.tmpl`); the bench the row cells and the
+  kit's LevelUp are measured on (`kit_bench()`: the `bench` of `KIT_LAB`'s grading.json).
 * `ls_bench.py --driver [CELL]` (`driver=Driver(CELL)`): the fair bench. The source drives a
   kit standard cell on VDD (default `sg13g2_buf_1`, cut at run time out of the kit's
   stdcell SPICE netlist) and that cell drives A: delays from the source, the driver's supply
@@ -52,19 +52,6 @@
   before issue 17) for the test. `check_isolation` is the verdict for an isolated cell (X at
   its stated level within 5 % of IOVDD while IOVDD is up, peak I(IOVDD) <= 1 uA, 1 nA with
   VDD floating); `damage_isolation` undoes a netlist's isolation devices for the test.
-* `widerange_study.py` (`make widerange-study`, mk/widerange.mk): the wide-range cells
-  (a VDDL pin, `rowcells.info` shift `wide`): the candidate circuits of `widerange/*.spice`
-  (ports A X VDD VDDL VSS; `*.sweep` sizes, `*.variant` variants) at schematic level and every
-  drawn wide cell extracted, on `ls_bench` with the cell's VDDL in the bench's VDD role and its
-  VDD in the IOVDD role (VDDL 0.4 V, VDD 1.2 V, tt 25 C, 1 MHz, 10 fF, 1 ns edges), the corner x
-  VDDL grid, Monte Carlo (`studies.stat_lib`), power sequencing (`power_seq.run` with VDDL
-  ramped) -> `reports/widerange_study.md`, `reports/targets/widerange.json`; `--from-json`
-  rewrites both from the last run's JSON. `ls_bench.run_bench(max_step=)` and
-  `power_seq.run(vdd=, iovdd=, temp=)` exist for it. The 1.2 V / 3.3 V reports (cells.md,
-  the sweep, the Monte Carlo, the drive sweep) take `rowcells.cells(shifts=IO_SHIFTS)`.
-* `cells_report.py` (`make cells-report`, mk/cells_report.mk): `reports/cells.md` and
-  `build/reports/cells.json`: every row cell beside the kit's LevelUp, the issue-8 targets,
-  the power-sequencing summary.
 * `stress.py` (`make stress-report`, mk/stress.mk): the device voltage check. Every MOS
   device of a netlist on every terminal pair (Vgs, Vgd, Vgb, Vds, Vdb, Vsb), the largest |V|
   over saved waveforms, against its oxide's limit (`RATINGS`: thin sg13_lv_* 1.2 V + 10 % =
@@ -86,9 +73,6 @@
   states, delay per stage. `cml.py check` (exit 1 on a violation), `cml.py report`
   (`make hbt-report`: reports/hbt_bench.md, reports/targets/hbt.json). Schematic level only:
   no layout exists (reports/hbt.md).
-* `shifter_study.py` (`make shifter-study`, issue 17): the up-shifter candidates, data in
-  `shifter_candidates/candidates.txt` (one netlist each, its `* title:` / `* idea:` lines say what
-  it is; `drawn=CELL` marks the one laid out as a row cell), beside the kit's LevelUp (its subckt
-  cut out of the kit's SPICE netlist into build/ at run time) on the bench of reports/cells.md at
-  tt and ss, at VDD 0.90 V, through the power-sequencing bench, and the drawn cell extracted
-  -> `reports/shifter_study.md`, with the device figures that bound every candidate.
+* The measurements and studies built on these benches (the cells report, the VDDL sweep,
+  Monte Carlo, drive sweeps, the up-shifter and wide-range studies) are in `measure/`
+  (see `measure/README.md`).
