@@ -75,7 +75,7 @@ $(BUILD)/reports/%.lvs.json: $(BUILD)/gds/%.gds %.cdl
 	-$(PY) -m flow.klayout.lvs --gds $< --cell $* --netlist $(word 2,$^) --run-dir $(BUILD)/lvs/$* --timeout $(KIT_TIMEOUT) --json $@ > $(BUILD)/reports/$*.lvs.txt 2>&1
 
 summary: $(DRC) $(LVS) $(ROW_DRC) | $(DEPS_STAMP)
-	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N) --row apstep_row
+	$(PY) -m flow.summary --reports $(BUILD)/reports $(foreach c,$(CELLS),--cell $(c)) --array $(ARRAY_N) --row apstep_row
 
 template-report: $(BUILDER)
 	$(BUILDER) $(firstword $(LAB_SOURCES)) --templates templates --gds $(BUILD)/gds/template-report.gds --template-report
@@ -84,7 +84,7 @@ template-report: $(BUILDER)
 test: $(BUILDER) | $(DEPS_STAMP)
 	@start=$$(date +%s); rc=0; \
 	(cd $(BUILD)/cmake && ctest -j$(JOBS) --output-on-failure --output-junit $(abspath $(BUILD))/ctest.xml) || rc=$$?; \
-	$(PY) flow/ci_summary.py $(BUILD)/ctest.xml --wall $$(( $$(date +%s) - start )) || rc=1; \
+	$(PY) -m flow.ci_summary $(BUILD)/ctest.xml --wall $$(( $$(date +%s) - start )) || rc=1; \
 	exit $$rc
 
 clean:

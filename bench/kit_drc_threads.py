@@ -23,7 +23,6 @@ import time
 
 sys.dont_write_bytecode = True
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-sys.path.insert(0, REPO)
 from flow.klayout import kitglue  # noqa: E402
 
 

@@ -19,7 +19,6 @@ import re
 import sys
 import xml.etree.ElementTree as ET
 
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")))
 from flow import targets as tg  # noqa: E402
 
 CELL = re.compile(r"(apstep_[a-z0-9_]+)")

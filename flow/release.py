@@ -26,7 +26,6 @@ import tarfile
 
 sys.dont_write_bytecode = True
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-sys.path.insert(0, REPO)
 from flow import targets as tg  # noqa: E402
 
 # What a release carries besides its sources (all committed; patterns on the tag's files).

@@ -2,7 +2,7 @@
 """The one list of stated targets: every figure an issue states, its limit, what was last
 measured and whether it is met, one row each, in reports/targets/<topic>.json (a JSON list
 of {"issue", "item", "limit", "measured", "met", "reason"}), written by the script that
-measures it (flow/spice/cells_report.py writes cells.json, ...). This module reads and
+measures it (measure/cells_report.py writes cells.json, ...). This module reads and
 checks them, writes reports/targets.md from them, and tells the rows not yet met.
 
     targets.py [--dir reports/targets] --md reports/targets.md   write the Markdown (make targets)

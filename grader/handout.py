@@ -15,9 +15,6 @@ import os
 import re
 import sys
 
-if __package__ in (None, ""):
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    __package__ = "grader"      # noqa: A001  run as a script
 
 from . import lab as labmod, paths  # noqa: E402
 

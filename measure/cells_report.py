@@ -110,7 +110,6 @@ def measure(cells, work, builder, jobs, measured):
     # the kit's down shifter, the counterpart of the down shifters, on the same bench
     try:
         kd = rowcells.kit_down_prepare(os.path.join(work, 'kit_down'))
-        from grader.labs_report import areas
         kd['area'] = areas(kd['gds'], kd['cell'])
     except rowcells.CellError as e:
         kd = {'cell': rowcells.KIT_DOWN['cell'], 'error': str(e)}

@@ -6,6 +6,6 @@ BENCH_DRC_RUNS ?= 6
 
 .PHONY: bench-drc-threads
 bench-drc-threads: $(BUILD)/gds/apstep_lsdn_2_abut.gds $(BUILD)/gds/apstep_lsup_1_abut.gds $(BUILD)/gds/apstep_ls_cc6t.gds
-	$(PY) bench/kit_drc_threads.py --gds $(BUILD)/gds/apstep_lsdn_2_abut.gds --gds $(BUILD)/gds/apstep_lsup_1_abut.gds \
+	$(PY) -m bench.kit_drc_threads --gds $(BUILD)/gds/apstep_lsdn_2_abut.gds --gds $(BUILD)/gds/apstep_lsup_1_abut.gds \
 	    --gds $(BUILD)/gds/apstep_ls_cc6t_x$(ARRAY_N).gds --threads 1,$$(nproc --all) --runs $(BENCH_DRC_RUNS) \
 	    --out $(BUILD)/bench/kit_drc_threads

@@ -37,7 +37,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_CELL_GDS) $(BLOCK_INPUTS)
 	rm -rf $(BLOCK_WORK)
 	@mkdir -p $(BLOCK_WORK)
 	@echo "ORFS $(BLOCK) on $(BLOCK_CORES) cores: log $(BLOCK_WORK)/flow.log"
-	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PY) flow/openroad/run_timed.py $(BLOCK_WORK)/time.txt -- \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PY) -m flow.openroad.run_timed $(BLOCK_WORK)/time.txt -- \
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(BLOCK_SRC))/config.mk \
 	    WORK_HOME=$(BLOCK_WORK) APSTEP_GDS_DIR=$(abspath $(BLOCK_GDS_DIR)) NUM_CORES=$(BLOCK_CORES) \
 	    > $(BLOCK_WORK)/flow.log 2>&1 || { tail -40 $(BLOCK_WORK)/flow.log; exit 1; }
@@ -51,5 +51,5 @@ $(BLOCK_BUILD)/check.json: $(BLOCK_RESULTS)/6_final.gds flow/openroad/block_chec
 	    --out $(BLOCK_BUILD)/check --json $@ --png $(BLOCK_BUILD)/$(BLOCK).png --require-all-cells
 
 block-report: $(BLOCK_BUILD)/check.json flow/openroad/block_report.py
-	$(PY) flow/openroad/block_report.py --check $< --flow-time $(BLOCK_BUILD)/flow_time.txt \
+	$(PY) -m flow.openroad.block_report --check $< --flow-time $(BLOCK_BUILD)/flow_time.txt \
 	    --png $(BLOCK_BUILD)/$(BLOCK).png --md reports/block.md --png-out reports/block.png

@@ -35,9 +35,9 @@ $(BUILD)/gds/%_abut.gds: $(BUILD)/gds/%.gds flow/klayout/row_abutment.py
 cells: $(ROW_DRC) $(ROW_LVS)
 	@echo
 	@rc=0; \
-	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(ROW_CELLS),--cell $(c)) \
+	$(PY) -m flow.summary --reports $(BUILD)/reports $(foreach c,$(ROW_CELLS),--cell $(c)) \
 	    --abut-suffix _abut --abut-title "DRC among kit cells" || rc=1; \
 	echo; echo "lab 7's cells (labs/lab7_current_mode/cells):"; \
-	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(LAB_ROW_CELLS),--cell $(c)) \
+	$(PY) -m flow.summary --reports $(BUILD)/reports $(foreach c,$(LAB_ROW_CELLS),--cell $(c)) \
 	    --abut-suffix _abut --abut-title "DRC among kit cells" || rc=1; \
 	exit $$rc

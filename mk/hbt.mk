@@ -5,11 +5,11 @@
 .PHONY: hbt-report
 
 hbt-report:
-	$(PY) flow/spice/cml.py report --out $(BUILD)/spice/hbt
+	$(PY) -m flow.spice.cml report --out $(BUILD)/spice/hbt
 
 # make hbt-probe: the kit's npn13G2 PCell placed in build/hbt_probe only (never shipped), altered
 # copies of its inside, each through the kit's DRC and LVS: what the checks can see of an HBT
 # (reports/hbt.md). About 2 min; not part of `make test`.
 .PHONY: hbt-probe
 hbt-probe: $(BUILDER)
-	$(PY) flow/klayout/hbt_probe.py --out $(BUILD)/hbt_probe
+	$(PY) -m flow.klayout.hbt_probe --out $(BUILD)/hbt_probe

@@ -12,8 +12,8 @@ RELEASE_VERSION ?=
 
 .PHONY: targets release
 targets:
-	$(PY) flow/targets.py --md reports/targets.md
+	$(PY) -m flow.targets --md reports/targets.md
 
 release:
-	$(PY) flow/targets.py --check-md reports/targets.md
-	$(PY) flow/release.py --out $(BUILD)/release $(if $(RELEASE_VERSION),--version $(RELEASE_VERSION))
+	$(PY) -m flow.targets --check-md reports/targets.md
+	$(PY) -m flow.release --out $(BUILD)/release $(if $(RELEASE_VERSION),--version $(RELEASE_VERSION))

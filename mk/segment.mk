@@ -14,9 +14,9 @@ all: segment
 $(SEGMENT_REPORT): $(SEGMENT_SPEC) $(wildcard labs/lab6_pad_segment/*.cdl) $(LAB_SOURCES) templates/slice80.tmpl \
                    $(BUILDER) flow/klayout/pad_segment.py flow/klayout/pad_segment_check.py
 	@mkdir -p $(@D)
-	-$(PY) flow/klayout/pad_segment_check.py --spec $(SEGMENT_SPEC) --builder $(BUILDER) --out-dir $(@D) \
+	-$(PY) -m flow.klayout.pad_segment_check --spec $(SEGMENT_SPEC) --builder $(BUILDER) --out-dir $(@D) \
 	    > $(BUILD)/segment.txt 2>&1
 
 segment: $(SEGMENT_REPORT)
 	@echo
-	$(PY) flow/summary.py --segment $(SEGMENT_REPORT)
+	$(PY) -m flow.summary --segment $(SEGMENT_REPORT)

@@ -5,8 +5,9 @@
 # parasitic C -> reports/stress.md and reports/targets/stress.json (committed, regenerated,
 # never edited; test integration.rowcell.stress holds each cell to its row there), all
 # numbers -> $(BUILD)/reports/stress.json. Exit 1 only when a cell cannot be checked: a
-# cell over its limit is a figure not yet met, listed. About 80 s on 3 cores.
+# cell over its limit is a figure not yet met, listed. About 80 s on 3 cores. The kit's cell
+# as the grader measured it comes from `make subjects` (mk/studies.mk).
 .PHONY: stress-report
-stress-report: $(BUILDER)
-	$(PY) flow/spice/stress.py --out reports/stress.md --json $(BUILD)/reports/stress.json \
+stress-report: $(BUILDER) subjects
+	$(PY) -m flow.spice.stress --measured $(SUBJECTS) --out reports/stress.md --json $(BUILD)/reports/stress.json \
 	    --targets reports/targets/stress.json --work $(BUILD)/stress --builder $(BUILDER) -j $(JOBS)

@@ -38,7 +38,7 @@ check-views: $(VIEWS_TOOL)
 
 bench-views: $(VIEWS_TOOL)
 	rm -rf $(BUILD)/bench-views
-	$(PY) flow/views/bench_views.py --tool $(VIEWS_TOOL) --build $(BUILD)/bench-views -j $(BENCH_VIEWS_JOBS) \
+	$(PY) -m flow.views.bench_views --tool $(VIEWS_TOOL) --build $(BUILD)/bench-views -j $(BENCH_VIEWS_JOBS) \
 	    --targets reports/targets/views.json
 
 # One datasheet a row cell (issue 19): reports/datasheets/<cell>.md with its symbol and
@@ -46,4 +46,4 @@ bench-views: $(VIEWS_TOOL)
 # committed reports (vddl_sweep.md, montecarlo.md, cells.md: run those first when they change).
 .PHONY: datasheets
 datasheets: $(VIEWS_TOOL)
-	$(PY) flow/views/datasheet.py --tool $(VIEWS_TOOL) --build $(BUILD)/datasheets --out reports/datasheets
+	$(PY) -m flow.views.datasheet --tool $(VIEWS_TOOL) --build $(BUILD)/datasheets --out reports/datasheets

@@ -1,6 +1,6 @@
 # Issue 20: the wide-range core shifters (A in a VDDL domain, 0.4 .. 1.32 V -> X in VDD,
 # thin oxide): the study that chose their circuit and measures the drawn cells
-# (flow/spice/widerange_study.py).
+# (measure/widerange_study.py).
 #
 #   make widerange-study   the candidates (flow/spice/widerange/*.spice) at schematic level,
 #                          every cell with a VDDL pin extracted: the point (VDDL 0.4 V, VDD
@@ -15,5 +15,5 @@ WIDERANGE_MC_RUNS ?= 500
 .PHONY: widerange-study
 
 widerange-study: $(BUILDER)
-	$(PY) flow/spice/widerange_study.py --mc-runs $(WIDERANGE_MC_RUNS) --builder $(BUILDER) -j $(JOBS) \
+	$(PY) -m measure.widerange_study --mc-runs $(WIDERANGE_MC_RUNS) --builder $(BUILDER) -j $(JOBS) \
 	    --work $(BUILD)/widerange --json $(BUILD)/widerange/study.json

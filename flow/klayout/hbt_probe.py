@@ -23,7 +23,6 @@ import subprocess
 import sys
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))
 from flow import kit  # noqa: E402
 from flow.klayout import drc, lvs  # noqa: E402
 from flow.klayout.kitglue import GlueError  # noqa: E402

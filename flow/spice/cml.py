@@ -44,7 +44,6 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, REPO)
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
 from flow.errors import FlowError  # noqa: E402

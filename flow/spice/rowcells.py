@@ -11,7 +11,7 @@ from its hand-written CDL:
                          (A in a VDDL domain, 0.4 .. 1.32 V -> X in VDD) when it has a
                          VDDL port: the wide-range core shifters, which the 1.2 V / 3.3 V
                          benches (cells.md, the sweep, the Monte Carlo, the drives) leave
-                         to their own study (flow/spice/widerange_study.py)
+                         to their own study (measure/widerange_study.py)
   isolation input        an input other than A (ISO, EN ...); its stated level comes from
                          the CDL's header, a line of the form `PIN = v: X = w` with v and w
                          0 or 1 (e.g. `ISO = 1: X = 0 ...`). An isolation input without such

@@ -52,7 +52,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 from flow.spice import ls_bench  # noqa: E402
 
@@ -442,10 +441,19 @@ def terminals(row):
     return ', '.join('%s=%s at %.3f V' % (k, n, v) for k, (n, v) in row['worst_terminals'].items())
 
 
-def check_kit(work, bench):
-    """The kit's sg13g2_LevelUp (extracted by the grader, cached) on the same benches."""
+def check_kit(work, bench, measured):
+    """The kit's sg13g2_LevelUp (extracted by the grader, cached) on the same benches.
+    measured: the JSON that `python3 -m grader.subjects --json FILE` wrote (its "kit" entry):
+    the grader's result comes in as data, the tools never import the grader (docs/layers.json)."""
     from flow.spice import rowcells
-    k = rowcells.kit_measure()
+    try:
+        with open(measured) as f:
+            k = json.load(f).get('kit') or {}
+    except (OSError, ValueError, AttributeError) as e:
+        raise StressError("cannot read the grader's measurement of the kit's cell %s (written by "
+                          "`python3 -m grader.subjects --json %s`): %s" % (measured, measured, e))
+    if k.get('error'):
+        raise StressError("the kit's cell was not measured: %s" % k['error'])
     if not k.get('netlist'):
         raise StressError("the kit's cell has no extracted netlist in the grader's cache")
     r = check_netlist({'cell': k['cell'], 'shift': 'up', 'iso': None}, k['netlist'], work, bench, pins=k['pins'])
@@ -463,6 +471,8 @@ def main(argv=None):
     ap.add_argument('--builder', default=None)
     ap.add_argument('--cells', default='', help='comma-separated; default every row cell')
     ap.add_argument('--no-kit', action='store_true', help="leave out the kit's LevelUp (its reference row)")
+    ap.add_argument('--measured', default=os.path.join(rowcells.BUILD, 'studies', 'subjects.json'),
+                    help="the kit's cell as the grader measured it: JSON of `python3 -m grader.subjects --json FILE`")
     ap.add_argument('-j', type=int, default=2)
     a = ap.parse_args(argv)
     _, bench = rowcells.kit_bench()
@@ -476,7 +486,7 @@ def main(argv=None):
         return r
     with ThreadPoolExecutor(max_workers=a.j) as ex:
         futs = [(c, ex.submit(one, c)) for c in cells]
-        fk = None if a.no_kit else ex.submit(check_kit, a.work, bench)
+        fk = None if a.no_kit else ex.submit(check_kit, a.work, bench, a.measured)
         for c, f in futs:
             try:
                 results[c] = f.result()

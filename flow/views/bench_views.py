@@ -18,7 +18,6 @@ import sys
 import time
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))
 from flow.views import characterize  # noqa: E402
 from flow.views import common  # noqa: E402
 from flow.views import make_views  # noqa: E402

@@ -29,7 +29,6 @@ import os
 import sys
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))
 from flow import kit  # noqa: E402
 from flow.views import characterize  # noqa: E402
 from flow.views import common  # noqa: E402
@@ -262,8 +261,7 @@ def sheet(cell, tool, build, out_dir):
     libs = {o['op']: lib_summary(os.path.join(common.VIEWS_DIR, 'lib', characterize.lib_name(cell, o['op']) + '.lib'))
             for o in ops}
     first = libs[ops[0]['op']]
-    site_w = 0.48
-    site_h = 3.78
+    site_w, site_h = kit.site()
     sites, nrows = round(pin_info['width_um'] / site_w), round(pin_info['height_um'] / site_h)
     g = liberty.parse(os.path.join(common.VIEWS_DIR, 'lib', characterize.lib_name(cell, ops[0]['op']) + '.lib'))
     c = g.find('cell')[0]
@@ -294,8 +292,9 @@ def sheet(cell, tool, build, out_dir):
         else:
             L.append('| %s | %s | %s | - |' % (pin['name'], pin['use'].lower(), pin['name']))
     L += ['', '## Size', '',
-          '%d CoreSites x %d rows: %.2f x %.2f um = %.2f um^2 (the kit\'s CoreSite 0.48 x 3.78 um).' % (
-              sites, nrows, pin_info['width_um'], pin_info['height_um'], pin_info['width_um'] * pin_info['height_um']),
+          '%d CoreSites x %d rows: %.2f x %.2f um = %.2f um^2 (the kit\'s CoreSite %g x %g um).' % (
+              sites, nrows, pin_info['width_um'], pin_info['height_um'], pin_info['width_um'] * pin_info['height_um'],
+              site_w, site_h),
           '', '## Timing and power at the kit\'s corners', '',
           'From views/lib at %g ns input slew (20-80 %%) and %g fF on %s, interpolated in the 7 x 7 tables. Energy: '
           'internal, a rising and a falling edge summed over the pg pins (the load\'s own C V^2 is not in it). '

@@ -57,8 +57,8 @@ def judge(r):
     with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as f:
         json.dump(r, f)
     try:
-        p = subprocess.run([sys.executable, os.path.join(REPO, "flow", "openroad", "block_check.py"),
-                            "--rejudge", f.name], capture_output=True, text=True)
+        p = subprocess.run([sys.executable, "-m", "flow.openroad.block_check",
+                            "--rejudge", f.name], capture_output=True, text=True, cwd=REPO)
     finally:
         os.remove(f.name)
     return p.returncode, p.stdout + p.stderr

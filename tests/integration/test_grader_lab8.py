@@ -36,6 +36,7 @@ import unittest
 
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, REPO)
+from flow import kit  # noqa: E402
 PY = "/usr/bin/python3"
 APSTEP = os.path.join(REPO, "apstep")
 LAB = "lab8_row_shifter"
@@ -64,9 +65,9 @@ def setUpModule():
     import klayout.db as db
     ly = db.Layout()
     ly.read(ref)
-    b = ly.cell(lab.cell).dbbox_per_layer(ly.find_layer(189, 4))
+    b = ly.cell(lab.cell).dbbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary")))
     recipes = {
-        "rail_short": [ROW_DAMAGE, "--mode", "rail_short", "--rail-y", "3.78", "--gap", "0.1"],
+        "rail_short": [ROW_DAMAGE, "--mode", "rail_short", "--rail-y", "%g" % kit.site()[1], "--gap", "0.1"],
         "well_near_edge": [ROW_DAMAGE, "--mode", "well_near_edge", "--to-edge", "1.2"],
         "thin_oxide": [REMOVE, "--layer", "ThickGateOx", "--box", "%g,%g,%g,%g" % (b.left, b.bottom, b.right, b.top)],
     }
@@ -126,9 +127,9 @@ class Reference(unittest.TestCase):
                 self.assertIsNotNone(r["kit"], (corner, m))
         ly = db.Layout()
         ly.read(os.path.join(REPO, lsup["gds"]))
-        b = ly.cell("apstep_lsup_1").dbbox_per_layer(ly.find_layer(189, 4))
+        b = ly.cell("apstep_lsup_1").dbbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary")))
         self.assertAlmostEqual(rows[("tt", "area_um2")]["others"]["apstep_lsup_1"], b.width() * b.height(), places=3)
-        self.assertAlmostEqual(rows[("tt", "area_um2")]["student"], 22 * 0.48 * 2 * 3.78, places=3)
+        self.assertAlmostEqual(rows[("tt", "area_um2")]["student"], 22 * kit.site()[0] * 2 * kit.site()[1], places=3)
         with open(os.path.join(OUT, "reference_copy.gds", "report.md")) as f:
             md = f.read()
         self.assertIn("| apstep_lsup_1 | yours vs apstep_lsup_1 |", md)
@@ -194,7 +195,7 @@ class MustFail(unittest.TestCase):
             self.assertEqual(p.returncode, 0, p.stderr)
             ly = db.Layout()
             ly.read(gds)
-            box = ly.cell(cell).dbbox_per_layer(ly.find_layer(189, 4))
+            box = ly.cell(cell).dbbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary")))
             with self.subTest(cell=cell):
                 r = abutment.neighbour_wells(gds, cell, box, os.path.join(REPO, "templates", "row.tmpl"))
                 self.assertEqual(r["faults"], [])

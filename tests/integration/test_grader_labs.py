@@ -33,6 +33,7 @@ import unittest
 
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, REPO)
+from flow import kit  # noqa: E402
 PY = "/usr/bin/python3"
 APSTEP = os.path.join(REPO, "apstep")
 WORK = os.path.join(REPO, "build", "grader_labs_test")
@@ -280,8 +281,9 @@ class Report(unittest.TestCase):
         for r in data["labs"]:
             if r["lab"] not in LABS:        # a row-cell lab (lab 8): its outline, a whole number of sites by rows
                 w, h = r["area"]["extent_um"]
-                self.assertAlmostEqual(w / 0.48, round(w / 0.48), places=6)
-                self.assertAlmostEqual(h / 3.78, round(h / 3.78), places=6)
+                site_w, site_h = kit.site()
+                self.assertAlmostEqual(w / site_w, round(w / site_w), places=6)
+                self.assertAlmostEqual(h / site_h, round(h / site_h), places=6)
                 continue
             self.assertEqual(r["area"]["extent_um"], [80.0, 18.0])
             self.assertGreater(r["area"]["device_um2"], 5)

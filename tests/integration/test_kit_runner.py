@@ -25,6 +25,8 @@ import tempfile
 sys.dont_write_bytecode = True
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 FAKE = os.path.join(REPO, "tests", "cases", "fake_kit")
+sys.path.insert(0, REPO)   # test bootstrap: the repository
+from flow import kit  # noqa: E402
 res = []
 
 
@@ -38,13 +40,13 @@ def tiny_gds(path, cell):
     ly = db.Layout()
     ly.dbu = 0.001
     c = ly.create_cell(cell)
-    c.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))     # Metal1
+    c.shapes(ly.layer(*kit.layer("Metal1"))).insert(db.Box(0, 0, 1000, 1000))
     ly.write(path)
 
 
 work = tempfile.mkdtemp(prefix="apstep_kit_runner_")
 pdk = os.path.join(work, "pdk")
-tech = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout", "tech")
+tech = os.path.join(pdk, kit.pdk_name(), "libs.tech", "klayout", "tech")   # a fake kit of the same name
 for sub, script in (("drc", "run_drc.py"), ("lvs", "run_lvs.py")):
     os.makedirs(os.path.join(tech, sub))
     shutil.copy(os.path.join(FAKE, script), os.path.join(tech, sub, script))
@@ -169,9 +171,9 @@ try:
         fh.write(".SUBCKT %s a\n.ENDS\n" % CELL)
     out = os.path.join(work, "lvs.json")
     set_plan("ok")
-    p = subprocess.run([sys.executable, os.path.join(REPO, "flow", "klayout", "lvs.py"), "--gds",
+    p = subprocess.run([sys.executable, "-m", "flow.klayout.lvs", "--gds",
                         os.path.join(build, "gds", CELL + ".gds"), "--cell", CELL, "--netlist", cdl, "--run-dir",
-                        os.path.join(work, "lvs"), "--json", out], capture_output=True, text=True, env=env)
+                        os.path.join(work, "lvs"), "--json", out], capture_output=True, text=True, env=env, cwd=REPO)
     f = load(os.path.join(work, "lvs.error.json")) if os.path.isfile(os.path.join(work, "lvs.error.json")) else {}
     first = (f.get("error") or "\n").splitlines()[0]
     rec("lvs.py runs a crashing kit LVS again, then fails with the cause and the log",

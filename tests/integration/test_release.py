@@ -21,7 +21,7 @@ import tempfile
 
 sys.dont_write_bytecode = True
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-RELEASE = os.path.join(REPO, "flow", "release.py")
+RELEASE = ("-m", "flow.release")   # a module of the repository: run from its root
 VERSION = "0.0.0-releasetest"
 res = []
 
@@ -32,8 +32,8 @@ def rec(name, ok, why=""):
 
 
 def release(clone, targets, out, version=VERSION):
-    return subprocess.run([sys.executable, RELEASE, "--repo", clone, "--targets", targets, "--out", out,
-                           "--version", version], capture_output=True, text=True)
+    return subprocess.run([sys.executable, *RELEASE, "--repo", clone, "--targets", targets, "--out", out,
+                           "--version", version], capture_output=True, text=True, cwd=REPO)
 
 
 def tags(repo):

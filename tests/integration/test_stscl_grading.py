@@ -15,6 +15,7 @@ import sys
 sys.dont_write_bytecode = True
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
 sys.path.insert(0, REPO)
+from flow import kit  # noqa: E402
 from grader import lab as labmod  # noqa: E402
 from grader.errors import ConfigError, InputError  # noqa: E402
 
@@ -103,7 +104,7 @@ try:
     with tempfile.TemporaryDirectory(prefix='drc_retry_') as d:
         import klayout.db as kdb
         ly = kdb.Layout()
-        ly.create_cell('c').shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+        ly.create_cell('c').shapes(ly.layer(*kit.layer('Metal1'))).insert(kdb.Box(0, 0, 1000, 1000))
         gds = os.path.join(d, 'x.gds')
         ly.write(gds)
         for outcomes, want, runs in ((['crash', 'ok'], 'retried', 2), (['hang', 'ok'], 'retried', 2),

@@ -23,7 +23,7 @@ import tempfile
 sys.dont_write_bytecode = True
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 TARGETS = os.path.join(REPO, "flow", "targets.py")
-CI = os.path.join(REPO, "flow", "ci_summary.py")
+CI = ("-m", "flow.ci_summary")   # a module of the repository: run from its root
 res = []
 
 
@@ -33,7 +33,7 @@ def rec(name, ok, why=""):
 
 
 def run(*cmd):
-    return subprocess.run([sys.executable] + list(cmd), capture_output=True, text=True)
+    return subprocess.run([sys.executable] + list(cmd), capture_output=True, text=True, cwd=REPO)
 
 
 ROW = {"issue": 99, "item": "a figure", "limit": "<= 1", "measured": "2", "met": False, "reason": "why it is not"}
@@ -87,7 +87,7 @@ try:
         f.write('<testsuite tests="12">%s</testsuite>' % "".join(cases))
     with open(os.path.join(d, "b.json"), "w") as f:
         json.dump([dict(ROW, item="unmet one")], f)
-    p = run(CI, junit, "--targets", d)
+    p = run(*CI, junit, "--targets", d)
     out = p.stdout
     longest = out[out.find("longest tests"):].splitlines()[1:11] if "longest tests" in out else []
     rec("ci_summary prints the ten longest tests, longest first",
@@ -98,13 +98,13 @@ try:
     with open(junit, "w") as f:
         f.write('<testsuite tests="3">%s<testcase name="integration.skipped" time="0" status="notrun">'
                 '<skipped message="SkipTest"/></testcase></testsuite>' % "".join(cases[:2]))
-    p = run(CI, junit, "--targets", d)
+    p = run(*CI, junit, "--targets", d)
     rec("a skipped test is counted as failed", p.returncode == 1 and "2 passed, 1 failed" in p.stdout, p.stdout)
     with open(os.path.join(d, "zz_bad.json"), "w") as f:
         f.write("[")
     with open(junit, "w") as f:
         f.write('<testsuite tests="2">%s</testsuite>' % "".join(cases[:2]))
-    p = run(CI, junit, "--targets", d)
+    p = run(*CI, junit, "--targets", d)
     rec("a malformed targets file fails the run, named", p.returncode == 1 and "zz_bad.json" in p.stdout, p.stdout)
 finally:
     shutil.rmtree(work, ignore_errors=True)

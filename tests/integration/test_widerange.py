@@ -30,7 +30,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
-from flow.spice import widerange_study as wr  # noqa: E402
+from measure import widerange_study as wr  # noqa: E402
 
 passed, failed = [], []
 

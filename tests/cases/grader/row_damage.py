@@ -28,9 +28,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "damage"))
 import damagelib as dl  # noqa: E402
 
-PR_BOUNDARY = (189, 4)
-METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
-NWELL = (31, 0)
+# (layer, datatype) by the kit's own names, from the kit's description (flow/kit.py, which
+# damagelib puts on the path)
+PR_BOUNDARY = dl.kit.layer("prBoundary.boundary")
+METAL1, METAL1_PIN = dl.kit.layer("Metal1"), dl.kit.layer("Metal1.pin")
+NWELL = dl.kit.layer("NWell")
 
 
 def outline(ly, top):
@@ -58,7 +60,7 @@ def main():
     import klayout.db as db
     ap = dl.parser(__doc__.split("\n")[1])
     ap.add_argument("--mode", required=True, choices=("rail_short", "well_near_edge", "pin_moved"))
-    ap.add_argument("--rail-y", type=float, default=3.78)
+    ap.add_argument("--rail-y", type=float, default=dl.kit.site()[1])   # the VDD rail of a one-row cell
     ap.add_argument("--gap", type=float, default=0.1)
     ap.add_argument("--to-edge", type=float, default=0.5)
     ap.add_argument("--pin", default="X")

@@ -289,10 +289,10 @@ Monte Carlo spread, the kit counterpart, symbol and layout pictures); see
 | `templates/` | the cell frames as data: the 80 um slice (`slice80.tmpl`) and the standard-cell row (`row.tmpl`) |
 | `cells/` | one folder a library row cell: source, CDL, schematic, Verilog model |
 | `labs/` | one folder a lab: symbolic source, schematic, LVS netlist, handout |
-| `measure/` | measurements and studies on the tools: one metrics module, the cells report, the VDDL sweep, Monte Carlo, drive sweeps (`make cells-report`, `make sweep`, `make montecarlo`) |
+| `measure/` | measurements and studies on the tools: one metrics module, the cells report, the VDDL sweep, Monte Carlo, drive sweeps, the up-shifter and wide-range studies (`make cells-report`, `make sweep`, `make montecarlo`, `make shifter-study`, `make widerange-study`) |
 | `grader/` | the auto-grader (`./apstep grade`), one module a stage |
 | `views/` | committed LEF and Liberty |
-| `flow/` | tool glue, one package per tool, imported as `flow.<tool>.<module>`: KLayout Python (`klayout/`: kit DRC and LVS drivers, the pad segment, snapshots), Magic (`magic/`), netgen (`netgen/`), klayout-pex (`kpex/`), SPICE benches (`spice/`, with the kit model errata), view generation and checks (`views/`), OpenROAD (`openroad/`); the kit's description (`kit.py`), coded faults (`errors.py`), one logger per module (`log.py`) |
+| `flow/` | tool glue, one package per tool, imported as `flow.<tool>.<module>`: KLayout Python (`klayout/`: kit DRC and LVS drivers, the pad segment, snapshots), Magic (`magic/`), netgen (`netgen/`), klayout-pex (`kpex/`), SPICE benches (`spice/`: the level-shifter, power-sequencing, device-voltage (`stress.py`), STSCL and HBT current-mode benches, with the kit model errata), view generation and checks (`views/`), OpenROAD (`openroad/`); the kit's description and corner registry (`kit.py`, `corners.json`), coded faults (`errors.py`), one logger per module (`log.py`); the targets list and the release packer (`targets.py`, `release.py`) |
 | `reports/` | short committed reports (`labs.md`, `cells.md`) |
 | `tests/` | `unit/` (C++), `integration/` (Python), `cases/` (inputs the project wrote), `fixtures/` (inputs from elsewhere) |
 | `docs/` | the format, the template's numbers, the flow; `layers.json`, the layers of the Python (below) |

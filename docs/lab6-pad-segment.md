@@ -27,7 +27,7 @@ supplies strapped to the pads' rails and one slice driving a signal pad.
 make tools
 ./apstep grade lab6_pad_segment my_segment.gds          # exit 0 pass, 1 a stage failed, 2 bad input
 ./apstep grade lab6_pad_segment submissions/            # every .gds in the folder, one after another; grades.csv
-python3 flow/klayout/pad_segment_check.py --spec labs/lab6_pad_segment/segment.json \
+python3 -m flow.klayout.pad_segment_check --spec labs/lab6_pad_segment/segment.json \
         --builder build/cmake/apstep-build --out-dir build/lab6      # the reference's DRC and LVS alone
 ```
 

@@ -100,7 +100,7 @@ static currents and the area (the outline: prBoundary, else the drawn extent).
 
 | corner | temperature | VDD | IOVDD | your cell must work here | performance points here |
 |---|---|---|---|---|---:|
-| tt | 27 C | 1.20 V | 3.30 V | yes | 38 |
+| tt | 25 C | 1.20 V | 3.30 V | yes | 38 |
 | ss | 125 C | 1.08 V | 3.00 V | yes | 12 |
 | ff | -40 C | 1.32 V | 3.60 V | yes | 0 |
 
@@ -200,8 +200,8 @@ Why these sizes: a row is 3.78 um, so a pull-down finger of about 2 um is what o
 holds beside its contacts; the latch flips when the pull-downs overpower the PMOS at
 1.08 V gate drive (ss), hence the narrowest HV PMOS (0.30 um, the kit's minimum) and
 W_N / W_P = 6.7 (lab 1: 12 with 0.5 um PMOS). Schematic level
-(`python3 flow/spice/ls_bench.py cells/apstep_ls_row/apstep_ls_row.spice --subckt
-apstep_ls_row --corner tt`, from this folder's parent): tt 431 / 405 ps, ss 963 /
+(`python3 -m flow.spice.ls_bench labs/lab8_row_shifter/cells/apstep_ls_row/apstep_ls_row.spice
+--subckt apstep_ls_row --corner tt`, from the repository's root): tt 431 / 405 ps, ss 963 /
 1112 ps, ff 277 / 194 ps (rise / fall, 10 fF).
 
 ## The reference and its floorplan
