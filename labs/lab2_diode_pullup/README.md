@@ -97,7 +97,7 @@ next section).
 
 | corner | temperature | VDD | IOVDD | your cell must work here | performance points here |
 |---|---|---|---|---|---:|
-| tt | 27 C | 1.20 V | 3.30 V | yes | 35 |
+| tt | 25 C | 1.20 V | 3.30 V | yes | 35 |
 | ss | 125 C | 1.08 V | 3.00 V | yes | 15 |
 | ff | -40 C | 1.32 V | 3.60 V | yes | 0 |
 

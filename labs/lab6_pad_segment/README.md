@@ -109,7 +109,7 @@ section).
 
 | corner | temperature | VDD | IOVDD | the segment must work here |
 |---|---|---|---|---|
-| tt | 27 C | 1.20 V | 3.30 V | yes |
+| tt | 25 C | 1.20 V | 3.30 V | yes |
 | ss | 125 C | 1.08 V | 3.00 V | yes |
 
 A failure at any of these corners fails the simulation stage.

@@ -86,7 +86,7 @@ corner and tail current; the comparison earns no points.
 
 | corner | temperature | VDD | your cell must meet every target here |
 |---|---|---|---|
-| tt | 27 C | 1.20 V | yes |
+| tt | 25 C | 1.20 V | yes |
 | ss | 125 C | 1.08 V | yes |
 | ff | -40 C | 1.32 V | yes |
 
