@@ -39,6 +39,7 @@ from flow.spice import ls_bench  # noqa: E402
 from flow.spice import power_seq  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
 from measure import studies  # noqa: E402
+from flow import kit  # noqa: E402
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
 
@@ -52,9 +53,10 @@ ISSUE = 20
 POINT = {'corner': 'tt', 'temp': 25.0, 'vddl': 0.40, 'vdd': 1.20, 'period': 1e-6, 'load': 10e-15,
          'edge': 1e-9, 'max_step': 1e-9}
 # The kit's stdcell corners (libs.ref/sg13g2_stdcell/lib: typ 25 C, slow 125 C, fast -40 C)
-# at its 1.2 V and 1.5 V families; VDDL from 0.4 V to 1.32 V.
-CORNERS = (('tt', 25.0, 1.20), ('ss', 125.0, 1.08), ('ff', -40.0, 1.32),
-           ('tt', 25.0, 1.50), ('ss', 125.0, 1.35), ('ff', -40.0, 1.65))
+# at its 1.2 V and 1.5 V families, as (process, temperature C, VDD V): the corner registry's
+# set "all" (flow/corners.json, in its order); VDDL from 0.4 V to 1.32 V.
+CORNERS = tuple((c['process'], float(c['temp']), c['supplies']['VDD'])
+                for c in map(kit.corner, kit.corner_names('all')))
 VDDL_GRID = (0.40, 0.50, 0.60, 0.80, 1.00, 1.20, 1.32)
 # The targets (issue 20), as limits on the study's numbers; never lowered.
 TARGETS = {'delay_s': 10e-9, 'power_W': 40e-9, 'energy_J': 40e-15, 'duty_tol': 0.02, 'area_um2': 25.0,

@@ -45,7 +45,7 @@ TEMPLATES = os.path.join(REPO, 'templates')
 BUF, DLY = 'apstep_stscl_buf', 'apstep_stscl_dly'
 
 # ---- the stated targets (README "Stated targets"), not to be tuned to results
-CORNERS = ('tt', 'ss', 'ff')                 # keys of ls_bench.CORNERS
+CORNERS = kit.signoff_corners()              # tt, ss, ff: the registry's (flow/corners.json), keys of ls_bench.CORNERS
 N_SLOPE = 1.5                                # subthreshold slope factor used for 4 n kT/q
 VSW_SET = 0.25                               # replica-bias swing set point (V)
 VSW_MAX = 0.40                               # upper bound of the swing window (V)
