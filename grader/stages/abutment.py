@@ -375,7 +375,6 @@ def _band(tmpl):
 
 
 def _kit_rule(name):
-    from flow import kit
     with open(kit.description()["rules_file"]) as f:
         return float(json.load(f)["drc_rules"][name])
 
@@ -389,7 +388,6 @@ def neighbour_wells(gds, cell, box, tmpl):
     established), so the grader checks it on the cell. A well's net: its ntap (Activ in NWell, no pSD), contacts and metal
     up to Metal3, named by the pin labels. Returns {nw_b1_um, band_um, wells [...], faults}."""
     import klayout.db as db
-    from flow import kit
     from flow.klayout import row_abutment
     b = _band(tmpl)
     nw_b1 = _kit_rule("NW_b1")
@@ -428,7 +426,8 @@ def neighbour_wells(gds, cell, box, tmpl):
                 l2n.connect(metal[m], t)
     l2n.extract_netlist()
     W, H = box.width(), box.height()
-    rows = int(round(H / row_abutment.SITE_H))
+    row_h = kit.site()[1]              # the kit's CoreSite height: one row
+    rows = int(round(H / row_h))
     bottom = row_abutment._bottom_rail_net(ly, top)  # noqa: SLF001  the rail net at y = 0, from its label
     band = db.Region()
     um = lambda v: int(round(v / dbu))  # noqa: E731
@@ -436,7 +435,7 @@ def neighbour_wells(gds, cell, box, tmpl):
         net = bottom if k % 2 == 0 else ("VDD" if bottom == "VSS" else "VSS")
         if net != "VDD":
             continue
-        y = box.bottom + k * row_abutment.SITE_H
+        y = box.bottom + k * row_h
         y0, y1 = max(box.bottom, y - b["depth"]), min(box.top, y + b["depth"])
         for x0, x1 in ((box.left, box.left + b["overhang"]), (box.right - b["overhang"], box.right)):
             band.insert(db.Box(um(x0), um(y0), um(x1), um(y1)))

@@ -133,8 +133,9 @@ class Damaged(unittest.TestCase):
         self.assertProblem("a path into the shared folder or of one machine")
 
     def test_block_edited_by_hand(self):
-        self.edit_readme(lambda t: t.replace("| tt | 27 C | 1.20 V | 3.30 V | yes | 35 |",
-                                             "| tt | 27 C | 1.20 V | 3.30 V | yes | 40 |"))
+        # the tt row's points, 35 -> 40 (whatever its conditions: they are the registry's)
+        self.edit_readme(lambda t: re.sub(r"^(\| tt \|[^\n]*\| yes \| )35 \|$", r"\g<1>40 |", t, count=1,
+                                          flags=re.M))
         self.assertProblem("a generated block differs from grading.json")
 
 
