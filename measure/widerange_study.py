@@ -266,7 +266,7 @@ def sequencing(netlist, subckt, work, ex):
                                           {'A': 'A', 'X': 'X', 'VDD': 'VDDL', 'IOVDD': 'VDD', 'VSS': 'VSS'}, {}, 'up',
                                           a_case, None, os.path.join(work, 'power_seq'),
                                           '%s_%s_%s' % (subckt, c, a_case.replace('=', '')), 600,
-                                          POINT['vddl'], v, t)
+                                          vdd=POINT['vddl'], iovdd=v, temp=t)
     out = {}
     for (c, a_case), f in futs.items():
         r = f.result()
