@@ -151,9 +151,9 @@ def view_box(gds, cell, markers, nets, keep_in_view=(), box_um=None):
 def _klayout(gds, cell, png, box, info, timeout, width):
     cmd = ["klayout", "-zz", "-r", os.path.join(paths.REPO, "flow", "klayout", "snapshot.py"),
            "-rd", "gds=" + gds, "-rd", "png=" + png, "-rd", "cell=" + cell, "-rd", "width=%d" % width,
-           "-rd", "texts=0", "-rd", "info=" + info, "-rd", "box=%.4f,%.4f,%.4f,%.4f" % tuple(box)]
+           "-rd", "texts=0", "-rd", "info=" + info, "-rd", "box=%.4f,%.4f,%.4f,%.4f" % tuple(box),
+           "-rd", "lyp=" + paths.kit_lyp()]
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", paths.pdk_root())
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:

@@ -29,15 +29,15 @@ $(ROW_GDS): $(BUILD)/gds/%.gds: %.symlay templates/row.tmpl $(BUILDER)
 	$(BUILDER) $< --templates templates --gds $@
 
 $(BUILD)/gds/%_abut.gds: $(BUILD)/gds/%.gds flow/klayout/row_abutment.py
-	$(PY) flow/klayout/row_abutment.py --gds $< --cell $* --out $@
+	$(PY) -m flow.klayout.row_abutment --gds $< --cell $* --out $@
 
 # Both tables are printed, then the target fails if either did.
 cells: $(ROW_DRC) $(ROW_LVS)
 	@echo
 	@rc=0; \
-	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(ROW_CELLS),--cell $(c)) \
+	$(PY) -m flow.summary --reports $(BUILD)/reports $(foreach c,$(ROW_CELLS),--cell $(c)) \
 	    --abut-suffix _abut --abut-title "DRC among kit cells" || rc=1; \
 	echo; echo "lab 7's cells (labs/lab7_current_mode/cells):"; \
-	$(PY) flow/summary.py --reports $(BUILD)/reports $(foreach c,$(LAB_ROW_CELLS),--cell $(c)) \
+	$(PY) -m flow.summary --reports $(BUILD)/reports $(foreach c,$(LAB_ROW_CELLS),--cell $(c)) \
 	    --abut-suffix _abut --abut-title "DRC among kit cells" || rc=1; \
 	exit $$rc

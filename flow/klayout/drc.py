@@ -40,7 +40,7 @@ import time
 import xml.etree.ElementTree as ET
 
 sys.dont_write_bytecode = True   # keep the source tree free of __pycache__
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.klayout.kitglue import (CRASH_MARKS, GlueError, KitRunError, KitTimeout, check_gds, first_error,  # noqa: E402
                                   has_crash_mark, kit_drc_script, kit_python, kit_retries, kit_timeout, run_logged,
                                   run_with_retries, tail, write_failure, write_verdict, deck_key, sha_file)
@@ -227,7 +227,7 @@ def run_drc(gds, cell, run_dir, allow_multiple_tops=False, timeout=None, retries
 def _run_drc(gds, cell, run_dir, info, timeout, note=()):
     script = kit_drc_script()
     if not os.path.isfile(script):
-        raise GlueError("kit DRC script not found: %s (PDK_ROOT=%s)" % (script, os.environ.get("PDK_ROOT", "")))
+        raise GlueError("kit DRC script not found: %s (PDK_ROOT=%s)" % (script, kit.pdk_root()))
     os.makedirs(run_dir, exist_ok=True)
     stem = os.path.splitext(os.path.basename(gds))[0]
     prefix = os.path.join(run_dir, "%s_%s_" % (stem, cell))

@@ -67,7 +67,10 @@ utl::info FLW 9142 "apstep: secondary supplies [expr {[llength $apstep_secondary
 ####################################
 # grid
 ####################################
-set apstep_row_h 3.78
+# The row height: the platform's CoreSite as OpenROAD read it from the kit's LEF (the rows
+# exist once the floorplan is made), as apstep_iovdd.tcl and apstep_rows.tcl read it.
+set apstep_row_h [expr {double([[[lindex [[ord::get_db_block] getRows] 0] getSite] getHeight]) \
+  / [[ord::get_db_tech] getDbUnitsPerMicron]}]
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 set apstep_ring_w [apstep_ring_width [expr {2 + [llength $apstep_secondary_nets]}] 4.5 2.0]
 add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths $apstep_ring_w -spacings {2.0} \

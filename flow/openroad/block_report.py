@@ -7,7 +7,6 @@ import shutil
 import sys
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 from flow.openroad.block_check import APSTEP_CELLS as APSTEP_ORDER, supply_table  # noqa: E402
 
 

@@ -11,16 +11,17 @@ from its hand-written CDL:
                          (A in a VDDL domain, 0.4 .. 1.32 V -> X in VDD) when it has a
                          VDDL port: the wide-range core shifters, which the 1.2 V / 3.3 V
                          benches (cells.md, the sweep, the Monte Carlo, the drives) leave
-                         to their own study (flow/spice/widerange_study.py)
+                         to their own study (measure/widerange_study.py)
   isolation input        an input other than A (ISO, EN ...); its stated level comes from
                          the CDL's header, a line of the form `PIN = v: X = w` with v and w
                          0 or 1 (e.g. `ISO = 1: X = 0 ...`). An isolation input without such
                          a statement is an error: the bench will not guess what it means.
 
 The kit's sg13g2_LevelUp is measured by the grader's own code (grader/kitcell.py on the
-bench of grader.labs_report.KIT_LAB), so its numbers are those of reports/labs.md.
+bench of KIT_LAB; `python3 -m grader.subjects`), so its numbers are those of reports/labs.md.
 """
 import glob
+import json
 import os
 import re
 import subprocess
@@ -29,7 +30,6 @@ import sys
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, '..', '..'))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
 os.environ.setdefault('OMP_WAIT_POLICY', 'passive')
 
 from flow.spice import ls_bench  # noqa: E402
@@ -39,6 +39,7 @@ CELLS_DIR = os.path.join(REPO, 'cells')
 BUILD = os.path.join(REPO, 'build')
 BUILDER = os.path.join(BUILD, 'cmake', 'apstep-build')
 TEMPLATES = os.path.join(REPO, 'templates')
+KIT_LAB = 'lab1_cross_coupled'   # the kit's cell and the row cells are measured on this lab's bench
 STATEMENT_RE = re.compile(r'\b([A-Za-z_]\w*)\s*=\s*([01])\s*:\s*X\s*=\s*([01])\b')
 
 
@@ -144,8 +145,6 @@ def outline(gds, cell):
     ly = db.Layout()
     ly.read(gds)
     top = ly.cell(cell)
-    if REPO not in sys.path:
-        sys.path.insert(0, REPO)
     from flow import kit  # the kit's layers, as the C++ core read them
     li = ly.find_layer(*kit.layer('prBoundary.boundary'))
     box = db.Box()
@@ -175,26 +174,15 @@ def prepare(cell, out_root, builder=None):
 
 
 def kit_bench():
-    """The lab bench the kit's LevelUp is measured on (reports/labs.md) and its lab."""
-    sys.path.insert(0, REPO)
-    from grader import labs_report, lab as labmod
-    lab = labmod.load(labs_report.KIT_LAB)
-    return lab, lab.bench
-
-
-def kit_measure():
-    """The kit's LevelUp by the grader (cached): its result dict plus the extracted netlist."""
-    sys.path.insert(0, REPO)
-    from grader import kitcell
-    lab, bench = kit_bench()
-    k = kitcell.ensure(lab, progress=False)
-    if k.get('error') or not k.get('metrics'):
-        raise CellError("the kit's cell was not measured: %s" % (k.get('error') or k.get('status')))
-    cdir = k.get('cache_dir')
-    sims = glob.glob(os.path.join(cdir, 'work', '**', '%s.sim.spice' % k['cell']), recursive=True)
-    k['netlist'] = sims[0] if sims else None
-    k['pins'] = lab.kit_cell['pins']
-    return k
+    """The lab bench the kit's LevelUp is measured on (reports/labs.md) and its lab's name:
+    the "bench" of KIT_LAB's grading.json, the dict the grader reads (grader/lab.py checks it)."""
+    path = os.path.join(REPO, 'labs', KIT_LAB, 'grading.json')
+    try:
+        with open(path) as f:
+            data = json.load(f)
+        return data.get('lab', KIT_LAB), data['bench']
+    except (OSError, ValueError, KeyError) as e:
+        raise CellError('cannot read the bench of %s: %s' % (path, e))
 
 
 # The kit's down shifter, the counterpart of the apstep down shifters (the kit's LevelUp is

@@ -23,7 +23,6 @@ comparison table reads beside the reference's.
 import os
 import subprocess
 
-from .. import paths  # noqa: F401  (puts flow/spice on sys.path)
 from ..errors import ToolError
 from . import StageResult
 
@@ -198,7 +197,7 @@ def run(netlist, cell, bench, run_dir, jobs=2):
 
 def compare(student, reference, corners, points):
     """Rows of the comparison table (the same shape as scoring.compare's, no kit cell)."""
-    from ..scoring import ratio
+    from measure.metrics import ratio
     rows = []
     for c in corners:
         sm = (student or {}).get(c) or {}

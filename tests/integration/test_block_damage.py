@@ -31,15 +31,15 @@ import sys
 
 sys.dont_write_bytecode = True
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "../..")))  # the repository: flow.* packages
+from flow import kit  # noqa: E402
 from flow.klayout import lvs as klvs  # noqa: E402
 from flow.openroad import block_check as bc  # noqa: E402
 from flow.openroad.block_check import parse_stats  # noqa: E402
 
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-ROW_H = 3.78
+VIA1 = kit.layer("Via1")
+METAL2 = kit.layer("Metal2")
+VIA2 = kit.layer("Via2")
+ROW_H = kit.site()[1]   # the kit's CoreSite height: one row
 
 
 def vdd_rail_y(ls):
@@ -82,8 +82,8 @@ def damage_supply(gds, design, ls, out_gds):
     dbu = ly.dbu
     x0, y0, x1, y1 = ls["bar"]
     bar = db.Box(int(round(x0 / dbu)), int(round(y0 / dbu)), int(round(x1 / dbu)), int(round(y1 / dbu)))
-    v2 = ly.find_layer(*VIA2)
-    v1 = ly.layer(*VIA1)
+    v2 = ly.find_layer(*kit.layer("Via2"))
+    v1 = ly.layer(*kit.layer("Via1"))
     removed = 0
     # cuts drawn in the top cell
     shapes = top.shapes(v2)

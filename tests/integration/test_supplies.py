@@ -30,10 +30,11 @@ import tempfile
 sys.dont_write_bytecode = True
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, REPO)
+from flow import kit  # noqa: E402
 from flow.openroad import block_check as bc  # noqa: E402
 from flow.views.check_lef import parse_lef  # noqa: E402
 
-ROW_H = 3.78
+ROW_H = kit.site()[1]   # the kit's CoreSite height: one row
 PAIR = 2 * ROW_H
 CUT_SPAN = 0.29        # Via2 0.19 + its pads' 0.05 end enclosure on each side (apstep_iovdd.tcl: 0.145)
 MIN_GAP = 0.50         # between stripes of different supplies (pdngen, measured)
@@ -59,7 +60,7 @@ def bars():
                 if layer != "Metal2":
                     continue
                 out.append((c, p, "R0", y0, y1))
-                if rows == 1:     # MX in the odd row above: y -> 3.78 + (3.78 - y) in the pair
+                if rows == 1:     # MX in the odd row above: y -> ROW_H + (ROW_H - y) in the pair
                     out.append((c, p, "MX", 2 * ROW_H - y1, 2 * ROW_H - y0))
     return out
 

@@ -174,5 +174,5 @@ Damage a copy to see the grader find the fault, e.g. a Metal1 gap below the rule
 
 The reference is built from `segment.json` by `flow/klayout/pad_segment.py` (slices by
 `apstep-build`, pads by reference from `$PDK_ROOT` at build time, never copied into the
-repository); its checks alone: `python3 flow/klayout/pad_segment_check.py --spec
+repository); its checks alone: `python3 -m flow.klayout.pad_segment_check --spec
 labs/lab6_pad_segment/segment.json --builder build/cmake/apstep-build --out-dir build/lab6`.
