@@ -31,6 +31,7 @@ import sys
 
 sys.dont_write_bytecode = True
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, ROOT)
 from flow import kit  # noqa: E402
 from flow.klayout import lvs as klvs  # noqa: E402
 from flow.openroad import block_check as bc  # noqa: E402

@@ -15,8 +15,8 @@ too close to IOVDD, and a supply line missing.
 
     test_supplies.py --results DIR   (the built block's ORFS results; a few seconds)
 also runs the flow's own PRE_GLOBAL_ROUTE_TCL (apstep_iovdd.tcl) on the block's database
-before global routing (DIR/4_cts.odb) with one wide-range shifter flipped into an odd row
-next to its own (MX), where the placer of apstep_edge happened to put none: a Via2 drops onto its
+before global routing (DIR/4_cts.odb) with one wide-range shifter in an odd row (MX: flipped
+into the odd row next to its own when the placer put it in an even one): a Via2 drops onto its
 VDDL bar from pdngen's MX stripe and check_power_grid passes on every supply; with the MX
 stripes taken out of the database the hook stops (FLW-9104) naming the cell.
 Exit 1 on any failure.
@@ -118,13 +118,17 @@ set y0 [lindex [lsort -integer $ys] 0]
 set nrows [llength [lsort -unique $ys]]
 lassign [$inst getLocation] x y
 set k [expr {($y - $y0) / $rh}]
-if { $k % 2 != 0 } { error "$::env(MX_INST) is not on an even row" }
-# the odd row above, or below when it is the top row
-set nk [expr {$k + 1 < $nrows ? $k + 1 : $k - 1}]
+# on an even row: into the odd row above (below when it is the top row), MX; on an odd row the
+# placer has put it MX already: it stays (either way the hook meets it in an MX row)
+if { $k % 2 == 0 } { set nk [expr {$k + 1 < $nrows ? $k + 1 : $k - 1}] } else { set nk $k }
 $inst setPlacementStatus PLACED
 $inst setOrient MX
 $inst setLocation $x [expr {$y0 + $nk * $rh}]
 puts "moved [$inst getName] from row $k to row $nk [$inst getOrient]"
+# every wide-range shifter now in an MX row (the placer may have put others there too)
+foreach i [$block getInsts] {
+  if { [string match apstep_lswr_* [[$i getMaster] getName]] && [$i getOrient] == "MX" } { puts "mx_inst [$i getName]" }
+}
 if { $::env(MX_DROP_STRIPES) } {
   # the VDDL stripes of the MX rows (centred 6.56 um above each row pair) out of the database
   set n 0
@@ -178,8 +182,11 @@ if a.results:
         and all("All shapes on net %s are connected" % n in text for n in ("VDD", "VSS", "IOVDD", "VDDL")),
         (rc, text[-3000:]))
     inst, rc, text = run_mx(a.results, out, True)
-    rec("... and with the MX stripes taken out the hook stops (FLW-9104) naming it",
-        rc != 0 and re.search(r"FLW-9104.*VDDL bar of %s" % inst, text) is not None
+    mx = set(re.findall(r"^mx_inst (\S+)", text, re.M))
+    named = re.search(r"FLW-9104.*VDDL bar of (\S+)", text)
+    rec("... and with the MX stripes taken out the hook stops (FLW-9104) naming a wide-range shifter in an "
+        "MX row (%s among %s)" % (inst, sorted(mx)),
+        rc != 0 and inst in mx and named is not None and named.group(1) in mx
         and re.search(r"removed [1-9]\d* MX stripes", text) is not None, (rc, text[-3000:]))
     print("%d passed, %d failed" % (sum(res), len(res) - sum(res)))
     sys.exit(0 if res and all(res) else 1)

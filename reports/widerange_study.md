@@ -126,7 +126,7 @@ Node difference, stated: the paper's numbers are 180 nm (TSMC) with VDDH 1.8 V a
 | apstep_lswr_1 area (one row) | <= 25 um2 | 56.2 um2 (31 sites) | no: NW.b1: the VDDL well keeps 1.80 um of PWell from every VDD well - the neighbours' (2.1 um from each side edge), the row above's band (so it lies in y 0.39 .. 1.59 um) and this cell's own (1.8 um more to the VDD PMOS); the maze router needs free columns between the device groups |
 | apstep_lswr_1 one row high | 1 row | 1 row | yes |
 | apstep_lswr_1 thin-oxide devices only (its CDL) | sg13_lv_* only | 5 sg13_lv_nmos, 6 sg13_lv_pmos | yes |
-| apstep_lswr_1 joins the block apstep_edge with VDDL through real metal (merged DRC 0, LVS, check_power_grid on every supply) | in blocks/apstep_edge | in no block | no: not done: the block needs a VDDL supply (ring, Metal3 stripes crossing the cells' Metal2 VDDL bar in both row orientations beside the IOVDD stripes, Via2 drops as for IOVDD, check_power_grid -net VDDL), VDDL-domain input ports kept dont_touch, and Liberty names for the flow's tt/ss/ff slots (the cells' Liberty is per VDDL operating point) |
+| apstep_lswr_1 joins the block apstep_edge with VDDL through real metal (merged DRC 0, LVS, check_power_grid on every supply) | in blocks/apstep_edge | apstep_edge | yes |
 | apstep_lswr_1 static current, A = 0 (tt 25 C, VDDL 0.4 V, VDD 1.2 V, both supplies) | <= 1 nA | 0.511 nA | yes |
 | apstep_lswr_1 static current, A = VDDL (tt 25 C, VDDL 0.4 V, VDD 1.2 V, both supplies) | <= 1 nA | 0.240 nA | yes |
 | apstep_lswr_1 switches at VDDL 0.40 .. 1.32 V, tt/ss/ff, VDD 1.2 V and 1.5 V families (42 points) | every point | 42 of 42 | yes |
@@ -140,7 +140,7 @@ Node difference, stated: the paper's numbers are 180 nm (TSMC) with VDDH 1.8 V a
 | apstep_lswr_2 area (one row) | <= 25 um2 | 56.2 um2 (31 sites) | no: NW.b1: the VDDL well keeps 1.80 um of PWell from every VDD well - the neighbours' (2.1 um from each side edge), the row above's band (so it lies in y 0.39 .. 1.59 um) and this cell's own (1.8 um more to the VDD PMOS); the maze router needs free columns between the device groups |
 | apstep_lswr_2 one row high | 1 row | 1 row | yes |
 | apstep_lswr_2 thin-oxide devices only (its CDL) | sg13_lv_* only | 5 sg13_lv_nmos, 6 sg13_lv_pmos | yes |
-| apstep_lswr_2 joins the block apstep_edge with VDDL through real metal (merged DRC 0, LVS, check_power_grid on every supply) | in blocks/apstep_edge | in no block | no: not done: the block needs a VDDL supply (ring, Metal3 stripes crossing the cells' Metal2 VDDL bar in both row orientations beside the IOVDD stripes, Via2 drops as for IOVDD, check_power_grid -net VDDL), VDDL-domain input ports kept dont_touch, and Liberty names for the flow's tt/ss/ff slots (the cells' Liberty is per VDDL operating point) |
+| apstep_lswr_2 joins the block apstep_edge with VDDL through real metal (merged DRC 0, LVS, check_power_grid on every supply) | in blocks/apstep_edge | apstep_edge | yes |
 | apstep_lswr_2 static current, A = 0 (tt 25 C, VDDL 0.4 V, VDD 1.2 V, both supplies) | <= 1 nA | 0.960 nA | yes |
 | apstep_lswr_2 static current, A = VDDL (tt 25 C, VDDL 0.4 V, VDD 1.2 V, both supplies) | <= 1 nA | 0.252 nA | yes |
 | apstep_lswr_2 switches at VDDL 0.40 .. 1.32 V, tt/ss/ff, VDD 1.2 V and 1.5 V families (42 points) | every point | 42 of 42 | yes |
