@@ -43,6 +43,7 @@ from measure import drive_sweep  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import power_seq  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
+from flow.kit import operating_points  # noqa: E402
 from flow import targets  # noqa: E402
 from measure import studies  # noqa: E402
 from measure.metrics import areas, e_cycle, ratio, static_worst  # noqa: E402
@@ -298,14 +299,15 @@ def targets17(res, dres, kit, kit_area, kit_loads, low, corners, bench):
         if c not in res:
             continue
         vals = {}
-        for k in corners:
-            lib = os.path.join(REPO, 'views', 'lib', '%s_%s.lib' % (c, k))
+        for p in operating_points(c):     # every Liberty of the cell (flow/corners.json)
+            lib = os.path.join(REPO, 'views', 'lib', '%s_%s.lib' % (c, p['op']))
             m = re.search(r'cell_leakage_power\s*:\s*([-0-9.eE+]+)', open(lib).read()) if os.path.isfile(lib) else None
-            vals[k] = float(m.group(1)) if m else None
-        ok = all(v is not None and v >= 0 for v in vals.values())
-        row('%s: no floating internal node (cell_leakage_power of views/lib at %s not negative)' % (
-            c, ', '.join(corners)), '>= 0 pW', ', '.join('%s %s pW' % (k, 'n/a' if v is None else '%.1f' % v)
-                                                      for k, v in vals.items()), ok,
+            vals[p['op']] = float(m.group(1)) if m else None   # leakage_power_unit 1pW (characterize.py)
+        ok = bool(vals) and all(v is not None and v >= 0 for v in vals.values())
+        row('%s: no floating internal node (cell_leakage_power of views/lib at its %d operating points not negative)'
+            % (c, len(vals)), '>= 0 pW', 'smallest %s pW (%s)' % (
+                'n/a' if None in vals.values() else '%.1f' % min(vals.values()),
+                ', '.join('%s %s' % (k, 'n/a' if v is None else '%.1f' % v) for k, v in vals.items())), ok,
             'a node floats with ISO = 1 (regenerate views after the cell: make views)')
     for c, r in res.items():
         if r['info']['shift'] != 'up':

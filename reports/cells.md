@@ -96,7 +96,7 @@ Written to `reports/targets/upshift.json` by the same run; reasons from reports/
 | apstep_lsupen_1 worse-edge delay / kit sg13g2_LevelUp, ff, 10 fF | <= 0.6x | 1.00x (495 / 498 ps) | no |
 | apstep_lsupen_1 energy per cycle / kit, tt, 10 fF | <= 0.3x | 0.69x (681 / 992 fJ) | no |
 | apstep_lsupen_1 area | <= 57 um^2 | 116.12 um^2 (32 x 2 sites x rows; kit 95.19) | no |
-| apstep_lsupen_1: no floating internal node (cell_leakage_power of views/lib at tt, ss, ff not negative) | >= 0 pW | tt n/a pW, ss n/a pW, ff n/a pW | no |
+| apstep_lsupen_1: no floating internal node (cell_leakage_power of views/lib at its 6 operating points not negative) | >= 0 pW | smallest 49.9 pW (typ_1p2V_3p3V_25C 49.9, slow_1p08V_3p0V_125C 411.1, fast_1p32V_3p6V_m40C 88.9, typ_1p5V_3p3V_25C 124.0, slow_1p35V_3p0V_125C 556.2, fast_1p65V_3p6V_m40C 318.3) | yes |
 | apstep_lsup_1 holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on | X within 5 % of IOVDD of 0 V | all 6 runs | yes |
 | apstep_lsup_2 holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on | X within 5 % of IOVDD of 0 V | all 6 runs | yes |
 | apstep_lsup_4 holds X at 0 while VDD is off, ramping (A = 0) or floating, IOVDD on | X within 5 % of IOVDD of 0 V | all 6 runs | yes |
@@ -131,11 +131,11 @@ Written to `reports/targets/upshift.json` by the same run; reasons from reports/
 | `apstep_lsup_2` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 1.55 | -56 pA | 56.1 nA | 89.5 nA | X = 0 while VDD is off, pass |
 | `apstep_lsup_2` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 1.82 | -68 pA | 257.3 uA | 3.6 uA | X = 0 while VDD is off, pass |
 | `apstep_lsup_2` | A=VDD | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 1.88 | 155 pA | 142.8 uA | 1.9 uA | X = 0 while VDD is off, pass |
-| `apstep_lsup_2` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 1.55 | -56 pA | 429.3 uA | 5.9 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_2` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 1.55 | -56 pA | 429.4 uA | 5.8 uA | X = 0 while VDD is off, pass |
 | `apstep_lsup_4` | A=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 2.29 | -126 pA | 204.8 nA | 79.1 nA | X = 0 while VDD is off, pass |
 | `apstep_lsup_4` | A=0 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 2.29 | 290 pA | 70.8 nA | 51.4 nA | X = 0 while VDD is off, pass |
 | `apstep_lsup_4` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 2.05 | -183 pA | 361.7 nA | 97.9 nA | X = 0 while VDD is off, pass |
-| `apstep_lsup_4` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 2.29 | -126 pA | 438.3 uA | 2.5 uA | X = 0 while VDD is off, pass |
+| `apstep_lsup_4` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 2.29 | -126 pA | 438.4 uA | 2.4 uA | X = 0 while VDD is off, pass |
 | `apstep_lsup_4` | A=VDD | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 2.29 | 290 pA | 245.9 uA | 1.2 uA | X = 0 while VDD is off, pass |
 | `apstep_lsup_4` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 2.05 | -183 pA | 734.5 uA | 4.0 uA | X = 0 while VDD is off, pass |
 | `apstep_lsupen_1` | A=0, ISO=0 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.11 | -95 pA | 74.8 nA | 42.4 nA | X = 0 while VDD is off, pass |
@@ -143,7 +143,7 @@ Written to `reports/targets/upshift.json` by the same run; reasons from reports/
 | `apstep_lsupen_1` | A=0, ISO=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.10 | 85 pA | 82.9 nA | 52.7 nA | X = 0 while VDD is off, pass |
 | `apstep_lsupen_1` | A=VDD, ISO=0 | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 0.11 | -95 pA | 148.7 uA | 1.5 uA | X = 0 while VDD is off, pass |
 | `apstep_lsupen_1` | A=VDD, ISO=0 | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 0.12 | 109 pA | 82.0 uA | 818.2 nA | X = 0 while VDD is off, pass |
-| `apstep_lsupen_1` | A=VDD, ISO=0 | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 0.10 | 85 pA | 244.4 uA | 2.5 uA | X = 0 while VDD is off, pass |
+| `apstep_lsupen_1` | A=VDD, ISO=0 | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 0.10 | 85 pA | 244.5 uA | 2.5 uA | X = 0 while VDD is off, pass |
 | `apstep_lsupen_1` | A=0, ISO=1 | tt | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.06 | -74 pA | 52.7 nA | 45.4 nA | X = 0 held, pass |
 | `apstep_lsupen_1` | A=0, ISO=1 | ss | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.08 | 141 pA | 47.7 nA | 29.1 nA | X = 0 held, pass |
 | `apstep_lsupen_1` | A=0, ISO=1 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.05 | -96 pA | 57.8 nA | 56.8 nA | X = 0 held, pass |
@@ -155,6 +155,6 @@ Written to `reports/targets/upshift.json` by the same run; reasons from reports/
 | kit `sg13g2_LevelUp` | A=0 | ff | 0 / 0 / 0 / 0 / 0 / 0 | 0 | 0.14 | 187 pA | 67.5 nA | 62.3 nA | X = 0 while VDD is off, pass |
 | kit `sg13g2_LevelUp` | A=VDD | tt | 0 / 0 / 0.00..3.30 / high / high / high | 0 | 0.15 | -73 pA | 231.6 uA | 12.7 nA | X = 0 while VDD is off, pass |
 | kit `sg13g2_LevelUp` | A=VDD | ss | 0 / 0 / 0.00..3.00 / high / high / high | 0 | 0.17 | -82 pA | 124.8 uA | 8.2 nA | X = 0 while VDD is off, pass |
-| kit `sg13g2_LevelUp` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 0.14 | 187 pA | 392.3 uA | 24.2 nA | X = 0 while VDD is off, pass |
+| kit `sg13g2_LevelUp` | A=VDD | ff | 0 / 0 / 0.00..3.60 / high / high / high | 0 | 0.14 | 187 pA | 391.9 uA | 24.8 nA | X = 0 while VDD is off, pass |
 
 Down shifters have no IOVDD pin (no IOVDD current); their X is in the VDD domain and falls with VDD. An up shifter without isolation whose A follows VDD switches X high part-way up the ramp (the latch fights its pull-downs for a while: that is the I(IOVDD) peak) and keeps X high after VDD is gone, held by its latch on IOVDD; the same holds for the kit's cell.
