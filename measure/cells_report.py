@@ -45,6 +45,7 @@ from flow.spice import power_seq  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
 from flow.kit import operating_points  # noqa: E402
 from flow import targets  # noqa: E402
+from measure import metrics  # noqa: E402
 from measure import studies  # noqa: E402
 from measure.metrics import areas, e_cycle, ratio, static_worst  # noqa: E402
 
@@ -281,7 +282,7 @@ def targets17(res, dres, kit, kit_area, kit_loads, low, corners, bench):
                     m, km = res[c]['metrics'][k], kit['metrics'].get(k, {})
                     a = (m.get('I_static_VDD_A_%s' % st) or 0) + (m.get('I_static_IOVDD_A_%s' % st) or 0)
                     b = (km.get('I_static_VDD_A_%s' % st) or 0) + (km.get('I_static_IOVDD_A_%s' % st) or 0)
-                    pts.append('%s %s / %s' % (k, _i(a), _i(b)))
+                    pts.append('%s %s / %s' % (k, metrics.amps(a), metrics.amps(b)))
                     worst = max(worst or 0, a / b if b else float('inf'))
                 row('%s static current, %s, tt / ss / ff, vs kit' % (c, name), "<= the kit's",
                     '%s (worst %.2fx)' % ('; '.join(pts), worst), worst <= 1.0,
@@ -322,29 +323,6 @@ def targets17(res, dres, kit, kit_area, kit_loads, low, corners, bench):
 
 
 # ------------------------------------------------------------------ Markdown
-def _ps(v):
-    return 'n/a' if v is None else '%.0f' % (v * 1e12)
-
-
-def _fj(v):
-    return 'n/a' if v is None else '%.0f' % (v * 1e15)
-
-
-def _i(v):
-    if v is None:
-        return 'n/a'
-    a = abs(v)
-    if a < 1e-9:
-        return '%.0f pA' % (v * 1e12)
-    if a < 1e-6:
-        return '%.1f nA' % (v * 1e9)
-    if a < 1e-3:
-        return '%.1f uA' % (v * 1e6)
-    return '%.2f mA' % (v * 1e3)
-
-
-def _x(v):
-    return 'n/a' if v is None else '%.2fx' % v
 
 
 def _why(m):
@@ -385,9 +363,11 @@ def target_rows(data):
     head = '%s, %s, ' % (t['cell'], t['corner'])
     out = [('area', 'area', '<= %g um^2' % t['area_um2'], '%.2f um^2' % area, area <= t['area_um2']),
            ('delay', 'delay rise / fall vs the kit', '<= %gx' % t['delay_ratio'],
-            ' / '.join(_x(v) for v in rd) if rd else 'fails on the bench', bool(rd) and max(rd) <= t['delay_ratio']),
+            ' / '.join(metrics.times(v) for v in rd) if rd else 'fails on the bench',
+            bool(rd) and max(rd) <= t['delay_ratio']),
            ('energy', 'energy per cycle vs the kit', '<= %gx' % t['energy_ratio'],
-            _x(re_) if re_ is not None else 'fails on the bench', re_ is not None and re_ <= t['energy_ratio'])]
+            metrics.times(re_) if re_ is not None else 'fails on the bench',
+            re_ is not None and re_ <= t['energy_ratio'])]
     return [{'issue': t['issue'], 'item': head + what, 'what': what, 'limit': limit, 'measured': measured, 'met': bool(met),
              'reason': '' if met else t['reason'][key]} for key, what, limit, measured, met in out]
 
@@ -435,16 +415,17 @@ def cells_md(data):
             first = i == 0
             name = '`%s`' % c if first else ''
             area = '%.2f (%d x %d)' % (o['area_um2'], o['sites'], o['rows']) if first else ''
-            ra = _x(ratio(o['area_um2'], ka)) if first else ''
+            ra = metrics.times(ratio(o['area_um2'], ka)) if first else ''
             if not m.get('functional'):
                 L.append('| %s | %s | %s | fails | %s | %s | %s | - | - |' % (
-                    name, corner, area, _fj(e_cycle(m)), _i(static_worst(m)), ra))
+                    name, corner, area, metrics.fj(e_cycle(m)), metrics.amps(static_worst(m)), ra))
                 notes.append('`%s` at %s: %s.' % (c, corner, _why(m)))
                 continue
             L.append('| %s | %s | %s | %s / %s | %s | %s | %s | %s / %s | %s |' % (
-                name, corner, area, _ps(m['tpd_rise_s']), _ps(m['tpd_fall_s']), _fj(e_cycle(m)),
-                _i(static_worst(m)), ra, _x(ratio(m['tpd_rise_s'], km.get('tpd_rise_s'))),
-                _x(ratio(m['tpd_fall_s'], km.get('tpd_fall_s'))), _x(ratio(e_cycle(m), e_cycle(km)))))
+                name, corner, area, metrics.ps(m['tpd_rise_s']), metrics.ps(m['tpd_fall_s']), metrics.fj(e_cycle(m)),
+                metrics.amps(static_worst(m)), ra, metrics.times(ratio(m['tpd_rise_s'], km.get('tpd_rise_s'))),
+                metrics.times(ratio(m['tpd_fall_s'], km.get('tpd_fall_s'))),
+                metrics.times(ratio(e_cycle(m), e_cycle(km)))))
     for k in (kit, kd):
         ka = k['area']['extent_um2'] if k.get('area') else None
         for i, corner in enumerate(corners):
@@ -452,8 +433,9 @@ def cells_md(data):
             L.append('| %s | %s | %s | %s / %s | %s | %s | 1 | 1 / 1 | 1 |' % (
                 'kit `%s`' % k['cell'] if i == 0 else '', corner,
                 ('%.2f (extent %.2f x %.2f)' % (ka, k['area']['extent_um'][0], k['area']['extent_um'][1]))
-                if i == 0 and ka else '', _ps(km.get('tpd_rise_s')), _ps(km.get('tpd_fall_s')), _fj(e_cycle(km)),
-                _i(static_worst(km))))
+                if i == 0 and ka else '', metrics.ps(km.get('tpd_rise_s')), metrics.ps(km.get('tpd_fall_s')),
+                metrics.fj(e_cycle(km)),
+                metrics.amps(static_worst(km))))
     L.append('')
     if kd.get('error'):
         L += ['The kit\'s `%s` could not be measured: %s' % (kd['cell'], kd['error']), '']
@@ -489,8 +471,8 @@ def cells_md(data):
                             continue
                         best = min(v for v in (wc({x['load_F']: x for x in res[o][corner]}.get(l)) for o in members)
                                    if v is not None)
-                        t = '%s / %s' % (_ps(p['tpd_rise_s']), _ps(p['tpd_fall_s']))
-                        row.append('%s, %s' % ('**%s**' % t if mine == best else t, _fj(p['E_cycle_J'])))
+                        t = '%s / %s' % (metrics.ps(p['tpd_rise_s']), metrics.ps(p['tpd_fall_s']))
+                        row.append('%s, %s' % ('**%s**' % t if mine == best else t, metrics.fj(p['E_cycle_J'])))
                     L.append('| %s | %s | %s |' % ('`%s`' % c if i == 0 else '', corner, ' | '.join(row)))
         L += ['', 'What the library states about its drives (measure/drive_sweep.py `CLAIMS`), checked at every '
               'corner and every swept load from the stated one up (worse edge); margin: the smallest '
@@ -545,7 +527,7 @@ def cells_md(data):
           'IOVDD (%s static with VDD floating). Power-down (issue 17, every up shifter, isolation released): X at '
           '0 V once IOVDD is up, while VDD is off, with VDD floating, and throughout with A = 0.'
           % (tm['ioup'] * 1e9, tm['off1'] * 1e9, tm['ramp'] * 1e9, tm['on'] * 1e9, tm['ramp'] * 1e9,
-             tm['off2'] * 1e9, power_seq.FLOAT_HOLD * 1e6, _i(bd['peak']), _i(bd['static'])), '',
+             tm['off2'] * 1e9, power_seq.FLOAT_HOLD * 1e6, metrics.amps(bd['peak']), metrics.amps(bd['static'])), '',
           '| cell | input | corner | X IOVDD up / off / up / on / down / off | X, VDD floating | X peak, IOVDD ramp | '
           'I(IOVDD) off | I(IOVDD) peak | I(VDD) peak | isolation / power-down |',
           '|---|---|---|---|---|---:|---:|---:|---:|---|']
@@ -579,8 +561,8 @@ def cells_md(data):
             L.append('| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |' % (
                 name, inp, r['corner'], xs, _xdesc(r['floating']['x'], r['floating']['x'], vio, tol),
                 ('%.2f' % iu['x_max'] if iu.get('x_max') is not None else 'n/a') if r['shift'] == 'up' else '-',
-                _i(r['windows']['off1']['io_end']) if r['shift'] == 'up' else '-',
-                _i(r['io_peak']) if r['shift'] == 'up' else '-', _i(idd), verdict))
+                metrics.amps(r['windows']['off1']['io_end']) if r['shift'] == 'up' else '-',
+                metrics.amps(r['io_peak']) if r['shift'] == 'up' else '-', metrics.amps(idd), verdict))
 
     for c, r in data['cells'].items():
         seq_rows('`%s`' % c, r['power_seq'], r['info']['iso'])

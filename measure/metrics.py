@@ -59,3 +59,34 @@ def areas(gds, cell):
     um2 = ly.dbu * ly.dbu
     return {"extent_um": [round(b.width(), 3), round(b.height(), 3)], "extent_um2": round(b.width() * b.height(), 2),
             "device_um2": round(dev.area() * um2, 2)}
+
+
+# --------------------------------------------------------------------- report numbers
+# How every measured report writes its numbers (None: not measured, 'n/a').
+def ps(v):
+    """Seconds as whole picoseconds."""
+    return 'n/a' if v is None else '%.0f' % (v * 1e12)
+
+
+def fj(v):
+    """Joules as whole femtojoules."""
+    return 'n/a' if v is None else '%.0f' % (v * 1e15)
+
+
+def amps(v):
+    """A current in the unit that suits it (pA, nA, uA, mA)."""
+    if v is None:
+        return 'n/a'
+    a = abs(v)
+    if a < 1e-9:
+        return '%.0f pA' % (v * 1e12)
+    if a < 1e-6:
+        return '%.1f nA' % (v * 1e9)
+    if a < 1e-3:
+        return '%.1f uA' % (v * 1e6)
+    return '%.2f mA' % (v * 1e3)
+
+
+def times(v):
+    """A ratio as '0.80x'."""
+    return 'n/a' if v is None else '%.2fx' % v

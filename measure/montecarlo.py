@@ -29,6 +29,7 @@ import time
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 from flow.spice import ls_bench  # noqa: E402
+from measure import metrics  # noqa: E402
 from measure import studies  # noqa: E402
 from measure import vddl_sweep  # noqa: E402
 from flow import log  # noqa: E402
@@ -68,14 +69,10 @@ def measure(subs, runs, seed0, work, jobs, mismatch=True, progress=True):
     return out, libs
 
 
-def _ps(v):
-    return 'n/a' if v is None else '%.0f' % (v * 1e12)
-
-
 def _st(st):
     if not st['n']:
         return 'n/a | n/a | n/a | n/a'
-    return '%s | %s | %s | %s' % (_ps(st['mean']), _ps(st['sigma']), _ps(st['min']), _ps(st['max']))
+    return ' | '.join(metrics.ps(st[k]) for k in ('mean', 'sigma', 'min', 'max'))
 
 
 def mc_md(data, png_dir_rel):

@@ -36,6 +36,7 @@ from flow.kit import tool_env  # noqa: E402
 from flow.spice import ls_bench  # noqa: E402
 from flow.spice import power_seq  # noqa: E402
 from flow.spice import rowcells  # noqa: E402
+from measure import metrics  # noqa: E402
 from measure import studies  # noqa: E402
 from measure.metrics import areas  # noqa: E402
 
@@ -244,29 +245,12 @@ def measure(work, builder, jobs, measured=None):
 
 
 # ------------------------------------------------------------------ Markdown
-def _ps(v):
-    return 'n/a' if v is None else '%.0f' % (v * 1e12)
-
-
-def _fj(v):
-    return 'n/a' if v is None else '%.0f' % (v * 1e15)
-
-
-def _i(v):
-    if v is None:
-        return 'n/a'
-    a = abs(v)
-    if a < 1e-9:
-        return '%.0f pA' % (v * 1e12)
-    if a < 1e-6:
-        return '%.1f nA' % (v * 1e9)
-    return '%.1f uA' % (v * 1e6)
 
 
 def _edges(m):
     if not m or not m.get('functional'):
         return 'fails'
-    return '%s / %s' % (_ps(m['tpd_rise_s']), _ps(m['tpd_fall_s']))
+    return '%s / %s' % (metrics.ps(m['tpd_rise_s']), metrics.ps(m['tpd_fall_s']))
 
 
 def _ratio(a, b):
@@ -347,7 +331,8 @@ def study_md(d):
             dv = '8'
         name = r['name'] if r['name'].startswith('kit') else '`%s`' % r['name']
         L.append('| %s | %s | %s | %s | %s | %s / %s | %s | %s | %s / %s | %s |' % (
-            name, dv, _edges(s['tt']), _edges(s['ss']), _fj(e_cycle(s['tt'])), _i(st[0]), _i(st[1]),
+            name, dv, _edges(s['tt']), _edges(s['ss']), metrics.fj(e_cycle(s['tt'])), metrics.amps(st[0]),
+            metrics.amps(st[1]),
             _edges(r['low_vdd']), _pd(r, vio),
             _ratio(worse(s['tt']), worse(ks['tt'])), _ratio(worse(s['ss']), worse(ks['ss'])),
             _ratio(e_cycle(s['tt']), e_cycle(ks['tt']))))
@@ -366,10 +351,12 @@ def study_md(d):
         o = r['outline']
         L.append('| `%s` (`%s`) | %.2f (%d x %d sites x rows) | %s | %s | %s | %s / %s | %s | %s |' % (
             r['drawn'], r['name'], o['area_um2'], o['sites'], o['rows'], _edges(x['tt']), _edges(x['ss']),
-            _fj(e_cycle(x['tt'])), _ratio(worse(x['tt']), worse(ke['tt'])), _ratio(worse(x['ss']), worse(ke['ss'])),
+            metrics.fj(e_cycle(x['tt'])), _ratio(worse(x['tt']), worse(ke['tt'])),
+            _ratio(worse(x['ss']), worse(ke['ss'])),
             _ratio(e_cycle(x['tt']), e_cycle(ke['tt'])), _ratio(o['area_um2'], ka)))
     L.append('| kit `%s` | %s (drawn extent) | %s | %s | %s | 1 | 1 | 1 |' % (
-        KIT_CELL, 'n/a' if ka is None else '%.2f' % ka, _edges(ke['tt']), _edges(ke['ss']), _fj(e_cycle(ke['tt']))))
+        KIT_CELL, 'n/a' if ka is None else '%.2f' % ka, _edges(ke['tt']), _edges(ke['ss']),
+        metrics.fj(e_cycle(ke['tt']))))
     L.append('')
     L += ['## Why the drawn candidate', '']
     L += why(d)
@@ -452,7 +439,7 @@ def why(d):
         if _rejected(r):
             why_not.append('rejected: ' + _rejected(r))
         out.append('- `%s`: %s ps x %s fJ = %s%s%s.' % (
-            r['name'], _ps(worse(r['schematic']['ss'])), _fj(e_cycle(r['schematic']['tt'])),
+            r['name'], metrics.ps(worse(r['schematic']['ss'])), metrics.fj(e_cycle(r['schematic']['tt'])),
             'n/a' if f is None else '%.0f ps.pJ' % (f * 1e24), ', %d devices' % len(r['devices']),
             '' if not why_not else '; ' + '; '.join(why_not)))
     if best is not None:

@@ -24,6 +24,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 from flow.spice import ls_bench  # noqa: E402
+from measure import metrics  # noqa: E402
 from measure import studies  # noqa: E402
 from flow import log  # noqa: E402
 LOG = log.get(__name__, __file__)
@@ -91,21 +92,6 @@ def why(p, period):
     return 'fails'
 
 
-def _ps(v):
-    return '%.0f' % (v * 1e12) if v is not None else 'n/a'
-
-
-def _i(v):
-    if v is None:
-        return 'n/a'
-    a = abs(v)
-    if a < 1e-9:
-        return '%.0f pA' % (v * 1e12)
-    if a < 1e-6:
-        return '%.1f nA' % (v * 1e9)
-    return '%.1f uA' % (v * 1e6)
-
-
 def _name(n, r):
     if r['kind'] == 'lab':
         return '%s `%s`' % (r['lab'].split('_')[0], n)
@@ -156,11 +142,12 @@ def sweep_md(data, png_rel):
         cols = [mv for mv in data['grid_mV'] if mv >= lowest - data['step_mV']]
         hdr = '| cell | %s |' % ' | '.join(_v(mv) for mv in cols)
         sep = '|---|%s' % ('---:|' * len(cols))
-        for title, fmt in (('Delay rise / fall (ps), tt', lambda p: '%s / %s' % (_ps(p['tpd_rise_s']),
-                                                                                 _ps(p['tpd_fall_s']))),
+        for title, fmt in (('Delay rise / fall (ps), tt', lambda p: '%s / %s' % (metrics.ps(p['tpd_rise_s']),
+                                                                                 metrics.ps(p['tpd_fall_s']))),
                            ('Energy per cycle (fJ, both supplies, one rising and one falling output edge), tt',
-                            lambda p: '%.0f' % (p['E_cycle_J'] * 1e15) if p['E_cycle_J'] is not None else 'n/a'),
-                           ('Static current (VDD + IOVDD, worse input state), tt', lambda p: _i(p['I_static_A']))):
+                            lambda p: metrics.fj(p['E_cycle_J'])),
+                           ('Static current (VDD + IOVDD, worse input state), tt',
+                            lambda p: metrics.amps(p['I_static_A']))):
             L += ['## %s' % title, '', 'VDD (V) across; "fails" where the step does not work.', '', hdr, sep]
             for n in order:
                 pts = {p['mV']: p for p in data['cells'][n]['sweeps']['tt']['points']}
