@@ -120,14 +120,7 @@ def _um(v):
 def kit_netlist(work):
     """The kit's LevelUp subckt, cut out of the kit's SPICE netlist into build/."""
     src = os.path.join(ls_bench.kit_dir(), 'libs.ref', 'sg13g2_io', 'spice', 'sg13g2_io.spi')
-    keep, on = [], False
-    for line in open(src):
-        if line.lower().startswith('.subckt %s ' % KIT_CELL.lower()):
-            on = True
-        if on:
-            keep.append(line)
-            if line.lower().startswith('.ends'):
-                break
+    keep = ls_bench.cut_subckt(src, KIT_CELL)
     if not keep:
         raise StudyError('%s has no .subckt %s' % (src, KIT_CELL))
     os.makedirs(work, exist_ok=True)

@@ -140,15 +140,7 @@ class Driver:
         self.source = os.path.join(kit_dir(), *STDCELL_SPICE)
 
     def cut(self, run_dir):
-        keep, on = [], False
-        with open(self.source) as f:
-            for line in f:
-                if line.lower().startswith('.subckt %s ' % self.cell.lower()):
-                    on = True
-                if on:
-                    keep.append(line)
-                    if line.lower().startswith('.ends'):
-                        break
+        keep = cut_subckt(self.source, self.cell)
         if not keep:
             raise BenchError('APS-BENCH-006', '%s has no .subckt %s' % (self.source, self.cell))
         ports = keep[0].split()[2:]
@@ -164,6 +156,21 @@ class Driver:
             f.write('* cut at run time from %s\n' % self.source)
             f.writelines(keep)
         return path
+
+
+def cut_subckt(source, cell):
+    """The lines of `.subckt CELL ... .ends` in a SPICE netlist (a kit cell, cut at run time,
+    never copied into the repository); [] when it holds no such subckt."""
+    keep, on = [], False
+    with open(source) as f:
+        for line in f:
+            if line.lower().startswith('.subckt %s ' % cell.lower()):
+                on = True
+            if on:
+                keep.append(line)
+                if line.lower().startswith('.ends'):
+                    break
+    return keep
 
 
 def read_logical_lines(path):
