@@ -173,6 +173,22 @@ def cut_subckt(source, cell):
     return keep
 
 
+def read_wrdata(path):
+    """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames:
+    (header names, [column values]); a line of another width (ngspice's own remarks) is
+    skipped."""
+    with open(path) as f:
+        header = f.readline().split()
+        cols = [[] for _ in header]
+        for ln in f:
+            t = ln.split()
+            if len(t) != len(header):
+                continue
+            for i, x in enumerate(t):
+                cols[i].append(float(x))
+    return header, cols
+
+
 def read_logical_lines(path):
     """SPICE lines with '+' continuations joined, comments dropped.
 

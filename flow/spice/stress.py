@@ -151,15 +151,7 @@ def read_saved(path):
     the vectors' names as ngspice wrote them, lower case, without v( )."""
     if not os.path.isfile(path):
         raise StressError('ngspice wrote no %s (see the ngspice log beside it)' % path)
-    with open(path) as f:
-        header = f.readline().split()
-        cols = [[] for _ in header]
-        for ln in f:
-            t = ln.split()
-            if len(t) != len(header):
-                continue
-            for i, x in enumerate(t):
-                cols[i].append(float(x))
+    header, cols = ls_bench.read_wrdata(path)
     if len(header) < 2 or not cols[0]:
         raise StressError('%s holds no data' % path)
     out = {SCALE: cols[0]}

@@ -104,15 +104,8 @@ def _wave_deck(netlist, cell, corner, subject, bench, run_dir, vectors_for):
 
 
 def _read_waves(path, vecs):
-    with open(path) as f:
-        header = f.readline().split()
-        cols = [[] for _ in header]
-        for ln in f:
-            t = ln.split()
-            if len(t) != len(header):
-                continue
-            for i, x in enumerate(t):
-                cols[i].append(float(x))
+    from flow.spice import ls_bench
+    header, cols = ls_bench.read_wrdata(path)
     if len(header) != len(vecs) + 1:
         raise ToolError("ngspice wrote %d columns to %s, expected %d" % (len(header), path, len(vecs) + 1))
     out = {"time": cols[0]}
